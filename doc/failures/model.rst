@@ -1,0 +1,69 @@
+Behavioural loop model failures
+===============================
+
+Each note records a failure met while the behavioural loop model was brought up at 280 MHz x14 with the placeholder parameters in ``model/placeholder.json``. Figures come from ``python3 model/loop.py`` (model, placeholder parameters) unless another run is named.
+
+Tracking loop lost lock with a whole-LSB integrator step
+--------------------------------------------------------
+
+What failed
+   With the first tracking integrator, which stepped the 12-bit code by ``GAIN`` = 2 whole LSBs a reference cycle, the model locked for about 0.3 µs and then slipped cycles. The ring phase ran away and ``vreg`` fell by about 35 mV.
+
+Cause
+   A bang-bang loop overshoots by one step for every cycle of delay around it. The ladder pole (3 MHz, about 15 reference cycles), the toggle handshake and the retiming flop add up to roughly 20 cycles. With the placeholder tuning gain of 1.5 % per mV and a 1.7 mV ladder step, one 12-bit LSB moves the ring by 0.08 %, so the limit cycle reached a few percent of the ring frequency. The phase error before injection is about 2δ/β ring cycles for a fractional frequency error δ, and this went beyond the range that the injection can hold.
+
+Fix
+   The integrator carries three bits below the code LSB, so ``GAIN`` counts eighths of an LSB. The model runs with ``GAIN`` = 1 by default (``--gain``).
+
+Limit cycle of the bang-bang loop exceeds the lock bound at GAIN = 2
+---------------------------------------------------------------------
+
+What failed
+   With ``GAIN`` = 2 (a quarter LSB a cycle, the wrapper's default) the model stays locked, but the phase error at injection swings by 27 ps peak over the last 64 cycles. It crosses the 25 ps lock bound, so the lock time reads 1.8 µs and the error never settles within 10 % of a 50 ps phase step (``python3 model/loop.py --gain 2``).
+
+Cause
+   The limit cycle amplitude is proportional to the step. Note that the placeholder ladder step is 2.55 % of the ring frequency, five times the 0.5 % that the architecture allows, and the limit cycle shrinks in proportion with a ladder that meets it.
+
+Fix
+   ``GAIN`` = 1 gives a 13 ps peak. The final gain must be chosen with the measured tuning gain and ladder step.
+
+Preset code misses 0.02 % when the ring is 25 % off
+---------------------------------------------------
+
+What failed
+   With every tuning point scaled by 0.8 or 1.25 (``--quick`` runs on the scaled placeholder files), the settled 12-bit code puts the free-running ring 0.024 % and 0.035 % from 560 MHz. The transistor loop needs its preset within 0.02 %.
+
+Cause
+   One 12-bit LSB is 0.08 % with the placeholder ladder, so rounding the settled code can leave up to 0.04 %.
+
+Fix
+   None in the model. A ladder step of at most 0.5 % makes the LSB 0.016 % and the rounding error at most 0.008 %. The run prints ``code_lsb_pct`` so that this can be checked at each corner.
+
+Ring phase moved backwards during an injection pulse
+----------------------------------------------------
+
+What failed
+   The ring edge extraction, which inverts the phase record, found the phase decreasing at a few points near the start of the lock run and stopped.
+
+Cause
+   The injection pull is ``-ln(1 - beta) / pulse_width`` times ``sin(2 pi phase) / 2 pi``. With beta 0.3 and a 51 ps pulse its peak is about twice the ring frequency, so at a phase error near a quarter cycle the pulse holds the phase back for a moment. A pulse that holds node n0 is expected to do this.
+
+Fix
+   The edge of each ring cycle is taken at the first time the phase passes the whole cycle (a running maximum of the phase is inverted).
+
+Logic model built by two runs at once
+-------------------------------------
+
+What failed
+   A build of the Verilator logic model failed with a missing ``loop_logic.so`` while another build of the same make target was running in ``build/logic``.
+
+Cause
+   Both builds shared the work folder, which the recipe removes first.
+
+Fix
+   The model builds each preset into a folder of its own, ``build/model/logic/<preset>/``, through the ``LOGIC_SO`` variable of ``mk/logic.mk``.
+
+Open: replay of the logic state
+-------------------------------
+
+The wrapper brings out only the dithered 7-bit ladder code, so the 12-bit code and the ΣΔ state are rebuilt in Python from the recorded decisions and checked against that code at every ``sd_clk`` edge (``replay_match``). The match is 1.0 in the nominal lock run and 0.98 in a run started 1 % fast with the ÷2 started high, where a carry now and then lands one ``sd_clk`` cycle away from the replay. The cause has not been found, so the ΣΔ state preset can be off by that much.

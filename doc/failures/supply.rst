@@ -1,0 +1,86 @@
+Supply chain failures
+=====================
+
+Ladder steps too large at segment boundaries
+--------------------------------------------
+
+With 32-fin coarse switches and 680 Ω end resistors on the fine string, the
+step between the top of one coarse segment and the bottom of the next was
+2.16 mV at tt and 2.32 mV at ss (DC sweep of the ladder over all 128 codes,
+schematic), against a 1.73 mV mean step. Three series switches added about
+300 Ω more than the half-unit allowance at each end of the fine string. The
+coarse switches were widened to 64 fins, their PMOS devices changed to lvt to
+cut the leakage of off switches near ``vdd``, and the end resistors set to
+810 Ω.
+
+Coarse string loaded by the fine string
+---------------------------------------
+
+At ss the fine string current (0.55 µA) moved between coarse segments when the
+segment changed, which shifted the coarse nodes by 0.26 mV and left a 1.9 to
+2.1 mV boundary step. The coarse string was cut from 400 Ω to 200 Ω a segment,
+so the fine string now loads its segment by 0.5 %. The largest step in the DC
+sweep is now 1.81 mV at tt, 1.90 mV at ss and 1.83 mV at ff. This doubles the
+reference current to about 140 µA.
+
+Bias start-up stalls when cold
+------------------------------
+
+At ff, -40 °C the first bias cell aborted during the supply ramp with a
+timestep too small on ``ibias``. The bias lines had only gate capacitance. A
+100 fF capacitor on ``ibias`` and on the PMOS gate line fixed it, and the
+bias then settles within 180 ns of the end of a 200 ns ramp at every corner.
+
+Regulator could not pull the pass gate low
+------------------------------------------
+
+The first regulator used resistor loads and a gain stage from ``vdd``. With
+``vctl`` at 0.62 V it gave 0.583 V at tt, and 122 mV of dropout at 3 mA. The
+amplifier output cannot fall below its tail, which sits one input gate-source
+voltage under ``vctl``, so the gain stage never turned fully on. The input pair
+is now lvt (a lower tail), the loads are wide lvt devices in weak inversion,
+the gain stage copies the load current at balance, and a 400 kΩ resistor
+across the mirror sets the first-stage gain.
+
+Leakage floor at the slow corner
+--------------------------------
+
+With a 64-fin slvt gain stage, its 27 nA a fin of leakage at 125 °C reached
+the pass device through the 400:1 mirror, and ``vreg`` sat 29 mV above
+``vctl`` = 0.40 V at ss. The gain stage and its loads are now lvt
+(4.8 nA a fin), which leaves a floor of about 0.1 mA.
+
+Dropout over 45 mV at the slow corner
+-------------------------------------
+
+With 800 pass fins the regulator gave 66 mV of dropout at 3 mA, ss, 125 °C.
+The pass device now has 1600 fins and the gate diode 4 fins, with a 2:1
+mirror, so the balance current and the gate pole stay where they were.
+Dropout is 34.5 mV at ss with the amplifier driven to its limit.
+
+Timestep failure while c0 toggles
+---------------------------------
+
+With a 1 ns maximum step the supply testbench aborted with a timestep too
+small on node ``c0`` a few nanoseconds after the 560 MHz toggling began, under
+trap and gear alike and with 2 fF added on the node. A 0.1 ns maximum step
+runs through with trap integration.
+
+Window follows vdd (open)
+-------------------------
+
+``vhi`` and ``vlo`` are taken from a resistor divider on ``vdd``, so the
+window scales with the supply. At ss (0.665 V) the ladder spans 0.380 to
+0.589 V and at ff (0.735 V) 0.420 to 0.651 V, against 0.40 to 0.62 V at tt.
+The top of the window is lost at the corner where the ring is slowest. A
+supply-independent reference with a buffered ladder, or bands sized for the
+lower window at ss, would remove this.
+
+Step against the measured ring gain (open)
+------------------------------------------
+
+The ladder is linear in ``vreg``. The ring now spans about 2.0 from 0.40 V to
+0.62 V, with a gain near 5.2 /V at 0.40 V, so a 1.73 mV step moves it by about
+0.9 % there, above the 0.5 % limit. Even a ladder with equal frequency ratios
+per step would give 0.55 % over a span of 2.0 with 127 steps. Meeting 0.5 %
+needs a span per band under about 1.89 over the window, or an eighth bit.

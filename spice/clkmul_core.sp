@@ -1,0 +1,78 @@
+.subckt clkmul_core ref_in clk_out band0 band1 c0 c1 c2 c3 c4 c5 c6 inj_en s0 s1 ring_hold sel0 sel1
++ trim0 trim1 trim2 early t0 t1 t2 t3 t4 t5 t6 vready ref_clk ring_clk sd_clk mon_clk vdd vss
+
+* ring supply
+xbias vhi vlo ibias vdd vss bias
+xdac c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd vss dac_ladder
+xreg vctl ibias vreg vready vdd vss regulator
+
+* reference and injection
+xrx ref_in ref_inj ref_clk vdd vss ref_receiver
+xinj ref_inj inj_en s0 s1 band0 band1 up_n dn1 dn2 dn3 mark vreg vdd vss injector
+
+* ring and taps
+xring band0 band1 ring_hold up_n dn1 dn2 dn3
++ a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33 a34
++ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34
++ vreg vss ring35
+
+* output path
+xc5 a0 a7 a14 a21 a28 x5 vreg vss combiner_x5
+xc7 b0 b5 b10 b15 b20 b25 b30 x7 vreg vss combiner_x7
+xls5 x5 x5_shifted vreg vdd vss level_shift
+xls7 x7 x7_shifted vreg vdd vss level_shift
+xmux x5_shifted x7_shifted sel0 sel1 mux_out vdd vss mode_mux
+xout mux_out clk_out vdd vss out_buffer
+xpre clk_out mon_clk vdd vss prescaler
+
+* detector path
+xlsd a32 detector_tap vreg vdd vss level_shift
+xdiv detector_tap ring_clk ring_clk_n vdd vss tspc_div2
+xbbpd ring_clk mark ref_clk trim0 trim1 trim2 early vreg vdd vss bbpd
+
+* sigma-delta clock
+xlss a17 sd_clk vreg vdd vss level_shift
+
+* mode check and calibration taps
+* The sampler flops sit with the logic, outside this level, so loop decks run without them.
+xlst0 b0 t0 vreg vdd vss level_shift
+xlst1 b5 t1 vreg vdd vss level_shift
+xlst2 b10 t2 vreg vdd vss level_shift
+xlst3 b15 t3 vreg vdd vss level_shift
+xlst4 b20 t4 vreg vdd vss level_shift
+xlst5 b25 t5 vreg vdd vss level_shift
+xlst6 b30 t6 vreg vdd vss level_shift
+
+* wire loads
+cw_vhi vhi vss {0.15f*wire_scale*cap_scale}
+cw_vlo vlo vss {0.15f*wire_scale*cap_scale}
+cw_ibias ibias vss {0.15f*wire_scale*cap_scale}
+cw_vctl vctl vss {0.15f*wire_scale*cap_scale}
+cw_ref_inj ref_inj vss {0.15f*wire_scale*cap_scale}
+cw_up_n up_n vss {0.15f*wire_scale*cap_scale}
+cw_dn1 dn1 vss {0.15f*wire_scale*cap_scale}
+cw_dn2 dn2 vss {0.15f*wire_scale*cap_scale}
+cw_dn3 dn3 vss {0.15f*wire_scale*cap_scale}
+cw_mark mark vss {0.15f*wire_scale*cap_scale}
+cw_x5 x5 vss {0.15f*wire_scale*cap_scale}
+cw_x7 x7 vss {0.15f*wire_scale*cap_scale}
+cw_x5_shifted x5_shifted vss {0.15f*wire_scale*cap_scale}
+cw_x7_shifted x7_shifted vss {0.15f*wire_scale*cap_scale}
+cw_mux_out mux_out vss {0.15f*wire_scale*cap_scale}
+cw_detector_tap detector_tap vss {0.15f*wire_scale*cap_scale}
+cw_ring_clk_n ring_clk_n vss {0.15f*wire_scale*cap_scale}
+cw_a0 a0 vss {0.5f*wire_scale*cap_scale}
+cw_a7 a7 vss {0.5f*wire_scale*cap_scale}
+cw_a14 a14 vss {0.5f*wire_scale*cap_scale}
+cw_a21 a21 vss {0.5f*wire_scale*cap_scale}
+cw_a28 a28 vss {0.5f*wire_scale*cap_scale}
+cw_b0 b0 vss {0.5f*wire_scale*cap_scale}
+cw_b5 b5 vss {0.5f*wire_scale*cap_scale}
+cw_b10 b10 vss {0.5f*wire_scale*cap_scale}
+cw_b15 b15 vss {0.5f*wire_scale*cap_scale}
+cw_b20 b20 vss {0.5f*wire_scale*cap_scale}
+cw_b25 b25 vss {0.5f*wire_scale*cap_scale}
+cw_b30 b30 vss {0.5f*wire_scale*cap_scale}
+cw_a32 a32 vss {0.15f*wire_scale*cap_scale}
+cw_a17 a17 vss {0.15f*wire_scale*cap_scale}
+.ends

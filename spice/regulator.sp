@@ -1,0 +1,38 @@
+.subckt regulator vctl ibias vreg vready vdd vss
+
+* error amplifier
+Ntail tail ibias vss vss nmos_lvt l=40n nfin=4 $ twice the bias branch, about 12 uA
+Ninctl amp vctl tail vss nmos_lvt l=20n nfin=16 $ lvt lowers the tail, so the output can swing down
+Ninreg load vreg tail vss nmos_lvt l=20n nfin=16 $ matches the vctl input
+Nloaddiode load load vdd vdd pmos_lvt l=20n nfin=32 $ wide and subthreshold so the inputs stay saturated at vctl 0.62 V
+Nloadmirror amp load vdd vdd pmos_lvt l=20n nfin=32 $ matches the load diode
+rgain amp load {400k*res_scale}
+
+* gain stage and pass mirror
+Nstage mirror amp vdd vdd pmos_lvt l=20n nfin=32 $ copies the load current at balance, lvt keeps its leakage floor low when hot
+Nmirrordiode mirror mirror vss vss nmos_lvt l=20n nfin=2 $ mirror input
+Nmirror gate mirror vss vss nmos_lvt l=20n nfin=4 $ doubles the gain-stage current into the gate diode
+Ngatediode gate gate vdd vdd pmos_lvt l=20n nfin=4 $ pass ratio 400, about 2.4 mA at balance
+Npass vreg gate vdd vdd pmos_lvt l=20n nfin=1600 $ under 45 mV dropout at 3 mA, ss 125 C
+
+* decoupling
+cdecouple vreg vss {200p*cap_scale}
+
+* ready comparator
+Nreadytail ready_tail ibias vss vss nmos_lvt l=40n nfin=2 $ one bias branch
+Nreadyctl ready_diode vctl ready_tail vss nmos_slvt l=20n nfin=1 $ a quarter of the vreg side, trips about 45 mV below vctl
+Nreadyreg ready_out vreg ready_tail vss nmos_slvt l=20n nfin=4 $ skewed against the vctl side
+Nreadyload ready_diode ready_diode vdd vdd pmos_slvt l=20n nfin=4 $ subthreshold load for headroom at vctl 0.62 V
+Nreadymirror ready_out ready_diode vdd vdd pmos_slvt l=20n nfin=4 $ matches the load diode
+Nreadyinvn vready ready_out vss vss nmos_lvt l=20n nfin=2 $ restores a full vdd level
+Nreadyinvp vready ready_out vdd vdd pmos_lvt l=20n nfin=2 $ restores a full vdd level
+
+cw_tail tail vss {0.15f*wire_scale*cap_scale}
+cw_amp amp vss {0.15f*wire_scale*cap_scale}
+cw_load load vss {0.15f*wire_scale*cap_scale}
+cw_mirror mirror vss {0.15f*wire_scale*cap_scale}
+cw_gate gate vss {0.15f*wire_scale*cap_scale}
+cw_ready_tail ready_tail vss {0.15f*wire_scale*cap_scale}
+cw_ready_diode ready_diode vss {0.15f*wire_scale*cap_scale}
+cw_ready_out ready_out vss {0.15f*wire_scale*cap_scale}
+.ends
