@@ -139,6 +139,7 @@ Ctap_b34 b34 0 {1.5f*cap_scale}
 * the free run of each case gives the ring period and the unperturbed edges
 * error is the free n0 falling edge minus the reference crossing, shift is the moved edge two ring periods later
 * beta is the slope of shift against error, and the null is the error of zero shift
+* the two test edges sit 25 ps either side of 0.09 ring periods ahead of the free edge, near the null
 * 280 MHz reference, ring in band 01
 alterparam vreg_set=0.522
 alterparam b0_on=1
@@ -151,14 +152,14 @@ tran 2p 9n 0 10p uic
 meas tran free2 when v(xring.n0)=0.261 fall=2
 meas tran free3 when v(xring.n0)=0.261 fall=3
 meas tran free5 when v(xring.n0)=0.261 fall=5
-let period = free5 - free3
-let ring_mhz = 2e-6 / period
+let two_periods = free5 - free3
+let ring_mhz = 2e-6 / two_periods
 echo "ring_280_mhz = $&ring_mhz"
 set free3 = "$&free3"
 set free5 = "$&free5"
-set period = "$&period"
-let early = free3 - 0.045 * period + 25p
-let late = free3 - 0.045 * period - 25p
+set two_periods = "$&two_periods"
+let early = free3 - 0.045 * two_periods + 25p
+let late = free3 - 0.045 * two_periods - 25p
 set early = "$&early"
 set late = "$&late"
 alterparam enable=1
@@ -180,7 +181,7 @@ let error_early = ($free3 - $early - 10p) * 1e12
 let error_late = ($free3 - $late - 10p) * 1e12
 let beta = (($shift_early) - shift_late) / (error_late - error_early)
 let null = error_early + ($shift_early) / beta
-echo "x"
+echo "shift_early_s0_280 = $shift_early"
 echo "shift_late_s0_280 = $&shift_late"
 echo "beta_s0_280 = $&beta"
 echo "null_ps_s0_280 = $&null"
@@ -258,7 +259,7 @@ reset
 tran 2p 9n 0 10p uic
 meas tran stop3 when v(xring.n0)=0.261 fall=3
 meas tran stop5 when v(xring.n0)=0.261 fall=5
-let error_pct = 100 * ((stop5 - stop3) - $period) / $period
+let error_pct = 100 * ((stop5 - stop3) - $two_periods) / $two_periods
 echo "stopped_high_period_error_pct = $&error_pct"
 alterparam ref_level=0
 alterparam t_ref=50n
@@ -266,7 +267,7 @@ reset
 tran 2p 9n 0 10p uic
 meas tran stop3 when v(xring.n0)=0.261 fall=3
 meas tran stop5 when v(xring.n0)=0.261 fall=5
-let error_pct = 100 * ((stop5 - stop3) - $period) / $period
+let error_pct = 100 * ((stop5 - stop3) - $two_periods) / $two_periods
 echo "stopped_low_period_error_pct = $&error_pct"
 alterparam ref_level=0
 
@@ -282,14 +283,14 @@ tran 2p 12.5n 0 10p uic
 meas tran free2 when v(xring.n0)=0.2335 fall=2
 meas tran free3 when v(xring.n0)=0.2335 fall=3
 meas tran free5 when v(xring.n0)=0.2335 fall=5
-let period = free5 - free3
-let ring_mhz = 2e-6 / period
+let two_periods = free5 - free3
+let ring_mhz = 2e-6 / two_periods
 echo "ring_200_mhz = $&ring_mhz"
 set free3 = "$&free3"
 set free5 = "$&free5"
-set period = "$&period"
-let early = free3 - 0.045 * period + 25p
-let late = free3 - 0.045 * period - 25p
+set two_periods = "$&two_periods"
+let early = free3 - 0.045 * two_periods + 25p
+let late = free3 - 0.045 * two_periods - 25p
 set early = "$&early"
 set late = "$&late"
 alterparam enable=1

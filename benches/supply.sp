@@ -56,9 +56,8 @@ rdropout_control vdd dropout_control 10k
 xdropout dropout_control ibias dropout_vreg dropout_ready vdd_dropout 0 regulator
 rdropout_load dropout_vreg 0 207
 
-* a 1 Tohm shunt and a bias nodeset let the operating point converge at every code
+* a 1 Tohm shunt on every node lets the operating point converge at every code
 .options method=trap rshunt=1e12
-.nodeset v(ibias)=0.33
 
 .control
 set wr_singlescale
@@ -68,6 +67,8 @@ let supply = @vsupply[dc]
 let k = 0
 let levels = vector(128)
 let currents = vector(5)
+let extremes = vector(2)
+let extremes[1] = 1
 while k < 128
   let bit = 0
   while bit < 7
@@ -77,6 +78,15 @@ while k < 128
   end
   op
   let levels[k] = v(vreg)
+  if k gt 0
+    let step = levels[k] - levels[k-1]
+    if step gt extremes[0]
+      let extremes[0] = step
+    end
+    if step lt extremes[1]
+      let extremes[1] = step
+    end
+  end
   if k eq 64
     let currents[0] = 1e6*i(vsense_bias)
     let currents[1] = 1e6*i(vsense_ladder)
@@ -86,14 +96,8 @@ while k < 128
   end
   let k = k + 1
 end
-let steps = vector(127)
-let k = 0
-while k < 127
-  let steps[k] = levels[k+1] - levels[k]
-  let k = k + 1
-end
-let step_max_mv = 1e3*vecmax(steps)
-let step_min_mv = 1e3*vecmin(steps)
+let step_max_mv = 1e3*extremes[0]
+let step_min_mv = 1e3*extremes[1]
 let bias_ua = currents[0]
 let ladder_ua = currents[1]
 let regulator_ua = currents[2]

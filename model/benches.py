@@ -24,7 +24,7 @@ TUNING_VCTL = (0.40, 0.47, 0.54, 0.62)
 TUNING_STOP = 8.5e-9
 MAX_STEP = 5e-12
 BETA_CYCLES = 12
-INJECTION_STRENGTH = 1
+INJECTION_STRENGTH = 0
 TRACKING_GAIN = 1
 REFERENCE_EDGE = 20e-12
 REFERENCE_RESISTANCE = 100
@@ -34,6 +34,7 @@ LOOP_CYCLES = 16
 STEP_CYCLE = 6
 PHASE_STEP = 20e-12
 SPUR_CYCLES = 6
+RING_LOAD = 170e-6
 CORE_STOP = 14e-9
 CORE_SETTLE = 8e-9
 SIDE_LOADS = ("ref_clk", "sd_clk", "early", "ring_clk", "mon_clk", "vready", "t0", "t1", "t2", "t3", "t4", "t5", "t6")
@@ -43,8 +44,8 @@ LOGIC_OUTPUTS = ("band1", "band0", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "in
 CORE_PORTS = ("ref_in clk_out band0 band1 c0 c1 c2 c3 c4 c5 c6 inj_en s0 s1 ring_hold sel0 sel1 trim0 trim1 trim2 "
               "early t0 t1 t2 t3 t4 t5 t6 vready ref_clk ring_clk sd_clk mon_clk vdd 0")
 PRESET_PHASE_ERROR = 15e-12
-NULL_GUESS = 100e-12
-BETA_START_ERROR = 35e-12
+NULL_GUESS = 130e-12
+BETA_START_ERROR = 20e-12
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "singular matrix", "no convergence")
 
 
@@ -157,6 +158,18 @@ def ladder_levels(corner):
     return levels
 
 
+def regulator_levels(corner, vctls, load=RING_LOAD):
+    """DC vreg for each vctl, with the ring's mean current drawn from vreg."""
+    lines = [supply_chain(vctls[0]), f"iload vreg 0 {load:.4g}", ".control"]
+    for vctl in vctls:
+        lines += [f"alter vcontrol = {vctl:.6g}", "op", "let level = v(vreg)", "echo \"vreg $&level\""]
+    lines.append(".endc")
+    levels = echoed(spice(corner, "regulator", "\n".join(lines), levels=()), "vreg")
+    if len(levels) != len(vctls):
+        raise BenchError(f"regulator printed {len(levels)} levels, not {len(vctls)}")
+    return levels
+
+
 def filter_pole(corner):
     """Ladder filter pole from the 63 % time of a full-scale code step."""
     step, settle = 10e-9, 400e-9
@@ -177,30 +190,34 @@ def filter_pole(corner):
     return 1 / (2 * math.pi * (rise[0] - step))
 
 
-def ring_point(corner, band, vctl):
-    """Free-running ring frequency, mean vreg and supply current at one vctl."""
+def ring_point(corner, band, vctl, vreg_start):
+    """Free-running ring frequency, and the mean vreg over the same periods, at one vctl."""
+    name = f"tuning_b{band}_{vctl:.4f}"
     body = "\n".join([
         supply_chain(vctl),
         bits("band", band, 2, corner.vdd),
         f"xring band0 band1 0 vreg 0 0 0 {TAPS} vreg 0 ring35",
         tap_loads(),
-        ring_start(vctl) + f" v(vreg)={vctl:.6g}",
+        ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
         ".options method=trap",
         f".tran {MAX_STEP} {TUNING_STOP} 0 {MAX_STEP}",
-        f".meas tran first when v(xring.n0)={vctl / 2:.4g} fall=2",
-        f".meas tran last when v(xring.n0)={vctl / 2:.4g} fall=3",
-        f".meas tran vreg_mean avg v(vreg) from={TUNING_STOP / 3:.4e} to={TUNING_STOP:.4e}",
-        f".meas tran supply_mean avg i(vsupply) from={TUNING_STOP / 3:.4e} to={TUNING_STOP:.4e}",
+        ".control", "run", "wrdata waves.txt v(xring.n0) v(vreg) i(vsupply)", ".endc",
     ])
-    text = spice(corner, f"tuning_b{band}_{vctl:.3f}", body)
-    period = measured(text, "last") - measured(text, "first")
-    return {"band": band, "vctl": vctl, "frequency": 1 / period, "vreg": measured(text, "vreg_mean"),
-            "supply_current": -measured(text, "supply_mean"), "first_fall": measured(text, "first") - period}
+    spice(corner, name, body)
+    waves = measure.read_wrdata(corner.folder / name / "waves.txt", ("n0", "vreg", "supply"))
+    falls = measure.crossings(waves["time"], waves["n0"] - waves["vreg"] / 2, 0.0, "falling")
+    if falls.size < 4:
+        raise BenchError(f"the ring did not run at band {band}, vctl {vctl:.4f} V")
+    window = (waves["time"] >= falls[-3]) & (waves["time"] <= falls[-1])
+    return {"band": band, "vctl": vctl, "frequency": measure.frequency(falls[-3:]),
+            "vreg": float(np.mean(waves["vreg"][window])),
+            "supply_current": -float(np.mean(waves["supply"][window])),
+            "first_fall": float(falls[0]), "period": float(np.mean(np.diff(falls[-3:])))}
 
 
 def tuning(corner):
-    points = [ring_point(corner, band, vctl) for band in range(4) for vctl in TUNING_VCTL]
-    return points
+    starts = regulator_levels(corner, TUNING_VCTL)
+    return [ring_point(corner, band, vctl, start) for band in range(4) for vctl, start in zip(TUNING_VCTL, starts)]
 
 
 def static_controls(band, code, vdd):
@@ -248,7 +265,7 @@ def reference_source(edges, period, name="vreference", node="ref_source"):
     return f"{name} {node} 0 pwl({' '.join(points)})\nrreference {node} ref_in {REFERENCE_RESISTANCE}"
 
 
-def injection_errors(corner, band, vctl, reference_hz, first_fall, ring_hz, offset, strength=INJECTION_STRENGTH):
+def injection_errors(corner, band, vctl, vreg_start, reference_hz, first_fall, ring_hz, offset, strength=INJECTION_STRENGTH):
     """Reference edges and n0 falling edges of a ring injected over BETA_CYCLES cycles.
 
     The reference is placed so that the first injected edge sits ``offset``
@@ -271,7 +288,7 @@ def injection_errors(corner, band, vctl, reference_hz, first_fall, ring_hz, offs
         "cmark mark 0 {1f*cap_scale}",
         f"xring band0 band1 0 up_n dn1 dn2 dn3 {TAPS} vreg 0 ring35",
         tap_loads(),
-        ring_start(vctl) + f" v(vreg)={vctl:.6g}",
+        ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
         ".options method=trap",
         f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
         ".control",
@@ -340,18 +357,17 @@ def logic_interface(library, vdd):
     return "\n".join(lines)
 
 
-def transistor_loop(corner, parameters, levels, offset_of, injection, figures, log):
+def transistor_loop(corner, parameters, levels, injection, figures, log):
     """The whole transistor core at 280 MHz x14 from the model's presets."""
     reference_hz = 280e6
     period = 1 / reference_hz
     band, code, sd_state = int(figures["preset_band"]), int(figures["preset_code"]), int(figures["preset_sd_state"])
     vctl, vreg = preset_levels(levels, parameters["ladder_vreg"], code)
     measured_here = injection[reference_hz]
-    null = float(np.mean([injection_null(fit, measured_here["start"]["frequency"], reference_hz)
-                          for fit in measured_here["fits"]]))
+    null = measured_here["null"]
     ring_hz = measured_here["start"]["frequency"]
     first_fall = measured_here["start"]["first_fall"]
-    library = loop.build_logic(band, code, sd_state, TRACKING_GAIN)
+    library = loop.build_logic(band, code, sd_state, TRACKING_GAIN, INJECTION_STRENGTH)
     log(f"loop preset: band {band}, code {code}, sigma-delta {sd_state}, vctl {vctl:.5f} V, vreg {vreg:.5f} V,"
         f" null {1e12 * null:.1f} ps")
 
@@ -415,16 +431,12 @@ def measure_blocks(corner, log):
     """Parameters of the behavioural loop, measured on the corner's transistors."""
     started = time.time()
     levels = ladder_levels(corner)
-    log(f"ladder: {levels[0]:.4f} to {levels[-1]:.4f} V")
+    ladder_vreg = regulator_levels(corner, levels)
+    log(f"ladder: vctl {levels[0]:.4f} to {levels[-1]:.4f} V, vreg {ladder_vreg[0]:.4f} to {ladder_vreg[-1]:.4f} V")
     points = tuning(corner)
     for point in points:
         log(f"tuning band {point['band']} vctl {point['vctl']:.3f}: vreg {point['vreg']:.4f} V,"
             f" {point['frequency'] / 1e6:.2f} MHz, {1e6 * point['supply_current']:.0f} uA")
-
-    # regulator offset under ring load, from the tuning runs
-    offsets = [point["vreg"] - point["vctl"] for point in points]
-    offset_of = np.poly1d(np.polyfit([point["vctl"] for point in points], offsets, 1))
-    ladder_vreg = [level + float(offset_of(level)) for level in levels]
 
     parameters = json.loads(parameter_file.PLACEHOLDER_FILE.read_text())
     parameters["tuning"] = {f"band{band}": [[point["vreg"], point["frequency"]] for point in points if point["band"] == band]
@@ -433,7 +445,7 @@ def measure_blocks(corner, log):
     parameters["filter_pole_hz"] = filter_pole(corner)
     log(f"ladder filter pole {parameters['filter_pole_hz'] / 1e6:.2f} MHz")
 
-    # injection at both reference ends, after two tuning points near each ring target
+    # two tuning points near each ring target, then injection there
     injection = {}
     for reference_hz in (200e6, 280e6):
         target = 2 * reference_hz
@@ -441,40 +453,25 @@ def measure_blocks(corner, log):
             tuning_fit, _ = loop.fit_tuning(parameters, target=target)
             ladder_fit, _ = loop.fit_ladder(parameters)
             band, code = loop.target_setting(tuning_fit, ladder_fit, target)
-            vreg = float(loop.ladder_vreg(ladder_fit, code / 32))
-            vctl = vreg - float(offset_of(vreg))
-            start = ring_point(corner, band, vctl)
+            vctl, vreg = preset_levels(levels, ladder_vreg, code)
+            start = ring_point(corner, band, vctl, vreg)
             parameters["tuning"][f"band{band}"].append([start["vreg"], start["frequency"]])
             log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives"
                 f" {start['frequency'] / 1e6:.3f} MHz at vreg {start['vreg']:.5f} V")
-        fits = [injection_fit(*injection_errors(corner, band, vctl, reference_hz, start["first_fall"],
-                                                start["frequency"], BETA_START_ERROR), start["frequency"])]
-        beta = fits[0]["beta"]
-        injection[reference_hz] = {"band": band, "vctl": vctl, "beta": beta, "fits": fits, "start": start}
-        log(f"injection at {reference_hz / 1e6:.0f} MHz: beta {beta:.3f}, fixed point"
-            f" {1e12 * fits[0]['fixed_point']:.1f} ps, errors "
-            + " ".join(f"{1e12 * error:.1f}" for error in fits[0]["errors"]))
+        references, falls = injection_errors(corner, band, vctl, vreg, reference_hz, start["first_fall"],
+                                             start["frequency"], BETA_START_ERROR)
+        fit = injection_fit(references, falls, start["frequency"])
+        injection[reference_hz] = {"band": band, "vctl": vctl, "beta": fit["beta"], "fit": fit, "start": start,
+                                   "null": injection_null(fit, start["frequency"], reference_hz)}
+        log(f"injection at {reference_hz / 1e6:.0f} MHz: beta {fit['beta']:.3f}, null"
+            f" {1e12 * injection[reference_hz]['null']:.1f} ps, errors "
+            + " ".join(f"{1e12 * error:.1f}" for error in fit["errors"]))
     for mode in ("x10", "x14"):
         for reference_hz in (200e6, 280e6):
             parameters["beta"][mode][f"{reference_hz / 1e6:.0f}"] = [injection[reference_hz]["beta"]] * 4
-
-    # the whole core near 560 MHz, at two neighbouring whole codes, so the presets match its vreg load
-    tuning_fit, _ = loop.fit_tuning(parameters)
-    ladder_fit, _ = loop.fit_ladder(parameters)
-    band, code = loop.target_setting(tuning_fit, ladder_fit, 560e6)
-    probes = []
-    for whole in (code // 32, code // 32 + 1):
-        vctl = levels[whole]
-        probe = core_point(corner, band, whole, vctl + float(offset_of(vctl)), vctl)
-        probes.append(probe)
-        log(f"core at band {band} code {whole}: {probe['frequency'] / 1e6:.3f} MHz, vreg {probe['vreg']:.5f} V,"
-            f" vctl {probe['vctl']:.5f} V")
-    core_offset = float(np.mean([probe["vreg"] - probe["vctl"] for probe in probes]))
-    parameters["ladder_vreg"] = [level + core_offset for level in levels]
-    parameters["tuning"][f"band{band}"] += [[probe["vreg"], probe["frequency"]] for probe in probes]
     parameter_file.validate(parameters)
     log(f"block measurements took {time.time() - started:.0f} s")
-    return parameters, injection, levels, offset_of
+    return parameters, injection, levels
 
 
 def model_figures(corner, parameters, log):
@@ -505,7 +502,7 @@ def main(argv=None):
             print(text, file=notes, flush=True)
             print(f"# {text}", flush=True)
 
-        parameters, injection, levels, offset_of = measure_blocks(corner, log)
+        parameters, injection, levels = measure_blocks(corner, log)
         (corner.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
         figures = model_figures(corner, parameters, log)
         results = {
@@ -518,7 +515,7 @@ def main(argv=None):
             "model_recovery_constant_ns": figures["recovery_constant_ns"],
         }
         if arguments.bench == "loop":
-            results.update(transistor_loop(corner, parameters, levels, offset_of, injection, figures, log))
+            results.update(transistor_loop(corner, parameters, levels, injection, figures, log))
     except (BenchError, loop.ModelError, measure.WaveformError, parameter_file.ParameterError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -160,11 +160,11 @@ def compile_verilog_a():
     return paths
 
 
-def build_logic(band, code, sd_state, gain):
+def build_logic(band, code, sd_state, gain, strength=1):
     """Verilator model of the loop logic with its preset, through mk/logic.mk."""
-    tag = f"b{band}_c{code}_s{sd_state}_g{gain}"
+    tag = f"b{band}_c{code}_s{sd_state}_g{gain}_i{strength}"
     library = BUILD / "logic" / tag / "loop_logic.so"
-    preset = f"-GBAND={band} -GCODE={code} -GSD_STATE={sd_state} -GGAIN={gain}"
+    preset = f"-GBAND={band} -GCODE={code} -GSD_STATE={sd_state} -GGAIN={gain} -GINJ_STRENGTH={strength}"
     result = subprocess.run(
         ["make", "-f", "mk/logic.mk", "logic", f"LOGIC_SO={library}", f"LOGIC_PRESET={preset}"],
         cwd=ROOT, capture_output=True, text=True)

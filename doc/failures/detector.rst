@@ -67,13 +67,25 @@ decide at the same instant as one whose input falls through it, so the zero
 moved with the divider start state. The detector bench gave the zero 12.5 ps
 after the strobe in state 0 and 8.9 ps in state 1 at tt, and 17.1 ps and
 10.4 ps at ss, with the sweep resolving each to about 3 to 6 ps. The samplers
-now compare ``div`` with its own complement from a balanced inverter, so the
-two states meet mirror images of one sense amplifier.
+now compare ``div`` with its own complement from an inverter, so the two
+states meet mirror images of one sense amplifier.
+
+The shift has not gone, and at tt it changed sign. With the complement, the
+detector bench at tt puts the zero between 3.1 and 6.4 ps after the strobe in
+state 0 and between 8.0 and 10.3 ps in state 1, about 4 ps apart. At ss the two
+brackets are -0.5 to 8.3 ps and 8.4 to 11.4 ps. At ff both states change sign
+between 3.3 and 6.3 ps, so there the shift is within the 3 ps resolution of
+the sweep. The complement inverter and
+the sense amplifier see a rising ``div`` on one side and a falling one on the
+other, so their rise and fall mismatch still moves the zero. Tuning the
+inverter ratio, or taking ``q`` and ``qb`` from the divider as a true
+differential input, is the next step. The ``div`` port carries one signal
+only, so the second option changes the port list.
 
 Sense amplifier aperture
 ------------------------
 
-The decision changes sign about 10 ps after the strobe crosses half supply,
+The decision changes sign 4 to 10 ps after the strobe crosses half supply,
 not at the crossing, because the StrongARM still integrates its input while it
 regenerates. The offset is common to both divider states and is absorbed by
 the trim at one corner, but its spread over corners adds directly to the zero

@@ -29,6 +29,23 @@ overlap gains from this (49 % at the least), but the steepest gain is about
 step that the ladder must give. This is open. The ladder can narrow its range
 per band, or the ring can run from a partly fixed current.
 
+Injection strength between settings
+-----------------------------------
+
+At tt, 280 MHz (ring in band 01 at 0.522 V), one finger unit gives β = 0.270
+and two units give 0.427, so only the weakest setting falls inside 0.268 to
+0.357, at its lower edge, and no setting sits in the middle of the window. The
+unit is too coarse by about a factor of 1.5. The fingers do not yet follow the
+band (``band0`` and ``band1`` are unused in the injector), so the spread of β
+over bands is not yet controlled.
+
+At 200 MHz (ring in band 10 at 0.467 V) both test edges of the injector bench
+fell on the late side of the null for every setting, so the two-point slopes
+(0.04, 0.27, 0.48 and 0.62 for one to four units) are not β at the null. With one
+unit the advance saturates near 16 ps. The test edges are placed
+at a fixed fraction of the ring period and must be moved closer to the null at
+the low end of the range.
+
 Operating point with the ring preset
 ------------------------------------
 
@@ -44,8 +61,14 @@ At the default tolerance, and again at ``reltol=1e-4``, trap stopped on
 ``vreg`` with a timestep too small when the hold pulse met an early ring edge
 (tt, 280 MHz, one finger unit). A 0.1 Ω resistor in series with the bench's
 100 pF decoupling capacitor cured that case, but trap still stopped once three
-or four finger units fired. The injector bench runs with gear, and the ring
-and restart benches keep trap.
+or four finger units fired. The injector bench runs with gear.
+
+The ring bench stops the same way at ff, -40 °C on its step of ``vreg`` from
+0.40 V to 0.62 V, in every band. A 1 ns step with the series resistor failed
+with trap and with gear alike, so the 0.62 V points at ff, -40 °C are missing
+and ``fmax_mhz`` and ``band_overlap_pct`` are not measured there. This is
+open. Separate runs at 0.62 V, started at that supply, are the next thing to
+try.
 
 Ring restart bench at ff, -40 °C
 --------------------------------

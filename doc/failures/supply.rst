@@ -84,3 +84,13 @@ The ladder is linear in ``vreg``. The ring now spans about 2.0 from 0.40 V to
 0.9 % there, above the 0.5 % limit. Even a ladder with equal frequency ratios
 per step would give 0.55 % over a span of 2.0 with 127 steps. Meeting 0.5 %
 needs a span per band under about 1.89 over the window, or an eighth bit.
+
+Operating point fails at one code (open)
+----------------------------------------
+
+In the code sweep of the supply testbench the operating point at one code
+(101 at tt, one near 96 at ff) fails gmin and source stepping and returns a
+false solution, which spoils ``step_max_mv`` and ``step_min_mv`` at those
+corners. The same code solves when it is run alone. A fresh circuit for every
+code and a nodeset on ``ibias``, ``vreg`` and ``vctl`` did not cure it. Until
+it is fixed, the step figures of those corners are not valid.
