@@ -2,14 +2,34 @@ ring oscillator bands over the regulated supply
 
 .include spice/ring35.sp
 
-.param vlow=0.40 vhigh=0.62 b0_on=0 b1_on=0 t_step=15n
+.param code_on=0 b0_on=0 b1_on=0
 
 * supplies
-* vreg comes from a stiff source through 1 ohm and 100 pF until the bias, ladder and regulator are in this deck
 vdd vdd 0 {vdd}
-vsource vsource 0 pwl(0 {vlow} {t_step} {vlow} {t_step+0.3n} {vhigh})
-rsource vsource vreg 1
-cdecouple vreg 0 100p
+
+* supply chain
+xbias vhi vlo ibias vdd 0 bias
+xdac c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder
+xreg vctl ibias vreg vready vdd 0 regulator
+cw_vhi vhi 0 {0.15f*wire_scale*cap_scale}
+cw_vlo vlo 0 {0.15f*wire_scale*cap_scale}
+cw_ibias ibias 0 {0.15f*wire_scale*cap_scale}
+cw_vctl vctl 0 {0.15f*wire_scale*cap_scale}
+
+* the preset ring draws only leakage, and the regulator cannot pull vreg down
+* against the hot pass-device leakage, so this current stands in for the running
+* ring at the operating point and is gone before the first edge
+iring vreg 0 pwl(0 0.25m 0.2n 0)
+
+* dac code from the logic, all bits switched together for codes 0 and 127
+vcode code_drive 0 {code_on*vdd}
+rcode0 code_drive c0 2k
+rcode1 code_drive c1 2k
+rcode2 code_drive c2 2k
+rcode3 code_drive c3 2k
+rcode4 code_drive c4 2k
+rcode5 code_drive c5 2k
+rcode6 code_drive c6 2k
 
 * band select
 vband0 band0_drive 0 {b0_on*vdd}
@@ -108,73 +128,95 @@ Ctap_b34 b34 0 {1.5f*cap_scale}
 
 .control
 
-* each run moves vreg from 0.40 V to 0.62 V after three periods at the slowest corner
+* each point starts from the operating point of the supply chain with the ring preset
+* fall 2 to fall 3 of n0 is one period, and band 11 at code 0 falls the third time near 11.7 ns at ss, -40 C
+* the highest code runs with a 3 ps step because trap stops on vhi at ff, -40 C with 10 ps
 
 * band 00
 alterparam b0_on=0
 alterparam b1_on=0
-alterparam t_step=9.5n
+alterparam code_on=0
 reset
-tran 2p 17.5n 0 10p
-meas tran low_first when v(xring.n0)=0.20 fall=2
-meas tran low_second when v(xring.n0)=0.20 fall=3
-meas tran high_first when v(xring.n0)=0.31 fall=1 td=11.5n
-meas tran high_second when v(xring.n0)=0.31 fall=2 td=11.5n
-let f00_low = 1e-6 / (low_second - low_first)
-let f00_high = 1e-6 / (high_second - high_first)
+tran 2p 8n 0 10p
+meas tran first when v(xring.n0)=0.2 fall=2
+meas tran second when v(xring.n0)=0.2 fall=3
+let f00_low = 1e-6 / (second - first)
 echo "band00_low_mhz = $&f00_low"
 set f00_low = "$&f00_low"
+alterparam b0_on=0
+alterparam b1_on=0
+alterparam code_on=1
+reset
+tran 2p 5n 0 3p
+meas tran first when v(xring.n0)=0.31 fall=2
+meas tran second when v(xring.n0)=0.31 fall=3
+let f00_high = 1e-6 / (second - first)
 echo "band00_high_mhz = $&f00_high"
 set f00_high = "$&f00_high"
 
 * band 01
 alterparam b0_on=1
 alterparam b1_on=0
-alterparam t_step=11.5n
+alterparam code_on=0
 reset
-tran 2p 19.5n 0 10p
-meas tran low_first when v(xring.n0)=0.20 fall=2
-meas tran low_second when v(xring.n0)=0.20 fall=3
-meas tran high_first when v(xring.n0)=0.31 fall=1 td=13.5n
-meas tran high_second when v(xring.n0)=0.31 fall=2 td=13.5n
-let f01_low = 1e-6 / (low_second - low_first)
-let f01_high = 1e-6 / (high_second - high_first)
+tran 2p 9.5n 0 10p
+meas tran first when v(xring.n0)=0.2 fall=2
+meas tran second when v(xring.n0)=0.2 fall=3
+let f01_low = 1e-6 / (second - first)
 echo "band01_low_mhz = $&f01_low"
 set f01_low = "$&f01_low"
+alterparam b0_on=1
+alterparam b1_on=0
+alterparam code_on=1
+reset
+tran 2p 5.5n 0 3p
+meas tran first when v(xring.n0)=0.31 fall=2
+meas tran second when v(xring.n0)=0.31 fall=3
+let f01_high = 1e-6 / (second - first)
 echo "band01_high_mhz = $&f01_high"
 set f01_high = "$&f01_high"
 
 * band 10
 alterparam b0_on=0
 alterparam b1_on=1
-alterparam t_step=13.5n
+alterparam code_on=0
 reset
-tran 2p 21.5n 0 10p
-meas tran low_first when v(xring.n0)=0.20 fall=2
-meas tran low_second when v(xring.n0)=0.20 fall=3
-meas tran high_first when v(xring.n0)=0.31 fall=1 td=15.5n
-meas tran high_second when v(xring.n0)=0.31 fall=2 td=15.5n
-let f10_low = 1e-6 / (low_second - low_first)
-let f10_high = 1e-6 / (high_second - high_first)
+tran 2p 11n 0 10p
+meas tran first when v(xring.n0)=0.2 fall=2
+meas tran second when v(xring.n0)=0.2 fall=3
+let f10_low = 1e-6 / (second - first)
 echo "band10_low_mhz = $&f10_low"
 set f10_low = "$&f10_low"
+alterparam b0_on=0
+alterparam b1_on=1
+alterparam code_on=1
+reset
+tran 2p 6n 0 3p
+meas tran first when v(xring.n0)=0.31 fall=2
+meas tran second when v(xring.n0)=0.31 fall=3
+let f10_high = 1e-6 / (second - first)
 echo "band10_high_mhz = $&f10_high"
 set f10_high = "$&f10_high"
 
 * band 11
 alterparam b0_on=1
 alterparam b1_on=1
-alterparam t_step=15.5n
+alterparam code_on=0
 reset
-tran 2p 23.5n 0 10p
-meas tran low_first when v(xring.n0)=0.20 fall=2
-meas tran low_second when v(xring.n0)=0.20 fall=3
-meas tran high_first when v(xring.n0)=0.31 fall=1 td=17.5n
-meas tran high_second when v(xring.n0)=0.31 fall=2 td=17.5n
-let f11_low = 1e-6 / (low_second - low_first)
-let f11_high = 1e-6 / (high_second - high_first)
+tran 2p 13n 0 10p
+meas tran first when v(xring.n0)=0.2 fall=2
+meas tran second when v(xring.n0)=0.2 fall=3
+let f11_low = 1e-6 / (second - first)
 echo "band11_low_mhz = $&f11_low"
 set f11_low = "$&f11_low"
+alterparam b0_on=1
+alterparam b1_on=1
+alterparam code_on=1
+reset
+tran 2p 7n 0 3p
+meas tran first when v(xring.n0)=0.31 fall=2
+meas tran second when v(xring.n0)=0.31 fall=3
+let f11_high = 1e-6 / (second - first)
 echo "band11_high_mhz = $&f11_high"
 set f11_high = "$&f11_high"
 

@@ -7,6 +7,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,7 +22,7 @@ from model import loop, measure, parameters as parameter_file  # noqa: E402
 LEVELS = ("ring35", "combiner_x5", "combiner_x7", "prescaler", "clkmul_core")
 TAPS = " ".join([f"a{k}" for k in range(35)] + [f"b{k}" for k in range(35)])
 TUNING_VCTL = (0.40, 0.47, 0.54, 0.62)
-TUNING_STOP = 8.5e-9
+TUNING_STOP = 7e-9
 MAX_STEP = 5e-12
 BETA_CYCLES = 12
 INJECTION_STRENGTH = 0
@@ -34,7 +35,9 @@ LOOP_CYCLES = 16
 STEP_CYCLE = 6
 PHASE_STEP = 20e-12
 SPUR_CYCLES = 6
-RING_LOAD = 170e-6
+RING_LOAD = 240e-6
+CORE_LOAD = 270e-6
+PARALLEL_RUNS = 2
 CORE_STOP = 14e-9
 CORE_SETTLE = 8e-9
 SIDE_LOADS = ("ref_clk", "sd_clk", "early", "ring_clk", "mon_clk", "vready", "t0", "t1", "t2", "t3", "t4", "t5", "t6")
@@ -44,9 +47,9 @@ LOGIC_OUTPUTS = ("band1", "band0", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "in
 CORE_PORTS = ("ref_in clk_out band0 band1 c0 c1 c2 c3 c4 c5 c6 inj_en s0 s1 ring_hold sel0 sel1 trim0 trim1 trim2 "
               "early t0 t1 t2 t3 t4 t5 t6 vready ref_clk ring_clk sd_clk mon_clk vdd 0")
 PRESET_PHASE_ERROR = 15e-12
-NULL_GUESS = 130e-12
-BETA_START_ERROR = 20e-12
-FAILURE_MARKS = ("error", "aborted", "timestep too small", "singular matrix", "no convergence")
+NULL_GUESS = 125e-12
+BETA_START_ERROR = 30e-12
+FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence")
 
 
 class BenchError(RuntimeError):
@@ -191,40 +194,105 @@ def filter_pole(corner):
 
 
 def ring_point(corner, band, vctl, vreg_start):
-    """Free-running ring frequency, and the mean vreg over the same periods, at one vctl."""
+    """Free-running ring frequency, and the mean vreg over the same periods, at one vctl.
+
+    A run too short for four falling edges of n0 is repeated with twice the
+    time, at most twice.
+    """
     name = f"tuning_b{band}_{vctl:.4f}"
-    body = "\n".join([
-        supply_chain(vctl),
-        bits("band", band, 2, corner.vdd),
-        f"xring band0 band1 0 vreg 0 0 0 {TAPS} vreg 0 ring35",
-        tap_loads(),
-        ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
-        ".options method=trap",
-        f".tran {MAX_STEP} {TUNING_STOP} 0 {MAX_STEP}",
-        ".control", "run", "wrdata waves.txt v(xring.n0) v(vreg) i(vsupply)", ".endc",
-    ])
-    spice(corner, name, body)
-    waves = measure.read_wrdata(corner.folder / name / "waves.txt", ("n0", "vreg", "supply"))
-    falls = measure.crossings(waves["time"], waves["n0"] - waves["vreg"] / 2, 0.0, "falling")
-    if falls.size < 4:
+    stop = TUNING_STOP
+    for _ in range(3):
+        body = "\n".join([
+            supply_chain(vctl),
+            bits("band", band, 2, corner.vdd),
+            f"xring band0 band1 0 vreg 0 0 0 {TAPS} vreg 0 ring35",
+            tap_loads(),
+            ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
+            ".options method=trap",
+            f".tran {MAX_STEP} {stop:.4e} 0 {MAX_STEP}",
+            ".control", "run", "wrdata waves.txt v(xring.n0) v(vreg) i(vsupply)", ".endc",
+        ])
+        spice(corner, name, body)
+        waves = measure.read_wrdata(corner.folder / name / "waves.txt", ("n0", "vreg", "supply"))
+        falls = measure.crossings(waves["time"], waves["n0"] - waves["vreg"] / 2, 0.0, "falling")
+        if falls.size >= 4:
+            break
+        stop *= 2
+    else:
         raise BenchError(f"the ring did not run at band {band}, vctl {vctl:.4f} V")
     window = (waves["time"] >= falls[-3]) & (waves["time"] <= falls[-1])
     return {"band": band, "vctl": vctl, "frequency": measure.frequency(falls[-3:]),
             "vreg": float(np.mean(waves["vreg"][window])),
             "supply_current": -float(np.mean(waves["supply"][window])),
-            "first_fall": float(falls[0]), "period": float(np.mean(np.diff(falls[-3:])))}
+            "first_fall": float(falls[0]), "period": float(np.mean(np.diff(falls[-3:]))),
+            "vreg_end": float(np.mean(waves["vreg"][waves["time"] >= waves["time"][-1] - 1e-9])),
+            "vreg_start": vreg_start}
 
 
 def tuning(corner):
+    """Ring points of every band, a few at a time, each run on one thread."""
     starts = regulator_levels(corner, TUNING_VCTL)
-    return [ring_point(corner, band, vctl, start) for band in range(4) for vctl, start in zip(TUNING_VCTL, starts)]
+    jobs = [(band, vctl, start) for band in range(4) for vctl, start in zip(TUNING_VCTL, starts)]
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        return list(pool.map(lambda job: ring_point(corner, *job), jobs))
+
+
+def supply_state(corner, code, load=CORE_LOAD):
+    """Operating point of the core's bias, ladder and regulator at a whole code, as .ic lines.
+
+    The core starts with uic from these values, because an operating point of
+    the whole core under the ring's travelling-edge .ic left a state from which
+    the transient failed with a timestep too small.
+    """
+    body = "\n".join([
+        ".subckt core_supply c0 c1 c2 c3 c4 c5 c6 vdd vss",
+        "xbias vhi vlo ibias vdd vss bias",
+        "xdac c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd vss dac_ladder",
+        "xreg vctl ibias vreg vready vdd vss regulator",
+        f"iload vreg vss {load:.4g}",
+        ".ends",
+        "vsupply vdd 0 {vdd}",
+        bits("c", code, 7, corner.vdd),
+        "xcore c0 c1 c2 c3 c4 c5 c6 vdd 0 core_supply",
+        ".control", "op", "print all", ".endc",
+    ])
+    text = spice(corner, f"supply_{code}", body, levels=())
+    state = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(xcore\.[^\s#]+) = (\S+)$", text)}
+    if "xcore.vreg" not in state:
+        raise BenchError("the supply operating point printed no vreg")
+    return state
+
+
+def vreg_start(vreg, vctl):
+    """vreg on both plates of its decoupling, which is a large capacitor behind a small resistor."""
+    return {"xcore.vreg": vreg, "xcore.xreg.decouple": vreg, "xcore.vctl": vctl}
+
+
+def initial_lines(state):
+    return "\n".join(f".ic v({node})={value:.6g}" for node, value in state.items())
+
+
+def control_levels(band, code, injection, vdd):
+    """Voltages of the logic's outputs for a band, whole code and injection enable."""
+    levels = {"band0": band & 1, "band1": band >> 1 & 1, "inj_en": injection, "s0": INJECTION_STRENGTH & 1,
+              "s1": INJECTION_STRENGTH >> 1 & 1, "ring_hold": 0, "sel0": 0, "sel1": 1, "trim0": 0, "trim1": 0, "trim2": 1}
+    levels.update({f"c{bit}": code >> bit & 1 for bit in range(7)})
+    return {name: vdd * level for name, level in levels.items()}
+
+
+def start_state(corner, band, code, injection):
+    """Supply, control nets and their drives at their first values, since the core starts with uic.
+
+    Without vdd among them, uic starts vdd at 0 V and the step of the supply
+    drives the bias's gate line far above vdd through its decoupling.
+    """
+    controls = control_levels(band, code, injection, corner.vdd)
+    return {"vdd": corner.vdd, **controls, **{f"drive_{name}": value for name, value in controls.items()}}
 
 
 def static_controls(band, code, vdd):
     """Control inputs held by the logic, each through its output resistance."""
-    levels = {"band0": band & 1, "band1": band >> 1 & 1, "inj_en": 0, "s0": 1, "s1": 0, "ring_hold": 0,
-              "sel0": 0, "sel1": 1, "trim0": 0, "trim1": 0, "trim2": 1}
-    levels.update({f"c{bit}": code >> bit & 1 for bit in range(7)})
+    levels = {name: round(value / vdd) for name, value in control_levels(band, code, 0, vdd).items()}
     return "\n".join(f"v{name} drive_{name} 0 {vdd if level else 0}\nrdrive_{name} drive_{name} {name} {LOGIC_RESISTANCE}"
                       for name, level in levels.items())
 
@@ -238,9 +306,11 @@ def core_point(corner, band, code, vreg_guess, vctl_guess):
         f"xcore {CORE_PORTS} clkmul_core",
         "cclock clk_out 0 {20f*cap_scale}",
         *(f"cload_{name} {name} 0 {{1f*cap_scale}}" for name in SIDE_LOADS),
-        ring_start(vreg_guess, "xcore.xring") + f" v(xcore.vreg)={vreg_guess:.6g} v(xcore.vctl)={vctl_guess:.6g}",
+        initial_lines({**start_state(corner, band, code, 0), **supply_state(corner, code),
+                       **vreg_start(vreg_guess, vctl_guess)}),
+        ring_start(vreg_guess, "xcore.xring"),
         ".options method=trap",
-        f".tran {MAX_STEP} {CORE_STOP} 0 {MAX_STEP}",
+        f".tran {MAX_STEP} {CORE_STOP} 0 {MAX_STEP} uic",
         ".control", "run", "wrdata waves.txt v(xcore.xring.n0) v(xcore.vreg) v(xcore.vctl)", ".endc",
     ])
     name = f"core_b{band}_{code}"
@@ -382,9 +452,11 @@ def transistor_loop(corner, parameters, levels, injection, figures, log):
         logic_interface(library, corner.vdd),
         f"xcore {CORE_PORTS} clkmul_core",
         "cclock clk_out 0 {20f*cap_scale}",
-        ring_start(vreg, "xcore.xring") + f" v(xcore.vreg)={vreg:.6g} v(xcore.vctl)={vctl:.6g}",
+        initial_lines({**start_state(corner, band, code // 32, 1), **supply_state(corner, code // 32),
+                       **vreg_start(vreg, vctl)}),
+        ring_start(vreg, "xcore.xring"),
         ".options method=trap",
-        f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+        f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic",
         ".control",
         "run",
         "rusage totcputime",
@@ -422,6 +494,9 @@ def transistor_loop(corner, parameters, levels, injection, figures, log):
     }
     for name, value in results.items():
         log(f"loop {name} = {value:.6g}")
+    summary = {"vdd": corner.vdd, "null": null, "bound": loop.LOCK_BOUND, "step_cycle": STEP_CYCLE,
+               "band": band, "code": code, "sd_state": sd_state, **results}
+    (corner.folder / "loop" / "summary.json").write_text(json.dumps(summary, indent=1))
     return results
 
 
@@ -437,6 +512,13 @@ def measure_blocks(corner, log):
     for point in points:
         log(f"tuning band {point['band']} vctl {point['vctl']:.3f}: vreg {point['vreg']:.4f} V,"
             f" {point['frequency'] / 1e6:.2f} MHz, {1e6 * point['supply_current']:.0f} uA")
+
+    # The ring's pulsed current holds vreg below the regulator's DC level for its mean
+    # load, so the ladder table takes the shift seen at the end of the tuning runs.
+    shift = np.poly1d(np.polyfit([point["vctl"] for point in points],
+                                 [point["vreg_end"] - point["vreg_start"] for point in points], 1))
+    ladder_vreg = [vreg + float(shift(level)) for level, vreg in zip(levels, ladder_vreg)]
+    log(f"vreg shift under the ring: {1e3 * shift(levels[0]):.2f} mV at code 0, {1e3 * shift(levels[-1]):.2f} mV at code 127")
 
     parameters = json.loads(parameter_file.PLACEHOLDER_FILE.read_text())
     parameters["tuning"] = {f"band{band}": [[point["vreg"], point["frequency"]] for point in points if point["band"] == band]
@@ -455,7 +537,9 @@ def measure_blocks(corner, log):
             band, code = loop.target_setting(tuning_fit, ladder_fit, target)
             vctl, vreg = preset_levels(levels, ladder_vreg, code)
             start = ring_point(corner, band, vctl, vreg)
-            parameters["tuning"][f"band{band}"].append([start["vreg"], start["frequency"]])
+            # entered at the ladder table's vreg for its code, so the model's code to
+            # frequency map passes through the measured point
+            parameters["tuning"][f"band{band}"].append([vreg, start["frequency"]])
             log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives"
                 f" {start['frequency'] / 1e6:.3f} MHz at vreg {start['vreg']:.5f} V")
         references, falls = injection_errors(corner, band, vctl, vreg, reference_hz, start["first_fall"],

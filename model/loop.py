@@ -507,6 +507,12 @@ def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False):
                      phase_step=(step_time, PHASE_STEP), **settings)
     frequency = simulate("frequency_step", parameters, stop=stop,
                          frequency_step=(step_time, FREQUENCY_STEP), **settings)
+    # the baseline run starts from the lock run's preset and tracks on, so its end is
+    # the settled state that presets the transistor loop
+    settled = settled_preset(baseline)
+    figures["preset_code"] = settled["code"]
+    figures["preset_sd_state"] = settled["sd_state"]
+    figures["preset_error_pct"] = 100 * settled["error"]
     recovery = recovery_figures(phase, baseline, step_time, PHASE_STEP)
     after_step = lock_figures(phase, stop)
     figures["step_locked"] = after_step["locked"]

@@ -16,7 +16,8 @@ Ngatediode gate gate vdd vdd pmos_lvt l=20n nfin=4 $ pass ratio 400, about 2.4 m
 Npass vreg gate vdd vdd pmos_lvt l=20n nfin=1600 $ under 45 mV dropout at 3 mA, ss 125 C
 
 * decoupling
-cdecouple vreg vss {200p*cap_scale}
+rdecouple vreg decouple {0.2*res_scale} $ series resistance of the spread decoupling array
+cdecouple decouple vss {200p*cap_scale}
 
 * ready comparator
 Nreadytail ready_tail ibias vss vss nmos_lvt l=40n nfin=2 $ one bias branch

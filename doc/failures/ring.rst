@@ -76,3 +76,43 @@ Ring restart bench at ff, -40 °C
 The operating point under the mode preset failed at ff, -40 °C (gmin and
 source stepping), while ss at both temperatures converged. The restart bench
 now starts with ``uic``, with ``vreg`` preset with the ring nodes.
+
+Timestep failure on the ladder top
+----------------------------------
+
+With ``vreg`` supplied by ``bias``, ``dac_ladder`` and ``regulator`` (each
+point starting from the operating point of the chain at its own code), the
+ring bench at ff, -40 °C stopped with a timestep too small on ``vhi`` at 80 to
+120 ps into bands 00, 01 and 10 at code 127, with a 10 ps maximum step. Code
+0 ran in every band. The node ``vhi`` holds little more than its wire load and
+the diffusion of the 64-fin segment switches between resistors of a few
+hundred ohms, and trap most likely could not settle it once the fast ring
+edges set the step.
+The points at code 127 now run with a 3 ps maximum step. In a scratch copy of
+the bench (band 00, code 127, ff, -40 °C) this gave 1242.5 MHz against
+1248.5 MHz with a 1 ps step, so the coarser step reads about 0.5 % low.
+
+The supply step of the earlier bench is gone with this change, so the stop
+on ``vreg`` at ff, -40 °C no longer occurs.
+
+Lowest frequency above 400 MHz at ff
+------------------------------------
+
+On the supply chain, ``fmin_mhz`` at ff was 415.4 MHz at -40 °C and
+448.0 MHz at 125 °C, against at most 400 MHz. The ladder ends come from the
+resistor divider in ``bias``, so they follow ``vdd``. At ff (0.735 V) code 0
+gives ``vctl`` = 0.420 V and code 127 gives 0.651 V, where the ring was sized
+for 0.40 V to 0.62 V. At ss (0.665 V) the window moves down to about 0.38 V
+to 0.59 V in the same way.
+
+At ff, 125 °C the operating point also put ``vreg`` at 0.445 V for a
+``vctl`` of 0.420 V, because the preset ring draws only leakage and the
+regulator cannot sink the leakage of its pass device. The bench now loads
+``vreg`` with 0.25 mA at the operating point only (``iring``), released
+within 0.2 ns. The 448.0 MHz above was measured before that load was added
+and reads high. With the load in place, ss at 125 °C still starts with
+``vreg`` at 0.412 V for a ``vctl`` of 0.380 V (0.387 V at -40 °C), so the
+regulator does not follow ``vctl`` at the bottom of the window when hot.
+
+This is open. The ladder ends need a reference that does not scale with
+``vdd``, or the lowest band must reach below 400 MHz at 0.42 V.
