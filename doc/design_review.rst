@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and again by a second reading of the plan against the specification. Each fault below was shown with a failing case. The fix is carried in the design, and the last column names the run or test that covers it, or the part that will. A row marked *open* has no covering run yet.
+The plan was reviewed before any circuit was designed, and again by a second reading of the plan against the specification. Each fault below was shown with a failing case. The fix is carried in the design, and the last column names the run or test that covers it, or the part that will. A finding marked open has no covering run yet, and one marked partly has runs that cover only what they name.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - The injection bandwidth grows with beta times the reference frequency. With beta free between 0.31 and 0.45 at every reference, the sampled loop gives 11.9 MHz at 200 MHz and 27.5 MHz at 280 MHz, so one bound is missed whatever the definition.
      - Blocks ``injection_bw_high`` or ``injection_bw_low``
      - The bandwidth is the -3 dB frequency of beta/(1-(1-beta)z^-1) at the reference rate. Beta is held to 0.268 to 0.357 for one setting. Injector fingers follow the band capacitance.
-     - RUN-R1
+     - Partly. Injector bench at tt, 280 MHz: beta 0.270 with one finger unit and 0.427 with two, so only the weakest setting lies in the window. Model bench at tt: beta 0.358 at 200 MHz with one unit. Open: the fingers do not follow the band, the 280 MHz beta of the model bench was not valid in its last run, and ss and ff are not run.
    * - R2
      - A 64-cycle count of ``ring_clk`` resolves 1.56 %, so calibration can end 1.56 % off, beyond what one injection pulse corrects, and the ``cal_fail`` decision at 0.5 % is set by quantisation.
      - Blocks ``lock_time``, ``lock``
@@ -34,27 +34,27 @@ Findings of the first review
      - An injector sized for beta under 0.45 cannot hold n0 against the stage that drives it, so ``ring_hold`` leaves n0 near 0.75 of ``vreg`` and a higher mode survives every restart.
      - Blocks ``lock_time`` from a higher mode
      - The stage driving n0 carries a gating device cut by ``ring_hold`` and a pull-down three times the stage drive. Every other stage carries the same devices, held on or off.
-     - RUN-R4
+     - Ring hold bench at ss and ff, both temperatures, and at tt: n0 stays under 0.005 of vreg while held, and the ring restarts in the fundamental from modes 3, 5 and 7 (frequency ratio 0.9997 to 1.0000). Schematic.
    * - R5
      - Near threshold the tuning span of a band shrinks when hot, so bands sized at typical overlap by -4 to +1 % at 125 C.
      - Blocks ``band_overlap``
      - Spans and overlaps are sized at 125 C at both process corners.
-     - RUN-R5
+     - Ring bench on the supply chain: least overlap 36.3 % at tt and 125 C, 41.2 % at ss and 125 C, 38.7 % at ff and 125 C. Schematic. The same bench shows the lowest frequency at ff above 400 MHz, which is open.
    * - R6
      - The ring runs at twice the reference, so the strobe meets a rising or a falling edge of ``tspc_div2`` depending on its start state. The detector sign is wrong in half the start-ups and after any one-period slip.
      - Blocks ``lock``, ``lock_time``, ``ref_spur``
      - The detector takes a second sample between the divider's edges and uses the exclusive OR of the two, so its decision does not depend on the divider's state.
-     - RUN-R6
+     - Partly. Detector bench at tt, ss and ff: the sign is right at 20 ps early and 20 ps late from both divider start states. Open: the zero still moves by about 4 ps with the start state at tt, and the ten-cycle transistor loop run from each state is not run, because the whole-core deck stops at its start.
    * - R7
      - Ring and tap buffers on ``vreg`` fed ``vdd`` blocks directly. At ff, -40 C, 0.735 V with ``vreg`` at 0.40 V, the divider's clocked PMOS never turns off.
      - Blocks ``mux_phase``, ``monitor_error``, ``lock`` at ff
      - A level shifter sized at ff with ``vreg`` at 0.40 V follows each combiner and feeds ``tspc_div2``, ``tap_sampler`` and ``sd_clk``.
-     - RUN-R7
+     - Combiner bench at ff with vreg at 0.40 to 0.41 V: the x7 output runs at 4.04 GHz through its level shifter with 45.6 % duty. Divider bench at ff: the divider and prescaler divide at 4.5 GHz. Schematic.
    * - R8
      - A one-sided pull-down injector only advances late edges, so tracking parks the edge at the detector's zero, whose offset from the injection point moves by about 10 ps a stage over the reference range (-27 dBc at 25 ps).
      - Blocks ``ref_spur``, ``jitter``
      - The injector is two-sided: a bounded hold pulse keeps n0 high, then the pull-down follows. The detector is strobed from the injector's own pulse through a ``vreg`` replica.
-     - RUN-R8
+     - Partly. Injector bench at tt, 280 MHz, one unit: a late edge is advanced by 12.0 ps and an edge just early of the null is delayed by 1.5 ps. With two units an edge 37 ps early is delayed by 15.3 ps and one 23 ps late is advanced by 9.4 ps. The null sits 127 to 133 ps after the reference crossing. Detector bench: the strobe follows mark by 92 to 109 ps over the trim at tt. Open: the detector zero is not yet placed against the null, and 200 MHz is not valid.
    * - R9
      - A x7 period spans ten stage transitions and two buffer and slice paths, not five and one, so the worst of 20 seeds lands near 13.5 ps.
      - Blocks ``period_spread``, ``ref_spur``
@@ -69,7 +69,7 @@ Findings of the first review
      - The transistor loop holds about 1,460 BSIM-CMG devices, so the 0.6 us that tracking needs takes about an hour a corner. A short run from presets keeps the preset error as correction (0.1 % adds 3.6 ps). A fixed 256-cycle bias wait is shorter than bias and ``vreg`` settling.
      - Blocks ``ref_spur``, ``lock`` in CI, ``lock_time``
      - The ``loop`` bench runs about 30 reference cycles from the presets that the model settled to, within 0.02 %. The sequencer waits for ``vreg_ready``.
-     - RUN-R11
+     - Partly. Measured cost at tt: 10.6 us a device evaluation and about four iterations a time point at 5 ps steps (ring35 with its taps, 630 devices). The loop bench's CPU time and the run with the preset 0.1 % off are not recorded, because the whole-core deck stops at its start.
 
 Cases from the second reading
 -----------------------------
@@ -96,5 +96,47 @@ Cases from the second reading
    * - S3
      - The injector held n0 high until the next reference edge. If the reference stops high, the hold never ends, the ring slows or stops, ``ring_clk`` stops and the watchdog never raises ``lor``.
      - Loses the free-running output on a lost reference
-     - The hold is a pulse of bounded width started by the reference edge, and the pull-down is delayed to follow it, so no reference level holds n0.
-     - RUN-S3
+     - The hold is a pulse of five delay cells started by the reference edge, and the pull-down window follows it for three cells, so no reference level holds n0.
+     - Injector bench at tt, strongest setting, injection enabled: with the reference stopped high and stopped low the ring period moved by 0.011 % and n0 kept toggling. Schematic.
+
+Findings on the changed plan
+----------------------------
+
+The changes made while the blocks were first designed (the bounded hold pulse, the measured band span, the ladder ends on a divider of vdd, the combiner window chains, the sampler outside the core, the detector tap) were reviewed again against the specification alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The pull-down now starts five delay cells (about 3.3 stage delays) after the reference edge, and the detector tap a32 leads n0 by three stages. The cells carry no band capacitors, so their delay against the ring stage moves with the band by about 0.57 stage delays (15 ps at 560 MHz, 20 ps at 400 MHz). One trim setting then leaves the detector zero 7 to 10 ps from the null, against 3 ps.
+     - ``ref_spur``, detector zero target
+     - Build the pulse chain from ring-stage replicas whose band capacitors follow the band, strobe from the hold pulse, and make the hold three replica stages to match a32.
+     - Open. The detector zero has not yet been placed against the null on transistors.
+   * - C2
+     - The pull-down window is three cells, about two stage delays (51 to 71 ps). A ring left y off frequency sits at y T_ref / beta before each injection, so a late edge stays in the window only for y under beta/70: 0.38 % at beta 0.268, while calibration accepts 0.5 %. At 200 MHz, beta 0.268 and 0.45 % slow, the edge sits 84 ps late, past the window, and the ring slips.
+     - ``lock_time``, ``model_agreement``
+     - Widen the pull-down to at least 3.5 stage delays, search the fractional code bits with the sigma-delta running, and tighten the calibration acceptance. Give the model the finite capture window.
+     - Open. The transistor loop starts from a model preset within 0.02 % and does not exercise this case.
+   * - C3
+     - With the ladder ends on a divider of vdd the vreg window moves with the supply: 0.42 V at the bottom at 0.735 V, 0.59 V at the top at 0.665 V. The ring then stays above 400 MHz at ff and tops out near 560 MHz at ss. The low end reaches 0.38 V, below the 0.40 V that the level shifters were sized for.
+     - ``ring_fmin``, ``ring_fmax``
+     - Take vhi and vlo from a reference that does not follow vdd, and size the shifters for the lowest vreg that remains.
+     - Ring bench: fmin 415 and 448 MHz at ff, fmax 569 MHz at ss and 125 C. Open.
+   * - C4
+     - A span of 2.0 over 128 codes already averages 0.54 % a step, and the steepest step near 0.40 V is about 1 %, against the 0.5 % target. The integer code search can leave the ring about 0.5 % off, and one integrator gain gives a tracking bandwidth that changes about 3.3 times across the window.
+     - ``dac_ladder`` step target, calibration, ``tracking_bw``
+     - A 9-bit ladder, or non-uniform coarse segments, and the gain field in the register map with a safe reset value.
+     - Open.
+   * - C5
+     - The x7 windows measure 4.0 to 4.8 stage delays against the three that the frequency plan allows, and the x5 windows 6.0 to 6.8 against five. At the wide end a slice lets go of the shared node 5 ps after its own edge, before the node has finished switching, so each edge finishes through another slice's path.
+     - ``period_spread``
+     - Take both window edges from ring nodes through the spare tap buffers (for x7 open on node k-2 and close on node k+1), so the window follows the stage delay in every band.
+     - Open. The mismatch bench is not built.
+
+Smaller points from the same reading: the filter pole from 30 kohm and 1.35 pF alone is 3.9 MHz and reaches 5.5 MHz at low resistance and capacitance unless the tap tree adds more than 2.2 kohm (the measured pole is 3.0 MHz at tt with the tree); the 0.2 ohm in series with the regulator's decoupling is there for the solver and sets no compensation; the lowest sigma-delta tone is sd_clk/32, 12.5 MHz at a 400 MHz ring rather than 25 MHz. The same reading found the mode-check thermometer test, the ring_hold restart and the stopped-reference behaviour sound.

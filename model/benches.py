@@ -31,12 +31,11 @@ REFERENCE_EDGE = 20e-12
 REFERENCE_RESISTANCE = 100
 LOGIC_RESISTANCE = 2000
 LOGIC_EDGE = 20e-12
-LOOP_CYCLES = 16
-STEP_CYCLE = 6
+LOOP_CYCLES = 12
+STEP_CYCLE = 4
 PHASE_STEP = 20e-12
 SPUR_CYCLES = 6
 RING_LOAD = 240e-6
-CORE_LOAD = 270e-6
 PARALLEL_RUNS = 2
 CORE_STOP = 14e-9
 CORE_SETTLE = 8e-9
@@ -237,41 +236,6 @@ def tuning(corner):
         return list(pool.map(lambda job: ring_point(corner, *job), jobs))
 
 
-def supply_state(corner, code, load=CORE_LOAD):
-    """Operating point of the core's bias, ladder and regulator at a whole code, as .ic lines.
-
-    The core starts with uic from these values, because an operating point of
-    the whole core under the ring's travelling-edge .ic left a state from which
-    the transient failed with a timestep too small.
-    """
-    body = "\n".join([
-        ".subckt core_supply c0 c1 c2 c3 c4 c5 c6 vdd vss",
-        "xbias vhi vlo ibias vdd vss bias",
-        "xdac c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd vss dac_ladder",
-        "xreg vctl ibias vreg vready vdd vss regulator",
-        f"iload vreg vss {load:.4g}",
-        ".ends",
-        "vsupply vdd 0 {vdd}",
-        bits("c", code, 7, corner.vdd),
-        "xcore c0 c1 c2 c3 c4 c5 c6 vdd 0 core_supply",
-        ".control", "op", "print all", ".endc",
-    ])
-    text = spice(corner, f"supply_{code}", body, levels=())
-    state = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(xcore\.[^\s#]+) = (\S+)$", text)}
-    if "xcore.vreg" not in state:
-        raise BenchError("the supply operating point printed no vreg")
-    return state
-
-
-def vreg_start(vreg, vctl):
-    """vreg on both plates of its decoupling, which is a large capacitor behind a small resistor."""
-    return {"xcore.vreg": vreg, "xcore.xreg.decouple": vreg, "xcore.vctl": vctl}
-
-
-def initial_lines(state):
-    return "\n".join(f".ic v({node})={value:.6g}" for node, value in state.items())
-
-
 def control_levels(band, code, injection, vdd):
     """Voltages of the logic's outputs for a band, whole code and injection enable."""
     levels = {"band0": band & 1, "band1": band >> 1 & 1, "inj_en": injection, "s0": INJECTION_STRENGTH & 1,
@@ -280,14 +244,10 @@ def control_levels(band, code, injection, vdd):
     return {name: vdd * level for name, level in levels.items()}
 
 
-def start_state(corner, band, code, injection):
-    """Supply, control nets and their drives at their first values, since the core starts with uic.
-
-    Without vdd among them, uic starts vdd at 0 V and the step of the supply
-    drives the bias's gate line far above vdd through its decoupling.
-    """
-    controls = control_levels(band, code, injection, corner.vdd)
-    return {"vdd": corner.vdd, **controls, **{f"drive_{name}": value for name, value in controls.items()}}
+def core_start(vreg, vctl):
+    """The ring's travelling edge, and vreg on both plates of its decoupling and vctl at their preset."""
+    return (ring_start(vreg, "xcore.xring")
+            + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg:.6g} v(xcore.vctl)={vctl:.6g}")
 
 
 def static_controls(band, code, vdd):
@@ -306,11 +266,9 @@ def core_point(corner, band, code, vreg_guess, vctl_guess):
         f"xcore {CORE_PORTS} clkmul_core",
         "cclock clk_out 0 {20f*cap_scale}",
         *(f"cload_{name} {name} 0 {{1f*cap_scale}}" for name in SIDE_LOADS),
-        initial_lines({**start_state(corner, band, code, 0), **supply_state(corner, code),
-                       **vreg_start(vreg_guess, vctl_guess)}),
-        ring_start(vreg_guess, "xcore.xring"),
+        core_start(vreg_guess, vctl_guess),
         ".options method=trap",
-        f".tran {MAX_STEP} {CORE_STOP} 0 {MAX_STEP} uic",
+        f".tran {MAX_STEP} {CORE_STOP} 0 {MAX_STEP}",
         ".control", "run", "wrdata waves.txt v(xcore.xring.n0) v(xcore.vreg) v(xcore.vctl)", ".endc",
     ])
     name = f"core_b{band}_{code}"
@@ -452,11 +410,9 @@ def transistor_loop(corner, parameters, levels, injection, figures, log):
         logic_interface(library, corner.vdd),
         f"xcore {CORE_PORTS} clkmul_core",
         "cclock clk_out 0 {20f*cap_scale}",
-        initial_lines({**start_state(corner, band, code // 32, 1), **supply_state(corner, code // 32),
-                       **vreg_start(vreg, vctl)}),
-        ring_start(vreg, "xcore.xring"),
+        core_start(vreg, vctl),
         ".options method=trap",
-        f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic",
+        f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
         ".control",
         "run",
         "rusage totcputime",

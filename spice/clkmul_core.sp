@@ -44,6 +44,63 @@ xlst5 b25 t5 vreg vdd vss level_shift
 xlst6 b30 t6 vreg vdd vss level_shift
 
 * wire loads
+* every tap buffer output carries its stub, so no tap net is left without capacitance
+cw_a1 a1 vss {0.15f*wire_scale*cap_scale}
+cw_a2 a2 vss {0.15f*wire_scale*cap_scale}
+cw_a3 a3 vss {0.15f*wire_scale*cap_scale}
+cw_a4 a4 vss {0.15f*wire_scale*cap_scale}
+cw_a5 a5 vss {0.15f*wire_scale*cap_scale}
+cw_a6 a6 vss {0.15f*wire_scale*cap_scale}
+cw_a8 a8 vss {0.15f*wire_scale*cap_scale}
+cw_a9 a9 vss {0.15f*wire_scale*cap_scale}
+cw_a10 a10 vss {0.15f*wire_scale*cap_scale}
+cw_a11 a11 vss {0.15f*wire_scale*cap_scale}
+cw_a12 a12 vss {0.15f*wire_scale*cap_scale}
+cw_a13 a13 vss {0.15f*wire_scale*cap_scale}
+cw_a15 a15 vss {0.15f*wire_scale*cap_scale}
+cw_a16 a16 vss {0.15f*wire_scale*cap_scale}
+cw_a18 a18 vss {0.15f*wire_scale*cap_scale}
+cw_a19 a19 vss {0.15f*wire_scale*cap_scale}
+cw_a20 a20 vss {0.15f*wire_scale*cap_scale}
+cw_a22 a22 vss {0.15f*wire_scale*cap_scale}
+cw_a23 a23 vss {0.15f*wire_scale*cap_scale}
+cw_a24 a24 vss {0.15f*wire_scale*cap_scale}
+cw_a25 a25 vss {0.15f*wire_scale*cap_scale}
+cw_a26 a26 vss {0.15f*wire_scale*cap_scale}
+cw_a27 a27 vss {0.15f*wire_scale*cap_scale}
+cw_a29 a29 vss {0.15f*wire_scale*cap_scale}
+cw_a30 a30 vss {0.15f*wire_scale*cap_scale}
+cw_a31 a31 vss {0.15f*wire_scale*cap_scale}
+cw_a33 a33 vss {0.15f*wire_scale*cap_scale}
+cw_a34 a34 vss {0.15f*wire_scale*cap_scale}
+cw_b1 b1 vss {0.15f*wire_scale*cap_scale}
+cw_b2 b2 vss {0.15f*wire_scale*cap_scale}
+cw_b3 b3 vss {0.15f*wire_scale*cap_scale}
+cw_b4 b4 vss {0.15f*wire_scale*cap_scale}
+cw_b6 b6 vss {0.15f*wire_scale*cap_scale}
+cw_b7 b7 vss {0.15f*wire_scale*cap_scale}
+cw_b8 b8 vss {0.15f*wire_scale*cap_scale}
+cw_b9 b9 vss {0.15f*wire_scale*cap_scale}
+cw_b11 b11 vss {0.15f*wire_scale*cap_scale}
+cw_b12 b12 vss {0.15f*wire_scale*cap_scale}
+cw_b13 b13 vss {0.15f*wire_scale*cap_scale}
+cw_b14 b14 vss {0.15f*wire_scale*cap_scale}
+cw_b16 b16 vss {0.15f*wire_scale*cap_scale}
+cw_b17 b17 vss {0.15f*wire_scale*cap_scale}
+cw_b18 b18 vss {0.15f*wire_scale*cap_scale}
+cw_b19 b19 vss {0.15f*wire_scale*cap_scale}
+cw_b21 b21 vss {0.15f*wire_scale*cap_scale}
+cw_b22 b22 vss {0.15f*wire_scale*cap_scale}
+cw_b23 b23 vss {0.15f*wire_scale*cap_scale}
+cw_b24 b24 vss {0.15f*wire_scale*cap_scale}
+cw_b26 b26 vss {0.15f*wire_scale*cap_scale}
+cw_b27 b27 vss {0.15f*wire_scale*cap_scale}
+cw_b28 b28 vss {0.15f*wire_scale*cap_scale}
+cw_b29 b29 vss {0.15f*wire_scale*cap_scale}
+cw_b31 b31 vss {0.15f*wire_scale*cap_scale}
+cw_b32 b32 vss {0.15f*wire_scale*cap_scale}
+cw_b33 b33 vss {0.15f*wire_scale*cap_scale}
+cw_b34 b34 vss {0.15f*wire_scale*cap_scale}
 cw_vhi vhi vss {0.15f*wire_scale*cap_scale}
 cw_vlo vlo vss {0.15f*wire_scale*cap_scale}
 cw_ibias ibias vss {0.15f*wire_scale*cap_scale}

@@ -1,0 +1,141 @@
+Eggwin datasheet
+================
+
+Eggwin multiplies a 200 to 280 MHz reference by 10 or 14 for the clock tree of an ASAP7 system on chip. The ring runs at twice the reference on ``vreg``, the combiners make five or seven output edges a ring cycle, and one injection every reference period pulls node n0 to the reference. All figures are from schematic simulation on the kit's predictive models with estimated wire loads. Nothing is drawn.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Reference
+     - 200 to 280 MHz
+   * - Output
+     - 2.0 to 2.8 GHz (x10), 2.8 to 3.92 GHz (x14), into 20 fF
+   * - Supply
+     - 0.665 to 0.735 V
+   * - Temperature
+     - -40 to 125 C
+   * - Corners simulated
+     - tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C, with resistors at 1.0, 1.2, 0.8 and capacitors at 1.0, 1.1, 0.9 of nominal
+
+Analog core ports
+-----------------
+
+``clkmul_core`` holds every analog block but the tap sampler, whose flops sit with the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``ref_in``
+     - in
+     - reference
+   * - ``clk_out``
+     - out
+     - output clock into 20 fF
+   * - ``band0``, ``band1``
+     - in
+     - band select, 00 fastest
+   * - ``c0`` to ``c6``
+     - in
+     - ladder code from the sigma-delta, ``c0`` the LSB
+   * - ``inj_en``, ``s0``, ``s1``
+     - in
+     - injection enable and strength (one to four finger units)
+   * - ``ring_hold``
+     - in
+     - holds n0 low to restart the ring in its fundamental mode
+   * - ``sel0``, ``sel1``
+     - in
+     - output select: 01 x5, 10 x7, 00 and 11 off with the output low
+   * - ``trim0`` to ``trim2``
+     - in
+     - detector strobe trim
+   * - ``early``
+     - out
+     - detector decision retimed on ``ref_clk``, 1 when the ring edge is early
+   * - ``t0`` to ``t6``
+     - out
+     - level-shifted x7 taps for the tap sampler
+   * - ``vready``
+     - out
+     - regulator ready
+   * - ``ref_clk``, ``ring_clk``, ``sd_clk``, ``mon_clk``
+     - out
+     - clocks to the logic: squared reference, ring divided by 2, ring tap, output divided by 8
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+Lock criterion
+--------------
+
+The transistor loop counts as locked when each of the last eight reference cycles holds exactly 14 rising output edges and the injected n0 falling edge stays within 25 ps of the injector's null point at every one of those reference edges. The null point is the edge time after the reference crossing at which one injection neither advances nor delays the edge, measured on the ring and injector at the same corner.
+
+Measured figures
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Ring range, tt, 25 C
+     - 275 to 850 MHz (band 11 at code 0 to band 00 at code 127)
+     - ``ring`` bench on bias, ladder and regulator
+   * - Lowest frequency at ff
+     - 415 MHz at -40 C, 448 MHz at 125 C (limit 400)
+     - ``ring`` bench
+   * - Highest frequency at ss, 125 C
+     - 569 MHz
+     - ``ring`` bench
+   * - Least band overlap
+     - 36.3 % (tt, 125 C)
+     - ``ring`` bench
+   * - Ring restart with ``ring_hold``
+     - n0 under 0.005 of vreg while held, fundamental after release from modes 3, 5, 7
+     - ``ring_hold`` bench, ss and ff at both temperatures
+   * - Shortest mux phase
+     - 43.8 % (ff, -40 C), 45.6 to 47.7 % elsewhere
+     - ``mux`` bench
+   * - Output edges after ``out_buffer``
+     - 7.3 to 17.2 ps
+     - ``mux`` bench
+   * - x7 output at a 566.7 MHz ring
+     - 3.967 GHz, 47.2 % duty, period spread 0.11 ps without mismatch
+     - ``combiner`` bench, tt
+   * - Injection beta, 280 MHz
+     - 0.270 (one unit), 0.427 (two), 0.534 (three), 0.614 (four)
+     - ``injector`` bench, tt
+   * - Injection null
+     - 127 to 133 ps after the reference crossing
+     - ``injector`` bench, tt
+   * - Detector strobe after ``mark``
+     - 92 to 109 ps over the trim at tt, 124 to 153 ps at ss, 71 to 82 ps at ff
+     - ``detector`` bench
+   * - vreg over the codes
+     - 0.405 to 0.624 V (tt), 0.393 to 0.595 V (ss), 0.424 to 0.654 V (ff)
+     - ``supply`` bench
+   * - Ladder step
+     - 1.71 to 1.81 mV (tt)
+     - ``supply`` bench, DC sweep of the ladder
+   * - Ladder filter pole
+     - 3.0 MHz (tt)
+     - ``supply`` bench
+   * - Regulator dropout at 3 mA
+     - 34.5 mV (ss)
+     - ``supply`` bench
+
+Block currents at tt, from the block benches: ring and its supply chain about 0.19 mA from vdd at 560 MHz, combiners and their shifters 19 uW, mode multiplexer and output buffer up to 75 uW at 3.92 GHz, divider 6.8 uA and prescaler 12.6 uA at 4.5 GHz. Power in lock is not measured, because the transistor loop does not run yet.
+
+Not yet measured
+----------------
+
+The transistor loop (lock, reference spur, power in lock, recovery against the model), the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset and the doubled wire-load study are not run. The reasons and the best figures stand in ``signoff/pending``.

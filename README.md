@@ -16,7 +16,22 @@ ref_in ─ ref_receiver ─┬─ injector ────────────�
 
 ## Results
 
-RESULTS
+Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The transistor loop does not run yet: the whole-core deck stops with a timestep too small within its first nanosecond, so lock, spur, power and the agreement with the model are not measured, and `lock_typical` is still on the pending list.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Ring range at tt, 25 °C (band 11 at code 0, band 00 at code 127) | 275 to 850 MHz | below 400, above 560 | `ring` bench on bias, ladder and regulator |
+| Lowest ring frequency at ff | 415 MHz (-40 °C), 448 MHz (125 °C) | at most 400 | `ring` bench, fails |
+| Highest ring frequency at ss, 125 °C | 569 MHz | at least 560 | `ring` bench |
+| Least band overlap | 36.3 % (tt, 125 °C) | at least 5 % | `ring` bench |
+| Shortest mux phase across x5 to x7 and back | 43.8 % (ff, -40 °C) | at least 40 % | `mux` bench, every corner at -40 and 125 °C |
+| x7 output at a 566.7 MHz ring, tt | 3.967 GHz, 47.2 % duty | | `combiner` bench |
+| Divider and prescaler at 4.5 GHz | divide at tt, ss and ff | | `divider` bench |
+| Injection beta at 280 MHz, one and two finger units, tt | 0.270 and 0.427 | 0.268 to 0.357 | `injector` bench |
+| Injection beta at 200 MHz, one unit, tt | 0.358 | 0.268 to 0.357 | `model` bench block measurement |
+| vreg over the ladder codes, tt | 0.405 to 0.624 V, 1.71 to 1.81 mV a step | | `supply` bench |
+| Ladder filter pole, tt | 3.03 MHz | 2 to 5 MHz | `model` bench block measurement |
+| Behavioural loop at 280 MHz x14 with placeholder parameters | locks from -1 % and a 0.2-cycle phase error | | model, placeholder parameters |
 
 ## Sign-off
 
@@ -28,10 +43,10 @@ On a fresh machine of this kind (ngspice 45, OpenVAF, Verilator 5, the ASAP7 kit
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic model, runs the transistor loop at the typical corner and draws `doc/plots/lock_transient.png` |
+| `make` | builds the logic model, runs the transistor loop at the typical corner and draws `doc/plots/lock_transient.png` (it stops today, with the loop deck) |
 | `make test` | runs the Python tests, the logic testbench and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
+`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. A whole `signoff run` takes about an hour on eight cores, over the 30 minutes aimed at, because the `model` and `loop` benches measure the blocks afresh at each corner. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
 
 ## Layout
 
