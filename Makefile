@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop-typical test unit-test signoff
+.PHONY: all loop-typical test unit-test signoff plots
 
 all: loop-typical
 
@@ -22,3 +22,7 @@ signoff: logic
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# tuning points of the last typical loop run (generated PNG, committed with its generator)
+plots:
+	$(PYTHON) -m model.plot_tuning build/signoff/eggwin.sim.loop/spec/loop/tt/parameters.json doc/plots/ring_tuning.png

@@ -37,8 +37,6 @@ PHASE_STEP = 20e-12
 SPUR_CYCLES = 6
 RING_LOAD = 240e-6
 PARALLEL_RUNS = 2
-CORE_STOP = 14e-9
-CORE_SETTLE = 8e-9
 SIDE_LOADS = ("ref_clk", "sd_clk", "early", "ring_clk", "mon_clk", "vready", "t0", "t1", "t2", "t3", "t4", "t5", "t6")
 LOGIC_INPUTS = ("ref_clk", "sd_clk", "early")
 LOGIC_OUTPUTS = ("band1", "band0", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "inj_en", "s1", "s0",
@@ -92,11 +90,13 @@ def spice(corner, name, body, levels=("ring35",)):
     deck = folder / "deck.sp"
     deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
                     f"{includes}\n{body}\n.end\n")
-    log = folder / "run.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    # stderr goes to a file of its own, since a note written there can land in the
+    # middle of a value echoed on stdout
+    log, notes = folder / "run.log", folder / "run.err"
+    with open(log, "w") as stream, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=errors)
     text = log.read_text(errors="replace")
-    lower = text.lower()
+    lower = text.lower() + notes.read_text(errors="replace").lower()
     found = [mark for mark in FAILURE_MARKS if mark in lower]
     if done.returncode != 0 or found:
         raise BenchError(f"ngspice failed in {name} ({', '.join(found) or f'exit {done.returncode}'}), see {log}")
@@ -105,17 +105,13 @@ def spice(corner, name, body, levels=("ring35",)):
 
 def echoed(text, name):
     """Values of the lines 'NAME value' that a deck echoes, in order."""
-    values = [float(match) for match in re.findall(rf"(?m)^{re.escape(name)}\s+(\S+)\s*$", text)]
-    if not values:
+    found = re.findall(rf"(?m)^{re.escape(name)}\s+(\S+)\s*$", text)
+    if not found:
         raise BenchError(f"the deck printed no {name}")
-    return values
-
-
-def measured(text, name):
-    match = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
-    if not match:
-        raise BenchError(f"measure {name} failed")
-    return float(match[1])
+    try:
+        return [float(value) for value in found]
+    except ValueError as error:
+        raise BenchError(f"the deck printed a garbled {name}: {error}") from None
 
 
 def ring_start(vreg, prefix="xring"):
@@ -236,51 +232,10 @@ def tuning(corner):
         return list(pool.map(lambda job: ring_point(corner, *job), jobs))
 
 
-def control_levels(band, code, injection, vdd):
-    """Voltages of the logic's outputs for a band, whole code and injection enable."""
-    levels = {"band0": band & 1, "band1": band >> 1 & 1, "inj_en": injection, "s0": INJECTION_STRENGTH & 1,
-              "s1": INJECTION_STRENGTH >> 1 & 1, "ring_hold": 0, "sel0": 0, "sel1": 1, "trim0": 0, "trim1": 0, "trim2": 1}
-    levels.update({f"c{bit}": code >> bit & 1 for bit in range(7)})
-    return {name: vdd * level for name, level in levels.items()}
-
-
 def core_start(vreg, vctl):
     """The ring's travelling edge, and vreg on both plates of its decoupling and vctl at their preset."""
     return (ring_start(vreg, "xcore.xring")
             + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg:.6g} v(xcore.vctl)={vctl:.6g}")
-
-
-def static_controls(band, code, vdd):
-    """Control inputs held by the logic, each through its output resistance."""
-    levels = {name: round(value / vdd) for name, value in control_levels(band, code, 0, vdd).items()}
-    return "\n".join(f"v{name} drive_{name} 0 {vdd if level else 0}\nrdrive_{name} drive_{name} {name} {LOGIC_RESISTANCE}"
-                      for name, level in levels.items())
-
-
-def core_point(corner, band, code, vreg_guess, vctl_guess):
-    """Free-running frequency and vreg of the whole core at a whole ladder code, injection off."""
-    body = "\n".join([
-        "vsupply vdd 0 {vdd}",
-        "vreference ref_in 0 0",
-        static_controls(band, code, corner.vdd),
-        f"xcore {CORE_PORTS} clkmul_core",
-        "cclock clk_out 0 {20f*cap_scale}",
-        *(f"cload_{name} {name} 0 {{1f*cap_scale}}" for name in SIDE_LOADS),
-        core_start(vreg_guess, vctl_guess),
-        ".options method=trap",
-        f".tran {MAX_STEP} {CORE_STOP} 0 {MAX_STEP}",
-        ".control", "run", "wrdata waves.txt v(xcore.xring.n0) v(xcore.vreg) v(xcore.vctl)", ".endc",
-    ])
-    name = f"core_b{band}_{code}"
-    spice(corner, name, body, levels=LEVELS)
-    waves = measure.read_wrdata(corner.folder / name / "waves.txt", ("n0", "vreg", "vctl"))
-    settled = waves["time"] >= CORE_SETTLE
-    falls = measure.crossings(waves["time"][settled], waves["n0"][settled] - waves["vreg"][settled] / 2, 0.0, "falling")
-    if falls.size < 2:
-        raise BenchError(f"the core ring did not run at band {band} code {code}")
-    window = (waves["time"] >= falls[0]) & (waves["time"] <= falls[-1])
-    return {"band": band, "code": code, "frequency": measure.frequency(falls),
-            "vreg": float(np.mean(waves["vreg"][window])), "vctl": float(np.mean(waves["vctl"][window]))}
 
 
 def reference_source(edges, period, name="vreference", node="ref_source"):
