@@ -91,13 +91,13 @@ Measured figures
      - 275 to 850 MHz (band 11 at code 0 to band 00 at code 127)
      - ``ring`` bench on bias, ladder and regulator
    * - Lowest frequency at ff
-     - 415 MHz at -40 C, 448 MHz at 125 C (limit 400)
+     - 416.5 MHz at -40 C, 445.5 MHz at 125 C (limit 400)
      - ``ring`` bench
    * - Highest frequency at ss, 125 C
      - 569 MHz
      - ``ring`` bench
    * - Least band overlap
-     - 36.3 % (tt, 125 C)
+     - 39.5 % (ff, 125 C)
      - ``ring`` bench
    * - Ring restart with ``ring_hold``
      - n0 under 0.005 of vreg while held, fundamental after release from modes 3, 5, 7

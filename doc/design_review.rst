@@ -39,12 +39,12 @@ Findings of the first review
      - Near threshold the tuning span of a band shrinks when hot, so bands sized at typical overlap by -4 to +1 % at 125 C.
      - Blocks ``band_overlap``
      - Spans and overlaps are sized at 125 C at both process corners.
-     - Ring bench on the supply chain: least overlap 36.3 % at tt and 125 C, 41.2 % at ss and 125 C, 38.7 % at ff and 125 C. Schematic. The same bench shows the lowest frequency at ff above 400 MHz, which is open.
+     - Ring bench on the supply chain: least overlap 40.6 % at tt and 125 C, 41.1 % at ss and 125 C, 39.5 % at ff and 125 C. Schematic. The same bench shows the lowest frequency at ff above 400 MHz, which is open.
    * - R6
      - The ring runs at twice the reference, so the strobe meets a rising or a falling edge of ``tspc_div2`` depending on its start state. The detector sign is wrong in half the start-ups and after any one-period slip.
      - Blocks ``lock``, ``lock_time``, ``ref_spur``
      - The detector takes a second sample between the divider's edges and uses the exclusive OR of the two, so its decision does not depend on the divider's state.
-     - Partly. Detector bench at tt, ss and ff: the sign is right at 20 ps early and 20 ps late from both divider start states. Open: the zero still moves by about 4 ps with the start state at tt, and the ten-cycle transistor loop run from each state is not run, because the whole-core deck stops at its start.
+     - Partly. Detector bench at tt, ss and ff: the sign is right at 20 ps early and 20 ps late from both divider start states. Open: the zero still moves by about 4 ps with the start state at tt, and the ten-cycle transistor loop run from each state is not run, because the loop deck with the logic stops at 7.3 ns.
    * - R7
      - Ring and tap buffers on ``vreg`` fed ``vdd`` blocks directly. At ff, -40 C, 0.735 V with ``vreg`` at 0.40 V, the divider's clocked PMOS never turns off.
      - Blocks ``mux_phase``, ``monitor_error``, ``lock`` at ff
@@ -69,7 +69,7 @@ Findings of the first review
      - The transistor loop holds about 1,460 BSIM-CMG devices, so the 0.6 us that tracking needs takes about an hour a corner. A short run from presets keeps the preset error as correction (0.1 % adds 3.6 ps). A fixed 256-cycle bias wait is shorter than bias and ``vreg`` settling.
      - Blocks ``ref_spur``, ``lock`` in CI, ``lock_time``
      - The ``loop`` bench runs about 30 reference cycles from the presets that the model settled to, within 0.02 %. The sequencer waits for ``vreg_ready``.
-     - Partly. Measured cost at tt: 10.6 us a device evaluation and about four iterations a time point at 5 ps steps (ring35 with its taps, 630 devices). The loop bench's CPU time and the run with the preset 0.1 % off are not recorded, because the whole-core deck stops at its start.
+     - Partly. Measured cost at tt: 10.6 us a device evaluation and about four iterations a time point at 5 ps steps (ring35 with its taps, 630 devices). The loop bench's CPU time and the run with the preset 0.1 % off are not recorded, because the loop deck with the logic stops at 7.3 ns.
 
 Cases from the second reading
 -----------------------------
@@ -127,7 +127,7 @@ The changes made while the blocks were first designed (the bounded hold pulse, t
      - With the ladder ends on a divider of vdd the vreg window moves with the supply: 0.42 V at the bottom at 0.735 V, 0.59 V at the top at 0.665 V. The ring then stays above 400 MHz at ff and tops out near 560 MHz at ss. The low end reaches 0.38 V, below the 0.40 V that the level shifters were sized for.
      - ``ring_fmin``, ``ring_fmax``
      - Take vhi and vlo from a reference that does not follow vdd, and size the shifters for the lowest vreg that remains.
-     - Ring bench: fmin 415 and 448 MHz at ff, fmax 569 MHz at ss and 125 C. Open.
+     - Ring bench: fmin 416.5 and 445.5 MHz at ff, fmax 568.9 MHz at ss and 125 C. Open.
    * - C4
      - A span of 2.0 over 128 codes already averages 0.54 % a step, and the steepest step near 0.40 V is about 1 %, against the 0.5 % target. The integer code search can leave the ring about 0.5 % off, and one integrator gain gives a tracking bandwidth that changes about 3.3 times across the window.
      - ``dac_ladder`` step target, calibration, ``tracking_bw``

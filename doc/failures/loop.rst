@@ -47,3 +47,16 @@ stopped the run, and the same shifter with 1 fF on its output ran. In
 clkmul_core the 58 tap buffer outputs that feed no combiner had no wire load,
 so those nets carried only device diffusion. Every tap net now carries its
 0.15 fF stub, and the whole core runs.
+
+Loop with the logic stops at 7.3 ns
+-----------------------------------
+
+With every tap net loaded, the whole core runs free, and the transistor loop
+with the logic co-simulated through d_cosim runs for 7.3 ns at tt: the ring,
+the x7 output (about 28 cycles), the injector's mark, sd_clk and the ladder
+code all switch as expected. It then stops with a timestep too small and no
+trouble node named, near a falling edge of the reference. With 0.01 fF from
+every node to ground the same deck stopped at 4.6 ns instead. The cause is
+open. The next runs to make are the loop with the logic's outputs held static
+(to separate the event-driven bridges from the circuit) and with larger bridge
+delays.

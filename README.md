@@ -16,14 +16,14 @@ ref_in ─ ref_receiver ─┬─ injector ────────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The transistor loop does not run yet: the whole-core deck stops with a timestep too small within its first nanosecond, so lock, spur, power and the agreement with the model are not measured, and `lock_typical` is still on the pending list.
+Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The transistor loop does not lock yet. The whole core runs free, but the loop with the logic co-simulated stops with a timestep too small at 7.3 ns, so lock, spur, power and the agreement with the model are not measured, and `lock_typical` is still on the pending list.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Ring range at tt, 25 °C (band 11 at code 0, band 00 at code 127) | 275 to 850 MHz | below 400, above 560 | `ring` bench on bias, ladder and regulator |
-| Lowest ring frequency at ff | 415 MHz (-40 °C), 448 MHz (125 °C) | at most 400 | `ring` bench, fails |
+| Lowest ring frequency at ff | 416.5 MHz (-40 °C), 445.5 MHz (125 °C) | at most 400 | `ring` bench, fails |
 | Highest ring frequency at ss, 125 °C | 569 MHz | at least 560 | `ring` bench |
-| Least band overlap | 36.3 % (tt, 125 °C) | at least 5 % | `ring` bench |
+| Least band overlap | 39.5 % (ff, 125 °C) | at least 5 % | `ring` bench, every corner at -40 and 125 °C |
 | Shortest mux phase across x5 to x7 and back | 43.8 % (ff, -40 °C) | at least 40 % | `mux` bench, every corner at -40 and 125 °C |
 | x7 output at a 566.7 MHz ring, tt | 3.967 GHz, 47.2 % duty | | `combiner` bench |
 | Divider and prescaler at 4.5 GHz | divide at tt, ss and ff | | `divider` bench |
