@@ -19,7 +19,7 @@ Findings of the first review
      - The injection bandwidth grows with beta times the reference frequency. With beta free between 0.31 and 0.45 at every reference, the sampled loop gives 11.9 MHz at 200 MHz and 27.5 MHz at 280 MHz, so one bound is missed whatever the definition.
      - Blocks ``injection_bw_high`` or ``injection_bw_low``
      - The bandwidth is the -3 dB frequency of beta/(1-(1-beta)z^-1) at the reference rate. Beta is held to 0.268 to 0.357 for one setting. Injector fingers follow the band capacitance.
-     - Partly. Injector bench at tt, 280 MHz: beta 0.270 with one finger unit and 0.427 with two, so only the weakest setting lies in the window. Model bench at tt: beta 0.358 at 200 MHz with one unit. Open: the fingers do not follow the band, the 280 MHz beta of the model bench was not valid in its last run, and ss and ff are not run.
+     - Partly. Injector bench at tt, 280 MHz: beta 0.270 with one finger unit and 0.427 with two, so only the weakest setting lies in the window. Model bench at tt (one unit, model fitted to the transistors): beta 0.359 at 200 MHz and 0.262 at 280 MHz, injection bandwidth 13.7 to 14.4 MHz. Open: the fingers do not follow the band, and ss and ff are not met.
    * - R2
      - A 64-cycle count of ``ring_clk`` resolves 1.56 %, so calibration can end 1.56 % off, beyond what one injection pulse corrects, and the ``cal_fail`` decision at 0.5 % is set by quantisation.
      - Blocks ``lock_time``, ``lock``

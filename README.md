@@ -28,7 +28,10 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | x7 output at a 566.7 MHz ring, tt | 3.967 GHz, 47.2 % duty | | `combiner` bench |
 | Divider and prescaler at 4.5 GHz | divide at tt, ss and ff | | `divider` bench |
 | Injection beta at 280 MHz, one and two finger units, tt | 0.270 and 0.427 | 0.268 to 0.357 | `injector` bench |
-| Injection beta at 200 MHz, one unit, tt | 0.358 | 0.268 to 0.357 | `model` bench block measurement |
+| Injection beta at 200 and 280 MHz, one unit, tt | 0.359 and 0.262, null 139 and 132 ps after the reference | 0.268 to 0.357 | `model` bench block measurement |
+| Injection bandwidth, tt | 13.7 to 14.4 MHz | 10 to 20 MHz | `model` bench (model fitted at tt) |
+| Tracking bandwidth, tt | 0.23 MHz | under 2 MHz | `model` bench (model fitted at tt) |
+| Preset for the transistor loop, tt | band 01, code 2093, 0.015 % from 560 MHz | within 0.02 % | `model` bench (model fitted at tt) |
 | vreg over the ladder codes, tt | 0.405 to 0.624 V, 1.71 to 1.81 mV a step | | `supply` bench |
 | Ladder filter pole, tt | 3.03 MHz | 2 to 5 MHz | `model` bench block measurement |
 | Behavioural loop at 280 MHz x14 with placeholder parameters | locks from -1 % and a 0.2-cycle phase error | | model, placeholder parameters |
