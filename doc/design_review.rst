@@ -44,7 +44,7 @@ Findings of the first review
      - The ring runs at twice the reference, so the strobe meets a rising or a falling edge of ``tspc_div2`` depending on its start state. The detector sign is wrong in half the start-ups and after any one-period slip.
      - Blocks ``lock``, ``lock_time``, ``ref_spur``
      - The detector takes a second sample between the divider's edges and uses the exclusive OR of the two, so its decision does not depend on the divider's state.
-     - Partly. Detector bench at tt, ss and ff: the sign is right at 20 ps early and 20 ps late from both divider start states. Open: the zero still moves by about 4 ps with the start state at tt, and the ten-cycle transistor loop run from each state is not run, because the loop deck with the logic stops at 7.3 ns.
+     - Partly. Detector bench at tt, ss and ff: the sign is right at 20 ps early and 20 ps late from both divider start states. Open: the zero still moves by about 4 ps with the start state at tt, and the ten-cycle transistor loop run from each state is not run, because the loop deck with the logic stops with a timestep too small (25.1 ns into the sign-off run at tt).
    * - R7
      - Ring and tap buffers on ``vreg`` fed ``vdd`` blocks directly. At ff, -40 C, 0.735 V with ``vreg`` at 0.40 V, the divider's clocked PMOS never turns off.
      - Blocks ``mux_phase``, ``monitor_error``, ``lock`` at ff
@@ -69,7 +69,7 @@ Findings of the first review
      - The transistor loop holds about 1,460 BSIM-CMG devices, so the 0.6 us that tracking needs takes about an hour a corner. A short run from presets keeps the preset error as correction (0.1 % adds 3.6 ps). A fixed 256-cycle bias wait is shorter than bias and ``vreg`` settling.
      - Blocks ``ref_spur``, ``lock`` in CI, ``lock_time``
      - The ``loop`` bench runs about 30 reference cycles from the presets that the model settled to, within 0.02 %. The sequencer waits for ``vreg_ready``.
-     - Partly. Measured cost at tt: 10.6 us a device evaluation and about four iterations a time point at 5 ps steps (ring35 with its taps, 630 devices). The loop bench's CPU time and the run with the preset 0.1 % off are not recorded, because the loop deck with the logic stops at 7.3 ns.
+     - Partly. Measured cost at tt: 10.6 us a device evaluation and about four iterations a time point at 5 ps steps (ring35 with its taps, 630 devices). The loop bench's CPU time and the run with the preset 0.1 % off are not recorded, because the loop deck with the logic stops with a timestep too small (25.1 ns into the sign-off run at tt).
 
 Cases from the second reading
 -----------------------------

@@ -60,3 +60,6 @@ every node to ground the same deck stopped at 4.6 ns instead. The cause is
 open. The next runs to make are the loop with the logic's outputs held static
 (to separate the event-driven bridges from the circuit) and with larger bridge
 delays.
+
+In the sign-off run at tt, with the preset the model bench settled to (band 01,
+code 2093), the same loop deck ran to 25.1 ns before it stopped the same way.

@@ -16,7 +16,7 @@ ref_in ─ ref_receiver ─┬─ injector ────────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The transistor loop does not lock yet. The whole core runs free, but the loop with the logic co-simulated stops with a timestep too small at 7.3 ns, so lock, spur, power and the agreement with the model are not measured, and `lock_typical` is still on the pending list.
+Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The transistor loop does not lock yet. The whole core runs free, but the loop with the logic co-simulated stops with a timestep too small (at 25.1 ns in the sign-off run at tt), so lock, spur, power and the agreement with the model are not measured, and `lock_typical` is still on the pending list.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
