@@ -340,6 +340,16 @@ def logic_interface(library, vdd):
     return "\n".join(lines)
 
 
+def loop_edges(waves, vdd, null):
+    """Reference, n0 and output edges of a loop run, the phase error against the null, and output edges a cycle."""
+    references = measure.crossings(waves["time"], waves["ref_in"], vdd / 2, "rising")
+    falls = measure.crossings(waves["time"], waves["n0"] - waves["vreg"] / 2, 0.0, "falling")
+    outputs = measure.crossings(waves["time"], waves["clk_out"], vdd / 2, "rising")
+    errors = measure.phase_error(references, falls - null).errors
+    counts = [int(np.sum((outputs >= a) & (outputs < b))) for a, b in zip(references[:-1], references[1:])]
+    return references, falls, outputs, errors, counts
+
+
 def transistor_loop(corner, parameters, levels, injection, figures, log):
     """The whole transistor core at 280 MHz x14 from the model's presets."""
     reference_hz = 280e6
@@ -378,12 +388,8 @@ def transistor_loop(corner, parameters, levels, injection, figures, log):
     spice(corner, "loop", body, levels=LEVELS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     waves = measure.read_wrdata(corner.folder / "loop" / "waves.txt", ("ref_in", "n0", "clk_out", "supply", "vreg", "early"))
-    references = measure.crossings(waves["time"], waves["ref_in"], corner.vdd / 2, "rising")
-    falls = measure.crossings(waves["time"], waves["n0"] - waves["vreg"] / 2, 0.0, "falling")
-    outputs = measure.crossings(waves["time"], waves["clk_out"], corner.vdd / 2, "rising")
-    errors = measure.phase_error(references, falls - null).errors
+    references, falls, outputs, errors, counts = loop_edges(waves, corner.vdd, null)
     log("loop phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors))
-    counts = [int(np.sum((outputs >= a) & (outputs < b))) for a, b in zip(references[:-1], references[1:])]
     log("loop output edges by cycle: " + " ".join(map(str, counts)))
 
     # recovery from the step, against the model's

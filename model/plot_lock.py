@@ -7,13 +7,12 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from model import benches, measure  # noqa: E402
 
 
 def main(argv=None):
@@ -26,13 +25,8 @@ def main(argv=None):
     folder = Path(arguments.run) / "spec" / "loop" / arguments.corner
     waves = measure.read_wrdata(folder / "loop" / "waves.txt", ("ref_in", "n0", "clk_out", "supply", "vreg", "early"))
     summary = json.loads((folder / "loop" / "summary.json").read_text())
-    vdd, null = summary["vdd"], summary["null"]
     time = waves["time"]
-    references = measure.crossings(time, waves["ref_in"], vdd / 2, "rising")
-    falls = measure.crossings(time, waves["n0"] - waves["vreg"] / 2, 0.0, "falling")
-    errors = measure.phase_error(references, falls - null).errors
-    outputs = measure.crossings(time, waves["clk_out"], vdd / 2, "rising")
-    counts = [int(np.sum((outputs >= a) & (outputs < b))) for a, b in zip(references[:-1], references[1:])]
+    references, _, _, errors, counts = benches.loop_edges(waves, summary["vdd"], summary["null"])
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)
     top.plot(1e9 * references, 1e12 * errors, "o-")
