@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop-typical test unit-test signoff plots
+.PHONY: all loop-typical loop-states loop-offset loop-tight test unit-test signoff plots
 
 all: loop-typical
 
@@ -12,6 +12,23 @@ include mk/logic.mk
 loop-typical: logic
 	$(SIGNOFF) sim signoff/eggwin.toml loop --corner tt
 	$(PYTHON) -m model.plot_lock build/signoff/eggwin.sim.loop doc/plots/lock_transient.png
+
+# reruns of the typical loop bench's transistor part from the preset it left (about an
+# hour of CPU each): both divider states, the preset 0.1 % fast, and a tighter step
+# control held to the bench's phase errors within 0.5 ps
+LOOP_SIM   := build/signoff/eggwin.sim.loop
+LOOP_RUN   := $(LOOP_SIM)/spec/loop/tt
+LOOP_AGAIN := build/loop/tt
+RERUN      := SPICE_USERINIT_DIR=$(abspath $(LOOP_SIM))/spice $(PYTHON) model/benches.py rerun $(LOOP_RUN) $(LOOP_AGAIN)
+
+loop-states:
+	$(RERUN) --divider-states 0 1
+
+loop-offset:
+	$(RERUN) --preset-offset-pct 0.1
+
+loop-tight:
+	$(RERUN) --chgtol 1e-18 --compare
 
 unit-test: logic
 	$(PYTHON) -m pytest tests -q

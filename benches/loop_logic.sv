@@ -10,7 +10,8 @@ module loop_logic #(
   parameter int STROBE_TRIM  = 4
 ) (
   input  logic [3:0]  in,
-  output logic [17:0] out
+  output logic [17:0] out,
+  output logic [16:0] probe
 );
 
   localparam logic [11:0] PRESET_CODE = 12'(CODE);
@@ -69,5 +70,11 @@ module loop_logic #(
   );
 
   assign out = {2'(BAND), dac_code, 1'(INJ_EN), 2'(INJ_STRENGTH), 1'b0, 2'(MUX_SEL), 3'(STROBE_TRIM)};
+
+  // reset state and integrator total, observed by decks that check the steps
+  // The vlnggen shim tests each bit with an int mask and misreads bits above 30,
+  // so the probe has a port of its own. vlnggen orders ports by width class before
+  // declaration, and at 17 bits the probe shares the class of out and follows it.
+  assign probe = {ref_rst_n, sd_rst_n, integrator.total};
 
 endmodule

@@ -8,8 +8,9 @@ LOGIC_SO     ?= $(LOGIC_BUILD)/loop_logic.so
 LOGIC_PRESET ?= -GBAND=1 -GCODE=2048 -GSD_STATE=0 -GGAIN=2
 LOGIC_WORK   := $(dir $(LOGIC_SO))cosim
 
-# instance in a deck (signoff replaces $ROOT with the project root):
-# alogic [dref dsd dearly dpreset] [db1 db0 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dinj ds1 ds0 dhold dsel1 dsel0 dt2 dt1 dt0] logic
+# instance in a deck (signoff replaces $ROOT with the project root), out then probe:
+# alogic [dref dsd dearly dpreset] [db1 db0 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dinj ds1 ds0 dhold dsel1 dsel0 dt2 dt1 dt0
+# + dref_run dsd_run dtotal14 ... dtotal0] logic
 # .model logic d_cosim simulation="$ROOT/build/logic/loop_logic.so" delay=40p
 
 # keep whatever default goal the including makefile has
@@ -48,6 +49,8 @@ $(LOGIC_SO): $(LOGIC_WRAP) $(LOGIC_RTL) $(dir $(LOGIC_SO))preset
 	ln -s $(abspath $(LOGIC_WRAP)) $(LOGIC_WORK)/loop_logic.v
 	cd $(LOGIC_WORK) && ngspice vlnggen -- --x-initial-edge --top-module loop_logic \
 	  $(LOGIC_PRESET) loop_logic.v $(abspath $(LOGIC_RTL)) > vlnggen.log 2>&1
+	@grep VL_DATA $(LOGIC_WORK)/loop_logic_obj_dir/outputs.h | cut -d, -f2 | paste -sd' ' | grep -qx 'out probe' \
+	  || { echo "vlnggen put probe before out, so the decks' output lists do not match"; exit 1; }
 	cp $(LOGIC_WORK)/loop_logic.so $@
 
 .DEFAULT_GOAL := $(logic_saved_goal)

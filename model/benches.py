@@ -1,12 +1,12 @@
 import argparse
 import json
+import logging
 import math
 import os
 import re
 import resource
-import subprocess
 import sys
-import time
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,7 +23,6 @@ LEVELS = ("ring35", "combiner_x5", "combiner_x7", "prescaler", "clkmul_core")
 TAPS = " ".join([f"a{k}" for k in range(35)] + [f"b{k}" for k in range(35)])
 TUNING_VCTL = (0.40, 0.47, 0.54, 0.62)
 TUNING_STOP = 7e-9
-MAX_STEP = 5e-12
 BETA_CYCLES = 12
 INJECTION_STRENGTH = 0
 TRACKING_GAIN = 1
@@ -31,26 +30,80 @@ REFERENCE_EDGE = 20e-12
 REFERENCE_RESISTANCE = 100
 LOGIC_RESISTANCE = 2000
 LOGIC_EDGE = 20e-12
-LOOP_CYCLES = 12
-STEP_CYCLE = 4
-PHASE_STEP = 20e-12
-SPUR_CYCLES = 6
 RING_LOAD = 240e-6
 PARALLEL_RUNS = 2
 SIDE_LOADS = ("ref_clk", "sd_clk", "early", "ring_clk", "mon_clk", "vready", "t0", "t1", "t2", "t3", "t4", "t5", "t6")
 LOGIC_INPUTS = ("ref_clk", "sd_clk", "early")
 LOGIC_OUTPUTS = ("band1", "band0", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "inj_en", "s1", "s0",
                  "ring_hold", "sel1", "sel0", "trim2", "trim1", "trim0")
+PROBE_OUTPUTS = ("ref_run", "sd_run", *(f"total{bit}" for bit in range(14, -1, -1)))
 CORE_PORTS = ("ref_in clk_out band0 band1 c0 c1 c2 c3 c4 c5 c6 inj_en s0 s1 ring_hold sel0 sel1 trim0 trim1 trim2 "
               "early t0 t1 t2 t3 t4 t5 t6 vready ref_clk ring_clk sd_clk mon_clk vdd 0")
-PRESET_PHASE_ERROR = 15e-12
 NULL_GUESS = 125e-12
 BETA_START_ERROR = 30e-12
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence")
 
+# loop bench presets
+RING_TARGET = 560e6
+MIDDLE_CODE = 64 * 32
+TOP_CODE = 127 * 32
+# first guess of d(ln f)/d(vreg) a volt, near 3.1 in every band at tt
+RELATIVE_GAIN_GUESS = 3.0
+BRACKET = (-0.015, 0.005)
+PRESET_TOLERANCE = 2e-4
+REFINE_ROUNDS = 4
+
+# transistor loop
+LOOP_REFERENCE = 280e6
+LOOP_RATIO = 14
+LOOP_CYCLES = 10
+STEP_CYCLE = 4
+PHASE_STEP = 20e-12
+PRESET_PHASE_ERROR = 20e-12
+EARLIEST_REFERENCE = 1.2e-9
+SPUR_CYCLES = 5
+DEAD_BAND = 5e-12
+# The detector's decision on the edge at reference k is caught by its retiming flop
+# (sample_flop in bbpd, on ref_clk) at edge k + 1. The integrator samples early on
+# that same ref_clk edge, ahead of the flop's clock to output delay, so it acts on
+# the decision at edge k + 2.
+DECISION_LATENCY = 2
+AGREEMENT_BOUND = 0.5e-12
+
 
 class BenchError(RuntimeError):
     pass
+
+
+LOG = loop.LOG
+RUN_CPU = {}
+# runs side by side share one logic build of the same preset
+BUILD_LOCK = threading.Lock()
+
+
+def log(text):
+    LOG.info(text)
+
+
+@dataclass(frozen=True)
+class StepControl:
+    max_step: float
+    chgtol: float = 0.0
+
+    def describe(self):
+        return f"{1e12 * self.max_step:g} ps steps" + (f" at chgtol {self.chgtol:g}" if self.chgtol else "")
+
+    def lines(self, stop):
+        options = ".options method=trap" + (f" chgtol={self.chgtol:g}" if self.chgtol else "")
+        return f"{options}\n.tran {self.max_step:.4g} {stop:.6e} 0 {self.max_step:.4g}"
+
+
+# The loop deck's clocked latches need chgtol well below a small node's charge, or a
+# 5 ps step crosses a whole strobe and Newton stalls. The loop bench's ring and
+# injection runs take the same control, so the preset's frequency agrees with the
+# transistor run's.
+BLOCK_STEP = StepControl(5e-12)
+LOOP_STEP = StepControl(5e-12, 1e-17)
 
 
 @dataclass(frozen=True)
@@ -90,17 +143,28 @@ def spice(corner, name, body, levels=("ring35",)):
     deck = folder / "deck.sp"
     deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
                     f"{includes}\n{body}\n.end\n")
-    # stderr goes to a file of its own, since a note written there can land in the
-    # middle of a value echoed on stdout
-    log, notes = folder / "run.log", folder / "run.err"
-    with open(log, "w") as stream, open(notes, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=errors)
-    text = log.read_text(errors="replace")
-    lower = text.lower() + notes.read_text(errors="replace").lower()
-    found = [mark for mark in FAILURE_MARKS if mark in lower]
-    if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed in {name} ({', '.join(found) or f'exit {done.returncode}'}), see {log}")
+    text, found, code, RUN_CPU[name] = loop.ngspice(folder, deck, FAILURE_MARKS, name)
+    if code != 0 or found:
+        raise BenchError(f"ngspice failed in {name} ({', '.join(found) or f'exit {code}'}), see {folder / 'run.log'}")
     return text
+
+
+def transient(corner, name, body, signals, stop, step, levels=("ring35",), trains=None, record="waves.txt"):
+    """Run a transient deck and return its record, once the record shows the whole run.
+
+    ``trains`` maps the record to (signal, edge times, least count) for each
+    edge train that the deck was built to produce.
+    """
+    spice(corner, name, body, levels)
+    try:
+        waves = measure.read_wrdata(corner.folder / name / record, signals)
+    except measure.WaveformError as error:
+        raise BenchError(f"run {name} left no usable waveform ({error})") from None
+    try:
+        measure.check_record(name, waves["time"], stop, step.max_step, trains(waves) if trains else ())
+    except measure.WaveformError as error:
+        raise BenchError(str(error)) from None
+    return waves
 
 
 def echoed(text, name):
@@ -112,6 +176,18 @@ def echoed(text, name):
         return [float(value) for value in found]
     except ValueError as error:
         raise BenchError(f"the deck printed a garbled {name}: {error}") from None
+
+
+def side_by_side(*tasks, width=PARALLEL_RUNS):
+    """Run independent tasks, each one ngspice run or chain, ``width`` at a time."""
+    with ThreadPoolExecutor(width) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def ring_start(vreg, prefix="xring"):
@@ -134,6 +210,14 @@ def tap_loads():
 
 def bits(name, value, width, vdd):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(width))
+
+
+def n0_falls(waves):
+    return measure.crossings(waves["time"], waves["n0"] - waves["vreg"] / 2, 0.0, "falling")
+
+
+def rising(waves, name, vdd):
+    return measure.crossings(waves["time"], waves[name], vdd / 2, "rising")
 
 
 # block measurements
@@ -168,18 +252,24 @@ def regulator_levels(corner, vctls, load=RING_LOAD):
     return levels
 
 
+def supply_levels(corner):
+    """vctl and DC vreg for every ladder code."""
+    levels = ladder_levels(corner)
+    return levels, regulator_levels(corner, levels)
+
+
 def filter_pole(corner):
     """Ladder filter pole from the 63 % time of a full-scale code step."""
     step, settle = 10e-9, 400e-9
+    stop = step + settle
     body = "\n".join([
         "vsupply vdd 0 {vdd}", "xbias vhi vlo ibias vdd 0 bias",
         *(f"vc{bit} c{bit} 0 pwl(0 0 {step:.3e} 0 {step + 20e-12:.3e} {{vdd}})" for bit in range(7)),
         "xladder c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder",
-        f".tran 0.1n {step + settle:.3e} 0 0.5n",
+        f".tran 0.1n {stop:.3e} 0 0.5n",
         ".control", "run", "wrdata waves.txt v(vctl)", ".endc",
     ])
-    spice(corner, "filter", body, levels=())
-    waves = measure.read_wrdata(corner.folder / "filter" / "waves.txt", ("vctl",))
+    waves = transient(corner, "filter", body, ("vctl",), stop, StepControl(0.5e-9), levels=())
     low = float(np.interp(step, waves["time"], waves["vctl"]))
     high = float(waves["vctl"][-1])
     rise = measure.crossings(waves["time"], waves["vctl"], low + 0.632 * (high - low), "rising")
@@ -188,13 +278,13 @@ def filter_pole(corner):
     return 1 / (2 * math.pi * (rise[0] - step))
 
 
-def ring_point(corner, band, vctl, vreg_start):
+def ring_point(corner, band, vctl, vreg_start, name=None, step=BLOCK_STEP):
     """Free-running ring frequency, and the mean vreg over the same periods, at one vctl.
 
     A run too short for four falling edges of n0 is repeated with twice the
     time, at most twice.
     """
-    name = f"tuning_b{band}_{vctl:.4f}"
+    name = name or f"tuning_b{band}_{vctl:.4f}"
     stop = TUNING_STOP
     for _ in range(3):
         body = "\n".join([
@@ -203,13 +293,12 @@ def ring_point(corner, band, vctl, vreg_start):
             f"xring band0 band1 0 vreg 0 0 0 {TAPS} vreg 0 ring35",
             tap_loads(),
             ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
-            ".options method=trap",
-            f".tran {MAX_STEP} {stop:.4e} 0 {MAX_STEP}",
+            step.lines(stop),
             ".control", "run", "wrdata waves.txt v(xring.n0) v(vreg) i(vsupply)", ".endc",
         ])
-        spice(corner, name, body)
-        waves = measure.read_wrdata(corner.folder / name / "waves.txt", ("n0", "vreg", "supply"))
-        falls = measure.crossings(waves["time"], waves["n0"] - waves["vreg"] / 2, 0.0, "falling")
+        waves = transient(corner, name, body, ("n0", "vreg", "supply"), stop, step,
+                          trains=lambda waves: [("n0", n0_falls(waves), 1)])
+        falls = n0_falls(waves)
         if falls.size >= 4:
             break
         stop *= 2
@@ -228,14 +317,7 @@ def tuning(corner):
     """Ring points of every band, a few at a time, each run on one thread."""
     starts = regulator_levels(corner, TUNING_VCTL)
     jobs = [(band, vctl, start) for band in range(4) for vctl, start in zip(TUNING_VCTL, starts)]
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        return list(pool.map(lambda job: ring_point(corner, *job), jobs))
-
-
-def core_start(vreg, vctl):
-    """The ring's travelling edge, and vreg on both plates of its decoupling and vctl at their preset."""
-    return (ring_start(vreg, "xcore.xring")
-            + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg:.6g} v(xcore.vctl)={vctl:.6g}")
+    return side_by_side(*(lambda job=job: ring_point(corner, *job) for job in jobs))
 
 
 def reference_source(edges, period, name="vreference", node="ref_source"):
@@ -248,7 +330,8 @@ def reference_source(edges, period, name="vreference", node="ref_source"):
     return f"{name} {node} 0 pwl({' '.join(points)})\nrreference {node} ref_in {REFERENCE_RESISTANCE}"
 
 
-def injection_errors(corner, band, vctl, vreg_start, reference_hz, first_fall, ring_hz, offset, strength=INJECTION_STRENGTH):
+def injection_errors(corner, band, vctl, vreg_start, reference_hz, first_fall, ring_hz, offset,
+                     strength=INJECTION_STRENGTH, step=BLOCK_STEP):
     """Reference edges and n0 falling edges of a ring injected over BETA_CYCLES cycles.
 
     The reference is placed so that the first injected edge sits ``offset``
@@ -272,18 +355,16 @@ def injection_errors(corner, band, vctl, vreg_start, reference_hz, first_fall, r
         f"xring band0 band1 0 up_n dn1 dn2 dn3 {TAPS} vreg 0 ring35",
         tap_loads(),
         ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
-        ".options method=trap",
-        f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+        step.lines(stop),
         ".control",
         "run",
         "wrdata waves.txt v(ref_in) v(xring.n0) v(vreg)",
         ".endc",
     ])
-    spice(corner, name, body)
-    waves = measure.read_wrdata(corner.folder / name / "waves.txt", ("ref_in", "n0", "vreg"))
-    references = measure.crossings(waves["time"], waves["ref_in"], corner.vdd / 2, "rising")
-    falls = measure.crossings(waves["time"], waves["n0"] - waves["vreg"] / 2, 0.0, "falling")
-    return references, falls
+    waves = transient(corner, name, body, ("ref_in", "n0", "vreg"), stop, step,
+                      trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(edges)),
+                                            ("n0", n0_falls(waves), 2 * BETA_CYCLES)])
+    return rising(waves, "ref_in", corner.vdd), n0_falls(waves)
 
 
 def injection_fit(references, falls, ring_hz):
@@ -304,8 +385,6 @@ def injection_fit(references, falls, ring_hz):
     return {"beta": float(beta), "fixed_point": float(intercept / beta), "errors": errors}
 
 
-# transistor loop
-
 def injection_null(fit, ring_hz, reference_hz):
     """Edge time after the reference at which one injection neither advances nor delays.
 
@@ -316,6 +395,18 @@ def injection_null(fit, ring_hz, reference_hz):
     return fit["fixed_point"] - drift / fit["beta"]
 
 
+def injection_point(corner, start, reference_hz, step=BLOCK_STEP):
+    """beta and the null of the ring at a measured tuning point."""
+    references, falls = injection_errors(corner, start["band"], start["vctl"], start["vreg_start"], reference_hz,
+                                         start["first_fall"], start["frequency"], BETA_START_ERROR, step=step)
+    fit = injection_fit(references, falls, start["frequency"])
+    null = injection_null(fit, start["frequency"], reference_hz)
+    log(f"injection at {reference_hz / 1e6:.0f} MHz: beta {fit['beta']:.3f}, null {1e12 * null:.1f} ps, errors "
+        + " ".join(f"{1e12 * error:.1f}" for error in fit["errors"]))
+    return {"band": start["band"], "vctl": start["vctl"], "beta": fit["beta"], "fit": fit, "start": start,
+            "null": null}
+
+
 def preset_levels(levels, ladder_vreg, code):
     """Mean ladder level and vreg of a 12-bit code, with the sigma-delta averaged out."""
     whole = min(code // 32, 126)
@@ -324,106 +415,12 @@ def preset_levels(levels, ladder_vreg, code):
             (1 - fraction) * ladder_vreg[whole] + fraction * ladder_vreg[whole + 1])
 
 
-def logic_interface(library, vdd):
-    lines = [
-        "vpreset preset_v 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)",
-        f"a_inputs [{' '.join(LOGIC_INPUTS)} preset_v] [{' '.join('d_' + name for name in LOGIC_INPUTS)} d_preset] logic_in",
-        f".model logic_in adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=5p fall_delay=5p)",
-        f"a_logic [{' '.join('d_' + name for name in LOGIC_INPUTS)} d_preset] [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] logic",
-        f'.model logic d_cosim simulation="{library}" delay=40p',
-        f"a_outputs [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] [{' '.join('drive_' + name for name in LOGIC_OUTPUTS)}] logic_out",
-        f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})",
-    ]
-    lines += [f"rdrive_{name} drive_{name} {name} {LOGIC_RESISTANCE}" for name in LOGIC_OUTPUTS]
-    # logic and sampler inputs that the deck leaves out
-    lines += [f"cload_{name} {name} 0 {{1f*cap_scale}}" for name in SIDE_LOADS]
-    return "\n".join(lines)
-
-
-def loop_edges(waves, vdd, null):
-    """Reference, n0 and output edges of a loop run, the phase error against the null, and output edges a cycle."""
-    references = measure.crossings(waves["time"], waves["ref_in"], vdd / 2, "rising")
-    falls = measure.crossings(waves["time"], waves["n0"] - waves["vreg"] / 2, 0.0, "falling")
-    outputs = measure.crossings(waves["time"], waves["clk_out"], vdd / 2, "rising")
-    errors = measure.phase_error(references, falls - null).errors
-    counts = [int(np.sum((outputs >= a) & (outputs < b))) for a, b in zip(references[:-1], references[1:])]
-    return references, falls, outputs, errors, counts
-
-
-def transistor_loop(corner, parameters, levels, injection, figures, log):
-    """The whole transistor core at 280 MHz x14 from the model's presets."""
-    reference_hz = 280e6
-    period = 1 / reference_hz
-    band, code, sd_state = int(figures["preset_band"]), int(figures["preset_code"]), int(figures["preset_sd_state"])
-    vctl, vreg = preset_levels(levels, parameters["ladder_vreg"], code)
-    measured_here = injection[reference_hz]
-    null = measured_here["null"]
-    ring_hz = measured_here["start"]["frequency"]
-    first_fall = measured_here["start"]["first_fall"]
-    library = loop.build_logic(band, code, sd_state, TRACKING_GAIN, INJECTION_STRENGTH)
-    log(f"loop preset: band {band}, code {code}, sigma-delta {sd_state}, vctl {vctl:.5f} V, vreg {vreg:.5f} V,"
-        f" null {1e12 * null:.1f} ps")
-
-    # reference edges: the first injected edge late by the preset phase error, then a phase step
-    first = 2 / ring_hz * math.ceil((1.2e-9 + null - first_fall) * ring_hz / 2)
-    edges = np.array([first_fall + first - null - PRESET_PHASE_ERROR + k * period for k in range(LOOP_CYCLES + 1)])
-    edges[STEP_CYCLE:] += PHASE_STEP
-    stop = edges[-1] + 0.25 * period
-    body = "\n".join([
-        "vsupply vdd 0 {vdd}",
-        reference_source(edges, period),
-        logic_interface(library, corner.vdd),
-        f"xcore {CORE_PORTS} clkmul_core",
-        "cclock clk_out 0 {20f*cap_scale}",
-        core_start(vreg, vctl),
-        ".options method=trap",
-        f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
-        ".control",
-        "run",
-        "rusage totcputime",
-        "wrdata waves.txt v(ref_in) v(xcore.xring.n0) v(clk_out) i(vsupply) v(xcore.vreg) v(early)",
-        ".endc",
-    ])
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice(corner, "loop", body, levels=LEVELS)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    waves = measure.read_wrdata(corner.folder / "loop" / "waves.txt", ("ref_in", "n0", "clk_out", "supply", "vreg", "early"))
-    references, falls, outputs, errors, counts = loop_edges(waves, corner.vdd, null)
-    log("loop phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors))
-    log("loop output edges by cycle: " + " ".join(map(str, counts)))
-
-    # recovery from the step, against the model's
-    step_time = references[STEP_CYCLE]
-    settled = float(np.mean(errors[STEP_CYCLE - 2:STEP_CYCLE]))
-    constant = measure.recovery_time_constant(references, errors, step_time, final=settled)
-    window = (waves["time"] >= references[-1 - SPUR_CYCLES]) & (waves["time"] <= references[-1])
-    spur = measure.reference_spur(waves["time"][window], waves["clk_out"][window], reference_hz, 14 * reference_hz)
-    power = measure.average_power(waves["time"], -waves["supply"], np.full_like(waves["time"], corner.vdd),
-                                  references[1], references[-1])
-    results = {
-        "locked": measure.locked(references, outputs, 14, loop.LOCK_BOUND, ring_edges=falls - null),
-        "spur_dbc": spur,
-        "power_mw": 1e3 * power,
-        "transistor_recovery_constant_ns": 1e9 * constant,
-        "recovery_error_pct": 100 * abs(constant / (1e-9 * figures["recovery_constant_ns"]) - 1),
-        "loop_cpu_minutes": cpu / 60,
-        "loop_error_peak_ps": 1e12 * float(np.max(np.abs(errors[-8:]))),
-    }
-    for name, value in results.items():
-        log(f"loop {name} = {value:.6g}")
-    summary = {"vdd": corner.vdd, "null": null, "bound": loop.LOCK_BOUND, "step_cycle": STEP_CYCLE,
-               "band": band, "code": code, "sd_state": sd_state, **results}
-    (corner.folder / "loop" / "summary.json").write_text(json.dumps(summary, indent=1))
-    return results
-
-
 # model bench
 
-def measure_blocks(corner, log):
+def measure_blocks(corner):
     """Parameters of the behavioural loop, measured on the corner's transistors."""
-    started = time.time()
-    levels = ladder_levels(corner)
-    ladder_vreg = regulator_levels(corner, levels)
+    started = cpu_seconds()
+    (levels, ladder_vreg), pole = side_by_side(lambda: supply_levels(corner), lambda: filter_pole(corner))
     log(f"ladder: vctl {levels[0]:.4f} to {levels[-1]:.4f} V, vreg {ladder_vreg[0]:.4f} to {ladder_vreg[-1]:.4f} V")
     points = tuning(corner)
     for point in points:
@@ -441,7 +438,7 @@ def measure_blocks(corner, log):
     parameters["tuning"] = {f"band{band}": [[point["vreg"], point["frequency"]] for point in points if point["band"] == band]
                             for band in range(4)}
     parameters["ladder_vreg"] = ladder_vreg
-    parameters["filter_pole_hz"] = filter_pole(corner)
+    parameters["filter_pole_hz"] = pole
     log(f"ladder filter pole {parameters['filter_pole_hz'] / 1e6:.2f} MHz")
 
     # two tuning points near each ring target, then injection there
@@ -459,30 +456,368 @@ def measure_blocks(corner, log):
             parameters["tuning"][f"band{band}"].append([vreg, start["frequency"]])
             log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives"
                 f" {start['frequency'] / 1e6:.3f} MHz at vreg {start['vreg']:.5f} V")
-        references, falls = injection_errors(corner, band, vctl, vreg, reference_hz, start["first_fall"],
-                                             start["frequency"], BETA_START_ERROR)
-        fit = injection_fit(references, falls, start["frequency"])
-        injection[reference_hz] = {"band": band, "vctl": vctl, "beta": fit["beta"], "fit": fit, "start": start,
-                                   "null": injection_null(fit, start["frequency"], reference_hz)}
-        log(f"injection at {reference_hz / 1e6:.0f} MHz: beta {fit['beta']:.3f}, null"
-            f" {1e12 * injection[reference_hz]['null']:.1f} ps, errors "
-            + " ".join(f"{1e12 * error:.1f}" for error in fit["errors"]))
+        injection[reference_hz] = injection_point(corner, start, reference_hz)
     for mode in ("x10", "x14"):
         for reference_hz in (200e6, 280e6):
             parameters["beta"][mode][f"{reference_hz / 1e6:.0f}"] = [injection[reference_hz]["beta"]] * 4
     parameter_file.validate(parameters)
-    log(f"block measurements took {time.time() - started:.0f} s")
+    log(f"block measurements took {cpu_seconds() - started:.0f} CPU s")
     return parameters, injection, levels
 
 
-def model_figures(corner, parameters, log):
+# loop bench presets
+
+def nearest(points, target=RING_TARGET):
+    return min(points, key=lambda point: abs(math.log(point["frequency"] / target)))
+
+
+def code_toward(points, target, table_slope):
+    """12-bit code expected to give ``target``, from the two measured points nearest it.
+
+    ln f is taken as linear in the code between the points. With one point
+    the slope comes from a relative tuning gain guessed for the ring and the
+    ladder table's vreg step a code.
+    """
+    ordered = sorted(points, key=lambda point: abs(math.log(point["frequency"] / target)))
+    first = ordered[0]
+    if len(ordered) > 1 and ordered[1]["code"] != first["code"]:
+        second = ordered[1]
+        slope = math.log(second["frequency"] / first["frequency"]) / (second["code"] - first["code"])
+    else:
+        slope = RELATIVE_GAIN_GUESS * table_slope
+    if slope <= 0:
+        raise BenchError("the ring does not speed up with the code")
+    code = int(round(first["code"] + math.log(target / first["frequency"]) / slope))
+    if not 0 <= code <= TOP_CODE:
+        raise BenchError(f"band {first['band']} does not reach {target / 1e6:.1f} MHz within the ladder")
+    return code
+
+
+def measure_loop(corner):
+    """The loop's preset, measured at the loop's own step control.
+
+    One ring point a band at mid-ladder picks the band nearest the 560 MHz
+    target. Ring points bracketing the target then set the code, and points
+    toward it go on until one lies within PRESET_TOLERANCE.
+    """
+    started = cpu_seconds()
+    (levels, regulated), pole = side_by_side(lambda: supply_levels(corner), lambda: filter_pole(corner))
+    log(f"ladder: vctl {levels[0]:.4f} to {levels[-1]:.4f} V, vreg {regulated[0]:.4f} to {regulated[-1]:.4f} V;"
+        f" filter pole {pole / 1e6:.2f} MHz")
+    table_slope = (regulated[-1] - regulated[0]) / TOP_CODE
+
+    def point(band, code, shift, name):
+        vctl, vreg = preset_levels(levels, regulated, code)
+        result = ring_point(corner, band, vctl, vreg + shift, name=name, step=LOOP_STEP)
+        result.update(code=code, vctl=vctl, vreg_dc=vreg, shift=result["vreg_end"] - vreg)
+        log(f"ring band {band} code {code}: vctl {vctl:.5f} V, {result['frequency'] / 1e6:.3f} MHz,"
+            f" vreg {result['vreg']:.5f} V")
+        return result
+
+    # band, all four side by side since the code search waits for them
+    firsts = side_by_side(*(lambda band=band: point(band, MIDDLE_CODE, 0.0, f"band{band}") for band in range(4)),
+                          width=4)
+    chosen = nearest(firsts)
+    band = chosen["band"]
+    log(f"band {band} is nearest {RING_TARGET / 1e6:.0f} MHz at mid-ladder")
+
+    # code: a bracket, then points toward the target
+    points = [chosen]
+    codes = [code_toward(points, RING_TARGET * (1 + side), table_slope) for side in BRACKET]
+    points += side_by_side(*(lambda code=code: point(band, code, chosen["shift"], f"bracket_c{code}") for code in codes))
+    for _ in range(REFINE_ROUNDS):
+        best = nearest(points)
+        if abs(best["frequency"] / RING_TARGET - 1) <= PRESET_TOLERANCE:
+            break
+        code = code_toward(points, RING_TARGET, table_slope)
+        if any(known["code"] == code for known in points):
+            code += 1 if best["frequency"] < RING_TARGET else -1
+        points.append(point(band, code, best["shift"], f"refine_c{code}"))
+    best = nearest(points)
+    if abs(best["frequency"] / RING_TARGET - 1) > PRESET_TOLERANCE:
+        raise BenchError(f"no code within {100 * PRESET_TOLERANCE:.2f} % of {RING_TARGET / 1e6:.0f} MHz"
+                         f" after {REFINE_ROUNDS} rounds (best {best['frequency'] / 1e6:.3f} MHz)")
+    log(f"preset: band {band}, code {best['code']}, {best['frequency'] / 1e6:.3f} MHz;"
+        f" ring points took {cpu_seconds() - started:.0f} CPU s")
+    return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "band": band, "code": best["code"],
+            "levels": list(levels), "ladder_vreg": [vreg + best["shift"] for vreg in regulated],
+            "ring_hz": best["frequency"], "first_fall": best["first_fall"], "vreg_start": best["vreg_start"],
+            "vctl": best["vctl"], "points": [[known["code"], known["frequency"]] for known in points],
+            "filter_pole_hz": pole}
+
+
+def loop_injection(corner, preset):
+    """beta and the null at 280 MHz on the preset, against its free-running frequency."""
+    references, falls = injection_errors(corner, preset["band"], preset["vctl"], preset["vreg_start"], LOOP_REFERENCE,
+                                         preset["first_fall"], preset["ring_hz"], BETA_START_ERROR, step=LOOP_STEP)
+    fit = injection_fit(references, falls, preset["ring_hz"])
+    null = injection_null(fit, preset["ring_hz"], LOOP_REFERENCE)
+    log(f"injection at {LOOP_REFERENCE / 1e6:.0f} MHz, code {preset['code']}: beta {fit['beta']:.3f},"
+        f" null {1e12 * null:.1f} ps, errors " + " ".join(f"{1e12 * error:.1f}" for error in fit["errors"]))
+    return fit["beta"], null
+
+
+def loop_parameters(preset, beta):
+    """Model parameters from the preset's ring points and the injection run.
+
+    The chosen band's points enter at the model's own vreg for their codes,
+    so its code to frequency map passes through every measured point.
+    """
+    parameters = json.loads(parameter_file.PLACEHOLDER_FILE.read_text())
+    parameters["ladder_vreg"] = preset["ladder_vreg"]
+    ladder_fit, _ = loop.fit_ladder(parameters)
+    parameters["tuning"] = {f"band{preset['band']}": sorted(
+        [float(loop.ladder_vreg(ladder_fit, code / 32)), frequency] for code, frequency in preset["points"])}
+    parameters["filter_pole_hz"] = preset["filter_pole_hz"]
+    for mode in ("x10", "x14"):
+        parameters["beta"][mode] = {"280": [beta] * 4}
+    return parameters
+
+
+def model_figures(corner, parameters, loop_only=False):
+    """Model figures; the loop bench leaves out the bandwidth table and the frequency step."""
     loop.BUILD = corner.folder / "model"
     loop.PHASE_STEP = PHASE_STEP
     figures = loop.run_all(parameters, gain=TRACKING_GAIN, strength_low=INJECTION_STRENGTH,
-                           strength_high=INJECTION_STRENGTH)
-    for name, value in figures.items():
-        log(f"model {name} = {value:.6g}")
+                           strength_high=INJECTION_STRENGTH, bandwidth=not loop_only, tracking=not loop_only)
+    log("model run: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()))
     return figures
+
+
+# transistor loop
+
+def logic_interface(library, vdd):
+    lines = [
+        "vpreset preset_v 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)",
+        f"a_inputs [{' '.join(LOGIC_INPUTS)} preset_v] [{' '.join('d_' + name for name in LOGIC_INPUTS)} d_preset] logic_in",
+        f".model logic_in adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=5p fall_delay=5p)",
+        f"a_logic [{' '.join('d_' + name for name in LOGIC_INPUTS)} d_preset]"
+        f" [{' '.join('d_' + name for name in LOGIC_OUTPUTS + PROBE_OUTPUTS)}] logic",
+        f'.model logic d_cosim simulation="{library}" delay=40p',
+        f"a_outputs [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] [{' '.join('drive_' + name for name in LOGIC_OUTPUTS)}] logic_out",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})",
+    ]
+    lines += [f"rdrive_{name} drive_{name} {name} {LOGIC_RESISTANCE}" for name in LOGIC_OUTPUTS]
+    # logic and sampler inputs that the deck leaves out
+    lines += [f"cload_{name} {name} 0 {{1f*cap_scale}}" for name in SIDE_LOADS]
+    # integrator probe, on nodes of its own that nothing of the core sees
+    lines.append(f"a_probe [{' '.join('d_' + name for name in PROBE_OUTPUTS)}] [{' '.join(PROBE_OUTPUTS)}] logic_out")
+    lines += [f"cprobe_{name} {name} 0 {{1f*cap_scale}}" for name in PROBE_OUTPUTS]
+    return "\n".join(lines)
+
+
+def core_start(vreg, vctl):
+    """The ring's travelling edge, and vreg on both plates of its decoupling and vctl at their preset."""
+    return (ring_start(vreg, "xcore.xring")
+            + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg:.6g} v(xcore.vctl)={vctl:.6g}")
+
+
+def loop_edges(waves, vdd, null):
+    """Reference, n0 and output edges of a loop run, the phase error against the null, and output edges a cycle."""
+    references = rising(waves, "ref_in", vdd)
+    falls = n0_falls(waves)
+    outputs = rising(waves, "clk_out", vdd)
+    errors = measure.phase_error(references, falls - null).errors
+    counts = [int(np.sum((outputs >= a) & (outputs < b))) for a, b in zip(references[:-1], references[1:])]
+    return references, falls, outputs, errors, counts
+
+
+def logic_samples(logic, references, vdd):
+    """early, the integrator total and its release as the logic samples them at each reference edge.
+
+    Each reference edge is paired with the first rising ref_clk after it,
+    and the samples are read at that ref_clk crossing, where the logic
+    takes them.
+    """
+    clocks = rising(logic, "ref_clk", vdd)
+    index = np.searchsorted(clocks, references)
+    period = float(np.median(np.diff(references)))
+    if np.any(index >= clocks.size) or np.any(clocks[np.minimum(index, clocks.size - 1)] - references > period / 2):
+        raise BenchError("a reference edge has no ref_clk edge after it")
+    instants = clocks[index]
+    early = measure.sampled(logic["time"], logic["early"], instants, vdd / 2)
+    released = measure.sampled(logic["time"], logic["ref_run"], instants, vdd / 2)
+    held = np.searchsorted(logic["time"], instants, side="right") - 1
+    totals = np.rint(logic["total"][held]).astype(int)
+    return instants, early, totals, released
+
+
+def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, preset_offset=0.0):
+    """Ten reference cycles of the whole transistor core at 280 MHz x14, started in lock from the preset.
+
+    The first injected edge comes about PRESET_PHASE_ERROR late of
+    ``start_null``, and a reference phase step at STEP_CYCLE makes the ring
+    early, so the last eight cycles show corrections of both signs and the
+    recovery. ``preset_offset`` moves the preset code by that fraction of the
+    ring frequency. Returns the analog and logic records.
+
+    ``divider_state`` 1 moves the reference one ring period later than 0, so
+    the injected edges meet the detector's divide-by-two in its other phase.
+    An .ic or .nodeset on the divider's own nodes leaves the operating point
+    of the whole core without a solution, so the divider keeps the state of
+    the operating point and the reference picks the phase instead. The
+    divider's level half a ring period before each injected edge is logged.
+    """
+    period = 1 / LOOP_REFERENCE
+    band, sd_state = int(setup["band"]), int(setup["sd_state"])
+    code = int(setup["code"]) + (int(round(preset_offset / setup["code_lsb"])) if preset_offset else 0)
+    vctl, vreg = preset_levels(setup["levels"], setup["ladder_vreg"], code)
+    start_null, ring_hz, first_fall = setup["start_null"], setup["ring_hz"], setup["first_fall"]
+    with BUILD_LOCK:
+        library = loop.build_logic(band, code, sd_state, TRACKING_GAIN, INJECTION_STRENGTH)
+    log(f"{name} preset: band {band}, code {code}, sigma-delta {sd_state}, vctl {vctl:.5f} V, vreg {vreg:.5f} V,"
+        f" reference placed for a null at {1e12 * start_null:.1f} ps, divider state {divider_state}, {step.describe()}")
+
+    # reference edges: the first injected edge late by the preset phase error, then a phase step
+    cycles = math.ceil((EARLIEST_REFERENCE + start_null - first_fall) * ring_hz) + divider_state
+    edges = first_fall + cycles / ring_hz - start_null - PRESET_PHASE_ERROR + period * np.arange(LOOP_CYCLES + 1)
+    edges[STEP_CYCLE:] += PHASE_STEP
+    stop = edges[-1] + 0.25 * period
+    probes = " + ".join(f"(v(total{bit}) gt {corner.vdd / 2:.4g}) * {1 << bit}" for bit in range(15))
+    body = "\n".join([
+        "vsupply vdd 0 {vdd}",
+        reference_source(edges, period),
+        logic_interface(library, corner.vdd),
+        f"xcore {CORE_PORTS} clkmul_core",
+        "cclock clk_out 0 {20f*cap_scale}",
+        core_start(vreg, vctl),
+        step.lines(stop),
+        ".control",
+        "run",
+        "wrdata waves.txt v(ref_in) v(xcore.xring.n0) v(clk_out) i(vsupply) v(xcore.vreg) v(early)",
+        f"let total = {probes}",
+        "wrdata logic.txt v(ref_clk) v(early) v(ref_run) total v(ring_clk)",
+        ".endc",
+    ])
+    waves = transient(corner, name, body, ("ref_in", "n0", "clk_out", "supply", "vreg", "early"), stop, step,
+                      levels=LEVELS,
+                      trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), LOOP_CYCLES + 1),
+                                            ("n0", n0_falls(waves), 2 * LOOP_CYCLES)])
+    try:
+        logic = measure.read_wrdata(corner.folder / name / "logic.txt", ("ref_clk", "early", "ref_run", "total", "ring_clk"))
+        measure.check_record(f"{name} logic", logic["time"], stop, step.max_step,
+                             [("ref_clk", rising(logic, "ref_clk", corner.vdd), LOOP_CYCLES + 1)])
+    except measure.WaveformError as error:
+        raise BenchError(f"run {name} left no usable logic record ({error})") from None
+
+    return waves, logic, code
+
+
+def transistor_results(corner, setup, name, waves, logic, code, divider_state=0, step=LOOP_STEP):
+    """Figures of a transistor run against the measured null, with its summary."""
+    null = setup["null"]
+    results, details = loop_figures(name, waves, logic, corner.vdd, null, setup["ring_hz"],
+                                    setup["model_recovery_constant_ns"])
+    results["loop_cpu_minutes"] = RUN_CPU[name] / 60
+    log(f"{name} run: " + ", ".join(f"{key} {value:.6g}" for key, value in results.items()))
+    summary = {"vdd": corner.vdd, "null": null, "bound": loop.LOCK_BOUND, "step_cycle": STEP_CYCLE,
+               "band": int(setup["band"]), "code": code, "sd_state": int(setup["sd_state"]),
+               "divider_state": divider_state, "max_step": step.max_step, "chgtol": step.chgtol,
+               **{key: value.tolist() for key, value in details.items()}, **results}
+    (corner.folder / name / "summary.json").write_text(json.dumps(summary, indent=1))
+    return results, details["errors"]
+
+
+def transistor_loop(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, preset_offset=0.0):
+    """A transistor run and its figures, where the null is known before it starts."""
+    waves, logic, code = transistor_run(corner, setup, name, divider_state, step, preset_offset)
+    return transistor_results(corner, setup, name, waves, logic, code, divider_state, step)
+
+
+def loop_figures(name, waves, logic, vdd, null, ring_hz, model_constant_ns):
+    """Figures of a transistor loop run from its analog and logic records."""
+    references, falls, outputs, errors, counts = loop_edges(waves, vdd, null)
+    _, early, totals, released = logic_samples(logic, references, vdd)
+    divider = measure.sampled(logic["time"], logic["ring_clk"], references + null - 0.5 / ring_hz, vdd / 2)
+    log(f"{name} phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors))
+    log(f"{name} output edges by cycle: " + " ".join(map(str, counts)))
+    log(f"{name} early as sampled: " + " ".join(map(str, early.astype(int))))
+    log(f"{name} integrator total as sampled: " + " ".join(map(str, totals))
+        + f" (running from edge {int(np.argmax(released)) if released.any() else 'none'})")
+    log(f"{name} divider high half a ring period before each injected edge: " + " ".join(map(str, divider.astype(int))))
+
+    # recovery from the step, toward the error's own fixed point
+    try:
+        settled = measure.fixed_point(errors[STEP_CYCLE:])
+        constant = measure.recovery_time_constant(references, errors, references[STEP_CYCLE], final=settled)
+    except measure.WaveformError as error:
+        log(f"{name} shows no recovery to measure: {error}")
+        settled = constant = math.inf
+    window = waves["time"] >= references[-1 - SPUR_CYCLES]
+    spur = measure.reference_spur(waves["time"][window], waves["clk_out"][window], LOOP_REFERENCE,
+                                  LOOP_RATIO * LOOP_REFERENCE)
+    power = measure.average_power(waves["time"], -waves["supply"], np.full_like(waves["time"], vdd),
+                                  references[1], references[-1])
+    held = measure.tracking_locked(references, outputs, falls - null, early, totals, LOOP_RATIO, loop.LOCK_BOUND,
+                                   DEAD_BAND, DECISION_LATENCY, TRACKING_GAIN)
+    results = {
+        "locked": held,
+        "spur_dbc": spur,
+        "power_mw": 1e3 * power,
+        "loop_error_peak_ps": 1e12 * float(np.max(np.abs(errors[-1 - measure.LOCK_CYCLES:-1]))),
+        "transistor_recovery_constant_ns": 1e9 * constant,
+        "transistor_fixed_point_ps": 1e12 * settled,
+        "recovery_error_pct": 100 * abs(constant / (1e-9 * model_constant_ns) - 1),
+    }
+    details = {"errors": errors, "counts": np.array(counts), "early": early, "totals": totals,
+               "released": released, "divider_high_before": divider}
+    return results, details
+
+
+def agreement(errors, reference_errors):
+    """Largest difference between the phase errors of two runs, cycle by cycle."""
+    errors, reference_errors = np.asarray(errors, dtype=float), np.asarray(reference_errors, dtype=float)
+    if errors.size != reference_errors.size:
+        raise BenchError(f"the runs hold {errors.size} and {reference_errors.size} cycles")
+    return float(np.max(np.abs(errors - reference_errors)))
+
+
+def rerun(folder, into, divider_states=(0,), preset_offset=0.0, step=LOOP_STEP, compare=False):
+    """The transistor part again, from the preset that a loop bench left in ``folder``.
+
+    ``folder`` is the bench's corner folder, which holds parameters.json,
+    the header and the cells. With ``compare`` the phase errors are held to
+    the bench's own run within AGREEMENT_BOUND.
+    """
+    folder = Path(folder)
+    try:
+        setup = json.loads((folder / "parameters.json").read_text())["transistor"]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        raise BenchError(f"no loop preset in {folder / 'parameters.json'} ({error})") from None
+    corner = Corner(setup["corner"], folder / "header.spice", folder / "cells.spice", Path(into), setup["vdd"],
+                    setup["temp"])
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    loop.BUILD = corner.folder / "model"
+    tag = f"{1e12 * step.max_step:g}ps_{step.chgtol:g}" + (f"_offset{100 * preset_offset:g}" if preset_offset else "")
+
+    def one(state):
+        return transistor_loop(corner, setup, f"loop_{tag}_state{state}", state, step, preset_offset)
+
+    if compare:
+        try:
+            standard = json.loads((folder / "loop" / "summary.json").read_text())["errors"]
+        except (OSError, json.JSONDecodeError, KeyError) as error:
+            raise BenchError(f"no phase errors of the bench's run in {folder / 'loop'} ({error})") from None
+    runs = side_by_side(*(lambda state=state: one(state) for state in divider_states))
+    figures = {}
+    for state, (results, errors) in zip(divider_states, runs):
+        figures.update({f"state{state}_{key}": value for key, value in results.items()})
+        if compare:
+            figures[f"state{state}_error_difference_ps"] = 1e12 * agreement(errors, standard)
+    return figures
+
+
+def start_log(folder):
+    LOG.setLevel(logging.INFO)
+    LOG.propagate = False
+    to_file = logging.FileHandler(folder / "bench.log")
+    to_output = logging.StreamHandler(sys.stdout)
+    to_output.setFormatter(logging.Formatter("# %(message)s"))
+    LOG.addHandler(to_file)
+    LOG.addHandler(to_output)
 
 
 def print_figures(figures):
@@ -490,37 +825,94 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def model_bench(corner):
+    parameters, injection, _ = measure_blocks(corner)
+    (corner.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
+    figures = model_figures(corner, parameters)
+    return {
+        "injection_bw_min_mhz": figures["injection_bw_min_mhz"],
+        "injection_bw_max_mhz": figures["injection_bw_max_mhz"],
+        "tracking_bw_mhz": figures["tracking_bw_mhz"],
+        "beta_200": injection[200e6]["beta"],
+        "beta_280": injection[280e6]["beta"],
+        "preset_error_pct": figures["preset_error_pct"],
+        "model_recovery_constant_ns": figures["recovery_constant_ns"],
+    }
+
+
+def loop_bench(corner):
+    """The two-run form: ten cycles on transistors start in lock, while the model settles and steps beside them.
+
+    The transistor run is the longest, so it starts as soon as the ring
+    points have found the preset, with the reference placed for the null
+    guessed from the injector's timing. The injection run measures the null
+    and beta meanwhile, the model is fitted to them, and the transistor
+    run's phase errors are taken against the measured null. A failed
+    injection or model run ends the transistor run at once.
+    """
+    preset = measure_loop(corner)
+    setup = dict(preset, sd_state=0, start_null=NULL_GUESS)
+    with ThreadPoolExecutor(2) as pool:
+        transistors = pool.submit(transistor_run, corner, setup)
+        try:
+            beta, null = loop_injection(corner, preset)
+            parameters = loop_parameters(preset, beta)
+            figures = model_figures(corner, parameters, loop_only=True)
+        except Exception:
+            loop.stop_runs()
+            raise
+        setup.update(beta=beta, null=null, code_lsb=figures["code_lsb_pct"] / 100,
+                     model_preset_code=int(figures["preset_code"]), preset_error_pct=figures["preset_error_pct"],
+                     model_recovery_constant_ns=figures["recovery_constant_ns"])
+        parameters["transistor"] = setup
+        (corner.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
+        waves, logic, code = transistors.result()
+    results, _ = transistor_results(corner, setup, "loop", waves, logic, code)
+    log("figures by run: preset_error_pct and model_recovery_constant_ns from the model, beta_280 from the"
+        " injection run at 280 MHz, the others from the transistor loop")
+    return {
+        "preset_error_pct": figures["preset_error_pct"],
+        "beta_280": beta,
+        "model_recovery_constant_ns": figures["recovery_constant_ns"],
+        **results,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the blocks, fit and run the loop model, and run the transistor loop.")
-    parser.add_argument("bench", choices=("model", "loop"))
+    commands = parser.add_subparsers(dest="bench", required=True)
+    commands.add_parser("model", help="signoff bench: block measurements and the model's figures")
+    commands.add_parser("loop", help="signoff bench: the model's preset and ten cycles on transistors")
+    again = commands.add_parser("rerun", help="the transistor part again from a loop bench's preset")
+    again.add_argument("folder", help="corner folder of a loop bench run, holding parameters.json")
+    again.add_argument("into", help="folder for the new runs")
+    again.add_argument("--divider-states", type=int, nargs="+", choices=(0, 1), default=[0])
+    again.add_argument("--preset-offset-pct", type=float, default=0.0)
+    again.add_argument("--max-step", type=float, default=LOOP_STEP.max_step)
+    again.add_argument("--chgtol", type=float, default=LOOP_STEP.chgtol)
+    again.add_argument("--compare", action="store_true", help="hold the phase errors to the bench's run")
     arguments = parser.parse_args(argv)
     try:
-        corner = Corner.from_environment()
-        corner.folder.mkdir(parents=True, exist_ok=True)
-        notes = open(corner.folder / "bench.log", "a")
-
-        def log(text):
-            print(text, file=notes, flush=True)
-            print(f"# {text}", flush=True)
-
-        parameters, injection, levels = measure_blocks(corner, log)
-        (corner.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
-        figures = model_figures(corner, parameters, log)
-        results = {
-            "injection_bw_min_mhz": figures["injection_bw_min_mhz"],
-            "injection_bw_max_mhz": figures["injection_bw_max_mhz"],
-            "tracking_bw_mhz": figures["tracking_bw_mhz"],
-            "beta_200": injection[200e6]["beta"],
-            "beta_280": injection[280e6]["beta"],
-            "preset_error_pct": figures["preset_error_pct"],
-            "model_recovery_constant_ns": figures["recovery_constant_ns"],
-        }
-        if arguments.bench == "loop":
-            results.update(transistor_loop(corner, parameters, levels, injection, figures, log))
+        if arguments.bench == "rerun":
+            Path(arguments.into).mkdir(parents=True, exist_ok=True)
+            start_log(Path(arguments.into))
+            figures = rerun(arguments.folder, arguments.into, tuple(arguments.divider_states),
+                            arguments.preset_offset_pct / 100, StepControl(arguments.max_step, arguments.chgtol),
+                            arguments.compare)
+        else:
+            corner = Corner.from_environment()
+            corner.folder.mkdir(parents=True, exist_ok=True)
+            start_log(corner.folder)
+            figures = model_bench(corner) if arguments.bench == "model" else loop_bench(corner)
+        figures["bench_cpu_minutes"] = cpu_seconds() / 60
     except (BenchError, loop.ModelError, measure.WaveformError, parameter_file.ParameterError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
-    print_figures(results)
+    print_figures(figures)
+    differences = [value for name, value in figures.items() if name.endswith("error_difference_ps")]
+    if any(value > 1e12 * AGREEMENT_BOUND for value in differences):
+        print(f"phase errors differ from the bench's run by more than {1e12 * AGREEMENT_BOUND:g} ps", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -57,7 +57,8 @@ a_output x7_d clk_out output_path
 .model output_path d_buffer(rise_delay=$output fall_delay=$output input_load=0)
 
 * logic
-a_logic [ref_clk sd_clk early preset] [b1 b0 d6 d5 d4 d3 d2 d1 d0 inj_en s1 s0 hold sel1 sel0 trim2 trim1 trim0] logic
+a_logic [ref_clk sd_clk early preset] [b1 b0 d6 d5 d4 d3 d2 d1 d0 inj_en s1 s0 hold sel1 sel0 trim2 trim1 trim0
++ ref_run sd_run total14 total13 total12 total11 total10 total9 total8 total7 total6 total5 total4 total3 total2 total1 total0] logic
 .model logic d_cosim simulation="$logic_library" delay=$logic_delay
 a_logic_bridge [b1 b0 d6 d5 d4 d3 d2 d1 d0 early] [band1 band0 c6 c5 c4 c3 c2 c1 c0 early_v] logic_bridge
 .model logic_bridge dac_bridge(out_low=0 out_high=$vdd out_undef=$half_vdd t_rise=5p t_fall=5p input_load=0)

@@ -1,7 +1,10 @@
 import argparse
+import logging
 import math
+import os
 import subprocess
 import sys
+import threading
 from pathlib import Path
 from string import Template
 
@@ -38,6 +41,15 @@ PHASE_STEP = 50e-12
 FREQUENCY_STEP = 5e-3
 RECOVERY_FRACTION = 0.1
 SIGNALS = ("phase", "vreg", "early", "c6", "c5", "c4", "c3", "c2", "c1", "c0")
+FAILURE_MARKS = ("error", "aborted", "timestep too small", "singular")
+
+LOG = logging.getLogger("eggwin")
+
+
+# ngspice runs under way, for stop_runs
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+STOPPED = False
 
 
 class ModelError(RuntimeError):
@@ -91,10 +103,13 @@ def free_running(tuning, ladder, band, code12):
 
 
 def target_setting(tuning, ladder, ring_target):
-    """Band and 12-bit code for a ring frequency, taking the band nearest mid-ladder."""
+    """Band and 12-bit code for a ring frequency, taking the band nearest mid-ladder.
+
+    Only the bands that the tuning fit holds are searched.
+    """
     best = None
     fine = np.linspace(0.0, 127.0, 127 * 32 + 1)
-    for band in range(4):
+    for band in sorted(int(name.removeprefix("band")) for name in tuning):
         frequency = ring_frequency(tuning, band, ladder_vreg(ladder, fine))
         if not (frequency.min() <= ring_target <= frequency.max()):
             continue
@@ -211,10 +226,12 @@ def deck_values(parameters, tuning, ladder, *, beta, band, code, sd_state, gain,
         "stop": stop,
         "output_file": output_file,
     }
+    # A band that was not measured runs at the ring's floor frequency. The logic's
+    # band is fixed by its preset, so such a band is never selected.
     for k in range(4):
         values[f"v{k}"] = ladder[k]
         for band_index in range(4):
-            values[f"b{band_index}c{k}"] = tuning[f"band{band_index}"][k]
+            values[f"b{band_index}c{k}"] = tuning[f"band{band_index}"][k] if f"band{band_index}" in tuning else 0.0
     osdi = compile_verilog_a()
     values["ring_osdi"] = osdi["ring_phase"]
     values["ladder_osdi"] = osdi["ladder_transfer"]
@@ -229,19 +246,50 @@ def write_deck(path, values):
 
 # run
 
-def run_deck(folder, deck):
+def stop_runs():
+    """End every ngspice run still going, so a bench that has failed need not wait for them."""
+    global STOPPED
+    with RUNNING_LOCK:
+        STOPPED = True
+        for process in RUNNING:
+            process.kill()
+
+
+def ngspice(folder, deck, marks, name):
+    """Run a deck in batch mode in its folder and log its CPU time.
+
+    Returns the log text, the failure marks found in the log or on stderr,
+    the exit code and the CPU seconds of the run. stderr goes to a file of
+    its own, since a note written there can land in the middle of a value
+    echoed on stdout.
+    """
+    folder = Path(folder)
+    log, notes = folder / "run.log", folder / "run.err"
+    with open(log, "w") as stream, open(notes, "w") as errors:
+        with RUNNING_LOCK:
+            if STOPPED:
+                raise ModelError(f"run {name} not started, since the bench has stopped")
+            process = subprocess.Popen(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=stream, stderr=errors)
+            RUNNING.add(process)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            with RUNNING_LOCK:
+                RUNNING.discard(process)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    LOG.info(f"run {name}: {cpu:.1f} CPU s")
+    text = log.read_text(errors="replace")
+    everything = text.lower() + notes.read_text(errors="replace").lower()
+    return text, [mark for mark in marks if mark in everything], process.returncode, cpu
+
+
+def run_deck(folder, deck, name):
     folder = Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n", encoding="ascii")
-    log = folder / "run.log"
-    with open(log, "w", encoding="ascii") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(encoding="ascii", errors="replace").lower()
-    for mark in ("error", "aborted", "timestep too small", "singular"):
-        if mark in text:
-            raise ModelError(f"ngspice reports '{mark}' in {log}")
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode}, see {log}")
+    _, found, code, _ = ngspice(folder, deck, FAILURE_MARKS, f"model {name}")
+    if found or code != 0:
+        raise ModelError(f"model run {name} failed ({', '.join(found) or f'exit {code}'}), see {folder / 'run.log'}")
 
 
 def simulate(name, parameters, *, beta=None, band=None, code=None, sd_state=0, gain=1,
@@ -262,16 +310,19 @@ def simulate(name, parameters, *, beta=None, band=None, code=None, sd_state=0, g
         gain=gain, phase_error=phase_error, stop=stop, reference_file="reference.txt",
         output_file="waves.txt", title=name)
     write_deck(folder / "loop.cir", values)
-    run_deck(folder, folder / "loop.cir")
+    run_deck(folder, folder / "loop.cir", name)
     waves = measure.read_wrdata(folder / "waves.txt", SIGNALS)
-    if waves["time"][-1] < 0.999 * stop:
-        raise ModelError(f"{name} stopped at {waves['time'][-1]:.3e} s")
-    return {
+    run = {
         "waves": waves, "edges": edges, "centre": edges + centre_delay,
         "band": band, "code": code, "sd_state": sd_state, "gain": gain, "beta": beta,
         "tuning": tuning, "ladder": ladder, "ring_nominal": 2 * REFERENCE_HZ,
         "delays": parameters["delays"],
     }
+    # two ring cycles a reference period, with room for slips but not for a stalled ring
+    expected = int(0.9 * 2 * np.sum(edges < stop))
+    measure.check_record(f"model {name}", waves["time"], stop, MAX_STEP,
+                         [("ring cycles", ring_edges(run), expected)])
+    return run
 
 
 # waveform analysis
@@ -463,7 +514,9 @@ def tracking_bandwidth(run, baseline, step_time, step):
     return 1.0 / (2 * math.pi * t63), t63
 
 
-def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False):
+def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False, bandwidth=True, tracking=True):
+    """Model figures at 280 MHz x14, with the injection bandwidth table and the
+    frequency step left out when ``bandwidth`` or ``tracking`` is false."""
     figures = {}
     tuning, tuning_error = fit_tuning(parameters)
     ladder, ladder_error = fit_ladder(parameters)
@@ -471,9 +524,10 @@ def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False):
     figures["ladder_fit_error_mv"] = 1e3 * ladder_error
 
     # injection bandwidth at 200, 237 and 280 MHz in both modes
-    low, high = bandwidth_range(bandwidth_table(parameters, strength_low, strength_high))
-    figures["injection_bw_min_mhz"] = low / 1e6
-    figures["injection_bw_max_mhz"] = high / 1e6
+    if bandwidth:
+        low, high = bandwidth_range(bandwidth_table(parameters, strength_low, strength_high))
+        figures["injection_bw_min_mhz"] = low / 1e6
+        figures["injection_bw_max_mhz"] = high / 1e6
 
     # lock from a frequency and phase error at 280 MHz x14
     band, target = target_setting(tuning, ladder, 2 * REFERENCE_HZ)
@@ -504,8 +558,6 @@ def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False):
     baseline = simulate("baseline", parameters, stop=stop, **settings)
     phase = simulate("phase_step", parameters, stop=stop,
                      phase_step=(step_time, PHASE_STEP), **settings)
-    frequency = simulate("frequency_step", parameters, stop=stop,
-                         frequency_step=(step_time, FREQUENCY_STEP), **settings)
     # the baseline run starts from the lock run's preset and tracks on, so its end is
     # the settled state that presets the transistor loop
     settled = settled_preset(baseline)
@@ -518,9 +570,12 @@ def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False):
     figures["step_error_peak_ps"] = 1e12 * after_step["error_peak"]
     figures["recovery_time_ns"] = 1e9 * recovery["recovery_time"]
     figures["recovery_constant_ns"] = 1e9 * recovery["recovery_constant"]
-    bandwidth, t63 = tracking_bandwidth(frequency, baseline, step_time, FREQUENCY_STEP)
-    figures["tracking_bw_mhz"] = bandwidth / 1e6
-    figures["tracking_t63_ns"] = 1e9 * t63
+    if tracking:
+        frequency = simulate("frequency_step", parameters, stop=stop,
+                             frequency_step=(step_time, FREQUENCY_STEP), **settings)
+        track, t63 = tracking_bandwidth(frequency, baseline, step_time, FREQUENCY_STEP)
+        figures["tracking_bw_mhz"] = track / 1e6
+        figures["tracking_t63_ns"] = 1e9 * t63
     return figures
 
 

@@ -133,6 +133,23 @@ def read_wrdata(path, names=None):
     return result
 
 
+def check_record(run, time, stop, step, edges=()):
+    """Fail unless a run's record reaches ``stop`` within one ``step`` and holds its edges.
+
+    ngspice can stop early with exit code 0 and still write what it has, so
+    every run is judged by its record. ``edges`` holds (signal, edge times,
+    least count) for each train that the deck was built to produce.
+    """
+    time = np.asarray(time, dtype=float).ravel()
+    if time.size < 2:
+        raise WaveformError(f"run {run} left no waveform")
+    if time[-1] < stop - step:
+        raise WaveformError(f"run {run} stopped at {1e9 * time[-1]:.4f} ns of {1e9 * stop:.4f} ns")
+    for signal, found, least in edges:
+        if len(found) < least:
+            raise WaveformError(f"run {run} holds {len(found)} edges of {signal}, fewer than the {least} it was built for")
+
+
 # crossings and edge timing
 
 def crossings(time, value, threshold, edge="rising"):
@@ -272,6 +289,60 @@ def locked(reference_edges, output_edges, ratio, bound, ring_edges=None):
 
     errors = phase_error(window[:-1], ring).errors
     return int(np.all(np.abs(errors) <= bound))
+
+
+def tracking_locked(reference_edges, output_edges, ring_edges, early, totals, ratio, bound,
+                    dead_band, latency, gain):
+    """Lock decision of the tracking loop over the last eight reference cycles, 1 or 0.
+
+    On top of the edge count and phase bound of ``locked``, every decision
+    must agree with the sign of the error it was made on, and every step of
+    the integrator must go the way its decision asks. ``early`` and
+    ``totals`` hold, for each reference edge in time order, the detector
+    output and the integrator total as the logic samples them at that edge.
+    The decision sampled at edge k + ``latency`` is the one made on the
+    error at edge k, and it is checked wherever that error lies outside
+    ``dead_band``. Early means the ring edge came first, a negative error.
+    The step taken at edge j is totals[j + 1] - totals[j], which is -gain
+    after an early decision and +gain after a late one.
+    """
+    reference = np.asarray(reference_edges, dtype=float).ravel()
+    early = np.asarray(early).ravel()
+    totals = np.asarray(totals).ravel()
+    if not np.all(np.isfinite(reference)) or np.any(np.diff(reference) <= 0):
+        raise WaveformError("reference edges must be finite and in time order")
+    if early.size != reference.size or totals.size != reference.size:
+        raise WaveformError(f"{reference.size} reference edges, {early.size} decisions and "
+                            f"{totals.size} totals do not pair up")
+    if early.dtype != bool:
+        raise WaveformError("decisions must be true (early) or false (late)")
+    if not np.issubdtype(totals.dtype, np.integer):
+        raise WaveformError("integrator totals must be whole numbers")
+    if latency < 1 or int(latency) != latency or gain < 1:
+        raise ValueError("latency and gain must be positive whole numbers")
+    if not locked(reference, output_edges, ratio, bound, ring_edges):
+        return 0
+
+    first = reference.size - (LOCK_CYCLES + 1)
+    errors = phase_error(reference, ring_edges).errors
+    for edge in range(first, reference.size - 1):
+        decided = edge + latency
+        if decided < reference.size and abs(errors[edge]) > dead_band:
+            if early[decided] != (errors[edge] < 0):
+                return 0
+        step = int(totals[edge + 1]) - int(totals[edge])
+        if step != (-gain if early[edge] else gain):
+            return 0
+    return 1
+
+
+def sampled(time, value, instants, threshold):
+    """Logic level of a waveform at each instant, true where it lies above ``threshold``."""
+    time, value = _waveform(time, value)
+    instants = np.asarray(instants, dtype=float).ravel()
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise WaveformError("an instant lies outside the record")
+    return np.interp(instants, time, value) > threshold
 
 
 # reference spur
@@ -428,6 +499,23 @@ def recovery_time_constant(cycle_times, errors, step_time, final=0.0, floor=0.1)
     if slope >= 0:
         raise WaveformError("error does not decay")
     return float(-1.0 / slope)
+
+
+def fixed_point(errors):
+    """Value that a cycle-by-cycle error settles to.
+
+    Successive errors are fitted by least squares to e[k+1] = rho e[k] + c,
+    the response of a first-order loop, whose fixed point is c / (1 - rho).
+    """
+    errors = np.asarray(errors, dtype=float).ravel()
+    if errors.size < 3:
+        raise WaveformError("a fixed point needs three errors")
+    if not np.all(np.isfinite(errors)):
+        raise WaveformError("error holds a value that is not finite")
+    rho, offset = np.polyfit(errors[:-1], errors[1:], 1)
+    if not -1 < rho < 1:
+        raise WaveformError(f"errors do not settle (ratio {rho:.3f} a cycle)")
+    return float(offset / (1 - rho))
 
 
 def injection_beta(before, after):

@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import benches  # noqa: E402
+from model import benches, measure  # noqa: E402
 
 PERIOD = 1 / 280e6
 
@@ -115,3 +116,206 @@ def test_garbled_echo_fails():
     with pytest.raises(benches.BenchError):
         benches.echoed("ladder 0.40x1\n", "ladder")
     assert math.isfinite(benches.echoed("ladder 4e-1\n", "ladder")[0])
+
+
+# runs that check themselves
+
+def stub_corner(tmp_path):
+    environment = corner_environment(tmp_path)
+    corner = benches.Corner.from_environment(environment)
+    corner.folder.mkdir(parents=True)
+    return corner
+
+
+PULSES = "vsource a 0 pulse(0 0.7 0.1n 20p 20p 0.48n 1n)\nrload a 0 1k"
+STEP = benches.StepControl(5e-12)
+
+
+def pulse_deck(control):
+    return "\n".join([PULSES, STEP.lines(3e-9), ".control", *control, ".endc"])
+
+
+def pulse_edges(waves):
+    return [("a", measure.crossings(waves["time"], waves["a"], 0.35, "rising"), 3)]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_whole_run_passes(tmp_path):
+    waves = benches.transient(stub_corner(tmp_path), "whole", pulse_deck(["run", "wrdata waves.txt v(a)"]),
+                              ("a",), 3e-9, STEP, levels=(), trains=pulse_edges)
+    assert waves["time"][-1] == pytest.approx(3e-9)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("control, message", [
+    (["stop when time > 1n", "run", "wrdata waves.txt v(a)"], "stopped at 1.0"),
+    (["run"], "no usable waveform"),
+    (["run", "wrdata waves.txt v(a)", "echo short"], None),
+])
+def test_run_that_stops_or_leaves_no_waveform_fails(tmp_path, control, message):
+    corner = stub_corner(tmp_path)
+    if message is None:
+        # a record that reaches its stop but lacks the edges it was built for
+        with pytest.raises(benches.BenchError, match="edges of a"):
+            benches.transient(corner, "few", pulse_deck(control), ("a",), 3e-9, STEP, levels=(),
+                              trains=lambda waves: [("a", [], 3)])
+        return
+    with pytest.raises(benches.BenchError, match=message) as caught:
+        benches.transient(corner, "broken", pulse_deck(control), ("a",), 3e-9, STEP, levels=(), trains=pulse_edges)
+    assert "broken" in str(caught.value)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_run_that_aborts_fails(tmp_path):
+    body = "\n".join([PULSES, "xmissing a 0 nothing_of_that_name", pulse_deck(["run", "wrdata waves.txt v(a)"])])
+    with pytest.raises(benches.BenchError, match="ngspice failed in aborted"):
+        benches.transient(stub_corner(tmp_path), "aborted", body, ("a",), 3e-9, STEP, levels=(), trains=pulse_edges)
+
+
+# loop presets
+
+def tuned(code, band=1, start=2048, frequency=555e6, gain=3.1 * 1.75e-3 / 32):
+    return {"band": band, "code": code, "frequency": frequency * math.exp(gain * (code - start))}
+
+
+def test_code_toward_the_target_from_two_points():
+    gain = 3.1 * 1.75e-3 / 32
+    points = [tuned(2048), tuned(1900), tuned(2300)]
+    code = benches.code_toward(points, 560e6, table_slope=1e-9)
+    assert code == round(2048 + math.log(560 / 555) / gain)
+    assert benches.code_toward(list(reversed(points)), 560e6, table_slope=1e-9) == code
+
+
+def test_code_toward_the_target_from_one_point_uses_the_guessed_gain():
+    slope = 1.75e-3 / 32
+    code = benches.code_toward([tuned(2048)], 560e6, table_slope=slope)
+    assert code == round(2048 + math.log(560 / 555) / (benches.RELATIVE_GAIN_GUESS * slope))
+
+
+def test_code_toward_fails_outside_the_ladder_or_backwards():
+    with pytest.raises(benches.BenchError, match="does not reach"):
+        benches.code_toward([tuned(2048), tuned(2100)], 900e6, table_slope=1e-9)
+    backwards = [tuned(2048), {"band": 1, "code": 2100, "frequency": 550e6}]
+    with pytest.raises(benches.BenchError, match="speed up"):
+        benches.code_toward(backwards, 560e6, table_slope=1e-9)
+
+
+def test_agreement_is_the_largest_difference():
+    assert benches.agreement([1e-12, -9e-12, 3e-12], [1.2e-12, -9.6e-12, 3e-12]) == pytest.approx(0.6e-12)
+    assert benches.agreement([-9.6e-12, 3e-12], [-9e-12, 3.1e-12]) == pytest.approx(0.6e-12)
+    with pytest.raises(benches.BenchError):
+        benches.agreement([1e-12], [1e-12, 2e-12])
+
+
+def test_logic_is_read_where_the_logic_samples_it():
+    references = np.array([1.0e-9, 1.0e-9 + PERIOD, 1.0e-9 + 2 * PERIOD])
+    clocks = references + 20e-12
+    time = np.sort(np.concatenate([[0.0], clocks - 1e-12, clocks, clocks + 30e-12, [1.0e-9 + 3 * PERIOD]]))
+    ref_clk = np.zeros_like(time)
+    for clock in clocks:
+        ref_clk[(time >= clock) & (time < clock + PERIOD / 2)] = 0.7
+    # early switches 30 ps after each ref_clk edge, so the sample holds the value before it
+    early = np.zeros_like(time)
+    early[time >= clocks[0] + 30e-12] = 0.7
+    early[time >= clocks[1] + 30e-12] = 0.0
+    total = np.full_like(time, 16744.0)
+    total[time >= clocks[0] + 30e-12] = 16745.0
+    logic = {"time": time, "ref_clk": ref_clk, "early": early, "ref_run": np.full_like(time, 0.7), "total": total}
+    instants, sampled, totals, released = benches.logic_samples(logic, references, 0.7)
+    np.testing.assert_allclose(instants, clocks, atol=1e-12)
+    assert sampled.tolist() == [False, True, False]
+    assert totals.tolist() == [16744, 16745, 16745]
+    assert released.all()
+    with pytest.raises(benches.BenchError):
+        benches.logic_samples(logic, np.append(references, references[-1] + PERIOD), 0.7)
+
+
+def test_rerun_without_a_bench_run_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="no loop preset"):
+        benches.rerun(tmp_path, tmp_path / "again")
+    (tmp_path / "parameters.json").write_text('{"tuning": {}}')
+    with pytest.raises(benches.BenchError, match="no loop preset"):
+        benches.rerun(tmp_path, tmp_path / "again")
+
+
+# transistor loop figures
+
+NULL = 130e-12
+RING_PERIOD = PERIOD / 2
+LOOP_ERRORS = np.concatenate([[20, 14, 9, 6], -4.3 - 9.7 * 0.4 ** np.arange(7)]) * 1e-12
+
+
+def square(time, rises, falls, high, edge=20e-12):
+    corners = [(0.0, 0.0 if rises[0] < falls[0] else high)]
+    for when in sorted([(t, high) for t in rises] + [(t, 0.0) for t in falls]):
+        level = corners[-1][1]
+        corners += [(when[0] - edge / 2, level), (when[0] + edge / 2, when[1])]
+    corners.append((time[-1] + 1e-9, corners[-1][1]))
+    points, levels = zip(*corners)
+    return np.interp(time, points, levels)
+
+
+def loop_records(errors=LOOP_ERRORS, swap=False, drop=None):
+    vdd, vreg = 0.7, 0.52
+    references = 1.65e-9 + PERIOD * np.arange(errors.size)
+    references[benches.STEP_CYCLE:] += benches.PHASE_STEP
+    time = np.arange(0.0, references[-1] + 0.25 * PERIOD, 1e-12)
+
+    injected = references + NULL + errors
+    falls = np.sort(np.concatenate([[injected[0] - RING_PERIOD], injected, injected + RING_PERIOD]))
+    outputs = references[0] + PERIOD / 28 + np.arange(-3, 14 * errors.size) * PERIOD / 14
+    outputs = np.delete(outputs, drop) if drop is not None else outputs
+    waves = {
+        "time": time,
+        "ref_in": square(time, references, references + PERIOD / 2, vdd),
+        "n0": square(time, falls + RING_PERIOD / 2, falls, vreg),
+        "clk_out": square(time, outputs, outputs + PERIOD / 28, vdd, edge=10e-12),
+        "supply": np.full_like(time, -0.6e-3),
+        "vreg": np.full_like(time, vreg),
+    }
+
+    # decisions two edges after their errors, and the integrator's step on each; both
+    # change 30 ps after a ref_clk edge and hold until 30 ps after the next
+    early = np.zeros(errors.size, dtype=bool)
+    early[2:] = errors[:-2] < 0
+    early = ~early if swap else early
+    totals = [16656] * 3
+    for edge in range(2, errors.size - 1):
+        totals.append(totals[-1] + (-1 if early[edge] else 1))
+    clocks = references + 20e-12
+    held = np.minimum(np.searchsorted(clocks + 30e-12, time, side="right"), errors.size - 1)
+    logic = {
+        "time": time,
+        "ref_clk": square(time, clocks, clocks + PERIOD / 2, vdd),
+        "early": early[held] * vdd,
+        "ref_run": square(time, [clocks[1] + 30e-12], [time[-1] + 1.0], vdd),
+        "total": np.array(totals, dtype=float)[held],
+        "ring_clk": square(time, falls[1::2] + 5e-12, falls[2::2] + 5e-12, vdd),
+    }
+    return waves, logic
+
+
+def test_loop_figures_of_a_clean_run():
+    waves, logic = loop_records()
+    constant = PERIOD / -math.log(0.4)
+    results, details = benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 1e9 * constant)
+    np.testing.assert_allclose(details["errors"], LOOP_ERRORS, atol=1e-15)
+    assert details["counts"].tolist()[1:] == [14] * 9
+    assert details["totals"].tolist()[:4] == [16656, 16656, 16656, 16657]
+    assert not details["divider_high_before"].any()
+    assert results["locked"] == 1
+    assert results["loop_error_peak_ps"] == pytest.approx(14.0, abs=1e-3)
+    assert results["power_mw"] == pytest.approx(0.42, rel=1e-6)
+    assert results["transistor_fixed_point_ps"] == pytest.approx(-4.3, abs=1e-3)
+    assert results["transistor_recovery_constant_ns"] == pytest.approx(1e9 * constant, rel=1e-3)
+    assert results["recovery_error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert results["spur_dbc"] < -60
+
+
+def test_loop_figures_with_swapped_decisions_or_a_lost_edge():
+    waves, logic = loop_records(swap=True)
+    results, details = benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 3.9)
+    assert details["totals"][4] - details["totals"][3] == -1
+    assert results["locked"] == 0
+    waves, logic = loop_records(drop=3 + 14 * 6 + 5)
+    assert benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 3.9)[0]["locked"] == 0

@@ -270,6 +270,145 @@ def test_lock_phase_bound():
     assert measure.locked(reference, output, 14, 5e-12) == 1
 
 
+# lock with the sign of the correction
+
+TRACKING_ERRORS = np.array([20, 14, 9, 6, -16, -11, -7, -5, -3, -2, -1]) * 1e-12
+
+
+def tracking_run(errors=TRACKING_ERRORS, latency=2, gain=1, start=16744):
+    """Edges, decisions and integrator totals of a loop that corrects the right way."""
+    cycles = errors.size - 1
+    reference = 1e-9 + np.arange(cycles + 1) / REFERENCE
+    output = reference[0] + np.arange(cycles * 14 + 7) / (14 * REFERENCE) + 3e-12
+    ring = reference + errors
+    early = np.zeros(errors.size, dtype=bool)
+    early[latency:] = errors[:-latency] < 0
+    # the integrator leaves reset at edge 2, and its step at edge j shows at edge j + 1
+    totals = [start] * 3
+    for edge in range(2, errors.size - 1):
+        totals.append(totals[-1] + (-gain if early[edge] else gain))
+    return reference, output, ring, early, np.array(totals)
+
+
+def tracking(reference, output, ring, early, totals, latency=2, gain=1, dead_band=5e-12):
+    return measure.tracking_locked(reference, output, ring, early, totals, 14, 25e-12, dead_band, latency, gain)
+
+
+def test_tracking_lock_clean_case():
+    assert tracking(*tracking_run()) == 1
+    assert tracking(*tracking_run(gain=2), gain=2) == 1
+
+
+def test_tracking_lock_swapped_decisions():
+    reference, output, ring, early, totals = tracking_run()
+    swapped = ~early
+    steps = np.where(swapped, -1, 1)
+    totals = np.concatenate([[totals[0]], totals[0] + np.cumsum(steps[:-1])])
+    assert tracking(reference, output, ring, swapped, totals) == 0
+
+
+def test_tracking_lock_code_moving_the_wrong_way():
+    reference, output, ring, early, totals = tracking_run()
+    mirrored = 2 * totals[0] - totals
+    assert tracking(reference, output, ring, early, mirrored) == 0
+    doubled = totals[0] + 2 * (totals - totals[0])
+    assert tracking(reference, output, ring, early, doubled) == 0
+    assert tracking(reference, output, ring, early, doubled, gain=2) == 1
+    held = totals.copy()
+    held[-3:] = held[-4]
+    assert tracking(reference, output, ring, early, held) == 0
+
+
+@pytest.mark.parametrize("change", ["drop", "add"])
+def test_tracking_lock_thirteen_or_fifteen_edges(change):
+    reference, output, ring, early, totals = tracking_run()
+    index = 6 * 14 + 5
+    output = np.delete(output, index) if change == "drop" else np.append(output, output[index] + 20e-12)
+    assert tracking(reference, output, ring, early, totals) == 0
+
+
+def test_tracking_lock_dead_band_and_latency():
+    errors = TRACKING_ERRORS.copy()
+    reference, output, ring, early, totals = tracking_run(errors)
+    # a wrong decision on a 3 ps error lies inside the dead band, on a 7 ps one it does not
+    inside = early.copy()
+    inside[8 + 2] = not inside[8 + 2]
+    steps = np.where(inside, -1, 1)
+    retotal = np.concatenate([[totals[0]], totals[0] + np.cumsum(steps[:-1])])
+    assert tracking(reference, output, ring, inside, retotal) == 1
+    assert tracking(reference, output, ring, inside, retotal, dead_band=2e-12) == 0
+    outside = early.copy()
+    outside[6 + 2] = not outside[6 + 2]
+    steps = np.where(outside, -1, 1)
+    retotal = np.concatenate([[totals[0]], totals[0] + np.cumsum(steps[:-1])])
+    assert tracking(reference, output, ring, outside, retotal) == 0
+    # decisions read one cycle off their errors
+    assert tracking(reference, output, ring, early, totals, latency=1) == 0
+
+
+def test_tracking_lock_phase_bound_still_holds():
+    errors = TRACKING_ERRORS.copy()
+    errors[5] = -30e-12
+    assert tracking(*tracking_run(errors)) == 0
+
+
+@pytest.mark.parametrize("change", [
+    lambda run: (run[0], run[1], run[2], run[3][:-1], run[4]),
+    lambda run: (run[0], run[1], run[2], run[3], run[4][:-2]),
+    lambda run: (run[0], run[1], run[2], run[3].astype(float), run[4]),
+    lambda run: (run[0], run[1], run[2], run[3], run[4].astype(float)),
+    lambda run: (np.where(np.arange(run[0].size) == 4, np.nan, run[0]), run[1], run[2], run[3], run[4]),
+    lambda run: (run[0][::-1], run[1], run[2], run[3], run[4]),
+    lambda run: (run[0], run[1], run[2], None, run[4]),
+    lambda run: (run[0], run[1], run[2], run[3], None),
+])
+def test_tracking_lock_garbled_or_missing_input_fails(change):
+    with pytest.raises(WaveformError):
+        tracking(*change(tracking_run()))
+
+
+def test_samples_at_instants():
+    time = np.array([0.0, 1e-9, 1.02e-9, 3e-9])
+    value = np.array([0.0, 0.0, 0.7, 0.7])
+    np.testing.assert_array_equal(measure.sampled(time, value, [0.5e-9, 1.005e-9, 1.015e-9, 2e-9], 0.35),
+                                  [False, False, True, True])
+    with pytest.raises(WaveformError):
+        measure.sampled(time, value, [4e-9], 0.35)
+
+
+# runs that check themselves
+
+def test_record_reaching_its_stop_passes():
+    time = np.linspace(0, 10e-9, 101)
+    measure.check_record("ring", time, 10e-9, 5e-12, [("n0", np.arange(6), 5)])
+    measure.check_record("ring", np.linspace(0, 10e-9 - 4e-12, 101), 10e-9, 5e-12)
+
+
+@pytest.mark.parametrize("time, stop, edges, message", [
+    (np.linspace(0, 7.3e-9, 50), 38e-9, (), "stopped at 7.3000 ns"),
+    (np.linspace(0, 10e-9, 50), 10.006e-9, (), "stopped"),
+    (np.array([0.0]), 1e-9, (), "no waveform"),
+    (np.linspace(0, 10e-9, 50), 10e-9, [("ref_in", np.arange(10), 11)], "10 edges of ref_in"),
+])
+def test_short_or_empty_record_fails(time, stop, edges, message):
+    with pytest.raises(WaveformError, match=message) as caught:
+        measure.check_record("loop", time, stop, 5e-12, edges)
+    assert "run loop" in str(caught.value)
+
+
+def test_fixed_point_of_a_settling_error():
+    final, rho = -9e-12, 0.4
+    errors = final + (-16.8e-12 - final) * rho ** np.arange(7)
+    assert measure.fixed_point(errors) == pytest.approx(final, abs=1e-16)
+    times = np.arange(7) / REFERENCE
+    constant = measure.recovery_time_constant(times, errors, 0.0, final=measure.fixed_point(errors))
+    assert constant == pytest.approx(-1 / (REFERENCE * math.log(rho)), rel=1e-6)
+    with pytest.raises(WaveformError):
+        measure.fixed_point(5e-12 * 1.2 ** np.arange(6))
+    with pytest.raises(WaveformError):
+        measure.fixed_point([1e-12, np.nan, 2e-12, 3e-12])
+
+
 # reference spur
 
 def phase_modulated(reference_freq, ratio, index, periods=24, shape=np.sin, seed=1):
