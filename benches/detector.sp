@@ -82,8 +82,14 @@ Cdiv0 div0 0 {1f*cap_scale}
 Cdiv1 div1 0 {1f*cap_scale}
 
 * detectors
-Xpd0 div0 mark ref_clk trim0 trim1 trim2 early0 vreg vdd_pd0 0 bbpd
-Xpd1 div1 mark ref_clk trim0 trim1 trim2 early1 vreg vdd 0 bbpd
+Vband0 band0 0 {vdd}
+Vband1 band1 0 0
+Xpd0 idle0 clock0 div0 mark ref_clk trim0 trim1 trim2 band0 band1 early0 vreg vdd_pd0 0 bbpd
+Xpd1 idle1 clock1 div1 mark ref_clk trim0 trim1 trim2 band0 band1 early1 vreg vdd 0 bbpd
+Vidle0 idle0 0 0
+Vidle1 idle1 0 0
+Cclock0 clock0 0 {1f*cap_scale}
+Cclock1 clock1 0 {1f*cap_scale}
 Xload0 early0 ref_clk early0_q vdd 0 sample_flop
 Xload1 early1 ref_clk early1_q vdd 0 sample_flop
 

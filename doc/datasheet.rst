@@ -76,7 +76,14 @@ Analog core ports
 Lock criterion
 --------------
 
-The transistor loop counts as locked when each of the last eight reference cycles holds exactly 14 rising output edges and the injected n0 falling edge stays within 25 ps of the injector's null point at every one of those reference edges. The null point is the edge time after the reference crossing at which one injection neither advances nor delays the edge, measured on the ring and injector at the same corner.
+The transistor loop counts as locked when, over each of the last eight of its ten reference cycles, every one of these holds:
+
+- the cycle holds exactly 14 rising output edges;
+- the injected n0 falling edge lies within 25 ps of the injector's null point at the reference edge that opens the cycle;
+- where that phase error lies outside a dead band of 5 ps around the null, the detector's retimed decision has its sign (``early`` high for an edge ahead of the null);
+- the tracking integrator steps its code by the gain in the direction that the decision asks (down after an early decision, since a higher code gives a faster ring).
+
+The null point is the edge time after the reference crossing at which one injection neither advances nor delays the edge, measured by the loop bench's injection run on the ring, injector and supply chain at the same corner and step control. The decision on the edge at reference k is caught by the detector's retiming flop at the next rising edge of ``ref_clk``, and the integrator, which samples ``early`` on that same edge ahead of the flop's clock-to-output delay, acts on it at reference k + 2.
 
 Measured figures
 ----------------

@@ -606,10 +606,15 @@ def logic_interface(library, vdd):
     return "\n".join(lines)
 
 
-def core_start(vreg, vctl):
-    """The ring's travelling edge, and vreg on both plates of its decoupling and vctl at their preset."""
+def core_start(vreg, vctl, vdd):
+    """The ring's travelling edge, and vreg on both plates of its decoupling and vctl at their preset.
+
+    Without a first guess at the detector's replica stage and divider clock
+    the whole core's operating point fails every stepping method.
+    """
     return (ring_start(vreg, "xcore.xring")
-            + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg:.6g} v(xcore.vctl)={vctl:.6g}")
+            + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg:.6g} v(xcore.vctl)={vctl:.6g}"
+            + f"\n.nodeset v(xcore.xbbpd.replica_node)=0 v(xcore.divider_clock)={vdd:.6g}")
 
 
 def loop_edges(waves, vdd, null):
@@ -680,7 +685,7 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
         logic_interface(library, corner.vdd),
         f"xcore {CORE_PORTS} clkmul_core",
         "cclock clk_out 0 {20f*cap_scale}",
-        core_start(vreg, vctl),
+        core_start(vreg, vctl, corner.vdd),
         step.lines(stop),
         ".control",
         "run",

@@ -26,9 +26,9 @@ xout mux_out clk_out vdd vss out_buffer
 xpre clk_out mon_clk vdd vss prescaler
 
 * detector path
-xlsd a32 detector_tap vreg vdd vss level_shift
-xdiv detector_tap ring_clk ring_clk_n vdd vss tspc_div2
-xbbpd ring_clk mark ref_clk trim0 trim1 trim2 early vreg vdd vss bbpd
+xlsd a0 detector_tap vreg vdd vss level_shift
+xdiv divider_clock ring_clk ring_clk_n vdd vss tspc_div2
+xbbpd detector_tap divider_clock ring_clk mark ref_clk trim0 trim1 trim2 band0 band1 early vreg vdd vss bbpd
 
 * sigma-delta clock
 xlss a17 sd_clk vreg vdd vss level_shift
@@ -71,6 +71,7 @@ cw_a27 a27 vss {0.15f*wire_scale*cap_scale}
 cw_a29 a29 vss {0.15f*wire_scale*cap_scale}
 cw_a30 a30 vss {0.15f*wire_scale*cap_scale}
 cw_a31 a31 vss {0.15f*wire_scale*cap_scale}
+cw_a32 a32 vss {0.15f*wire_scale*cap_scale}
 cw_a33 a33 vss {0.15f*wire_scale*cap_scale}
 cw_a34 a34 vss {0.15f*wire_scale*cap_scale}
 cw_b1 b1 vss {0.15f*wire_scale*cap_scale}
@@ -130,6 +131,5 @@ cw_b15 b15 vss {0.5f*wire_scale*cap_scale}
 cw_b20 b20 vss {0.5f*wire_scale*cap_scale}
 cw_b25 b25 vss {0.5f*wire_scale*cap_scale}
 cw_b30 b30 vss {0.5f*wire_scale*cap_scale}
-cw_a32 a32 vss {0.15f*wire_scale*cap_scale}
 cw_a17 a17 vss {0.15f*wire_scale*cap_scale}
 .ends

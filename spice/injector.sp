@@ -74,9 +74,9 @@ Nfinger3p dn3 dn3_n vreg vreg pmos_slvt l=20n nfin=6 $ edge under 15 ps on the f
 Nfinger3n dn3 dn3_n vss vss nmos_slvt l=20n nfin=4 $ edge under 15 ps on the finger gates
 
 * mark, a copy of the finger path with its side inputs tied on
-Nmarkp1 mark_a d5 vreg vreg pmos_slvt l=20n nfin=4 $ as the window nor2
+Nmarkp1 mark_a d1 vreg vreg pmos_slvt l=20n nfin=4 $ as the window nor2
 Nmarkp2 mark_w vss mark_a vreg pmos_slvt l=20n nfin=4 $ as the window nor2
-Nmarkn1 mark_w d5 vss vss nmos_slvt l=20n nfin=2 $ as the window nor2
+Nmarkn1 mark_w d1 vss vss nmos_slvt l=20n nfin=2 $ as the window nor2
 Nmarkn2 mark_w vss vss vss nmos_slvt l=20n nfin=2 $ as the window nor2, held off
 Nmarkp3 mark_n mark_w vreg vreg pmos_slvt l=20n nfin=2 $ as the finger nand3
 Nmarkp4 mark_n vdd vreg vreg pmos_slvt l=20n nfin=2 $ as the finger nand3, held off

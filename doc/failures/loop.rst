@@ -48,18 +48,70 @@ clkmul_core the 58 tap buffer outputs that feed no combiner had no wire load,
 so those nets carried only device diffusion. Every tap net now carries its
 0.15 fF stub, and the whole core runs.
 
-Loop with the logic stops at 7.3 ns
------------------------------------
+Loop with the logic stops with a timestep too small
+----------------------------------------------------
 
 With every tap net loaded, the whole core runs free, and the transistor loop
-with the logic co-simulated through d_cosim runs for 7.3 ns at tt: the ring,
-the x7 output (about 28 cycles), the injector's mark, sd_clk and the ladder
-code all switch as expected. It then stops with a timestep too small and no
-trouble node named, near a falling edge of the reference. With 0.01 fF from
-every node to ground the same deck stopped at 4.6 ns instead. The cause is
-open. The next runs to make are the loop with the logic's outputs held static
-(to separate the event-driven bridges from the circuit) and with larger bridge
-delays.
+with the logic co-simulated through d_cosim ran for 7.3 ns at tt, and to
+25.1 ns with the preset of the sign-off run (band 01, code 2093), before it
+stopped with a timestep too small near a rising reference edge. With the
+logic's outputs held static it still stopped, exactly as the detector's
+second strobe fired, and a free-running core with no XSPICE at all stopped at
+0.28 ns at the same strobe.
 
-In the sign-off run at tt, with the preset the model bench settled to (band 01,
-code 2093), the same loop deck ran to 25.1 ns before it stopped the same way.
+The cause is the solver's step control. ngspice's default ``chgtol`` (1e-14 C)
+is about a hundred times the charge that a 0.15 fF node swings, so the
+truncation-error check never shortened the step, and one 5 ps step crossed
+the whole strobe edge (``strobe2`` rose in about 5 ps behind a two-stage
+buffer). Kickback through the precharge devices then drove the sense
+amplifier's internal nodes 30 to 45 mV above ``vdd``, and Newton could not take
+another step of any size. Every transistor deck of the loop bench now runs
+with ``chgtol=1e-17`` at a 5 ps maximum step, and a 4 ns free-running core at
+that setting reached its stop time (275 CPU s, 2,448 accepted time points).
+The second strobe's edge was slowed as well, so that the sense amplifier is
+not kicked harder than its sampling needs.
+
+Step control moves the preset code
+----------------------------------
+
+At ``chgtol=1e-17`` band 01 needs code 2081 for 560.01 MHz at tt, while the
+model bench at ngspice's default step control found 2092 for 560.06 MHz. The
+two settings put a ring point 0.16 % apart, eight times the 0.02 % within
+which the transistor loop must start. The loop bench therefore finds its
+preset with ring runs on the supply chain at the transistor deck's own step
+control (the ``loop`` bench's ring points at tt).
+
+Divider state cannot be set by an initial condition
+---------------------------------------------------
+
+The whole core's operating point converges only through dynamic gmin
+stepping, and any ``.ic`` or ``.nodeset`` on the nodes of the detector's
+``tspc_div2`` left it without a solution (NaN and a timestep too small), even
+at the operating point's own values. The transistor run therefore keeps the
+divider state of the operating point and moves the reference one ring period
+later for the other state, so that the injected edges meet the divider in its
+other phase. The divider's level half a ring period before each injected edge
+is logged with each run.
+
+Beta depends on the range of the error fitted
+---------------------------------------------
+
+The 280 MHz injection run of the loop bench starts about 45 ps from the null,
+and the line through its edges gives beta 0.265 over 12 cycles, 0.251 over the
+first 8 and 0.234 over the first 6. The correction is not linear over that
+range. This is open. Beta should be measured over the range that the loop
+sees (within 25 ps of the null).
+
+Loop bench over CI's time
+-------------------------
+
+Measuring every block afresh (about 30 CPU minutes) and then running the
+transistor core for 12 cycles at ``chgtol=1e-17`` (5,800 CPU s) would pass
+CI's 120 minutes on its own. The bench now measures only what its figures
+use (one ring point a band, a bracket and refinement near 560 MHz, the 280 MHz
+injection run, the ladder and the filter), runs the independent ring points
+side by side, and starts the ten transistor cycles as soon as the preset is
+found. The injection run and the model run beside the transistor run, and the
+reference is placed for a null guessed at 125 ps, so the first edge's error
+is set by the measured null rather than chosen exactly. A failed injection or
+model run ends the transistor run at once.
