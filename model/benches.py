@@ -103,6 +103,7 @@ class StepControl:
 # injection runs take the same control, so the preset's frequency agrees with the
 # transistor run's.
 BLOCK_STEP = StepControl(5e-12)
+TRUNCATION_TOLERANCE = 7
 LOOP_STEP = StepControl(5e-12, 1e-17)
 
 
@@ -688,6 +689,9 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
         core_start(vreg, vctl, corner.vdd),
         step.lines(stop),
         ".control",
+        # ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present; the ring
+        # and injection runs that set the preset have none, so the deck keeps their 7
+        f"set xtrtol={TRUNCATION_TOLERANCE}",
         "run",
         "wrdata waves.txt v(ref_in) v(xcore.xring.n0) v(clk_out) i(vsupply) v(xcore.vreg) v(early)",
         f"let total = {probes}",
