@@ -140,9 +140,28 @@ Measured figures
      - 34.5 mV (ss)
      - ``supply`` bench
 
-Block currents at tt, from the block benches: ring and its supply chain about 0.19 mA from vdd at 560 MHz, combiners and their shifters 19 uW, mode multiplexer and output buffer up to 75 uW at 3.92 GHz, divider 6.8 uA and prescaler 12.6 uA at 4.5 GHz. Power in lock is not measured, because the transistor loop does not run yet.
+   * - Transistor loop, tt, 280 MHz x14, ten cycles
+     - locked, 14 output edges every cycle, phase error 29.9, 22.4, 18.5, 15.2 ps, then -0.7 ps after a 20 ps reference step, settling at 5.5 ps late
+     - ``loop`` bench, whole transistor core with the logic co-simulated
+   * - Reference spur, tt
+     - -42.6 dBc
+     - ``loop`` bench
+   * - Power in lock at 3.92 GHz, tt
+     - 0.40 mW
+     - ``loop`` bench
+   * - Transistor loop preset, tt
+     - band 01, code 2081, ring at 560.012 MHz
+     - ``loop`` bench ring runs on the supply chain at the loop's step control
+   * - Injection at 280 MHz on the preset, tt
+     - beta 0.266, null 131.5 ps after the reference crossing
+     - ``loop`` bench injection run, one finger unit
+   * - Transistor loop CPU, tt
+     - 38.4 minutes for the ten cycles, 62.5 for the whole bench
+     - ``loop`` bench
+
+Block currents at tt, from the block benches: ring and its supply chain about 0.19 mA from vdd at 560 MHz, combiners and their shifters 19 uW, mode multiplexer and output buffer up to 75 uW at 3.92 GHz, divider 6.8 uA and prescaler 12.6 uA at 4.5 GHz. Power in lock is the transistor loop's, above.
 
 Not yet measured
 ----------------
 
-The transistor loop (lock, reference spur, power in lock, recovery against the model), the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset and the doubled wire-load study are not run. The reasons and the best figures stand in ``signoff/pending``.
+The transistor loop at ss and ff, the agreement of its recovery with the model (5.79 ns on transistors against 11.25 ns in the model at tt, two definitions not yet made one), the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset and the doubled wire-load study are not run or not met. The reasons and the best figures stand in ``signoff/pending``. All loop figures above come from one ``loop`` bench run at tt in a whole sign-off run on a clean clone. In that run the step of the reference moved the ring edge from 15.2 ps late to 0.7 ps early, inside the 5 ps dead band, so the transistor run shows corrections of the late sign only, and the early sign is shown by the injector bench.

@@ -19,7 +19,7 @@ Findings of the first review
      - The injection bandwidth grows with beta times the reference frequency. With beta free between 0.31 and 0.45 at every reference, the sampled loop gives 11.9 MHz at 200 MHz and 27.5 MHz at 280 MHz, so one bound is missed whatever the definition.
      - Blocks ``injection_bw_high`` or ``injection_bw_low``
      - The bandwidth is the -3 dB frequency of beta/(1-(1-beta)z^-1) at the reference rate. Beta is held to 0.268 to 0.357 for one setting. Injector fingers follow the band capacitance.
-     - Partly. Injector bench at tt, 280 MHz: beta 0.270 with one finger unit and 0.427 with two, so only the weakest setting lies in the window. Model bench at tt (one unit, model fitted to the transistors): beta 0.359 at 200 MHz and 0.262 at 280 MHz, injection bandwidth 13.7 to 14.4 MHz. Open: the fingers do not follow the band, and ss and ff are not met.
+     - Partly. Model bench at tt in the clean-clone sign-off run (one finger unit, model fitted to that corner's transistor runs): beta 0.359 at 200 MHz and 0.262 at 280 MHz, injection bandwidth 13.7 to 14.4 MHz, both within 10 to 20 MHz. Injector bench at tt, 280 MHz: beta 0.270 with one unit and 0.427 with two. Open: the fingers do not follow the band, and ss and ff have no model (beta -0.200 at ss, the regulator's operating point at ff).
    * - R2
      - A 64-cycle count of ``ring_clk`` resolves 1.56 %, so calibration can end 1.56 % off, beyond what one injection pulse corrects, and the ``cal_fail`` decision at 0.5 % is set by quantisation.
      - Blocks ``lock_time``, ``lock``
@@ -44,7 +44,7 @@ Findings of the first review
      - The ring runs at twice the reference, so the strobe meets a rising or a falling edge of ``tspc_div2`` depending on its start state. The detector sign is wrong in half the start-ups and after any one-period slip.
      - Blocks ``lock``, ``lock_time``, ``ref_spur``
      - The detector takes a second sample between the divider's edges and uses the exclusive OR of the two, so its decision does not depend on the divider's state.
-     - Partly. Detector bench at tt, ss and ff: the sign is right at 20 ps early and 20 ps late from both divider start states. Open: the zero still moves by about 4 ps with the start state at tt, and the ten-cycle transistor loop run from each state is not run, because the loop deck with the logic stops with a timestep too small (25.1 ns into the sign-off run at tt).
+     - Partly. Detector bench at tt, ss and ff: the sign is right at 20 ps early and 20 ps late from both divider start states. ``loop`` bench at tt (divider state of the operating point): ten transistor cycles locked with every decision outside the dead band of the right sign. @R6STATE1
    * - R7
      - Ring and tap buffers on ``vreg`` fed ``vdd`` blocks directly. At ff, -40 C, 0.735 V with ``vreg`` at 0.40 V, the divider's clocked PMOS never turns off.
      - Blocks ``mux_phase``, ``monitor_error``, ``lock`` at ff
@@ -54,7 +54,7 @@ Findings of the first review
      - A one-sided pull-down injector only advances late edges, so tracking parks the edge at the detector's zero, whose offset from the injection point moves by about 10 ps a stage over the reference range (-27 dBc at 25 ps).
      - Blocks ``ref_spur``, ``jitter``
      - The injector is two-sided: a bounded hold pulse keeps n0 high, then the pull-down follows. The detector is strobed from the injector's own pulse through a ``vreg`` replica.
-     - Partly. Injector bench at tt, 280 MHz, one unit: a late edge is advanced by 12.0 ps and an edge just early of the null is delayed by 1.5 ps. With two units an edge 37 ps early is delayed by 15.3 ps and one 23 ps late is advanced by 9.4 ps. The null sits 127 to 133 ps after the reference crossing. Detector bench: the strobe follows mark by 92 to 109 ps over the trim at tt. Open: the detector zero is not yet placed against the null, and 200 MHz is not valid.
+     - Partly. Injector bench at tt, 280 MHz, one unit: a late edge is advanced by 12.0 ps and an edge just early of the null is delayed by 1.5 ps; with two units an edge 37 ps early is delayed by 15.3 ps and one 23 ps late is advanced by 9.4 ps. The null sits 131.5 ps after the reference in the ``loop`` bench's injection run at tt. The detector now samples n0's own tap through a strobe replica that passes a ring stage with the band capacitors, and in the ``loop`` bench at tt its decisions follow the error's sign outside 5 ps. Open: the zero against the null on the real-path bench, and 200 MHz.
    * - R9
      - A x7 period spans ten stage transitions and two buffer and slice paths, not five and one, so the worst of 20 seeds lands near 13.5 ps.
      - Blocks ``period_spread``, ``ref_spur``
@@ -69,7 +69,7 @@ Findings of the first review
      - The transistor loop holds about 1,460 BSIM-CMG devices, so the 0.6 us that tracking needs takes about an hour a corner. A short run from presets keeps the preset error as correction (0.1 % adds 3.6 ps). A fixed 256-cycle bias wait is shorter than bias and ``vreg`` settling.
      - Blocks ``ref_spur``, ``lock`` in CI, ``lock_time``
      - The ``loop`` bench runs about 30 reference cycles from the presets that the model settled to, within 0.02 %. The sequencer waits for ``vreg_ready``.
-     - Partly. Measured cost at tt: 10.6 us a device evaluation and about four iterations a time point at 5 ps steps (ring35 with its taps, 630 devices). The loop bench's CPU time and the run with the preset 0.1 % off are not recorded, because the loop deck with the logic stops with a timestep too small (25.1 ns into the sign-off run at tt).
+     - Partly. ``loop`` bench at tt: the ten transistor cycles took 2,301 CPU s (38.4 minutes) and the whole bench 62.5 CPU minutes, against 20 a corner planned, and the preset lay 0.002 % from 560 MHz. The run with the preset 0.1 % off (``make loop-offset``) failed its operating point at code 2087, so the spur's move is not measured (loop failure notes).
 
 Cases from the second reading
 -----------------------------
@@ -77,7 +77,6 @@ Cases from the second reading
 .. list-table::
    :header-rows: 1
    :widths: 5 35 12 25 23
-
    * - Case
      - Failing case
      - Severity
@@ -140,3 +139,113 @@ The changes made while the blocks were first designed (the bounded hold pulse, t
      - Open. The mismatch bench is not built.
 
 Smaller points from the same reading: the filter pole from 30 kohm and 1.35 pF alone is 3.9 MHz and reaches 5.5 MHz at low resistance and capacitance unless the tap tree adds more than 2.2 kohm (the measured pole is 3.0 MHz at tt with the tree); the 0.2 ohm in series with the regulator's decoupling is there for the solver and sets no compensation; the lowest sigma-delta tone is sd_clk/32, 12.5 MHz at a 400 MHz ring rather than 25 MHz. The same reading found the mode-check thermometer test, the ring_hold restart and the stopped-reference behaviour sound.
+
+Findings of the review of the first loop
+----------------------------------------
+
+The first landing was read as a design review, with a whole CI run and short runs of copies of its decks. Each finding's failing case is the one that review showed; the last column names the run or test of this design that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The detector sampled the divide-by-2 of tap a32, three stages ahead of n0, and was strobed through a replica of the same tap buffer, shifter and divider, so the divider path was compensated twice and the zero sat about 100 ps after the injector's null (tt, 280 MHz).
+     - Blocks ``lock``
+     - The detector samples the divide-by-2 of n0's own tap a0. The strobe starts from the first cell of the injector's chain and passes a ``ring_stage`` replica with the band capacitors, a tap buffer, the shifter and a divider, so the path is compensated once.
+     - Partly. ``loop`` bench at tt (transistors, 280 MHz x14, band 01): over the last eight cycles the retimed decision had the sign of every phase error outside the 5 ps dead band and the integrator stepped the way each decision asked (the lock test), with the null at 131.5 ps. The real-path bench that prints the zero against the null (``detector_path``) is written but has no row and no recorded figures yet, and ss, ff, 200 MHz and the bands at each end of an overlap are open.
+   * - L2
+     - The regulator's pass device leaks more than the ring draws at 125 C, so ``vreg`` loses its low end hot.
+     - Figures untrue, lock at ff hot
+     - A pass device with low hot leakage, or a bleed mirrored from an off copy (R13, R19).
+     - Open. Supply bench with the ring's current range at both temperature ends, next part.
+   * - L3
+     - No device carries source and drain junction geometry, so every frequency is optimistic (a bare ring at ss fell from 550.9 to 451.5 MHz with it).
+     - Figures untrue
+     - Per-fin junction geometry on every device, derived once from the kit's layout rules.
+     - Open, next part.
+   * - L4
+     - The ladder's ends follow ``vdd``, so the lowest frequency at ff stays above 400 MHz, and the steepest ladder step is about 1 %.
+     - Misses ``ring_fmin``
+     - Ladder ends from a reference that does not follow ``vdd``, resized bands, a step of at most 0.5 %, a band choice with code margin.
+     - Open. ``ring`` bench rows at every corner, next part.
+   * - L5
+     - The injector's band ports were unused and the benches ran strength 0 and gain 1 against the logic's reset of strength 1 and gain 2, which gives 25.5 MHz.
+     - Misses ``injection_bw_high`` at the reset setting
+     - Windows timed by ``ring_stage`` replicas, beta set by a fixed fin ratio, the strength as a trim, benches at the reset values.
+     - Open, next part. The loop bench still runs strength 0 and gain 1.
+   * - L6
+     - The loop deck stopped with a timestep too small at 7.3 and 25.1 ns. ngspice's default ``chgtol`` never shortened the step, one 5 ps step crossed the whole second strobe, and kickback left Newton without a solution.
+     - Blocks ``lock``
+     - Every transistor deck of the loop bench runs at ``chgtol=1e-17`` and a 5 ps maximum step, the loop bench's ring and injection runs at the same control, and the second strobe is slowed through a weak inverter and 1.6 fF.
+     - ``loop`` bench at tt in the clean-clone sign-off run: the ten-cycle deck reached its stop time in 2,301 CPU s with 14 output edges in every cycle. The check against a tighter step control (``make loop-tight``, ``chgtol=1e-18``) has not been run.
+   * - L7
+     - The model bench overwrote only tuning, ladder, pole and beta, so delays and the detector offset stayed placeholders at every corner, and figures were printed when the model had not locked.
+     - Figures untrue
+     - Every model parameter measured at the corner, placeholders in tests only, and the bench fails when the model does not lock, relock or replay.
+     - Partly. Model runs check that their records reach the stop time. The rest is open, next part.
+   * - L8
+     - Model and transistor recovery were measured differently.
+     - ``model_agreement`` untrue
+     - One definition for both.
+     - Open. The transistor constant is now a decay toward the error's own fixed point, the model's still a stepped run against a baseline, and ``model_agreement`` stays pending.
+   * - L9
+     - A deck that stopped early still wrote its record up to the stop and gave figures.
+     - Figures untrue
+     - Every run checks that its record reaches the stop time and holds the edges it expects.
+     - Every transient of the model and loop benches is checked for its stop time and its edge counts. Unit tests: a record that stops early, one with no waveform, and an aborted ngspice run each fail.
+   * - L10
+     - Six of nine planted changes passed the whole suite (tracking bandwidth x2, the null's sign, filter pole x2, the power's sign, recovery error x2, ring frequency x2).
+     - Tests untrue
+     - A known-answer test for each measurement that a row reads.
+     - Partly. The new lock test has known-answer cases (swapped decisions, a wrong-way or doubled code step, 13 or 15 edges, a decision one cycle off). The six planted changes are open, next part.
+   * - L11
+     - The detector, divider and ring-hold benches print figures that no row holds.
+     - A failure passes unseen
+     - Rows for them in the project's configuration.
+     - Open, next part.
+   * - L12
+     - ``locked`` followed the enable bit.
+     - Status untrue
+     - A lock detector from a steady ``tap_sampler`` phase, or ``locked`` held at 0 and listed.
+     - Open. The sequencer and its lock detector are the next part.
+   * - L13
+     - The first-order modulator's idle tone at a fraction of 1/32 lies at 12.5 to 17.5 MHz, inside the injection bandwidth.
+     - Jitter
+     - A modulator whose tones fall where the filter and loop reject them, with a test of the tone.
+     - Open, next part.
+   * - L14
+     - CI took 52 minutes against 30, and the transistor loop at ``chgtol=1e-17`` costs about two CPU minutes a nanosecond.
+     - CI time
+     - Steps sized to each figure, one ladder sweep, the loop bench measuring only what it uses, independent runs side by side.
+     - Partly. The ``loop`` bench measures only its preset, the 280 MHz injection and the ladder, runs the transistor cycles beside the injection and model runs, and keeps ngspice's truncation tolerance of 7 where XSPICE would cut it to 1. Its run at tt took 46 minutes (62.5 CPU minutes), the whole sign-off run 63 minutes on eight cores. The ring bench's steps, the ladder sweep and the dummy tap loads are open, next part.
+   * - L15
+     - Benches stood ideal ``vreg`` sources in for the supply chain, and the ring bench loaded its taps with lumped capacitors.
+     - Figures untrue
+     - Every figure that a row or the model reads comes from a bench on the real supply chain and loads.
+     - Partly. The loop bench's ring and injection runs are on bias, ladder levels and regulator. The other benches are open, next part.
+   * - L16
+     - No pending row stood for the wire-load study, the crossing runs, the long settling run, the ``locked`` stand-in or the early ``sd_clk`` release.
+     - Pending list incomplete
+     - Each on the list until built.
+     - Open, next part.
+   * - L17
+     - At ss the injector's window misses the edge (beta 0.034 at 200 MHz, -0.201 at 280 MHz).
+     - Blocks ``lock`` at ss
+     - Windows that follow the ring stage in every band and corner, and the capture range measured.
+     - Open, next part. The ss loop bench stops at its injection fit.
+   * - L18
+     - Four of the 128 ladder operating points fail at ff.
+     - Blocks the model at ff
+     - One ``.dc`` sweep that converges at every corner.
+     - Open, next part.
+   * - L19
+     - ``locked`` counted edges and bounded the error, which injection alone satisfies for a dozen cycles whatever the tracking loop does.
+     - Blocks an honest ``lock``
+     - ``locked`` also requires that the detector's decision has the error's sign outside a 5 ps dead band, and that the integrator's code steps the way each decision asks. The integrator's total is brought out of the co-simulated logic for this.
+     - Unit tests of the lock test with swapped decisions, a wrong-way and a doubled code step, 13 and 15 edges and a decision one cycle off (each gives 0), and the ``loop`` bench at tt (gives 1).

@@ -74,6 +74,8 @@ Nfinger3p dn3 dn3_n vreg vreg pmos_slvt l=20n nfin=6 $ edge under 15 ps on the f
 Nfinger3n dn3 dn3_n vss vss nmos_slvt l=20n nfin=4 $ edge under 15 ps on the finger gates
 
 * mark, a copy of the finger path with its side inputs tied on
+* it starts from the first cell, four cells ahead of the window, because the detector's strobe replica
+* (ring stage, tap buffer, shifter, divider, pulse and trim) takes about that long to reach the null
 Nmarkp1 mark_a d1 vreg vreg pmos_slvt l=20n nfin=4 $ as the window nor2
 Nmarkp2 mark_w vss mark_a vreg pmos_slvt l=20n nfin=4 $ as the window nor2
 Nmarkn1 mark_w d1 vss vss nmos_slvt l=20n nfin=2 $ as the window nor2

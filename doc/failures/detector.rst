@@ -90,3 +90,31 @@ not at the crossing, because the StrongARM still integrates its input while it
 regenerates. The offset is common to both divider states and is absorbed by
 the trim at one corner, but its spread over corners adds directly to the zero
 error and has not been compensated.
+
+Divider path compensated twice
+------------------------------
+
+The detector sampled the divide-by-2 of tap a32, three stages ahead of n0,
+and its strobe came from ``mark`` through a replica of the same tap buffer,
+level shifter and divider. Both compensated the divider path, so the zero
+fell near ref + 231 to 238 ps at tt and 280 MHz, about 100 ps after the
+injector's null at 127 to 133 ps, past the pull-down window. The detector
+now samples the divide-by-2 of n0's own tap a0. ``mark`` starts from the
+first cell of the injector's delay chain, four cells ahead of the window,
+and the strobe passes a ``ring_stage`` replica with the band capacitors, a
+tap buffer, the level shifter and a divider before its pulse and trim, so the
+path is compensated once and the replica stage follows the band. The divider
+is clocked through an inverter on both sides, so it counts the falling edges
+of n0 that the injector pulls. In the ``loop`` bench at tt the retimed
+decision had the sign of every phase error outside 5 ps. The zero against the
+null on the real-path bench is not yet recorded.
+
+Fast second strobe kicked the sense amplifier
+---------------------------------------------
+
+``strobe2`` rose in about 5 ps behind a two-stage buffer, four times faster
+than the main strobe, and its kickback through the precharge devices drove
+the sense amplifier's internal nodes 30 to 45 mV above ``vdd``. That edge was
+where the transistor loop stopped with a timestep too small. The second strobe
+now passes a weak inverter with 1.6 fF, like the main strobe's trim stage, so
+its edge is no faster than the sampling needs.

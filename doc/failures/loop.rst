@@ -67,7 +67,8 @@ buffer). Kickback through the precharge devices then drove the sense
 amplifier's internal nodes 30 to 45 mV above ``vdd``, and Newton could not take
 another step of any size. Every transistor deck of the loop bench now runs
 with ``chgtol=1e-17`` at a 5 ps maximum step, and a 4 ns free-running core at
-that setting reached its stop time (275 CPU s, 2,448 accepted time points).
+that setting reached its stop time in a scratch run (275 CPU s, 2,448 accepted
+time points).
 The second strobe's edge was slowed as well, so that the sense amplifier is
 not kicked harder than its sampling needs.
 
@@ -115,3 +116,29 @@ found. The injection run and the model run beside the transistor run, and the
 reference is placed for a null guessed at 125 ps, so the first edge's error
 is set by the measured null rather than chosen exactly. A failed injection or
 model run ends the transistor run at once.
+
+Whole-core operating point depends on the preset
+------------------------------------------------
+
+With the detector's replica stage and its divider in the core, the operating
+point of the transistor loop deck failed gmin stepping, source stepping and
+the transient operating point at tt (band 01, code 2081). A first guess
+(``.nodeset``) of the replica stage's output low and the divider clock high
+let dynamic gmin stepping complete, and the loop bench's deck now carries it.
+The same deck with the code moved 0.1 % fast (code 2087, the rerun for the
+preset offset) still failed its operating point, so the operating point is
+not yet robust to the preset. This is open. The run with the preset 0.1 % off
+has no figures, and the next step is an operating point that does not hinge
+on a guess, for example a defined state for every dynamic node of the
+detector's dividers.
+
+XSPICE devices halve the loop's step
+------------------------------------
+
+ngspice cuts the truncation tolerance from 7 to 1 wherever an XSPICE device
+is present, so the loop deck, with the logic's bridges, ran at about twice
+the time points of the same core without them (about 180 CPU s a nanosecond
+in a 2 ns scratch run, against 75 with the tolerance kept at 7), and under a
+step control other than that of the ring runs which set its preset. The deck
+now sets ``xtrtol`` to 7, the tolerance of the ring and injection runs, and
+its ten cycles took 2,301 CPU s at tt.

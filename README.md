@@ -16,7 +16,7 @@ ref_in ─ ref_receiver ─┬─ injector ────────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The transistor loop does not lock yet. The whole core runs free, but the loop with the logic co-simulated stops with a timestep too small (at 25.1 ns in the sign-off run at tt), so lock, spur, power and the agreement with the model are not measured, and `lock_typical` is still on the pending list.
+Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The figures of the `loop`, `model`, `ring` and `mux` benches are those of one whole `signoff run` on a clean clone (SIGNOFF OPEN, 3,878 s on eight cores). The transistor loop locks at the typical corner in the two-run form of the specification: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. At ss and ff the loop and model benches stop before their runs, and those rows stay pending.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -31,10 +31,17 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | Injection beta at 200 and 280 MHz, one unit, tt | 0.359 and 0.262, null 139 and 132 ps after the reference | 0.268 to 0.357 | `model` bench block measurement |
 | Injection bandwidth, tt | 13.7 to 14.4 MHz | 10 to 20 MHz | `model` bench (model fitted at tt) |
 | Tracking bandwidth, tt | 0.23 MHz | under 2 MHz | `model` bench (model fitted at tt) |
-| Preset for the transistor loop, tt | band 01, code 2093, 0.015 % from 560 MHz | within 0.02 % | `model` bench (model fitted at tt) |
+| Model preset at tt | band 01, code 2093, 0.015 % from 560 MHz | within 0.02 % | `model` bench (model fitted at tt, default step control) |
 | vreg over the ladder codes, tt | 0.405 to 0.624 V, 1.71 to 1.81 mV a step | | `supply` bench |
 | Ladder filter pole, tt | 3.03 MHz | 2 to 5 MHz | `model` bench block measurement |
 | Behavioural loop at 280 MHz x14 with placeholder parameters | locks from -1 % and a 0.2-cycle phase error | | model, placeholder parameters |
+| Transistor loop at tt, 280 MHz x14, ten cycles | locked: 14 output edges in every cycle, phase error 29.9 ps falling to 15.2 ps, then after a 20 ps step -0.7 ps settling near 5.5 ps, detector and integrator of the right sign | locked | `loop` bench, transistors |
+| Reference spur at tt | -42.6 dBc | at most -30 | `loop` bench, transistors |
+| Power in lock at 3.92 GHz, tt | 0.40 mW | at most 8 | `loop` bench, transistors |
+| Preset for the transistor loop, tt | band 01, code 2081, 560.012 MHz | within 0.02 % | `loop` bench ring runs at the loop's step control |
+| Injection beta and null at 280 MHz, tt | 0.266, null 131.5 ps after the reference | | `loop` bench injection run |
+| Recovery constant after the step, tt | 5.79 ns on transistors against 11.25 ns in the model (48.5 %) | within 20 % | `loop` bench, open |
+| Transistor loop CPU at tt | 38.4 minutes for the ten cycles, 62.5 for the whole bench | 20 a corner planned | `loop` bench |
 
 ## Sign-off
 
@@ -46,10 +53,12 @@ On a fresh machine of this kind (ngspice 45, OpenVAF, Verilator 5, the ASAP7 kit
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic model, runs the transistor loop at the typical corner and draws `doc/plots/lock_transient.png` (it stops today, with the loop deck) |
+| `make` | builds the logic model, runs the `loop` bench at the typical corner and draws `doc/plots/lock_transient.png` |
 | `make test` | runs the Python tests, the logic testbench and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. A whole `signoff run` takes about an hour on eight cores, over the 30 minutes aimed at, because the `model` and `loop` benches measure the blocks afresh at each corner. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
+Three longer runs repeat the transistor part of a typical `loop` bench run from the preset that it left, outside CI, about an hour of CPU each: `make loop-states` from both divider start states, `make loop-offset` with the preset 0.1 % fast, and `make loop-tight` at `chgtol=1e-18`, which fails if any cycle's phase error moves by more than 0.5 ps.
+
+`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. A whole `signoff run` took 63 minutes on eight cores in the clean-clone run above (65 for the whole `.ci/run`), over the 30 minutes aimed at. By their run folders, the benches took: `loop` 46 minutes at tt (38 CPU minutes of it the ten transistor cycles), 9 at ss and 1 at ff, where it stops early; `model` 35 at tt and ss and 1 at ff; `ring` 11 to 14 at each of its six corner and temperature pairs; `mux` 4 at each. The `loop` bench at tt sets the length, and it starts only once the ring and mux runs have freed their places. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
 
 ## Layout
 
