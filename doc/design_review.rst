@@ -44,7 +44,7 @@ Findings of the first review
      - The ring runs at twice the reference, so the strobe meets a rising or a falling edge of ``tspc_div2`` depending on its start state. The detector sign is wrong in half the start-ups and after any one-period slip.
      - Blocks ``lock``, ``lock_time``, ``ref_spur``
      - The detector takes a second sample between the divider's edges and uses the exclusive OR of the two, so its decision does not depend on the divider's state.
-     - Partly. Detector bench at tt, ss and ff: the sign is right at 20 ps early and 20 ps late from both divider start states. ``loop`` bench at tt (divider state of the operating point): ten transistor cycles locked with every decision outside the dead band of the right sign. @R6STATE1
+     - Partly. Detector bench at tt, ss and ff: the sign is right at 20 ps early and 20 ps late from both divider start states. ``loop`` bench at tt (divider state of the operating point): ten transistor cycles locked with every decision outside the dead band of the right sign. The same ten cycles from the divider's other phase (``make loop-states``, reference one ring period later, divider high before every injected edge where the sign-off run had it low) also locked: phase error 30.0 ps falling to 15.5 ps, -0.6 ps after the step, settling at 5.5 ps, every decision late and of the right sign, spur -42.8 dBc. Open: both runs show the late sign only, since the 20 ps step left the edge inside the dead band.
    * - R7
      - Ring and tap buffers on ``vreg`` fed ``vdd`` blocks directly. At ff, -40 C, 0.735 V with ``vreg`` at 0.40 V, the divider's clocked PMOS never turns off.
      - Blocks ``mux_phase``, ``monitor_error``, ``lock`` at ff

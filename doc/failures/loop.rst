@@ -138,7 +138,8 @@ XSPICE devices halve the loop's step
 ngspice cuts the truncation tolerance from 7 to 1 wherever an XSPICE device
 is present, so the loop deck, with the logic's bridges, ran at about twice
 the time points of the same core without them (about 180 CPU s a nanosecond
-in a 2 ns scratch run, against 75 with the tolerance kept at 7), and under a
+in a 2 ns scratch run, against about 75 in a 6 ns scratch run with the
+tolerance kept at 7), and under a
 step control other than that of the ring runs which set its preset. The deck
 now sets ``xtrtol`` to 7, the tolerance of the ring and injection runs, and
 its ten cycles took 2,301 CPU s at tt.
