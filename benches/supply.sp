@@ -47,7 +47,7 @@ cw_vctl vctl 0 {0.15f*wire_scale*cap_scale}
 vsense_load vreg vreg_load 0
 rring vreg_load 0 400
 rpulse vreg_load pulse_top 50
-Nclock pulse_top clock 0 0 nmos_slvt l=20n nfin=100
+Nclock pulse_top clock 0 0 nmos_slvt l=20n nfin=100 asej=9.18e-14 adej=9.18e-14 psej=2.77e-06 pdej=2.77e-06
 vclock clock_source 0 pulse(0 {vdd} {load_on} 10p 10p 40p 255.1p 1176)
 rclock clock_source clock 100
 

@@ -5,16 +5,16 @@ rtop vdd vhi {570*res_scale}
 rbottom vlo vss {2880*res_scale}
 
 * beta multiplier
-Nmirror ibias pgate vdd vdd pmos_lvt l=40n nfin=2 $ long for matching, about 6 uA a branch
-Npdiode pgate pgate vdd vdd pmos_lvt l=40n nfin=2 $ matches the mirror
-Nndiode ibias ibias vss vss nmos_lvt l=40n nfin=2 $ reference for the regulator tails, same length
-Nwide pgate ibias source vss nmos_lvt l=40n nfin=8 $ 4:1 against the diode, sets the current with rsource
+Nmirror ibias pgate vdd vdd pmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ long for matching, about 6 uA a branch
+Npdiode pgate pgate vdd vdd pmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ matches the mirror
+Nndiode ibias ibias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ reference for the regulator tails, same length
+Nwide pgate ibias source vss nmos_lvt l=40n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 4:1 against the diode, sets the current with rsource
 rsource source vss {11k*res_scale}
 
 * start-up
 rkick vdd kick {1Meg*res_scale}
-Nkickoff kick ibias vss vss nmos_lvt l=40n nfin=1 $ only has to beat rkick
-Nkick pgate kick ibias vss nmos_lvt l=20n nfin=1 $ minimum, a small start-up current is enough
+Nkickoff kick ibias vss vss nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ only has to beat rkick
+Nkick pgate kick ibias vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum, a small start-up current is enough
 
 * bias line decoupling
 cibias ibias vss {100f*cap_scale}
