@@ -53,4 +53,43 @@ $(LOGIC_SO): $(LOGIC_WRAP) $(LOGIC_RTL) $(dir $(LOGIC_SO))preset
 	  || { echo "vlnggen put probe before out, so the decks' output lists do not match"; exit 1; }
 	cp $(LOGIC_WORK)/loop_logic.so $@
 
+# closed-loop bench around the behavioural core, and the reset test
+# The core model checks itself first, since a wrong model makes every figure
+# of the bench meaningless. Only a run that reaches its end prints figures.
+LOGIC_CORE  := tests/logic/core_model.sv tests/logic/reference_source.sv tests/logic/loss_timer.sv
+LOGIC_BENCH := $(LOGIC_BUILD)/bench
+LOGIC_VERILATE := verilator --binary --timing -j 1 -Wno-fatal
+
+.PHONY: logic-bench
+
+$(LOGIC_BENCH)/model/core_model_test: tests/logic/core_model_test.sv $(LOGIC_CORE)
+	@rm -rf $(dir $@)
+	@mkdir -p $(dir $@)
+	@$(LOGIC_VERILATE) --top-module core_model_test -Mdir $(dir $@) -o core_model_test $^ > $(dir $@)build.log 2>&1 \
+	  || { tail -n 30 $(dir $@)build.log; exit 1; }
+
+$(LOGIC_BENCH)/loop/logic_bench: tests/logic/logic_bench.sv $(LOGIC_CORE) $(LOGIC_RTL)
+	@rm -rf $(dir $@)
+	@mkdir -p $(dir $@)
+	@$(LOGIC_VERILATE) --top-module logic_bench -Mdir $(dir $@) -o logic_bench $^ > $(dir $@)build.log 2>&1 \
+	  || { tail -n 30 $(dir $@)build.log; exit 1; }
+
+$(LOGIC_BENCH)/reset/reset_test: tests/logic/reset_test.sv $(LOGIC_RTL)
+	@mkdir -p $(dir $@)
+	@iverilog -g2012 -s reset_test -o $@ $^
+
+logic-bench: $(LOGIC_BENCH)/model/core_model_test $(LOGIC_BENCH)/loop/logic_bench $(LOGIC_BENCH)/reset/reset_test
+	@$(LOGIC_BENCH)/model/core_model_test +verilator+quiet > $(LOGIC_BENCH)/model.log 2>&1 \
+	  || { cat $(LOGIC_BENCH)/model.log; echo "core model test failed"; exit 1; }
+	@$(LOGIC_BENCH)/loop/logic_bench +verilator+quiet > $(LOGIC_BENCH)/loop.log 2>&1 \
+	  || { cat $(LOGIC_BENCH)/loop.log; echo "logic bench did not run to its end"; exit 1; }
+	@grep -q '^failures = [0-9]*$$' $(LOGIC_BENCH)/loop.log \
+	  || { cat $(LOGIC_BENCH)/loop.log; echo "logic bench did not run to its end"; exit 1; }
+	@vvp -n $(LOGIC_BENCH)/reset/reset_test > $(LOGIC_BENCH)/reset.log 2>&1 \
+	  || { cat $(LOGIC_BENCH)/reset.log; echo "reset test did not run"; exit 1; }
+	@grep -q '^unknown_outputs = [0-9]*$$' $(LOGIC_BENCH)/reset.log \
+	  || { cat $(LOGIC_BENCH)/reset.log; echo "reset test did not run to its end"; exit 1; }
+	@grep -hv -e ' = ' -e '^- ' $(LOGIC_BENCH)/loop.log $(LOGIC_BENCH)/reset.log
+	@grep -h '^[a-z_]* = [-0-9.]*$$' $(LOGIC_BENCH)/loop.log $(LOGIC_BENCH)/reset.log
+
 .DEFAULT_GOAL := $(logic_saved_goal)

@@ -1,6 +1,22 @@
 module clkmul_ctrl #(
-  parameter logic [1:0]  DEFAULT_BAND = 2'd1,
-  parameter logic [11:0] DEFAULT_CODE = 12'h800
+  parameter logic [1:0]  DEFAULT_BAND   = 2'd1,
+  parameter logic [11:0] DEFAULT_CODE   = 12'h800,
+  parameter int          NULL_STATE     = 7,
+  // five ladder time constants at 280 MHz, in reference cycles
+  parameter int          SETTLE_CYCLES  = 75,
+  parameter int          MODE_TRIES     = 16,
+  parameter int          LOCK_TIMEOUT   = 2048,
+  parameter int          LOCK_CYCLES    = 128,
+  parameter int          NULL_WAIT      = 256,
+  parameter int          NULL_NUDGE     = 16,
+  parameter int          NULL_TRIES     = 4,
+  // Frequency limits in tap states over the 64-cycle window, where 0.1 % is
+  // 1.79 states. A reading is within one state of the truth, so the search
+  // stops at a reading of 0 (under 0.056 %), and 9 accepts every code within
+  // 0.5 % and rejects every one beyond 0.56 %.
+  parameter int          FINE_LIMIT     = 0,
+  parameter int          CAL_LIMIT      = 9,
+  parameter int          WATCHDOG_LIMIT = 4
 ) (
   input  logic        pclk,
   input  logic        presetn,
@@ -34,16 +50,21 @@ module clkmul_ctrl #(
 );
 
   localparam logic [28:0] RESET_CONFIG = {4'd2, 1'b0, 2'd1, 3'd4, DEFAULT_BAND, DEFAULT_CODE, 5'd0};
+  localparam logic [41:0] RESET_REPORT = {DEFAULT_BAND, DEFAULT_CODE, 8'd0, 20'd0};
 
   logic [4:0]  ctrl;
   logic [13:0] override;
   logic [9:0]  trim;
   logic [28:0] config_ref;
-  logic [13:0] codes_pclk;
-  logic        locked_pclk;
+  logic [41:0] report_pclk;
+  logic [8:0]  status_pclk;
+  logic        lor_pclk;
 
   logic        ref_rst_n;
+  logic        fast_rst_n;
+  logic        ring_rst_n;
   logic        sd_rst_n;
+  logic        mon_rst_n;
 
   logic        enable;
   logic        mode14;
@@ -57,9 +78,39 @@ module clkmul_ctrl #(
   logic        ref_high;
   logic [3:0]  gain;
 
+  logic        vreg_ok;
+  logic        thermometer;
+  logic [3:0]  tap_state;
+  logic        fast_release;
+  logic        released;
   logic        tracking;
+  logic [11:0] sequencer_code;
   logic [11:0] code;
   logic [11:0] code_sd;
+  logic        mode_error;
+  logic        cal_fail;
+  logic [3:0]  step;
+
+  logic        measure;
+  logic        measuring;
+  logic        measured;
+  logic signed [15:0] error;
+  logic        precise;
+
+  logic [9:0]  ring_count;
+  logic [9:0]  out_count;
+  logic [9:0]  last_ring;
+  logic [9:0]  last_out;
+  logic        monitor_error;
+
+  logic        trip_ring;
+  logic        trip_ref;
+  logic        trip_seen;
+  logic [3:0]  arming;
+  logic        armed;
+  logic        trip;
+  logic        lor_ref;
+  logic        lock_ref;
 
   // registers
   apb_registers #(
@@ -78,15 +129,24 @@ module clkmul_ctrl #(
     .ctrl     (ctrl),
     .override (override),
     .trim     (trim),
-    .status   ({4'd0, 1'b0, 1'b0, 1'b0, 1'b0, locked_pclk}),
-    .codes    (codes_pclk),
-    .mon_out  (16'd0),
-    .mon_ring (16'd0)
+    .status   (status_pclk),
+    .codes    (report_pclk[41:28]),
+    .mon_out  ({6'd0, report_pclk[19:10]}),
+    .mon_ring ({6'd0, report_pclk[9:0]})
   );
 
+  assign status_pclk = {report_pclk[27:21], lor_pclk, report_pclk[20] && !lor_pclk};
+
   // resets
-  reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
-  reset_sync sd_reset  (.clk(sd_clk),  .rst_n(rst_n), .rst_n_sync(sd_rst_n));
+  // the ring_clk and sd_clk domains wait for the first passing mode check,
+  // because a ring in a higher mode clocks them several times too fast, and
+  // mon_clk waits for the output
+  assign fast_rst_n = rst_n && fast_release;
+
+  reset_sync ref_reset  (.clk(ref_clk),  .rst_n(rst_n),                   .rst_n_sync(ref_rst_n));
+  reset_sync ring_reset (.clk(ring_clk), .rst_n(fast_rst_n),              .rst_n_sync(ring_rst_n));
+  reset_sync sd_reset   (.clk(sd_clk),   .rst_n(fast_rst_n),              .rst_n_sync(sd_rst_n));
+  reset_sync mon_reset  (.clk(mon_clk),  .rst_n(fast_rst_n && released), .rst_n_sync(mon_rst_n));
 
   // crossings
   toggle_handshake #(
@@ -102,18 +162,22 @@ module clkmul_ctrl #(
   );
 
   toggle_handshake #(
-    .WIDTH      (14),
-    .RESET_DATA ({DEFAULT_BAND, DEFAULT_CODE})
-  ) codes_crossing (
+    .WIDTH      (42),
+    .RESET_DATA (RESET_REPORT)
+  ) report_crossing (
     .src_clk   (ref_clk),
     .src_rst_n (ref_rst_n),
-    .src_data  ({band, code}),
+    .src_data  ({band, code, step, monitor_error, cal_fail, mode_error, lock_ref, last_out, last_ring}),
     .dst_clk   (pclk),
     .dst_rst_n (presetn),
-    .dst_data  (codes_pclk)
+    .dst_data  (report_pclk)
   );
 
-  bit_sync locked_sync (.clk(pclk), .rst_n(presetn), .d(locked), .q(locked_pclk));
+  // lor comes from the ring_clk domain, which keeps running when the reference stops
+  bit_sync lor_status  (.clk(pclk),    .rst_n(presetn),   .d(lor),       .q(lor_pclk));
+  bit_sync lor_crossing (.clk(ref_clk), .rst_n(ref_rst_n), .d(lor),       .q(lor_ref));
+  bit_sync trip_crossing (.clk(ref_clk), .rst_n(ref_rst_n), .d(trip_ring), .q(trip_ref));
+  bit_sync vreg_crossing (.clk(ref_clk), .rst_n(ref_rst_n), .d(vreg_ready), .q(vreg_ok));
 
   toggle_handshake #(
     .WIDTH      (12),
@@ -125,6 +189,22 @@ module clkmul_ctrl #(
     .dst_clk   (sd_clk),
     .dst_rst_n (sd_rst_n),
     .dst_data  (code_sd)
+  );
+
+  gray_count #(.WIDTH(10)) ring_counter (
+    .src_clk   (ring_clk),
+    .src_rst_n (ring_rst_n),
+    .dst_clk   (ref_clk),
+    .dst_rst_n (ref_rst_n),
+    .dst_count (ring_count)
+  );
+
+  gray_count #(.WIDTH(10)) out_counter (
+    .src_clk   (mon_clk),
+    .src_rst_n (mon_rst_n),
+    .dst_clk   (ref_clk),
+    .dst_rst_n (ref_rst_n),
+    .dst_count (out_count)
   );
 
   // configuration fields
@@ -140,16 +220,144 @@ module clkmul_ctrl #(
   assign mode14        = config_ref[1];
   assign enable        = config_ref[0];
 
-  // tracking loop
-  assign tracking = enable && !inj_off;
+  // tap phase
+  tap_phase phase (.taps(taps), .thermometer(thermometer), .state(tap_state));
 
+  // loss of reference
+  watchdog #(
+    .LIMIT (WATCHDOG_LIMIT)
+  ) reference_watchdog (
+    .ref_clk    (ref_clk),
+    .ref_rst_n  (ref_rst_n),
+    .released   (released),
+    .ring_clk   (ring_clk),
+    .ring_rst_n (ring_rst_n),
+    .lor        (lor),
+    .trip       (trip_ring)
+  );
+
+  // trips count only once the ring_clk domain has left its reset, since the
+  // reset itself can move the trip toggle
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      arming    <= 4'd0;
+      trip_seen <= 1'b0;
+    end else begin
+      trip_seen <= trip_ref;
+      if (!fast_release)
+        arming <= 4'd0;
+      else if (!armed)
+        arming <= arming + 4'd1;
+    end
+
+  assign armed = arming == 4'd15;
+  assign trip  = armed && trip_ref != trip_seen;
+
+  // sequencer
+  sequencer #(
+    .DEFAULT_BAND (DEFAULT_BAND),
+    .DEFAULT_CODE (DEFAULT_CODE),
+    .NULL_STATE   (NULL_STATE),
+    .MODE_TRIES   (MODE_TRIES),
+    .LOCK_TIMEOUT (LOCK_TIMEOUT),
+    .NULL_WAIT    (NULL_WAIT),
+    .NULL_NUDGE   (NULL_NUDGE),
+    .NULL_TRIES   (NULL_TRIES),
+    .FINE_LIMIT   (FINE_LIMIT),
+    .CAL_LIMIT    (CAL_LIMIT)
+  ) control (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .enable        (enable),
+    .mode14        (mode14),
+    .band_override (band_override),
+    .code_override (code_override),
+    .inj_off       (inj_off),
+    .override_band (override_band),
+    .override_code (override_code),
+    .vreg_ok       (vreg_ok),
+    .thermometer   (thermometer),
+    .tap_state     (tap_state),
+    .trip          (trip),
+    .tracked_code  (code),
+    .locked        (lock_ref),
+    .measure       (measure),
+    .measuring     (measuring),
+    .measured      (measured),
+    .error         (error),
+    .precise       (precise),
+    .band          (band),
+    .code          (sequencer_code),
+    .tracking      (tracking),
+    .inj_en        (inj_en),
+    .ring_hold     (ring_hold),
+    .mux_sel       (mux_sel),
+    .fast_release  (fast_release),
+    .mode_error    (mode_error),
+    .cal_fail      (cal_fail),
+    .step          (step)
+  );
+
+  // a flop of its own, since it resets the mon_clk domain
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)
+      released <= 1'b0;
+    else
+      released <= mux_sel != 2'b00;
+
+  frequency_meter #(
+    .SETTLE_CYCLES (SETTLE_CYCLES)
+  ) meter (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .start       (measure),
+    .abort       (!measuring),
+    .ring_count  (ring_count),
+    .thermometer (thermometer),
+    .state       (tap_state),
+    .done        (measured),
+    .error       (error),
+    .precise     (precise)
+  );
+
+  lock_detector #(
+    .LOCK_CYCLES (LOCK_CYCLES)
+  ) lock (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .tracking    (tracking),
+    .lost        (lor_ref || trip),
+    .thermometer (thermometer),
+    .state       (tap_state),
+    .locked      (lock_ref)
+  );
+
+  // the reference domain stops with the reference, so lor clears locked
+  // from the ring_clk side
+  assign locked = lock_ref && !lor;
+
+  monitor output_monitor (
+    .clk        (ref_clk),
+    .rst_n      (ref_rst_n),
+    .active     (released),
+    .clear      (!enable),
+    .mode14     (mode14),
+    .lost       (lor_ref || trip),
+    .ring_count (ring_count),
+    .out_count  (out_count),
+    .last_ring  (last_ring),
+    .last_out   (last_out),
+    .error      (monitor_error)
+  );
+
+  // tracking loop
   tracking_integrator #(
     .RESET_CODE (DEFAULT_CODE)
   ) integrator (
     .clk       (ref_clk),
     .rst_n     (ref_rst_n),
     .load      (!tracking),
-    .load_code (code_override ? override_code : DEFAULT_CODE),
+    .load_code (sequencer_code),
     .track     (tracking),
     .early     (bbpd_early),
     .gain      (gain),
@@ -165,27 +373,14 @@ module clkmul_ctrl #(
     .dac_code (dac_code)
   );
 
-  // core controls
-  // the sequencer, mode check and calibration are not in this build, so the
-  // output release and locked follow the enable bit directly
+  // trims
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      band         <= DEFAULT_BAND;
-      inj_en       <= 1'b0;
       inj_strength <= 2'd1;
-      mux_sel      <= 2'b00;
       strobe_trim  <= 3'd4;
-      locked       <= 1'b0;
     end else begin
-      band         <= band_override ? override_band : DEFAULT_BAND;
-      inj_en       <= tracking;
       inj_strength <= (ref_high && trim_strength != 2'd0) ? trim_strength - 2'd1 : trim_strength;
-      mux_sel      <= !enable ? 2'b00 : mode14 ? 2'b10 : 2'b01;
       strobe_trim  <= trim_strobe;
-      locked       <= enable;
     end
-
-  assign ring_hold = 1'b0;
-  assign lor       = 1'b0;
 
 endmodule

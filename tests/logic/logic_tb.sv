@@ -16,6 +16,8 @@ module logic_tb;
   localparam logic [15:0] CODE_OVERRIDE = 16'h0008;
   localparam logic [15:0] INJ_OFF       = 16'h0010;
 
+  localparam logic [3:0] RUN = 4'd9;
+
   int passed = 0;
   int failed = 0;
 
@@ -42,6 +44,8 @@ module logic_tb;
 
   logic        ref_clk = 0;
   logic        sd_clk = 0;
+  logic        ring_clk = 0;
+  logic        mon_clk = 0;
   logic        forced_early = 0;
   logic        model_early = 0;
   logic        closed_loop = 0;
@@ -54,10 +58,30 @@ module logic_tb;
   logic        injected = 0;
   int          target = 0;
 
+  // taps held at the injection null, so the tap phase is steady
+  logic [6:0]  taps = 7'b1010100;
+
   // clocks
   always #1786 ref_clk = ~ref_clk;
   always #890  sd_clk  = ~sd_clk;
   always #5000 pclk    = ~pclk;
+
+  initial begin
+    #700;
+    forever #1786 ring_clk = ~ring_clk;
+  end
+
+  // output divided by 8: 5/4 or 7/4 of the reference, low while the output is off
+  always begin
+    if (mux_sel == 2'b01)
+      #1429 mon_clk = ~mon_clk;
+    else if (mux_sel == 2'b10)
+      #1021 mon_clk = ~mon_clk;
+    else begin
+      mon_clk = 0;
+      #500;
+    end
+  end
 
   assign bbpd_early = closed_loop ? model_early : forced_early;
 
@@ -65,8 +89,8 @@ module logic_tb;
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .rst_n, .locked, .lor,
     .band, .dac_code, .inj_en, .inj_strength, .ring_hold, .mux_sel, .strobe_trim,
-    .bbpd_early, .taps(7'd0), .vreg_ready(1'b1),
-    .ref_clk, .ring_clk(1'b0), .sd_clk, .mon_clk(1'b0)
+    .bbpd_early, .taps, .vreg_ready(1'b1),
+    .ref_clk, .ring_clk, .sd_clk, .mon_clk
   );
 
   loop_logic #(
@@ -143,13 +167,28 @@ module logic_tb;
     #1;
   endtask
 
-  // sum of 32 outputs equals the 12-bit code for a first-order modulator
-  task automatic dac_sum(output int sum);
-    sum = 0;
-    repeat (32) begin
+  task automatic wait_run(input int limit, input string name);
+    int cycles;
+    cycles = 0;
+    while (dut.step != RUN && cycles < limit) begin
+      wait_ref(1);
+      cycles++;
+    end
+    check(dut.step == RUN, name);
+  endtask
+
+  // 1024 outputs sum to 32 times the 12-bit code, give or take the dither's
+  // own wander of a few steps
+  task automatic dac_sum(output int sum, output int low, output int high);
+    sum  = 0;
+    low  = 127;
+    high = 0;
+    repeat (1024) begin
       @(posedge sd_clk);
       #1;
       sum += int'(dac_code);
+      if (int'(dac_code) < low)  low  = int'(dac_code);
+      if (int'(dac_code) > high) high = int'(dac_code);
     end
   endtask
 
@@ -200,12 +239,12 @@ module logic_tb;
     #1;
     check(wrapper_out[15:9] == 7'd54, "wrapper first dithered code from sd state");
     sum = int'(wrapper_out[15:9]);
-    repeat (31) begin
+    repeat (1023) begin
       @(posedge sd_clk);
       #1;
       sum += int'(wrapper_out[15:9]);
     end
-    check(sum == 1699, "wrapper dither sum");
+    check(sum >= 32 * 1699 - 8 && sum <= 32 * 1699 + 8, "wrapper dither sum");
     check(wrapper_out[8:0] == {1'b1, 2'd1, 1'b0, 2'b10, 3'd4}, "wrapper static outputs");
 
     // reset state
@@ -245,26 +284,38 @@ module logic_tb;
 
     // override with tracking off
     apb_write(CTRL, ENABLE | BAND_OVERRIDE | CODE_OVERRIDE | INJ_OFF);
-    wait_ref(20);
+    wait_run(100, "released with both overrides");
     check(band == 2'd3, "band from OVERRIDE");
     check(dut.code == 12'h6a3, "integrator loaded from OVERRIDE");
     check(!inj_en, "injection off");
     check(mux_sel == 2'b01, "x10 selects the x5 combiner");
-    check(locked, "locked follows enable");
+    check(!locked, "no lock without tracking");
     check(strobe_trim == 3'd3 && inj_strength == 2'd2, "trim outputs");
-    dac_sum(sum);
-    check(sum == 32'h6a3, "dither sum over 32 sd_clk cycles");
+    dac_sum(sum, low, high);
+    check(sum >= 32 * 'h6a3 - 8 && sum <= 32 * 'h6a3 + 8, "dither sum over 1024 sd_clk cycles");
+    check(low >= 52 && high <= 55, "dither within two steps of the code");
     apb_read(CODES, value);
     check(value == 16'h36a3, "CODES live value");
     apb_read(STATUS, value);
-    check(value == 16'h0001, "STATUS locked");
+    check(value == {7'd0, RUN, 5'd0}, "STATUS running without lock");
+    wait_ref(600);
+    apb_read(MON_OUT, value);
+    check(value >= 16'd319 && value <= 16'd321, "MON_OUT near 320 for x10");
+    apb_read(MON_RING, value);
+    check(value >= 16'd255 && value <= 16'd257, "MON_RING near 256");
 
     // tracking, fixed decisions
     apb_write(TRIM, 16'h00f3);
     apb_write(CTRL, ENABLE | MODE14 | BAND_OVERRIDE | CODE_OVERRIDE);
     forced_early = 1;
     wait_ref(20);
+    check(inj_en && mux_sel == 2'b00, "injection at the null, output held while tracking settles");
+    wait_run(400, "released after tracking");
     check(inj_en && mux_sel == 2'b10, "x14 with injection");
+    check(locked, "locked from a steady tap phase");
+    wait_ref(20);
+    apb_read(STATUS, value);
+    check(value == {7'd0, RUN, 5'd1}, "STATUS locked");
     check(inj_strength == 2'd1, "strength lowered above 237 MHz");
     exact = 1;
     repeat (40) begin
@@ -285,17 +336,20 @@ module logic_tb;
 
     // saturation
     apb_write(TRIM, 16'h03c3);
+    apb_write(CTRL, 16'h0000);
+    wait_ref(10);
     apb_write(CTRL, ENABLE | CODE_OVERRIDE | INJ_OFF);
     apb_write(OVERRIDE, 16'h0003);
-    wait_ref(20);
+    wait_run(1000, "released after the band search");
+    wait_ref(10);
     check(dut.code == 12'h003, "reload while injection is off");
-    check(band == 2'd1, "default band without band override");
+    check(band == 2'd0, "band search keeps the first of equal bands");
     forced_early = 1;
     apb_write(CTRL, ENABLE | CODE_OVERRIDE);
     wait_ref(30);
     check(dut.code == 12'h000, "saturates at zero");
-    dac_sum(sum);
-    check(sum == 0, "dac code zero at the bottom");
+    dac_sum(sum, low, high);
+    check(low == 0 && high <= 1, "dac code held at the bottom without wrapping");
     apb_write(CTRL, ENABLE | CODE_OVERRIDE | INJ_OFF);
     apb_write(OVERRIDE, 16'h0ffa);
     wait_ref(20);
@@ -303,8 +357,8 @@ module logic_tb;
     apb_write(CTRL, ENABLE | CODE_OVERRIDE);
     wait_ref(30);
     check(dut.code == 12'hfff, "saturates at full scale");
-    dac_sum(sum);
-    check(sum == 32 * 127, "dac code clamps at 127");
+    dac_sum(sum, low, high);
+    check(low >= 126 && high == 127, "dac code clamps at 127");
 
     // closed loop around the behavioural ring
     run_loop(4'd8, mean_coarse, low, high);

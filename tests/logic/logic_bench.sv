@@ -1,0 +1,648 @@
+`timescale 1ps / 1fs
+
+module logic_bench;
+
+  localparam logic [5:0] CTRL     = 6'h00;
+  localparam logic [5:0] OVERRIDE = 6'h04;
+  localparam logic [5:0] TRIM     = 6'h08;
+  localparam logic [5:0] STATUS   = 6'h0c;
+  localparam logic [5:0] CODES    = 6'h10;
+  localparam logic [5:0] MON_OUT  = 6'h14;
+  localparam logic [5:0] MON_RING = 6'h18;
+
+  localparam logic [15:0] ENABLE = 16'h0001;
+  localparam logic [15:0] MODE14 = 16'h0002;
+  localparam logic [15:0] INJ_OFF = 16'h0010;
+
+  localparam int LOCKED_BIT        = 0;
+  localparam int LOR_BIT           = 1;
+  localparam int CAL_FAIL_BIT      = 3;
+  localparam int MONITOR_ERROR_BIT = 4;
+
+  localparam logic [15:0] TRIM_RESET = 16'h008c;
+  localparam logic [15:0] REF_HIGH   = 16'h0020;
+
+  localparam int  NULL_STATE = 7;
+  localparam real US         = 1.0e6;
+  localparam real LOCK_LIMIT = 20.0;
+
+  // reference source stop requests
+  localparam int RUN       = 0;
+  localparam int STOP_HIGH = 1;
+  localparam int STOP_LOW  = 2;
+  localparam int RUNT      = 3;
+
+  logic        pclk = 1'b0;
+  logic        presetn = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = 6'd0;
+  logic [15:0] pwdata = 16'd0;
+  logic [15:0] prdata;
+  logic        pready;
+
+  logic        rst_n = 1'b0;
+  logic        locked;
+  logic        lor;
+  logic [1:0]  band;
+  logic [6:0]  dac_code;
+  logic        inj_en;
+  logic [1:0]  inj_strength;
+  logic        ring_hold;
+  logic [1:0]  mux_sel;
+  logic [2:0]  strobe_trim;
+
+  logic        ref_in;
+  logic        ref_clk;
+  logic        bbpd_early;
+  logic [6:0]  taps;
+  logic        vreg_ready;
+  logic        ring_clk;
+  logic        sd_clk;
+  logic        mon_clk;
+
+  always #5000 pclk = ~pclk;
+
+  reference_source source (.clock(ref_in));
+  loss_timer       timer  (.reference(ref_in), .flag(lor));
+
+  core_model core (
+    .ref_in, .band, .dac_code, .inj_en, .inj_strength, .ring_hold, .mux_sel, .strobe_trim,
+    .ref_clk, .bbpd_early, .taps, .vreg_ready, .ring_clk, .sd_clk, .mon_clk
+  );
+
+  clkmul_ctrl dut (
+    .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+    .rst_n, .locked, .lor,
+    .band, .dac_code, .inj_en, .inj_strength, .ring_hold, .mux_sel, .strobe_trim,
+    .bbpd_early, .taps, .vreg_ready, .ref_clk, .ring_clk, .sd_clk, .mon_clk
+  );
+
+  int    core_modes [3] = '{3, 5, 7};
+  int    failures = 0;
+  int    checks = 0;
+  real   worst_lor = -1.0;
+  bit    lor_missed = 1'b0;
+  string case_name;
+  real   reset_time;
+  logic [15:0] ctrl_extra;
+
+  // observers
+  int  slips;
+  int  higher_mode_locks;
+  int  lor_rises;
+  int  lock_drops;
+  int  releases;
+  int  mon_edges;
+  real history [128];
+  int  history_count;
+  real unwrapped;
+  real previous_error;
+
+  always @(posedge lor)    lor_rises++;
+  always @(negedge locked) lock_drops++;
+  always @(posedge mon_clk) mon_edges++;
+  always @(mux_sel) if (mux_sel != 2'b00) releases++;
+
+  // while locked, the ring's true phase must not move by half a ring cycle
+  // over the last 128 reference cycles, and the ring must be in its fundamental
+  always @(posedge ref_clk) begin
+    real low;
+    real high;
+    #1;
+    unwrapped      = unwrapped + core.wrapped(core.last_error - previous_error);
+    previous_error = core.last_error;
+    history[history_count % 128] = unwrapped;
+    history_count++;
+    if (locked && history_count >= 128) begin
+      low  = unwrapped;
+      high = unwrapped;
+      foreach (history[i]) begin
+        if (history[i] < low)  low  = history[i];
+        if (history[i] > high) high = history[i];
+      end
+      if (high - low > 0.5)
+        slips++;
+    end
+    if (locked && core.mode != 1)
+      higher_mode_locks++;
+  end
+
+  task automatic check(input bit condition, input string what);
+    checks++;
+    if (condition) begin
+      $display("PASS %s: %s", case_name, what);
+    end else begin
+      failures++;
+      $display("FAIL %s: %s", case_name, what);
+    end
+  endtask
+
+  task automatic apb_write(input logic [5:0] address, input logic [15:0] data);
+    @(posedge pclk);
+    #1;
+    psel   = 1'b1;
+    pwrite = 1'b1;
+    paddr  = address;
+    pwdata = data;
+    @(posedge pclk);
+    #1;
+    penable = 1'b1;
+    @(posedge pclk);
+    #1;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [5:0] address, output logic [15:0] data);
+    @(posedge pclk);
+    #1;
+    psel   = 1'b1;
+    pwrite = 1'b0;
+    paddr  = address;
+    @(posedge pclk);
+    #1;
+    penable = 1'b1;
+    @(posedge pclk);
+    data = prdata;
+    #1;
+    psel    = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  task automatic wait_us(input real time_us);
+    #(time_us * US);
+  endtask
+
+  function automatic real elapsed_us();
+    return ($realtime - reset_time) / US;
+  endfunction
+
+  function automatic real ring_error();
+    return core.free_frequency() / (2.0 * source.frequency_hz()) - 1.0;
+  endfunction
+
+  // time average of the ladder code; sampled in time so that a stopped ring cannot hang it
+  task automatic mean_code(input real time_us, output real mean);
+    int  samples;
+    real total;
+    samples = int'(time_us * 1000.0);
+    total   = 0.0;
+    for (int i = 0; i < samples; i++) begin
+      #997;
+      total += real'(dac_code);
+    end
+    mean = total / real'(samples);
+  endtask
+
+  // lock counts once locked is high and the clock is released
+  task automatic wait_lock(input real limit_us, output real lock_us);
+    lock_us = -1.0;
+    while (elapsed_us() < limit_us) begin
+      if (locked && mux_sel != 2'b00) begin
+        lock_us = elapsed_us();
+        return;
+      end
+      #1000;
+    end
+  endtask
+
+  task automatic wait_status(input int bit_index, input real limit_us, output real seen_us);
+    logic [15:0] status;
+    seen_us = -1.0;
+    while (elapsed_us() < limit_us) begin
+      apb_read(STATUS, status);
+      if (status[bit_index]) begin
+        seen_us = elapsed_us();
+        return;
+      end
+      #100000;
+    end
+  endtask
+
+  task automatic defaults();
+    core.frequency_scale   = 1.0;
+    core.temperature_shift = 0.0;
+    core.search_offset     = 0.0;
+    core.start_phase       = 0.25;
+    core.start_mode        = 1;
+    core.divider_start     = 1'b0;
+    core.combiner_fault    = 0;
+    source.runt_width      = 30.0;
+    ctrl_extra             = 16'h0000;
+  endtask
+
+  // reset with every clock running, then the enable that a driver would write
+  task automatic start(input string name, input real ref_mhz, input bit x14);
+    logic [15:0] trim;
+    case_name = name;
+    rst_n     = 1'b0;
+    presetn   = 1'b0;
+    source.period  = 1.0e6 / ref_mhz;
+    source.request = RUN;
+    core.power_up(64.0);
+    #50000;
+
+    slips             = 0;
+    higher_mode_locks = 0;
+    lor_rises         = 0;
+    lock_drops        = 0;
+    releases          = 0;
+    history_count     = 0;
+    unwrapped         = 0.0;
+    previous_error    = core.last_error;
+
+    presetn    = 1'b1;
+    rst_n      = 1'b1;
+    reset_time = $realtime;
+    trim = ref_mhz > 237.0 ? TRIM_RESET | REF_HIGH : TRIM_RESET;
+    apb_write(TRIM, trim);
+    apb_write(CTRL, (x14 ? ENABLE | MODE14 : ENABLE) | ctrl_extra);
+  endtask
+
+  task automatic check_steady(input bit lor_allowed);
+    check(slips == 0, $sformatf("no lock declared on a slipping ring (%0d cycles)", slips));
+    check(higher_mode_locks == 0, $sformatf("no lock declared in a higher mode (%0d cycles)", higher_mode_locks));
+    if (!lor_allowed)
+      check(lor_rises == 0, $sformatf("no lor (%0d rises)", lor_rises));
+  endtask
+
+  task automatic check_lock(input real lock_us, input bit x14);
+    check(lock_us >= 0.0 && lock_us < LOCK_LIMIT, $sformatf("locked with the output released %0.3f us from reset", lock_us));
+    check(mux_sel == (x14 ? 2'b10 : 2'b01), $sformatf("output released, mux_sel %b", mux_sel));
+    check(locked, "locked high");
+    check(core.mode == 1, $sformatf("ring in mode %0d", core.mode));
+    check(ring_error() < 0.001 && ring_error() > -0.001,
+          $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
+  endtask
+
+  task automatic check_monitor(input bit x14, input bit expect_error);
+    logic [15:0] status;
+    logic [15:0] out_count;
+    logic [15:0] ring_count;
+    int          expected;
+    // three monitor windows of 256 reference cycles
+    #(3.0 * 256.0 * source.period);
+    apb_read(STATUS, status);
+    apb_read(MON_OUT, out_count);
+    apb_read(MON_RING, ring_count);
+    expected = x14 ? 448 : 320;
+    if (expect_error) begin
+      check(status[MONITOR_ERROR_BIT], $sformatf("monitor_error set, counts %0d and %0d", out_count, ring_count));
+    end else begin
+      check(!status[MONITOR_ERROR_BIT], "monitor_error clear");
+      check(int'(out_count) >= expected - 1 && int'(out_count) <= expected + 1,
+            $sformatf("MON_OUT %0d against %0d", out_count, expected));
+      check(ring_count >= 16'd255 && ring_count <= 16'd257, $sformatf("MON_RING %0d against 256", ring_count));
+    end
+  endtask
+
+  // cases
+
+  task automatic cold_start(input real ref_mhz, input bit x14);
+    real lock_us;
+    defaults();
+    start($sformatf("cold_%0.0f_%s", ref_mhz, x14 ? "x14" : "x10"), ref_mhz, x14);
+    wait_lock(25.0, lock_us);
+    check_lock(lock_us, x14);
+    wait_us(2.0);
+    check(locked && lock_drops == 0, $sformatf("lock held 2 us (%0d drops)", lock_drops));
+    check_monitor(x14, 1'b0);
+    check_steady(1'b0);
+  endtask
+
+  task automatic preset_mode(input int mode, input real ref_mhz);
+    real lock_us;
+    defaults();
+    core.start_mode = mode;
+    start($sformatf("preset_mode%0d_%0.0f", mode, ref_mhz), ref_mhz, 1'b1);
+    wait_lock(25.0, lock_us);
+    check(core.holds > 0, $sformatf("ring_hold asserted %0d times", core.holds));
+    check_lock(lock_us, 1'b1);
+    check_steady(1'b0);
+  endtask
+
+  task automatic combiner_fault(input int fault, input bit x14);
+    real lock_us;
+    defaults();
+    core.combiner_fault = fault;
+    start($sformatf("combiner_%s_%s", fault < 0 ? "dropped" : "doubled", x14 ? "x14" : "x10"), 250.0, x14);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0, $sformatf("lock ahead of the monitor %0.3f us", lock_us));
+    check_monitor(x14, 1'b1);
+  endtask
+
+  task automatic calibration_impossible();
+    real fail_us;
+    defaults();
+    core.frequency_scale = 0.5;
+    start("calibration_impossible", 280.0, 1'b1);
+    wait_status(CAL_FAIL_BIT, 30.0, fail_us);
+    check(fail_us >= 0.0, $sformatf("cal_fail at %0.3f us", fail_us));
+    wait_us(2.0);
+    check(releases == 0 && mux_sel == 2'b00, $sformatf("output never released (%0d releases)", releases));
+    check(!locked && lock_drops == 0, "never locked");
+  endtask
+
+  // The band's reach ends the given fraction short of the target, below or
+  // above it. Inside 0.5 % the search must accept the code and go on to
+  // injection, outside it cal_fail must come from the measurement alone. A
+  // ring 0.4 % off at the end of its range cannot be held, because the
+  // injection removes at most beta times one stage delay (0.21 % of
+  // frequency), so lock is not asked for there, only that none is declared.
+  task automatic calibration_boundary(input real shortfall, input bit slow);
+    real fail_us;
+    real ref_mhz;
+    string name;
+    defaults();
+    ref_mhz = slow ? 280.0 : 200.0;
+    if (slow)
+      core.frequency_scale = 2.0 * ref_mhz * (1.0 - shortfall) / core.BAND0_HIGH;
+    else
+      core.frequency_scale = 2.0 * ref_mhz * (1.0 + shortfall) / core.BAND3_LOW;
+    name = $sformatf("calibration_%s_%0.1f_percent", slow ? "slow" : "fast", 100.0 * shortfall);
+    start(name, ref_mhz, 1'b1);
+    wait_status(CAL_FAIL_BIT, 30.0, fail_us);
+    if (shortfall < 0.005) begin
+      check(core.injections > 0, $sformatf("code accepted, %0d injections, cal_fail at %0.3f us", core.injections, fail_us));
+      check(core.cut_pulses == 0, $sformatf("no pulse cut (%0d)", core.cut_pulses));
+      check_steady(1'b0);
+    end else begin
+      check(fail_us >= 0.0 && core.injections == 0,
+            $sformatf("cal_fail at %0.3f us from the search, %0d injections", fail_us, core.injections));
+      check(releases == 0 && mux_sel == 2'b00, $sformatf("output never released (%0d releases)", releases));
+      check(!locked && lock_drops == 0, "never locked");
+    end
+  endtask
+
+  task automatic lost_reference(input int how);
+    real   lock_us;
+    real   settled;
+    real   early;
+    real   late;
+    real   periods;
+    real   lost_at;
+    real   relock_us;
+    logic [1:0] band_before;
+    logic [1:0] mux_before;
+    int    edges;
+    real   expected_edges;
+    string name;
+    defaults();
+    case (how)
+      STOP_HIGH: name = "lost_reference_high";
+      STOP_LOW:  name = "lost_reference_low";
+      default:   name = "lost_reference_runt";
+    endcase
+    start(name, 250.0, 1'b1);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0, $sformatf("lock ahead of the loss %0.3f us", lock_us));
+    wait_us(1.0);
+    mean_code(1.0, settled);
+    band_before = band;
+    mux_before  = mux_sel;
+
+    source.request = how;
+    lost_at = $realtime;
+    while ($realtime - lost_at < 40.0 * source.period && !lor)
+      #100;
+    periods = timer.delay_periods(source.period);
+    if (periods >= 0.0) begin
+      if (periods > worst_lor)
+        worst_lor = periods;
+    end else begin
+      lor_missed = 1'b1;
+    end
+    check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+
+    edges = mon_edges;
+    mean_code(1.0, early);
+    wait_us(3.0);
+    mean_code(1.0, late);
+    edges = mon_edges - edges;
+    expected_edges = 5.0e6 * core.free_frequency() * 7.0 / 8.0 * 1.0e-12;
+    check(band == band_before, "band frozen");
+    check(late - early < 0.05 && early - late < 0.05 && early - settled < 0.3 && settled - early < 0.3,
+          $sformatf("code frozen, mean %0.3f locked, %0.3f and %0.3f lost", settled, early, late));
+    check(mux_sel == mux_before && real'(edges) > 0.9 * expected_edges,
+          $sformatf("output running, %0d mon_clk edges against %0.0f", edges, expected_edges));
+
+    source.request = RUN;
+    relock_us = -1.0;
+    lost_at = $realtime;
+    while ($realtime - lost_at < 20.0 * US) begin
+      if (!lor && locked) begin
+        relock_us = ($realtime - lost_at) / US;
+        break;
+      end
+      #1000;
+    end
+    check(relock_us >= 0.0, $sformatf("lor cleared and lock again %0.3f us after the return", relock_us));
+    check(ring_error() < 0.001 && ring_error() > -0.001,
+          $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
+    check_steady(1'b1);
+  endtask
+
+  // a loss or a supply dip during the search restarts it, and lock still follows
+  task automatic interrupted_search(input bit supply);
+    real lock_us;
+    real resumed;
+    defaults();
+    start(supply ? "vreg_dip_during_search" : "lost_reference_during_search", 250.0, 1'b1);
+    wait_us(5.0);
+    check(!locked && mux_sel == 2'b00, $sformatf("still searching at %0.3f us", elapsed_us()));
+    if (supply) begin
+      core.vreg_ready = 1'b0;
+      wait_us(0.5);
+      core.vreg_ready = 1'b1;
+    end else begin
+      source.request = STOP_LOW;
+      wait_us(2.0);
+      source.request = RUN;
+    end
+    resumed    = $realtime;
+    reset_time = resumed;
+    wait_lock(20.0, lock_us);
+    check(lock_us >= 0.0 && lock_us < LOCK_LIMIT && core.mode == 1,
+          $sformatf("locked in mode %0d with the output released %0.3f us after the return", core.mode, lock_us));
+    check(ring_error() < 0.001 && ring_error() > -0.001,
+          $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
+    check_steady(1'b1);
+  endtask
+
+  task automatic divider_state(input bit state);
+    real lock_us;
+    int  drops;
+    defaults();
+    core.divider_start = state;
+    start($sformatf("divider_start_%0d", state), 250.0, 1'b0);
+    wait_lock(25.0, lock_us);
+    check_lock(lock_us, 1'b0);
+    drops = lock_drops;
+    source.step = source.period / 2.0;
+    wait_us(3.0);
+    check(locked && lock_drops == drops, "lock held across a one ring period reference step");
+    check_steady(1'b0);
+  endtask
+
+  // the ring is put off frequency when injection starts, as if the search had stopped short
+  task automatic slipping_ring(input real offset);
+    real lock_us;
+    defaults();
+    core.search_offset = offset;
+    start($sformatf("ring_%0.1f_percent_off", 100.0 * offset), 280.0, 1'b1);
+    wait_lock(25.0, lock_us);
+    check(core.injections > 0, $sformatf("injection enabled, %0d injections, lock at %0.3f us", core.injections, lock_us));
+    wait_us(5.0);
+    check_steady(1'b0);
+  endtask
+
+  // Calibrated with injection off, the ring is set to one of eight phases
+  // and injection is then asked for, so the request meets every phase.
+  task automatic injection_phase(input int eighth);
+    real lock_us;
+    real release_us;
+    int  requested;
+    defaults();
+    ctrl_extra = INJ_OFF;
+    start($sformatf("injection_phase_%0d", eighth), 240.0, 1'b1);
+    release_us = -1.0;
+    while (elapsed_us() < 25.0 && release_us < 0.0) begin
+      if (mux_sel != 2'b00)
+        release_us = elapsed_us();
+      #1000;
+    end
+    check(release_us >= 0.0 && !inj_en, $sformatf("released with injection off %0.3f us from reset", release_us));
+    wait_us(1.0);
+
+    @(posedge ref_clk);
+    #1;
+    core.advance();
+    core.phase = $floor(core.phase) + real'(eighth) / 8.0;
+    requested  = int'($floor(14.0 * real'(eighth) / 8.0));
+    apb_write(CTRL, ENABLE | MODE14);
+    reset_time = $realtime;
+    wait_lock(20.0, lock_us);
+    check(core.enable_state >= NULL_STATE - 2 && core.enable_state <= NULL_STATE + 2,
+          $sformatf("asked at state %0d, injection enabled at state %0d", requested, core.enable_state));
+    check(core.cut_pulses == 0, $sformatf("no pulse cut by the injector (%0d)", core.cut_pulses));
+    check(lock_us >= 0.0 && lock_us < LOCK_LIMIT && core.mode == 1,
+          $sformatf("locked in mode %0d with the output released %0.3f us after the request", core.mode, lock_us));
+    check_steady(1'b0);
+  endtask
+
+  task automatic register_writes();
+    real lock_us;
+    int  drops;
+    logic [15:0] value;
+    real mean;
+    defaults();
+    start("register_writes", 260.0, 1'b1);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0, $sformatf("lock ahead of the writes %0.3f us", lock_us));
+    drops = lock_drops;
+
+    apb_write(OVERRIDE, 16'h2a5c);
+    apb_write(TRIM, TRIM_RESET | REF_HIGH | 16'h0001);
+    apb_write(CTRL, ENABLE | MODE14);
+    wait_us(2.0);
+    apb_read(OVERRIDE, value);
+    check(value == 16'h2a5c, $sformatf("OVERRIDE reads %h", value));
+    apb_read(TRIM, value);
+    check(value == (TRIM_RESET | REF_HIGH | 16'h0001), $sformatf("TRIM reads %h", value));
+    apb_read(CTRL, value);
+    check(value == (ENABLE | MODE14), $sformatf("CTRL reads %h", value));
+    check(strobe_trim == 3'd5, $sformatf("strobe_trim %0d", strobe_trim));
+    apb_read(STATUS, value);
+    check(value[LOCKED_BIT] && !value[LOR_BIT], $sformatf("STATUS reads %h", value));
+    mean_code(1.0, mean);
+    apb_read(CODES, value);
+    check(value[13:12] == band && real'(value[11:0]) / 32.0 - mean < 1.0 && mean - real'(value[11:0]) / 32.0 < 1.0,
+          $sformatf("CODES reads band %0d code %0.3f against band %0d mean %0.3f",
+                    value[13:12], real'(value[11:0]) / 32.0, band, mean));
+    check(locked && lock_drops == drops, $sformatf("lock held through the writes (%0d drops)", lock_drops - drops));
+    check_steady(1'b0);
+  endtask
+
+  task automatic temperature(input real shift);
+    real lock_us;
+    int  drops;
+    real start_code;
+    real end_code;
+    real expected;
+    defaults();
+    start($sformatf("temperature_%s", shift > 0.0 ? "faster" : "slower"), 250.0, 1'b0);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0, $sformatf("lock ahead of the drift %0.3f us", lock_us));
+    drops = lock_drops;
+    mean_code(1.0, start_code);
+
+    for (int i = 1; i <= 100; i++) begin
+      core.advance();
+      core.temperature_shift = shift * real'(i) / 100.0;
+      #100000;
+    end
+    wait_us(5.0);
+    mean_code(1.0, end_code);
+    expected = core.code_for(2.0 * source.frequency_hz());
+    check(locked && lock_drops == drops, $sformatf("lock held through a %0.1f %% drift (%0d drops)",
+                                                   100.0 * shift, lock_drops - drops));
+    check(end_code - expected < 0.3 && expected - end_code < 0.3 && (end_code - start_code) * shift < 0.0,
+          $sformatf("code %0.3f to %0.3f against %0.3f", start_code, end_code, expected));
+    check_steady(1'b0);
+  endtask
+
+  initial begin
+    defaults();
+    #100000;
+
+    cold_start(200.0, 1'b0);
+    cold_start(200.0, 1'b1);
+    cold_start(280.0, 1'b0);
+    cold_start(280.0, 1'b1);
+
+    foreach (core_modes[i]) begin
+      preset_mode(core_modes[i], 200.0);
+      preset_mode(core_modes[i], 280.0);
+    end
+
+    combiner_fault(-1, 1'b0);
+    combiner_fault(1, 1'b1);
+
+    calibration_impossible();
+    calibration_boundary(0.004, 1'b1);
+    calibration_boundary(0.006, 1'b1);
+    calibration_boundary(0.004, 1'b0);
+    calibration_boundary(0.006, 1'b0);
+
+    lost_reference(STOP_HIGH);
+    lost_reference(STOP_LOW);
+    lost_reference(RUNT);
+
+    interrupted_search(1'b0);
+    interrupted_search(1'b1);
+
+    divider_state(1'b0);
+    divider_state(1'b1);
+
+    slipping_ring(0.003);
+    slipping_ring(0.01);
+
+    for (int i = 0; i < 8; i++)
+      injection_phase(i);
+
+    register_writes();
+
+    temperature(0.01);
+    temperature(-0.01);
+
+    $display("%0d checks, %0d failed", checks, failures);
+    $display("failures = %0d", failures);
+    if (!lor_missed && worst_lor >= 0.0)
+      $display("lor_ref_periods = %0.3f", worst_lor);
+    $finish;
+  end
+
+endmodule
