@@ -40,6 +40,8 @@ LOCK_BOUND = 25e-12
 PHASE_STEP = 50e-12
 FREQUENCY_STEP = 5e-3
 RECOVERY_FRACTION = 0.1
+# cycles from the reference phase step that the transistor loop holds
+RECOVERY_CYCLES = 7
 SIGNALS = ("phase", "vreg", "early", "c6", "c5", "c4", "c3", "c2", "c1", "c0")
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "singular")
 
@@ -390,6 +392,9 @@ def replay_logic(run):
 
     The wrapper brings out only the dithered ladder code, so the 12-bit code and
     the modulator state are rebuilt edge by edge and checked against that code.
+    The modulator is the dithered MASH 1-1 of the sigma_delta module, first
+    order within two steps of either end of the ladder, with its first stage
+    preset from the run and its second stage and LFSR from zero.
     """
     waves, delays = run["waves"], run["delays"]
     gain = run["gain"]
@@ -406,7 +411,7 @@ def replay_logic(run):
     total = preset << INTEGRATOR_FRACTION
     code, request, held, ack_sync = preset, 0, preset, [0, 0]
     request_sync, seen, code_sd = [0, 0], 0, preset
-    accumulator, dac = run["sd_state"], preset >> 5
+    first, second, held_carry, lfsr, dac = run["sd_state"], 0, 0, 0, preset >> 5
     ref_count = sd_count = 0
     codes, states, checks = [], [], []
     for time, domain, k in events:
@@ -429,15 +434,19 @@ def replay_logic(run):
             sd_count += 1
             if sd_count <= 2:
                 continue
-            carry_sum = accumulator + (code_sd & 31)
-            dac = min((code_sd >> 5) + (carry_sum >> 5), 127)
-            accumulator = carry_sum & 31
+            lfsr = ((lfsr << 1) | (1 - (((lfsr >> 14) ^ (lfsr >> 13)) & 1))) & 0x7FFF
+            plain = not 1 < code_sd >> 5 < 126
+            first_sum = first + (code_sd & 31) + (0 if plain else 1 if lfsr & 1 else -1)
+            second_sum = second + (first_sum & 31)
+            shaped = 0 if plain else (second_sum >> 5) - held_carry
+            dac = min(max((code_sd >> 5) + (first_sum >> 5) + shaped, 0), 127)
+            first, second, held_carry = first_sum & 31, second_sum & 31, second_sum >> 5
             synced = request_sync[1]
             request_sync = [request, request_sync[0]]
             if synced != seen:
                 code_sd = held
                 seen = synced
-            states.append((time, code_sd, accumulator))
+            states.append((time, code_sd, first))
             probe = time + LOGIC_DELAY + 30e-12
             checks.append(dac == recorded[np.searchsorted(waves["time"], probe)])
     if not checks:
@@ -449,7 +458,10 @@ def settled_preset(run, cycles=256):
     """12-bit code and sigma-delta state to preset the transistor loop.
 
     The code is the mean of the integrator over the last cycles, so the
-    limit cycle averages out, and the state is the modulator's at the end.
+    limit cycle averages out, and the state is the modulator's first stage at
+    the end. Its second stage and dither restart from zero in the preset run,
+    which shifts the running sum of the ladder code by at most one step and
+    changes which dither sequence follows, but not its statistics.
     """
     codes, states, match = replay_logic(run)
     code = int(round(np.mean(codes[-cycles:, 1])))
@@ -480,19 +492,21 @@ def step_difference(run, baseline, start):
     return centres[:count], errors[:count] - reference[:count]
 
 
-def recovery_figures(run, baseline, step_time, step):
+def recovery_figures(run, baseline, step_time, step, cycles=RECOVERY_CYCLES):
     """Recovery after a reference phase step.
 
-    The baseline run starts from the same state without the step, so the
-    difference holds the response alone and the limit cycle of the bang-bang
-    loop drops out. The step delays the reference, so the difference starts
-    near -step and returns to zero.
+    The recovery time is read on the stepped run less the baseline run, so
+    the limit cycle of the bang-bang loop drops out. The recovery constant
+    is fitted to the stepped run's own errors over ``cycles`` cycles from
+    the step, exactly as on the transistor loop, which has no baseline run.
     """
     centres, difference = step_difference(run, baseline, step_time)
     recovery = measure.recovery_time(centres, difference, step_time,
                                      RECOVERY_FRACTION * abs(step))
-    constant = measure.recovery_time_constant(centres, difference, step_time)
-    return {"recovery_time": recovery, "recovery_constant": constant}
+    delay = run["centre"][0] - run["edges"][0]
+    centres, errors = cycle_errors(run, start=step_time + delay)
+    fit = measure.step_recovery(centres, errors, step_time + delay, cycles)
+    return {"recovery_time": recovery, "recovery_constant": fit.constant, "recovery_final": fit.final}
 
 
 def tracking_bandwidth(run, baseline, step_time, step):
@@ -514,7 +528,8 @@ def tracking_bandwidth(run, baseline, step_time, step):
     return 1.0 / (2 * math.pi * t63), t63
 
 
-def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False, bandwidth=True, tracking=True):
+def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False, bandwidth=True, tracking=True,
+            recovery_cycles=RECOVERY_CYCLES):
     """Model figures at 280 MHz x14, with the injection bandwidth table and the
     frequency step left out when ``bandwidth`` or ``tracking`` is false."""
     figures = {}
@@ -564,12 +579,14 @@ def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False, ba
     figures["preset_code"] = settled["code"]
     figures["preset_sd_state"] = settled["sd_state"]
     figures["preset_error_pct"] = 100 * settled["error"]
-    recovery = recovery_figures(phase, baseline, step_time, PHASE_STEP)
+    figures["replay_match"] = min(figures["replay_match"], settled["replay_match"])
+    recovery = recovery_figures(phase, baseline, step_time, PHASE_STEP, recovery_cycles)
     after_step = lock_figures(phase, stop)
     figures["step_locked"] = after_step["locked"]
     figures["step_error_peak_ps"] = 1e12 * after_step["error_peak"]
     figures["recovery_time_ns"] = 1e9 * recovery["recovery_time"]
     figures["recovery_constant_ns"] = 1e9 * recovery["recovery_constant"]
+    figures["recovery_final_ps"] = 1e12 * recovery["recovery_final"]
     if tracking:
         frequency = simulate("frequency_step", parameters, stop=stop,
                              frequency_step=(step_time, FREQUENCY_STEP), **settings)
@@ -587,7 +604,7 @@ def lsb_fraction(tuning, ladder, band, code):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit and run the behavioural loop model.")
-    parser.add_argument("--parameters", help="measured parameter file (JSON)")
+    parser.add_argument("--parameters", required=True, help="parameter file (JSON) that a model bench wrote")
     parser.add_argument("--gain", type=int, default=1, help="integrator step in 1/8 code LSB")
     parser.add_argument("--strength-low", type=int, default=1)
     parser.add_argument("--strength-high", type=int, default=1)
