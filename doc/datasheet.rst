@@ -73,6 +73,114 @@ Analog core ports
      - supply
      -
 
+Device geometry
+---------------
+
+Every transistor carries its source and drain junction geometry. A finger's merged source or drain is taken as 34 nm of diffusion (the 54 nm gate pitch less the 20 nm gate) across nfin fin pitches of 27 nm, so its area is nfin x 27 nm x 34 nm and its sidewall perimeter is 2 x 34 nm + nfin x 27 nm, the gate edge excluded. The kit's cards leave the junction coefficients at the model's defaults (0.5 mF/m2 and 0.5 nF/m).
+
+Control logic
+-------------
+
+``clkmul_ctrl`` is synthesisable SystemVerilog with four clock domains: ``ref_clk`` (sequencer, frequency meter, tracking integrator, lock detector), ``ring_clk`` (watchdog and ring counters), ``sd_clk`` (sigma-delta) and ``mon_clk`` (output counter), with the registers on ``pclk``. The ``ring_clk`` and ``sd_clk`` domains are held in reset until the first mode check passes, since a ring started in a higher mode clocks them several times too fast.
+
+Start-up sequence
+~~~~~~~~~~~~~~~~~
+
+After ``rst_n`` and ``CTRL.enable``, the sequencer steps through these states, shown in ``STATUS.state``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Value
+     - Action
+   * - OFF
+     - 0
+     - injection, tracking and output off
+   * - VREG
+     - 1
+     - waits for ``vready`` from the regulator
+   * - CHECK
+     - 2
+     - eight tap snapshots, each a thermometer code with the odd taps inverted, confirm the fundamental mode
+   * - HOLD
+     - 3
+     - ``ring_hold`` for one reference period after a failed check, then CHECK again
+   * - BAND
+     - 4
+     - measures each band at mid code and keeps the one nearest twice the reference, which leaves the most code margin for temperature and supply drift
+   * - CODE
+     - 5
+     - binary search of the 12-bit code (7 ladder bits and 5 sigma-delta bits), each reading over 64 reference cycles after the ladder filter has settled
+   * - ALIGN
+     - 6
+     - enables injection once the taps show n0 within two states of the null
+   * - TRACK
+     - 7
+     - tracking on, waits for the lock detector
+   * - RECHECK
+     - 8
+     - second mode check
+   * - RUN
+     - 9
+     - output released on ``mode_mux``
+   * - FAIL
+     - 10
+     - ``cal_fail`` or ``mode_error``, output off
+
+Each frequency reading counts ``ring_clk`` through a Gray-coded crossing and, once within one count, unwraps the tap phase every reference cycle over the 64-cycle window. The tap phase has 14 states a ring cycle, so a reading resolves 0.056 % and needs no asynchronous count at the window's ends. A calibration that finds no setting within 0.5 % of twice the reference sets ``cal_fail`` and keeps the output off. A drop of ``vready`` restarts the sequence from VREG, and a lost reference before release restarts it when the reference returns.
+
+Flags
+~~~~~
+
+``locked`` is declared when the tap phase stays within one state for 128 consecutive reference cycles with tracking on, and drops when the phase moves more than two states, on ``lor`` or when tracking stops. ``lor`` comes from the watchdog on ``ring_clk``, which counts ring cycles since the last reference edge it has seen. It rises within eight reference periods of a reference that stops high, stops low or ends in a runt. The band, code and integrator then stay frozen and the output keeps running from the free ring. When the reference returns, ``lor`` falls and the lock detector declares lock again. Over every 256 reference cycles the monitor counts ``mon_clk`` and ``ring_clk`` and sets ``monitor_error`` when the output count differs from 320 (x10) or 448 (x14) by more than one.
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Offset
+     - Bits
+     - Reset
+   * - ``CTRL``
+     - 0x00
+     - 0 enable, 1 x14 mode, 2 band override, 3 code override, 4 injection off
+     - 0
+   * - ``OVERRIDE``
+     - 0x04
+     - 13:12 band, 11:0 code (7 ladder bits above 5 fractional bits)
+     - band 01, code 0x800
+   * - ``TRIM``
+     - 0x08
+     - 2:0 strobe trim, 4:3 injection strength, 5 reference above 237 MHz (lowers the strength by one step), 9:6 integrator gain
+     - strobe 4, strength 1, gain 2
+   * - ``STATUS``
+     - 0x0C
+     - 0 locked, 1 lor, 2 mode_error, 3 cal_fail, 4 monitor_error, 8:5 state
+     - 0
+   * - ``CODES``
+     - 0x10
+     - 13:12 live band, 11:0 live code
+     - band 01, code 0x800
+   * - ``MON_OUT``
+     - 0x14
+     - 9:0 last output count
+     - 0
+   * - ``MON_RING``
+     - 0x18
+     - 9:0 last ring count
+     - 0
+
+With ``CTRL.injection off`` set, the sequencer releases the output open loop after the code search, and with the code override also set the code follows ``OVERRIDE`` directly.
+
+Sigma-delta
+~~~~~~~~~~~
+
+The fractional bits of the code are dithered onto the 7-bit ladder by a second-order MASH 1-1 modulator on ``sd_clk`` with one fractional LSB of dither from a 15-bit LFSR of fixed seed. Within two steps of either end of the ladder it runs first order without dither, because clipping there moves the mean code. At a fraction near 1/32 and a 400 MHz ``sd_clk`` its largest tone below 25 MHz lies 52.4 dB under one ladder step, where the first-order modulator it replaces had a tone at 12.5 MHz only 24.1 dB down (sigma-delta tone test, behavioural).
+
 Lock criterion
 --------------
 

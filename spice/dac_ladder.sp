@@ -31,14 +31,15 @@ Nbufn6 ct6 cb6 vss vss nmos_lvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.
 Nbufp6 ct6 cb6 vdd vdd pmos_lvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ drives the wide coarse switches
 
 * coarse string
-rcoarse0 vlo coarse1 {200*res_scale}
-rcoarse1 coarse1 coarse2 {200*res_scale}
+* the lower segments are shorter because the ring's gain per volt is highest near 0.40 V
+rcoarse0 vlo coarse1 {160*res_scale}
+rcoarse1 coarse1 coarse2 {180*res_scale}
 rcoarse2 coarse2 coarse3 {200*res_scale}
 rcoarse3 coarse3 coarse4 {200*res_scale}
 rcoarse4 coarse4 coarse5 {200*res_scale}
-rcoarse5 coarse5 coarse6 {200*res_scale}
-rcoarse6 coarse6 coarse7 {200*res_scale}
-rcoarse7 coarse7 vhi {200*res_scale}
+rcoarse5 coarse5 coarse6 {210*res_scale}
+rcoarse6 coarse6 coarse7 {220*res_scale}
+rcoarse7 coarse7 vhi {230*res_scale}
 
 * bottom segment select
 Nnbottom1_0_0 vlo cb4 bottom1_0 vss nmos_slvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ carries the fine string current, drop kept under a tenth of a step

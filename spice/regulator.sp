@@ -10,6 +10,7 @@ rgain amp load {400k*res_scale}
 
 * gain stage and pass mirror
 Nstage mirror amp vdd vdd pmos_lvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ copies the load current at balance, lvt keeps its leakage floor low when hot
+Nbleed mirror ibias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ takes one bias branch off the gain-stage current, far above its hot leakage floor
 Nmirrordiode mirror mirror vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ mirror input
 Nmirror gate mirror vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ doubles the gain-stage current into the gate diode
 Ngatediode gate gate vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ pass ratio 400, about 2.4 mA at balance

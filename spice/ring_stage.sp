@@ -13,11 +13,11 @@ Ndn2 out dn2 vss vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.7
 Ndn3 out dn3 vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ two pull-down units
 
 * band capacitors
-Cnode out vss {9f*cap_scale}
-Cband0 out plate0 {3f*cap_scale}
-Nband0 plate0 b0 vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ on resistance near 1 kohm, well under the stage time constant
-Cband1 out plate1 {6f*cap_scale}
-Nband1 plate1 b1 vss vss nmos_lvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ twice band0 for twice the capacitor
+Cnode out vss {4f*cap_scale} $ small, so band 00 reaches 560 MHz at ss and 125 C with vreg near 0.53 V
+Cband0 out plate0 {4.2f*cap_scale}
+Nband0 plate0 b0 vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07 $ on resistance near 1 kohm, well under the stage time constant
+Cband1 out plate1 {8.4f*cap_scale}
+Nband1 plate1 b1 vss vss nmos_lvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07 $ twice band0 for twice the capacitor
 
 * wire loads
 Cwire1 supply vss {0.15f*wire_scale*cap_scale}

@@ -45,3 +45,73 @@ Library named after a .v file
 in ``.v``. With only ``.sv`` sources it wrote ``.so`` into ``_obj_dir``. The
 make rule links the wrapper into its build folder as ``loop_logic.v``, and
 Verilator still reads it as SystemVerilog.
+
+Calibration rejected a ring 0.4 % fast at the bottom of the slowest band
+------------------------------------------------------------------------
+
+In the logic testbench case ``calibration_fast_0.4_percent`` (200 MHz
+reference, band 3 at code 0 running 0.4 % above twice the reference) the
+code search ended at code 0x001 with a tap-phase error of 9 states and set
+``cal_fail`` at 13.09 us without enabling injection. The second-order
+modulator with its one-LSB dither swings from one code below its input to two
+above, and at the bottom of the ladder the negative swings were clipped to
+code 0. The mean ladder code for an input of 0x001 was 0.31 rather than 0.03,
+so the ring could not get closer than 0.52 %. Within two steps of either end
+of the ladder the modulator now runs first order without dither, its mean
+follows its input there, and the search accepts the code. Note that the
+acceptance limit of 8 states over the 64-cycle window is 0.446 %, a little
+under the 0.5 % that the calibration is meant to accept (8.96 states).
+
+A ring 0.4 % off at the end of its range cannot lock
+----------------------------------------------------
+
+The calibration accepts a code within 0.5 % of the target, but the injection
+removes at most beta times one stage delay a reference period, which holds a
+frequency error of only about 0.21 %. A ring whose band ends 0.4 % short of
+the target therefore slips with injection on, and tracking cannot help at the
+ladder's rail. The logic sets ``cal_fail`` when no lock comes within its
+timeout after injection starts (17.25 us in the case
+``calibration_slow_0.4_percent``). The testbench asks at 0.4 % only that the
+search accepts the code and that no lock is declared while the ring slips,
+and at 0.6 % that ``cal_fail`` comes from the search alone with the output
+never released.
+
+A ring on frequency never reaches a tap state
+---------------------------------------------
+
+A ring placed exactly on twice the reference shows the same tap state at
+every strobe, so a wait for the ring to drift to the injection null never
+ends. The core model test hung this way before its waits were bounded. The
+sequencer nudges the code up by a few fractional LSBs when the null does not
+come within its wait, which covers the same case in the logic.
+
+Watchdog tripped by a slow ring during the search
+-------------------------------------------------
+
+The first watchdog synchronised a toggle that moved on every reference edge
+into ``ring_clk``. During the band search ``ring_clk`` can run at about half
+the reference (band 3 against a 280 MHz reference), and the sampled toggle
+then aliased into quiet runs longer than the limit. A behavioural run at a
+373 MHz reference restarted the sequencer from every band search and never
+calibrated. The toggle now moves on every second reference edge, and until
+the output is released the quiet limit is seven ``ring_clk`` cycles instead
+of four, which covers ``ring_clk`` from 0.3 to 3.5 times the reference.
+
+False loss of reference as the ring domain left reset
+-----------------------------------------------------
+
+At a 163 MHz reference the watchdog raised ``lor`` for one cycle just after
+the first mode check. The toggle had sat still for two reference periods
+while the domain left reset, and the synchroniser added two more cycles, so
+the quiet count reached its limit before the first move was seen. Counting
+now starts at the first move after reset.
+
+Clock released while the ring slipped
+-------------------------------------
+
+With the band's reach 0.4 % short of the target, the search accepted the code
+(inside the 0.5 % limit), injection could not hold the ring, and the first
+sequencer still released the output after a fixed tracking time. The output
+then ran unlocked with ``monitor_error`` set. The sequencer now releases only
+after the lock detector has seen a steady tap phase, and sets ``cal_fail``
+when no lock comes within ``LOCK_TIMEOUT`` reference cycles.

@@ -114,5 +114,76 @@ and reads high. With the load in place, ss at 125 °C still starts with
 ``vreg`` at 0.412 V for a ``vctl`` of 0.380 V (0.387 V at -40 °C), so the
 regulator does not follow ``vctl`` at the bottom of the window when hot.
 
-This is open. The ladder ends need a reference that does not scale with
-``vdd``, or the lowest band must reach below 400 MHz at 0.42 V.
+The ladder ends now come from the bias current and a threshold-referenced
+floor, so the lowest ``vreg`` no longer rises with ``vdd`` (see the supply
+failures).
+
+Band plan with junction capacitance
+-----------------------------------
+
+With junction geometry on every device and the slice and shifter inputs on
+the taps, a seven-stage copy of the ring on an ideal ``vreg`` (scaled to 35
+stages) gave band 00 only 527 MHz at ss, 125 °C and 0.62 V with the old 9 fF
+node capacitor, and 636 MHz at ss, -40 °C. Across the old 0.40 to 0.62 V
+window band 00 spanned 2.3 at ss, -40 °C, which no 7-bit ladder can cover in
+0.5 % steps. Fitting the four bands at each voltage gave an intrinsic node
+capacitance of 8 to 12 fF. The node capacitor is now 4 fF and the band
+capacitors 4.2 fF and 8.4 fF, for a window of about 0.40 to 0.51 V when cold
+and 0.40 to 0.53 to 0.56 V when hot. The plan from those fits gave a least
+``fmax`` of 610 MHz (ss, 125 °C), a greatest ``fmin`` of 371 MHz (ff,
+125 °C), a least overlap of 12.5 % and a bottom step near 0.37 %. A first
+35-stage run with 4 fF and 8 fF band capacitors gave 384.4 MHz in band 11 at
+code 0, ff, 125 °C, under the 5 % margin that was aimed at, so the band
+capacitors were raised by 5 %.
+
+Ideal sink and lumped tap loads in the ring bench
+-------------------------------------------------
+
+The ring bench started with an ideal 0.25 mA sink on ``vreg`` and 1.5 fF on
+each tap. The sink is gone, and the combined taps now carry the input devices
+of the slices and level shifters that load them in the core. Holding every
+other node with ``.ic`` left the ring's preset fighting its own stages at the
+operating point, and ``vreg`` then overshot by 12 mV and took 25 ns to
+settle. Only n0 is held now, the rest of the ring solves to a running ring's
+levels, and ``vreg`` stays within 0.3 mV from the first nanosecond.
+
+Trap stops on the bias nodes
+----------------------------
+
+With a 30 ps maximum step (about 50 steps a cycle) the ring bench stopped
+with a timestep too small, naming ``vhi``, ``ibias`` or the bias mirror gate,
+within the first 2 ns. Gear at 30 ps stopped the same way, and larger
+capacitors on ``ibias`` and the mirror gate did not help. The waveforms up to
+the stop are smooth, so the failure lies in Newton at that step rather than in
+the circuit. A 15 ps step ran every point at tt, 125 °C but stopped at
+-40 °C, and 10 ps with ``xmu=0.45`` still stopped at 10.6 ns in band 00 at
+code 127, tt, -40 °C. Only code 127 fails when cold, where the top switches
+of the ladder tie ``vhi`` to the switch tree. A 1 GΩ shunt on every node
+(``rshunt=1e9``) let band 11 at code 127, tt, -40 °C run through (445.9 MHz),
+but band 00 at code 127, ss, -40 °C still stopped at 1.9 ns. Gear at 10 ps
+and 15 ps stopped there too. Saving every node up to that stop showed a normal
+ring, with an unloaded tap buffer output (0.15 fF of wire) swinging 0.42 V in
+one 10 ps step, so the named node only carries the largest error. With 7 ps
+and 5 ps that point ran through (703.7 and 705.0 MHz), so the bench now takes
+5 ps at code 127 and 10 ps at code 0. Each corner and temperature then costs
+about ten minutes, against the five that were aimed at. Input-only dummy
+gates in place of the tap buffers that feed nothing would cut both the edge
+rate and the cost. The DC code sweep of the supply bench
+fails at ff, -40 °C in the same circuit (see the supply failures), which
+points at the ladder or the regulator at cold rather than at the ring.
+
+Operating point at code 127 when cold (open)
+--------------------------------------------
+
+At ss, -40 °C, band 01 at code 127 the ring bench's operating point failed
+gmin stepping, source stepping and the transient operating point, and the
+run is void. A ``.nodeset`` of the bias, ladder and ``vreg`` levels did not
+help. This is the same failure as the supply bench's code sweep, and it is
+open.
+
+Top code run too short at ss, 125 °C
+------------------------------------
+
+Band 11 at code 127, ss, 125 °C runs near 320 MHz, slower than the 400 MHz
+that the first stop time assumed, so its third falling edge fell after 11 ns
+and the run failed. The code 127 points now run for 14 ns.

@@ -66,27 +66,29 @@ small on node ``c0`` a few nanoseconds after the 560 MHz toggling began, under
 trap and gear alike and with 2 fF added on the node. A 0.1 ns maximum step
 runs through with trap integration.
 
-Window follows vdd (open)
--------------------------
+Window follows vdd
+------------------
 
 ``vhi`` and ``vlo`` are taken from a resistor divider on ``vdd``, so the
 window scales with the supply. At ss (0.665 V) the ladder spans 0.380 to
 0.589 V and at ff (0.735 V) 0.420 to 0.651 V, against 0.40 to 0.62 V at tt.
 The top of the window is lost at the corner where the ring is slowest. A
 supply-independent reference with a buffered ladder, or bands sized for the
-lower window at ss, would remove this.
+lower window at ss, would remove this. The ladder ends now come from the bias
+current and a threshold-referenced floor (see below).
 
-Step against the measured ring gain (open)
-------------------------------------------
+Step against the measured ring gain
+-----------------------------------
 
 The ladder is linear in ``vreg``. The ring now spans about 2.0 from 0.40 V to
 0.62 V, with a gain near 5.2 /V at 0.40 V, so a 1.73 mV step moves it by about
 0.9 % there, above the 0.5 % limit. Even a ladder with equal frequency ratios
 per step would give 0.55 % over a span of 2.0 with 127 steps. Meeting 0.5 %
 needs a span per band under about 1.89 over the window, or an eighth bit.
+The window is now narrower and grows with temperature (see below).
 
-Operating point fails at one code (open)
-----------------------------------------
+Operating point fails at one code
+---------------------------------
 
 In the code sweep of the supply testbench the operating point at one code
 (101 at tt, one near 96 at ff) fails gmin and source stepping and returns a
@@ -94,3 +96,67 @@ false solution, which spoils ``step_max_mv`` and ``step_min_mv`` at those
 corners. The same code solves when it is run alone. A fresh circuit for every
 code and a nodeset on ``ibias``, ``vreg`` and ``vctl`` did not cure it. Until
 it is fixed, the step figures of those corners are not valid.
+
+Regulator floor from the gain stage when hot
+--------------------------------------------
+
+With the ring's own current (0.1 to 0.4 mA) on ``vreg``, the operating point
+at 125 °C put ``vreg`` at 0.682 V (tt) and 0.722 V (ff) for a ``vctl`` of
+0.40 V and 0.42 V at 0.1 mA. The pass device itself leaks only about 6 nA a
+fin (9 µA in all, tt, gate at ``vdd``), but the amplifier output cannot rise
+above about 50 mV under ``vdd``, and the 32-fin gain stage still passes about
+0.1 µA there. The current mirrors multiply that by 800 into the pass device.
+An rvt, 40 nm gain stage and mirror cut the error to 15 mV (tt) and 21 mV
+(ff). A two-fin sink from ``ibias`` on the mirror input now takes one bias
+branch off the gain-stage current before it reaches the mirror, so the floor
+never reaches the pass gate. The error at 0.1 mA and 125 °C fell to 3.1 mV (tt)
+and 4.4 mV (ff) in the same operating points, 0.5 mV when cold. The sink
+costs nothing at the dropout limit, where the gain stage carries far more.
+
+Ladder ends from the bias current
+---------------------------------
+
+``vlo`` now sits on a diode-connected 40-fin rvt device in series with 680 Ω,
+and ``vhi`` is fed by a 30-fin copy of the beta-multiplier current through the
+ladder string. The diode's gate voltage falls with temperature and the drop
+across the resistor rises, so ``vlo`` stays within 0.395 to 0.411 V over the
+corners and both temperature ends, at any ``vdd``. The span is set by the
+beta-multiplier current times a resistor ratio, so it does not follow the
+resistor corner, and it grows with temperature: 0.10 V at -40 °C and 0.135 to
+0.162 V at 125 °C. The ring's gain per volt at 0.40 V falls by about the same
+factor when hot, so the step in frequency stays near 0.37 % at the bottom of
+every corner (estimated from scratch runs of a seven-stage copy of the ring).
+The lower coarse segments are 160 Ω and 180 Ω against 230 Ω at the top for the
+same reason.
+
+The current source that feeds ``vhi`` has under 0.14 V of headroom at ss,
+0.665 V, so the window top cannot reach the old 0.62 V without leaving
+saturation. The ring's node capacitor was made smaller instead, so band 00
+reaches 560 MHz at ss, 125 °C with ``vhi`` near 0.53 V.
+
+Ladder top stops trap
+---------------------
+
+With the current-source top, ``vhi`` had only its wire load and diffusion,
+and the ring bench stopped with a timestep too small on ``vhi`` in the first
+nanosecond at ff, -40 °C. A 1 pF capacitor now sits on each ladder end in
+``bias``.
+
+Code sweep fails (open)
+-----------------------
+
+The 128 separate operating points are now one ``.dc`` sweep of a source whose
+value is the code. At ff, -40 °C, with 0.24 mA drawn from ``vreg``, every
+point needed gmin stepping and the sweep stopped at code 32 ("transient op
+failed"). ``rshunt=1e12`` and ``rshunt=1e9`` moved the stop to codes 33 and
+57. Without the dropout copy of the regulator it stopped at code 4. Code bits
+that ramp over a quarter code, swept in quarter-code steps, stopped near code
+6, and ``itl1=500 itl2=500`` still needed gmin stepping at each point. The
+ladder and bias alone complete the sweep, but with gmin stepping at every
+point. The sweep stopped at code 7 at tt as well, naming a code input node,
+while a sweep over values that change no bit needed no gmin stepping. So a
+change of code gives Newton no path to the next point in this circuit. This
+is open. The supply bench is back to one operating point a code, with a 1 GΩ
+shunt on every node. At ff, -40 °C each point still needs gmin stepping and
+one code returns a false solution (``step_max_mv`` of 599 mV), so the step
+figures at ff are not valid.

@@ -1,0 +1,159 @@
+Injector failures
+=================
+
+Replica-timed injector not adopted
+----------------------------------
+
+An injector whose hold and pull-down windows are timed by ten ``ring_stage``
+replicas on the ring's own band bits was designed and measured on the
+injection bench, on bias, ladder and regulator, at the logic's reset strength.
+It is not in this build, because it missed the beta window and did not yet
+serve the transistor loop. The netlist keeps the first injector, whose windows
+come from small inverters without the band capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, case
+     - Ring
+     - Beta
+     - Null
+     - Capture early / late
+     - Injection bandwidth
+   * - tt, band 01, 280 MHz
+     - 566.1 MHz
+     - 0.219
+     - 198 ps
+     - 89 / 107 ps
+     - 11.1 MHz
+   * - tt, band 10, 200 MHz
+     - 386.7 MHz
+     - 0.359
+     - 252 ps
+     - 191 / 237 ps
+     - 14.4 MHz
+   * - ss, band 00, 280 MHz
+     - 561.1 MHz
+     - 0.332
+     - 215 ps
+     - 94 / 102 ps
+     - 18.2 MHz
+   * - ss, band 01, 200 MHz
+     - 400.2 MHz
+     - 0.400
+     - 261 ps
+     - 199 / 106 ps
+     - 16.6 MHz
+   * - ff, band 10, 280 MHz
+     - 556.3 MHz
+     - 0.490
+     - 177 ps
+     - 97 / 114 ps
+     - 31.3 MHz, over 20
+
+It fixes the slow corner, where the first injector's window missed the edge,
+but beta spreads from 0.22 to 0.49 against 0.268 to 0.357, edges outside both
+windows still move by up to 8 ps, and the loop bench's preset search at tt did
+not converge with it (two codes 16 apart gave the same 559.259 MHz because the
+regulator had not settled within the ring runs). The notes below were met
+while designing it and stand for its next attempt.
+
+Windows lost the edge at the slow corner
+----------------------------------------
+
+The first injector timed its hold and pull-down with eight small inverters on
+``vreg``, each slowed by 1 fF to about two thirds of a ring stage. Without the
+band capacitors those cells kept their delay when the band changed, and at ss
+they drifted from the ring's stage delay, so the pull-down window no longer
+covered the edge that it should pull. The model bench fitted β = -0.20 at
+280 MHz and 0.034 at 200 MHz. The replica-timed injector above times both
+windows by ten ``ring_stage`` replicas on the ring's own band bits, each node
+loaded like a ring node, so the hold ends after five stage delays and the
+pull-down lasts five more in every band and corner.
+
+Strength sized for β alone broke the pull-up bound
+--------------------------------------------------
+
+The first strengths added pull-down units of 4 minimum-length fins, so the
+strongest setting had 16 fins. Even at 40 nm those would carry about 300 µA at
+tt and 0.50 V, above the whole stage pull-up, enough to cut a pulse on the high
+plateau of n0 and start a higher mode. Operating points of
+one stage with its output held at half ``vreg`` give a pull-up of 225 µA at tt
+and 0.50 V, and 104 to 188 µA at ss and ff with 0.42 V, against 19 µA (9 to
+17 µA) for one pull-down fin at the stage's 40 nm length. The pull-down now has
+2 fixed fins and a 1 and 2 fin trim in the replica-timed injector, so the
+strongest setting (5 fins) stays under half the pull-up at every corner and supply. The hold device has 8 fins
+at 40 nm, about a third of the stage's pull-down, for the same reason on the low
+plateau.
+
+Gate-only loads made the operating point singular
+-------------------------------------------------
+
+The replica nodes were first loaded by transistors with drain, source and bulk
+on one rail, as a plain gate load. The operating point then stopped with a
+singular matrix on those devices' internal nodes. Each load is now the first
+inverter of a tap buffer with its own small output node.
+
+Regulator settling read as an injection shift
+---------------------------------------------
+
+The regulator settles for about 10 ns after the operating point (``vreg`` rose
+from 519 to 524.5 mV and fell back to 520.3 mV at tt), so a ring period taken
+from the first cycles was about 1 % short of the later ones. Measured against
+that period, edges that the injector cannot reach appeared delayed by up to
+17 ps. Every case is now run twice from the same start, free and injected, and
+the shift is the phase difference between the two runs.
+
+Operating point of an odd ring
+------------------------------
+
+A standalone ``op`` ignores ``.ic``, and a 35-stage ring has no stable operating
+point, so the ladder step could not be read from two operating points. That
+bench takes it from the ladder's reference levels in its first transient instead.
+
+Operating point under the preset ring
+-------------------------------------
+
+With the ring preset by ``.ic``, the operating point at tt in band 01 and code
+64 failed through gmin stepping, source stepping and the transient operating
+point when it was the first analysis of a deck. The same band and code had
+converged after other runs in the same deck, so the outcome hangs on the
+solver's starting point. A 1 GΩ shunt from every
+node (``rshunt=1e9``, about 0.5 nA a node) lets it converge. The bench of the replica-timed
+injector carries that option.
+
+β follows the band and the corner
+---------------------------------
+
+With windows timed by replicas and a fixed fin ratio, β was expected to stay
+the same in every band. At tt near 550 MHz it does not: band 01 at code 58
+(558 MHz) gave β = 0.239, band 10 at code 127 (544 MHz) gave 0.171, while ss
+gave 0.334 in band 00 at 560 MHz and 0.333 in band 01 at 400 MHz. The band that
+needs the higher ``vreg`` for the same frequency corrects less. The pull-down
+is an n-channel device against the stage's p-channel pull-up and the hold the
+reverse, so their current ratios move in opposite directions with ``vreg``
+(0.42 to 0.36 and 0.38 to 0.44 from 0.42 to 0.62 V at tt), but that alone does
+not explain a factor of 1.4. Across corners the spread is wider still: with the
+logic's reset strength the injection bench gave 0.219 at tt (band 01, 566 MHz)
+and 0.490 at ff (band 10, 556 MHz), where the window for one setting is 0.268
+to 0.357. The hold side is the stronger one at ff and -40 °C (an edge 97 ps
+early was delayed by 29 ps). This is open.
+
+Phase moved by edges outside both windows
+-----------------------------------------
+
+At tt in band 10, edges 200 ps outside either window moved by -8.2 ps (early
+side) and +5.7 ps (late side), where they should not move at all. The replica
+chain switches ten ring-stage loads twice per reference period on ``vreg``, and
+the ring feels the supply step. This is far above the 2 ps that the spur budget
+gives the injector's self-shift, and is open.
+
+Lowest band misses 400 MHz at the fast corner
+---------------------------------------------
+
+At ff the slowest band at code 0 runs at 440 MHz, so the 200 MHz case of the
+injection bench runs there instead of at 400 MHz. In that run every planned
+edge, early or late, was delayed by 15 to 58 ps, and the fitted β of 0.088 is
+not a measure of the injector. The ring's low end at ff is the ring and supply
+design's open item, and the case must be repeated once the ring reaches
+400 MHz there.

@@ -1,0 +1,60 @@
+Monitor bench failures
+======================
+
+Run time far over the monitor's allocation
+------------------------------------------
+
+The first monitor deck ran band 00 of the whole core for 12 ns at tt in
+786 CPU seconds, of which about 130 went to the operating point. The step
+stayed near 2 ps on average with a 40 ps or a 5 ps maximum, since
+``chgtol=1e-17`` shortens it at every ring, combiner and divider edge, so
+the transient costs about 55 CPU seconds a nanosecond and 50 steps a ring
+cycle cannot be reached. Two windows of eight ring cycles in each of the
+four bands need close to 20 ring cycles a band, about 3 CPU hours a corner
+against the 6 minutes that the CPU budget gives the monitor. The schedule
+was cut to one settling cycle and one eight-cycle window in each mode, with
+the mode switch inside the same run, so each band pays for one operating
+point. The cost is still open.
+
+Operating point with the regulator's bleed device
+-------------------------------------------------
+
+With the reference held low, direct Newton, dynamic gmin stepping and true
+gmin stepping all fail at tt, reporting a singular matrix at the idle
+detector's devices (``xcore.xbbpd``), and source stepping converges after
+about 3,200 iterations (130 CPU seconds). After the bleed device was added
+to the regulator's pass mirror, source stepping and the transient operating
+point fail as well, with a timestep too small, in band 00 at tt. The same
+deck with the regulator before that change converges. ``rshunt=1e12``,
+``itl1=500``, a ``.nodeset`` of the bias and regulator nodes and an ``.ic``
+on ``vreg`` and its decoupling node did not bring it back, and a flattened
+core with a current standing in for the ring on ``vreg`` failed source
+stepping even with the earlier regulator. The fix belongs to the regulator,
+and the bench keeps the core as one instance.
+
+Regulated supply drifting through the count
+-------------------------------------------
+
+The ring preset by ``.ic`` draws no current at the operating point, so
+``vreg`` starts about 40 mV above its running value and the 200 pF
+decoupling brings it down over tens of nanoseconds, slowing the ring by a
+few percent through the run. The count does not depend on the drift, since
+every window is laid between ring edges and shifted clear of the counted
+edges at both ends. The printed ring frequency is the mean over the counted
+windows, not the settled value.
+
+Record name taken as a variable
+-------------------------------
+
+``wrdata monitor_band$band.txt`` wrote a file named ``monitor_band``,
+because ngspice read ``$band.txt`` as one variable name. The name is now
+built with ``{$band}``.
+
+Codes chosen on a changing ring
+-------------------------------
+
+The band capacitors of ``ring_stage`` changed twice while the codes were
+chosen (a 9 fF, a 4.5 fF and a 4 fF node capacitor). The tt codes come from
+ring-only tuning runs with the 4 fF stage at codes 32 and 96. The ss and ff
+codes are scaled from tuning runs of the 9 fF stage and are estimates until
+the bench prints each band's frequency at those corners.
