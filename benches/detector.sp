@@ -94,8 +94,8 @@ Xload0 early0 ref_clk early0_q vdd 0 sample_flop
 Xload1 early1 ref_clk early1_q vdd 0 sample_flop
 
 .subckt driver a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
-Nn y a vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+Nn y a vss vss nmos_lvt l=20n nfin=2
 .ends driver
 
 .options method=trap itl1=500

@@ -28,8 +28,8 @@ Cq q 0 {0.15f*wire_scale*cap_scale}
 Cout out 0 {0.15f*wire_scale*cap_scale}
 
 .subckt driver a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
-Nn y a vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
+Np y a vdd vdd pmos_lvt l=20n nfin=4
+Nn y a vss vss nmos_lvt l=20n nfin=4
 .ends driver
 
 .options method=trap itl1=500

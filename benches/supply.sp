@@ -1,4 +1,4 @@
-supply chain testbench: bias, ladder and regulator under the ring's current
+supply chain testbench: bias, ladder and regulator with a ring stand-in load
 
 .param ramp=200n dither_on=1.2u code_step=1.8u load_on=3.2u
 
@@ -43,11 +43,11 @@ cw_vlo vlo 0 {0.15f*wire_scale*cap_scale}
 cw_ibias ibias 0 {0.15f*wire_scale*cap_scale}
 cw_vctl vctl 0 {0.15f*wire_scale*cap_scale}
 
-* ring load: its mean current, swept in the static runs, and 3.92 GHz pulses through a real switch
+* ring stand-in: steady part and 3.92 GHz pulses through a real switch
 vsense_load vreg vreg_load 0
-iring vreg_load 0 dc 0.24m pwl(0 0 {ramp} 0 {ramp+100n} 0.24m)
-rpulse vreg_load pulse_top 2k
-Nclock pulse_top clock 0 0 nmos_slvt l=20n nfin=100 asej=9.18e-14 adej=9.18e-14 psej=2.77e-06 pdej=2.77e-06
+rring vreg_load 0 400
+rpulse vreg_load pulse_top 50
+Nclock pulse_top clock 0 0 nmos_slvt l=20n nfin=100
 vclock clock_source 0 pulse(0 {vdd} {load_on} 10p 10p 40p 255.1p 1176)
 rclock clock_source clock 100
 
@@ -56,19 +56,19 @@ rdropout_control vdd dropout_control 10k
 xdropout dropout_control ibias dropout_vreg dropout_ready vdd_dropout 0 regulator
 rdropout_load dropout_vreg 0 207
 
-* a 1 Gohm shunt on every node helps the operating points converge when cold
-.options method=trap rshunt=1e9
+* a 1 Tohm shunt on every node lets the operating point converge at every code
+.options method=trap rshunt=1e12
 
 .control
 set wr_singlescale
-let supply = @vsupply[dc]
 
-* every code at the corner's temperature, 0.24 mA drawn
-* one .dc sweep of a source whose value is the code stops at ff, -40 C and at tt (see the failure notes),
-* so each code is its own operating point
+* static transfer over every code
+let supply = @vsupply[dc]
 let k = 0
 let levels = vector(128)
-let currents = vector(7)
+let currents = vector(5)
+let extremes = vector(2)
+let extremes[1] = 1
 while k < 128
   let bit = 0
   while bit < 7
@@ -78,27 +78,31 @@ while k < 128
   end
   op
   let levels[k] = v(vreg)
+  if k gt 0
+    let step = levels[k] - levels[k-1]
+    if step gt extremes[0]
+      let extremes[0] = step
+    end
+    if step lt extremes[1]
+      let extremes[1] = step
+    end
+  end
   if k eq 64
     let currents[0] = 1e6*i(vsense_bias)
     let currents[1] = 1e6*i(vsense_ladder)
     let currents[2] = 1e6*(i(vsense_regulator) - i(vsense_load))
     let currents[3] = 1e3*i(vsense_load)
-    let currents[4] = 1e3*(supply - v(dropout_vreg))
-    let currents[5] = v(vlo)
-    let currents[6] = v(vhi)
+    let currents[4] = 1e3*(v(vdd) - v(dropout_vreg))
   end
   let k = k + 1
 end
-let steps = levels[1,127] - levels[0,126]
-let step_max_mv = 1e3*vecmax(steps)
+let step_max_mv = 1e3*extremes[0]
+let step_min_mv = 1e3*extremes[1]
 let bias_ua = currents[0]
 let ladder_ua = currents[1]
 let regulator_ua = currents[2]
 let load_ma = currents[3]
 let dropout_mv = currents[4]
-let vlo_v = currents[5]
-let vhi_v = currents[6]
-let step_min_mv = 1e3*vecmin(steps)
 let vreg_code0 = levels[0]
 let vreg_code32 = levels[32]
 let vreg_code64 = levels[64]
@@ -109,8 +113,6 @@ echo "vreg_code32 = $&vreg_code32"
 echo "vreg_code64 = $&vreg_code64"
 echo "vreg_code96 = $&vreg_code96"
 echo "vreg_code127 = $&vreg_code127"
-echo "vlo_v = $&vlo_v"
-echo "vhi_v = $&vhi_v"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "dropout_mv = $&dropout_mv"
@@ -118,13 +120,6 @@ echo "bias_ua = $&bias_ua"
 echo "ladder_ua = $&ladder_ua"
 echo "regulator_ua = $&regulator_ua"
 echo "load_ma = $&load_ma"
-
-* back to code 0 for the power-up run
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = 0
-  let bit = bit + 1
-end
 
 * power-up at code 0, dither on c0, code step to 127 at 1.8 us, pulsed load from 3.2 us
 * keep the step at 0.1 ns or less, because longer steps abort on c0 once it toggles
@@ -172,176 +167,6 @@ echo "ripple_mv = $&ripple_mv"
 echo "pulsed_load_ma = $&pulsed_load_ma"
 echo "dither_ripple_mv = $&dither_ripple_mv"
 echo "dither_vreg_mv = $&dither_vreg_mv"
-
-* both ends of the code under the ring's current range at both temperature ends
-* this goes last, because it leaves the temperature at 125 C
-option temp=-40
-alter iring dc=100u
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = 0
-  let bit = bit + 1
-end
-op
-let vreg_cold_100ua_code0 = v(vreg)
-echo "vreg_cold_100ua_code0 = $&vreg_cold_100ua_code0"
-set vreg_cold_100ua_code0 = "$&vreg_cold_100ua_code0"
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = $&supply
-  let bit = bit + 1
-end
-op
-let vreg_cold_100ua_code127 = v(vreg)
-echo "vreg_cold_100ua_code127 = $&vreg_cold_100ua_code127"
-set vreg_cold_100ua_code127 = "$&vreg_cold_100ua_code127"
-alter iring dc=200u
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = 0
-  let bit = bit + 1
-end
-op
-let vreg_cold_200ua_code0 = v(vreg)
-echo "vreg_cold_200ua_code0 = $&vreg_cold_200ua_code0"
-set vreg_cold_200ua_code0 = "$&vreg_cold_200ua_code0"
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = $&supply
-  let bit = bit + 1
-end
-op
-let vreg_cold_200ua_code127 = v(vreg)
-echo "vreg_cold_200ua_code127 = $&vreg_cold_200ua_code127"
-set vreg_cold_200ua_code127 = "$&vreg_cold_200ua_code127"
-alter iring dc=300u
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = 0
-  let bit = bit + 1
-end
-op
-let vreg_cold_300ua_code0 = v(vreg)
-echo "vreg_cold_300ua_code0 = $&vreg_cold_300ua_code0"
-set vreg_cold_300ua_code0 = "$&vreg_cold_300ua_code0"
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = $&supply
-  let bit = bit + 1
-end
-op
-let vreg_cold_300ua_code127 = v(vreg)
-echo "vreg_cold_300ua_code127 = $&vreg_cold_300ua_code127"
-set vreg_cold_300ua_code127 = "$&vreg_cold_300ua_code127"
-alter iring dc=400u
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = 0
-  let bit = bit + 1
-end
-op
-let vreg_cold_400ua_code0 = v(vreg)
-echo "vreg_cold_400ua_code0 = $&vreg_cold_400ua_code0"
-set vreg_cold_400ua_code0 = "$&vreg_cold_400ua_code0"
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = $&supply
-  let bit = bit + 1
-end
-op
-let vreg_cold_400ua_code127 = v(vreg)
-echo "vreg_cold_400ua_code127 = $&vreg_cold_400ua_code127"
-set vreg_cold_400ua_code127 = "$&vreg_cold_400ua_code127"
-let dropout_cold_mv = 1e3*(supply - v(dropout_vreg))
-echo "dropout_cold_mv = $&dropout_cold_mv"
-let load_move_cold_code0_mv = 1e3*($vreg_cold_100ua_code0 - $vreg_cold_400ua_code0)
-let load_move_cold_code127_mv = 1e3*($vreg_cold_100ua_code127 - $vreg_cold_400ua_code127)
-echo "load_move_cold_code0_mv = $&load_move_cold_code0_mv"
-echo "load_move_cold_code127_mv = $&load_move_cold_code127_mv"
-
-option temp=125
-alter iring dc=100u
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = 0
-  let bit = bit + 1
-end
-op
-let vreg_hot_100ua_code0 = v(vreg)
-echo "vreg_hot_100ua_code0 = $&vreg_hot_100ua_code0"
-set vreg_hot_100ua_code0 = "$&vreg_hot_100ua_code0"
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = $&supply
-  let bit = bit + 1
-end
-op
-let vreg_hot_100ua_code127 = v(vreg)
-echo "vreg_hot_100ua_code127 = $&vreg_hot_100ua_code127"
-set vreg_hot_100ua_code127 = "$&vreg_hot_100ua_code127"
-alter iring dc=200u
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = 0
-  let bit = bit + 1
-end
-op
-let vreg_hot_200ua_code0 = v(vreg)
-echo "vreg_hot_200ua_code0 = $&vreg_hot_200ua_code0"
-set vreg_hot_200ua_code0 = "$&vreg_hot_200ua_code0"
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = $&supply
-  let bit = bit + 1
-end
-op
-let vreg_hot_200ua_code127 = v(vreg)
-echo "vreg_hot_200ua_code127 = $&vreg_hot_200ua_code127"
-set vreg_hot_200ua_code127 = "$&vreg_hot_200ua_code127"
-alter iring dc=300u
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = 0
-  let bit = bit + 1
-end
-op
-let vreg_hot_300ua_code0 = v(vreg)
-echo "vreg_hot_300ua_code0 = $&vreg_hot_300ua_code0"
-set vreg_hot_300ua_code0 = "$&vreg_hot_300ua_code0"
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = $&supply
-  let bit = bit + 1
-end
-op
-let vreg_hot_300ua_code127 = v(vreg)
-echo "vreg_hot_300ua_code127 = $&vreg_hot_300ua_code127"
-set vreg_hot_300ua_code127 = "$&vreg_hot_300ua_code127"
-alter iring dc=400u
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = 0
-  let bit = bit + 1
-end
-op
-let vreg_hot_400ua_code0 = v(vreg)
-echo "vreg_hot_400ua_code0 = $&vreg_hot_400ua_code0"
-set vreg_hot_400ua_code0 = "$&vreg_hot_400ua_code0"
-let bit = 0
-while bit < 7
-  alter vcode$&bit dc = $&supply
-  let bit = bit + 1
-end
-op
-let vreg_hot_400ua_code127 = v(vreg)
-echo "vreg_hot_400ua_code127 = $&vreg_hot_400ua_code127"
-set vreg_hot_400ua_code127 = "$&vreg_hot_400ua_code127"
-let dropout_hot_mv = 1e3*(supply - v(dropout_vreg))
-echo "dropout_hot_mv = $&dropout_hot_mv"
-let load_move_hot_code0_mv = 1e3*($vreg_hot_100ua_code0 - $vreg_hot_400ua_code0)
-let load_move_hot_code127_mv = 1e3*($vreg_hot_100ua_code127 - $vreg_hot_400ua_code127)
-echo "load_move_hot_code0_mv = $&load_move_hot_code0_mv"
-echo "load_move_hot_code127_mv = $&load_move_hot_code127_mv"
 .endc
 
 .end

@@ -73,11 +73,6 @@ Analog core ports
      - supply
      -
 
-Device geometry
----------------
-
-Every transistor carries its source and drain junction geometry. A finger's merged source or drain is taken as 34 nm of diffusion (the 54 nm gate pitch less the 20 nm gate) across nfin fin pitches of 27 nm, so its area is nfin x 27 nm x 34 nm and its sidewall perimeter is 2 x 34 nm + nfin x 27 nm, the gate edge excluded. The kit's cards leave the junction coefficients at the model's defaults (0.5 mF/m2 and 0.5 nF/m).
-
 Control logic
 -------------
 

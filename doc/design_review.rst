@@ -249,3 +249,58 @@ The first landing was read as a design review, with a whole CI run and short run
      - Blocks an honest ``lock``
      - ``locked`` also requires that the detector's decision has the error's sign outside a 5 ps dead band, and that the integrator's code steps the way each decision asks. The integrator's total is brought out of the co-simulated logic for this.
      - Unit tests of the lock test with swapped decisions, a wrong-way and a doubled code step, 13 and 15 edges and a decision one cycle off (each gives 0), and the ``loop`` bench at tt (gives 1).
+
+Faults of the plan found after the first loop
+---------------------------------------------
+
+Three findings of the review of the first loop were traced to the plan itself (R12 to R14), and a fresh reading of the changed plan found five more faults between its parts (R15 to R19). The plan carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The detector sampled the divide-by-2 of a tap ahead of n0 and was strobed through a replica of the tap buffer, shifter and divider, so the divider path was compensated twice and the zero sat about 100 ps after the null at tt and 280 MHz.
+     - Blocks ``lock``
+     - The path is compensated once, with n0's own tap and a replica strobe.
+     - Partly. The detector samples the divide-by-2 of n0's own tap a0, strobed through a ``ring_stage`` replica with the band capacitors, a tap buffer, the shifter and a divider, so the path is compensated once. The real-path bench that prints the zero against the null (``detector_path``) is written and no figure of it is recorded yet (pending ``detector_zero``).
+   * - R13
+     - The plan set the regulator's dropout but not its leakage, and a minimum-length pass device sized for dropout leaks more than the ring draws at 125 C.
+     - Blocks ``ring_fmin``, ``lock`` hot
+     - The pass device's hot leakage stays well under the ring's least current, or a bleed sinks it.
+     - Partly. The regulator's gain stage sinks one bias branch from its mirror input, so the pass current no longer follows the stage's leakage. Operating points at 125 C with 0.1 mA on ``vreg``: 3.1 mV (tt) and 4.4 mV (ff) above ``vctl``, against 282 and 302 mV before. ``ring`` bench at ff on the supply chain: 377.2 MHz lowest at 125 C. The supply bench's load section at both temperatures is written and not yet run.
+   * - R14
+     - The injector's pulse was timed by delay stages without the band capacitors, so its windows drift from the ring's stage delay by band and corner, and at ss the pull-down missed the edge.
+     - Blocks ``lock`` at ss
+     - Hold and pull-down windows timed by ``ring_stage`` replicas with the band capacitors, the pull-down at least 3.5 stage delays long.
+     - Open. A replica-timed injector was designed and not adopted (pending ``injector_windows``, injector failure notes).
+   * - R15
+     - A tap three stages ahead of n0 is 107 ps ahead at 200 MHz and 76.5 ps at 280 MHz, while the divider and shifter keep their delay, so the zero moves about 13 ps over the reference range and 12 ps over corners.
+     - Blocks ``ref_spur``
+     - n0's own tap, and a replica strobe of the same path in the same supply domains.
+     - Partly, as R12: n0's own tap and a replica strobe in the same supply domains are in the design, and the zero against the null at 200 and 280 MHz, in the bands at each end of an overlap and at every corner is not yet recorded.
+   * - R16
+     - The stage before n0 replaces the charge that the pull-down removes, so one injection corrects at most about beta times a stage delay. A code search that stops at 0.31 % slips, and a slipping ring balances early and late decisions.
+     - Blocks ``lock_time``, ``lock``
+     - The code search continues through the fractional bits to 0.1 %, lock is declared from a steady ``tap_sampler`` phase, and the lock range is measured on transistors.
+     - Partly. The code search runs through all 12 bits and the lock detector needs a steady tap phase. Logic bench on its behavioural core (injection correcting at most beta times a stage delay): no lock while a ring 1 % or 0.4 % off slips, and the ring left 0.3 % off is pulled in by tracking. The lock range on transistors is measured only for the replica-timed injector that was not adopted (89 to 107 ps at tt).
+   * - R17
+     - With replica-timed windows beta is set by the fin ratio of pull-down to stage, so fingers that also follow the band scale beta by 1.8 across the bands.
+     - Blocks ``injection_bw_low`` or ``injection_bw_high``
+     - A fixed fin ratio, with the 2-bit strength as a trim.
+     - Open. The replica-timed injector had a fixed fin ratio and a trim, and its beta still moved from 0.22 to 0.49 over the corners and by 1.4 between bands at tt.
+   * - R18
+     - With beta near 0.49 the pull-down nearly matches the stage's pull-up, and injection enabled on n0's high plateau cuts a pulse that starts mode 3.
+     - Blocks ``lock_time``
+     - Pull-down under half the stage's pull-up, injection enabled only near the null, and the mode check repeated before release.
+     - Partly. The sequencer enables injection only with n0 within two tap states of the null and repeats the mode check before release. Logic bench: requests at thirteen tap states were enabled at states 5 to 9, with no higher mode started. The first injector's strongest setting is not yet held under half the stage's pull-up.
+   * - R19
+     - A resistor bleed sized for the hot leakage adds 0.23 mA at the slow corner, raising the dropout to about 52 mV and leaving the ring near 558 MHz.
+     - Blocks ``ring_fmax`` at ss
+     - The plan mirrors the bleed from an off copy of the pass device. The leakage that mattered was the gain stage's, multiplied by the mirror chain, so the design sinks one bias branch at the gain stage's mirror input and puts no bleed on ``vreg``.
+     - Partly. The bleed is a bias-branch sink in the regulator's gain stage, not a resistor on ``vreg``, so it costs no dropout: 33.0 mV at tt and 30.5 mV at ff in scratch operating points. The slow corner's dropout is not yet measured.

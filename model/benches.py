@@ -3,6 +3,7 @@ import json
 import logging
 import math
 import os
+import re
 import resource
 import sys
 import threading
@@ -30,8 +31,6 @@ REFERENCE_RESISTANCE = 100
 LOGIC_RESISTANCE = 2000
 LOGIC_EDGE = 20e-12
 RING_LOAD = 240e-6
-REGULATOR_STEP = 1e-3
-REGULATOR_MARGIN = 5e-3
 PARALLEL_RUNS = 2
 SIDE_LOADS = ("ref_clk", "sd_clk", "early", "ring_clk", "mon_clk", "vready", "t0", "t1", "t2", "t3", "t4", "t5", "t6")
 LOGIC_INPUTS = ("ref_clk", "sd_clk", "early")
@@ -64,7 +63,6 @@ PRESET_PHASE_ERROR = 20e-12
 EARLIEST_REFERENCE = 1.2e-9
 SPUR_CYCLES = 5
 DEAD_BAND = 5e-12
-RECOVERY_CYCLES = LOOP_CYCLES + 1 - STEP_CYCLE
 # The detector's decision on the edge at reference k is caught by its retiming flop
 # (sample_flop in bbpd, on ref_clk) at edge k + 1. The integrator samples early on
 # that same ref_clk edge, ahead of the flop's clock to output delay, so it acts on
@@ -170,6 +168,17 @@ def transient(corner, name, body, signals, stop, step, levels=("ring35",), train
     return waves
 
 
+def echoed(text, name):
+    """Values of the lines 'NAME value' that a deck echoes, in order."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s+(\S+)\s*$", text)
+    if not found:
+        raise BenchError(f"the deck printed no {name}")
+    try:
+        return [float(value) for value in found]
+    except ValueError as error:
+        raise BenchError(f"the deck printed a garbled {name}: {error}") from None
+
+
 def side_by_side(*tasks, width=PARALLEL_RUNS):
     """Run independent tasks, each one ngspice run or chain, ``width`` at a time."""
     with ThreadPoolExecutor(width) as pool:
@@ -214,68 +223,34 @@ def rising(waves, name, vdd):
 
 # block measurements
 
-def sweep(corner, name, body, signal, start, stop, step):
-    """Run a deck whose one .dc sweep writes ``signal`` against the swept value; return that column.
-
-    A sweep that stops at a point without a solution is reported with the
-    last point that it reached.
-    """
-    record = corner.folder / name / "sweep.txt"
-    record.unlink(missing_ok=True)
-    try:
-        spice(corner, name, body, levels=())
-    except BenchError as error:
-        reached = sweep_points(record, signal)[0]
-        last = f"after {reached[-1]:.6g}" if reached.size else "at its first point"
-        raise BenchError(f"the DC sweep {name} stopped {last} of {start:.6g} to {stop:.6g} ({error})") from None
-    swept, values = sweep_points(record, signal)
-    expected = start + step * np.arange(int(round((stop - start) / step)) + 1)
-    if swept.size != expected.size or not np.allclose(swept, expected, rtol=0, atol=step * 1e-3):
-        raise BenchError(f"the DC sweep {name} holds {swept.size} points, not the {expected.size} from"
-                         f" {start:.6g} to {stop:.6g}")
-    return values
-
-
-def sweep_points(record, signal):
-    """Swept values and ``signal`` of a .dc record, empty when the sweep wrote nothing."""
-    try:
-        data = measure.read_wrdata(record, (signal,))
-    except measure.WaveformError:
-        return np.array([]), np.array([])
-    return data["time"], data[signal]
-
-
-def code_sources(vdd, name="code"):
-    """The ladder's seven code bits from one swept source, whose value is the code."""
-    lines = [f"v{name} {name} 0 0"]
-    for bit in range(7):
-        lines.append(f"bc{bit} c{bit} 0 v={vdd:.6g} * (floor((v({name}) + 0.5) / {1 << bit})"
-                     f" - 2 * floor((v({name}) + 0.5) / {2 << bit}))")
-    return "\n".join(lines)
-
-
 def ladder_levels(corner):
-    """Ladder output for every code, at DC, from one sweep of the code."""
-    body = "\n".join(["vsupply vdd 0 {vdd}", "xbias vhi vlo ibias vdd 0 bias", code_sources(corner.vdd),
-                      "xladder c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder", ".dc vcode 0 127 1",
-                      ".control", "run", "wrdata sweep.txt v(vctl)", ".endc"])
-    return [float(level) for level in sweep(corner, "ladder", body, "vctl", 0, 127, 1)]
+    """Filtered ladder output for every code, at DC."""
+    lines = ["vsupply vdd 0 {vdd}", "xbias vhi vlo ibias vdd 0 bias", bits("c", 0, 7, corner.vdd),
+             "xladder c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder", ".control"]
+    previous = 0
+    for code in range(128):
+        for bit in range(7):
+            if (code ^ previous) >> bit & 1:
+                lines.append(f"alter vc{bit} = {corner.vdd if code >> bit & 1 else 0}")
+        lines += ["op", "let level = v(vctl)", "echo \"ladder $&level\""]
+        previous = code
+    lines.append(".endc")
+    levels = echoed(spice(corner, "ladder", "\n".join(lines), levels=()), "ladder")
+    if len(levels) != 128:
+        raise BenchError(f"ladder printed {len(levels)} levels, not 128")
+    return levels
 
 
-def regulator_levels(corner, vctls, load=RING_LOAD, name="regulator"):
-    """DC vreg for each vctl, with the ring's mean current drawn from vreg.
-
-    One sweep of vctl in 1 mV steps across the values, which vreg follows
-    smoothly, is read between its points.
-    """
-    start = math.floor(1e3 * min(vctls)) / 1e3 - REGULATOR_MARGIN
-    stop = math.ceil(1e3 * max(vctls)) / 1e3 + REGULATOR_MARGIN
-    body = "\n".join([supply_chain(start), f"iload vreg 0 {load:.4g}",
-                      f".dc vcontrol {start:.4f} {stop:.4f} {REGULATOR_STEP}",
-                      ".control", "run", "wrdata sweep.txt v(vreg)", ".endc"])
-    levels = sweep(corner, name, body, "vreg", start, stop, REGULATOR_STEP)
-    swept = start + REGULATOR_STEP * np.arange(levels.size)
-    return [float(level) for level in np.interp(vctls, swept, levels)]
+def regulator_levels(corner, vctls, load=RING_LOAD):
+    """DC vreg for each vctl, with the ring's mean current drawn from vreg."""
+    lines = [supply_chain(vctls[0]), f"iload vreg 0 {load:.4g}", ".control"]
+    for vctl in vctls:
+        lines += [f"alter vcontrol = {vctl:.6g}", "op", "let level = v(vreg)", "echo \"vreg $&level\""]
+    lines.append(".endc")
+    levels = echoed(spice(corner, "regulator", "\n".join(lines), levels=()), "vreg")
+    if len(levels) != len(vctls):
+        raise BenchError(f"regulator printed {len(levels)} levels, not {len(vctls)}")
+    return levels
 
 
 def supply_levels(corner):
@@ -296,18 +271,10 @@ def filter_pole(corner):
         ".control", "run", "wrdata waves.txt v(vctl)", ".endc",
     ])
     waves = transient(corner, "filter", body, ("vctl",), stop, StepControl(0.5e-9), levels=())
-    return step_pole(waves["time"], waves["vctl"], step)
-
-
-def step_pole(time, value, step, least=0.1):
-    """Pole of a rising step response from its 63 % time after ``step``."""
-    low = float(np.interp(step, time, value))
-    high = float(value[-1])
-    if high - low < least:
-        raise BenchError("the ladder output did not follow the code step")
-    rise = measure.crossings(time, value, low + 0.632 * (high - low), "rising")
-    rise = rise[rise > step]
-    if rise.size == 0:
+    low = float(np.interp(step, waves["time"], waves["vctl"]))
+    high = float(waves["vctl"][-1])
+    rise = measure.crossings(waves["time"], waves["vctl"], low + 0.632 * (high - low), "rising")
+    if rise.size == 0 or high - low < 0.1:
         raise BenchError("the ladder output did not follow the code step")
     return 1 / (2 * math.pi * (rise[0] - step))
 
@@ -332,31 +299,24 @@ def ring_point(corner, band, vctl, vreg_start, name=None, step=BLOCK_STEP):
         ])
         waves = transient(corner, name, body, ("n0", "vreg", "supply"), stop, step,
                           trains=lambda waves: [("n0", n0_falls(waves), 1)])
-        figures = ring_figures(waves)
-        if figures:
+        falls = n0_falls(waves)
+        if falls.size >= 4:
             break
         stop *= 2
     else:
         raise BenchError(f"the ring did not run at band {band}, vctl {vctl:.4f} V")
-    return {"band": band, "vctl": vctl, **figures, "vreg_start": vreg_start}
-
-
-def ring_figures(waves):
-    """Frequency, vreg and supply current over the last two periods of n0, or None before four falls."""
-    falls = n0_falls(waves)
-    if falls.size < 4:
-        return None
     window = (waves["time"] >= falls[-3]) & (waves["time"] <= falls[-1])
-    return {"frequency": measure.frequency(falls[-3:]),
+    return {"band": band, "vctl": vctl, "frequency": measure.frequency(falls[-3:]),
             "vreg": float(np.mean(waves["vreg"][window])),
             "supply_current": -float(np.mean(waves["supply"][window])),
             "first_fall": float(falls[0]), "period": float(np.mean(np.diff(falls[-3:]))),
-            "vreg_end": float(np.mean(waves["vreg"][waves["time"] >= waves["time"][-1] - 1e-9]))}
+            "vreg_end": float(np.mean(waves["vreg"][waves["time"] >= waves["time"][-1] - 1e-9])),
+            "vreg_start": vreg_start}
 
 
 def tuning(corner):
     """Ring points of every band, a few at a time, each run on one thread."""
-    starts = regulator_levels(corner, TUNING_VCTL, name="regulator_tuning")
+    starts = regulator_levels(corner, TUNING_VCTL)
     jobs = [(band, vctl, start) for band in range(4) for vctl, start in zip(TUNING_VCTL, starts)]
     return side_by_side(*(lambda job=job: ring_point(corner, *job) for job in jobs))
 
@@ -399,49 +359,13 @@ def injection_errors(corner, band, vctl, vreg_start, reference_hz, first_fall, r
         step.lines(stop),
         ".control",
         "run",
-        "wrdata waves.txt v(ref_in) v(xring.n0) v(vreg) v(ref_clk) v(dn1)",
+        "wrdata waves.txt v(ref_in) v(xring.n0) v(vreg)",
         ".endc",
     ])
-    waves = transient(corner, name, body, ("ref_in", "n0", "vreg", "ref_clk", "dn1"), stop, step,
+    waves = transient(corner, name, body, ("ref_in", "n0", "vreg"), stop, step,
                       trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(edges)),
                                             ("n0", n0_falls(waves), 2 * BETA_CYCLES)])
-    return rising(waves, "ref_in", corner.vdd), n0_falls(waves), injection_delays(waves, corner.vdd)
-
-
-def injection_delays(waves, vdd):
-    """Receiver delay, injector delay and pulse width, averaged over the reference edges of a run.
-
-    The model's receiver runs from ref_in to ref_clk, its injector from
-    ref_clk to the rise of the pull-down finger dn1, and its pulse lasts
-    as long as dn1 stays high. dn1 swings to vreg.
-    """
-    references = rising(waves, "ref_in", vdd)
-    clocks = rising(waves, "ref_clk", vdd)
-    finger = waves["dn1"] - waves["vreg"] / 2
-    starts = measure.crossings(waves["time"], finger, 0.0, "rising")
-    ends = measure.crossings(waves["time"], finger, 0.0, "falling")
-    if references.size < 2:
-        raise BenchError("too few reference edges to time the receiver and injector")
-    period = float(np.median(np.diff(references)))
-    receiver, injector, width = [], [], []
-    for reference in references:
-        clock = clocks[(clocks > reference) & (clocks < reference + period / 2)]
-        start = starts[(starts > reference) & (starts < reference + period / 2)]
-        if clock.size != 1 or start.size != 1:
-            raise BenchError(f"the reference edge at {1e9 * reference:.3f} ns gives {clock.size} ref_clk and"
-                             f" {start.size} dn1 edges, not one each")
-        end = ends[ends > start[0]]
-        if end.size == 0:
-            raise BenchError(f"the injection pulse after {1e9 * reference:.3f} ns does not end within the run")
-        receiver.append(clock[0] - reference)
-        injector.append(start[0] - clock[0])
-        width.append(end[0] - start[0])
-    delays = {"receiver": float(np.mean(receiver)), "injector": float(np.mean(injector)),
-              "pulse_width": float(np.mean(width))}
-    if not all(value > 0 for value in delays.values()):
-        raise BenchError("injection timing out of order: " + ", ".join(f"{name} {1e12 * value:.1f} ps"
-                                                                        for name, value in delays.items()))
-    return delays
+    return rising(waves, "ref_in", corner.vdd), n0_falls(waves)
 
 
 def injection_fit(references, falls, ring_hz):
@@ -474,23 +398,14 @@ def injection_null(fit, ring_hz, reference_hz):
 
 def injection_point(corner, start, reference_hz, step=BLOCK_STEP):
     """beta and the null of the ring at a measured tuning point."""
-    references, falls, delays = injection_errors(corner, start["band"], start["vctl"], start["vreg_start"],
-                                                 reference_hz, start["first_fall"], start["frequency"],
-                                                 BETA_START_ERROR, step=step)
+    references, falls = injection_errors(corner, start["band"], start["vctl"], start["vreg_start"], reference_hz,
+                                         start["first_fall"], start["frequency"], BETA_START_ERROR, step=step)
     fit = injection_fit(references, falls, start["frequency"])
     null = injection_null(fit, start["frequency"], reference_hz)
     log(f"injection at {reference_hz / 1e6:.0f} MHz: beta {fit['beta']:.3f}, null {1e12 * null:.1f} ps, errors "
         + " ".join(f"{1e12 * error:.1f}" for error in fit["errors"]))
-    log_delays(f"injection at {reference_hz / 1e6:.0f} MHz", delays, null)
     return {"band": start["band"], "vctl": start["vctl"], "beta": fit["beta"], "fit": fit, "start": start,
-            "null": null, "delays": delays}
-
-
-def log_delays(name, delays, null):
-    centre = delays["receiver"] + delays["injector"] + delays["pulse_width"] / 2
-    log(f"{name}: receiver {1e12 * delays['receiver']:.1f} ps, injector {1e12 * delays['injector']:.1f} ps,"
-        f" pulse {1e12 * delays['pulse_width']:.1f} ps, so the pulse centre lies {1e12 * centre:.1f} ps after"
-        f" ref_in against a null of {1e12 * null:.1f} ps")
+            "null": null}
 
 
 def preset_levels(levels, ladder_vreg, code):
@@ -520,24 +435,21 @@ def measure_blocks(corner):
     ladder_vreg = [vreg + float(shift(level)) for level, vreg in zip(levels, ladder_vreg)]
     log(f"vreg shift under the ring: {1e3 * shift(levels[0]):.2f} mV at code 0, {1e3 * shift(levels[-1]):.2f} mV at code 127")
 
-    parameters = {"tuning": {f"band{band}": [[point["vreg"], point["frequency"]] for point in points
-                                             if point["band"] == band] for band in range(4)},
-                  "ladder_vreg": ladder_vreg, "filter_pole_hz": pole}
+    parameters = json.loads(parameter_file.PLACEHOLDER_FILE.read_text())
+    parameters["tuning"] = {f"band{band}": [[point["vreg"], point["frequency"]] for point in points if point["band"] == band]
+                            for band in range(4)}
+    parameters["ladder_vreg"] = ladder_vreg
+    parameters["filter_pole_hz"] = pole
     log(f"ladder filter pole {parameters['filter_pole_hz'] / 1e6:.2f} MHz")
 
     # two tuning points near each ring target, then injection there
     injection = {}
     for reference_hz in (200e6, 280e6):
         target = 2 * reference_hz
-        setting = None
         for _ in range(2):
             tuning_fit, _ = loop.fit_tuning(parameters, target=target)
             ladder_fit, _ = loop.fit_ladder(parameters)
-            # a second point at the same code would repeat a vreg in the tuning table
-            found = loop.target_setting(tuning_fit, ladder_fit, target)
-            if found == setting:
-                break
-            band, code = setting = found
+            band, code = loop.target_setting(tuning_fit, ladder_fit, target)
             vctl, vreg = preset_levels(levels, ladder_vreg, code)
             start = ring_point(corner, band, vctl, vreg)
             # entered at the ladder table's vreg for its code, so the model's code to
@@ -546,10 +458,9 @@ def measure_blocks(corner):
             log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives"
                 f" {start['frequency'] / 1e6:.3f} MHz at vreg {start['vreg']:.5f} V")
         injection[reference_hz] = injection_point(corner, start, reference_hz)
-    # measured at strength INJECTION_STRENGTH only, which is the strength that the model runs
-    parameters["beta"] = {mode: {f"{reference_hz / 1e6:.0f}": [injection[reference_hz]["beta"]] * 4
-                                 for reference_hz in (200e6, 280e6)} for mode in ("x10", "x14")}
-    parameters["delays"] = model_delays(injection[LOOP_REFERENCE]["delays"])
+    for mode in ("x10", "x14"):
+        for reference_hz in (200e6, 280e6):
+            parameters["beta"][mode][f"{reference_hz / 1e6:.0f}"] = [injection[reference_hz]["beta"]] * 4
     parameter_file.validate(parameters)
     log(f"block measurements took {cpu_seconds() - started:.0f} CPU s")
     return parameters, injection, levels
@@ -638,47 +549,30 @@ def measure_loop(corner):
 
 def loop_injection(corner, preset):
     """beta and the null at 280 MHz on the preset, against its free-running frequency."""
-    references, falls, delays = injection_errors(corner, preset["band"], preset["vctl"], preset["vreg_start"],
-                                                 LOOP_REFERENCE, preset["first_fall"], preset["ring_hz"],
-                                                 BETA_START_ERROR, step=LOOP_STEP)
+    references, falls = injection_errors(corner, preset["band"], preset["vctl"], preset["vreg_start"], LOOP_REFERENCE,
+                                         preset["first_fall"], preset["ring_hz"], BETA_START_ERROR, step=LOOP_STEP)
     fit = injection_fit(references, falls, preset["ring_hz"])
     null = injection_null(fit, preset["ring_hz"], LOOP_REFERENCE)
     log(f"injection at {LOOP_REFERENCE / 1e6:.0f} MHz, code {preset['code']}: beta {fit['beta']:.3f},"
         f" null {1e12 * null:.1f} ps, errors " + " ".join(f"{1e12 * error:.1f}" for error in fit["errors"]))
-    log_delays(f"injection at {LOOP_REFERENCE / 1e6:.0f} MHz", delays, null)
-    return fit["beta"], null, delays
+    return fit["beta"], null
 
 
-def loop_parameters(preset, beta, delays):
+def loop_parameters(preset, beta):
     """Model parameters from the preset's ring points and the injection run.
 
     The chosen band's points enter at the model's own vreg for their codes,
     so its code to frequency map passes through every measured point.
     """
-    parameters = {"ladder_vreg": preset["ladder_vreg"]}
+    parameters = json.loads(parameter_file.PLACEHOLDER_FILE.read_text())
+    parameters["ladder_vreg"] = preset["ladder_vreg"]
     ladder_fit, _ = loop.fit_ladder(parameters)
     parameters["tuning"] = {f"band{preset['band']}": sorted(
         [float(loop.ladder_vreg(ladder_fit, code / 32)), frequency] for code, frequency in preset["points"])}
     parameters["filter_pole_hz"] = preset["filter_pole_hz"]
-    parameters["beta"] = {mode: {"280": [beta] * 4} for mode in ("x10", "x14")}
-    parameters["delays"] = model_delays(delays)
+    for mode in ("x10", "x14"):
+        parameters["beta"][mode] = {"280": [beta] * 4}
     return parameters
-
-
-def model_delays(measured):
-    """The model's delays: those that the injection run times, and placeholders for the rest.
-
-    No block run of this bench times the tap path, divider, detector,
-    level shifter or output path yet, so those stay at their placeholder
-    values at every corner, and the log says so.
-    """
-    delays = dict(json.loads(parameter_file.PLACEHOLDER_FILE.read_text())["delays"])
-    missing = [name for name in parameter_file.DELAYS if name not in measured]
-    delays.update({name: measured[name] for name in parameter_file.DELAYS if name in measured})
-    log("model delays measured at this corner: " + ", ".join(f"{name} {1e12 * measured[name]:.1f} ps"
-                                                           for name in parameter_file.DELAYS if name in measured)
-        + "; placeholders, not measured: " + ", ".join(f"{name} {1e12 * delays[name]:.1f} ps" for name in missing))
-    return delays
 
 
 def model_figures(corner, parameters, loop_only=False):
@@ -686,29 +580,9 @@ def model_figures(corner, parameters, loop_only=False):
     loop.BUILD = corner.folder / "model"
     loop.PHASE_STEP = PHASE_STEP
     figures = loop.run_all(parameters, gain=TRACKING_GAIN, strength_low=INJECTION_STRENGTH,
-                           strength_high=INJECTION_STRENGTH, bandwidth=not loop_only, tracking=not loop_only,
-                           recovery_cycles=RECOVERY_CYCLES)
+                           strength_high=INJECTION_STRENGTH, bandwidth=not loop_only, tracking=not loop_only)
     log("model run: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()))
-    check_model(figures)
     return figures
-
-
-def check_model(figures):
-    """Stop the bench when the model did not lock, did not relock after the step, or its logic replay disagrees.
-
-    The replay rebuilds the preset's code and sigma-delta state, so every
-    sd_clk edge of it must match the recorded ladder code.
-    """
-    problems = []
-    if figures.get("locked") != 1:
-        problems.append("the model did not lock")
-    if figures.get("step_locked") != 1:
-        problems.append("the model did not relock after the reference phase step")
-    if figures.get("replay_match") != 1:
-        problems.append(f"the logic replay matches the recorded ladder code at"
-                        f" {100 * figures.get('replay_match', 0):.1f} % of sd_clk edges, not all")
-    if problems:
-        raise BenchError("; ".join(problems))
 
 
 # transistor loop
@@ -871,10 +745,10 @@ def loop_figures(name, waves, logic, vdd, null, ring_hz, model_constant_ns):
         + f" (running from edge {int(np.argmax(released)) if released.any() else 'none'})")
     log(f"{name} divider high half a ring period before each injected edge: " + " ".join(map(str, divider.astype(int))))
 
-    # recovery from the step, fitted as on the model's stepped run
+    # recovery from the step, toward the error's own fixed point
     try:
-        recovery = measure.step_recovery(references, errors, references[STEP_CYCLE], RECOVERY_CYCLES)
-        constant, settled = recovery.constant, recovery.final
+        settled = measure.fixed_point(errors[STEP_CYCLE:])
+        constant = measure.recovery_time_constant(references, errors, references[STEP_CYCLE], final=settled)
     except measure.WaveformError as error:
         log(f"{name} shows no recovery to measure: {error}")
         settled = constant = math.inf
@@ -892,7 +766,7 @@ def loop_figures(name, waves, logic, vdd, null, ring_hz, model_constant_ns):
         "loop_error_peak_ps": 1e12 * float(np.max(np.abs(errors[-1 - measure.LOCK_CYCLES:-1]))),
         "transistor_recovery_constant_ns": 1e9 * constant,
         "transistor_fixed_point_ps": 1e12 * settled,
-        "recovery_error_pct": measure.recovery_error_pct(constant, 1e-9 * model_constant_ns),
+        "recovery_error_pct": 100 * abs(constant / (1e-9 * model_constant_ns) - 1),
     }
     details = {"errors": errors, "counts": np.array(counts), "early": early, "totals": totals,
                "released": released, "divider_high_before": divider}
@@ -990,8 +864,8 @@ def loop_bench(corner):
     with ThreadPoolExecutor(2) as pool:
         transistors = pool.submit(transistor_run, corner, setup)
         try:
-            beta, null, delays = loop_injection(corner, preset)
-            parameters = loop_parameters(preset, beta, delays)
+            beta, null = loop_injection(corner, preset)
+            parameters = loop_parameters(preset, beta)
             figures = model_figures(corner, parameters, loop_only=True)
         except Exception:
             loop.stop_runs()

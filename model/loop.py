@@ -40,8 +40,6 @@ LOCK_BOUND = 25e-12
 PHASE_STEP = 50e-12
 FREQUENCY_STEP = 5e-3
 RECOVERY_FRACTION = 0.1
-# cycles from the reference phase step that the transistor loop holds
-RECOVERY_CYCLES = 7
 SIGNALS = ("phase", "vreg", "early", "c6", "c5", "c4", "c3", "c2", "c1", "c0")
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "singular")
 
@@ -492,21 +490,19 @@ def step_difference(run, baseline, start):
     return centres[:count], errors[:count] - reference[:count]
 
 
-def recovery_figures(run, baseline, step_time, step, cycles=RECOVERY_CYCLES):
+def recovery_figures(run, baseline, step_time, step):
     """Recovery after a reference phase step.
 
-    The recovery time is read on the stepped run less the baseline run, so
-    the limit cycle of the bang-bang loop drops out. The recovery constant
-    is fitted to the stepped run's own errors over ``cycles`` cycles from
-    the step, exactly as on the transistor loop, which has no baseline run.
+    The baseline run starts from the same state without the step, so the
+    difference holds the response alone and the limit cycle of the bang-bang
+    loop drops out. The step delays the reference, so the difference starts
+    near -step and returns to zero.
     """
     centres, difference = step_difference(run, baseline, step_time)
     recovery = measure.recovery_time(centres, difference, step_time,
                                      RECOVERY_FRACTION * abs(step))
-    delay = run["centre"][0] - run["edges"][0]
-    centres, errors = cycle_errors(run, start=step_time + delay)
-    fit = measure.step_recovery(centres, errors, step_time + delay, cycles)
-    return {"recovery_time": recovery, "recovery_constant": fit.constant, "recovery_final": fit.final}
+    constant = measure.recovery_time_constant(centres, difference, step_time)
+    return {"recovery_time": recovery, "recovery_constant": constant}
 
 
 def tracking_bandwidth(run, baseline, step_time, step):
@@ -528,8 +524,7 @@ def tracking_bandwidth(run, baseline, step_time, step):
     return 1.0 / (2 * math.pi * t63), t63
 
 
-def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False, bandwidth=True, tracking=True,
-            recovery_cycles=RECOVERY_CYCLES):
+def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False, bandwidth=True, tracking=True):
     """Model figures at 280 MHz x14, with the injection bandwidth table and the
     frequency step left out when ``bandwidth`` or ``tracking`` is false."""
     figures = {}
@@ -579,14 +574,12 @@ def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False, ba
     figures["preset_code"] = settled["code"]
     figures["preset_sd_state"] = settled["sd_state"]
     figures["preset_error_pct"] = 100 * settled["error"]
-    figures["replay_match"] = min(figures["replay_match"], settled["replay_match"])
-    recovery = recovery_figures(phase, baseline, step_time, PHASE_STEP, recovery_cycles)
+    recovery = recovery_figures(phase, baseline, step_time, PHASE_STEP)
     after_step = lock_figures(phase, stop)
     figures["step_locked"] = after_step["locked"]
     figures["step_error_peak_ps"] = 1e12 * after_step["error_peak"]
     figures["recovery_time_ns"] = 1e9 * recovery["recovery_time"]
     figures["recovery_constant_ns"] = 1e9 * recovery["recovery_constant"]
-    figures["recovery_final_ps"] = 1e12 * recovery["recovery_final"]
     if tracking:
         frequency = simulate("frequency_step", parameters, stop=stop,
                              frequency_step=(step_time, FREQUENCY_STEP), **settings)
@@ -604,7 +597,7 @@ def lsb_fraction(tuning, ladder, band, code):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit and run the behavioural loop model.")
-    parser.add_argument("--parameters", required=True, help="parameter file (JSON) that a model bench wrote")
+    parser.add_argument("--parameters", help="measured parameter file (JSON)")
     parser.add_argument("--gain", type=int, default=1, help="integrator step in 1/8 code LSB")
     parser.add_argument("--strength-low", type=int, default=1)
     parser.add_argument("--strength-high", type=int, default=1)

@@ -478,76 +478,44 @@ def recovery_time(cycle_times, errors, step_time, bound):
     return float(times[outside[-1] + 1] - step_time)
 
 
-class Recovery(NamedTuple):
-    constant: float
-    final: float
-    ratio: float
-    cycles: int
+def recovery_time_constant(cycle_times, errors, step_time, final=0.0, floor=0.1):
+    """Exponential time constant of the error decay after a step.
 
-
-def _geometric_residual(ratio, powers, errors):
-    basis = np.column_stack([np.ones_like(powers), ratio ** powers])
-    solution, *_ = np.linalg.lstsq(basis, errors, rcond=None)
-    return float(np.sum((basis @ solution - errors) ** 2)), solution
-
-
-def geometric_fit(errors):
-    """Least-squares fit of e[k] = final + amplitude * ratio ** k, ratio in (0, 1).
-
-    For each ratio the other two follow from a linear fit, so the ratio is
-    searched on a grid and refined by golden sections. Returns (ratio,
-    final, amplitude).
-    """
-    errors = np.asarray(errors, dtype=float).ravel()
-    if errors.size < 4:
-        raise WaveformError("a decay fit needs four cycles")
-    if not np.all(np.isfinite(errors)):
-        raise WaveformError("error holds a value that is not finite")
-    if np.ptp(errors) == 0:
-        raise WaveformError("error does not move after the step")
-    powers = np.arange(errors.size, dtype=float)
-    grid = np.linspace(0.001, 0.999, 999)
-    residuals = [_geometric_residual(ratio, powers, errors)[0] for ratio in grid]
-    best = int(np.argmin(residuals))
-    if best == grid.size - 1:
-        raise WaveformError("error does not decay within the cycles after the step")
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
-    golden = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - golden * (high - low), low + golden * (high - low)
-        if _geometric_residual(left, powers, errors)[0] < _geometric_residual(right, powers, errors)[0]:
-            high = right
-        else:
-            low = left
-    ratio = 0.5 * (low + high)
-    final, amplitude = _geometric_residual(ratio, powers, errors)[1]
-    return float(ratio), float(final), float(amplitude)
-
-
-def step_recovery(cycle_times, errors, step_time, cycles):
-    """Recovery constant after a reference phase step, and the error it settles to.
-
-    The first ``cycles`` errors at or after ``step_time`` are fitted by
-    ``geometric_fit``, and the constant is -T / ln(ratio) for the mean
-    cycle spacing T. The model and the transistor loop are both measured
-    this way on their own stepped runs, over the same number of cycles.
+    The logarithm of abs(error - final) is fitted by least squares against
+    time, from the largest deviation after the step up to the first cycle
+    that falls below ``floor`` times that deviation. The low end is left out
+    because a residual dither there would dominate the logarithm.
     """
     times, errors = _after_step(cycle_times, errors, step_time)
-    if times.size < cycles:
-        raise WaveformError(f"{times.size} cycles after the step, fewer than {cycles}")
-    times, errors = times[:cycles], errors[:cycles]
-    ratio, final, _ = geometric_fit(errors)
-    spacing = float(np.mean(np.diff(times)))
-    return Recovery(-spacing / math.log(ratio), final, ratio, int(cycles))
+    deviation = np.abs(errors - final)
+    first = int(np.argmax(deviation))
+    if deviation[first] == 0:
+        raise WaveformError("error does not move after the step")
+    tail = np.flatnonzero(deviation[first:] < floor * deviation[first])
+    last = first + (int(tail[0]) if tail.size else deviation.size - first)
+    if last - first < 2:
+        raise WaveformError("decay spans fewer than two cycles above the floor")
+    slope = np.polyfit(times[first:last], np.log(deviation[first:last]), 1)[0]
+    if slope >= 0:
+        raise WaveformError("error does not decay")
+    return float(-1.0 / slope)
 
 
-def recovery_error_pct(transistor_constant, model_constant):
-    """Difference of the transistor loop's recovery constant from the model's, in percent of the model's."""
-    if not (math.isfinite(model_constant) and model_constant > 0):
-        raise WaveformError(f"model recovery constant {model_constant!r} is not a positive number")
-    if math.isnan(transistor_constant) or transistor_constant <= 0:
-        raise WaveformError(f"transistor recovery constant {transistor_constant!r} is not a positive number")
-    return 100.0 * abs(transistor_constant / model_constant - 1.0)
+def fixed_point(errors):
+    """Value that a cycle-by-cycle error settles to.
+
+    Successive errors are fitted by least squares to e[k+1] = rho e[k] + c,
+    the response of a first-order loop, whose fixed point is c / (1 - rho).
+    """
+    errors = np.asarray(errors, dtype=float).ravel()
+    if errors.size < 3:
+        raise WaveformError("a fixed point needs three errors")
+    if not np.all(np.isfinite(errors)):
+        raise WaveformError("error holds a value that is not finite")
+    rho, offset = np.polyfit(errors[:-1], errors[1:], 1)
+    if not -1 < rho < 1:
+        raise WaveformError(f"errors do not settle (ratio {rho:.3f} a cycle)")
+    return float(offset / (1 - rho))
 
 
 def injection_beta(before, after):

@@ -1,33 +1,32 @@
 .subckt regulator vctl ibias vreg vready vdd vss
 
 * error amplifier
-Ntail tail ibias vss vss nmos_lvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ twice the bias branch, about 12 uA
-Ninctl amp vctl tail vss nmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ lvt lowers the tail, so the output can swing down
-Ninreg load vreg tail vss nmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ matches the vctl input
-Nloaddiode load load vdd vdd pmos_lvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ wide and subthreshold so the inputs stay saturated at vctl 0.62 V
-Nloadmirror amp load vdd vdd pmos_lvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ matches the load diode
+Ntail tail ibias vss vss nmos_lvt l=40n nfin=4 $ twice the bias branch, about 12 uA
+Ninctl amp vctl tail vss nmos_lvt l=20n nfin=16 $ lvt lowers the tail, so the output can swing down
+Ninreg load vreg tail vss nmos_lvt l=20n nfin=16 $ matches the vctl input
+Nloaddiode load load vdd vdd pmos_lvt l=20n nfin=32 $ wide and subthreshold so the inputs stay saturated at vctl 0.62 V
+Nloadmirror amp load vdd vdd pmos_lvt l=20n nfin=32 $ matches the load diode
 rgain amp load {400k*res_scale}
 
 * gain stage and pass mirror
-Nstage mirror amp vdd vdd pmos_lvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ copies the load current at balance, lvt keeps its leakage floor low when hot
-Nbleed mirror ibias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ takes one bias branch off the gain-stage current, far above its hot leakage floor
-Nmirrordiode mirror mirror vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ mirror input
-Nmirror gate mirror vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ doubles the gain-stage current into the gate diode
-Ngatediode gate gate vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ pass ratio 400, about 2.4 mA at balance
-Npass vreg gate vdd vdd pmos_lvt l=20n nfin=1600 asej=1.47e-12 adej=1.47e-12 psej=4.33e-05 pdej=4.33e-05 $ under 45 mV dropout at 3 mA, ss 125 C
+Nstage mirror amp vdd vdd pmos_lvt l=20n nfin=32 $ copies the load current at balance, lvt keeps its leakage floor low when hot
+Nmirrordiode mirror mirror vss vss nmos_lvt l=20n nfin=2 $ mirror input
+Nmirror gate mirror vss vss nmos_lvt l=20n nfin=4 $ doubles the gain-stage current into the gate diode
+Ngatediode gate gate vdd vdd pmos_lvt l=20n nfin=4 $ pass ratio 400, about 2.4 mA at balance
+Npass vreg gate vdd vdd pmos_lvt l=20n nfin=1600 $ under 45 mV dropout at 3 mA, ss 125 C
 
 * decoupling
 rdecouple vreg decouple {0.2*res_scale} $ series resistance of the spread decoupling array
 cdecouple decouple vss {200p*cap_scale}
 
 * ready comparator
-Nreadytail ready_tail ibias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ one bias branch
-Nreadyctl ready_diode vctl ready_tail vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ a quarter of the vreg side, trips about 45 mV below vctl
-Nreadyreg ready_out vreg ready_tail vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ skewed against the vctl side
-Nreadyload ready_diode ready_diode vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ subthreshold load for headroom at vctl 0.62 V
-Nreadymirror ready_out ready_diode vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ matches the load diode
-Nreadyinvn vready ready_out vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ restores a full vdd level
-Nreadyinvp vready ready_out vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ restores a full vdd level
+Nreadytail ready_tail ibias vss vss nmos_lvt l=40n nfin=2 $ one bias branch
+Nreadyctl ready_diode vctl ready_tail vss nmos_slvt l=20n nfin=1 $ a quarter of the vreg side, trips about 45 mV below vctl
+Nreadyreg ready_out vreg ready_tail vss nmos_slvt l=20n nfin=4 $ skewed against the vctl side
+Nreadyload ready_diode ready_diode vdd vdd pmos_slvt l=20n nfin=4 $ subthreshold load for headroom at vctl 0.62 V
+Nreadymirror ready_out ready_diode vdd vdd pmos_slvt l=20n nfin=4 $ matches the load diode
+Nreadyinvn vready ready_out vss vss nmos_lvt l=20n nfin=2 $ restores a full vdd level
+Nreadyinvp vready ready_out vdd vdd pmos_lvt l=20n nfin=2 $ restores a full vdd level
 
 cw_tail tail vss {0.15f*wire_scale*cap_scale}
 cw_amp amp vss {0.15f*wire_scale*cap_scale}

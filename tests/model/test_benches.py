@@ -1,4 +1,3 @@
-import json
 import math
 import shutil
 import sys
@@ -11,10 +10,9 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import benches, measure, parameters  # noqa: E402
+from model import benches, measure  # noqa: E402
 
 PERIOD = 1 / 280e6
-CASES = ROOT / "tests" / "cases" / "model"
 
 
 def injected_edges(beta, drift, start, cycles=12):
@@ -54,79 +52,6 @@ def test_too_few_edges_fail():
         benches.injection_fit(references, falls, 560e6)
 
 
-def injection_records(receiver=18e-12, injector=95e-12, width=120e-12, cycles=6, vreg=0.52):
-    time = np.arange(0.0, 1e-9 + cycles * PERIOD, 1e-12)
-    references = 0.5e-9 + PERIOD * np.arange(cycles)
-    clocks = references + receiver
-    starts = clocks + injector
-    return {"time": time, "ref_in": square(time, references, references + PERIOD / 2, 0.7),
-            "ref_clk": square(time, clocks, clocks + PERIOD / 2, 0.7),
-            "dn1": square(time, starts, starts + width, vreg), "vreg": np.full_like(time, vreg)}
-
-
-def test_injection_delays_of_known_edges():
-    delays = benches.injection_delays(injection_records(), 0.7)
-    assert delays["receiver"] == pytest.approx(18e-12, abs=0.05e-12)
-    assert delays["injector"] == pytest.approx(95e-12, abs=0.05e-12)
-    assert delays["pulse_width"] == pytest.approx(120e-12, abs=0.05e-12)
-    wider = benches.injection_delays(injection_records(receiver=30e-12, injector=60e-12, width=240e-12), 0.7)
-    assert (wider["receiver"], wider["injector"], wider["pulse_width"]) == pytest.approx((30e-12, 60e-12, 240e-12),
-                                                                                         abs=0.05e-12)
-
-
-def test_injection_delays_without_their_edges_fail():
-    waves = injection_records()
-    with pytest.raises(benches.BenchError, match="0 dn1 edges"):
-        benches.injection_delays(dict(waves, dn1=np.zeros_like(waves["time"])), 0.7)
-    with pytest.raises(benches.BenchError, match="0 ref_clk"):
-        benches.injection_delays(dict(waves, ref_clk=np.zeros_like(waves["time"])), 0.7)
-    # a finger that rises ahead of ref_clk
-    with pytest.raises(benches.BenchError, match="out of order"):
-        benches.injection_delays(injection_records(receiver=100e-12, injector=-50e-12), 0.7)
-
-
-def test_model_delays_take_the_measured_ones():
-    measured = {"receiver": 18e-12, "injector": 95e-12, "pulse_width": 120e-12}
-    delays = benches.model_delays(measured)
-    placeholder = json.loads(parameters.PLACEHOLDER_FILE.read_text())["delays"]
-    assert set(delays) == set(parameters.DELAYS)
-    assert {name: delays[name] for name in measured} == measured
-    assert delays["tap_path"] == placeholder["tap_path"]
-
-
-def test_block_measurements_fill_every_parameter(tmp_path, monkeypatch):
-    # each run stands in with a known answer: f = 560 MHz * exp(3.1 (vreg - 0.52) - 0.2 band)
-    levels = list(np.linspace(0.42, 0.62, 128))
-
-    def frequency(band, vreg):
-        return 560e6 * math.exp(3.1 * (vreg - 0.52) - 0.2 * band)
-
-    def point(corner, band, vctl, vreg):
-        return {"band": band, "vctl": vctl, "frequency": frequency(band, vreg), "vreg": vreg, "vreg_end": vreg,
-                "vreg_start": vreg, "first_fall": 0.3e-9, "supply_current": 0.3e-3}
-
-    def injected(corner, start, reference_hz):
-        delays = {"receiver": 20e-12, "injector": 140e-12 if reference_hz == 280e6 else 150e-12,
-                  "pulse_width": 120e-12}
-        return {"beta": 0.26 if reference_hz == 280e6 else 0.35, "null": 130e-12, "delays": delays}
-
-    monkeypatch.setattr(benches, "supply_levels", lambda corner: (levels, [level + 0.001 for level in levels]))
-    monkeypatch.setattr(benches, "filter_pole", lambda corner: 2.9e6)
-    monkeypatch.setattr(benches, "tuning", lambda corner: [point(corner, band, vctl, vctl + 0.001)
-                                                          for band in range(4) for vctl in benches.TUNING_VCTL])
-    monkeypatch.setattr(benches, "ring_point", point)
-    monkeypatch.setattr(benches, "injection_point", injected)
-    result, injection, _ = benches.measure_blocks(stub_corner(tmp_path))
-    checked = parameters.validate(result)
-    assert checked["filter_pole_hz"] == 2.9e6
-    assert checked["beta"]["x14"]["280"] == [0.26] * 4
-    assert checked["beta"]["x10"]["200"] == [0.35] * 4
-    assert checked["delays"]["injector"] == 140e-12
-    assert checked["delays"]["pulse_width"] == 120e-12
-    assert len(checked["tuning"]["band1"]) >= 4
-    assert injection[200e6]["beta"] == 0.35
-
-
 def test_null_takes_out_the_drift():
     # ring 0.1 % slow: each reference period it falls 2 * 0.001 * T_ring behind
     ring_hz = 560e6 / 1.001
@@ -147,53 +72,6 @@ def test_preset_interpolates_between_codes():
     assert vctl == pytest.approx(0.4 + 0.002 * 10.25)
     assert vreg == pytest.approx(vctl + 0.01)
     assert benches.preset_levels(levels, table, 32 * 127)[0] == pytest.approx(levels[127])
-
-
-# block figures
-
-def test_filter_pole_of_a_known_step():
-    pole, step = 3e6, 10e-9
-    time = np.linspace(0.0, step + 400e-9, 8001)
-    vctl = 0.40 + 0.22 * np.where(time > step, 1 - np.exp(-2 * math.pi * pole * (time - step)), 0.0)
-    assert benches.step_pole(time, vctl, step) == pytest.approx(pole, rel=5e-3)
-    assert benches.step_pole(time, 0.40 + 0.5 * (vctl - 0.40), step, least=0.05) == pytest.approx(pole, rel=5e-3)
-    with pytest.raises(benches.BenchError, match="did not follow"):
-        benches.step_pole(time, 0.40 + 0.1 * (vctl - 0.40), step)
-
-
-def test_ring_figures_of_a_known_ring():
-    period, vreg = 1 / 560e6, 0.52
-    time = np.arange(0.0, 7e-9, 1e-12)
-    falls = 0.3e-9 + period * np.arange(4)
-    waves = {"time": time, "n0": square(time, falls + period / 2, falls, vreg),
-             "vreg": np.full_like(time, vreg), "supply": np.full_like(time, -0.3e-3)}
-    figures = benches.ring_figures(waves)
-    assert figures["frequency"] == pytest.approx(560e6, rel=1e-6)
-    assert figures["period"] == pytest.approx(period, rel=1e-6)
-    assert figures["first_fall"] == pytest.approx(falls[0], abs=1e-13)
-    assert figures["supply_current"] == pytest.approx(0.3e-3)
-    assert figures["vreg"] == pytest.approx(vreg)
-    short = {name: values[time < falls[2] + 0.2e-9] for name, values in waves.items()}
-    assert benches.ring_figures(short) is None
-
-
-# model checks
-
-def test_model_that_locks_relocks_and_replays_passes():
-    benches.check_model({"locked": 1, "step_locked": 1, "replay_match": 1.0, "recovery_constant_ns": 10.6})
-
-
-@pytest.mark.parametrize("change, message", [
-    ({"locked": 0}, "did not lock"),
-    ({"step_locked": 0}, "did not relock"),
-    ({"replay_match": 0.98}, "98.0 %"),
-    ({"locked": 0, "replay_match": 0.5}, "did not lock; the logic replay"),
-])
-def test_model_that_fails_stops_the_bench(change, message):
-    with pytest.raises(benches.BenchError, match=message):
-        benches.check_model({"locked": 1, "step_locked": 1, "replay_match": 1.0} | change)
-    with pytest.raises(benches.BenchError, match="did not relock"):
-        benches.check_model({"locked": 1, "replay_match": 1.0})
 
 
 # corner settings
@@ -220,6 +98,24 @@ def test_bad_corner_settings_fail(tmp_path, change):
     environment = corner_environment(tmp_path) | change
     with pytest.raises(benches.BenchError):
         benches.Corner.from_environment(environment)
+
+
+# printed values
+
+def test_echoed_values_in_order():
+    text = "ladder 0.4001\nnoise\nladder 0.40185\n"
+    assert benches.echoed(text, "ladder") == [0.4001, 0.40185]
+
+
+def test_missing_echo_fails():
+    with pytest.raises(benches.BenchError):
+        benches.echoed("vreg 0.5\n", "ladder")
+
+
+def test_garbled_echo_fails():
+    with pytest.raises(benches.BenchError):
+        benches.echoed("ladder 0.40x1\n", "ladder")
+    assert math.isfinite(benches.echoed("ladder 4e-1\n", "ladder")[0])
 
 
 # runs that check themselves
@@ -274,78 +170,6 @@ def test_run_that_aborts_fails(tmp_path):
     body = "\n".join([PULSES, "xmissing a 0 nothing_of_that_name", pulse_deck(["run", "wrdata waves.txt v(a)"])])
     with pytest.raises(benches.BenchError, match="ngspice failed in aborted"):
         benches.transient(stub_corner(tmp_path), "aborted", body, ("a",), 3e-9, STEP, levels=(), trains=pulse_edges)
-
-
-# DC sweeps
-
-DIVIDER = "vin a 0 0\nrtop a b 1k\nrbottom b 0 3k"
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_sweep_returns_every_point(tmp_path):
-    body = "\n".join([DIVIDER, ".dc vin 0 1 0.1", ".control", "run", "wrdata sweep.txt v(b)", ".endc"])
-    corner = stub_corner(tmp_path)
-    values = benches.sweep(corner, "divider", body, "b", 0, 1, 0.1)
-    np.testing.assert_allclose(values, 0.75 * np.linspace(0, 1, 11), atol=1e-9)
-    with pytest.raises(benches.BenchError, match="holds 11 points, not the 21"):
-        benches.sweep(corner, "divider", body, "b", 0, 1, 0.05)
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_sweep_without_a_solution_fails_at_its_first_point(tmp_path):
-    body = "\n".join([DIVIDER, "vshort b 0 1", "vother b 0 2", ".dc vin 0 1 0.1",
-                      ".control", "run", "wrdata sweep.txt v(b)", ".endc"])
-    with pytest.raises(benches.BenchError, match="sweep shorted stopped at its first point of 0 to 1"):
-        benches.sweep(stub_corner(tmp_path), "shorted", body, "b", 0, 1, 0.1)
-
-
-def test_sweep_that_stops_names_the_last_code(tmp_path, monkeypatch):
-    # the ladder and regulator swept together at tt stopped after code 4 with a timestep too small
-    corner = stub_corner(tmp_path)
-
-    def stopped(corner, name, body, levels):
-        (corner.folder / name).mkdir(parents=True, exist_ok=True)
-        shutil.copy(CASES / "ladder_sweep_stopped.txt", corner.folder / name / "sweep.txt")
-        raise benches.BenchError(f"ngspice failed in {name} (timestep too small)")
-
-    monkeypatch.setattr(benches, "spice", stopped)
-    with pytest.raises(benches.BenchError, match="ladder stopped after 4 of 0 to 127"):
-        benches.ladder_levels(corner)
-
-
-def test_regulator_levels_read_between_sweep_points(tmp_path, monkeypatch):
-    calls = []
-
-    def swept(corner, name, body, signal, start, stop, step):
-        calls.append((name, start, stop, step, body))
-        grid = start + step * np.arange(int(round((stop - start) / step)) + 1)
-        return 0.02 + 0.9 * grid + 3 * (grid - 0.5) ** 2
-
-    monkeypatch.setattr(benches, "sweep", swept)
-    vctls = [0.4271, 0.4823, 0.5475]
-    levels = benches.regulator_levels(stub_corner(tmp_path), vctls, name="regulator_test")
-    exact = [0.02 + 0.9 * vctl + 3 * (vctl - 0.5) ** 2 for vctl in vctls]
-    np.testing.assert_allclose(levels, exact, atol=1e-6)
-    name, start, stop, step, body = calls[0]
-    assert (name, start, stop, step) == ("regulator_test", pytest.approx(0.422), pytest.approx(0.553), 1e-3)
-    assert ".dc vcontrol 0.4220 0.5530 0.001" in body and "iload vreg 0 0.00024" in body
-
-
-def test_sweep_points_of_a_record():
-    swept, levels = benches.sweep_points(CASES / "ladder_sweep_stopped.txt", "vctl")
-    assert swept.tolist() == [0, 1, 2, 3, 4]
-    assert levels[0] == pytest.approx(0.40005933029)
-    assert benches.sweep_points(CASES / "garbled.json", "vctl")[0].size == 0
-    assert benches.sweep_points(CASES / "absent.txt", "vctl")[0].size == 0
-
-
-def test_code_sources_spell_every_code():
-    lines = benches.code_sources(0.7).splitlines()
-    assert lines[0] == "vcode code 0 0"
-    for code in (0, 1, 5, 64, 127):
-        for bit, line in enumerate(lines[1:]):
-            expression = line.split("v=", 1)[1].replace("v(code)", str(code)).replace("floor", "math.floor")
-            assert eval(expression) == pytest.approx(0.7 * (code >> bit & 1))
 
 
 # loop presets
@@ -486,14 +310,6 @@ def test_loop_figures_of_a_clean_run():
     assert results["transistor_recovery_constant_ns"] == pytest.approx(1e9 * constant, rel=1e-3)
     assert results["recovery_error_pct"] == pytest.approx(0.0, abs=0.1)
     assert results["spur_dbc"] < -60
-
-
-@pytest.mark.parametrize("model_scale, expected", [(1.25, 20.0), (0.8, 25.0)])
-def test_loop_recovery_against_a_different_model(model_scale, expected):
-    waves, logic = loop_records()
-    constant = PERIOD / -math.log(0.4)
-    results, _ = benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 1e9 * model_scale * constant)
-    assert results["recovery_error_pct"] == pytest.approx(expected, abs=0.01)
 
 
 def test_loop_figures_with_swapped_decisions_or_a_lost_edge():

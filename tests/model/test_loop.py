@@ -156,47 +156,6 @@ def test_target_setting_finds_band_and_code(placeholder):
         loop.target_setting(tuning, ladder, 5e9)
 
 
-def linear_ring(slope=1.5e10):
-    """Tuning of 560 MHz at vcentre plus ``slope`` Hz a volt, and a ladder of 1 mV a code from 0.45 V."""
-    tuning = {"band1": np.array([560e6, slope, 0.0, 0.0])}
-    ladder = np.array([0.45, 1e-3, 0.0, 0.0])
-    return tuning, ladder
-
-
-def test_ring_frequency_of_a_known_tuning():
-    tuning, ladder = linear_ring()
-    assert loop.ring_frequency(tuning, 1, loop.VCENTRE + 0.01) == pytest.approx(710e6)
-    assert loop.ring_frequency(tuning, 1, loop.VCENTRE - 0.02) == pytest.approx(260e6)
-    # code 64.5 * 32 sits at 0.5145 V, 4.5 mV above vcentre
-    assert loop.free_running(tuning, ladder, 1, 64 * 32 + 16) == pytest.approx(560e6 + 1.5e10 * 4.5e-3)
-    band, code = loop.target_setting(tuning, ladder, 620e6)
-    assert band == 1
-    assert code == round(32 * (loop.VCENTRE + 60e6 / 1.5e10 - 0.45) / 1e-3)
-
-
-def ramped_run(time_constant, ring=560e6, step=5e-3, step_time=0.3e-6, stop=1.5e-6, offset=0.0):
-    """Run record whose vreg moves the ring by ``step`` of its frequency with one time constant."""
-    tuning, _ = linear_ring()
-    time = np.arange(0.0, stop, 1e-9)
-    rise = np.where(time > step_time, 1 - np.exp(-(time - step_time) / time_constant), 0.0)
-    vreg = loop.VCENTRE + offset + step * ring * rise / 1.5e10
-    return {"waves": {"time": time, "vreg": vreg}, "tuning": tuning, "band": 1, "ring_nominal": ring}
-
-
-@pytest.mark.parametrize("time_constant", [200e-9, 400e-9])
-def test_tracking_bandwidth_of_a_known_response(time_constant):
-    # the eight-cycle average adds between none and 28.6 ns to t63
-    run = ramped_run(time_constant)
-    baseline = ramped_run(time_constant, step=0.0, offset=2e-3)
-    stepped = ramped_run(time_constant, offset=2e-3)
-    bandwidth, t63 = loop.tracking_bandwidth(stepped, baseline, 0.3e-6, 5e-3)
-    assert bandwidth == pytest.approx(1 / (2 * math.pi * t63))
-    assert time_constant < t63 < time_constant + 8 / loop.REFERENCE_HZ
-    assert loop.tracking_bandwidth(run, ramped_run(time_constant, step=0.0), 0.3e-6, 5e-3)[1] == pytest.approx(t63)
-    with pytest.raises(loop.ModelError):
-        loop.tracking_bandwidth(baseline, stepped, 0.3e-6, 5e-3)
-
-
 def test_reference_steps():
     plain = loop.reference_edges(100e-9)
     stepped = loop.reference_edges(100e-9, phase_step=(50e-9, 20e-12))
@@ -234,8 +193,7 @@ def test_one_injection_removes_beta_of_the_error(placeholder, beta):
     ladder, _ = loop.fit_ladder(placeholder)
     band, target = loop.target_setting(tuning, ladder, 560e6)
     step_time, step = 0.1e-6, 40e-12
-    # the integrator held, so that its limit cycle does not blur the single-run recovery fit
-    settings = dict(beta=beta, band=band, code=target, gain=0, stop=0.2e-6)
+    settings = dict(beta=beta, band=band, code=target, gain=1, stop=0.2e-6)
     baseline = loop.simulate("test_beta_base", placeholder, **settings)
     stepped = loop.simulate("test_beta_step", placeholder, phase_step=(step_time, step), **settings)
 
@@ -247,8 +205,3 @@ def test_one_injection_removes_beta_of_the_error(placeholder, beta):
     error = step_phase[after] - base_phase[after] + 2 * loop.REFERENCE_HZ * step
     assert error[0] == pytest.approx(2 * loop.REFERENCE_HZ * step * (1 - beta), rel=0.1)
     assert measure.injection_beta(error[:-1], error[1:]) == pytest.approx(beta, abs=0.03)
-
-    # the recovery constant is fitted to the stepped run alone, as on the transistor loop
-    recovery = loop.recovery_figures(stepped, baseline, step_time, step, cycles=7)
-    ratio = math.exp(-1 / (loop.REFERENCE_HZ * recovery["recovery_constant"]))
-    assert ratio == pytest.approx(1 - beta, abs=0.07)

@@ -396,6 +396,19 @@ def test_short_or_empty_record_fails(time, stop, edges, message):
     assert "run loop" in str(caught.value)
 
 
+def test_fixed_point_of_a_settling_error():
+    final, rho = -9e-12, 0.4
+    errors = final + (-16.8e-12 - final) * rho ** np.arange(7)
+    assert measure.fixed_point(errors) == pytest.approx(final, abs=1e-16)
+    times = np.arange(7) / REFERENCE
+    constant = measure.recovery_time_constant(times, errors, 0.0, final=measure.fixed_point(errors))
+    assert constant == pytest.approx(-1 / (REFERENCE * math.log(rho)), rel=1e-6)
+    with pytest.raises(WaveformError):
+        measure.fixed_point(5e-12 * 1.2 ** np.arange(6))
+    with pytest.raises(WaveformError):
+        measure.fixed_point([1e-12, np.nan, 2e-12, 3e-12])
+
+
 # reference spur
 
 def phase_modulated(reference_freq, ratio, index, periods=24, shape=np.sin, seed=1):
@@ -505,71 +518,18 @@ def test_recovery_time():
     assert measure.recovery_time(times, np.zeros(times.size), step, 2e-12) == 0.0
 
 
-def settling(ratio, first, final, cycles=7):
-    return final + (first - final) * ratio ** np.arange(cycles)
-
-
-@pytest.mark.parametrize("ratio, first, final", [(0.4, -16.8e-12, -9e-12), (0.7, 25e-12, 3e-12), (0.54, -0.7e-12, 5.7e-12)])
-def test_geometric_fit_of_an_exact_decay(ratio, first, final):
-    fitted, settled, amplitude = measure.geometric_fit(settling(ratio, first, final))
-    assert fitted == pytest.approx(ratio, abs=1e-7)
-    assert settled == pytest.approx(final, abs=1e-17)
-    assert amplitude == pytest.approx(first - final, abs=1e-17)
-
-
-def test_recovery_constant_of_a_known_ratio():
-    period = 1 / REFERENCE
-    times = 1.65e-9 + period * np.arange(11)
-    errors = np.concatenate([[90e-12, -70e-12, 40e-12, 33e-12], settling(0.7, -12e-12, 4e-12)])
-    recovery = measure.step_recovery(times, errors, times[4], 7)
-    assert recovery.constant == pytest.approx(-period / math.log(0.7), rel=1e-6)
-    assert recovery.constant == pytest.approx(10.01e-9, rel=1e-3)
-    assert recovery.final == pytest.approx(4e-12, abs=1e-17)
-    assert recovery.cycles == 7
-
-    # cycle times in any order, a constant offset, or the opposite sign give the same constant
-    order = np.random.default_rng(3).permutation(times.size)
-    assert measure.step_recovery(times[order], errors[order], times[4], 7).constant == pytest.approx(recovery.constant)
-    shifted = measure.step_recovery(times, errors + 7e-12, times[4], 7)
-    assert shifted.constant == pytest.approx(recovery.constant, rel=1e-6)
-    assert shifted.final == pytest.approx(11e-12, abs=1e-17)
-    assert measure.step_recovery(times, -errors, times[4], 7).constant == pytest.approx(recovery.constant, rel=1e-6)
-
-    faster = np.concatenate([errors[:4], settling(0.49, -12e-12, 4e-12)])
-    assert measure.step_recovery(times, faster, times[4], 7).constant == pytest.approx(
-        -period / math.log(0.49), rel=1e-6)
-
-
-def test_recovery_constant_uses_only_the_cycles_after_the_step():
-    period = 1 / REFERENCE
-    times = period * np.arange(14)
-    errors = np.concatenate([np.full(4, 50e-12), settling(0.5, -20e-12, 0.0), settling(0.9, -20e-12, 0.0, 3)])
-    recovery = measure.step_recovery(times, errors, times[4] - 1e-12, 7)
-    assert recovery.ratio == pytest.approx(0.5, abs=1e-7)
-
-
-@pytest.mark.parametrize("errors, message", [
-    (settling(1.2, 5e-12, 0.0), "does not decay"),
-    (np.full(7, 3e-12), "does not move"),
-    (np.array([1e-12, np.nan, 2e-12, 3e-12, 1e-12, 0.0, 0.0]), "not finite"),
-    (settling(0.5, 5e-12, 0.0, 5), "fewer than 7"),
-])
-def test_recovery_constant_without_a_decay_fails(errors, message):
-    times = np.arange(errors.size) / REFERENCE
-    with pytest.raises(WaveformError, match=message):
-        measure.step_recovery(times, errors, 0.0, 7)
-
-
-def test_recovery_error_in_either_order():
-    assert measure.recovery_error_pct(12e-9, 10e-9) == pytest.approx(20.0)
-    assert measure.recovery_error_pct(10e-9, 12e-9) == pytest.approx(100 / 6)
-    assert measure.recovery_error_pct(5.84e-9, 10.58e-9) == pytest.approx(44.80, abs=0.01)
-    assert measure.recovery_error_pct(math.inf, 10e-9) == math.inf
-    for model in (0.0, -1e-9, math.inf, math.nan):
-        with pytest.raises(WaveformError):
-            measure.recovery_error_pct(5e-9, model)
+def test_recovery_time_constant():
+    times, errors, step = decay(final=3e-12)
+    expected = -1 / (REFERENCE * math.log(0.7))
+    rng = np.random.default_rng(4)
+    order = rng.permutation(times.size)
+    assert measure.recovery_time_constant(times[order], errors[order], step, final=3e-12) == pytest.approx(
+        expected, rel=1e-9)
+    times, errors, step = decay(ratio=0.5, first=-30e-12)
+    assert measure.recovery_time_constant(times, errors, step) == pytest.approx(
+        -1 / (REFERENCE * math.log(0.5)), rel=1e-9)
     with pytest.raises(WaveformError):
-        measure.recovery_error_pct(math.nan, 10e-9)
+        measure.recovery_time_constant(times, np.zeros(times.size), step)
 
 
 # injection beta

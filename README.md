@@ -4,14 +4,15 @@ Eggwin is an injection-locked clock multiplier for the general clock generator o
 
 ```
 ref_in ─ ref_receiver ─┬─ injector ──────────────┬─ up_n, dn1..dn3 (hold, then pull n0)
-                       │                         └─ mark ─ bbpd ◄─ tspc_div2 ◄─ level_shift ◄─ a32
+                       │                         └─ mark ─ strobe replica ─ bbpd ◄─ tspc_div2 ◄─ level_shift ◄─ a0
                        └─ ref_clk to logic
  bias ─ dac_ladder ─ regulator ─ vreg ─ ring35 (35 ring_stage, tap_buffer a/b on every node)
                                           ├─ a0 a7 a14 a21 a28 ─ combiner_x5 ─ level_shift ─┐
                                           ├─ b0 b5 .. b30 ─ combiner_x7 ─ level_shift ──────┼─ mode_mux ─ out_buffer ─ clk_out (20 fF)
                                           ├─ b0 b5 .. b30 ─ level_shift ─ taps               └─ prescaler ─ mon_clk
                                           └─ a17 ─ level_shift ─ sd_clk
- clkmul_ctrl (SystemVerilog): tracking integrator, sigma-delta on sd_clk, registers
+ clkmul_ctrl (SystemVerilog): sequencer, mode check, band and code search, lock detector, tracking integrator,
+                              sigma-delta on sd_clk, watchdog, monitor, APB registers
 ```
 
 ## Results
