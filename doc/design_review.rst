@@ -24,12 +24,12 @@ Findings of the first review
      - A 64-cycle count of ``ring_clk`` resolves 1.56 %, so calibration can end 1.56 % off, beyond what one injection pulse corrects, and the ``cal_fail`` decision at 0.5 % is set by quantisation.
      - Blocks ``lock_time``, ``lock``
      - The fractional ring phase from ``tap_sampler`` is added at both ends of each window, and each code step waits five ladder-filter time constants.
-     - Open. The calibration is not built yet. Logic bench cases at 0.3, 0.7 and 1.4 % and ``cal_fail`` at 0.4 and 0.6 % will cover it.
+     - Partly. Logic bench on its behavioural core: every cold start at 200 and 280 MHz in both modes calibrates within 0.1 % and locks (7.7 to 13.8 us), a ring that reaches only to within 0.6 % sets ``cal_fail`` from the search with the output never released, and one within 0.4 % is accepted, slips and sets ``cal_fail`` after the lock timeout, since injection holds only about 0.21 % (logic failure notes). No transistor or ngspice model run covers the search yet.
    * - R3
      - A ring that powers up in mode 7 makes ``ring_clk`` near 1.7 GHz, the watchdog trips during the bias wait, ``lor`` freezes the reference domain and the mode check never runs.
      - Blocks ``lock_time``, ``logic_bench``
      - Every ``ring_clk`` and ``sd_clk`` register, the watchdog included, is held in reset until the mode check passes. Before release a watchdog trip restarts the sequencer.
-     - Open. The sequencer and watchdog are not built yet. Logic bench cases in modes 3, 5 and 7 at 200 and 280 MHz will cover it.
+     - Logic bench: the ring preset in modes 3, 5 and 7 at 200 and 280 MHz locks under 20 us with no ``lor``, and a reference lost during the search restarts the sequencer when it returns. Behavioural core only.
    * - R4
      - An injector sized for beta under 0.45 cannot hold n0 against the stage that drives it, so ``ring_hold`` leaves n0 near 0.75 of ``vreg`` and a higher mode survives every restart.
      - Blocks ``lock_time`` from a higher mode
@@ -64,7 +64,7 @@ Findings of the first review
      - A first-order sigma-delta clocked by the reference puts its lowest idle tone at f_ref/16, inside the injection bandwidth and above the ladder pole.
      - Jitter margin, the 3 ps stretch row
      - The sigma-delta runs on ``sd_clk`` from a ring tap, and the ladder step is at most 0.5 % of the ring frequency (7 bits).
-     - Open. The jitter estimate with the sigma-delta input swept over k/16 is not built yet.
+     - Partly. The modulator is now second order with dither, and its largest tone below 25 MHz at a fraction near 1/32 lies 52.4 dB under one ladder step (sigma-delta tone test). The jitter estimate with the input swept over k/16 is not built.
    * - R11
      - The transistor loop holds about 1,460 BSIM-CMG devices, so the 0.6 us that tracking needs takes about an hour a corner. A short run from presets keeps the preset error as correction (0.1 % adds 3.6 ps). A fixed 256-cycle bias wait is shorter than bias and ``vreg`` settling.
      - Blocks ``ref_spur``, ``lock`` in CI, ``lock_time``
@@ -86,12 +86,12 @@ Cases from the second reading
      - A band chosen once at 25 C with the code near one end runs out of range as the die heats. A band covering 400 to 600 MHz cold covers 468 to 600 MHz at 125 C, so a ring locked at 420 MHz on code 0 ends 11 % fast, far beyond what injection corrects.
      - Loses lock in use
      - The band search must choose the band whose code keeps margin for the whole temperature and supply range, and the band overlaps are sized for that margin. Model runs change the temperature after lock in both directions.
-     - Open. The band search is not built yet.
+     - Partly. The band search keeps the band whose mid code lies nearest the target. Logic bench: with the behavioural core's temperature stepped by 1 % after lock in both directions, lock holds and the code follows (41.33 to 38.42 against 38.43 expected). No ngspice model run changes the temperature yet.
    * - S2
      - The calibration count reads pairs of ring cycles, and the taps give the phase only within one ring cycle. With a 280 MHz reference and the ring at 564.4 MHz, 64 reference cycles hold 129 ring cycles, and the count reads 128 in half the start phases, so a 0.78 % error passes as exact.
      - Blocks ``lock``, ``monitor_error`` indirectly
-     - The ``tspc_div2`` state is sampled on the same strobe as the taps, so each window end has a two-cycle phase and the count is resolved.
-     - Open. The calibration is not built yet.
+     - The calibration unwraps the tap phase every reference cycle once the count is within one, so no count at the window's ends needs resolving. The plan's fix, the ``tspc_div2`` state sampled with the taps, is not used.
+     - The sequencer does not combine a count with the window ends. Once the ``ring_clk`` count is within one, it unwraps the tap phase at every reference cycle over the 64-cycle window, which resolves 0.056 % and leaves no count to resolve. Logic bench: every cold start ends within 0.1 % of twice the reference. Behavioural core only.
    * - S3
      - The injector held n0 high until the next reference edge. If the reference stops high, the hold never ends, the ring slows or stops, ``ring_clk`` stops and the watchdog never raises ``lor``.
      - Loses the free-running output on a lost reference
@@ -163,22 +163,22 @@ The first landing was read as a design review, with a whole CI run and short run
      - The regulator's pass device leaks more than the ring draws at 125 C, so ``vreg`` loses its low end hot.
      - Figures untrue, lock at ff hot
      - A pass device with low hot leakage, or a bleed mirrored from an off copy (R13, R19).
-     - Open. Supply bench with the ring's current range at both temperature ends, next part.
+     - Open in this build. A two-fin sink from ``ibias`` at the regulator's gain-stage mirror input was designed, because the mirror chain multiplied the gain stage's 0.1 uA floor into the pass current. At 125 C and 0.1 mA on ``vreg`` it left ``vreg`` 3.1 mV (tt) and 4.4 mV (ff) above ``vctl``, against 282 and 302 mV. It is held back from this build because the transistor loop at tt lost lock with the resized ring (beta 0.719, the detector early in every cycle) (supply failure notes).
    * - L3
      - No device carries source and drain junction geometry, so every frequency is optimistic (a bare ring at ss fell from 550.9 to 451.5 MHz with it).
      - Figures untrue
      - Per-fin junction geometry on every device, derived once from the kit's layout rules.
-     - Open, next part.
+     - Open in this build. Junction geometry on every device, with the ring resized for it and the resized supply chain, met every ring row at every corner and both temperatures in a sign-off run (fmin at most 373.4 MHz, fmax at least 639.1 MHz, overlap at least 15.0 %), and was held back from this build because the transistor loop at tt lost lock with the resized ring (beta 0.719, the detector early in every cycle).
    * - L4
      - The ladder's ends follow ``vdd``, so the lowest frequency at ff stays above 400 MHz, and the steepest ladder step is about 1 %.
      - Misses ``ring_fmin``
      - Ladder ends from a reference that does not follow ``vdd``, resized bands, a step of at most 0.5 %, a band choice with code margin.
-     - Open. ``ring`` bench rows at every corner, next part.
+     - Open in this build. Ladder ends from the bias current and a threshold floor, shorter lower segments and resized bands met ``ring_fmin`` at ff (360.2 and 373.4 MHz) in the same sign-off run, and were held back from this build because the transistor loop at tt lost lock with the resized ring (beta 0.719, the detector early in every cycle). The logic's band search keeps the band whose mid code lies nearest the target, for the most code margin.
    * - L5
      - The injector's band ports were unused and the benches ran strength 0 and gain 1 against the logic's reset of strength 1 and gain 2, which gives 25.5 MHz.
      - Misses ``injection_bw_high`` at the reset setting
      - Windows timed by ``ring_stage`` replicas, beta set by a fixed fin ratio, the strength as a trim, benches at the reset values.
-     - Open, next part. The loop bench still runs strength 0 and gain 1.
+     - Open. A replica-timed injector with a fixed fin ratio and a trim was designed and not adopted (injector failure notes), and the benches still run one finger unit and gain 1.
    * - L6
      - The loop deck stopped with a timestep too small at 7.3 and 25.1 ns. ngspice's default ``chgtol`` never shortened the step, one 5 ps step crossed the whole second strobe, and kickback left Newton without a solution.
      - Blocks ``lock``
@@ -188,12 +188,12 @@ The first landing was read as a design review, with a whole CI run and short run
      - The model bench overwrote only tuning, ladder, pole and beta, so delays and the detector offset stayed placeholders at every corner, and figures were printed when the model had not locked.
      - Figures untrue
      - Every model parameter measured at the corner, placeholders in tests only, and the bench fails when the model does not lock, relock or replay.
-     - Partly. Model runs check that their records reach the stop time. The rest is open, next part.
+     - Open in this build. A model rework that times the receiver and injector delays and the pulse width at the corner and stops when the model does not lock, relock or replay was written and tested, and held back with the resized ring (model failure notes).
    * - L8
      - Model and transistor recovery were measured differently.
      - ``model_agreement`` untrue
      - One definition for both.
-     - Open. The transistor constant is now a decay toward the error's own fixed point, the model's still a stepped run against a baseline, and ``model_agreement`` stays pending.
+     - Open in this build. One definition for both (a fit of e[k] = e_final + A r^k to the seven cycles after the step) gave 5.84 ns on transistors and 10.2 to 10.7 ns in the model on the recorded tt runs, so the gap lies in beta. It was held back with the model rework.
    * - L9
      - A deck that stopped early still wrote its record up to the stop and gave figures.
      - Figures untrue
@@ -203,22 +203,22 @@ The first landing was read as a design review, with a whole CI run and short run
      - Six of nine planted changes passed the whole suite (tracking bandwidth x2, the null's sign, filter pole x2, the power's sign, recovery error x2, ring frequency x2).
      - Tests untrue
      - A known-answer test for each measurement that a row reads.
-     - Partly. The new lock test has known-answer cases (swapped decisions, a wrong-way or doubled code step, 13 or 15 edges, a decision one cycle off). The six planted changes are open, next part.
+     - Open in this build. Known-answer tests that catch each of the six planted changes were written with the held-back model rework.
    * - L11
      - The detector, divider and ring-hold benches print figures that no row holds.
      - A failure passes unseen
      - Rows for them in the project's configuration.
-     - Open, next part.
+     - Open. The detector, divider and ring-hold benches still run on ideal ``vreg`` sources, so no row reads them yet (pending).
    * - L12
      - ``locked`` followed the enable bit.
      - Status untrue
      - A lock detector from a steady ``tap_sampler`` phase, or ``locked`` held at 0 and listed.
-     - Open. The sequencer and its lock detector are the next part.
+     - ``locked`` comes from the lock detector: the tap phase within one state for 128 reference cycles with tracking on. Logic bench (behavioural core): no lock is declared while a ring 1 % or 0.4 % off slips, and lock holds through register writes and a temperature step.
    * - L13
      - The first-order modulator's idle tone at a fraction of 1/32 lies at 12.5 to 17.5 MHz, inside the injection bandwidth.
      - Jitter
      - A modulator whose tones fall where the filter and loop reject them, with a test of the tone.
-     - Open, next part.
+     - The modulator is a second-order MASH 1-1 with one LSB of fixed-seed dither, first order near the ladder's ends. Sigma-delta tone test: at a fraction near 1/32 and a 400 MHz ``sd_clk`` the largest tone below 25 MHz is 52.4 dB under one ladder step, where the first-order modulator gives 12.5 MHz at 24.1 dB and fails the same test.
    * - L14
      - CI took 52 minutes against 30, and the transistor loop at ``chgtol=1e-17`` costs about two CPU minutes a nanosecond.
      - CI time
@@ -228,22 +228,22 @@ The first landing was read as a design review, with a whole CI run and short run
      - Benches stood ideal ``vreg`` sources in for the supply chain, and the ring bench loaded its taps with lumped capacitors.
      - Figures untrue
      - Every figure that a row or the model reads comes from a bench on the real supply chain and loads.
-     - Partly. The loop bench's ring and injection runs are on bias, ladder levels and regulator. The other benches are open, next part.
+     - Partly. The loop bench's ring and injection runs are on bias, ladder levels and regulator. A ring bench on the supply chain with the real slice and shifter inputs on the taps was written for the resized ring and held back with it. The ``mux``, ``combiner``, ``detector``, ``injector`` and ``ring_hold`` benches still use an ideal ``vreg``.
    * - L16
      - No pending row stood for the wire-load study, the crossing runs, the long settling run, the ``locked`` stand-in or the early ``sd_clk`` release.
      - Pending list incomplete
      - Each on the list until built.
-     - Open, next part.
+     - The pending list carries the junction geometry, the supply chain, the wire-load study, the crossing runs, the long settling run, the real-path detector zero, the replica-timed injector, the model's placeholder delays and the detector, divider and ring-hold rows. The ``locked`` stand-in and the early ``sd_clk`` release are gone from the logic.
    * - L17
      - At ss the injector's window misses the edge (beta 0.034 at 200 MHz, -0.201 at 280 MHz).
      - Blocks ``lock`` at ss
      - Windows that follow the ring stage in every band and corner, and the capture range measured.
-     - Open, next part. The ss loop bench stops at its injection fit.
+     - Open. The replica-timed injector pulls at ss (beta 0.332 at 280 MHz and 0.400 at 200 MHz) but reaches 0.490 at ff, and was not adopted (injector failure notes).
    * - L18
      - Four of the 128 ladder operating points fail at ff.
      - Blocks the model at ff
      - One ``.dc`` sweep that converges at every corner.
-     - Open, next part.
+     - Open in this build. On the resized supply chain the ladder alone converged as one sweep at tt, ss and ff, and the ladder and regulator together stopped after a few codes cold.
    * - L19
      - ``locked`` counted edges and bounded the error, which injection alone satisfies for a dozen cycles whatever the tracking loop does.
      - Blocks an honest ``lock``
@@ -273,7 +273,7 @@ Three findings of the review of the first loop were traced to the plan itself (R
      - The plan set the regulator's dropout but not its leakage, and a minimum-length pass device sized for dropout leaks more than the ring draws at 125 C.
      - Blocks ``ring_fmin``, ``lock`` hot
      - The pass device's hot leakage stays well under the ring's least current, or a bleed sinks it.
-     - Partly. The regulator's gain stage sinks one bias branch from its mirror input, so the pass current no longer follows the stage's leakage. Operating points at 125 C with 0.1 mA on ``vreg``: 3.1 mV (tt) and 4.4 mV (ff) above ``vctl``, against 282 and 302 mV before. ``ring`` bench at ff on the supply chain: 377.2 MHz lowest at 125 C. The supply bench's load section at both temperatures is written and not yet run.
+     - Open in this build. The regulator's gain stage sinking one bias branch at its mirror input (L2) fixed the hot floor and was held back with the resized ring.
    * - R14
      - The injector's pulse was timed by delay stages without the band capacitors, so its windows drift from the ring's stage delay by band and corner, and at ss the pull-down missed the edge.
      - Blocks ``lock`` at ss
@@ -302,5 +302,5 @@ Three findings of the review of the first loop were traced to the plan itself (R
    * - R19
      - A resistor bleed sized for the hot leakage adds 0.23 mA at the slow corner, raising the dropout to about 52 mV and leaving the ring near 558 MHz.
      - Blocks ``ring_fmax`` at ss
-     - The plan mirrors the bleed from an off copy of the pass device. The leakage that mattered was the gain stage's, multiplied by the mirror chain, so the design sinks one bias branch at the gain stage's mirror input and puts no bleed on ``vreg``.
-     - Partly. The bleed is a bias-branch sink in the regulator's gain stage, not a resistor on ``vreg``, so it costs no dropout: 33.0 mV at tt and 30.5 mV at ff in scratch operating points. The slow corner's dropout is not yet measured.
+     - The bleed is mirrored from an off copy of the pass device, so it follows the leakage. The leakage found was the gain stage's, multiplied by the mirror chain, and a sink of one bias branch at the gain stage's mirror input removes it with no bleed on ``vreg``.
+     - Open in this build. The sink sits in the gain stage, not on ``vreg``, so it costs no dropout: 33.0 mV at tt and 30.5 mV at ff in operating points of the held-back chain. The slow corner's dropout is not measured.

@@ -58,9 +58,9 @@ above, and at the bottom of the ladder the negative swings were clipped to
 code 0. The mean ladder code for an input of 0x001 was 0.31 rather than 0.03,
 so the ring could not get closer than 0.52 %. Within two steps of either end
 of the ladder the modulator now runs first order without dither, its mean
-follows its input there, and the search accepts the code. Note that the
-acceptance limit of 8 states over the 64-cycle window is 0.446 %, a little
-under the 0.5 % that the calibration is meant to accept (8.96 states).
+follows its input there, and the search accepts the code. The acceptance
+limit was also raised from 8 states over the 64-cycle window (0.446 %) to 9,
+so every code within 0.5 % (8.96 states) is accepted and none beyond 0.56 %.
 
 A ring 0.4 % off at the end of its range cannot lock
 ----------------------------------------------------

@@ -68,26 +68,14 @@ Open: replay of the logic state
 
 The wrapper brings out only the dithered 7-bit ladder code, so the 12-bit code and the ΣΔ state are rebuilt in Python from the recorded decisions and checked against that code at every ``sd_clk`` edge (``replay_match``). The match is 1.0 in the nominal lock run and 0.98 in a run started 1 % fast with the ÷2 started high, where a carry now and then lands one ``sd_clk`` cycle away from the replay. The cause has not been found, so the ΣΔ state preset can be off by that much.
 
-Recovery constant measured two ways
------------------------------------
+Model changes held back
+-----------------------
 
 What failed
-   At tt the transistor loop recovered from the 20 ps reference step with 5.79 ns and the model with 11.25 ns (48.5 %, limit 20 %). The model's constant came from its stepped run less a baseline run, the transistors' from a decay toward a fixed point taken from the same few cycles.
+   A rework of the model bench was written and tested: one recovery constant for the model and the transistors (a least-squares fit of e[k] = e_final + A r^k to the seven cycles after the step, tau = -T_ref / ln r), the ladder as one ``.dc`` sweep of the code and the regulator as one sweep of ``vctl``, the receiver and injector delays and the pulse width timed in the 280 MHz injection run, a bench that stops when the model does not lock, relock or replay, and known-answer tests that catch each of the six planted changes of the review of the first loop. On the recorded tt runs the one definition gave 5.84 ns on transistors against 10.2 to 10.7 ns in the model.
 
 Cause
-   Two definitions. The bang-bang limit cycle biases only the one without a baseline.
+   The sweeps give the preset search another ladder table, so the transistor loop at tt would start from another code, and a code 0.1 % from the last lock had already failed its operating point. The gap in the recovery constants lies in beta: the 280 MHz injection run fits 0.266 over errors from 45 ps down to 1 ps, while the transistor loop decays as a beta of 0.38 to 0.46 would.
 
 Fix
-   Both constants now come from ``measure.step_recovery``, a least-squares fit of e[k] = e_final + A r^k over the seven cycles from the step, with tau = -T_ref / ln r, on each loop's own stepped run. The same tt records give 5.84 ns on transistors and 10.2 to 10.7 ns in the model (by logic build and delays), so about 45 % remains. The gap lies in β. The 280 MHz injection run fits β = 0.266 over errors from 45 ps down to 1 ps, and its last cycles alone give about 0.35, so the injection is stronger near the null than the straight-line fit says. The transistor loop decays faster still, with r = 0.54 after the step and about 0.62 before it, as a β of 0.38 to 0.46 would. The cause of that second part is open. The injection run loads the taps with lumped capacitors where the core has the combiner and detector.
-
-Ladder and regulator swept together stop at a code step
--------------------------------------------------------
-
-What failed
-   One ``.dc`` sweep of the code through the ladder and the regulator together stopped with a timestep too small at code 5 at tt and after code 45 at ff. The ladder alone and the regulator alone both sweep to the end at tt, ss and ff.
-
-Cause
-   A code step moves the ladder's switch tree by a full supply at once, so Newton from the last point fails and every point of the ladder falls back on gmin stepping. With the regulator in the same deck, gmin stepping also fails at some points. Raising ``itl2`` to 400 got through at tt but took 481 CPU s.
-
-Fix
-   The ladder is swept on its own over the code (about 40 CPU s), and the regulator over vctl in 1 mV steps (under 1 CPU s), and vreg is read between its points at each ladder level. A sweep that stops names the last point that it reached. The record of the stopped tt sweep is kept as ``tests/cases/model/ladder_sweep_stopped.txt``.
+   Held back from this build, so that the transistor loop at tt runs from the preset of its last lock. It comes in with the resized ring, once the loop locks there.

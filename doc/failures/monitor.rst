@@ -1,6 +1,8 @@
 Monitor bench failures
 ======================
 
+A monitor deck of the whole core (bias, ladder, regulator, ring, combiners, multiplexer, output buffer with 20 fF and the transistor prescaler) was written for the resized ring and is not in this build. The notes below were met with it.
+
 Run time far over the monitor's allocation
 ------------------------------------------
 

@@ -114,9 +114,13 @@ and reads high. With the load in place, ss at 125 °C still starts with
 ``vreg`` at 0.412 V for a ``vctl`` of 0.380 V (0.387 V at -40 °C), so the
 regulator does not follow ``vctl`` at the bottom of the window when hot.
 
-The ladder ends now come from the bias current and a threshold-referenced
-floor, so the lowest ``vreg`` no longer rises with ``vdd`` (see the supply
-failures).
+This is open. The ladder ends need a reference that does not scale with
+``vdd``, or the lowest band must reach below 400 MHz at 0.42 V.
+
+Resized ring not in this build
+==============================
+
+The notes below were met while the ring was resized for junction geometry on every device and moved onto the resized supply chain. With those circuits the sign-off run's ring bench met every ring row at every corner and both temperatures (fmin 360.2 MHz at ff and -40 C, fmax 639.1 MHz at ss and 125 C, least overlap 15.0 % at ss and 125 C), but the transistor loop at tt lost lock: with the lighter ring node the first injector's beta rose to 0.719, the detector decided early in every cycle and the spur read -24.1 dBc. The build keeps the previous ring, bands and supply chain until the injector and detector are placed for the resized ring, so the sizes that these notes call current are those of the resized ring.
 
 Band plan with junction capacitance
 -----------------------------------

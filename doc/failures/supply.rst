@@ -66,29 +66,27 @@ small on node ``c0`` a few nanoseconds after the 560 MHz toggling began, under
 trap and gear alike and with 2 fF added on the node. A 0.1 ns maximum step
 runs through with trap integration.
 
-Window follows vdd
-------------------
+Window follows vdd (open)
+-------------------------
 
 ``vhi`` and ``vlo`` are taken from a resistor divider on ``vdd``, so the
 window scales with the supply. At ss (0.665 V) the ladder spans 0.380 to
 0.589 V and at ff (0.735 V) 0.420 to 0.651 V, against 0.40 to 0.62 V at tt.
 The top of the window is lost at the corner where the ring is slowest. A
 supply-independent reference with a buffered ladder, or bands sized for the
-lower window at ss, would remove this. The ladder ends now come from the bias
-current and a threshold-referenced floor (see below).
+lower window at ss, would remove this.
 
-Step against the measured ring gain
------------------------------------
+Step against the measured ring gain (open)
+------------------------------------------
 
 The ladder is linear in ``vreg``. The ring now spans about 2.0 from 0.40 V to
 0.62 V, with a gain near 5.2 /V at 0.40 V, so a 1.73 mV step moves it by about
 0.9 % there, above the 0.5 % limit. Even a ladder with equal frequency ratios
 per step would give 0.55 % over a span of 2.0 with 127 steps. Meeting 0.5 %
 needs a span per band under about 1.89 over the window, or an eighth bit.
-The window is now narrower and grows with temperature (see below).
 
-Operating point fails at one code
----------------------------------
+Operating point fails at one code (open)
+----------------------------------------
 
 In the code sweep of the supply testbench the operating point at one code
 (101 at tt, one near 96 at ff) fails gmin and source stepping and returns a
@@ -96,6 +94,11 @@ false solution, which spoils ``step_max_mv`` and ``step_min_mv`` at those
 corners. The same code solves when it is run alone. A fresh circuit for every
 code and a nodeset on ``ibias``, ``vreg`` and ``vctl`` did not cure it. Until
 it is fixed, the step figures of those corners are not valid.
+
+Resized supply chain not in this build
+======================================
+
+The notes below were met on the resized supply chain (a bias-branch sink at the regulator's gain stage, ladder ends from the bias current and a threshold floor, shorter lower ladder segments). The build keeps the previous supply chain for the reason given in the ring failures, so the circuits that these notes call current are those of the resized chain.
 
 Regulator floor from the gain stage when hot
 --------------------------------------------

@@ -17,7 +17,7 @@ ref_in ─ ref_receiver ─┬─ injector ────────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The figures of the `loop`, `model`, `ring` and `mux` benches are those of one whole `signoff run` on a clean clone (SIGNOFF OPEN, 3,878 s on eight cores). The transistor loop locks at the typical corner in the two-run form of the specification: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. At ss and ff the loop and model benches stop before their runs, and those rows stay pending.
+Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The figures of the `loop`, `model`, `ring` and `mux` benches are those of one whole `signoff run` on a clean clone (SIGNOFF OPEN, 3,878 s on eight cores). The transistor loop locks at the typical corner in the two-run form of the specification: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. At ss and ff the loop and model benches stop before their runs, and those rows stay pending. A resized ring with junction geometry on every device and a resized supply chain met every ring row at every corner and both temperatures, but the transistor loop at tt lost lock with it, so this build keeps the ring, supply chain and model of the last lock, and the pending list carries the attempt with its figures.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -43,6 +43,9 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | Injection beta and null at 280 MHz, tt | 0.266, null 131.5 ps after the reference | | `loop` bench injection run |
 | Recovery constant after the step, tt | 5.79 ns on transistors against 11.25 ns in the model (48.5 %) | within 20 % | `loop` bench, open |
 | Transistor loop CPU at tt | 38.4 minutes for the ten cycles, 62.5 for the whole bench | 20 a corner planned | `loop` bench |
+| Logic bench, 37 cases on a behavioural core | 0 failed checks, lock from reset in 7.7 to 13.8 us, `lor` 5.5 to 7.0 reference periods after the last edge | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
+| Outputs unknown after reset | 0 | 0 | `logic` bench, Icarus reset test |
+| Largest sigma-delta tone below 25 MHz, fraction near 1/32, 400 MHz `sd_clk` | 52.4 dB under one ladder step | | sigma-delta tone test (behavioural) |
 
 ## Sign-off
 
@@ -56,6 +59,7 @@ On a fresh machine of this kind (ngspice 45, OpenVAF, Verilator 5, the ASAP7 kit
 |---|---|
 | `make` | builds the logic model, runs the `loop` bench at the typical corner and draws `doc/plots/lock_transient.png` |
 | `make test` | runs the Python tests, the logic testbench and `signoff run` on every configuration in `signoff/` |
+| `make logic-bench` | runs the self-checking logic bench and the Icarus reset test, which `signoff` runs as bench `logic` |
 
 Three longer runs repeat the transistor part of a typical `loop` bench run from the preset that it left, outside CI, about an hour of CPU each: `make loop-states` from both divider start states, `make loop-offset` with the preset 0.1 % fast, and `make loop-tight` at `chgtol=1e-18`, which fails if any cycle's phase error moves by more than 0.5 ps.
 
