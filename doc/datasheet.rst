@@ -244,10 +244,10 @@ Measured figures
      - ``supply`` bench
 
    * - Transistor loop, tt, 280 MHz x14, ten cycles
-     - locked, 14 output edges every cycle, phase error 29.9, 22.4, 18.5, 15.2 ps, then -0.7 ps after a 20 ps reference step, settling at 5.5 ps late
+     - locked, 14 output edges every cycle, phase error 29.9, 22.4, 18.5, 15.2 ps, then -0.7 ps after a 20 ps reference step, settling at 4.8 ps late
      - ``loop`` bench, whole transistor core with the logic co-simulated
    * - Reference spur, tt
-     - -42.6 dBc
+     - -43.9 dBc
      - ``loop`` bench
    * - Power in lock at 3.92 GHz, tt
      - 0.40 mW
@@ -259,7 +259,7 @@ Measured figures
      - beta 0.266, null 131.5 ps after the reference crossing
      - ``loop`` bench injection run, one finger unit
    * - Transistor loop CPU, tt
-     - 38.4 minutes for the ten cycles, 62.5 for the whole bench
+     - 31.5 minutes for the ten cycles, 54.5 for the whole bench
      - ``loop`` bench
 
 Block currents at tt, from the block benches: ring and its supply chain about 0.19 mA from vdd at 560 MHz, combiners and their shifters 19 uW, mode multiplexer and output buffer up to 75 uW at 3.92 GHz, divider 6.8 uA and prescaler 12.6 uA at 4.5 GHz. Power in lock is the transistor loop's, above.
@@ -267,4 +267,4 @@ Block currents at tt, from the block benches: ring and its supply chain about 0.
 Not yet measured
 ----------------
 
-The transistor loop at ss and ff, the agreement of its recovery with the model (5.79 ns on transistors against 11.25 ns in the model at tt, two definitions not yet made one), the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset and the doubled wire-load study are not run or not met. The reasons and the best figures stand in ``signoff/pending``. All loop figures above come from one ``loop`` bench run at tt in a whole sign-off run on a clean clone. In that run the step of the reference moved the ring edge from 15.2 ps late to 0.7 ps early, inside the 5 ps dead band, so the transistor run shows corrections of the late sign only, and the early sign is shown by the injector bench.
+The transistor loop at ss and ff, the agreement of its recovery with the model (4.94 ns on transistors against 11.44 ns in the model at tt, two definitions not yet made one), the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset and the doubled wire-load study are not run or not met. The reasons and the best figures stand in ``signoff/pending``. All loop figures above come from one ``loop`` bench run at tt in a whole sign-off run on a clean clone. In that run the step of the reference moved the ring edge from 15.2 ps late to 0.7 ps early, inside the 5 ps dead band, so the transistor run shows corrections of the late sign only, and the early sign is shown by the injector bench.
