@@ -7,6 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: loop-typical
 
 include mk/logic.mk
+include mk/lock_time.mk
+include mk/crossings.mk
 
 # typical transistor loop and its lock transient
 loop-typical: logic
@@ -30,12 +32,12 @@ loop-offset:
 loop-tight:
 	$(RERUN) --chgtol 1e-18 --compare
 
-unit-test: logic
+unit-test: logic lock-time-bench
 	$(PYTHON) -m pytest tests -q
 
 test: unit-test logic-test signoff
 
-signoff: logic
+signoff: logic lock-time-bench
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done

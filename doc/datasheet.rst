@@ -243,6 +243,13 @@ Measured figures
      - 34.5 mV (ss)
      - ``supply`` bench
 
+   * - Lock from reset, mode check included, tt
+     - 11.8 us at 200 MHz, 8.4 us at 280 MHz, in x10 and x14 alike
+     - ``model`` bench, ``clkmul_ctrl`` in Verilator on the behavioural core set from the tt block runs, strength 0 and gain 1
+   * - Start-up, tt
+     - ``vready`` 87.5 ns after a 100 ns supply ramp, ``vreg`` within 2 mV of 0.520 V from 362 ns
+     - ``model`` bench start-up run of bias, ladder and regulator with the ring's load
+
    * - Transistor loop, tt, 280 MHz x14, ten cycles
      - locked, 14 output edges every cycle, phase error 29.9, 22.4, 18.5, 15.2 ps, then -0.7 ps after a 20 ps reference step, settling at 4.8 ps late
      - ``loop`` bench, whole transistor core with the logic co-simulated
@@ -267,4 +274,4 @@ Block currents at tt, from the block benches: ring and its supply chain about 0.
 Not yet measured
 ----------------
 
-The transistor loop at ss and ff, the agreement of its recovery with the model (4.94 ns on transistors against 11.44 ns in the model at tt, two definitions not yet made one), the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset and the doubled wire-load study are not run or not met. The reasons and the best figures stand in ``signoff/pending``. All loop figures above come from one ``loop`` bench run at tt in a whole sign-off run on a clean clone. In that run the step of the reference moved the ring edge from 15.2 ps late to 0.7 ps early, inside the 5 ps dead band, so the transistor run shows corrections of the late sign only, and the early sign is shown by the injector bench.
+The transistor loop at ss and ff, the agreement of its recovery with the model (4.94 ns on transistors against 11.44 ns in the model at tt, two definitions not yet made one), the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset at ss and ff, and the doubled wire-load study are not run or not met. The reasons and the best figures stand in ``signoff/pending``. All loop figures above come from one ``loop`` bench run at tt in a whole sign-off run on a clean clone. In that run the step of the reference moved the ring edge from 15.2 ps late to 0.7 ps early, inside the 5 ps dead band, so the transistor run shows corrections of the late sign only, and the early sign is shown by the injector bench.

@@ -24,7 +24,7 @@ Findings of the first review
      - A 64-cycle count of ``ring_clk`` resolves 1.56 %, so calibration can end 1.56 % off, beyond what one injection pulse corrects, and the ``cal_fail`` decision at 0.5 % is set by quantisation.
      - Blocks ``lock_time``, ``lock``
      - The fractional ring phase from ``tap_sampler`` is added at both ends of each window, and each code step waits five ladder-filter time constants.
-     - Partly. Logic bench on its behavioural core: every cold start at 200 and 280 MHz in both modes calibrates within 0.1 % and locks (7.7 to 13.8 us), a ring that reaches only to within 0.6 % sets ``cal_fail`` from the search with the output never released, and one within 0.4 % is accepted, slips and sets ``cal_fail`` after the lock timeout, since injection holds only about 0.21 % (logic failure notes). No transistor or ngspice model run covers the search yet.
+     - Partly. Logic bench on its behavioural core: every cold start at 200 and 280 MHz in both modes calibrates within 0.1 % and locks (7.7 to 13.8 us), a ring that reaches only to within 0.6 % sets ``cal_fail`` from the search with the output never released, and one within 0.4 % is accepted, slips and sets ``cal_fail`` after the lock timeout, since injection holds only about 0.21 % (logic failure notes). The model bench at tt runs the same logic from reset on the behavioural core set from that corner's block runs, and locks in 11.8 us at 200 MHz and 8.4 us at 280 MHz. No transistor run covers the search, and ss and ff have no model yet.
    * - R3
      - A ring that powers up in mode 7 makes ``ring_clk`` near 1.7 GHz, the watchdog trips during the bias wait, ``lor`` freezes the reference domain and the mode check never runs.
      - Blocks ``lock_time``, ``logic_bench``
@@ -69,7 +69,7 @@ Findings of the first review
      - The transistor loop holds about 1,460 BSIM-CMG devices, so the 0.6 us that tracking needs takes about an hour a corner. A short run from presets keeps the preset error as correction (0.1 % adds 3.6 ps). A fixed 256-cycle bias wait is shorter than bias and ``vreg`` settling.
      - Blocks ``ref_spur``, ``lock`` in CI, ``lock_time``
      - The ``loop`` bench runs about 30 reference cycles from the presets that the model settled to, within 0.02 %. The sequencer waits for ``vreg_ready``.
-     - Partly. ``loop`` bench at tt: the ten transistor cycles took 2,301 CPU s (38.4 minutes) and the whole bench 62.5 CPU minutes, against 20 a corner planned, and the preset lay 0.002 % from 560 MHz. The run with the preset 0.1 % off (``make loop-offset``) failed its operating point at code 2087, so the spur's move is not measured (loop failure notes).
+     - Partly. ``loop`` bench at tt: the ten transistor cycles took 2,301 CPU s (38.4 minutes) and the whole bench 62.5 CPU minutes, against 20 a corner planned, and the preset lay 0.002 % from 560 MHz. The run with the preset 0.1 % off (``make loop-offset``) failed its operating point at code 2087, so the spur's move is not measured (loop failure notes). The model bench's start-up run at tt shows ``vready`` rising 87.5 ns after the supply ramp starts, with ``vreg`` settled within 2 mV only from 362 ns, because the comparator follows ``vctl`` while the ladder charges. The mode check and the frequency meter's settling wait cover the gap at tt with little margin (supply failure notes). Open.
 
 Cases from the second reading
 -----------------------------

@@ -56,7 +56,7 @@ $(LOGIC_SO): $(LOGIC_WRAP) $(LOGIC_RTL) $(dir $(LOGIC_SO))preset
 # closed-loop bench around the behavioural core, and the reset test
 # The core model checks itself first, since a wrong model makes every figure
 # of the bench meaningless. Only a run that reaches its end prints figures.
-LOGIC_CORE  := tests/logic/core_model.sv tests/logic/reference_source.sv tests/logic/loss_timer.sv
+LOGIC_CORE  := model/core_model.sv tests/logic/reference_source.sv tests/logic/loss_timer.sv
 LOGIC_BENCH := $(LOGIC_BUILD)/bench
 LOGIC_VERILATE := verilator --binary --timing -j 1 -Wno-fatal
 

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import loop, measure, parameters as parameter_file  # noqa: E402
+from model import lock_time, loop, measure, parameters as parameter_file  # noqa: E402
 
 LEVELS = ("ring35", "combiner_x5", "combiner_x7", "prescaler", "clkmul_core")
 TAPS = " ".join([f"a{k}" for k in range(35)] + [f"b{k}" for k in range(35)])
@@ -42,6 +42,12 @@ CORE_PORTS = ("ref_in clk_out band0 band1 c0 c1 c2 c3 c4 c5 c6 inj_en s0 s1 ring
 NULL_GUESS = 125e-12
 BETA_START_ERROR = 30e-12
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence")
+
+# regulator start-up, with the ladder at clkmul_ctrl's reset code (DEFAULT_CODE 12'h800)
+RESET_LADDER_CODE = 64
+STARTUP_RAMP = 100e-9
+STARTUP_STOP = 2e-6
+STARTUP_BAND = 2e-3
 
 # loop bench presets
 RING_TARGET = 560e6
@@ -105,6 +111,8 @@ class StepControl:
 BLOCK_STEP = StepControl(5e-12)
 TRUNCATION_TOLERANCE = 7
 LOOP_STEP = StepControl(5e-12, 1e-17)
+# a 1 ns step stops with a timestep too small at the ladder top while the supply ramps
+STARTUP_STEP = StepControl(1e-10)
 
 
 @dataclass(frozen=True)
@@ -464,6 +472,48 @@ def measure_blocks(corner):
     parameter_file.validate(parameters)
     log(f"block measurements took {cpu_seconds() - started:.0f} CPU s")
     return parameters, injection, levels
+
+
+def vreg_startup(corner, ladder_vreg, code=RESET_LADDER_CODE):
+    """Time from the start of the supply ramp until vready rises for good, with the ladder at ``code``.
+
+    The ring stands as a resistor that draws RING_LOAD at the table's vreg
+    for the code, so its current grows with vreg as the supply comes up.
+    """
+    load = ladder_vreg[code] / RING_LOAD
+    body = "\n".join([
+        f"vsupply vdd 0 pwl(0 0 {STARTUP_RAMP:.4g} {{vdd}})",
+        "xbias vhi vlo ibias vdd 0 bias",
+        # the logic's code flops come up with the supply
+        *(f"vc{bit} c{bit} 0 " + (f"pwl(0 0 {STARTUP_RAMP:.4g} {{vdd}})" if code >> bit & 1 else "0")
+          for bit in range(7)),
+        "xladder c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder",
+        "xregulator vctl ibias vreg vready vdd 0 regulator",
+        f"rring vreg 0 {load:.6g}",
+        "cvready vready 0 {1f*cap_scale}",
+        STARTUP_STEP.lines(STARTUP_STOP) + " uic",
+        ".control", "run", "wrdata waves.txt v(vready) v(vreg) v(vctl)", ".endc",
+    ])
+    waves = transient(corner, "vreg_startup", body, ("vready", "vreg", "vctl"), STARTUP_STOP, STARTUP_STEP,
+                      levels=())
+    ready = ready_time(waves, corner.vdd)
+    final = waves["vreg"][-1]
+    outside = waves["time"][np.abs(waves["vreg"] - final) > STARTUP_BAND]
+    # the comparator follows vctl while the ladder charges, so vready can rise well before vreg settles
+    log(f"vreg start-up at code {code}: vready rises {1e9 * ready:.1f} ns after the supply starts its"
+        f" {1e9 * STARTUP_RAMP:.0f} ns ramp, with vreg at {np.interp(ready, waves['time'], waves['vreg']):.4f} V"
+        f" and vctl at {np.interp(ready, waves['time'], waves['vctl']):.4f} V; vreg stays within"
+        f" {1e3 * STARTUP_BAND:g} mV of its {final:.4f} V at {1e6 * STARTUP_STOP:g} us from"
+        f" {1e9 * (outside[-1] if outside.size else 0.0):.1f} ns")
+    return ready
+
+
+def ready_time(waves, vdd):
+    """Last rise of vready, which must then stay high to the end of the run."""
+    rises = rising(waves, "vready", vdd)
+    if rises.size == 0 or waves["vready"][-1] < vdd / 2:
+        raise BenchError(f"vready did not rise and stay high within {1e6 * waves['time'][-1]:g} us of power-up")
+    return float(rises[-1])
 
 
 # loop bench presets
@@ -835,10 +885,14 @@ def print_figures(figures):
 
 
 def model_bench(corner):
+    # the lock time testbench is built first, so a build that fails stops the bench before the runs
+    bench = lock_time.build()
     parameters, injection, _ = measure_blocks(corner)
     (corner.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
+    locks = model_lock_times(corner, parameters, bench)
     figures = model_figures(corner, parameters)
     return {
+        "lock_time_us": lock_time.worst(locks),
         "injection_bw_min_mhz": figures["injection_bw_min_mhz"],
         "injection_bw_max_mhz": figures["injection_bw_max_mhz"],
         "tracking_bw_mhz": figures["tracking_bw_mhz"],
@@ -847,6 +901,18 @@ def model_bench(corner):
         "preset_error_pct": figures["preset_error_pct"],
         "model_recovery_constant_ns": figures["recovery_constant_ns"],
     }
+
+
+def model_lock_times(corner, parameters, bench):
+    """Lock from reset of clkmul_ctrl on the behavioural core, set from this corner's block runs.
+
+    The runs use the injection strength and integrator gain at which the
+    bench measures beta and tracking.
+    """
+    ready = vreg_startup(corner, parameters["ladder_vreg"])
+    log(f"lock from reset at injection strength {INJECTION_STRENGTH} and integrator gain {TRACKING_GAIN}")
+    return lock_time.lock_times(corner.folder / "lock_time", parameter_file.validate(parameters), ready,
+                                INJECTION_STRENGTH, TRACKING_GAIN, bench)
 
 
 def loop_bench(corner):
@@ -914,7 +980,8 @@ def main(argv=None):
             start_log(corner.folder)
             figures = model_bench(corner) if arguments.bench == "model" else loop_bench(corner)
         figures["bench_cpu_minutes"] = cpu_seconds() / 60
-    except (BenchError, loop.ModelError, measure.WaveformError, parameter_file.ParameterError) as error:
+    except (BenchError, loop.ModelError, measure.WaveformError, parameter_file.ParameterError,
+            lock_time.LockTimeError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     print_figures(figures)

@@ -58,6 +58,53 @@ not converge with it (two codes 16 apart gave the same 559.259 MHz because the
 regulator had not settled within the ring runs). The notes below were met
 while designing it and stand for its next attempt.
 
+First injector on the resized ring
+----------------------------------
+
+The first injector was tried on the resized ring (junction geometry on every
+device, 4 fF node capacitor, resized supply chain) with smaller pull-down
+units and hold devices. Each case ran the ring at band 01 within 0.01 % of
+560 MHz at tt, then injected twelve 280 MHz edges from 30 ps late of the
+guessed null, on the loop bench's step control. Its pull-down window lay
+from 167 to 233 ps after the reference in every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-down unit
+     - Hold
+     - Injected edges after the reference
+     - Fitted beta
+   * - 4 fins
+     - 8 fins
+     - loop bench of the earlier build
+     - 0.719
+   * - 2 fins
+     - 4 fins
+     - 207, 194, 200, 195, then within 197 ± 3 ps
+     - 1.312, the edge is pinned
+   * - 2 fins
+     - 2 fins
+     - 207, 194, 200, then within 199 ± 4 ps
+     - 1.136, the edge is pinned
+   * - 1 fin
+     - 1 to 8 fins
+     - 210, 200, 209, then 3 ps later every cycle, 242 to 245 ps at the end
+     - none, the edge leaves the window
+
+With one fin the pull-down barely moves the edge, and the injector's own
+current on ``vreg`` slows the ring by about 0.08 %, so the edge walks out of
+the window. With two fins the pull-down starts the fall of n0 wherever the
+edge lies in the window, so every edge lands near the same time and the
+injection is deadbeat rather than a partial correction. No unit size between
+the two exists in whole fins at minimum length. The window timing moved with
+the corner as well. On the model bench with 2-fin units and a 4-fin hold the
+200 MHz injection gave beta 0.218 and a null 233 ps after the reference at ss,
+against 0.028 and 116 ps at ff, where the edges drifted through the window.
+The resized ring therefore needs an injector whose pull-down strength and
+window both follow the ring stage (a longer pull-down device or a replica-timed
+window), and it stays out of this build.
+
 Windows lost the edge at the slow corner
 ----------------------------------------
 

@@ -132,6 +132,21 @@ has no figures, and the next step is an operating point that does not hinge
 on a guess, for example a defined state for every dynamic node of the
 detector's dividers.
 
+Preset search on the resized ring
+---------------------------------
+
+On the resized ring and supply chain the loop bench's code search at tt did
+not converge in three runs. Each refinement point started ``vreg`` from the
+shift that the latest point ended with, and since ``vreg`` had not settled
+within the 7 ns ring runs, neighbouring codes landed up to 1 mV apart (codes
+2242 and 2248 gave 559.757 and 561.982 MHz). Starting every code point from
+the band point's shift made the frequency smooth in the code, and each of the
+three runs then found its preset in one refinement (560.028 to 560.046 MHz).
+That change belongs with the resized ring and is not in this build. In two of
+those three runs (codes 2222 and 2369, which differ from the third only in
+the injector's finger sizes) the whole-core operating point then failed
+("Transient solution failed"), so the operating point above is still open.
+
 XSPICE devices halve the loop's step
 ------------------------------------
 

@@ -163,3 +163,20 @@ is open. The supply bench is back to one operating point a code, with a 1 GΩ
 shunt on every node. At ff, -40 °C each point still needs gmin stepping and
 one code returns a false solution (``step_max_mv`` of 599 mV), so the step
 figures at ff are not valid.
+
+Ready flag ahead of the regulated supply (open)
+-----------------------------------------------
+
+The model bench times the start-up of bias, ladder and regulator from a
+100 ns supply ramp, with the ladder at the logic's reset code and a resistor
+drawing the ring's 0.24 mA. With a 1 ns step the run stopped with a timestep
+too small on ``vhi`` during the ramp, so the run now takes 0.1 ns steps. At tt
+``vready`` rose 87.6 ns after the ramp began, while ``vreg`` stayed more than
+2 mV from its final 0.520 V until 362 ns. The ready comparator compares
+``vreg`` with ``vctl``, which is still charging with the ladder, so it trips
+long before the supply has settled. The mode check and the frequency meter's
+75-cycle settling wait (268 ns at 280 MHz, 375 ns at 200 MHz) come before the
+first band reading, and they cover the rest at tt with little margin, but the
+mode check itself samples a ring on an unsettled supply. A comparator against the ladder's settled level, or a longer
+wait, is the fix, and the model bench reports the margin at each corner
+where it runs.

@@ -38,6 +38,13 @@ module core_model #(
   output logic       mon_clk
 );
 
+  // corner settings, from the parameters or from the file named by +core=
+  real tuning [4][128];
+  real ladder_tau;
+  real vreg_delay;
+  real beta_by_strength [4];
+  bit  configured = 1'b0;
+
   // case settings, written by the testbench before power_up
   real frequency_scale   = 1.0;
   real temperature_shift = 0.0;
@@ -73,24 +80,6 @@ module core_model #(
   assign ref_clk = ref_in;
   assign sd_clk  = n0;
 
-  function automatic real band_low(input logic [1:0] select);
-    case (select)
-      2'd0:    return BAND0_LOW;
-      2'd1:    return BAND1_LOW;
-      2'd2:    return BAND2_LOW;
-      default: return BAND3_LOW;
-    endcase
-  endfunction
-
-  function automatic real band_high(input logic [1:0] select);
-    case (select)
-      2'd0:    return BAND0_HIGH;
-      2'd1:    return BAND1_HIGH;
-      2'd2:    return BAND2_HIGH;
-      default: return BAND3_HIGH;
-    endcase
-  endfunction
-
   function automatic real gain_scale();
     real offset;
     offset = search_offset;
@@ -99,9 +88,18 @@ module core_model #(
     return frequency_scale * (1.0 + temperature_shift) * (1.0 + offset);
   endfunction
 
-  // fundamental frequency in Hz for a ladder level in codes
+  // table segment that holds a ladder level
+  function automatic int segment(input real code);
+    int index;
+    index = int'($floor(code));
+    return index < 0 ? 0 : index > 126 ? 126 : index;
+  endfunction
+
+  // fundamental frequency in Hz for a ladder level in codes, between the table's codes
   function automatic real frequency_at(input logic [1:0] select, input real code);
-    return 1.0e6 * gain_scale() * (band_low(select) + (band_high(select) - band_low(select)) * code / 127.0);
+    int k;
+    k = segment(code);
+    return gain_scale() * (tuning[select][k] + (tuning[select][k+1] - tuning[select][k]) * (code - real'(k)));
   endfunction
 
   function automatic real free_frequency();
@@ -110,7 +108,47 @@ module core_model #(
 
   // ladder level at which the ring runs at the given frequency in the present band
   function automatic real code_for(input real frequency);
-    return 127.0 * (frequency / (1.0e6 * gain_scale()) - band_low(band)) / (band_high(band) - band_low(band));
+    real wanted;
+    int  k;
+    wanted = frequency / gain_scale();
+    for (k = 0; k < 126; k++)
+      if (wanted < tuning[band][k+1])
+        break;
+    return real'(k) + (wanted - tuning[band][k]) / (tuning[band][k+1] - tuning[band][k]);
+  endfunction
+
+  // ring cycles over a span in which the ladder filter moves from start toward
+  // target, taken a table segment at a time so that each piece is exact
+  function automatic real ring_cycles(input logic [1:0] select, input real start, input real target, input real span);
+    real total;
+    real left;
+    real level;
+    real boundary;
+    real piece;
+    real area;
+    real slope;
+    int  k;
+    total = 0.0;
+    left  = span;
+    level = start;
+    while (left > 0.0) begin
+      // a falling level that sits on a code takes the segment below it
+      k = segment(level);
+      if (target < level && real'(k) == level && k > 0)
+        k = k - 1;
+      boundary = target >= level ? real'(k + 1) : real'(k);
+      piece = left;
+      if ((target - boundary) * (level - boundary) < 0.0)
+        piece = ladder_tau * $ln((level - target) / (boundary - target));
+      if (piece > left)
+        piece = left;
+      area  = target * piece + (level - target) * ladder_tau * (1.0 - $exp(-piece / ladder_tau));
+      slope = tuning[select][k+1] - tuning[select][k];
+      total = total + (tuning[select][k] - slope * real'(k)) * piece + slope * area;
+      level = piece < left ? boundary : target + (level - target) * $exp(-piece / ladder_tau);
+      left  = left - piece;
+    end
+    return 1.0e-12 * gain_scale() * total;
   endfunction
 
   function automatic real fraction(input real value);
@@ -125,31 +163,22 @@ module core_model #(
   endfunction
 
   function automatic real beta();
-    return BETA * (1.0 + BETA_STEP * (real'(inj_strength) - 1.0));
+    return beta_by_strength[inj_strength];
   endfunction
 
   // phase and ladder filter up to now, with dac_code held since the last call
   task automatic advance();
     real now;
     real span;
-    real decay;
     real code;
-    real code_area;
-    real low;
-    real slope;
     now  = $realtime;
     span = now - last_time;
-    if (span <= 0.0)
+    if (span <= 0.0 || !configured)
       return;
-    code      = real'(dac_code);
-    decay     = $exp(-span / LADDER_TAU);
-    code_area = code * span + (filtered_code - code) * LADDER_TAU * (1.0 - decay);
-    if (!held) begin
-      low   = 1.0e6 * gain_scale() * band_low(band);
-      slope = 1.0e6 * gain_scale() * (band_high(band) - band_low(band)) / 127.0;
-      phase = phase + real'(mode) * 1.0e-12 * (low * span + slope * code_area);
-    end
-    filtered_code = code + (filtered_code - code) * decay;
+    code = real'(dac_code);
+    if (!held)
+      phase = phase + real'(mode) * ring_cycles(band, filtered_code, code, span);
+    filtered_code = code + (filtered_code - code) * $exp(-span / ladder_tau);
     last_time     = now;
   endtask
 
@@ -172,6 +201,68 @@ module core_model #(
     -> power_on;
   endtask
 
+  // settings file
+  // The file holds one setting a line, a name and its values, with the band
+  // tables in Hz a ladder code, and every setting exactly once.
+  task automatic load(input string path);
+    int    file;
+    int    count;
+    int    seen [string];
+    string name;
+    real   values [128];
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "core parameters: cannot open %s", path);
+    while ($fscanf(file, "%s", name) == 1) begin
+      case (name)
+        "ladder_tau_ps", "vreg_delay_ps": count = 1;
+        "beta":                           count = 4;
+        "band0", "band1", "band2", "band3": count = 128;
+        default: $fatal(1, "core parameters: unknown setting %s in %s", name, path);
+      endcase
+      if (seen.exists(name))
+        $fatal(1, "core parameters: %s given twice in %s", name, path);
+      seen[name] = 1;
+      for (int i = 0; i < count; i++)
+        if ($fscanf(file, "%f", values[i]) != 1)
+          $fatal(1, "core parameters: %s holds %0d values, not %0d, in %s", name, i, count, path);
+      case (name)
+        "ladder_tau_ps": ladder_tau = values[0];
+        "vreg_delay_ps": vreg_delay = values[0];
+        "beta":          for (int i = 0; i < 4; i++) beta_by_strength[i] = values[i];
+        default:         for (int i = 0; i < 128; i++) tuning[name.substr(4, 4).atoi()][i] = values[i];
+      endcase
+    end
+    $fclose(file);
+    if (seen.num() != 7)
+      $fatal(1, "core parameters: %0d of the 7 settings in %s", seen.num(), path);
+    if (ladder_tau <= 0.0 || vreg_delay < 0.0)
+      $fatal(1, "core parameters: ladder_tau_ps %g and vreg_delay_ps %g in %s", ladder_tau, vreg_delay, path);
+    foreach (beta_by_strength[i])
+      if (beta_by_strength[i] <= 0.0 || beta_by_strength[i] >= 1.0)
+        $fatal(1, "core parameters: beta %g at strength %0d in %s", beta_by_strength[i], i, path);
+    foreach (tuning[b, k])
+      if (tuning[b][k] <= 0.0)
+        $fatal(1, "core parameters: band%0d at code %0d runs at %g Hz in %s", b, k, tuning[b][k], path);
+  endtask
+
+  initial begin
+    string path;
+    for (int k = 0; k < 128; k++) begin
+      tuning[0][k] = 1.0e6 * (BAND0_LOW + (BAND0_HIGH - BAND0_LOW) * real'(k) / 127.0);
+      tuning[1][k] = 1.0e6 * (BAND1_LOW + (BAND1_HIGH - BAND1_LOW) * real'(k) / 127.0);
+      tuning[2][k] = 1.0e6 * (BAND2_LOW + (BAND2_HIGH - BAND2_LOW) * real'(k) / 127.0);
+      tuning[3][k] = 1.0e6 * (BAND3_LOW + (BAND3_HIGH - BAND3_LOW) * real'(k) / 127.0);
+    end
+    ladder_tau = LADDER_TAU;
+    vreg_delay = VREG_DELAY;
+    for (int i = 0; i < 4; i++)
+      beta_by_strength[i] = BETA * (1.0 + BETA_STEP * (real'(i) - 1.0));
+    if ($value$plusargs("core=%s", path))
+      load(path);
+    configured = 1'b1;
+  end
+
   initial begin
     n0           = 1'b0;
     ring_clk     = 1'b0;
@@ -192,7 +283,7 @@ module core_model #(
   always begin
     @(power_on);
     vreg_ready = 1'b0;
-    #(VREG_DELAY);
+    #(vreg_delay);
     vreg_ready = 1'b1;
   end
 
@@ -205,6 +296,7 @@ module core_model #(
     real target;
     bit  level;
 
+    wait (configured);
     advance();
 
     if (ring_hold) begin

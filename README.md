@@ -32,6 +32,8 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | Injection beta at 200 and 280 MHz, one unit, tt | 0.359 and 0.262, null 139 and 132 ps after the reference | 0.268 to 0.357 | `model` bench block measurement |
 | Injection bandwidth, tt | 13.7 to 14.4 MHz | 10 to 20 MHz | `model` bench (model fitted at tt) |
 | Tracking bandwidth, tt | 0.23 MHz | under 2 MHz | `model` bench (model fitted at tt) |
+| Lock from reset, mode check included, tt | 11.8 us at 200 MHz, 8.4 us at 280 MHz, the same in x10 and x14 | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the tt block runs, injection strength 0 and gain 1 |
+| Start-up of bias, ladder and regulator, tt | `vready` 87.5 ns after a 100 ns supply ramp, `vreg` within 2 mV of 0.520 V from 362 ns | | `model` bench start-up run, transistors |
 | Model preset at tt | band 01, code 2093, 0.015 % from 560 MHz | within 0.02 % | `model` bench (model fitted at tt, default step control) |
 | vreg over the ladder codes, tt | 0.405 to 0.624 V, 1.71 to 1.81 mV a step | | `supply` bench |
 | Ladder filter pole, tt | 3.03 MHz | 2 to 5 MHz | `model` bench block measurement |
