@@ -266,10 +266,79 @@ Measured figures
      - beta 0.266, null 131.5 ps after the reference crossing
      - ``loop`` bench injection run, one finger unit
    * - Transistor loop CPU, tt
-     - 31.5 minutes for the ten cycles, 54.5 for the whole bench
+     - 46.6 minutes for the ten cycles, 76.1 for the whole bench, on a machine shared with runs outside CI
      - ``loop`` bench
 
 Block currents at tt, from the block benches: ring and its supply chain about 0.19 mA from vdd at 560 MHz, combiners and their shifters 19 uW, mode multiplexer and output buffer up to 75 uW at 3.92 GHz, divider 6.8 uA and prescaler 12.6 uA at 4.5 GHz. Power in lock is the transistor loop's, above.
+
+Crossing corners
+----------------
+
+``make crossings`` runs the shortest bench of each block once, outside CI, at
+the crossings of the specification's ranges that no corner holds. Slow and cold
+is ss at -40 C, and fast and hot at low supply is ff at 125 C and 0.665 V. The
+two passive crossings use ss transistors at 0.665 V and 125 C with resistors
+0.8 and capacitors 0.9 of nominal, and ff transistors at 0.735 V and -40 C with
+resistors 1.2 and capacitors 1.1. The injector bench, at about 29 CPU minutes a
+run, ran at fast and hot only. The whole run took 6,928 CPU s, and every figure
+below comes from it (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow, cold
+     - Fast, hot, low supply
+     - ss, fast passives
+     - ff, slow passives
+   * - ``ring_fmin`` (at most 400 MHz)
+     - 171.8 MHz
+     - 404.0 MHz, fails
+     - 258.0 MHz
+     - 355.6 MHz
+   * - ``ring_fmax`` (at least 560 MHz)
+     - 672.4 MHz
+     - 939.8 MHz
+     - 650.8 MHz
+     - 1104.2 MHz
+   * - ``band_overlap`` (at least 5 %)
+     - 102.7 %
+     - 38.2 %
+     - 41.4 %
+     - 72.9 %
+   * - ``mux_phase`` (at least 40 %)
+     - 47.7 %
+     - 48.1 %
+     - 46.6 %
+     - 43.8 %
+   * - Divider and prescaler
+     - divide
+     - divide
+     - divide
+     - divide
+   * - Detector sign errors
+     - 0
+     - 0
+     - 2, fails
+     - 0
+   * - Detector strobe over the trim
+     - 177 to 197 ps
+     - 132 to 152 ps
+     - never rises
+     - 119 to 134 ps
+
+At ss with fast passives the detector stops working: its strobe never rises
+at any trim setting, its current falls to 0.76 uA from 6 to 8 uA elsewhere, and
+``early`` stays high up to 20 ps late. At fast, hot and low supply the lowest
+band reaches down only to 404.0 MHz, as at the ff corner itself (445.5 MHz at 125 C). Both cases are
+listed in ``signoff/pending``, and neither block has been mended. At fast, hot
+and low supply the injector gave beta 0.341, 0.445, 0.518 and 0.568 at 280 MHz
+for one to four units (null 110 to 120 ps after the reference), and 0.192 to
+0.651 at 200 MHz. Runs made to time the benches at slow and cold gave two more
+failures. The injector's four-unit run stopped with a timestep too small on
+``vreg``, after beta 0.252, 0.426 and 0.544 for one to three units, and the
+real-path detector deck stopped before its third n0 edge, since its stop time
+is too short for a slow, cold ring.
 
 Not yet measured
 ----------------

@@ -17,7 +17,7 @@ ref_in ─ ref_receiver ─┬─ injector ────────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The figures of the `loop`, `model`, `ring` and `mux` benches are those of one whole `signoff run` on a clean clone (SIGNOFF OPEN, 3,379 s for the whole `.ci/run` on eight cores). The transistor loop locks at the typical corner in the two-run form of the specification: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. At ss and ff the loop and model benches stop before their runs, and those rows stay pending. A resized ring with junction geometry on every device and a resized supply chain met every ring row at every corner and both temperatures, but the transistor loop at tt lost lock with it, so this build keeps the ring, supply chain and model of the last lock, and the pending list carries the attempt with its figures.
+Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The figures of the `loop`, `model`, `ring` and `mux` benches are those of one whole `signoff run` on a clean clone (SIGNOFF OPEN, 4,596 s for the whole `.ci/run` on eight cores shared with runs outside CI). The transistor loop locks at the typical corner in the two-run form of the specification: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. At ss and ff the loop and model benches stop before their runs, and those rows stay pending. A resized ring with junction geometry on every device and a resized supply chain met every ring row at every corner and both temperatures, but the transistor loop at tt lost lock with it, so this build keeps the ring, supply chain and model of the last lock, and the pending list carries the attempt with its figures.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | Preset for the transistor loop, tt | band 01, code 2081, 560.012 MHz | within 0.02 % | `loop` bench ring runs at the loop's step control |
 | Injection beta and null at 280 MHz, tt | 0.266, null 131.5 ps after the reference | | `loop` bench injection run |
 | Recovery constant after the step, tt | 4.94 ns on transistors against 11.44 ns in the model (56.8 %) | within 20 % | `loop` bench, open |
-| Transistor loop CPU at tt | 31.5 minutes for the ten cycles, 54.5 for the whole bench | 20 a corner planned | `loop` bench |
+| Transistor loop CPU at tt | 46.6 minutes for the ten cycles, 76.1 for the whole bench, on a machine shared with runs outside CI | 20 a corner planned | `loop` bench |
 | Logic bench, 37 cases on a behavioural core | 0 failed checks, lock from reset in 7.7 to 13.8 us, `lor` 5.5 to 7.0 reference periods after the last edge | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
 | Outputs unknown after reset | 0 | 0 | `logic` bench, Icarus reset test |
 | Largest sigma-delta tone below 25 MHz, fraction near 1/32, 400 MHz `sd_clk` | 52.4 dB under one ladder step | | sigma-delta tone test (behavioural) |
@@ -65,7 +65,7 @@ On a fresh machine of this kind (ngspice 45, OpenVAF, Verilator 5, the ASAP7 kit
 
 Three longer runs repeat the transistor part of a typical `loop` bench run from the preset that it left, outside CI, about an hour of CPU each: `make loop-states` from both divider start states, `make loop-offset` with the preset 0.1 % fast, and `make loop-tight` at `chgtol=1e-18`, which fails if any cycle's phase error moves by more than 0.5 ps.
 
-`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. The whole `.ci/run` took 56 minutes on eight cores in the clean-clone run above, over the 30 minutes aimed at. By their run folders, the benches took: `loop` 39 minutes at tt (31.5 CPU minutes of it the ten transistor cycles), 9 at ss and 2 at ff, where it stops early; `model` 29 at tt and ss and 1 at ff; `ring` 8 to 11 at each of its six corner and temperature pairs; `mux` 3 at each; `logic` 2; the logic fault 79 s. The `loop` bench at tt sets the length, and it starts only once the ring runs have freed their places. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
+`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. The whole `.ci/run` took 77 minutes on eight cores in the clean-clone run above, over the 30 minutes aimed at, while `make crossings` and a monitor bench attempt shared the machine for its first hour. By their run folders, the benches took: `loop` 56 minutes at tt (46.6 CPU minutes of it the ten transistor cycles), 11 at ss and 2 at ff, where it stops early; `model` 39 at tt, 37 at ss and 1 at ff; `ring` 11 to 14 at each of its six corner and temperature pairs; `mux` 3 to 4 at each; `logic` 2; the logic fault 99 s. The `loop` bench at tt sets the length, and it starts only once the ring runs have freed their places. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, in about 1.9 CPU hours. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
 
 ## Layout
 
