@@ -1,7 +1,26 @@
 Monitor bench failures
 ======================
 
-A monitor deck of the whole core (bias, ladder, regulator, ring, combiners, multiplexer, output buffer with 20 fF and the transistor prescaler) was written for the resized ring and is not in this build. The notes below were met with it.
+Two monitor benches were written for the resized ring, and neither is in this build. The first section covers the lighter one, and the notes after it were met with the first, a deck of the whole core (bias, ladder, regulator, ring, combiners, multiplexer, output buffer with 20 fF and the transistor prescaler).
+
+Lighter bench on the resized ring
+---------------------------------
+
+A second monitor bench runs the supply chain, the ring with its tap loads,
+both combiners, the shifters, ``mode_mux``, ``out_buffer`` into 20 fF, the
+prescaler and the ``ring_clk`` divider, one run a band with x10 and then x14.
+It counts both edges of ``mon_clk`` and ``ring_clk`` over four ring cycles in
+each mode and replays those trains through ``monitor`` and ``gray_count`` in
+Icarus for the 256-cycle reading. Its operating point is built in three runs
+(supply chain and ring with n0 held, 0.3 ns of the whole path, then the
+count), since the whole path's own operating point did not converge. On the
+resized ring it read 0.3125 % at ss, and 100.2 % at tt and ff. In band 00 at
+its lowest code (``vreg`` 0.407 V at tt, and 690.6 MHz at ff) the x7 combiner
+stops after about 1.2 ns, because its slice windows of about 58 ps pull the
+shared node only to 0.25 V, so ``mode_mux`` never enables x7 and ``clk_out``
+stays low in x14. Every other band and mode counted exactly. The bench took
+18 to 23 CPU minutes a corner against about 6, and it waits with the resized
+ring, since its codes were chosen for that ring.
 
 Run time far over the monitor's allocation
 ------------------------------------------
