@@ -50,15 +50,16 @@ module clkmul_ctrl #(
 );
 
   localparam logic [28:0] RESET_CONFIG = {4'd2, 1'b0, 2'd1, 3'd4, DEFAULT_BAND, DEFAULT_CODE, 5'd0};
-  localparam logic [41:0] RESET_REPORT = {DEFAULT_BAND, DEFAULT_CODE, 8'd0, 20'd0};
+  localparam logic [40:0] RESET_REPORT = {DEFAULT_BAND, DEFAULT_CODE, 7'd0, 20'd0};
 
   logic [4:0]  ctrl;
   logic [13:0] override;
   logic [9:0]  trim;
   logic [28:0] config_ref;
-  logic [41:0] report_pclk;
+  logic [40:0] report_pclk;
   logic [8:0]  status_pclk;
   logic        lor_pclk;
+  logic        locked_pclk;
 
   logic        ref_rst_n;
   logic        fast_rst_n;
@@ -111,6 +112,7 @@ module clkmul_ctrl #(
   logic        trip;
   logic        lor_ref;
   logic        lock_ref;
+  logic [1:0]  lock_ring;
 
   // registers
   apb_registers #(
@@ -130,12 +132,12 @@ module clkmul_ctrl #(
     .override (override),
     .trim     (trim),
     .status   (status_pclk),
-    .codes    (report_pclk[41:28]),
+    .codes    (report_pclk[40:27]),
     .mon_out  ({6'd0, report_pclk[19:10]}),
     .mon_ring ({6'd0, report_pclk[9:0]})
   );
 
-  assign status_pclk = {report_pclk[27:21], lor_pclk, report_pclk[20] && !lor_pclk};
+  assign status_pclk = {report_pclk[26:20], lor_pclk, locked_pclk && !lor_pclk};
 
   // resets
   // the ring_clk and sd_clk domains wait for the first passing mode check,
@@ -162,12 +164,12 @@ module clkmul_ctrl #(
   );
 
   toggle_handshake #(
-    .WIDTH      (42),
+    .WIDTH      (41),
     .RESET_DATA (RESET_REPORT)
   ) report_crossing (
     .src_clk   (ref_clk),
     .src_rst_n (ref_rst_n),
-    .src_data  ({band, code, step, monitor_error, cal_fail, mode_error, lock_ref, last_out, last_ring}),
+    .src_data  ({band, code, step, monitor_error, cal_fail, mode_error, last_out, last_ring}),
     .dst_clk   (pclk),
     .dst_rst_n (presetn),
     .dst_data  (report_pclk)
@@ -175,6 +177,7 @@ module clkmul_ctrl #(
 
   // lor comes from the ring_clk domain, which keeps running when the reference stops
   bit_sync lor_status  (.clk(pclk),    .rst_n(presetn),   .d(lor),       .q(lor_pclk));
+  bit_sync lock_status (.clk(pclk),    .rst_n(presetn),   .d(locked),    .q(locked_pclk));
   bit_sync lor_crossing (.clk(ref_clk), .rst_n(ref_rst_n), .d(lor),       .q(lor_ref));
   bit_sync trip_crossing (.clk(ref_clk), .rst_n(ref_rst_n), .d(trip_ring), .q(trip_ref));
   bit_sync vreg_crossing (.clk(ref_clk), .rst_n(ref_rst_n), .d(vreg_ready), .q(vreg_ok));
@@ -189,6 +192,19 @@ module clkmul_ctrl #(
     .dst_clk   (sd_clk),
     .dst_rst_n (sd_rst_n),
     .dst_data  (code_sd)
+  );
+
+  // the lock with the trip toggle it has seen, crossed as one word
+  toggle_handshake #(
+    .WIDTH      (2),
+    .RESET_DATA (2'b00)
+  ) lock_crossing (
+    .src_clk   (ref_clk),
+    .src_rst_n (ref_rst_n),
+    .src_data  ({trip_seen, lock_ref}),
+    .dst_clk   (ring_clk),
+    .dst_rst_n (ring_rst_n),
+    .dst_data  (lock_ring)
   );
 
   gray_count #(.WIDTH(10)) ring_counter (
@@ -223,17 +239,20 @@ module clkmul_ctrl #(
   // tap phase
   tap_phase phase (.taps(taps), .thermometer(thermometer), .state(tap_state));
 
-  // loss of reference
+  // loss of reference, and locked in the domain that outlives the reference
   watchdog #(
     .LIMIT (WATCHDOG_LIMIT)
   ) reference_watchdog (
-    .ref_clk    (ref_clk),
-    .ref_rst_n  (ref_rst_n),
-    .released   (released),
-    .ring_clk   (ring_clk),
-    .ring_rst_n (ring_rst_n),
-    .lor        (lor),
-    .trip       (trip_ring)
+    .ref_clk        (ref_clk),
+    .ref_rst_n      (ref_rst_n),
+    .released       (released),
+    .ring_clk       (ring_clk),
+    .ring_rst_n     (ring_rst_n),
+    .qualified      (lock_ring[0]),
+    .qualified_trip (lock_ring[1]),
+    .lor            (lor),
+    .trip           (trip_ring),
+    .locked         (locked)
   );
 
   // trips count only once the ring_clk domain has left its reset, since the
@@ -331,10 +350,6 @@ module clkmul_ctrl #(
     .state       (tap_state),
     .locked      (lock_ref)
   );
-
-  // the reference domain stops with the reference, so lor clears locked
-  // from the ring_clk side
-  assign locked = lock_ref && !lor;
 
   monitor output_monitor (
     .clk        (ref_clk),

@@ -8,8 +8,11 @@ module watchdog #(
 
   input  logic ring_clk,
   input  logic ring_rst_n,
+  input  logic qualified,
+  input  logic qualified_trip,
   output logic lor,
-  output logic trip
+  output logic trip,
+  output logic locked
 );
 
   localparam logic [2:0] LAST        = 3'(LIMIT);
@@ -57,6 +60,7 @@ module watchdog #(
       quiet   <= 3'd0;
       lor     <= 1'b0;
       trip    <= 1'b0;
+      locked  <= 1'b0;
     end else begin
       meta    <= ref_count[1];
       synced  <= meta;
@@ -66,6 +70,11 @@ module watchdog #(
       lor     <= next_quiet == last;
       if (next_quiet == last && !lor)
         trip <= ~trip;
+
+      // locked falls on the edge that raises lor. A lock counts only once the
+      // reference domain's copy of the trip toggle has caught up, because the
+      // lock detector drops its lock on the edge that takes in a trip.
+      locked  <= qualified && qualified_trip == trip && next_quiet != last;
     end
 
 endmodule

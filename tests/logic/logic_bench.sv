@@ -31,6 +31,7 @@ module logic_bench;
   localparam int STOP_HIGH = 1;
   localparam int STOP_LOW  = 2;
   localparam int RUNT      = 3;
+  localparam int GAP       = 4;
 
   logic        pclk = 1'b0;
   logic        presetn = 1'b0;
@@ -95,6 +96,8 @@ module logic_bench;
   int  lock_drops;
   int  releases;
   int  mon_edges;
+  int  lock_rises;
+  int  lor_overlaps;
   real history [128];
   int  history_count;
   real unwrapped;
@@ -104,6 +107,20 @@ module logic_bench;
   always @(negedge locked) lock_drops++;
   always @(posedge mon_clk) mon_edges++;
   always @(mux_sel) if (mux_sel != 2'b00) releases++;
+  always @(posedge locked) lock_rises++;
+
+  // locked must never be high with lor, checked once both have settled
+  always @(posedge lor) begin
+    #1;
+    if (locked)
+      lor_overlaps++;
+  end
+
+  always @(posedge locked) begin
+    #1;
+    if (lor)
+      lor_overlaps++;
+  end
 
   // while locked, the ring's true phase must not move by half a ring cycle
   // over the last 128 reference cycles, and the ring must be in its fundamental
@@ -249,6 +266,8 @@ module logic_bench;
     higher_mode_locks = 0;
     lor_rises         = 0;
     lock_drops        = 0;
+    lock_rises        = 0;
+    lor_overlaps      = 0;
     releases          = 0;
     history_count     = 0;
     unwrapped         = 0.0;
@@ -445,6 +464,76 @@ module logic_bench;
     check_steady(1'b1);
   endtask
 
+  // The reference misses a few edges and comes back on its period grid. The
+  // loop counts as not locked from the first missing edge until LOCK_CYCLES
+  // edges after the return, the earliest that a qualification made only of
+  // edges after the gap can end. A gap too short to raise lor may leave locked
+  // high throughout, but in that span locked must never rise. A lor that rises
+  // within the gap counts toward the loss delay, and from eight missing edges
+  // on it must.
+  task automatic reference_gap(input int missing, input bit moving, input bit divider);
+    real   lock_us;
+    real   last_edge;
+    real   returned;
+    real   periods;
+    real   relock_us;
+    int    rises;
+    int    drops;
+    int    flags;
+    string toggle;
+    defaults();
+    core.divider_start = divider;
+    toggle = moving ? "moving" : "still";
+    start($sformatf("gap_%0d_toggle_%s_divider_%0d", missing, toggle, divider), 250.0, 1'b1);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0, $sformatf("lock ahead of the gap %0.3f us", lock_us));
+    wait_us(0.5);
+
+    // the first missing edge would have moved the watchdog's toggle, or not
+    @(posedge ref_clk);
+    #1;
+    if (dut.reference_watchdog.ref_count[0] != moving) begin
+      @(posedge ref_clk);
+      #1;
+    end
+    rises     = lock_rises;
+    drops     = lock_drops;
+    flags     = lor_rises;
+    last_edge = source.last_rise;
+    source.missing = missing;
+    source.request = GAP;
+    wait (source.request == RUN);
+    returned = $realtime;
+    periods  = lor_rises > flags && timer.flag_rise < returned ? (timer.flag_rise - last_edge) / source.period : -1.0;
+    if (periods > worst_lor)
+      worst_lor = periods;
+    if (missing >= 8 && periods < 0.0)
+      lor_missed = 1'b1;
+    if (missing >= 8 || periods >= 0.0)
+      check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+
+    #(real'(dut.LOCK_CYCLES) * source.period);
+    rises = lock_rises - rises;
+    drops = lock_drops - drops;
+    flags = lor_rises - flags;
+    check(rises == 0, $sformatf("locked never rose before requalification (lor rose %0d, locked fell %0d and rose %0d times)",
+                                flags, drops, rises));
+    check(lor_overlaps == 0, $sformatf("locked never high with lor (%0d times)", lor_overlaps));
+
+    relock_us = -1.0;
+    while ($realtime - returned < 5.0 * US) begin
+      if (!lor && locked) begin
+        relock_us = ($realtime - returned) / US;
+        break;
+      end
+      #1000;
+    end
+    check(relock_us >= 0.0, $sformatf("lor clear and locked %0.3f us after the return", relock_us));
+    check(ring_error() < 0.001 && ring_error() > -0.001,
+          $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
+    check_steady(1'b1);
+  endtask
+
   // a loss or a supply dip during the search restarts it, and lock still follows
   task automatic interrupted_search(input bit supply);
     real lock_us;
@@ -620,6 +709,11 @@ module logic_bench;
     lost_reference(STOP_HIGH);
     lost_reference(STOP_LOW);
     lost_reference(RUNT);
+
+    for (int divider = 0; divider < 2; divider++)
+      for (int moving = 0; moving < 2; moving++)
+        for (int missing = 1; missing <= 9; missing++)
+          reference_gap(missing, 1'(moving), 1'(divider));
 
     interrupted_search(1'b0);
     interrupted_search(1'b1);

@@ -8,10 +8,12 @@ module reference_source (
   localparam int STOP_HIGH = 1;
   localparam int STOP_LOW  = 2;
   localparam int RUNT      = 3;
+  localparam int GAP       = 4;
 
   real period     = 4000.0;
   real runt_width = 30.0;
   real step       = 0.0;
+  int  missing     = 0;
   int  request    = STOP_LOW;
   real last_rise  = 0.0;
   int  rises      = 0;
@@ -48,6 +50,12 @@ module reference_source (
         #(runt_width);
         clock   = 1'b0;
         request = STOP_LOW;
+      end
+
+      // the missing edges keep the period grid, so the reference returns in phase
+      GAP: begin
+        #(real'(missing) * period);
+        request = RUN;
       end
 
       default: wait (request != STOP_LOW);
