@@ -128,7 +128,7 @@ Each frequency reading counts ``ring_clk`` through a Gray-coded crossing and, on
 Flags
 ~~~~~
 
-``locked`` is declared when the tap phase stays within one state for 128 consecutive reference cycles with tracking on, and drops when the phase moves more than two states, on ``lor`` or when tracking stops. ``lor`` comes from the watchdog on ``ring_clk``, which counts ring cycles since the last reference edge it has seen. It rises within eight reference periods of a reference that stops high, stops low or ends in a runt. The band, code and integrator then stay frozen and the output keeps running from the free ring. When the reference returns, ``lor`` falls and the lock detector declares lock again. Over every 256 reference cycles the monitor counts ``mon_clk`` and ``ring_clk`` and sets ``monitor_error`` when the output count differs from 320 (x10) or 448 (x14) by more than one.
+The lock detector declares lock when the tap phase stays within one state for 128 consecutive reference cycles with tracking on. It drops the lock when the phase moves more than two states, when tracking stops or when it learns of a loss of reference. ``locked`` is a ``ring_clk`` register, because that domain keeps running when the reference stops, and it follows the detector a few reference periods later through a toggle handshake. ``lor`` comes from the watchdog on ``ring_clk``, which counts ring cycles since the last reference edge it has seen. It rises within eight reference periods of a reference that stops high, stops low or ends in a runt, and ``locked`` falls on the same ``ring_clk`` edge. The band, code and integrator then stay frozen and the output keeps running from the free ring. When the reference returns, ``lor`` falls, but ``locked`` stays low until the detector has qualified a new lock over 128 cycles counted after it learned of the loss. In the logic bench a gap of one or two reference edges raised no ``lor`` and left ``locked`` high, and a gap of three to nine edges held ``locked`` low until that new lock (behavioural core). ``STATUS.locked`` is ``locked`` synchronised to ``pclk``. Over every 256 reference cycles the monitor counts ``mon_clk`` and ``ring_clk`` and sets ``monitor_error`` when the output count differs from 320 (x10) or 448 (x14) by more than one.
 
 Registers
 ~~~~~~~~~

@@ -115,3 +115,27 @@ sequencer still released the output after a fixed tracking time. The output
 then ran unlocked with ``monitor_error`` set. The sequencer now releases only
 after the lock detector has seen a steady tap phase, and sets ``cal_fail``
 when no lock comes within ``LOCK_TIMEOUT`` reference cycles.
+
+Lock reported again after a short gap in the reference
+------------------------------------------------------
+
+``locked`` was first made as ``lock_ref && !lor``, an AND of the lock
+detector's output in the ``ref_clk`` domain and the watchdog flag in the
+``ring_clk`` domain. After a gap of three to five reference edges, ``lor``
+rose once the reference was already back and fell on the first toggle that
+the ring domain saw. The lock detector only learns of the loss through the
+synchronised flag and trip toggle, three reference edges after ``lor`` rises,
+so its old lock was still high when ``lor`` fell, and ``locked`` came back
+for about 1.5 reference periods before it dropped and the loop locked again.
+The logic bench cases ``gap_3`` to ``gap_5`` showed it in 10 of their 12 runs
+over both toggle phases and both divider start states.
+
+``locked`` is now a ``ring_clk`` register in the watchdog. It is cleared on
+the edge that raises ``lor``. The lock detector's output crosses to it
+through a toggle handshake together with the trip toggle as the reference
+domain last saw it, and the lock counts only when that copy matches the
+watchdog's own toggle. The detector drops its lock on the same edge that takes
+in a trip, so a lock that arrives with a matching copy has been qualified
+after the loss. ``STATUS.locked`` reads ``locked`` through a synchroniser
+rather than the detector's output. Every gap of one to nine edges now passes
+in the logic bench.

@@ -507,10 +507,10 @@ module logic_bench;
     periods  = lor_rises > flags && timer.flag_rise < returned ? (timer.flag_rise - last_edge) / source.period : -1.0;
     if (periods > worst_lor)
       worst_lor = periods;
-    if (missing >= 8 && periods < 0.0)
-      lor_missed = 1'b1;
     if (missing >= 8 || periods >= 0.0)
-      check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+      check(periods >= 0.0 && periods <= 8.0,
+            periods >= 0.0 ? $sformatf("lor %0.2f reference periods after the last edge", periods)
+                           : $sformatf("no lor within %0d reference periods of the last edge", missing + 1));
 
     #(real'(dut.LOCK_CYCLES) * source.period);
     rises = lock_rises - rises;
