@@ -21,9 +21,9 @@ from model import lock_time, loop, measure, parameters as parameter_file  # noqa
 
 LEVELS = ("ring35", "combiner_x5", "combiner_x7", "prescaler", "clkmul_core")
 TAPS = " ".join([f"a{k}" for k in range(35)] + [f"b{k}" for k in range(35)])
-TUNING_VCTL = (0.40, 0.47, 0.54, 0.62)
+TUNING_VCTL = (0.40, 0.51, 0.62)
 TUNING_STOP = 7e-9
-BETA_CYCLES = 12
+RING_PERIODS = 3.5
 INJECTION_STRENGTH = 0
 TRACKING_GAIN = 1
 REFERENCE_EDGE = 20e-12
@@ -40,7 +40,12 @@ PROBE_OUTPUTS = ("ref_run", "sd_run", *(f"total{bit}" for bit in range(14, -1, -
 CORE_PORTS = ("ref_in clk_out band0 band1 c0 c1 c2 c3 c4 c5 c6 inj_en s0 s1 ring_hold sel0 sel1 trim0 trim1 trim2 "
               "early t0 t1 t2 t3 t4 t5 t6 vready ref_clk ring_clk sd_clk mon_clk vdd 0")
 NULL_GUESS = 125e-12
-BETA_START_ERROR = 30e-12
+# single injections: free falls ahead of the first, planned offsets from the null
+# guess, and the span about the null where beta is read
+INJECTION_LEAD = 4
+INJECTION_OFFSETS = tuple(1e-12 * offset for offset in (40, -40, 30, -30, 20, -20, 10, -10, 0))
+BETA_GUESS = 0.3
+LINEAR_SPAN = 22e-12
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence")
 
 # regulator start-up, with the ladder at clkmul_ctrl's reset code (DEFAULT_CODE 12'h800)
@@ -55,9 +60,8 @@ MIDDLE_CODE = 64 * 32
 TOP_CODE = 127 * 32
 # first guess of d(ln f)/d(vreg) a volt, near 3.1 in every band at tt
 RELATIVE_GAIN_GUESS = 3.0
-BRACKET = (-0.015, 0.005)
 PRESET_TOLERANCE = 2e-4
-REFINE_ROUNDS = 4
+REFINE_ROUNDS = 5
 
 # transistor loop
 LOOP_REFERENCE = 280e6
@@ -74,6 +78,9 @@ DEAD_BAND = 5e-12
 # that same ref_clk edge, ahead of the flop's clock to output delay, so it acts on
 # the decision at edge k + 2.
 DECISION_LATENCY = 2
+# without a save the core's run keeps every node, near 1 GB
+LOOP_VECTORS = ("v(ref_in)", "v(xcore.xring.n0)", "v(clk_out)", "vsupply#branch", "v(xcore.vreg)", "v(early)",
+                "v(ref_clk)", "v(ref_run)", "v(ring_clk)")
 AGREEMENT_BOUND = 0.5e-12
 
 
@@ -105,10 +112,9 @@ class StepControl:
 
 
 # The loop deck's clocked latches need chgtol well below a small node's charge, or a
-# 5 ps step crosses a whole strobe and Newton stalls. The loop bench's ring and
-# injection runs take the same control, so the preset's frequency agrees with the
-# transistor run's.
-BLOCK_STEP = StepControl(5e-12)
+# 5 ps step crosses a whole strobe and Newton stalls. Every ring and injection run
+# takes the same control, so the model's tuning and the loop bench's preset agree
+# with the transistor run's frequency.
 TRUNCATION_TOLERANCE = 7
 LOOP_STEP = StepControl(5e-12, 1e-17)
 # a 1 ns step stops with a timestep too small at the ladder top while the supply ramps
@@ -287,14 +293,15 @@ def filter_pole(corner):
     return 1 / (2 * math.pi * (rise[0] - step))
 
 
-def ring_point(corner, band, vctl, vreg_start, name=None, step=BLOCK_STEP):
+def ring_point(corner, band, vctl, vreg_start, name=None, step=LOOP_STEP, guess_hz=None):
     """Free-running ring frequency, and the mean vreg over the same periods, at one vctl.
 
-    A run too short for four falling edges of n0 is repeated with twice the
-    time, at most twice.
+    The run lasts RING_PERIODS periods of ``guess_hz``, or TUNING_STOP
+    without a guess. A run too short for four falling edges of n0 is
+    repeated half as long again, at most twice.
     """
     name = name or f"tuning_b{band}_{vctl:.4f}"
-    stop = TUNING_STOP
+    stop = RING_PERIODS / guess_hz if guess_hz else TUNING_STOP
     for _ in range(3):
         body = "\n".join([
             supply_chain(vctl),
@@ -303,30 +310,45 @@ def ring_point(corner, band, vctl, vreg_start, name=None, step=BLOCK_STEP):
             tap_loads(),
             ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
             step.lines(stop),
-            ".control", "run", "wrdata waves.txt v(xring.n0) v(vreg) i(vsupply)", ".endc",
+            ".control", "save v(xring.n0) v(vreg) vsupply#branch", "run",
+            "wrdata waves.txt v(xring.n0) v(vreg) i(vsupply)", ".endc",
         ])
         waves = transient(corner, name, body, ("n0", "vreg", "supply"), stop, step,
                           trains=lambda waves: [("n0", n0_falls(waves), 1)])
         falls = n0_falls(waves)
         if falls.size >= 4:
             break
-        stop *= 2
+        stop *= 1.5
     else:
         raise BenchError(f"the ring did not run at band {band}, vctl {vctl:.4f} V")
     window = (waves["time"] >= falls[-3]) & (waves["time"] <= falls[-1])
     return {"band": band, "vctl": vctl, "frequency": measure.frequency(falls[-3:]),
             "vreg": float(np.mean(waves["vreg"][window])),
             "supply_current": -float(np.mean(waves["supply"][window])),
-            "first_fall": float(falls[0]), "period": float(np.mean(np.diff(falls[-3:]))),
+            "first_fall": float(falls[0]), "lead_fall": float(falls[INJECTION_LEAD - 1]),
+            "period": float(np.mean(np.diff(falls[-3:]))),
             "vreg_end": float(np.mean(waves["vreg"][waves["time"] >= waves["time"][-1] - 1e-9])),
             "vreg_start": vreg_start}
 
 
 def tuning(corner):
-    """Ring points of every band, a few at a time, each run on one thread."""
+    """Ring points of every band, each band from its fastest point down.
+
+    Each run is sized from the frequency of the point above it, taken to
+    fall with the square of vreg, which errs long.
+    """
     starts = regulator_levels(corner, TUNING_VCTL)
-    jobs = [(band, vctl, start) for band in range(4) for vctl, start in zip(TUNING_VCTL, starts)]
-    return side_by_side(*(lambda job=job: ring_point(corner, *job) for job in jobs))
+
+    def band_points(band):
+        points, guess = [], None
+        for vctl, start in sorted(zip(TUNING_VCTL, starts), reverse=True):
+            if points:
+                guess = points[-1]["frequency"] * (start / points[-1]["vreg_start"]) ** 2
+            points.append(ring_point(corner, band, vctl, start, guess_hz=guess))
+        return points
+
+    return [point for points in side_by_side(*(lambda band=band: band_points(band) for band in range(4)))
+            for point in points]
 
 
 def reference_source(edges, period, name="vreference", node="ref_source"):
@@ -339,24 +361,30 @@ def reference_source(edges, period, name="vreference", node="ref_source"):
     return f"{name} {node} 0 pwl({' '.join(points)})\nrreference {node} ref_in {REFERENCE_RESISTANCE}"
 
 
-def injection_errors(corner, band, vctl, vreg_start, reference_hz, first_fall, ring_hz, offset,
-                     strength=INJECTION_STRENGTH, step=BLOCK_STEP):
-    """Reference edges and n0 falling edges of a ring injected over BETA_CYCLES cycles.
+def injection_schedule(lead_fall, period, offsets=INJECTION_OFFSETS, null=NULL_GUESS, beta=BETA_GUESS):
+    """Reference edges that put each injection at its planned offset from the null.
 
-    The reference is placed so that the first injected edge sits ``offset``
-    after the guessed null point.
+    The injections fall on every second ring cycle from the one after
+    ``lead_fall``, the last of INJECTION_LEAD free falls. Each edge allows for the correction that the guessed null and
+    beta expect of the injection before it, so the offsets land near their
+    plan and the run spans both sides of the null whatever the guesses.
     """
-    period = 1 / reference_hz
-    first = 2 / ring_hz * math.ceil((0.3e-9 + NULL_GUESS + offset - first_fall) * ring_hz / 2)
-    edges = [first_fall + first + k * period - NULL_GUESS - offset for k in range(BETA_CYCLES + 1)]
-    stop = edges[-1] + 0.3 * period
-    name = f"injection_{reference_hz / 1e6:.0f}_{'late' if offset > 0 else 'early'}"
-    body = "\n".join([
+    edges, expected = [], lead_fall + period
+    for offset in offsets:
+        edges.append(expected - null - offset)
+        expected += 2 * period - beta * offset
+    return np.array(edges)
+
+
+def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, strength=INJECTION_STRENGTH,
+                   step=LOOP_STEP):
+    """Ring, injector and receiver on the supply chain, with the reference rising at ``edges``."""
+    return "\n".join([
         supply_chain(vctl),
         bits("band", band, 2, corner.vdd),
         bits("s", strength, 2, corner.vdd),
         "venable inj_en 0 {vdd}",
-        reference_source(edges, period),
+        reference_source(edges, 1 / reference_hz),
         "xreceiver ref_in ref_inj ref_clk vdd 0 ref_receiver",
         "cref_clk ref_clk 0 {2f*cap_scale}",
         "xinjector ref_inj inj_en s0 s1 band0 band1 up_n dn1 dn2 dn3 mark vreg vdd 0 injector",
@@ -366,54 +394,92 @@ def injection_errors(corner, band, vctl, vreg_start, reference_hz, first_fall, r
         ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
         step.lines(stop),
         ".control",
+        "save v(ref_in) v(xring.n0) v(vreg)",
         "run",
         "wrdata waves.txt v(ref_in) v(xring.n0) v(vreg)",
         ".endc",
     ])
-    waves = transient(corner, name, body, ("ref_in", "n0", "vreg"), stop, step,
-                      trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(edges)),
-                                            ("n0", n0_falls(waves), 2 * BETA_CYCLES)])
-    return rising(waves, "ref_in", corner.vdd), n0_falls(waves)
 
 
-def injection_fit(references, falls, ring_hz):
-    """beta, null and drift from the n0 edges nearest each reference edge.
+def single_injections(references, falls, null=NULL_GUESS):
+    """Error before each injection and the lasting correction that it made.
 
-    Each injected edge obeys e[k+1] = (1 - beta) e[k] + c, where c is the
-    drift of one reference period, so a line through the pairs gives beta and
-    its fixed point c / beta.
+    The free period comes from the lead falls before the first injection,
+    leaving out the first one, which the start still disturbs. The injected
+    fall is the one nearest each reference edge plus ``null``; the fall
+    before it gives the error that the ring would have shown, and the fall
+    after it, one ring cycle on, the lasting shift. The injected fall itself
+    is pulled further for a cycle, so it is not used.
     """
-    errors = measure.phase_error(references, falls).errors
-    if len(errors) < 6:
-        raise BenchError("too few injected edges to fit beta")
-    before, after = errors[:-1], errors[1:]
-    slope, intercept = np.polyfit(before, after, 1)
-    beta = 1 - slope
+    references = np.asarray(references, dtype=float).ravel()
+    falls = np.asarray(falls, dtype=float).ravel()
+    if references.size == 0 or falls.size < INJECTION_LEAD + 2:
+        raise BenchError(f"{falls.size} n0 falls and {references.size} reference edges are too few for an injection curve")
+    injected = np.array([int(np.argmin(np.abs(falls - (reference + null)))) for reference in references])
+    if injected[0] < INJECTION_LEAD or np.any(np.diff(injected) < 2) or injected[-1] + 1 >= falls.size:
+        raise BenchError(f"injected falls {injected.tolist()} do not leave a free fall around each injection")
+    period = (falls[INJECTION_LEAD - 1] - falls[1]) / (INJECTION_LEAD - 2)
+    errors = falls[injected - 1] + period - references
+    corrections = falls[injected + 1] - falls[injected - 1] - 2 * period
+    return errors, corrections, period
+
+
+def injection_curve(errors, corrections, span=LINEAR_SPAN):
+    """Null, beta and the ends of a single-injection curve.
+
+    The null is where the correction crosses zero between two neighbouring
+    points, and beta is the negative slope of a line through the points
+    within ``span`` of it. The slopes on
+    each side and the largest corrections are kept for the log.
+    """
+    errors, corrections = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
+    if errors.size != corrections.size or errors.size < 5 or not np.all(np.isfinite(errors + corrections)):
+        raise BenchError("an injection curve needs five or more finite points")
+    order = np.argsort(errors)
+    errors, corrections = errors[order], corrections[order]
+    crossing = np.flatnonzero((corrections[:-1] > 0) & (corrections[1:] <= 0))
+    if crossing.size == 0:
+        raise BenchError("the corrections never change from delay to advance, so the curve holds no null")
+    index = crossing[np.argmin(np.abs(crossing - errors.size / 2))]
+    a, b = errors[index], errors[index + 1]
+    null = a + corrections[index] * (b - a) / (corrections[index] - corrections[index + 1])
+    near = np.abs(errors - null) <= span
+    if np.count_nonzero(near) < 3 or not (np.any(errors[near] < null) and np.any(errors[near] > null)):
+        raise BenchError(f"fewer than three points within {1e12 * span:g} ps on both sides of the null")
+    beta = -np.polyfit(errors[near], corrections[near], 1)[0]
     if not 0 < beta < 1:
         raise BenchError(f"injection does not converge (beta {beta:.3f})")
-    return {"beta": float(beta), "fixed_point": float(intercept / beta), "errors": errors}
+
+    def side(mask):
+        return float(-np.polyfit(errors[mask], corrections[mask], 1)[0]) if np.count_nonzero(mask) >= 2 else math.nan
+
+    return {"beta": float(beta), "null": float(null), "early_slope": side(errors <= null),
+            "late_slope": side(errors >= null), "most_delay": float(np.max(corrections)),
+            "most_advance": float(np.min(corrections)), "errors": errors, "corrections": corrections}
 
 
-def injection_null(fit, ring_hz, reference_hz):
-    """Edge time after the reference at which one injection neither advances nor delays.
+def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fall, ring_hz, step=LOOP_STEP):
+    """Single-injection curve of the ring at one setting, and its free-running frequency.
 
-    The fitted fixed point holds the drift of the free-running ring as well,
-    which is taken out here.
+    ``lead_fall`` and ``ring_hz`` come from a ring run near the same setting
+    and only place the reference; the curve is read against the run's own
+    free falls.
     """
-    drift = 2 / ring_hz - 1 / reference_hz
-    return fit["fixed_point"] - drift / fit["beta"]
-
-
-def injection_point(corner, start, reference_hz, step=BLOCK_STEP):
-    """beta and the null of the ring at a measured tuning point."""
-    references, falls = injection_errors(corner, start["band"], start["vctl"], start["vreg_start"], reference_hz,
-                                         start["first_fall"], start["frequency"], BETA_START_ERROR, step=step)
-    fit = injection_fit(references, falls, start["frequency"])
-    null = injection_null(fit, start["frequency"], reference_hz)
-    log(f"injection at {reference_hz / 1e6:.0f} MHz: beta {fit['beta']:.3f}, null {1e12 * null:.1f} ps, errors "
-        + " ".join(f"{1e12 * error:.1f}" for error in fit["errors"]))
-    return {"band": start["band"], "vctl": start["vctl"], "beta": fit["beta"], "fit": fit, "start": start,
-            "null": null}
+    period = 1 / ring_hz
+    edges = injection_schedule(lead_fall, period)
+    stop = edges[-1] + NULL_GUESS + 1.5 * period
+    body = injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, step=step)
+    waves = transient(corner, name, body, ("ref_in", "n0", "vreg"), stop, step,
+                      trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(edges)),
+                                            ("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(edges))])
+    errors, corrections, free = single_injections(rising(waves, "ref_in", corner.vdd), n0_falls(waves))
+    curve = injection_curve(errors, corrections)
+    log(f"{name}: free period {1e12 * free:.2f} ps ({1e12 * (free - period):+.2f} ps from the ring run),"
+        f" null {1e12 * curve['null']:.1f} ps, beta {curve['beta']:.3f}, early slope {curve['early_slope']:.3f},"
+        f" late slope {curve['late_slope']:.3f}, largest delay {1e12 * curve['most_delay']:.1f} ps,"
+        f" largest advance {1e12 * curve['most_advance']:.1f} ps; error and correction (ps) "
+        + " ".join(f"{1e12 * e:.1f}:{1e12 * c:+.2f}" for e, c in zip(curve["errors"], curve["corrections"])))
+    return dict(curve, band=band, vctl=vctl, frequency=1 / free)
 
 
 def preset_levels(levels, ladder_vreg, code):
@@ -450,22 +516,41 @@ def measure_blocks(corner):
     parameters["filter_pole_hz"] = pole
     log(f"ladder filter pole {parameters['filter_pole_hz'] / 1e6:.2f} MHz")
 
-    # two tuning points near each ring target, then injection there
-    injection = {}
-    for reference_hz in (200e6, 280e6):
+    # near each ring target a ring run, then the injection run at the code refitted through
+    # it, whose free lead is a second tuning point
+    def setting(fitted, target):
+        tuning_fit, _ = loop.fit_tuning(fitted, target=target)
+        ladder_fit, _ = loop.fit_ladder(fitted)
+        band, code = loop.target_setting(tuning_fit, ladder_fit, target)
+        return (band, code, *preset_levels(levels, ladder_vreg, code))
+
+    def enter(fitted, target, band, code, vctl, vreg, frequency):
+        # at the ladder table's vreg for its code, so the model's code to frequency map
+        # passes through the measured point
+        fitted["tuning"][f"band{band}"].append([vreg, frequency])
+        log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives {frequency / 1e6:.3f} MHz")
+
+    def near_target(reference_hz):
         target = 2 * reference_hz
-        for _ in range(2):
-            tuning_fit, _ = loop.fit_tuning(parameters, target=target)
-            ladder_fit, _ = loop.fit_ladder(parameters)
-            band, code = loop.target_setting(tuning_fit, ladder_fit, target)
-            vctl, vreg = preset_levels(levels, ladder_vreg, code)
-            start = ring_point(corner, band, vctl, vreg)
-            # entered at the ladder table's vreg for its code, so the model's code to
-            # frequency map passes through the measured point
-            parameters["tuning"][f"band{band}"].append([vreg, start["frequency"]])
-            log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives"
-                f" {start['frequency'] / 1e6:.3f} MHz at vreg {start['vreg']:.5f} V")
-        injection[reference_hz] = injection_point(corner, start, reference_hz)
+        fitted = json.loads(json.dumps(parameters))
+        band, code, vctl, vreg = setting(fitted, target)
+        ring = ring_point(corner, band, vctl, vreg, guess_hz=target)
+        enter(fitted, target, band, code, vctl, vreg, ring["frequency"])
+        band, code, vctl, vreg = setting(fitted, target)
+        lead = ring["lead_fall"] + (INJECTION_LEAD - 1) * (1 / target - 1 / ring["frequency"])
+        curve = injection_point(corner, f"injection_{reference_hz / 1e6:.0f}", band, vctl, vreg, reference_hz,
+                                lead, target)
+        enter(fitted, target, band, code, vctl, vreg, curve["frequency"])
+        return fitted, curve
+
+    injection = {}
+    for reference_hz, (fitted, curve) in zip((200e6, 280e6), side_by_side(lambda: near_target(200e6),
+                                                                           lambda: near_target(280e6))):
+        for band, points in fitted["tuning"].items():
+            parameters["tuning"][band] += points[len(parameters["tuning"][band]):]
+        injection[reference_hz] = curve
+    for band in parameters["tuning"]:
+        parameters["tuning"][band].sort()
     for mode in ("x10", "x14"):
         for reference_hz in (200e6, 280e6):
             parameters["beta"][mode][f"{reference_hz / 1e6:.0f}"] = [injection[reference_hz]["beta"]] * 4
@@ -544,12 +629,28 @@ def code_toward(points, target, table_slope):
     return code
 
 
+def band_search(run, target=RING_TARGET):
+    """Ring point at mid-ladder of the band nearest ``target``.
+
+    The bands slow down as their number rises, so the two middle bands are
+    run first, and an end band only where the target lies beyond them. The
+    choice is that of running all four.
+    """
+    points = side_by_side(lambda: run(1), lambda: run(2))
+    slow, fast = sorted(points, key=lambda point: point["frequency"])
+    if target < slow["frequency"]:
+        points.append(run(3 if slow["band"] == 2 else 0))
+    elif target > fast["frequency"]:
+        points.append(run(0 if fast["band"] == 1 else 3))
+    return nearest(points, target)
+
+
 def measure_loop(corner):
     """The loop's preset, measured at the loop's own step control.
 
-    One ring point a band at mid-ladder picks the band nearest the 560 MHz
-    target. Ring points bracketing the target then set the code, and points
-    toward it go on until one lies within PRESET_TOLERANCE.
+    A ring point at mid-ladder in each band that can hold the 560 MHz
+    target picks the band. Points toward the target then go on until one
+    lies within PRESET_TOLERANCE.
     """
     started = cpu_seconds()
     (levels, regulated), pole = side_by_side(lambda: supply_levels(corner), lambda: filter_pole(corner))
@@ -557,25 +658,20 @@ def measure_loop(corner):
         f" filter pole {pole / 1e6:.2f} MHz")
     table_slope = (regulated[-1] - regulated[0]) / TOP_CODE
 
-    def point(band, code, shift, name):
+    def point(band, code, shift, name, guess_hz=None):
         vctl, vreg = preset_levels(levels, regulated, code)
-        result = ring_point(corner, band, vctl, vreg + shift, name=name, step=LOOP_STEP)
+        result = ring_point(corner, band, vctl, vreg + shift, name=name, guess_hz=guess_hz)
         result.update(code=code, vctl=vctl, vreg_dc=vreg, shift=result["vreg_end"] - vreg)
         log(f"ring band {band} code {code}: vctl {vctl:.5f} V, {result['frequency'] / 1e6:.3f} MHz,"
             f" vreg {result['vreg']:.5f} V")
         return result
 
-    # band, all four side by side since the code search waits for them
-    firsts = side_by_side(*(lambda band=band: point(band, MIDDLE_CODE, 0.0, f"band{band}") for band in range(4)),
-                          width=4)
-    chosen = nearest(firsts)
+    chosen = band_search(lambda band: point(band, MIDDLE_CODE, 0.0, f"band{band}"))
     band = chosen["band"]
     log(f"band {band} is nearest {RING_TARGET / 1e6:.0f} MHz at mid-ladder")
 
-    # code: a bracket, then points toward the target
+    # code: points toward the target, the first from the guessed gain
     points = [chosen]
-    codes = [code_toward(points, RING_TARGET * (1 + side), table_slope) for side in BRACKET]
-    points += side_by_side(*(lambda code=code: point(band, code, chosen["shift"], f"bracket_c{code}") for code in codes))
     for _ in range(REFINE_ROUNDS):
         best = nearest(points)
         if abs(best["frequency"] / RING_TARGET - 1) <= PRESET_TOLERANCE:
@@ -583,7 +679,7 @@ def measure_loop(corner):
         code = code_toward(points, RING_TARGET, table_slope)
         if any(known["code"] == code for known in points):
             code += 1 if best["frequency"] < RING_TARGET else -1
-        points.append(point(band, code, best["shift"], f"refine_c{code}"))
+        points.append(point(band, code, best["shift"], f"refine_c{code}", RING_TARGET))
     best = nearest(points)
     if abs(best["frequency"] / RING_TARGET - 1) > PRESET_TOLERANCE:
         raise BenchError(f"no code within {100 * PRESET_TOLERANCE:.2f} % of {RING_TARGET / 1e6:.0f} MHz"
@@ -592,20 +688,17 @@ def measure_loop(corner):
         f" ring points took {cpu_seconds() - started:.0f} CPU s")
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "band": band, "code": best["code"],
             "levels": list(levels), "ladder_vreg": [vreg + best["shift"] for vreg in regulated],
-            "ring_hz": best["frequency"], "first_fall": best["first_fall"], "vreg_start": best["vreg_start"],
+            "ring_hz": best["frequency"], "first_fall": best["first_fall"], "lead_fall": best["lead_fall"],
+            "vreg_start": best["vreg_start"],
             "vctl": best["vctl"], "points": [[known["code"], known["frequency"]] for known in points],
             "filter_pole_hz": pole}
 
 
 def loop_injection(corner, preset):
-    """beta and the null at 280 MHz on the preset, against its free-running frequency."""
-    references, falls = injection_errors(corner, preset["band"], preset["vctl"], preset["vreg_start"], LOOP_REFERENCE,
-                                         preset["first_fall"], preset["ring_hz"], BETA_START_ERROR, step=LOOP_STEP)
-    fit = injection_fit(references, falls, preset["ring_hz"])
-    null = injection_null(fit, preset["ring_hz"], LOOP_REFERENCE)
-    log(f"injection at {LOOP_REFERENCE / 1e6:.0f} MHz, code {preset['code']}: beta {fit['beta']:.3f},"
-        f" null {1e12 * null:.1f} ps, errors " + " ".join(f"{1e12 * error:.1f}" for error in fit["errors"]))
-    return fit["beta"], null
+    """beta and the null at 280 MHz on the preset."""
+    curve = injection_point(corner, "injection", preset["band"], preset["vctl"], preset["vreg_start"], LOOP_REFERENCE,
+                            preset["lead_fall"], preset["ring_hz"])
+    return curve["beta"], curve["null"]
 
 
 def loop_parameters(preset, beta):
@@ -742,6 +835,7 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
         # ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present; the ring
         # and injection runs that set the preset have none, so the deck keeps their 7
         f"set xtrtol={TRUNCATION_TOLERANCE}",
+        "save " + " ".join(LOOP_VECTORS) + " " + " ".join(f"v(total{bit})" for bit in range(15)),
         "run",
         "wrdata waves.txt v(ref_in) v(xcore.xring.n0) v(clk_out) i(vsupply) v(xcore.vreg) v(early)",
         f"let total = {probes}",

@@ -15,52 +15,101 @@ from model import benches, measure  # noqa: E402
 PERIOD = 1 / 280e6
 
 
-def injected_edges(beta, drift, start, cycles=12):
-    """Reference edges and n0 falls of a ring that obeys e[k+1] = (1 - beta) e[k] + drift."""
-    references = np.arange(cycles) * PERIOD + 1e-9
-    errors = [start]
-    for _ in range(cycles - 1):
-        errors.append((1 - beta) * errors[-1] + drift)
-    injected = references + np.array(errors)
-    falls = np.sort(np.concatenate([injected, injected + PERIOD / 2]))
-    return references, falls
+RING_PERIOD = 1 / 560.1e6
 
 
-# beta and null
+def linear(beta, null):
+    return lambda error: -beta * (error - null)
 
-def test_fit_finds_beta_and_fixed_point():
-    references, falls = injected_edges(0.3, 3e-12, 40e-12)
-    fit = benches.injection_fit(references, falls, 560e6)
+
+def injected_ring(curve, null_guess=benches.NULL_GUESS, beta_guess=benches.BETA_GUESS, pull=1.4):
+    """Reference edges and n0 falls of a ring whose injections follow ``curve``.
+
+    The first interval runs 30 ps long, as a ring started from its .ic does,
+    and each injected fall is pulled ``pull`` times its lasting correction.
+    """
+    falls = [10e-12, 10e-12 + RING_PERIOD + 30e-12]
+    while len(falls) < benches.INJECTION_LEAD:
+        falls.append(falls[-1] + RING_PERIOD)
+    references = benches.injection_schedule(falls[-1], RING_PERIOD, null=null_guess, beta=beta_guess)
+    expected = falls[-1] + RING_PERIOD
+    for reference in references:
+        correction = curve(expected - reference)
+        falls += [expected + pull * correction, expected + RING_PERIOD + correction]
+        expected += 2 * RING_PERIOD + correction
+    return references, np.array(falls)
+
+
+def curve_of(references, falls):
+    return benches.injection_curve(*benches.single_injections(references, falls)[:2])
+
+
+# single injections
+
+def test_schedule_lands_on_the_plan_when_the_guesses_hold():
+    references, falls = injected_ring(linear(0.3, 125e-12))
+    errors, corrections, period = benches.single_injections(references, falls)
+    assert period == pytest.approx(RING_PERIOD, abs=1e-16)
+    assert errors == pytest.approx(125e-12 + np.array(benches.INJECTION_OFFSETS), abs=1e-16)
+    assert corrections == pytest.approx(-0.3 * np.array(benches.INJECTION_OFFSETS), abs=1e-16)
+
+
+def test_curve_finds_beta_and_null():
+    fit = curve_of(*injected_ring(linear(0.3, 138e-12)))
     assert fit["beta"] == pytest.approx(0.3, abs=1e-6)
-    assert fit["fixed_point"] == pytest.approx(10e-12, abs=1e-15)
+    assert fit["null"] == pytest.approx(138e-12, abs=1e-16)
 
 
-def test_fit_tells_beta_from_twice_its_value():
-    references, falls = injected_edges(0.15, 0.0, -40e-12)
-    assert benches.injection_fit(references, falls, 560e6)["beta"] == pytest.approx(0.15, abs=1e-6)
+def test_curve_tells_beta_from_twice_its_value():
+    assert curve_of(*injected_ring(linear(0.15, 120e-12)))["beta"] == pytest.approx(0.15, abs=1e-6)
+    assert curve_of(*injected_ring(linear(0.6, 120e-12)))["beta"] == pytest.approx(0.6, abs=1e-6)
 
 
-def test_diverging_edges_fail():
-    references, falls = injected_edges(-0.2, 0.0, 5e-12)
+def test_saturation_outside_the_span_leaves_beta():
+    def saturating(error):
+        return float(np.clip(-0.3 * (error - 130e-12), -7e-12, 7e-12))
+
+    fit = curve_of(*injected_ring(saturating))
+    assert fit["beta"] == pytest.approx(0.3, abs=1e-6)
+    assert fit["most_delay"] == pytest.approx(7e-12, abs=1e-16)
+    assert fit["most_advance"] == pytest.approx(-7e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("early, late", [(0.4, 0.2), (0.2, 0.4)])
+def test_early_and_late_slopes_keep_their_sides(early, late):
+    def bent(error):
+        return -(early if error < 130e-12 else late) * (error - 130e-12)
+
+    fit = curve_of(*injected_ring(bent))
+    assert fit["early_slope"] == pytest.approx(early, abs=1e-6)
+    assert fit["late_slope"] == pytest.approx(late, abs=1e-6)
+    # the null is read between two points, so a bend moves it a little
+    assert fit["null"] == pytest.approx(130e-12, abs=2e-12)
+
+
+def test_curve_that_pushes_the_error_away_fails():
+    with pytest.raises(benches.BenchError, match="no null"):
+        curve_of(*injected_ring(linear(-0.3, 130e-12)))
+
+
+def test_curve_on_one_side_of_the_null_fails():
+    errors = 1e-12 * np.array([100, 110, 120, 130, 140, 150])
+    with pytest.raises(benches.BenchError, match="no null"):
+        benches.injection_curve(errors, -0.3 * (errors - 90e-12))
+    with pytest.raises(benches.BenchError, match="both sides"):
+        benches.injection_curve(errors, -0.3 * (errors - 145e-12), span=6e-12)
+
+
+def test_missing_or_garbled_falls_fail():
+    references, falls = injected_ring(linear(0.3, 130e-12))
     with pytest.raises(benches.BenchError):
-        benches.injection_fit(references, falls, 560e6)
-
-
-def test_too_few_edges_fail():
-    references, falls = injected_edges(0.3, 0.0, 20e-12, cycles=4)
+        benches.single_injections(references, falls[:3])
     with pytest.raises(benches.BenchError):
-        benches.injection_fit(references, falls, 560e6)
-
-
-def test_null_takes_out_the_drift():
-    # ring 0.1 % slow: each reference period it falls 2 * 0.001 * T_ring behind
-    ring_hz = 560e6 / 1.001
-    drift = 2 / ring_hz - PERIOD
-    fit = {"beta": 0.3, "fixed_point": 100e-12 + drift / 0.3}
-    assert benches.injection_null(fit, ring_hz, 280e6) == pytest.approx(100e-12, abs=1e-16)
-    fast_hz = 560e6 * 1.001
-    fast = {"beta": 0.3, "fixed_point": 100e-12 + (2 / fast_hz - PERIOD) / 0.3}
-    assert benches.injection_null(fast, fast_hz, 280e6) == pytest.approx(100e-12, abs=1e-16)
+        benches.single_injections(references, falls[:-1])
+    with pytest.raises(benches.BenchError):
+        benches.single_injections(references, np.delete(falls, 7))
+    with pytest.raises(benches.BenchError):
+        benches.injection_curve([1e-12, np.nan, 3e-12, 4e-12, 5e-12], [1e-12, 0, -1e-12, -2e-12, -3e-12])
 
 
 # presets
@@ -319,3 +368,23 @@ def test_loop_figures_with_swapped_decisions_or_a_lost_edge():
     assert results["locked"] == 0
     waves, logic = loop_records(drop=3 + 14 * 6 + 5)
     assert benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 3.9)[0]["locked"] == 0
+
+
+@pytest.mark.parametrize("frequencies, runs", [
+    ((700e6, 590e6, 500e6, 430e6), {1, 2}),
+    ((640e6, 540e6, 470e6, 400e6), {0, 1, 2}),
+    ((800e6, 700e6, 610e6, 555e6), {1, 2, 3}),
+    ((900e6, 800e6, 700e6, 620e6), {1, 2, 3}),
+    ((560.5e6, 480e6, 420e6, 370e6), {0, 1, 2}),
+])
+def test_band_search_agrees_with_running_every_band(frequencies, runs):
+    called = []
+
+    def run(band):
+        called.append(band)
+        return {"band": band, "frequency": frequencies[band]}
+
+    chosen = benches.band_search(run)
+    every = benches.nearest([{"band": band, "frequency": f} for band, f in enumerate(frequencies)])
+    assert chosen["band"] == every["band"]
+    assert set(called) == runs
