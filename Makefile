@@ -2,18 +2,27 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop-typical loop-states loop-offset loop-tight test unit-test signoff plots
+.PHONY: all model-typical loop loop-states loop-offset loop-tight test unit-test signoff plots
 
-all: loop-typical
+all: model-typical
 
 include mk/logic.mk
 include mk/lock_time.mk
 include mk/crossings.mk
 
-# typical transistor loop and its lock transient
-loop-typical: logic
+MODEL_SIM := build/signoff/eggwin.sim.model
+
+# typical model bench: block runs on transistors, then lock from reset of clkmul_ctrl in
+# Verilator, drawn again with a trace from the slowest case
+model-typical: lock-time-bench lock-trace-bench
+	$(SIGNOFF) sim signoff/eggwin.toml model --corner tt
+	$(PYTHON) -m model.plot_lock --model $(MODEL_SIM) doc/plots/lock_transient.png
+	$(PYTHON) -m model.plot_tuning $(MODEL_SIM)/spec/model/tt/parameters.json doc/plots/ring_tuning.png
+
+# typical transistor loop and its transient
+loop: logic
 	$(SIGNOFF) sim signoff/eggwin.toml loop --corner tt
-	$(PYTHON) -m model.plot_lock build/signoff/eggwin.sim.loop doc/plots/lock_transient.png
+	$(PYTHON) -m model.plot_lock build/signoff/eggwin.sim.loop doc/plots/loop_transient.png
 
 # reruns of the typical loop bench's transistor part from the preset it left (about an
 # hour of CPU each): both divider states, the preset 0.1 % fast, and a tighter step
@@ -42,6 +51,6 @@ signoff: logic lock-time-bench
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-# tuning points of the last typical loop run (generated PNG, committed with its generator)
+# tuning points of the last typical model run (generated PNG, committed with its generator)
 plots:
-	$(PYTHON) -m model.plot_tuning build/signoff/eggwin.sim.loop/spec/loop/tt/parameters.json doc/plots/ring_tuning.png
+	$(PYTHON) -m model.plot_tuning $(MODEL_SIM)/spec/model/tt/parameters.json doc/plots/ring_tuning.png

@@ -16,4 +16,17 @@ $(LOCK_TIME_BUILD)/lock_time_bench: $(LOCK_TIME_SOURCES)
 	@verilator --binary --timing -j 1 -Wno-fatal --top-module lock_time_bench -Mdir $(dir $@) -o lock_time_bench \
 	  $^ > $(LOCK_TIME_BUILD).log 2>&1 || { tail -n 30 $(LOCK_TIME_BUILD).log; exit 1; }
 
+# the same bench with a line a reference edge, for the lock transient plot
+LOCK_TRACE_BUILD := build/lock_trace
+
+.PHONY: lock-trace-bench
+
+lock-trace-bench: $(LOCK_TRACE_BUILD)/lock_trace
+
+$(LOCK_TRACE_BUILD)/lock_trace: model/lock_trace.sv $(LOCK_TIME_SOURCES)
+	@rm -rf $(dir $@)
+	@mkdir -p $(dir $@)
+	@verilator --binary --timing -j 1 -Wno-fatal --top-module lock_trace -Mdir $(dir $@) -o lock_trace \
+	  $^ > $(LOCK_TRACE_BUILD).log 2>&1 || { tail -n 30 $(LOCK_TRACE_BUILD).log; exit 1; }
+
 .DEFAULT_GOAL := $(lock_time_saved_goal)

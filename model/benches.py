@@ -40,12 +40,12 @@ PROBE_OUTPUTS = ("ref_run", "sd_run", *(f"total{bit}" for bit in range(14, -1, -
 CORE_PORTS = ("ref_in clk_out band0 band1 c0 c1 c2 c3 c4 c5 c6 inj_en s0 s1 ring_hold sel0 sel1 trim0 trim1 trim2 "
               "early t0 t1 t2 t3 t4 t5 t6 vready ref_clk ring_clk sd_clk mon_clk vdd 0")
 NULL_GUESS = 125e-12
-# single injections: free falls ahead of the first, planned offsets from the null
-# guess, and the span about the null where beta is read
-INJECTION_LEAD = 4
-INJECTION_OFFSETS = tuple(1e-12 * offset for offset in (40, -40, 30, -30, 20, -20, 10, -10, 0))
+# injection runs: free ring cycles ahead of the first injection, then a block of
+# injections from each side of the null guess
+INJECTION_LEAD = 2
+INJECTION_SIDES = (35e-12, -35e-12)
+INJECTIONS = (5, 6)
 BETA_GUESS = 0.3
-LINEAR_SPAN = 22e-12
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence")
 
 # regulator start-up, with the ladder at clkmul_ctrl's reset code (DEFAULT_CODE 12'h800)
@@ -361,18 +361,23 @@ def reference_source(edges, period, name="vreference", node="ref_source"):
     return f"{name} {node} 0 pwl({' '.join(points)})\nrreference {node} ref_in {REFERENCE_RESISTANCE}"
 
 
-def injection_schedule(lead_fall, period, offsets=INJECTION_OFFSETS, null=NULL_GUESS, beta=BETA_GUESS):
-    """Reference edges that put each injection at its planned offset from the null.
+def injection_schedule(lead_fall, ring_hz, reference_hz, sides=INJECTION_SIDES, blocks=INJECTIONS, null=NULL_GUESS,
+                       beta=BETA_GUESS):
+    """Reference edges of the injection run, in one block from each side of the null.
 
-    The injections fall on every second ring cycle from the one after
-    ``lead_fall``, the last of INJECTION_LEAD free falls. Each edge allows for the correction that the guessed null and
-    beta expect of the injection before it, so the offsets land near their
-    plan and the run spans both sides of the null whatever the guesses.
+    The first injection meets the ring cycle after ``lead_fall``, late of the
+    guessed null by the first side. A block converges toward the null, and
+    the reference then steps so that the next block starts from the other
+    side, allowing for the error that the guessed beta leaves.
     """
-    edges, expected = [], lead_fall + period
-    for offset in offsets:
-        edges.append(expected - null - offset)
-        expected += 2 * period - beta * offset
+    period = 1 / reference_hz
+    edges, edge, left = [], lead_fall + 1 / ring_hz - null - sides[0], sides[0]
+    for side, count in zip(sides, blocks):
+        edge += left - side
+        for _ in range(count):
+            edges.append(edge)
+            edge += period
+        left = side * (1 - beta) ** count
     return np.array(edges)
 
 
@@ -401,85 +406,83 @@ def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, st
     ])
 
 
-def single_injections(references, falls, null=NULL_GUESS):
-    """Error before each injection and the lasting correction that it made.
+def single_injections(references, falls, ring_hz, blocks=INJECTIONS):
+    """Error at each injection and the correction that it made, from the injected n0 falls.
 
-    The free period comes from the lead falls before the first injection,
-    leaving out the first one, which the start still disturbs. The injected
-    fall is the one nearest each reference edge plus ``null``; the fall
-    before it gives the error that the ring would have shown, and the fall
-    after it, one ring cycle on, the lasting shift. The injected fall itself
-    is pulled further for a cycle, so it is not used.
+    The error is the injected fall's time after its reference edge. From one
+    injection to the next the free ring moves on two periods and the
+    reference by its own spacing, and what remains is the correction. The
+    step between blocks is left out, since it changes the error at once.
     """
     references = np.asarray(references, dtype=float).ravel()
-    falls = np.asarray(falls, dtype=float).ravel()
-    if references.size == 0 or falls.size < INJECTION_LEAD + 2:
-        raise BenchError(f"{falls.size} n0 falls and {references.size} reference edges are too few for an injection curve")
-    injected = np.array([int(np.argmin(np.abs(falls - (reference + null)))) for reference in references])
-    if injected[0] < INJECTION_LEAD or np.any(np.diff(injected) < 2) or injected[-1] + 1 >= falls.size:
-        raise BenchError(f"injected falls {injected.tolist()} do not leave a free fall around each injection")
-    period = (falls[INJECTION_LEAD - 1] - falls[1]) / (INJECTION_LEAD - 2)
-    errors = falls[injected - 1] + period - references
-    corrections = falls[injected + 1] - falls[injected - 1] - 2 * period
-    return errors, corrections, period
+    if references.size != sum(blocks):
+        raise BenchError(f"{references.size} reference edges, not the {sum(blocks)} that the run was built for")
+    try:
+        errors = measure.phase_error(references, falls).errors
+    except measure.WaveformError as error:
+        raise BenchError(f"no injection errors ({error})") from None
+    if np.any(np.abs(errors) > 0.25 / ring_hz):
+        raise BenchError("an injected fall lies a quarter of a ring period or more from its reference edge")
+    corrections = errors[1:] - errors[:-1] - 2 / ring_hz + np.diff(references)
+    within = np.ones(corrections.size, dtype=bool)
+    within[np.cumsum(blocks)[:-1] - 1] = False
+    return errors[:-1][within], corrections[within]
 
 
-def injection_curve(errors, corrections, span=LINEAR_SPAN):
-    """Null, beta and the ends of a single-injection curve.
+def injection_curve(errors, corrections):
+    """Null, beta and the ends of an injection curve.
 
     The null is where the correction crosses zero between two neighbouring
-    points, and beta is the negative slope of a line through the points
-    within ``span`` of it. The slopes on
-    each side and the largest corrections are kept for the log.
+    points, and beta is the negative slope of a line through the two points
+    nearest it on each side. The slopes of each side and the largest
+    corrections are kept for the log.
     """
     errors, corrections = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
-    if errors.size != corrections.size or errors.size < 5 or not np.all(np.isfinite(errors + corrections)):
-        raise BenchError("an injection curve needs five or more finite points")
+    if errors.size != corrections.size or errors.size < 4 or not np.all(np.isfinite(errors + corrections)):
+        raise BenchError("an injection curve needs four or more finite points")
     order = np.argsort(errors)
     errors, corrections = errors[order], corrections[order]
     crossing = np.flatnonzero((corrections[:-1] > 0) & (corrections[1:] <= 0))
     if crossing.size == 0:
         raise BenchError("the corrections never change from delay to advance, so the curve holds no null")
     index = crossing[np.argmin(np.abs(crossing - errors.size / 2))]
+    if index < 1 or index + 2 >= errors.size:
+        raise BenchError("fewer than two points on each side of the null")
     a, b = errors[index], errors[index + 1]
     null = a + corrections[index] * (b - a) / (corrections[index] - corrections[index + 1])
-    near = np.abs(errors - null) <= span
-    if np.count_nonzero(near) < 3 or not (np.any(errors[near] < null) and np.any(errors[near] > null)):
-        raise BenchError(f"fewer than three points within {1e12 * span:g} ps on both sides of the null")
+    near = slice(index - 1, index + 3)
     beta = -np.polyfit(errors[near], corrections[near], 1)[0]
     if not 0 < beta < 1:
         raise BenchError(f"injection does not converge (beta {beta:.3f})")
 
     def side(mask):
-        return float(-np.polyfit(errors[mask], corrections[mask], 1)[0]) if np.count_nonzero(mask) >= 2 else math.nan
+        return float(-np.polyfit(errors[mask], corrections[mask], 1)[0])
 
-    return {"beta": float(beta), "null": float(null), "early_slope": side(errors <= null),
-            "late_slope": side(errors >= null), "most_delay": float(np.max(corrections)),
+    return {"beta": float(beta), "null": float(null), "early_slope": side(errors <= a),
+            "late_slope": side(errors >= b), "most_delay": float(np.max(corrections)),
             "most_advance": float(np.min(corrections)), "errors": errors, "corrections": corrections}
 
 
 def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fall, ring_hz, step=LOOP_STEP):
-    """Single-injection curve of the ring at one setting, and its free-running frequency.
+    """Injection curve of the ring at one setting, measured against a ring run's free frequency.
 
-    ``lead_fall`` and ``ring_hz`` come from a ring run near the same setting
-    and only place the reference; the curve is read against the run's own
-    free falls.
+    ``lead_fall`` and ``ring_hz`` come from a ring run at the same setting,
+    whose falls the injection run repeats up to its first injection.
     """
-    period = 1 / ring_hz
-    edges = injection_schedule(lead_fall, period)
-    stop = edges[-1] + NULL_GUESS + 1.5 * period
+    edges = injection_schedule(lead_fall, ring_hz, reference_hz)
+    stop = edges[-1] + 0.3 / reference_hz
     body = injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, step=step)
     waves = transient(corner, name, body, ("ref_in", "n0", "vreg"), stop, step,
                       trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(edges)),
-                                            ("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(edges))])
-    errors, corrections, free = single_injections(rising(waves, "ref_in", corner.vdd), n0_falls(waves))
+                                            ("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(edges) - 1)])
+    errors, corrections = single_injections(rising(waves, "ref_in", corner.vdd), n0_falls(waves), ring_hz)
     curve = injection_curve(errors, corrections)
-    log(f"{name}: free period {1e12 * free:.2f} ps ({1e12 * (free - period):+.2f} ps from the ring run),"
-        f" null {1e12 * curve['null']:.1f} ps, beta {curve['beta']:.3f}, early slope {curve['early_slope']:.3f},"
-        f" late slope {curve['late_slope']:.3f}, largest delay {1e12 * curve['most_delay']:.1f} ps,"
-        f" largest advance {1e12 * curve['most_advance']:.1f} ps; error and correction (ps) "
+    log(f"{name}: null {1e12 * curve['null']:.1f} ps, beta {curve['beta']:.3f}, early slope"
+        f" {curve['early_slope']:.3f}, late slope {curve['late_slope']:.3f}, largest delay"
+        f" {1e12 * curve['most_delay']:.1f} ps, largest advance {1e12 * curve['most_advance']:.1f} ps;"
+        " error and correction (ps) "
         + " ".join(f"{1e12 * e:.1f}:{1e12 * c:+.2f}" for e, c in zip(curve["errors"], curve["corrections"])))
-    return dict(curve, band=band, vctl=vctl, frequency=1 / free)
+    return dict(curve, band=band, vctl=vctl)
 
 
 def preset_levels(levels, ladder_vreg, code):
@@ -516,31 +519,23 @@ def measure_blocks(corner):
     parameters["filter_pole_hz"] = pole
     log(f"ladder filter pole {parameters['filter_pole_hz'] / 1e6:.2f} MHz")
 
-    # near each ring target a ring run, then the injection run at the code refitted through
-    # it, whose free lead is a second tuning point
-    def setting(fitted, target):
-        tuning_fit, _ = loop.fit_tuning(fitted, target=target)
-        ladder_fit, _ = loop.fit_ladder(fitted)
-        band, code = loop.target_setting(tuning_fit, ladder_fit, target)
-        return (band, code, *preset_levels(levels, ladder_vreg, code))
-
-    def enter(fitted, target, band, code, vctl, vreg, frequency):
-        # at the ladder table's vreg for its code, so the model's code to frequency map
-        # passes through the measured point
-        fitted["tuning"][f"band{band}"].append([vreg, frequency])
-        log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives {frequency / 1e6:.3f} MHz")
-
+    # two ring runs near each ring target, then the injection run at the second
     def near_target(reference_hz):
         target = 2 * reference_hz
         fitted = json.loads(json.dumps(parameters))
-        band, code, vctl, vreg = setting(fitted, target)
-        ring = ring_point(corner, band, vctl, vreg, guess_hz=target)
-        enter(fitted, target, band, code, vctl, vreg, ring["frequency"])
-        band, code, vctl, vreg = setting(fitted, target)
-        lead = ring["lead_fall"] + (INJECTION_LEAD - 1) * (1 / target - 1 / ring["frequency"])
+        for _ in range(2):
+            tuning_fit, _ = loop.fit_tuning(fitted, target=target)
+            ladder_fit, _ = loop.fit_ladder(fitted)
+            band, code = loop.target_setting(tuning_fit, ladder_fit, target)
+            vctl, vreg = preset_levels(levels, ladder_vreg, code)
+            ring = ring_point(corner, band, vctl, vreg, guess_hz=target)
+            # entered at the ladder table's vreg for its code, so the model's code to
+            # frequency map passes through the measured point
+            fitted["tuning"][f"band{band}"].append([vreg, ring["frequency"]])
+            log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives"
+                f" {ring['frequency'] / 1e6:.3f} MHz at vreg {ring['vreg']:.5f} V")
         curve = injection_point(corner, f"injection_{reference_hz / 1e6:.0f}", band, vctl, vreg, reference_hz,
-                                lead, target)
-        enter(fitted, target, band, code, vctl, vreg, curve["frequency"])
+                                ring["lead_fall"], ring["frequency"])
         return fitted, curve
 
     injection = {}

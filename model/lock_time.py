@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "lock_time"
 BENCH = BUILD / "lock_time_bench"
+TRACE_BENCH = ROOT / "build" / "lock_trace" / "lock_trace"
 BUILD_LOCK = ROOT / "build" / "lock_time.lock"
 
 REFERENCES = (200e6, 280e6)
@@ -152,12 +153,12 @@ def parse_log(text):
     return figures
 
 
-def run(bench, folder, core_file, reference_hz, ratio, strength, gain, limit_us=LIMIT_US):
+def run(bench, folder, core_file, reference_hz, ratio, strength, gain, limit_us=LIMIT_US, options=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     command = [str(bench), f"+core={Path(core_file).resolve()}", f"+reference_mhz={reference_hz / 1e6:g}",
                f"+ratio={ratio}", f"+strength={strength}", f"+gain={gain}", f"+limit_us={limit_us:g}",
-               "+verilator+quiet"]
+               "+verilator+quiet", *options]
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "run.log").write_text(result.stdout)
     try:
@@ -197,3 +198,47 @@ def worst(results):
     if not results:
         raise LockTimeError("no lock time runs")
     return max(figures["lock_us"] for figures in results.values())
+
+
+# lock transient
+
+TRACE_COLUMNS = ("time_us", "band", "dac_code", "filtered_code", "free_mhz", "error_cycles", "vreg_ready", "locked",
+                 "mux_sel")
+
+
+def slowest(folder):
+    """Case folder, reference and ratio of the slowest lock among a model bench's lock time runs."""
+    found = []
+    for case in sorted(Path(folder).iterdir()):
+        name = case.name.split("_x")
+        if len(name) != 2 or not (case / "run.log").is_file() or not (case / "core.txt").is_file():
+            continue
+        figures = parse_log((case / "run.log").read_text())
+        found.append((figures["lock_us"], case, float(name[0]) * 1e6, int(name[1])))
+    if not found:
+        raise LockTimeError(f"no lock time runs in {folder}")
+    _, case, reference_hz, ratio = max(found, key=lambda item: item[0])
+    return case, reference_hz, ratio
+
+
+def read_trace(path):
+    """Columns of a lock trace, which must hold its header and whole rows of numbers."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or tuple(lines[0].split()) != TRACE_COLUMNS:
+        raise LockTimeError(f"{path} does not begin with the trace header")
+    try:
+        rows = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise LockTimeError(f"{path} holds a garbled row ({error})") from None
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(TRACE_COLUMNS):
+        raise LockTimeError(f"{path} holds no whole rows")
+    return dict(zip(TRACE_COLUMNS, rows.T))
+
+
+def trace(folder, into, strength, gain, bench=TRACE_BENCH):
+    """Rerun the slowest lock of a model bench run with a trace of every reference edge."""
+    case, reference_hz, ratio = slowest(folder)
+    into = Path(into)
+    figures = run(bench, into, case / "core.txt", reference_hz, ratio, strength, gain,
+                  options=(f"+trace={(into / 'trace.txt').resolve()}",))
+    return read_trace(into / "trace.txt"), figures, reference_hz, ratio

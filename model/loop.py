@@ -61,6 +61,8 @@ class ModelError(RuntimeError):
 def fit_tuning(parameters, vcentre=VCENTRE, target=2 * REFERENCE_HZ):
     """Cubic f(vreg) per band around vcentre, coefficients in ascending order.
 
+    A band of three points takes a quadratic.
+
     Points are weighted by their nearness to the target ring frequency, so the
     fit is tightest where the loop runs. The worst residual is that of the
     points within 2 % of the target, or of all points where none is.
@@ -70,7 +72,9 @@ def fit_tuning(parameters, vcentre=VCENTRE, target=2 * REFERENCE_HZ):
         vreg = np.array([p[0] for p in points]) - vcentre
         frequency = np.array([p[1] for p in points])
         distance = np.abs(frequency / target - 1.0)
-        coefficients = np.polyfit(vreg, frequency, 3, w=1.0 / (0.01 + distance))[::-1]
+        # a band of three points takes a quadratic, since a cubic through them is not determined
+        coefficients = np.polyfit(vreg, frequency, min(3, len(points) - 1), w=1.0 / (0.01 + distance))[::-1]
+        coefficients = np.pad(coefficients, (0, 4 - coefficients.size))
         residual = np.polyval(coefficients[::-1], vreg) / frequency - 1.0
         near = distance < 0.02
         worst = max(worst, float(np.max(np.abs(residual[near] if near.any() else residual))))

@@ -15,43 +15,45 @@ from model import benches, measure  # noqa: E402
 PERIOD = 1 / 280e6
 
 
-RING_PERIOD = 1 / 560.1e6
+RING_HZ = 560.1e6
 
 
 def linear(beta, null):
     return lambda error: -beta * (error - null)
 
 
-def injected_ring(curve, null_guess=benches.NULL_GUESS, beta_guess=benches.BETA_GUESS, pull=1.4):
+def injected_ring(curve, ring_hz=RING_HZ, reference_hz=280e6, null_guess=benches.NULL_GUESS,
+                  beta_guess=benches.BETA_GUESS):
     """Reference edges and n0 falls of a ring whose injections follow ``curve``.
 
-    The first interval runs 30 ps long, as a ring started from its .ic does,
-    and each injected fall is pulled ``pull`` times its lasting correction.
+    The ring runs free from a lead fall at 1 ns, and each injection moves
+    every later fall by the correction of the error that it met.
     """
-    falls = [10e-12, 10e-12 + RING_PERIOD + 30e-12]
-    while len(falls) < benches.INJECTION_LEAD:
-        falls.append(falls[-1] + RING_PERIOD)
-    references = benches.injection_schedule(falls[-1], RING_PERIOD, null=null_guess, beta=beta_guess)
-    expected = falls[-1] + RING_PERIOD
+    period = 1 / ring_hz
+    references = benches.injection_schedule(1e-9, ring_hz, reference_hz, null=null_guess, beta=beta_guess)
+    falls = [1e-9 - period, 1e-9]
     for reference in references:
-        correction = curve(expected - reference)
-        falls += [expected + pull * correction, expected + RING_PERIOD + correction]
-        expected += 2 * RING_PERIOD + correction
+        while abs(falls[-1] + period - reference) > period / 2:
+            falls.append(falls[-1] + period)
+        falls.append(falls[-1] + period)
+        falls[-1:] = [falls[-1], falls[-1] + period + curve(falls[-1] - reference)]
     return references, np.array(falls)
 
 
-def curve_of(references, falls):
-    return benches.injection_curve(*benches.single_injections(references, falls)[:2])
+def curve_of(references, falls, ring_hz=RING_HZ):
+    return benches.injection_curve(*benches.single_injections(references, falls, ring_hz))
 
 
-# single injections
+# injection curve
 
-def test_schedule_lands_on_the_plan_when_the_guesses_hold():
-    references, falls = injected_ring(linear(0.3, 125e-12))
-    errors, corrections, period = benches.single_injections(references, falls)
-    assert period == pytest.approx(RING_PERIOD, abs=1e-16)
-    assert errors == pytest.approx(125e-12 + np.array(benches.INJECTION_OFFSETS), abs=1e-16)
-    assert corrections == pytest.approx(-0.3 * np.array(benches.INJECTION_OFFSETS), abs=1e-16)
+def test_schedule_starts_each_block_on_its_side_when_the_guesses_hold():
+    references, falls = injected_ring(linear(benches.BETA_GUESS, benches.NULL_GUESS), ring_hz=560e6)
+    errors, corrections = benches.single_injections(references, falls, 560e6)
+    first = benches.INJECTIONS[0]
+    assert errors[0] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[0], abs=1e-16)
+    assert errors[first - 1] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[1], abs=1e-16)
+    assert errors.size == sum(benches.INJECTIONS) - 2
+    assert corrections == pytest.approx(-benches.BETA_GUESS * (errors - benches.NULL_GUESS), abs=1e-16)
 
 
 def test_curve_finds_beta_and_null():
@@ -83,8 +85,8 @@ def test_early_and_late_slopes_keep_their_sides(early, late):
     fit = curve_of(*injected_ring(bent))
     assert fit["early_slope"] == pytest.approx(early, abs=1e-6)
     assert fit["late_slope"] == pytest.approx(late, abs=1e-6)
-    # the null is read between two points, so a bend moves it a little
-    assert fit["null"] == pytest.approx(130e-12, abs=2e-12)
+    # the null is read on a line between two points, which a bend at the null moves
+    assert fit["null"] == pytest.approx(130e-12, abs=4e-12)
 
 
 def test_curve_that_pushes_the_error_away_fails():
@@ -96,18 +98,18 @@ def test_curve_on_one_side_of_the_null_fails():
     errors = 1e-12 * np.array([100, 110, 120, 130, 140, 150])
     with pytest.raises(benches.BenchError, match="no null"):
         benches.injection_curve(errors, -0.3 * (errors - 90e-12))
-    with pytest.raises(benches.BenchError, match="both sides"):
-        benches.injection_curve(errors, -0.3 * (errors - 145e-12), span=6e-12)
+    with pytest.raises(benches.BenchError, match="each side"):
+        benches.injection_curve(errors, -0.3 * (errors - 145e-12))
 
 
 def test_missing_or_garbled_falls_fail():
     references, falls = injected_ring(linear(0.3, 130e-12))
     with pytest.raises(benches.BenchError):
-        benches.single_injections(references, falls[:3])
+        benches.single_injections(references, falls[:3], RING_HZ)
     with pytest.raises(benches.BenchError):
-        benches.single_injections(references, falls[:-1])
+        benches.single_injections(references[:-1], falls, RING_HZ)
     with pytest.raises(benches.BenchError):
-        benches.single_injections(references, np.delete(falls, 7))
+        benches.single_injections(references, np.delete(falls, 4), RING_HZ)
     with pytest.raises(benches.BenchError):
         benches.injection_curve([1e-12, np.nan, 3e-12, 4e-12, 5e-12], [1e-12, 0, -1e-12, -2e-12, -3e-12])
 
