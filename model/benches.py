@@ -430,12 +430,13 @@ def single_injections(references, falls, ring_hz, blocks=INJECTIONS):
 
 
 def injection_curve(errors, corrections):
-    """Null, beta and the ends of an injection curve.
+    """Null and slopes of an injection curve.
 
     The null is where the correction crosses zero between two neighbouring
-    points, and beta is the negative slope of a line through the two points
-    nearest it on each side. The slopes of each side and the largest
-    corrections are kept for the log.
+    points. beta is the negative slope of a line through the points on the
+    late side, the side from which the model's beta has always been read;
+    the early side's slope and that through the two points nearest the null
+    on each side are kept beside it.
     """
     errors, corrections = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
     if errors.size != corrections.size or errors.size < 4 or not np.all(np.isfinite(errors + corrections)):
@@ -450,17 +451,19 @@ def injection_curve(errors, corrections):
         raise BenchError("fewer than two points on each side of the null")
     a, b = errors[index], errors[index + 1]
     null = a + corrections[index] * (b - a) / (corrections[index] - corrections[index + 1])
-    near = slice(index - 1, index + 3)
-    beta = -np.polyfit(errors[near], corrections[near], 1)[0]
-    if not 0 < beta < 1:
-        raise BenchError(f"injection does not converge (beta {beta:.3f})")
 
-    def side(mask):
+    def slope(mask):
         return float(-np.polyfit(errors[mask], corrections[mask], 1)[0])
 
-    return {"beta": float(beta), "null": float(null), "early_slope": side(errors <= a),
-            "late_slope": side(errors >= b), "most_delay": float(np.max(corrections)),
-            "most_advance": float(np.min(corrections)), "errors": errors, "corrections": corrections}
+    late, early = slope(errors >= b), slope(errors <= a)
+    near = np.zeros(errors.size, dtype=bool)
+    near[index - 1:index + 3] = True
+    through = slope(near)
+    if not (0 < late < 1 and 0 < early < 1):
+        raise BenchError(f"injection does not converge on both sides (slopes {early:.3f} early, {late:.3f} late)")
+    return {"beta": late, "null": float(null), "early_slope": early, "through_null": through,
+            "most_delay": float(np.max(corrections)), "most_advance": float(np.min(corrections)),
+            "errors": errors, "corrections": corrections}
 
 
 def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fall, ring_hz, step=LOOP_STEP):
@@ -477,8 +480,8 @@ def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fal
                                             ("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(edges) - 1)])
     errors, corrections = single_injections(rising(waves, "ref_in", corner.vdd), n0_falls(waves), ring_hz)
     curve = injection_curve(errors, corrections)
-    log(f"{name}: null {1e12 * curve['null']:.1f} ps, beta {curve['beta']:.3f}, early slope"
-        f" {curve['early_slope']:.3f}, late slope {curve['late_slope']:.3f}, largest delay"
+    log(f"{name}: null {1e12 * curve['null']:.1f} ps, beta (late slope) {curve['beta']:.3f}, early slope"
+        f" {curve['early_slope']:.3f}, slope through the null {curve['through_null']:.3f}, largest delay"
         f" {1e12 * curve['most_delay']:.1f} ps, largest advance {1e12 * curve['most_advance']:.1f} ps;"
         " error and correction (ps) "
         + " ".join(f"{1e12 * e:.1f}:{1e12 * c:+.2f}" for e, c in zip(curve["errors"], curve["corrections"])))

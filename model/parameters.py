@@ -48,8 +48,8 @@ def validate(data):
     result["tuning"] = {}
     for band in BANDS:
         points = _section(tuning, band, list, "tuning")
-        if len(points) < 4:
-            raise ParameterError(f"tuning.{band} needs at least four points")
+        if len(points) < 3:
+            raise ParameterError(f"tuning.{band} needs at least three points")
         pairs = []
         for i, point in enumerate(points):
             if not isinstance(point, list) or len(point) != 2:

@@ -59,6 +59,8 @@ def test_schedule_starts_each_block_on_its_side_when_the_guesses_hold():
 def test_curve_finds_beta_and_null():
     fit = curve_of(*injected_ring(linear(0.3, 138e-12)))
     assert fit["beta"] == pytest.approx(0.3, abs=1e-6)
+    assert fit["early_slope"] == pytest.approx(0.3, abs=1e-6)
+    assert fit["through_null"] == pytest.approx(0.3, abs=1e-6)
     assert fit["null"] == pytest.approx(138e-12, abs=1e-16)
 
 
@@ -67,24 +69,26 @@ def test_curve_tells_beta_from_twice_its_value():
     assert curve_of(*injected_ring(linear(0.6, 120e-12)))["beta"] == pytest.approx(0.6, abs=1e-6)
 
 
-def test_saturation_outside_the_span_leaves_beta():
+def test_saturation_leaves_the_slopes_near_the_null():
     def saturating(error):
-        return float(np.clip(-0.3 * (error - 130e-12), -7e-12, 7e-12))
+        return float(np.clip(-0.3 * (error - 130e-12), -8e-12, 9e-12))
 
     fit = curve_of(*injected_ring(saturating))
-    assert fit["beta"] == pytest.approx(0.3, abs=1e-6)
-    assert fit["most_delay"] == pytest.approx(7e-12, abs=1e-16)
-    assert fit["most_advance"] == pytest.approx(-7e-12, abs=1e-16)
+    assert fit["through_null"] == pytest.approx(0.3, abs=1e-6)
+    assert fit["most_delay"] == pytest.approx(9e-12, abs=1e-16)
+    assert fit["most_advance"] == pytest.approx(-8e-12, abs=1e-16)
+    assert fit["beta"] < 0.29
 
 
-@pytest.mark.parametrize("early, late", [(0.4, 0.2), (0.2, 0.4)])
-def test_early_and_late_slopes_keep_their_sides(early, late):
+@pytest.mark.parametrize("early, late", [(0.5, 0.25), (0.25, 0.5)])
+def test_beta_is_the_late_slope_and_the_sides_stay_apart(early, late):
     def bent(error):
         return -(early if error < 130e-12 else late) * (error - 130e-12)
 
     fit = curve_of(*injected_ring(bent))
+    assert fit["beta"] == pytest.approx(late, abs=1e-6)
     assert fit["early_slope"] == pytest.approx(early, abs=1e-6)
-    assert fit["late_slope"] == pytest.approx(late, abs=1e-6)
+    assert min(early, late) < fit["through_null"] < max(early, late)
     # the null is read on a line between two points, which a bend at the null moves
     assert fit["null"] == pytest.approx(130e-12, abs=4e-12)
 

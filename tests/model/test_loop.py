@@ -122,6 +122,7 @@ def _broken(placeholder_file, change):
     (lambda d: d["ladder_vreg"].pop(), "128 codes"),
     (lambda d: d["ladder_vreg"].__setitem__(5, 0.3), "monotonic"),
     (lambda d: d["tuning"].pop("band3"), "band3"),
+    (lambda d: d["tuning"].__setitem__("band2", d["tuning"]["band2"][:2]), "three points"),
     (lambda d: d["tuning"]["band1"][3].__setitem__(1, float("nan")), "finite"),
     (lambda d: d["delays"].pop("divider"), "divider"),
     (lambda d: d["delays"].__setitem__("receiver", "20p"), "not a number"),
@@ -133,6 +134,16 @@ def test_bad_parameters_fail(change, message):
 
 
 # fits and stimulus
+
+def test_tuning_fit_of_three_points_is_the_quadratic_through_them(placeholder):
+    data = json.loads(json.dumps(placeholder))
+    for band in data["tuning"]:
+        data["tuning"][band] = [[vreg, 4e8 + 1e9 * (vreg - 0.5) - 2e9 * (vreg - 0.5) ** 2] for vreg in (0.41, 0.52, 0.63)]
+    fits, worst = loop.fit_tuning(data)
+    assert worst < 1e-12
+    assert loop.ring_frequency(fits, 2, 0.47) == pytest.approx(4e8 + 1e9 * -0.03 - 2e9 * 0.03 ** 2, rel=1e-9)
+    assert len(fits["band2"]) == 4
+
 
 def test_tuning_fit_recovers_a_cubic(placeholder):
     data = copy.deepcopy(placeholder)
