@@ -516,27 +516,28 @@ def measure_blocks(corner):
     log(f"vreg shift under the ring: {1e3 * shift(levels[0]):.2f} mV at code 0, {1e3 * shift(levels[-1]):.2f} mV at code 127")
 
     parameters = json.loads(parameter_file.PLACEHOLDER_FILE.read_text())
-    parameters["tuning"] = {f"band{band}": [[point["vreg"], point["frequency"]] for point in points if point["band"] == band]
-                            for band in range(4)}
+    # at the table's vreg for their vctl, as the points near the targets are, so a near point
+    # and a tuning point 1 % away do not tilt the fit between them by the table's offset
+    parameters["tuning"] = {f"band{band}": [[point["vreg_start"] + float(shift(point["vctl"])), point["frequency"]]
+                                            for point in points if point["band"] == band] for band in range(4)}
     parameters["ladder_vreg"] = ladder_vreg
     parameters["filter_pole_hz"] = pole
     log(f"ladder filter pole {parameters['filter_pole_hz'] / 1e6:.2f} MHz")
 
-    # two ring runs near each ring target, then the injection run at the second
+    # a ring run at the fitted code for each ring target, then the injection run there
     def near_target(reference_hz):
         target = 2 * reference_hz
         fitted = json.loads(json.dumps(parameters))
-        for _ in range(2):
-            tuning_fit, _ = loop.fit_tuning(fitted, target=target)
-            ladder_fit, _ = loop.fit_ladder(fitted)
-            band, code = loop.target_setting(tuning_fit, ladder_fit, target)
-            vctl, vreg = preset_levels(levels, ladder_vreg, code)
-            ring = ring_point(corner, band, vctl, vreg, guess_hz=target)
-            # entered at the ladder table's vreg for its code, so the model's code to
-            # frequency map passes through the measured point
-            fitted["tuning"][f"band{band}"].append([vreg, ring["frequency"]])
-            log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives"
-                f" {ring['frequency'] / 1e6:.3f} MHz at vreg {ring['vreg']:.5f} V")
+        tuning_fit, _ = loop.fit_tuning(fitted, target=target)
+        ladder_fit, _ = loop.fit_ladder(fitted)
+        band, code = loop.target_setting(tuning_fit, ladder_fit, target)
+        vctl, vreg = preset_levels(levels, ladder_vreg, code)
+        ring = ring_point(corner, band, vctl, vreg, guess_hz=target)
+        # entered at the ladder table's vreg for its code, so the model's code to
+        # frequency map passes through the measured point
+        fitted["tuning"][f"band{band}"].append([vreg, ring["frequency"]])
+        log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives"
+            f" {ring['frequency'] / 1e6:.3f} MHz at vreg {ring['vreg']:.5f} V")
         curve = injection_point(corner, f"injection_{reference_hz / 1e6:.0f}", band, vctl, vreg, reference_hz,
                                 ring["lead_fall"], ring["frequency"])
         return fitted, curve

@@ -130,6 +130,45 @@ def test_worst_is_the_longest_in_either_order():
         lock_time.worst({})
 
 
+# lock transient
+
+def lock_cases(folder, times):
+    text = (CASES / "locked.log").read_text()
+    for name, lock_us in times.items():
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.log").write_text(text.replace("lock_us = 12.2975", f"lock_us = {lock_us}"))
+        (folder / name / "core.txt").write_text("ladder_tau_ps 50000\n")
+
+
+@pytest.mark.parametrize("times, slowest", [
+    ({"200_x10": 12.3, "280_x14": 8.4}, ("200_x10", 200e6, 10)),
+    ({"200_x10": 8.4, "280_x14": 12.3}, ("280_x14", 280e6, 14)),
+])
+def test_trace_takes_the_slowest_lock(tmp_path, times, slowest):
+    lock_cases(tmp_path, times)
+    (tmp_path / "notes").mkdir()
+    case, reference_hz, ratio = lock_time.slowest(tmp_path)
+    assert (case.name, reference_hz, ratio) == slowest
+
+
+def test_no_lock_runs_to_trace_fails(tmp_path):
+    with pytest.raises(lock_time.LockTimeError, match="no lock time runs"):
+        lock_time.slowest(tmp_path)
+
+
+def test_trace_rows_in_their_columns(tmp_path):
+    rows = lock_time.read_trace(CASES / "trace.txt")
+    assert rows["band"][:2].tolist() == [0, 1]
+    assert rows["free_mhz"][1] == pytest.approx(557.4063)
+    assert rows["time_us"].size == 19
+    text = (CASES / "trace.txt").read_text()
+    for name, broken in (("header", text.replace("free_mhz", "free")), ("garbled", text.replace("557.4063", "557.40.63")),
+                         ("short", text.splitlines()[0] + "\n"), ("empty", "")):
+        (tmp_path / name).write_text(broken)
+        with pytest.raises(lock_time.LockTimeError):
+            lock_time.read_trace(tmp_path / name)
+
+
 # runs of the testbench
 
 @pytest.fixture(scope="module")
