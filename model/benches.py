@@ -361,16 +361,17 @@ def reference_source(edges, period, name="vreference", node="ref_source"):
     return f"{name} {node} 0 pwl({' '.join(points)})\nrreference {node} ref_in {REFERENCE_RESISTANCE}"
 
 
-def injection_schedule(lead_fall, ring_hz, reference_hz, sides=INJECTION_SIDES, blocks=INJECTIONS, null=NULL_GUESS,
-                       beta=BETA_GUESS):
+def injection_schedule(lead_fall, ring_hz, sides=INJECTION_SIDES, blocks=INJECTIONS, null=NULL_GUESS, beta=BETA_GUESS):
     """Reference edges of the injection run, in one block from each side of the null.
 
+    The edges come every two periods of the free ring, so that a ring off
+    its target does not drift and each block converges on the null itself.
     The first injection meets the ring cycle after ``lead_fall``, late of the
-    guessed null by the first side. A block converges toward the null, and
-    the reference then steps so that the next block starts from the other
-    side, allowing for the error that the guessed beta leaves.
+    guessed null by the first side. After a block the reference steps so that
+    the next block starts from the other side, allowing for the error that
+    the guessed beta leaves.
     """
-    period = 1 / reference_hz
+    period = 2 / ring_hz
     edges, edge, left = [], lead_fall + 1 / ring_hz - null - sides[0], sides[0]
     for side, count in zip(sides, blocks):
         edge += left - side
@@ -472,7 +473,7 @@ def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fal
     ``lead_fall`` and ``ring_hz`` come from a ring run at the same setting,
     whose falls the injection run repeats up to its first injection.
     """
-    edges = injection_schedule(lead_fall, ring_hz, reference_hz)
+    edges = injection_schedule(lead_fall, ring_hz)
     stop = edges[-1] + 0.3 / reference_hz
     body = injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, step=step)
     waves = transient(corner, name, body, ("ref_in", "n0", "vreg"), stop, step,

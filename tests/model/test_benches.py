@@ -22,7 +22,7 @@ def linear(beta, null):
     return lambda error: -beta * (error - null)
 
 
-def injected_ring(curve, ring_hz=RING_HZ, reference_hz=280e6, null_guess=benches.NULL_GUESS,
+def injected_ring(curve, ring_hz=RING_HZ, null_guess=benches.NULL_GUESS,
                   beta_guess=benches.BETA_GUESS):
     """Reference edges and n0 falls of a ring whose injections follow ``curve``.
 
@@ -30,7 +30,7 @@ def injected_ring(curve, ring_hz=RING_HZ, reference_hz=280e6, null_guess=benches
     every later fall by the correction of the error that it met.
     """
     period = 1 / ring_hz
-    references = benches.injection_schedule(1e-9, ring_hz, reference_hz, null=null_guess, beta=beta_guess)
+    references = benches.injection_schedule(1e-9, ring_hz, null=null_guess, beta=beta_guess)
     falls = [1e-9 - period, 1e-9]
     for reference in references:
         while abs(falls[-1] + period - reference) > period / 2:
@@ -47,8 +47,9 @@ def curve_of(references, falls, ring_hz=RING_HZ):
 # injection curve
 
 def test_schedule_starts_each_block_on_its_side_when_the_guesses_hold():
-    references, falls = injected_ring(linear(benches.BETA_GUESS, benches.NULL_GUESS), ring_hz=560e6)
-    errors, corrections = benches.single_injections(references, falls, 560e6)
+    # a ring 0.5 % off its target leaves the plan as it is
+    references, falls = injected_ring(linear(benches.BETA_GUESS, benches.NULL_GUESS), ring_hz=557.2e6)
+    errors, corrections = benches.single_injections(references, falls, 557.2e6)
     first = benches.INJECTIONS[0]
     assert errors[0] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[0], abs=1e-16)
     assert errors[first - 1] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[1], abs=1e-16)
