@@ -17,7 +17,8 @@ MODEL_SIM := build/signoff/eggwin.sim.model
 model-typical: lock-time-bench lock-trace-bench
 	$(SIGNOFF) sim signoff/eggwin.toml model --corner tt
 	$(PYTHON) -m model.plot_lock --model $(MODEL_SIM) doc/plots/lock_transient.png
-	$(PYTHON) -m model.plot_tuning $(MODEL_SIM)/spec/model/tt/parameters.json doc/plots/ring_tuning.png
+	$(PYTHON) -m model.plot_tuning $(MODEL_SIM)/spec/model/tt/parameters.json doc/plots/ring_tuning.png \
+	  --title "ring tuning, tt, model bench block runs (schematic)"
 
 # typical transistor loop and its transient
 loop: logic
@@ -53,4 +54,5 @@ signoff: logic lock-time-bench
 
 # tuning points of the last typical model run (generated PNG, committed with its generator)
 plots:
-	$(PYTHON) -m model.plot_tuning $(MODEL_SIM)/spec/model/tt/parameters.json doc/plots/ring_tuning.png
+	$(PYTHON) -m model.plot_tuning $(MODEL_SIM)/spec/model/tt/parameters.json doc/plots/ring_tuning.png \
+	  --title "ring tuning, tt, model bench block runs (schematic)"
