@@ -23,7 +23,8 @@ LEVELS = ("ring35", "combiner_x5", "combiner_x7", "prescaler", "clkmul_core")
 TAPS = " ".join([f"a{k}" for k in range(35)] + [f"b{k}" for k in range(35)])
 TUNING_VCTL = (0.40, 0.51, 0.62)
 TUNING_STOP = 7e-9
-RING_PERIODS = 3.5
+# the tuning shape reads one settled period, a preset or an injection run's ring two
+TUNING_FALLS = 3
 INJECTION_STRENGTH = 0
 TRACKING_GAIN = 1
 REFERENCE_EDGE = 20e-12
@@ -293,15 +294,16 @@ def filter_pole(corner):
     return 1 / (2 * math.pi * (rise[0] - step))
 
 
-def ring_point(corner, band, vctl, vreg_start, name=None, step=LOOP_STEP, guess_hz=None):
+def ring_point(corner, band, vctl, vreg_start, name=None, step=LOOP_STEP, guess_hz=None, falls=4):
     """Free-running ring frequency, and the mean vreg over the same periods, at one vctl.
 
-    The run lasts RING_PERIODS periods of ``guess_hz``, or TUNING_STOP
-    without a guess. A run too short for four falling edges of n0 is
-    repeated half as long again, at most twice.
+    The frequency is read over the last ``falls`` less one falling edges of
+    n0, leaving out the first, which the start still disturbs. The run lasts
+    until the last of them at ``guess_hz``, or TUNING_STOP without a guess.
+    A run too short is repeated half as long again, at most twice.
     """
     name = name or f"tuning_b{band}_{vctl:.4f}"
-    stop = RING_PERIODS / guess_hz if guess_hz else TUNING_STOP
+    stop = (falls - 0.5) / guess_hz if guess_hz else TUNING_STOP
     for _ in range(3):
         body = "\n".join([
             supply_chain(vctl),
@@ -315,18 +317,19 @@ def ring_point(corner, band, vctl, vreg_start, name=None, step=LOOP_STEP, guess_
         ])
         waves = transient(corner, name, body, ("n0", "vreg", "supply"), stop, step,
                           trains=lambda waves: [("n0", n0_falls(waves), 1)])
-        falls = n0_falls(waves)
-        if falls.size >= 4:
+        found = n0_falls(waves)
+        if found.size >= max(falls, INJECTION_LEAD):
             break
         stop *= 1.5
     else:
         raise BenchError(f"the ring did not run at band {band}, vctl {vctl:.4f} V")
-    window = (waves["time"] >= falls[-3]) & (waves["time"] <= falls[-1])
-    return {"band": band, "vctl": vctl, "frequency": measure.frequency(falls[-3:]),
+    read = found[-(falls - 1):]
+    window = (waves["time"] >= read[0]) & (waves["time"] <= read[-1])
+    return {"band": band, "vctl": vctl, "frequency": measure.frequency(read),
             "vreg": float(np.mean(waves["vreg"][window])),
             "supply_current": -float(np.mean(waves["supply"][window])),
-            "first_fall": float(falls[0]), "lead_fall": float(falls[INJECTION_LEAD - 1]),
-            "period": float(np.mean(np.diff(falls[-3:]))),
+            "first_fall": float(found[0]), "lead_fall": float(found[INJECTION_LEAD - 1]),
+            "period": float(np.mean(np.diff(read))),
             "vreg_end": float(np.mean(waves["vreg"][waves["time"] >= waves["time"][-1] - 1e-9])),
             "vreg_start": vreg_start}
 
@@ -344,7 +347,7 @@ def tuning(corner):
         for vctl, start in sorted(zip(TUNING_VCTL, starts), reverse=True):
             if points:
                 guess = points[-1]["frequency"] * (start / points[-1]["vreg_start"]) ** 2
-            points.append(ring_point(corner, band, vctl, start, guess_hz=guess))
+            points.append(ring_point(corner, band, vctl, start, guess_hz=guess, falls=TUNING_FALLS))
         return points
 
     return [point for points in side_by_side(*(lambda band=band: band_points(band) for band in range(4)))

@@ -59,7 +59,8 @@ On a fresh machine of this kind (ngspice 45, OpenVAF, Verilator 5, the ASAP7 kit
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic model, runs the `loop` bench at the typical corner and draws `doc/plots/lock_transient.png` |
+| `make` | runs the `model` bench at the typical corner (block runs on transistors, then lock from reset of `clkmul_ctrl` in Verilator) in a few minutes, and draws the slowest lock from reset in `doc/plots/lock_transient.png` and the tuning points in `doc/plots/ring_tuning.png` |
+| `make loop` | runs the `loop` bench at the typical corner, ten reference cycles of the whole transistor core, and draws them in `doc/plots/loop_transient.png` |
 | `make test` | runs the Python tests, the logic testbench and `signoff run` on every configuration in `signoff/` |
 | `make logic-bench` | runs the self-checking logic bench and the Icarus reset test, which `signoff` runs as bench `logic` |
 
