@@ -66,7 +66,7 @@ On a fresh machine of this kind (ngspice 45, OpenVAF, Verilator 5, the ASAP7 kit
 
 Three longer runs repeat the transistor part of a typical `loop` bench run from the preset that it left, outside CI, about an hour of CPU each: `make loop-states` from both divider start states, `make loop-offset` with the preset 0.1 % fast, and `make loop-tight` at `chgtol=1e-18`, which fails if any cycle's phase error moves by more than 0.5 ps.
 
-`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. The whole `.ci/run` took 77 minutes on eight cores in the clean-clone run above, over the 30 minutes aimed at, while `make crossings` and a monitor bench attempt shared the machine for its first hour. By their run folders, the benches took: `loop` 56 minutes at tt (46.6 CPU minutes of it the ten transistor cycles), 11 at ss and 2 at ff, where it stops early; `model` 39 at tt, 37 at ss and 1 at ff; `ring` 11 to 14 at each of its six corner and temperature pairs; `mux` 3 to 4 at each; `logic` 2; the logic fault 99 s. The `loop` bench at tt sets the length, and it starts only once the ring runs have freed their places. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, in about 1.9 CPU hours. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
+`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. The whole `.ci/run` took 77 minutes on eight cores in the clean-clone run above, over the 30 minutes aimed at, while `make crossings` and a monitor bench attempt shared the machine for its first hour. By their run folders, the benches took: `loop` 56 minutes at tt (46.6 CPU minutes of it the ten transistor cycles), 11 at ss and 2 at ff, where it stops early; `model` 39 at tt, 37 at ss and 1 at ff; `ring` 11 to 14 at each of its six corner and temperature pairs; `mux` 3 to 4 at each; `logic` 2; the logic fault 99 s. The `loop` bench at tt sets the length, and it starts only once the ring runs have freed their places. Since that run both command benches measure the blocks at the loop's own step control (5 ps steps, `chgtol=1e-17`), so the model's tuning and the loop's preset agree with the transistor run. The `model` bench takes three short ring runs a band, one ring run and one injection run at each reference end, and the `loop` bench picks its band from the two middle bands (an end band only where the target lies beyond them) and aims its code at 560 MHz from there. Each injection run converges on the null from both sides in blocks of five and six injections. At tt on a shared host, the `loop` bench took 8.6 CPU minutes against 11.7 for the bench before these changes in the same hour. Its preset ring runs took 0.9 against 1.7 and its injection run 1.1 against 1.8, while the ten transistor cycles, whose deck only gained a `save` of the vectors that are read, took 5.3 against 6.6 as the host's load moved. The `model` bench took 5.6 against 4.2 in a quieter hour, which is about the same work since its unchanged runs took 1.4 times as long. The same decks ran 7 to 18 times slower during the clean-clone run, so at that speed the `loop` bench still needs about 60 and the `model` bench about 75 core-minutes a corner, well over the budget for the CPU of one CI run in the Budgets section of the Eggwin architecture. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, in about 1.9 CPU hours. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
 
 ## Layout
 
