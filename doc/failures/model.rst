@@ -79,3 +79,39 @@ Cause
 
 Fix
    Held back from this build, so that the transistor loop at tt runs from the preset of its last lock. It comes in with the resized ring, once the loop locks there.
+
+Single injections read one ring cycle after the injected edge
+-------------------------------------------------------------
+
+What failed
+   A first injection curve for the ``model`` bench injected on every second ring cycle with the reference stepped between injections, and read each correction from the n0 fall one ring cycle after the injected one. At tt and 200 MHz it put the null at 151.8 ps, where the converging injection run of the same bench gave 140.1 ps.
+
+Cause
+   An injection keeps moving the ring for more than one cycle. After an edge met 57 ps early, the next uninjected fall came a further 13 ps late, so a correction read one cycle on is not the lasting one, and the next injection starts from a ring that is still moving.
+
+Fix
+   The injection run converges on the null in two blocks of injections, one from each side, with every injection reading the error of the next injected fall (``model`` bench, tt: null 133.1 ps at 280 MHz against 133.1 ps from the earlier converging run at the same code range, 139.8 ps at 200 MHz against 140.1 ps).
+
+Injection curve pulled to one side of the null
+----------------------------------------------
+
+What failed
+   At 200 MHz the ring run near 400 MHz gave 399.545 MHz, and the injection run found only one point on the early side of the null, so the bench stopped (``model`` bench, tt).
+
+Cause
+   With the reference at its own period, a ring 0.11 % slow falls 5.7 ps behind every reference period. Both blocks then converge on the point where the correction cancels that drift, about 15 ps from the null.
+
+Fix
+   The injection run's reference edges come every two periods of the free ring as measured in its ring run, so the blocks converge on the null itself.
+
+Tuning fit tilted by the table's vreg offset
+--------------------------------------------
+
+What failed
+   With three tuning points a band, the model's code step at the preset fell from 0.0158 % to 0.0139 % of the ring frequency, and the tracking bandwidth from 0.23 to 0.15 MHz (``model`` bench, tt).
+
+Cause
+   The tuning points were entered at the ring's measured vreg and the points near the targets at the ladder table's vreg, which differ by about 0.4 mV. The middle tuning point of band 01 lay 0.8 % from 560 MHz, near enough to weigh in the fit, so the offset tilted the slope between it and the near points.
+
+Fix
+   Every point is entered at the table's vreg for its vctl (the regulator's level plus the shift under the ring), and the code step returned to 0.0159 %.
