@@ -90,7 +90,7 @@ Cause
    An injection keeps moving the ring for more than one cycle. After an edge met 57 ps early, the next uninjected fall came a further 13 ps late, so a correction read one cycle on is not the lasting one, and the next injection starts from a ring that is still moving.
 
 Fix
-   The injection run converges on the null in two blocks of injections, one from each side, with every injection reading the error of the next injected fall (``model`` bench, tt: null 133.1 ps at 280 MHz against 133.1 ps from the earlier converging run at the same code range, 139.8 ps at 200 MHz against 140.1 ps).
+   The injection run converges on the null in two blocks of injections, one from each side, with every injection reading the error of the next injected fall (``model`` bench, tt: null 133.1 ps at 280 MHz and 139.8 ps at 200 MHz, against 133.1 and 140.1 ps from the single converging run that the bench made before).
 
 Injection curve pulled to one side of the null
 ----------------------------------------------
