@@ -15,52 +15,108 @@ from model import benches, measure  # noqa: E402
 PERIOD = 1 / 280e6
 
 
-def injected_edges(beta, drift, start, cycles=12):
-    """Reference edges and n0 falls of a ring that obeys e[k+1] = (1 - beta) e[k] + drift."""
-    references = np.arange(cycles) * PERIOD + 1e-9
-    errors = [start]
-    for _ in range(cycles - 1):
-        errors.append((1 - beta) * errors[-1] + drift)
-    injected = references + np.array(errors)
-    falls = np.sort(np.concatenate([injected, injected + PERIOD / 2]))
-    return references, falls
+RING_HZ = 560.1e6
 
 
-# beta and null
+def linear(beta, null):
+    return lambda error: -beta * (error - null)
 
-def test_fit_finds_beta_and_fixed_point():
-    references, falls = injected_edges(0.3, 3e-12, 40e-12)
-    fit = benches.injection_fit(references, falls, 560e6)
+
+def injected_ring(curve, ring_hz=RING_HZ, null_guess=benches.NULL_GUESS,
+                  beta_guess=benches.BETA_GUESS):
+    """Reference edges and n0 falls of a ring whose injections follow ``curve``.
+
+    The ring runs free from a lead fall at 1 ns, and each injection moves
+    every later fall by the correction of the error that it met.
+    """
+    period = 1 / ring_hz
+    references = benches.injection_schedule(1e-9, ring_hz, null=null_guess, beta=beta_guess)
+    falls = [1e-9 - period, 1e-9]
+    for reference in references:
+        while abs(falls[-1] + period - reference) > period / 2:
+            falls.append(falls[-1] + period)
+        falls.append(falls[-1] + period)
+        falls[-1:] = [falls[-1], falls[-1] + period + curve(falls[-1] - reference)]
+    return references, np.array(falls)
+
+
+def curve_of(references, falls, ring_hz=RING_HZ):
+    return benches.injection_curve(*benches.single_injections(references, falls, ring_hz))
+
+
+# injection curve
+
+def test_schedule_starts_each_block_on_its_side_when_the_guesses_hold():
+    # a ring 0.5 % off its target leaves the plan as it is
+    references, falls = injected_ring(linear(benches.BETA_GUESS, benches.NULL_GUESS), ring_hz=557.2e6)
+    errors, corrections = benches.single_injections(references, falls, 557.2e6)
+    first = benches.INJECTIONS[0]
+    assert errors[0] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[0], abs=1e-16)
+    assert errors[first - 1] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[1], abs=1e-16)
+    assert errors.size == sum(benches.INJECTIONS) - 2
+    assert corrections == pytest.approx(-benches.BETA_GUESS * (errors - benches.NULL_GUESS), abs=1e-16)
+
+
+def test_curve_finds_beta_and_null():
+    fit = curve_of(*injected_ring(linear(0.3, 138e-12)))
     assert fit["beta"] == pytest.approx(0.3, abs=1e-6)
-    assert fit["fixed_point"] == pytest.approx(10e-12, abs=1e-15)
+    assert fit["early_slope"] == pytest.approx(0.3, abs=1e-6)
+    assert fit["through_null"] == pytest.approx(0.3, abs=1e-6)
+    assert fit["null"] == pytest.approx(138e-12, abs=1e-16)
 
 
-def test_fit_tells_beta_from_twice_its_value():
-    references, falls = injected_edges(0.15, 0.0, -40e-12)
-    assert benches.injection_fit(references, falls, 560e6)["beta"] == pytest.approx(0.15, abs=1e-6)
+def test_curve_tells_beta_from_twice_its_value():
+    assert curve_of(*injected_ring(linear(0.15, 120e-12)))["beta"] == pytest.approx(0.15, abs=1e-6)
+    assert curve_of(*injected_ring(linear(0.6, 120e-12)))["beta"] == pytest.approx(0.6, abs=1e-6)
 
 
-def test_diverging_edges_fail():
-    references, falls = injected_edges(-0.2, 0.0, 5e-12)
+def test_saturation_leaves_the_slopes_near_the_null():
+    def saturating(error):
+        return float(np.clip(-0.3 * (error - 130e-12), -8e-12, 9e-12))
+
+    fit = curve_of(*injected_ring(saturating))
+    assert fit["through_null"] == pytest.approx(0.3, abs=1e-6)
+    assert fit["most_delay"] == pytest.approx(9e-12, abs=1e-16)
+    assert fit["most_advance"] == pytest.approx(-8e-12, abs=1e-16)
+    assert fit["beta"] < 0.29
+
+
+@pytest.mark.parametrize("early, late", [(0.5, 0.25), (0.25, 0.5)])
+def test_beta_is_the_late_slope_and_the_sides_stay_apart(early, late):
+    def bent(error):
+        return -(early if error < 130e-12 else late) * (error - 130e-12)
+
+    fit = curve_of(*injected_ring(bent))
+    assert fit["beta"] == pytest.approx(late, abs=1e-6)
+    assert fit["early_slope"] == pytest.approx(early, abs=1e-6)
+    assert min(early, late) < fit["through_null"] < max(early, late)
+    # the null is read on a line between two points, which a bend at the null moves
+    assert fit["null"] == pytest.approx(130e-12, abs=4e-12)
+
+
+def test_curve_that_pushes_the_error_away_fails():
+    with pytest.raises(benches.BenchError, match="no null"):
+        curve_of(*injected_ring(linear(-0.3, 130e-12)))
+
+
+def test_curve_on_one_side_of_the_null_fails():
+    errors = 1e-12 * np.array([100, 110, 120, 130, 140, 150])
+    with pytest.raises(benches.BenchError, match="no null"):
+        benches.injection_curve(errors, -0.3 * (errors - 90e-12))
+    with pytest.raises(benches.BenchError, match="each side"):
+        benches.injection_curve(errors, -0.3 * (errors - 145e-12))
+
+
+def test_missing_or_garbled_falls_fail():
+    references, falls = injected_ring(linear(0.3, 130e-12))
     with pytest.raises(benches.BenchError):
-        benches.injection_fit(references, falls, 560e6)
-
-
-def test_too_few_edges_fail():
-    references, falls = injected_edges(0.3, 0.0, 20e-12, cycles=4)
+        benches.single_injections(references, falls[:3], RING_HZ)
     with pytest.raises(benches.BenchError):
-        benches.injection_fit(references, falls, 560e6)
-
-
-def test_null_takes_out_the_drift():
-    # ring 0.1 % slow: each reference period it falls 2 * 0.001 * T_ring behind
-    ring_hz = 560e6 / 1.001
-    drift = 2 / ring_hz - PERIOD
-    fit = {"beta": 0.3, "fixed_point": 100e-12 + drift / 0.3}
-    assert benches.injection_null(fit, ring_hz, 280e6) == pytest.approx(100e-12, abs=1e-16)
-    fast_hz = 560e6 * 1.001
-    fast = {"beta": 0.3, "fixed_point": 100e-12 + (2 / fast_hz - PERIOD) / 0.3}
-    assert benches.injection_null(fast, fast_hz, 280e6) == pytest.approx(100e-12, abs=1e-16)
+        benches.single_injections(references[:-1], falls, RING_HZ)
+    with pytest.raises(benches.BenchError):
+        benches.single_injections(references, np.delete(falls, 4), RING_HZ)
+    with pytest.raises(benches.BenchError):
+        benches.injection_curve([1e-12, np.nan, 3e-12, 4e-12, 5e-12], [1e-12, 0, -1e-12, -2e-12, -3e-12])
 
 
 # presets
@@ -319,3 +375,23 @@ def test_loop_figures_with_swapped_decisions_or_a_lost_edge():
     assert results["locked"] == 0
     waves, logic = loop_records(drop=3 + 14 * 6 + 5)
     assert benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 3.9)[0]["locked"] == 0
+
+
+@pytest.mark.parametrize("frequencies, runs", [
+    ((700e6, 590e6, 500e6, 430e6), {1, 2}),
+    ((640e6, 540e6, 470e6, 400e6), {0, 1, 2}),
+    ((800e6, 700e6, 610e6, 555e6), {1, 2, 3}),
+    ((900e6, 800e6, 700e6, 620e6), {1, 2, 3}),
+    ((560.5e6, 480e6, 420e6, 370e6), {0, 1, 2}),
+])
+def test_band_search_agrees_with_running_every_band(frequencies, runs):
+    called = []
+
+    def run(band):
+        called.append(band)
+        return {"band": band, "frequency": frequencies[band]}
+
+    chosen = benches.band_search(run)
+    every = benches.nearest([{"band": band, "frequency": f} for band, f in enumerate(frequencies)])
+    assert chosen["band"] == every["band"]
+    assert set(called) == runs
