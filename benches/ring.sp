@@ -16,11 +16,6 @@ cw_vlo vlo 0 {0.15f*wire_scale*cap_scale}
 cw_ibias ibias 0 {0.15f*wire_scale*cap_scale}
 cw_vctl vctl 0 {0.15f*wire_scale*cap_scale}
 
-* the preset ring draws only leakage, and the regulator cannot pull vreg down
-* against the hot pass-device leakage, so this current stands in for the running
-* ring at the operating point and is gone before the first edge
-iring vreg 0 pwl(0 0.25m 0.2n 0)
-
 * dac code from the logic, all bits switched together for codes 0 and 127
 vcode code_drive 0 {code_on*vdd}
 rcode0 code_drive c0 2k
@@ -116,117 +111,72 @@ Ctap_b33 b33 0 {1.5f*cap_scale}
 Ctap_a34 a34 0 {1.5f*cap_scale}
 Ctap_b34 b34 0 {1.5f*cap_scale}
 
-* one travelling edge, between n34 and n0
-.ic v(xring.n0)=0.4 v(xring.n1)=0 v(xring.n2)=0.4 v(xring.n3)=0 v(xring.n4)=0.4 v(xring.n5)=0
-+ v(xring.n6)=0.4 v(xring.n7)=0 v(xring.n8)=0.4 v(xring.n9)=0 v(xring.n10)=0.4 v(xring.n11)=0
-+ v(xring.n12)=0.4 v(xring.n13)=0 v(xring.n14)=0.4 v(xring.n15)=0 v(xring.n16)=0.4 v(xring.n17)=0
-+ v(xring.n18)=0.4 v(xring.n19)=0 v(xring.n20)=0.4 v(xring.n21)=0 v(xring.n22)=0.4 v(xring.n23)=0
-+ v(xring.n24)=0.4 v(xring.n25)=0 v(xring.n26)=0.4 v(xring.n27)=0 v(xring.n28)=0.4 v(xring.n29)=0
-+ v(xring.n30)=0.4 v(xring.n31)=0 v(xring.n32)=0.4 v(xring.n33)=0 v(xring.n34)=0.4
+* one edge, held at n0 for the operating point
+* the other stages then sit at the levels of a running ring, so vreg starts near its final value
+.ic v(xring.n0)=0
 
 .options method=trap
 
 .control
+save v(xring.n0) v(vreg)
+set drift_worst = 0
 
-* each point starts from the operating point of the supply chain with the ring preset
-* fall 2 to fall 3 of n0 is one period, and band 11 at code 0 falls the third time near 11.7 ns at ss, -40 C
-* the highest code runs with a 3 ps step because trap stops on vhi at ff, -40 C with 10 ps
+* band, code and stop time of each point
+* stops cover four falls of n0 at the slowest pair, ss at 125 C, with 20 % margin.
+* The step is 5 ps because trap with 10 ps reads 1 % low at the top code (ss, 125 C),
+* against a 1.3 % margin there.
+let band0_list = vector(8)
+let band1_list = vector(8)
+let code_list = vector(8)
+let stop_list = vector(8)
+compose band0_list values 0 0 1 1 0 0 1 1
+compose band1_list values 0 0 0 0 1 1 1 1
+compose code_list values 0 1 0 1 0 1 0 1
+compose stop_list values 16n 7.5n 19n 9n 22n 10.5n 25.5n 11.5n
+let point = 0
+while point < 8
+  let band0_on = band0_list[point]
+  let band1_on = band1_list[point]
+  let code_high = code_list[point]
+  let stop = stop_list[point]
+  alterparam b0_on = $&band0_on
+  alterparam b1_on = $&band1_on
+  alterparam code_on = $&code_high
+  reset
+  tran 10p $&stop 0 5p
 
-* band 00
-alterparam b0_on=0
-alterparam b1_on=0
-alterparam code_on=0
-reset
-tran 2p 8n 0 10p
-meas tran first when v(xring.n0)=0.2 fall=2
-meas tran second when v(xring.n0)=0.2 fall=3
-let f00_low = 1e-6 / (second - first)
-echo "band00_low_mhz = $&f00_low"
-set f00_low = "$&f00_low"
-alterparam b0_on=0
-alterparam b1_on=0
-alterparam code_on=1
-reset
-tran 2p 5n 0 3p
-meas tran first when v(xring.n0)=0.31 fall=2
-meas tran second when v(xring.n0)=0.31 fall=3
-let f00_high = 1e-6 / (second - first)
-echo "band00_high_mhz = $&f00_high"
-set f00_high = "$&f00_high"
-
-* band 01
-alterparam b0_on=1
-alterparam b1_on=0
-alterparam code_on=0
-reset
-tran 2p 9.5n 0 10p
-meas tran first when v(xring.n0)=0.2 fall=2
-meas tran second when v(xring.n0)=0.2 fall=3
-let f01_low = 1e-6 / (second - first)
-echo "band01_low_mhz = $&f01_low"
-set f01_low = "$&f01_low"
-alterparam b0_on=1
-alterparam b1_on=0
-alterparam code_on=1
-reset
-tran 2p 5.5n 0 3p
-meas tran first when v(xring.n0)=0.31 fall=2
-meas tran second when v(xring.n0)=0.31 fall=3
-let f01_high = 1e-6 / (second - first)
-echo "band01_high_mhz = $&f01_high"
-set f01_high = "$&f01_high"
-
-* band 10
-alterparam b0_on=0
-alterparam b1_on=1
-alterparam code_on=0
-reset
-tran 2p 11n 0 10p
-meas tran first when v(xring.n0)=0.2 fall=2
-meas tran second when v(xring.n0)=0.2 fall=3
-let f10_low = 1e-6 / (second - first)
-echo "band10_low_mhz = $&f10_low"
-set f10_low = "$&f10_low"
-alterparam b0_on=0
-alterparam b1_on=1
-alterparam code_on=1
-reset
-tran 2p 6n 0 3p
-meas tran first when v(xring.n0)=0.31 fall=2
-meas tran second when v(xring.n0)=0.31 fall=3
-let f10_high = 1e-6 / (second - first)
-echo "band10_high_mhz = $&f10_high"
-set f10_high = "$&f10_high"
-
-* band 11
-alterparam b0_on=1
-alterparam b1_on=1
-alterparam code_on=0
-reset
-tran 2p 13n 0 10p
-meas tran first when v(xring.n0)=0.2 fall=2
-meas tran second when v(xring.n0)=0.2 fall=3
-let f11_low = 1e-6 / (second - first)
-echo "band11_low_mhz = $&f11_low"
-set f11_low = "$&f11_low"
-alterparam b0_on=1
-alterparam b1_on=1
-alterparam code_on=1
-reset
-tran 2p 7n 0 3p
-meas tran first when v(xring.n0)=0.31 fall=2
-meas tran second when v(xring.n0)=0.31 fall=3
-let f11_high = 1e-6 / (second - first)
-echo "band11_high_mhz = $&f11_high"
-set f11_high = "$&f11_high"
+  * the first period carries the release of the held edge, so two periods after it are read
+  let threshold = v(vreg)[0]/2
+  meas tran fall2 when v(xring.n0)=$&threshold fall=2
+  meas tran fall3 when v(xring.n0)=$&threshold fall=3
+  meas tran fall4 when v(xring.n0)=$&threshold fall=4
+  meas tran vreg_first avg v(vreg) from=$&fall2 to=$&fall3
+  meas tran vreg_second avg v(vreg) from=$&fall3 to=$&fall4
+  let frequency = 2e-6/(fall4 - fall2)
+  let drift = 1e3*abs(vreg_second - vreg_first)
+  set high_bit = "$&band1_on"
+  set low_bit = "$&band0_on"
+  if code_high
+    set name = band{$high_bit}{$low_bit}_high
+  else
+    set name = band{$high_bit}{$low_bit}_low
+  end
+  echo "{$name}_mhz = $&frequency"
+  echo "{$name}_vreg_v = $&vreg_second"
+  echo "{$name}_vreg_drift_mv = $&drift"
+  set $name = "$&frequency"
+  if drift gt $drift_worst
+    set drift_worst = "$&drift"
+  end
+  let point = point + 1
+end
 
 * figures
-* each tran opens a new plot, so results are carried in variables
 * overlap of adjacent bands is (top of the slower band - bottom of the faster band) / bottom of the faster band
 * band 00 is the fastest and band 11 the slowest
-let overlap_a = ($f01_high - $f00_low) / $f00_low
-let overlap_b = ($f10_high - $f01_low) / $f01_low
-let overlap_c = ($f11_high - $f10_low) / $f10_low
+let overlap_a = ($band01_high - $band00_low) / $band00_low
+let overlap_b = ($band10_high - $band01_low) / $band01_low
+let overlap_c = ($band11_high - $band10_low) / $band10_low
 let overlap = overlap_a
 if overlap_b < overlap
   let overlap = overlap_b
@@ -235,9 +185,11 @@ if overlap_c < overlap
   let overlap = overlap_c
 end
 let overlap_pct = 100 * overlap
-echo "fmin_mhz = $f11_low"
-echo "fmax_mhz = $f00_high"
+echo "fmin_mhz = $band11_low"
+echo "fmax_mhz = $band00_high"
 echo "band_overlap_pct = $&overlap_pct"
+echo "vreg_drift_mv = $drift_worst"
+rusage totalcputime
 .endc
 
 .end

@@ -9,16 +9,27 @@ vsense_ladder vdd vdd_ladder 0
 vsense_regulator vdd vdd_regulator 0
 vsense_dropout vdd vdd_dropout 0
 
-* code inputs: c0 toggles at 560 MHz from 1.2 to 1.6 us as the sigma-delta would,
-* then every bit rises at the code step
-vcode0 c0_step 0 dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
+* code inputs
+* vcode carries the code for the dc sweep and stays at 0 in the transient, where c0 toggles at
+* 560 MHz from 1.2 to 1.6 us as the sigma-delta would and every bit rises at the code step.
+* Each bit ramps over the half code above its integer code, because Newton finds no path
+* from one code to the next when a bit jumps (ff, -40 C).
+vcode code 0 dc 0
+bcode0 c0_bit 0 v = vdd*((floor((v(code) + 0.5)/1) + max(0, ((v(code) + 0.5)/1 - floor((v(code) + 0.5)/1) - 0.5)/0.5)) - 2*(floor((v(code) + 0.5)/2) + max(0, ((v(code) + 0.5)/2 - floor((v(code) + 0.5)/2) - 0.75)/0.25)))
+bcode1 c1_bit 0 v = vdd*((floor((v(code) + 0.5)/2) + max(0, ((v(code) + 0.5)/2 - floor((v(code) + 0.5)/2) - 0.75)/0.25)) - 2*(floor((v(code) + 0.5)/4) + max(0, ((v(code) + 0.5)/4 - floor((v(code) + 0.5)/4) - 0.875)/0.125)))
+bcode2 c2_bit 0 v = vdd*((floor((v(code) + 0.5)/4) + max(0, ((v(code) + 0.5)/4 - floor((v(code) + 0.5)/4) - 0.875)/0.125)) - 2*(floor((v(code) + 0.5)/8) + max(0, ((v(code) + 0.5)/8 - floor((v(code) + 0.5)/8) - 0.9375)/0.0625)))
+bcode3 c3_bit 0 v = vdd*((floor((v(code) + 0.5)/8) + max(0, ((v(code) + 0.5)/8 - floor((v(code) + 0.5)/8) - 0.9375)/0.0625)) - 2*(floor((v(code) + 0.5)/16) + max(0, ((v(code) + 0.5)/16 - floor((v(code) + 0.5)/16) - 0.96875)/0.03125)))
+bcode4 c4_bit 0 v = vdd*((floor((v(code) + 0.5)/16) + max(0, ((v(code) + 0.5)/16 - floor((v(code) + 0.5)/16) - 0.96875)/0.03125)) - 2*(floor((v(code) + 0.5)/32) + max(0, ((v(code) + 0.5)/32 - floor((v(code) + 0.5)/32) - 0.984375)/0.015625)))
+bcode5 c5_bit 0 v = vdd*((floor((v(code) + 0.5)/32) + max(0, ((v(code) + 0.5)/32 - floor((v(code) + 0.5)/32) - 0.984375)/0.015625)) - 2*(floor((v(code) + 0.5)/64) + max(0, ((v(code) + 0.5)/64 - floor((v(code) + 0.5)/64) - 0.9921875)/0.0078125)))
+bcode6 c6_bit 0 v = vdd*((floor((v(code) + 0.5)/64) + max(0, ((v(code) + 0.5)/64 - floor((v(code) + 0.5)/64) - 0.9921875)/0.0078125)) - 2*(floor((v(code) + 0.5)/128) + max(0, ((v(code) + 0.5)/128 - floor((v(code) + 0.5)/128) - 0.99609375)/0.00390625)))
+vcode0 c0_step c0_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
 vdither c0_source c0_step pulse(0 {vdd} {dither_on} 20p 20p 1.766n 3.571n 112)
-vcode1 c1_source 0 dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vcode2 c2_source 0 dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vcode3 c3_source 0 dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vcode4 c4_source 0 dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vcode5 c5_source 0 dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vcode6 c6_source 0 dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
+vcode1 c1_source c1_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
+vcode2 c2_source c2_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
+vcode3 c3_source c3_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
+vcode4 c4_source c4_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
+vcode5 c5_source c5_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
+vcode6 c6_source c6_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
 rcode0 c0_source c0 1k
 rcode1 c1_source c1 1k
 rcode2 c2_source c2 1k
@@ -45,7 +56,7 @@ cw_vctl vctl 0 {0.15f*wire_scale*cap_scale}
 
 * ring stand-in: steady part and 3.92 GHz pulses through a real switch
 vsense_load vreg vreg_load 0
-rring vreg_load 0 400
+iring vreg_load 0 dc 0.25m
 rpulse vreg_load pulse_top 50
 Nclock pulse_top clock 0 0 nmos_slvt l=20n nfin=100
 vclock clock_source 0 pulse(0 {vdd} {load_on} 10p 10p 40p 255.1p 1176)
@@ -56,77 +67,84 @@ rdropout_control vdd dropout_control 10k
 xdropout dropout_control ibias dropout_vreg dropout_ready vdd_dropout 0 regulator
 rdropout_load dropout_vreg 0 207
 
-* a 1 Tohm shunt on every node lets the operating point converge at every code
-.options method=trap rshunt=1e12
+* a 1 Tohm shunt on every node and a 0.1 nA current tolerance let the code sweep converge at ff, -40 C
+.options method=trap rshunt=1e12 abstol=1e-10
 
 .control
 set wr_singlescale
 
-* static transfer over every code
-let supply = @vsupply[dc]
-let k = 0
+* static transfer over every code, one sweep in twentieths of a code
+dc vcode 0 127 0.05
 let levels = vector(128)
-let currents = vector(5)
-let extremes = vector(2)
-let extremes[1] = 1
+let regulated = vector(128)
+let k = 0
 while k < 128
-  let bit = 0
-  while bit < 7
-    let level = supply*(floor(k/2^bit) - 2*floor(k/2^(bit+1)))
-    alter vcode$&bit dc = $&level
-    let bit = bit + 1
-  end
-  op
-  let levels[k] = v(vreg)
-  if k gt 0
-    let step = levels[k] - levels[k-1]
-    if step gt extremes[0]
-      let extremes[0] = step
-    end
-    if step lt extremes[1]
-      let extremes[1] = step
-    end
-  end
-  if k eq 64
-    let currents[0] = 1e6*i(vsense_bias)
-    let currents[1] = 1e6*i(vsense_ladder)
-    let currents[2] = 1e6*(i(vsense_regulator) - i(vsense_load))
-    let currents[3] = 1e3*i(vsense_load)
-    let currents[4] = 1e3*(v(vdd) - v(dropout_vreg))
-  end
+  let levels[k] = v(vctl)[20*k]
+  let regulated[k] = v(vreg)[20*k]
   let k = k + 1
 end
-let step_max_mv = 1e3*extremes[0]
-let step_min_mv = 1e3*extremes[1]
-let bias_ua = currents[0]
-let ladder_ua = currents[1]
-let regulator_ua = currents[2]
-let load_ma = currents[3]
-let dropout_mv = currents[4]
-let vreg_code0 = levels[0]
-let vreg_code32 = levels[32]
-let vreg_code64 = levels[64]
-let vreg_code96 = levels[96]
-let vreg_code127 = levels[127]
+let steps = levels[1,127] - levels[0,126]
+let step_max_mv = 1e3*vecmax(steps)
+let step_min_mv = 1e3*vecmin(steps)
+let vlo_v = v(vlo)[0]
+let vhi_v = v(vhi)[0]
+let vctl_code0 = levels[0]
+let vctl_code64 = levels[64]
+let vctl_code127 = levels[127]
+let vreg_code0 = regulated[0]
+let vreg_code64 = regulated[64]
+let vreg_code127 = regulated[127]
+let codes_swept = (length(v(vctl)) - 1)/20 + 1
+echo "vlo_v = $&vlo_v"
+echo "vhi_v = $&vhi_v"
+echo "vctl_code0 = $&vctl_code0"
+echo "vctl_code64 = $&vctl_code64"
+echo "vctl_code127 = $&vctl_code127"
 echo "vreg_code0 = $&vreg_code0"
-echo "vreg_code32 = $&vreg_code32"
 echo "vreg_code64 = $&vreg_code64"
-echo "vreg_code96 = $&vreg_code96"
 echo "vreg_code127 = $&vreg_code127"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
-echo "dropout_mv = $&dropout_mv"
+echo "codes_swept = $&codes_swept"
+
+* load regulation at both ends of the window, as sweeps of the load from a solved point
+set error_worst = 0
+foreach code 0 127
+  alter vcode dc = $code
+  dc iring 0.1m 0.4m 0.1m
+  let error = 1e3*abs(v(vreg) - v(vctl))
+  let light = error[0]
+  let heavy = error[3]
+  let worst = vecmax(error)
+  echo "vreg_error_light_code$code = $&light"
+  echo "vreg_error_heavy_code$code = $&heavy"
+  if worst gt $error_worst
+    set error_worst = "$&worst"
+  end
+end
+echo "vreg_error_mv = $error_worst"
+
+* currents and dropout at the middle code
+alter vcode dc = 64
+alter iring dc = 0.25m
+op
+let bias_ua = 1e6*i(vsense_bias)
+let ladder_ua = 1e6*i(vsense_ladder)
+let regulator_ua = 1e6*(i(vsense_regulator) - i(vsense_load))
+let dropout_mv = 1e3*(v(vdd) - v(dropout_vreg))
 echo "bias_ua = $&bias_ua"
 echo "ladder_ua = $&ladder_ua"
 echo "regulator_ua = $&regulator_ua"
-echo "load_ma = $&load_ma"
+echo "dropout_mv = $&dropout_mv"
+alter vcode dc = 0
 
 * power-up at code 0, dither on c0, code step to 127 at 1.8 us, pulsed load from 3.2 us
 * keep the step at 0.1 ns or less, because longer steps abort on c0 once it toggles
-save vreg vctl vready vsense_load#branch
+save vreg vctl vready ibias vsense_load#branch
 tran 1n 3.5u 0 0.1n uic
 meas tran vreg_before_step find v(vreg) at=1.79u
 meas tran vctl_before_step find v(vctl) at=1.79u
+meas tran ibias_final find v(ibias) at=1.19u
 meas tran vreg_after_step find v(vreg) at=3.19u
 meas tran vctl_after_step find v(vctl) at=3.19u
 meas tran ready_s when v(vready)=0.35 rise=1
@@ -137,6 +155,8 @@ meas tran load_avg_a avg i(vsense_load) from=3.3u to=3.5u
 
 let band = 2m
 let power_window = time lt 1.2u
+let bias_outside = abs(v(ibias) - ibias_final) gt 0.01*ibias_final
+let bias_settle_us = 1e6*vecmax(time*power_window*bias_outside)
 let power_outside = abs(v(vreg) - vreg_before_step) gt band
 let settle_powerup_us = 1e6*vecmax(time*power_window*power_outside)
 let code_window = (time gt 1.8u)*(time lt 3.2u)
@@ -157,6 +177,7 @@ let ripple_mv = 1e3*ripple_v
 let dither_ripple_mv = 1e3*dither_v
 let dither_vreg_mv = 1e3*dither_vreg_v
 let pulsed_load_ma = 1e3*load_avg_a
+echo "bias_settle_us = $&bias_settle_us"
 echo "settle_powerup_us = $&settle_powerup_us"
 echo "settle_code_us = $&settle_code_us"
 echo "settle_us = $&settle_us"
@@ -167,6 +188,7 @@ echo "ripple_mv = $&ripple_mv"
 echo "pulsed_load_ma = $&pulsed_load_ma"
 echo "dither_ripple_mv = $&dither_ripple_mv"
 echo "dither_vreg_mv = $&dither_vreg_mv"
+rusage totalcputime
 .endc
 
 .end

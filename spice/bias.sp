@@ -1,11 +1,15 @@
 .subckt bias vhi vlo ibias vdd vss
 
-* ladder reference divider
-rtop vdd vhi {570*res_scale}
-rbottom vlo vss {2880*res_scale}
+* ladder ends
+* the string carries a copy of the beta-multiplier current down to a diode floor, so vlo follows a
+* threshold rather than vdd and falls a little when hot. At ss the top source runs out of headroom
+* first, which caps vhi near 0.61 V there.
+Nladder vhi pgate vdd vdd pmos_lvt l=40n nfin=100 $ fifty bias branches, about 0.2 V across the 1.6 kohm string
+rfloor vlo floor {600*res_scale}
+Nfloor floor floor vss vss nmos_lvt l=20n nfin=80 $ wide for a low current density, puts vlo near 0.40 V when cold
 
 * beta multiplier
-Nmirror ibias pgate vdd vdd pmos_lvt l=40n nfin=2 $ long for matching, about 6 uA a branch
+Nmirror ibias pgate vdd vdd pmos_lvt l=40n nfin=2 $ long for matching, about 3 uA a branch
 Npdiode pgate pgate vdd vdd pmos_lvt l=40n nfin=2 $ matches the mirror
 Nndiode ibias ibias vss vss nmos_lvt l=40n nfin=2 $ reference for the regulator tails, same length
 Nwide pgate ibias source vss nmos_lvt l=40n nfin=8 $ 4:1 against the diode, sets the current with rsource
@@ -16,11 +20,15 @@ rkick vdd kick {1Meg*res_scale}
 Nkickoff kick ibias vss vss nmos_lvt l=40n nfin=1 $ only has to beat rkick
 Nkick pgate kick ibias vss nmos_lvt l=20n nfin=1 $ minimum, a small start-up current is enough
 
-* bias line decoupling
+* decoupling
+* the top end is fed by a current source, so it needs its own capacitor against trap stalls
+cvhi vhi vss {1p*cap_scale}
+cvlo vlo vss {1p*cap_scale}
 cibias ibias vss {100f*cap_scale}
 cpgate vdd pgate {100f*cap_scale}
 
 cw_pgate pgate vss {0.15f*wire_scale*cap_scale}
 cw_source source vss {0.15f*wire_scale*cap_scale}
 cw_kick kick vss {0.15f*wire_scale*cap_scale}
+cw_floor floor vss {0.15f*wire_scale*cap_scale}
 .ends

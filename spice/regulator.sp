@@ -10,6 +10,7 @@ rgain amp load {400k*res_scale}
 
 * gain stage and pass mirror
 Nstage mirror amp vdd vdd pmos_lvt l=20n nfin=32 $ copies the load current at balance, lvt keeps its leakage floor low when hot
+Nbleed mirror ibias vss vss nmos_lvt l=40n nfin=3 $ one bias branch off the gain-stage current, far above its hot off current
 Nmirrordiode mirror mirror vss vss nmos_lvt l=20n nfin=2 $ mirror input
 Nmirror gate mirror vss vss nmos_lvt l=20n nfin=4 $ doubles the gain-stage current into the gate diode
 Ngatediode gate gate vdd vdd pmos_lvt l=20n nfin=4 $ pass ratio 400, about 2.4 mA at balance
