@@ -123,7 +123,7 @@ set drift_worst = 0
 
 * band, code and stop time of each point
 * stops cover four falls of n0 at the slowest pair, ss at 125 C, with 20 % margin.
-* The step is 5 ps because trap with 10 ps reads 1 % low at the top code (ss, 125 C),
+* The step is 5 ps because trap with 10 ps read 1 % low in band 00 on a fixed 0.59 V (ss, 125 C),
 * against a 1.3 % margin there.
 let band0_list = vector(8)
 let band1_list = vector(8)

@@ -4,7 +4,7 @@
 * the string carries a copy of the beta-multiplier current down to a diode floor, so vlo follows a
 * threshold rather than vdd and falls a little when hot. At ss the top source runs out of headroom
 * first, which caps vhi near 0.61 V there.
-Nladder vhi pgate vdd vdd pmos_lvt l=40n nfin=100 $ fifty bias branches, about 0.2 V across the 1.6 kohm string
+Nladder vhi pgate vdd vdd pmos_lvt l=40n nfin=100 $ fifty bias branches, about 0.26 V across the 1.6 kohm string
 rfloor vlo floor {600*res_scale}
 Nfloor floor floor vss vss nmos_lvt l=20n nfin=80 $ wide for a low current density, puts vlo near 0.40 V when cold
 

@@ -66,15 +66,14 @@ small on node ``c0`` a few nanoseconds after the 560 MHz toggling began, under
 trap and gear alike and with 2 fF added on the node. A 0.1 ns maximum step
 runs through with trap integration.
 
-Window follows vdd (open)
--------------------------
+Window follows vdd
+------------------
 
-``vhi`` and ``vlo`` are taken from a resistor divider on ``vdd``, so the
-window scales with the supply. At ss (0.665 V) the ladder spans 0.380 to
-0.589 V and at ff (0.735 V) 0.420 to 0.651 V, against 0.40 to 0.62 V at tt.
-The top of the window is lost at the corner where the ring is slowest. A
-supply-independent reference with a buffered ladder, or bands sized for the
-lower window at ss, would remove this.
+``vhi`` and ``vlo`` were taken from a resistor divider on ``vdd``, so the
+window scaled with the supply. At ff (0.735 V) code 0 gave 0.420 V, and the
+lowest ring frequency was 416.5 MHz at -40 °C and 445.5 MHz at 125 °C. The
+ladder ends now come from the bias current (see the ladder ends below), and
+``vlo`` no longer depends on ``vdd``.
 
 Step against the measured ring gain (open)
 ------------------------------------------
@@ -85,84 +84,79 @@ The ladder is linear in ``vreg``. The ring now spans about 2.0 from 0.40 V to
 per step would give 0.55 % over a span of 2.0 with 127 steps. Meeting 0.5 %
 needs a span per band under about 1.89 over the window, or an eighth bit.
 
-Operating point fails at one code (open)
-----------------------------------------
-
-In the code sweep of the supply testbench the operating point at one code
-(101 at tt, one near 96 at ff) fails gmin and source stepping and returns a
-false solution, which spoils ``step_max_mv`` and ``step_min_mv`` at those
-corners. The same code solves when it is run alone. A fresh circuit for every
-code and a nodeset on ``ibias``, ``vreg`` and ``vctl`` did not cure it. Until
-it is fixed, the step figures of those corners are not valid.
-
-Resized supply chain not in this build
-======================================
-
-The notes below were met on the resized supply chain (a bias-branch sink at the regulator's gain stage, ladder ends from the bias current and a threshold floor, shorter lower ladder segments). The build keeps the previous supply chain for the reason given in the ring failures, so the circuits that these notes call current are those of the resized chain.
-
 Regulator floor from the gain stage when hot
 --------------------------------------------
 
 With the ring's own current (0.1 to 0.4 mA) on ``vreg``, the operating point
 at 125 °C put ``vreg`` at 0.682 V (tt) and 0.722 V (ff) for a ``vctl`` of
 0.40 V and 0.42 V at 0.1 mA. The pass device itself leaks only about 6 nA a
-fin (9 µA in all, tt, gate at ``vdd``), but the amplifier output cannot rise
-above about 50 mV under ``vdd``, and the 32-fin gain stage still passes about
-0.1 µA there. The current mirrors multiply that by 800 into the pass device.
-An rvt, 40 nm gain stage and mirror cut the error to 15 mV (tt) and 21 mV
-(ff). A two-fin sink from ``ibias`` on the mirror input now takes one bias
-branch off the gain-stage current before it reaches the mirror, so the floor
-never reaches the pass gate. The error at 0.1 mA and 125 °C fell to 3.1 mV (tt)
-and 4.4 mV (ff) in the same operating points, 0.5 mV when cold. The sink
-costs nothing at the dropout limit, where the gain stage carries far more.
+fin, but the amplifier output cannot rise above about 50 mV under ``vdd``, and
+the 32-fin gain stage still passes about 0.1 µA there. The two mirrors
+multiply that by 800, which gave 0.54 to 0.97 mA into ``vreg`` at 125 °C. A
+sink from ``ibias`` on the mirror input (``Nbleed``) now takes that current
+before it reaches the mirror. With a 2-fin sink (one bias branch) the error
+at 0.1 mA and code 0 was 2.9 mV at tt and 4.3 mV at ff, 125 °C, because the
+gain stage works at a larger drain voltage than the load diode that it copies
+and so carries more than one branch at balance. The sink has 3 fins, which
+gave 0.9 mV and 2.1 mV in the same operating points. With 4 fins the error
+changed sign and reached 2.4 mV at 0.4 mA (tt, 125 °C).
 
 Ladder ends from the bias current
 ---------------------------------
 
-``vlo`` now sits on a diode-connected 40-fin rvt device in series with 680 Ω,
-and ``vhi`` is fed by a 30-fin copy of the beta-multiplier current through the
-ladder string. The diode's gate voltage falls with temperature and the drop
-across the resistor rises, so ``vlo`` stays within 0.395 to 0.411 V over the
-corners and both temperature ends, at any ``vdd``. The span is set by the
-beta-multiplier current times a resistor ratio, so it does not follow the
-resistor corner, and it grows with temperature: 0.10 V at -40 °C and 0.135 to
-0.162 V at 125 °C. The ring's gain per volt at 0.40 V falls by about the same
-factor when hot, so the step in frequency stays near 0.37 % at the bottom of
-every corner (estimated from scratch runs of a seven-stage copy of the ring).
-The lower coarse segments are 160 Ω and 180 Ω against 230 Ω at the top for the
-same reason.
+``vlo`` sits on a diode-connected 80-fin lvt device in series with 600 Ω, and
+``vhi`` is fed by a 100-fin copy of the beta-multiplier current (fifty bias
+branches) through the 1.6 kΩ string. The span is the bias current times a
+resistor ratio, so it does not follow the resistor corner. An rvt floor
+diode put ``vlo`` at 0.415 V at ff, -40 °C, above the 0.41 V that the lowest
+band can take there.
 
-The current source that feeds ``vhi`` has under 0.14 V of headroom at ss,
-0.665 V, so the window top cannot reach the old 0.62 V without leaving
-saturation. The ring's node capacitor was made smaller instead, so band 00
-reaches 560 MHz at ss, 125 °C with ``vhi`` near 0.53 V.
+The beta-multiplier current rises by only about 20 % from -40 °C to 125 °C,
+too little to cancel the fall of the diode voltage, so ``vlo`` falls by about
+30 mV when hot (0.358 V at ss, 125 °C). That only lowers the bottom of the
+range. At ss the top current source runs out of headroom, which caps ``vhi``
+near 0.61 V at both temperatures and gives band 00 568 MHz at ss, 125 °C.
 
 Ladder top stops trap
 ---------------------
 
 With the current-source top, ``vhi`` had only its wire load and diffusion,
 and the ring bench stopped with a timestep too small on ``vhi`` in the first
-nanosecond at ff, -40 °C. A 1 pF capacitor now sits on each ladder end in
+nanosecond at ff, -40 °C. A 1 pF capacitor sits on each ladder end in
 ``bias``.
 
-Code sweep fails (open)
------------------------
+Code sweep stops at ff, -40 °C
+------------------------------
 
-The 128 separate operating points are now one ``.dc`` sweep of a source whose
-value is the code. At ff, -40 °C, with 0.24 mA drawn from ``vreg``, every
-point needed gmin stepping and the sweep stopped at code 32 ("transient op
-failed"). ``rshunt=1e12`` and ``rshunt=1e9`` moved the stop to codes 33 and
-57. Without the dropout copy of the regulator it stopped at code 4. Code bits
-that ramp over a quarter code, swept in quarter-code steps, stopped near code
-6, and ``itl1=500 itl2=500`` still needed gmin stepping at each point. The
-ladder and bias alone complete the sweep, but with gmin stepping at every
-point. The sweep stopped at code 7 at tt as well, naming a code input node,
-while a sweep over values that change no bit needed no gmin stepping. So a
-change of code gives Newton no path to the next point in this circuit. This
-is open. The supply bench is back to one operating point a code, with a 1 GΩ
-shunt on every node. At ff, -40 °C each point still needs gmin stepping and
-one code returns a false solution (``step_max_mv`` of 599 mV), so the step
-figures at ff are not valid.
+The 128 operating points of the supply bench are one ``.dc`` sweep of a
+source whose value is the code. With bits that jump at each code, the sweep
+stopped at code 24 at ff, -40 °C, naming ``c0``, and the ladder with its bias
+alone stopped at code 78. Each bit now ramps over the half code above its
+integer code, the sweep runs in twentieths of a code, and the bench sets
+``abstol=1e-10`` with a 1 TΩ shunt on every node. The sweep then reaches
+code 127 at every corner, still with gmin stepping at some points. The margin
+is thin: with the ramped bits alone it stopped at code 83.3, with a 1 GΩ
+shunt at 113.3 and with ``vntol=1e-5`` added at 39.3.
+
+Load operating points at ff, -40 °C
+-----------------------------------
+
+At ff, -40 °C the operating point at 0.4 mA and code 0 failed gmin and source
+stepping and returned ``vreg`` 357 mV from ``vctl``. The bench now sweeps the
+load from 0.1 mA to 0.4 mA at codes 0 and 127, each sweep starting from the
+solved point at 0.1 mA.
+
+Ready comparator falls at the top of the window
+-----------------------------------------------
+
+The comparator had slvt inputs under slvt diode loads. The inputs left
+saturation once ``vctl`` passed 0.54 V (ss, 125 °C) to 0.58 V (ff, -40 °C)
+in DC sweeps of ``vctl``, so ``vready`` fell at the upper codes
+(``ready_drops`` of 1 in the supply bench) and the sequencer restarts
+whenever it sees ``vreg_ok`` fall. The inputs are now rvt, a threshold above
+the tail, and the loads are 8-fin slvt devices with a small drop. The trip
+then sits 25 to 60 mV below ``vctl`` from 0.35 V up to 0.64 V at ss, 125 °C
+and up to 0.66 V at the other corners and temperatures.
 
 Ready flag ahead of the regulated supply (open)
 -----------------------------------------------
