@@ -21,12 +21,11 @@ rdecouple vreg decouple {0.2*res_scale} $ series resistance of the spread decoup
 cdecouple decouple vss {200p*cap_scale}
 
 * ready comparator
-* rvt inputs sit a threshold above the tail, which leaves the loads their drop at the top of the window
 Nreadytail ready_tail ibias vss vss nmos_lvt l=40n nfin=2 $ one bias branch
-Nreadyctl ready_diode vctl ready_tail vss nmos_rvt l=20n nfin=1 $ a quarter of the vreg side, trips 25 to 60 mV below vctl
-Nreadyreg ready_out vreg ready_tail vss nmos_rvt l=20n nfin=4 $ skewed against the vctl side
-Nreadyload ready_diode ready_diode vdd vdd pmos_slvt l=20n nfin=8 $ low drop, so the rvt inputs stay saturated up to 60 mV under vdd
-Nreadymirror ready_out ready_diode vdd vdd pmos_slvt l=20n nfin=8 $ matches the load diode
+Nreadyctl ready_diode vctl ready_tail vss nmos_slvt l=20n nfin=1 $ a quarter of the vreg side, trips about 45 mV below vctl
+Nreadyreg ready_out vreg ready_tail vss nmos_slvt l=20n nfin=4 $ skewed against the vctl side
+Nreadyload ready_diode ready_diode vdd vdd pmos_slvt l=20n nfin=4 $ subthreshold load for headroom at vctl 0.62 V
+Nreadymirror ready_out ready_diode vdd vdd pmos_slvt l=20n nfin=4 $ matches the load diode
 Nreadyinvn vready ready_out vss vss nmos_lvt l=20n nfin=2 $ restores a full vdd level
 Nreadyinvp vready ready_out vdd vdd pmos_lvt l=20n nfin=2 $ restores a full vdd level
 
