@@ -146,17 +146,20 @@ stepping and returned ``vreg`` 357 mV from ``vctl``. The bench now sweeps the
 load from 0.1 mA to 0.4 mA at codes 0 and 127, each sweep starting from the
 solved point at 0.1 mA.
 
-Ready comparator falls at the top of the window
------------------------------------------------
+Ready comparator falls at the top of the window (open)
+------------------------------------------------------
 
-The comparator had slvt inputs under slvt diode loads. The inputs left
-saturation once ``vctl`` passed 0.54 V (ss, 125 °C) to 0.58 V (ff, -40 °C)
-in DC sweeps of ``vctl``, so ``vready`` fell at the upper codes
-(``ready_drops`` of 1 in the supply bench) and the sequencer restarts
-whenever it sees ``vreg_ok`` fall. The inputs are now rvt, a threshold above
-the tail, and the loads are 8-fin slvt devices with a small drop. The trip
-then sits 25 to 60 mV below ``vctl`` from 0.35 V up to 0.64 V at ss, 125 °C
-and up to 0.66 V at the other corners and temperatures.
+The comparator has slvt inputs under slvt diode loads. The inputs leave
+saturation once ``vctl`` passes 0.54 V (ss, 125 °C) to 0.58 V (ff, -40 °C)
+in DC sweeps of ``vctl``, so ``vready`` falls at the upper codes
+(``ready_drops`` of 1 in the supply bench at every corner) and the sequencer
+restarts whenever it sees ``vreg_ok`` fall. The fault was already there with
+the window of 0.40 to 0.62 V. Rvt inputs with 8-fin slvt loads kept the trip
+25 to 60 mV below ``vctl`` up to 0.64 V at ss, 125 °C and 0.66 V elsewhere in
+scratch DC sweeps, but with them the operating points of the mux bench
+(ss, 125 °C and ff, -40 °C) and the code sweep of the supply bench
+(ff and ss, -40 °C) failed gmin and source stepping. The comparator is back to
+slvt inputs. A folded or level-shifted input stage is needed.
 
 Ready flag ahead of the regulated supply (open)
 -----------------------------------------------
