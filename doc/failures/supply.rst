@@ -83,6 +83,8 @@ The ladder is linear in ``vreg``. The ring now spans about 2.0 from 0.40 V to
 0.9 % there, above the 0.5 % limit. Even a ladder with equal frequency ratios
 per step would give 0.55 % over a span of 2.0 with 127 steps. Meeting 0.5 %
 needs a span per band under about 1.89 over the window, or an eighth bit.
+With the ladder ends on the bias current the step is 1.8 to 2.5 mV (supply
+bench), larger than before.
 
 Regulator floor from the gain stage when hot
 --------------------------------------------
@@ -125,18 +127,21 @@ and the ring bench stopped with a timestep too small on ``vhi`` in the first
 nanosecond at ff, -40 °C. A 1 pF capacitor sits on each ladder end in
 ``bias``.
 
-Code sweep stops at ff, -40 °C
-------------------------------
+Code sweep stops when cold (open)
+---------------------------------
 
 The 128 operating points of the supply bench are one ``.dc`` sweep of a
 source whose value is the code. With bits that jump at each code, the sweep
 stopped at code 24 at ff, -40 °C, naming ``c0``, and the ladder with its bias
 alone stopped at code 78. Each bit now ramps over the half code above its
 integer code, the sweep runs in twentieths of a code, and the bench sets
-``abstol=1e-10`` with a 1 TΩ shunt on every node. The sweep then reaches
-code 127 at every corner, still with gmin stepping at some points. The margin
-is thin: with the ramped bits alone it stopped at code 83.3, with a 1 GΩ
-shunt at 113.3 and with ``vntol=1e-5`` added at 39.3.
+``abstol=1e-10`` with a 1 TΩ shunt on every node. The sweep then reaches code
+127 at tt and ff at both temperatures and at ss, 125 °C, still with gmin
+stepping at some points, but at ss, -40 °C it stops at code 28.25 and the run
+is void. Ramps over a whole code in fortieths of a code reached 90.5 there.
+The margin is thin elsewhere too: at ff, -40 °C the ramped bits alone stopped
+at code 83.3, a 1 GΩ shunt at 113.3, and ``vntol=1e-5`` at 39.3. Each stop
+names ``c0`` while that bit crosses the threshold of its code buffer.
 
 Load operating points at ff, -40 °C
 -----------------------------------
@@ -145,6 +150,23 @@ At ff, -40 °C the operating point at 0.4 mA and code 0 failed gmin and source
 stepping and returned ``vreg`` 357 mV from ``vctl``. The bench now sweeps the
 load from 0.1 mA to 0.4 mA at codes 0 and 127, each sweep starting from the
 solved point at 0.1 mA.
+
+Operating points at middle codes when cold (open)
+-------------------------------------------------
+
+The mux bench was moved onto bias, ladder, regulator and the ring, with the
+code for 560 MHz in band 00 found by ring runs at codes 64 and 127 and a
+third at the interpolated code. At 125 °C it ran at ss (code 123,
+561.4 MHz, ``vreg`` 0.598 V, ``mux_phase`` 45.5 %) and tt (code 55,
+560.6 MHz, 0.483 V, 45.3 %). At -40 °C the first operating point (code 64)
+failed gmin stepping, source stepping and the transient operating point at
+every corner, with NaN on the bias and mirror nodes. A 1 TΩ shunt with
+``abstol=1e-10``, node sets on the code buffers and on the ring, and held
+states on the combiner, shifter and mode multiplexer latches did not help.
+The ring bench solves its operating points at codes 0 and 127 only, where
+every switch of the ladder is set the same way. At ff, 125 °C the search run
+at code 0 stopped with a timestep too small on ``vhi``. The mux bench stays
+on its ideal ``vreg`` until the ladder solves at middle codes when cold.
 
 Ready comparator falls at the top of the window (open)
 ------------------------------------------------------
