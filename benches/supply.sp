@@ -67,7 +67,7 @@ rdropout_control vdd dropout_control 10k
 xdropout dropout_control ibias dropout_vreg dropout_ready vdd_dropout 0 regulator
 rdropout_load dropout_vreg 0 207
 
-* a 1 Tohm shunt on every node and a 0.1 nA current tolerance let the code sweep converge at ff, -40 C
+* a 1 Tohm shunt on every node and a 0.1 nA current tolerance carry the code sweep past the ladder switches when cold
 .options method=trap rshunt=1e12 abstol=1e-10
 
 .control
