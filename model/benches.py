@@ -21,7 +21,8 @@ from model import lock_time, loop, measure, parameters as parameter_file  # noqa
 
 LEVELS = ("ring35", "combiner_x5", "combiner_x7", "prescaler", "clkmul_core")
 TAPS = " ".join([f"a{k}" for k in range(35)] + [f"b{k}" for k in range(35)])
-TUNING_VCTL = (0.40, 0.51, 0.62)
+# tuning points at the ladder's bottom, middle and top codes
+TUNING_CODES = (0, 64, 127)
 TUNING_STOP = 7e-9
 # the tuning shape reads one settled period, a preset or an injection run's ring two
 TUNING_FALLS = 3
@@ -32,6 +33,7 @@ REFERENCE_RESISTANCE = 100
 LOGIC_RESISTANCE = 2000
 LOGIC_EDGE = 20e-12
 RING_LOAD = 240e-6
+REGULATOR_SWEEP_STEP = 1e-3
 PARALLEL_RUNS = 2
 SIDE_LOADS = ("ref_clk", "sd_clk", "early", "ring_clk", "mon_clk", "vready", "t0", "t1", "t2", "t3", "t4", "t5", "t6")
 LOGIC_INPUTS = ("ref_clk", "sd_clk", "early")
@@ -257,15 +259,25 @@ def ladder_levels(corner):
 
 
 def regulator_levels(corner, vctls, load=RING_LOAD):
-    """DC vreg for each vctl, with the ring's mean current drawn from vreg."""
-    lines = [supply_chain(vctls[0]), f"iload vreg 0 {load:.4g}", ".control"]
-    for vctl in vctls:
-        lines += [f"alter vcontrol = {vctl:.6g}", "op", "let level = v(vreg)", "echo \"vreg $&level\""]
-    lines.append(".endc")
-    levels = echoed(spice(corner, "regulator", "\n".join(lines), levels=()), "vreg")
-    if len(levels) != len(vctls):
-        raise BenchError(f"regulator printed {len(levels)} levels, not {len(vctls)}")
-    return levels
+    """DC vreg for each vctl, with the ring's mean current drawn from vreg.
+
+    One dc sweep of vctl across the levels, read by interpolation. Separate
+    operating points near the top of the window can fail to converge, while a
+    sweep starts each point from the last.
+    """
+    low, high = min(vctls) - REGULATOR_SWEEP_STEP, max(vctls) + 2 * REGULATOR_SWEEP_STEP
+    lines = [supply_chain(low), f"iload vreg 0 {load:.4g}", ".control",
+             f"dc vcontrol {low:.6g} {high:.6g} {REGULATOR_SWEEP_STEP:.6g}",
+             "wrdata sweep.txt v(vreg)", ".endc"]
+    spice(corner, "regulator", "\n".join(lines), levels=())
+    try:
+        sweep = measure.read_wrdata(corner.folder / "regulator" / "sweep.txt", ("vreg",))
+    except measure.WaveformError as error:
+        raise BenchError(f"regulator sweep left no usable record ({error})") from None
+    control = sweep["time"]
+    if control.size < 2 or control[0] > min(vctls) or control[-1] < max(vctls):
+        raise BenchError("regulator sweep did not cover the ladder's levels")
+    return [float(np.interp(vctl, control, sweep["vreg"])) for vctl in vctls]
 
 
 def supply_levels(corner):
@@ -334,17 +346,18 @@ def ring_point(corner, band, vctl, vreg_start, name=None, step=LOOP_STEP, guess_
             "vreg_start": vreg_start}
 
 
-def tuning(corner):
-    """Ring points of every band, each band from its fastest point down.
+def tuning(corner, levels):
+    """Ring points of every band at the ladder's TUNING_CODES, each band from its fastest point down.
 
     Each run is sized from the frequency of the point above it, taken to
     fall with the square of vreg, which errs long.
     """
-    starts = regulator_levels(corner, TUNING_VCTL)
+    vctls = [levels[code] for code in TUNING_CODES]
+    starts = regulator_levels(corner, vctls)
 
     def band_points(band):
         points, guess = [], None
-        for vctl, start in sorted(zip(TUNING_VCTL, starts), reverse=True):
+        for vctl, start in sorted(zip(vctls, starts), reverse=True):
             if points:
                 guess = points[-1]["frequency"] * (start / points[-1]["vreg_start"]) ** 2
             points.append(ring_point(corner, band, vctl, start, guess_hz=guess, falls=TUNING_FALLS))
@@ -507,7 +520,7 @@ def measure_blocks(corner):
     started = cpu_seconds()
     (levels, ladder_vreg), pole = side_by_side(lambda: supply_levels(corner), lambda: filter_pole(corner))
     log(f"ladder: vctl {levels[0]:.4f} to {levels[-1]:.4f} V, vreg {ladder_vreg[0]:.4f} to {ladder_vreg[-1]:.4f} V")
-    points = tuning(corner)
+    points = tuning(corner, levels)
     for point in points:
         log(f"tuning band {point['band']} vctl {point['vctl']:.3f}: vreg {point['vreg']:.4f} V,"
             f" {point['frequency'] / 1e6:.2f} MHz, {1e6 * point['supply_current']:.0f} uA")
@@ -682,7 +695,9 @@ def measure_loop(corner):
         code = code_toward(points, RING_TARGET, table_slope)
         if any(known["code"] == code for known in points):
             code += 1 if best["frequency"] < RING_TARGET else -1
-        points.append(point(band, code, best["shift"], f"refine_c{code}", RING_TARGET))
+        # every point starts from the band point's shift: a short run barely moves vreg under
+        # its decoupling, so a start taken from another point's end steps the frequency
+        points.append(point(band, code, chosen["shift"], f"refine_c{code}", RING_TARGET))
     best = nearest(points)
     if abs(best["frequency"] / RING_TARGET - 1) > PRESET_TOLERANCE:
         raise BenchError(f"no code within {100 * PRESET_TOLERANCE:.2f} % of {RING_TARGET / 1e6:.0f} MHz"
@@ -690,7 +705,7 @@ def measure_loop(corner):
     log(f"preset: band {band}, code {best['code']}, {best['frequency'] / 1e6:.3f} MHz;"
         f" ring points took {cpu_seconds() - started:.0f} CPU s")
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "band": band, "code": best["code"],
-            "levels": list(levels), "ladder_vreg": [vreg + best["shift"] for vreg in regulated],
+            "levels": list(levels), "ladder_vreg": [vreg + chosen["shift"] for vreg in regulated],
             "ring_hz": best["frequency"], "first_fall": best["first_fall"], "lead_fall": best["lead_fall"],
             "vreg_start": best["vreg_start"],
             "vctl": best["vctl"], "points": [[known["code"], known["frequency"]] for known in points],
