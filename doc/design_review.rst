@@ -304,3 +304,18 @@ Three findings of the review of the first loop were traced to the plan itself (R
      - Blocks ``ring_fmax`` at ss
      - The bleed is mirrored from an off copy of the pass device, so it follows the leakage. The leakage found was the gain stage's, multiplied by the mirror chain, and a sink of one bias branch at the gain stage's mirror input removes it with no bleed on ``vreg``.
      - Open in this build. The sink sits in the gain stage, not on ``vreg``, so it costs no dropout: 33.0 mV at tt and 30.5 mV at ff in operating points of the held-back chain. The slow corner's dropout is not measured.
+
+Findings of the corners review
+------------------------------
+
+The logic and corners landings were read as a design review, with one whole CI run on a clean clone and operating points of single devices at three corners and three temperatures. Two of its findings were traced to the plan itself (R20 and R21). A finding marked lock stands between the loop and ``lock`` at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by

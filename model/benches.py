@@ -85,6 +85,8 @@ DECISION_LATENCY = 2
 LOOP_VECTORS = ("v(ref_in)", "v(xcore.xring.n0)", "v(clk_out)", "vsupply#branch", "v(xcore.vreg)", "v(early)",
                 "v(ref_clk)", "v(ref_run)", "v(ring_clk)")
 AGREEMENT_BOUND = 0.5e-12
+OP_ATTEMPTS = 3
+OP_NUDGE = 0.2e-3
 
 
 class BenchError(RuntimeError):
@@ -841,13 +843,13 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
     edges[STEP_CYCLE:] += PHASE_STEP
     stop = edges[-1] + 0.25 * period
     probes = " + ".join(f"(v(total{bit}) gt {corner.vdd / 2:.4g}) * {1 << bit}" for bit in range(15))
-    body = "\n".join([
+    body = lambda start: "\n".join([
         "vsupply vdd 0 {vdd}",
         reference_source(edges, period),
         logic_interface(library, corner.vdd),
         f"xcore {CORE_PORTS} clkmul_core",
         "cclock clk_out 0 {20f*cap_scale}",
-        core_start(vreg, vctl, corner.vdd),
+        core_start(start, vctl, corner.vdd),
         step.lines(stop),
         ".control",
         # ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present; the ring
@@ -860,10 +862,22 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
         "wrdata logic.txt v(ref_clk) v(early) v(ref_run) total v(ring_clk)",
         ".endc",
     ])
-    waves = transient(corner, name, body, ("ref_in", "n0", "clk_out", "supply", "vreg", "early"), stop, step,
-                      levels=LEVELS,
-                      trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), LOOP_CYCLES + 1),
-                                            ("n0", n0_falls(waves), 2 * LOOP_CYCLES)])
+    # The whole core's operating point under the .ic is marginal, and a start a fraction of a
+    # millivolt away can fail every stepping method. A run that fails before its first time
+    # point is repeated with vreg's start moved up by OP_NUDGE, at most OP_ATTEMPTS times.
+    for attempt in range(OP_ATTEMPTS):
+        try:
+            waves = transient(corner, name, body(vreg + attempt * OP_NUDGE),
+                              ("ref_in", "n0", "clk_out", "supply", "vreg", "early"), stop, step, levels=LEVELS,
+                              trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), LOOP_CYCLES + 1),
+                                                    ("n0", n0_falls(waves), 2 * LOOP_CYCLES)])
+            break
+        except BenchError:
+            errors = corner.folder / name / "run.err"
+            if attempt + 1 == OP_ATTEMPTS or not errors.is_file() or "initial timepoint" not in errors.read_text():
+                raise
+            log(f"{name}: the operating point failed with vreg starting at {vreg + attempt * OP_NUDGE:.5f} V;"
+                f" repeated {1e3 * OP_NUDGE:.1f} mV higher")
     try:
         logic = measure.read_wrdata(corner.folder / name / "logic.txt", ("ref_clk", "early", "ref_run", "total", "ring_clk"))
         measure.check_record(f"{name} logic", logic["time"], stop, step.max_step,
