@@ -1,253 +1,449 @@
-bang-bang detector sign and strobe trim
+bang-bang detector strobe trim and sign
 
-.param vreg_level=0.5
-.param tcyc=3.5714n
-.param t0=0.5n
-.param tmark=150p
-.param tedge=20p
-.param trim_on=1
-
-* strobe time and driver delay, both from the ref_in source edge at 50 %, set by the first run
-* the replica divider toggles on every mark, so odd and even cycles have their own strobe time
-.param strobe_odd=300p
-.param strobe_even=300p
-.param driver_delay=20p
-
-* div edge offsets from the strobe, one a cycle
-.param off1=-20p off2=0 off3=3p off4=6p off5=9p off6=20p
-.param e0={t0 + 0*tcyc + strobe_even - driver_delay - tedge/2 + 20p}
-.param e1={t0 + 1*tcyc + strobe_odd - driver_delay - tedge/2 + off1}
-.param e2={t0 + 2*tcyc + strobe_even - driver_delay - tedge/2 + off2}
-.param e3={t0 + 3*tcyc + strobe_odd - driver_delay - tedge/2 + off3}
-.param e4={t0 + 4*tcyc + strobe_even - driver_delay - tedge/2 + off4}
-.param e5={t0 + 5*tcyc + strobe_odd - driver_delay - tedge/2 + off5}
-.param e6={t0 + 6*tcyc + strobe_even - driver_delay - tedge/2 + off6}
-.param half={tcyc/2}
+.param code=65 band0_on=1 band1_on=0 ring_period=1.7857n
+.param sweep=1 trim_start=5n trim_step=1.8n
 
 * supplies
-Vdd vdd 0 {vdd}
-Vreg vreg 0 {vreg_level}
-Vrx vdd_rx 0 {vdd}
-Vpd0 vdd_pd0 0 {vdd}
+vsupply vdd 0 {vdd}
 
-* reference through its receiver
-Vref ref_src 0 pulse(0 {vdd} {t0-tedge/2} {tedge} {tedge} {tcyc/2-tedge} {tcyc})
-Rref ref_src ref_in 100
-Xrx ref_in ref_inj ref_clk vdd_rx 0 ref_receiver
-Cinj ref_inj 0 {3f*cap_scale}
-Cclk ref_clk 0 {3f*cap_scale}
+* supply chain, code and band from logic outputs
+xbias vhi vlo ibias vdd 0 bias
+xladder c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder
+xregulator vctl ibias vreg vready vdd 0 regulator
+vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vcode6 code6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+rcode0 code0 c0 2k
+rcode1 code1 c1 2k
+rcode2 code2 c2 2k
+rcode3 code3 c3 2k
+rcode4 code4 c4 2k
+rcode5 code5 c5 2k
+rcode6 code6 c6 2k
+vband0 band0_drive 0 {band0_on*vdd}
+vband1 band1_drive 0 {band1_on*vdd}
+rband0 band0_drive band0 1k
+rband1 band1_drive band1 1k
+cw_vhi vhi 0 {0.15f*wire_scale*cap_scale}
+cw_vlo vlo 0 {0.15f*wire_scale*cap_scale}
+cw_ibias ibias 0 {0.15f*wire_scale*cap_scale}
+cw_vctl vctl 0 {0.15f*wire_scale*cap_scale}
 
-* mark from a vreg driver, as the injector gives it
-Vmark mark_src 0 pulse(0 {vreg_level} {t0+tmark-tedge/2} {tedge} {tedge} 80p {tcyc})
-Rmark mark_src mark_in 500
-Vregm vreg_mark 0 {vreg_level}
-Xmark1 mark_in mark_b vreg_mark 0 driver
-Xmark2 mark_b mark vreg_mark 0 driver
-Cmark mark 0 {0.15f*wire_scale*cap_scale}
+* the 30 ring stages left out of this deck draw their 0.24 mA from vreg through this resistor, which
+* keeps the regulator at its operating load while only the stages around n0 switch
+rring vreg 0 2.2k
 
-* trim codes 0 to 7, each held for two cycles so both replica divider states are seen
-Vt0 trim0_src 0 pwl(0 0 {t0+2.5*tcyc} 0 {t0+2.5*tcyc+tedge} {trim_on*vdd} {t0+4.5*tcyc} {trim_on*vdd}
-+ {t0+4.5*tcyc+tedge} 0 {t0+6.5*tcyc} 0 {t0+6.5*tcyc+tedge} {trim_on*vdd} {t0+8.5*tcyc} {trim_on*vdd}
-+ {t0+8.5*tcyc+tedge} 0 {t0+10.5*tcyc} 0 {t0+10.5*tcyc+tedge} {trim_on*vdd} {t0+12.5*tcyc} {trim_on*vdd}
-+ {t0+12.5*tcyc+tedge} 0 {t0+14.5*tcyc} 0 {t0+14.5*tcyc+tedge} {trim_on*vdd})
-Vt1 trim1_src 0 pwl(0 0 {t0+4.5*tcyc} 0 {t0+4.5*tcyc+tedge} {trim_on*vdd} {t0+8.5*tcyc} {trim_on*vdd}
-+ {t0+8.5*tcyc+tedge} 0 {t0+12.5*tcyc} 0 {t0+12.5*tcyc+tedge} {trim_on*vdd})
-Vt2 trim2_src 0 pwl(0 0 {t0+8.5*tcyc} 0 {t0+8.5*tcyc+tedge} {trim_on*vdd})
-Rt0 trim0_src trim0 1k
-Rt1 trim1_src trim1 1k
-Rt2 trim2_src trim2 1k
+* trim from the logic, codes 0 to 7 in turn, one strobe each, or code 4 throughout
+vtrim0 trim0_drive 0 pwl(0 0 {trim_start+1*trim_step-0.45n} 0 {trim_start+1*trim_step-0.43n} {sweep*vdd} {trim_start+2*trim_step-0.45n} {sweep*vdd} {trim_start+2*trim_step-0.43n} 0 {trim_start+3*trim_step-0.45n} 0 {trim_start+3*trim_step-0.43n} {sweep*vdd} {trim_start+4*trim_step-0.45n} {sweep*vdd} {trim_start+4*trim_step-0.43n} 0 {trim_start+5*trim_step-0.45n} 0 {trim_start+5*trim_step-0.43n} {sweep*vdd} {trim_start+6*trim_step-0.45n} {sweep*vdd} {trim_start+6*trim_step-0.43n} 0 {trim_start+7*trim_step-0.45n} 0 {trim_start+7*trim_step-0.43n} {sweep*vdd})
+vtrim1 trim1_drive 0 pwl(0 0 {trim_start+2*trim_step-0.45n} 0 {trim_start+2*trim_step-0.43n} {sweep*vdd} {trim_start+4*trim_step-0.45n} {sweep*vdd} {trim_start+4*trim_step-0.43n} 0 {trim_start+6*trim_step-0.45n} 0 {trim_start+6*trim_step-0.43n} {sweep*vdd})
+vtrim2 trim2_drive trim2_hold pwl(0 0 {trim_start+4*trim_step-0.45n} 0 {trim_start+4*trim_step-0.43n} {sweep*vdd})
+vhold2 trim2_hold 0 {(1-sweep)*vdd}
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
 
-* div in both divider states
-Vdiv0 div0_src 0 pwl(0 0 {e0} 0 {e0+tedge} {vdd} {e0+half} {vdd} {e0+half+tedge} 0
-+ {e1} 0 {e1+tedge} {vdd} {e1+half} {vdd} {e1+half+tedge} 0
-+ {e2} 0 {e2+tedge} {vdd} {e2+half} {vdd} {e2+half+tedge} 0
-+ {e3} 0 {e3+tedge} {vdd} {e3+half} {vdd} {e3+half+tedge} 0
-+ {e4} 0 {e4+tedge} {vdd} {e4+half} {vdd} {e4+half+tedge} 0
-+ {e5} 0 {e5+tedge} {vdd} {e5+half} {vdd} {e5+half+tedge} 0
-+ {e6} 0 {e6+tedge} {vdd} {e6+half} {vdd} {e6+half+tedge} 0)
-Vdiv1 div1_src 0 pwl(0 {vdd} {e0} {vdd} {e0+tedge} 0 {e0+half} 0 {e0+half+tedge} {vdd}
-+ {e1} {vdd} {e1+tedge} 0 {e1+half} 0 {e1+half+tedge} {vdd}
-+ {e2} {vdd} {e2+tedge} 0 {e2+half} 0 {e2+half+tedge} {vdd}
-+ {e3} {vdd} {e3+tedge} 0 {e3+half} 0 {e3+half+tedge} {vdd}
-+ {e4} {vdd} {e4+tedge} 0 {e4+half} 0 {e4+half+tedge} {vdd}
-+ {e5} {vdd} {e5+tedge} 0 {e5+half} 0 {e5+half+tedge} {vdd}
-+ {e6} {vdd} {e6+tedge} 0 {e6+half} 0 {e6+half+tedge} {vdd})
-Rdiv0 div0_src div0_in 200
-Rdiv1 div1_src div1_in 200
-Xdrv0a div0_in div0_b vdd 0 driver
-Xdrv0b div0_b div0 vdd 0 driver
-Xdrv1a div1_in div1_b vdd 0 driver
-Xdrv1b div1_b div1 vdd 0 driver
-Cdiv0 div0 0 {1f*cap_scale}
-Cdiv1 div1 0 {1f*cap_scale}
+* reference through 100 ohm, an edge pair for each trim code, or idle until the control section places its edges
+vreference reference_drive 0 pulse(0 {vdd} {trim_start+(1-sweep)*1} 20p 20p 0.25n {trim_step/2})
+rreference reference_drive ref_in 100
+xreceiver ref_in ref_inj ref_clk vdd 0 ref_receiver
+cref_clk ref_clk 0 {1f*cap_scale}
+cw_ref_inj ref_inj 0 {0.15f*wire_scale*cap_scale}
 
-* detectors
-Vband0 band0 0 {vdd}
-Vband1 band1 0 0
-Xpd0 idle0 clock0 div0 mark ref_clk trim0 trim1 trim2 band0 band1 early0 vreg vdd_pd0 0 bbpd
-Xpd1 idle1 clock1 div1 mark ref_clk trim0 trim1 trim2 band0 band1 early1 vreg vdd 0 bbpd
-Vidle0 idle0 0 0
-Vidle1 idle1 0 0
-Cclock0 clock0 0 {1f*cap_scale}
-Cclock1 clock1 0 {1f*cap_scale}
-Xload0 early0 ref_clk early0_q vdd 0 sample_flop
-Xload1 early1 ref_clk early1_q vdd 0 sample_flop
+* stand-in for the phase-interpolating injector's edge node
+* until that injector is in the core, a quarter-size ring stage on vreg, fed from the receiver, gives
+* the injected edge; the quarter stage after it stands for the next replica stage
+xstand_in ref_inj edge band0 band1 vreg 0 injected_edge
 
-.subckt driver a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=2
-Nn y a vss vss nmos_lvt l=20n nfin=2
-.ends driver
+* the ring around n0
+* four ring stages, each with its tap buffers, shape n0's edge from a source at the ring's period;
+* the stage after n0 and its taps load n0 as in the ring
+vring ring_drive 0 pulse(0 {vdd} 0.2n 20p 20p {ring_period/2-20p} {ring_period})
+rring_drive ring_drive ring_in 100
+Ndrivep n30 ring_in vreg vreg pmos_slvt l=20n nfin=12
+Ndriven n30 ring_in 0 0 nmos_slvt l=20n nfin=8
+xstage31 n30 n31 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage32 n31 n32 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage33 n32 n33 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage34 n33 n34 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage0 n34 n0 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage1 n0 n1 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage2 n1 n2 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xtap31 n31 a31 b31 vreg 0 tap_buffer
+xtap32 n32 a32 b32 vreg 0 tap_buffer
+xtap33 n33 a33 b33 vreg 0 tap_buffer
+xtap34 n34 a34 b34 vreg 0 tap_buffer
+xtap0 n0 a0 b0 vreg 0 tap_buffer
+xtap1 n1 a1 b1 vreg 0 tap_buffer
+cw_n30 n30 0 {0.15f*wire_scale*cap_scale}
+cw_a31 a31 0 {0.15f*wire_scale*cap_scale}
+cw_b31 b31 0 {0.15f*wire_scale*cap_scale}
+cw_a32 a32 0 {0.15f*wire_scale*cap_scale}
+cw_b32 b32 0 {0.15f*wire_scale*cap_scale}
+cw_a33 a33 0 {0.15f*wire_scale*cap_scale}
+cw_b33 b33 0 {0.15f*wire_scale*cap_scale}
+cw_a34 a34 0 {0.15f*wire_scale*cap_scale}
+cw_b34 b34 0 {0.15f*wire_scale*cap_scale}
+cw_a1 a1 0 {0.15f*wire_scale*cap_scale}
+cw_b1 b1 0 {0.15f*wire_scale*cap_scale}
+cw_n2 n2 0 {0.15f*wire_scale*cap_scale}
 
-.options method=trap itl1=500
-.tran 1p 40n
+* n0's taps
+* a0 drives two slices of the x5 combiner besides the detector; 0.6 fF in their place gives the same
+* 15.6 ps from n0 to a0 as the whole combiner at tt, and the detector's own copy carries the same
+cw_a0 a0 0 {0.5f*wire_scale*cap_scale}
+cslices a0 0 {0.6f*cap_scale}
+cw_b0 b0 0 {0.5f*wire_scale*cap_scale}
+ctap_b0 b0 0 {1f*cap_scale}
 
+* detector path and the logic inputs it drives
+xshift a0 detector_tap vreg vdd 0 level_shift
+xdiv divider_clock ring_clk ring_clk_n vdd 0 tspc_div2
+xbbpd detector_tap divider_clock ring_clk ring_clk_n edge ref_clk trim0 trim1 trim2 early vreg vdd 0 bbpd
+xlogic early ref_clk early_sampled vdd 0 sample_flop
+cw_detector_tap detector_tap 0 {0.15f*wire_scale*cap_scale}
+cw_ring_clk_n ring_clk_n 0 {0.15f*wire_scale*cap_scale}
+cring_clk ring_clk 0 {1f*cap_scale}
+
+* both dividers low, so both strobes start low; without a preset the operating point fails
+.ic v(xdiv.d)={vdd} v(xbbpd.xcopy_divider.d)={vdd}
+
+.subckt injected_edge in edge band0 band1 vreg vss
+Ninp first in vreg vreg pmos_slvt l=20n nfin=3
+Ninn first in vss vss nmos_slvt l=20n nfin=2
+xreplica1 first second band0 band1 vreg vss quarter_stage
+xreplica2 second edge band0 band1 vreg vss quarter_stage
+xreplica3 edge third band0 band1 vreg vss quarter_stage
+Cw1 first vss {0.15f*wire_scale*cap_scale}
+Cw2 second vss {0.15f*wire_scale*cap_scale}
+Cw3 edge vss {0.15f*wire_scale*cap_scale}
+Cw4 third vss {0.15f*wire_scale*cap_scale}
+.ends injected_edge
+
+* ring_stage at a quarter of every fin count and band capacitor, hold and injection devices idle
+.subckt quarter_stage in out b0 b1 vreg vss
+Ngate supply vss vreg vreg pmos_slvt l=20n nfin=12
+Np out in supply vreg pmos_slvt l=40n nfin=6
+Nn out in vss vss nmos_slvt l=40n nfin=4
+Nhold out vss vss vss nmos_slvt l=20n nfin=9
+Nup out vreg vreg vreg pmos_slvt l=20n nfin=2
+Ndn1 out vss vss vss nmos_slvt l=20n nfin=1
+Ndn2 out vss vss vss nmos_slvt l=20n nfin=1
+Ndn3 out vss vss vss nmos_slvt l=20n nfin=2
+Cnode out vss {2.25f*cap_scale}
+Cband0 out plate0 {0.75f*cap_scale}
+Nband0 plate0 b0 vss vss nmos_lvt l=20n nfin=1
+Cband1 out plate1 {1.5f*cap_scale}
+Nband1 plate1 b1 vss vss nmos_lvt l=20n nfin=2
+Cwire1 supply vss {0.15f*wire_scale*cap_scale}
+Cwire2 plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire3 plate1 vss {0.15f*wire_scale*cap_scale}
+.ends quarter_stage
+
+.options method=trap chgtol=1e-17 rshunt=1e12
 .control
 
-* strobe delay at each trim code, short cycles
-* both runs start from uic because the ff operating point of this deck does not converge
-alterparam tcyc=1.6n
-alterparam trim_on=1
-reset
-tran 1p 28n uic
-let vsup = v(vdd)
-let hv = vsup[0]/2
-let vr = v(vreg)
-let hr = vr[0]/2
-let cycle = 1.6e-9
-let start = 0.5e-9
-let worst_alternation = 0
+* settings
+* vectors made before the first run sit in the constants plot, so they carry over to later runs
+let high_time = 0.25e-9
+let check = 20e-12
+let resolution = 1.5e-12
+let most_probes = 2
+let settle = 1.6e-9
+let trim_start = 5e-9
+let trim_step = 1.8e-9
+let ring_period = 1.7857e-9
+let vsup = 0
+let half = 0
+let half_reg = 0
+let period = 0
+let first_fall = 0
+let correction = 0
+let edge_delay = 0
+let delays = vector(8)
+let second_ps = 0
+let sign_errors = 0
+let failures = 0
+let low = vector(2)
+let high = vector(2)
+let count = vector(2)
+let done = vector(2)
+let last_edge = 0
+let strobed = 0
+let reference = 0
+let state = 0
+let target = 0
+let pending = 0
+let pending_edge = 0
+let pending_offset = 0
+let pending_state = 0
+let searching = 0
+let until = 0
+let setting = 0
+
+* strobe delay from the injected edge at each trim code
+save v(vdd) v(vreg) v(ref_clk) v(edge) v(xbbpd.strobe) v(xbbpd.strobe2)
+let until = trim_start + 8*trim_step
+stop when time > $&until
+tran 1p 40n 0 2p
+let vsup = v(vdd)[0]
+let half = vsup/2
+let vreg_now = v(vreg)
+let half_reg = vreg_now[length(vreg_now) - 1]/2
 let code = 0
 while code lt 8
-  let td_a = start + (2*code + 1)*cycle - 0.3*cycle
-  let td_b = td_a + cycle
-  meas tran tm_a when v(mark)=$&hr rise=1 td=$&td_a
-  meas tran ts_a when v(xpd0.strobe)=$&hv rise=1 td=$&td_a
-  meas tran tm_b when v(mark)=$&hr rise=1 td=$&td_b
-  meas tran ts_b when v(xpd0.strobe)=$&hv rise=1 td=$&td_b
-  let delay_ps = (ts_a - tm_a + ts_b - tm_b)*0.5e12
-  let alternation = abs(ts_a - tm_a - ts_b + tm_b)*1e12
-  if alternation gt worst_alternation
-    let worst_alternation = alternation
-  end
+  let from = trim_start + code*trim_step - 0.1e-9
+  meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&from
+  meas tran strobe_at when v(xbbpd.strobe)=$&half rise=1 td=$&from
+  let delays[code] = strobe_at - edge_at
+  let delay_ps = 1e12*delays[code]
   echo "strobe_delay_ps_trim$&code = $&delay_ps"
   if code eq 0
-    let strobe_odd = ts_a - start - cycle
-    let strobe_even = ts_b - start - 2*cycle
-    meas tran ts2 when v(xpd0.strobe2)=$&hv rise=1 td=$&ts_a
-    let second_ps = (ts2 - ts_a)*1e12
-    echo "second_sample_ps = $&second_ps"
+    meas tran strobe2_at when v(xbbpd.strobe2)=$&half rise=1 td=$&strobe_at
+    let second_ps = 1e12*(strobe2_at - strobe_at)
   end
   let code = code + 1
 end
-echo "strobe_alternation_ps = $&worst_alternation"
-meas tran tdr when v(div0)=$&hv rise=1 td=0.3n
-meas tran tsr when v(div0_src)=$&hv rise=1 td=0.3n
-let drv = tdr - tsr
-let lo = vsup[0]*0.2
-let hi = vsup[0]*0.8
+let trim_low_ps = 1e12*(delays[0] - delays[4])
+let trim_high_ps = 1e12*(delays[7] - delays[4])
+let trim_step_ps = 1e12*(delays[7] - delays[0])/7
+let worst_step = 0
+let code = 1
+while code lt 8
+  let this_step = 1e12*(delays[code] - delays[code - 1])
+  if abs(this_step - trim_step_ps) gt abs(worst_step)
+    let worst_step = this_step - trim_step_ps
+  end
+  let code = code + 1
+end
+let lo = 0.2*vsup
+let hi = 0.8*vsup
 meas tran ref_clk_rise trig v(ref_clk) val=$&lo rise=2 targ v(ref_clk) val=$&hi rise=2
 meas tran ref_clk_fall trig v(ref_clk) val=$&hi fall=2 targ v(ref_clk) val=$&lo fall=2
-meas tran ref_inj_rise trig v(ref_inj) val=$&lo rise=2 targ v(ref_inj) val=$&hi rise=2
-meas tran ref_inj_fall trig v(ref_inj) val=$&hi fall=2 targ v(ref_inj) val=$&lo fall=2
-let ref_clk_rise_ps = ref_clk_rise*1e12
-let ref_clk_fall_ps = ref_clk_fall*1e12
-let ref_inj_rise_ps = ref_inj_rise*1e12
-let ref_inj_fall_ps = ref_inj_fall*1e12
+let ref_clk_rise_ps = 1e12*ref_clk_rise
+let ref_clk_fall_ps = 1e12*ref_clk_fall
+echo "trim_low_ps = $&trim_low_ps"
+echo "trim_high_ps = $&trim_high_ps"
+echo "trim_step_ps = $&trim_step_ps"
+echo "trim_step_error_ps = $&worst_step"
+echo "second_sample_ps = $&second_ps"
 echo "ref_clk_rise_ps = $&ref_clk_rise_ps"
 echo "ref_clk_fall_ps = $&ref_clk_fall_ps"
-echo "ref_inj_rise_ps = $&ref_inj_rise_ps"
-echo "ref_inj_fall_ps = $&ref_inj_fall_ps"
-set odd_time = "$&strobe_odd"
-set even_time = "$&strobe_even"
-set driver_time = "$&drv"
 
-* sign sweep at 280 MHz with code 0
-alterparam tcyc=3.5714n
-alterparam trim_on=0
-alterparam strobe_odd=$odd_time
-alterparam strobe_even=$even_time
-alterparam driver_delay=$driver_time
+* sign 20 ps either side of the injected edge, in both divider states, at code 4
+alterparam sweep=0
 reset
-tran 1p 28n uic
-let vsup = v(vdd)
-let hv = vsup[0]/2
-let start = 0.5e-9
-let cycle = 3.5714e-9
-let errors = 0
-let offsets = vector(6)
-let offsets[0] = -20
-let offsets[1] = 0
-let offsets[2] = 3
-let offsets[3] = 6
-let offsets[4] = 9
-let offsets[5] = 20
-let last_early0 = -100
-let last_early1 = -100
-let first_late0 = 100
-let first_late1 = 100
-let k = 1
-foreach tag m20ps 0ps p3ps p6ps p9ps p20ps
-  let offset = offsets[k - 1]
-  let td_cyc = start + k*cycle - 0.3*cycle
-  let t_read = start + (k + 1)*cycle + 0.5*cycle
-  meas tran ts0 when v(xpd0.strobe)=$&hv rise=1 td=$&td_cyc
-  meas tran ts1 when v(xpd1.strobe)=$&hv rise=1 td=$&td_cyc
-  meas tran td0 when v(div0)=$&hv rise=1 td=$&td_cyc
-  meas tran td1 when v(div1)=$&hv fall=1 td=$&td_cyc
-  meas tran e0 find v(early0) at=$&t_read
-  meas tran e1 find v(early1) at=$&t_read
-  let d0 = e0 gt hv
-  let d1 = e1 gt hv
-  let o0 = (td0 - ts0)*1e12
-  let o1 = (td1 - ts1)*1e12
-  echo "early_at_$tag{}_state0 = $&d0"
-  echo "early_at_$tag{}_state1 = $&d1"
-  echo "offset_ps_at_$tag{}_state0 = $&o0"
-  echo "offset_ps_at_$tag{}_state1 = $&o1"
-  if abs(offset) ge 20
-    let want = offset lt 0
-    let errors = errors + (d0 ne want) + (d1 ne want)
-  end
-  if d0 and (o0 gt last_early0)
-    let last_early0 = o0
-  end
-  if (d0 eq 0) and (o0 lt first_late0)
-    let first_late0 = o0
-  end
-  if d1 and (o1 gt last_early1)
-    let last_early1 = o1
-  end
-  if (d1 eq 0) and (o1 lt first_late1)
-    let first_late1 = o1
-  end
-  let k = k + 1
-end
-echo "sign_errors = $&errors"
+delete all
+save v(vdd) v(vreg) v(ref_in) v(edge) v(n0) v(xbbpd.strobe) v(xbbpd.decision)
+let until = 0.3e-9 + 2.2*ring_period
+stop when time > $&until
+tran 1p 200n 0 2p
+meas tran fall_a when v(n0)=$&half_reg fall=1 td=0.3n
+meas tran fall_b when v(n0)=$&half_reg fall=2 td=0.3n
+let period = fall_b - fall_a
+let first_fall = fall_a
+let reference = first_fall + 2*period - 150e-12
+alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
+let last_edge = reference
+let until = reference + 0.6e-9
+delete all
+stop when time > $&until
+resume
+meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&reference
+let edge_delay = edge_at - reference
+let check_at = reference + 0.5e-9
+meas tran strobe_level find v(xbbpd.strobe) at=$&check_at
+let strobed = strobe_level gt half
+let correction = 0
 
-* zero as the midpoint of its bracket, a negative bracket means the decisions were not monotonic
-let zero0 = (last_early0 + first_late0)/2
-let zero1 = (last_early1 + first_late1)/2
-let bracket0 = first_late0 - last_early0
-let bracket1 = first_late1 - last_early1
-let zero_shift = zero1 - zero0
-echo "zero_ps_state0 = $&zero0"
-echo "zero_ps_state1 = $&zero1"
-echo "zero_bracket_ps_state0 = $&bracket0"
-echo "zero_bracket_ps_state1 = $&bracket1"
-echo "zero_state_shift_ps = $&zero_shift"
+  let low[0] = -1
+  let low[1] = -1
+  let high[0] = 1
+  let high[1] = 1
+  let count[0] = 0
+  let count[1] = 0
+  let done[0] = 0
+  let done[1] = 0
+  let state = 0
+  let pending = 0
+  let searching = 1
+  while searching
 
-* supply currents over the sweep
-let tfrom = start + cycle
-let tto = start + 7*cycle
-meas tran ipd avg i(vpd0) from=$&tfrom to=$&tto
-meas tran ivreg avg i(vreg) from=$&tfrom to=$&tto
-meas tran irx avg i(vrx) from=$&tfrom to=$&tto
-let bbpd_current_ua = -ipd*1e6
-let bbpd_vreg_current_ua = -ivreg*1e6/2
-let ref_receiver_current_ua = -irx*1e6
-echo "bbpd_current_ua = $&bbpd_current_ua"
-echo "bbpd_vreg_current_ua = $&bbpd_vreg_current_ua"
-echo "ref_receiver_current_ua = $&ref_receiver_current_ua"
+    * the copy divider rises on every other edge, so a spare edge goes in after each strobe
+    if strobed
+      let reference = last_edge + 0.45e-9
+      let spacing = reference - last_edge
+      alter @vreference[pulse] = [ 0 $&vsup $&last_edge 20e-12 20e-12 $&high_time $&spacing ]
+      let until = reference + 0.3e-9
+      delete all
+      stop when time > $&until
+      resume
+      alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
+      let last_edge = reference
+      let strobed = 0
+    end
+
+    * the state that the probe meets, by the parity of the n0 fall it is placed on
+    if done[state]
+      let state = 1 - state
+    end
+
+    * a decision is read once its second sample is in and before the next strobe
+    let read_now = 0
+    if pending
+      if pending_state eq state
+        let read_now = 1
+      end
+      if done[state]
+        let read_now = 1
+      end
+    end
+    if read_now
+      let until = pending_edge + settle
+      delete all
+      stop when time > $&until
+      resume
+      meas tran latched find v(xbbpd.decision) at=$&until
+      let early = latched gt half
+      let offset_ps = pending_offset*1e12
+      echo "setting $&setting state $&pending_state: n0 $&offset_ps ps after the injected edge, early $&early"
+      let seen = count[pending_state]
+      if seen eq 0
+        let sign_errors = sign_errors + (early eq 0)
+      end
+      if seen eq 1
+        let sign_errors = sign_errors + early
+      end
+      if early
+        if pending_offset gt low[pending_state]
+          let low[pending_state] = pending_offset
+        end
+      else
+        if pending_offset lt high[pending_state]
+          let high[pending_state] = pending_offset
+        end
+      end
+      let count[pending_state] = seen + 1
+      let width = high[pending_state] - low[pending_state]
+      if seen gt 0
+        if width le resolution
+          let done[pending_state] = 1
+        end
+      end
+      if seen + 1 ge most_probes
+        let done[pending_state] = 1
+      end
+      let pending = 0
+      if done[state]
+        let state = 1 - state
+      end
+    end
+    if done[0] + done[1] eq 2
+      let searching = 0
+      break
+    end
+
+    let seen = count[state]
+    let below = low[state]
+    let above = high[state]
+    if seen eq 0
+      let target = -check
+    end
+    if seen eq 1
+      let target = check
+    end
+    if seen gt 1
+      let target = (below + above)/2
+      if below lt -0.5
+        let target = above - check
+      end
+      if above gt 0.5
+        let target = below + check
+      end
+    end
+
+    * next n0 fall of that parity that leaves room after the last edge
+    let now = time[length(time) - 1]
+    let earliest = now + 0.15e-9
+    let index = ceil((earliest + target + edge_delay - first_fall)/period)
+    if index - 2*floor(index/2) ne state
+      let index = index + 1
+    end
+    let reference = first_fall + index*period - target - edge_delay - correction
+    let spacing = reference - last_edge
+    alter @vreference[pulse] = [ 0 $&vsup $&last_edge 20e-12 20e-12 $&high_time $&spacing ]
+
+    * the pending decision of the other state, just before this probe's strobe
+    if pending
+      let until = reference - 0.01e-9
+      delete all
+      stop when time > $&until
+      resume
+      meas tran latched find v(xbbpd.decision) at=$&until
+      let early = latched gt half
+      let offset_ps = pending_offset*1e12
+      echo "setting $&setting state $&pending_state: n0 $&offset_ps ps after the injected edge, early $&early"
+      let seen = count[pending_state]
+      if seen eq 0
+        let sign_errors = sign_errors + (early eq 0)
+      end
+      if seen eq 1
+        let sign_errors = sign_errors + early
+      end
+      if early
+        if pending_offset gt low[pending_state]
+          let low[pending_state] = pending_offset
+        end
+      else
+        if pending_offset lt high[pending_state]
+          let high[pending_state] = pending_offset
+        end
+      end
+      let count[pending_state] = seen + 1
+      let width = high[pending_state] - low[pending_state]
+      if seen gt 0
+        if width le resolution
+          let done[pending_state] = 1
+        end
+      end
+      if seen + 1 ge most_probes
+        let done[pending_state] = 1
+      end
+      let pending = 0
+    end
+
+    * probe edge, then the spare edge that takes the copy divider back
+    let until = reference + 0.4e-9
+    delete all
+    stop when time > $&until
+    resume
+    alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
+    let last_edge = reference
+    let pending_edge = reference
+    let check_at = reference + 0.35e-9
+    meas tran strobe_level find v(xbbpd.strobe) at=$&check_at
+    let strobed = strobe_level gt half
+    if strobed eq 0
+      let failures = failures + 1
+      let searching = 0
+      break
+    end
+    meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&reference
+    let from = edge_at - 0.4*period
+    meas tran n0_at when v(n0)=$&half_reg fall=1 td=$&from
+    let pending_offset = n0_at - edge_at
+    let correction = correction + target - pending_offset
+    let pending_state = state
+    let pending = 1
+    let state = 1 - state
+  end
+
+echo "sign_errors = $&sign_errors"
+echo "missed_strobes = $&failures"
+rusage totalcputime
 .endc
 
 .end

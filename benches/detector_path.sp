@@ -1,484 +1,496 @@
-detector zero against the injector null on the real path
+detector zero against the injected edge on n0's real path
 
-.include "spice/ring35.sp"
-
-.param state=0 vstart=0.5214 vcontrol=0.5127
+.param code=127 band0_on=0 band1_on=0 ring_period=1.7857n
 
 * supplies
 vsupply vdd 0 {vdd}
 
-* supply chain, code 65 from logic outputs
+* supply chain, code and band from logic outputs
 xbias vhi vlo ibias vdd 0 bias
 xladder c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder
 xregulator vctl ibias vreg vready vdd 0 regulator
-vone logic_one 0 {vdd}
-vzero logic_zero 0 0
-rcode0 logic_one c0 2k
-rcode1 logic_zero c1 2k
-rcode2 logic_zero c2 2k
-rcode3 logic_zero c3 2k
-rcode4 logic_zero c4 2k
-rcode5 logic_zero c5 2k
-rcode6 logic_one c6 2k
+vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcode5 code5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vcode6 code6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+rcode0 code0 c0 2k
+rcode1 code1 c1 2k
+rcode2 code2 c2 2k
+rcode3 code3 c3 2k
+rcode4 code4 c4 2k
+rcode5 code5 c5 2k
+rcode6 code6 c6 2k
+vband0 band0_drive 0 {band0_on*vdd}
+vband1 band1_drive 0 {band1_on*vdd}
+rband0 band0_drive band0 1k
+rband1 band1_drive band1 1k
 cw_vhi vhi 0 {0.15f*wire_scale*cap_scale}
 cw_vlo vlo 0 {0.15f*wire_scale*cap_scale}
 cw_ibias ibias 0 {0.15f*wire_scale*cap_scale}
 cw_vctl vctl 0 {0.15f*wire_scale*cap_scale}
 
-* band 01, strength 00, strobe trim 4 and the injection enable, from logic outputs
-rband0 logic_one band0 1k
-rband1 logic_zero band1 1k
-rs0 logic_zero s0 1k
-rs1 logic_zero s1 1k
-rtrim0 logic_zero trim0 1k
-rtrim1 logic_zero trim1 1k
+* the 30 ring stages left out of this deck draw their 0.24 mA from vreg through this resistor, which
+* keeps the regulator at its operating load while only the stages around n0 switch
+rring vreg 0 2.2k
+
+* trim code 4 from the logic
+vlogic_one logic_one 0 {vdd}
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
 rtrim2 logic_one trim2 1k
-venable enable_drive 0 0
-renable enable_drive inj_en 1k
 
 * reference through 100 ohm, idle until the control section places its edges
-vreference reference_drive 0 pulse(0 {vdd} 1 20p 20p 1.765n 1)
+vreference reference_drive 0 pulse(0 {vdd} 1 20p 20p 0.25n 1)
 rreference reference_drive ref_in 100
 xreceiver ref_in ref_inj ref_clk vdd 0 ref_receiver
-xinjector ref_inj inj_en s0 s1 band0 band1 up_n dn1 dn2 dn3 mark vreg vdd 0 injector
+cref_clk ref_clk 0 {1f*cap_scale}
 cw_ref_inj ref_inj 0 {0.15f*wire_scale*cap_scale}
-cw_up_n up_n 0 {0.15f*wire_scale*cap_scale}
-cw_dn1 dn1 0 {0.15f*wire_scale*cap_scale}
-cw_dn2 dn2 0 {0.15f*wire_scale*cap_scale}
-cw_dn3 dn3 0 {0.15f*wire_scale*cap_scale}
-cw_mark mark 0 {0.15f*wire_scale*cap_scale}
 
-* ring in band 01
-xring band0 band1 0 up_n dn1 dn2 dn3
-+ a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33 a34
-+ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34
-+ vreg 0 ring35
+* stand-in for the phase-interpolating injector's edge node
+* until that injector is in the core, a quarter-size ring stage on vreg, fed from the receiver, gives
+* the injected edge; the quarter stage after it stands for the next replica stage
+xstand_in ref_inj edge band0 band1 vreg 0 injected_edge
 
-* tap loads
+* the ring around n0
+* four ring stages, each with its tap buffers, shape n0's edge from a source at the ring's period;
+* the stage after n0 and its taps load n0 as in the ring
+vring ring_drive 0 pulse(0 {vdd} 0.2n 20p 20p {ring_period/2-20p} {ring_period})
+rring_drive ring_drive ring_in 100
+Ndrivep n30 ring_in vreg vreg pmos_slvt l=20n nfin=12
+Ndriven n30 ring_in 0 0 nmos_slvt l=20n nfin=8
+xstage31 n30 n31 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage32 n31 n32 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage33 n32 n33 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage34 n33 n34 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage0 n34 n0 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage1 n0 n1 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage2 n1 n2 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xtap31 n31 a31 b31 vreg 0 tap_buffer
+xtap32 n32 a32 b32 vreg 0 tap_buffer
+xtap33 n33 a33 b33 vreg 0 tap_buffer
+xtap34 n34 a34 b34 vreg 0 tap_buffer
+xtap0 n0 a0 b0 vreg 0 tap_buffer
+xtap1 n1 a1 b1 vreg 0 tap_buffer
+cw_n30 n30 0 {0.15f*wire_scale*cap_scale}
+cw_a31 a31 0 {0.15f*wire_scale*cap_scale}
+cw_b31 b31 0 {0.15f*wire_scale*cap_scale}
+cw_a32 a32 0 {0.15f*wire_scale*cap_scale}
+cw_b32 b32 0 {0.15f*wire_scale*cap_scale}
+cw_a33 a33 0 {0.15f*wire_scale*cap_scale}
+cw_b33 b33 0 {0.15f*wire_scale*cap_scale}
+cw_a34 a34 0 {0.15f*wire_scale*cap_scale}
+cw_b34 b34 0 {0.15f*wire_scale*cap_scale}
+cw_a1 a1 0 {0.15f*wire_scale*cap_scale}
+cw_b1 b1 0 {0.15f*wire_scale*cap_scale}
+cw_n2 n2 0 {0.15f*wire_scale*cap_scale}
+
+* n0's taps
 * a0 drives two slices of the x5 combiner besides the detector; 0.6 fF in their place gives the same
-* 15.6 ps from n0 to a0 as the whole combiner at tt and saves a third of the run time
+* 15.6 ps from n0 to a0 as the whole combiner at tt, and the detector's own copy carries the same
 cw_a0 a0 0 {0.5f*wire_scale*cap_scale}
 cslices a0 0 {0.6f*cap_scale}
-cw_a1 a1 0 {0.15f*wire_scale*cap_scale}
-cw_a2 a2 0 {0.15f*wire_scale*cap_scale}
-cw_a3 a3 0 {0.15f*wire_scale*cap_scale}
-cw_a4 a4 0 {0.15f*wire_scale*cap_scale}
-cw_a5 a5 0 {0.15f*wire_scale*cap_scale}
-cw_a6 a6 0 {0.15f*wire_scale*cap_scale}
-ctap_a7 a7 0 {1.5f*cap_scale}
-cw_a8 a8 0 {0.15f*wire_scale*cap_scale}
-cw_a9 a9 0 {0.15f*wire_scale*cap_scale}
-cw_a10 a10 0 {0.15f*wire_scale*cap_scale}
-cw_a11 a11 0 {0.15f*wire_scale*cap_scale}
-cw_a12 a12 0 {0.15f*wire_scale*cap_scale}
-cw_a13 a13 0 {0.15f*wire_scale*cap_scale}
-ctap_a14 a14 0 {1.5f*cap_scale}
-cw_a15 a15 0 {0.15f*wire_scale*cap_scale}
-cw_a16 a16 0 {0.15f*wire_scale*cap_scale}
-cw_a17 a17 0 {0.15f*wire_scale*cap_scale}
-cw_a18 a18 0 {0.15f*wire_scale*cap_scale}
-cw_a19 a19 0 {0.15f*wire_scale*cap_scale}
-cw_a20 a20 0 {0.15f*wire_scale*cap_scale}
-ctap_a21 a21 0 {1.5f*cap_scale}
-cw_a22 a22 0 {0.15f*wire_scale*cap_scale}
-cw_a23 a23 0 {0.15f*wire_scale*cap_scale}
-cw_a24 a24 0 {0.15f*wire_scale*cap_scale}
-cw_a25 a25 0 {0.15f*wire_scale*cap_scale}
-cw_a26 a26 0 {0.15f*wire_scale*cap_scale}
-cw_a27 a27 0 {0.15f*wire_scale*cap_scale}
-ctap_a28 a28 0 {1.5f*cap_scale}
-cw_a29 a29 0 {0.15f*wire_scale*cap_scale}
-cw_a30 a30 0 {0.15f*wire_scale*cap_scale}
-cw_a31 a31 0 {0.15f*wire_scale*cap_scale}
-cw_a32 a32 0 {0.15f*wire_scale*cap_scale}
-cw_a33 a33 0 {0.15f*wire_scale*cap_scale}
-cw_a34 a34 0 {0.15f*wire_scale*cap_scale}
-ctap_b0 b0 0 {1.5f*cap_scale}
-cw_b1 b1 0 {0.15f*wire_scale*cap_scale}
-cw_b2 b2 0 {0.15f*wire_scale*cap_scale}
-cw_b3 b3 0 {0.15f*wire_scale*cap_scale}
-cw_b4 b4 0 {0.15f*wire_scale*cap_scale}
-ctap_b5 b5 0 {1.5f*cap_scale}
-cw_b6 b6 0 {0.15f*wire_scale*cap_scale}
-cw_b7 b7 0 {0.15f*wire_scale*cap_scale}
-cw_b8 b8 0 {0.15f*wire_scale*cap_scale}
-cw_b9 b9 0 {0.15f*wire_scale*cap_scale}
-ctap_b10 b10 0 {1.5f*cap_scale}
-cw_b11 b11 0 {0.15f*wire_scale*cap_scale}
-cw_b12 b12 0 {0.15f*wire_scale*cap_scale}
-cw_b13 b13 0 {0.15f*wire_scale*cap_scale}
-cw_b14 b14 0 {0.15f*wire_scale*cap_scale}
-ctap_b15 b15 0 {1.5f*cap_scale}
-cw_b16 b16 0 {0.15f*wire_scale*cap_scale}
-cw_b17 b17 0 {0.15f*wire_scale*cap_scale}
-cw_b18 b18 0 {0.15f*wire_scale*cap_scale}
-cw_b19 b19 0 {0.15f*wire_scale*cap_scale}
-ctap_b20 b20 0 {1.5f*cap_scale}
-cw_b21 b21 0 {0.15f*wire_scale*cap_scale}
-cw_b22 b22 0 {0.15f*wire_scale*cap_scale}
-cw_b23 b23 0 {0.15f*wire_scale*cap_scale}
-cw_b24 b24 0 {0.15f*wire_scale*cap_scale}
-ctap_b25 b25 0 {1.5f*cap_scale}
-cw_b26 b26 0 {0.15f*wire_scale*cap_scale}
-cw_b27 b27 0 {0.15f*wire_scale*cap_scale}
-cw_b28 b28 0 {0.15f*wire_scale*cap_scale}
-cw_b29 b29 0 {0.15f*wire_scale*cap_scale}
-ctap_b30 b30 0 {1.5f*cap_scale}
-cw_b31 b31 0 {0.15f*wire_scale*cap_scale}
-cw_b32 b32 0 {0.15f*wire_scale*cap_scale}
-cw_b33 b33 0 {0.15f*wire_scale*cap_scale}
-cw_b34 b34 0 {0.15f*wire_scale*cap_scale}
+cw_b0 b0 0 {0.5f*wire_scale*cap_scale}
+ctap_b0 b0 0 {1f*cap_scale}
 
 * detector path and the logic inputs it drives
 xshift a0 detector_tap vreg vdd 0 level_shift
 xdiv divider_clock ring_clk ring_clk_n vdd 0 tspc_div2
-xbbpd detector_tap divider_clock ring_clk mark ref_clk trim0 trim1 trim2 band0 band1 early vreg vdd 0 bbpd
+xbbpd detector_tap divider_clock ring_clk ring_clk_n edge ref_clk trim0 trim1 trim2 early vreg vdd 0 bbpd
 xlogic early ref_clk early_sampled vdd 0 sample_flop
 cw_detector_tap detector_tap 0 {0.15f*wire_scale*cap_scale}
 cw_ring_clk_n ring_clk_n 0 {0.15f*wire_scale*cap_scale}
 cring_clk ring_clk 0 {1f*cap_scale}
-cref_clk ref_clk 0 {1f*cap_scale}
 
-* one travelling edge entering n0, vreg and vctl at their settled levels
-.ic v(xring.n0)={vstart} v(xring.n1)=0 v(xring.n2)={vstart} v(xring.n3)=0 v(xring.n4)={vstart}
-+ v(xring.n5)=0 v(xring.n6)={vstart} v(xring.n7)=0 v(xring.n8)={vstart} v(xring.n9)=0
-+ v(xring.n10)={vstart} v(xring.n11)=0 v(xring.n12)={vstart} v(xring.n13)=0 v(xring.n14)={vstart}
-+ v(xring.n15)=0 v(xring.n16)={vstart} v(xring.n17)=0 v(xring.n18)={vstart} v(xring.n19)=0
-+ v(xring.n20)={vstart} v(xring.n21)=0 v(xring.n22)={vstart} v(xring.n23)=0 v(xring.n24)={vstart}
-+ v(xring.n25)=0 v(xring.n26)={vstart} v(xring.n27)=0 v(xring.n28)={vstart} v(xring.n29)=0
-+ v(xring.n30)={vstart} v(xring.n31)=0 v(xring.n32)={vstart} v(xring.n33)=0 v(xring.n34)={vstart}
-+ v(vreg)={vstart} v(xregulator.decouple)={vstart} v(vctl)={vcontrol}
-* divider start state, with q left to follow d at the operating point
-.ic v(xdiv.d)={state*vdd}
+* both dividers low, so both strobes start low; without a preset the operating point fails
+.ic v(xdiv.d)={vdd} v(xbbpd.xcopy_divider.d)={vdd}
 
-.options method=trap chgtol=1e-17
+.subckt injected_edge in edge band0 band1 vreg vss
+Ninp first in vreg vreg pmos_slvt l=20n nfin=3
+Ninn first in vss vss nmos_slvt l=20n nfin=2
+xreplica1 first second band0 band1 vreg vss quarter_stage
+xreplica2 second edge band0 band1 vreg vss quarter_stage
+xreplica3 edge third band0 band1 vreg vss quarter_stage
+Cw1 first vss {0.15f*wire_scale*cap_scale}
+Cw2 second vss {0.15f*wire_scale*cap_scale}
+Cw3 edge vss {0.15f*wire_scale*cap_scale}
+Cw4 third vss {0.15f*wire_scale*cap_scale}
+.ends injected_edge
+
+* ring_stage at a quarter of every fin count and band capacitor, hold and injection devices idle
+.subckt quarter_stage in out b0 b1 vreg vss
+Ngate supply vss vreg vreg pmos_slvt l=20n nfin=12
+Np out in supply vreg pmos_slvt l=40n nfin=6
+Nn out in vss vss nmos_slvt l=40n nfin=4
+Nhold out vss vss vss nmos_slvt l=20n nfin=9
+Nup out vreg vreg vreg pmos_slvt l=20n nfin=2
+Ndn1 out vss vss vss nmos_slvt l=20n nfin=1
+Ndn2 out vss vss vss nmos_slvt l=20n nfin=1
+Ndn3 out vss vss vss nmos_slvt l=20n nfin=2
+Cnode out vss {2.25f*cap_scale}
+Cband0 out plate0 {0.75f*cap_scale}
+Nband0 plate0 b0 vss vss nmos_lvt l=20n nfin=1
+Cband1 out plate1 {1.5f*cap_scale}
+Nband1 plate1 b1 vss vss nmos_lvt l=20n nfin=2
+Cwire1 supply vss {0.15f*wire_scale*cap_scale}
+Cwire2 plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire3 plate1 vss {0.15f*wire_scale*cap_scale}
+.ends quarter_stage
+
+.options method=trap chgtol=1e-17 rshunt=1e12
 .control
 
 * settings
-* vectors made before the first run sit in the constants plot, so they carry over to the second run
-let ref_period = 1/280e6
-let high_time = 1.765e-9
-let settle = 1.4e-9
-let null_guess = 130e-12
-let late_start = 30e-12
+* vectors made before the first run sit in the constants plot, so they carry over to later runs
+let high_time = 0.25e-9
 let check = 20e-12
-let first_step = 1e-12
-let resolution = 1.25e-12
-let most_probes = 10
-let null_edges = 4
+let resolution = 1.5e-12
+let most_probes = 9
+let settle = 1.6e-9
 let vsup = 0
 let half = 0
+let half_reg = 0
 let period = 0
-let start_first = 0
-let start_second = 0
-let start_period = 0
-let beta = 0
-let fixed_point = 0
-let centre = 0
-let free_from = 0
-let free_period = 0
-let last_fall = 0
-let last_injected = 0
-let fall_count = 0
-let parity = 0
-let current = 0
-let state = 0
-let zero_state0 = 0
-let zero_state1 = 0
-let bracket_state0 = 0
-let bracket_state1 = 0
+let first_fall = 0
+let correction = 0
+let first_strobe = 0
+let ring_period = 0
+let until = 0
+let edge_delay = 0
+let zeros = vector(4)
+let brackets = vector(4)
+let ring_mhz = vector(2)
+let vreg_level = vector(2)
+let edge_fall_ps = vector(2)
+let n0_fall_ps = vector(2)
+let strobe_ps = vector(2)
+let second_ps = vector(2)
 let sign_errors = 0
-let mismatches = 0
+let failures = 0
+let low = vector(2)
+let high = vector(2)
+let count = vector(2)
+let done = vector(2)
+let last_edge = 0
+let strobed = 0
+let reference = 0
+let state = 0
+let target = 0
+let pending = 0
+let pending_edge = 0
+let pending_offset = 0
+let pending_state = 0
+let searching = 0
+let setting = 0
 
-* free start
-* each later reference edge is placed on a chosen n0 fall, predicted from the free ring; the run stops
-* 1.4 ns after each edge, while the reference is still bracket_high, so moving the next edge makes no step
-save v(vdd) v(vreg) v(ref_in) v(xring.n0) v(xbbpd.decision) v(early)
-stop when time > 4.2n
-tran 5p 60n 0 5p
-let vsup = v(vdd)[0]
-let half = vsup/2
-meas tran fall1 when v(xring.n0)=v(vreg)*0.5 fall=1
-meas tran fall2 when v(xring.n0)=v(vreg)*0.5 fall=2
-meas tran fall3 when v(xring.n0)=v(vreg)*0.5 fall=3
-let period = fall3 - fall2
-let start_first = fall1
-let start_second = fall2
-let start_period = period
-
-* null
-* injection on and four edges at the reference period, the first about 30 ps late of the guess
-alter venable = $&vsup
-let edge = fall3 + period - null_guess - late_start - 10e-12
-alter @vreference[pulse] = [ 0 $&vsup $&edge 20e-12 20e-12 $&high_time $&ref_period ]
-let current = edge + (null_edges - 1)*ref_period
-let until = current + settle
-delete all
-stop when time > $&until
-resume
-let injected = vector(null_edges)
-let index = 0
-while index lt null_edges
-  let from = edge + index*ref_period - 50e-12
-  meas tran reference when v(ref_in)=$&half rise=1 td=$&from
-  meas tran ring when v(xring.n0)=v(vreg)*0.5 fall=1 td=$&reference
-  let injected[index] = ring - reference
-  let index = index + 1
-end
-alter venable = 0
-meas tran last_fall when v(xring.n0)=v(vreg)*0.5 fall=LAST
-let fall_count = 1 + floor((last_fall - fall1)/period + 0.5)
-let parity = fall_count - 2*floor(fall_count/2)
-let free_from = last_fall + 0.5*period
-let last_injected = last_fall
-
-* line through the pairs of successive injected edges, e[k+1] = (1 - beta) e[k] + c
-let sum_before = 0
-let sum_after = 0
-let index = 0
-while index lt null_edges - 1
-  let sum_before = sum_before + injected[index]
-  let sum_after = sum_after + injected[index + 1]
-  let index = index + 1
-end
-let mean_before = sum_before/(null_edges - 1)
-let mean_after = sum_after/(null_edges - 1)
-let covariance = 0
-let variance = 0
-let index = 0
-while index lt null_edges - 1
-  let covariance = covariance + (injected[index] - mean_before)*(injected[index + 1] - mean_after)
-  let variance = variance + (injected[index] - mean_before)^2
-  let index = index + 1
-end
-let slope = covariance/variance
-let beta = 1 - slope
-let fixed_point = (mean_after - slope*mean_before)/beta
-let centre = fixed_point - (2*period - ref_period)/beta
-if beta le 0.02
-  let centre = null_guess
-end
-if beta ge 1
-  let centre = null_guess
-end
-
-while state lt 2
-  if state eq 1
-    * divider preset the other way, ring timing known from the first run
-    alterparam state=1
-    reset
-    save v(vdd) v(vreg) v(ref_in) v(xring.n0) v(xbbpd.decision) v(early)
-    stop when time > 0.5n
-    tran 5p 60n 0 5p
-    let last_fall = start_second
-    let fall_count = 2
-    let parity = 0
-    let current = -1
-    let period = start_period
-    let free_from = start_second - 0.5*period
+* two settings bound every band and reference end: band 00 at the top code with 280 MHz edges,
+* band 11 at the bottom code with 200 MHz edges
+while setting lt 2
+  if setting eq 0
+    alterparam code=127
+    alterparam band0_on=0
+    alterparam band1_on=0
+    alterparam ring_period=1.7857n
+    let ring_period = 1.7857e-9
+  else
+    alterparam code=0
+    alterparam band0_on=1
+    alterparam band1_on=1
+    alterparam ring_period=2.5n
+    let ring_period = 2.5e-9
   end
+  reset
+  delete all
+  save v(vdd) v(vreg) v(ref_in) v(edge) v(n0) v(n33) v(n34) v(xbbpd.strobe) v(xbbpd.strobe2) v(xbbpd.decision)
+  let until = 0.3e-9 + 2.2*ring_period
+  stop when time > $&until
+  tran 1p 200n 0 2p
+  let vsup = v(vdd)[0]
+  let half = vsup/2
+  let vreg_now = v(vreg)
+  let half_reg = vreg_now[length(vreg_now) - 1]/2
+  let vreg_level[setting] = 2*half_reg
+  meas tran fall_a when v(n0)=$&half_reg fall=1 td=0.3n
+  meas tran fall_b when v(n0)=$&half_reg fall=2 td=0.3n
+  let period = fall_b - fall_a
+  let first_fall = fall_a
 
-  * zero search
-  * the sign checks 20 ps either side of the null, then steps out from the centre that double until
-  * the decision changes, then halving of the bracket down to 1.25 ps
-  let offsets = vector(most_probes)
-  let decided = vector(most_probes)
-  let retimed = vector(most_probes)
-  let bracket_low = -1
-  let bracket_high = 1
-  let step = first_step
-  let probe = 0
-  let searching = 1
-  while searching
-    if probe eq 0
-      let target = centre - check
-    end
-    if probe eq 1
-      let target = centre + check
-    end
-    if probe eq 2
-      let target = centre
-      if state eq 1
-        let target = zero_state0
-      end
-    end
-    if probe gt 2
-      let last_offset = offsets[probe - 1]
-      let last_decided = decided[probe - 1]
-      let before_decided = decided[probe - 2]
-      if probe gt 3
-        if last_decided ne before_decided
-          let step = 0
-        end
-        let step = 2*step
-      end
-      if last_decided gt 0.5
-        let target = last_offset + step
-      else
-        let target = last_offset - step
-      end
-      if step eq 0
-        let target = (bracket_low + bracket_high)/2
-      end
-    end
-    if probe gt 1
-      if target le bracket_low
-        let target = (bracket_low + bracket_high)/2
-      end
-      if target ge bracket_high
-        let target = (bracket_low + bracket_high)/2
-      end
-    end
+  * ring frequency that this stage delay gives, from n33 to n0 over one rise and one fall
+  meas tran stage_rise trig v(n33) val=$&half_reg fall=1 td=0.3n targ v(n34) val=$&half_reg rise=1 td=0.3n
+  meas tran stage_fall trig v(n34) val=$&half_reg rise=1 td=0.3n targ v(n0) val=$&half_reg fall=1 td=0.3n
+  let ring_mhz[setting] = 1e-6/(35*(stage_rise + stage_fall))
 
-    * next n0 fall of the probe parity that leaves room for its reference edge; the parity keeps
-    * the divider state that the strobe meets
-    let now = time[length(time) - 1]
-    let next_count = fall_count
-    let edge = -1
-    while edge lt 0
-      if next_count gt fall_count + 9
-        let edge = now + 1e-9
-      end
-      let next_parity = next_count - 2*floor(next_count/2)
-      let candidate = last_fall + (next_count - fall_count)*period - target - 10e-12
-      if next_parity eq parity
-        if candidate gt now + 0.05e-9
-          let edge = candidate
-        end
-      end
-      let next_count = next_count + 1
-    end
-    if current lt 0
-      alter @vreference[pulse] = [ 0 $&vsup $&edge 20e-12 20e-12 $&high_time 1 ]
-    else
-      let spacing = edge - current
-      alter @vreference[pulse] = [ 0 $&vsup $&current 20e-12 20e-12 $&high_time $&spacing ]
-    end
-    let current = edge
-    let until = edge + settle
-    delete all
-    stop when time > $&until
-    resume
-
-    * the latched decision steers the search, the retimed one, read after the next edge, is recorded
-    let from = edge - 50e-12
-    meas tran reference when v(ref_in)=$&half rise=1 td=$&from
-    meas tran ring when v(xring.n0)=v(vreg)*0.5 fall=1 td=$&reference
-    meas tran latched find v(xbbpd.decision) at=$&until
-    let offsets[probe] = ring - reference
-    let decided[probe] = latched gt half
-    if probe gt 0
-      let sampled_at = reference + 0.3e-9
-      meas tran sampled find v(early) at=$&sampled_at
-      let retimed[probe - 1] = sampled gt half
-    end
-    let old_fall = last_fall
-    meas tran last_fall when v(xring.n0)=v(vreg)*0.5 fall=LAST
-    let back = last_fall - 1.5*period
-    meas tran previous_fall when v(xring.n0)=v(vreg)*0.5 fall=1 td=$&back
-    if previous_fall gt free_from
-      let period = last_fall - previous_fall
-    end
-    let fall_count = fall_count + floor((last_fall - old_fall)/period + 0.5)
-
-    let this_offset = offsets[probe]
-    if latched gt half
-      if this_offset gt bracket_low
-        let bracket_low = this_offset
-      end
-    else
-      if this_offset lt bracket_high
-        let bracket_high = this_offset
-      end
-    end
-    let probe = probe + 1
-    if probe gt 2
-      if bracket_high - bracket_low le resolution
-        let searching = 0
-      end
-    end
-    if probe ge most_probes
-      let searching = 0
-    end
-  end
-
-  * one more reference edge clocks the last decision into the retiming flop
-  let closing = current + 1.8e-9
-  let spacing = closing - current
-  alter @vreference[pulse] = [ 0 $&vsup $&current 20e-12 20e-12 $&high_time $&spacing ]
-  let until = closing + 0.25e-9
+  * first reference edge, which also sets the copy divider's phase
+  let reference = first_fall + 2*period - 150e-12
+  alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
+  let last_edge = reference
+  let until = reference + 0.6e-9
   delete all
   stop when time > $&until
   resume
-  let sampled_at = closing + 0.2e-9
-  meas tran sampled find v(early) at=$&sampled_at
-  let retimed[probe - 1] = sampled gt half
+  meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&reference
+  let edge_delay = edge_at - reference
+  let lo20 = 0.2*2*half_reg
+  let hi80 = 0.8*2*half_reg
+  meas tran edge_slope trig v(edge) val=$&hi80 fall=1 td=$&reference targ v(edge) val=$&lo20 fall=1 td=$&reference
+  meas tran n0_slope trig v(n0) val=$&hi80 fall=1 td=$&reference targ v(n0) val=$&lo20 fall=1 td=$&reference
+  let edge_fall_ps[setting] = edge_slope*1e12
+  let n0_fall_ps[setting] = n0_slope*1e12
+  let check_at = reference + 0.5e-9
+  meas tran strobe_level find v(xbbpd.strobe) at=$&check_at
+  let strobed = strobe_level gt half
+  meas tran strobe_at when v(xbbpd.strobe)=$&half rise=1 td=$&reference
+  let strobe_ps[setting] = (strobe_at - edge_at)*1e12
+  let first_strobe = strobe_at
+  let correction = 0
 
-  * zero between the latest early and the earliest late retimed decision
-  let bracket_low = -1
-  let bracket_high = 1
-  let index = 0
-  while index lt probe
-    let this_offset = offsets[index]
-    let this_retimed = retimed[index]
-    let this_decided = decided[index]
-    if this_retimed ne this_decided
-      let mismatches = mismatches + 1
+  let low[0] = -1
+  let low[1] = -1
+  let high[0] = 1
+  let high[1] = 1
+  let count[0] = 0
+  let count[1] = 0
+  let done[0] = 0
+  let done[1] = 0
+  let state = 0
+  let pending = 0
+  let searching = 1
+  while searching
+
+    * the copy divider rises on every other edge, so a spare edge goes in after each strobe
+    if strobed
+      let reference = last_edge + 0.45e-9
+      let spacing = reference - last_edge
+      alter @vreference[pulse] = [ 0 $&vsup $&last_edge 20e-12 20e-12 $&high_time $&spacing ]
+      let until = reference + 0.3e-9
+      delete all
+      stop when time > $&until
+      resume
+      alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
+      let last_edge = reference
+      let strobed = 0
     end
-    if this_retimed gt 0.5
-      if this_offset gt bracket_low
-        let bracket_low = this_offset
+
+    * the state that the probe meets, by the parity of the n0 fall it is placed on
+    if done[state]
+      let state = 1 - state
+    end
+
+    * a decision is read once its second sample is in and before the next strobe
+    let read_now = 0
+    if pending
+      if pending_state eq state
+        let read_now = 1
       end
-    else
-      if this_offset lt bracket_high
-        let bracket_high = this_offset
+      if done[state]
+        let read_now = 1
       end
     end
-    let offset_ps = 1e12*this_offset
-    echo "state $&state probe $&index: n0 $&offset_ps ps after the reference, early $&this_retimed"
-    let index = index + 1
+    if read_now
+      let until = pending_edge + settle
+      delete all
+      stop when time > $&until
+      resume
+      meas tran latched find v(xbbpd.decision) at=$&until
+      let early = latched gt half
+      let offset_ps = pending_offset*1e12
+      echo "setting $&setting state $&pending_state: n0 $&offset_ps ps after the injected edge, early $&early"
+      let seen = count[pending_state]
+      if seen eq 0
+        let sign_errors = sign_errors + (early eq 0)
+      end
+      if seen eq 1
+        let sign_errors = sign_errors + early
+      end
+      if early
+        if pending_offset gt low[pending_state]
+          let low[pending_state] = pending_offset
+        end
+      else
+        if pending_offset lt high[pending_state]
+          let high[pending_state] = pending_offset
+        end
+      end
+      let count[pending_state] = seen + 1
+      let width = high[pending_state] - low[pending_state]
+      if seen gt 0
+        if width le resolution
+          let done[pending_state] = 1
+        end
+      end
+      if seen + 1 ge most_probes
+        let done[pending_state] = 1
+      end
+      let pending = 0
+      if done[state]
+        let state = 1 - state
+      end
+    end
+    if done[0] + done[1] eq 2
+      let searching = 0
+      break
+    end
+
+    let seen = count[state]
+    let below = low[state]
+    let above = high[state]
+    if seen eq 0
+      let target = -check
+    end
+    if seen eq 1
+      let target = check
+    end
+    if seen gt 1
+      let target = (below + above)/2
+      if below lt -0.5
+        let target = above - check
+      end
+      if above gt 0.5
+        let target = below + check
+      end
+    end
+
+    * next n0 fall of that parity that leaves room after the last edge
+    let now = time[length(time) - 1]
+    let earliest = now + 0.15e-9
+    let index = ceil((earliest + target + edge_delay - first_fall)/period)
+    if index - 2*floor(index/2) ne state
+      let index = index + 1
+    end
+    let reference = first_fall + index*period - target - edge_delay - correction
+    let spacing = reference - last_edge
+    alter @vreference[pulse] = [ 0 $&vsup $&last_edge 20e-12 20e-12 $&high_time $&spacing ]
+
+    * the pending decision of the other state, just before this probe's strobe
+    if pending
+      let until = reference - 0.01e-9
+      delete all
+      stop when time > $&until
+      resume
+      meas tran latched find v(xbbpd.decision) at=$&until
+      let early = latched gt half
+      let offset_ps = pending_offset*1e12
+      echo "setting $&setting state $&pending_state: n0 $&offset_ps ps after the injected edge, early $&early"
+      let seen = count[pending_state]
+      if seen eq 0
+        let sign_errors = sign_errors + (early eq 0)
+      end
+      if seen eq 1
+        let sign_errors = sign_errors + early
+      end
+      if early
+        if pending_offset gt low[pending_state]
+          let low[pending_state] = pending_offset
+        end
+      else
+        if pending_offset lt high[pending_state]
+          let high[pending_state] = pending_offset
+        end
+      end
+      let count[pending_state] = seen + 1
+      let width = high[pending_state] - low[pending_state]
+      if seen gt 0
+        if width le resolution
+          let done[pending_state] = 1
+        end
+      end
+      if seen + 1 ge most_probes
+        let done[pending_state] = 1
+      end
+      let pending = 0
+    end
+
+    * probe edge, then the spare edge that takes the copy divider back
+    let until = reference + 0.4e-9
+    delete all
+    stop when time > $&until
+    resume
+    alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
+    let last_edge = reference
+    let pending_edge = reference
+    let check_at = reference + 0.35e-9
+    meas tran strobe_level find v(xbbpd.strobe) at=$&check_at
+    let strobed = strobe_level gt half
+    if strobed eq 0
+      let failures = failures + 1
+      let searching = 0
+      break
+    end
+    meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&reference
+    let from = edge_at - 0.4*period
+    meas tran n0_at when v(n0)=$&half_reg fall=1 td=$&from
+    let pending_offset = n0_at - edge_at
+    let correction = correction + target - pending_offset
+    let pending_state = state
+    let pending = 1
+    let state = 1 - state
   end
-  let first_check = retimed[0]
-  let second_check = retimed[1]
-  let sign_errors = sign_errors + (first_check lt 0.5) + (second_check gt 0.5)
-  if state eq 0
-    let zero_state0 = (bracket_low + bracket_high)/2
-    let bracket_state0 = bracket_high - bracket_low
-    meas tran last_fall when v(xring.n0)=v(vreg)*0.5 fall=LAST
-    let free_period = (last_fall - last_injected)/floor((last_fall - last_injected)/period + 0.5)
-  else
-    let zero_state1 = (bracket_low + bracket_high)/2
-    let bracket_state1 = bracket_high - bracket_low
-  end
-  let state = state + 1
+
+  meas tran strobe2_at when v(xbbpd.strobe2)=$&half rise=1 td=$&first_strobe
+  let second_ps[setting] = (strobe2_at - first_strobe)*1e12
+  let zeros[2*setting] = (low[0] + high[0])/2
+  let zeros[2*setting + 1] = (low[1] + high[1])/2
+  let brackets[2*setting] = high[0] - low[0]
+  let brackets[2*setting + 1] = high[1] - low[1]
+  let setting = setting + 1
 end
 
 * figures
-* the null takes out the drift of the free ring over one reference period, measured after injection
-let null = fixed_point - (2*free_period - ref_period)/beta
-let error0 = zero_state0 - null
-let error1 = zero_state1 - null
-let worse = error0
-if abs(error1) gt abs(error0)
-  let worse = error1
+* the null is the instant n0's edge equals the injected edge, so the zero is read against it directly
+let worst = 0
+let widest = 0
+let index = 0
+while index lt 4
+  let this_zero = zeros[index]
+  let this_bracket = brackets[index]
+  if abs(this_zero) gt abs(worst)
+    let worst = this_zero
+  end
+  if this_bracket gt widest
+    let widest = this_bracket
+  end
+  let index = index + 1
 end
-let bracket = bracket_state0
-if bracket_state1 gt bracket
-  let bracket = bracket_state1
-end
-let zero_minus_null_ps = 1e12*worse
-let zero_state_shift_ps = 1e12*(zero_state1 - zero_state0)
-let null_ps = 1e12*null
-let zero_bracket_ps = 1e12*bracket
-let ring_mhz = 1e-6/free_period
-echo "null_ps = $&null_ps"
-echo "beta = $&beta"
+let zero_fast_state0_ps = 1e12*zeros[0]
+let zero_fast_state1_ps = 1e12*zeros[1]
+let zero_slow_state0_ps = 1e12*zeros[2]
+let zero_slow_state1_ps = 1e12*zeros[3]
+let zero_minus_null_ps = 1e12*worst
+let zero_bracket_ps = 1e12*widest
+let ring_fast_mhz = ring_mhz[0]
+let ring_slow_mhz = ring_mhz[1]
+let vreg_fast = vreg_level[0]
+let vreg_slow = vreg_level[1]
+let edge_fall_fast_ps = edge_fall_ps[0]
+let edge_fall_slow_ps = edge_fall_ps[1]
+let n0_fall_fast_ps = n0_fall_ps[0]
+let n0_fall_slow_ps = n0_fall_ps[1]
+echo "zero_fast_state0_ps = $&zero_fast_state0_ps"
+echo "zero_fast_state1_ps = $&zero_fast_state1_ps"
+echo "zero_slow_state0_ps = $&zero_slow_state0_ps"
+echo "zero_slow_state1_ps = $&zero_slow_state1_ps"
 echo "zero_minus_null_ps = $&zero_minus_null_ps"
-echo "zero_state_shift_ps = $&zero_state_shift_ps"
 echo "zero_bracket_ps = $&zero_bracket_ps"
 echo "sign_errors = $&sign_errors"
-echo "early_mismatches = $&mismatches"
-echo "ring_mhz = $&ring_mhz"
+echo "missed_strobes = $&failures"
+echo "ring_fast_mhz = $&ring_fast_mhz"
+echo "ring_slow_mhz = $&ring_slow_mhz"
+echo "vreg_fast = $&vreg_fast"
+echo "vreg_slow = $&vreg_slow"
+echo "edge_fall_fast_ps = $&edge_fall_fast_ps"
+echo "n0_fall_fast_ps = $&n0_fall_fast_ps"
+echo "edge_fall_slow_ps = $&edge_fall_slow_ps"
+echo "n0_fall_slow_ps = $&n0_fall_slow_ps"
+let strobe_fast_ps = strobe_ps[0]
+let strobe_slow_ps = strobe_ps[1]
+let second_fast_ps = second_ps[0]
+let second_slow_ps = second_ps[1]
+echo "strobe_after_edge_fast_ps = $&strobe_fast_ps"
+echo "strobe_after_edge_slow_ps = $&strobe_slow_ps"
+echo "second_sample_fast_ps = $&second_fast_ps"
+echo "second_sample_slow_ps = $&second_slow_ps"
 rusage totalcputime
 .endc
 

@@ -1,95 +1,128 @@
-.subckt bbpd shifted divider_clock div mark ref_clk trim0 trim1 trim2 band0 band1 early vreg vdd vss
+.subckt bbpd shifted divider_clock div div_n edge ref_clk trim0 trim1 trim2 early vreg vdd vss
 
 * divider clock
 * tspc_div2 toggles on a rising clock, so the shifted tap is inverted to count the falling edges of n0
-Np1 divider_clock shifted vdd vdd pmos_lvt l=20n nfin=1
-Nn1 divider_clock shifted vss vss nmos_lvt l=20n nfin=1
+* the first inverter carries the trim's capacitors at code 4, so the two clocks match at mid code,
+* and two more restore the edge, since a slow clock edge makes the divider's rise and fall unequal
+Np1 clock_trim shifted vdd vdd pmos_lvt l=20n nfin=1 $ weak on purpose, as the trim inverter
+Nn1 clock_trim shifted vss vss nmos_lvt l=20n nfin=1 $ weak on purpose, as the trim inverter
+Nfix0 clock_trim vss fixed0 vss nmos_lvt l=20n nfin=1
+Nfix1 clock_trim vss fixed1 vss nmos_lvt l=20n nfin=2
+Nfix2 clock_trim vdd fixed2 vss nmos_lvt l=20n nfin=4
+Cfix0 fixed0 vss {0.175f*cap_scale}
+Cfix1 fixed1 vss {0.35f*cap_scale}
+Cfix2 fixed2 vss {0.7f*cap_scale}
+Rfix0 fixed0 vss {10meg*res_scale}
+Rfix1 fixed1 vss {10meg*res_scale}
+Rfix2 fixed2 vss {10meg*res_scale}
+* the sense amplifier decides several picoseconds after its clock's crossing, so the data side's clock
+* is made later by about that much, which puts the zero on the injected edge at code 4
+Caperture clock_trim vss {0.45f*cap_scale}
+Np7 clock_mid clock_trim vdd vdd pmos_lvt l=20n nfin=1
+Nn7 clock_mid clock_trim vss vss nmos_lvt l=20n nfin=1
+Np8 divider_clock clock_mid vdd vdd pmos_lvt l=20n nfin=2 $ drives the divider's clock gates
+Nn8 divider_clock clock_mid vss vss nmos_lvt l=20n nfin=2 $ drives the divider's clock gates
 
-* strobe replica
-* mark rises where stage 34 would drive n0 low, so the replica stage falls as n0 does
-Xreplica_stage mark replica_node band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Np2 vreg replica_node vreg vreg pmos_slvt l=40n nfin=24 $ gate load of the next ring stage
-Nn2 vss replica_node vss vss nmos_slvt l=40n nfin=16 $ gate load of the next ring stage
-Xreplica_tap replica_node replica_a replica_b vreg vss tap_buffer
-Xreplica_shift replica_a replica_shifted vreg vdd vss level_shift
-Np3 replica_clock replica_shifted vdd vdd pmos_lvt l=20n nfin=1
-Nn3 replica_clock replica_shifted vss vss nmos_lvt l=20n nfin=1
-Xreplica_divider replica_clock replica_q replica_qb vdd vss tspc_div2
-Ccombiner replica_a vss {1f*cap_scale}
+* copy of n0's path from the injected edge
+Xcopy_tap edge copy_a copy_b vreg vss tap_buffer
+Ccombiner copy_a vss {0.6f*cap_scale} $ the two x5 slices that a0 drives
+Xcopy_shift copy_a copy_shifted vreg vdd vss level_shift
 
-* edge to pulse, main strobe
-Rpw1 replica_q pw1 {20k*res_scale}
-Cpw1 pw1 vss {3f*cap_scale}
-Np4 pw1b pw1 vdd vdd pmos_lvt l=20n nfin=1 $ squares the rc ramp
-Nn4 pw1b pw1 vss vss nmos_lvt l=20n nfin=1 $ squares the rc ramp
-Np5 pw1d pw1b vdd vdd pmos_lvt l=20n nfin=1 $ delayed copy of replica_q
-Nn5 pw1d pw1b vss vss nmos_lvt l=20n nfin=1 $ delayed copy of replica_q
-Np6 replica_true vss replica_q vdd pmos_lvt l=20n nfin=1 $ pass gate as long as the divider's own complement inverter
-Nn6 replica_true vdd replica_q vss nmos_lvt l=20n nfin=1 $ pass gate as long as the divider's own complement inverter
-Xedge1 replica_true pw1d replica_qb pw1b pulse1 vdd vss bbpd_xor
+* copy divider clock and strobe trim
+* the trim sits ahead of the copy divider, where every edge it times is a rising one, so no rise to
+* fall difference of the trim stage reaches the decision
+Np2 copy_trim copy_shifted vdd vdd pmos_lvt l=20n nfin=1 $ weak on purpose, sets the trim step with the switched caps
+Nn2 copy_trim copy_shifted vss vss nmos_lvt l=20n nfin=1 $ weak on purpose, sets the trim step with the switched caps
+Nsw0 copy_trim trim0 plate0 vss nmos_lvt l=20n nfin=1
+Nsw1 copy_trim trim1 plate1 vss nmos_lvt l=20n nfin=2 $ scaled with its capacitor
+Nsw2 copy_trim trim2 plate2 vss nmos_lvt l=20n nfin=4 $ scaled with its capacitor
+Ctrim0 plate0 vss {0.175f*cap_scale}
+Ctrim1 plate1 vss {0.35f*cap_scale}
+Ctrim2 plate2 vss {0.7f*cap_scale}
+* bleeders give the open plates a dc level for the operating point
+Rbleed0 plate0 vss {10meg*res_scale}
+Rbleed1 plate1 vss {10meg*res_scale}
+Rbleed2 plate2 vss {10meg*res_scale}
+Np9 copy_mid copy_trim vdd vdd pmos_lvt l=20n nfin=1
+Nn9 copy_mid copy_trim vss vss nmos_lvt l=20n nfin=1
+Np10 copy_clock copy_mid vdd vdd pmos_lvt l=20n nfin=2
+Nn10 copy_clock copy_mid vss vss nmos_lvt l=20n nfin=2
+Xcopy_divider copy_clock copy_q copy_qb vdd vss tspc_div2
+Clogic copy_q vss {1f*cap_scale} $ the logic's load on ring_clk
 
-* strobe trim
-Np7 tn pulse1 vdd vdd pmos_lvt l=20n nfin=1 $ weak on purpose, sets the trim step with the switched caps
-Nn7 tn pulse1 vss vss nmos_lvt l=20n nfin=1 $ weak on purpose, sets the trim step with the switched caps
-* the switches sit on the top plate, so an open switch leaves its capacitor isolated whatever tn does
-Nsw0 tn trim0 ts0 vss nmos_lvt l=20n nfin=1 $ switch, small against its capacitor
-Nsw1 tn trim1 ts1 vss nmos_lvt l=20n nfin=2 $ switch, scaled with its capacitor
-Nsw2 tn trim2 ts2 vss nmos_lvt l=20n nfin=4 $ switch, scaled with its capacitor
-Ctrim0 ts0 vss {0.4f*cap_scale}
-Ctrim1 ts1 vss {0.8f*cap_scale}
-Ctrim2 ts2 vss {1.6f*cap_scale}
-* bleeders give the isolated plates a dc level, without them the operating point does not converge
-Rbleed0 ts0 vss {10meg*res_scale}
-Rbleed1 ts1 vss {10meg*res_scale}
-Rbleed2 ts2 vss {10meg*res_scale}
-Np8 strobe tn vdd vdd pmos_lvt l=20n nfin=2 $ drives the sense amplifier clock
-Nn8 strobe tn vss vss nmos_lvt l=20n nfin=2 $ drives the sense amplifier clock
+* strobe
+* the strobe is the copy divider's output itself, so it rises on every other injected edge and stays
+* high for a whole reference period; only its rising edge is used, so no pulse width and no rise to
+* fall difference enters the decision
+Np3 strobe_n copy_q vdd vdd pmos_lvt l=20n nfin=1
+Nn3 strobe_n copy_q vss vss nmos_lvt l=20n nfin=1
+Np4 strobe strobe_n vdd vdd pmos_lvt l=20n nfin=2
+Nn4 strobe strobe_n vss vss nmos_lvt l=20n nfin=2
 
-* late copy for the second sample
-* four rc sections put the second sample near mid-way between div edges at 560 MHz
-Rlate1 replica_q lt1 {45k*res_scale}
-Clate1 lt1 vss {5f*cap_scale}
-Np9 lt1b lt1 vdd vdd pmos_lvt l=20n nfin=1 $ delay section
-Nn9 lt1b lt1 vss vss nmos_lvt l=20n nfin=1 $ delay section
-Rlate2 lt1b lt2 {45k*res_scale}
-Clate2 lt2 vss {5f*cap_scale}
-Np10 lt2b lt2 vdd vdd pmos_lvt l=20n nfin=1 $ delay section
-Nn10 lt2b lt2 vss vss nmos_lvt l=20n nfin=1 $ delay section
-Rlate3 lt2b lt3 {45k*res_scale}
-Clate3 lt3 vss {5f*cap_scale}
-Np11 lt3b lt3 vdd vdd pmos_lvt l=20n nfin=1 $ delay section
-Nn11 lt3b lt3 vss vss nmos_lvt l=20n nfin=1 $ delay section
-Rlate4 lt3b lt4 {45k*res_scale}
-Clate4 lt4 vss {5f*cap_scale}
-Np12 late_b lt4 vdd vdd pmos_lvt l=20n nfin=1 $ delay section
-Nn12 late_b lt4 vss vss nmos_lvt l=20n nfin=1 $ delay section
-Np13 late late_b vdd vdd pmos_lvt l=20n nfin=1 $ complement for the edge detector
-Nn13 late late_b vss vss nmos_lvt l=20n nfin=1 $ complement for the edge detector
+* data buffers, copies of the strobe buffer
+* div and its complement drive the two sampler inputs through equal buffers, so each state of the
+* divider meets one rising and one falling buffer and their difference does not move the zero
+* div's side carries extra load for the divider's own complement inverter, so both inputs cross
+* together; a lag between them moves the common mode up in one state and down in the other, and the
+* sense amplifier's zero with it
+Np5 data_n div vdd vdd pmos_lvt l=20n nfin=1
+Nn5 data_n div vss vss nmos_lvt l=20n nfin=1
+Clag data_n vss {0.7f*cap_scale} $ about the complement inverter's delay at tt
+Np6 sample_p data_n vdd vdd pmos_lvt l=20n nfin=2
+Nn6 sample_p data_n vss vss nmos_lvt l=20n nfin=2
+Np11 data_b_n div_n vdd vdd pmos_lvt l=20n nfin=1
+Nn11 data_b_n div_n vss vss nmos_lvt l=20n nfin=1
+Np12 sample_n data_b_n vdd vdd pmos_lvt l=20n nfin=2
+Nn12 sample_n data_b_n vss vss nmos_lvt l=20n nfin=2
 
-* edge to pulse, second strobe
-Rpw2 late pw2 {20k*res_scale}
-Cpw2 pw2 vss {3f*cap_scale}
-Np14 pw2b pw2 vdd vdd pmos_lvt l=20n nfin=1 $ squares the rc ramp
-Nn14 pw2b pw2 vss vss nmos_lvt l=20n nfin=1 $ squares the rc ramp
-Np15 pw2d pw2b vdd vdd pmos_lvt l=20n nfin=1 $ delayed copy of late
-Nn15 pw2d pw2b vss vss nmos_lvt l=20n nfin=1 $ delayed copy of late
-Xedge2 late pw2d late_b pw2b pulse2 vdd vss bbpd_xor
-* the second strobe is slowed like the first, since a fast clock edge kicks the sense amplifier nodes above vdd
-Np16 tn2 pulse2 vdd vdd pmos_lvt l=20n nfin=1
-Nn16 tn2 pulse2 vss vss nmos_lvt l=20n nfin=1
-Cslow tn2 vss {1.6f*cap_scale}
-Np17 strobe2 tn2 vdd vdd pmos_lvt l=20n nfin=1
-Nn17 strobe2 tn2 vss vss nmos_lvt l=20n nfin=1
-
-* sampler inputs
-* the buffer inverts, so the slow rise of the divider output meets a fast fall here and the two edges of div take equal time
-* the pass gate stands in for an inverter delay, so both sampler inputs switch together and their mean stays near half supply
-Np18 div_n div vdd vdd pmos_lvt l=20n nfin=3
-Nn18 div_n div vss vss nmos_lvt l=20n nfin=2
-Np20 sample_n vss div_n vdd pmos_lvt l=20n nfin=2
-Nn20 sample_n vdd div_n vss nmos_lvt l=20n nfin=2
-Np21 sample_p div_n vdd vdd pmos_lvt l=20n nfin=2
-Nn21 sample_p div_n vss vss nmos_lvt l=20n nfin=2
+* second strobe, between two edges of div
+* a chain of slow inverters from the copy divider's complement, which loads nothing on the timed side;
+* gates rather than rc sections, so a short high phase of the copy divider still reaches the second sampler
+Np13 late1 copy_qb vdd vdd pmos_rvt l=40n nfin=1 $ slow on purpose, thirteen of them place the second sample about 0.6 ns late
+Nn13 late1 copy_qb vss vss nmos_rvt l=40n nfin=1
+Clate1 late1 vss {1f*cap_scale}
+Np14 late2 late1 vdd vdd pmos_rvt l=40n nfin=1
+Nn14 late2 late1 vss vss nmos_rvt l=40n nfin=1
+Clate2 late2 vss {1f*cap_scale}
+Np15 late3 late2 vdd vdd pmos_rvt l=40n nfin=1
+Nn15 late3 late2 vss vss nmos_rvt l=40n nfin=1
+Clate3 late3 vss {1f*cap_scale}
+Np16 late4 late3 vdd vdd pmos_rvt l=40n nfin=1
+Nn16 late4 late3 vss vss nmos_rvt l=40n nfin=1
+Clate4 late4 vss {1f*cap_scale}
+Np17 late5 late4 vdd vdd pmos_rvt l=40n nfin=1
+Nn17 late5 late4 vss vss nmos_rvt l=40n nfin=1
+Clate5 late5 vss {1f*cap_scale}
+Np18 late6 late5 vdd vdd pmos_rvt l=40n nfin=1
+Nn18 late6 late5 vss vss nmos_rvt l=40n nfin=1
+Clate6 late6 vss {1f*cap_scale}
+Np19 late7 late6 vdd vdd pmos_rvt l=40n nfin=1
+Nn19 late7 late6 vss vss nmos_rvt l=40n nfin=1
+Clate7 late7 vss {1f*cap_scale}
+Np20 late8 late7 vdd vdd pmos_rvt l=40n nfin=1
+Nn20 late8 late7 vss vss nmos_rvt l=40n nfin=1
+Clate8 late8 vss {1f*cap_scale}
+Np21 late9 late8 vdd vdd pmos_rvt l=40n nfin=1
+Nn21 late9 late8 vss vss nmos_rvt l=40n nfin=1
+Clate9 late9 vss {1f*cap_scale}
+Np22 late10 late9 vdd vdd pmos_rvt l=40n nfin=1
+Nn22 late10 late9 vss vss nmos_rvt l=40n nfin=1
+Clate10 late10 vss {1f*cap_scale}
+Np23 late11 late10 vdd vdd pmos_rvt l=40n nfin=1
+Nn23 late11 late10 vss vss nmos_rvt l=40n nfin=1
+Clate11 late11 vss {1f*cap_scale}
+Np24 late12 late11 vdd vdd pmos_rvt l=40n nfin=1
+Nn24 late12 late11 vss vss nmos_rvt l=40n nfin=1
+Clate12 late12 vss {1f*cap_scale}
+Np25 late13 late12 vdd vdd pmos_rvt l=40n nfin=1
+Nn25 late13 late12 vss vss nmos_rvt l=40n nfin=1
+Clate13 late13 vss {1f*cap_scale}
+* a slow edge like the first strobe's, since a fast clock edge kicks the sense amplifier nodes above vdd
+Np26 strobe2_n late13 vdd vdd pmos_lvt l=20n nfin=1
+Nn26 strobe2_n late13 vss vss nmos_lvt l=20n nfin=1
+Cslow strobe2_n vss {1.4f*cap_scale}
+Np27 strobe2 strobe2_n vdd vdd pmos_lvt l=20n nfin=2
+Nn27 strobe2 strobe2_n vss vss nmos_lvt l=20n nfin=2
 
 * samplers and latches
 Xsense1 sample_p sample_n strobe out1p out1n vdd vss bbpd_strongarm
@@ -100,50 +133,40 @@ Xlatch2 out2n out2p second second_b vdd vss bbpd_sr
 * decision and retiming
 * equal samples mean the div edge had passed before the main strobe
 Xsame first second first_b second_b differ vdd vss bbpd_xor
-Np19 decision differ vdd vdd pmos_lvt l=20n nfin=1 $ xnor output
-Nn19 decision differ vss vss nmos_lvt l=20n nfin=1 $ xnor output
+Np28 decision differ vdd vdd pmos_lvt l=20n nfin=1 $ xnor output
+Nn28 decision differ vss vss nmos_lvt l=20n nfin=1 $ xnor output
 Xretime decision ref_clk early vdd vss sample_flop
 
 * wire loads
 Cw1 divider_clock vss {0.15f*wire_scale*cap_scale}
-Cw2 replica_node vss {0.15f*wire_scale*cap_scale}
-Cw3 replica_a vss {0.5f*wire_scale*cap_scale}
-Cw4 replica_b vss {0.5f*wire_scale*cap_scale}
-Cw5 replica_shifted vss {0.15f*wire_scale*cap_scale}
-Cw6 replica_clock vss {0.15f*wire_scale*cap_scale}
-Cw7 replica_q vss {0.15f*wire_scale*cap_scale}
-Cw8 replica_qb vss {0.15f*wire_scale*cap_scale}
-Cw9 replica_true vss {0.15f*wire_scale*cap_scale}
-Cw10 pw1 vss {0.15f*wire_scale*cap_scale}
-Cw11 pw1b vss {0.15f*wire_scale*cap_scale}
-Cw12 pw1d vss {0.15f*wire_scale*cap_scale}
-Cw13 pulse1 vss {0.15f*wire_scale*cap_scale}
-Cw14 tn vss {0.15f*wire_scale*cap_scale}
-Cw15 strobe vss {0.15f*wire_scale*cap_scale}
-Cw16 lt1b vss {0.15f*wire_scale*cap_scale}
-Cw17 lt2b vss {0.15f*wire_scale*cap_scale}
-Cw18 lt3b vss {0.15f*wire_scale*cap_scale}
-Cw19 late_b vss {0.15f*wire_scale*cap_scale}
-Cw20 late vss {0.15f*wire_scale*cap_scale}
-Cw21 pw2 vss {0.15f*wire_scale*cap_scale}
-Cw22 pw2b vss {0.15f*wire_scale*cap_scale}
-Cw23 pw2d vss {0.15f*wire_scale*cap_scale}
-Cw24 pulse2 vss {0.15f*wire_scale*cap_scale}
-Cw25 tn2 vss {0.15f*wire_scale*cap_scale}
-Cw26 strobe2 vss {0.15f*wire_scale*cap_scale}
-Cw27 div_n vss {0.15f*wire_scale*cap_scale}
-Cw38 sample_p vss {0.15f*wire_scale*cap_scale}
-Cw39 sample_n vss {0.15f*wire_scale*cap_scale}
-Cw28 out1p vss {0.15f*wire_scale*cap_scale}
-Cw29 out1n vss {0.15f*wire_scale*cap_scale}
-Cw30 out2p vss {0.15f*wire_scale*cap_scale}
-Cw31 out2n vss {0.15f*wire_scale*cap_scale}
-Cw32 first vss {0.15f*wire_scale*cap_scale}
-Cw33 first_b vss {0.15f*wire_scale*cap_scale}
-Cw34 second vss {0.15f*wire_scale*cap_scale}
-Cw35 second_b vss {0.15f*wire_scale*cap_scale}
-Cw36 differ vss {0.15f*wire_scale*cap_scale}
-Cw37 decision vss {0.15f*wire_scale*cap_scale}
+Cw29 clock_trim vss {0.15f*wire_scale*cap_scale}
+Cw30 clock_mid vss {0.15f*wire_scale*cap_scale}
+Cw31 copy_trim vss {0.15f*wire_scale*cap_scale}
+Cw32 copy_mid vss {0.15f*wire_scale*cap_scale}
+Cw2 copy_a vss {0.5f*wire_scale*cap_scale}
+Cw3 copy_b vss {0.5f*wire_scale*cap_scale}
+Cw4 copy_shifted vss {0.15f*wire_scale*cap_scale}
+Cw5 copy_clock vss {0.15f*wire_scale*cap_scale}
+Cw6 copy_q vss {0.15f*wire_scale*cap_scale}
+Cw7 copy_qb vss {0.15f*wire_scale*cap_scale}
+Cw8 strobe_n vss {0.15f*wire_scale*cap_scale}
+Cw9 strobe vss {0.15f*wire_scale*cap_scale}
+Cw10 data_n vss {0.15f*wire_scale*cap_scale}
+Cw11 data_b_n vss {0.15f*wire_scale*cap_scale}
+Cw12 sample_p vss {0.15f*wire_scale*cap_scale}
+Cw13 sample_n vss {0.15f*wire_scale*cap_scale}
+Cw17 strobe2_n vss {0.15f*wire_scale*cap_scale}
+Cw18 strobe2 vss {0.15f*wire_scale*cap_scale}
+Cw19 out1p vss {0.15f*wire_scale*cap_scale}
+Cw20 out1n vss {0.15f*wire_scale*cap_scale}
+Cw21 out2p vss {0.15f*wire_scale*cap_scale}
+Cw22 out2n vss {0.15f*wire_scale*cap_scale}
+Cw23 first vss {0.15f*wire_scale*cap_scale}
+Cw24 first_b vss {0.15f*wire_scale*cap_scale}
+Cw25 second vss {0.15f*wire_scale*cap_scale}
+Cw26 second_b vss {0.15f*wire_scale*cap_scale}
+Cw27 differ vss {0.15f*wire_scale*cap_scale}
+Cw28 decision vss {0.15f*wire_scale*cap_scale}
 .ends bbpd
 
 .subckt bbpd_xor a b ab bb y vdd vss

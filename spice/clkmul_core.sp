@@ -28,7 +28,7 @@ xpre clk_out mon_clk vdd vss prescaler
 * detector path
 xlsd a0 detector_tap vreg vdd vss level_shift
 xdiv divider_clock ring_clk ring_clk_n vdd vss tspc_div2
-xbbpd detector_tap divider_clock ring_clk mark ref_clk trim0 trim1 trim2 band0 band1 early vreg vdd vss bbpd
+xbbpd detector_tap divider_clock ring_clk ring_clk_n edge ref_clk trim0 trim1 trim2 early vreg vdd vss bbpd
 
 * sigma-delta clock
 xlss a17 sd_clk vreg vdd vss level_shift
