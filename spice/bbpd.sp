@@ -62,18 +62,21 @@ Nn4 strobe strobe_n vss vss nmos_lvt l=20n nfin=2
 * data buffers, copies of the strobe buffer
 * div and its complement drive the two sampler inputs through equal buffers, so each state of the
 * divider meets one rising and one falling buffer and their difference does not move the zero
-* div's side carries extra load for the divider's own complement inverter, so both inputs cross
-* together; a lag between them moves the common mode up in one state and down in the other, and the
-* sense amplifier's zero with it
+* the complement lags div by the divider's own output inverter, and a lag between the sampler inputs
+* moves their common mode up in one state and down in the other, and the sense amplifier's zero with
+* it; a weak cross-coupled pair makes the two buffers switch together
 Np5 data_n div vdd vdd pmos_lvt l=20n nfin=1
-Nn5 data_n div vss vss nmos_lvt l=20n nfin=1
-Clag data_n vss {0.7f*cap_scale} $ about the complement inverter's delay at tt
+Nn5 data_n div vss vss nmos_lvt l=20n nfin=2 $ speeds up the fall that follows a rising div, which evens the zero between the divider's two states
 Np6 sample_p data_n vdd vdd pmos_lvt l=20n nfin=2
 Nn6 sample_p data_n vss vss nmos_lvt l=20n nfin=2
 Np11 data_b_n div_n vdd vdd pmos_lvt l=20n nfin=1
 Nn11 data_b_n div_n vss vss nmos_lvt l=20n nfin=1
 Np12 sample_n data_b_n vdd vdd pmos_lvt l=20n nfin=2
 Nn12 sample_n data_b_n vss vss nmos_lvt l=20n nfin=2
+Nppair1 data_b_n data_n vdd vdd pmos_rvt l=40n nfin=1 $ weak against the 1-fin buffers
+Nnpair1 data_b_n data_n vss vss nmos_rvt l=40n nfin=1 $ weak against the 1-fin buffers
+Nppair2 data_n data_b_n vdd vdd pmos_rvt l=40n nfin=1 $ weak against the 1-fin buffers
+Nnpair2 data_n data_b_n vss vss nmos_rvt l=40n nfin=1 $ weak against the 1-fin buffers
 
 * second strobe, between two edges of div
 * a chain of slow inverters from the copy divider's complement, which loads nothing on the timed side;
