@@ -19,10 +19,20 @@ Decks with several dividers at ff still fail the operating point
 
 The divider bench (two dividers and the prescaler) failed its operating point
 at ff, -40 °C, with every node at NaN, although each divider converged on its
-own. ``itl1=500`` in the bench fixes it. The detector bench still failed at ff
-with ``itl1`` up to 1000, ``rshunt`` and ``gmin`` changes, so it starts both of
-its runs with ``uic``. Any deck that holds several of these blocks at ff should
-expect the same and set ``itl1`` or ``uic``.
+own. ``itl1=500`` in the bench fixes it. Any deck that holds several of these
+blocks at ff should expect the same and set ``itl1`` or ``uic``.
+
+Operating point with a strobe high
+----------------------------------
+
+The strobe is the copy divider's own output, so a divider that the operating
+point leaves high holds a sense amplifier in evaluation, and the operating
+point then failed gmin stepping, source stepping and the transient start at
+tt, with either divider state free (path bench, scratch copies with parts of
+the detector removed; without the sense amplifiers it converged). The detector
+benches preset ``d`` of both dividers high, which puts ``q`` and both strobes
+low. A deck with the whole core needs the same preset on
+``xbbpd.xcopy_divider.d`` and on the ring divider's ``d``.
 
 Divider rise and fall delays moved the detector zero
 ----------------------------------------------------
@@ -33,63 +43,21 @@ and fall delays of ``tspc_div2`` moves the zero by that amount between the two
 states. The first sizing gave 20.5 ps for ``q`` rising and 32.1 ps for ``q``
 falling (tt, 560 MHz clock, 1 fF load), an 11.6 ps shift. The evaluate stack,
 the ``d`` pull-up and the output pull-down were widened. The two delays now
-differ by 0.6 ps at tt, 1.0 ps at ss and 0.7 ps at ff with the same load.
+differ by 0.6 ps at tt, 1.0 ps at ss and 0.7 ps at ff with the same load. In
+the path bench at ss and 125 °C the ring divider's ``q`` still falls 1.3 ps
+later than it rises.
 
 Trim capacitors on bottom-plate switches
 ----------------------------------------
 
-The strobe trim first had its capacitors on ``tn`` with the switches between
-the bottom plates and ground. An open switch left its bottom plate floating,
-and each falling edge of ``tn`` pushed that plate below ground, which turned
+The strobe trim first had its capacitors on the trim node with the switches
+between the bottom plates and ground. An open switch left its bottom plate
+floating, and each falling edge pushed that plate below ground, which turned
 the open switch on. The load of an unselected capacitor then depended on the
 codes that came before, and the strobe delay at code 0 moved by 5.5 ps after a
 pass through codes 1 to 7 (scratch copy of the detector bench, tt). The
-switches now sit between ``tn`` and the top plates, and each plate has a
-10 MΩ bleeder so that the operating point converges.
-
-Strobe alternates between reference cycles
-------------------------------------------
-
-The replica divider toggles on every ``mark``, so the edge detector sees a
-rising and a falling replica edge on alternate cycles. The AOI22 edge detector
-takes its timing from ``rep_qb`` on one edge and from ``rep_q`` on the other,
-one inverter apart, and with the replica divider's own residual rise and fall
-difference the strobe delay alternates from cycle to cycle by 3.8 ps at tt,
-4.6 ps at ss and 4.8 ps at ff (detector bench, schematic). This is open. A
-balanced complement for the edge detector would remove most of it.
-
-Single-ended sampling against a fixed threshold
------------------------------------------------
-
-The first samplers compared ``div`` with a resistor-divider level at half
-supply. A sense amplifier whose input rises through a fixed level does not
-decide at the same instant as one whose input falls through it, so the zero
-moved with the divider start state. The detector bench gave the zero 12.5 ps
-after the strobe in state 0 and 8.9 ps in state 1 at tt, and 17.1 ps and
-10.4 ps at ss, with the sweep resolving each to about 3 to 6 ps. The samplers
-now compare ``div`` with its own complement from an inverter, so the two
-states meet mirror images of one sense amplifier.
-
-The shift has not gone, and at tt it changed sign. With the complement, the
-detector bench at tt puts the zero between 3.1 and 6.4 ps after the strobe in
-state 0 and between 8.0 and 10.3 ps in state 1, about 4 ps apart. At ss the two
-brackets are -0.5 to 8.3 ps and 8.4 to 11.4 ps. At ff both states change sign
-between 3.3 and 6.3 ps, so there the shift is within the 3 ps resolution of
-the sweep. The complement inverter and
-the sense amplifier see a rising ``div`` on one side and a falling one on the
-other, so their rise and fall mismatch still moves the zero. Tuning the
-inverter ratio, or taking ``q`` and ``qb`` from the divider as a true
-differential input, is the next step. The ``div`` port carries one signal
-only, so the second option changes the port list.
-
-Sense amplifier aperture
-------------------------
-
-The decision changes sign 4 to 10 ps after the strobe crosses half supply,
-not at the crossing, because the StrongARM still integrates its input while it
-regenerates. The offset is common to both divider states and is absorbed by
-the trim at one corner, but its spread over corners adds directly to the zero
-error and has not been compensated.
+switches now sit between the trim node and the top plates, and each plate has
+a 10 MΩ bleeder so that the operating point converges.
 
 Divider path compensated twice
 ------------------------------
@@ -99,15 +67,90 @@ and its strobe came from ``mark`` through a replica of the same tap buffer,
 level shifter and divider. Both compensated the divider path, so the zero
 fell near ref + 231 to 238 ps at tt and 280 MHz, about 100 ps after the
 injector's null at 127 to 133 ps, past the pull-down window. The detector
-now samples the divide-by-2 of n0's own tap a0. ``mark`` starts from the
-first cell of the injector's delay chain, four cells ahead of the window,
-and the strobe passes a ``ring_stage`` replica with the band capacitors, a
-tap buffer, the level shifter and a divider before its pulse and trim, so the
-path is compensated once and the replica stage follows the band. The divider
-is clocked through an inverter on both sides, so it counts the falling edges
-of n0 that the injector pulls. In the ``loop`` bench at tt the retimed
-decision had the sign of every phase error outside 5 ps. The zero against the
-null on the real-path bench is not yet recorded.
+then sampled the divide-by-2 of n0's own tap a0.
+
+Strobe timed from cells ahead of the window
+-------------------------------------------
+
+``mark`` started at the first cell of the injector's delay chain, four small
+cells ahead of the window, and the strobe then passed a ``ring_stage``
+replica, an exclusive OR, a 1-fin trim inverter into 0.4 to 2.8 fF and the
+strobe driver, the last three on ``vdd``. Four cells on ``vreg`` had to equal
+one band-dependent ring stage plus a fixed ``vdd`` delay. Over the 0.40 to
+0.62 V of ``vreg`` the cells roughly double while the ``vdd`` part does not,
+an estimated 30 to 50 ps of drift against 17 ps of trim. The strobe now starts
+at the node whose transition is the injected edge (port ``edge``), with no
+lead, and passes a copy of n0's own path: a tap buffer on ``vreg`` loaded as
+a0 is, the level shifter, the divider-clock inverter and a ``tspc_div2``. The
+data side passes the same stages from n0, so the path is compensated once.
+
+Pulse width from an RC
+----------------------
+
+The strobe pulse was cut from the replica divider's edge by a 20 kΩ, 3 fF RC,
+which shrinks with fast passives, and at ss with fast passives (0.665 V,
+125 °C, resistors 0.8, capacitors 0.9) the strobe never rose (crossing run of
+the detector bench). The pulse also alternated by 3.8 to 4.8 ps between
+reference cycles, because its edge detector took its timing from ``q`` on one
+edge and from ``qb`` on the other. The strobe is now the copy divider's output
+itself. It rises on every other injected edge and stays high for a whole
+reference period, so there is no pulse width to lose and only the rising edge
+of one device chain times the decision. The decision is therefore renewed
+every second reference period, and the retiming flop passes each one twice.
+
+Slow divider clock
+------------------
+
+With the trim capacitors moved onto the divider-clock inverter (so that the
+trim stage always times a rising edge), the 1-fin inverter drove the
+divider's clock gates directly, and the divider's ``q`` then rose and fell so
+unequally that the zero in one divider state sat 30 ps from the other (path
+bench, tt). Two inverters now restore the clock edge after the trim node on
+both sides.
+
+Lag between the sampler inputs
+------------------------------
+
+The sampler compared ``div`` with its own complement, made by an inverter and
+a stand-in pass gate, and the zero moved 3.8 ps between the divider states at
+tt. Taking the two sampler inputs from the divider's ``q`` and ``qb`` through
+equal buffers still left 4 to 6.6 ps: ``qb`` lags ``q`` by the divider's
+output inverter (9 ps at ss, 125 °C), so the inputs' common mode rises during
+the crossing in one state and falls in the other, and the sense amplifier's
+n-channel pair weighs the two differently. A capacitor that delays ``q``'s
+side by the lag evened the states at tt but overcorrected at ss (4.1 ps the
+other way) and undercorrected at ff, since an RC on a 1-fin inverter scales
+more steeply over corners than the divider's inverter does. A weak
+cross-coupled pair between the two first buffer outputs now makes them switch
+together (9 ps of lag in, 2.3 ps out at ss, 125 °C). Two fins on the pull-down
+after a rising ``div`` take up the divider's own rise and fall difference. The
+states then differ by at most 1.4 ps at ss, 125 °C and 2.4 ps at ff, -40 °C
+(path bench).
+
+Sense amplifier aperture
+------------------------
+
+The decision falls several picoseconds after the strobe crosses half supply,
+because the StrongARM integrates its input while it regenerates. Without
+compensation the zero sat 5.2 to 9.3 ps after the injected edge at ff, -40 °C,
+tt, -40 °C and ss, 125 °C (path bench), nearly the same in picoseconds at each
+corner. Delaying both sampler inputs by an RC-loaded 1-fin inverter instead
+made the zero depend on the corner (-2 ps at ff, -5.6 ps at tt, -10 ps at ss),
+for the reason given above. The data side's divider clock now carries
+0.45 fF beyond the trim's code-4 load, which moves the zero by about the
+aperture at every corner.
+
+Second strobe through RC sections
+---------------------------------
+
+The second strobe first came from the copy divider's complement through three
+60 kΩ, 5 fF sections. The path bench places a spare reference edge 0.45 ns
+after each probe, so the copy divider's high phase there is short, and the RC
+sections swallowed it: the second sampler never fired, its latch kept a stale
+sample, and the decision in one divider state was inverted at ±20 ps. The
+second strobe now passes thirteen slow rvt inverters, which keep a short phase
+and place the second sample 280 ps (ff, -40 °C) to 770 ps (ss, 125 °C) after
+the first. An edge at 20 ps late is still inside that span at every corner.
 
 Fast second strobe kicked the sense amplifier
 ---------------------------------------------
@@ -116,5 +159,25 @@ Fast second strobe kicked the sense amplifier
 than the main strobe, and its kickback through the precharge devices drove
 the sense amplifier's internal nodes 30 to 45 mV above ``vdd``. That edge was
 where the transistor loop stopped with a timestep too small. The second strobe
-now passes a weak inverter with 1.6 fF, like the main strobe's trim stage, so
-its edge is no faster than the sampling needs.
+passes a weak inverter with 1.4 fF, so its edge is no faster than the
+sampling needs.
+
+Reference edges placed during the run
+-------------------------------------
+
+The path bench moves each reference edge with ``alter`` while the transient is
+stopped. With a 20 ps largest step, the run stopped with a timestep too small
+at the first moved edge, naming a node of the bias or the ladder, although
+the same edge written into the source ran through. A 2 ps largest step runs
+every corner. The bench costs 81 to 120 CPU seconds a corner and temperature.
+
+Stand-in edge slower than n0
+----------------------------
+
+Until the phase-interpolating injector is in the core, the benches make
+``edge`` with a quarter-size ring stage fed from the receiver. It carries the
+detector's full tap buffer, a quarter stage's load would carry a quarter of
+one, so its fall (20 to 80 %) is slower than n0's: 19.7 against 14.7 ps at tt
+in band 00, 29.9 against 22.2 ps at ss, 125 °C. The copy's tap buffer output
+then comes about 0.5 ps later than a0 does after n0 (tt). The injector's own
+``edge`` node should match n0's fall as closely, or the zero moves with it.
