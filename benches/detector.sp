@@ -163,6 +163,7 @@ let period = 0
 let first_fall = 0
 let correction = 0
 let edge_delay = 0
+let strobe_delay = 0
 let delays = vector(8)
 let second_ps = 0
 let sign_errors = 0
@@ -248,15 +249,17 @@ let first_fall = fall_a
 let reference = first_fall + 2*period - 150e-12
 alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
 let last_edge = reference
-let until = reference + 0.6e-9
+let until = reference + 1.2e-9
 delete all
 stop when time > $&until
 resume
 meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&reference
 let edge_delay = edge_at - reference
-let check_at = reference + 0.5e-9
+let check_at = reference + 1.1e-9
 meas tran strobe_level find v(xbbpd.strobe) at=$&check_at
 let strobed = strobe_level gt half
+meas tran strobe_at when v(xbbpd.strobe)=$&half rise=1 td=$&reference
+let strobe_delay = strobe_at - edge_at
 let correction = 0
 
   let low[0] = -1
@@ -275,6 +278,10 @@ let correction = 0
     * the copy divider rises on every other edge, so a spare edge goes in after each strobe
     if strobed
       let reference = last_edge + 0.45e-9
+      let now = time[length(time) - 1]
+      if reference lt now + 0.05e-9
+        let reference = now + 0.05e-9
+      end
       let spacing = reference - last_edge
       alter @vreference[pulse] = [ 0 $&vsup $&last_edge 20e-12 20e-12 $&high_time $&spacing ]
       let until = reference + 0.3e-9
@@ -302,7 +309,7 @@ let correction = 0
       end
     end
     if read_now
-      let until = pending_edge + settle
+      let until = pending_edge + edge_delay + settle
       delete all
       stop when time > $&until
       resume
@@ -416,14 +423,14 @@ let correction = 0
     end
 
     * probe edge, then the spare edge that takes the copy divider back
-    let until = reference + 0.4e-9
+    let until = reference + edge_delay + strobe_delay + 0.1e-9
     delete all
     stop when time > $&until
     resume
     alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
     let last_edge = reference
     let pending_edge = reference
-    let check_at = reference + 0.35e-9
+    let check_at = reference + edge_delay + strobe_delay + 0.05e-9
     meas tran strobe_level find v(xbbpd.strobe) at=$&check_at
     let strobed = strobe_level gt half
     if strobed eq 0

@@ -146,7 +146,7 @@ Cwire3 plate1 vss {0.15f*wire_scale*cap_scale}
 * vectors made before the first run sit in the constants plot, so they carry over to later runs
 let high_time = 0.25e-9
 let check = 20e-12
-let resolution = 1.5e-12
+let resolution = 0.75e-12
 let most_probes = 9
 let settle = 1.6e-9
 let vsup = 0
@@ -159,6 +159,7 @@ let first_strobe = 0
 let ring_period = 0
 let until = 0
 let edge_delay = 0
+let strobe_delay = 0
 let zeros = vector(4)
 let brackets = vector(4)
 let ring_mhz = vector(2)
@@ -226,7 +227,7 @@ while setting lt 2
   let reference = first_fall + 2*period - 150e-12
   alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
   let last_edge = reference
-  let until = reference + 0.6e-9
+  let until = reference + 1.2e-9
   delete all
   stop when time > $&until
   resume
@@ -238,11 +239,12 @@ while setting lt 2
   meas tran n0_slope trig v(n0) val=$&hi80 fall=1 td=$&reference targ v(n0) val=$&lo20 fall=1 td=$&reference
   let edge_fall_ps[setting] = edge_slope*1e12
   let n0_fall_ps[setting] = n0_slope*1e12
-  let check_at = reference + 0.5e-9
+  let check_at = reference + 1.1e-9
   meas tran strobe_level find v(xbbpd.strobe) at=$&check_at
   let strobed = strobe_level gt half
   meas tran strobe_at when v(xbbpd.strobe)=$&half rise=1 td=$&reference
-  let strobe_ps[setting] = (strobe_at - edge_at)*1e12
+  let strobe_delay = strobe_at - edge_at
+  let strobe_ps[setting] = 1e12*strobe_delay
   let first_strobe = strobe_at
   let correction = 0
 
@@ -262,6 +264,10 @@ while setting lt 2
     * the copy divider rises on every other edge, so a spare edge goes in after each strobe
     if strobed
       let reference = last_edge + 0.45e-9
+      let now = time[length(time) - 1]
+      if reference lt now + 0.05e-9
+        let reference = now + 0.05e-9
+      end
       let spacing = reference - last_edge
       alter @vreference[pulse] = [ 0 $&vsup $&last_edge 20e-12 20e-12 $&high_time $&spacing ]
       let until = reference + 0.3e-9
@@ -289,7 +295,7 @@ while setting lt 2
       end
     end
     if read_now
-      let until = pending_edge + settle
+      let until = pending_edge + edge_delay + settle
       delete all
       stop when time > $&until
       resume
@@ -403,14 +409,14 @@ while setting lt 2
     end
 
     * probe edge, then the spare edge that takes the copy divider back
-    let until = reference + 0.4e-9
+    let until = reference + edge_delay + strobe_delay + 0.1e-9
     delete all
     stop when time > $&until
     resume
     alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
     let last_edge = reference
     let pending_edge = reference
-    let check_at = reference + 0.35e-9
+    let check_at = reference + edge_delay + strobe_delay + 0.05e-9
     meas tran strobe_level find v(xbbpd.strobe) at=$&check_at
     let strobed = strobe_level gt half
     if strobed eq 0

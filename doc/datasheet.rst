@@ -59,7 +59,7 @@ Analog core ports
      - detector strobe trim
    * - ``early``
      - out
-     - detector decision retimed on ``ref_clk``, 1 when the ring edge is early
+     - detector decision retimed on ``ref_clk``, 1 when the ring edge is early, renewed on every second reference edge
    * - ``t0`` to ``t6``
      - out
      - level-shifted x7 taps for the tap sampler
@@ -227,9 +227,12 @@ Measured figures
    * - Injection null
      - 127 to 133 ps after the reference crossing
      - ``injector`` bench, tt
-   * - Detector strobe after ``mark``
-     - 92 to 109 ps over the trim at tt, 124 to 153 ps at ss, 71 to 82 ps at ff
-     - ``detector`` bench
+   * - Detector zero against the injected edge
+     - -2.98 to +2.74 ps at tt, ss and ff, -40 and 125 C, both divider states, band 00 at code 127 and band 11 at code 0, trim code 4
+     - ``detector_path`` bench, schematic, ``edge`` from a quarter-size ring stage standing in for the injector's
+   * - Detector strobe trim about code 4
+     - -9.0 to +7.1 ps (tt, -40 C), -11.4 to +8.9 ps (tt, 125 C), -6.7 to +5.3 ps (ff, -40 C), -16.1 to +12.7 ps (ss, 125 C), 1.7 to 4.1 ps a step
+     - ``detector`` bench, schematic
    * - vreg over the codes
      - 0.405 to 0.624 V (tt), 0.393 to 0.595 V (ss), 0.424 to 0.654 V (ff)
      - ``supply`` bench

@@ -17,7 +17,7 @@ Rfix1 fixed1 vss {10meg*res_scale}
 Rfix2 fixed2 vss {10meg*res_scale}
 * the sense amplifier decides several picoseconds after its clock's crossing, so the data side's clock
 * is made later by about that much, which puts the zero on the injected edge at code 4
-Caperture clock_trim vss {0.45f*cap_scale}
+Caperture clock_trim vss {0.46f*cap_scale}
 Np7 clock_mid clock_trim vdd vdd pmos_lvt l=20n nfin=1
 Nn7 clock_mid clock_trim vss vss nmos_lvt l=20n nfin=1
 Np8 divider_clock clock_mid vdd vdd pmos_lvt l=20n nfin=2 $ drives the divider's clock gates
