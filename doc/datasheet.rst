@@ -330,11 +330,16 @@ below comes from it (schematic).
      - never rises
      - 119 to 134 ps
 
-At ss with fast passives the detector stops working: its strobe never rises
-at any trim setting, its current falls to 0.76 uA from 6 to 8 uA elsewhere, and
-``early`` stays high up to 20 ps late. At fast, hot and low supply the lowest
-band reaches down only to 404.0 MHz, as at the ff corner itself (445.5 MHz at 125 C). Both cases are
-listed in ``signoff/pending``, and neither block has been mended. At fast, hot
+The detector rows of the table are the detector that was strobed from
+``mark``. At ss with fast passives its strobe never rose at any trim setting,
+its current fell to 0.76 uA from 6 to 8 uA elsewhere, and ``early`` stayed high
+up to 20 ps late. The detector strobed from the injected edge, run again at
+that crossing alone, strobes at every trim code (116 to 140 ps after ``edge``),
+makes no sign error at 20 ps either side, and puts its zero between -0.50 and +0.16 ps
+from the injected edge (``detector`` and ``detector_path`` benches, schematic,
+``edge`` from the stand-in). At fast, hot and low supply the lowest
+band reaches down only to 404.0 MHz, as at the ff corner itself (445.5 MHz at 125 C), which is
+listed in ``signoff/pending``. At fast, hot
 and low supply the injector gave beta 0.341, 0.445, 0.518 and 0.568 at 280 MHz
 for one to four units (null 110 to 120 ps after the reference), and 0.192 to
 0.651 at 200 MHz. Runs made to time the benches at slow and cold gave two more

@@ -122,10 +122,10 @@ side by the lag evened the states at tt but overcorrected at ss (4.1 ps the
 other way) and undercorrected at ff, since an RC on a 1-fin inverter scales
 more steeply over corners than the divider's inverter does. A weak
 cross-coupled pair between the two first buffer outputs now makes them switch
-together (9 ps of lag in, 2.3 ps out at ss, 125 °C). Two fins on the pull-down
-after a rising ``div`` take up the divider's own rise and fall difference. The
-states then differ by at most 1.4 ps at ss, 125 °C and 2.4 ps at ff, -40 °C
-(path bench).
+together (9 ps of lag in, 2.3 ps out at ss, 125 °C, scratch copy of the path
+bench). Two fins on the pull-down after a rising ``div`` take up the divider's
+own rise and fall difference. The states then differ by at most 1.9 ps at any
+corner and temperature (path bench, schematic).
 
 Sense amplifier aperture
 ------------------------
@@ -137,8 +137,11 @@ tt, -40 °C and ss, 125 °C (path bench), nearly the same in picoseconds at each
 corner. Delaying both sampler inputs by an RC-loaded 1-fin inverter instead
 made the zero depend on the corner (-2 ps at ff, -5.6 ps at tt, -10 ps at ss),
 for the reason given above. The data side's divider clock now carries
-0.45 fF beyond the trim's code-4 load, which moves the zero by about the
-aperture at every corner.
+0.46 fF beyond the trim's code-4 load. That delay scales over corners more
+steeply than the aperture does, so the zero still leans from -3.0 ps at ss to
++2.7 ps at ff (path bench, schematic), and the trim, whose step also scales
+(1.7 ps at ff, -40 °C to 4.1 ps at ss, 125 °C), cannot take the lean out. A
+delay that stays fixed over corners would.
 
 Second strobe through RC sections
 ---------------------------------
@@ -169,7 +172,7 @@ The path bench moves each reference edge with ``alter`` while the transient is
 stopped. With a 20 ps largest step, the run stopped with a timestep too small
 at the first moved edge, naming a node of the bias or the ladder, although
 the same edge written into the source ran through. A 2 ps largest step runs
-every corner. The bench costs 81 to 120 CPU seconds a corner and temperature.
+every corner. A run takes 98 to 122 s of one thread a corner and temperature.
 
 Stand-in edge slower than n0
 ----------------------------
