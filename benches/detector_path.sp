@@ -32,7 +32,7 @@ cw_vlo vlo 0 {0.15f*wire_scale*cap_scale}
 cw_ibias ibias 0 {0.15f*wire_scale*cap_scale}
 cw_vctl vctl 0 {0.15f*wire_scale*cap_scale}
 
-* the 30 ring stages left out of this deck draw their 0.24 mA from vreg through this resistor, which
+* the ring stages left out of this deck draw their 0.24 mA from vreg through this resistor, which
 * keeps the regulator at its operating load while only the stages around n0 switch
 rring vreg 0 2.2k
 
@@ -51,12 +51,12 @@ cw_ref_inj ref_inj 0 {0.15f*wire_scale*cap_scale}
 
 * stand-in for the phase-interpolating injector's edge node
 * until that injector is in the core, a quarter-size ring stage on vreg, fed from the receiver, gives
-* the injected edge; the quarter stage after it stands for the next replica stage
+* the injected edge, and the quarter stage after it stands for the next replica stage
 xstand_in ref_inj edge band0 band1 vreg 0 injected_edge
 
 * the ring around n0
-* four ring stages, each with its tap buffers, shape n0's edge from a source at the ring's period;
-* the stage after n0 and its taps load n0 as in the ring
+* five ring stages with their tap buffers lead to n0 from a source at the ring's period, and the
+* stages after n0 load it as in the ring
 vring ring_drive 0 pulse(0 {vdd} 0.2n 20p 20p {ring_period/2-20p} {ring_period})
 rring_drive ring_drive ring_in 100
 Ndrivep n30 ring_in vreg vreg pmos_slvt l=20n nfin=12
@@ -88,8 +88,8 @@ cw_b1 b1 0 {0.15f*wire_scale*cap_scale}
 cw_n2 n2 0 {0.15f*wire_scale*cap_scale}
 
 * n0's taps
-* a0 drives two slices of the x5 combiner besides the detector; 0.6 fF in their place gives the same
-* 15.6 ps from n0 to a0 as the whole combiner at tt, and the detector's own copy carries the same
+* a0 drives two slices of the x5 combiner besides the detector, and 0.6 fF in their place gives the
+* same 15.6 ps from n0 to a0 as the whole combiner at tt, as in the detector's own copy
 cw_a0 a0 0 {0.5f*wire_scale*cap_scale}
 cslices a0 0 {0.6f*cap_scale}
 cw_b0 b0 0 {0.5f*wire_scale*cap_scale}
@@ -104,7 +104,7 @@ cw_detector_tap detector_tap 0 {0.15f*wire_scale*cap_scale}
 cw_ring_clk_n ring_clk_n 0 {0.15f*wire_scale*cap_scale}
 cring_clk ring_clk 0 {1f*cap_scale}
 
-* both dividers low, so both strobes start low; without a preset the operating point fails
+* both dividers preset low, since with a strobe high the operating point fails
 .ic v(xdiv.d)={vdd} v(xbbpd.xcopy_divider.d)={vdd}
 
 .subckt injected_edge in edge band0 band1 vreg vss
@@ -186,7 +186,7 @@ let pending_state = 0
 let searching = 0
 let setting = 0
 
-* two settings bound every band and reference end: band 00 at the top code with 280 MHz edges,
+* two settings bound every band and reference end, band 00 at the top code with 280 MHz edges and
 * band 11 at the bottom code with 200 MHz edges
 while setting lt 2
   if setting eq 0

@@ -2,24 +2,24 @@
 
 * divider clock
 * tspc_div2 toggles on a rising clock, so the shifted tap is inverted to count the falling edges of n0
-* the first inverter carries the trim's capacitors at code 4, so the two clocks match at mid code,
-* and two more restore the edge, since a slow clock edge makes the divider's rise and fall unequal
+* the first inverter carries the trim's load at code 4, and two more restore the edge, since a slow
+* clock edge makes the divider's rise and fall unequal
 Np1 clock_trim shifted vdd vdd pmos_lvt l=20n nfin=1 $ weak on purpose, as the trim inverter
 Nn1 clock_trim shifted vss vss nmos_lvt l=20n nfin=1 $ weak on purpose, as the trim inverter
-Nfix0 clock_trim vss fixed0 vss nmos_lvt l=20n nfin=1
-Nfix1 clock_trim vss fixed1 vss nmos_lvt l=20n nfin=2
-Nfix2 clock_trim vdd fixed2 vss nmos_lvt l=20n nfin=4
+Nfix0 clock_trim vss fixed0 vss nmos_lvt l=20n nfin=1 $ open, as trim0 at code 4
+Nfix1 clock_trim vss fixed1 vss nmos_lvt l=20n nfin=2 $ open, as trim1 at code 4
+Nfix2 clock_trim vdd fixed2 vss nmos_lvt l=20n nfin=4 $ closed, as trim2 at code 4
 Cfix0 fixed0 vss {0.175f*cap_scale}
 Cfix1 fixed1 vss {0.35f*cap_scale}
 Cfix2 fixed2 vss {0.7f*cap_scale}
 Rfix0 fixed0 vss {10meg*res_scale}
 Rfix1 fixed1 vss {10meg*res_scale}
 Rfix2 fixed2 vss {10meg*res_scale}
-* the sense amplifier decides several picoseconds after its clock's crossing, so the data side's clock
-* is made later by about that much, which puts the zero on the injected edge at code 4
+* the sense amplifier decides several picoseconds after its clock's crossing, so the data side's
+* clock is made later by about that much, which puts the zero on the injected edge at code 4
 Caperture clock_trim vss {0.46f*cap_scale}
-Np7 clock_mid clock_trim vdd vdd pmos_lvt l=20n nfin=1
-Nn7 clock_mid clock_trim vss vss nmos_lvt l=20n nfin=1
+Np7 clock_mid clock_trim vdd vdd pmos_lvt l=20n nfin=1 $ light load on the trim node
+Nn7 clock_mid clock_trim vss vss nmos_lvt l=20n nfin=1 $ light load on the trim node
 Np8 divider_clock clock_mid vdd vdd pmos_lvt l=20n nfin=2 $ drives the divider's clock gates
 Nn8 divider_clock clock_mid vss vss nmos_lvt l=20n nfin=2 $ drives the divider's clock gates
 
@@ -29,11 +29,10 @@ Ccombiner copy_a vss {0.6f*cap_scale} $ the two x5 slices that a0 drives
 Xcopy_shift copy_a copy_shifted vreg vdd vss level_shift
 
 * copy divider clock and strobe trim
-* the trim sits ahead of the copy divider, where every edge it times is a rising one, so no rise to
-* fall difference of the trim stage reaches the decision
+* the trim sits ahead of the copy divider, where every edge it times is a rising one
 Np2 copy_trim copy_shifted vdd vdd pmos_lvt l=20n nfin=1 $ weak on purpose, sets the trim step with the switched caps
 Nn2 copy_trim copy_shifted vss vss nmos_lvt l=20n nfin=1 $ weak on purpose, sets the trim step with the switched caps
-Nsw0 copy_trim trim0 plate0 vss nmos_lvt l=20n nfin=1
+Nsw0 copy_trim trim0 plate0 vss nmos_lvt l=20n nfin=1 $ switch, small against its capacitor
 Nsw1 copy_trim trim1 plate1 vss nmos_lvt l=20n nfin=2 $ scaled with its capacitor
 Nsw2 copy_trim trim2 plate2 vss nmos_lvt l=20n nfin=4 $ scaled with its capacitor
 Ctrim0 plate0 vss {0.175f*cap_scale}
@@ -43,45 +42,44 @@ Ctrim2 plate2 vss {0.7f*cap_scale}
 Rbleed0 plate0 vss {10meg*res_scale}
 Rbleed1 plate1 vss {10meg*res_scale}
 Rbleed2 plate2 vss {10meg*res_scale}
-Np9 copy_mid copy_trim vdd vdd pmos_lvt l=20n nfin=1
-Nn9 copy_mid copy_trim vss vss nmos_lvt l=20n nfin=1
-Np10 copy_clock copy_mid vdd vdd pmos_lvt l=20n nfin=2
-Nn10 copy_clock copy_mid vss vss nmos_lvt l=20n nfin=2
+Np9 copy_mid copy_trim vdd vdd pmos_lvt l=20n nfin=1 $ as np7
+Nn9 copy_mid copy_trim vss vss nmos_lvt l=20n nfin=1 $ as nn7
+Np10 copy_clock copy_mid vdd vdd pmos_lvt l=20n nfin=2 $ as np8
+Nn10 copy_clock copy_mid vss vss nmos_lvt l=20n nfin=2 $ as nn8
 Xcopy_divider copy_clock copy_q copy_qb vdd vss tspc_div2
 Clogic copy_q vss {1f*cap_scale} $ the logic's load on ring_clk
 
 * strobe
-* the strobe is the copy divider's output itself, so it rises on every other injected edge and stays
-* high for a whole reference period; only its rising edge is used, so no pulse width and no rise to
-* fall difference enters the decision
-Np3 strobe_n copy_q vdd vdd pmos_lvt l=20n nfin=1
-Nn3 strobe_n copy_q vss vss nmos_lvt l=20n nfin=1
-Np4 strobe strobe_n vdd vdd pmos_lvt l=20n nfin=2
-Nn4 strobe strobe_n vss vss nmos_lvt l=20n nfin=2
+* the strobe is the copy divider's own output, high for a whole reference period after every second
+* injected edge, so it has no pulse width to lose and only its rising edge times a decision
+Np3 strobe_n copy_q vdd vdd pmos_lvt l=20n nfin=1 $ one gate on copy_q, as the data buffer on div
+Nn3 strobe_n copy_q vss vss nmos_lvt l=20n nfin=1 $ one gate on copy_q, as the data buffer on div
+Np4 strobe strobe_n vdd vdd pmos_lvt l=20n nfin=2 $ drives the sense amplifier clock
+Nn4 strobe strobe_n vss vss nmos_lvt l=20n nfin=2 $ drives the sense amplifier clock
 
 * data buffers, copies of the strobe buffer
-* div and its complement drive the two sampler inputs through equal buffers, so each state of the
-* divider meets one rising and one falling buffer and their difference does not move the zero
-* the complement lags div by the divider's own output inverter, and a lag between the sampler inputs
-* moves their common mode up in one state and down in the other, and the sense amplifier's zero with
-* it; a weak cross-coupled pair makes the two buffers switch together
-Np5 data_n div vdd vdd pmos_lvt l=20n nfin=1
+* div and its complement drive the sampler inputs through equal buffers, so each divider state meets
+* one rising and one falling buffer
+* the complement lags div by the divider's output inverter, and a lag between the inputs moves their
+* common mode, and the zero with it, one way in one state and the other way in the other, so a weak
+* cross-coupled pair makes the two buffers switch together
+Np5 data_n div vdd vdd pmos_lvt l=20n nfin=1 $ as the strobe buffer
 Nn5 data_n div vss vss nmos_lvt l=20n nfin=2 $ speeds up the fall that follows a rising div, which evens the zero between the divider's two states
-Np6 sample_p data_n vdd vdd pmos_lvt l=20n nfin=2
-Nn6 sample_p data_n vss vss nmos_lvt l=20n nfin=2
-Np11 data_b_n div_n vdd vdd pmos_lvt l=20n nfin=1
-Nn11 data_b_n div_n vss vss nmos_lvt l=20n nfin=1
-Np12 sample_n data_b_n vdd vdd pmos_lvt l=20n nfin=2
-Nn12 sample_n data_b_n vss vss nmos_lvt l=20n nfin=2
+Np6 sample_p data_n vdd vdd pmos_lvt l=20n nfin=2 $ as the strobe driver
+Nn6 sample_p data_n vss vss nmos_lvt l=20n nfin=2 $ as the strobe driver
+Np11 data_b_n div_n vdd vdd pmos_lvt l=20n nfin=1 $ as the strobe buffer
+Nn11 data_b_n div_n vss vss nmos_lvt l=20n nfin=1 $ as the strobe buffer
+Np12 sample_n data_b_n vdd vdd pmos_lvt l=20n nfin=2 $ as the strobe driver
+Nn12 sample_n data_b_n vss vss nmos_lvt l=20n nfin=2 $ as the strobe driver
 Nppair1 data_b_n data_n vdd vdd pmos_rvt l=40n nfin=1 $ weak against the 1-fin buffers
 Nnpair1 data_b_n data_n vss vss nmos_rvt l=40n nfin=1 $ weak against the 1-fin buffers
 Nppair2 data_n data_b_n vdd vdd pmos_rvt l=40n nfin=1 $ weak against the 1-fin buffers
 Nnpair2 data_n data_b_n vss vss nmos_rvt l=40n nfin=1 $ weak against the 1-fin buffers
 
 * second strobe, between two edges of div
-* a chain of slow inverters from the copy divider's complement, which loads nothing on the timed side;
-* gates rather than rc sections, so a short high phase of the copy divider still reaches the second sampler
-Np13 late1 copy_qb vdd vdd pmos_rvt l=40n nfin=1 $ slow on purpose, thirteen of them place the second sample about 0.6 ns late
+* it is taken from the copy divider's complement, which times nothing, and delayed by gates rather
+* than rc sections, so a short high phase of the copy divider still reaches the second sampler
+Np13 late1 copy_qb vdd vdd pmos_rvt l=40n nfin=1 $ slow on purpose, thirteen stages put the second sample 0.42 to 0.51 ns late at tt
 Nn13 late1 copy_qb vss vss nmos_rvt l=40n nfin=1
 Clate1 late1 vss {1f*cap_scale}
 Np14 late2 late1 vdd vdd pmos_rvt l=40n nfin=1
@@ -121,11 +119,11 @@ Np25 late13 late12 vdd vdd pmos_rvt l=40n nfin=1
 Nn25 late13 late12 vss vss nmos_rvt l=40n nfin=1
 Clate13 late13 vss {1f*cap_scale}
 * a slow edge like the first strobe's, since a fast clock edge kicks the sense amplifier nodes above vdd
-Np26 strobe2_n late13 vdd vdd pmos_lvt l=20n nfin=1
-Nn26 strobe2_n late13 vss vss nmos_lvt l=20n nfin=1
+Np26 strobe2_n late13 vdd vdd pmos_lvt l=20n nfin=1 $ weak into cslow
+Nn26 strobe2_n late13 vss vss nmos_lvt l=20n nfin=1 $ weak into cslow
 Cslow strobe2_n vss {1.4f*cap_scale}
-Np27 strobe2 strobe2_n vdd vdd pmos_lvt l=20n nfin=2
-Nn27 strobe2 strobe2_n vss vss nmos_lvt l=20n nfin=2
+Np27 strobe2 strobe2_n vdd vdd pmos_lvt l=20n nfin=2 $ as the strobe driver
+Nn27 strobe2 strobe2_n vss vss nmos_lvt l=20n nfin=2 $ as the strobe driver
 
 * samplers and latches
 Xsense1 sample_p sample_n strobe out1p out1n vdd vss bbpd_strongarm
