@@ -333,11 +333,14 @@ below comes from it (schematic).
 The detector rows of the table are the detector that was strobed from
 ``mark``. At ss with fast passives its strobe never rose at any trim setting,
 its current fell to 0.76 uA from 6 to 8 uA elsewhere, and ``early`` stayed high
-up to 20 ps late. The detector strobed from the injected edge, run again at
-that crossing alone, strobes at every trim code (116 to 140 ps after ``edge``),
-makes no sign error at 20 ps either side, and puts its zero between -0.50 and +0.16 ps
-from the injected edge (``detector`` and ``detector_path`` benches, schematic,
-``edge`` from the stand-in). At fast, hot and low supply the lowest
+up to 20 ps late. The detector strobed from the injected edge was run again at
+the four crossings (``detector`` and ``detector_path`` benches, schematic,
+``edge`` from the stand-in). It strobes at every trim code and makes no sign
+error at 20 ps either side at any of them. At ss with fast passives the strobe
+comes 116 to 140 ps after ``edge`` over the trim, and the zero lies between
+-0.50 and +0.16 ps of the injected edge. The zero lies between -2.98 and
+-0.31 ps at slow and cold, +0.74 and +1.54 ps at fast, hot and low supply, and
+-0.24 and +1.62 ps at ff with slow passives. At fast, hot and low supply the lowest
 band reaches down only to 404.0 MHz, as at the ff corner itself (445.5 MHz at 125 C), which is
 listed in ``signoff/pending``. At fast, hot
 and low supply the injector gave beta 0.341, 0.445, 0.518 and 0.568 at 280 MHz
