@@ -59,7 +59,7 @@ Analog core ports
      - detector strobe trim
    * - ``early``
      - out
-     - detector decision retimed on ``ref_clk``, 1 when the ring edge is early
+     - detector decision retimed on ``ref_clk``, 1 when the ring edge is early, renewed on every second reference edge
    * - ``t0`` to ``t6``
      - out
      - level-shifted x7 taps for the tap sampler
@@ -227,9 +227,12 @@ Measured figures
    * - Injection null
      - 127 to 133 ps after the reference crossing
      - ``injector`` bench, tt
-   * - Detector strobe after ``mark``
-     - 92 to 109 ps over the trim at tt, 124 to 153 ps at ss, 71 to 82 ps at ff
-     - ``detector`` bench
+   * - Detector zero against the injected edge
+     - -2.98 to +2.74 ps at tt, ss and ff, -40 and 125 C, both divider states, band 00 at code 127 and band 11 at code 0, trim code 4
+     - ``detector_path`` bench, schematic, ``edge`` from a quarter-size ring stage standing in for the injector's
+   * - Detector strobe trim about code 4
+     - -9.0 to +7.1 ps (tt, -40 C), -11.4 to +8.9 ps (tt, 125 C), -6.7 to +5.3 ps (ff, -40 C), -16.1 to +12.7 ps (ss, 125 C), 1.7 to 4.1 ps a step
+     - ``detector`` bench, schematic
    * - vreg over the codes
      - 0.405 to 0.624 V (tt), 0.393 to 0.595 V (ss), 0.424 to 0.654 V (ff)
      - ``supply`` bench
@@ -327,11 +330,19 @@ below comes from it (schematic).
      - never rises
      - 119 to 134 ps
 
-At ss with fast passives the detector stops working: its strobe never rises
-at any trim setting, its current falls to 0.76 uA from 6 to 8 uA elsewhere, and
-``early`` stays high up to 20 ps late. At fast, hot and low supply the lowest
-band reaches down only to 404.0 MHz, as at the ff corner itself (445.5 MHz at 125 C). Both cases are
-listed in ``signoff/pending``, and neither block has been mended. At fast, hot
+The detector rows of the table are the detector that was strobed from
+``mark``. At ss with fast passives its strobe never rose at any trim setting,
+its current fell to 0.76 uA from 6 to 8 uA elsewhere, and ``early`` stayed high
+up to 20 ps late. The detector strobed from the injected edge was run again at
+the four crossings (``detector`` and ``detector_path`` benches, schematic,
+``edge`` from the stand-in). It strobes at every trim code and makes no sign
+error at 20 ps either side at any of them. At ss with fast passives the strobe
+comes 116 to 140 ps after ``edge`` over the trim, and the zero lies between
+-0.50 and +0.16 ps of the injected edge. The zero lies between -2.98 and
+-0.31 ps at slow and cold, +0.74 and +1.54 ps at fast, hot and low supply, and
+-0.24 and +1.62 ps at ff with slow passives. At fast, hot and low supply the lowest
+band reaches down only to 404.0 MHz, as at the ff corner itself (445.5 MHz at 125 C), which is
+listed in ``signoff/pending``. At fast, hot
 and low supply the injector gave beta 0.341, 0.445, 0.518 and 0.568 at 280 MHz
 for one to four units (null 110 to 120 ps after the reference), and 0.192 to
 0.651 at 200 MHz. Runs made to time the benches at slow and cold gave two more
