@@ -8,10 +8,10 @@ xreg vctl ibias vreg vready vdd vss regulator
 
 * reference and injection
 xrx ref_in ref_inj ref_clk vdd vss ref_receiver
-xinj ref_inj inj_en s0 s1 band0 band1 up_n dn1 dn2 dn3 mark vreg vdd vss injector
+xinj ref_inj inj_en s0 s1 band0 band1 edge sel0 sel1 sel2 vreg vdd vss injector
 
 * ring and taps
-xring band0 band1 ring_hold up_n dn1 dn2 dn3
+xring band0 band1 ring_hold edge sel0 sel1 sel2
 + a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33 a34
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34
 + vreg vss ring35
@@ -28,7 +28,7 @@ xpre clk_out mon_clk vdd vss prescaler
 * detector path
 xlsd a0 detector_tap vreg vdd vss level_shift
 xdiv divider_clock ring_clk ring_clk_n vdd vss tspc_div2
-xbbpd detector_tap divider_clock ring_clk mark ref_clk trim0 trim1 trim2 band0 band1 early vreg vdd vss bbpd
+xbbpd detector_tap divider_clock ring_clk edge ref_clk trim0 trim1 trim2 band0 band1 early vreg vdd vss bbpd
 
 * sigma-delta clock
 xlss a17 sd_clk vreg vdd vss level_shift
@@ -107,11 +107,10 @@ cw_vlo vlo vss {0.15f*wire_scale*cap_scale}
 cw_ibias ibias vss {0.15f*wire_scale*cap_scale}
 cw_vctl vctl vss {0.15f*wire_scale*cap_scale}
 cw_ref_inj ref_inj vss {0.15f*wire_scale*cap_scale}
-cw_up_n up_n vss {0.15f*wire_scale*cap_scale}
-cw_dn1 dn1 vss {0.15f*wire_scale*cap_scale}
-cw_dn2 dn2 vss {0.15f*wire_scale*cap_scale}
-cw_dn3 dn3 vss {0.15f*wire_scale*cap_scale}
-cw_mark mark vss {0.15f*wire_scale*cap_scale}
+cw_sel0 sel0 vss {0.15f*wire_scale*cap_scale}
+cw_sel1 sel1 vss {0.15f*wire_scale*cap_scale}
+cw_sel2 sel2 vss {0.15f*wire_scale*cap_scale}
+cw_edge edge vss {0.15f*wire_scale*cap_scale}
 cw_x5 x5 vss {0.15f*wire_scale*cap_scale}
 cw_x7 x7 vss {0.15f*wire_scale*cap_scale}
 cw_x5_shifted x5_shifted vss {0.15f*wire_scale*cap_scale}

@@ -1,150 +1,208 @@
-.subckt injector ref_inj inj_en s0 s1 band0 band1 up_n dn1 dn2 dn3 mark vreg vdd vss
+.subckt injector ref_inj inj_en s0 s1 band0 band1 edge sel0 sel1 sel2 vreg vdd vss
 
-* reference into the vreg domain
-Nin1p ref_n ref_inj vreg vreg pmos_slvt l=20n nfin=3 $ small load on the receiver
-Nin1n ref_n ref_inj vss vss nmos_slvt l=20n nfin=2 $ small load on the receiver
-Nin2p x ref_n vreg vreg pmos_slvt l=20n nfin=3 $ drives the chain head and the hold gate
-Nin2n x ref_n vss vss nmos_slvt l=20n nfin=2 $ drives the chain head and the hold gate
+* replica chain
+* quarter-size copies of ring_stage with the band capacitors, so each delay is the ring's stage delay
+* the first copy takes the receiver's vdd-level edge directly, which only turns its pull-up off harder
+Nq1_gate q1_supply vss vreg vreg pmos_slvt l=20n nfin=12 $ quarter of the stage header
+Nq1_hold q1 vss vss vss nmos_slvt l=20n nfin=9 $ quarter of the hold device, for its drain load
+Nq1_p q1 ref_inj q1_supply vreg pmos_slvt l=40n nfin=6 $ quarter of the stage pull-up
+Nq1_n q1 ref_inj vss vss nmos_slvt l=40n nfin=4 $ quarter of the stage pull-down
+Cq1_node q1 vss {2.25f*cap_scale}
+Cq1_band0 q1 q1_plate0 {0.75f*cap_scale}
+Nq1_band0 q1_plate0 band0 vss vss nmos_lvt l=20n nfin=1 $ quarter of band0
+Cq1_band1 q1 q1_plate1 {1.5f*cap_scale}
+Nq1_band1 q1_plate1 band1 vss vss nmos_lvt l=20n nfin=2 $ quarter of band1
+* quarter of a tap buffer's input and its wire
+Cq1_tap q1 vss {0.2f*cap_scale}
 
-* delay chain
-* each cell is slowed by its capacitor to about two thirds of a ring stage, on the same supply
-Nd1p d1 x vreg vreg pmos_slvt l=40n nfin=3 $ long channel to follow the ring stage
-Nd1n d1 x vss vss nmos_slvt l=40n nfin=2 $ long channel to follow the ring stage
-Nd2p d2 d1 vreg vreg pmos_slvt l=40n nfin=3 $ long channel to follow the ring stage
-Nd2n d2 d1 vss vss nmos_slvt l=40n nfin=2 $ long channel to follow the ring stage
-Nd3p d3 d2 vreg vreg pmos_slvt l=40n nfin=3 $ long channel to follow the ring stage
-Nd3n d3 d2 vss vss nmos_slvt l=40n nfin=2 $ long channel to follow the ring stage
-Nd4p d4 d3 vreg vreg pmos_slvt l=40n nfin=3 $ long channel to follow the ring stage
-Nd4n d4 d3 vss vss nmos_slvt l=40n nfin=2 $ long channel to follow the ring stage
-Nd5p d5 d4 vreg vreg pmos_slvt l=40n nfin=3 $ long channel to follow the ring stage
-Nd5n d5 d4 vss vss nmos_slvt l=40n nfin=2 $ long channel to follow the ring stage
-Nd6p d6 d5 vreg vreg pmos_slvt l=40n nfin=3 $ long channel to follow the ring stage
-Nd6n d6 d5 vss vss nmos_slvt l=40n nfin=2 $ long channel to follow the ring stage
-Nd7p d7 d6 vreg vreg pmos_slvt l=40n nfin=3 $ long channel to follow the ring stage
-Nd7n d7 d6 vss vss nmos_slvt l=40n nfin=2 $ long channel to follow the ring stage
-Nd8p d8 d7 vreg vreg pmos_slvt l=40n nfin=3 $ long channel to follow the ring stage
-Nd8n d8 d7 vss vss nmos_slvt l=40n nfin=2 $ long channel to follow the ring stage
-Cdelay1 d1 vss {1f*cap_scale}
-Cdelay2 d2 vss {1f*cap_scale}
-Cdelay3 d3 vss {1f*cap_scale}
-Cdelay4 d4 vss {1f*cap_scale}
-Cdelay5 d5 vss {1f*cap_scale}
-Cdelay6 d6 vss {1f*cap_scale}
-Cdelay7 d7 vss {1f*cap_scale}
-Cdelay8 d8 vss {1f*cap_scale}
+Nq2_gate q2_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nq2_hold q2 vss vss vss nmos_slvt l=20n nfin=9
+Nq2_p q2 q1 q2_supply vreg pmos_slvt l=40n nfin=6
+Nq2_n q2 q1 vss vss nmos_slvt l=40n nfin=4
+Cq2_node q2 vss {2.25f*cap_scale}
+Cq2_band0 q2 q2_plate0 {0.75f*cap_scale}
+Nq2_band0 q2_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Cq2_band1 q2 q2_plate1 {1.5f*cap_scale}
+Nq2_band1 q2_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Cq2_tap q2 vss {0.2f*cap_scale}
 
-* hold pulse, from the reference edge to the end of the fifth cell
-Nholdp1 up_n x vreg vreg pmos_slvt l=20n nfin=2 $ nand3, drives the eight-fin hold device
-Nholdp2 up_n d5 vreg vreg pmos_slvt l=20n nfin=2 $ nand3
-Nholdp3 up_n inj_en vreg vreg pmos_slvt l=20n nfin=2 $ nand3, enable is vdd level so it turns off hard
-Nholdn1 up_n x hold_a vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nholdn2 hold_a d5 hold_b vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nholdn3 hold_b inj_en vss vss nmos_slvt l=20n nfin=4 $ series stack of three
+Nq3_gate q3_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nq3_hold q3 vss vss vss nmos_slvt l=20n nfin=9
+Nq3_p q3 q2 q3_supply vreg pmos_slvt l=40n nfin=6
+Nq3_n q3 q2 vss vss nmos_slvt l=40n nfin=4
+Cq3_node q3 vss {2.25f*cap_scale}
+Cq3_band0 q3 q3_plate0 {0.75f*cap_scale}
+Nq3_band0 q3_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Cq3_band1 q3 q3_plate1 {1.5f*cap_scale}
+Nq3_band1 q3_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Cq3_tap q3 vss {0.2f*cap_scale}
 
-* pull-down window, from the end of the fifth cell to the end of the eighth
-Nwindowp1 window_a d5 vreg vreg pmos_slvt l=20n nfin=4 $ nor2 series pair
-Nwindowp2 window d8 window_a vreg pmos_slvt l=20n nfin=4 $ nor2 series pair
-Nwindown1 window d5 vss vss nmos_slvt l=20n nfin=2 $ nor2
-Nwindown2 window d8 vss vss nmos_slvt l=20n nfin=2 $ nor2
+Nq4_gate q4_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nq4_hold q4 vss vss vss nmos_slvt l=20n nfin=9
+Nq4_p q4 q3 q4_supply vreg pmos_slvt l=40n nfin=6
+Nq4_n q4 q3 vss vss nmos_slvt l=40n nfin=4
+Cq4_node q4 vss {2.25f*cap_scale}
+Cq4_band0 q4 q4_plate0 {0.75f*cap_scale}
+Nq4_band0 q4_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Cq4_band1 q4 q4_plate1 {1.5f*cap_scale}
+Nq4_band1 q4_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Cq4_tap q4 vss {0.2f*cap_scale}
 
-* finger drivers
-Nfinger1p1 dn1_n window vreg vreg pmos_slvt l=20n nfin=2 $ nand3
-Nfinger1p2 dn1_n inj_en vreg vreg pmos_slvt l=20n nfin=2 $ nand3
-Nfinger1p3 dn1_n enable1 vreg vreg pmos_slvt l=20n nfin=2 $ nand3
-Nfinger1n1 dn1_n window finger1_a vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nfinger1n2 finger1_a inj_en finger1_b vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nfinger1n3 finger1_b enable1 vss vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nfinger1p dn1 dn1_n vreg vreg pmos_slvt l=20n nfin=3 $ edge under 15 ps on the finger gates
-Nfinger1n dn1 dn1_n vss vss nmos_slvt l=20n nfin=2 $ edge under 15 ps on the finger gates
-Nfinger2p1 dn2_n window vreg vreg pmos_slvt l=20n nfin=2 $ nand3
-Nfinger2p2 dn2_n inj_en vreg vreg pmos_slvt l=20n nfin=2 $ nand3
-Nfinger2p3 dn2_n enable2 vreg vreg pmos_slvt l=20n nfin=2 $ nand3
-Nfinger2n1 dn2_n window finger2_a vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nfinger2n2 finger2_a inj_en finger2_b vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nfinger2n3 finger2_b enable2 vss vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nfinger2p dn2 dn2_n vreg vreg pmos_slvt l=20n nfin=3 $ edge under 15 ps on the finger gates
-Nfinger2n dn2 dn2_n vss vss nmos_slvt l=20n nfin=2 $ edge under 15 ps on the finger gates
-Nfinger3p1 dn3_n window vreg vreg pmos_slvt l=20n nfin=2 $ nand3
-Nfinger3p2 dn3_n inj_en vreg vreg pmos_slvt l=20n nfin=2 $ nand3
-Nfinger3p3 dn3_n enable3 vreg vreg pmos_slvt l=20n nfin=2 $ nand3
-Nfinger3n1 dn3_n window finger3_a vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nfinger3n2 finger3_a inj_en finger3_b vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nfinger3n3 finger3_b enable3 vss vss nmos_slvt l=20n nfin=4 $ series stack of three
-Nfinger3p dn3 dn3_n vreg vreg pmos_slvt l=20n nfin=6 $ edge under 15 ps on the finger gates
-Nfinger3n dn3 dn3_n vss vss nmos_slvt l=20n nfin=4 $ edge under 15 ps on the finger gates
+Nq5_gate q5_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nq5_hold q5 vss vss vss nmos_slvt l=20n nfin=9
+Nq5_p q5 q4 q5_supply vreg pmos_slvt l=40n nfin=6
+Nq5_n q5 q4 vss vss nmos_slvt l=40n nfin=4
+Cq5_node q5 vss {2.25f*cap_scale}
+Cq5_band0 q5 q5_plate0 {0.75f*cap_scale}
+Nq5_band0 q5_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Cq5_band1 q5 q5_plate1 {1.5f*cap_scale}
+Nq5_band1 q5_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Cq5_tap q5 vss {0.2f*cap_scale}
 
-* mark, a copy of the finger path with its side inputs tied on
-* it starts from the first cell, four cells ahead of the window, because the detector's strobe replica
-* (ring stage, tap buffer, shifter, divider, pulse and trim) takes about that long to reach the null
-Nmarkp1 mark_a d1 vreg vreg pmos_slvt l=20n nfin=4 $ as the window nor2
-Nmarkp2 mark_w vss mark_a vreg pmos_slvt l=20n nfin=4 $ as the window nor2
-Nmarkn1 mark_w d1 vss vss nmos_slvt l=20n nfin=2 $ as the window nor2
-Nmarkn2 mark_w vss vss vss nmos_slvt l=20n nfin=2 $ as the window nor2, held off
-Nmarkp3 mark_n mark_w vreg vreg pmos_slvt l=20n nfin=2 $ as the finger nand3
-Nmarkp4 mark_n vdd vreg vreg pmos_slvt l=20n nfin=2 $ as the finger nand3, held off
-Nmarkp5 mark_n vdd vreg vreg pmos_slvt l=20n nfin=2 $ as the finger nand3, held off
-Nmarkn3 mark_n mark_w mark_b vss nmos_slvt l=20n nfin=4 $ as the finger nand3
-Nmarkn4 mark_b vdd mark_c vss nmos_slvt l=20n nfin=4 $ as the finger nand3
-Nmarkn5 mark_c vdd vss vss nmos_slvt l=20n nfin=4 $ as the finger nand3
-Nmarkp mark mark_n vreg vreg pmos_slvt l=20n nfin=3 $ as the one-unit finger driver
-Nmarkn mark mark_n vss vss nmos_slvt l=20n nfin=2 $ as the one-unit finger driver
+Nq6_gate q6_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nq6_hold edge vss vss vss nmos_slvt l=20n nfin=9
+Nq6_p edge q5 q6_supply vreg pmos_slvt l=40n nfin=6
+Nq6_n edge q5 vss vss nmos_slvt l=40n nfin=4
+Cq6_node edge vss {2.25f*cap_scale}
+Cq6_band0 edge q6_plate0 {0.75f*cap_scale}
+Nq6_band0 q6_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Cq6_band1 edge q6_plate1 {1.5f*cap_scale}
+Nq6_band1 q6_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Cq6_tap edge vss {0.2f*cap_scale}
 
-* strength decode, one to four units for s1 s0 from 00 to 11
-Ns0invp s0_n s0 vdd vdd pmos_rvt l=20n nfin=1 $ static logic, minimum
-Ns0invn s0_n s0 vss vss nmos_rvt l=20n nfin=1 $ static logic, minimum
-Ns1invp s1_n s1 vdd vdd pmos_rvt l=20n nfin=1 $ static logic, minimum
-Ns1invn s1_n s1 vss vss nmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable1p1 enable1 s1_n vdd vdd pmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable1p2 enable1 s0 vdd vdd pmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable1n1 enable1 s1_n enable1_a vss nmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable1n2 enable1_a s0 vss vss nmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable2np1 enable2_n s1 vdd vdd pmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable2np2 enable2_n s0 vdd vdd pmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable2nn1 enable2_n s1 enable2_a vss nmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable2nn2 enable2_a s0 vss vss nmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable2p enable2 enable2_n vdd vdd pmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable2n enable2 enable2_n vss vss nmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable3p1 enable3 s1_n vdd vdd pmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable3p2 enable3 s0_n vdd vdd pmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable3n1 enable3 s1_n enable3_a vss nmos_rvt l=20n nfin=1 $ static logic, minimum
-Nenable3n2 enable3_a s0_n vss vss nmos_rvt l=20n nfin=1 $ static logic, minimum
+Nq7_gate q7_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nq7_hold q7 vss vss vss nmos_slvt l=20n nfin=9
+Nq7_p q7 edge q7_supply vreg pmos_slvt l=40n nfin=6
+Nq7_n q7 edge vss vss nmos_slvt l=40n nfin=4
+Cq7_node q7 vss {2.25f*cap_scale}
+Cq7_band0 q7 q7_plate0 {0.75f*cap_scale}
+Nq7_band0 q7_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Cq7_band1 q7 q7_plate1 {1.5f*cap_scale}
+Nq7_band1 q7_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Cq7_tap q7 vss {0.2f*cap_scale}
+
+Nq8_gate q8_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nq8_hold q8 vss vss vss nmos_slvt l=20n nfin=9
+Nq8_p q8 q7 q8_supply vreg pmos_slvt l=40n nfin=6
+Nq8_n q8 q7 vss vss nmos_slvt l=40n nfin=4
+Cq8_node q8 vss {2.25f*cap_scale}
+Cq8_band0 q8 q8_plate0 {0.75f*cap_scale}
+Nq8_band0 q8_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Cq8_band1 q8 q8_plate1 {1.5f*cap_scale}
+Nq8_band1 q8_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Cq8_tap q8 vss {0.2f*cap_scale}
+
+Nq9_gate q9_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nq9_hold q9 vss vss vss nmos_slvt l=20n nfin=9
+Nq9_p q9 q8 q9_supply vreg pmos_slvt l=40n nfin=6
+Nq9_n q9 q8 vss vss nmos_slvt l=40n nfin=4
+Cq9_node q9 vss {2.25f*cap_scale}
+Cq9_band0 q9 q9_plate0 {0.75f*cap_scale}
+Nq9_band0 q9_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Cq9_band1 q9 q9_plate1 {1.5f*cap_scale}
+Nq9_band1 q9_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Cq9_tap q9 vss {0.2f*cap_scale}
+
+Nq10_gate q10_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nq10_hold q10 vss vss vss nmos_slvt l=20n nfin=9
+Nq10_p q10 q9 q10_supply vreg pmos_slvt l=40n nfin=6
+Nq10_n q10 q9 vss vss nmos_slvt l=40n nfin=4
+Cq10_node q10 vss {2.25f*cap_scale}
+Cq10_band0 q10 q10_plate0 {0.75f*cap_scale}
+Nq10_band0 q10_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Cq10_band1 q10 q10_plate1 {1.5f*cap_scale}
+Nq10_band1 q10_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Cq10_tap q10 vss {0.2f*cap_scale}
+
+* window, from the fall of q1 to the rise of q10, nine stage delays with the edge at the sixth
+Nwin_p1 win_a q1 vreg vreg pmos_slvt l=20n nfin=4 $ nor2 series pair
+Nwin_p2 win q10 win_a vreg pmos_slvt l=20n nfin=4 $ nor2 series pair
+Nwin_n1 win q1 vss vss nmos_slvt l=20n nfin=2
+Nwin_n2 win q10 vss vss nmos_slvt l=20n nfin=2
+
+* unit selects, a nand with the vdd-level enable and an inverter each
+Nsel0_p1 sel0_n win vreg vreg pmos_slvt l=20n nfin=2
+Nsel0_p2 sel0_n enable0 vreg vreg pmos_slvt l=20n nfin=2 $ vdd-level gate turns it off hard
+Nsel0_n1 sel0_n win sel0_a vss nmos_slvt l=20n nfin=2
+Nsel0_n2 sel0_a enable0 vss vss nmos_slvt l=20n nfin=2
+Nsel0_p sel0 sel0_n vreg vreg pmos_slvt l=20n nfin=4 $ drives the fixed unit pass gates
+Nsel0_n sel0 sel0_n vss vss nmos_slvt l=20n nfin=3
+Nsel1_p1 sel1_n win vreg vreg pmos_slvt l=20n nfin=2
+Nsel1_p2 sel1_n enable1 vreg vreg pmos_slvt l=20n nfin=2 $ vdd-level gate turns it off hard
+Nsel1_n1 sel1_n win sel1_a vss nmos_slvt l=20n nfin=2
+Nsel1_n2 sel1_a enable1 vss vss nmos_slvt l=20n nfin=2
+Nsel1_p sel1 sel1_n vreg vreg pmos_slvt l=20n nfin=2 $ drives one trim unit
+Nsel1_n sel1 sel1_n vss vss nmos_slvt l=20n nfin=1
+Nsel2_p1 sel2_n win vreg vreg pmos_slvt l=20n nfin=2
+Nsel2_p2 sel2_n enable2 vreg vreg pmos_slvt l=20n nfin=2 $ vdd-level gate turns it off hard
+Nsel2_n1 sel2_n win sel2_a vss nmos_slvt l=20n nfin=2
+Nsel2_n2 sel2_a enable2 vss vss nmos_slvt l=20n nfin=2
+Nsel2_p sel2 sel2_n vreg vreg pmos_slvt l=20n nfin=2 $ drives one trim unit
+Nsel2_n sel2 sel2_n vss vss nmos_slvt l=20n nfin=1
+
+* strength decode
+Nenable0_p1 enable0_n inj_en vdd vdd pmos_rvt l=20n nfin=1
+Nenable0_n1 enable0_n inj_en vss vss nmos_rvt l=20n nfin=1
+Nenable0_p enable0 enable0_n vdd vdd pmos_rvt l=20n nfin=1
+Nenable0_n enable0 enable0_n vss vss nmos_rvt l=20n nfin=1
+Nenable1_p1 enable1_n inj_en vdd vdd pmos_rvt l=20n nfin=1
+Nenable1_p2 enable1_n s0 vdd vdd pmos_rvt l=20n nfin=1
+Nenable1_n1 enable1_n inj_en enable1_a vss nmos_rvt l=20n nfin=1
+Nenable1_n2 enable1_a s0 vss vss nmos_rvt l=20n nfin=1
+Nenable1_p enable1 enable1_n vdd vdd pmos_rvt l=20n nfin=1
+Nenable1_n enable1 enable1_n vss vss nmos_rvt l=20n nfin=1
+Nenable2_p1 enable2_n inj_en vdd vdd pmos_rvt l=20n nfin=1
+Nenable2_p2 enable2_n s1 vdd vdd pmos_rvt l=20n nfin=1
+Nenable2_n1 enable2_n inj_en enable2_a vss nmos_rvt l=20n nfin=1
+Nenable2_n2 enable2_a s1 vss vss nmos_rvt l=20n nfin=1
+Nenable2_p enable2 enable2_n vdd vdd pmos_rvt l=20n nfin=1
+Nenable2_n enable2 enable2_n vss vss nmos_rvt l=20n nfin=1
 
 * wire loads
-Cwire1 ref_n vss {0.15f*wire_scale*cap_scale}
-Cwire2 x vss {0.15f*wire_scale*cap_scale}
-Cwire3 d1 vss {0.15f*wire_scale*cap_scale}
-Cwire4 d2 vss {0.15f*wire_scale*cap_scale}
-Cwire5 d3 vss {0.15f*wire_scale*cap_scale}
-Cwire6 d4 vss {0.15f*wire_scale*cap_scale}
-Cwire7 d5 vss {0.15f*wire_scale*cap_scale}
-Cwire8 d6 vss {0.15f*wire_scale*cap_scale}
-Cwire9 d7 vss {0.15f*wire_scale*cap_scale}
-Cwire10 d8 vss {0.15f*wire_scale*cap_scale}
-Cwire11 hold_a vss {0.15f*wire_scale*cap_scale}
-Cwire12 hold_b vss {0.15f*wire_scale*cap_scale}
-Cwire13 window_a vss {0.15f*wire_scale*cap_scale}
-Cwire14 window vss {0.15f*wire_scale*cap_scale}
-Cwire15 dn1_n vss {0.15f*wire_scale*cap_scale}
-Cwire16 finger1_a vss {0.15f*wire_scale*cap_scale}
-Cwire17 finger1_b vss {0.15f*wire_scale*cap_scale}
-Cwire18 dn2_n vss {0.15f*wire_scale*cap_scale}
-Cwire19 finger2_a vss {0.15f*wire_scale*cap_scale}
-Cwire20 finger2_b vss {0.15f*wire_scale*cap_scale}
-Cwire21 dn3_n vss {0.15f*wire_scale*cap_scale}
-Cwire22 finger3_a vss {0.15f*wire_scale*cap_scale}
-Cwire23 finger3_b vss {0.15f*wire_scale*cap_scale}
-Cwire24 mark_a vss {0.15f*wire_scale*cap_scale}
-Cwire25 mark_w vss {0.15f*wire_scale*cap_scale}
-Cwire26 mark_n vss {0.15f*wire_scale*cap_scale}
-Cwire27 mark_b vss {0.15f*wire_scale*cap_scale}
-Cwire28 mark_c vss {0.15f*wire_scale*cap_scale}
-Cwire29 s0_n vss {0.15f*wire_scale*cap_scale}
-Cwire30 s1_n vss {0.15f*wire_scale*cap_scale}
-Cwire31 enable1 vss {0.15f*wire_scale*cap_scale}
-Cwire32 enable1_a vss {0.15f*wire_scale*cap_scale}
-Cwire33 enable2_n vss {0.15f*wire_scale*cap_scale}
-Cwire34 enable2_a vss {0.15f*wire_scale*cap_scale}
-Cwire35 enable2 vss {0.15f*wire_scale*cap_scale}
-Cwire36 enable3 vss {0.15f*wire_scale*cap_scale}
-Cwire37 enable3_a vss {0.15f*wire_scale*cap_scale}
+Cwire1 q1_supply vss {0.15f*wire_scale*cap_scale}
+Cwire2 q1_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire3 q1_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire4 q2_supply vss {0.15f*wire_scale*cap_scale}
+Cwire5 q2_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire6 q2_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire7 q3_supply vss {0.15f*wire_scale*cap_scale}
+Cwire8 q3_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire9 q3_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire10 q4_supply vss {0.15f*wire_scale*cap_scale}
+Cwire11 q4_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire12 q4_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire13 q5_supply vss {0.15f*wire_scale*cap_scale}
+Cwire14 q5_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire15 q5_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire16 q6_supply vss {0.15f*wire_scale*cap_scale}
+Cwire17 q6_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire18 q6_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire19 q7_supply vss {0.15f*wire_scale*cap_scale}
+Cwire20 q7_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire21 q7_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire22 q8_supply vss {0.15f*wire_scale*cap_scale}
+Cwire23 q8_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire24 q8_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire25 q9_supply vss {0.15f*wire_scale*cap_scale}
+Cwire26 q9_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire27 q9_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire28 q10_supply vss {0.15f*wire_scale*cap_scale}
+Cwire29 q10_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire30 q10_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire31 win_a vss {0.15f*wire_scale*cap_scale}
+Cwire32 win vss {0.15f*wire_scale*cap_scale}
+Cwire33 sel0_n vss {0.15f*wire_scale*cap_scale}
+Cwire34 sel0_a vss {0.15f*wire_scale*cap_scale}
+Cwire35 sel1_n vss {0.15f*wire_scale*cap_scale}
+Cwire36 sel1_a vss {0.15f*wire_scale*cap_scale}
+Cwire37 sel2_n vss {0.15f*wire_scale*cap_scale}
+Cwire38 sel2_a vss {0.15f*wire_scale*cap_scale}
+Cwire39 enable0_n vss {0.15f*wire_scale*cap_scale}
+Cwire40 enable0 vss {0.15f*wire_scale*cap_scale}
+Cwire41 enable1_n vss {0.15f*wire_scale*cap_scale}
+Cwire42 enable1_a vss {0.15f*wire_scale*cap_scale}
+Cwire43 enable1 vss {0.15f*wire_scale*cap_scale}
+Cwire44 enable2_n vss {0.15f*wire_scale*cap_scale}
+Cwire45 enable2_a vss {0.15f*wire_scale*cap_scale}
+Cwire46 enable2 vss {0.15f*wire_scale*cap_scale}
 .ends

@@ -1,44 +1,80 @@
-.subckt ring35 band0 band1 ring_hold up_n dn1 dn2 dn3
+.subckt ring35 band0 band1 ring_hold edge sel0 sel1 sel2
 + a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 a33 a34
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34
 + vreg vss
 
-* stages, with the hold and injection devices live only in the stage driving n0
-Xstage0 n0 n1 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage1 n1 n2 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage2 n2 n3 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage3 n3 n4 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage4 n4 n5 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage5 n5 n6 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage6 n6 n7 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage7 n7 n8 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage8 n8 n9 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage9 n9 n10 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage10 n10 n11 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage11 n11 n12 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage12 n12 n13 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage13 n13 n14 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage14 n14 n15 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage15 n15 n16 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage16 n16 n17 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage17 n17 n18 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage18 n18 n19 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage19 n19 n20 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage20 n20 n21 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage21 n21 n22 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage22 n22 n23 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage23 n23 n24 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage24 n24 n25 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage25 n25 n26 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage26 n26 n27 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage27 n27 n28 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage28 n28 n29 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage29 n29 n30 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage30 n30 n31 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage31 n31 n32 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage32 n32 n33 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage33 n33 n34 band0 band1 vss vreg vss vss vss vreg vss ring_stage
-Xstage34 n34 n0 band0 band1 ring_hold up_n dn1 dn2 dn3 vreg vss ring_stage
+* stages, every injection branch on its own stage input but in the stage driving n0
+Xstage0 n0 n0 n0 n0 n1 band0 band1 vss vreg vss ring_stage
+Xstage1 n1 n1 n1 n1 n2 band0 band1 vss vreg vss ring_stage
+Xstage2 n2 n2 n2 n2 n3 band0 band1 vss vreg vss ring_stage
+Xstage3 n3 n3 n3 n3 n4 band0 band1 vss vreg vss ring_stage
+Xstage4 n4 n4 n4 n4 n5 band0 band1 vss vreg vss ring_stage
+Xstage5 n5 n5 n5 n5 n6 band0 band1 vss vreg vss ring_stage
+Xstage6 n6 n6 n6 n6 n7 band0 band1 vss vreg vss ring_stage
+Xstage7 n7 n7 n7 n7 n8 band0 band1 vss vreg vss ring_stage
+Xstage8 n8 n8 n8 n8 n9 band0 band1 vss vreg vss ring_stage
+Xstage9 n9 n9 n9 n9 n10 band0 band1 vss vreg vss ring_stage
+Xstage10 n10 n10 n10 n10 n11 band0 band1 vss vreg vss ring_stage
+Xstage11 n11 n11 n11 n11 n12 band0 band1 vss vreg vss ring_stage
+Xstage12 n12 n12 n12 n12 n13 band0 band1 vss vreg vss ring_stage
+Xstage13 n13 n13 n13 n13 n14 band0 band1 vss vreg vss ring_stage
+Xstage14 n14 n14 n14 n14 n15 band0 band1 vss vreg vss ring_stage
+Xstage15 n15 n15 n15 n15 n16 band0 band1 vss vreg vss ring_stage
+Xstage16 n16 n16 n16 n16 n17 band0 band1 vss vreg vss ring_stage
+Xstage17 n17 n17 n17 n17 n18 band0 band1 vss vreg vss ring_stage
+Xstage18 n18 n18 n18 n18 n19 band0 band1 vss vreg vss ring_stage
+Xstage19 n19 n19 n19 n19 n20 band0 band1 vss vreg vss ring_stage
+Xstage20 n20 n20 n20 n20 n21 band0 band1 vss vreg vss ring_stage
+Xstage21 n21 n21 n21 n21 n22 band0 band1 vss vreg vss ring_stage
+Xstage22 n22 n22 n22 n22 n23 band0 band1 vss vreg vss ring_stage
+Xstage23 n23 n23 n23 n23 n24 band0 band1 vss vreg vss ring_stage
+Xstage24 n24 n24 n24 n24 n25 band0 band1 vss vreg vss ring_stage
+Xstage25 n25 n25 n25 n25 n26 band0 band1 vss vreg vss ring_stage
+Xstage26 n26 n26 n26 n26 n27 band0 band1 vss vreg vss ring_stage
+Xstage27 n27 n27 n27 n27 n28 band0 band1 vss vreg vss ring_stage
+Xstage28 n28 n28 n28 n28 n29 band0 band1 vss vreg vss ring_stage
+Xstage29 n29 n29 n29 n29 n30 band0 band1 vss vreg vss ring_stage
+Xstage30 n30 n30 n30 n30 n31 band0 band1 vss vreg vss ring_stage
+Xstage31 n31 n31 n31 n31 n32 band0 band1 vss vreg vss ring_stage
+Xstage32 n32 n32 n32 n32 n33 band0 band1 vss vreg vss ring_stage
+Xstage33 n33 n33 n33 n33 n34 band0 band1 vss vreg vss ring_stage
+Xstage34 n34 gate0 gate1 gate2 n0 band0 band1 ring_hold vreg vss ring_stage
+
+* replica of stage 33 for the injection branch
+* quarter size with its load, so its output follows n34 in every band
+Nrep_gate rep_supply vss vreg vreg pmos_slvt l=20n nfin=12 $ quarter of the stage header
+Nrep_hold r34 vss vss vss nmos_slvt l=20n nfin=9 $ quarter of the hold device, held off, for its drain load
+Nrep_p r34 n33 rep_supply vreg pmos_slvt l=40n nfin=6 $ quarter of the stage pull-up
+Nrep_n r34 n33 vss vss nmos_slvt l=40n nfin=4 $ quarter of the stage pull-down
+Crep_node r34 vss {2.25f*cap_scale}
+Crep_band0 r34 rep_plate0 {0.75f*cap_scale}
+Nrep_band0 rep_plate0 band0 vss vss nmos_lvt l=20n nfin=1 $ quarter of band0
+Crep_band1 r34 rep_plate1 {1.5f*cap_scale}
+Nrep_band1 rep_plate1 band1 vss vss nmos_lvt l=20n nfin=2 $ quarter of band1
+
+* n34 carries a copy of the injection branch's gates, so its load never depends on the select
+Ndummy_p dummy n34 vreg vreg pmos_slvt l=40n nfin=8 $ as the injection branch pull-up
+Ndummy_n dummy n34 vss vss nmos_slvt l=40n nfin=5 $ as the injection branch pull-down
+
+* select, each unit takes the replica or the injected edge and is never left floating
+Nsel0_p sel0_n sel0 vreg vreg pmos_slvt l=20n nfin=2
+Nsel0_n sel0_n sel0 vss vss nmos_slvt l=20n nfin=1
+Nsel1_p sel1_n sel1 vreg vreg pmos_slvt l=20n nfin=2
+Nsel1_n sel1_n sel1 vss vss nmos_slvt l=20n nfin=1
+Nsel2_p sel2_n sel2 vreg vreg pmos_slvt l=20n nfin=2
+Nsel2_n sel2_n sel2 vss vss nmos_slvt l=20n nfin=1
+Nring0_n r34 sel0_n gate0 vss nmos_slvt l=20n nfin=4 $ fixed unit, 10 gate fins
+Nring0_p r34 sel0 gate0 vreg pmos_slvt l=20n nfin=4 $ fixed unit, 10 gate fins
+Nedge0_n edge sel0 gate0 vss nmos_slvt l=20n nfin=4 $ as the ring side
+Nedge0_p edge sel0_n gate0 vreg pmos_slvt l=20n nfin=4 $ as the ring side
+Nring1_n r34 sel1_n gate1 vss nmos_slvt l=20n nfin=1 $ first trim unit, one gate fin
+Nring1_p r34 sel1 gate1 vreg pmos_slvt l=20n nfin=1 $ first trim unit, one gate fin
+Nedge1_n edge sel1 gate1 vss nmos_slvt l=20n nfin=1 $ as the ring side
+Nedge1_p edge sel1_n gate1 vreg pmos_slvt l=20n nfin=1 $ as the ring side
+Nring2_n r34 sel2_n gate2 vss nmos_slvt l=20n nfin=1 $ second trim unit, two gate fins
+Nring2_p r34 sel2 gate2 vreg pmos_slvt l=20n nfin=1 $ second trim unit, two gate fins
+Nedge2_n edge sel2 gate2 vss nmos_slvt l=20n nfin=1 $ as the ring side
+Nedge2_p edge sel2_n gate2 vreg pmos_slvt l=20n nfin=1 $ as the ring side
 
 * tap buffers
 Xtap0 n0 a0 b0 vreg vss tap_buffer
@@ -113,4 +149,15 @@ Cwire31 n31 vss {0.15f*wire_scale*cap_scale}
 Cwire32 n32 vss {0.15f*wire_scale*cap_scale}
 Cwire33 n33 vss {0.15f*wire_scale*cap_scale}
 Cwire34 n34 vss {0.15f*wire_scale*cap_scale}
+Cwire35 r34 vss {0.15f*wire_scale*cap_scale}
+Cwire36 rep_supply vss {0.15f*wire_scale*cap_scale}
+Cwire37 rep_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire38 rep_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire39 dummy vss {0.15f*wire_scale*cap_scale}
+Cwire40 sel0_n vss {0.15f*wire_scale*cap_scale}
+Cwire41 sel1_n vss {0.15f*wire_scale*cap_scale}
+Cwire42 sel2_n vss {0.15f*wire_scale*cap_scale}
+Cwire43 gate0 vss {0.15f*wire_scale*cap_scale}
+Cwire44 gate1 vss {0.15f*wire_scale*cap_scale}
+Cwire45 gate2 vss {0.15f*wire_scale*cap_scale}
 .ends

@@ -1,16 +1,20 @@
-.subckt ring_stage in out b0 b1 hold up_n dn1 dn2 dn3 vreg vss
+.subckt ring_stage in inj0 inj1 inj2 out b0 b1 hold vreg vss
 
-* inverter
+* gating
 Ngate supply hold vreg vreg pmos_slvt l=20n nfin=48 $ twice the pull-up fins at minimum length, so the series drop stays small
-Np out in supply vreg pmos_slvt l=40n nfin=24 $ long channel against flicker, fins against the period-spread budget
-Nn out in vss vss nmos_slvt l=40n nfin=16 $ balances the pmos, sets 25.5 ps near 0.5 V
 Nhold out hold vss vss nmos_slvt l=20n nfin=36 $ three times the stage pull-down current at minimum length
 
-* injection
-Nup out up_n vreg vreg pmos_slvt l=20n nfin=8 $ early-edge hold strength
-Ndn1 out dn1 vss vss nmos_slvt l=20n nfin=4 $ one pull-down unit
-Ndn2 out dn2 vss vss nmos_slvt l=20n nfin=4 $ one pull-down unit
-Ndn3 out dn3 vss vss nmos_slvt l=20n nfin=8 $ two pull-down units
+* ring branch
+Np out in supply vreg pmos_slvt l=40n nfin=16 $ 16 of the 24 pull-up fins
+Nn out in vss vss nmos_slvt l=40n nfin=11 $ 11 of the 16 pull-down fins
+
+* injection branch, same devices and header as the ring branch
+* beta follows these shares, so each unit keeps the ring branch's flavour and length
+Np0 out inj0 supply vreg pmos_slvt l=40n nfin=6 $ fixed unit, a quarter of the pull-up
+Nn0 out inj0 vss vss nmos_slvt l=40n nfin=4 $ fixed unit, a quarter of the pull-down
+Np1 out inj1 supply vreg pmos_slvt l=40n nfin=1 $ first trim unit, pull-up only for a half step in beta
+Np2 out inj2 supply vreg pmos_slvt l=40n nfin=1 $ second trim unit
+Nn2 out inj2 vss vss nmos_slvt l=40n nfin=1 $ second trim unit
 
 * band capacitors
 Cnode out vss {9f*cap_scale}

@@ -1,0 +1,507 @@
+"""Injection transfer of the phase-interpolating injector on the real supply chain.
+
+Each reference end runs its own ring target: the band nearest the target at mid
+code, a code from two ring runs, then a control run (reference toggling,
+injection off) and an injection run with the same reference. Every reference
+edge of the injection run is one single injection, placed at a planned offset
+from where the free ring's n0 edge would fall.
+"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+STAGES = 35
+MIDDLE_CODE = 64
+TOP_CODE = 127
+BANDS = ((0, 0), (1, 0), (0, 1), (1, 1))
+# reference end, ring target, strength bits (s1, s0) that the logic sets there
+# with TRIM at reset: the bit for references above 237 MHz lowers strength 1 to 0
+ENDS = (("280", 280e6, (0, 0)), ("200", 200e6, (0, 1)))
+REFERENCE_EDGE = 20e-12
+REFERENCE_RESISTANCE = 100
+LOGIC_RESISTANCE = 2000
+MAX_STEP = 10e-12
+SETTLE = 1.0e-9
+RING_STOP = 4.5e-9
+CODE_TOLERANCE = 0.01
+# planned errors in stage delays, alternating in sign so the ring's phase stays near its start
+PLAN = (0.0, 0.4, -0.4, 0.8, -0.8, 1.4, -1.4, 2.2, -2.2, 3.2, -3.2, 4.2, -4.2, 5.4, -5.4, 17.5, -17.5)
+SELF_SHIFT_PLAN = 17.5
+# a guess of the null, refined by the run: receiver and the replica chain up to the edge node
+NULL_STAGES = 7.0
+RECEIVER_GUESS = 20e-12
+FIRST_REFERENCE = 2.5e-9
+# the null is quoted against the receiver delay plus this many stage delays
+NULL_FIXED_STAGES = 7
+LINEAR_SPAN = 15e-12
+LINEAR_TOLERANCE = 0.2
+LINEAR_FLOOR = 1.0e-12
+SIGN_FLOOR = 0.5e-12
+FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence", "singular")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# measurement
+
+def crossings(time, value, threshold, edge):
+    """Times where value crosses threshold, linear between samples; edge is 'rise' or 'fall'."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise BenchError("waveform is empty or its columns differ in length")
+    if edge not in ("rise", "fall"):
+        raise BenchError(f"unknown edge {edge}")
+    above = value > threshold
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def ring_frequency(edges, start):
+    """Mean frequency of the edges after start, from the first to the last."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges > start]
+    if edges.size < 3:
+        raise BenchError(f"only {edges.size} ring edges after {start * 1e9:.2f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def pick_band(frequencies, target):
+    """Index of the band whose mid-code frequency is nearest the target."""
+    if len(frequencies) != len(BANDS):
+        raise BenchError(f"{len(frequencies)} band frequencies, not {len(BANDS)}")
+    return int(np.argmin([abs(math.log(f / target)) for f in frequencies]))
+
+
+def next_code(code_a, frequency_a, code_b, frequency_b, target):
+    """Secant step in code toward the target frequency, clamped to the ladder."""
+    if code_a == code_b or frequency_a == frequency_b:
+        raise BenchError("two ring runs at one code or one frequency cannot set the code")
+    slope = (frequency_b - frequency_a) / (code_b - code_a)
+    code = code_b + (target - frequency_b) / slope
+    return int(min(TOP_CODE, max(0, round(code))))
+
+
+def injections(reference, control, injected, period):
+    """Errors and corrections of each injection.
+
+    reference holds the reference's rising edges, control and injected the falling
+    edges of n0 in the two runs. For each reference edge the injected ring edge is
+    the first control edge after it; the error x is its delay from the reference
+    edge, taken where the ring stood before the injection (control plus the shift
+    one ring period earlier), and the correction y is the change of shift from one
+    ring period before to one after.
+    """
+    reference, control, injected = (np.asarray(v, float) for v in (reference, control, injected))
+    if control.size != injected.size:
+        raise BenchError(f"control run has {control.size} edges of n0, injection run {injected.size}")
+    if control.size < 3 or reference.size == 0:
+        raise BenchError("too few edges to read any injection")
+    shift = injected - control
+    if np.max(np.abs(shift)) > 0.4 * period:
+        raise BenchError("an edge moved by more than 0.4 ring periods, so edges were missed or added")
+    errors, corrections = [], []
+    for edge in reference:
+        later = np.nonzero(control > edge)[0]
+        if later.size == 0:
+            raise BenchError(f"no ring edge after the reference edge at {edge * 1e9:.3f} ns")
+        index = later[0]
+        if index < 1 or index + 1 >= control.size:
+            raise BenchError(f"reference edge at {edge * 1e9:.3f} ns has no ring edge on both sides")
+        errors.append(control[index] + shift[index - 1] - edge)
+        corrections.append(shift[index + 1] - shift[index - 1])
+    return np.array(errors), np.array(corrections)
+
+
+@dataclass
+class Transfer:
+    null: float
+    beta: float
+    slope_early: float
+    slope_late: float
+    linear_early: float
+    linear_late: float
+    saturation_early: float
+    saturation_late: float
+    window_early: float
+    window_late: float
+    reversals: int
+    self_shift: float
+
+
+def analyse(errors, corrections, stage_delay, far):
+    """Figures of the correction against error.
+
+    Points with |x - null| above far stage delays are the self-shift points; the rest
+    span the window. The null is the zero of the correction, interpolated between
+    the two neighbouring points of opposite sign nearest the guessed middle. Slopes
+    are least-squares through the null over LINEAR_SPAN on each side (early is the
+    ring edge ahead of the reference's null, x below it). The correction must fall
+    with x: early edges are delayed (positive), late edges advanced.
+    """
+    x, y = np.asarray(errors, float), np.asarray(corrections, float)
+    if x.size != y.size or x.size == 0 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise BenchError("errors and corrections are missing, unequal in number or not finite")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    middle = np.median(x)
+    near = np.abs(x - middle) < far * stage_delay
+    xs, ys = x[near], y[near]
+    if xs.size < 9:
+        raise BenchError(f"only {xs.size} points inside the window, nine are needed")
+    crossing = np.nonzero((ys[:-1] > 0) & (ys[1:] <= 0))[0]
+    if crossing.size == 0:
+        raise BenchError("the correction never changes from delay to advance, so there is no null")
+    k = crossing[np.argmin(np.abs(xs[crossing] - middle))]
+    null = xs[k] + ys[k] * (xs[k + 1] - xs[k]) / (ys[k] - ys[k + 1])
+
+    # the two sides may differ in slope, so the null is the kink of the best
+    # two-slope fit through zero, searched between the bracketing points
+    fit = np.abs(xs - null) <= LINEAR_SPAN + (xs[k + 1] - xs[k])
+    best = None
+    for candidate in np.linspace(xs[k], xs[k + 1], 201):
+        residual = 0.0
+        for side in (-1, 1):
+            pick = fit & (side * (xs - candidate) > 0)
+            e, c = xs[pick] - candidate, ys[pick]
+            if e.size:
+                residual += float(np.sum((c - e * np.dot(e, c) / np.dot(e, e)) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, candidate)
+    null = best[1]
+    error = xs - null
+    if np.count_nonzero(error < 0) < 4 or np.count_nonzero(error > 0) < 4:
+        raise BenchError("fewer than four points on one side of the null")
+
+    def slope(side):
+        pick = (side * error > 0) & (np.abs(error) <= LINEAR_SPAN)
+        if np.count_nonzero(pick) < 2:
+            pick = side * error > 0
+            pick &= np.abs(error) <= np.sort(np.abs(error[pick]))[1]
+        e, c = error[pick], ys[pick]
+        return -float(np.dot(e, c) / np.dot(e, e))
+
+    early, late = slope(-1), slope(1)
+    beta = 0.5 * (early + late)
+
+    def linear(side):
+        reach = 0.0
+        for e, c in sorted(zip(side * error[side * error > 0], ys[side * error > 0])):
+            line = -beta * side * e
+            if abs(c - line) > max(LINEAR_TOLERANCE * abs(line), LINEAR_FLOOR):
+                break
+            reach = e
+        return reach
+
+    def window(side):
+        reach = 0.0
+        for e, c in sorted(zip(side * error[side * error > 0], ys[side * error > 0])):
+            if -side * c < SIGN_FLOOR:
+                break
+            reach = e
+        return reach / stage_delay
+
+    wrong = (error < 0) & (ys < -SIGN_FLOOR) | (error > 0) & (ys > SIGN_FLOOR)
+    self_points = y[~near]
+    if self_points.size == 0:
+        raise BenchError("no injection outside the window for the self-shift")
+    return Transfer(
+        null=float(null), beta=float(beta), slope_early=early, slope_late=late,
+        linear_early=linear(-1), linear_late=linear(1),
+        saturation_early=float(np.max(ys[error < 0])), saturation_late=float(-np.min(ys[error > 0])),
+        window_early=window(-1), window_late=window(1), reversals=int(np.count_nonzero(wrong)),
+        self_shift=float(np.max(np.abs(self_points))))
+
+
+def plan_reference(free_edges, period, stage_delay, receiver, first, plan=PLAN):
+    """Rising reference edges, one a reference period (two ring periods), each placed
+    plan[k] stage delays from the guessed null of the free ring's n0 edge."""
+    edges = np.asarray(free_edges, float)
+    latency = receiver + NULL_STAGES * stage_delay
+    start = np.nonzero(edges - latency > first)[0]
+    if start.size == 0:
+        raise BenchError("the free run ends before the first injection")
+    index = start[0]
+    rising = []
+    for k, offset in enumerate(plan):
+        target = edges[index] + 2 * k * period if index + 2 * k >= edges.size else edges[index + 2 * k]
+        rising.append(target - latency - offset * stage_delay)
+    return np.array(rising)
+
+
+# decks and runs
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file (each vector as a time and value pair)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
+        raise BenchError(f"{path} holds {data.shape[1]} columns, not {2 * len(columns)}")
+    result = {"time": data[:, 0]}
+    for k, name in enumerate(columns):
+        result[name] = data[:, 2 * k + 1]
+    return result
+
+
+def check_log(text, name):
+    """Raise on any failure mark in an ngspice log."""
+    lower = text.lower()
+    found = [mark for mark in FAILURE_MARKS if mark in lower]
+    if found:
+        raise BenchError(f"ngspice failed in {name}: {', '.join(found)}")
+
+
+def reference_source(rising, period, vdd, stop):
+    """PWL of the reference: low, each rising edge held for half a reference period."""
+    if len(rising) == 0:
+        return "vreference reference_drive 0 0"
+    points = ["0 0"]
+    for edge in rising:
+        fall = edge + period
+        points += [f"{edge:.6e} 0", f"{edge + REFERENCE_EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}",
+                   f"{fall + REFERENCE_EDGE:.6e} 0"]
+    return "vreference reference_drive 0 pwl(" + " ".join(points) + ")"
+
+
+TAPS = " ".join([f"a{k}" for k in range(STAGES)] + [f"b{k}" for k in range(STAGES)])
+COMBINED_A = (0, 7, 14, 21, 28)
+COMBINED_B = (0, 5, 10, 15, 20, 25, 30)
+
+
+def tap_loads():
+    lines = ["* taps as the core loads them",
+             "xc5 a0 a7 a14 a21 a28 x5 vreg 0 combiner_x5",
+             "xc7 b0 b5 b10 b15 b20 b25 b30 x7 vreg 0 combiner_x7",
+             "xls5 x5 x5_shifted vreg vdd 0 level_shift",
+             "xls7 x7 x7_shifted vreg vdd 0 level_shift",
+             "xlsd a0 detector_tap vreg vdd 0 level_shift",
+             "xlss a17 sd_clk vreg vdd 0 level_shift"]
+    for k, tap in enumerate(COMBINED_B):
+        lines.append(f"xlst{k} b{tap} t{k} vreg vdd 0 level_shift")
+    wires = ["x5", "x7", "x5_shifted", "x7_shifted", "detector_tap", "sd_clk", "a17", "edge", "ref_inj",
+             *(f"t{k}" for k in range(len(COMBINED_B))),
+             *(f"a{k}" for k in range(STAGES) if k not in COMBINED_A and k != 17),
+             *(f"b{k}" for k in range(STAGES) if k not in COMBINED_B)]
+    for wire in wires:
+        lines.append(f"cw_{wire} {wire} 0 {{0.15f*wire_scale*cap_scale}}")
+    for tap in COMBINED_A:
+        lines.append(f"cw_a{tap} a{tap} 0 {{0.5f*wire_scale*cap_scale}}")
+    for tap in COMBINED_B:
+        lines.append(f"cw_b{tap} b{tap} 0 {{0.5f*wire_scale*cap_scale}}")
+    return lines
+
+
+def deck(corner, band, code, rising, period, enable, strength, stop):
+    b0, b1 = band
+    s1, s0 = strength
+    vdd = corner.vdd
+    bits = [(code >> k) & 1 for k in range(7)]
+    lines = [f"injection transfer at {corner.name}",
+             f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+             *(f'.include "{ROOT / "spice" / level}.sp"' for level in ("ring35", "combiner_x5", "combiner_x7")),
+             "vdd vdd 0 {vdd}",
+             "",
+             "* supply chain",
+             "xbias vhi vlo ibias vdd 0 bias",
+             "xdac c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder",
+             "xreg vctl ibias vreg vready vdd 0 regulator",
+             *(f"cw_{n} {n} 0 {{0.15f*wire_scale*cap_scale}}" for n in ("vhi", "vlo", "ibias", "vctl")),
+             "* the preset ring draws only leakage at the operating point, so this stands in for its current",
+             "iring vreg 0 pwl(0 0.25m 0.2n 0)",
+             "",
+             "* logic outputs"]
+    for k, bit in enumerate(bits):
+        lines += [f"vc{k} c{k}_drive 0 {bit * vdd}", f"rc{k} c{k}_drive c{k} {LOGIC_RESISTANCE}"]
+    for name, value in (("band0", b0), ("band1", b1), ("inj_en", enable), ("s0", s0), ("s1", s1)):
+        lines += [f"v{name} {name}_drive 0 {value * vdd}", f"r{name} {name}_drive {name} {LOGIC_RESISTANCE}",
+                  f"cw_{name} {name} 0 {{0.15f*wire_scale*cap_scale}}"]
+    lines += ["",
+              "* reference",
+              reference_source(rising, period, vdd, stop),
+              f"rreference reference_drive ref_in {REFERENCE_RESISTANCE}",
+              "xreceiver ref_in ref_inj ref_clk vdd 0 ref_receiver",
+              "cref_clk ref_clk 0 {2f*cap_scale}",
+              "",
+              "* injector and ring",
+              "xinjector ref_inj inj_en s0 s1 band0 band1 edge sel0 sel1 sel2 vreg vdd 0 injector",
+              *(f"cw_sel{k} sel{k} 0 {{0.15f*wire_scale*cap_scale}}" for k in range(3)),
+              f"xring band0 band1 0 edge sel0 sel1 sel2 {TAPS} vreg 0 ring35",
+              *tap_loads(),
+              "",
+              "* one travelling edge between n34 and n0, replica chain at rest for a low reference",
+              ".ic " + " ".join(f"v(xring.n{k})={0.4 if k % 2 == 0 else 0}" for k in range(STAGES)),
+              ".ic " + " ".join(f"v(xinjector.q{k})={0.4 if k % 2 else 0}" for k in range(1, 11) if k != 6)
+              + " v(edge)=0 v(xring.r34)=0.4",
+              "* chgtol well under a small node's charge, or trap stalls on the ladder reference at the start",
+              ".options method=trap chgtol=1e-17",
+              ".save v(xring.n0) v(ref_in) v(ref_inj) v(vreg)",
+              ".control",
+              f"tran 2p {stop:.6e} 0 {MAX_STEP:.3g}",
+              "wrdata waves.txt v(xring.n0) v(ref_in) v(ref_inj) v(vreg)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+
+
+class Runner:
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = 0.0
+
+    def run(self, name, text, stop):
+        folder = self.corner.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        log = result.stdout + result.stderr
+        (folder / "run.log").write_text(log)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited {result.returncode} in {name}")
+        check_log(log, name)
+        waves = read_wrdata(folder / "waves.txt", ("n0", "ref_in", "ref_inj", "vreg"))
+        if waves["time"][-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{name} stopped at {waves['time'][-1] * 1e9:.3f} ns before {stop * 1e9:.3f} ns")
+        return waves
+
+
+def level(waves):
+    """Half of the settled vreg, the crossing level of ring nodes."""
+    return 0.5 * float(np.mean(waves["vreg"][waves["time"] > SETTLE]))
+
+
+def free_ring(runner, tag, band, code):
+    text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, (0, 0), RING_STOP)
+    waves = runner.run(f"ring_{tag}_band{band}_code{code}", text, RING_STOP)
+    threshold = level(waves)
+    falling = crossings(waves["time"], waves["n0"], threshold, "fall")
+    rising = crossings(waves["time"], waves["n0"], threshold, "rise")
+    return 0.5 * ring_frequency(np.sort(np.concatenate([falling, rising])), SETTLE)
+
+
+def measure_end(runner, label, target, strength, band_frequencies):
+    corner = runner.corner
+    band = pick_band(band_frequencies, target)
+    code_a, frequency_a = MIDDLE_CODE, band_frequencies[band]
+    code_b = TOP_CODE if frequency_a < target else 0
+    frequency_b = free_ring(runner, label, band, code_b)
+    code = next_code(code_a, frequency_a, code_b, frequency_b, target)
+    frequency = free_ring(runner, label, band, code)
+    if abs(frequency / target - 1) > CODE_TOLERANCE and code not in (0, TOP_CODE):
+        near = (code_a, frequency_a) if abs(frequency_a - target) < abs(frequency_b - target) else (code_b, frequency_b)
+        code_next = next_code(near[0], near[1], code, frequency, target)
+        if code_next != code:
+            code, frequency = code_next, free_ring(runner, label, band, code_next)
+    return transfer(runner, label, band, code, frequency, strength)
+
+
+def transfer(runner, label, band, code, frequency, strength):
+    corner = runner.corner
+    period = 1.0 / frequency
+    stage_delay = period / (2 * STAGES)
+    reference_period = 2 * period
+
+    # free edges at the chosen code to place the reference
+    stop = FIRST_REFERENCE + (len(PLAN) + 1) * reference_period + 2 * period
+    text = deck(corner, BANDS[band], code, [], reference_period, 0, strength, stop)
+    waves = runner.run(f"free_{label}", text, stop)
+    threshold = level(waves)
+    free = crossings(waves["time"], waves["n0"], threshold, "fall")
+    rising = plan_reference(free, period, stage_delay, RECEIVER_GUESS, FIRST_REFERENCE)
+    stop = rising[-1] + 3 * period
+
+    runs = {}
+    for name, enable in (("control", 0), ("injection", 1)):
+        text = deck(corner, BANDS[band], code, rising, period, enable, strength, stop)
+        runs[name] = runner.run(f"{name}_{label}", text, stop)
+    control = crossings(runs["control"]["time"], runs["control"]["n0"], threshold, "fall")
+    injected = crossings(runs["injection"]["time"], runs["injection"]["n0"], threshold, "fall")
+    reference = crossings(runs["control"]["time"], runs["control"]["ref_in"], 0.5 * corner.vdd, "rise")
+    if reference.size != len(rising):
+        raise BenchError(f"{label}: {reference.size} reference edges, {len(rising)} placed")
+    receiver_out = crossings(runs["control"]["time"], runs["control"]["ref_inj"], 0.5 * corner.vdd, "rise")
+    if receiver_out.size != reference.size:
+        raise BenchError(f"{label}: the receiver passed {receiver_out.size} of {reference.size} edges")
+    expected = int((stop - control[0]) / period) - 1
+    if control.size < expected:
+        raise BenchError(f"{label}: {control.size} edges of n0 in the control run, {expected} expected")
+    receiver = float(np.mean(receiver_out - reference))
+    errors, corrections = injections(reference, control, injected, period)
+    transfer = analyse(errors, corrections, stage_delay, 0.5 * (5.4 + SELF_SHIFT_PLAN))
+    figures = {
+        "ring_mhz": frequency / 1e6, "band": band, "code": code, "stage_delay_ps": stage_delay * 1e12,
+        "beta": transfer.beta, "slope_early": transfer.slope_early, "slope_late": transfer.slope_late,
+        "slope_ratio": max(transfer.slope_early, transfer.slope_late) / min(transfer.slope_early, transfer.slope_late),
+        "linear_early_ps": transfer.linear_early * 1e12, "linear_late_ps": transfer.linear_late * 1e12,
+        "saturation_early_ps": transfer.saturation_early * 1e12,
+        "saturation_late_ps": transfer.saturation_late * 1e12,
+        "window_early_stages": transfer.window_early, "window_late_stages": transfer.window_late,
+        "reversals": transfer.reversals, "self_shift_ps": transfer.self_shift * 1e12,
+        "null_ps": transfer.null * 1e12, "receiver_ps": receiver * 1e12,
+        "null_offset_ps": (transfer.null - receiver - NULL_FIXED_STAGES * stage_delay) * 1e12,
+    }
+    with open(corner.folder / f"transfer_{label}.txt", "w") as table:
+        table.write("error_ps correction_ps\n")
+        for x, y in sorted(zip(errors, corrections)):
+            table.write(f"{(x - transfer.null) * 1e12:.3f} {y * 1e12:.3f}\n")
+    return figures
+
+
+def corner_from_environment(environment):
+    needed = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in needed if not environment.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return Corner(environment["SIGNOFF_CORNER"], Path(environment["SIGNOFF_HEADER"]).resolve(),
+                  Path(environment["SIGNOFF_NETLIST"]).resolve(), Path(environment["SIGNOFF_DIR"]).resolve(),
+                  float(environment["SIGNOFF_VDD"]))
+
+
+def main():
+    try:
+        corner = corner_from_environment(os.environ)
+        runner = Runner(corner)
+        selected = os.environ.get("INJECTOR_ENDS", "280,200").split(",")
+        band_frequencies = [free_ring(runner, "mid", band, MIDDLE_CODE) for band in range(len(BANDS))]
+        for label, target, strength in ENDS:
+            if label not in selected:
+                continue
+            for name, value in measure_end(runner, label, 2 * target, strength, band_frequencies).items():
+                print(f"{name}_{label} = {value:.6g}", flush=True)
+        print(f"cpu_s = {runner.cpu:.1f}")
+    except BenchError as error:
+        print(f"injector bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
