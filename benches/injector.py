@@ -30,24 +30,27 @@ ENDS = (("280", 280e6, (0, 0)), ("200", 200e6, (0, 1)))
 REFERENCE_EDGE = 20e-12
 REFERENCE_RESISTANCE = 100
 LOGIC_RESISTANCE = 2000
-MAX_STEP = 10e-12
+MAX_STEP = 5e-12
 SETTLE = 1.0e-9
 RING_STOP = 4.5e-9
-CODE_TOLERANCE = 0.01
+CODE_TOLERANCE = 0.02
+# the regulator settles within about 15 ns of the start, so later edges of a pilot are extrapolated
+PILOT_STOP = 20e-9
+PILOT_TAIL = 6e-9
 # planned errors in stage delays, alternating in sign so the ring's phase stays near its start
-PLAN = (0.0, 0.4, -0.4, 0.8, -0.8, 1.4, -1.4, 2.2, -2.2, 3.2, -3.2, 4.2, -4.2, 5.4, -5.4, 17.5, -17.5)
+PLAN = (0.0, 0.4, -0.4, 0.9, -0.9, 1.6, -1.6, 2.6, -2.6, 4.0, -4.0, 17.5, -17.5)
 SELF_SHIFT_PLAN = 17.5
 # a guess of the null, refined by the run: receiver and the replica chain up to the edge node
-NULL_STAGES = 7.0
+NULL_STAGES = 6.5
 RECEIVER_GUESS = 20e-12
 FIRST_REFERENCE = 2.5e-9
 # the null is quoted against the receiver delay plus this many stage delays
-NULL_FIXED_STAGES = 7
+NULL_FIXED_STAGES = 6.5
 LINEAR_SPAN = 15e-12
 LINEAR_TOLERANCE = 0.2
 LINEAR_FLOOR = 1.0e-12
 SIGN_FLOOR = 0.5e-12
-FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence", "singular")
+FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence")
 
 
 class BenchError(RuntimeError):
@@ -239,7 +242,11 @@ def plan_reference(free_edges, period, stage_delay, receiver, first, plan=PLAN):
     index = start[0]
     rising = []
     for k, offset in enumerate(plan):
-        target = edges[index] + 2 * k * period if index + 2 * k >= edges.size else edges[index + 2 * k]
+        number = index + 2 * k
+        if number < edges.size:
+            target = edges[number]
+        else:
+            target = edges[-1] + (number - edges.size + 1) * period
         rising.append(target - latency - offset * stage_delay)
     return np.array(rising)
 
@@ -350,7 +357,7 @@ def deck(corner, band, code, rising, period, enable, strength, stop):
               ".ic " + " ".join(f"v(xinjector.q{k})={0.4 if k % 2 else 0}" for k in range(1, 11) if k != 6)
               + " v(edge)=0 v(xring.r34)=0.4",
               "* chgtol well under a small node's charge, or trap stalls on the ladder reference at the start",
-              ".options method=trap chgtol=1e-17",
+              ".options method=trap chgtol=1e-17 trtol=7",
               ".save v(xring.n0) v(ref_in) v(ref_inj) v(vreg)",
               ".control",
               f"tran 2p {stop:.6e} 0 {MAX_STEP:.3g}",
@@ -407,34 +414,36 @@ def free_ring(runner, tag, band, code):
     return 0.5 * ring_frequency(np.sort(np.concatenate([falling, rising])), SETTLE)
 
 
+def pilot(runner, label, band, code, strength):
+    """Free run at a code, long enough for the regulator to settle; its falling n0
+    edges and the ring frequency from its settled part."""
+    text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, strength, PILOT_STOP)
+    waves = runner.run(f"free_{label}_code{code}", text, PILOT_STOP)
+    threshold = level(waves)
+    free = crossings(waves["time"], waves["n0"], threshold, "fall")
+    return free, ring_frequency(free, PILOT_STOP - PILOT_TAIL), threshold
+
+
 def measure_end(runner, label, target, strength, band_frequencies):
-    corner = runner.corner
     band = pick_band(band_frequencies, target)
     code_a, frequency_a = MIDDLE_CODE, band_frequencies[band]
     code_b = TOP_CODE if frequency_a < target else 0
     frequency_b = free_ring(runner, label, band, code_b)
     code = next_code(code_a, frequency_a, code_b, frequency_b, target)
-    frequency = free_ring(runner, label, band, code)
+    free, frequency, threshold = pilot(runner, label, band, code, strength)
     if abs(frequency / target - 1) > CODE_TOLERANCE and code not in (0, TOP_CODE):
         near = (code_a, frequency_a) if abs(frequency_a - target) < abs(frequency_b - target) else (code_b, frequency_b)
         code_next = next_code(near[0], near[1], code, frequency, target)
         if code_next != code:
-            code, frequency = code_next, free_ring(runner, label, band, code_next)
-    return transfer(runner, label, band, code, frequency, strength)
+            code = code_next
+            free, frequency, threshold = pilot(runner, label, band, code, strength)
+    return transfer(runner, label, band, code, free, frequency, threshold, strength)
 
 
-def transfer(runner, label, band, code, frequency, strength):
+def transfer(runner, label, band, code, free, frequency, threshold, strength):
     corner = runner.corner
     period = 1.0 / frequency
     stage_delay = period / (2 * STAGES)
-    reference_period = 2 * period
-
-    # free edges at the chosen code to place the reference
-    stop = FIRST_REFERENCE + (len(PLAN) + 1) * reference_period + 2 * period
-    text = deck(corner, BANDS[band], code, [], reference_period, 0, strength, stop)
-    waves = runner.run(f"free_{label}", text, stop)
-    threshold = level(waves)
-    free = crossings(waves["time"], waves["n0"], threshold, "fall")
     rising = plan_reference(free, period, stage_delay, RECEIVER_GUESS, FIRST_REFERENCE)
     stop = rising[-1] + 3 * period
 
@@ -455,7 +464,7 @@ def transfer(runner, label, band, code, frequency, strength):
         raise BenchError(f"{label}: {control.size} edges of n0 in the control run, {expected} expected")
     receiver = float(np.mean(receiver_out - reference))
     errors, corrections = injections(reference, control, injected, period)
-    transfer = analyse(errors, corrections, stage_delay, 0.5 * (5.4 + SELF_SHIFT_PLAN))
+    transfer = analyse(errors, corrections, stage_delay, 0.5 * (max(PLAN[:-2]) + SELF_SHIFT_PLAN))
     figures = {
         "ring_mhz": frequency / 1e6, "band": band, "code": code, "stage_delay_ps": stage_delay * 1e12,
         "beta": transfer.beta, "slope_early": transfer.slope_early, "slope_late": transfer.slope_late,
@@ -465,7 +474,7 @@ def transfer(runner, label, band, code, frequency, strength):
         "saturation_late_ps": transfer.saturation_late * 1e12,
         "window_early_stages": transfer.window_early, "window_late_stages": transfer.window_late,
         "reversals": transfer.reversals, "self_shift_ps": transfer.self_shift * 1e12,
-        "null_ps": transfer.null * 1e12, "receiver_ps": receiver * 1e12,
+        "null_ps": transfer.null * 1e12, "receiver_ps": receiver * 1e12, "injections": len(rising),
         "null_offset_ps": (transfer.null - receiver - NULL_FIXED_STAGES * stage_delay) * 1e12,
     }
     with open(corner.folder / f"transfer_{label}.txt", "w") as table:

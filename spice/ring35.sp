@@ -53,8 +53,8 @@ Crep_band1 r34 rep_plate1 {1.5f*cap_scale}
 Nrep_band1 rep_plate1 band1 vss vss nmos_lvt l=20n nfin=2 $ quarter of band1
 
 * n34 carries a copy of the injection branch's gates, so its load never depends on the select
-Ndummy_p dummy n34 vreg vreg pmos_slvt l=40n nfin=8 $ as the injection branch pull-up
-Ndummy_n dummy n34 vss vss nmos_slvt l=40n nfin=5 $ as the injection branch pull-down
+Ndummy_p dummy n34 vreg vreg pmos_slvt l=40n nfin=10 $ as the injection branch pull-up
+Ndummy_n dummy n34 vss vss nmos_slvt l=40n nfin=6 $ as the injection branch pull-down
 
 * select, each unit takes the replica or the injected edge and is never left floating
 Nsel0_p sel0_n sel0 vreg vreg pmos_slvt l=20n nfin=2
@@ -63,10 +63,10 @@ Nsel1_p sel1_n sel1 vreg vreg pmos_slvt l=20n nfin=2
 Nsel1_n sel1_n sel1 vss vss nmos_slvt l=20n nfin=1
 Nsel2_p sel2_n sel2 vreg vreg pmos_slvt l=20n nfin=2
 Nsel2_n sel2_n sel2 vss vss nmos_slvt l=20n nfin=1
-Nring0_n r34 sel0_n gate0 vss nmos_slvt l=20n nfin=4 $ fixed unit, 10 gate fins
-Nring0_p r34 sel0 gate0 vreg pmos_slvt l=20n nfin=4 $ fixed unit, 10 gate fins
-Nedge0_n edge sel0 gate0 vss nmos_slvt l=20n nfin=4 $ as the ring side
-Nedge0_p edge sel0_n gate0 vreg pmos_slvt l=20n nfin=4 $ as the ring side
+Nring0_n r34 sel0_n gate0 vss nmos_slvt l=20n nfin=5 $ fixed unit, 13 gate fins
+Nring0_p r34 sel0 gate0 vreg pmos_slvt l=20n nfin=5 $ fixed unit, 13 gate fins
+Nedge0_n edge sel0 gate0 vss nmos_slvt l=20n nfin=5 $ as the ring side
+Nedge0_p edge sel0_n gate0 vreg pmos_slvt l=20n nfin=5 $ as the ring side
 Nring1_n r34 sel1_n gate1 vss nmos_slvt l=20n nfin=1 $ first trim unit, one gate fin
 Nring1_p r34 sel1 gate1 vreg pmos_slvt l=20n nfin=1 $ first trim unit, one gate fin
 Nedge1_n edge sel1 gate1 vss nmos_slvt l=20n nfin=1 $ as the ring side

@@ -5,13 +5,13 @@ Ngate supply hold vreg vreg pmos_slvt l=20n nfin=48 $ twice the pull-up fins at 
 Nhold out hold vss vss nmos_slvt l=20n nfin=36 $ three times the stage pull-down current at minimum length
 
 * ring branch
-Np out in supply vreg pmos_slvt l=40n nfin=16 $ 16 of the 24 pull-up fins
-Nn out in vss vss nmos_slvt l=40n nfin=11 $ 11 of the 16 pull-down fins
+Np out in supply vreg pmos_slvt l=40n nfin=14 $ 14 of the 24 pull-up fins
+Nn out in vss vss nmos_slvt l=40n nfin=10 $ 10 of the 16 pull-down fins
 
 * injection branch, same devices and header as the ring branch
 * beta follows these shares, so each unit keeps the ring branch's flavour and length
-Np0 out inj0 supply vreg pmos_slvt l=40n nfin=6 $ fixed unit, a quarter of the pull-up
-Nn0 out inj0 vss vss nmos_slvt l=40n nfin=4 $ fixed unit, a quarter of the pull-down
+Np0 out inj0 supply vreg pmos_slvt l=40n nfin=8 $ fixed unit, a third of the pull-up
+Nn0 out inj0 vss vss nmos_slvt l=40n nfin=5 $ fixed unit, 5 of 16, beta near 0.31 with the pull-up share
 Np1 out inj1 supply vreg pmos_slvt l=40n nfin=1 $ first trim unit, pull-up only for a half step in beta
 Np2 out inj2 supply vreg pmos_slvt l=40n nfin=1 $ second trim unit
 Nn2 out inj2 vss vss nmos_slvt l=40n nfin=1 $ second trim unit
