@@ -293,17 +293,20 @@ COMBINED_B = (0, 5, 10, 15, 20, 25, 30)
 
 
 def tap_loads():
+    """Combiners on their taps, and each level shifter as its input inverter on vreg.
+
+    The shifters' vdd latches made the operating point fail at -40 C, and only
+    their input stage loads a tap or draws from vreg.
+    """
     lines = ["* taps as the core loads them",
              "xc5 a0 a7 a14 a21 a28 x5 vreg 0 combiner_x5",
-             "xc7 b0 b5 b10 b15 b20 b25 b30 x7 vreg 0 combiner_x7",
-             "xls5 x5 x5_shifted vreg vdd 0 level_shift",
-             "xls7 x7 x7_shifted vreg vdd 0 level_shift",
-             "xlsd a0 detector_tap vreg vdd 0 level_shift",
-             "xlss a17 sd_clk vreg vdd 0 level_shift"]
-    for k, tap in enumerate(COMBINED_B):
-        lines.append(f"xlst{k} b{tap} t{k} vreg vdd 0 level_shift")
-    wires = ["x5", "x7", "x5_shifted", "x7_shifted", "detector_tap", "sd_clk", "a17", "edge", "ref_inj",
-             *(f"t{k}" for k in range(len(COMBINED_B))),
+             "xc7 b0 b5 b10 b15 b20 b25 b30 x7 vreg 0 combiner_x7"]
+    shifted = ["x5", "x7", "a0", "a17", *(f"b{tap}" for tap in COMBINED_B)]
+    for k, node in enumerate(shifted):
+        lines += [f"nshift{k}p shift{k} {node} vreg vreg pmos_lvt l=20n nfin=2",
+                  f"nshift{k}n shift{k} {node} 0 0 nmos_lvt l=20n nfin=2",
+                  f"cw_shift{k} shift{k} 0 {{0.15f*wire_scale*cap_scale}}"]
+    wires = ["x5", "x7", "a17", "edge", "ref_inj",
              *(f"a{k}" for k in range(STAGES) if k not in COMBINED_A and k != 17),
              *(f"b{k}" for k in range(STAGES) if k not in COMBINED_B)]
     for wire in wires:
@@ -357,7 +360,8 @@ def deck(corner, band, code, rising, period, enable, strength, stop):
               ".ic " + " ".join(f"v(xinjector.q{k})={0.4 if k % 2 else 0}" for k in range(1, 11) if k != 6)
               + " v(edge)=0 v(xring.r34)=0.4",
               "* chgtol well under a small node's charge, or trap stalls on the ladder reference at the start",
-              ".options method=trap chgtol=1e-17 trtol=7",
+              "* a 1 Gohm shunt on every node lets the operating point under the preset ring converge when cold",
+              ".options method=trap chgtol=1e-17 rshunt=1e9",
               ".save v(xring.n0) v(ref_in) v(ref_inj) v(vreg)",
               ".control",
               f"tran 2p {stop:.6e} 0 {MAX_STEP:.3g}",
