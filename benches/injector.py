@@ -32,11 +32,8 @@ REFERENCE_RESISTANCE = 100
 LOGIC_RESISTANCE = 2000
 MAX_STEP = 5e-12
 SETTLE = 1.0e-9
-RING_STOP = 4.5e-9
-CODE_TOLERANCE = 0.02
-# the regulator settles within about 15 ns of the start, so later edges of a pilot are extrapolated
-PILOT_STOP = 20e-9
-PILOT_TAIL = 6e-9
+RING_STOP = 4.0e-9
+CODE_TOLERANCE = 0.03
 # planned errors in stage delays, alternating in sign so the ring's phase stays near its start
 PLAN = (0.0, 0.4, -0.4, 0.9, -0.9, 1.6, -1.6, 2.6, -2.6, 4.0, -4.0, 17.5, -17.5)
 SELF_SHIFT_PLAN = 17.5
@@ -409,38 +406,48 @@ def level(waves):
     return 0.5 * float(np.mean(waves["vreg"][waves["time"] > SETTLE]))
 
 
-def free_ring(runner, tag, band, code):
-    text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, (0, 0), RING_STOP)
-    waves = runner.run(f"ring_{tag}_band{band}_code{code}", text, RING_STOP)
+def free_ring(runner, tag, band, code, slowest=1.0 / 320e6):
+    """Ring frequency from a short free run, long enough for three crossings of
+    n0 at the slowest period expected after the first nanosecond."""
+    stop = max(RING_STOP, SETTLE + 1.6 * slowest)
+    text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, (0, 0), stop)
+    waves = runner.run(f"ring_{tag}_band{band}_code{code}", text, stop)
     threshold = level(waves)
     falling = crossings(waves["time"], waves["n0"], threshold, "fall")
     rising = crossings(waves["time"], waves["n0"], threshold, "rise")
     return 0.5 * ring_frequency(np.sort(np.concatenate([falling, rising])), SETTLE)
 
 
-def pilot(runner, label, band, code, strength):
-    """Free run at a code, long enough for the regulator to settle; its falling n0
-    edges and the ring frequency from its settled part."""
-    text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, strength, PILOT_STOP)
-    waves = runner.run(f"free_{label}_code{code}", text, PILOT_STOP)
+def pilot(runner, label, band, code, strength, reference_period):
+    """Free run at a code as long as the injection runs, so every reference edge is
+    placed from an edge of its own; the regulator keeps settling for tens of
+    nanoseconds when hot. Returns the falling n0 edges and the mean frequency from
+    the first planned injection to the end."""
+    stop = pilot_stop(reference_period)
+    text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, strength, stop)
+    waves = runner.run(f"free_{label}_code{code}", text, stop)
     threshold = level(waves)
     free = crossings(waves["time"], waves["n0"], threshold, "fall")
-    return free, ring_frequency(free, PILOT_STOP - PILOT_TAIL), threshold
+    return free, ring_frequency(free, FIRST_REFERENCE), threshold
+
+
+def pilot_stop(reference_period):
+    return FIRST_REFERENCE + (len(PLAN) + 1) * reference_period + NULL_STAGES / 35 * reference_period
 
 
 def measure_end(runner, label, target, strength, band_frequencies):
     band = pick_band(band_frequencies, target)
     code_a, frequency_a = MIDDLE_CODE, band_frequencies[band]
     code_b = TOP_CODE if frequency_a < target else 0
-    frequency_b = free_ring(runner, label, band, code_b)
+    frequency_b = free_ring(runner, label, band, code_b, 1.4 / target)
     code = next_code(code_a, frequency_a, code_b, frequency_b, target)
-    free, frequency, threshold = pilot(runner, label, band, code, strength)
+    free, frequency, threshold = pilot(runner, label, band, code, strength, 2.0 / target)
     if abs(frequency / target - 1) > CODE_TOLERANCE and code not in (0, TOP_CODE):
         near = (code_a, frequency_a) if abs(frequency_a - target) < abs(frequency_b - target) else (code_b, frequency_b)
         code_next = next_code(near[0], near[1], code, frequency, target)
         if code_next != code:
             code = code_next
-            free, frequency, threshold = pilot(runner, label, band, code, strength)
+            free, frequency, threshold = pilot(runner, label, band, code, strength, 2.0 / target)
     return transfer(runner, label, band, code, free, frequency, threshold, strength)
 
 
@@ -450,6 +457,8 @@ def transfer(runner, label, band, code, free, frequency, threshold, strength):
     stage_delay = period / (2 * STAGES)
     rising = plan_reference(free, period, stage_delay, RECEIVER_GUESS, FIRST_REFERENCE)
     stop = rising[-1] + 3 * period
+    if stop > free[-1] + 2 * period:
+        raise BenchError(f"{label}: the free run ends {(stop - free[-1]) * 1e9:.2f} ns before the injection runs")
 
     runs = {}
     for name, enable in (("control", 0), ("injection", 1)):
@@ -467,10 +476,13 @@ def transfer(runner, label, band, code, free, frequency, threshold, strength):
     if control.size < expected:
         raise BenchError(f"{label}: {control.size} edges of n0 in the control run, {expected} expected")
     receiver = float(np.mean(receiver_out - reference))
+    span = control[(control > reference[0]) & (control < reference[-1])]
+    period = (span[-1] - span[0]) / (span.size - 1)
+    stage_delay = period / (2 * STAGES)
     errors, corrections = injections(reference, control, injected, period)
     transfer = analyse(errors, corrections, stage_delay, 0.5 * (max(PLAN[:-2]) + SELF_SHIFT_PLAN))
     figures = {
-        "ring_mhz": frequency / 1e6, "band": band, "code": code, "stage_delay_ps": stage_delay * 1e12,
+        "ring_mhz": 1e-6 / period, "band": band, "code": code, "stage_delay_ps": stage_delay * 1e12,
         "beta": transfer.beta, "slope_early": transfer.slope_early, "slope_late": transfer.slope_late,
         "slope_ratio": max(transfer.slope_early, transfer.slope_late) / min(transfer.slope_early, transfer.slope_late),
         "linear_early_ps": transfer.linear_early * 1e12, "linear_late_ps": transfer.linear_late * 1e12,

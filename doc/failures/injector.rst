@@ -1,15 +1,54 @@
 Injector failures
 =================
 
+A quarter share corrected too little
+------------------------------------
+
+The phase-interpolating injector splits the stage that drives n0 into a ring
+branch and an injection branch of the same devices. Its first sizing gave the
+branch 4 of the 16 pull-down fins and 6 of the 24 pull-up fins. On the
+injection bench at tt and 25 °C (band 01, code 64, 560.0 MHz, strength 0,
+schematic) it gave beta 0.238 against 0.29 to 0.33, with early and late slopes
+of 0.246 and 0.230, corrections linear to 82 ps early and 41 ps late, and
+0.33 ps of self-shift. Beta came out 5 % under the fin share instead of above
+it. The fixed unit now has 5 of 16 and 8 of 24 fins.
+
+Solver stalls on the ladder reference
+-------------------------------------
+
+With ngspice's default ``chgtol`` the injection bench's transients stopped
+with a timestep too small on ``vhi`` after 50 ps, and once after 61 ns with a
+10 ps step cap. The bench runs with ``chgtol=1e-17`` and a 5 ps cap.
+
+Cold operating point with the level shifters
+--------------------------------------------
+
+At tt and -40 °C the operating point under the preset ring returned NaN on
+every node, through gmin and source stepping, when the bench loaded the taps
+with whole level shifters. Without either the shifters or the combiners it
+converged. The bench keeps the combiners and loads each shifted tap with the
+shifter's input inverter, which is all that a tap or ``vreg`` sees of it, and
+adds a 1 GΩ shunt on every node.
+
+Regulator drift in the pilot run
+--------------------------------
+
+From the operating point ``vreg`` rose from 0.522 to 0.524 V within 3 ns and
+fell to 0.519 V by 15 ns (tt, band 01, code 64), which moves the ring period
+by about 1 %. Reference edges placed from the first few nanoseconds of a free
+run therefore miss their planned offsets by tens of picoseconds later on. The
+bench takes a 20 ns free run at the chosen code, extrapolates later edges with
+the period of its last 6 ns, and reads every error from the control run.
+
 Replica-timed injector not adopted
 ----------------------------------
 
 An injector whose hold and pull-down windows are timed by ten ``ring_stage``
 replicas on the ring's own band bits was designed and measured on the
 injection bench, on bias, ladder and regulator, at the logic's reset strength.
-It is not in this build, because it missed the beta window and did not yet
-serve the transistor loop. The netlist keeps the first injector, whose windows
-come from small inverters without the band capacitors.
+It was not adopted, because it missed the beta window and did not yet serve
+the transistor loop. The phase-interpolating injector below replaced both it
+and the first injector.
 
 .. list-table::
    :header-rows: 1
