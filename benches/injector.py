@@ -151,8 +151,9 @@ def analyse(errors, corrections, stage_delay, far):
     span the window. The null is the zero of the correction, interpolated between
     the two neighbouring points of opposite sign nearest the guessed middle. Slopes
     are least-squares through the null over LINEAR_SPAN on each side (early is the
-    ring edge ahead of the reference's null, x below it). The correction must fall
-    with x: early edges are delayed (positive), late edges advanced.
+    ring edge ahead of the reference's null, x below it), and each side is linear
+    out to the last point that stays on its own slope's line. The correction must
+    fall with x: early edges are delayed (positive), late edges advanced.
     """
     x, y = np.asarray(errors, float), np.asarray(corrections, float)
     if x.size != y.size or x.size == 0 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
@@ -199,10 +200,10 @@ def analyse(errors, corrections, stage_delay, far):
     early, late = slope(-1), slope(1)
     beta = 0.5 * (early + late)
 
-    def linear(side):
+    def linear(side, slope):
         reach = 0.0
         for e, c in sorted(zip(side * error[side * error > 0], ys[side * error > 0])):
-            line = -beta * side * e
+            line = -slope * side * e
             if abs(c - line) > max(LINEAR_TOLERANCE * abs(line), LINEAR_FLOOR):
                 break
             reach = e
@@ -222,7 +223,7 @@ def analyse(errors, corrections, stage_delay, far):
         raise BenchError("no injection outside the window for the self-shift")
     return Transfer(
         null=float(null), beta=float(beta), slope_early=early, slope_late=late,
-        linear_early=linear(-1), linear_late=linear(1),
+        linear_early=linear(-1, early), linear_late=linear(1, late),
         saturation_early=float(np.max(ys[error < 0])), saturation_late=float(-np.min(ys[error > 0])),
         window_early=window(-1), window_late=window(1), reversals=int(np.count_nonzero(wrong)),
         self_shift=float(np.max(np.abs(self_points))))

@@ -47,7 +47,7 @@ Analog core ports
      - ladder code from the sigma-delta, ``c0`` the LSB
    * - ``inj_en``, ``s0``, ``s1``
      - in
-     - injection enable and strength (one to four finger units)
+     - injection enable and strength (fin share of the injection branch, 00 to 11)
    * - ``ring_hold``
      - in
      - holds n0 low to restart the ring in its fundamental mode

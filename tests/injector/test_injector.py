@@ -100,6 +100,9 @@ def test_analyse_slopes_null_and_self_shift(far):
     assert figures.beta == pytest.approx(0.32, rel=0.03)
     assert figures.self_shift == pytest.approx(1.5e-12)
     assert figures.reversals == 0
+    # each side is judged against its own slope, so unequal slopes stay linear
+    assert figures.linear_early == pytest.approx(4.0 * STAGE, abs=1e-12)
+    assert figures.linear_late == pytest.approx(4.0 * STAGE, abs=1e-12)
     assert figures.window_early == pytest.approx(4.0, abs=0.05)
     assert figures.window_late == pytest.approx(4.0, abs=0.05)
     assert figures.saturation_early == pytest.approx(0.28 * 4 * STAGE)
