@@ -443,9 +443,11 @@ def measure_end(runner, label, target, strength, band_frequencies):
     frequency_b = free_ring(runner, label, band, code_b, 1.4 / target)
     code = next_code(code_a, frequency_a, code_b, frequency_b, target)
     free, frequency, threshold = pilot(runner, label, band, code, strength, 2.0 / target)
+    # the short runs and the long one differ by the regulator's drift, so the second
+    # step keeps the short runs' slope and moves from the long run's frequency
     if abs(frequency / target - 1) > CODE_TOLERANCE and code not in (0, TOP_CODE):
-        near = (code_a, frequency_a) if abs(frequency_a - target) < abs(frequency_b - target) else (code_b, frequency_b)
-        code_next = next_code(near[0], near[1], code, frequency, target)
+        slope = (frequency_b - frequency_a) / (code_b - code_a)
+        code_next = int(min(TOP_CODE, max(0, round(code + (target - frequency) / slope))))
         if code_next != code:
             code = code_next
             free, frequency, threshold = pilot(runner, label, band, code, strength, 2.0 / target)
