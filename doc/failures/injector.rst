@@ -1,6 +1,62 @@
 Injector failures
 =================
 
+Early slope steeper when cold
+-----------------------------
+
+The phase-interpolating injector corrects early edges more steeply than late
+ones in the cold 280 MHz case. On the injection bench at tt (schematic) the
+slopes were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Ring
+     - Beta
+     - Early / late slope
+     - Ratio
+   * - -40 °C, 280 MHz end, strength 0
+     - band 10, code 78, 555.8 MHz
+     - 0.309
+     - 0.356 / 0.263
+     - 1.35
+   * - 125 °C, 280 MHz end, strength 0
+     - band 01, code 65, 578.0 MHz
+     - 0.303
+     - 0.331 / 0.275
+     - 1.20
+   * - -40 °C, 200 MHz end, strength 1
+     - band 11, code 43, 394.4 MHz
+     - 0.298
+     - 0.308 / 0.288
+     - 1.07
+
+The ratio must stay under 1.25. The cause is not yet known and this is open.
+
+Code search under the hot regulator
+-----------------------------------
+
+At tt and 125 °C ``vreg`` keeps rising for the whole injection run, from 0.504
+to 0.553 V over 70 ns at code 51 in band 11, and the ring with it from 390 to
+439 MHz. Short runs of a few nanoseconds and the long free run therefore
+disagree on the frequency of a code. The bench's second code step first took
+its slope from one short and one long run, stepped the wrong way and ran the
+200 MHz case at code 127 (528.7 MHz), so that case is not a measurement at
+400 MHz. The second step now keeps the slope of the two short runs. The drift
+also moves the stage delay by a few percent across one run, which widens the
+spread of the null against the stage delay when hot. The drift is the supply
+chain's own open item.
+
+Null against the receiver and stage delays
+------------------------------------------
+
+The bench quotes the null less the receiver delay and 6.5 stage delays. At tt
+this gave -1.4 ps (280 MHz) and -7.3 ps (200 MHz) at -40 °C, and 6.8 ps at
+125 °C (280 MHz), against ±5 ps. The two cold cases fit 6.0 stage delays plus
+12.7 ps, a fixed part from the pass gates and the load of the edge node that
+does not scale with the stage delay. This is open.
+
 A quarter share corrected too little
 ------------------------------------
 
@@ -18,7 +74,10 @@ Solver stalls on the ladder reference
 
 With ngspice's default ``chgtol`` the injection bench's transients stopped
 with a timestep too small on ``vhi`` after 50 ps, and once after 61 ns with a
-10 ps step cap. The bench runs with ``chgtol=1e-17`` and a 5 ps cap.
+10 ps step cap. With ``chgtol=1e-17`` and a 5 ps cap the runs at tt and at ss,
+125 °C completed, but at ff and -40 °C the free run stopped the same way after
+28 ns. The bench now caps the step at 3 ps, as the ring bench does for its
+fastest case.
 
 Cold operating point with the level shifters
 --------------------------------------------
