@@ -210,9 +210,11 @@ def analyse(errors, corrections, stage_delay, far):
         return reach
 
     def window(side):
+        # near the null a correction is within the runs' noise of zero, so only a
+        # wrong sign or, beyond one stage delay, a vanished correction ends the window
         reach = 0.0
         for e, c in sorted(zip(side * error[side * error > 0], ys[side * error > 0])):
-            if -side * c < SIGN_FLOOR:
+            if side * c > SIGN_FLOOR or (e > stage_delay and -side * c < SIGN_FLOOR):
                 break
             reach = e
         return reach / stage_delay

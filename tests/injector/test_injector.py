@@ -158,3 +158,13 @@ def test_log_failures_are_caught():
     with pytest.raises(BenchError):
         injector.check_log("doAnalyses: TRAN:  Timestep too small; time = 5e-11", "run")
     injector.check_log("No. of Data Rows : 1093", "run")
+
+
+def test_window_survives_a_small_correction_at_the_null():
+    x, y = transfer_points(0.0, 0.3, 0.3, (0.0, 0.0))
+    x = np.where(np.isclose(x, 0.1 * STAGE, rtol=0, atol=1e-15), -0.1 * STAGE, x)
+    y = np.where(np.isclose(x, -0.1 * STAGE, rtol=0, atol=1e-15), 0.2e-12, y)
+    figures = injector.analyse(x, y, STAGE, 10)
+    assert figures.window_early == pytest.approx(4.0, abs=0.05)
+    y[np.isclose(x, -2.0 * STAGE, rtol=0, atol=1e-15)] = 0.1e-12
+    assert injector.analyse(x, y, STAGE, 10).window_early == pytest.approx(1.0, abs=0.05)
