@@ -31,8 +31,27 @@ slopes were:
      - 0.298
      - 0.308 / 0.288
      - 1.07
+   * - ss, 125 °C, 280 MHz end, strength 0
+     - band 00, code 119, 571.3 MHz
+     - 0.288
+     - 0.307 / 0.269
+     - 1.14
+   * - ss, 125 °C, 200 MHz end, strength 1
+     - band 01, code 58, 401.3 MHz
+     - 0.324
+     - 0.354 / 0.294
+     - 1.21
 
 The ratio must stay under 1.25. The cause is not yet known and this is open.
+Beta at ss and 125 °C with strength 0 is 0.002 under its window as well.
+
+Injections far from the null move the ring when slow and hot
+------------------------------------------------------------
+
+An injection whose ring edge lies 19 stage delays from the null drives the
+branch against the ring for the whole window, so n0 droops (to 0.84 of ``vreg``
+at tt) and recovers. At tt that moved later edges by 0.4 to 1.7 ps, but at ss
+and 125 °C in the 200 MHz case by 2.2 and 2.9 ps, against 2 ps. This is open.
 
 Code search under the hot regulator
 -----------------------------------
@@ -53,7 +72,7 @@ Null against the receiver and stage delays
 
 The bench quotes the null less the receiver delay and 6.5 stage delays. At tt
 this gave -1.4 ps (280 MHz) and -7.3 ps (200 MHz) at -40 °C, and 6.8 ps at
-125 °C (280 MHz), against ±5 ps. The two cold cases fit 6.0 stage delays plus
+125 °C (280 MHz), against ±5 ps. At ss and 125 °C it gave 13.5 and 13.9 ps. The two cold cases fit 6.0 stage delays plus
 12.7 ps, a fixed part from the pass gates and the load of the edge node that
 does not scale with the stage delay. This is open.
 
