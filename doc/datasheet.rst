@@ -221,11 +221,11 @@ Measured figures
    * - x7 output at a 566.7 MHz ring
      - 3.967 GHz, 47.2 % duty, period spread 0.11 ps without mismatch
      - ``combiner`` bench, tt
-   * - Injection beta, 280 MHz
-     - 0.270 (one unit), 0.427 (two), 0.534 (three), 0.614 (four)
-     - ``injector`` bench, tt
+   * - Injection beta at the null
+     - 0.309 and 0.303 at 280 MHz (strength 0), 0.298 at 200 MHz (strength 1), early and late slopes within 1.35 of each other
+     - ``injector`` bench, tt, -40 and 125 C
    * - Injection null
-     - 127 to 133 ps after the reference crossing
+     - 183 to 187 ps after the reference crossing with the ring near 560 MHz, 245 ps near 400 MHz
      - ``injector`` bench, tt
    * - Detector strobe after ``mark``
      - 92 to 109 ps over the trim at tt, 124 to 153 ps at ss, 71 to 82 ps at ff

@@ -28,7 +28,7 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | Shortest mux phase across x5 to x7 and back | 43.8 % (ff, -40 °C) | at least 40 % | `mux` bench, every corner at -40 and 125 °C |
 | x7 output at a 566.7 MHz ring, tt | 3.967 GHz, 47.2 % duty | | `combiner` bench |
 | Divider and prescaler at 4.5 GHz | divide at tt, ss and ff | | `divider` bench |
-| Injection beta at 280 MHz, one and two finger units, tt | 0.270 and 0.427 | 0.268 to 0.357 | `injector` bench |
+| Injection beta at the null, tt, -40 and 125 °C | 0.309 and 0.303 at 280 MHz (strength 0), 0.298 at 200 MHz (strength 1) | 0.29 to 0.33 | `injector` bench |
 | Injection beta at 200 and 280 MHz, one unit, tt | 0.359 and 0.262, null 139 and 132 ps after the reference | 0.268 to 0.357 | `model` bench block measurement |
 | Injection bandwidth, tt | 13.7 to 14.4 MHz | 10 to 20 MHz | `model` bench (model fitted at tt) |
 | Tracking bandwidth, tt | 0.23 MHz | under 2 MHz | `model` bench (model fitted at tt) |
