@@ -47,7 +47,7 @@ Analog core ports
      - ladder code from the sigma-delta, ``c0`` the LSB
    * - ``inj_en``, ``s0``, ``s1``
      - in
-     - injection enable and strength (one to four finger units)
+     - injection enable and strength (fin share of the injection branch, 00 to 11)
    * - ``ring_hold``
      - in
      - holds n0 low to restart the ring in its fundamental mode
@@ -221,11 +221,11 @@ Measured figures
    * - x7 output at a 566.7 MHz ring
      - 3.967 GHz, 47.2 % duty, period spread 0.11 ps without mismatch
      - ``combiner`` bench, tt
-   * - Injection beta, 280 MHz
-     - 0.270 (one unit), 0.427 (two), 0.534 (three), 0.614 (four)
-     - ``injector`` bench, tt
+   * - Injection beta at the null
+     - 0.309 and 0.303 at 280 MHz (strength 0), 0.298 at 200 MHz (strength 1), early and late slopes within 1.35 of each other
+     - ``injector`` bench, tt, -40 and 125 C
    * - Injection null
-     - 127 to 133 ps after the reference crossing
+     - 183 to 187 ps after the reference crossing with the ring near 560 MHz, 245 ps near 400 MHz
      - ``injector`` bench, tt
    * - Detector zero against the injected edge
      - -2.98 to +2.74 ps at tt, ss and ff, -40 and 125 C, both divider states, band 00 at code 127 and band 11 at code 0, trim code 4

@@ -1,15 +1,132 @@
 Injector failures
 =================
 
+Early slope steeper when cold
+-----------------------------
+
+The phase-interpolating injector corrects early edges more steeply than late
+ones in the cold 280 MHz case. On the injection bench at tt (schematic) the
+slopes were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Ring
+     - Beta
+     - Early / late slope
+     - Ratio
+   * - -40 °C, 280 MHz end, strength 0
+     - band 10, code 78, 555.8 MHz
+     - 0.309
+     - 0.356 / 0.263
+     - 1.35
+   * - 125 °C, 280 MHz end, strength 0
+     - band 01, code 65, 578.0 MHz
+     - 0.303
+     - 0.331 / 0.275
+     - 1.20
+   * - -40 °C, 200 MHz end, strength 1
+     - band 11, code 43, 394.4 MHz
+     - 0.298
+     - 0.308 / 0.288
+     - 1.07
+   * - ss, 125 °C, 280 MHz end, strength 0
+     - band 00, code 119, 571.3 MHz
+     - 0.288
+     - 0.307 / 0.269
+     - 1.14
+   * - ss, 125 °C, 200 MHz end, strength 1
+     - band 01, code 58, 401.3 MHz
+     - 0.324
+     - 0.354 / 0.294
+     - 1.21
+
+The ratio must stay under 1.25. The cause is not yet known and this is open.
+Beta at ss and 125 °C with strength 0 is 0.002 under its window as well.
+
+Injections far from the null move the ring when slow and hot
+------------------------------------------------------------
+
+An injection whose ring edge lies 19 stage delays from the null drives the
+branch against the ring for the whole window, so n0 droops (to 0.84 of ``vreg``
+at tt) and recovers. At tt that moved later edges by 0.4 to 1.7 ps, but at ss
+and 125 °C in the 200 MHz case by 2.2 and 2.9 ps, against 2 ps. This is open.
+
+Code search under the hot regulator
+-----------------------------------
+
+At tt and 125 °C ``vreg`` keeps rising for the whole injection run, from 0.504
+to 0.553 V over 70 ns at code 51 in band 11, and the ring with it from 390 to
+439 MHz. Short runs of a few nanoseconds and the long free run therefore
+disagree on the frequency of a code. The bench's second code step first took
+its slope from one short and one long run, stepped the wrong way and ran the
+200 MHz case at code 127 (528.7 MHz), so that case is not a measurement at
+400 MHz. The second step now keeps the slope of the two short runs. The drift
+also moves the stage delay by a few percent across one run, which widens the
+spread of the null against the stage delay when hot. The drift is the supply
+chain's own open item.
+
+Null against the receiver and stage delays
+------------------------------------------
+
+The bench quotes the null less the receiver delay and 6.5 stage delays. At tt
+this gave -1.4 ps (280 MHz) and -7.3 ps (200 MHz) at -40 °C, and 6.8 ps at
+125 °C (280 MHz), against ±5 ps. At ss and 125 °C it gave 13.5 and 13.9 ps. The two cold cases fit 6.0 stage delays plus
+12.7 ps, a fixed part from the pass gates and the load of the edge node that
+does not scale with the stage delay. This is open.
+
+A quarter share corrected too little
+------------------------------------
+
+The phase-interpolating injector splits the stage that drives n0 into a ring
+branch and an injection branch of the same devices. Its first sizing gave the
+branch 4 of the 16 pull-down fins and 6 of the 24 pull-up fins. On the
+injection bench at tt and 25 °C (band 01, code 64, 560.0 MHz, strength 0,
+schematic) it gave beta 0.238 against 0.29 to 0.33, with early and late slopes
+of 0.246 and 0.230, corrections linear to 82 ps early and 41 ps late, and
+0.33 ps of self-shift. Beta came out 5 % under the fin share instead of above
+it. The fixed unit now has 5 of 16 and 8 of 24 fins.
+
+Solver stalls on the ladder reference
+-------------------------------------
+
+With ngspice's default ``chgtol`` the injection bench's transients stopped
+with a timestep too small on ``vhi`` after 50 ps, and once after 61 ns with a
+10 ps step cap. With ``chgtol=1e-17`` and a 5 ps cap the runs at tt and at ss,
+125 °C completed, but at ff and -40 °C the free run stopped the same way after
+28 ns. The bench now caps the step at 3 ps, as the ring bench does for its
+fastest case.
+
+Cold operating point with the level shifters
+--------------------------------------------
+
+At tt and -40 °C the operating point under the preset ring returned NaN on
+every node, through gmin and source stepping, when the bench loaded the taps
+with whole level shifters. Without either the shifters or the combiners it
+converged. The bench keeps the combiners and loads each shifted tap with the
+shifter's input inverter, which is all that a tap or ``vreg`` sees of it, and
+adds a 1 GΩ shunt on every node.
+
+Regulator drift in the pilot run
+--------------------------------
+
+From the operating point ``vreg`` rose from 0.522 to 0.524 V within 3 ns and
+fell to 0.519 V by 15 ns (tt, band 01, code 64), which moves the ring period
+by about 1 %. Reference edges placed from the first few nanoseconds of a free
+run therefore miss their planned offsets by tens of picoseconds later on. The
+bench takes a 20 ns free run at the chosen code, extrapolates later edges with
+the period of its last 6 ns, and reads every error from the control run.
+
 Replica-timed injector not adopted
 ----------------------------------
 
 An injector whose hold and pull-down windows are timed by ten ``ring_stage``
 replicas on the ring's own band bits was designed and measured on the
 injection bench, on bias, ladder and regulator, at the logic's reset strength.
-It is not in this build, because it missed the beta window and did not yet
-serve the transistor loop. The netlist keeps the first injector, whose windows
-come from small inverters without the band capacitors.
+It was not adopted, because it missed the beta window and did not yet serve
+the transistor loop. The phase-interpolating injector below replaced both it
+and the first injector.
 
 .. list-table::
    :header-rows: 1

@@ -1,10 +1,10 @@
 # Eggwin
 
-Eggwin is an injection-locked clock multiplier for the general clock generator of an ASAP7 system on chip. It multiplies a 200 to 280 MHz reference by 10 or 14 (2.0 to 3.92 GHz) at 0.7 V ±5 % from -40 to 125 °C. A 35-stage inverter ring runs at twice the reference on a regulated supply, and time-windowed phase combiners merge its taps into five or seven edges a ring cycle. On every second ring cycle a two-sided pulse injector pulls ring node n0 to the reference edge, and a frequency-tracking loop (bang-bang detector, integrator, sigma-delta and resistor-ladder DAC) keeps the free-running ring centred so the correction stays small. The design is pre-layout, in hand-written SPICE on the kit's predictive models, with SystemVerilog control logic.
+Eggwin is an injection-locked clock multiplier for the general clock generator of an ASAP7 system on chip. It multiplies a 200 to 280 MHz reference by 10 or 14 (2.0 to 3.92 GHz) at 0.7 V ±5 % from -40 to 125 °C. A 35-stage inverter ring runs at twice the reference on a regulated supply, and time-windowed phase combiners merge its taps into five or seven edges a ring cycle. On every second ring cycle the stage that drives ring node n0 takes about a third of its drive from the reference edge, which moves n0 toward the reference by that share of the error, and a frequency-tracking loop (bang-bang detector, integrator, sigma-delta and resistor-ladder DAC) keeps the free-running ring centred so the correction stays small. The design is pre-layout, in hand-written SPICE on the kit's predictive models, with SystemVerilog control logic.
 
 ```
-ref_in ─ ref_receiver ─┬─ injector ──────────────┬─ up_n, dn1..dn3 (hold, then pull n0)
-                       │                         └─ mark ─ strobe replica ─ bbpd ◄─ tspc_div2 ◄─ level_shift ◄─ a0
+ref_in ─ ref_receiver ─┬─ injector ──────────────┬─ edge, sel0..sel2 (injection branch of the stage driving n0)
+                       │                         └─ edge ─ strobe replica ─ bbpd ◄─ tspc_div2 ◄─ level_shift ◄─ a0
                        └─ ref_clk to logic
  bias ─ dac_ladder ─ regulator ─ vreg ─ ring35 (35 ring_stage, tap_buffer a/b on every node)
                                           ├─ a0 a7 a14 a21 a28 ─ combiner_x5 ─ level_shift ─┐
@@ -28,7 +28,7 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | Shortest mux phase across x5 to x7 and back | 43.8 % (ff, -40 °C) | at least 40 % | `mux` bench, every corner at -40 and 125 °C |
 | x7 output at a 566.7 MHz ring, tt | 3.967 GHz, 47.2 % duty | | `combiner` bench |
 | Divider and prescaler at 4.5 GHz | divide at tt, ss and ff | | `divider` bench |
-| Injection beta at 280 MHz, one and two finger units, tt | 0.270 and 0.427 | 0.268 to 0.357 | `injector` bench |
+| Injection beta at the null, tt, -40 and 125 °C | 0.309 and 0.303 at 280 MHz (strength 0), 0.298 at 200 MHz (strength 1) | 0.29 to 0.33 | `injector` bench |
 | Injection beta at 200 and 280 MHz, one unit, tt | 0.359 and 0.262, null 139 and 132 ps after the reference | 0.268 to 0.357 | `model` bench block measurement |
 | Injection bandwidth, tt | 13.7 to 14.4 MHz | 10 to 20 MHz | `model` bench (model fitted at tt) |
 | Tracking bandwidth, tt | 0.23 MHz | under 2 MHz | `model` bench (model fitted at tt) |
