@@ -291,7 +291,15 @@ def locked(reference_edges, output_edges, ratio, bound, ring_edges=None):
     return int(np.all(np.abs(errors) <= bound))
 
 
-def tracking_locked(reference_edges, output_edges, ring_edges, early, totals, ratio, bound,
+def decision_edges(reference_edges, strobes):
+    """Number of detector strobes in each reference cycle, from its edge to the next."""
+    reference = _edges(reference_edges, "reference edges")
+    strobes = _edges(strobes, "strobes")
+    cycle = np.searchsorted(reference, strobes, side="right") - 1
+    return np.bincount(cycle[cycle >= 0], minlength=reference.size)[:reference.size]
+
+
+def tracking_locked(reference_edges, output_edges, ring_edges, early, totals, strobes, ratio, bound,
                     dead_band, latency, gain):
     """Lock decision of the tracking loop over the last eight reference cycles, 1 or 0.
 
@@ -300,11 +308,15 @@ def tracking_locked(reference_edges, output_edges, ring_edges, early, totals, ra
     the integrator must go the way its decision asks. ``early`` and
     ``totals`` hold, for each reference edge in time order, the detector
     output and the integrator total as the logic samples them at that edge.
-    The decision sampled at edge k + ``latency`` is the one made on the
-    error at edge k, and it is checked wherever that error lies outside
-    ``dead_band``. Early means the ring edge came first, a negative error.
-    The step taken at edge j is totals[j + 1] - totals[j], which is -gain
-    after an early decision and +gain after a late one.
+    The detector decides on every second edge, the one whose cycle holds a
+    rising strobe (``strobes``, times), and holds the decision for two
+    cycles. The decision made on edge k is sampled at edges k + ``latency``
+    and k + ``latency`` + 1, which must agree, and it is checked against the
+    error at edge k wherever that error lies outside ``dead_band``. Early
+    means the ring edge came first, a negative error. The step taken at edge
+    j is totals[j + 1] - totals[j], which is -gain after an early decision
+    and +gain after a late one. A cycle without a strobe next to another
+    without one, or a cycle with two, gives 0.
     """
     reference = np.asarray(reference_edges, dtype=float).ravel()
     early = np.asarray(early).ravel()
@@ -320,15 +332,22 @@ def tracking_locked(reference_edges, output_edges, ring_edges, early, totals, ra
         raise WaveformError("integrator totals must be whole numbers")
     if latency < 1 or int(latency) != latency or gain < 1:
         raise ValueError("latency and gain must be positive whole numbers")
+    counts = decision_edges(reference, strobes)
     if not locked(reference, output_edges, ratio, bound, ring_edges):
         return 0
 
     first = reference.size - (LOCK_CYCLES + 1)
+    window = counts[first:]
+    if np.any(window > 1) or np.any(window[1:] + window[:-1] != 1):
+        return 0
     errors = phase_error(reference, ring_edges).errors
     for edge in range(first, reference.size - 1):
         decided = edge + latency
-        if decided < reference.size and abs(errors[edge]) > dead_band:
-            if early[decided] != (errors[edge] < 0):
+        if counts[edge] and decided < reference.size:
+            held = early[decided:decided + 2]
+            if held.size == 2 and held[0] != held[1]:
+                return 0
+            if abs(errors[edge]) > dead_band and np.any(held != (errors[edge] < 0)):
                 return 0
         step = int(totals[edge + 1]) - int(totals[edge])
         if step != (-gain if early[edge] else gain):

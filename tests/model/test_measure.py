@@ -275,75 +275,123 @@ def test_lock_phase_bound():
 TRACKING_ERRORS = np.array([20, 14, 9, 6, -16, -11, -7, -5, -3, -2, -1]) * 1e-12
 
 
-def tracking_run(errors=TRACKING_ERRORS, latency=2, gain=1, start=16744):
-    """Edges, decisions and integrator totals of a loop that corrects the right way."""
+def tracking_run(errors=TRACKING_ERRORS, latency=2, gain=1, start=16744, phase=0):
+    """Edges, decisions, integrator totals and strobes of a loop that corrects the right way.
+
+    The detector decides on every second edge from ``phase`` and holds each
+    decision for two edges.
+    """
     cycles = errors.size - 1
     reference = 1e-9 + np.arange(cycles + 1) / REFERENCE
     output = reference[0] + np.arange(cycles * 14 + 7) / (14 * REFERENCE) + 3e-12
     ring = reference + errors
+    decided = np.arange(phase, errors.size, 2)
+    strobes = reference[decided] + 0.3e-9
     early = np.zeros(errors.size, dtype=bool)
-    early[latency:] = errors[:-latency] < 0
+    for edge in decided:
+        early[edge + latency:edge + latency + 2] = errors[edge] < 0
+    return reference, output, ring, early, integrate(early, gain, start), strobes
+
+
+def integrate(early, gain=1, start=16744):
     # the integrator leaves reset at edge 2, and its step at edge j shows at edge j + 1
     totals = [start] * 3
-    for edge in range(2, errors.size - 1):
+    for edge in range(2, early.size - 1):
         totals.append(totals[-1] + (-gain if early[edge] else gain))
-    return reference, output, ring, early, np.array(totals)
+    return np.array(totals)
 
 
-def tracking(reference, output, ring, early, totals, latency=2, gain=1, dead_band=5e-12):
-    return measure.tracking_locked(reference, output, ring, early, totals, 14, 25e-12, dead_band, latency, gain)
+def tracking(reference, output, ring, early, totals, strobes, latency=2, gain=1, dead_band=5e-12):
+    return measure.tracking_locked(reference, output, ring, early, totals, strobes, 14, 25e-12, dead_band,
+                                   latency, gain)
 
 
-def test_tracking_lock_clean_case():
-    assert tracking(*tracking_run()) == 1
-    assert tracking(*tracking_run(gain=2), gain=2) == 1
+@pytest.mark.parametrize("phase", [0, 1])
+def test_tracking_lock_clean_case(phase):
+    assert tracking(*tracking_run(phase=phase)) == 1
+    assert tracking(*tracking_run(gain=2, phase=phase), gain=2) == 1
 
 
-def test_tracking_lock_swapped_decisions():
-    reference, output, ring, early, totals = tracking_run()
+def test_decision_edges_count_strobes_by_cycle():
+    reference, *_, strobes = tracking_run(phase=1)
+    assert measure.decision_edges(reference, strobes).tolist() == [0, 1] * 5 + [0]
+    doubled = np.append(strobes, strobes[2] + 1e-9)
+    assert measure.decision_edges(reference, doubled).tolist()[5] == 2
+    assert measure.decision_edges(reference, np.append(strobes, reference[0] - 1e-9)).sum() == 5
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_tracking_lock_swapped_decisions(phase):
+    reference, output, ring, early, totals, strobes = tracking_run(phase=phase)
     swapped = ~early
-    steps = np.where(swapped, -1, 1)
-    totals = np.concatenate([[totals[0]], totals[0] + np.cumsum(steps[:-1])])
-    assert tracking(reference, output, ring, swapped, totals) == 0
+    assert tracking(reference, output, ring, swapped, integrate(swapped), strobes) == 0
 
 
 def test_tracking_lock_code_moving_the_wrong_way():
-    reference, output, ring, early, totals = tracking_run()
+    reference, output, ring, early, totals, strobes = tracking_run()
     mirrored = 2 * totals[0] - totals
-    assert tracking(reference, output, ring, early, mirrored) == 0
+    assert tracking(reference, output, ring, early, mirrored, strobes) == 0
     doubled = totals[0] + 2 * (totals - totals[0])
-    assert tracking(reference, output, ring, early, doubled) == 0
-    assert tracking(reference, output, ring, early, doubled, gain=2) == 1
+    assert tracking(reference, output, ring, early, doubled, strobes) == 0
+    assert tracking(reference, output, ring, early, doubled, strobes, gain=2) == 1
     held = totals.copy()
     held[-3:] = held[-4]
-    assert tracking(reference, output, ring, early, held) == 0
+    assert tracking(reference, output, ring, early, held, strobes) == 0
 
 
 @pytest.mark.parametrize("change", ["drop", "add"])
 def test_tracking_lock_thirteen_or_fifteen_edges(change):
-    reference, output, ring, early, totals = tracking_run()
+    reference, output, ring, early, totals, strobes = tracking_run()
     index = 6 * 14 + 5
     output = np.delete(output, index) if change == "drop" else np.append(output, output[index] + 20e-12)
-    assert tracking(reference, output, ring, early, totals) == 0
+    assert tracking(reference, output, ring, early, totals, strobes) == 0
 
 
-def test_tracking_lock_dead_band_and_latency():
-    errors = TRACKING_ERRORS.copy()
-    reference, output, ring, early, totals = tracking_run(errors)
-    # a wrong decision on a 3 ps error lies inside the dead band, on a 7 ps one it does not
+def test_tracking_lock_dead_band():
+    reference, output, ring, early, totals, strobes = tracking_run()
+    # a wrong decision on the 3 ps error at edge 8 lies inside the dead band, on the 7 ps one at edge 6 it does not
     inside = early.copy()
-    inside[8 + 2] = not inside[8 + 2]
-    steps = np.where(inside, -1, 1)
-    retotal = np.concatenate([[totals[0]], totals[0] + np.cumsum(steps[:-1])])
-    assert tracking(reference, output, ring, inside, retotal) == 1
-    assert tracking(reference, output, ring, inside, retotal, dead_band=2e-12) == 0
+    inside[8 + 2:8 + 4] = ~inside[8 + 2:8 + 4]
+    assert tracking(reference, output, ring, inside, integrate(inside), strobes) == 1
+    assert tracking(reference, output, ring, inside, integrate(inside), strobes, dead_band=2e-12) == 0
     outside = early.copy()
-    outside[6 + 2] = not outside[6 + 2]
-    steps = np.where(outside, -1, 1)
-    retotal = np.concatenate([[totals[0]], totals[0] + np.cumsum(steps[:-1])])
-    assert tracking(reference, output, ring, outside, retotal) == 0
-    # decisions read one cycle off their errors
-    assert tracking(reference, output, ring, early, totals, latency=1) == 0
+    outside[6 + 2:6 + 4] = ~outside[6 + 2:6 + 4]
+    assert tracking(reference, output, ring, outside, integrate(outside), strobes) == 0
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_tracking_lock_decision_one_cycle_off(phase):
+    reference, output, ring, early, totals, strobes = tracking_run(phase=phase)
+    # decisions read one cycle late or early against their own edges
+    assert tracking(reference, output, ring, early, totals, strobes, latency=1) == 0
+    assert tracking(reference, output, ring, early, totals, strobes, latency=3) == 0
+    # the strobes of the other phase, the samples unchanged
+    other = reference[np.arange(1 - phase, reference.size, 2)] + 0.3e-9
+    assert tracking(reference, output, ring, early, totals, other) == 0
+    # the samples shifted by a cycle, with the integrator that follows them
+    late = np.concatenate([[False], early[:-1]])
+    assert tracking(reference, output, ring, late, integrate(late), strobes) == 0
+
+
+def test_tracking_lock_decision_not_held():
+    reference, output, ring, early, totals, strobes = tracking_run(phase=1)
+    # edge 7's 5 ps error lies inside the dead band, so either sign may stand, but not both
+    both = early.copy()
+    both[9:11] = ~both[9:11]
+    assert tracking(reference, output, ring, both, integrate(both), strobes) == 1
+    once = early.copy()
+    once[10] = not once[10]
+    assert tracking(reference, output, ring, once, integrate(once), strobes) == 0
+
+
+@pytest.mark.parametrize("strobes", [
+    lambda strobes: np.delete(strobes, 3),
+    lambda strobes: np.append(strobes, strobes[3] + 1e-9),
+    lambda strobes: np.append(strobes, strobes[3] + 1 / REFERENCE),
+])
+def test_tracking_lock_missing_or_extra_strobe(strobes):
+    reference, output, ring, early, totals, every = tracking_run()
+    assert tracking(reference, output, ring, early, totals, strobes(every)) == 0
 
 
 def test_tracking_lock_phase_bound_still_holds():
@@ -353,14 +401,16 @@ def test_tracking_lock_phase_bound_still_holds():
 
 
 @pytest.mark.parametrize("change", [
-    lambda run: (run[0], run[1], run[2], run[3][:-1], run[4]),
-    lambda run: (run[0], run[1], run[2], run[3], run[4][:-2]),
-    lambda run: (run[0], run[1], run[2], run[3].astype(float), run[4]),
-    lambda run: (run[0], run[1], run[2], run[3], run[4].astype(float)),
-    lambda run: (np.where(np.arange(run[0].size) == 4, np.nan, run[0]), run[1], run[2], run[3], run[4]),
-    lambda run: (run[0][::-1], run[1], run[2], run[3], run[4]),
-    lambda run: (run[0], run[1], run[2], None, run[4]),
-    lambda run: (run[0], run[1], run[2], run[3], None),
+    lambda run: (run[0], run[1], run[2], run[3][:-1], run[4], run[5]),
+    lambda run: (run[0], run[1], run[2], run[3], run[4][:-2], run[5]),
+    lambda run: (run[0], run[1], run[2], run[3].astype(float), run[4], run[5]),
+    lambda run: (run[0], run[1], run[2], run[3], run[4].astype(float), run[5]),
+    lambda run: (np.where(np.arange(run[0].size) == 4, np.nan, run[0]), run[1], run[2], run[3], run[4], run[5]),
+    lambda run: (run[0][::-1], run[1], run[2], run[3], run[4], run[5]),
+    lambda run: (run[0], run[1], run[2], None, run[4], run[5]),
+    lambda run: (run[0], run[1], run[2], run[3], None, run[5]),
+    lambda run: (run[0], run[1], run[2], run[3], run[4], None),
+    lambda run: (run[0], run[1], run[2], run[3], run[4], np.append(run[5], np.nan)),
 ])
 def test_tracking_lock_garbled_or_missing_input_fails(change):
     with pytest.raises(WaveformError):
