@@ -47,7 +47,15 @@ a_mid_sample div strobe_mid null null mid_sample mid_sampleb sampler
 .model sampler d_dff(clk_delay=1p rise_delay=$detector fall_delay=$detector ic=0)
 a_decision [sample mid_sample] decision decision_gate
 .model decision_gate d_xor(rise_delay=5p fall_delay=5p input_load=0)
-a_retime decision ref_clk null null early earlyb retime
+* The circuit strobes from its copy divider, so it decides on every second
+* injected edge and holds that decision for two reference periods.
+a_decision_rate one strobe_mid null null decision_clock decision_clockb decision_rate
+.model decision_rate d_tff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)
+a_decision_settle decision_clock decision_strobe decision_settle
+.model decision_settle d_buffer(rise_delay=$decision_settle fall_delay=$decision_settle input_load=0)
+a_hold decision decision_strobe null null held heldb hold
+.model hold d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)
+a_retime held ref_clk null null early earlyb retime
 .model retime d_dff(clk_delay=1p rise_delay=$detector fall_delay=$detector ic=0)
 
 * sd_clk and output edges
