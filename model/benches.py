@@ -42,13 +42,15 @@ LOGIC_OUTPUTS = ("band1", "band0", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "in
 PROBE_OUTPUTS = ("ref_run", "sd_run", *(f"total{bit}" for bit in range(14, -1, -1)))
 CORE_PORTS = ("ref_in clk_out band0 band1 c0 c1 c2 c3 c4 c5 c6 inj_en s0 s1 ring_hold sel0 sel1 trim0 trim1 trim2 "
               "early t0 t1 t2 t3 t4 t5 t6 vready ref_clk ring_clk sd_clk mon_clk vdd 0")
-NULL_GUESS = 125e-12
+# receiver, then 6.5 stage delays of the injector's replica chain at 560 MHz
+NULL_GUESS = 190e-12
 # injection runs: free ring cycles ahead of the first injection, then a block of
 # injections from each side of the null guess
 INJECTION_LEAD = 2
 INJECTION_SIDES = (35e-12, -35e-12)
 INJECTIONS = (5, 6)
 BETA_GUESS = 0.3
+SLOPE_RATIO_BOUND = 1.25
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence")
 
 # regulator start-up, with the ladder at clkmul_ctrl's reset code (DEFAULT_CODE 12'h800)
@@ -79,11 +81,12 @@ DEAD_BAND = 5e-12
 # The detector's decision on the edge at reference k is caught by its retiming flop
 # (sample_flop in bbpd, on ref_clk) at edge k + 1. The integrator samples early on
 # that same ref_clk edge, ahead of the flop's clock to output delay, so it acts on
-# the decision at edge k + 2.
+# the decision at edge k + 2. The detector decides on every second edge and holds
+# each decision, so the integrator acts on it again at edge k + 3.
 DECISION_LATENCY = 2
 # without a save the core's run keeps every node, near 1 GB
 LOOP_VECTORS = ("v(ref_in)", "v(xcore.xring.n0)", "v(clk_out)", "vsupply#branch", "v(xcore.vreg)", "v(early)",
-                "v(ref_clk)", "v(ref_run)", "v(ring_clk)")
+                "v(ref_clk)", "v(ref_run)", "v(ring_clk)", "v(xcore.xbbpd.strobe)")
 AGREEMENT_BOUND = 0.5e-12
 OP_ATTEMPTS = 3
 OP_NUDGE = 0.2e-3
@@ -97,6 +100,8 @@ LOG = loop.LOG
 RUN_CPU = {}
 # runs side by side share one logic build of the same preset
 BUILD_LOCK = threading.Lock()
+# nested side-by-side tasks still run at most PARALLEL_RUNS ngspice processes
+RUN_SLOTS = threading.BoundedSemaphore(PARALLEL_RUNS)
 
 
 def log(text):
@@ -163,7 +168,8 @@ def spice(corner, name, body, levels=("ring35",)):
     deck = folder / "deck.sp"
     deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
                     f"{includes}\n{body}\n.end\n")
-    text, found, code, RUN_CPU[name] = loop.ngspice(folder, deck, FAILURE_MARKS, name)
+    with RUN_SLOTS:
+        text, found, code, RUN_CPU[name] = loop.ngspice(folder, deck, FAILURE_MARKS, name)
     if code != 0 or found:
         raise BenchError(f"ngspice failed in {name} ({', '.join(found) or f'exit {code}'}), see {folder / 'run.log'}")
     return text
@@ -322,6 +328,7 @@ def ring_point(corner, band, vctl, vreg_start, name=None, step=LOOP_STEP, guess_
         body = "\n".join([
             supply_chain(vctl),
             bits("band", band, 2, corner.vdd),
+            # branch selects low, so the split stage takes the ring's own edge
             f"xring band0 band1 0 vreg 0 0 0 {TAPS} vreg 0 ring35",
             tap_loads(),
             ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
@@ -400,20 +407,30 @@ def injection_schedule(lead_fall, ring_hz, sides=INJECTION_SIDES, blocks=INJECTI
     return np.array(edges)
 
 
-def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, strength=INJECTION_STRENGTH,
+def edge_load():
+    """What the core hangs on the injector's edge node: the detector's copy of n0's tap buffer."""
+    return "\n".join([
+        "xedge_tap edge edge_a edge_b vreg 0 tap_buffer",
+        "cedge_a edge_a 0 {1.1f*cap_scale}",
+        "cedge_b edge_b 0 {0.5f*cap_scale}",
+        *(f"cw_{node} {node} 0 {{0.15f*wire_scale*cap_scale}}" for node in ("edge", "branch0", "branch1", "branch2")),
+    ])
+
+
+def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, enable=1, strength=INJECTION_STRENGTH,
                    step=LOOP_STEP):
     """Ring, injector and receiver on the supply chain, with the reference rising at ``edges``."""
     return "\n".join([
         supply_chain(vctl),
         bits("band", band, 2, corner.vdd),
         bits("s", strength, 2, corner.vdd),
-        "venable inj_en 0 {vdd}",
+        f"venable inj_en 0 {corner.vdd if enable else 0}",
         reference_source(edges, 1 / reference_hz),
         "xreceiver ref_in ref_inj ref_clk vdd 0 ref_receiver",
         "cref_clk ref_clk 0 {2f*cap_scale}",
-        "xinjector ref_inj inj_en s0 s1 band0 band1 up_n dn1 dn2 dn3 mark vreg vdd 0 injector",
-        "cmark mark 0 {1f*cap_scale}",
-        f"xring band0 band1 0 up_n dn1 dn2 dn3 {TAPS} vreg 0 ring35",
+        "xinjector ref_inj inj_en s0 s1 band0 band1 edge branch0 branch1 branch2 vreg vdd 0 injector",
+        f"xring band0 band1 0 edge branch0 branch1 branch2 {TAPS} vreg 0 ring35",
+        edge_load(),
         tap_loads(),
         ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
         step.lines(stop),
@@ -425,37 +442,45 @@ def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, st
     ])
 
 
-def single_injections(references, falls, ring_hz, blocks=INJECTIONS):
-    """Error at each injection and the correction that it made, from the injected n0 falls.
+def single_injections(references, control, injected, ring_hz):
+    """Error at each injection and the correction that it made, from n0's falls in two runs.
 
-    The error is the injected fall's time after its reference edge. From one
-    injection to the next the free ring moves on two periods and the
-    reference by its own spacing, and what remains is the correction. The
-    step between blocks is left out, since it changes the error at once.
+    Both runs take the same reference, the control run with injection off,
+    so the regulator's drift and the injector's own disturbance are in both
+    and drop out of the shift between them. The injected fall is the first
+    control fall after the reference edge. Its error is taken where the ring
+    stood before the injection (the control fall plus the shift one ring
+    period earlier), and the correction is the change of shift from one
+    ring period before it to one after.
     """
     references = np.asarray(references, dtype=float).ravel()
-    if references.size != sum(blocks):
-        raise BenchError(f"{references.size} reference edges, not the {sum(blocks)} that the run was built for")
-    try:
-        errors = measure.phase_error(references, falls).errors
-    except measure.WaveformError as error:
-        raise BenchError(f"no injection errors ({error})") from None
-    if np.any(np.abs(errors) > 0.25 / ring_hz):
+    control, injected = np.asarray(control, dtype=float).ravel(), np.asarray(injected, dtype=float).ravel()
+    if control.size != injected.size:
+        raise BenchError(f"the control run holds {control.size} falls of n0, the injection run {injected.size}")
+    if references.size == 0 or control.size < 3 or not np.all(np.isfinite(np.concatenate([references, control,
+                                                                                             injected]))):
+        raise BenchError("too few or garbled edges to read any injection")
+    shift = injected - control
+    if np.max(np.abs(shift)) > 0.25 / ring_hz:
+        raise BenchError("a fall moved by a quarter of a ring period or more, so falls were missed or added")
+    index = np.searchsorted(control, references, side="right")
+    if np.any(index < 1) or np.any(index + 1 >= control.size):
+        raise BenchError("a reference edge has no fall of n0 on both sides")
+    errors = control[index] + shift[index - 1] - references
+    if np.any(errors > 0.25 / ring_hz):
         raise BenchError("an injected fall lies a quarter of a ring period or more from its reference edge")
-    corrections = errors[1:] - errors[:-1] - 2 / ring_hz + np.diff(references)
-    within = np.ones(corrections.size, dtype=bool)
-    within[np.cumsum(blocks)[:-1] - 1] = False
-    return errors[:-1][within], corrections[within]
+    return errors, shift[index + 1] - shift[index - 1]
 
 
 def injection_curve(errors, corrections):
     """Null and slopes of an injection curve.
 
     The null is where the correction crosses zero between two neighbouring
-    points. beta is the negative slope of a line through the points on the
-    late side, the side from which the model's beta has always been read;
-    the early side's slope and that through the two points nearest the null
-    on each side are kept beside it.
+    points. beta is the negative slope of one line through the points of
+    both sides, since the model corrects early and late errors alike. The
+    slopes of each side on its own, their ratio (larger over smaller) and
+    the slope through the two points nearest the null on each side are kept
+    beside it.
     """
     errors, corrections = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
     if errors.size != corrections.size or errors.size < 4 or not np.all(np.isfinite(errors + corrections)):
@@ -480,27 +505,37 @@ def injection_curve(errors, corrections):
     through = slope(near)
     if not (0 < late < 1 and 0 < early < 1):
         raise BenchError(f"injection does not converge on both sides (slopes {early:.3f} early, {late:.3f} late)")
-    return {"beta": late, "null": float(null), "early_slope": early, "through_null": through,
+    both = slope(np.ones(errors.size, dtype=bool))
+    return {"beta": both, "null": float(null), "early_slope": early, "late_slope": late,
+            "slope_ratio": max(early, late) / min(early, late), "through_null": through,
             "most_delay": float(np.max(corrections)), "most_advance": float(np.min(corrections)),
             "errors": errors, "corrections": corrections}
 
 
 def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fall, ring_hz, step=LOOP_STEP):
-    """Injection curve of the ring at one setting, measured against a ring run's free frequency.
+    """Injection curve of the ring at one setting, from an injection run and its control run.
 
     ``lead_fall`` and ``ring_hz`` come from a ring run at the same setting,
-    whose falls the injection run repeats up to its first injection.
+    whose falls the runs repeat up to the first injection. The two runs go
+    side by side.
     """
     edges = injection_schedule(lead_fall, ring_hz)
-    stop = edges[-1] + 0.3 / reference_hz
-    body = injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, step=step)
-    waves = transient(corner, name, body, ("ref_in", "n0", "vreg"), stop, step,
-                      trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(edges)),
-                                            ("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(edges) - 1)])
-    errors, corrections = single_injections(rising(waves, "ref_in", corner.vdd), n0_falls(waves), ring_hz)
+    stop = edges[-1] + 0.3 / reference_hz + 1 / ring_hz
+
+    def run(enable, label):
+        body = injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, enable=enable, step=step)
+        waves = transient(corner, label, body, ("ref_in", "n0", "vreg"), stop, step,
+                          trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(edges)),
+                                                ("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(edges))])
+        return rising(waves, "ref_in", corner.vdd), n0_falls(waves)
+
+    (references, injected), (_, control) = side_by_side(lambda: run(1, name), lambda: run(0, f"{name}_control"))
+    errors, corrections = single_injections(references, control, injected, ring_hz)
     curve = injection_curve(errors, corrections)
-    log(f"{name}: null {1e12 * curve['null']:.1f} ps, beta (late slope) {curve['beta']:.3f}, early slope"
-        f" {curve['early_slope']:.3f}, slope through the null {curve['through_null']:.3f}, largest delay"
+    log(f"{name}: null {1e12 * curve['null']:.1f} ps, beta {curve['beta']:.3f}, early slope"
+        f" {curve['early_slope']:.3f}, late slope {curve['late_slope']:.3f}, ratio {curve['slope_ratio']:.3f}"
+        f" ({'within' if curve['slope_ratio'] <= SLOPE_RATIO_BOUND else 'outside'} {SLOPE_RATIO_BOUND:g}),"
+        f" slope through the null {curve['through_null']:.3f}, largest delay"
         f" {1e12 * curve['most_delay']:.1f} ps, largest advance {1e12 * curve['most_advance']:.1f} ps;"
         " error and correction (ps) "
         + " ".join(f"{1e12 * e:.1f}:{1e12 * c:+.2f}" for e, c in zip(curve["errors"], curve["corrections"])))
@@ -773,12 +808,15 @@ def logic_interface(library, vdd):
 def core_start(vreg, vctl, vdd):
     """The ring's travelling edge, and vreg on both plates of its decoupling and vctl at their preset.
 
-    Without a first guess at the detector's replica stage and divider clock
-    the whole core's operating point fails every stepping method.
+    Both dividers are guessed with ``d`` high, so ``q`` and both detector
+    strobes start low. A divider left high holds a sense amplifier in
+    evaluation, and the operating point then fails every stepping method.
+    A guess rather than an .ic, since an .ic on a divider's own nodes left
+    the whole core without an operating point.
     """
     return (ring_start(vreg, "xcore.xring")
             + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg:.6g} v(xcore.vctl)={vctl:.6g}"
-            + f"\n.nodeset v(xcore.xbbpd.replica_node)=0 v(xcore.divider_clock)={vdd:.6g}")
+            + f"\n.nodeset v(xcore.xbbpd.xcopy_divider.d)={vdd:.6g} v(xcore.xdiv.d)={vdd:.6g}")
 
 
 def loop_edges(waves, vdd, null):
@@ -859,7 +897,7 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
         "run",
         "wrdata waves.txt v(ref_in) v(xcore.xring.n0) v(clk_out) i(vsupply) v(xcore.vreg) v(early)",
         f"let total = {probes}",
-        "wrdata logic.txt v(ref_clk) v(early) v(ref_run) total v(ring_clk)",
+        "wrdata logic.txt v(ref_clk) v(early) v(ref_run) total v(ring_clk) v(xcore.xbbpd.strobe)",
         ".endc",
     ])
     # The whole core's operating point under the .ic is marginal, and a start a fraction of a
@@ -879,9 +917,11 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
             log(f"{name}: the operating point failed with vreg starting at {vreg + attempt * OP_NUDGE:.5f} V;"
                 f" repeated {1e3 * OP_NUDGE:.1f} mV higher")
     try:
-        logic = measure.read_wrdata(corner.folder / name / "logic.txt", ("ref_clk", "early", "ref_run", "total", "ring_clk"))
+        logic = measure.read_wrdata(corner.folder / name / "logic.txt",
+                                    ("ref_clk", "early", "ref_run", "total", "ring_clk", "strobe"))
         measure.check_record(f"{name} logic", logic["time"], stop, step.max_step,
-                             [("ref_clk", rising(logic, "ref_clk", corner.vdd), LOOP_CYCLES + 1)])
+                             [("ref_clk", rising(logic, "ref_clk", corner.vdd), LOOP_CYCLES + 1),
+                              ("strobe", rising(logic, "strobe", corner.vdd), LOOP_CYCLES // 2)])
     except measure.WaveformError as error:
         raise BenchError(f"run {name} left no usable logic record ({error})") from None
 
@@ -914,8 +954,11 @@ def loop_figures(name, waves, logic, vdd, null, ring_hz, model_constant_ns):
     references, falls, outputs, errors, counts = loop_edges(waves, vdd, null)
     _, early, totals, released = logic_samples(logic, references, vdd)
     divider = measure.sampled(logic["time"], logic["ring_clk"], references + null - 0.5 / ring_hz, vdd / 2)
+    strobes = rising(logic, "strobe", vdd)
+    decided = measure.decision_edges(references, strobes)
     log(f"{name} phase error by cycle (ps): " + " ".join(f"{1e12 * error:.1f}" for error in errors))
     log(f"{name} output edges by cycle: " + " ".join(map(str, counts)))
+    log(f"{name} detector strobes by cycle: " + " ".join(map(str, decided)))
     log(f"{name} early as sampled: " + " ".join(map(str, early.astype(int))))
     log(f"{name} integrator total as sampled: " + " ".join(map(str, totals))
         + f" (running from edge {int(np.argmax(released)) if released.any() else 'none'})")
@@ -933,8 +976,8 @@ def loop_figures(name, waves, logic, vdd, null, ring_hz, model_constant_ns):
                                   LOOP_RATIO * LOOP_REFERENCE)
     power = measure.average_power(waves["time"], -waves["supply"], np.full_like(waves["time"], vdd),
                                   references[1], references[-1])
-    held = measure.tracking_locked(references, outputs, falls - null, early, totals, LOOP_RATIO, loop.LOCK_BOUND,
-                                   DEAD_BAND, DECISION_LATENCY, TRACKING_GAIN)
+    held = measure.tracking_locked(references, outputs, falls - null, early, totals, strobes, LOOP_RATIO,
+                                   loop.LOCK_BOUND, DEAD_BAND, DECISION_LATENCY, TRACKING_GAIN)
     results = {
         "locked": held,
         "spur_dbc": spur,
@@ -945,7 +988,7 @@ def loop_figures(name, waves, logic, vdd, null, ring_hz, model_constant_ns):
         "recovery_error_pct": 100 * abs(constant / (1e-9 * model_constant_ns) - 1),
     }
     details = {"errors": errors, "counts": np.array(counts), "early": early, "totals": totals,
-               "released": released, "divider_high_before": divider}
+               "released": released, "divider_high_before": divider, "strobes": decided}
     return results, details
 
 

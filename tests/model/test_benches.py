@@ -23,56 +23,73 @@ def linear(beta, null):
 
 
 def injected_ring(curve, ring_hz=RING_HZ, null_guess=benches.NULL_GUESS,
-                  beta_guess=benches.BETA_GUESS):
-    """Reference edges and n0 falls of a ring whose injections follow ``curve``.
+                  beta_guess=benches.BETA_GUESS, drift=0.0):
+    """Reference edges and n0 falls of a control and an injected ring, the injected one following ``curve``.
 
-    The ring runs free from a lead fall at 1 ns, and each injection moves
-    every later fall by the correction of the error that it met.
+    Both rings run from a lead fall at 1 ns, their period growing by
+    ``drift`` a period, as under a settling regulator, and each injection
+    moves every later fall of the injected ring by the correction of the
+    error that it met.
     """
     period = 1 / ring_hz
     references = benches.injection_schedule(1e-9, ring_hz, null=null_guess, beta=beta_guess)
-    falls = [1e-9 - period, 1e-9]
+    stop = references[-1] + 0.3 / 280e6 + period
+    control = [1e-9 - period, 1e-9]
+    while control[-1] < stop:
+        control.append(control[-1] + period * (1 + drift * len(control)))
+    control = np.array(control[:-1])
+    shift = np.zeros(control.size)
     for reference in references:
-        while abs(falls[-1] + period - reference) > period / 2:
-            falls.append(falls[-1] + period)
-        falls.append(falls[-1] + period)
-        falls[-1:] = [falls[-1], falls[-1] + period + curve(falls[-1] - reference)]
-    return references, np.array(falls)
+        index = np.searchsorted(control, reference, side="right")
+        shift[index + 1:] += curve(control[index] + shift[index - 1] - reference)
+    return references, control, control + shift
 
 
-def curve_of(references, falls, ring_hz=RING_HZ):
-    return benches.injection_curve(*benches.single_injections(references, falls, ring_hz))
+def curve_of(references, control, injected, ring_hz=RING_HZ):
+    return benches.injection_curve(*benches.single_injections(references, control, injected, ring_hz))
 
 
 # injection curve
 
+GUESS = benches.NULL_GUESS
+
+
 def test_schedule_starts_each_block_on_its_side_when_the_guesses_hold():
     # a ring 0.5 % off its target leaves the plan as it is
-    references, falls = injected_ring(linear(benches.BETA_GUESS, benches.NULL_GUESS), ring_hz=557.2e6)
-    errors, corrections = benches.single_injections(references, falls, 557.2e6)
+    references, control, injected = injected_ring(linear(benches.BETA_GUESS, benches.NULL_GUESS), ring_hz=557.2e6)
+    errors, corrections = benches.single_injections(references, control, injected, 557.2e6)
     first = benches.INJECTIONS[0]
     assert errors[0] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[0], abs=1e-16)
-    assert errors[first - 1] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[1], abs=1e-16)
-    assert errors.size == sum(benches.INJECTIONS) - 2
+    assert errors[first] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[1], abs=1e-16)
+    assert errors.size == sum(benches.INJECTIONS)
     assert corrections == pytest.approx(-benches.BETA_GUESS * (errors - benches.NULL_GUESS), abs=1e-16)
 
 
+def test_drift_of_both_rings_leaves_the_curve():
+    # 0.005 % a period adds up to about 1 % over the run, as the regulator settles
+    fit = curve_of(*injected_ring(linear(0.3, benches.NULL_GUESS + 4e-12), drift=5e-5))
+    assert fit["beta"] == pytest.approx(0.3, abs=1e-6)
+    assert fit["null"] == pytest.approx(benches.NULL_GUESS + 4e-12, abs=1e-15)
+
+
 def test_curve_finds_beta_and_null():
-    fit = curve_of(*injected_ring(linear(0.3, 138e-12)))
+    fit = curve_of(*injected_ring(linear(0.3, GUESS + 13e-12)))
     assert fit["beta"] == pytest.approx(0.3, abs=1e-6)
     assert fit["early_slope"] == pytest.approx(0.3, abs=1e-6)
+    assert fit["late_slope"] == pytest.approx(0.3, abs=1e-6)
+    assert fit["slope_ratio"] == pytest.approx(1.0, abs=1e-6)
     assert fit["through_null"] == pytest.approx(0.3, abs=1e-6)
-    assert fit["null"] == pytest.approx(138e-12, abs=1e-16)
+    assert fit["null"] == pytest.approx(GUESS + 13e-12, abs=1e-16)
 
 
 def test_curve_tells_beta_from_twice_its_value():
-    assert curve_of(*injected_ring(linear(0.15, 120e-12)))["beta"] == pytest.approx(0.15, abs=1e-6)
-    assert curve_of(*injected_ring(linear(0.6, 120e-12)))["beta"] == pytest.approx(0.6, abs=1e-6)
+    assert curve_of(*injected_ring(linear(0.15, GUESS - 5e-12)))["beta"] == pytest.approx(0.15, abs=1e-6)
+    assert curve_of(*injected_ring(linear(0.6, GUESS - 5e-12)))["beta"] == pytest.approx(0.6, abs=1e-6)
 
 
 def test_saturation_leaves_the_slopes_near_the_null():
     def saturating(error):
-        return float(np.clip(-0.3 * (error - 130e-12), -8e-12, 9e-12))
+        return float(np.clip(-0.3 * (error - GUESS - 5e-12), -8e-12, 9e-12))
 
     fit = curve_of(*injected_ring(saturating))
     assert fit["through_null"] == pytest.approx(0.3, abs=1e-6)
@@ -81,22 +98,25 @@ def test_saturation_leaves_the_slopes_near_the_null():
     assert fit["beta"] < 0.29
 
 
-@pytest.mark.parametrize("early, late", [(0.5, 0.25), (0.25, 0.5)])
-def test_beta_is_the_late_slope_and_the_sides_stay_apart(early, late):
+@pytest.mark.parametrize("early, late", [(0.4, 0.2), (0.2, 0.4)])
+def test_beta_lies_between_the_sides_which_stay_apart(early, late):
     def bent(error):
-        return -(early if error < 130e-12 else late) * (error - 130e-12)
+        return -(early if error < GUESS + 5e-12 else late) * (error - GUESS - 5e-12)
 
     fit = curve_of(*injected_ring(bent))
-    assert fit["beta"] == pytest.approx(late, abs=1e-6)
+    assert fit["late_slope"] == pytest.approx(late, abs=1e-6)
     assert fit["early_slope"] == pytest.approx(early, abs=1e-6)
+    assert fit["slope_ratio"] == pytest.approx(2.0, abs=1e-6)
+    assert min(early, late) + 0.02 < fit["beta"] < max(early, late) - 0.02
     assert min(early, late) < fit["through_null"] < max(early, late)
     # the null is read on a line between two points, which a bend at the null moves
-    assert fit["null"] == pytest.approx(130e-12, abs=4e-12)
+    assert fit["null"] == pytest.approx(GUESS + 5e-12, abs=4e-12)
 
 
 def test_curve_that_pushes_the_error_away_fails():
-    with pytest.raises(benches.BenchError, match="no null"):
-        curve_of(*injected_ring(linear(-0.3, 130e-12)))
+    # the error grows until a fall leaves the quarter period around its reference edge
+    with pytest.raises(benches.BenchError, match="no null|quarter of a ring period"):
+        curve_of(*injected_ring(linear(-0.3, GUESS + 5e-12)))
 
 
 def test_curve_on_one_side_of_the_null_fails():
@@ -108,13 +128,17 @@ def test_curve_on_one_side_of_the_null_fails():
 
 
 def test_missing_or_garbled_falls_fail():
-    references, falls = injected_ring(linear(0.3, 130e-12))
+    references, control, injected = injected_ring(linear(0.3, GUESS + 5e-12))
     with pytest.raises(benches.BenchError):
-        benches.single_injections(references, falls[:3], RING_HZ)
+        benches.single_injections(references, control[:3], injected[:3], RING_HZ)
     with pytest.raises(benches.BenchError):
-        benches.single_injections(references[:-1], falls, RING_HZ)
+        benches.single_injections(references, control, np.delete(injected, 4), RING_HZ)
     with pytest.raises(benches.BenchError):
-        benches.single_injections(references, np.delete(falls, 4), RING_HZ)
+        benches.single_injections(references, np.delete(control, 4), np.delete(injected, 9), RING_HZ)
+    with pytest.raises(benches.BenchError):
+        benches.single_injections(references, control[:-2], injected[:-2], RING_HZ)
+    with pytest.raises(benches.BenchError):
+        benches.single_injections(np.append(references, np.nan), control, injected, RING_HZ)
     with pytest.raises(benches.BenchError):
         benches.injection_curve([1e-12, np.nan, 3e-12, 4e-12, 5e-12], [1e-12, 0, -1e-12, -2e-12, -3e-12])
 
@@ -311,7 +335,7 @@ def square(time, rises, falls, high, edge=20e-12):
     return np.interp(time, points, levels)
 
 
-def loop_records(errors=LOOP_ERRORS, swap=False, drop=None):
+def loop_records(errors=LOOP_ERRORS, swap=False, drop=None, phase=0):
     vdd, vreg = 0.7, 0.52
     references = 1.65e-9 + PERIOD * np.arange(errors.size)
     references[benches.STEP_CYCLE:] += benches.PHASE_STEP
@@ -330,10 +354,13 @@ def loop_records(errors=LOOP_ERRORS, swap=False, drop=None):
         "vreg": np.full_like(time, vreg),
     }
 
-    # decisions two edges after their errors, and the integrator's step on each; both
-    # change 30 ps after a ref_clk edge and hold until 30 ps after the next
+    # a decision on every second edge, sampled two and three edges later, and the
+    # integrator's step on each; both change 30 ps after a ref_clk edge and hold
+    # until 30 ps after the next
+    decided = np.arange(phase, errors.size, 2)
     early = np.zeros(errors.size, dtype=bool)
-    early[2:] = errors[:-2] < 0
+    for edge in decided[decided + 2 < errors.size]:
+        early[edge + 2:edge + 4] = errors[edge] < 0
     early = ~early if swap else early
     totals = [16656] * 3
     for edge in range(2, errors.size - 1):
@@ -347,16 +374,19 @@ def loop_records(errors=LOOP_ERRORS, swap=False, drop=None):
         "ref_run": square(time, [clocks[1] + 30e-12], [time[-1] + 1.0], vdd),
         "total": np.array(totals, dtype=float)[held],
         "ring_clk": square(time, falls[1::2] + 5e-12, falls[2::2] + 5e-12, vdd),
+        "strobe": square(time, injected[decided] + 60e-12, injected[decided] + PERIOD + 60e-12, vdd),
     }
     return waves, logic
 
 
-def test_loop_figures_of_a_clean_run():
-    waves, logic = loop_records()
+@pytest.mark.parametrize("phase", [0, 1])
+def test_loop_figures_of_a_clean_run(phase):
+    waves, logic = loop_records(phase=phase)
     constant = PERIOD / -math.log(0.4)
     results, details = benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 1e9 * constant)
     np.testing.assert_allclose(details["errors"], LOOP_ERRORS, atol=1e-15)
     assert details["counts"].tolist()[1:] == [14] * 9
+    assert details["strobes"].tolist() == [(edge + phase + 1) % 2 for edge in range(LOOP_ERRORS.size)]
     assert details["totals"].tolist()[:4] == [16656, 16656, 16656, 16657]
     assert not details["divider_high_before"].any()
     assert results["locked"] == 1
