@@ -44,11 +44,12 @@ CORE_PORTS = ("ref_in clk_out band0 band1 c0 c1 c2 c3 c4 c5 c6 inj_en s0 s1 ring
               "early t0 t1 t2 t3 t4 t5 t6 vready ref_clk ring_clk sd_clk mon_clk vdd 0")
 # receiver, then 6.5 stage delays of the injector's replica chain at 560 MHz
 NULL_GUESS = 190e-12
-# injection runs: free ring cycles ahead of the first injection, then a block of
-# injections from each side of the null guess
+# injection runs: free ring cycles ahead of the first injection, then blocks of
+# injections from each side of the null guess, far and then near, since a block
+# converging from far leaves no point within several picoseconds of the null
 INJECTION_LEAD = 2
-INJECTION_SIDES = (35e-12, -35e-12)
-INJECTIONS = (5, 6)
+INJECTION_SIDES = (32e-12, -32e-12, 10e-12, -10e-12)
+INJECTIONS = (3, 3, 3, 2)
 BETA_GUESS = 0.3
 SLOPE_RATIO_BOUND = 1.25
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence")
@@ -407,13 +408,14 @@ def injection_schedule(lead_fall, ring_hz, sides=INJECTION_SIDES, blocks=INJECTI
     return np.array(edges)
 
 
-def edge_load():
-    """What the core hangs on the injector's edge node: the detector's copy of n0's tap buffer."""
+def marker_load():
+    """What the core hangs on the injector's marker: the detector's copy of n0's tap buffer."""
     return "\n".join([
-        "xedge_tap edge edge_a edge_b vreg 0 tap_buffer",
-        "cedge_a edge_a 0 {1.1f*cap_scale}",
-        "cedge_b edge_b 0 {0.5f*cap_scale}",
-        *(f"cw_{node} {node} 0 {{0.15f*wire_scale*cap_scale}}" for node in ("edge", "branch0", "branch1", "branch2")),
+        "xmarker_tap marker marker_a marker_b vreg 0 tap_buffer",
+        "cmarker_a marker_a 0 {1.1f*cap_scale}",
+        "cmarker_b marker_b 0 {0.5f*cap_scale}",
+        *(f"cw_{node} {node} 0 {{0.15f*wire_scale*cap_scale}}"
+          for node in ("edge", "marker", "branch0", "branch1", "branch2")),
     ])
 
 
@@ -428,9 +430,9 @@ def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, en
         reference_source(edges, 1 / reference_hz),
         "xreceiver ref_in ref_inj ref_clk vdd 0 ref_receiver",
         "cref_clk ref_clk 0 {2f*cap_scale}",
-        "xinjector ref_inj inj_en s0 s1 band0 band1 edge branch0 branch1 branch2 vreg vdd 0 injector",
+        "xinjector ref_inj inj_en s0 s1 band0 band1 edge marker branch0 branch1 branch2 vreg vdd 0 injector",
         f"xring band0 band1 0 edge branch0 branch1 branch2 {TAPS} vreg 0 ring35",
-        edge_load(),
+        marker_load(),
         tap_loads(),
         ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
         step.lines(stop),

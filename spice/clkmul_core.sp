@@ -8,7 +8,7 @@ xreg vctl ibias vreg vready vdd vss regulator
 
 * reference and injection
 xrx ref_in ref_inj ref_clk vdd vss ref_receiver
-xinj ref_inj inj_en s0 s1 band0 band1 edge branch0 branch1 branch2 vreg vdd vss injector
+xinj ref_inj inj_en s0 s1 band0 band1 edge marker branch0 branch1 branch2 vreg vdd vss injector
 
 * ring and taps
 xring band0 band1 ring_hold edge branch0 branch1 branch2
@@ -28,7 +28,7 @@ xpre clk_out mon_clk vdd vss prescaler
 * detector path
 xlsd a0 detector_tap vreg vdd vss level_shift
 xdiv divider_clock ring_clk ring_clk_n vdd vss tspc_div2
-xbbpd detector_tap divider_clock ring_clk ring_clk_n edge ref_clk trim0 trim1 trim2 early vreg vdd vss bbpd
+xbbpd detector_tap divider_clock ring_clk ring_clk_n marker ref_clk trim0 trim1 trim2 early vreg vdd vss bbpd
 
 * sigma-delta clock
 xlss a17 sd_clk vreg vdd vss level_shift
@@ -111,6 +111,7 @@ cw_branch0 branch0 vss {0.15f*wire_scale*cap_scale}
 cw_branch1 branch1 vss {0.15f*wire_scale*cap_scale}
 cw_branch2 branch2 vss {0.15f*wire_scale*cap_scale}
 cw_edge edge vss {0.15f*wire_scale*cap_scale}
+cw_marker marker vss {0.15f*wire_scale*cap_scale}
 cw_x5 x5 vss {0.15f*wire_scale*cap_scale}
 cw_x7 x7 vss {0.15f*wire_scale*cap_scale}
 cw_x5_shifted x5_shifted vss {0.15f*wire_scale*cap_scale}

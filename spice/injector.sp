@@ -1,4 +1,4 @@
-.subckt injector ref_inj inj_en s0 s1 band0 band1 edge sel0 sel1 sel2 vreg vdd vss
+.subckt injector ref_inj inj_en s0 s1 band0 band1 edge marker sel0 sel1 sel2 vreg vdd vss
 
 * replica chain
 * quarter-size copies of ring_stage with the band capacitors, so each delay is the ring's stage delay
@@ -70,21 +70,22 @@ Cq6_band1 edge q6_plate1 {1.5f*cap_scale}
 Nq6_band1 q6_plate1 band1 vss vss nmos_lvt l=20n nfin=2
 Cq6_tap edge vss {0.2f*cap_scale}
 
+* the seventh copy falls as n0 does at the null, one stage after edge rises, so it strobes the detector
 Nq7_gate q7_supply vss vreg vreg pmos_slvt l=20n nfin=12
-Nq7_hold q7 vss vss vss nmos_slvt l=20n nfin=9
-Nq7_p q7 edge q7_supply vreg pmos_slvt l=40n nfin=6
-Nq7_n q7 edge vss vss nmos_slvt l=40n nfin=4
-Cq7_node q7 vss {2.25f*cap_scale}
-Cq7_band0 q7 q7_plate0 {0.75f*cap_scale}
+Nq7_hold marker vss vss vss nmos_slvt l=20n nfin=9
+Nq7_p marker edge q7_supply vreg pmos_slvt l=40n nfin=6
+Nq7_n marker edge vss vss nmos_slvt l=40n nfin=4
+Cq7_node marker vss {2.25f*cap_scale}
+Cq7_band0 marker q7_plate0 {0.75f*cap_scale}
 Nq7_band0 q7_plate0 band0 vss vss nmos_lvt l=20n nfin=1
-Cq7_band1 q7 q7_plate1 {1.5f*cap_scale}
+Cq7_band1 marker q7_plate1 {1.5f*cap_scale}
 Nq7_band1 q7_plate1 band1 vss vss nmos_lvt l=20n nfin=2
-Cq7_tap q7 vss {0.2f*cap_scale}
+* the detector's copy tap buffer stands in for the quarter tap load
 
 Nq8_gate q8_supply vss vreg vreg pmos_slvt l=20n nfin=12
 Nq8_hold q8 vss vss vss nmos_slvt l=20n nfin=9
-Nq8_p q8 q7 q8_supply vreg pmos_slvt l=40n nfin=6
-Nq8_n q8 q7 vss vss nmos_slvt l=40n nfin=4
+Nq8_p q8 marker q8_supply vreg pmos_slvt l=40n nfin=6
+Nq8_n q8 marker vss vss nmos_slvt l=40n nfin=4
 Cq8_node q8 vss {2.25f*cap_scale}
 Cq8_band0 q8 q8_plate0 {0.75f*cap_scale}
 Nq8_band0 q8_plate0 band0 vss vss nmos_lvt l=20n nfin=1
