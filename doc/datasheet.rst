@@ -183,10 +183,11 @@ The transistor loop counts as locked when, over each of the last eight of its te
 
 - the cycle holds exactly 14 rising output edges;
 - the injected n0 falling edge lies within 25 ps of the injector's null point at the reference edge that opens the cycle;
-- where that phase error lies outside a dead band of 5 ps around the null, the detector's retimed decision has its sign (``early`` high for an edge ahead of the null);
+- the detector strobes in every second cycle, never twice in one;
+- where the phase error at a strobed edge lies outside a dead band of 5 ps around the null, the detector's retimed decision has its sign (``early`` high for an edge ahead of the null) in both cycles that it is held;
 - the tracking integrator steps its code by the gain in the direction that the decision asks (down after an early decision, since a higher code gives a faster ring).
 
-The null point is the edge time after the reference crossing at which one injection neither advances nor delays the edge, measured by the loop bench's injection run on the ring, injector and supply chain at the same corner and step control. The decision on the edge at reference k is caught by the detector's retiming flop at the next rising edge of ``ref_clk``, and the integrator, which samples ``early`` on that same edge ahead of the flop's clock-to-output delay, acts on it at reference k + 2.
+The null point is the edge time after the reference crossing at which one injection neither advances nor delays the edge, measured by the loop bench's injection run on the ring, injector and supply chain at the same corner and step control, against a control run with the same reference and injection off. The detector decides on the edge at reference k when its strobe rises in that cycle. The decision is caught by the retiming flop at the next rising edge of ``ref_clk``, and the integrator, which samples ``early`` on that same edge ahead of the flop's clock-to-output delay, acts on it at references k + 2 and k + 3.
 
 Measured figures
 ----------------

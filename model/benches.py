@@ -477,41 +477,41 @@ def single_injections(references, control, injected, ring_hz):
 def injection_curve(errors, corrections):
     """Null and slopes of an injection curve.
 
-    The null is where the correction crosses zero between two neighbouring
-    points. beta is the negative slope of one line through the points of
-    both sides, since the model corrects early and late errors alike. The
-    slopes of each side on its own, their ratio (larger over smaller) and
-    the slope through the two points nearest the null on each side are kept
-    beside it.
+    beta and the null come from one line through the points of both sides,
+    since the model corrects early and late errors alike, and since a
+    single correction carries a picosecond or two of the injector's own
+    disturbance, which a crossing read between two neighbouring points would
+    take in whole. The slopes of each side of the null on its own, their
+    ratio (larger over smaller) and the slope through the two points nearest
+    the null on each side are kept beside it.
     """
     errors, corrections = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
     if errors.size != corrections.size or errors.size < 4 or not np.all(np.isfinite(errors + corrections)):
         raise BenchError("an injection curve needs four or more finite points")
     order = np.argsort(errors)
     errors, corrections = errors[order], corrections[order]
-    crossing = np.flatnonzero((corrections[:-1] > 0) & (corrections[1:] <= 0))
-    if crossing.size == 0:
+    if not (np.any(corrections > 0) and np.any(corrections < 0)):
         raise BenchError("the corrections never change from delay to advance, so the curve holds no null")
-    index = crossing[np.argmin(np.abs(crossing - errors.size / 2))]
-    if index < 1 or index + 2 >= errors.size:
-        raise BenchError("fewer than two points on each side of the null")
-    a, b = errors[index], errors[index + 1]
-    null = a + corrections[index] * (b - a) / (corrections[index] - corrections[index + 1])
 
     def slope(mask):
         return float(-np.polyfit(errors[mask], corrections[mask], 1)[0])
 
-    late, early = slope(errors >= b), slope(errors <= a)
+    fit = np.polyfit(errors, corrections, 1)
+    beta = -float(fit[0])
+    if not 0 < beta < 1:
+        raise BenchError(f"injection does not converge (slope {beta:.3f})")
+    null = -float(fit[1]) / float(fit[0])
+    below, above = errors < null, errors >= null
+    if np.count_nonzero(below) < 2 or np.count_nonzero(above) < 2:
+        raise BenchError("fewer than two points on each side of the null")
+    late, early = slope(above), slope(below)
+    index = np.count_nonzero(below)
     near = np.zeros(errors.size, dtype=bool)
-    near[index - 1:index + 3] = True
-    through = slope(near)
-    if not (0 < late < 1 and 0 < early < 1):
-        raise BenchError(f"injection does not converge on both sides (slopes {early:.3f} early, {late:.3f} late)")
-    both = slope(np.ones(errors.size, dtype=bool))
-    return {"beta": both, "null": float(null), "early_slope": early, "late_slope": late,
-            "slope_ratio": max(early, late) / min(early, late), "through_null": through,
-            "most_delay": float(np.max(corrections)), "most_advance": float(np.min(corrections)),
-            "errors": errors, "corrections": corrections}
+    near[index - 2:index + 2] = True
+    return {"beta": beta, "null": null, "early_slope": early, "late_slope": late,
+            "slope_ratio": max(early, late) / min(early, late) if min(early, late) > 0 else math.inf,
+            "through_null": slope(near), "most_delay": float(np.max(corrections)),
+            "most_advance": float(np.min(corrections)), "errors": errors, "corrections": corrections}
 
 
 def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fall, ring_hz, step=LOOP_STEP):

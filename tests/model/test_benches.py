@@ -109,8 +109,19 @@ def test_beta_lies_between_the_sides_which_stay_apart(early, late):
     assert fit["slope_ratio"] == pytest.approx(2.0, abs=1e-6)
     assert min(early, late) + 0.02 < fit["beta"] < max(early, late) - 0.02
     assert min(early, late) < fit["through_null"] < max(early, late)
-    # the null is read on a line between two points, which a bend at the null moves
-    assert fit["null"] == pytest.approx(GUESS + 5e-12, abs=4e-12)
+    # the null is read on one line through both sides, which a bend at the null moves
+    assert fit["null"] == pytest.approx(GUESS + 5e-12, abs=6e-12)
+
+
+def test_noise_on_single_corrections_leaves_the_null():
+    noise = iter(2e-12 * np.array([1, -1, -1, 1, 1, -1, 1, -1, -1, 1, 1, -1]))
+
+    def noisy(error):
+        return -0.3 * (error - GUESS - 3e-12) + next(noise)
+
+    fit = curve_of(*injected_ring(noisy))
+    assert fit["beta"] == pytest.approx(0.3, abs=0.05)
+    assert fit["null"] == pytest.approx(GUESS + 3e-12, abs=1.5e-12)
 
 
 def test_curve_that_pushes_the_error_away_fails():
