@@ -891,6 +891,9 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
         "cclock clk_out 0 {20f*cap_scale}",
         core_start(start, vctl, corner.vdd),
         step.lines(stop),
+        # A 1 Gohm shunt on every node lets the whole core's operating point converge at the
+        # first start, where a start at a higher vreg would run the ring fast for the whole run.
+        ".options rshunt=1e9",
         ".control",
         # ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present; the ring
         # and injection runs that set the preset have none, so the deck keeps their 7

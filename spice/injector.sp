@@ -75,7 +75,9 @@ Nq7_gate q7_supply vss vreg vreg pmos_slvt l=20n nfin=12
 Nq7_hold marker vss vss vss nmos_slvt l=20n nfin=9
 Nq7_p marker edge q7_supply vreg pmos_slvt l=40n nfin=6
 Nq7_n marker edge vss vss nmos_slvt l=40n nfin=4
-Cq7_node marker vss {2.25f*cap_scale}
+* the node capacitor is cut from a quarter of the ring's, because n0 falls about 9 ps sooner after edge
+* at the null than a plain quarter copy does, and the detector's zero follows this fall
+Cq7_node marker vss {0.25f*cap_scale}
 Cq7_band0 marker q7_plate0 {0.75f*cap_scale}
 Nq7_band0 q7_plate0 band0 vss vss nmos_lvt l=20n nfin=1
 Cq7_band1 marker q7_plate1 {1.5f*cap_scale}
