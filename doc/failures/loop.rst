@@ -158,3 +158,86 @@ tolerance kept at 7), and under a
 step control other than that of the ring runs which set its preset. The deck
 now sets ``xtrtol`` to 7, the tolerance of the ring and injection runs, and
 its ten cycles took 2,301 CPU s at tt.
+
+Detector strobed one stage ahead of n0
+--------------------------------------
+
+The detector's copy of n0's path expects a node that falls with n0, and its
+copy divider toggles on that fall. The injector's port ``edge`` is the gate of
+the injection branch instead, which rises one stage delay before n0 falls and
+falls half a reference period later. With ``edge`` wired to the detector, the
+copy divider toggled one ring period after the injected edge and the detector
+compared the next fall of n0 with it. In the 280 MHz injection run at tt
+(band 01, code 2151, schematic) that comparison put the zero at 171 ps after
+the reference, against a null of 188.7 ps. In the first transistor loop on
+these blocks (tt, schematic) every decision after the first was late, and the
+integrator rose on every edge. The injector now brings out its seventh
+replica as port ``marker``, which falls one stage delay after ``edge`` rises,
+as n0 does at the null, and the detector takes it. The detector's copy tap
+buffer stands in for that replica's quarter tap load.
+
+Marker later than n0 at the null
+--------------------------------
+
+With ``marker`` a plain quarter copy of a ring stage, it fell 193.5 ps after
+the reference, while the line through the injection curve put the null at
+183.9 to 184.6 ps (two loop bench runs at tt, schematic), and the tap buffers
+after n0 and after ``marker`` differ by under 1.5 ps. The detector's zero
+therefore lay about 9 ps late of the null. In both transistor runs the
+decision on an edge 7.5 ps late of the null was early, so ``locked`` was 0.
+Two parts add up. The replica of stage 33 that feeds the branch outside the
+window rises about 5 ps after n34, which moves the null that much later than
+``edge`` meeting n34, and the seventh replica, which drives the detector's
+full tap buffer and the eighth replica, is about 5 ps slower than the stage
+that drives n0. A scratch run of the injection deck gave the fall of
+``marker`` at 193.4, 187.7 and 185.8 ps after the reference with a node
+capacitor of 2.25, 0.9 and 0.5 fF. The capacitor is now 0.25 fF. The
+injector's window, which the eighth to tenth replicas time after ``marker``,
+closes correspondingly earlier.
+
+Injection curve from one run
+----------------------------
+
+The injection run measured each correction against the free frequency of a
+separate ring run. The regulator drifts over the 40 ns of the run, so the two
+blocks of injections disagreed on the null by about 10 ps (177.2 ps read
+between the points either side, where the late block alone pointed to about
+188 ps), with early and late slopes of 0.348 and 0.159. A control run with
+the same reference and injection off now goes beside the injection run, and
+each correction is the change of n0's shift between the runs across the
+injection. The same setting then gave slopes of 0.364 and 0.213 and beta
+0.267 through both sides.
+
+Null read between two points
+----------------------------
+
+Without an injection, n0's shift between the injection and control runs
+still moves by up to 2 ps from one ring period to the next, which is the
+injector's own disturbance. Read between the two points either side of the
+zero crossing, the null of one circuit came out as 186.2 ps in one run and
+172.1 ps in the next, which added blocks near the null. The null and beta
+now come from one line through all eleven points, which gave 184.6 and
+183.9 ps for the same two runs, with residuals of 1.1 and 1.4 ps rms.
+
+Operating point retries ran the ring fast
+-----------------------------------------
+
+With the guesses on both dividers' ``d``, the whole core's operating point
+failed gmin stepping at the first start and converged by source stepping on
+the second (first run) or the third (the next two). Each retry started
+``vreg`` 0.2 mV higher, which the decoupling holds for most of the run, and
+the ring ran about 0.06 % fast a retry. After the reference step the phase
+error then settled near -11 ps of the null instead of near it. A 1 GΩ shunt on
+every node (``rshunt=1e9``), as on the injector bench, let the same deck
+converge through dynamic gmin stepping at its first start (scratch run of the
+operating point, tt), and the loop deck now carries it.
+
+Early and late slopes apart in the loop bench
+---------------------------------------------
+
+The injection runs of the loop bench at tt gave early and late slopes of
+0.364 and 0.213, 0.366 and 0.224, and 0.242 and 0.201 (ratios 1.71, 1.63 and
+1.21 against 1.25), on the first two with blocks from 35 ps either side only.
+The single corrections carry about 2 ps of noise, so the slope of one side
+from five or six points is uncertain by about 0.05. This is open, with the
+injector's own slope ratio.

@@ -115,3 +115,15 @@ Cause
 
 Fix
    Every point is entered at the table's vreg for its vctl (the regulator's level plus the shift under the ring), and the code step returned to 0.0159 %.
+
+Model detector decided on every edge
+------------------------------------
+
+What failed
+   The detector in the core is strobed from its copy divider, so it decides on every second injected edge and holds each decision for two reference periods, while the model's detector decided on every edge. The integrator of the model therefore took half as many independent steps as the circuit's takes whole.
+
+Cause
+   The model's samplers were clocked on every injection, as the first detector was.
+
+Fix
+   The decision passes a hold flop clocked on every second mid-period strobe, after the XOR has settled, before the retiming flop. The recovery constant at tt moved from 12.73 to 12.68 ns on the same parameters (scratch run of the loop bench's model part), and the replay of the integrator and sigma-delta still matched the recorded codes.
