@@ -42,8 +42,17 @@ LOGIC_OUTPUTS = ("band1", "band0", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "in
 PROBE_OUTPUTS = ("ref_run", "sd_run", *(f"total{bit}" for bit in range(14, -1, -1)))
 CORE_PORTS = ("ref_in clk_out band0 band1 c0 c1 c2 c3 c4 c5 c6 inj_en s0 s1 ring_hold sel0 sel1 trim0 trim1 trim2 "
               "early t0 t1 t2 t3 t4 t5 t6 vready ref_clk ring_clk sd_clk mon_clk vdd 0")
-# receiver, then 6.5 stage delays of the injector's replica chain at 560 MHz
-NULL_GUESS = 190e-12
+# the null guessed as the receiver and 6.5 stage delays of the injector's replica chain,
+# which the 280 MHz injection runs at tt put within 1 ps
+NULL_RECEIVER = 18e-12
+NULL_STAGES = 6.5
+
+
+def null_guess(ring_hz):
+    return NULL_RECEIVER + NULL_STAGES / (70 * ring_hz)
+
+
+NULL_GUESS = null_guess(560e6)
 # injection runs: free ring cycles ahead of the first injection, then blocks of
 # injections from each side of the null guess, far and then near, since a block
 # converging from far leaves no point within several picoseconds of the null
@@ -521,7 +530,7 @@ def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fal
     whose falls the runs repeat up to the first injection. The two runs go
     side by side.
     """
-    edges = injection_schedule(lead_fall, ring_hz)
+    edges = injection_schedule(lead_fall, ring_hz, null=null_guess(ring_hz))
     stop = edges[-1] + 0.3 / reference_hz + 1 / ring_hz
 
     def run(enable, label):
@@ -1100,7 +1109,7 @@ def loop_bench(corner):
     injection or model run ends the transistor run at once.
     """
     preset = measure_loop(corner)
-    setup = dict(preset, sd_state=0, start_null=NULL_GUESS)
+    setup = dict(preset, sd_state=0, start_null=null_guess(preset["ring_hz"]))
     with ThreadPoolExecutor(2) as pool:
         transistors = pool.submit(transistor_run, corner, setup)
         try:
