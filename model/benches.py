@@ -98,8 +98,8 @@ DECISION_LATENCY = 2
 LOOP_VECTORS = ("v(ref_in)", "v(xcore.xring.n0)", "v(clk_out)", "vsupply#branch", "v(xcore.vreg)", "v(early)",
                 "v(ref_clk)", "v(ref_run)", "v(ring_clk)", "v(xcore.xbbpd.strobe)")
 AGREEMENT_BOUND = 0.5e-12
-OP_ATTEMPTS = 3
-OP_NUDGE = 0.2e-3
+OP_ATTEMPTS = 5
+OP_NUDGE = 0.02e-3
 
 
 class BenchError(RuntimeError):
@@ -917,6 +917,8 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
     # The whole core's operating point under the .ic is marginal, and a start a fraction of a
     # millivolt away can fail every stepping method. A run that fails before its first time
     # point is repeated with vreg's start moved up by OP_NUDGE, at most OP_ATTEMPTS times.
+    # The decoupling holds the start for most of the run, and each nudge runs the ring
+    # about 0.006 % fast, so the nudge is kept small.
     for attempt in range(OP_ATTEMPTS):
         try:
             waves = transient(corner, name, body(vreg + attempt * OP_NUDGE),
@@ -929,7 +931,7 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
             if attempt + 1 == OP_ATTEMPTS or not errors.is_file() or "initial timepoint" not in errors.read_text():
                 raise
             log(f"{name}: the operating point failed with vreg starting at {vreg + attempt * OP_NUDGE:.5f} V;"
-                f" repeated {1e3 * OP_NUDGE:.1f} mV higher")
+                f" repeated {1e3 * OP_NUDGE:.2f} mV higher")
     try:
         logic = measure.read_wrdata(corner.folder / name / "logic.txt",
                                     ("ref_clk", "early", "ref_run", "total", "ring_clk", "strobe"))
