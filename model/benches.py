@@ -417,6 +417,20 @@ def injection_schedule(lead_fall, ring_hz, sides=INJECTION_SIDES, blocks=INJECTI
     return np.array(edges)
 
 
+def placed_on(falls, edges, lead_fall, ring_hz):
+    """The schedule's edges moved onto a free run's own falls, each keeping its offset from its fall.
+
+    Injection k meets fall INJECTION_LEAD + 2k of the run, which the
+    schedule placed at ``lead_fall`` and ``ring_hz``.
+    """
+    falls, edges = np.asarray(falls, dtype=float), np.asarray(edges, dtype=float)
+    index = INJECTION_LEAD + 2 * np.arange(edges.size)
+    if falls.size <= index[-1]:
+        raise BenchError(f"the free run holds {falls.size} falls of n0, not the {index[-1] + 1} that the injections meet")
+    planned = lead_fall + (1 + 2 * np.arange(edges.size)) / ring_hz
+    return falls[index] - (planned - edges)
+
+
 def marker_load():
     """What the core hangs on the injector's marker: the detector's copy of n0's tap buffer."""
     return "\n".join([
@@ -526,11 +540,19 @@ def injection_curve(errors, corrections):
 def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fall, ring_hz, step=LOOP_STEP):
     """Injection curve of the ring at one setting, from an injection run and its control run.
 
-    ``lead_fall`` and ``ring_hz`` come from a ring run at the same setting,
-    whose falls the runs repeat up to the first injection. The two runs go
-    side by side.
+    ``lead_fall`` and ``ring_hz`` come from a short ring run at the same
+    setting. The regulator drifts for longer than that run, by up to 0.25 %
+    of the ring frequency at tt, which carried a planned schedule's every
+    block to the late side at 200 MHz, so the edges are placed on the falls
+    of a free run of the same deck without a reference first. The injection
+    run and its control run then go side by side.
     """
-    edges = injection_schedule(lead_fall, ring_hz, null=null_guess(ring_hz))
+    planned = injection_schedule(lead_fall, ring_hz, null=null_guess(ring_hz))
+    free_stop = planned[-1] + 0.3 / reference_hz + 3 / ring_hz
+    body = injection_deck(corner, band, vctl, vreg_start, [], reference_hz, free_stop, enable=0, step=step)
+    free = transient(corner, f"{name}_free", body, ("ref_in", "n0", "vreg"), free_stop, step,
+                     trains=lambda waves: [("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(planned) + 1)])
+    edges = placed_on(n0_falls(free), planned, lead_fall, ring_hz)
     stop = edges[-1] + 0.3 / reference_hz + 1 / ring_hz
 
     def run(enable, label):

@@ -72,6 +72,18 @@ def test_drift_of_both_rings_leaves_the_curve():
     assert fit["null"] == pytest.approx(benches.NULL_GUESS + 4e-12, abs=1e-15)
 
 
+def test_edges_follow_a_free_run_that_drifts():
+    planned = benches.injection_schedule(1e-9, RING_HZ)
+    period = 1 / RING_HZ
+    falls = 1e-9 - period + period * np.arange(30) * (1 + 2e-3)
+    placed = benches.placed_on(falls, planned, 1e-9, RING_HZ)
+    index = benches.INJECTION_LEAD + 2 * np.arange(planned.size)
+    offsets = 1e-9 + (1 + 2 * np.arange(planned.size)) * period - planned
+    np.testing.assert_allclose(falls[index] - placed, offsets, atol=1e-18)
+    with pytest.raises(benches.BenchError, match="free run holds"):
+        benches.placed_on(falls[:20], planned, 1e-9, RING_HZ)
+
+
 def test_curve_finds_beta_and_null():
     fit = curve_of(*injected_ring(linear(0.3, GUESS + 13e-12)))
     assert fit["beta"] == pytest.approx(0.3, abs=1e-6)
