@@ -41,9 +41,32 @@ slopes were:
      - 0.324
      - 0.354 / 0.294
      - 1.21
+   * - ss, -40 °C, 280 MHz end, strength 0
+     - band 00, code 86, 556.0 MHz
+     - 0.292
+     - 0.329 / 0.255
+     - 1.29
+   * - ss, -40 °C, 200 MHz end, strength 1
+     - band 01, code 59, 395.7 MHz
+     - 0.287
+     - 0.288 / 0.286
+     - 1.01
+   * - ff, -40 °C, 280 MHz end, strength 0
+     - band 11, code 36, 555.9 MHz
+     - 0.299
+     - 0.296 / 0.303
+     - 1.02
+   * - ff, -40 °C, 200 MHz end, strength 1
+     - band 11, code 0, 416.5 MHz
+     - 0.294
+     - 0.228 / 0.361
+     - 1.58
 
 The ratio must stay under 1.25. The cause is not yet known and this is open.
-Beta at ss and 125 °C with strength 0 is 0.002 under its window as well.
+In the ff case at 416.5 MHz the transfer bends within 17 ps of the null (2.9 ps
+at -16.7 ps, -2.2 ps at the null point, -5.7 ps at 13.7 ps), so the late slope
+there is steeper. Beta at ss is 0.002 and 0.003 under its window in the 280 MHz
+case at 125 °C and the 200 MHz case at -40 °C.
 
 Injections far from the null move the ring when slow and hot
 ------------------------------------------------------------
@@ -72,7 +95,8 @@ Null against the receiver and stage delays
 
 The bench quotes the null less the receiver delay and 6.5 stage delays. At tt
 this gave -1.4 ps (280 MHz) and -7.3 ps (200 MHz) at -40 °C, and 6.8 ps at
-125 °C (280 MHz), against ±5 ps. At ss and 125 °C it gave 13.5 and 13.9 ps. The two cold cases fit 6.0 stage delays plus
+125 °C (280 MHz), against ±5 ps. At ss and 125 °C it gave 13.5 and 13.9 ps, at
+ss and -40 °C 5.3 and 0.3 ps, and at ff and -40 °C -4.6 and -4.4 ps. The two cold cases fit 6.0 stage delays plus
 12.7 ps, a fixed part from the pass gates and the load of the edge node that
 does not scale with the stage delay. This is open.
 
