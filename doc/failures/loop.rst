@@ -241,3 +241,15 @@ The injection runs of the loop bench at tt gave early and late slopes of
 The single corrections carry about 2 ps of noise, so the slope of one side
 from five or six points is uncertain by about 0.05. This is open, with the
 injector's own slope ratio.
+
+Regulator drift carried the 200 MHz injections late
+---------------------------------------------------
+
+The injection runs placed their edges from the frequency of a short ring run
+at the same code. At 200 MHz (band 11, code 1844, 400.9 MHz, ``model`` bench
+at tt) the injection run's free ring then lagged the plan by about 12 ps a
+reference period, so every block drifted to the late side. Ten of the eleven
+points lay late of the null (243 ps), and the bench stopped with fewer than
+two points on each side. At 280 MHz the lag was about 4 ps a period. A free
+run of the injection deck without a reference now goes first, and each edge
+is placed on the fall of that run which it is meant to meet.
