@@ -255,22 +255,22 @@ Measured figures
      - ``model`` bench start-up run of bias, ladder and regulator with the ring's load
 
    * - Transistor loop, tt, 280 MHz x14, ten cycles
-     - locked, 14 output edges every cycle, phase error 29.9, 22.4, 18.5, 15.2 ps, then -0.7 ps after a 20 ps reference step, settling at 4.8 ps late
+     - locked, 14 output edges every cycle, phase error 35.4, 25.6, 20.5, 14.2 ps, then -6.2 ps after a 20 ps reference step, settling near 3.0 ps early
      - ``loop`` bench, whole transistor core with the logic co-simulated
    * - Reference spur, tt
-     - -43.9 dBc
+     - -31.9 dBc
      - ``loop`` bench
    * - Power in lock at 3.92 GHz, tt
-     - 0.40 mW
+     - 0.42 mW
      - ``loop`` bench
    * - Transistor loop preset, tt
-     - band 01, code 2081, ring at 560.012 MHz
+     - band 01, code 2151, ring at 560.026 MHz
      - ``loop`` bench ring runs on the supply chain at the loop's step control
    * - Injection at 280 MHz on the preset, tt
-     - beta 0.266, null 131.5 ps after the reference crossing
-     - ``loop`` bench injection run, one finger unit
+     - beta 0.275, null 184.3 ps after the reference crossing
+     - ``loop`` bench injection run against its control run, strength 0
    * - Transistor loop CPU, tt
-     - 46.6 minutes for the ten cycles, 76.1 for the whole bench, on a machine shared with runs outside CI
+     - 3.6 minutes for the ten cycles, 8.4 for the whole bench, on a machine shared with other runs
      - ``loop`` bench
 
 Block currents at tt, from the block benches: ring and its supply chain about 0.19 mA from vdd at 560 MHz, combiners and their shifters 19 uW, mode multiplexer and output buffer up to 75 uW at 3.92 GHz, divider 6.8 uA and prescaler 12.6 uA at 4.5 GHz. Power in lock is the transistor loop's, above.

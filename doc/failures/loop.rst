@@ -253,3 +253,28 @@ points lay late of the null (243 ps), and the bench stopped with fewer than
 two points on each side. At 280 MHz the lag was about 4 ps a period. A free
 run of the injection deck without a reference now goes first, and each edge
 is placed on the fall of that run which it is meant to meet.
+
+Recovery after the step lost in the start
+-----------------------------------------
+
+In every transistor run on these blocks the first injected edge came about
+16 ps later than the ring run that set the preset predicted (35.4 ps against
+a planned 19.5 ps in the last run at tt). The error was therefore still 14 ps
+late when the 20 ps reference step arrived, and the step left it only 3 ps
+from its fixed point (-3.0 ps), against about 2 ps of noise a cycle. The
+recovery constant read from that excursion was 25.8 ns in one run and 59.9 ns
+in the next, against 10.6 to 11.0 ns in the model, so ``model_agreement`` is
+missed and the figure is not a measure of the loop. This is open. The start
+lag of the whole core against the ring run, or a step placed after the start
+error has decayed, must be dealt with before the figure means anything.
+
+Reference spur with the phase-interpolating injector
+----------------------------------------------------
+
+The spur at tt rose from -43.9 dBc on the first injector to -31.2 and
+-31.9 dBc in the last two transistor runs (schematic), still within -30 dBc
+but over the -35 dBc stretch. The phase error wanders by about 2 ps from
+cycle to cycle in lock, which matches the noise of single corrections in the
+injection runs. The injector's replica chain switches ten quarter stages on
+``vreg`` at each reference edge. The cause has not been measured and this is
+open.

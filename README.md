@@ -38,13 +38,13 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | vreg over the ladder codes, tt | 0.405 to 0.624 V, 1.71 to 1.81 mV a step | | `supply` bench |
 | Ladder filter pole, tt | 3.03 MHz | 2 to 5 MHz | `model` bench block measurement |
 | Behavioural loop at 280 MHz x14 with placeholder parameters | locks from -1 % and a 0.2-cycle phase error | | model, placeholder parameters |
-| Transistor loop at tt, 280 MHz x14, ten cycles | locked: 14 output edges in every cycle, phase error 29.9 ps falling to 15.2 ps, then after a 20 ps step -0.7 ps settling near 4.8 ps, detector and integrator of the right sign | locked | `loop` bench, transistors |
-| Reference spur at tt | -43.9 dBc | at most -30 | `loop` bench, transistors |
-| Power in lock at 3.92 GHz, tt | 0.40 mW | at most 8 | `loop` bench, transistors |
-| Preset for the transistor loop, tt | band 01, code 2081, 560.012 MHz | within 0.02 % | `loop` bench ring runs at the loop's step control |
-| Injection beta and null at 280 MHz, tt | 0.266, null 131.5 ps after the reference | | `loop` bench injection run |
-| Recovery constant after the step, tt | 4.94 ns on transistors against 11.44 ns in the model (56.8 %) | within 20 % | `loop` bench, open |
-| Transistor loop CPU at tt | 46.6 minutes for the ten cycles, 76.1 for the whole bench, on a machine shared with runs outside CI | 20 a corner planned | `loop` bench |
+| Transistor loop at tt, 280 MHz x14, ten cycles | locked: 14 output edges in every cycle, phase error 35.4 ps falling to 14.2 ps, then after a 20 ps step -6.2 ps settling near -3.0 ps, every renewed decision outside the dead band and every integrator step of the right sign | locked | `loop` bench, transistors |
+| Reference spur at tt | -31.9 dBc | at most -30 | `loop` bench, transistors |
+| Power in lock at 3.92 GHz, tt | 0.42 mW | at most 8 | `loop` bench, transistors |
+| Preset for the transistor loop, tt | band 01, code 2151, 560.026 MHz | within 0.02 % | `loop` bench ring runs at the loop's step control |
+| Injection beta and null at 280 MHz, tt | 0.275, null 184.3 ps after the reference, early and late slopes 0.351 and 0.222 | | `loop` bench injection run against its control run |
+| Recovery constant after the step, tt | 59.9 ns on transistors against 10.64 ns in the model (463 %), read from a 3 ps excursion | within 20 % | `loop` bench, open |
+| Transistor loop CPU at tt | 3.6 minutes for the ten cycles, 8.4 for the whole bench, on a machine shared with other runs | 20 a corner planned | `loop` bench |
 | Logic bench, 37 cases on a behavioural core | 0 failed checks, lock from reset in 7.7 to 13.8 us, `lor` 5.5 to 7.0 reference periods after the last edge | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
 | Outputs unknown after reset | 0 | 0 | `logic` bench, Icarus reset test |
 | Largest sigma-delta tone below 25 MHz, fraction near 1/32, 400 MHz `sd_clk` | 52.4 dB under one ladder step | | sigma-delta tone test (behavioural) |
