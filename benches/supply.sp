@@ -10,7 +10,7 @@ vsense_regulator vdd vdd_regulator 0
 vsense_dropout vdd vdd_dropout 0
 
 * code inputs
-* vcode carries the code for the dc sweep and stays at 0 in the transient, where c0 toggles at
+* vcode sets the code of the load sweeps and stays at 0 in the transient, where c0 toggles at
 * 560 MHz from 1.2 to 1.6 us as the sigma-delta would and every bit rises at the code step.
 * Each bit ramps over the half code above its integer code, because Newton finds no path
 * from one code to the next when a bit jumps (ff, -40 C).
@@ -54,6 +54,39 @@ cw_vlo vlo 0 {0.15f*wire_scale*cap_scale}
 cw_ibias ibias 0 {0.15f*wire_scale*cap_scale}
 cw_vctl vctl 0 {0.15f*wire_scale*cap_scale}
 
+* ladder copy for the code sweep
+* The code sweep runs on a second bias and ladder with the rest of the bench unpowered, because
+* with the regulators in the matrix the sweep stopped within the first codes at ss, -40 C.
+vsweep_supply vdd_sweep 0 {vdd}
+vsweep sweep 0 dc 0
+bsweep0 c0_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/1) + max(0, ((v(sweep) + 0.5)/1 - floor((v(sweep) + 0.5)/1) - 0.5)/0.5)) - 2*(floor((v(sweep) + 0.5)/2) + max(0, ((v(sweep) + 0.5)/2 - floor((v(sweep) + 0.5)/2) - 0.75)/0.25)))
+bsweep1 c1_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/2) + max(0, ((v(sweep) + 0.5)/2 - floor((v(sweep) + 0.5)/2) - 0.75)/0.25)) - 2*(floor((v(sweep) + 0.5)/4) + max(0, ((v(sweep) + 0.5)/4 - floor((v(sweep) + 0.5)/4) - 0.875)/0.125)))
+bsweep2 c2_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/4) + max(0, ((v(sweep) + 0.5)/4 - floor((v(sweep) + 0.5)/4) - 0.875)/0.125)) - 2*(floor((v(sweep) + 0.5)/8) + max(0, ((v(sweep) + 0.5)/8 - floor((v(sweep) + 0.5)/8) - 0.9375)/0.0625)))
+bsweep3 c3_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/8) + max(0, ((v(sweep) + 0.5)/8 - floor((v(sweep) + 0.5)/8) - 0.9375)/0.0625)) - 2*(floor((v(sweep) + 0.5)/16) + max(0, ((v(sweep) + 0.5)/16 - floor((v(sweep) + 0.5)/16) - 0.96875)/0.03125)))
+bsweep4 c4_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/16) + max(0, ((v(sweep) + 0.5)/16 - floor((v(sweep) + 0.5)/16) - 0.96875)/0.03125)) - 2*(floor((v(sweep) + 0.5)/32) + max(0, ((v(sweep) + 0.5)/32 - floor((v(sweep) + 0.5)/32) - 0.984375)/0.015625)))
+bsweep5 c5_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/32) + max(0, ((v(sweep) + 0.5)/32 - floor((v(sweep) + 0.5)/32) - 0.984375)/0.015625)) - 2*(floor((v(sweep) + 0.5)/64) + max(0, ((v(sweep) + 0.5)/64 - floor((v(sweep) + 0.5)/64) - 0.9921875)/0.0078125)))
+bsweep6 c6_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/64) + max(0, ((v(sweep) + 0.5)/64 - floor((v(sweep) + 0.5)/64) - 0.9921875)/0.0078125)) - 2*(floor((v(sweep) + 0.5)/128) + max(0, ((v(sweep) + 0.5)/128 - floor((v(sweep) + 0.5)/128) - 0.99609375)/0.00390625)))
+rsweep0 c0_sweep_bit c0_sweep 1k
+rsweep1 c1_sweep_bit c1_sweep 1k
+rsweep2 c2_sweep_bit c2_sweep 1k
+rsweep3 c3_sweep_bit c3_sweep 1k
+rsweep4 c4_sweep_bit c4_sweep 1k
+rsweep5 c5_sweep_bit c5_sweep 1k
+rsweep6 c6_sweep_bit c6_sweep 1k
+cw_c0_sweep c0_sweep 0 {0.15f*wire_scale*cap_scale}
+cw_c1_sweep c1_sweep 0 {0.15f*wire_scale*cap_scale}
+cw_c2_sweep c2_sweep 0 {0.15f*wire_scale*cap_scale}
+cw_c3_sweep c3_sweep 0 {0.15f*wire_scale*cap_scale}
+cw_c4_sweep c4_sweep 0 {0.15f*wire_scale*cap_scale}
+cw_c5_sweep c5_sweep 0 {0.15f*wire_scale*cap_scale}
+cw_c6_sweep c6_sweep 0 {0.15f*wire_scale*cap_scale}
+xbias_sweep vhi_sweep vlo_sweep ibias_sweep vdd_sweep 0 bias
+xladder_sweep c0_sweep c1_sweep c2_sweep c3_sweep c4_sweep c5_sweep c6_sweep vhi_sweep vlo_sweep vctl_sweep vdd_sweep 0 dac_ladder
+cw_vhi_sweep vhi_sweep 0 {0.15f*wire_scale*cap_scale}
+cw_vlo_sweep vlo_sweep 0 {0.15f*wire_scale*cap_scale}
+cw_ibias_sweep ibias_sweep 0 {0.15f*wire_scale*cap_scale}
+cw_vctl_sweep vctl_sweep 0 {0.15f*wire_scale*cap_scale}
+
 * ring stand-in: steady part and 3.92 GHz pulses through a real switch
 vsense_load vreg vreg_load 0
 iring vreg_load 0 dc 0.25m
@@ -67,6 +100,10 @@ rdropout_control vdd dropout_control 10k
 xdropout dropout_control ibias dropout_vreg dropout_ready vdd_dropout 0 regulator
 rdropout_load dropout_vreg 0 207
 
+* both bias cells start from their running levels, because a zero start at ss, -40 C failed
+* gmin and source stepping, and the transient operating point then settled with the bias off
+.nodeset v(ibias)=0.33 v(xbias.pgate)={vdd-0.37} v(ibias_sweep)=0.33 v(xbias_sweep.pgate)={vdd-0.37}
+
 * a 1 Tohm shunt on every node and a 0.1 nA current tolerance carry the code sweep past the ladder switches when cold
 .options method=trap rshunt=1e12 abstol=1e-10
 
@@ -74,48 +111,48 @@ rdropout_load dropout_vreg 0 207
 set wr_singlescale
 
 * static transfer over every code, one sweep in twentieths of a code
-dc vcode 0 127 0.05
+alter vsupply dc = 0
+alter iring dc = 0
+dc vsweep 0 127 0.05
 let levels = vector(128)
-let regulated = vector(128)
 let k = 0
 while k < 128
-  let levels[k] = v(vctl)[20*k]
-  let regulated[k] = v(vreg)[20*k]
+  let levels[k] = v(vctl_sweep)[20*k]
   let k = k + 1
 end
 let steps = levels[1,127] - levels[0,126]
 let step_max_mv = 1e3*vecmax(steps)
 let step_min_mv = 1e3*vecmin(steps)
-let vlo_v = v(vlo)[0]
-let vhi_v = v(vhi)[0]
+let vlo_v = v(vlo_sweep)[0]
+let vhi_v = v(vhi_sweep)[0]
 let vctl_code0 = levels[0]
 let vctl_code64 = levels[64]
 let vctl_code127 = levels[127]
-let vreg_code0 = regulated[0]
-let vreg_code64 = regulated[64]
-let vreg_code127 = regulated[127]
-let codes_swept = (length(v(vctl)) - 1)/20 + 1
+let codes_swept = (length(v(vctl_sweep)) - 1)/20 + 1
 echo "vlo_v = $&vlo_v"
 echo "vhi_v = $&vhi_v"
 echo "vctl_code0 = $&vctl_code0"
 echo "vctl_code64 = $&vctl_code64"
 echo "vctl_code127 = $&vctl_code127"
-echo "vreg_code0 = $&vreg_code0"
-echo "vreg_code64 = $&vreg_code64"
-echo "vreg_code127 = $&vreg_code127"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "codes_swept = $&codes_swept"
+let vdd_level = v(vdd_sweep)[0]
+alter vsupply dc = $&vdd_level
+alter iring dc = 0.25m
+alter vsweep_supply dc = 0
 
 * load regulation at both ends of the window, as sweeps of the load from a solved point
 set error_worst = 0
 foreach code 0 127
   alter vcode dc = $code
-  dc iring 0.1m 0.4m 0.1m
+  dc iring 0.1m 0.4m 0.05m
   let error = 1e3*abs(v(vreg) - v(vctl))
   let light = error[0]
-  let heavy = error[3]
+  let heavy = error[6]
   let worst = vecmax(error)
+  let regulated = v(vreg)[3]
+  echo "vreg_code$code = $&regulated"
   echo "vreg_error_light_code$code = $&light"
   echo "vreg_error_heavy_code$code = $&heavy"
   if worst gt $error_worst
@@ -132,6 +169,8 @@ let bias_ua = 1e6*i(vsense_bias)
 let ladder_ua = 1e6*i(vsense_ladder)
 let regulator_ua = 1e6*(i(vsense_regulator) - i(vsense_load))
 let dropout_mv = 1e3*(v(vdd) - v(dropout_vreg))
+let vreg_code64 = v(vreg)
+echo "vreg_code64 = $&vreg_code64"
 echo "bias_ua = $&bias_ua"
 echo "ladder_ua = $&ladder_ua"
 echo "regulator_ua = $&regulator_ua"
