@@ -21,15 +21,17 @@ rdecouple vreg decouple {0.2*res_scale} $ series resistance of the spread decoup
 cdecouple decouple vss {200p*cap_scale}
 
 * ready comparator
-* a copy of the vctl side current is held against half the tail, so the trip does not depend
-* on how far a pair output can fall at a high input level, and vready stays low while the
-* supply and bias come up
+* copies of both pair currents are compared at ready_sense, so the trip does not depend on how
+* far a pair output can fall at a high input level, and a starved pair reads as not ready
 Nreadytail ready_tail ibias vss vss nmos_lvt l=40n nfin=2 $ one bias branch
-Nreadyctl ready_diode vctl ready_tail vss nmos_slvt l=20n nfin=1 $ a quarter of the vreg side, trips about 45 mV below vctl
-Nreadyreg vdd vreg ready_tail vss nmos_slvt l=20n nfin=4 $ skewed against the vctl side
+Nreadyctl ready_diode vctl ready_tail vss nmos_slvt l=20n nfin=1 $ a quarter of the vreg side
+Nreadyreg ready_regdiode vreg ready_tail vss nmos_slvt l=20n nfin=4 $ skewed against the vctl side
 Nreadyload ready_diode ready_diode vdd vdd pmos_slvt l=20n nfin=4 $ subthreshold load for headroom at vctl 0.67 V
+Nreadyregload ready_regdiode ready_regdiode vdd vdd pmos_slvt l=20n nfin=4 $ matches the vctl side load
 Nreadycopy ready_sense ready_diode vdd vdd pmos_slvt l=20n nfin=4 $ matches the load diode
-Nreadyhalf ready_sense ibias vss vss nmos_lvt l=40n nfin=1 $ half the tail, the pair's balance point
+Nreadyregcopy ready_sink ready_regdiode vdd vdd pmos_slvt l=20n nfin=4 $ matches the load diode
+Nreadysinkdiode ready_sink ready_sink vss vss nmos_lvt l=20n nfin=2
+Nreadysink ready_sense ready_sink vss vss nmos_lvt l=20n nfin=1 $ half the vreg side, so a starved pair leaves ready_sense high and the trip sits about 30 mV below vctl
 Nreadyinvn vready ready_sense vss vss nmos_lvt l=20n nfin=2
 Nreadyinvp vready ready_sense vdd vdd pmos_lvt l=20n nfin=2
 
@@ -40,5 +42,7 @@ cw_mirror mirror vss {0.15f*wire_scale*cap_scale}
 cw_gate gate vss {0.15f*wire_scale*cap_scale}
 cw_ready_tail ready_tail vss {0.15f*wire_scale*cap_scale}
 cw_ready_diode ready_diode vss {0.15f*wire_scale*cap_scale}
+cw_ready_regdiode ready_regdiode vss {0.15f*wire_scale*cap_scale}
 cw_ready_sense ready_sense vss {0.15f*wire_scale*cap_scale}
+cw_ready_sink ready_sink vss {0.15f*wire_scale*cap_scale}
 .ends
