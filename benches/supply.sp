@@ -54,18 +54,18 @@ cw_vlo vlo 0 {0.15f*wire_scale*cap_scale}
 cw_ibias ibias 0 {0.15f*wire_scale*cap_scale}
 cw_vctl vctl 0 {0.15f*wire_scale*cap_scale}
 
-* ladder copy for the code sweep
-* The code sweep runs on a second bias and ladder with the rest of the bench unpowered, because
-* with the regulators in the matrix the sweep stopped within the first codes at ss, -40 C.
+* ladder copy for the code table
+* The code table is solved on a second bias and ladder, one operating point a code, with the rest
+* of the bench unpowered. A dc sweep through ramped bits stopped at ss, -40 C wherever a bit
+* crossed its buffer threshold, with or without the regulators in the matrix.
 vsweep_supply vdd_sweep 0 {vdd}
-vsweep sweep 0 dc 0
-bsweep0 c0_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/1) + max(0, ((v(sweep) + 0.5)/1 - floor((v(sweep) + 0.5)/1) - 0.5)/0.5)) - 2*(floor((v(sweep) + 0.5)/2) + max(0, ((v(sweep) + 0.5)/2 - floor((v(sweep) + 0.5)/2) - 0.75)/0.25)))
-bsweep1 c1_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/2) + max(0, ((v(sweep) + 0.5)/2 - floor((v(sweep) + 0.5)/2) - 0.75)/0.25)) - 2*(floor((v(sweep) + 0.5)/4) + max(0, ((v(sweep) + 0.5)/4 - floor((v(sweep) + 0.5)/4) - 0.875)/0.125)))
-bsweep2 c2_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/4) + max(0, ((v(sweep) + 0.5)/4 - floor((v(sweep) + 0.5)/4) - 0.875)/0.125)) - 2*(floor((v(sweep) + 0.5)/8) + max(0, ((v(sweep) + 0.5)/8 - floor((v(sweep) + 0.5)/8) - 0.9375)/0.0625)))
-bsweep3 c3_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/8) + max(0, ((v(sweep) + 0.5)/8 - floor((v(sweep) + 0.5)/8) - 0.9375)/0.0625)) - 2*(floor((v(sweep) + 0.5)/16) + max(0, ((v(sweep) + 0.5)/16 - floor((v(sweep) + 0.5)/16) - 0.96875)/0.03125)))
-bsweep4 c4_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/16) + max(0, ((v(sweep) + 0.5)/16 - floor((v(sweep) + 0.5)/16) - 0.96875)/0.03125)) - 2*(floor((v(sweep) + 0.5)/32) + max(0, ((v(sweep) + 0.5)/32 - floor((v(sweep) + 0.5)/32) - 0.984375)/0.015625)))
-bsweep5 c5_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/32) + max(0, ((v(sweep) + 0.5)/32 - floor((v(sweep) + 0.5)/32) - 0.984375)/0.015625)) - 2*(floor((v(sweep) + 0.5)/64) + max(0, ((v(sweep) + 0.5)/64 - floor((v(sweep) + 0.5)/64) - 0.9921875)/0.0078125)))
-bsweep6 c6_sweep_bit 0 v = v(vdd_sweep)*((floor((v(sweep) + 0.5)/64) + max(0, ((v(sweep) + 0.5)/64 - floor((v(sweep) + 0.5)/64) - 0.9921875)/0.0078125)) - 2*(floor((v(sweep) + 0.5)/128) + max(0, ((v(sweep) + 0.5)/128 - floor((v(sweep) + 0.5)/128) - 0.99609375)/0.00390625)))
+vsweep_bit0 c0_sweep_bit 0 dc 0
+vsweep_bit1 c1_sweep_bit 0 dc 0
+vsweep_bit2 c2_sweep_bit 0 dc 0
+vsweep_bit3 c3_sweep_bit 0 dc 0
+vsweep_bit4 c4_sweep_bit 0 dc 0
+vsweep_bit5 c5_sweep_bit 0 dc 0
+vsweep_bit6 c6_sweep_bit 0 dc 0
 rsweep0 c0_sweep_bit c0_sweep 1k
 rsweep1 c1_sweep_bit c1_sweep 1k
 rsweep2 c2_sweep_bit c2_sweep 1k
@@ -104,31 +104,52 @@ rdropout_load dropout_vreg 0 207
 * gmin and source stepping, and the transient operating point then settled with the bias off
 .nodeset v(ibias)=0.33 v(xbias.pgate)={vdd-0.37} v(ibias_sweep)=0.33 v(xbias_sweep.pgate)={vdd-0.37}
 
-* a 1 Tohm shunt on every node and a 0.1 nA current tolerance carry the code sweep past the ladder switches when cold
+* a 1 Tohm shunt on every node and a 0.1 nA current tolerance help the ladder switches converge when cold
+.csparam vdd_level={vdd}
 .options method=trap rshunt=1e12 abstol=1e-10
 
 .control
 set wr_singlescale
 
-* static transfer over every code, one sweep in twentieths of a code
+* static transfer over every code
 alter vsupply dc = 0
 alter iring dc = 0
-dc vsweep 0 127 0.05
+setplot new
+set table = $curplot
 let levels = vector(128)
+let previous = 0
 let k = 0
 while k < 128
-  let levels[k] = v(vctl_sweep)[20*k]
+  let bit = 0
+  while bit < 7
+    let now = floor(k/2^bit) - 2*floor(k/2^(bit + 1))
+    let before = floor(previous/2^bit) - 2*floor(previous/2^(bit + 1))
+    if now ne before
+      let level = now*vdd_level
+      alter vsweep_bit$&bit dc = $&level
+    end
+    let bit = bit + 1
+  end
+  op
+  set point = $curplot
+  setplot $table
+  let levels[k] = {$point}.v(vctl_sweep)
+  if k eq 0
+    let vlo_v = {$point}.v(vlo_sweep)
+    let vhi_v = {$point}.v(vhi_sweep)
+  end
+  destroy $point
+  let previous = k
   let k = k + 1
 end
 let steps = levels[1,127] - levels[0,126]
 let step_max_mv = 1e3*vecmax(steps)
 let step_min_mv = 1e3*vecmin(steps)
-let vlo_v = v(vlo_sweep)[0]
-let vhi_v = v(vhi_sweep)[0]
 let vctl_code0 = levels[0]
 let vctl_code64 = levels[64]
 let vctl_code127 = levels[127]
-let codes_swept = (length(v(vctl_sweep)) - 1)/20 + 1
+let inside = (levels gt (vlo_v - 5m))*(levels lt (vhi_v + 5m))
+let codes_solved = 128*mean(inside)
 echo "vlo_v = $&vlo_v"
 echo "vhi_v = $&vhi_v"
 echo "vctl_code0 = $&vctl_code0"
@@ -136,8 +157,7 @@ echo "vctl_code64 = $&vctl_code64"
 echo "vctl_code127 = $&vctl_code127"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
-echo "codes_swept = $&codes_swept"
-let vdd_level = v(vdd_sweep)[0]
+echo "codes_solved = $&codes_solved"
 alter vsupply dc = $&vdd_level
 alter iring dc = 0.25m
 alter vsweep_supply dc = 0
