@@ -161,6 +161,11 @@ echo "codes_solved = $&codes_solved"
 alter vsupply dc = $&vdd_level
 alter iring dc = 0.25m
 alter vsweep_supply dc = 0
+let bit = 0
+while bit < 7
+  alter vsweep_bit$&bit dc = 0
+  let bit = bit + 1
+end
 
 * load regulation at both ends of the window, as sweeps of the load from a solved point
 set error_worst = 0
