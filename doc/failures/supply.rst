@@ -127,21 +127,32 @@ and the ring bench stopped with a timestep too small on ``vhi`` in the first
 nanosecond at ff, -40 °C. A 1 pF capacitor sits on each ladder end in
 ``bias``.
 
-Code sweep stops when cold (open)
----------------------------------
+Code sweep stops when cold
+--------------------------
 
-The 128 operating points of the supply bench are one ``.dc`` sweep of a
-source whose value is the code. With bits that jump at each code, the sweep
-stopped at code 24 at ff, -40 °C, naming ``c0``, and the ladder with its bias
-alone stopped at code 78. Each bit now ramps over the half code above its
-integer code, the sweep runs in twentieths of a code, and the bench sets
-``abstol=1e-10`` with a 1 TΩ shunt on every node. The sweep then reaches code
-127 at tt and ff at both temperatures and at ss, 125 °C, still with gmin
-stepping at some points, but at ss, -40 °C it stops at code 28.25 and the run
-is void. Ramps over a whole code in fortieths of a code reached 90.5 there.
-The margin is thin elsewhere too: at ff, -40 °C the ramped bits alone stopped
-at code 83.3, a 1 GΩ shunt at 113.3, and ``vntol=1e-5`` at 39.3. Each stop
-names ``c0`` while that bit crosses the threshold of its code buffer.
+The 128 levels of the supply bench were one ``.dc`` sweep of a source whose
+value is the code. With bits that jump at each code, the sweep stopped at
+code 24 at ff, -40 °C, naming ``c0``, and the ladder with its bias alone
+stopped at code 78. With each bit ramped over the half code above its
+integer code, the sweep in twentieths of a code, ``abstol=1e-10`` and a
+1 TΩ shunt on every node, it reached code 127 except at ss, -40 °C, where
+it stopped at code 28.25 (42.2 with a changed ready comparator, 18.2 with
+``itl2=500``, 8.2 with a resistor in place of the current load). A second
+bias and ladder swept alone while the rest of the bench was unpowered
+reached code 127 there with one ready comparator and stopped at 117.3 with
+another. Each stop named a code input while some bit crossed the threshold
+of its buffer, and most points of every sweep needed gmin stepping.
+
+The bench now solves the table on a second bias and ladder in the same
+deck, on its own supply, as one operating point a code with the bits set
+to full levels, while the main supply and the ring load are set to zero.
+The load sweeps and the transient then run with the copy unpowered. A node
+set puts both bias cells at their running levels (``ibias`` 0.33 V, the
+PMOS gate 0.37 V under ``vdd``) for the first operating point of each
+analysis, because at ss, -40 °C a zero start failed gmin and source
+stepping, and separate operating points of the whole chain settled at
+-0.28 V on ``vreg`` at two codes. The bench prints ``codes_solved``, the
+number of levels between the ladder ends.
 
 Load operating points at ff, -40 °C
 -----------------------------------
@@ -168,20 +179,53 @@ every switch of the ladder is set the same way. At ff, 125 °C the search run
 at code 0 stopped with a timestep too small on ``vhi``. The mux bench stays
 on its ideal ``vreg`` until the ladder solves at middle codes when cold.
 
-Ready comparator falls at the top of the window (open)
-------------------------------------------------------
+Three more starts were tried at ff, -40 °C with the search at codes 0 and
+127. Node sets on the bias, ladder ends, ``vctl`` and ``vreg`` left the
+operating point failing at code 0. Starting without an operating point from
+set levels on those nodes stopped with a timestep too small on the PMOS
+gate line of the bias at 34 ps. Powering up from zero with the ring held
+until the ladder filter settled, under a 100 ps step cap, stopped with a
+timestep too small on ``vhi`` during the supply ramp (at 41 ns of a 100 ns
+ramp and at 189 ns of a 200 ns ramp), although the supply bench powers up
+the same chain alone from zero.
 
-The comparator has slvt inputs under slvt diode loads. The inputs leave
-saturation once ``vctl`` passes 0.54 V (ss, 125 °C) to 0.58 V (ff, -40 °C)
-in DC sweeps of ``vctl``, so ``vready`` falls at the upper codes
-(``ready_drops`` of 1 in the supply bench at every corner) and the sequencer
-restarts whenever it sees ``vreg_ok`` fall. The fault was already there with
-the window of 0.40 to 0.62 V. Rvt inputs with 8-fin slvt loads kept the trip
-25 to 60 mV below ``vctl`` up to 0.64 V at ss, 125 °C and 0.66 V elsewhere in
-scratch DC sweeps, but with them the operating points of the mux bench
-(ss, 125 °C and ff, -40 °C) and the code sweep of the supply bench
-(ff and ss, -40 °C) failed gmin and source stepping. The comparator is back to
-slvt inputs. A folded or level-shifted input stage is needed.
+Ready comparator falls at the top of the window
+-----------------------------------------------
+
+The comparator had slvt inputs under slvt diode loads, with an inverter on
+the pair output. That output cannot fall below the pair's tail, which rises
+with ``vctl``, so once ``vctl`` passed 0.54 V (ss, 125 °C) to 0.58 V
+(ff, -40 °C) it no longer reached the inverter threshold and ``vready`` fell
+at the upper codes. The sequencer restarts whenever it sees ``vreg_ok``
+fall. Rvt inputs with 8-fin slvt loads held it up to 0.64 V at ss, 125 °C,
+but the operating points of the mux bench and of the code sweep then failed
+at ff and ss.
+
+Two output stages that compare the pair against a fixed level were tried.
+A PMOS stage matched to the diode load, held against one bias branch, rose
+at 102 ns during the 200 ns supply ramp and fell again at 126 ns
+(tt, 125 °C). A copy of the ``vctl`` side current held against half the
+tail kept ``vready`` high over the window and never dropped (``ready_drops``
+of 0 at every corner and both temperatures), but it rose 95 to 119 ns after
+the ramp began, against 237 ns for the first comparator at ss, -40 °C. In
+both, a pair starved by inputs still below threshold read as ready, even
+with ``vreg`` 140 mV under ``vctl``.
+
+The comparator now copies both pair currents with PMOS devices matched to
+their diode loads and compares them at one node, where the ``vreg`` side
+copy pulls down through a 2:1 NMOS mirror. ``vready`` is high while the
+``vreg`` side carries more than twice the ``vctl`` side current, so the trip
+no longer depends on the output swing, and a starved pair leaves the node
+high because the pull-down mirrors only half of the leakage. Scratch DC
+sweeps of ``vctl`` from 0.30 to 0.72 V with the regulator following kept
+``vready`` above 0.62 V at every corner and both temperatures, the lowest
+being 0.627 V at ss, -40 °C (``vdd`` 0.665 V). With ``vreg`` forced and
+``vctl`` from 0.36 to 0.62 V, the trip lies 21 to 24 mV below ``vctl`` at
+-40 °C and 35 to 40 mV below it at 125 °C. At 0.67 V, above the ladder top
+of the slow corner, it lies 9.7 mV below ``vctl`` at ss, -40 °C. In the
+supply bench ``vready`` rose 115 to 258 ns after the start of the 200 ns
+supply ramp and never fell (``ready_drops`` of 0) at every corner and both
+temperatures (schematic).
 
 Ready flag ahead of the regulated supply (open)
 -----------------------------------------------
@@ -199,3 +243,9 @@ first band reading, and they cover the rest at tt with little margin, but the
 mode check itself samples a ring on an unsettled supply. A comparator against the ladder's settled level, or a longer
 wait, is the fix, and the model bench reports the margin at each corner
 where it runs.
+
+Those figures are from the first comparator. The present one trips 21 to
+40 mV below ``vctl`` instead of about 45 mV, and a starved pair reads as not
+ready, but it still follows ``vctl`` while the ladder filter charges, so the
+flag can still rise before ``vreg`` has settled. The model bench has not
+been rerun with it.
