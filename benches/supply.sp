@@ -12,8 +12,8 @@ vsense_dropout vdd vdd_dropout 0
 * code inputs
 * vcode sets the code of the load sweeps and stays at 0 in the transient, where c0 toggles at
 * 560 MHz from 1.2 to 1.6 us as the sigma-delta would and every bit rises at the code step.
-* Each bit ramps over the half code above its integer code, because Newton finds no path
-* from one code to the next when a bit jumps (ff, -40 C).
+* Each bit is a ramp over the half code above its integer code, which keeps an integer code
+* clear of the floor steps, where the load sweeps at code 127 failed (ff, 125 C)
 vcode code 0 dc 0
 bcode0 c0_bit 0 v = vdd*((floor((v(code) + 0.5)/1) + max(0, ((v(code) + 0.5)/1 - floor((v(code) + 0.5)/1) - 0.5)/0.5)) - 2*(floor((v(code) + 0.5)/2) + max(0, ((v(code) + 0.5)/2 - floor((v(code) + 0.5)/2) - 0.75)/0.25)))
 bcode1 c1_bit 0 v = vdd*((floor((v(code) + 0.5)/2) + max(0, ((v(code) + 0.5)/2 - floor((v(code) + 0.5)/2) - 0.75)/0.25)) - 2*(floor((v(code) + 0.5)/4) + max(0, ((v(code) + 0.5)/4 - floor((v(code) + 0.5)/4) - 0.875)/0.125)))
@@ -100,8 +100,8 @@ rdropout_control vdd dropout_control 10k
 xdropout dropout_control ibias dropout_vreg dropout_ready vdd_dropout 0 regulator
 rdropout_load dropout_vreg 0 207
 
-* both bias cells start from their running levels, because a zero start at ss, -40 C failed
-* gmin and source stepping, and the transient operating point then settled with the bias off
+* both bias cells start from their running levels, because from a zero start at ss, -40 C
+* gmin and source stepping failed and two codes settled with vreg at -0.28 V
 .nodeset v(ibias)=0.33 v(xbias.pgate)={vdd-0.37} v(ibias_sweep)=0.33 v(xbias_sweep.pgate)={vdd-0.37}
 
 * a 1 Tohm shunt on every node and a 0.1 nA current tolerance help the ladder switches converge when cold

@@ -154,6 +154,11 @@ stepping, and separate operating points of the whole chain settled at
 -0.28 V on ``vreg`` at two codes. The bench prints ``codes_solved``, the
 number of levels between the ladder ends.
 
+The main chain keeps its ramped bits for the load sweeps at codes 0 and 127.
+Bits taken straight from ``floor`` of the code made the load sweep at code
+127 fail at ff, 125 °C and ss, -40 °C, most likely because Newton leaves the code node
+slightly off the integer.
+
 Load operating points at ff, -40 °C
 -----------------------------------
 
