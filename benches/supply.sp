@@ -13,7 +13,7 @@ vsense_dropout vdd vdd_dropout 0
 * vcode sets the code of the load sweeps and stays at 0 in the transient, where c0 toggles at
 * 560 MHz from 1.2 to 1.6 us as the sigma-delta would and every bit rises at the code step.
 * Each bit is a ramp over the half code above its integer code, which keeps an integer code
-* clear of the floor steps, where the load sweeps at code 127 failed (ff, 125 C)
+* clear of the floor steps, which made the load sweep at code 127 fail (ff, 125 C)
 vcode code 0 dc 0
 bcode0 c0_bit 0 v = vdd*((floor((v(code) + 0.5)/1) + max(0, ((v(code) + 0.5)/1 - floor((v(code) + 0.5)/1) - 0.5)/0.5)) - 2*(floor((v(code) + 0.5)/2) + max(0, ((v(code) + 0.5)/2 - floor((v(code) + 0.5)/2) - 0.75)/0.25)))
 bcode1 c1_bit 0 v = vdd*((floor((v(code) + 0.5)/2) + max(0, ((v(code) + 0.5)/2 - floor((v(code) + 0.5)/2) - 0.75)/0.25)) - 2*(floor((v(code) + 0.5)/4) + max(0, ((v(code) + 0.5)/4 - floor((v(code) + 0.5)/4) - 0.875)/0.125)))

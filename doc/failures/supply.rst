@@ -155,9 +155,9 @@ stepping, and separate operating points of the whole chain settled at
 number of levels between the ladder ends.
 
 The main chain keeps its ramped bits for the load sweeps at codes 0 and 127.
-Bits taken straight from ``floor`` of the code made the load sweep at code
-127 fail at ff, 125 °C and ss, -40 °C, most likely because Newton leaves the code node
-slightly off the integer.
+Bits taken straight from ``floor`` of the code made the runs at ss, -40 °C
+and ff, 125 °C fail (at ff in the load sweep at code 127), most likely
+because Newton leaves the code node slightly off the integer.
 
 Load operating points at ff, -40 °C
 -----------------------------------
