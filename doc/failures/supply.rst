@@ -192,7 +192,10 @@ gate line of the bias at 34 ps. Powering up from zero with the ring held
 until the ladder filter settled, under a 100 ps step cap, stopped with a
 timestep too small on ``vhi`` during the supply ramp (at 41 ns of a 100 ns
 ramp and at 189 ns of a 200 ns ramp), although the supply bench powers up
-the same chain alone from zero.
+the same chain alone from zero. Gear stopped at the same instant, naming the
+PMOS gate line of the bias, with ``vdd`` at 0.696 V and ``vreg`` at 0.26 V,
+so an event in the circuits on ``vreg`` is more likely than the
+integration method. The mux bench stays on its ideal ``vreg``.
 
 Ready comparator falls at the top of the window
 -----------------------------------------------
