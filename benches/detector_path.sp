@@ -1,6 +1,6 @@
 detector zero against the injected edge on n0's real path
 
-.param code=127 band0_on=0 band1_on=0 ring_period=1.7857n
+.param code=127 band0_on=0 band1_on=0 ring_period=1.7857n strength0_on=0 inject_on=0
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -49,10 +49,17 @@ xreceiver ref_in ref_inj ref_clk vdd 0 ref_receiver
 cref_clk ref_clk 0 {1f*cap_scale}
 cw_ref_inj ref_inj 0 {0.15f*wire_scale*cap_scale}
 
-* stand-in for the phase-interpolating injector's edge node
-* until that injector is in the core, a quarter-size ring stage on vreg, fed from the receiver, gives
-* the injected edge, and the quarter stage after it stands for the next replica stage
-xstand_in ref_inj edge band0 band1 vreg 0 injected_edge
+* injector, strength from the logic as at each reference end, enable switched by the control section
+vinject inject_drive 0 {inject_on*vdd}
+vstrength0 strength0_drive 0 {strength0_on*vdd}
+rinject inject_drive inj_en 1k
+rstrength0 strength0_drive s0 1k
+rstrength1 0 s1 1k
+xinjector ref_inj inj_en s0 s1 band0 band1 edge branch0 branch1 branch2 vreg vdd 0 injector
+cw_edge edge 0 {0.15f*wire_scale*cap_scale}
+cw_branch0 branch0 0 {0.15f*wire_scale*cap_scale}
+cw_branch1 branch1 0 {0.15f*wire_scale*cap_scale}
+cw_branch2 branch2 0 {0.15f*wire_scale*cap_scale}
 
 * the ring around n0
 * five ring stages with their tap buffers lead to n0 from a source at the ring's period, and the
@@ -61,13 +68,13 @@ vring ring_drive 0 pulse(0 {vdd} 0.2n 20p 20p {ring_period/2-20p} {ring_period})
 rring_drive ring_drive ring_in 100
 Ndrivep n30 ring_in vreg vreg pmos_slvt l=20n nfin=12
 Ndriven n30 ring_in 0 0 nmos_slvt l=20n nfin=8
-xstage31 n30 n31 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage32 n31 n32 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage33 n32 n33 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage34 n33 n34 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage0 n34 n0 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage1 n0 n1 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage2 n1 n2 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage30 n30 n30 n30 n30 n31 band0 band1 0 vreg 0 ring_stage
+xstage31 n31 n31 n31 n31 n32 band0 band1 0 vreg 0 ring_stage
+xstage32 n32 n32 n32 n32 n33 band0 band1 0 vreg 0 ring_stage
+xstage33 n33 n33 n33 n33 n34 band0 band1 0 vreg 0 ring_stage
+xsplit n33 n34 n0 edge branch0 branch1 branch2 band0 band1 vreg 0 split_stage
+xstage0 n0 n0 n0 n0 n1 band0 band1 0 vreg 0 ring_stage
+xstage1 n1 n1 n1 n1 n2 band0 band1 0 vreg 0 ring_stage
 xtap31 n31 a31 b31 vreg 0 tap_buffer
 xtap32 n32 a32 b32 vreg 0 tap_buffer
 xtap33 n33 a33 b33 vreg 0 tap_buffer
@@ -75,6 +82,12 @@ xtap34 n34 a34 b34 vreg 0 tap_buffer
 xtap0 n0 a0 b0 vreg 0 tap_buffer
 xtap1 n1 a1 b1 vreg 0 tap_buffer
 cw_n30 n30 0 {0.15f*wire_scale*cap_scale}
+cw_n31 n31 0 {0.15f*wire_scale*cap_scale}
+cw_n32 n32 0 {0.15f*wire_scale*cap_scale}
+cw_n33 n33 0 {0.15f*wire_scale*cap_scale}
+cw_n34 n34 0 {0.15f*wire_scale*cap_scale}
+cw_n0 n0 0 {0.15f*wire_scale*cap_scale}
+cw_n1 n1 0 {0.15f*wire_scale*cap_scale}
 cw_a31 a31 0 {0.15f*wire_scale*cap_scale}
 cw_b31 b31 0 {0.15f*wire_scale*cap_scale}
 cw_a32 a32 0 {0.15f*wire_scale*cap_scale}
@@ -98,7 +111,7 @@ ctap_b0 b0 0 {1f*cap_scale}
 * detector path and the logic inputs it drives
 xshift a0 detector_tap vreg vdd 0 level_shift
 xdiv divider_clock ring_clk ring_clk_n vdd 0 tspc_div2
-xbbpd detector_tap divider_clock ring_clk ring_clk_n edge ref_clk trim0 trim1 trim2 early vreg vdd 0 bbpd
+xbbpd detector_tap divider_clock ring_clk ring_clk_n edge band0 band1 ref_clk trim0 trim1 trim2 early vreg vdd 0 bbpd
 xlogic early ref_clk early_sampled vdd 0 sample_flop
 cw_detector_tap detector_tap 0 {0.15f*wire_scale*cap_scale}
 cw_ring_clk_n ring_clk_n 0 {0.15f*wire_scale*cap_scale}
@@ -107,37 +120,50 @@ cring_clk ring_clk 0 {1f*cap_scale}
 * both dividers preset low, since with a strobe high the operating point fails
 .ic v(xdiv.d)={vdd} v(xbbpd.xcopy_divider.d)={vdd}
 
-.subckt injected_edge in edge band0 band1 vreg vss
-Ninp first in vreg vreg pmos_slvt l=20n nfin=3
-Ninn first in vss vss nmos_slvt l=20n nfin=2
-xreplica1 first second band0 band1 vreg vss quarter_stage
-xreplica2 second edge band0 band1 vreg vss quarter_stage
-xreplica3 edge third band0 band1 vreg vss quarter_stage
-Cw1 first vss {0.15f*wire_scale*cap_scale}
-Cw2 second vss {0.15f*wire_scale*cap_scale}
-Cw3 edge vss {0.15f*wire_scale*cap_scale}
-Cw4 third vss {0.15f*wire_scale*cap_scale}
-.ends injected_edge
-
-* ring_stage at a quarter of every fin count and band capacitor, hold and injection devices idle
-.subckt quarter_stage in out b0 b1 vreg vss
-Ngate supply vss vreg vreg pmos_slvt l=20n nfin=12
-Np out in supply vreg pmos_slvt l=40n nfin=6
-Nn out in vss vss nmos_slvt l=40n nfin=4
-Nhold out vss vss vss nmos_slvt l=20n nfin=9
-Nup out vreg vreg vreg pmos_slvt l=20n nfin=2
-Ndn1 out vss vss vss nmos_slvt l=20n nfin=1
-Ndn2 out vss vss vss nmos_slvt l=20n nfin=1
-Ndn3 out vss vss vss nmos_slvt l=20n nfin=2
-Cnode out vss {2.25f*cap_scale}
-Cband0 out plate0 {0.75f*cap_scale}
-Nband0 plate0 b0 vss vss nmos_lvt l=20n nfin=1
-Cband1 out plate1 {1.5f*cap_scale}
-Nband1 plate1 b1 vss vss nmos_lvt l=20n nfin=2
-Cwire1 supply vss {0.15f*wire_scale*cap_scale}
-Cwire2 plate0 vss {0.15f*wire_scale*cap_scale}
-Cwire3 plate1 vss {0.15f*wire_scale*cap_scale}
-.ends quarter_stage
+.subckt split_stage n33 n34 n0 edge sel0 sel1 sel2 band0 band1 vreg vss
+* the stage that drives n0 with its replica and branch selects, as the ring has them
+Xstage34 n34 gate0 gate1 gate2 n0 band0 band1 vss vreg vss ring_stage
+Nrep_gate rep_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nrep_hold r34 vss vss vss nmos_slvt l=20n nfin=9
+Nrep_p r34 n33 rep_supply vreg pmos_slvt l=40n nfin=6
+Nrep_n r34 n33 vss vss nmos_slvt l=40n nfin=4
+Crep_node r34 vss {2.25f*cap_scale}
+Crep_band0 r34 rep_plate0 {0.75f*cap_scale}
+Nrep_band0 rep_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Crep_band1 r34 rep_plate1 {1.5f*cap_scale}
+Nrep_band1 rep_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Ndummy_p dummy n34 vreg vreg pmos_slvt l=40n nfin=10
+Ndummy_n dummy n34 vss vss nmos_slvt l=40n nfin=6
+Nsel0_p sel0_n sel0 vreg vreg pmos_slvt l=20n nfin=2
+Nsel0_n sel0_n sel0 vss vss nmos_slvt l=20n nfin=1
+Nsel1_p sel1_n sel1 vreg vreg pmos_slvt l=20n nfin=2
+Nsel1_n sel1_n sel1 vss vss nmos_slvt l=20n nfin=1
+Nsel2_p sel2_n sel2 vreg vreg pmos_slvt l=20n nfin=2
+Nsel2_n sel2_n sel2 vss vss nmos_slvt l=20n nfin=1
+Nring0_n r34 sel0_n gate0 vss nmos_slvt l=20n nfin=5
+Nring0_p r34 sel0 gate0 vreg pmos_slvt l=20n nfin=5
+Nedge0_n edge sel0 gate0 vss nmos_slvt l=20n nfin=5
+Nedge0_p edge sel0_n gate0 vreg pmos_slvt l=20n nfin=5
+Nring1_n r34 sel1_n gate1 vss nmos_slvt l=20n nfin=1
+Nring1_p r34 sel1 gate1 vreg pmos_slvt l=20n nfin=1
+Nedge1_n edge sel1 gate1 vss nmos_slvt l=20n nfin=1
+Nedge1_p edge sel1_n gate1 vreg pmos_slvt l=20n nfin=1
+Nring2_n r34 sel2_n gate2 vss nmos_slvt l=20n nfin=1
+Nring2_p r34 sel2 gate2 vreg pmos_slvt l=20n nfin=1
+Nedge2_n edge sel2 gate2 vss nmos_slvt l=20n nfin=1
+Nedge2_p edge sel2_n gate2 vreg pmos_slvt l=20n nfin=1
+Cw1 r34 vss {0.15f*wire_scale*cap_scale}
+Cw2 rep_supply vss {0.15f*wire_scale*cap_scale}
+Cw3 rep_plate0 vss {0.15f*wire_scale*cap_scale}
+Cw4 rep_plate1 vss {0.15f*wire_scale*cap_scale}
+Cw5 dummy vss {0.15f*wire_scale*cap_scale}
+Cw6 sel0_n vss {0.15f*wire_scale*cap_scale}
+Cw7 sel1_n vss {0.15f*wire_scale*cap_scale}
+Cw8 sel2_n vss {0.15f*wire_scale*cap_scale}
+Cw9 gate0 vss {0.15f*wire_scale*cap_scale}
+Cw10 gate1 vss {0.15f*wire_scale*cap_scale}
+Cw11 gate2 vss {0.15f*wire_scale*cap_scale}
+.ends split_stage
 
 .options method=trap chgtol=1e-17 rshunt=1e12
 .control
@@ -149,11 +175,12 @@ let check = 20e-12
 let resolution = 0.75e-12
 let most_probes = 9
 let settle = 1.6e-9
+let null_span = 25e-12
 let vsup = 0
 let half = 0
 let half_reg = 0
 let period = 0
-let first_fall = 0
+let first_rise = 0
 let correction = 0
 let first_strobe = 0
 let ring_period = 0
@@ -162,12 +189,25 @@ let edge_delay = 0
 let strobe_delay = 0
 let zeros = vector(4)
 let brackets = vector(4)
+let nulls = vector(2)
+let betas = vector(2)
 let ring_mhz = vector(2)
 let vreg_level = vector(2)
-let edge_fall_ps = vector(2)
+let stage_ps = vector(2)
+let copy_stage_ps = vector(2)
 let n0_fall_ps = vector(2)
+let copy_fall_ps = vector(2)
+let stage_drift_ps = vector(2)
 let strobe_ps = vector(2)
 let second_ps = vector(2)
+let probe_offset = vector(40)
+let probe_stage = vector(40)
+let probe_time = vector(40)
+let probes = 0
+let stage_start = 0
+let stage_end = 0
+let time_start = 0
+let time_end = 0
 let sign_errors = 0
 let failures = 0
 let low = vector(2)
@@ -187,24 +227,27 @@ let searching = 0
 let setting = 0
 
 * two settings bound every band and reference end, band 00 at the top code with 280 MHz edges and
-* band 11 at the bottom code with 200 MHz edges
+* band 11 at the bottom code with 200 MHz edges, each at the injection strength that the logic sets there
 while setting lt 2
   if setting eq 0
     alterparam code=127
     alterparam band0_on=0
     alterparam band1_on=0
     alterparam ring_period=1.7857n
+    alterparam strength0_on=0
     let ring_period = 1.7857e-9
   else
     alterparam code=0
     alterparam band0_on=1
     alterparam band1_on=1
     alterparam ring_period=2.5n
+    alterparam strength0_on=1
     let ring_period = 2.5e-9
   end
+  alterparam inject_on=0
   reset
   delete all
-  save v(vdd) v(vreg) v(ref_in) v(edge) v(n0) v(n33) v(n34) v(xbbpd.strobe) v(xbbpd.strobe2) v(xbbpd.decision)
+  save v(vdd) v(vreg) v(ref_in) v(edge) v(n33) v(n34) v(n0) v(xbbpd.copy_n0) v(xbbpd.strobe) v(xbbpd.strobe2) v(xbbpd.decision)
   let until = 0.3e-9 + 2.2*ring_period
   stop when time > $&until
   tran 1p 200n 0 2p
@@ -213,31 +256,40 @@ while setting lt 2
   let vreg_now = v(vreg)
   let half_reg = vreg_now[length(vreg_now) - 1]/2
   let vreg_level[setting] = 2*half_reg
-  meas tran fall_a when v(n0)=$&half_reg fall=1 td=0.3n
-  meas tran fall_b when v(n0)=$&half_reg fall=2 td=0.3n
-  let period = fall_b - fall_a
-  let first_fall = fall_a
+  meas tran rise_a when v(n34)=$&half_reg rise=1 td=0.3n
+  meas tran rise_b when v(n34)=$&half_reg rise=2 td=0.3n
+  let period = rise_b - rise_a
+  let first_rise = rise_a
 
   * ring frequency that this stage delay gives, from n33 to n0 over one rise and one fall
   meas tran stage_rise trig v(n33) val=$&half_reg fall=1 td=0.3n targ v(n34) val=$&half_reg rise=1 td=0.3n
   meas tran stage_fall trig v(n34) val=$&half_reg rise=1 td=0.3n targ v(n0) val=$&half_reg fall=1 td=0.3n
   let ring_mhz[setting] = 1e-6/(35*(stage_rise + stage_fall))
+  let stage_ps[setting] = 1e12*stage_fall
 
-  * first reference edge, which also sets the copy divider's phase
-  let reference = first_fall + 2*period - 150e-12
+  * first reference edge with injection off, which sets the copy divider's phase and gives the
+  * stage's own delay from n34 to n0 under a running replica chain
+  let reference = first_rise + 2*period - 150e-12
   alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
   let last_edge = reference
   let until = reference + 1.2e-9
   delete all
   stop when time > $&until
   resume
-  meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&reference
+  meas tran edge_at when v(edge)=$&half_reg rise=1 td=$&reference
   let edge_delay = edge_at - reference
-  let lo20 = 0.2*2*half_reg
-  let hi80 = 0.8*2*half_reg
-  meas tran edge_slope trig v(edge) val=$&hi80 fall=1 td=$&reference targ v(edge) val=$&lo20 fall=1 td=$&reference
-  meas tran n0_slope trig v(n0) val=$&hi80 fall=1 td=$&reference targ v(n0) val=$&lo20 fall=1 td=$&reference
-  let edge_fall_ps[setting] = edge_slope*1e12
+  let from = edge_at - 0.4*period
+  meas tran n34_at when v(n34)=$&half_reg rise=1 td=$&from
+  meas tran n0_at when v(n0)=$&half_reg fall=1 td=$&n34_at
+  let stage_start = n0_at - n34_at
+  let time_start = n0_at
+  meas tran copy_at when v(xbbpd.copy_n0)=$&half_reg fall=1 td=$&edge_at
+  let copy_stage_ps[setting] = 1e12*(copy_at - edge_at)
+  let lo20 = 0.4*half_reg
+  let hi80 = 1.6*half_reg
+  meas tran copy_slope trig v(xbbpd.copy_n0) val=$&hi80 fall=1 td=$&edge_at targ v(xbbpd.copy_n0) val=$&lo20 fall=1 td=$&edge_at
+  meas tran n0_slope trig v(n0) val=$&hi80 fall=1 td=$&n34_at targ v(n0) val=$&lo20 fall=1 td=$&n34_at
+  let copy_fall_ps[setting] = copy_slope*1e12
   let n0_fall_ps[setting] = n0_slope*1e12
   let check_at = reference + 1.1e-9
   meas tran strobe_level find v(xbbpd.strobe) at=$&check_at
@@ -247,6 +299,8 @@ while setting lt 2
   let strobe_ps[setting] = 1e12*strobe_delay
   let first_strobe = strobe_at
   let correction = 0
+  alter @vinject[dc] = $&vsup
+  let probes = 0
 
   let low[0] = -1
   let low[1] = -1
@@ -262,6 +316,7 @@ while setting lt 2
   while searching
 
     * the copy divider rises on every other edge, so a spare edge goes in after each strobe
+    * its window falls while n0 is low, where the branch only lifts n0 a little
     if strobed
       let reference = last_edge + 0.45e-9
       let now = time[length(time) - 1]
@@ -302,7 +357,7 @@ while setting lt 2
       meas tran latched find v(xbbpd.decision) at=$&until
       let early = latched gt half
       let offset_ps = pending_offset*1e12
-      echo "setting $&setting state $&pending_state: n0 $&offset_ps ps after the injected edge, early $&early"
+      echo "setting $&setting state $&pending_state: n34 $&offset_ps ps after the injected edge, early $&early"
       let seen = count[pending_state]
       if seen eq 0
         let sign_errors = sign_errors + (early eq 0)
@@ -358,14 +413,14 @@ while setting lt 2
       end
     end
 
-    * next n0 fall of that parity that leaves room after the last edge
+    * next n34 rise of that parity that leaves room after the last edge
     let now = time[length(time) - 1]
     let earliest = now + 0.15e-9
-    let index = ceil((earliest + target + edge_delay - first_fall)/period)
+    let index = ceil((earliest + target + edge_delay - first_rise)/period)
     if index - 2*floor(index/2) ne state
       let index = index + 1
     end
-    let reference = first_fall + index*period - target - edge_delay - correction
+    let reference = first_rise + index*period - target - edge_delay - correction
     let spacing = reference - last_edge
     alter @vreference[pulse] = [ 0 $&vsup $&last_edge 20e-12 20e-12 $&high_time $&spacing ]
 
@@ -378,7 +433,7 @@ while setting lt 2
       meas tran latched find v(xbbpd.decision) at=$&until
       let early = latched gt half
       let offset_ps = pending_offset*1e12
-      echo "setting $&setting state $&pending_state: n0 $&offset_ps ps after the injected edge, early $&early"
+      echo "setting $&setting state $&pending_state: n34 $&offset_ps ps after the injected edge, early $&early"
       let seen = count[pending_state]
       if seen eq 0
         let sign_errors = sign_errors + (early eq 0)
@@ -424,27 +479,85 @@ while setting lt 2
       let searching = 0
       break
     end
-    meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&reference
+
+    * the ring's phase at the branch gate, and n0's edge after the injection
+    meas tran edge_at when v(edge)=$&half_reg rise=1 td=$&reference
     let from = edge_at - 0.4*period
-    meas tran n0_at when v(n0)=$&half_reg fall=1 td=$&from
-    let pending_offset = n0_at - edge_at
+    meas tran n34_at when v(n34)=$&half_reg rise=1 td=$&from
+    meas tran n0_at when v(n0)=$&half_reg fall=1 td=$&n34_at
+    let pending_offset = n34_at - edge_at
+    let probe_offset[probes] = pending_offset
+    let probe_stage[probes] = n0_at - n34_at
+    let probe_time[probes] = n0_at
+    let probes = probes + 1
     let correction = correction + target - pending_offset
     let pending_state = state
     let pending = 1
     let state = 1 - state
   end
 
+  * stage delay again with injection off, at the zero, so that drift over the run is taken out
+  alter @vinject[dc] = 0
+  let target = (low[0] + high[0] + low[1] + high[1])/4
+  let now = time[length(time) - 1]
+  let earliest = now + 0.3e-9
+  let index = ceil((earliest + target + edge_delay - first_rise)/period)
+  let reference = first_rise + index*period - target - edge_delay - correction
+  let spacing = reference - last_edge
+  alter @vreference[pulse] = [ 0 $&vsup $&last_edge 20e-12 20e-12 $&high_time $&spacing ]
+  let until = reference + edge_delay + 0.4*period
+  delete all
+  stop when time > $&until
+  resume
+  meas tran edge_at when v(edge)=$&half_reg rise=1 td=$&reference
+  let from = edge_at - 0.4*period
+  meas tran n34_at when v(n34)=$&half_reg rise=1 td=$&from
+  meas tran n0_at when v(n0)=$&half_reg fall=1 td=$&n34_at
+  let stage_end = n0_at - n34_at
+  let time_end = n0_at
+  let stage_drift_ps[setting] = 1e12*(stage_end - stage_start)
+
+  * null of the injector from the probes near the zero
+  * the correction is n0's delay from n34 less the stage's own, interpolated in time between the two
+  * runs with injection off, and a straight line through it gives its zero
+  let middle = (low[0] + high[0] + low[1] + high[1])/4
+  let sum_n = 0
+  let sum_x = 0
+  let sum_y = 0
+  let sum_xx = 0
+  let sum_xy = 0
+  let index = 0
+  while index lt probes
+    let x = probe_offset[index] - middle
+    let own = stage_start + (stage_end - stage_start)*(probe_time[index] - time_start)/(time_end - time_start)
+    let y = probe_stage[index] - own
+    let x_ps = 1e12*probe_offset[index]
+    let y_ps = 1e12*y
+    echo "setting $&setting probe: n34 $&x_ps ps after the injected edge, correction $&y_ps ps"
+    if abs(x) le null_span
+      let sum_n = sum_n + 1
+      let sum_x = sum_x + x
+      let sum_y = sum_y + y
+      let sum_xx = sum_xx + x*x
+      let sum_xy = sum_xy + x*y
+    end
+    let index = index + 1
+  end
+  let slope = (sum_n*sum_xy - sum_x*sum_y)/(sum_n*sum_xx - sum_x*sum_x)
+  let intercept = (sum_y - slope*sum_x)/sum_n
+  let nulls[setting] = middle - intercept/slope
+  let betas[setting] = -slope
+
   meas tran strobe2_at when v(xbbpd.strobe2)=$&half rise=1 td=$&first_strobe
   let second_ps[setting] = (strobe2_at - first_strobe)*1e12
-  let zeros[2*setting] = (low[0] + high[0])/2
-  let zeros[2*setting + 1] = (low[1] + high[1])/2
+  let zeros[2*setting] = (low[0] + high[0])/2 - nulls[setting]
+  let zeros[2*setting + 1] = (low[1] + high[1])/2 - nulls[setting]
   let brackets[2*setting] = high[0] - low[0]
   let brackets[2*setting + 1] = high[1] - low[1]
   let setting = setting + 1
 end
 
 * figures
-* the null is the instant n0's edge equals the injected edge, so the zero is read against it directly
 let worst = 0
 let widest = 0
 let index = 0
@@ -465,34 +578,54 @@ let zero_slow_state0_ps = 1e12*zeros[2]
 let zero_slow_state1_ps = 1e12*zeros[3]
 let zero_minus_null_ps = 1e12*worst
 let zero_bracket_ps = 1e12*widest
+let null_fast_ps = 1e12*nulls[0]
+let null_slow_ps = 1e12*nulls[1]
+let beta_fast = betas[0]
+let beta_slow = betas[1]
 let ring_fast_mhz = ring_mhz[0]
 let ring_slow_mhz = ring_mhz[1]
 let vreg_fast = vreg_level[0]
 let vreg_slow = vreg_level[1]
-let edge_fall_fast_ps = edge_fall_ps[0]
-let edge_fall_slow_ps = edge_fall_ps[1]
+let stage_fast_ps = stage_ps[0]
+let stage_slow_ps = stage_ps[1]
+let copy_stage_fast_ps = copy_stage_ps[0]
+let copy_stage_slow_ps = copy_stage_ps[1]
 let n0_fall_fast_ps = n0_fall_ps[0]
 let n0_fall_slow_ps = n0_fall_ps[1]
+let copy_fall_fast_ps = copy_fall_ps[0]
+let copy_fall_slow_ps = copy_fall_ps[1]
+let stage_drift_fast_ps = stage_drift_ps[0]
+let stage_drift_slow_ps = stage_drift_ps[1]
+let strobe_fast_ps = strobe_ps[0]
+let strobe_slow_ps = strobe_ps[1]
+let second_fast_ps = second_ps[0]
+let second_slow_ps = second_ps[1]
 echo "zero_fast_state0_ps = $&zero_fast_state0_ps"
 echo "zero_fast_state1_ps = $&zero_fast_state1_ps"
 echo "zero_slow_state0_ps = $&zero_slow_state0_ps"
 echo "zero_slow_state1_ps = $&zero_slow_state1_ps"
 echo "zero_minus_null_ps = $&zero_minus_null_ps"
 echo "zero_bracket_ps = $&zero_bracket_ps"
+echo "null_fast_ps = $&null_fast_ps"
+echo "null_slow_ps = $&null_slow_ps"
+echo "beta_fast = $&beta_fast"
+echo "beta_slow = $&beta_slow"
 echo "sign_errors = $&sign_errors"
 echo "missed_strobes = $&failures"
 echo "ring_fast_mhz = $&ring_fast_mhz"
 echo "ring_slow_mhz = $&ring_slow_mhz"
 echo "vreg_fast = $&vreg_fast"
 echo "vreg_slow = $&vreg_slow"
-echo "edge_fall_fast_ps = $&edge_fall_fast_ps"
+echo "stage_fast_ps = $&stage_fast_ps"
+echo "copy_stage_fast_ps = $&copy_stage_fast_ps"
+echo "stage_slow_ps = $&stage_slow_ps"
+echo "copy_stage_slow_ps = $&copy_stage_slow_ps"
 echo "n0_fall_fast_ps = $&n0_fall_fast_ps"
-echo "edge_fall_slow_ps = $&edge_fall_slow_ps"
+echo "copy_fall_fast_ps = $&copy_fall_fast_ps"
 echo "n0_fall_slow_ps = $&n0_fall_slow_ps"
-let strobe_fast_ps = strobe_ps[0]
-let strobe_slow_ps = strobe_ps[1]
-let second_fast_ps = second_ps[0]
-let second_slow_ps = second_ps[1]
+echo "copy_fall_slow_ps = $&copy_fall_slow_ps"
+echo "stage_drift_fast_ps = $&stage_drift_fast_ps"
+echo "stage_drift_slow_ps = $&stage_drift_slow_ps"
 echo "strobe_after_edge_fast_ps = $&strobe_fast_ps"
 echo "strobe_after_edge_slow_ps = $&strobe_slow_ps"
 echo "second_sample_fast_ps = $&second_fast_ps"

@@ -1,4 +1,4 @@
-.subckt bbpd shifted divider_clock div div_n edge ref_clk trim0 trim1 trim2 early vreg vdd vss
+.subckt bbpd shifted divider_clock div div_n edge band0 band1 ref_clk trim0 trim1 trim2 early vreg vdd vss
 
 * divider clock
 * tspc_div2 toggles on a rising clock, so the shifted tap is inverted to count the falling edges of n0
@@ -24,7 +24,21 @@ Np8 divider_clock clock_mid vdd vdd pmos_lvt l=20n nfin=2 $ drives the divider's
 Nn8 divider_clock clock_mid vss vss nmos_lvt l=20n nfin=2 $ drives the divider's clock gates
 
 * copy of n0's path from the injected edge
-Xcopy_tap edge copy_a copy_b vreg vss tap_buffer
+* edge stands where n34 does at the injection branch's gate, so the copy starts with a quarter-size
+* stage with the band capacitors, whose fall copies n0's
+Ncopy_gate copy_supply vss vreg vreg pmos_slvt l=20n nfin=12 $ quarter of the stage header
+Ncopy_hold copy_n0 vss vss vss nmos_slvt l=20n nfin=9 $ quarter of the hold device, held off, for its drain load
+Ncopy_p copy_n0 edge copy_supply vreg pmos_slvt l=40n nfin=6 $ quarter of the stage pull-up
+Ncopy_n copy_n0 edge vss vss nmos_slvt l=40n nfin=4 $ quarter of the stage pull-down
+Ccopy_node copy_n0 vss {2.25f*cap_scale}
+Ccopy_band0 copy_n0 copy_plate0 {0.75f*cap_scale}
+Ncopy_band0 copy_plate0 band0 vss vss nmos_lvt l=20n nfin=1 $ quarter of band0
+Ccopy_band1 copy_n0 copy_plate1 {1.5f*cap_scale}
+Ncopy_band1 copy_plate1 band1 vss vss nmos_lvt l=20n nfin=2 $ quarter of band1
+* the full tap buffer below is four times a quarter of n0's, so the next stage's share is halved
+Ncopy_next_p copy_next copy_n0 vreg vreg pmos_slvt l=40n nfin=3 $ half of a quarter stage's gates
+Ncopy_next_n copy_next copy_n0 vss vss nmos_slvt l=40n nfin=2 $ half of a quarter stage's gates
+Xcopy_tap copy_n0 copy_a copy_b vreg vss tap_buffer
 Ccombiner copy_a vss {0.6f*cap_scale} $ the two x5 slices that a0 drives
 Xcopy_shift copy_a copy_shifted vreg vdd vss level_shift
 
@@ -144,6 +158,11 @@ Cw29 clock_trim vss {0.15f*wire_scale*cap_scale}
 Cw30 clock_mid vss {0.15f*wire_scale*cap_scale}
 Cw31 copy_trim vss {0.15f*wire_scale*cap_scale}
 Cw32 copy_mid vss {0.15f*wire_scale*cap_scale}
+Cw33 copy_n0 vss {0.15f*wire_scale*cap_scale}
+Cw34 copy_supply vss {0.15f*wire_scale*cap_scale}
+Cw35 copy_plate0 vss {0.15f*wire_scale*cap_scale}
+Cw36 copy_plate1 vss {0.15f*wire_scale*cap_scale}
+Cw37 copy_next vss {0.15f*wire_scale*cap_scale}
 Cw2 copy_a vss {0.5f*wire_scale*cap_scale}
 Cw3 copy_b vss {0.5f*wire_scale*cap_scale}
 Cw4 copy_shifted vss {0.15f*wire_scale*cap_scale}
