@@ -53,10 +53,16 @@ xreceiver ref_in ref_inj ref_clk vdd 0 ref_receiver
 cref_clk ref_clk 0 {1f*cap_scale}
 cw_ref_inj ref_inj 0 {0.15f*wire_scale*cap_scale}
 
-* stand-in for the phase-interpolating injector's edge node
-* until that injector is in the core, a quarter-size ring stage on vreg, fed from the receiver, gives
-* the injected edge, and the quarter stage after it stands for the next replica stage
-xstand_in ref_inj edge band0 band1 vreg 0 injected_edge
+* injector at strength 0, as the logic sets it for a 280 MHz reference
+vinject inject_drive 0 {vdd}
+rinject inject_drive inj_en 1k
+rstrength0 0 s0 1k
+rstrength1 0 s1 1k
+xinjector ref_inj inj_en s0 s1 band0 band1 edge branch0 branch1 branch2 vreg vdd 0 injector
+cw_edge edge 0 {0.15f*wire_scale*cap_scale}
+cw_branch0 branch0 0 {0.15f*wire_scale*cap_scale}
+cw_branch1 branch1 0 {0.15f*wire_scale*cap_scale}
+cw_branch2 branch2 0 {0.15f*wire_scale*cap_scale}
 
 * the ring around n0
 * five ring stages with their tap buffers lead to n0 from a source at the ring's period, and the
@@ -65,13 +71,13 @@ vring ring_drive 0 pulse(0 {vdd} 0.2n 20p 20p {ring_period/2-20p} {ring_period})
 rring_drive ring_drive ring_in 100
 Ndrivep n30 ring_in vreg vreg pmos_slvt l=20n nfin=12
 Ndriven n30 ring_in 0 0 nmos_slvt l=20n nfin=8
-xstage31 n30 n31 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage32 n31 n32 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage33 n32 n33 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage34 n33 n34 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage0 n34 n0 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage1 n0 n1 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
-xstage2 n1 n2 band0 band1 0 vreg 0 0 0 vreg 0 ring_stage
+xstage30 n30 n30 n30 n30 n31 band0 band1 0 vreg 0 ring_stage
+xstage31 n31 n31 n31 n31 n32 band0 band1 0 vreg 0 ring_stage
+xstage32 n32 n32 n32 n32 n33 band0 band1 0 vreg 0 ring_stage
+xstage33 n33 n33 n33 n33 n34 band0 band1 0 vreg 0 ring_stage
+xsplit n33 n34 n0 edge branch0 branch1 branch2 band0 band1 vreg 0 split_stage
+xstage0 n0 n0 n0 n0 n1 band0 band1 0 vreg 0 ring_stage
+xstage1 n1 n1 n1 n1 n2 band0 band1 0 vreg 0 ring_stage
 xtap31 n31 a31 b31 vreg 0 tap_buffer
 xtap32 n32 a32 b32 vreg 0 tap_buffer
 xtap33 n33 a33 b33 vreg 0 tap_buffer
@@ -79,6 +85,12 @@ xtap34 n34 a34 b34 vreg 0 tap_buffer
 xtap0 n0 a0 b0 vreg 0 tap_buffer
 xtap1 n1 a1 b1 vreg 0 tap_buffer
 cw_n30 n30 0 {0.15f*wire_scale*cap_scale}
+cw_n31 n31 0 {0.15f*wire_scale*cap_scale}
+cw_n32 n32 0 {0.15f*wire_scale*cap_scale}
+cw_n33 n33 0 {0.15f*wire_scale*cap_scale}
+cw_n34 n34 0 {0.15f*wire_scale*cap_scale}
+cw_n0 n0 0 {0.15f*wire_scale*cap_scale}
+cw_n1 n1 0 {0.15f*wire_scale*cap_scale}
 cw_a31 a31 0 {0.15f*wire_scale*cap_scale}
 cw_b31 b31 0 {0.15f*wire_scale*cap_scale}
 cw_a32 a32 0 {0.15f*wire_scale*cap_scale}
@@ -102,48 +114,63 @@ ctap_b0 b0 0 {1f*cap_scale}
 * detector path and the logic inputs it drives
 xshift a0 detector_tap vreg vdd 0 level_shift
 xdiv divider_clock ring_clk ring_clk_n vdd 0 tspc_div2
-xbbpd detector_tap divider_clock ring_clk ring_clk_n edge ref_clk trim0 trim1 trim2 early vreg vdd 0 bbpd
+xbbpd detector_tap divider_clock ring_clk ring_clk_n edge band0 band1 ref_clk trim0 trim1 trim2 early vreg vdd 0 bbpd
 xlogic early ref_clk early_sampled vdd 0 sample_flop
 cw_detector_tap detector_tap 0 {0.15f*wire_scale*cap_scale}
 cw_ring_clk_n ring_clk_n 0 {0.15f*wire_scale*cap_scale}
 cring_clk ring_clk 0 {1f*cap_scale}
 
 * both dividers preset low, since with a strobe high the operating point fails
-.ic v(xdiv.d)={vdd} v(xbbpd.xcopy_divider.d)={vdd}
+.ic v(xdiv.d)={vdd} v(xbbpd.xcopy_divider.d)={vdd} v(ring_clk)=0 v(xbbpd.copy_q)=0
+* replica chain at rest for a low reference, as the op otherwise failed in band 00 when cold
+.ic v(xinjector.q1)=0.4 v(xinjector.q2)=0 v(xinjector.q3)=0.4 v(xinjector.q4)=0 v(xinjector.q5)=0.4 v(edge)=0
 
-.subckt injected_edge in edge band0 band1 vreg vss
-Ninp first in vreg vreg pmos_slvt l=20n nfin=3
-Ninn first in vss vss nmos_slvt l=20n nfin=2
-xreplica1 first second band0 band1 vreg vss quarter_stage
-xreplica2 second edge band0 band1 vreg vss quarter_stage
-xreplica3 edge third band0 band1 vreg vss quarter_stage
-Cw1 first vss {0.15f*wire_scale*cap_scale}
-Cw2 second vss {0.15f*wire_scale*cap_scale}
-Cw3 edge vss {0.15f*wire_scale*cap_scale}
-Cw4 third vss {0.15f*wire_scale*cap_scale}
-.ends injected_edge
+.subckt split_stage n33 n34 n0 edge sel0 sel1 sel2 band0 band1 vreg vss
+* the stage that drives n0 with its replica and branch selects, as the ring has them
+Xstage34 n34 gate0 gate1 gate2 n0 band0 band1 vss vreg vss ring_stage
+Nrep_gate rep_supply vss vreg vreg pmos_slvt l=20n nfin=12
+Nrep_hold r34 vss vss vss nmos_slvt l=20n nfin=9
+Nrep_p r34 n33 rep_supply vreg pmos_slvt l=40n nfin=6
+Nrep_n r34 n33 vss vss nmos_slvt l=40n nfin=4
+Crep_node r34 vss {2.25f*cap_scale}
+Crep_band0 r34 rep_plate0 {0.75f*cap_scale}
+Nrep_band0 rep_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Crep_band1 r34 rep_plate1 {1.5f*cap_scale}
+Nrep_band1 rep_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Ndummy_p dummy n34 vreg vreg pmos_slvt l=40n nfin=10
+Ndummy_n dummy n34 vss vss nmos_slvt l=40n nfin=6
+Nsel0_p sel0_n sel0 vreg vreg pmos_slvt l=20n nfin=2
+Nsel0_n sel0_n sel0 vss vss nmos_slvt l=20n nfin=1
+Nsel1_p sel1_n sel1 vreg vreg pmos_slvt l=20n nfin=2
+Nsel1_n sel1_n sel1 vss vss nmos_slvt l=20n nfin=1
+Nsel2_p sel2_n sel2 vreg vreg pmos_slvt l=20n nfin=2
+Nsel2_n sel2_n sel2 vss vss nmos_slvt l=20n nfin=1
+Nring0_n r34 sel0_n gate0 vss nmos_slvt l=20n nfin=5
+Nring0_p r34 sel0 gate0 vreg pmos_slvt l=20n nfin=5
+Nedge0_n edge sel0 gate0 vss nmos_slvt l=20n nfin=5
+Nedge0_p edge sel0_n gate0 vreg pmos_slvt l=20n nfin=5
+Nring1_n r34 sel1_n gate1 vss nmos_slvt l=20n nfin=1
+Nring1_p r34 sel1 gate1 vreg pmos_slvt l=20n nfin=1
+Nedge1_n edge sel1 gate1 vss nmos_slvt l=20n nfin=1
+Nedge1_p edge sel1_n gate1 vreg pmos_slvt l=20n nfin=1
+Nring2_n r34 sel2_n gate2 vss nmos_slvt l=20n nfin=1
+Nring2_p r34 sel2 gate2 vreg pmos_slvt l=20n nfin=1
+Nedge2_n edge sel2 gate2 vss nmos_slvt l=20n nfin=1
+Nedge2_p edge sel2_n gate2 vreg pmos_slvt l=20n nfin=1
+Cw1 r34 vss {0.15f*wire_scale*cap_scale}
+Cw2 rep_supply vss {0.15f*wire_scale*cap_scale}
+Cw3 rep_plate0 vss {0.15f*wire_scale*cap_scale}
+Cw4 rep_plate1 vss {0.15f*wire_scale*cap_scale}
+Cw5 dummy vss {0.15f*wire_scale*cap_scale}
+Cw6 sel0_n vss {0.15f*wire_scale*cap_scale}
+Cw7 sel1_n vss {0.15f*wire_scale*cap_scale}
+Cw8 sel2_n vss {0.15f*wire_scale*cap_scale}
+Cw9 gate0 vss {0.15f*wire_scale*cap_scale}
+Cw10 gate1 vss {0.15f*wire_scale*cap_scale}
+Cw11 gate2 vss {0.15f*wire_scale*cap_scale}
+.ends split_stage
 
-* ring_stage at a quarter of every fin count and band capacitor, hold and injection devices idle
-.subckt quarter_stage in out b0 b1 vreg vss
-Ngate supply vss vreg vreg pmos_slvt l=20n nfin=12
-Np out in supply vreg pmos_slvt l=40n nfin=6
-Nn out in vss vss nmos_slvt l=40n nfin=4
-Nhold out vss vss vss nmos_slvt l=20n nfin=9
-Nup out vreg vreg vreg pmos_slvt l=20n nfin=2
-Ndn1 out vss vss vss nmos_slvt l=20n nfin=1
-Ndn2 out vss vss vss nmos_slvt l=20n nfin=1
-Ndn3 out vss vss vss nmos_slvt l=20n nfin=2
-Cnode out vss {2.25f*cap_scale}
-Cband0 out plate0 {0.75f*cap_scale}
-Nband0 plate0 b0 vss vss nmos_lvt l=20n nfin=1
-Cband1 out plate1 {1.5f*cap_scale}
-Nband1 plate1 b1 vss vss nmos_lvt l=20n nfin=2
-Cwire1 supply vss {0.15f*wire_scale*cap_scale}
-Cwire2 plate0 vss {0.15f*wire_scale*cap_scale}
-Cwire3 plate1 vss {0.15f*wire_scale*cap_scale}
-.ends quarter_stage
-
-.options method=trap chgtol=1e-17 rshunt=1e12
+.options method=trap chgtol=1e-17 rshunt=1e9 itl1=500
 .control
 
 * settings
@@ -197,7 +224,7 @@ let half_reg = vreg_now[length(vreg_now) - 1]/2
 let code = 0
 while code lt 8
   let from = trim_start + code*trim_step - 0.1e-9
-  meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&from
+  meas tran edge_at when v(edge)=$&half_reg rise=1 td=$&from
   meas tran strobe_at when v(xbbpd.strobe)=$&half rise=1 td=$&from
   let delays[code] = strobe_at - edge_at
   let delay_ps = 1e12*delays[code]
@@ -234,18 +261,18 @@ echo "second_sample_ps = $&second_ps"
 echo "ref_clk_rise_ps = $&ref_clk_rise_ps"
 echo "ref_clk_fall_ps = $&ref_clk_fall_ps"
 
-* sign 20 ps either side of the injected edge, in both divider states, at code 4
+* sign with n34 20 ps either side of the injected edge, in both divider states, at code 4
 alterparam sweep=0
 reset
 delete all
-save v(vdd) v(vreg) v(ref_in) v(edge) v(n0) v(xbbpd.strobe) v(xbbpd.decision)
+save v(vdd) v(vreg) v(ref_in) v(edge) v(n34) v(xbbpd.strobe) v(xbbpd.decision)
 let until = 0.3e-9 + 2.2*ring_period
 stop when time > $&until
 tran 1p 200n 0 2p
-meas tran fall_a when v(n0)=$&half_reg fall=1 td=0.3n
-meas tran fall_b when v(n0)=$&half_reg fall=2 td=0.3n
-let period = fall_b - fall_a
-let first_fall = fall_a
+meas tran rise_a when v(n34)=$&half_reg rise=1 td=0.3n
+meas tran rise_b when v(n34)=$&half_reg rise=2 td=0.3n
+let period = rise_b - rise_a
+let first_fall = rise_a
 let reference = first_fall + 2*period - 150e-12
 alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
 let last_edge = reference
@@ -253,7 +280,7 @@ let until = reference + 1.2e-9
 delete all
 stop when time > $&until
 resume
-meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&reference
+meas tran edge_at when v(edge)=$&half_reg rise=1 td=$&reference
 let edge_delay = edge_at - reference
 let check_at = reference + 1.1e-9
 meas tran strobe_level find v(xbbpd.strobe) at=$&check_at
@@ -293,7 +320,7 @@ let correction = 0
       let strobed = 0
     end
 
-    * the state that the probe meets, by the parity of the n0 fall it is placed on
+    * the state that the probe meets, by the parity of the n34 rise it is placed on
     if done[state]
       let state = 1 - state
     end
@@ -316,7 +343,7 @@ let correction = 0
       meas tran latched find v(xbbpd.decision) at=$&until
       let early = latched gt half
       let offset_ps = pending_offset*1e12
-      echo "setting $&setting state $&pending_state: n0 $&offset_ps ps after the injected edge, early $&early"
+      echo "setting $&setting state $&pending_state: n34 $&offset_ps ps after the injected edge, early $&early"
       let seen = count[pending_state]
       if seen eq 0
         let sign_errors = sign_errors + (early eq 0)
@@ -372,7 +399,7 @@ let correction = 0
       end
     end
 
-    * next n0 fall of that parity that leaves room after the last edge
+    * next n34 rise of that parity that leaves room after the last edge
     let now = time[length(time) - 1]
     let earliest = now + 0.15e-9
     let index = ceil((earliest + target + edge_delay - first_fall)/period)
@@ -392,7 +419,7 @@ let correction = 0
       meas tran latched find v(xbbpd.decision) at=$&until
       let early = latched gt half
       let offset_ps = pending_offset*1e12
-      echo "setting $&setting state $&pending_state: n0 $&offset_ps ps after the injected edge, early $&early"
+      echo "setting $&setting state $&pending_state: n34 $&offset_ps ps after the injected edge, early $&early"
       let seen = count[pending_state]
       if seen eq 0
         let sign_errors = sign_errors + (early eq 0)
@@ -438,10 +465,10 @@ let correction = 0
       let searching = 0
       break
     end
-    meas tran edge_at when v(edge)=$&half_reg fall=1 td=$&reference
+    meas tran edge_at when v(edge)=$&half_reg rise=1 td=$&reference
     let from = edge_at - 0.4*period
-    meas tran n0_at when v(n0)=$&half_reg fall=1 td=$&from
-    let pending_offset = n0_at - edge_at
+    meas tran n34_at when v(n34)=$&half_reg rise=1 td=$&from
+    let pending_offset = n34_at - edge_at
     let correction = correction + target - pending_offset
     let pending_state = state
     let pending = 1

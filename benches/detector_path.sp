@@ -118,7 +118,9 @@ cw_ring_clk_n ring_clk_n 0 {0.15f*wire_scale*cap_scale}
 cring_clk ring_clk 0 {1f*cap_scale}
 
 * both dividers preset low, since with a strobe high the operating point fails
-.ic v(xdiv.d)={vdd} v(xbbpd.xcopy_divider.d)={vdd}
+.ic v(xdiv.d)={vdd} v(xbbpd.xcopy_divider.d)={vdd} v(ring_clk)=0 v(xbbpd.copy_q)=0
+* replica chain at rest for a low reference, as the op otherwise failed in band 00 when cold
+.ic v(xinjector.q1)=0.4 v(xinjector.q2)=0 v(xinjector.q3)=0.4 v(xinjector.q4)=0 v(xinjector.q5)=0.4 v(edge)=0
 
 .subckt split_stage n33 n34 n0 edge sel0 sel1 sel2 band0 band1 vreg vss
 * the stage that drives n0 with its replica and branch selects, as the ring has them
@@ -165,7 +167,7 @@ Cw10 gate1 vss {0.15f*wire_scale*cap_scale}
 Cw11 gate2 vss {0.15f*wire_scale*cap_scale}
 .ends split_stage
 
-.options method=trap chgtol=1e-17 rshunt=1e12
+.options method=trap chgtol=1e-17 rshunt=1e9 itl1=500
 .control
 
 * settings
