@@ -172,15 +172,129 @@ The path bench moves each reference edge with ``alter`` while the transient is
 stopped. With a 20 ps largest step, the run stopped with a timestep too small
 at the first moved edge, naming a node of the bias or the ladder, although
 the same edge written into the source ran through. A 2 ps largest step runs
-every corner. A run takes 98 to 122 s of one thread a corner and temperature.
+every corner.
 
-Stand-in edge slower than n0
-----------------------------
+Strobe on the reference's falling edge
+--------------------------------------
 
-Until the phase-interpolating injector is in the core, the benches make
-``edge`` with a quarter-size ring stage fed from the receiver. It carries the
-detector's full tap buffer, a quarter stage's load would carry a quarter of
-one, so its fall (20 to 80 %) is slower than n0's: 19.7 against 14.7 ps at tt
-in band 00, 29.9 against 22.2 ps at ss, 125 °C. The copy's tap buffer output
-then comes about 0.5 ps later than a0 does after n0 (tt). The injector's own
-``edge`` node should match n0's fall as closely, or the zero moves with it.
+The copy path was first built on a stand-in for ``edge``, a quarter-size ring
+stage fed from the receiver, whose fall came with n0's at the null. The
+phase-interpolating injector's ``edge`` is the node that its injection branch
+takes in place of n34, so it rises at the injection and falls only when the
+reference falls. The copy divider, which counts falling edges of ``edge``,
+then strobed on the reference's falling edge: 363 ps after the rise of
+``edge`` and 90 ps after its fall (scratch copy of the path bench, tt,
+-40 °C, band 00, code 127). The copy now starts with a quarter-size ring
+stage on the band bits, driven from ``edge``, so it inverts and adds the delay
+from n34 to n0 in every band. ``bbpd`` takes ``band0`` and ``band1`` for it.
+The quarter stage drives the whole tap buffer that a0 has, so it carries half
+of a quarter stage's gates in place of the next stage. Its delay came 0.7 ps
+(band 00) to 4.6 ps (band 11) under that of the stage driving n0 (path bench,
+schematic).
+
+Zero behind the injector's null
+-------------------------------
+
+The path bench runs the injector, the split stage that drives n0 and the
+detector together, with injection on as in the core, so the zero is read as
+the ring's phase that the tracking loop would hold. Each probe gives the
+ring's phase as n34's rise less the rise of ``edge``, the detector's decision,
+and the injector's correction (n0's fall after n34 less the stage's own
+delay, taken with injection off before and after the search). The null is
+where a straight line through the corrections within 25 ps of the zero
+crosses zero. The zero lies late of the null in every case that has a null
+(path bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting
+     - Null, n34 after ``edge``
+     - Beta
+     - Zero less null, states 0 / 1
+   * - tt, -40 °C
+     - band 00, code 127
+     - -5.6 ps
+     - 0.25
+     - 7.1 / 9.1 ps
+   * - tt, -40 °C
+     - band 11, code 0
+     - -8.0 ps
+     - 0.28
+     - 15.8 / 18.4 ps
+   * - tt, 125 °C
+     - band 00, code 127
+     - -7.8 ps
+     - 0.25
+     - 11.8 / 12.5 ps
+   * - tt, 125 °C
+     - band 11, code 0
+     - -15.8 ps
+     - 0.25
+     - 24.3 / 24.9 ps
+   * - ss, -40 °C
+     - band 00, code 127
+     - -6.9 ps
+     - 0.26
+     - 7.4 / 10.7 ps
+   * - ss, -40 °C
+     - band 11, code 0
+     - none
+     - 0.01
+     - no null
+   * - ss, 125 °C
+     - band 00, code 127
+     - -9.6 ps
+     - 0.26
+     - 13.3 / 14.4 ps
+   * - ss, 125 °C
+     - band 11, code 0
+     - none
+     - 0.01
+     - no null
+   * - ff, -40 °C
+     - band 00, code 127
+     - -4.7 ps
+     - 0.24
+     - 6.4 / 8.3 ps
+   * - ff, -40 °C
+     - band 11, code 0
+     - -6.2 ps
+     - 0.29
+     - 12.4 / 14.1 ps
+   * - ff, 125 °C
+     - band 00, code 127
+     - -6.5 ps
+     - 0.24
+     - 10.7 / 11.2 ps
+   * - ff, 125 °C
+     - band 11, code 0
+     - -9.5 ps
+     - 0.27
+     - 17.5 / 18.8 ps
+
+Three parts add up. At the null, ``edge`` comes 4.7 to 15.8 ps after n34,
+because the branch's gates follow the quarter replica of stage 33 through the
+select's pass gates, and they lag n34. The copy stage, timed from ``edge``,
+therefore places its edge after n0's free fall at the null by that lag less
+the 0.7 to 4.6 ps by which the copy stage is faster. At the zero, n0 then
+falls 0.6 to 2.7 ps (band 00) and 6.1 to 7.7 ps (band 11) after the copy's
+edge, taking the copy stage's delay with injection off. Where the injector
+gave no correction (ss, band 11) that part was under 1 ps, so most of it
+comes with the injection itself, probably from the branch's gates loading
+``edge`` through the select during the window, which slows the edge that the
+copy stage sees. Last, the injection takes about a quarter of n0's error away
+before the detector sees it, so the ring's phase must move by 1/(1 - beta) of
+the detector's offset to balance it. The zero can meet its ±3 ps only if the
+copy starts where the branch's gates see n34, or if the branch's gates follow
+n34. This is open. A run takes 101 to 128 s of one thread a corner and
+temperature.
+
+In the slower setting at ss (``vreg`` 0.388 V at -40 °C and 0.359 V at
+125 °C, a ring of 166 and 157 MHz) the injector moved n0 by -1.4 to -2.6 ps
+whatever the phase, so there is no null, and the line through the
+corrections reads a null 171 and 191 ps early. That setting lies below the
+regulator's 0.40 V floor and far below 400 MHz, so it is not a lock point. Both settings run the supply chain at the
+ends of the ladder (ring 157 to 1127 MHz), where the injector's replica stages
+are 13 to 98 ps, outside the 25.5 to 35.7 ps of lock.
