@@ -187,7 +187,7 @@ let vsup = 0
 let half = 0
 let half_reg = 0
 let period = 0
-let first_fall = 0
+let first_rise = 0
 let correction = 0
 let edge_delay = 0
 let strobe_delay = 0
@@ -272,8 +272,8 @@ tran 1p 200n 0 2p
 meas tran rise_a when v(n34)=$&half_reg rise=1 td=0.3n
 meas tran rise_b when v(n34)=$&half_reg rise=2 td=0.3n
 let period = rise_b - rise_a
-let first_fall = rise_a
-let reference = first_fall + 2*period - 150e-12
+let first_rise = rise_a
+let reference = first_rise + 2*period - 150e-12
 alter @vreference[pulse] = [ 0 $&vsup $&reference 20e-12 20e-12 $&high_time 1 ]
 let last_edge = reference
 let until = reference + 1.2e-9
@@ -402,11 +402,11 @@ let correction = 0
     * next n34 rise of that parity that leaves room after the last edge
     let now = time[length(time) - 1]
     let earliest = now + 0.15e-9
-    let index = ceil((earliest + target + edge_delay - first_fall)/period)
+    let index = ceil((earliest + target + edge_delay - first_rise)/period)
     if index - 2*floor(index/2) ne state
       let index = index + 1
     end
-    let reference = first_fall + index*period - target - edge_delay - correction
+    let reference = first_rise + index*period - target - edge_delay - correction
     let spacing = reference - last_edge
     alter @vreference[pulse] = [ 0 $&vsup $&last_edge 20e-12 20e-12 $&high_time $&spacing ]
 

@@ -336,7 +336,7 @@ while setting lt 2
       let strobed = 0
     end
 
-    * the state that the probe meets, by the parity of the n0 fall it is placed on
+    * the state that the probe meets, by the parity of the n34 rise it is placed on
     if done[state]
       let state = 1 - state
     end
