@@ -282,9 +282,11 @@ the 0.7 to 4.6 ps by which the copy stage is faster. At the zero, n0 then
 falls 0.6 to 2.7 ps (band 00) and 6.1 to 7.7 ps (band 11) after the copy's
 edge, taking the copy stage's delay with injection off. Where the injector
 gave no correction (ss, band 11) that part was under 1 ps, so most of it
-comes with the injection itself, probably from the branch's gates loading
-``edge`` through the select during the window, which slows the edge that the
-copy stage sees. Last, the injection takes about a quarter of n0's error away
+comes with the injection itself. In the window the select hangs the branch's
+gates on ``edge``, which slows its rise (20 to 80 %) from 73.6 to 88.6 ps and
+lengthens the copy stage's delay from 65.1 to 69.9 ps (scratch copy of the
+path bench, tt, 125 °C, band 11, code 0, one edge with injection off and one
+on). Last, the injection takes about a quarter of n0's error away
 before the detector sees it, so the ring's phase must move by 1/(1 - beta) of
 the detector's offset to balance it. The zero can meet its ±3 ps only if the
 copy starts where the branch's gates see n34, or if the branch's gates follow
