@@ -274,7 +274,7 @@ crosses zero. The zero lies late of the null in every case that has a null
      - 0.27
      - 17.5 / 18.8 ps
 
-Three parts add up. At the null, ``edge`` comes 4.7 to 15.8 ps after n34,
+Four parts add up. At the null, ``edge`` comes 4.7 to 15.8 ps after n34,
 because the branch's gates follow the quarter replica of stage 33 through the
 select's pass gates, and they lag n34. The copy stage, timed from ``edge``,
 therefore places its edge after n0's free fall at the null by that lag less
@@ -286,8 +286,8 @@ comes with the injection itself. In the window the select hangs the branch's
 gates on ``edge``, which slows its rise (20 to 80 %) from 73.6 to 88.6 ps and
 lengthens the copy stage's delay from 65.1 to 69.9 ps (scratch copy of the
 path bench, tt, 125 °C, band 11, code 0, one edge with injection off and one
-on). Last, the injection takes about a quarter of n0's error away
-before the detector sees it, so the ring's phase must move by 1/(1 - beta) of
+on). Last, the injection takes about a quarter of n0's error away before the
+detector sees it, so the ring's phase must move by 1/(1 - beta) of
 the detector's offset to balance it. The zero can meet its ±3 ps only if the
 copy starts where the branch's gates see n34, or if the branch's gates follow
 n34. This is open. A run takes 101 to 128 s of one thread a corner and
@@ -297,6 +297,7 @@ In the slower setting at ss (``vreg`` 0.388 V at -40 °C and 0.359 V at
 125 °C, a ring of 166 and 157 MHz) the injector moved n0 by -1.4 to -2.6 ps
 whatever the phase, so there is no null, and the line through the
 corrections reads a null 171 and 191 ps early. That setting lies below the
-regulator's 0.40 V floor and far below 400 MHz, so it is not a lock point. Both settings run the supply chain at the
-ends of the ladder (ring 157 to 1127 MHz), where the injector's replica stages
-are 13 to 98 ps, outside the 25.5 to 35.7 ps of lock.
+regulator's 0.40 V floor and far below 400 MHz, so it is not a lock point.
+Both settings run the supply chain at the ends of the ladder (ring 157 to
+1127 MHz), where the injector's replica stages are 13 to 98 ps, outside the
+25.5 to 35.7 ps of lock.
