@@ -1,10 +1,11 @@
 """Injection transfer of the phase-interpolating injector on the real supply chain.
 
 Each reference end runs its own ring target: the band nearest the target at mid
-code, a code from two ring runs, then a control run (reference toggling,
-injection off) and an injection run with the same reference. Every reference
-edge of the injection run is one single injection, placed at a planned offset
-from where the free ring's n0 edge would fall.
+code, a code from two ring runs, a short free run from the settled supply, then
+a control run (reference toggling, injection off) and an injection run with the
+same reference, both from the same start. Every reference edge of the injection
+run is one single injection, placed at a planned offset from where the free
+ring's n0 edge would fall.
 """
 
 import math
@@ -32,7 +33,7 @@ REFERENCE_RESISTANCE = 100
 LOGIC_RESISTANCE = 2000
 MAX_STEP = 3e-12
 SETTLE = 1.0e-9
-RING_STOP = 4.0e-9
+PILOT_PERIODS = 3
 CODE_TOLERANCE = 0.03
 # planned errors in stage delays, alternating in sign so the ring's phase stays near its start
 PLAN = (0.0, 0.4, -0.4, 0.9, -0.9, 1.6, -1.6, 2.6, -2.6, 4.0, -4.0, 17.5, -17.5)
@@ -287,6 +288,8 @@ def reference_source(rising, period, vdd, stop):
     return "vreference reference_drive 0 pwl(" + " ".join(points) + ")"
 
 
+RECORDED = ("xring.n0", "ref_in", "ref_inj", "vreg", "vctl", "xreg.gate")
+COLUMNS = ("n0", "ref_in", "ref_inj", "vreg", "vctl", "gate")
 TAPS = " ".join([f"a{k}" for k in range(STAGES)] + [f"b{k}" for k in range(STAGES)])
 COMBINED_A = (0, 7, 14, 21, 28)
 COMBINED_B = (0, 5, 10, 15, 20, 25, 30)
@@ -318,7 +321,22 @@ def tap_loads():
     return lines
 
 
-def deck(corner, band, code, rising, period, enable, strength, stop):
+def steady_start(code, runs):
+    """vreg, its decoupling node and the pass gate at a code, linear in code between
+    the last samples of two ring runs (each a code, vctl and gate); vreg settles
+    within a millivolt of vctl."""
+    (code_a, vctl_a, gate_a), (code_b, vctl_b, gate_b) = runs
+    if code_a == code_b:
+        raise BenchError("two ring runs at one code cannot set the start")
+    share = (code - code_a) / (code_b - code_a)
+    vctl = vctl_a + share * (vctl_b - vctl_a)
+    gate = gate_a + share * (gate_b - gate_a)
+    if not all(math.isfinite(v) and 0 < v < 1.5 for v in (vctl, gate)):
+        raise BenchError("the supply start is not a voltage")
+    return {"vreg": vctl, "xreg.decouple": vctl, "xreg.gate": gate}
+
+
+def deck(corner, band, code, rising, period, enable, strength, stop, start=None):
     b0, b1 = band
     s1, s0 = strength
     vdd = corner.vdd
@@ -359,13 +377,15 @@ def deck(corner, band, code, rising, period, enable, strength, stop):
               ".ic " + " ".join(f"v(xring.n{k})={0.4 if k % 2 == 0 else 0}" for k in range(STAGES)),
               ".ic " + " ".join(f"v(xinjector.q{k})={0.4 if k % 2 else 0}" for k in range(1, 11) if k != 6)
               + " v(edge)=0 v(xring.r34)=0.4",
+              "* supply at its settled level, or the regulator rings for 20 ns after the operating point",
+              *([".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())] if start else []),
               "* chgtol well under a small node's charge, or trap stalls on the ladder reference at the start",
               "* a 1 Gohm shunt on every node lets the operating point under the preset ring converge when cold",
               ".options method=trap chgtol=1e-17 rshunt=1e9",
-              ".save v(xring.n0) v(ref_in) v(ref_inj) v(vreg)",
+              ".save " + " ".join(f"v({name})" for name in RECORDED),
               ".control",
               f"tran 2p {stop:.6e} 0 {MAX_STEP:.3g}",
-              "wrdata waves.txt v(xring.n0) v(ref_in) v(ref_inj) v(vreg)",
+              "wrdata waves.txt " + " ".join(f"v({name})" for name in RECORDED),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -398,7 +418,7 @@ class Runner:
         if result.returncode != 0:
             raise BenchError(f"ngspice exited {result.returncode} in {name}")
         check_log(log, name)
-        waves = read_wrdata(folder / "waves.txt", ("n0", "ref_in", "ref_inj", "vreg"))
+        waves = read_wrdata(folder / "waves.txt", COLUMNS)
         if waves["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name} stopped at {waves['time'][-1] * 1e9:.3f} ns before {stop * 1e9:.3f} ns")
         return waves
@@ -410,64 +430,63 @@ def level(waves):
 
 
 def free_ring(runner, tag, band, code, slowest=1.0 / 320e6):
-    """Ring frequency from a short free run, long enough for three crossings of
-    n0 at the slowest period expected after the first nanosecond."""
-    stop = max(RING_STOP, SETTLE + 1.6 * slowest)
+    """Ring frequency from a short free run, one slowest period after the first
+    nanosecond, and the run's last vctl and pass gate."""
+    stop = SETTLE + 1.1 * slowest
     text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, (0, 0), stop)
     waves = runner.run(f"ring_{tag}_band{band}_code{code}", text, stop)
     threshold = level(waves)
     falling = crossings(waves["time"], waves["n0"], threshold, "fall")
     rising = crossings(waves["time"], waves["n0"], threshold, "rise")
-    return 0.5 * ring_frequency(np.sort(np.concatenate([falling, rising])), SETTLE)
+    frequency = 0.5 * ring_frequency(np.sort(np.concatenate([falling, rising])), SETTLE)
+    return frequency, (code, float(waves["vctl"][-1]), float(waves["gate"][-1]))
 
 
-def pilot(runner, label, band, code, strength, reference_period):
-    """Free run at a code as long as the injection runs, so every reference edge is
-    placed from an edge of its own; the regulator keeps settling for tens of
-    nanoseconds when hot. Returns the falling n0 edges and the mean frequency from
-    the first planned injection to the end."""
-    stop = pilot_stop(reference_period)
-    text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, strength, stop)
+def pilot(runner, label, band, code, strength, target, start):
+    """Short free run from the settled supply. Returns the falling n0 edges, the
+    frequency of its last PILOT_PERIODS periods and the crossing level."""
+    stop = FIRST_REFERENCE + (PILOT_PERIODS + 0.5) / target
+    text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, strength, stop, start)
     waves = runner.run(f"free_{label}_code{code}", text, stop)
     threshold = level(waves)
     free = crossings(waves["time"], waves["n0"], threshold, "fall")
-    return free, ring_frequency(free, FIRST_REFERENCE), threshold
+    if free.size < PILOT_PERIODS + 1:
+        raise BenchError(f"{label}: {free.size} falling edges of n0 in the free run")
+    return free, PILOT_PERIODS / (free[-1] - free[-1 - PILOT_PERIODS]), threshold
 
 
-def pilot_stop(reference_period):
-    return FIRST_REFERENCE + (len(PLAN) + 1) * reference_period + NULL_STAGES / 35 * reference_period
-
-
-def measure_end(runner, label, target, strength, band_frequencies):
+def measure_end(runner, label, target, strength, band_frequencies, band_states):
     band = pick_band(band_frequencies, target)
     code_a, frequency_a = MIDDLE_CODE, band_frequencies[band]
     code_b = TOP_CODE if frequency_a < target else 0
-    frequency_b = free_ring(runner, label, band, code_b, 1.4 / target)
+    frequency_b, state_b = free_ring(runner, label, band, code_b, 1.4 / target)
+    states = (band_states[band], state_b)
     code = next_code(code_a, frequency_a, code_b, frequency_b, target)
-    free, frequency, threshold = pilot(runner, label, band, code, strength, 2.0 / target)
-    # the short runs and the long one differ by the regulator's drift, so the second
-    # step keeps the short runs' slope and moves from the long run's frequency
+    start = steady_start(code, states)
+    free, frequency, threshold = pilot(runner, label, band, code, strength, target, start)
+    # the short search runs start from the unsettled supply, so the second step keeps
+    # their slope and moves from the settled run's frequency
     if abs(frequency / target - 1) > CODE_TOLERANCE and code not in (0, TOP_CODE):
         slope = (frequency_b - frequency_a) / (code_b - code_a)
         code_next = int(min(TOP_CODE, max(0, round(code + (target - frequency) / slope))))
         if code_next != code:
             code = code_next
-            free, frequency, threshold = pilot(runner, label, band, code, strength, 2.0 / target)
-    return transfer(runner, label, band, code, free, frequency, threshold, strength)
+            start = steady_start(code, states)
+            free, frequency, threshold = pilot(runner, label, band, code, strength, target, start)
+    return transfer(runner, label, band, code, free, frequency, threshold, strength, start)
 
 
-def transfer(runner, label, band, code, free, frequency, threshold, strength):
+def transfer(runner, label, band, code, free, frequency, threshold, strength, start):
     corner = runner.corner
     period = 1.0 / frequency
     stage_delay = period / (2 * STAGES)
     rising = plan_reference(free, period, stage_delay, RECEIVER_GUESS, FIRST_REFERENCE)
-    stop = rising[-1] + 3 * period
-    if stop > free[-1] + 2 * period:
-        raise BenchError(f"{label}: the free run ends {(stop - free[-1]) * 1e9:.2f} ns before the injection runs")
+    # the last reading is the ring edge one period after the last injected edge
+    stop = rising[-1] + RECEIVER_GUESS + NULL_STAGES * stage_delay + 1.5 * period
 
     runs = {}
     for name, enable in (("control", 0), ("injection", 1)):
-        text = deck(corner, BANDS[band], code, rising, period, enable, strength, stop)
+        text = deck(corner, BANDS[band], code, rising, period, enable, strength, stop, start)
         runs[name] = runner.run(f"{name}_{label}", text, stop)
     control = crossings(runs["control"]["time"], runs["control"]["n0"], threshold, "fall")
     injected = crossings(runs["injection"]["time"], runs["injection"]["n0"], threshold, "fall")
@@ -520,11 +539,13 @@ def main():
         corner = corner_from_environment(os.environ)
         runner = Runner(corner)
         selected = os.environ.get("INJECTOR_ENDS", "280,200").split(",")
-        band_frequencies = [free_ring(runner, "mid", band, MIDDLE_CODE) for band in range(len(BANDS))]
+        mid = [free_ring(runner, "mid", band, MIDDLE_CODE) for band in range(len(BANDS))]
+        band_frequencies = [frequency for frequency, _ in mid]
+        band_states = [state for _, state in mid]
         for label, target, strength in ENDS:
             if label not in selected:
                 continue
-            for name, value in measure_end(runner, label, 2 * target, strength, band_frequencies).items():
+            for name, value in measure_end(runner, label, 2 * target, strength, band_frequencies, band_states).items():
                 print(f"{name}_{label} = {value:.6g}", flush=True)
         print(f"cpu_s = {runner.cpu:.1f}")
     except BenchError as error:

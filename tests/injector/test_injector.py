@@ -168,3 +168,20 @@ def test_window_survives_a_small_correction_at_the_null():
     assert figures.window_early == pytest.approx(4.0, abs=0.05)
     y[np.isclose(x, -2.0 * STAGE, rtol=0, atol=1e-15)] = 0.1e-12
     assert injector.analyse(x, y, STAGE, 10).window_early == pytest.approx(1.0, abs=0.05)
+
+
+def test_steady_start_is_linear_in_code():
+    runs = ((64, 0.50, 0.57), (127, 0.61, 0.53))
+    start = injector.steady_start(96, runs)
+    assert start["vreg"] == pytest.approx(0.50 + 32 / 63 * 0.11)
+    assert start["xreg.decouple"] == start["vreg"]
+    assert start["xreg.gate"] == pytest.approx(0.57 - 32 / 63 * 0.04)
+    assert injector.steady_start(96, runs[::-1]) == pytest.approx(start)
+    assert injector.steady_start(64, runs)["vreg"] == pytest.approx(0.50)
+
+
+def test_steady_start_refuses_one_code_and_garbled_levels():
+    with pytest.raises(BenchError):
+        injector.steady_start(70, ((64, 0.5, 0.57), (64, 0.6, 0.55)))
+    with pytest.raises(BenchError):
+        injector.steady_start(70, ((64, float("nan"), 0.57), (127, 0.6, 0.55)))
