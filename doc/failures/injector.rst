@@ -79,16 +79,20 @@ and 125 °C in the 200 MHz case by 2.2 and 2.9 ps, against 2 ps. This is open.
 Code search under the hot regulator
 -----------------------------------
 
-At tt and 125 °C ``vreg`` keeps rising for the whole injection run, from 0.504
-to 0.553 V over 70 ns at code 51 in band 11, and the ring with it from 390 to
-439 MHz. Short runs of a few nanoseconds and the long free run therefore
-disagree on the frequency of a code. The bench's second code step first took
-its slope from one short and one long run, stepped the wrong way and ran the
-200 MHz case at code 127 (528.7 MHz), so that case is not a measurement at
-400 MHz. The second step now keeps the slope of the two short runs. The drift
-also moves the stage delay by a few percent across one run, which widens the
-spread of the null against the stage delay when hot. The drift is the supply
-chain's own open item.
+With the earlier supply chain at tt and 125 °C, ``vreg`` kept rising for the
+whole injection run, from 0.504 to 0.553 V over 70 ns at code 51 in band 11,
+and the ring with it from 390 to 439 MHz. Short runs and the long free run
+disagreed on the frequency of a code, and the bench's second code step once
+ran the 200 MHz case at code 127 (528.7 MHz). The second step keeps the slope
+of the two short search runs since then.
+
+With the ladder ends on the bias current and the sink at the gain stage's
+mirror input, the drift is gone. In a 40 ns free run at tt and 125 °C (band
+01, code 64, schematic) ``vreg`` settles to 0.5026 V against a ``vctl`` of
+0.5024 V. What remains is the regulator's own settling from the operating
+point, a ringing of about 10 ns period that dies out within 20 ns, because the
+operating point is taken with a 0.25 mA stand-in for the ring and the pass
+gate must move from 0.46 to 0.57 V.
 
 Null against the receiver and stage delays
 ------------------------------------------
@@ -136,11 +140,18 @@ Regulator drift in the pilot run
 --------------------------------
 
 From the operating point ``vreg`` rose from 0.522 to 0.524 V within 3 ns and
-fell to 0.519 V by 15 ns (tt, band 01, code 64), which moves the ring period
-by about 1 %. Reference edges placed from the first few nanoseconds of a free
-run therefore miss their planned offsets by tens of picoseconds later on. The
-bench takes a 20 ns free run at the chosen code, extrapolates later edges with
-the period of its last 6 ns, and reads every error from the control run.
+fell to 0.519 V by 15 ns (tt, band 01, code 64, earlier supply chain), which
+moves the ring period by about 1 %. Reference edges placed from the first few
+nanoseconds of a free run therefore missed their planned offsets by tens of
+picoseconds, and the bench took a free run as long as its injection runs.
+
+The bench now starts ``vreg``, its decoupling node and the pass gate by
+``.ic`` at the levels of the two search runs, taken linearly in code, with
+``vreg`` at ``vctl``. The free run is a few ring periods long, and the control
+run serves as the free ring for every error. At tt and 125 °C (band 01,
+code 80) the control run's period stayed within 0.3 ps of 1806.5 ps from 8 ns
+to its end at 50 ns, and the eleven edges planned inside the window landed
+within 0.5 stage delays of their plan.
 
 Replica-timed injector not adopted
 ----------------------------------
