@@ -481,8 +481,9 @@ def transfer(runner, label, band, code, free, frequency, threshold, strength, st
     period = 1.0 / frequency
     stage_delay = period / (2 * STAGES)
     rising = plan_reference(free, period, stage_delay, RECEIVER_GUESS, FIRST_REFERENCE)
-    # the last reading is the ring edge one period after the last injected edge
-    stop = rising[-1] + RECEIVER_GUESS + NULL_STAGES * stage_delay + 1.5 * period
+    # the last reading is one period after the injected edge, which lies up to a
+    # period after a reference edge placed late of it
+    stop = rising[-1] + 2.2 * period
 
     runs = {}
     for name, enable in (("control", 0), ("injection", 1)):
