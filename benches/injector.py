@@ -430,9 +430,10 @@ def level(waves):
 
 
 def free_ring(runner, tag, band, code, slowest=1.0 / 320e6):
-    """Ring frequency from a short free run, one slowest period after the first
-    nanosecond, and the run's last vctl and pass gate."""
-    stop = SETTLE + 1.1 * slowest
+    """Ring frequency from a short free run, long enough for three crossings of n0
+    at the slowest period expected after the first nanosecond, and the run's last
+    vctl and pass gate."""
+    stop = SETTLE + 1.6 * slowest
     text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, (0, 0), stop)
     waves = runner.run(f"ring_{tag}_band{band}_code{code}", text, stop)
     threshold = level(waves)
