@@ -477,6 +477,15 @@ def measure_end(runner, label, target, strength, band_frequencies, band_states):
     return transfer(runner, label, band, code, free, frequency, threshold, strength, start)
 
 
+def pair(runner, label, band, code, rising, period, strength, stop, start):
+    """Control and injection runs with one reference and one start."""
+    runs = {}
+    for name, enable in (("control", 0), ("injection", 1)):
+        text = deck(runner.corner, BANDS[band], code, rising, period, enable, strength, stop, start)
+        runs[name] = runner.run(f"{name}_{label}", text, stop)
+    return runs
+
+
 def transfer(runner, label, band, code, free, frequency, threshold, strength, start):
     corner = runner.corner
     period = 1.0 / frequency
@@ -486,10 +495,13 @@ def transfer(runner, label, band, code, free, frequency, threshold, strength, st
     # period after a reference edge placed late of it
     stop = rising[-1] + 2.2 * period
 
-    runs = {}
-    for name, enable in (("control", 0), ("injection", 1)):
-        text = deck(corner, BANDS[band], code, rising, period, enable, strength, stop, start)
-        runs[name] = runner.run(f"{name}_{label}", text, stop)
+    # at tt and -40 C the injection run's operating point failed with the pass gate
+    # preset, so both runs are repeated from vreg alone if either fails
+    try:
+        runs = pair(runner, label, band, code, rising, period, strength, stop, start)
+    except BenchError:
+        start = {node: value for node, value in start.items() if node != "xreg.gate"}
+        runs = pair(runner, label + "_vreg", band, code, rising, period, strength, stop, start)
     control = crossings(runs["control"]["time"], runs["control"]["n0"], threshold, "fall")
     injected = crossings(runs["injection"]["time"], runs["injection"]["n0"], threshold, "fall")
     reference = crossings(runs["control"]["time"], runs["control"]["ref_in"], 0.5 * corner.vdd, "rise")

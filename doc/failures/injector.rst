@@ -1,6 +1,68 @@
 Injector failures
 =================
 
+Transfer from the settled start
+-------------------------------
+
+With the supply started at its settled level, the control run serving as the
+free ring and 13 single injections at each reference end, the injection bench
+gave at 125 °C (schematic, strength 0 at the 280 MHz end and 1 at the 200 MHz
+end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, end
+     - Ring
+     - Beta
+     - Early / late slope
+     - Null offset
+     - Self-shift
+     - CPU for both ends
+   * - tt, 280 MHz
+     - band 01, code 80, 553.6 MHz
+     - 0.275
+     - 0.270 / 0.280
+     - 5.6 ps
+     - 0.27 ps
+     - 741 s
+   * - tt, 200 MHz
+     - band 11, code 66, 391.6 MHz
+     - 0.317
+     - 0.399 / 0.234
+     - -9.3 ps
+     - not kept
+     -
+   * - ss, 280 MHz
+     - band 00, code 118, 554.8 MHz
+     - 0.288
+     - 0.311 / 0.264
+     - 11.8 ps
+     - 0.24 ps
+     - 678 s
+   * - ss, 200 MHz
+     - band 01, code 80, 397.1 MHz
+     - 0.283
+     - 0.286 / 0.281
+     - 8.2 ps
+     - 0.32 ps
+     -
+
+Every case had no reversal, a linear range of at least 45.9 ps on each side
+and a window of at least 3.84 stage delays. Beta misses its 0.29 to 0.33 window
+at tt in the 280 MHz case and at ss in both, the null offset misses ±5 ps in
+every case, and at tt in the 200 MHz case the early slope is 1.70 times the late
+one. An injection far from the null moved the ring by at most 0.32 ps, where
+the earlier bench, on the drifting supply, gave 2.9 ps at ss in the 200 MHz
+case. These are open.
+
+At tt and -40 °C the injection run's operating point failed gmin stepping,
+source stepping and the transient operating point (``vhi``) with the pass gate
+preset by ``.ic``, while the control run with the same start converged. The
+same deck converges with only ``vreg`` and its decoupling node preset. The
+bench now repeats both runs from ``vreg`` alone when either fails, and the cold
+cases and ff have still to be run on it.
+
 Early slope steeper when cold
 -----------------------------
 

@@ -185,3 +185,27 @@ def test_steady_start_refuses_one_code_and_garbled_levels():
         injector.steady_start(70, ((64, 0.5, 0.57), (64, 0.6, 0.55)))
     with pytest.raises(BenchError):
         injector.steady_start(70, ((64, float("nan"), 0.57), (127, 0.6, 0.55)))
+
+
+class FailingOnGate:
+    corner = injector.Corner("tt", Path("header"), Path("netlist"), Path("."), 0.7)
+
+    def __init__(self):
+        self.names = []
+
+    def run(self, name, text, stop):
+        self.names.append(name)
+        if "v(xreg.gate)=" in text and name.startswith("injection"):
+            raise BenchError("operating point failed")
+        return name
+
+
+def test_pair_fails_with_the_gate_preset_and_runs_from_vreg_alone():
+    runner = FailingOnGate()
+    start = {"vreg": 0.5, "xreg.decouple": 0.5, "xreg.gate": 0.48}
+    with pytest.raises(BenchError):
+        injector.pair(runner, "280", 1, 64, [3e-9], PERIOD, (0, 0), 5e-9, start)
+    runs = injector.pair(runner, "280_vreg", 1, 64, [3e-9], PERIOD, (0, 0), 5e-9,
+                         {"vreg": 0.5, "xreg.decouple": 0.5})
+    assert runs == {"control": "control_280_vreg", "injection": "injection_280_vreg"}
+    assert runner.names == ["control_280", "injection_280", "control_280_vreg", "injection_280_vreg"]
