@@ -48,8 +48,10 @@ end):
      - 0.32 ps
      -
 
-Every case had no reversal, a linear range of at least 45.9 ps on each side
-and a window of at least 3.84 stage delays. Beta misses its 0.29 to 0.33 window
+Every case was linear over at least 45.9 ps on each side. The three cases
+whose figures were all kept (the tt 200 MHz case's window, reversals and
+self-shift were lost with its run folder) had no reversal and a window of at
+least 3.84 stage delays. Beta misses its 0.29 to 0.33 window
 at tt in the 280 MHz case and at ss in both, the null offset misses ±5 ps in
 every case, and at tt in the 200 MHz case the early slope is 1.70 times the late
 one. An injection far from the null moved the ring by at most 0.32 ps, where
