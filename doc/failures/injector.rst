@@ -6,7 +6,7 @@ Transfer from the settled start
 
 With the supply started at its settled level, the control run serving as the
 free ring and 13 single injections at each reference end, the injection bench
-gave at 125 °C (schematic, strength 0 at the 280 MHz end and 1 at the 200 MHz
+gave (schematic, 125 °C unless shown, strength 0 at the 280 MHz end and 1 at the 200 MHz
 end):
 
 .. list-table::
@@ -47,13 +47,20 @@ end):
      - 8.2 ps
      - 0.32 ps
      -
+   * - ff, -40 °C, 280 MHz
+     - band 11, code 44, 554.7 MHz
+     - 0.290
+     - 0.279 / 0.300
+     - -4.7 ps
+     - 0.84 ps
+     - 552 s, this end alone
 
 Every case was linear over at least 45.9 ps on each side. The three cases
 whose figures were all kept (the tt 200 MHz case's window, reversals and
 self-shift were lost with its run folder) had no reversal and a window of at
 least 3.84 stage delays. Beta misses its 0.29 to 0.33 window
-at tt in the 280 MHz case and at ss in both, the null offset misses ±5 ps in
-every case, and at tt in the 200 MHz case the early slope is 1.70 times the late
+at tt in the 280 MHz case, at ss in both and at ff by 0.0002, the null offset misses ±5 ps in
+every case at 125 °C, and at tt in the 200 MHz case the early slope is 1.70 times the late
 one. An injection far from the null moved the ring by at most 0.32 ps, where
 the earlier bench, on the drifting supply, gave 2.9 ps at ss in the 200 MHz
 case. These are open.
