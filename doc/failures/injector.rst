@@ -55,13 +55,13 @@ end):
      - 0.84 ps
      - 552 s, this end alone
 
-Every case was linear over at least 45.9 ps on each side. The three cases
+Every case was linear over at least 45.9 ps on each side. The four cases
 whose figures were all kept (the tt 200 MHz case's window, reversals and
 self-shift were lost with its run folder) had no reversal and a window of at
-least 3.84 stage delays. Beta misses its 0.29 to 0.33 window
+least 3.38 stage delays. Beta misses its 0.29 to 0.33 window
 at tt in the 280 MHz case, at ss in both and at ff by 0.0002, the null offset misses ±5 ps in
 every case at 125 °C, and at tt in the 200 MHz case the early slope is 1.70 times the late
-one. An injection far from the null moved the ring by at most 0.32 ps, where
+one. An injection far from the null moved the ring by at most 0.84 ps, where
 the earlier bench, on the drifting supply, gave 2.9 ps at ss in the 200 MHz
 case. These are open.
 
