@@ -248,10 +248,10 @@ Measured figures
      - ``supply`` bench
 
    * - Lock from reset, mode check included, tt
-     - 11.8 us at 200 MHz, 8.4 us at 280 MHz, in x10 and x14 alike
+     - 10.2 us at 200 MHz, 7.9 us at 280 MHz, in x10 and x14 alike
      - ``model`` bench, ``clkmul_ctrl`` in Verilator on the behavioural core set from the tt block runs, strength 0 and gain 1
    * - Start-up, tt
-     - ``vready`` 87.5 ns after a 100 ns supply ramp, ``vreg`` within 2 mV of 0.520 V from 362 ns
+     - ``vready`` 107 ns after a 100 ns supply ramp, ``vreg`` within 2 mV of 0.511 V from 379 ns
      - ``model`` bench start-up run of bias, ladder and regulator with the ring's load
 
    * - Transistor loop, tt, 280 MHz x14, ten cycles

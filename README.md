@@ -29,14 +29,14 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | x7 output at a 566.7 MHz ring, tt | 3.967 GHz, 47.2 % duty | | `combiner` bench |
 | Divider and prescaler at 4.5 GHz | divide at tt, ss and ff | | `divider` bench |
 | Injection beta at the null, tt, -40 and 125 °C | 0.309 and 0.303 at 280 MHz (strength 0), 0.298 at 200 MHz (strength 1) | 0.29 to 0.33 | `injector` bench |
-| Injection beta at 200 and 280 MHz, one unit, tt | 0.359 and 0.262, null 139 and 132 ps after the reference | 0.268 to 0.357 | `model` bench block measurement |
-| Injection bandwidth, tt | 13.7 to 14.4 MHz | 10 to 20 MHz | `model` bench (model fitted at tt) |
-| Tracking bandwidth, tt | 0.23 MHz | under 2 MHz | `model` bench (model fitted at tt) |
-| Lock from reset, mode check included, tt | 11.8 us at 200 MHz, 8.4 us at 280 MHz, the same in x10 and x14 | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the tt block runs, injection strength 0 and gain 1 |
-| Start-up of bias, ladder and regulator, tt | `vready` 87.5 ns after a 100 ns supply ramp, `vreg` within 2 mV of 0.520 V from 362 ns | | `model` bench start-up run, transistors |
-| Model preset at tt | band 01, code 2093, 0.015 % from 560 MHz | within 0.02 % | `model` bench (model fitted at tt, default step control) |
+| Injection beta at 200 and 280 MHz, strength 0, tt | 0.293 and 0.285, null 243.6 and 185.0 ps after the reference, early over late slope 1.00 and 1.34 | 0.268 to 0.357 | `model` bench block measurement, each injection run against its control run |
+| Injection bandwidth, tt | 11.1 to 15.1 MHz | 10 to 20 MHz | `model` bench (model fitted at tt) |
+| Tracking bandwidth, tt | 0.26 MHz | under 2 MHz | `model` bench (model fitted at tt) |
+| Lock from reset, mode check included, tt | 10.2 us at 200 MHz, 7.9 us at 280 MHz, the same in x10 and x14 | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the tt block runs, injection strength 0 and gain 1 |
+| Start-up of bias, ladder and regulator, tt | `vready` 107 ns after a 100 ns supply ramp, `vreg` within 2 mV of 0.511 V from 379 ns | | `model` bench start-up run, transistors |
+| Model preset at tt | band 01, code 2142, 0.015 % from 560 MHz | within 0.02 % | `model` bench (model fitted at tt, default step control) |
 | vreg over the ladder codes, tt | 0.405 to 0.624 V, 1.71 to 1.81 mV a step | | `supply` bench |
-| Ladder filter pole, tt | 3.03 MHz | 2 to 5 MHz | `model` bench block measurement |
+| Ladder filter pole, tt | 3.04 MHz | 2 to 5 MHz | `model` bench block measurement |
 | Behavioural loop at 280 MHz x14 with placeholder parameters | locks from -1 % and a 0.2-cycle phase error | | model, placeholder parameters |
 | Transistor loop at tt, 280 MHz x14, ten cycles | locked: 14 output edges in every cycle, phase error 35.4 ps falling to 14.2 ps, then after a 20 ps step -6.2 ps settling near -3.0 ps, every renewed decision outside the dead band and every integrator step of the right sign | locked | `loop` bench, transistors |
 | Reference spur at tt | -31.9 dBc | at most -30 | `loop` bench, transistors |
