@@ -123,8 +123,8 @@ set drift_worst = 0
 
 * band, code and stop time of each point
 * stops cover four falls of n0 at the slowest pair, ss at 125 C, with 20 % margin.
-* The step is 5 ps because trap with 10 ps read 1 % low in band 00 on a fixed 0.59 V (ss, 125 C),
-* against a 1.3 % margin there.
+* The step is 2 ps. Trap with 10 ps read 1 % low in band 00 on a fixed 0.59 V (ss, 125 C), and with
+* 5 ps the bias stopped on a timestep too small at the top code at ff, -40 C.
 let band0_list = vector(8)
 let band1_list = vector(8)
 let code_list = vector(8)
@@ -143,7 +143,7 @@ while point < 8
   alterparam b1_on = $&band1_on
   alterparam code_on = $&code_high
   reset
-  tran 10p $&stop 0 5p
+  tran 10p $&stop 0 2p
 
   * the first period carries the release of the held edge, so two periods after it are read
   let threshold = v(vreg)[0]/2

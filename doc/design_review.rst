@@ -319,3 +319,156 @@ The logic and corners landings were read as a design review, with one whole CI r
      - Severity
      - Fix
      - Covered by
+   * - M1
+     - Each side of the first injector was a current fighting the stage that holds n0, so the correction was a step reached within one transition: beta 0.27 and 0.43 for one and two units at tt, 0.22 to 0.49 over corners for the replica-timed attempt, early edges corrected about twice as much as late ones.
+     - Blocks ``lock``, ``injection_bw_low``, ``injection_bw_high``
+     - Phase-interpolating injection. The stage driving n0 is split into a ring branch and an injection branch of the same devices (5 of 16 n-channel and 8 of 24 p-channel fins, with two trim units), and the branch takes the reference edge for one window each period and the ring's previous edge, through a quarter-size replica of stage 33, otherwise. It is never tri-stated.
+     - Partly. ``injector`` bench (schematic): beta at the null 0.275 to 0.317, no reversal of the correction, linear at least 46 ps early and late, at tt and ss at 125 C and ff at -40 C (the ff run at 280 MHz only). Beta is under 0.29 at tt and ss hot and at ff, and the early and late slopes differ by 1.70 at tt, 125 C, 200 MHz. The ``loop`` bench at tt locks on it (beta 0.275). Open at ss and ff in the loop.
+   * - M2
+     - The first injector's windows came from small cells whose delay followed process, supply and temperature on their own, so at ss and 280 MHz the window missed the edge (beta -0.20) and the null moved from 116 ps (ff) to 233 ps (ss) after the reference at 200 MHz.
+     - Blocks ``lock`` at ss and ff
+     - The select window and the injected edge come from a chain of ten quarter-size ``ring_stage`` copies with the band capacitors, so every delay in it is the ring's stage delay. The window runs from the first copy's fall to the tenth's rise, about nine stage delays around the edge at the sixth.
+     - Partly. ``injector`` bench: window 3.4 to 4.3 stage delays early and 4.5 to 4.9 late of the null, self-shift of edges outside it 0.24 to 0.84 ps, where run. The null sits 5.6 to 11.8 ps from the receiver's delay plus 6.5 stage delays at 125 C, against 5 ps, because the select's pass gates add a delay that does not scale with the stage. Open (pending ``injector_null_280`` and ``injector_null_200``).
+   * - M3
+     - The first detector's strobe started four small cells ahead of the window and crossed three ``vdd`` stages, so its zero drifted an estimated 30 to 50 ps over the ``vreg`` range against 17 ps of trim, and with fast passives at ss the RC pulse never rose.
+     - Blocks ``lock``, ``ref_spur``
+     - The strobe starts at the injector's ``marker`` replica, which falls as n0 does at the null, and passes an exact copy of n0's path (tap buffer, shifter, divider). The strobe is the copy divider's own level, with no pulse width, so the detector decides on every second reference edge and holds the decision.
+     - Partly. ``detector_path`` bench (schematic, real injector and supply chain): see the sign-off run in the README. ``detector`` bench: no sign error and no missed strobe at any corner and temperature, the strobe rises at ss with fast passives. The trim step is 1.7 to 4.0 ps against 2 ps (pending ``detector_trim``).
+   * - M4
+     - The regulator's gain stage leaked when hot and its two mirrors multiplied that by about 800 into the pass device, and the ladder's ends followed ``vdd``, so the lowest ring frequency at ff was 416.5 MHz at -40 C and 445.5 MHz at 125 C.
+     - Blocks ``ring_fmin``, ``lock`` at ff
+     - A 3-fin sink at the gain stage's mirror input takes its hot off current, ``vlo`` comes from an lvt diode carrying the bias current, and ``vhi`` from a copy of the bias current through a resistor string.
+     - ``ring`` bench: lowest frequency 351.5 MHz at ff, -40 C and 330.5 MHz at ff, 125 C, highest 572.8 MHz at ss, 125 C. ``supply`` bench: ``vreg`` within 2.88 mV of ``vctl`` from 0.1 to 0.4 mA at every corner and both temperatures, dropout 39.2 mV at ss, 125 C.
+   * - M5
+     - The injection benches took beta from a two-point secant or from the convergence of one late start, with a control run whose reference never toggled, an ideal ``vreg`` and lumped tap loads, so a step-shaped transfer read anything from -0.2 to 1.3.
+     - Blocks ``injection_bw_low``, ``injection_bw_high``
+     - The ``injector`` bench places 13 single injections across the window on the real supply chain and tap loads, against a control run with the reference toggling and injection off, and prints both slopes, the linear range, the saturation, the null and the self-shift. The model bench fits beta and the null by one line through eleven points from both sides.
+     - ``injector`` bench at tt, ss and ff (see M1). ``model`` bench at tt: beta 0.285 at 280 MHz and 0.293 at 200 MHz, injection bandwidth 11.1 to 15.1 MHz. Open at ss and ff in the model bench.
+   * - M6
+     - ``lock_typical`` was met on a netlist with no source and drain junction geometry, and the same loop lost lock with it.
+     - Blocks ``lock``
+     - Junction geometry on every device once the injector, detector and supply chain are repaired, with the ring and bands resized, and ``lock_typical`` and ``lock`` earned on that netlist.
+     - Open. No device carries junction geometry in this build (pending ``junctions``).
+   * - M7
+     - The clean-clone CI used about 310 core-minutes on eight cores with the ss and ff command benches stopping early, and about 570 with every corner running, against 200.
+     - Blocks CI on a two-core machine
+     - Block measurement of three short ring runs a band and one injection curve, ``save`` of the vectors that are read, the ring bench reading two settled periods a point, and the injection bench started from the settled supply.
+     - Partly. Bench core-minutes from the sign-off run are in the README. The ``injector`` bench takes about 11 to 12 CPU minutes a pair against 4 (pending ``injector_bench``).
+   * - M8
+     - After a gap of three to five reference edges ``lor`` rose once the reference was back and fell on the first toggle, and ``locked``, made as ``lock_ref && !lor``, went high for about 1.5 periods on the detector's old lock.
+     - False ``locked`` after a short reference gap
+     - ``locked`` is a ``ring_clk`` register cleared on the edge that raises ``lor``, set only by a lock that was qualified after the latest trip.
+     - ``logic`` bench: 36 gap cases (1 to 9 missing edges, both phases of the watchdog's toggle, both divide-by-2 start states), no ``locked`` before requalification and never with ``lor``. Behavioural core. The same cases fail 10 times on the former logic.
+   * - M9
+     - The mux bench ran on an ideal ``vreg`` fixed for each corner.
+     - Figures untrue for ``mux_phase``
+     - ``vreg`` from bias, ladder and regulator at the code that puts the ring at 560 MHz, found within the bench.
+     - Open. On the supply chain the bench met ``mux_phase`` at ss and tt at 125 C (45.5 and 45.3 %), but its operating point fails at -40 C at every corner, so it stays on the ideal ``vreg`` (pending ``mux_supply``).
+
+Faults of the plan found at the corners review
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The plan's two-sided injector fought the stage that holds n0, so its correction was a step of a few picoseconds rather than a fraction of the error (M1).
+     - Blocks ``lock``, ``injection_bw_low``, ``injection_bw_high``
+     - Phase-interpolating injection, with beta the injection branch's fin share on both edges.
+     - As M1.
+   * - R21
+     - The plan budgeted 20 core-minutes a corner for the loop bench and 8 for the model bench, but both measure every block again at each corner (M7).
+     - Blocks CI on a two-core machine
+     - Block measurement of at most 5 core-minutes a corner, ten transistor cycles of at most 25, the budget table carrying the measured figures.
+     - As M7.
+
+Findings of the corner repairs
+------------------------------
+
+Two faults came to light while the corners review's findings were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The ready comparator's output could not fall below its input pair's tail, which rises with ``vctl``, so ``vready`` fell once ``vctl`` passed 0.54 to 0.58 V and the sequencer would restart at the upper codes.
+     - Blocks ``lock_time`` at the upper codes
+     - Both input currents are copied onto one node and the ``vreg`` side pulls it down through a 2:1 mirror, so the trip does not depend on the output's swing.
+     - ``supply`` bench: no drop of ``vready`` over all 128 codes at every corner and both temperatures, trip 21 to 40 mV under ``vctl``.
+   * - N2
+     - The detector was first wired to the injector's ``edge``, which rises one stage before n0 falls, so its zero sat 17.7 ps early of the null and every decision came out late.
+     - Blocks ``lock_typical``
+     - A seventh replica, ``marker``, falls with n0 at the null and strobes the detector, with its node capacitor set so the zero meets the null at tt.
+     - ``loop`` bench at tt: locked, every decision outside the dead band of the right sign.
+
+Findings on the plan as built
+-----------------------------
+
+The plan as built (split stage, replica chain and marker, detector on every second edge, supply chain, registered ``locked``) was reviewed again against the specification alone, by arithmetic and without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Strength 00 gives fin shares of 5/16 (n) and 8/24 (p). If beta lies 1 to 15 % above the share, as a trial on ideal sources found, beta reaches 0.36 to 0.38 and the bandwidth at 280 MHz exceeds 20 MHz. Setting 01 adds only one p fin, so the reference bit hardly moves the early slope.
+     - ``injection_bw_high`` at 280 MHz
+     - Re-cut the shares so the strongest expected beta above 237 MHz stays under 0.357 and the weakest below it over 0.268, with the bit switching both polarities.
+     - Open. On the transistors beta lies under the share: 0.275 to 0.288 at 280 MHz (``injector`` bench at tt, ss and ff) and 15.1 MHz at most (``model`` bench at tt), so the bound is not reached where measured. The bit's effect is not yet measured on its own.
+   * - P2
+     - The ladder's top stops near 0.608 V at ss, where the ring gains 0.05 to 0.18 % a millivolt, so the top of band 00 could fall short of 560 MHz.
+     - ``ring_fmax``, ``lock`` at ss
+     - Give the top current source compliance to 0.62 V at ss, or resize the bands.
+     - ``ring`` bench at ss, 125 C: 572.8 MHz at the top code, met with 2.3 % of margin. Ring runs at 0.665 V and -40 C are not in CI.
+   * - P3
+     - The ladder's bottom is 0.358 V, below the 0.40 V for which the level shifters were sized, and the wider window makes a ladder step up to 2.47 mV.
+     - ``lock`` and ``monitor_error`` at ff, ladder step target
+     - Size and bench the shifters down to 0.35 V at ff, both temperatures, and recheck the step against the span.
+     - Open. No bench holds the shifters at 0.358 V.
+   * - P4
+     - The marker's node capacitor of 0.25 fF sets the detector's zero on the null at tt, and the part it removes scales with the stage delay and the band, so the zero can move 3 to 5 ps between 280 and 200 MHz and 4 ps more between bands.
+     - Detector zero target, ``ref_spur``
+     - A marker built as a copy of the split stage with its band capacitors and pass-gate loading, and a centred 4-bit trim.
+     - Open. ``detector_path`` reads the zero at the two ends of the ladder only (pending ``detector_zero``).
+   * - P5
+     - The replica ``r34`` adds a quarter-stage gate to n33 and drives the branch gates from a quarter-size node, so stages 32 and 34 run slow by an estimated 1.3 to 2.0 ps, a large part of the period-spread margin.
+     - ``period_spread``
+     - An equal dummy load on every node, or ``r34`` sized to its load, with the delay from ``r34`` to n34 measured at every corner and band.
+     - Open. The mismatch bench is not built.
+   * - P6
+     - One line through eleven points across about 35 ps either side of the null reads a lower beta than the slope at the null wherever the correction flattens beyond 15 ps, which would slow the model's recovery by up to about 28 %.
+     - ``model_agreement``
+     - Fit beta within 15 ps of the null, with separate early and late slopes, and give the model the large-signal points as a table.
+     - Open. The loop bench logs both slopes and the slope through the null beside the line's beta.
+   * - P7
+     - ``locked`` is set by the lock detector before the last mode check and the release, so it is high while ``clk_out`` is still off, and it is not cleared when a register write takes the loop out of lock.
+     - Wrong lock status
+     - Set ``locked`` only when released and qualified, and clear it on any loss of qualification, any sequencer state but released, and ``lor``.
+     - Open.
+   * - P8
+     - The watchdog is held in reset until the mode check passes, so a reference missing from reset or lost during the supply wait or the mode check never raises ``lor``, and the sequencer waits.
+     - ``loss_of_reference`` before release
+     - A watchdog that runs before the mode check from a clock that is safe in any ring mode, with a logic bench case.
+     - Open.
+   * - P9
+     - The behavioural core of the logic bench and of the lock-time runs still decides on every reference edge, while the detector as built decides on every second and holds the decision.
+     - ``lock_time``, ``logic_bench``
+     - The same held decision in the behavioural core as in the model, with a bench case of a mispaired decision.
+     - Open.
