@@ -198,80 +198,80 @@ Measured figures
    * - Figure
      - Value
      - Run
-   * - Ring range, tt, 25 C
-     - 275 to 850 MHz (band 11 at code 0 to band 00 at code 127)
+   * - Ring range, tt
+     - 249.1 to 944.5 MHz at -40 C, 235.9 to 783.3 MHz at 125 C (band 11 at code 0 to band 00 at code 127)
      - ``ring`` bench on bias, ladder and regulator
    * - Lowest frequency at ff
-     - 416.5 MHz at -40 C, 445.5 MHz at 125 C (limit 400)
+     - 354.7 MHz at -40 C, 333.1 MHz at 125 C (limit 400)
      - ``ring`` bench
    * - Highest frequency at ss, 125 C
-     - 569 MHz
+     - 574.2 MHz
      - ``ring`` bench
    * - Least band overlap
-     - 39.5 % (ff, 125 C)
+     - 79.8 % (ff, 125 C)
      - ``ring`` bench
    * - Ring restart with ``ring_hold``
      - n0 under 0.005 of vreg while held, fundamental after release from modes 3, 5, 7
-     - ``ring_hold`` bench, ss and ff at both temperatures
+     - ``ring_hold`` bench, ss and ff at both temperatures, outside CI, on the ring before its split stage
    * - Shortest mux phase
      - 43.8 % (ff, -40 C), 45.6 to 47.7 % elsewhere
-     - ``mux`` bench
-   * - Output edges after ``out_buffer``
-     - 7.3 to 17.2 ps
-     - ``mux`` bench
+     - ``mux`` bench, ideal ``vreg``
    * - x7 output at a 566.7 MHz ring
      - 3.967 GHz, 47.2 % duty, period spread 0.11 ps without mismatch
-     - ``combiner`` bench, tt
-   * - Injection beta at the null
-     - 0.309 and 0.303 at 280 MHz (strength 0), 0.298 at 200 MHz (strength 1), early and late slopes within 1.35 of each other
-     - ``injector`` bench, tt, -40 and 125 C
-   * - Injection null
-     - 183 to 187 ps after the reference crossing with the ring near 560 MHz, 245 ps near 400 MHz
-     - ``injector`` bench, tt
-   * - Detector zero against the injected edge
-     - -2.98 to +2.74 ps at tt, ss and ff, -40 and 125 C, both divider states, band 00 at code 127 and band 11 at code 0, trim code 4
-     - ``detector_path`` bench, schematic, ``edge`` from a quarter-size ring stage standing in for the injector's
+     - ``combiner`` bench, tt, outside CI, on the ring before its split stage
+   * - vreg against vctl, 0.1 to 0.4 mA
+     - within 2.88 mV (ff, 125 C)
+     - ``supply`` bench, every corner at -40 and 125 C
+   * - Regulator dropout, ss
+     - 39.2 mV
+     - ``supply`` bench
+   * - Bias settling after power-up
+     - 0.229 us at most
+     - ``supply`` bench
+   * - Injection beta at the null, 280 MHz, strength 0
+     - 0.264 to 0.300
+     - ``injector`` bench, single injections against a control run, every corner at -40 and 125 C except ss, -40 C
+   * - Injection beta at the null, 200 MHz, strength 1
+     - 0.283 to 0.369
+     - ``injector`` bench, except ss, -40 C and ff, 125 C
+   * - Detector zero less the injector's null
+     - -4.4 to 4.1 ps at tt and ff, 14.7 to 17.7 ps at ss (trim code 4)
+     - ``detector_path`` bench, real injector strobing from its marker, real supply chain
+   * - Detector sign errors, 20 ps either side
+     - 0 at tt and ff, 1 at ss
+     - ``detector`` bench
    * - Detector strobe trim about code 4
-     - -9.0 to +7.1 ps (tt, -40 C), -11.4 to +8.9 ps (tt, 125 C), -6.7 to +5.3 ps (ff, -40 C), -16.1 to +12.7 ps (ss, 125 C), 1.7 to 4.1 ps a step
-     - ``detector`` bench, schematic
-   * - vreg over the codes
-     - 0.405 to 0.624 V (tt), 0.393 to 0.595 V (ss), 0.424 to 0.654 V (ff)
-     - ``supply`` bench
-   * - Ladder step
-     - 1.71 to 1.81 mV (tt)
-     - ``supply`` bench, DC sweep of the ladder
-   * - Ladder filter pole
-     - 3.0 MHz (tt)
-     - ``supply`` bench
-   * - Regulator dropout at 3 mA
-     - 34.5 mV (ss)
-     - ``supply`` bench
-
+     - -8.4 to +7.1 ps (tt, -40 C) to -15.1 to +12.6 ps (ss, 125 C), 1.66 to 3.96 ps a step
+     - ``detector`` bench
+   * - Injection bandwidth, tt
+     - 11.2 to 15.0 MHz
+     - ``model`` bench, beta 0.293 at 200 MHz and 0.283 at 280 MHz
+   * - Tracking bandwidth, tt
+     - 0.26 MHz
+     - ``model`` bench
    * - Lock from reset, mode check included, tt
-     - 10.2 us at 200 MHz, 7.9 us at 280 MHz, in x10 and x14 alike
+     - 12.3 us at most
      - ``model`` bench, ``clkmul_ctrl`` in Verilator on the behavioural core set from the tt block runs, strength 0 and gain 1
-   * - Start-up, tt
-     - ``vready`` 107 ns after a 100 ns supply ramp, ``vreg`` within 2 mV of 0.511 V from 379 ns
-     - ``model`` bench start-up run of bias, ladder and regulator with the ring's load
-
    * - Transistor loop, tt, 280 MHz x14, ten cycles
-     - locked, 14 output edges every cycle, phase error 35.4, 25.6, 20.5, 14.2 ps, then -6.2 ps after a 20 ps reference step, settling near 3.0 ps early
+     - locked, 14 output edges every cycle, settling near 2.6 ps early after a 20 ps reference step
      - ``loop`` bench, whole transistor core with the logic co-simulated
-   * - Reference spur, tt
-     - -31.9 dBc
+   * - Transistor loop, ss
+     - 14 output edges every cycle, lock test failed (detector zero late of the null)
+     - ``loop`` bench
+   * - Reference spur
+     - -32.0 dBc (tt), -31.5 dBc (ss)
      - ``loop`` bench
    * - Power in lock at 3.92 GHz, tt
-     - 0.42 mW
+     - 0.43 mW
      - ``loop`` bench
    * - Transistor loop preset, tt
-     - band 01, code 2151, ring at 560.026 MHz
+     - band 01, code 2151, ring at 560.02 MHz
      - ``loop`` bench ring runs on the supply chain at the loop's step control
    * - Injection at 280 MHz on the preset, tt
-     - beta 0.275, null 184.3 ps after the reference crossing
+     - beta 0.278
      - ``loop`` bench injection run against its control run, strength 0
-   * - Transistor loop CPU, tt
-     - 3.6 minutes for the ten cycles, 8.4 for the whole bench, on a machine shared with other runs
-     - ``loop`` bench
+
+Every figure in this table comes from the clean-clone sign-off run unless its run says outside CI. All are schematic, without junction geometry.
 
 Block currents at tt, from the block benches: ring and its supply chain about 0.19 mA from vdd at 560 MHz, combiners and their shifters 19 uW, mode multiplexer and output buffer up to 75 uW at 3.92 GHz, divider 6.8 uA and prescaler 12.6 uA at 4.5 GHz. Power in lock is the transistor loop's, above.
 
@@ -355,4 +355,4 @@ is too short for a slow, cold ring.
 Not yet measured
 ----------------
 
-The transistor loop at ss and ff, the agreement of its recovery with the model (4.94 ns on transistors against 11.44 ns in the model at tt, two definitions not yet made one), the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset at ss and ff, and the doubled wire-load study are not run or not met. The reasons and the best figures stand in ``signoff/pending``. All loop figures above come from one ``loop`` bench run at tt in a whole sign-off run on a clean clone. In that run the step of the reference moved the ring edge from 15.2 ps late to 0.7 ps early, inside the 5 ps dead band, so the transistor run shows corrections of the late sign only, and the early sign is shown by the injector bench.
+Lock on transistors at ss and ff, the agreement of the loop's recovery with the model (203 % at tt, read from a 3 ps excursion), the detector's zero at ss, the injection beta window, the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset at ss and ff, junction geometry and the doubled wire-load study are not met or not run. The reasons and the best figures stand in ``signoff/pending``.

@@ -323,22 +323,22 @@ The logic and corners landings were read as a design review, with one whole CI r
      - Each side of the first injector was a current fighting the stage that holds n0, so the correction was a step reached within one transition: beta 0.27 and 0.43 for one and two units at tt, 0.22 to 0.49 over corners for the replica-timed attempt, early edges corrected about twice as much as late ones.
      - Blocks ``lock``, ``injection_bw_low``, ``injection_bw_high``
      - Phase-interpolating injection. The stage driving n0 is split into a ring branch and an injection branch of the same devices (5 of 16 n-channel and 8 of 24 p-channel fins, with two trim units), and the branch takes the reference edge for one window each period and the ring's previous edge, through a quarter-size replica of stage 33, otherwise. It is never tri-stated.
-     - Partly. ``injector`` bench (schematic): beta at the null 0.275 to 0.317, no reversal of the correction, linear at least 46 ps early and late, at tt and ss at 125 C and ff at -40 C (the ff run at 280 MHz only). Beta is under 0.29 at tt and ss hot and at ff, and the early and late slopes differ by 1.70 at tt, 125 C, 200 MHz. The ``loop`` bench at tt locks on it (beta 0.275). Open at ss and ff in the loop.
+     - Partly. ``injector`` bench in the clean-clone sign-off run (schematic, real supply chain): beta at the null 0.264 to 0.300 at 280 MHz and 0.283 to 0.369 at 200 MHz against 0.29 to 0.33, with no figure at ss, -40 C (a free run exits with an error) or at 200 MHz at ff, 125 C (no null). The ``loop`` bench at tt locks on it (beta 0.278). Open (pending ``injector_*``, ``lock``).
    * - M2
      - The first injector's windows came from small cells whose delay followed process, supply and temperature on their own, so at ss and 280 MHz the window missed the edge (beta -0.20) and the null moved from 116 ps (ff) to 233 ps (ss) after the reference at 200 MHz.
      - Blocks ``lock`` at ss and ff
      - The select window and the injected edge come from a chain of ten quarter-size ``ring_stage`` copies with the band capacitors, so every delay in it is the ring's stage delay. The window runs from the first copy's fall to the tenth's rise, about nine stage delays around the edge at the sixth.
-     - Partly. ``injector`` bench: window 3.4 to 4.3 stage delays early and 4.5 to 4.9 late of the null, self-shift of edges outside it 0.24 to 0.84 ps, where run. The null sits 5.6 to 11.8 ps from the receiver's delay plus 6.5 stage delays at 125 C, against 5 ps, because the select's pass gates add a delay that does not scale with the stage. Open (pending ``injector_null_280`` and ``injector_null_200``).
+     - Partly. ``injector`` bench runs at tt and ss at 125 C and at ff, -40 C, before the clean-clone run: window 3.4 to 4.3 stage delays early and 4.5 to 4.9 late of the null, self-shift of edges outside it 0.24 to 0.84 ps. The null sits 5.6 to 11.8 ps from the receiver's delay plus 6.5 stage delays at 125 C, against 5 ps, because the select's pass gates add a delay that does not scale with the stage. Open (pending ``injector_null_280`` and ``injector_null_200``).
    * - M3
      - The first detector's strobe started four small cells ahead of the window and crossed three ``vdd`` stages, so its zero drifted an estimated 30 to 50 ps over the ``vreg`` range against 17 ps of trim, and with fast passives at ss the RC pulse never rose.
      - Blocks ``lock``, ``ref_spur``
      - The strobe starts at the injector's ``marker`` replica, which falls as n0 does at the null, and passes an exact copy of n0's path (tap buffer, shifter, divider). The strobe is the copy divider's own level, with no pulse width, so the detector decides on every second reference edge and holds the decision.
-     - Partly. ``detector_path`` bench (schematic, real injector and supply chain): see the sign-off run in the README. ``detector`` bench: no sign error and no missed strobe at any corner and temperature, the strobe rises at ss with fast passives. The trim step is 1.7 to 4.0 ps against 2 ps (pending ``detector_trim``).
+     - Partly. ``detector_path`` bench in the clean-clone sign-off run (schematic, real injector and supply chain): zero less null -4.4 to 4.1 ps at tt and ff, 14.7 to 17.7 ps at ss, against 3 ps (pending ``detector_zero``). ``detector`` bench: no sign error at tt and ff, one at ss (pending ``detector_sign``), and the strobe of the stand-in deck rose at ss with fast passives. The trim step is 1.66 to 3.96 ps against 2 ps (pending ``detector_trim``). The ``loop`` bench at tt locks on it.
    * - M4
      - The regulator's gain stage leaked when hot and its two mirrors multiplied that by about 800 into the pass device, and the ladder's ends followed ``vdd``, so the lowest ring frequency at ff was 416.5 MHz at -40 C and 445.5 MHz at 125 C.
      - Blocks ``ring_fmin``, ``lock`` at ff
      - A 3-fin sink at the gain stage's mirror input takes its hot off current, ``vlo`` comes from an lvt diode carrying the bias current, and ``vhi`` from a copy of the bias current through a resistor string.
-     - ``ring`` bench: lowest frequency 351.5 MHz at ff, -40 C and 330.5 MHz at ff, 125 C, highest 572.8 MHz at ss, 125 C. ``supply`` bench: ``vreg`` within 2.88 mV of ``vctl`` from 0.1 to 0.4 mA at every corner and both temperatures, dropout 39.2 mV at ss, 125 C.
+     - ``ring`` bench in the clean-clone sign-off run: lowest frequency 354.7 MHz at ff, -40 C and 333.1 MHz at ff, 125 C, highest 574.2 MHz at ss, 125 C. ``supply`` bench: ``vreg`` within 2.88 mV of ``vctl`` from 0.1 to 0.4 mA at every corner and both temperatures, dropout 39.2 mV at ss, 125 C.
    * - M5
      - The injection benches took beta from a two-point secant or from the convergence of one late start, with a control run whose reference never toggled, an ideal ``vreg`` and lumped tap loads, so a step-shaped transfer read anything from -0.2 to 1.3.
      - Blocks ``injection_bw_low``, ``injection_bw_high``
@@ -353,7 +353,7 @@ The logic and corners landings were read as a design review, with one whole CI r
      - The clean-clone CI used about 310 core-minutes on eight cores with the ss and ff command benches stopping early, and about 570 with every corner running, against 200.
      - Blocks CI on a two-core machine
      - Block measurement of three short ring runs a band and one injection curve, ``save`` of the vectors that are read, the ring bench reading two settled periods a point, and the injection bench started from the settled supply.
-     - Partly. Bench core-minutes from the sign-off run are in the README. The ``injector`` bench takes about 11 to 12 CPU minutes a pair against 4 (pending ``injector_bench``).
+     - Partly. The bench core-minutes of the clean-clone sign-off run are in the README, within 200 in all. The ``injector`` bench takes 12 to 15 CPU minutes a pair against 4 (pending ``injector_bench``), and the ``loop`` and ``model`` benches 8 to 9 a corner, over the 5 of block measurement that the budget allows them.
    * - M8
      - After a gap of three to five reference edges ``lor`` rose once the reference was back and fell on the first toggle, and ``locked``, made as ``lock_ref && !lor``, went high for about 1.5 periods on the detector's old lock.
      - False ``locked`` after a short reference gap
@@ -436,7 +436,7 @@ The plan as built (split stage, replica chain and marker, detector on every seco
      - The ladder's top stops near 0.608 V at ss, where the ring gains 0.05 to 0.18 % a millivolt, so the top of band 00 could fall short of 560 MHz.
      - ``ring_fmax``, ``lock`` at ss
      - Give the top current source compliance to 0.62 V at ss, or resize the bands.
-     - ``ring`` bench at ss, 125 C: 572.8 MHz at the top code, met with 2.3 % of margin. Ring runs at 0.665 V and -40 C are not in CI.
+     - ``ring`` bench at ss, 125 C in the clean-clone sign-off run: 574.2 MHz at the top code, met with 2.5 % of margin.
    * - P3
      - The ladder's bottom is 0.358 V, below the 0.40 V for which the level shifters were sized, and the wider window makes a ladder step up to 2.47 mV.
      - ``lock`` and ``monitor_error`` at ff, ladder step target

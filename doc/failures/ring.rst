@@ -191,3 +191,14 @@ Top code run too short at ss, 125 °C
 Band 11 at code 127, ss, 125 °C runs near 320 MHz, slower than the 400 MHz
 that the first stop time assumed, so its third falling edge fell after 11 ns
 and the run failed. The code 127 points now run for 14 ns.
+
+Bias stops at the top code at ff, -40 °C
+----------------------------------------
+
+With the split stage driving n0 in the ring, the ring bench's points at code
+127 stopped at ff, -40 °C about 0.42 ns into the run with a timestep too small
+on the bias's PMOS gate line and on ``vhi`` (clean-clone sign-off run). A
+1 GΩ shunt on every node, or a shunt of 1 TΩ with a tighter ``abstol``, left
+the failure where it was, and gear integration failed at every top-code point.
+A 2 ps largest step runs every point. The bench now takes 2 ps steps, about
+twice the CPU of 5 ps.

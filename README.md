@@ -3,8 +3,8 @@
 Eggwin is an injection-locked clock multiplier for the general clock generator of an ASAP7 system on chip. It multiplies a 200 to 280 MHz reference by 10 or 14 (2.0 to 3.92 GHz) at 0.7 V ±5 % from -40 to 125 °C. A 35-stage inverter ring runs at twice the reference on a regulated supply, and time-windowed phase combiners merge its taps into five or seven edges a ring cycle. On every second ring cycle the stage that drives ring node n0 takes about a third of its drive from the reference edge, which moves n0 toward the reference by that share of the error, and a frequency-tracking loop (bang-bang detector, integrator, sigma-delta and resistor-ladder DAC) keeps the free-running ring centred so the correction stays small. The design is pre-layout, in hand-written SPICE on the kit's predictive models, with SystemVerilog control logic.
 
 ```
-ref_in ─ ref_receiver ─┬─ injector ──────────────┬─ edge, sel0..sel2 (injection branch of the stage driving n0)
-                       │                         └─ edge ─ strobe replica ─ bbpd ◄─ tspc_div2 ◄─ level_shift ◄─ a0
+ref_in ─ ref_receiver ─┬─ injector ──────────────┬─ edge, branch0..2 (injection branch of the stage driving n0)
+                       │                         └─ marker ─ copy of n0's path ─ bbpd ◄─ tspc_div2 ◄─ level_shift ◄─ a0
                        └─ ref_clk to logic
  bias ─ dac_ladder ─ regulator ─ vreg ─ ring35 (35 ring_stage, tap_buffer a/b on every node)
                                           ├─ a0 a7 a14 a21 a28 ─ combiner_x5 ─ level_shift ─┐
@@ -17,35 +17,30 @@ ref_in ─ ref_receiver ─┬─ injector ────────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. The figures of the `loop`, `model`, `ring` and `mux` benches are those of one whole `signoff run` on a clean clone (SIGNOFF OPEN, 4,596 s for the whole `.ci/run` on eight cores shared with runs outside CI). The transistor loop locks at the typical corner in the two-run form of the specification: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. At ss and ff the loop and model benches stop before their runs, and those rows stay pending. A resized ring with junction geometry on every device and a resized supply chain met every ring row at every corner and both temperatures, but the transistor loop at tt lost lock with it, so this build keeps the ring, supply chain and model of the last lock, and the pending list carries the attempt with its figures.
+Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no junction geometry, no layout) and names its bench. Unless a row says otherwise, the figures are those of one whole `signoff run` on a clean clone (SIGNOFF OPEN). The transistor loop locks at the typical corner in the two-run form of the specification on the phase-interpolating injector and the detector strobed from its marker replica: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. At ss the ten cycles run but fail the lock test, because the detector's zero lies 15 to 18 ps late of the injector's null there, and at ff the bench gives no figure. Those rows stay pending, with the model bench at ss and ff.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Ring range at tt, 25 °C (band 11 at code 0, band 00 at code 127) | 275 to 850 MHz | below 400, above 560 | `ring` bench on bias, ladder and regulator |
-| Lowest ring frequency at ff | 416.5 MHz (-40 °C), 445.5 MHz (125 °C) | at most 400 | `ring` bench, fails |
-| Highest ring frequency at ss, 125 °C | 569 MHz | at least 560 | `ring` bench |
-| Least band overlap | 39.5 % (ff, 125 °C) | at least 5 % | `ring` bench, every corner at -40 and 125 °C |
-| Shortest mux phase across x5 to x7 and back | 43.8 % (ff, -40 °C) | at least 40 % | `mux` bench, every corner at -40 and 125 °C |
-| x7 output at a 566.7 MHz ring, tt | 3.967 GHz, 47.2 % duty | | `combiner` bench |
-| Divider and prescaler at 4.5 GHz | divide at tt, ss and ff | | `divider` bench |
-| Injection beta at the null, tt, -40 and 125 °C | 0.309 and 0.303 at 280 MHz (strength 0), 0.298 at 200 MHz (strength 1) | 0.29 to 0.33 | `injector` bench |
-| Injection beta at 200 and 280 MHz, strength 0, tt | 0.293 and 0.285, null 243.6 and 185.0 ps after the reference, early over late slope 1.00 and 1.34 | 0.268 to 0.357 | `model` bench block measurement, each injection run against its control run |
-| Injection bandwidth, tt | 11.1 to 15.1 MHz | 10 to 20 MHz | `model` bench (model fitted at tt) |
-| Tracking bandwidth, tt | 0.26 MHz | under 2 MHz | `model` bench (model fitted at tt) |
-| Lock from reset, mode check included, tt | 10.2 us at 200 MHz, 7.9 us at 280 MHz, the same in x10 and x14 | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the tt block runs, injection strength 0 and gain 1 |
-| Start-up of bias, ladder and regulator, tt | `vready` 107 ns after a 100 ns supply ramp, `vreg` within 2 mV of 0.511 V from 379 ns | | `model` bench start-up run, transistors |
-| Model preset at tt | band 01, code 2142, 0.015 % from 560 MHz | within 0.02 % | `model` bench (model fitted at tt, default step control) |
-| vreg over the ladder codes, tt | 0.405 to 0.624 V, 1.71 to 1.81 mV a step | | `supply` bench |
-| Ladder filter pole, tt | 3.04 MHz | 2 to 5 MHz | `model` bench block measurement |
-| Behavioural loop at 280 MHz x14 with placeholder parameters | locks from -1 % and a 0.2-cycle phase error | | model, placeholder parameters |
-| Transistor loop at tt, 280 MHz x14, ten cycles | locked: 14 output edges in every cycle, phase error 35.4 ps falling to 14.2 ps, then after a 20 ps step -6.2 ps settling near -3.0 ps, every renewed decision outside the dead band and every integrator step of the right sign | locked | `loop` bench, transistors |
-| Reference spur at tt | -31.9 dBc | at most -30 | `loop` bench, transistors |
-| Power in lock at 3.92 GHz, tt | 0.42 mW | at most 8 | `loop` bench, transistors |
-| Preset for the transistor loop, tt | band 01, code 2151, 560.026 MHz | within 0.02 % | `loop` bench ring runs at the loop's step control |
-| Injection beta and null at 280 MHz, tt | 0.275, null 184.3 ps after the reference, early and late slopes 0.351 and 0.222 | | `loop` bench injection run against its control run |
-| Recovery constant after the step, tt | 59.9 ns on transistors against 10.64 ns in the model (463 %), read from a 3 ps excursion | within 20 % | `loop` bench, open |
-| Transistor loop CPU at tt | 3.6 minutes for the ten cycles, 8.4 for the whole bench, on a machine shared with other runs | 20 a corner planned | `loop` bench |
-| Logic bench, 37 cases on a behavioural core | 0 failed checks, lock from reset in 7.7 to 13.8 us, `lor` 5.5 to 7.0 reference periods after the last edge | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
+| Lowest ring frequency (band 11, code 0) | 167.2 MHz (ss, 125 °C) to 354.7 MHz (ff, -40 °C) | at most 400 | `ring` bench on bias, ladder and regulator, every corner at -40 and 125 °C |
+| Highest ring frequency (band 00, code 127) | 574.2 MHz (ss, 125 °C) to 1251 MHz (ff, -40 °C) | at least 560 | `ring` bench |
+| Least band overlap | 79.8 % (ff, 125 °C) | at least 5 % | `ring` bench |
+| Shortest mux phase across x5 to x7 and back | 43.8 % (ff, -40 °C) | at least 40 % | `mux` bench on an ideal `vreg`, every corner at -40 and 125 °C |
+| vreg against vctl, 0.1 to 0.4 mA of load | within 2.88 mV (ff, 125 °C) | within 5 mV | `supply` bench, every corner at -40 and 125 °C |
+| Regulator dropout at ss | 39.2 mV | under 45 mV | `supply` bench |
+| Bias settling after power-up | 0.229 us at most | within 1 us | `supply` bench |
+| Injection beta at the null, 280 MHz (strength 0) | 0.264 to 0.300 | 0.29 to 0.33 | `injector` bench, single injections against a control run, every corner at -40 and 125 °C (no figure at ss, -40 °C) |
+| Injection beta at the null, 200 MHz (strength 1) | 0.283 to 0.369 | 0.29 to 0.33 | `injector` bench (no figure at ss, -40 °C and ff, 125 °C) |
+| Detector zero less the injector's null | -4.4 to 4.1 ps at tt and ff, 14.7 to 17.7 ps at ss | within 3 ps | `detector_path` bench, real injector and supply chain |
+| Detector sign errors, 20 ps either side | 0 at tt and ff, 1 at ss | 0 | `detector` bench |
+| Injection bandwidth, tt | 11.2 to 15.0 MHz | 10 to 20 MHz | `model` bench (model fitted at tt, beta 0.293 at 200 MHz and 0.283 at 280 MHz) |
+| Tracking bandwidth, tt | 0.26 MHz | under 2 MHz | `model` bench |
+| Lock from reset, mode check included, tt | 12.3 us at most | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the tt block runs, strength 0 and gain 1 |
+| Transistor loop at tt, 280 MHz x14, ten cycles | locked, 14 output edges in every cycle, phase error settling near -2.6 ps after a 20 ps step | locked | `loop` bench, transistors |
+| Transistor loop at ss | 14 output edges in every cycle, recovery 10.75 ns against 10.42 ns in the model, lock test failed | locked | `loop` bench, transistors |
+| Reference spur | -32.0 dBc at tt, -31.5 dBc at ss | at most -30 | `loop` bench, transistors |
+| Power in lock at 3.92 GHz, tt | 0.43 mW | at most 8 | `loop` bench, transistors |
+| Recovery constant after the step, tt | 32.4 ns on transistors against 10.7 ns in the model (203 %), read from a 3 ps excursion | within 20 % | `loop` bench, open |
+| Logic bench, 73 cases on a behavioural core | 0 failed checks, `lor` at most 7.0 reference periods after the last edge, `locked` never high between a reference gap and a fresh lock | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
 | Outputs unknown after reset | 0 | 0 | `logic` bench, Icarus reset test |
 | Largest sigma-delta tone below 25 MHz, fraction near 1/32, 400 MHz `sd_clk` | 52.4 dB under one ladder step | | sigma-delta tone test (behavioural) |
 
@@ -66,7 +61,21 @@ On a fresh machine of this kind (ngspice 45, OpenVAF, Verilator 5, the ASAP7 kit
 
 Three longer runs repeat the transistor part of a typical `loop` bench run from the preset that it left, outside CI, about an hour of CPU each: `make loop-states` from both divider start states, `make loop-offset` with the preset 0.1 % fast, and `make loop-tight` at `chgtol=1e-18`, which fails if any cycle's phase error moves by more than 0.5 ps.
 
-`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. The whole `.ci/run` took 77 minutes on eight cores in the clean-clone run above, over the 30 minutes aimed at, while `make crossings` and a monitor bench attempt shared the machine for its first hour. By their run folders, the benches took: `loop` 56 minutes at tt (46.6 CPU minutes of it the ten transistor cycles), 11 at ss and 2 at ff, where it stops early; `model` 39 at tt, 37 at ss and 1 at ff; `ring` 11 to 14 at each of its six corner and temperature pairs; `mux` 3 to 4 at each; `logic` 2; the logic fault 99 s. The `loop` bench at tt sets the length, and it starts only once the ring runs have freed their places. Since that run both command benches measure the blocks at the loop's own step control (5 ps steps, `chgtol=1e-17`), so the model's tuning and the loop's preset agree with the transistor run. The `model` bench takes three short ring runs a band, one ring run and one injection run at each reference end, and the `loop` bench picks its band from the two middle bands (an end band only where the target lies beyond them) and aims its code at 560 MHz from there. Each injection run converges on the null from both sides in blocks of five and six injections. At tt on a shared host, the `loop` bench took 8.6 CPU minutes against 11.7 for the bench before these changes in the same hour. Its preset ring runs took 0.9 against 1.7 and its injection run 1.1 against 1.8, while the ten transistor cycles, whose deck only gained a `save` of the vectors that are read, took 5.3 against 6.6 as the host's load moved. The `model` bench took 5.6 against 4.2 in a quieter hour, which is about the same work since its unchanged runs took 1.4 times as long. The same decks ran 7 to 18 times slower during the clean-clone run, so at that speed the `loop` bench still needs about 60 and the `model` bench about 75 core-minutes a corner, well over the budget for the CPU of one CI run in the Budgets section of the Eggwin architecture. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, in about 1.9 CPU hours. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
+`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. In the clean-clone run behind the results above (empty HOME, `CI=true`, eight cores, nothing else running for most of it), the whole `.ci/run` took 25.7 minutes and 144 core-minutes of user time, against 30 minutes and 200 core-minutes aimed at. A later machine with two cores would need about 75 minutes for the same work. The benches' CPU, from their logs in the sign-off run's folders:
+
+| Bench | CPU minutes | Note |
+|---|---|---|
+| `injector` | 10.7 (tt, 125 °C), 13.9 (tt, -40 °C), 10.3 (ss, 125 °C), 14.6 (ff, -40 °C) | stops early at ss, -40 °C and ff, 125 °C; over the 4 a pair planned |
+| `loop` | 7.5 (tt), 6.7 (ss), 8.5 (ff) | ten transistor cycles about 4 of each |
+| `model` | 7.7 (tt), 1.2 (ss), 5.5 (ff) | stops early at ss and ff |
+| `ring` | 16.9 for six corner and temperature pairs | 2 ps steps |
+| `detector_path` | 14.6 for six pairs | |
+| `supply` | 9.3 for seven runs | |
+| `detector` | 5.7 for six pairs | |
+| `mux` | 1.3 for six pairs | |
+| `logic` and its fault | under 1 | |
+
+The `injector` bench sets the length, since each pair is one command that runs its control and injection runs of 50 to 70 ns at a 3 ps largest step. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, in about 1.9 CPU hours; it was last run before the phase-interpolating injector and the new supply chain. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
 
 ## Layout
 
