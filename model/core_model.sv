@@ -52,6 +52,7 @@ module core_model #(
   real start_phase       = 0.25;
   int  start_mode        = 1;
   bit  divider_start     = 1'b0;
+  bit  decision_start    = 1'b0;
   int  combiner_fault    = 0;
 
   // ring state
@@ -63,6 +64,9 @@ module core_model #(
   bit  n0;
   bit  injecting;
   bit  offset_applied;
+  bit  copy_divider;
+  bit  held_early;
+  int  skipped_strobes;
 
   // observations for the testbench
   real last_error;
@@ -71,6 +75,8 @@ module core_model #(
   int  injections;
   int  cut_pulses;
   int  holds;
+  int  decisions;
+  bit  deciding;
 
   logic [6:0] first_rank;
   int         output_count;
@@ -191,6 +197,11 @@ module core_model #(
     injecting      = 1'b0;
     offset_applied = 1'b0;
     ring_clk       = divider_start;
+    copy_divider   = decision_start;
+    held_early     = 1'b0;
+    skipped_strobes = 0;
+    decisions      = 0;
+    deciding       = 1'b0;
     last_error     = 0.0;
     strobe_state   = 0;
     enable_state   = -1;
@@ -199,6 +210,12 @@ module core_model #(
     holds          = 0;
     output_count   = 0;
     -> power_on;
+  endtask
+
+  // the detector's copy divider misses one injected edge, so the decisions
+  // move to the other reference edge of each pair
+  task automatic slip_decision();
+    skipped_strobes++;
   endtask
 
   // settings file
@@ -276,6 +293,8 @@ module core_model #(
     filtered_code = 64.0;
     last_time    = 0.0;
     held         = 1'b0;
+    copy_divider = 1'b0;
+    held_early   = 1'b0;
     output_count = 0;
   end
 
@@ -362,7 +381,24 @@ module core_model #(
     end
     injecting = inj_en;
 
-    bbpd_early <= error > 0.0;
+    // detector
+    // The copy divider toggles on every injected edge and the decision is
+    // taken on its rising edge, held until the next, and retimed on every
+    // reference edge, so each decision reaches the logic on the second and
+    // third edges after the one it was made on.
+    bbpd_early <= held_early;
+    deciding = 1'b0;
+    if (skipped_strobes > 0) begin
+      skipped_strobes--;
+    end else begin
+      copy_divider = !copy_divider;
+      deciding     = copy_divider;
+    end
+    if (deciding) begin
+      held_early = error > 0.0;
+      decisions++;
+    end
+
     first_rank <= snapshot;
     taps       <= first_rank;
   end

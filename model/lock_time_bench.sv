@@ -57,7 +57,9 @@ module lock_time_bench;
   real ready_us = -1.0;
   real lock_us = -1.0;
   real release_us = -1.0;
+  real locked_us = -1.0;
   int  lock_rises = 0;
+  int  early_rises = 0;
   int  lock_drops = 0;
   int  wrong_strength = 0;
   int  lor_rises = 0;
@@ -89,12 +91,20 @@ module lock_time_bench;
 
   // observers
   always @(posedge vreg_ready) if (ready_us < 0.0) ready_us = elapsed_us();
-  // a lock that drops before the output is released does not count
+  // Lock is the lock detector's qualification that the release follows, and
+  // one that drops before the output is released does not count. The locked
+  // output comes after the last mode check and the release.
+  always @(posedge dut.lock_ref)
+    if (mux_sel == 2'b00)
+      lock_us = elapsed_us();
   always @(posedge locked) begin
     lock_rises++;
     if (mux_sel == 2'b00)
-      lock_us = elapsed_us();
+      early_rises++;
+    if (locked_us < 0.0)
+      locked_us = elapsed_us();
   end
+  always @(mux_sel) if (mux_sel != 2'b00 && release_us < 0.0) release_us = elapsed_us();
   always @(negedge locked)     if (holding) lock_drops++;
   always @(posedge lor)        lor_rises++;
   always @(posedge ref_clk) begin
@@ -164,11 +174,8 @@ module lock_time_bench;
     if (!locked)
       fail($sformatf("never locked within %g us of reset (vreg_ready at %0.3f us, band %0d, code %0d, ring mode %0d)",
                      limit_us, ready_us, band, dac_code, core.mode));
-    while (mux_sel == 2'b00 && elapsed_us() < limit_us)
-      #1000;
     if (mux_sel != (ratio == 14 ? 2'b10 : 2'b01))
-      fail($sformatf("output not released for x%0d within %g us of reset (mux_sel %b)", ratio, limit_us, mux_sel));
-    release_us = elapsed_us();
+      fail($sformatf("locked without the output released for x%0d (mux_sel %b)", ratio, mux_sel));
 
     holding = 1'b1;
     #(HOLD_US * US);
@@ -182,11 +189,15 @@ module lock_time_bench;
       fail($sformatf("lor rose %0d times", lor_rises));
     if (wrong_strength != 0)
       fail($sformatf("injection at strength %0d, not %0d, in %0d cycles", inj_strength, strength, wrong_strength));
+    if (early_rises != 0 || locked_us < release_us)
+      fail($sformatf("locked rose %0d times with the output off, first at %0.4f us against the release at %0.4f us",
+                     early_rises, locked_us, release_us));
 
     $display("vreg_ready_us = %0.4f", ready_us);
     $display("lock_us = %0.4f", lock_us);
     $display("lock_rises = %0d", lock_rises);
     $display("release_us = %0.4f", release_us);
+    $display("locked_us = %0.4f", locked_us);
     $display("band = %0d", band);
     $display("code = %0.3f", core.filtered_code);
     $display("ring_error_pct = %0.4f", 100.0 * (core.free_frequency() / (2.0e6 * reference_mhz) - 1.0));

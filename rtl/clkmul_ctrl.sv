@@ -16,7 +16,8 @@ module clkmul_ctrl #(
   // 0.5 % and rejects every one beyond 0.56 %.
   parameter int          FINE_LIMIT     = 0,
   parameter int          CAL_LIMIT      = 9,
-  parameter int          WATCHDOG_LIMIT = 4
+  parameter int          WATCHDOG_LIMIT = 4,
+  parameter int          PCLK_LIMIT     = 10
 ) (
   input  logic        pclk,
   input  logic        presetn,
@@ -62,6 +63,7 @@ module clkmul_ctrl #(
   logic        locked_pclk;
 
   logic        ref_rst_n;
+  logic        pclk_rst_n;
   logic        fast_rst_n;
   logic        ring_rst_n;
   logic        sd_rst_n;
@@ -83,6 +85,7 @@ module clkmul_ctrl #(
   logic        thermometer;
   logic [3:0]  tap_state;
   logic        fast_release;
+  logic        running;
   logic        released;
   logic        tracking;
   logic [11:0] sequencer_code;
@@ -104,6 +107,9 @@ module clkmul_ctrl #(
   logic [9:0]  last_out;
   logic        monitor_error;
 
+  logic        lor_ring;
+  logic        lor_start;
+  logic        watching;
   logic        trip_ring;
   logic        trip_ref;
   logic        trip_seen;
@@ -112,6 +118,7 @@ module clkmul_ctrl #(
   logic        trip;
   logic        lor_ref;
   logic        lock_ref;
+  logic        qualified;
   logic [1:0]  lock_ring;
 
   // registers
@@ -146,6 +153,7 @@ module clkmul_ctrl #(
   assign fast_rst_n = rst_n && fast_release;
 
   reset_sync ref_reset  (.clk(ref_clk),  .rst_n(rst_n),                   .rst_n_sync(ref_rst_n));
+  reset_sync pclk_reset (.clk(pclk),     .rst_n(rst_n),                   .rst_n_sync(pclk_rst_n));
   reset_sync ring_reset (.clk(ring_clk), .rst_n(fast_rst_n),              .rst_n_sync(ring_rst_n));
   reset_sync sd_reset   (.clk(sd_clk),   .rst_n(fast_rst_n),              .rst_n_sync(sd_rst_n));
   reset_sync mon_reset  (.clk(mon_clk),  .rst_n(fast_rst_n && released), .rst_n_sync(mon_rst_n));
@@ -201,7 +209,7 @@ module clkmul_ctrl #(
   ) lock_crossing (
     .src_clk   (ref_clk),
     .src_rst_n (ref_rst_n),
-    .src_data  ({trip_seen, lock_ref}),
+    .src_data  ({trip_seen, qualified}),
     .dst_clk   (ring_clk),
     .dst_rst_n (ring_rst_n),
     .dst_data  (lock_ring)
@@ -240,6 +248,10 @@ module clkmul_ctrl #(
   tap_phase phase (.taps(taps), .thermometer(thermometer), .state(tap_state));
 
   // loss of reference, and locked in the domain that outlives the reference
+  // locked counts only with the output released, so a lock that the detector
+  // declares ahead of the last mode check waits for the release
+  assign qualified = lock_ref && running;
+
   watchdog #(
     .LIMIT (WATCHDOG_LIMIT)
   ) reference_watchdog (
@@ -250,10 +262,27 @@ module clkmul_ctrl #(
     .ring_rst_n     (ring_rst_n),
     .qualified      (lock_ring[0]),
     .qualified_trip (lock_ring[1]),
-    .lor            (lor),
+    .qualified_now  (qualified),
+    .lor            (lor_ring),
     .trip           (trip_ring),
-    .locked         (locked)
+    .locked         (locked),
+    .started        (watching)
   );
+
+  // Until the ring_clk domain leaves its reset after a passing mode check,
+  // the reference is watched from pclk, which no ring mode can speed up.
+  pclk_watchdog #(
+    .LIMIT (PCLK_LIMIT)
+  ) start_watchdog (
+    .ref_clk    (ref_clk),
+    .ref_rst_n  (ref_rst_n),
+    .pclk       (pclk),
+    .pclk_rst_n (pclk_rst_n),
+    .covered    (watching),
+    .lor        (lor_start)
+  );
+
+  assign lor = lor_ring || lor_start;
 
   // trips count only once the ring_clk domain has left its reset, since the
   // reset itself can move the trip toggle
@@ -312,6 +341,7 @@ module clkmul_ctrl #(
     .ring_hold     (ring_hold),
     .mux_sel       (mux_sel),
     .fast_release  (fast_release),
+    .running       (running),
     .mode_error    (mode_error),
     .cal_fail      (cal_fail),
     .step          (step)

@@ -41,6 +41,7 @@ module sequencer #(
   output logic               ring_hold,
   output logic [1:0]         mux_sel,
   output logic               fast_release,
+  output logic               running,
   output logic               mode_error,
   output logic               cal_fail,
   output logic [3:0]         step
@@ -143,11 +144,13 @@ module sequencer #(
       ring_hold       <= 1'b0;
       mux_sel         <= 2'b00;
       fast_release    <= 1'b0;
+      running         <= 1'b0;
       mode_error      <= 1'b0;
       cal_fail        <= 1'b0;
     end else begin
       measure   <= 1'b0;
       ring_hold <= 1'b0;
+      running   <= 1'b0;
 
       if (!enable) begin
         step         <= OFF;
@@ -196,6 +199,7 @@ module sequencer #(
             if (snapshot == 3'd7) begin
               if (snapshots_pass && step == RECHECK) begin
                 step    <= RUN;
+                running <= 1'b1;
                 mux_sel <= mode14 ? 2'b10 : 2'b01;
               end else if (snapshots_pass) begin
                 fast_release <= 1'b1;
@@ -375,6 +379,7 @@ module sequencer #(
 
           RUN: begin
             mux_sel <= mode14 ? 2'b10 : 2'b01;
+            running <= 1'b1;
             if (injecting && inj_off) begin
               injecting <= 1'b0;
               inj_en    <= 1'b0;
@@ -383,6 +388,7 @@ module sequencer #(
             end else if (!injecting && !inj_off) begin
               step      <= ALIGN;
               mux_sel   <= 2'b00;
+              running   <= 1'b0;
               null_code <= code;
               nudges    <= 4'd0;
               timer     <= 16'd0;

@@ -10,9 +10,11 @@ module watchdog #(
   input  logic ring_rst_n,
   input  logic qualified,
   input  logic qualified_trip,
+  input  logic qualified_now,
   output logic lor,
   output logic trip,
-  output logic locked
+  output logic locked,
+  output logic started
 );
 
   localparam logic [2:0] LAST        = 3'(LIMIT);
@@ -22,7 +24,7 @@ module watchdog #(
   logic       meta;
   logic       synced;
   logic       seen;
-  logic       started;
+  logic       still_qualified;
   logic [2:0] quiet;
   logic [2:0] next_quiet;
   logic       strict;
@@ -47,6 +49,7 @@ module watchdog #(
   // Counting starts at the first move after reset, because the toggle can
   // sit still for two periods as the domain leaves reset.
   bit_sync release_crossing (.clk(ring_clk), .rst_n(ring_rst_n), .d(released), .q(strict));
+  bit_sync lock_crossing    (.clk(ring_clk), .rst_n(ring_rst_n), .d(qualified_now), .q(still_qualified));
 
   assign last       = strict ? LAST : SEARCH_LAST;
   assign next_quiet = (synced != seen || !started) ? 3'd0 : quiet == last ? last : quiet + 3'd1;
@@ -73,8 +76,10 @@ module watchdog #(
 
       // locked falls on the edge that raises lor. A lock counts only once the
       // reference domain's copy of the trip toggle has caught up, because the
-      // lock detector drops its lock on the edge that takes in a trip.
-      locked  <= qualified && qualified_trip == trip && next_quiet != last;
+      // lock detector drops its lock on the edge that takes in a trip. The
+      // handshake is slow to pass a drop, so the same level also comes
+      // through a plain synchroniser, which clears locked within three edges.
+      locked  <= qualified && still_qualified && qualified_trip == trip && next_quiet != last;
     end
 
 endmodule

@@ -122,6 +122,10 @@ module core_model_test;
   real level;
   real settle_start;
   int  bad;
+  int  flips;
+  bit  sampled [400];
+  bit  decided [400];
+  bit  late_sign [400];
   int  ring_start;
   int  mon_start;
 
@@ -183,6 +187,41 @@ module core_model_test;
     measure_drift(2000, drift, largest);
     check(drift > 7.0 && drift < 9.0, $sformatf("0.2 %% fast ring drifts %0.3f cycles in 2000 strobes against 8", drift));
     check(early_count > 800 && early_count < 1200, $sformatf("free ring early at %0d of %0d strobes", early_count, strobes));
+
+    // decisions on every second strobe, seen by the logic on the two strobes
+    // after the next one
+    for (int k = 0; k < 400; k++) begin
+      @(posedge ref_clk);
+      #1;
+      sampled[k]  = bbpd_early;
+      decided[k]  = core.deciding;
+      late_sign[k] = core.last_error > 0.0;
+    end
+    bad   = 0;
+    flips = 0;
+    for (int k = 0; k < 397; k++) begin
+      if (decided[k] == decided[k+1])
+        bad++;
+      if (decided[k] && (sampled[k+1] != late_sign[k] || sampled[k+2] != late_sign[k]))
+        bad++;
+      if (decided[k] && late_sign[k] != late_sign[k+2])
+        flips++;
+    end
+    check(bad == 0 && flips > 0, $sformatf("decision every second strobe, held two, %0d faults over 400 strobes with %0d sign changes",
+                                           bad, flips));
+
+    // a slip of the copy divider holds one decision for three strobes
+    decided[0] = decided[399];
+    core.slip_decision();
+    for (int k = 1; k < 9; k++) begin
+      @(posedge ref_clk);
+      #1;
+      decided[k] = core.deciding;
+    end
+    bad = 0;
+    for (int k = 0; k < 8; k++)
+      bad += int'(!decided[k] && !decided[k+1]) + int'(decided[k] && decided[k+1]);
+    check(bad == 1 && !decided[1], $sformatf("%0d runs of two strobes with no decision or two decisions after a slip, against one", bad));
 
     // injection holds a ring 0.1 % off and lets 0.3 % slip
     place_ring(0.001);

@@ -98,6 +98,12 @@ module logic_bench;
   int  mon_edges;
   int  lock_rises;
   int  lor_overlaps;
+  int  unqualified_rises;
+  int  unqualified_run;
+  int  unqualified_longest;
+  int  dark_run;
+  int  dark_longest;
+  int  start_request;
   real history [128];
   int  history_count;
   real unwrapped;
@@ -120,6 +126,23 @@ module logic_bench;
     #1;
     if (lor)
       lor_overlaps++;
+  end
+
+  // locked may rise only with the output released and the lock qualified,
+  // and must follow a lost qualification or a held output within four edges,
+  // three ring_clk edges and the phase between the clocks
+  always @(posedge locked)
+    if (!dut.qualified || mux_sel == 2'b00)
+      unqualified_rises++;
+
+  always @(posedge ref_clk) begin
+    #1;
+    unqualified_run = locked && !dut.qualified ? unqualified_run + 1 : 0;
+    dark_run        = locked && mux_sel == 2'b00 ? dark_run + 1 : 0;
+    if (unqualified_run > unqualified_longest)
+      unqualified_longest = unqualified_run;
+    if (dark_run > dark_longest)
+      dark_longest = dark_run;
   end
 
   // while locked, the ring's true phase must not move by half a ring cycle
@@ -247,8 +270,10 @@ module logic_bench;
     core.start_mode        = 1;
     core.divider_start     = 1'b0;
     core.combiner_fault    = 0;
+    core.decision_start    = 1'b0;
     source.runt_width      = 30.0;
     ctrl_extra             = 16'h0000;
+    start_request          = RUN;
   endtask
 
   // reset with every clock running, then the enable that a driver would write
@@ -258,7 +283,7 @@ module logic_bench;
     rst_n     = 1'b0;
     presetn   = 1'b0;
     source.period  = 1.0e6 / ref_mhz;
-    source.request = RUN;
+    source.request = start_request;
     core.power_up(64.0);
     #50000;
 
@@ -268,6 +293,11 @@ module logic_bench;
     lock_drops        = 0;
     lock_rises        = 0;
     lor_overlaps      = 0;
+    unqualified_rises   = 0;
+    unqualified_run     = 0;
+    unqualified_longest = 0;
+    dark_run            = 0;
+    dark_longest        = 0;
     releases          = 0;
     history_count     = 0;
     unwrapped         = 0.0;
@@ -286,6 +316,9 @@ module logic_bench;
     check(higher_mode_locks == 0, $sformatf("no lock declared in a higher mode (%0d cycles)", higher_mode_locks));
     if (!lor_allowed)
       check(lor_rises == 0, $sformatf("no lor (%0d rises)", lor_rises));
+    check(unqualified_rises == 0 && unqualified_longest <= 4 && dark_longest <= 4,
+          $sformatf("locked rose %0d times unreleased or unqualified, held up to %0d edges unqualified and %0d with the output off",
+                    unqualified_rises, unqualified_longest, dark_longest));
   endtask
 
   task automatic check_lock(input real lock_us, input bit x14);
@@ -683,6 +716,165 @@ module logic_bench;
     check_steady(1'b0);
   endtask
 
+
+  // Register writes and a phase jump take the loop out of lock in turn, and
+  // locked must follow each, and rise again only once the loop is released
+  // and qualified afresh.
+  task automatic lock_status();
+    real lock_us;
+    real released_us;
+    real relock_us;
+    int  rises;
+    defaults();
+    start("lock_status", 250.0, 1'b1);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0 && lock_rises == 1, $sformatf("one lock rise, after the release, %0.3f us from reset", lock_us));
+
+    // a quarter ring cycle of phase jump
+    @(posedge ref_clk);
+    #1;
+    core.advance();
+    core.phase = core.phase + 0.25;
+    wait_us(0.2);
+    check(!locked && !dut.lock_ref, "locked low once the tap phase jumps");
+    relock_us = -1.0;
+    reset_time = $realtime;
+    wait_lock(5.0, relock_us);
+    check(relock_us >= 0.0 && mux_sel == 2'b10 && releases == 1,
+          $sformatf("locked again %0.3f us after the jump, output running throughout", relock_us));
+
+    // injection off by register, with the output left running
+    apb_write(CTRL, ENABLE | MODE14 | INJ_OFF);
+    wait_us(1.0);
+    check(!locked && mux_sel == 2'b10 && !inj_en, $sformatf("locked low with injection off, mux_sel %b", mux_sel));
+
+    // injection on again: the output waits for alignment, tracking and the mode check
+    rises = lock_rises;
+    apb_write(CTRL, ENABLE | MODE14);
+    reset_time  = $realtime;
+    released_us = -1.0;
+    while (elapsed_us() < 5.0 && mux_sel != 2'b00)
+      #1000;
+    while (elapsed_us() < 20.0 && released_us < 0.0) begin
+      if (mux_sel != 2'b00)
+        released_us = elapsed_us();
+      #1000;
+    end
+    check(released_us >= 0.0 && lock_rises == rises,
+          $sformatf("output held and released again %0.3f us after injection on, locked low until then", released_us));
+    wait_lock(20.0, relock_us);
+    check(relock_us >= released_us && lock_rises == rises + 1,
+          $sformatf("locked %0.3f us after injection on, after the release", relock_us));
+
+    // disable
+    apb_write(CTRL, 16'h0000);
+    wait_us(0.5);
+    check(!locked && mux_sel == 2'b00, "locked low once disabled");
+    check_steady(1'b0);
+  endtask
+
+  // The reference is missing from reset, or stops during the supply wait or
+  // the mode check. Until the ring_clk domain runs, lor comes from the pclk
+  // watchdog, within its limit and three synchroniser cycles of the last
+  // edge, or of reset where the reference never ran. The sequencer waits
+  // while it is gone and locks once it returns.
+  task automatic early_loss(input int when, input int mode);
+    real   lock_us;
+    real   lost_at;
+    real   bound;
+    real   delay;
+    string name;
+    string origin;
+    defaults();
+    core.start_mode = mode;
+    case (when)
+      0:       name = "reference_missing_from_reset";
+      1:       name = "reference_lost_in_supply_wait";
+      default: name = "reference_lost_in_mode_check";
+    endcase
+    if (mode != 1)
+      name = $sformatf("%s_mode%0d", name, mode);
+    if (when == 0)
+      start_request = STOP_LOW;
+    start(name, 250.0, 1'b1);
+    bound = real'(dut.PCLK_LIMIT + 3) * 10000.0;
+
+    origin = when == 0 ? "reset" : "last edge";
+    if (when == 0) begin
+      lost_at = reset_time;
+    end else begin
+      if (when == 1)
+        wait_us(0.5);
+      else
+        while (dut.control.step != 4'd2 && elapsed_us() < 5.0)
+          @(posedge ref_clk);
+      check(dut.control.step == (when == 1 ? 4'd1 : 4'd2) && !lor,
+            $sformatf("sequencer in state %0d at %0.3f us, lor low", dut.control.step, elapsed_us()));
+      source.request = STOP_HIGH;
+      #(2.0 * source.period);
+      lost_at = source.last_rise;
+    end
+    while ($realtime - lost_at < 4.0 * bound && !lor)
+      #100;
+    delay = lor ? $realtime - lost_at : -1.0;
+    check(delay >= 0.0 && delay <= bound,
+          $sformatf("lor %0.1f ns (%0.2f reference periods) after the %s, against %0.0f ns",
+                    delay / 1000.0, delay / source.period, origin, bound / 1000.0));
+
+    wait_us(2.0);
+    check(lor && mux_sel == 2'b00 && !locked && core.injections == 0,
+          $sformatf("lor held and the output off while the reference is gone, state %0d", dut.control.step));
+
+    source.request = RUN;
+    reset_time = $realtime;
+    wait_us(0.5);
+    check(!lor, "lor clear after the return");
+    wait_lock(20.0, lock_us);
+    check(lock_us >= 0.0 && lock_us < LOCK_LIMIT && core.mode == 1,
+          $sformatf("locked in mode %0d with the output released %0.3f us after the return", core.mode, lock_us));
+    check(ring_error() < 0.001 && ring_error() > -0.001,
+          $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
+    check_steady(1'b1);
+  endtask
+
+  // The detector decides on every second reference edge. Its copy divider
+  // starts in either state, and then slips so that the decisions move to the
+  // other edge of each pair and one decision is held for three edges.
+  task automatic decision_pairing(input bit state);
+    real lock_us;
+    int  drops;
+    int  decisions;
+    int  edges;
+    real settled;
+    real code;
+    real expected;
+    defaults();
+    core.decision_start = state;
+    start($sformatf("decision_mispaired_%0d", state), 250.0, 1'b1);
+    wait_lock(25.0, lock_us);
+    check_lock(lock_us, 1'b1);
+    drops = lock_drops;
+    wait_us(1.0);
+    mean_code(1.0, settled);
+
+    decisions = core.decisions;
+    edges     = source.rises;
+    for (int i = 0; i < 4; i++) begin
+      core.slip_decision();
+      wait_us(1.0);
+    end
+    mean_code(1.0, code);
+    expected  = core.code_for(2.0 * source.frequency_hz());
+    decisions = core.decisions - decisions;
+    edges     = source.rises - edges;
+    check(2 * decisions >= edges - 6 && 2 * decisions <= edges - 2,
+          $sformatf("%0d decisions over %0d edges with four slips", decisions, edges));
+    check(locked && lock_drops == drops, $sformatf("lock held through four slips of the pairing (%0d drops)", lock_drops - drops));
+    check(code - expected < 0.3 && expected - code < 0.3 && code - settled < 0.3 && settled - code < 0.3,
+          $sformatf("code %0.3f before and %0.3f after the slips against %0.3f", settled, code, expected));
+    check_steady(1'b0);
+  endtask
+
   initial begin
     defaults();
     #100000;
@@ -718,8 +910,16 @@ module logic_bench;
     interrupted_search(1'b0);
     interrupted_search(1'b1);
 
+    early_loss(0, 1);
+    early_loss(1, 1);
+    early_loss(2, 1);
+    early_loss(1, 7);
+
     divider_state(1'b0);
     divider_state(1'b1);
+
+    decision_pairing(1'b0);
+    decision_pairing(1'b1);
 
     slipping_ring(0.003);
     slipping_ring(0.01);
@@ -728,6 +928,7 @@ module logic_bench;
       injection_phase(i);
 
     register_writes();
+    lock_status();
 
     temperature(0.01);
     temperature(-0.01);
