@@ -139,3 +139,68 @@ in a trip, so a lock that arrives with a matching copy has been qualified
 after the loss. ``STATUS.locked`` reads ``locked`` through a synchroniser
 rather than the detector's output. Every gap of one to nine edges now passes
 in the logic bench.
+
+Lock reported before the release
+--------------------------------
+
+The lock detector qualifies lock in ``TRACK``, and its output crossed to
+``locked`` whatever the sequencer did next. ``locked`` therefore rose during
+the last mode check, eight or more reference cycles before ``mux_sel`` left
+00, and it would have stayed high on a failed recheck until the ring_clk
+domain was reset. A drop of the detector's lock also came through the toggle
+handshake, which passes a change only after its acknowledge returns, so
+``locked`` could lag a loss of qualification by up to ten ``ring_clk`` cycles.
+
+The sequencer now has a ``running`` register that is high exactly in
+``RUN``, together with ``mux_sel``. The level that crosses to the watchdog is
+the detector's lock AND ``running``, through the handshake as before and also
+through a plain two-flop synchroniser. ``locked`` needs both copies high, so it
+rises only after the release and falls within three ``ring_clk`` edges of a
+lost qualification, of any state but ``RUN`` and of ``lor``. The logic bench
+checks in every case that ``locked`` never rises with the output off or the
+lock unqualified and that it follows a loss within four reference edges, and
+the case ``lock_status`` takes the loop out of lock by a phase jump, by
+``CTRL.inj_off`` with the output still running, by injection turned on again
+(through alignment, tracking and the mode check) and by a disable.
+
+No loss of reference before the first mode check
+------------------------------------------------
+
+The watchdog shared the ring_clk domain's reset, which waits for a passing
+mode check because a ring in a higher mode clocks that domain several times
+too fast. A reference that was missing from reset, or stopped during the
+supply wait or the mode check, therefore never raised ``lor``. Counting
+``ring_clk`` from reset cannot serve. At the reset band and code ``ring_clk``
+runs at 0.7 to 1.7 times the reference in the fundamental and up to about 12
+times in mode 7, so a limit that a ring in mode 7 never reaches (25 quiet
+cycles) takes up to 40 reference periods in the fundamental.
+
+A second watchdog now runs on ``pclk``, which no ring mode can speed up. A
+toggle moves on the first reference edge after reset and then on every
+eighth, and ten quiet ``pclk`` cycles raise ``lor``, counted from reset so
+that a reference that never starts is flagged too. This covers a ``pclk`` of
+50 to 200 MHz. The ``pclk`` flag stands down once the ``ring_clk`` watchdog
+has seen its first toggle, so after the first passing mode check the loss
+delay is the one measured before (7.0 periods at most). Before that it is
+up to 13 ``pclk`` cycles, 100 to 120 ns (25 to 30 reference periods at
+250 MHz with a 100 MHz ``pclk``) in the cases ``reference_missing_from_reset``
+and ``reference_lost_in_*``, which misses the specification's eight periods.
+No available clock is both fast enough for that and safe in every ring mode.
+
+Behavioural core decided on every reference edge
+------------------------------------------------
+
+The detector in ``core_model`` made a fresh decision at every reference
+edge and passed it to the logic one edge later. The detector as built is
+strobed by its copy divider, so it decides on every second injected edge,
+holds that decision, and its retiming flop passes each one twice. The core
+now keeps the copy divider's state (``decision_start`` sets it at power-up),
+decides on its rising edge only and retimes the held decision on every edge,
+so a decision reaches the logic on the second and third edges after the one
+it was made on, as in the transistor loop. ``slip_decision`` makes the copy
+divider miss one edge, which holds one decision for three edges and moves the
+pairing. With this and the later rise of ``locked``, lock from reset in the
+logic bench moved by -0.26 to +0.04 us over the cold starts and preset modes
+(11.206 us at most, 200 MHz x14). The cases ``decision_mispaired_0`` and
+``decision_mispaired_1`` hold lock through four slips with the mean code
+within 0.01 of a ladder code of its value before them.
