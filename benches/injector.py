@@ -1,25 +1,28 @@
 """Injection transfer of the phase-interpolating injector on the real supply chain.
 
 Each reference end runs its own ring target: the band nearest the target at mid
-code, a code from two ring runs, a short free run from the settled supply, then
-a control run (reference toggling, injection off) and an injection run with the
-same reference, both from the same start. Every reference edge of the injection
-run is one single injection, placed at a planned offset from where the free
-ring's n0 edge would fall.
+code, a code from two ring runs, a short free run, then a control run (reference
+toggling, injection off) and an injection run with the same reference, both
+from the same start. Every run starts from the regulator's DC level at its
+code. Every reference edge of the injection run is one single injection,
+placed at a planned offset from where the free ring's n0 edge would fall.
 """
 
+import functools
 import math
-import os
-import re
-import resource
-import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import benches, measure  # noqa: E402
+from model.benches import BenchError, StepControl, band_search, ladder_levels, regulator_levels  # noqa: E402
 
 STAGES = 35
 MIDDLE_CODE = 64
@@ -28,65 +31,38 @@ BANDS = ((0, 0), (1, 0), (0, 1), (1, 1))
 # reference end, ring target, strength bits (s1, s0) that the logic sets there
 # with TRIM at reset: the bit for references above 237 MHz lowers strength 1 to 0
 ENDS = (("280", 280e6, (0, 0)), ("200", 200e6, (0, 1)))
-REFERENCE_EDGE = 20e-12
-REFERENCE_RESISTANCE = 100
 LOGIC_RESISTANCE = 2000
-MAX_STEP = 3e-12
-SETTLE = 1.0e-9
+# chgtol well under a small node's charge, or trap stalls on the ladder reference at the start; at tt
+# 1e-16 moved no correction by more than 0.06 ps against 1e-17, and the other corners keep 1e-17
+STEPS = {"tt": StepControl(3e-12, 1e-16)}
+STEP = StepControl(3e-12, 1e-17)
+LEVELS = ("ring35", "combiner_x5", "combiner_x7")
+SETTLE = 0.5e-9
 PILOT_PERIODS = 3
 CODE_TOLERANCE = 0.03
-# planned errors in stage delays, alternating in sign so the ring's phase stays near its start
+# planned errors in stage delays, alternating in sign so the ring's phase stays near its start;
+# an edge placed -17.5 stage delays out meets the next fall and is read on the fall after that, so it comes last
 PLAN = (0.0, 0.4, -0.4, 0.9, -0.9, 1.6, -1.6, 2.6, -2.6, 4.0, -4.0, 17.5, -17.5)
 SELF_SHIFT_PLAN = 17.5
 # a guess of the null, refined by the run: receiver and the replica chain up to the edge node
 NULL_STAGES = 6.5
 RECEIVER_GUESS = 20e-12
-FIRST_REFERENCE = 2.5e-9
+FIRST_REFERENCE = 1.5e-9
 # the null is quoted against the receiver delay plus this many stage delays
 NULL_FIXED_STAGES = 6.5
 LINEAR_SPAN = 15e-12
 LINEAR_TOLERANCE = 0.2
 LINEAR_FLOOR = 1.0e-12
 SIGN_FLOOR = 0.5e-12
-FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence")
 
-
-class BenchError(RuntimeError):
-    pass
+# signoff runs both temperatures side by side, so each takes one ngspice run at a time
+benches.RUN_SLOTS = threading.BoundedSemaphore(1)
 
 
 # measurement
 
-def crossings(time, value, threshold, edge):
-    """Times where value crosses threshold, linear between samples; edge is 'rise' or 'fall'."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise BenchError("waveform is empty or its columns differ in length")
-    if edge not in ("rise", "fall"):
-        raise BenchError(f"unknown edge {edge}")
-    above = value > threshold
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-
-
-def ring_frequency(edges, start):
-    """Mean frequency of the edges after start, from the first to the last."""
-    edges = np.asarray(edges, float)
-    edges = edges[edges > start]
-    if edges.size < 3:
-        raise BenchError(f"only {edges.size} ring edges after {start * 1e9:.2f} ns")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
-def pick_band(frequencies, target):
-    """Index of the band whose mid-code frequency is nearest the target."""
-    if len(frequencies) != len(BANDS):
-        raise BenchError(f"{len(frequencies)} band frequencies, not {len(BANDS)}")
-    return int(np.argmin([abs(math.log(f / target)) for f in frequencies]))
+def falls(waves, threshold):
+    return measure.crossings(waves["time"], waves["n0"], threshold, "falling")
 
 
 def next_code(code_a, frequency_a, code_b, frequency_b, target):
@@ -252,44 +228,24 @@ def plan_reference(free_edges, period, stage_delay, receiver, first, plan=PLAN):
     return np.array(rising)
 
 
+def last_reading(rising, period, stage_delay, plan=PLAN):
+    """Time of the last n0 fall that the injections read: one ring period after the
+    fall injected by the last reference edge, with a fifth of a period to spare."""
+    injected = RECEIVER_GUESS + (NULL_STAGES + plan[-1]) * stage_delay
+    if injected < 0:
+        injected += period
+    return rising[-1] + injected + 1.2 * period
+
+
 # decks and runs
 
-def read_wrdata(path, columns):
-    """Columns of an ngspice wrdata file (each vector as a time and value pair)."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
-        raise BenchError(f"{path} holds {data.shape[1]} columns, not {2 * len(columns)}")
-    result = {"time": data[:, 0]}
-    for k, name in enumerate(columns):
-        result[name] = data[:, 2 * k + 1]
-    return result
+def reference_source(rising, period):
+    """Reference rising at each given time and held for one ring period."""
+    return benches.reference_source(np.asarray(rising, float) + 0.5 * benches.REFERENCE_EDGE, 2 * period)
 
 
-def check_log(text, name):
-    """Raise on any failure mark in an ngspice log."""
-    lower = text.lower()
-    found = [mark for mark in FAILURE_MARKS if mark in lower]
-    if found:
-        raise BenchError(f"ngspice failed in {name}: {', '.join(found)}")
-
-
-def reference_source(rising, period, vdd, stop):
-    """PWL of the reference: low, each rising edge held for half a reference period."""
-    if len(rising) == 0:
-        return "vreference reference_drive 0 0"
-    points = ["0 0"]
-    for edge in rising:
-        fall = edge + period
-        points += [f"{edge:.6e} 0", f"{edge + REFERENCE_EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}",
-                   f"{fall + REFERENCE_EDGE:.6e} 0"]
-    return "vreference reference_drive 0 pwl(" + " ".join(points) + ")"
-
-
-RECORDED = ("xring.n0", "ref_in", "ref_inj", "vreg", "vctl", "xreg.gate")
-COLUMNS = ("n0", "ref_in", "ref_inj", "vreg", "vctl", "gate")
+RECORDED = ("xring.n0", "ref_in", "ref_inj", "vreg")
+COLUMNS = ("n0", "ref_in", "ref_inj", "vreg")
 TAPS = " ".join([f"a{k}" for k in range(STAGES)] + [f"b{k}" for k in range(STAGES)])
 COMBINED_A = (0, 7, 14, 21, 28)
 COMBINED_B = (0, 5, 10, 15, 20, 25, 30)
@@ -321,30 +277,20 @@ def tap_loads():
     return lines
 
 
-def steady_start(code, runs):
-    """vreg, its decoupling node and the pass gate at a code, linear in code between
-    the last samples of two ring runs (each a code, vctl and gate); vreg settles
-    within a millivolt of vctl."""
-    (code_a, vctl_a, gate_a), (code_b, vctl_b, gate_b) = runs
-    if code_a == code_b:
-        raise BenchError("two ring runs at one code cannot set the start")
-    share = (code - code_a) / (code_b - code_a)
-    vctl = vctl_a + share * (vctl_b - vctl_a)
-    gate = gate_a + share * (gate_b - gate_a)
-    if not all(math.isfinite(v) and 0 < v < 1.5 for v in (vctl, gate)):
+def steady_start(vreg):
+    """vreg and its decoupling node at the regulator's DC level; the pass gate is
+    left to the operating point, which failed at tt, -40 C when it was preset."""
+    if not (math.isfinite(vreg) and 0 < vreg < 1.5):
         raise BenchError("the supply start is not a voltage")
-    return {"vreg": vctl, "xreg.decouple": vctl, "xreg.gate": gate}
+    return {"vreg": vreg, "xreg.decouple": vreg}
 
 
-def deck(corner, band, code, rising, period, enable, strength, stop, start=None):
+def deck(corner, band, code, rising, period, enable, strength, stop, start):
     b0, b1 = band
     s1, s0 = strength
     vdd = corner.vdd
     bits = [(code >> k) & 1 for k in range(7)]
-    lines = [f"injection transfer at {corner.name}",
-             f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             *(f'.include "{ROOT / "spice" / level}.sp"' for level in ("ring35", "combiner_x5", "combiner_x7")),
-             "vdd vdd 0 {vdd}",
+    lines = ["vdd vdd 0 {vdd}",
              "",
              "* supply chain",
              "xbias vhi vlo ibias vdd 0 bias",
@@ -362,8 +308,7 @@ def deck(corner, band, code, rising, period, enable, strength, stop, start=None)
                   f"cw_{name} {name} 0 {{0.15f*wire_scale*cap_scale}}"]
     lines += ["",
               "* reference",
-              reference_source(rising, period, vdd, stop),
-              f"rreference reference_drive ref_in {REFERENCE_RESISTANCE}",
+              reference_source(rising, period),
               "xreceiver ref_in ref_inj ref_clk vdd 0 ref_receiver",
               "cref_clk ref_clk 0 {2f*cap_scale}",
               "",
@@ -375,140 +320,96 @@ def deck(corner, band, code, rising, period, enable, strength, stop, start=None)
               *tap_loads(),
               "",
               "* one travelling edge between n34 and n0, replica chain at rest for a low reference",
-              ".ic " + " ".join(f"v(xring.n{k})={0.4 if k % 2 == 0 else 0}" for k in range(STAGES)),
+              benches.ring_start(0.4),
               ".ic " + " ".join(f"v(xinjector.q{k})={0.4 if k % 2 else 0}" for k in range(1, 11) if k != 6)
               + " v(edge)=0 v(xring.r34)=0.4",
               "* supply at its settled level, or the regulator rings for 20 ns after the operating point",
-              *([".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())] if start else []),
-              "* chgtol well under a small node's charge, or trap stalls on the ladder reference at the start",
+              ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items()),
               "* a 1 Gohm shunt on every node lets the operating point under the preset ring converge when cold",
-              ".options method=trap chgtol=1e-17 rshunt=1e9",
-              ".save " + " ".join(f"v({name})" for name in RECORDED),
+              ".options rshunt=1e9",
+              STEPS.get(corner.name, STEP).lines(stop),
               ".control",
-              f"tran 2p {stop:.6e} 0 {MAX_STEP:.3g}",
+              "save " + " ".join(f"v({name})" for name in RECORDED),
+              "run",
               "wrdata waves.txt " + " ".join(f"v({name})" for name in RECORDED),
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+              ".endc"]
+    return "\n".join(lines)
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    header: Path
-    netlist: Path
-    folder: Path
-    vdd: float
-
-
-class Runner:
-    def __init__(self, corner):
-        self.corner = corner
-        self.cpu = 0.0
-
-    def run(self, name, text, stop):
-        folder = self.corner.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        log = result.stdout + result.stderr
-        (folder / "run.log").write_text(log)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited {result.returncode} in {name}")
-        check_log(log, name)
-        waves = read_wrdata(folder / "waves.txt", COLUMNS)
-        if waves["time"][-1] < stop * (1 - 1e-6):
-            raise BenchError(f"{name} stopped at {waves['time'][-1] * 1e9:.3f} ns before {stop * 1e9:.3f} ns")
-        return waves
+def run(corner, name, text, stop, least_falls=1):
+    return benches.transient(corner, name, text, COLUMNS, stop, STEPS.get(corner.name, STEP), levels=LEVELS,
+                             trains=lambda waves: [("n0", falls(waves, level(waves)), least_falls)])
 
 
 def level(waves):
     """Half of the settled vreg, the crossing level of ring nodes."""
-    return 0.5 * float(np.mean(waves["vreg"][waves["time"] > SETTLE]))
+    settled = waves["time"] > SETTLE
+    if not np.any(settled):
+        raise BenchError("the run ends before the ring settles")
+    return 0.5 * float(np.mean(waves["vreg"][settled]))
 
 
-def free_ring(runner, tag, band, code, slowest=1.0 / 320e6):
+def free_ring(corner, tag, band, code, vreg, slowest=1.0 / 320e6):
     """Ring frequency from a short free run, long enough for three crossings of n0
-    at the slowest period expected after the first nanosecond, and the run's last
-    vctl and pass gate."""
+    at the slowest period expected once the start has settled."""
     stop = SETTLE + 1.6 * slowest
-    text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, (0, 0), stop)
-    waves = runner.run(f"ring_{tag}_band{band}_code{code}", text, stop)
+    text = deck(corner, BANDS[band], code, [], 1e-9, 0, (0, 0), stop, steady_start(vreg))
+    waves = run(corner, f"ring_{tag}_band{band}_code{code}", text, stop)
     threshold = level(waves)
-    falling = crossings(waves["time"], waves["n0"], threshold, "fall")
-    rising = crossings(waves["time"], waves["n0"], threshold, "rise")
-    frequency = 0.5 * ring_frequency(np.sort(np.concatenate([falling, rising])), SETTLE)
-    return frequency, (code, float(waves["vctl"][-1]), float(waves["gate"][-1]))
+    edges = np.sort(np.concatenate([falls(waves, threshold),
+                                    measure.crossings(waves["time"], waves["n0"], threshold, "rising")]))
+    edges = edges[edges > SETTLE]
+    if edges.size < 3:
+        raise BenchError(f"only {edges.size} ring edges after {SETTLE * 1e9:.2f} ns in band {band} at code {code}")
+    return 0.5 * measure.frequency(edges)
 
 
-def pilot(runner, label, band, code, strength, target, start):
+def pilot(corner, label, band, code, strength, target, start):
     """Short free run from the settled supply. Returns the falling n0 edges, the
     frequency of its last PILOT_PERIODS periods and the crossing level."""
     stop = FIRST_REFERENCE + (PILOT_PERIODS + 0.5) / target
-    text = deck(runner.corner, BANDS[band], code, [], 1e-9, 0, strength, stop, start)
-    waves = runner.run(f"free_{label}_code{code}", text, stop)
+    text = deck(corner, BANDS[band], code, [], 1e-9, 0, strength, stop, start)
+    waves = run(corner, f"free_{label}_code{code}", text, stop, PILOT_PERIODS + 1)
     threshold = level(waves)
-    free = crossings(waves["time"], waves["n0"], threshold, "fall")
-    if free.size < PILOT_PERIODS + 1:
-        raise BenchError(f"{label}: {free.size} falling edges of n0 in the free run")
-    return free, PILOT_PERIODS / (free[-1] - free[-1 - PILOT_PERIODS]), threshold
+    free = falls(waves, threshold)
+    return free, measure.frequency(free[-1 - PILOT_PERIODS:]), threshold
 
 
-def measure_end(runner, label, target, strength, band_frequencies, band_states):
-    band = pick_band(band_frequencies, target)
-    code_a, frequency_a = MIDDLE_CODE, band_frequencies[band]
+def measure_end(corner, label, target, strength, middle, vregs):
+    band = band_search(middle, target)["band"]
+    code_a, frequency_a = MIDDLE_CODE, middle(band)["frequency"]
     code_b = TOP_CODE if frequency_a < target else 0
-    frequency_b, state_b = free_ring(runner, label, band, code_b, 1.4 / target)
-    states = (band_states[band], state_b)
+    frequency_b = free_ring(corner, label, band, code_b, vregs[code_b], 1.4 / target)
     code = next_code(code_a, frequency_a, code_b, frequency_b, target)
-    start = steady_start(code, states)
-    free, frequency, threshold = pilot(runner, label, band, code, strength, target, start)
-    # the short search runs start from the unsettled supply, so the second step keeps
-    # their slope and moves from the settled run's frequency
+    start = steady_start(vregs[code])
+    free, frequency, threshold = pilot(corner, label, band, code, strength, target, start)
     if abs(frequency / target - 1) > CODE_TOLERANCE and code not in (0, TOP_CODE):
         slope = (frequency_b - frequency_a) / (code_b - code_a)
         code_next = int(min(TOP_CODE, max(0, round(code + (target - frequency) / slope))))
         if code_next != code:
             code = code_next
-            start = steady_start(code, states)
-            free, frequency, threshold = pilot(runner, label, band, code, strength, target, start)
-    return transfer(runner, label, band, code, free, frequency, threshold, strength, start)
+            start = steady_start(vregs[code])
+            free, frequency, threshold = pilot(corner, label, band, code, strength, target, start)
+    return transfer(corner, label, band, code, free, frequency, threshold, strength, start)
 
 
-def pair(runner, label, band, code, rising, period, strength, stop, start):
-    """Control and injection runs with one reference and one start."""
-    runs = {}
-    for name, enable in (("control", 0), ("injection", 1)):
-        text = deck(runner.corner, BANDS[band], code, rising, period, enable, strength, stop, start)
-        runs[name] = runner.run(f"{name}_{label}", text, stop)
-    return runs
-
-
-def transfer(runner, label, band, code, free, frequency, threshold, strength, start):
-    corner = runner.corner
+def transfer(corner, label, band, code, free, frequency, threshold, strength, start):
     period = 1.0 / frequency
     stage_delay = period / (2 * STAGES)
     rising = plan_reference(free, period, stage_delay, RECEIVER_GUESS, FIRST_REFERENCE)
-    # the last reading is one period after the injected edge, which lies up to a
-    # period after a reference edge placed late of it
-    stop = rising[-1] + 2.2 * period
+    stop = last_reading(rising, period, stage_delay)
 
-    # at tt and -40 C the injection run's operating point failed with the pass gate
-    # preset, so both runs are repeated from vreg alone if either fails
-    try:
-        runs = pair(runner, label, band, code, rising, period, strength, stop, start)
-    except BenchError:
-        start = {node: value for node, value in start.items() if node != "xreg.gate"}
-        runs = pair(runner, label + "_vreg", band, code, rising, period, strength, stop, start)
-    control = crossings(runs["control"]["time"], runs["control"]["n0"], threshold, "fall")
-    injected = crossings(runs["injection"]["time"], runs["injection"]["n0"], threshold, "fall")
-    reference = crossings(runs["control"]["time"], runs["control"]["ref_in"], 0.5 * corner.vdd, "rise")
+    runs = {}
+    for name, enable in (("control", 0), ("injection", 1)):
+        text = deck(corner, BANDS[band], code, rising, period, enable, strength, stop, start)
+        runs[name] = run(corner, f"{name}_{label}", text, stop)
+    control = falls(runs["control"], threshold)
+    injected = falls(runs["injection"], threshold)
+    reference = measure.crossings(runs["control"]["time"], runs["control"]["ref_in"], 0.5 * corner.vdd, "rising")
     if reference.size != len(rising):
         raise BenchError(f"{label}: {reference.size} reference edges, {len(rising)} placed")
-    receiver_out = crossings(runs["control"]["time"], runs["control"]["ref_inj"], 0.5 * corner.vdd, "rise")
+    receiver_out = measure.crossings(runs["control"]["time"], runs["control"]["ref_inj"], 0.5 * corner.vdd,
+                                     "rising")
     if receiver_out.size != reference.size:
         raise BenchError(f"{label}: the receiver passed {receiver_out.size} of {reference.size} edges")
     expected = int((stop - control[0]) / period) - 1
@@ -539,33 +440,23 @@ def transfer(runner, label, band, code, free, frequency, threshold, strength, st
     return figures
 
 
-def corner_from_environment(environment):
-    needed = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in needed if not environment.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    return Corner(environment["SIGNOFF_CORNER"], Path(environment["SIGNOFF_HEADER"]).resolve(),
-                  Path(environment["SIGNOFF_NETLIST"]).resolve(), Path(environment["SIGNOFF_DIR"]).resolve(),
-                  float(environment["SIGNOFF_VDD"]))
-
-
 def main():
     try:
-        corner = corner_from_environment(os.environ)
-        runner = Runner(corner)
-        selected = os.environ.get("INJECTOR_ENDS", "280,200").split(",")
-        mid = [free_ring(runner, "mid", band, MIDDLE_CODE) for band in range(len(BANDS))]
-        band_frequencies = [frequency for frequency, _ in mid]
-        band_states = [state for _, state in mid]
+        corner = benches.Corner.from_environment()
+        vregs = regulator_levels(corner, ladder_levels(corner))
+
+        @functools.lru_cache(maxsize=None)
+        def middle(band):
+            return {"band": band, "frequency": free_ring(corner, "mid", band, MIDDLE_CODE, vregs[MIDDLE_CODE])}
+
         for label, target, strength in ENDS:
-            if label not in selected:
-                continue
-            for name, value in measure_end(runner, label, 2 * target, strength, band_frequencies, band_states).items():
+            for name, value in measure_end(corner, label, 2 * target, strength, middle, vregs).items():
                 print(f"{name}_{label} = {value:.6g}", flush=True)
-        print(f"cpu_s = {runner.cpu:.1f}")
-    except BenchError as error:
+    except (BenchError, measure.WaveformError) as error:
         print(f"injector bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        print(f"cpu_s = {sum(benches.RUN_CPU.values()):.1f}")
     return 0
 
 

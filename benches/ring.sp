@@ -121,29 +121,69 @@ Ctap_b34 b34 0 {1.5f*cap_scale}
 save v(xring.n0) v(vreg)
 set drift_worst = 0
 
-* band, code and stop time of each point
-* stops cover four falls of n0 at the slowest pair, ss at 125 C, with 20 % margin.
-* The step is 2 ps. Trap with 10 ps read 1 % low in band 00 on a fixed 0.59 V (ss, 125 C), and with
-* 5 ps the bias stopped on a timestep too small at the top code at ff, -40 C.
+* band, code and largest step of each point
+* A point runs until its fourth fall of n0 is in. The top code takes 2 ps steps, since with 5 ps the
+* bias stopped on a timestep too small at ff, -40 C, and trap with 10 ps read 1 % low in band 00 on a
+* fixed 0.59 V (ss, 125 C).
 let band0_list = vector(8)
 let band1_list = vector(8)
 let code_list = vector(8)
-let stop_list = vector(8)
+let step_list = vector(8)
+let first_list = vector(8)
 compose band0_list values 0 0 1 1 0 0 1 1
 compose band1_list values 0 0 0 0 1 1 1 1
 compose code_list values 0 1 0 1 0 1 0 1
-compose stop_list values 16n 7.5n 19n 9n 22n 10.5n 25.5n 11.5n
+compose step_list values 5p 2p 5p 2p 5p 2p 5p 2p
+* about three and a half periods at the fastest pair, ff at -40 C
+compose first_list values 6.4n 2.8n 7.5n 3.2n 8.7n 3.6n 9.9n 4.1n
+let longest = 40n
 let point = 0
 while point < 8
   let band0_on = band0_list[point]
   let band1_on = band1_list[point]
   let code_high = code_list[point]
-  let stop = stop_list[point]
+  let step = step_list[point]
+  let until = first_list[point]
   alterparam b0_on = $&band0_on
   alterparam b1_on = $&band1_on
   alterparam code_on = $&code_high
   reset
-  tran 10p $&stop 0 2p
+  delete all
+  stop when time > $&until
+  tran 10p $&longest 0 $&step
+  let threshold = v(vreg)[0]/2
+
+  * falls of n0 so far, and more time from the period they show until the fourth is in
+  let found = 0
+  while found < 4
+    let wave = v(xring.n0)
+    let high = wave gt threshold
+    let last = length(high) - 1
+    let fell = high[0,last - 1]*(1 - high[1,last])
+    let found = floor(length(fell)*mean(fell) + 0.5)
+    if found ge 4
+      break
+    end
+    let now = time[last]
+    if found ge 2
+      meas tran fall_first when v(xring.n0)=$&threshold fall=1
+      meas tran fall_last when v(xring.n0)=$&threshold fall=$&found
+      let period = (fall_last - fall_first)/(found - 1)
+      let until = fall_last + (4.25 - found)*period
+    else
+      let period = now/2
+      let until = now + period
+    end
+    if until lt now + 0.25*period
+      let until = now + 0.25*period
+    end
+    if until gt longest
+      break
+    end
+    delete all
+    stop when time > $&until
+    resume
+  end
 
   * the first period carries the release of the held edge, so two periods after it are read
   let threshold = v(vreg)[0]/2

@@ -10,36 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import injector  # noqa: E402
 from injector import BenchError  # noqa: E402
 
-CASES = ROOT / "tests" / "cases" / "injector"
 PERIOD = 1.0 / 560e6
 STAGE = PERIOD / 70
-
-
-def test_crossings_of_a_ramp():
-    time = np.linspace(0, 4e-9, 401)
-    value = np.abs(((time / 1e-9) % 2) - 1)
-    falling = injector.crossings(time, value, 0.5, "fall")
-    rising = injector.crossings(time, value, 0.5, "rise")
-    assert falling == pytest.approx([0.5e-9, 2.5e-9], abs=1e-15)
-    assert rising == pytest.approx([1.5e-9, 3.5e-9], abs=1e-15)
-
-
-def test_crossings_refuse_garbled_input():
-    with pytest.raises(BenchError):
-        injector.crossings([0, 1e-9], [0.1], 0.5, "fall")
-    with pytest.raises(BenchError):
-        injector.crossings([0, 1e-9], [0.1, 0.9], 0.5, "up")
-
-
-def test_frequency_and_band():
-    edges = np.arange(10) * 0.5 * PERIOD
-    assert 0.5 * injector.ring_frequency(edges, -1) == pytest.approx(560e6)
-    with pytest.raises(BenchError):
-        injector.ring_frequency(edges[:2], -1)
-    assert injector.pick_band([700e6, 560e6, 450e6, 380e6], 400e6) == 3
-    assert injector.pick_band([700e6, 560e6, 450e6, 380e6], 560e6) == 1
-    with pytest.raises(BenchError):
-        injector.pick_band([700e6, 560e6], 560e6)
 
 
 def test_secant_code():
@@ -141,25 +113,6 @@ def test_plan_places_edges_two_periods_apart():
                                     first + 4 * PERIOD - latency + STAGE], abs=1e-16)
 
 
-def test_wrdata_refuses_garbled_and_short_files(tmp_path):
-    with pytest.raises(BenchError):
-        injector.read_wrdata(CASES / "garbled.txt", ("n0", "ref_in"))
-    with pytest.raises(BenchError):
-        injector.read_wrdata(CASES / "short.txt", ("n0", "ref_in"))
-    with pytest.raises(BenchError):
-        injector.read_wrdata(tmp_path / "missing.txt", ("n0",))
-    good = tmp_path / "waves.txt"
-    good.write_text("0 0.1 0 0.7\n1e-12 0.2 1e-12 0.6\n")
-    waves = injector.read_wrdata(good, ("n0", "ref_in"))
-    assert waves["ref_in"] == pytest.approx([0.7, 0.6])
-
-
-def test_log_failures_are_caught():
-    with pytest.raises(BenchError):
-        injector.check_log("doAnalyses: TRAN:  Timestep too small; time = 5e-11", "run")
-    injector.check_log("No. of Data Rows : 1093", "run")
-
-
 def test_window_survives_a_small_correction_at_the_null():
     x, y = transfer_points(0.0, 0.3, 0.3, (0.0, 0.0))
     x = np.where(np.isclose(x, 0.1 * STAGE, rtol=0, atol=1e-15), -0.1 * STAGE, x)
@@ -170,42 +123,29 @@ def test_window_survives_a_small_correction_at_the_null():
     assert injector.analyse(x, y, STAGE, 10).window_early == pytest.approx(1.0, abs=0.05)
 
 
-def test_steady_start_is_linear_in_code():
-    runs = ((64, 0.50, 0.57), (127, 0.61, 0.53))
-    start = injector.steady_start(96, runs)
-    assert start["vreg"] == pytest.approx(0.50 + 32 / 63 * 0.11)
-    assert start["xreg.decouple"] == start["vreg"]
-    assert start["xreg.gate"] == pytest.approx(0.57 - 32 / 63 * 0.04)
-    assert injector.steady_start(96, runs[::-1]) == pytest.approx(start)
-    assert injector.steady_start(64, runs)["vreg"] == pytest.approx(0.50)
+def test_steady_start_sets_vreg_and_its_decoupling_node():
+    assert injector.steady_start(0.52) == {"vreg": 0.52, "xreg.decouple": 0.52}
+    for level in (float("nan"), -0.1, 2.0):
+        with pytest.raises(BenchError):
+            injector.steady_start(level)
 
 
-def test_steady_start_refuses_one_code_and_garbled_levels():
-    with pytest.raises(BenchError):
-        injector.steady_start(70, ((64, 0.5, 0.57), (64, 0.6, 0.55)))
-    with pytest.raises(BenchError):
-        injector.steady_start(70, ((64, float("nan"), 0.57), (127, 0.6, 0.55)))
+def test_last_reading_is_one_period_after_the_last_injected_fall():
+    rising = np.array([3e-9, 3e-9 + 2 * PERIOD])
+    latency = injector.RECEIVER_GUESS + injector.NULL_STAGES * STAGE
+    # an edge placed early of the null meets the fall after its own
+    stop = injector.last_reading(rising, PERIOD, STAGE, plan=(0.0, -17.5))
+    assert stop - rising[-1] == pytest.approx(latency - 17.5 * STAGE + 2.2 * PERIOD, abs=1e-15)
+    stop = injector.last_reading(rising, PERIOD, STAGE, plan=(0.0, 4.0))
+    assert stop - rising[-1] == pytest.approx(latency + 4.0 * STAGE + 1.2 * PERIOD, abs=1e-15)
 
 
-class FailingOnGate:
-    corner = injector.Corner("tt", Path("header"), Path("netlist"), Path("."), 0.7)
-
-    def __init__(self):
-        self.names = []
-
-    def run(self, name, text, stop):
-        self.names.append(name)
-        if "v(xreg.gate)=" in text and name.startswith("injection"):
-            raise BenchError("operating point failed")
-        return name
-
-
-def test_pair_fails_with_the_gate_preset_and_runs_from_vreg_alone():
-    runner = FailingOnGate()
-    start = {"vreg": 0.5, "xreg.decouple": 0.5, "xreg.gate": 0.48}
-    with pytest.raises(BenchError):
-        injector.pair(runner, "280", 1, 64, [3e-9], PERIOD, (0, 0), 5e-9, start)
-    runs = injector.pair(runner, "280_vreg", 1, 64, [3e-9], PERIOD, (0, 0), 5e-9,
-                         {"vreg": 0.5, "xreg.decouple": 0.5})
-    assert runs == {"control": "control_280_vreg", "injection": "injection_280_vreg"}
-    assert runner.names == ["control_280", "injection_280", "control_280_vreg", "injection_280_vreg"]
+def test_reference_rises_at_each_edge_and_falls_a_ring_period_later():
+    text = injector.reference_source([3e-9, 6.5e-9], PERIOD)
+    points = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(value) for value in points[0::2]]
+    levels = points[1::2]
+    assert times[1:5] == pytest.approx([3e-9, 3.02e-9, 3e-9 + PERIOD, 3.02e-9 + PERIOD], abs=1e-15)
+    assert levels[1:5] == ["0", "{vdd}", "{vdd}", "0"]
+    assert times[5] == pytest.approx(6.5e-9, abs=1e-16)
+    assert "ref_in" in text.splitlines()[1]

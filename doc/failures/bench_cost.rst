@@ -1,0 +1,33 @@
+Bench cost failures
+===================
+
+Injector bench over 240 CPU seconds a pair (open)
+-------------------------------------------------
+
+The injector bench took 727 to 913 CPU s a corner and temperature pair in the
+clean-clone sign-off run, against 240 planned. Its control and injection runs
+of 13 single injections, one a reference period, are most of it, and each run
+is as long as the injections it holds. Three attempts were made.
+
+1. Search runs from the settled supply. Every ring run now starts from the
+   regulator's DC level at its code (ladder and regulator solved at DC first),
+   the band comes from the two middle bands and at most one end band, the free
+   runs read the ring after 0.5 ns instead of 1 ns, the first injection comes
+   1.5 ns into the run instead of 2.5 ns, and the runs stop one ring period
+   after the last injected fall. The pass gate is no longer preset, so the
+   retry of both runs from ``vreg`` alone went away. The search runs shrank
+   from about 75 ns to about 45 ns a pair, but the control and injection runs
+   of about 230 ns a pair stayed, so the bench got only about 10 % cheaper.
+2. ``chgtol`` 1e-16 in place of 1e-17, at the 3 ps step. At tt, 125 °C and the
+   280 MHz end, with seven injections (0, ±0.9, ±2.6 and ±17.5 stage delays)
+   from one start, no correction moved by more than 0.06 ps and no error by
+   more than 0.31 ps inside the window (0.66 ps at the far point), while the
+   runs took 30 % less CPU. The free ring ran 0.02 % slower. The bench takes
+   1e-16 at tt only, since no run at ss or ff has shown the same.
+3. A 5 ps step at ``chgtol`` 1e-17 took 41 % less CPU on the free run but
+   slowed the free ring by 0.17 % (3 ps a ring period), so it was not taken.
+
+Fewer injections were not taken either. Dropping the points at ±2.6 stage
+delays leaves nine inside the window, and a null 0.46 stage delays late of the
+guess (11.8 ps at ss, 125 °C) would then leave three on its late side, where
+the analysis needs four.
