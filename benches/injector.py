@@ -55,9 +55,6 @@ LINEAR_TOLERANCE = 0.2
 LINEAR_FLOOR = 1.0e-12
 SIGN_FLOOR = 0.5e-12
 
-# signoff runs both temperatures side by side, so each takes one ngspice run at a time
-benches.RUN_SLOTS = threading.BoundedSemaphore(1)
-
 
 # measurement
 
@@ -441,6 +438,8 @@ def transfer(corner, label, band, code, free, frequency, threshold, strength, st
 
 
 def main():
+    # signoff runs both temperatures side by side, so each takes one ngspice run at a time
+    benches.RUN_SLOTS = threading.BoundedSemaphore(1)
     try:
         corner = benches.Corner.from_environment()
         vregs = regulator_levels(corner, ladder_levels(corner))

@@ -31,3 +31,17 @@ Fewer injections were not taken either. Dropping the points at ±2.6 stage
 delays leaves nine inside the window, and a null 0.46 stage delays late of the
 guess (11.8 ps at ss, 125 °C) would then leave three on its late side, where
 the analysis needs four.
+
+Ring bench spends its steps on margins
+--------------------------------------
+
+Each point of the ring bench ran for a fixed time that covered four falls of
+n0 at ss, 125 °C with 20 % to spare, at a 2 ps largest step. At ff, -40 °C a
+point ran for about twice the time that it read. A point now stops once its
+fourth fall is in, from the period of the falls it already has, and the
+bottom-code points take 5 ps steps again, since only the top code needs
+2 ps. At ff, -40 °C the bench took 332 CPU s against 1,032 for the fixed stops
+at 2 ps, run side by side. The top-code figures did not move (1251.13 MHz in
+band 00), and the bottom-code frequencies read 0.06 to 0.14 % low (354.505
+against 354.719 MHz in band 11), which moved the least overlap from 99.8 to
+100.1 %.

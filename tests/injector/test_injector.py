@@ -149,3 +149,10 @@ def test_reference_rises_at_each_edge_and_falls_a_ring_period_later():
     assert levels[1:5] == ["0", "{vdd}", "{vdd}", "0"]
     assert times[5] == pytest.approx(6.5e-9, abs=1e-16)
     assert "ref_in" in text.splitlines()[1]
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert injector.main() == 1
+    assert "not run by signoff" in capsys.readouterr().err
