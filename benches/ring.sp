@@ -123,8 +123,8 @@ set drift_worst = 0
 
 * band, code and largest step of each point
 * A point runs until its fourth fall of n0 is in. The top code takes 2 ps steps, since with 5 ps the
-* bias stopped on a timestep too small at ff, -40 C, and trap with 10 ps read 1 % low in band 00 on a
-* fixed 0.59 V (ss, 125 C).
+* bias stopped on a timestep too small at ff, -40 C. At the bottom code 5 ps reads 0.06 to 0.14 % low
+* against 2 ps (ff, -40 C), and trap with 10 ps read 1 % low in band 00 on a fixed 0.59 V (ss, 125 C).
 let band0_list = vector(8)
 let band1_list = vector(8)
 let code_list = vector(8)
@@ -186,7 +186,6 @@ while point < 8
   end
 
   * the first period carries the release of the held edge, so two periods after it are read
-  let threshold = v(vreg)[0]/2
   meas tran fall2 when v(xring.n0)=$&threshold fall=2
   meas tran fall3 when v(xring.n0)=$&threshold fall=3
   meas tran fall4 when v(xring.n0)=$&threshold fall=4
