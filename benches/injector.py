@@ -348,17 +348,21 @@ def level(waves):
 
 def free_ring(corner, tag, band, code, vreg, slowest=1.0 / 320e6):
     """Ring frequency from a short free run, long enough for three crossings of n0
-    at the slowest period expected once the start has settled."""
+    at the slowest period expected once the start has settled. A ring slower than
+    that is run again half as long again, at most twice."""
     stop = SETTLE + 1.6 * slowest
-    text = deck(corner, BANDS[band], code, [], 1e-9, 0, (0, 0), stop, steady_start(vreg))
-    waves = run(corner, f"ring_{tag}_band{band}_code{code}", text, stop)
-    threshold = level(waves)
-    edges = np.sort(np.concatenate([falls(waves, threshold),
-                                    measure.crossings(waves["time"], waves["n0"], threshold, "rising")]))
-    edges = edges[edges > SETTLE]
-    if edges.size < 3:
-        raise BenchError(f"only {edges.size} ring edges after {SETTLE * 1e9:.2f} ns in band {band} at code {code}")
-    return 0.5 * measure.frequency(edges)
+    for attempt in range(3):
+        text = deck(corner, BANDS[band], code, [], 1e-9, 0, (0, 0), stop, steady_start(vreg))
+        name = f"ring_{tag}_band{band}_code{code}" + (f"_longer{attempt}" if attempt else "")
+        waves = run(corner, name, text, stop)
+        threshold = level(waves)
+        edges = np.sort(np.concatenate([falls(waves, threshold),
+                                        measure.crossings(waves["time"], waves["n0"], threshold, "rising")]))
+        edges = edges[edges > SETTLE]
+        if edges.size >= 3:
+            return 0.5 * measure.frequency(edges)
+        stop = SETTLE + 1.5 * (stop - SETTLE)
+    raise BenchError(f"only {edges.size} ring edges after {SETTLE * 1e9:.2f} ns in band {band} at code {code}")
 
 
 def pilot(corner, label, band, code, strength, target, start):

@@ -156,3 +156,29 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert injector.main() == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+def ring_waves(frequency):
+    """A free run of the stand-in ring: n0 a square wave at the frequency, vreg at 0.5 V."""
+    def run(corner, name, text, stop, least_falls=1):
+        time = np.linspace(0, stop, 4001)
+        n0 = np.where(np.sin(2 * np.pi * frequency * time + 0.3) > 0, 0.5, 0.0)
+        return {"time": time, "n0": n0, "vreg": np.full(time.size, 0.5)}
+    return run
+
+
+def test_free_ring_runs_a_slow_ring_again_longer(monkeypatch):
+    monkeypatch.setattr(injector, "deck", lambda *arguments: "")
+    names = []
+    stand_in = ring_waves(200e6)
+    monkeypatch.setattr(injector, "run", lambda corner, name, *rest: names.append(name) or stand_in(corner, name, *rest))
+    frequency = injector.free_ring(None, "200", 1, 0, 0.4, 1.4 / 400e6)
+    assert frequency == pytest.approx(200e6, rel=0.01)
+    assert names == ["ring_200_band1_code0", "ring_200_band1_code0_longer1"]
+
+
+def test_free_ring_fails_on_a_stopped_ring(monkeypatch):
+    monkeypatch.setattr(injector, "deck", lambda *arguments: "")
+    monkeypatch.setattr(injector, "run", ring_waves(20e6))
+    with pytest.raises(BenchError, match="ring edges"):
+        injector.free_ring(None, "200", 1, 0, 0.4, 1.4 / 400e6)
