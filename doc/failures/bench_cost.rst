@@ -14,20 +14,24 @@ is as long as the injections it holds. Three attempts were made.
    the band comes from the two middle bands and at most one end band, the free
    runs read the ring after 0.5 ns instead of 1 ns, the first injection comes
    1.5 ns into the run instead of 2.5 ns, and the runs stop one ring period
-   after the last injected fall. The pass gate is no longer preset, so the
-   retry of both runs from ``vreg`` alone went away. The search runs shrank
-   from about 75 ns to about 45 ns a pair, but the control and injection runs
-   of about 230 ns a pair stayed, so the bench got only about 10 % cheaper.
+   after the last injected fall with a fifth of a period to spare. The pass
+   gate is no longer preset, so the retry of both runs from ``vreg`` alone
+   went away. At tt, 125 °C the simulated time of a pair fell only from about
+   295 ns to 283 ns, since the control and injection runs (48.5 and 67.9 ns
+   at the two ends, each run twice) are 82 % of it.
 2. ``chgtol`` 1e-16 in place of 1e-17, at the 3 ps step. At tt, 125 °C and the
    280 MHz end, with seven injections (0, ±0.9, ±2.6 and ±17.5 stage delays)
    from one start, no correction moved by more than 0.06 ps and no error by
    more than 0.31 ps inside the window (0.66 ps at the far point), while the
    runs took 30 % less CPU. The free ring ran 0.02 % slower. The bench takes
-   1e-16 at tt only, since no run at ss or ff has shown the same.
+   1e-16 at tt only, since no run at ss or ff has shown the same. With both
+   changes the bench took 3,294 CPU s at tt, 125 °C on a host busy with eight
+   other simulations, where the runs of the bench before took 1.3 to 1.5 times
+   as long a nanosecond.
 3. A 5 ps step at ``chgtol`` 1e-17 took 41 % less CPU on the free run but
    slowed the free ring by 0.17 % (3 ps a ring period), so it was not taken.
 
-Fewer injections were not taken either. Dropping the points at ±2.6 stage
+Fewer injections were not taken. Dropping the points at ±2.6 stage
 delays leaves nine inside the window, and a null 0.46 stage delays late of the
 guess (11.8 ps at ss, 125 °C) would then leave three on its late side, where
 the analysis needs four.
@@ -45,3 +49,11 @@ at 2 ps, run side by side. The top-code figures did not move (1251.13 MHz in
 band 00), and the bottom-code frequencies read 0.06 to 0.14 % low (354.505
 against 354.719 MHz in band 11), which moved the least overlap from 99.8 to
 100.1 %.
+
+Free run too short at ss, -40 °C
+--------------------------------
+
+At ss, -40 °C the 200 MHz end picked band 01, whose bottom code runs near
+240 MHz there, and its free run, sized for a ring no slower than 286 MHz,
+held only two crossings of n0. A free run too short is now run again half as
+long again, at most twice.
