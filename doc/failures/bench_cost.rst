@@ -26,8 +26,8 @@ is as long as the injections it holds. Three attempts were made.
    runs took 30 % less CPU. The free ring ran 0.02 % slower. The bench takes
    1e-16 at tt only, since no run at ss or ff has shown the same. With both
    changes the bench took 3,294 CPU s at tt, 125 °C on a host busy with eight
-   other simulations, where the runs of the bench before took 1.3 to 1.5 times
-   as long a nanosecond.
+   other simulations, where a control run at 1e-17 took about 1.3 times as long
+   a nanosecond.
 3. A 5 ps step at ``chgtol`` 1e-17 took 41 % less CPU on the free run but
    slowed the free ring by 0.17 % (3 ps a ring period), so it was not taken.
 
