@@ -57,3 +57,9 @@ At ss, -40 °C the 200 MHz end picked band 01, whose bottom code runs near
 240 MHz there, and its free run, sized for a ring no slower than 286 MHz,
 held only two crossings of n0. A free run too short is now run again half as
 long again, at most twice.
+
+With that, the search at the 200 MHz end at ss, -40 °C ends in band 01 at
+code 55, and its free run, which exited with an error in the clean-clone run
+when it started from the pass gate of an unsettled ring run, runs at
+401.3 MHz from the DC level of ``vreg`` alone. The control and injection runs
+of that pair have not been run since.
