@@ -52,7 +52,8 @@ Nq5_gate q5_supply vss vreg vreg pmos_slvt l=20n nfin=12
 Nq5_hold q5 vss vss vss nmos_slvt l=20n nfin=9
 Nq5_p q5 q4 q5_supply vreg pmos_slvt l=40n nfin=6
 Nq5_n q5 q4 vss vss nmos_slvt l=40n nfin=4
-Cq5_node q5 vss {2.25f*cap_scale}
+* mring's gates stand in for part of the node capacitor
+Cq5_node q5 vss {1.5f*cap_scale}
 Cq5_band0 q5 q5_plate0 {0.75f*cap_scale}
 Nq5_band0 q5_plate0 band0 vss vss nmos_lvt l=20n nfin=1
 Cq5_band1 q5 q5_plate1 {1.5f*cap_scale}
@@ -70,19 +71,39 @@ Cq6_band1 edge q6_plate1 {1.5f*cap_scale}
 Nq6_band1 q6_plate1 band1 vss vss nmos_lvt l=20n nfin=2
 Cq6_tap edge vss {0.2f*cap_scale}
 
-* the seventh copy falls as n0 does at the null, one stage after edge rises, so it strobes the detector
-Nq7_gate q7_supply vss vreg vreg pmos_slvt l=20n nfin=12
-Nq7_hold marker vss vss vss nmos_slvt l=20n nfin=9
-Nq7_p marker edge q7_supply vreg pmos_slvt l=40n nfin=6
-Nq7_n marker edge vss vss nmos_slvt l=40n nfin=4
-* the node capacitor is cut from a quarter of the ring's, because n0 falls about 9 ps sooner after edge
-* at the null than a plain quarter copy does, and the detector's zero follows this fall
-Cq7_node marker vss {0.25f*cap_scale}
-Cq7_band0 marker q7_plate0 {0.75f*cap_scale}
-Nq7_band0 q7_plate0 band0 vss vss nmos_lvt l=20n nfin=1
-Cq7_band1 marker q7_plate1 {1.5f*cap_scale}
-Nq7_band1 q7_plate1 band1 vss vss nmos_lvt l=20n nfin=2
-* the detector's copy tap buffer stands in for the quarter tap load
+* marker, a copy of the stage that drives n0 at half size
+* its ring branch takes a copy of n34 from q5, as n34 comes from n33, and its injection branch takes
+* edge through a pass gate onto a node loaded as the branch gates, so it falls as n0 does at the null
+Nmring_gate mring_supply vss vreg vreg pmos_slvt l=20n nfin=12 $ quarter of stage 33, as q6 is of the replica r34
+Nmring_hold mring vss vss vss nmos_slvt l=20n nfin=9
+Nmring_p mring q5 mring_supply vreg pmos_slvt l=40n nfin=6
+Nmring_n mring q5 vss vss nmos_slvt l=40n nfin=4
+* the marker's ring branch is two fins more than a quarter of n34's gates and dummy
+Cmring_node mring vss {2.1f*cap_scale}
+Cmring_band0 mring mring_plate0 {0.75f*cap_scale}
+Nmring_band0 mring_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Cmring_band1 mring mring_plate1 {1.5f*cap_scale}
+Nmring_band1 mring_plate1 band1 vss vss nmos_lvt l=20n nfin=2
+Cmring_tap mring vss {0.2f*cap_scale}
+
+Nmgate_n edge vreg mgate vss nmos_slvt l=20n nfin=3 $ held on, 3 fins into 8 as the branch's 5 into 13
+Nmgate_p edge vss mgate vreg pmos_slvt l=20n nfin=3 $ held on
+
+Nq7_gate q7_supply vss vreg vreg pmos_slvt l=20n nfin=24 $ half of the stage header
+Nq7_hold marker vss vss vss nmos_slvt l=20n nfin=18 $ half of the hold device
+Nq7_p marker mring q7_supply vreg pmos_slvt l=40n nfin=7 $ half of the ring branch
+Nq7_n marker mring vss vss nmos_slvt l=40n nfin=5 $ half of the ring branch
+Nq7_injp marker mgate q7_supply vreg pmos_slvt l=40n nfin=5 $ half of every injection unit, each at the null's timing
+Nq7_injn marker mgate vss vss nmos_slvt l=40n nfin=3 $ half of every injection unit
+* half of n0's node, less the half tap buffer by which the detector's copy tap buffer is more
+Cq7_node marker vss {4.2f*cap_scale}
+Cq7_band0 marker q7_plate0 {1.5f*cap_scale}
+Nq7_band0 q7_plate0 band0 vss vss nmos_lvt l=20n nfin=2
+Cq7_band1 marker q7_plate1 {3f*cap_scale}
+Nq7_band1 q7_plate1 band1 vss vss nmos_lvt l=20n nfin=4
+* q8 and this dummy make half of stage 0's gates
+Nq7_loadp q7_load marker vreg vreg pmos_slvt l=40n nfin=6
+Nq7_loadn q7_load marker vss vss nmos_slvt l=40n nfin=4
 
 Nq8_gate q8_supply vss vreg vreg pmos_slvt l=20n nfin=12
 Nq8_hold q8 vss vss vss nmos_slvt l=20n nfin=9
@@ -183,6 +204,12 @@ Cwire18 q6_plate1 vss {0.15f*wire_scale*cap_scale}
 Cwire19 q7_supply vss {0.15f*wire_scale*cap_scale}
 Cwire20 q7_plate0 vss {0.15f*wire_scale*cap_scale}
 Cwire21 q7_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire47 mring vss {0.15f*wire_scale*cap_scale}
+Cwire48 mring_supply vss {0.15f*wire_scale*cap_scale}
+Cwire49 mring_plate0 vss {0.15f*wire_scale*cap_scale}
+Cwire50 mring_plate1 vss {0.15f*wire_scale*cap_scale}
+Cwire51 mgate vss {0.15f*wire_scale*cap_scale}
+Cwire52 q7_load vss {0.15f*wire_scale*cap_scale}
 Cwire22 q8_supply vss {0.15f*wire_scale*cap_scale}
 Cwire23 q8_plate0 vss {0.15f*wire_scale*cap_scale}
 Cwire24 q8_plate1 vss {0.15f*wire_scale*cap_scale}
