@@ -101,9 +101,9 @@ Cq7_band0 marker q7_plate0 {1.5f*cap_scale}
 Nq7_band0 q7_plate0 band0 vss vss nmos_lvt l=20n nfin=2
 Cq7_band1 marker q7_plate1 {3f*cap_scale}
 Nq7_band1 q7_plate1 band1 vss vss nmos_lvt l=20n nfin=4
-* q8 and this dummy make half of stage 0's gates
-Nq7_loadp q7_load marker vreg vreg pmos_slvt l=40n nfin=6
-Nq7_loadn q7_load marker vss vss nmos_slvt l=40n nfin=4
+* q8 and 0.7 fF in place of ten more gate fins make half of stage 0's gates
+* an inverter as that load left the detector bench without an operating point at tt, -40 C
+Cq7_load marker vss {0.7f*cap_scale}
 
 Nq8_gate q8_supply vss vreg vreg pmos_slvt l=20n nfin=12
 Nq8_hold q8 vss vss vss nmos_slvt l=20n nfin=9
@@ -209,7 +209,6 @@ Cwire48 mring_supply vss {0.15f*wire_scale*cap_scale}
 Cwire49 mring_plate0 vss {0.15f*wire_scale*cap_scale}
 Cwire50 mring_plate1 vss {0.15f*wire_scale*cap_scale}
 Cwire51 mgate vss {0.15f*wire_scale*cap_scale}
-Cwire52 q7_load vss {0.15f*wire_scale*cap_scale}
 Cwire22 q8_supply vss {0.15f*wire_scale*cap_scale}
 Cwire23 q8_plate0 vss {0.15f*wire_scale*cap_scale}
 Cwire24 q8_plate1 vss {0.15f*wire_scale*cap_scale}
