@@ -301,3 +301,102 @@ regulator's 0.40 V floor and far below 400 MHz, so it is not a lock point.
 Both settings run the supply chain at the ends of the ladder (ring 157 to
 1127 MHz), where the injector's replica stages are 13 to 98 ps, outside the
 25.5 to 35.7 ps of lock.
+
+Marker delay cut at the typical corner
+--------------------------------------
+
+The first marker was the injector's seventh replica, a quarter-size
+``ring_stage`` copy driven from ``edge``, with its node capacitor cut from
+2.25 to 0.25 fF so that it fell as n0 does at the null at tt. n0 falls sooner
+after ``edge`` at the null than a plain copy does, because the ring branch of
+the split stage sees n34, which leads the branch's gates, while the branch's
+gates reach the stage through the select's pass gates. The cut capacitor took
+a fixed share out of the marker's delay, and the lead that it stood for
+depends on the pass gates, the replica ``r34`` and the band, so the zero
+moved with the corner. In the band 00 setting the zero less the null was
+-7.8 / -7.3 ps at ss, -40 °C and -7.1 / -5.0 ps at ss, 125 °C (states 0 / 1,
+path bench, schematic), and the row read -4.4 ps at tt, -40 °C, -1.8 ps at
+tt, 125 °C, -1.9 ps at ff, -40 °C and 4.1 ps at ff, 125 °C. Its figures at ss
+(14.7 and 17.7 ps) came from the band 11 setting, which has no null (see
+below).
+
+Marker as a copy of the split stage
+-----------------------------------
+
+The marker is now a half-size copy of the stage that drives n0, with its band
+capacitors, its header and hold devices and half of n0's load. Its ring
+branch takes ``mring``, a quarter-size copy of stage 33 that q5 drives as n33
+drives n34, and its injection branch takes ``edge`` through a pass gate held
+on, onto a node loaded as the branch's gates are. At the null the branch's
+gates move as the replica would move them, so the copy's two inputs keep the
+spacing that n34 and the branch's gates have, and the marker falls with n0
+whatever the corner, supply, temperature and band. At the null 6 of the 16
+n-channel and 10 of the 24 p-channel fins of the split stage move with the
+branch's gates (the unselected trim units follow ``r34``), and half size is
+the smallest copy with those shares in whole fins. ``mring``'s gates replace
+0.75 fF of q5's node capacitor, so the chain keeps its stage delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 00, code 127, states 0 / 1
+     - Band 11, code 0, states 0 / 1
+     - Null, band 00 / 11
+   * - tt, -40 °C
+     - 0.06 / 0.04 ps
+     - -1.33 / -1.48 ps
+     - -5.5 / -11.2 ps
+   * - tt, 125 °C
+     - 2.54 / 2.89 ps
+     - -0.33 / 0.03 ps
+     - -7.6 / -12.4 ps
+   * - ss, -40 °C
+     - -2.99 / -0.99 ps
+     - no null
+     - -6.9 ps / none
+   * - ss, 125 °C
+     - -1.46 / -0.36 ps
+     - no null
+     - -9.6 ps / none
+   * - ff, -40 °C
+     - 0.34 / 1.09 ps
+     - -0.64 / -0.76 ps
+     - -4.0 / -8.0 ps
+   * - ff, 125 °C
+     - 2.54 / 3.60 ps
+     - 1.07 / 2.54 ps
+     - -6.0 / -10.6 ps
+
+The zero less the null now spans -3.0 to 3.6 ps, against -7.8 to 4.1 ps
+before, and the ff, 125 °C case misses by 0.6 ps. These runs had the
+marker's extra gate load as an inverter, which the 0.7 fF capacitor of the
+injector's note has since replaced. A run of the path bench took 588 to
+1,120 s on a loaded host. With the zero near the null at ss the detector
+bench makes no wrong decision at 20 ps either side of ``edge`` at any corner
+and temperature (trim code 4), where it made one at ss at both temperatures
+before. The trim is unchanged, 1.67 ps a step at ff, -40 °C to 3.99 ps at ss,
+125 °C.
+
+To split the zero, a scratch bench ran the injector, the split stage and the
+marker with its copy tap buffer on an ideal ``vreg`` (band 00, 280 MHz edges,
+seven injections 3 ps apart) and read the marker's fall less n0's at the
+null. The marker falls 0.94 ps (tt, -40 °C), 1.46 ps (tt, 125 °C), 1.34 ps
+(ss, -40 °C) and 1.12 ps (ff, 125 °C) after n0, so it now follows the null
+within 0.5 ps over corners and temperatures. Taken through 1/(1 - beta), that
+is 1.3 to 2.0 ps of the zero, and the rest, from -3.8 ps at ss, -40 °C to
++1.6 ps at ff, 125 °C, is the detector's own. It leans as the aperture
+compensation was seen to lean (see above): late when hot, early when slow and
+cold. Moving the marker cannot take out a lean of that shape, since the
+extreme cases lie on opposite sides. The compensation of the sense
+amplifier's aperture needs a delay that follows the aperture over process and
+temperature, and this is open.
+
+In the band 11 setting at ss the ring runs at 166 MHz (-40 °C) and 157 MHz
+(125 °C) on ``vreg`` of 0.388 and 0.359 V, below the regulator's 0.40 V floor.
+The injector there moves n0 by -1.4 to -2.9 ps wherever n34 lies between 28 ps
+early and 21 ps late of ``edge``, so there is no null, and the line through
+the corrections reads one 85 to 92 ps early. The row then reads 71 to 79 ps,
+which says nothing about the detector. The path bench needs a setting at a
+lock point at ss (a band and code near 400 MHz) before the row can be met
+there.

@@ -427,3 +427,16 @@ edge, early or late, was delayed by 15 to 58 ps, and the fitted β of 0.088 is
 not a measure of the injector. The ring's low end at ff is the ring and supply
 design's open item, and the case must be repeated once the ring reaches
 400 MHz there.
+
+Inverter load on the marker
+---------------------------
+
+The half-size marker first carried ten gate fins of a dummy inverter, with its
+own output node, in place of the part of stage 0's gates that q8 does not
+give. With it the detector bench's operating point at tt, -40 °C failed gmin
+stepping, source stepping and the transient start on every node (its second
+section, trim code 4 with injection on), although the path bench converged at
+every corner. A 0.7 fF capacitor, the gate charge of those fins at tt, takes
+its place, and the operating points of both benches then converge at every
+corner and both temperatures, at ss, 125 °C in band 11 through source
+stepping.
