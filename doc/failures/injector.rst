@@ -440,3 +440,18 @@ every corner. A 0.7 fF capacitor, the gate charge of those fins at tt, takes
 its place, and the operating points of both benches then converge at every
 corner and both temperatures, at ss, 125 °C in band 11 through source
 stepping.
+
+Marker copy on the replica chain
+--------------------------------
+
+The marker as a half-size copy of the split stage hangs a quarter stage's gates
+(``mring``) on q5, which gives up 0.75 fF of its node capacitor for them, and a
+pass gate into eight gate fins on ``edge`` in place of the seventh copy's ten.
+On the injector bench at tt, 125 °C and 280 MHz (band 00, code 50, 548.3 MHz)
+beta moved from 0.269 to 0.267, the null offset from 6.35 to 6.64 ps and the
+slope ratio from 1.057 to 1.097, with the window, linear range and self-shift
+within 0.06 stage delays, 1.5 ps and 0.01 ps of their earlier figures (2,597
+and 2,560 CPU s on a loaded host). ``mgate`` carries the whole 0.15 fF of a
+gate node's wire where half would scale, which accounts for part of the later
+null. Beta and the null offset were outside their windows at this corner
+before, and stay pending.
