@@ -452,6 +452,6 @@ beta moved from 0.269 to 0.267, the null offset from 6.35 to 6.64 ps and the
 slope ratio from 1.057 to 1.097, with the window, linear range and self-shift
 within 0.06 stage delays, 1.5 ps and 0.01 ps of their earlier figures (2,597
 and 2,560 CPU s on a loaded host). ``mgate`` carries the whole 0.15 fF of a
-gate node's wire where half would scale, which accounts for part of the later
-null. Beta and the null offset were outside their windows at this corner
-before, and stay pending.
+gate node's wire where half would scale, and a lighter wire there, which
+would speed ``edge``, was not tried. Beta and the null offset were outside
+their windows at this corner before, and stay pending.
