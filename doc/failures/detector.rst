@@ -371,8 +371,14 @@ the smallest copy with those shares in whole fins. ``mring``'s gates replace
 The zero less the null now spans -3.0 to 3.6 ps, against -7.8 to 4.1 ps
 before, and the ff, 125 °C case misses by 0.6 ps. These runs had the
 marker's extra gate load as an inverter, which the 0.7 fF capacitor of the
-injector's note has since replaced. A run of the path bench took 588 to
-1,120 s on a loaded host. With the zero near the null at ss the detector
+injector's note has since replaced. With the capacitor the path bench gave
+0.59 / 2.11 and -0.34 / 0.04 ps at tt, 125 °C, 0.62 / 1.72 and -0.55 /
+0.15 ps at ff, 125 °C, and -2.93 / -0.91 ps in band 00 at ss, -40 °C, so every
+case with a null is now within ±3 ps. The two loads differ by under 0.1 fF of
+charge, and a shift of up to 1.9 ps is more than that moves the marker, so
+the bench's repeatability at that level is not known, and the other three
+cases were not run again. A run of the path bench took 546 to 1,120 s on a
+loaded host. With the zero near the null at ss the detector
 bench makes no wrong decision at 20 ps either side of ``edge`` at any corner
 and temperature (trim code 4), where it made one at ss at both temperatures
 before. The trim is unchanged, 1.67 ps a step at ff, -40 °C to 3.99 ps at ss,
