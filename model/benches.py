@@ -7,7 +7,7 @@ import re
 import resource
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -100,6 +100,8 @@ LOOP_VECTORS = ("v(ref_in)", "v(xcore.xring.n0)", "v(clk_out)", "vsupply#branch"
 AGREEMENT_BOUND = 0.5e-12
 OP_ATTEMPTS = 5
 OP_NUDGE = 0.02e-3
+# a 1 Gohm shunt on every node
+OP_SHUNT = ".options rshunt=1e9"
 
 
 class BenchError(RuntimeError):
@@ -170,28 +172,45 @@ class Corner:
 
 # ngspice
 
-def spice(corner, name, body, levels=("ring35",)):
-    """Run one deck against the corner's models and cells; return the log text."""
+def spice(corner, name, body, levels=("ring35",), starts=()):
+    """Run one deck against the corner's models and cells; return the log text.
+
+    A run whose transient fails at its initial point is repeated with each
+    of ``starts`` (deck lines that steer the operating point) in turn.
+    """
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     includes = "\n".join(f'.include "{ROOT / "spice" / level}.sp"' for level in levels)
     deck = folder / "deck.sp"
-    deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
-                    f"{includes}\n{body}\n.end\n")
-    with RUN_SLOTS:
-        text, found, code, RUN_CPU[name] = loop.ngspice(folder, deck, FAILURE_MARKS, name)
-    if code != 0 or found:
-        raise BenchError(f"ngspice failed in {name} ({', '.join(found) or f'exit {code}'}), see {folder / 'run.log'}")
-    return text
+    RUN_CPU[name] = 0.0
+    for attempt, start in enumerate(("", *starts)):
+        deck.write_text(f"* {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
+                        f"{includes}\n{body}\n{start}\n.end\n")
+        with RUN_SLOTS:
+            text, found, code, cpu = loop.ngspice(folder, deck, FAILURE_MARKS, name)
+        RUN_CPU[name] += cpu
+        if code == 0 and not found:
+            return text
+        if attempt == len(starts) or not initial_point_failed(folder):
+            break
+        log(f"{name}: the transient's initial point failed; repeated with {starts[attempt]}")
+    raise BenchError(f"ngspice failed in {name} ({', '.join(found) or f'exit {code}'}), see {folder / 'run.log'}")
 
 
-def transient(corner, name, body, signals, stop, step, levels=("ring35",), trains=None, record="waves.txt"):
+def initial_point_failed(folder):
+    """True where a run stopped on its transient's initial point, as ngspice reports it."""
+    notes = Path(folder) / "run.err"
+    return notes.is_file() and "initial timepoint" in notes.read_text(errors="replace")
+
+
+def transient(corner, name, body, signals, stop, step, levels=("ring35",), trains=None, record="waves.txt",
+              starts=()):
     """Run a transient deck and return its record, once the record shows the whole run.
 
     ``trains`` maps the record to (signal, edge times, least count) for each
     edge train that the deck was built to produce.
     """
-    spice(corner, name, body, levels)
+    spice(corner, name, body, levels, starts)
     try:
         waves = measure.read_wrdata(corner.folder / name / record, signals)
     except measure.WaveformError as error:
@@ -218,6 +237,12 @@ def side_by_side(*tasks, width=PARALLEL_RUNS):
     """Run independent tasks, each one ngspice run or chain, ``width`` at a time."""
     with ThreadPoolExecutor(width) as pool:
         futures = [pool.submit(task) for task in tasks]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [future for future in futures if future in done and future.exception()]
+        if failed:
+            # the bench has failed, so the other runs are ended rather than waited for
+            loop.stop_runs()
+            raise failed[0].exception()
         return [future.result() for future in futures]
 
 
@@ -238,6 +263,13 @@ def supply_chain(vctl=None):
         lines.append(f"vcontrol vctl 0 {vctl:.6g}")
     lines.append("xregulator vctl ibias vreg vready vdd 0 regulator")
     return "\n".join(lines)
+
+
+# Without the ladder the bias's vhi is a current source into its decoupling alone, and the
+# operating point of a ring or injection run can fail on it (band 11 near 560 MHz at ff) or
+# at the ring's lowest vreg (band 00 at code 0 at ss). Such a run is repeated with a guess
+# of vhi at vdd, and then with a 1 Gohm shunt on every node.
+UNLADDERED_STARTS = (".nodeset v(vhi)={vdd}", OP_SHUNT)
 
 
 def tap_loads():
@@ -347,7 +379,7 @@ def ring_point(corner, band, vctl, vreg_start, name=None, step=LOOP_STEP, guess_
             "wrdata waves.txt v(xring.n0) v(vreg) i(vsupply)", ".endc",
         ])
         waves = transient(corner, name, body, ("n0", "vreg", "supply"), stop, step,
-                          trains=lambda waves: [("n0", n0_falls(waves), 1)])
+                          trains=lambda waves: [("n0", n0_falls(waves), 1)], starts=UNLADDERED_STARTS)
         found = n0_falls(waves)
         if found.size >= max(falls, INJECTION_LEAD):
             break
@@ -551,7 +583,8 @@ def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fal
     free_stop = planned[-1] + 0.3 / reference_hz + 3 / ring_hz
     body = injection_deck(corner, band, vctl, vreg_start, [], reference_hz, free_stop, enable=0, step=step)
     free = transient(corner, f"{name}_free", body, ("ref_in", "n0", "vreg"), free_stop, step,
-                     trains=lambda waves: [("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(planned) + 1)])
+                     trains=lambda waves: [("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(planned) + 1)],
+                     starts=UNLADDERED_STARTS)
     edges = placed_on(n0_falls(free), planned, lead_fall, ring_hz)
     stop = edges[-1] + 0.3 / reference_hz + 1 / ring_hz
 
@@ -559,7 +592,8 @@ def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fal
         body = injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, enable=enable, step=step)
         waves = transient(corner, label, body, ("ref_in", "n0", "vreg"), stop, step,
                           trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(edges)),
-                                                ("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(edges))])
+                                                ("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(edges))],
+                          starts=UNLADDERED_STARTS)
         return rising(waves, "ref_in", corner.vdd), n0_falls(waves)
 
     (references, injected), (_, control) = side_by_side(lambda: run(1, name), lambda: run(0, f"{name}_control"))
@@ -924,7 +958,7 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
         step.lines(stop),
         # A 1 Gohm shunt on every node lets the whole core's operating point converge at the
         # first start, where a start at a higher vreg would run the ring fast for the whole run.
-        ".options rshunt=1e9",
+        OP_SHUNT,
         ".control",
         # ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present; the ring
         # and injection runs that set the preset have none, so the deck keeps their 7

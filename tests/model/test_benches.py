@@ -1,6 +1,7 @@
 import math
 import shutil
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -273,6 +274,60 @@ def test_run_that_aborts_fails(tmp_path):
     body = "\n".join([PULSES, "xmissing a 0 nothing_of_that_name", pulse_deck(["run", "wrdata waves.txt v(a)"])])
     with pytest.raises(benches.BenchError, match="ngspice failed in aborted"):
         benches.transient(stub_corner(tmp_path), "aborted", body, ("a",), 3e-9, STEP, levels=(), trains=pulse_edges)
+
+
+def fake_ngspice(passes_with, error="doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node"):
+    """Stand-in for loop.ngspice that fails unless the deck holds ``passes_with``, and records each deck."""
+    decks = []
+
+    def run(folder, deck, marks, name):
+        text = Path(deck).read_text()
+        decks.append(text)
+        if passes_with is not None and passes_with in text:
+            (Path(folder) / "run.err").write_text("")
+            return "ok", [], 0, 2.0
+        (Path(folder) / "run.err").write_text(error + "\n")
+        return "", ["timestep too small"], 0, 3.0
+
+    return run, decks
+
+
+def test_run_failing_at_its_initial_point_takes_the_next_start(tmp_path, monkeypatch):
+    run, decks = fake_ngspice(".options rshunt=1e9")
+    monkeypatch.setattr(benches.loop, "ngspice", run)
+    benches.spice(stub_corner(tmp_path), "starts", "r1 a 0 1k", levels=(), starts=benches.UNLADDERED_STARTS)
+    assert len(decks) == 3
+    assert ".nodeset" not in decks[0] and ".nodeset v(vhi)={vdd}" in decks[1] and ".options rshunt=1e9" in decks[2]
+    assert benches.RUN_CPU["starts"] == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("passes_with, error, runs", [
+    (None, "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node", 3),
+    (".nodeset", "doAnalyses: TRAN:  Timestep too small; trouble with node xring.n4", 1),
+])
+def test_run_failing_on_every_start_or_later_in_time_fails(tmp_path, monkeypatch, passes_with, error, runs):
+    run, decks = fake_ngspice(passes_with, error)
+    monkeypatch.setattr(benches.loop, "ngspice", run)
+    with pytest.raises(benches.BenchError, match="ngspice failed in late"):
+        benches.spice(stub_corner(tmp_path), "late", "r1 a 0 1k", levels=(), starts=benches.UNLADDERED_STARTS)
+    assert len(decks) == runs
+
+
+def test_failed_task_ends_the_others_and_is_raised(monkeypatch):
+    stopped = []
+    monkeypatch.setattr(benches.loop, "stop_runs", lambda: stopped.append(True))
+
+    def slow():
+        time.sleep(0.3)
+        raise benches.BenchError("stopped by the other")
+
+    def failing():
+        raise benches.BenchError("the first failure")
+
+    with pytest.raises(benches.BenchError, match="the first failure"):
+        benches.side_by_side(slow, failing)
+    assert stopped
+    assert benches.side_by_side(lambda: 1, lambda: 2) == [1, 2]
 
 
 # loop presets
