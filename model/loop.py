@@ -66,14 +66,24 @@ def fit_tuning(parameters, vcentre=VCENTRE, target=2 * REFERENCE_HZ):
     Points are weighted by their nearness to the target ring frequency, so the
     fit is tightest where the loop runs. The worst residual is that of the
     points within 2 % of the target, or of all points where none is.
+
+    The degree drops, down to a line, until the fit rises over the ladder's
+    whole vreg range, so points that rise with vreg always give a band that
+    target_setting can use. Points crowded near one target (the loop bench's
+    preset search) otherwise leave a cubic that turns over far from them.
     """
+    ladder, _ = fit_ladder(parameters)
+    span = ladder_vreg(ladder, np.linspace(0.0, 127.0, 127 * 32 + 1)) - vcentre
     fits, worst = {}, 0.0
     for band, points in parameters["tuning"].items():
         vreg = np.array([p[0] for p in points]) - vcentre
         frequency = np.array([p[1] for p in points])
         distance = np.abs(frequency / target - 1.0)
         # a band of three points takes a quadratic, since a cubic through them is not determined
-        coefficients = np.polyfit(vreg, frequency, min(3, len(points) - 1), w=1.0 / (0.01 + distance))[::-1]
+        for degree in range(min(3, len(points) - 1), 0, -1):
+            coefficients = np.polyfit(vreg, frequency, degree, w=1.0 / (0.01 + distance))[::-1]
+            if np.all(np.diff(np.polyval(coefficients[::-1], span)) > 0):
+                break
         coefficients = np.pad(coefficients, (0, 4 - coefficients.size))
         residual = np.polyval(coefficients[::-1], vreg) / frequency - 1.0
         near = distance < 0.02

@@ -167,6 +167,34 @@ def test_target_setting_finds_band_and_code(placeholder):
         loop.target_setting(tuning, ladder, 5e9)
 
 
+# one band point and three preset points near 560 MHz, with 0.06 % of run-to-run scatter,
+# on the band 11 curve at ff, where a cubic through them turns over within the ladder
+CROWDED = [[0.5324, 638.49e6], [0.490502, 555.0e6], [0.492269, 558.965e6], [0.492961, 559.826e6]]
+
+
+def test_points_crowded_near_the_target_still_give_a_band(placeholder):
+    data = copy.deepcopy(placeholder)
+    data["tuning"] = {"band3": CROWDED}
+    fits, worst = loop.fit_tuning(data)
+    ladder, _ = loop.fit_ladder(data)
+    band, code = loop.target_setting(fits, ladder, 560e6)
+    assert band == 3
+    assert loop.free_running(fits, ladder, band, code) == pytest.approx(560e6, rel=2e-4)
+    assert worst < 1e-3
+    # the cubic is dropped only where it turns over, not for every band
+    assert fits["band3"][3] == 0.0 and fits["band3"][2] != 0.0
+
+
+def test_points_that_fall_with_vreg_give_no_band(placeholder):
+    data = copy.deepcopy(placeholder)
+    rising = sorted(CROWDED)
+    data["tuning"] = {"band3": [[vreg, frequency] for (vreg, _), (_, frequency) in zip(rising, reversed(rising))]}
+    fits, _ = loop.fit_tuning(data)
+    ladder, _ = loop.fit_ladder(data)
+    with pytest.raises(loop.ModelError, match="no band reaches"):
+        loop.target_setting(fits, ladder, 560e6)
+
+
 def test_reference_steps():
     plain = loop.reference_edges(100e-9)
     stepped = loop.reference_edges(100e-9, phase_step=(50e-9, 20e-12))
