@@ -37,6 +37,9 @@ VCENTRE = 0.51
 INTEGRATOR_FRACTION = 3
 
 LOCK_BOUND = 25e-12
+SETTLE_CYCLES = 128
+SETTLE_CODES = 2
+LOCK_STOP_LIMIT = 8e-6
 PHASE_STEP = 50e-12
 FREQUENCY_STEP = 5e-3
 RECOVERY_FRACTION = 0.1
@@ -487,6 +490,19 @@ def settled_preset(run, cycles=256):
 
 # figures
 
+def integrator_settled(run, cycles=SETTLE_CYCLES):
+    """True when the 12-bit code no longer slews at the end of a run.
+
+    The means of the code over the last two spans of ``cycles`` reference
+    cycles must lie within SETTLE_CODES, which the bang-bang limit cycle
+    leaves well inside and a slew of an eighth of an LSB a cycle does not.
+    """
+    codes, _, _ = replay_logic(run)
+    if len(codes) < 2 * cycles:
+        raise ModelError(f"a run of {len(codes)} reference cycles cannot show the loop settled")
+    return bool(abs(np.mean(codes[-cycles:, 1]) - np.mean(codes[-2 * cycles:-cycles, 1])) <= SETTLE_CODES)
+
+
 def lock_figures(run, stop):
     """Lock time and lock decision from the cycle errors up to ``stop``."""
     centres, errors = cycle_errors(run, stop=stop)
@@ -561,6 +577,13 @@ def run_all(parameters, gain=1, strength_low=1, strength_high=1, quick=False, ba
     lock_stop = 1.2e-6 if quick else 2.0e-6
     lock = simulate("lock", parameters, beta=beta, band=band, code=target + offset, gain=gain,
                     phase_error=0.2, stop=lock_stop)
+    # Where a code step is a small part of the ring frequency (band 00 near the top of the
+    # ladder at ss), the integrator is still slewing at the end of the run. The preset and
+    # the steps after it need a settled loop, so the run is repeated twice as long.
+    while not quick and not integrator_settled(lock) and lock_stop < LOCK_STOP_LIMIT:
+        lock_stop *= 2
+        lock = simulate("lock", parameters, beta=beta, band=band, code=target + offset, gain=gain,
+                        phase_error=0.2, stop=lock_stop)
     held = lock_figures(lock, lock_stop)
     figures["start_code"] = target + offset
     figures["lock_time_us"] = 1e6 * held["lock_time"]

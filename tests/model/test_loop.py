@@ -195,6 +195,28 @@ def test_points_that_fall_with_vreg_give_no_band(placeholder):
         loop.target_setting(fits, ladder, 560e6)
 
 
+def replayed(codes):
+    return lambda run: (np.column_stack([np.arange(len(codes)), codes]), None, 1.0)
+
+
+@pytest.mark.parametrize("codes, settled", [
+    # slewing at an eighth of an LSB a reference cycle
+    (2048 + np.arange(600) // 8, False),
+    (2048 - np.arange(600) // 8, False),
+    # a limit cycle of three LSB either way
+    (2100 + np.rint(3 * np.sin(np.arange(600) / 5)).astype(int), True),
+])
+def test_integrator_settles_only_when_it_stops_slewing(monkeypatch, codes, settled):
+    monkeypatch.setattr(loop, "replay_logic", replayed(codes))
+    assert loop.integrator_settled({}) is settled
+
+
+def test_too_short_a_run_cannot_show_the_loop_settled(monkeypatch):
+    monkeypatch.setattr(loop, "replay_logic", replayed(np.full(2 * loop.SETTLE_CYCLES - 1, 2048)))
+    with pytest.raises(loop.ModelError):
+        loop.integrator_settled({})
+
+
 def test_reference_steps():
     plain = loop.reference_edges(100e-9)
     stepped = loop.reference_edges(100e-9, phase_step=(50e-9, 20e-12))
