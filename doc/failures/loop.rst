@@ -278,3 +278,19 @@ cycle to cycle in lock, which matches the noise of single corrections in the
 injection runs. The injector's replica chain switches ten quarter stages on
 ``vreg`` at each reference edge. The cause has not been measured and this is
 open.
+
+No band for the model at ff
+---------------------------
+
+At ff the loop bench's transistor run finished, but the model fitted to the
+preset's ring points stopped with no band reaching 560 MHz. Those points are
+the band point at mid-ladder and the refinement points near the target (band
+11 at ff: codes 2048, 1375, 1425 and 1418, from 638.4 to 554.1 MHz), all
+within 0.04 V of vreg. A cubic through them turned over within the ladder's
+0.40 to 0.66 V, and the search for the target setting skips a band whose
+curve does not rise over the whole ladder. The fit now drops its degree, down
+to a line, until the curve rises over the whole ladder, and a least-squares
+line through points that rise with vreg always rises. The same points then
+gave a quadratic and the model's target code 1418, the code that the ring
+points found. Every band whose cubic already rose keeps it, so the typical
+corner's fits are unchanged.

@@ -127,3 +127,27 @@ Cause
 
 Fix
    The decision passes a hold flop clocked on every second mid-period strobe, after the XOR has settled, before the retiming flop. The recovery constant at tt moved from 12.73 to 12.68 ns on the same parameters (scratch run of the loop bench's model part), and the replay of the integrator and sigma-delta still matched the recorded codes.
+
+Ring and injection runs stopped at their operating point
+--------------------------------------------------------
+
+What failed
+   At ss the tuning runs at the bottom code (vctl 0.359 V) stopped in every band with a timestep too small at the transient's initial point, naming a tap buffer node (``model`` bench, ss). At ff the free run of the 280 MHz injection curve (band 11, code 1439) stopped the same way on ``vhi`` after gmin and source stepping had failed (``model`` bench, ff).
+
+Cause
+   The operating point under the ring's ``.ic`` is marginal. Without the ladder the bias's ``vhi`` is a mirrored current into its decoupling capacitor alone, and at ss the ring's lowest vreg (0.359 V) leaves the tap buffers barely on. A 1 GΩ shunt on every node fixed the ss runs but not the ff run. A guess of ``vhi`` at ``vdd`` fixed both, as did starting vreg 0.02 mV higher at ff.
+
+Fix
+   A ring or injection run whose transient fails at its initial point is repeated with ``.nodeset v(vhi)={vdd}`` and then with ``rshunt=1e9``. A failure later in the run still fails the bench. In the repeated ss runs the bottom points gave 168 to 273 MHz. Scratch runs of the ss band 00 point, one with the shunt and one with more gmin steps, put n0's falls within 0.1 ps of each other (272.55 and 272.54 MHz).
+
+Lock run still slewing at ss
+----------------------------
+
+What failed
+   With the blocks measured at ss, the frequency step never brought the free-running frequency to 63 % of the step, so the bench stopped without a tracking bandwidth (``model`` bench, ss).
+
+Cause
+   At ss the loop runs in band 00 at code 3839, near the top of the ladder, where one 12-bit LSB is 0.011 % of the ring frequency against 0.016 % at tt. At an eighth of an LSB a reference cycle the integrator slews 2.2 MHz a microsecond, so the lock run, started 1 % low, needed about 2.6 µs and was still slewing when it ended at 2 µs. The baseline and the stepped runs started from that unsettled preset and slewed side by side, and the stepped run parted from the baseline only when the baseline stopped slewing, 1 µs after the step.
+
+Fix
+   The lock run is repeated twice as long, up to 8 µs, while the mean code over its last 128 reference cycles differs from that over the 128 before by more than 2 LSB. At ss the 4 µs run settled, and the tracking bandwidth read 0.159 MHz (t63 1.0 µs) on the same block parameters (scratch run of the model part).
