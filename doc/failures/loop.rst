@@ -294,3 +294,19 @@ line through points that rise with vreg always rises. The same points then
 gave a quadratic and the model's target code 1418, the code that the ring
 points found. Every band whose cubic already rose keeps it, so the typical
 corner's fits are unchanged.
+
+Whole core slower than its preset at ff
+---------------------------------------
+
+With the model fitted, the loop bench at ff gives its figures, and the loop
+does not hold lock (``locked`` 0, spur -20.6 dBc, recovery constant 14.7 ns
+against 10.2 ns in the model). The phase error walks late from 20.9 ps to
+81.8 ps over the ten cycles toward a fixed point near 97 ps, with 14 output
+edges in every cycle. The ring in the whole core runs at 558.6 MHz, 0.24 %
+below the 559.934 MHz of the preset's ring run (band 11, code 1418). In that
+ring run vreg rose from its 0.4915 V start to 0.4938 V within 3 ns and fell
+back to 0.4920 V by its 6 ns end, so the frequency, read over the last three
+falls, came from vreg about 2 mV above the 0.4905 to 0.4934 V that the core
+holds. The integrator, at an eighth of an LSB (0.024 % at ff) a cycle, cannot
+take up 0.24 % within ten cycles. This is open. The preset's ring runs must
+read the frequency where vreg has settled, or on the core's own load of vreg.
