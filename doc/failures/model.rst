@@ -151,3 +151,15 @@ Cause
 
 Fix
    The lock run is repeated twice as long, up to 8 µs, while the mean code over its last 128 reference cycles differs from that over the 128 before by more than 2 LSB. At ss the 4 µs run settled, and the tracking bandwidth read 0.159 MHz (t63 1.0 µs) on the same block parameters (scratch run of the model part).
+
+Injection bandwidth under 10 MHz at ss
+--------------------------------------
+
+What failed
+   At ss the least injection bandwidth is 9.61 MHz, against at least 10 MHz, at 200 MHz (``model`` bench, ss, with the model part rerun on the same block parameters). beta at 200 MHz is 0.259, where 10 MHz needs 0.268. At 280 MHz beta is 0.289 and the bandwidth 15.4 MHz.
+
+Cause
+   The 200 MHz injection curve at ss (band 11, code 1613, null 262.0 ps) has an early slope of 0.278 and a late slope of 0.185, a ratio of 1.51, and the line through both sides gives 0.259. The slope through the two points either side of the null is 0.276. At tt the same curve has both slopes at 0.282 and beta 0.293.
+
+Fix
+   Open. The late side of the injector is weak at ss at the 200 MHz end, which is a matter of the injector itself.
