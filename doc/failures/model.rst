@@ -150,7 +150,7 @@ Cause
    At ss the loop runs in band 00 at code 3839, near the top of the ladder, where one 12-bit LSB is 0.011 % of the ring frequency against 0.016 % at tt. At an eighth of an LSB a reference cycle the integrator slews 2.2 MHz a microsecond, so the lock run, started 1 % low, needed about 2.6 µs and was still slewing when it ended at 2 µs. The baseline and the stepped runs started from that unsettled preset and slewed side by side, and the stepped run parted from the baseline only when the baseline stopped slewing, 1 µs after the step.
 
 Fix
-   The lock run is repeated twice as long, up to 8 µs, while the mean code over its last 128 reference cycles differs from that over the 128 before by more than 2 LSB. At ss the 4 µs run settled, and the tracking bandwidth read 0.159 MHz (t63 1.0 µs) on the same block parameters (scratch run of the model part).
+   The lock run is repeated twice as long, up to 8 µs, while the mean code over its last 128 reference cycles differs from that over the 128 before by more than 2 LSB. At ss the 4 µs run settled, and the tracking bandwidth read 0.159 MHz (t63 1.0 µs) on the same block parameters (scratch run of the model part). At tt the 2 µs run had not settled either and is now 4 µs long, and the figures moved little (tracking bandwidth 0.258 MHz, recovery constant 10.44 ns).
 
 Injection bandwidth under 10 MHz at ss
 --------------------------------------
