@@ -73,10 +73,17 @@ Analog core ports
      - supply
      -
 
+Injection and detection
+-----------------------
+
+The stage that drives n0 is split into a ring branch (10 n and 14 p fins) and an injection branch of the same devices (a fixed unit of 5 n and 8 p fins and two trim units set by ``s0`` and ``s1``). Outside the injection window the branch takes the ring's own previous edge from a quarter-size replica of stage 33. Inside it the branch takes ``edge``, the reference edge passed through six quarter-size ``ring_stage`` copies with the band capacitors, so the window and the injected edge follow the ring's stage delay. The branch is never tri-stated, and beta is its fin share on both edges.
+
+The detector is strobed by ``marker``, a half-size copy of the split stage with its band capacitors. Its ring branch is driven by a copy of n34 from the fifth replica stage, and its injection branch takes ``edge`` through a pass gate held on, as n0's branch does. The marker therefore falls where n0 falls at the null, within 0.9 to 1.5 ps at tt, ss and ff at both temperatures on an ideal ``vreg``. A level strobe from a copy of the divider lets the detector decide on every second reference edge, and it holds that decision until the next one.
+
 Control logic
 -------------
 
-``clkmul_ctrl`` is synthesisable SystemVerilog with four clock domains: ``ref_clk`` (sequencer, frequency meter, tracking integrator, lock detector), ``ring_clk`` (watchdog and ring counters), ``sd_clk`` (sigma-delta) and ``mon_clk`` (output counter), with the registers on ``pclk``. The ``ring_clk`` and ``sd_clk`` domains are held in reset until the first mode check passes, since a ring started in a higher mode clocks them several times too fast.
+``clkmul_ctrl`` is synthesisable SystemVerilog with four clock domains: ``ref_clk`` (sequencer, frequency meter, tracking integrator, lock detector), ``ring_clk`` (watchdog and ring counters), ``sd_clk`` (sigma-delta) and ``mon_clk`` (output counter), with the registers on ``pclk``. The ``ring_clk`` and ``sd_clk`` domains are held in reset until the first mode check passes, since a ring started in a higher mode clocks them several times too fast. Until then the reference is watched from ``pclk``, which must run at 50 to 200 MHz.
 
 Start-up sequence
 ~~~~~~~~~~~~~~~~~
@@ -128,7 +135,7 @@ Each frequency reading counts ``ring_clk`` through a Gray-coded crossing and, on
 Flags
 ~~~~~
 
-The lock detector declares lock when the tap phase stays within one state for 128 consecutive reference cycles with tracking on. It drops the lock when the phase moves more than two states, when tracking stops or when it learns of a loss of reference. ``locked`` is a ``ring_clk`` register, because that domain keeps running when the reference stops, and it follows the detector a few reference periods later through a toggle handshake. ``lor`` comes from the watchdog on ``ring_clk``, which counts ring cycles since the last reference edge it has seen. It rises within eight reference periods of a reference that stops high, stops low or ends in a runt, and ``locked`` falls on the same ``ring_clk`` edge. The band, code and integrator then stay frozen and the output keeps running from the free ring. When the reference returns, ``lor`` falls, but ``locked`` stays low until the detector has qualified a new lock over 128 cycles counted after it learned of the loss. In the logic bench a gap of one or two reference edges raised no ``lor`` and left ``locked`` high, and a gap of three to nine edges held ``locked`` low until that new lock (behavioural core). ``STATUS.locked`` is ``locked`` synchronised to ``pclk``. Over every 256 reference cycles the monitor counts ``mon_clk`` and ``ring_clk`` and sets ``monitor_error`` when the output count differs from 320 (x10) or 448 (x14) by more than one.
+The lock detector declares lock when the tap phase stays within one state for 128 consecutive reference cycles with tracking on. It drops the lock when the phase moves more than two states, when tracking stops or when it learns of a loss of reference. ``locked`` is a ``ring_clk`` register, because that domain keeps running when the reference stops. It follows the detector's lock, gated by the sequencer being in RUN with the output released, a few reference periods later through a toggle handshake and a two-flop synchroniser. It therefore rises only after the release (72 ns after the detector's qualification in the lock-time runs at tt) and falls within three ``ring_clk`` edges of a lost lock or of any state but RUN. ``lor`` comes from the watchdog on ``ring_clk``, which counts ring cycles since the last reference edge it has seen. It rises within eight reference periods of a reference that stops high, stops low or ends in a runt, and ``locked`` falls on the same ``ring_clk`` edge. Before the ``ring_clk`` watchdog has seen its first reference toggle, a second watchdog on ``pclk`` raises ``lor`` after 10 ``pclk`` cycles without a toggle of the reference divided by 8, counted from reset, so a reference that never starts or is lost during the supply wait or the mode check is flagged too. At a 100 MHz ``pclk`` it rose 100 to 120 ns after the last edge in the logic bench, which is 25 to 30 reference periods at 250 MHz and misses the eight-period bound. If ``pclk`` stops while its flag is high, ``lor`` stays high. The band, code and integrator then stay frozen and the output keeps running from the free ring. When the reference returns, ``lor`` falls, but ``locked`` stays low until the detector has qualified a new lock over 128 cycles counted after it learned of the loss. In the logic bench a gap of one or two reference edges raised no ``lor`` and left ``locked`` high, and a gap of three to nine edges held ``locked`` low until that new lock (behavioural core). ``STATUS.locked`` is ``locked`` synchronised to ``pclk``. Over every 256 reference cycles the monitor counts ``mon_clk`` and ``ring_clk`` and sets ``monitor_error`` when the output count differs from 320 (x10) or 448 (x14) by more than one.
 
 Registers
 ~~~~~~~~~
