@@ -333,7 +333,7 @@ The logic and corners landings were read as a design review, with one whole CI r
      - The first detector's strobe started four small cells ahead of the window and crossed three ``vdd`` stages, so its zero drifted an estimated 30 to 50 ps over the ``vreg`` range against 17 ps of trim, and with fast passives at ss the RC pulse never rose.
      - Blocks ``lock``, ``ref_spur``
      - The strobe starts at the injector's ``marker`` replica, which falls as n0 does at the null, and passes an exact copy of n0's path (tap buffer, shifter, divider). The strobe is the copy divider's own level, with no pulse width, so the detector decides on every second reference edge and holds the decision.
-     - Partly. ``detector_path`` bench in the clean-clone sign-off run (schematic, real injector and supply chain): zero less null -4.4 to 4.1 ps at tt and ff, 14.7 to 17.7 ps at ss, against 3 ps (pending ``detector_zero``). ``detector`` bench: no sign error at tt and ff, one at ss (pending ``detector_sign``), and the strobe of the stand-in deck rose at ss with fast passives. The trim step is 1.66 to 3.96 ps against 2 ps (pending ``detector_trim``). The ``loop`` bench at tt locks on it.
+     - Partly. The marker is now a half-size copy of the split stage (P4). ``detector_path`` bench at one corner at a time (``signoff sim``, schematic, real injector and supply chain): zero less null -2.93 to 2.11 ps wherever the injector has a null, at tt and ff in both settings and at ss in band 00. The band 11 setting at ss runs the ring at 157 to 166 MHz, where there is no null (pending ``detector_zero``). ``detector`` bench: no sign error at tt and ff on the final netlist and at ss on the first version of the copy (pending ``detector_sign`` until the ss pairs run on the final netlist). Trim step 1.67 to 3.99 ps against 2 ps (pending ``detector_trim``). The ``loop`` bench at tt locks on it.
    * - M4
      - The regulator's gain stage leaked when hot and its two mirrors multiplied that by about 800 into the pass device, and the ladder's ends followed ``vdd``, so the lowest ring frequency at ff was 416.5 MHz at -40 C and 445.5 MHz at 125 C.
      - Blocks ``ring_fmin``, ``lock`` at ff
@@ -353,7 +353,7 @@ The logic and corners landings were read as a design review, with one whole CI r
      - The clean-clone CI used about 310 core-minutes on eight cores with the ss and ff command benches stopping early, and about 570 with every corner running, against 200.
      - Blocks CI on a two-core machine
      - Block measurement of three short ring runs a band and one injection curve, ``save`` of the vectors that are read, the ring bench reading two settled periods a point, and the injection bench started from the settled supply.
-     - Partly. The bench core-minutes of the clean-clone sign-off run are in the README, within 200 in all. The ``injector`` bench takes 12 to 15 CPU minutes a pair against 4 (pending ``injector_bench``), and the ``loop`` and ``model`` benches 8 to 9 a corner, over the 5 of block measurement that the budget allows them.
+     - Partly. The ring bench stops each point at its fourth fall of n0, with 5 ps steps at the bottom code, at 0.32 of its former CPU at ff, -40 C run side by side. The injector bench shares the model's helpers, starts every ring run from the regulator's DC level and takes ``chgtol=1e-16`` at tt, where it moved corrections by at most 0.06 ps, for about 26 % less CPU there. The injector bench is still over its 4 CPU minutes a pair (pending ``injector_bench``). The bench core-minutes of the clean-clone sign-off run are in the README.
    * - M8
      - After a gap of three to five reference edges ``lor`` rose once the reference was back and fell on the first toggle, and ``locked``, made as ``lock_ref && !lor``, went high for about 1.5 periods on the detector's old lock.
      - False ``locked`` after a short reference gap
@@ -363,7 +363,7 @@ The logic and corners landings were read as a design review, with one whole CI r
      - The mux bench ran on an ideal ``vreg`` fixed for each corner.
      - Figures untrue for ``mux_phase``
      - ``vreg`` from bias, ladder and regulator at the code that puts the ring at 560 MHz, found within the bench.
-     - Open. On the supply chain the bench met ``mux_phase`` at ss and tt at 125 C (45.5 and 45.3 %), but its operating point fails at -40 C at every corner, so it stays on the ideal ``vreg`` (pending ``mux_supply``).
+     - Open. A version of the bench on bias, ladder, regulator and the real ring, with the band and code for 560 MHz found by short ring runs inside the deck, met ``mux_phase`` at every corner and both temperatures (44.9 % worst, tt, 125 C, ``signoff sim`` at each corner), but its search read the first half period 1 to 4 % slow and it cost about eight times the ideal bench, so the bench in CI stays on the ideal ``vreg`` (pending ``mux_supply``).
 
 Faults of the plan found at the corners review
 ----------------------------------------------
@@ -446,7 +446,7 @@ The plan as built (split stage, replica chain and marker, detector on every seco
      - The marker's node capacitor of 0.25 fF sets the detector's zero on the null at tt, and the part it removes scales with the stage delay and the band, so the zero can move 3 to 5 ps between 280 and 200 MHz and 4 ps more between bands.
      - Detector zero target, ``ref_spur``
      - A marker built as a copy of the split stage with its band capacitors and pass-gate loading, and a centred 4-bit trim.
-     - Open. ``detector_path`` reads the zero at the two ends of the ladder only (pending ``detector_zero``).
+     - Partly. ``spice/injector.sp``: the marker is a half-size copy of the split stage, its ring branch on a copy of n34 from q5 and its injection branch on ``edge`` through a held-on pass gate. On an ideal ``vreg`` it falls 0.94 to 1.46 ps after n0 at the null at tt, ss and ff at both temperatures. ``detector_path`` is within 3 ps wherever a null exists. Open: the band 11 setting at ss has no null, the detector's own aperture compensation leans -3.8 to +1.6 ps, and the trim is still the 3-bit one (pending ``detector_zero``, ``detector_trim``).
    * - P5
      - The replica ``r34`` adds a quarter-stage gate to n33 and drives the branch gates from a quarter-size node, so stages 32 and 34 run slow by an estimated 1.3 to 2.0 ps, a large part of the period-spread margin.
      - ``period_spread``
@@ -461,14 +461,14 @@ The plan as built (split stage, replica chain and marker, detector on every seco
      - ``locked`` is set by the lock detector before the last mode check and the release, so it is high while ``clk_out`` is still off, and it is not cleared when a register write takes the loop out of lock.
      - Wrong lock status
      - Set ``locked`` only when released and qualified, and clear it on any loss of qualification, any sequencer state but released, and ``lor``.
-     - Open.
+     - ``logic`` bench, every case: ``locked`` never rises with the output off or the lock unqualified, and falls within four reference edges of a lost qualification or a held output. Case ``lock_status`` covers a phase jump, an ``inj_off`` write, injection on again and a disable. The lock-time runs of the ``model`` bench fail on a ``locked`` that rises before the release. Behavioural core.
    * - P8
      - The watchdog is held in reset until the mode check passes, so a reference missing from reset or lost during the supply wait or the mode check never raises ``lor``, and the sequencer waits.
      - ``loss_of_reference`` before release
      - A watchdog that runs before the mode check from a clock that is safe in any ring mode, with a logic bench case.
-     - Open.
+     - Partly. ``logic`` bench cases ``reference_missing_from_reset``, ``reference_lost_in_supply_wait`` (also with the ring in mode 7) and ``reference_lost_in_mode_check``: ``lor`` comes from the ``pclk`` watchdog in 100 to 120 ns at a 100 MHz ``pclk`` and lock follows within 8.8 us of the return. The preset-mode cases raise no ``lor``. The eight-period bound before the first mode check is missed (pending ``lor_before_check``).
    * - P9
      - The behavioural core of the logic bench and of the lock-time runs still decides on every reference edge, while the detector as built decides on every second and holds the decision.
      - ``lock_time``, ``logic_bench``
      - The same held decision in the behavioural core as in the model, with a bench case of a mispaired decision.
-     - Open.
+     - ``model/core_model.sv`` decides on the copy divider's rising edge and holds the decision. The core model test checks decisions on every second strobe, seen two and three strobes later, and one slip. ``logic`` bench cases ``decision_mispaired_0`` and ``decision_mispaired_1`` hold lock through four slips. ``model`` bench at tt: lock_time 12.30 us.

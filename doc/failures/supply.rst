@@ -167,8 +167,8 @@ stepping and returned ``vreg`` 357 mV from ``vctl``. The bench now sweeps the
 load from 0.1 mA to 0.4 mA at codes 0 and 127, each sweep starting from the
 solved point at 0.1 mA.
 
-Operating points at middle codes when cold (open)
--------------------------------------------------
+Operating points at middle codes when cold
+------------------------------------------
 
 The mux bench was moved onto bias, ladder, regulator and the ring, with the
 code for 560 MHz in band 00 found by ring runs at codes 64 and 127 and a
@@ -195,7 +195,72 @@ ramp and at 189 ns of a 200 ns ramp), although the supply bench powers up
 the same chain alone from zero. Gear stopped at the same instant, naming the
 PMOS gate line of the bias, with ``vdd`` at 0.696 V and ``vreg`` at 0.26 V,
 so an event in the circuits on ``vreg`` is more likely than the
-integration method. The mux bench stays on its ideal ``vreg``.
+integration method. These runs kept the mux bench on its ideal ``vreg``.
+
+Mux bench on the supply chain
+-----------------------------
+
+A second version of the mux bench ran on bias, ladder, regulator and the
+ring, with every tap loaded as in the core. The start that the injector bench uses was taken
+over: a 1 GΩ shunt, ``chgtol=1e-17``, one travelling edge set on every ring
+node, and a current source that stands in for the running ring at the
+operating point. Four more faults stood in the way, three of them at ff,
+-40 °C.
+
+With the mode multiplexer powered, the whole deck's operating point failed
+at band 01, code 64, with NaN on every node, the source nodes included.
+The same deck without the multiplexer solved, and so did the multiplexer
+alone on ideal inputs. Held states on all eight of its flops and
+``itl1=500`` did not help. The multiplexer's own supply now rises over the
+first 0.1 ns, which is long before the first select change at 0.3 ns and
+the first phase read at 1.8 ns.
+
+The operating point then still failed at band 10, code 64. The x5 and x7
+level shifters' latches are now held at the operating point in the state
+that their inputs set (``x`` low, ``y`` at ``vdd``), because both combiner
+outputs sit high at the start. After that every band at code 64 and band 11
+at codes 0 and 127 solved at ff, -40 °C.
+
+With the default ``chgtol`` and with ``1e-16``, trap stopped with a
+timestep too small on ``vhi`` at 0.31 ns. ``1e-17`` runs through, at about
+1.2 ps a step on average.
+
+At ss, -40 °C the operating point at band 00, code 127 failed gmin and
+source stepping. The node set on the bias cells that the supply bench uses
+(``ibias`` at 0.33 V, the PMOS gate line 0.37 V under ``vdd``) solves it.
+
+Code search off target (open)
+-----------------------------
+
+The deck finds the band as the logic does, from mid-code runs, and the code
+by two secant steps, reading each frequency from the first half period of
+``n1``. Those readings lie 1 to 4 % under what the switch run then measures
+over two full periods at the chosen code. At tt, 125 °C the search read
+555.1 MHz at code 56 and the switch run 581.1 MHz at code 57, so the ring
+ran at 561.5 to 581.1 MHz over the six pairs rather than within half a code
+step of 560 MHz.
+
+The first half period after the start is not yet the running ring. At tt,
+125 °C, band 00, code 57, with the ring levels set at 0.49 V instead of
+0.4 V, the first half period read 540.2 MHz and the second 571.3 MHz,
+against 581.1 MHz over the two periods that the switch run reads from
+1.8 ns. ``vreg`` also settles slowly after the operating point. At ff,
+-40 °C, band 01, code 64, it rose from 0.530 V to 0.538 V within 4 ns and
+the pass gate from 0.40 V to 0.51 V, although the running ring drew 0.37 mA
+against a 0.25 mA stand-in, so the set ring levels also load the operating
+point. The fix is to read the search frequency from a later period and to
+start the supply at its settled levels, as the injector bench does with
+``vreg``, its decoupling node and the pass gate. Neither was run on every
+pair. The stand-in draws the load current that the last search run
+measured.
+
+This version costs more than the 4 CPU minutes for six pairs that the
+bench-time budget gives it, so CI keeps the bench on its ideal ``vreg``
+until the search and the start are mended. Each step is about 1.2 ps at ``chgtol=1e-17``,
+and ff, -40 °C takes four mid-code runs for the band, two for the code and
+the 7.5 ns switch run. The six pairs took 311 to 559 CPU s each on a loaded
+host where the bench on an ideal ``vreg`` took 58 CPU s a pair, about eight
+times as much.
 
 Ready comparator falls at the top of the window
 -----------------------------------------------
