@@ -311,6 +311,17 @@ module logic_bench;
     apb_write(CTRL, (x14 ? ENABLE | MODE14 : ENABLE) | ctrl_extra);
   endtask
 
+  // lock, ring on target and a steady output after the reference returns
+  task automatic check_relock();
+    real lock_us;
+    wait_lock(20.0, lock_us);
+    check(lock_us >= 0.0 && lock_us < LOCK_LIMIT && core.mode == 1,
+          $sformatf("locked in mode %0d with the output released %0.3f us after the return", core.mode, lock_us));
+    check(ring_error() < 0.001 && ring_error() > -0.001,
+          $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
+    check_steady(1'b1);
+  endtask
+
   task automatic check_steady(input bit lor_allowed);
     check(slips == 0, $sformatf("no lock declared on a slipping ring (%0d cycles)", slips));
     check(higher_mode_locks == 0, $sformatf("no lock declared in a higher mode (%0d cycles)", higher_mode_locks));
@@ -569,7 +580,6 @@ module logic_bench;
 
   // a loss or a supply dip during the search restarts it, and lock still follows
   task automatic interrupted_search(input bit supply);
-    real lock_us;
     real resumed;
     defaults();
     start(supply ? "vreg_dip_during_search" : "lost_reference_during_search", 250.0, 1'b1);
@@ -586,12 +596,7 @@ module logic_bench;
     end
     resumed    = $realtime;
     reset_time = resumed;
-    wait_lock(20.0, lock_us);
-    check(lock_us >= 0.0 && lock_us < LOCK_LIMIT && core.mode == 1,
-          $sformatf("locked in mode %0d with the output released %0.3f us after the return", core.mode, lock_us));
-    check(ring_error() < 0.001 && ring_error() > -0.001,
-          $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
-    check_steady(1'b1);
+    check_relock();
   endtask
 
   task automatic divider_state(input bit state);
@@ -779,7 +784,6 @@ module logic_bench;
   // edge, or of reset where the reference never ran. The sequencer waits
   // while it is gone and locks once it returns.
   task automatic early_loss(input int when, input int mode);
-    real   lock_us;
     real   lost_at;
     real   bound;
     real   delay;
@@ -829,12 +833,7 @@ module logic_bench;
     reset_time = $realtime;
     wait_us(0.5);
     check(!lor, "lor clear after the return");
-    wait_lock(20.0, lock_us);
-    check(lock_us >= 0.0 && lock_us < LOCK_LIMIT && core.mode == 1,
-          $sformatf("locked in mode %0d with the output released %0.3f us after the return", core.mode, lock_us));
-    check(ring_error() < 0.001 && ring_error() > -0.001,
-          $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
-    check_steady(1'b1);
+    check_relock();
   endtask
 
   // The detector decides on every second reference edge. Its copy divider
