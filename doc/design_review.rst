@@ -472,3 +472,53 @@ The plan as built (split stage, replica chain and marker, detector on every seco
      - ``lock_time``, ``logic_bench``
      - The same held decision in the behavioural core as in the model, with a bench case of a mispaired decision.
      - ``model/core_model.sv`` decides on the copy divider's rising edge and holds the decision. The core model test checks decisions on every second strobe, seen two and three strobes later, and one slip. ``logic`` bench cases ``decision_mispaired_0`` and ``decision_mispaired_1`` hold lock through four slips. ``model`` bench at tt: lock_time 12.30 us.
+
+Findings on the changed logic and marker
+----------------------------------------
+
+The marker copied from the split stage, the ``pclk`` watchdog and the gated ``locked`` were reviewed against the specification alone, from the datasheet and without simulation. The reading of Q1 took the detector zero at ss from the datasheet's earlier measured table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The marker's match to n0 was shown on an ideal ``vreg`` only, and it copies neither the divider's clock-to-output nor the sense amplifier's own delay. A zero 15 to 18 ps late at ss would decide late errors of 5 to 15 ps with the wrong sign, and no single trim code serves tt and ss together.
+     - ``lock`` at ss, ``detector_zero``
+     - Copy the divider and sense amplifier input delay into the strobe path, or compare a buffered n0 level, and run ``detector_path`` at every corner, the crossings and doubled wire loads.
+     - Partly. ``detector_path`` on the real supply chain with the new marker reads -2.93 to 2.11 ps wherever a null exists, -2.93 to -0.36 ps at ss in band 00 (``signoff sim`` at each corner). The band 11 setting at ss has no null, and the crossings and doubled wire loads were not run (pending ``detector_zero``, ``crossings``, ``wire_loads``).
+   * - Q2
+     - Before the first mode check only the ``pclk`` watchdog flags a lost reference, and 10 ``pclk`` cycles with a synchroniser take 50 to 60 ns at 200 MHz and 200 to 240 ns at 50 MHz, against 28.6 ns (eight periods at 280 MHz).
+     - ``loss_of_reference`` before the mode check
+     - Clock the early watchdog from a small free-running oscillator in the core, or a reference-retriggered timer whose spread over corners fits between the longest tolerated gap and 28.6 ns.
+     - Open (pending ``lor_before_check``).
+   * - Q3
+     - The ``ref_clk`` domain learns of a loss only by sampling ``lor`` after the reference returns, and ``lor`` falls about three ``ring_clk`` edges later, so a runt first edge or an unlucky phase can hide the loss from the lock detector, which then keeps or regains lock without a new qualification.
+     - ``locked`` after a loss, ``logic_bench``
+     - Carry the loss into ``ref_clk`` as an event held until acknowledged through the handshake, with bench cases that sweep the return phase and start with a runt.
+     - Open. The logic bench covers both phases of the watchdog's toggle and both divider states, but no swept return phase or runt first edge.
+   * - Q4
+     - The integrator samples ``early`` on the same ``ref_clk`` edge that clocks the retiming flop, which holds only while the logic's clock arrives before the flop's clock-to-output. A clock tree after the flow can reverse that at ss, and nothing times the path.
+     - ``lock`` at every corner
+     - Take ``early`` on the edge after it has settled, or on the falling edge, and constrain the core-to-logic boundary in the flow.
+     - Open. The OpenROAD flow is not built (pending ``logic_flow``).
+   * - Q5
+     - The plan does not say what clocks the copy divider that gates the strobe. A copy of the ring divider clocked from the ring can move its level inside the strobe in one start parity, making a runt strobe or a decision in the wrong cycle.
+     - ``lock`` (strobe in every second cycle, never twice in one)
+     - Derive the gate from the reference and state its set-up margin at slow and cold, with the dynamic divider shown to hold its state at fast, hot and low supply.
+     - Partly. The ``detector`` and ``detector_path`` benches run both divider states at every corner and both temperatures, and the loop's lock test checks one strobe in every second cycle. No bench sweeps the gate's phase against the marker or runs at the crossings.
+   * - Q6
+     - The ``pclk`` watchdog is armed only from reset to the first toggle of the ``ring_clk`` watchdog, so a loss after a ``vready`` drop restarts the sequence is never flagged, and a stopped ``pclk`` can hold ``lor`` high and stall the start-up.
+     - ``loss_of_reference``, start-up
+     - Re-arm the early watchdog whenever the sequencer re-enters VREG or the ``ring_clk`` domain is reset, and clear its flag from the reference side.
+     - Open.
+   * - Q7
+     - The detector decides on every second reference edge, at the injected n0 fall, so half the injections get no comparison and the compared edge has already been pulled by beta, while the specification has the divided ring compared with the reference before each injection.
+     - Detection scheme of the specification
+     - Decide before every injection with the strobe a set-up time ahead of the injected edge, and recheck Q4 for decisions every cycle.
+     - Open. The model and the loop's lock test carry the held decision every second edge, and the tracking bandwidth is met at tt and ss with it.
