@@ -333,7 +333,7 @@ The logic and corners landings were read as a design review, with one whole CI r
      - The first detector's strobe started four small cells ahead of the window and crossed three ``vdd`` stages, so its zero drifted an estimated 30 to 50 ps over the ``vreg`` range against 17 ps of trim, and with fast passives at ss the RC pulse never rose.
      - Blocks ``lock``, ``ref_spur``
      - The strobe starts at the injector's ``marker`` replica, which falls as n0 does at the null, and passes an exact copy of n0's path (tap buffer, shifter, divider). The strobe is the copy divider's own level, with no pulse width, so the detector decides on every second reference edge and holds the decision.
-     - Partly. The marker is now a half-size copy of the split stage (P4). ``detector_path`` bench at one corner at a time (``signoff sim``, schematic, real injector and supply chain): zero less null -2.93 to 2.11 ps wherever the injector has a null, at tt and ff in both settings and at ss in band 00. The band 11 setting at ss runs the ring at 157 to 166 MHz, where there is no null (pending ``detector_zero``). ``detector`` bench: no sign error at tt and ff on the final netlist and at ss on the first version of the copy (pending ``detector_sign`` until the ss pairs run on the final netlist). Trim step 1.67 to 3.99 ps against 2 ps (pending ``detector_trim``). The ``loop`` bench at tt locks on it.
+     - Partly. The marker is now a half-size copy of the split stage (P4). ``detector_path`` bench in the clean-clone sign-off run (schematic, real injector and supply chain): zero less null -2.93 to 2.11 ps wherever the injector has a null, at tt and ff in both settings and at ss in band 00. The band 11 setting at ss runs the ring at 157 to 166 MHz, where there is no null, and reads 72.5 to 116.7 ps (pending ``detector_zero``). ``detector`` bench: no sign error at any corner or temperature. Trim step 1.67 to 3.99 ps against 2 ps (pending ``detector_trim``). The ``loop`` bench at tt locks on it.
    * - M4
      - The regulator's gain stage leaked when hot and its two mirrors multiplied that by about 800 into the pass device, and the ladder's ends followed ``vdd``, so the lowest ring frequency at ff was 416.5 MHz at -40 C and 445.5 MHz at 125 C.
      - Blocks ``ring_fmin``, ``lock`` at ff
@@ -491,7 +491,7 @@ The marker copied from the split stage, the ``pclk`` watchdog and the gated ``lo
      - The marker's match to n0 was shown on an ideal ``vreg`` only, and it copies neither the divider's clock-to-output nor the sense amplifier's own delay. A zero 15 to 18 ps late at ss would decide late errors of 5 to 15 ps with the wrong sign, and no single trim code serves tt and ss together.
      - ``lock`` at ss, ``detector_zero``
      - Copy the divider and sense amplifier input delay into the strobe path, or compare a buffered n0 level, and run ``detector_path`` at every corner, the crossings and doubled wire loads.
-     - Partly. ``detector_path`` on the real supply chain with the new marker reads -2.93 to 2.11 ps wherever a null exists, -2.93 to -0.36 ps at ss in band 00 (``signoff sim`` at each corner). The band 11 setting at ss has no null, and the crossings and doubled wire loads were not run (pending ``detector_zero``, ``crossings``, ``wire_loads``).
+     - Partly. ``detector_path`` on the real supply chain with the new marker reads -2.93 to 2.11 ps wherever a null exists, -2.93 to -0.38 ps at ss in band 00 (clean-clone sign-off run). The band 11 setting at ss has no null, and the crossings and doubled wire loads were not run (pending ``detector_zero``, ``crossings``, ``wire_loads``).
    * - Q2
      - Before the first mode check only the ``pclk`` watchdog flags a lost reference, and 10 ``pclk`` cycles with a synchroniser take 50 to 60 ns at 200 MHz and 200 to 240 ns at 50 MHz, against 28.6 ns (eight periods at 280 MHz).
      - ``loss_of_reference`` before the mode check

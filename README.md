@@ -17,30 +17,30 @@ ref_in ─ ref_receiver ─┬─ injector ────────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no junction geometry, no layout) and names its bench. Unless a row says otherwise, the figures are those of one whole `signoff run` on a clean clone (SIGNOFF OPEN). The transistor loop locks at the typical corner in the two-run form of the specification on the phase-interpolating injector and the detector strobed from its marker replica: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. At ss the ten cycles run but fail the lock test, because the detector's zero lies 15 to 18 ps late of the injector's null there, and at ff the bench gives no figure. Those rows stay pending, with the model bench at ss and ff.
+Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no junction geometry, no layout) and names its bench. Unless a row says otherwise, the figures are those of one whole `signoff run` on a clean clone (SIGNOFF OPEN). The transistor loop locks at the typical corner in the two-run form of the specification: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. The detector is strobed by a marker copied from the stage that drives n0. At ss the ten cycles keep every decision right and settle near 2 ps, but miss the lock test by 1.4 ps in the first cycle of its window, because the reference was placed for a null 18 ps early. At ff the loop does not lock. The model bench gives its figures at every corner.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lowest ring frequency (band 11, code 0) | 167.2 MHz (ss, 125 °C) to 354.7 MHz (ff, -40 °C) | at most 400 | `ring` bench on bias, ladder and regulator, every corner at -40 and 125 °C |
+| Lowest ring frequency (band 11, code 0) | 167.1 MHz (ss, 125 °C) to 354.5 MHz (ff, -40 °C) | at most 400 | `ring` bench on bias, ladder and regulator, every corner at -40 and 125 °C |
 | Highest ring frequency (band 00, code 127) | 574.2 MHz (ss, 125 °C) to 1251 MHz (ff, -40 °C) | at least 560 | `ring` bench |
-| Least band overlap | 79.8 % (ff, 125 °C) | at least 5 % | `ring` bench |
+| Least band overlap | 80.1 % (ff and ss, 125 °C) | at least 5 % | `ring` bench |
 | Shortest mux phase across x5 to x7 and back | 43.8 % (ff, -40 °C) | at least 40 % | `mux` bench on an ideal `vreg`, every corner at -40 and 125 °C |
 | vreg against vctl, 0.1 to 0.4 mA of load | within 2.88 mV (ff, 125 °C) | within 5 mV | `supply` bench, every corner at -40 and 125 °C |
 | Regulator dropout at ss | 39.2 mV | under 45 mV | `supply` bench |
 | Bias settling after power-up | 0.229 us at most | within 1 us | `supply` bench |
 | Injection beta at the null, 280 MHz (strength 0) | 0.264 to 0.300 | 0.29 to 0.33 | `injector` bench, single injections against a control run, every corner at -40 and 125 °C (no figure at ss, -40 °C) |
 | Injection beta at the null, 200 MHz (strength 1) | 0.283 to 0.369 | 0.29 to 0.33 | `injector` bench (no figure at ss, -40 °C and ff, 125 °C) |
-| Detector zero less the injector's null | -4.4 to 4.1 ps at tt and ff, 14.7 to 17.7 ps at ss | within 3 ps | `detector_path` bench, real injector and supply chain |
-| Detector sign errors, 20 ps either side | 0 at tt and ff, 1 at ss | 0 | `detector` bench |
-| Injection bandwidth, tt | 11.2 to 15.0 MHz | 10 to 20 MHz | `model` bench (model fitted at tt, beta 0.293 at 200 MHz and 0.283 at 280 MHz) |
-| Tracking bandwidth, tt | 0.26 MHz | under 2 MHz | `model` bench |
-| Lock from reset, mode check included, tt | 12.3 us at most | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the tt block runs, strength 0 and gain 1 |
-| Transistor loop at tt, 280 MHz x14, ten cycles | locked, 14 output edges in every cycle, phase error settling near -2.6 ps after a 20 ps step | locked | `loop` bench, transistors |
-| Transistor loop at ss | 14 output edges in every cycle, recovery 10.75 ns against 10.42 ns in the model, lock test failed | locked | `loop` bench, transistors |
-| Reference spur | -32.0 dBc at tt, -31.5 dBc at ss | at most -30 | `loop` bench, transistors |
+| Detector zero less the injector's null | -2.93 to 2.11 ps wherever the injector has a null (tt and ff in both settings, ss in band 00); 72.5 to 116.7 ps at ss in the band 11 setting, where the ring runs at 157 to 166 MHz and the injector has no null | within 3 ps | `detector_path` bench, real injector and supply chain, both divider states |
+| Detector sign errors, 20 ps either side | 0 at every corner and both temperatures | 0 | `detector` bench |
+| Injection bandwidth | 10.9 to 14.6 MHz (tt), 9.36 to 14.96 MHz (ss), 10.3 to 15.3 MHz (ff) | 10 to 20 MHz | `model` bench, model fitted at each corner from that corner's block runs |
+| Tracking bandwidth | 0.26 MHz (tt), 0.16 MHz (ss), 0.35 MHz (ff) | under 2 MHz | `model` bench |
+| Lock from reset, mode check included | 12.3 us (tt), 11.1 us (ss), 10.7 us (ff) at most | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, strength 0 and gain 1 |
+| Transistor loop at tt, 280 MHz x14, ten cycles | locked, 14 output edges in every cycle, phase error settling near -2.8 ps after the step | locked | `loop` bench, transistors |
+| Transistor loop at ss | 14 output edges in every cycle, every decision right, error settling near 2 ps, but 26.4 ps in the first cycle of the lock window against 25 | locked | `loop` bench, transistors |
+| Reference spur | -31.9 dBc at tt, -31.4 dBc at ss | at most -30 | `loop` bench, transistors |
 | Power in lock at 3.92 GHz, tt | 0.43 mW | at most 8 | `loop` bench, transistors |
-| Recovery constant after the step, tt | 32.4 ns on transistors against 10.7 ns in the model (203 %), read from a 3 ps excursion | within 20 % | `loop` bench, open |
-| Logic bench, 73 cases on a behavioural core | 0 failed checks, `lor` at most 7.0 reference periods after the last edge, `locked` never high between a reference gap and a fresh lock | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
+| Recovery constant after the step | 41.7 ns on transistors against 11.1 ns in the model at tt (275 %, read from a 3 ps excursion), 11.04 against 10.36 ns at ss (6.6 %) | within 20 % | `loop` bench |
+| Logic bench, 80 cases on a behavioural core | 0 of 675 checks failed, `lor` at most 7.0 reference periods after the last edge once the first mode check has passed (25 to 30 before it, from `pclk`), `locked` never high before the release or between a reference gap and a fresh lock | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
 | Outputs unknown after reset | 0 | 0 | `logic` bench, Icarus reset test |
 | Largest sigma-delta tone below 25 MHz, fraction near 1/32, 400 MHz `sd_clk` | 52.4 dB under one ladder step | | sigma-delta tone test (behavioural) |
 
