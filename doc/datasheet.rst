@@ -206,16 +206,16 @@ Measured figures
      - Value
      - Run
    * - Ring range, tt
-     - 249.1 to 944.5 MHz at -40 C, 235.9 to 783.3 MHz at 125 C (band 11 at code 0 to band 00 at code 127)
+     - 249.0 to 944.5 MHz at -40 C, 235.8 to 783.3 MHz at 125 C (band 11 at code 0 to band 00 at code 127)
      - ``ring`` bench on bias, ladder and regulator
    * - Lowest frequency at ff
-     - 354.7 MHz at -40 C, 333.1 MHz at 125 C (limit 400)
+     - 354.5 MHz at -40 C, 332.9 MHz at 125 C (limit 400)
      - ``ring`` bench
    * - Highest frequency at ss, 125 C
      - 574.2 MHz
      - ``ring`` bench
    * - Least band overlap
-     - 79.8 % (ff, 125 C)
+     - 80.1 % (ff and ss, 125 C)
      - ``ring`` bench
    * - Ring restart with ``ring_hold``
      - n0 under 0.005 of vreg while held, fundamental after release from modes 3, 5, 7
@@ -242,31 +242,31 @@ Measured figures
      - 0.283 to 0.369
      - ``injector`` bench, except ss, -40 C and ff, 125 C
    * - Detector zero less the injector's null
-     - -4.4 to 4.1 ps at tt and ff, 14.7 to 17.7 ps at ss (trim code 4)
-     - ``detector_path`` bench, real injector strobing from its marker, real supply chain
+     - -2.93 to 2.11 ps wherever the injector has a null (tt and ff in both settings, ss in band 00), 72.5 to 116.7 ps at ss in the band 11 setting, where the ring runs at 157 to 166 MHz and the injector has no null (trim code 4)
+     - ``detector_path`` bench, real injector with the marker copied from the split stage, real supply chain
    * - Detector sign errors, 20 ps either side
-     - 0 at tt and ff, 1 at ss
+     - 0 at every corner and both temperatures
      - ``detector`` bench
    * - Detector strobe trim about code 4
      - -8.4 to +7.1 ps (tt, -40 C) to -15.1 to +12.6 ps (ss, 125 C), 1.66 to 3.96 ps a step
      - ``detector`` bench
-   * - Injection bandwidth, tt
-     - 11.2 to 15.0 MHz
-     - ``model`` bench, beta 0.293 at 200 MHz and 0.283 at 280 MHz
-   * - Tracking bandwidth, tt
-     - 0.26 MHz
+   * - Injection bandwidth
+     - 10.9 to 14.6 MHz (tt), 9.36 to 14.96 MHz (ss), 10.3 to 15.3 MHz (ff)
+     - ``model`` bench, model fitted at each corner from that corner's block runs
+   * - Tracking bandwidth
+     - 0.26 MHz (tt), 0.16 MHz (ss), 0.35 MHz (ff)
      - ``model`` bench
-   * - Lock from reset, mode check included, tt
-     - 12.3 us at most
-     - ``model`` bench, ``clkmul_ctrl`` in Verilator on the behavioural core set from the tt block runs, strength 0 and gain 1
+   * - Lock from reset, mode check included
+     - 12.3 us (tt), 11.1 us (ss), 10.7 us (ff) at most
+     - ``model`` bench, ``clkmul_ctrl`` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, strength 0 and gain 1
    * - Transistor loop, tt, 280 MHz x14, ten cycles
-     - locked, 14 output edges every cycle, settling near 2.6 ps early after a 20 ps reference step
+     - locked, 14 output edges every cycle, settling near 2.8 ps early after a 20 ps reference step
      - ``loop`` bench, whole transistor core with the logic co-simulated
    * - Transistor loop, ss
-     - 14 output edges every cycle, lock test failed (detector zero late of the null)
+     - 14 output edges every cycle, every decision right, settling near 2 ps late, lock test failed by 26.4 ps against 25 in the first cycle of its window (reference placed for a null at 183.8 ps, measured at 201.9 ps)
      - ``loop`` bench
    * - Reference spur
-     - -32.0 dBc (tt), -31.5 dBc (ss)
+     - -31.9 dBc (tt), -31.4 dBc (ss)
      - ``loop`` bench
    * - Power in lock at 3.92 GHz, tt
      - 0.43 mW
@@ -275,7 +275,7 @@ Measured figures
      - band 01, code 2151, ring at 560.02 MHz
      - ``loop`` bench ring runs on the supply chain at the loop's step control
    * - Injection at 280 MHz on the preset, tt
-     - beta 0.278
+     - beta 0.268
      - ``loop`` bench injection run against its control run, strength 0
 
 Every figure in this table comes from the clean-clone sign-off run unless its run says outside CI. All are schematic, without junction geometry.
