@@ -37,9 +37,10 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | Lock from reset, mode check included | 12.3 us (tt), 11.1 us (ss), 10.7 us (ff) at most | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, strength 0 and gain 1 |
 | Transistor loop at tt, 280 MHz x14, ten cycles | locked, 14 output edges in every cycle, phase error settling near -2.8 ps after the step | locked | `loop` bench, transistors |
 | Transistor loop at ss | 14 output edges in every cycle, every decision right, error settling near 2 ps, but 26.4 ps in the first cycle of the lock window against 25 | locked | `loop` bench, transistors |
-| Reference spur | -31.9 dBc at tt, -31.4 dBc at ss | at most -30 | `loop` bench, transistors |
+| Transistor loop at ff | 14 output edges in every cycle, error walking late from 20 to 81 ps (ring below its preset) | locked | `loop` bench, transistors |
+| Reference spur | -31.9 dBc at tt, -31.4 dBc at ss, -20.5 dBc at ff (not locked) | at most -30 | `loop` bench, transistors |
 | Power in lock at 3.92 GHz, tt | 0.43 mW | at most 8 | `loop` bench, transistors |
-| Recovery constant after the step | 41.7 ns on transistors against 11.1 ns in the model at tt (275 %, read from a 3 ps excursion), 11.04 against 10.36 ns at ss (6.6 %) | within 20 % | `loop` bench |
+| Recovery constant after the step | 41.7 ns on transistors against 11.1 ns in the model at tt (275 %, read from a 3 ps excursion), 11.04 against 10.36 ns at ss (6.6 %), 13.8 against 10.3 ns at ff (34.5 %, not locked) | within 20 % | `loop` bench |
 | Logic bench, 80 cases on a behavioural core | 0 of 675 checks failed, `lor` at most 7.0 reference periods after the last edge once the first mode check has passed (25 to 30 before it, from `pclk`), `locked` never high before the release or between a reference gap and a fresh lock | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
 | Outputs unknown after reset | 0 | 0 | `logic` bench, Icarus reset test |
 | Largest sigma-delta tone below 25 MHz, fraction near 1/32, 400 MHz `sd_clk` | 52.4 dB under one ladder step | | sigma-delta tone test (behavioural) |
