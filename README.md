@@ -62,19 +62,19 @@ On a fresh machine of this kind (ngspice 45, OpenVAF, Verilator 5, the ASAP7 kit
 
 Three longer runs repeat the transistor part of a typical `loop` bench run from the preset that it left, outside CI, about an hour of CPU each: `make loop-states` from both divider start states, `make loop-offset` with the preset 0.1 % fast, and `make loop-tight` at `chgtol=1e-18`, which fails if any cycle's phase error moves by more than 0.5 ps.
 
-`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. In the clean-clone run behind the results above (empty HOME, `CI=true`, eight cores, nothing else running for most of it), the whole `.ci/run` took 25.7 minutes and 144 core-minutes of user time, against 30 minutes and 200 core-minutes aimed at. A later machine with two cores would need about 75 minutes for the same work. The benches' CPU, from their logs in the sign-off run's folders:
+`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. The clean-clone run behind the results above (empty HOME, `CI=true`, eight cores) ran on a host about seven times slower than the one before it: the `mux` and `detector_path` benches, which did not change, took 7.0 and 7.1 times their CPU of that earlier run, where the whole `.ci/run` had taken 25.7 minutes and 144 core-minutes. In this run the `injector` bench started only after 63 minutes, behind every bench whose rows came before its own, and each of its pairs then ran for more than an hour, so the whole run took more than two hours. Its rows now come first in the configuration. The benches' CPU, from their logs in the sign-off run's folders, with the earlier run's figure in brackets:
 
 | Bench | CPU minutes | Note |
 |---|---|---|
-| `injector` | 10.7 (tt, 125 °C), 13.9 (tt, -40 °C), 10.3 (ss, 125 °C), 14.6 (ff, -40 °C) | stops early at ss, -40 °C and ff, 125 °C; over the 4 a pair planned |
-| `loop` | 7.5 (tt), 6.7 (ss), 8.5 (ff) | ten transistor cycles about 4 of each |
-| `model` | 7.7 (tt), 1.2 (ss), 5.5 (ff) | stops early at ss and ff |
-| `ring` | 16.9 for six corner and temperature pairs | 2 ps steps |
-| `detector_path` | 14.6 for six pairs | |
-| `supply` | 9.3 for seven runs | |
-| `detector` | 5.7 for six pairs | |
-| `mux` | 1.3 for six pairs | |
-| `logic` and its fault | under 1 | |
+| `injector` | about 28 for the 280 MHz end at tt, 125 °C, 29.8 at tt, -40 °C, where the 280 MHz end stopped with too few points on one side of the null [10.3 to 14.6 a pair] | 13 single injections against a control run at each reference end; chgtol 1e-16 at tt only; over the 4 a pair planned |
+| `loop` | 52.6 (tt), 43.5 (ss), 65.8 (ff) [7.5, 6.7, 8.5] | ten transistor cycles 26.1, 20.1 and 32.8 of them |
+| `model` | 50.8 (tt), 40.6 (ss), 64.1 (ff) [7.7, 1.2, 5.5] | now runs to its end at ss and ff |
+| `ring` | 50.2 for six corner and temperature pairs [16.9] | each point stops at its fourth fall of n0, about 0.42 of the earlier bench at the same host speed |
+| `detector_path` | 103.5 for six pairs [14.6] | |
+| `supply` | 36.7 for seven runs [9.3] | |
+| `detector` | 29.6 for six pairs [5.7] | |
+| `mux` | 9.1 for six pairs [1.3] | ideal `vreg` |
+| `logic` and its fault | about 2 | |
 
 The `injector` bench sets the length, since each pair is one command that runs its control and injection runs of 50 to 70 ns at a 3 ps largest step. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, in about 1.9 CPU hours; it was last run before the phase-interpolating injector and the new supply chain. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
 
