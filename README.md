@@ -62,11 +62,11 @@ On a fresh machine of this kind (ngspice 45, OpenVAF, Verilator 5, the ASAP7 kit
 
 Three longer runs repeat the transistor part of a typical `loop` bench run from the preset that it left, outside CI, about an hour of CPU each: `make loop-states` from both divider start states, `make loop-offset` with the preset 0.1 % fast, and `make loop-tight` at `chgtol=1e-18`, which fails if any cycle's phase error moves by more than 0.5 ps.
 
-`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. The clean-clone run behind the results above (empty HOME, `CI=true`, eight cores) ran on a host about seven times slower than the one before it: the `mux` and `detector_path` benches, which did not change, took 7.0 and 7.1 times their CPU of that earlier run, where the whole `.ci/run` had taken 25.7 minutes and 144 core-minutes. In this run the `injector` bench started only after 63 minutes, behind every bench whose rows came before its own, and each of its pairs then ran for more than an hour, so the whole run took more than two hours. Its rows now come first in the configuration. The benches' CPU, from their logs in the sign-off run's folders, with the earlier run's figure in brackets:
+`.ci/run` installs the Debian and Python packages that the project uses and calls `make test`. The clean-clone run behind the results above (empty HOME, `CI=true`, eight cores) ran on a host about seven times slower than the one before it: the `mux` and `detector_path` benches, which did not change, took 7.0 and 7.1 times their CPU of that earlier run, where the whole `.ci/run` had taken 25.7 minutes and 144 core-minutes. This run ended SIGNOFF OPEN after 109 minutes and 695 core-minutes of user time. The `injector` bench started only after 63 minutes, behind every bench whose rows came before its own, and its command limit of 45 minutes stopped it at five of its six pairs. Its rows now come first in the configuration. The benches' CPU, from their logs in the sign-off run's folders, with the earlier run's figure in brackets:
 
 | Bench | CPU minutes | Note |
 |---|---|---|
-| `injector` | about 28 for the 280 MHz end at tt, 125 °C, 29.8 at tt, -40 °C, where the 280 MHz end stopped with too few points on one side of the null [10.3 to 14.6 a pair] | 13 single injections against a control run at each reference end; chgtol 1e-16 at tt only; over the 4 a pair planned |
+| `injector` | 29.8 at tt, -40 °C, where the 280 MHz end stopped with too few points on one side of the null; the other five pairs were stopped at the bench's 45-minute limit, tt, 125 °C and ss, 125 °C after their 280 MHz ends [10.3 to 14.6 a pair] | 13 single injections against a control run at each reference end; chgtol 1e-16 at tt only; over the 4 a pair planned |
 | `loop` | 52.6 (tt), 43.5 (ss), 65.8 (ff) [7.5, 6.7, 8.5] | ten transistor cycles 26.1, 20.1 and 32.8 of them |
 | `model` | 50.8 (tt), 40.6 (ss), 64.1 (ff) [7.7, 1.2, 5.5] | now runs to its end at ss and ff |
 | `ring` | 50.2 for six corner and temperature pairs [16.9] | each point stops at its fourth fall of n0, about 0.42 of the earlier bench at the same host speed |
