@@ -983,8 +983,7 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
                                                     ("n0", n0_falls(waves), 2 * LOOP_CYCLES)])
             break
         except BenchError:
-            errors = corner.folder / name / "run.err"
-            if attempt + 1 == OP_ATTEMPTS or not errors.is_file() or "initial timepoint" not in errors.read_text():
+            if attempt + 1 == OP_ATTEMPTS or not initial_point_failed(corner.folder / name):
                 raise
             log(f"{name}: the operating point failed with vreg starting at {vreg + attempt * OP_NUDGE:.5f} V;"
                 f" repeated {1e3 * OP_NUDGE:.2f} mV higher")
