@@ -455,3 +455,14 @@ and 2,560 CPU s on a loaded host). ``mgate`` carries the whole 0.15 fF of a
 gate node's wire where half would scale, and a lighter wire there, which
 would speed ``edge``, was not tried. Beta and the null offset were outside
 their windows at this corner before, and stay pending.
+
+Too few points on one side of the null at tt, -40 C (open)
+----------------------------------------------------------
+
+In the clean-clone sign-off run the injector bench at tt, -40 C stopped at
+its 280 MHz end with fewer than four points on one side of the measured
+null, which the slope analysis needs. The planned offsets are placed about a
+guessed null (the receiver delay plus 6.5 stage delays), and the measured
+null lay far enough from that guess that one side kept three points. Planning
+the offsets about a null taken from a first pass, or adding points on the
+short side, would mend it. Neither has been run.

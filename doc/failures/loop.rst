@@ -310,3 +310,16 @@ falls, came from vreg about 2 mV above the 0.4905 to 0.4934 V that the core
 holds. The integrator, at an eighth of an LSB (0.024 % at ff) a cycle, cannot
 take up 0.24 % within ten cycles. This is open. The preset's ring runs must
 read the frequency where vreg has settled, or on the core's own load of vreg.
+
+Reference placed for the typical null at ss (open)
+--------------------------------------------------
+
+In the clean-clone sign-off run the loop at ss kept 14 output edges in every
+cycle, every decision outside the dead band had its sign, and the error
+settled near 2 ps, but the lock test failed: the error at the first cycle of
+its eight-cycle window was 26.4 ps against the 25 ps bound. The preset placed
+the reference for a null at 183.8 ps at every corner, while the loop's own
+injection run at ss found the null at 201.9 ps (184.7 ps at tt), so the run
+started 18 ps further from the null than planned. The fix is to place the
+reference from the null that the injection run measures at that corner. It
+has not been built or run.
