@@ -311,6 +311,18 @@ holds. The integrator, at an eighth of an LSB (0.024 % at ff) a cycle, cannot
 take up 0.24 % within ten cycles. This is open. The preset's ring runs must
 read the frequency where vreg has settled, or on the core's own load of vreg.
 
+The same sign-off run's files show how far the preset is off once vreg has
+settled. The loop's injection run starts with a free run of about 46 ns at the
+preset, with the reference toggling and injection off. Over the second half
+of its falls the median period gives 556.6 MHz at ff, 0.6 % below the
+preset's 559.934 MHz, against 560.27 MHz at tt (+0.04 %) and 559.89 MHz at ss
+(-0.02 %), read from their records after the run and not by any bench. A
+repair moves the preset code by that distance over the code gain of the two
+ring points nearest the target (about 25 codes at ff, -2 at tt), so the
+transistor run waits for the injection run instead of running beside it. It
+was written and started at tt, ss and ff on the slow host, but no run reached
+its end, so it is not in this build.
+
 Reference placed for the typical null at ss (open)
 --------------------------------------------------
 
@@ -321,5 +333,7 @@ its eight-cycle window was 26.4 ps against the 25 ps bound. The preset placed
 the reference for a null at 183.8 ps at every corner, while the loop's own
 injection run at ss found the null at 201.9 ps (184.7 ps at tt), so the run
 started 18 ps further from the null than planned. The fix is to place the
-reference from the null that the injection run measures at that corner. It
-has not been built or run.
+reference from the null that the injection run measures at that corner, with
+the transistor run started after the injection run. It is the same repair as
+the settled preset above, and like it no run of it reached its end, so it is
+not in this build.
