@@ -79,3 +79,24 @@ chosen (a 9 fF, a 4.5 fF and a 4 fF node capacitor). The tt codes come from
 ring-only tuning runs with the 4 fF stage at codes 32 and 96. The ss and ff
 codes are scaled from tuning runs of the 9 fF stage and are estimates until
 the bench prints each band's frequency at those corners.
+
+Combiner fault flagged after a runt on the reference
+----------------------------------------------------
+
+With the loop locked at 250 MHz in x14, one 100 ps runt on the reference set
+``monitor_error``, and it stayed set until ``enable`` was cleared, though
+``lor`` never rose. The monitor judged each count against fixed values (448
+or 320, and 256 within one count) over 256 reference edges. The runt's extra
+edge made the window one period short, so the ring counted 255 and the output
+about 446, two below its fixed value. The logic bench case
+``runt_while_locked_x14`` failed this way with that monitor.
+
+The monitor now judges the ratio of its two counts. It flags a window where
+4 times the output count differs from 7 (x14) or 5 (x10) times the ring count
+by more than 11 or 9, which is one count of each at the window's ends, while a
+dropped or doubled combiner edge moves it by 256. A window whose ring count is
+more than one from 256 saw a runt or a gap in the reference and is dropped.
+In the cases ``runt_while_locked_x14`` and ``runt_while_locked_x10``
+``monitor_error`` now stays clear and the last windows read 448 and 256 (320
+and 256), and the cases ``combiner_dropped_x10`` and ``combiner_doubled_x14``
+still set it.

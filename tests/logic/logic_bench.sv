@@ -32,6 +32,7 @@ module logic_bench;
   localparam int STOP_LOW  = 2;
   localparam int RUNT      = 3;
   localparam int GAP       = 4;
+  localparam int EXTRA     = 5;
 
   logic        pclk = 1'b0;
   logic        presetn = 1'b0;
@@ -578,6 +579,27 @@ module logic_bench;
     check_steady(1'b1);
   endtask
 
+  // One 100 ps runt in the low half of a period while locked. The monitor
+  // drops or passes the window that holds it, and lor stays low.
+  task automatic runt_while_locked(input bit x14);
+    real lock_us;
+    real relock_us;
+    defaults();
+    source.runt_width = 100.0;
+    start($sformatf("runt_while_locked_%s", x14 ? "x14" : "x10"), 250.0, x14);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0, $sformatf("lock ahead of the runt %0.3f us", lock_us));
+    wait_us(1.5);
+    source.request = EXTRA;
+    wait (source.request == RUN);
+    reset_time = $realtime;
+    wait_lock(5.0, relock_us);
+    check(relock_us >= 0.0 && mux_sel == (x14 ? 2'b10 : 2'b01) && releases == 1,
+          $sformatf("locked %0.3f us after the runt, output running throughout", relock_us));
+    check_monitor(x14, 1'b0);
+    check_steady(1'b0);
+  endtask
+
   // a loss or a supply dip during the search restarts it, and lock still follows
   task automatic interrupted_search(input bit supply);
     real resumed;
@@ -900,6 +922,8 @@ module logic_bench;
     lost_reference(STOP_HIGH);
     lost_reference(STOP_LOW);
     lost_reference(RUNT);
+    runt_while_locked(1'b1);
+    runt_while_locked(1'b0);
 
     for (int divider = 0; divider < 2; divider++)
       for (int moving = 0; moving < 2; moving++)

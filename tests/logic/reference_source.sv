@@ -9,6 +9,7 @@ module reference_source (
   localparam int STOP_LOW  = 2;
   localparam int RUNT      = 3;
   localparam int GAP       = 4;
+  localparam int EXTRA     = 5;
 
   real period     = 4000.0;
   real runt_width = 30.0;
@@ -50,6 +51,22 @@ module reference_source (
         #(runt_width);
         clock   = 1'b0;
         request = STOP_LOW;
+      end
+
+      // one narrow extra pulse in the middle of the low half, then the reference runs on
+      EXTRA: begin
+        clock     = 1'b1;
+        last_rise = $realtime;
+        rises++;
+        #(period / 2.0);
+        clock = 1'b0;
+        #(period / 4.0 - runt_width / 2.0);
+        clock     = 1'b1;
+        last_rise = $realtime;
+        #(runt_width);
+        clock = 1'b0;
+        #(period / 4.0 - runt_width / 2.0);
+        request = RUN;
       end
 
       // the missing edges keep the period grid, so the reference returns in phase
