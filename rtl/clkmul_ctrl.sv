@@ -109,6 +109,11 @@ module clkmul_ctrl #(
 
   logic        lor_ring;
   logic        lor_start;
+  logic        lor_search;
+  logic        trip_search;
+  logic        trip_search_ref;
+  logic        trip_search_seen;
+  logic        search_done;
   logic        watching;
   logic        trip_ring;
   logic        trip_ref;
@@ -188,6 +193,7 @@ module clkmul_ctrl #(
   bit_sync lock_status (.clk(pclk),    .rst_n(presetn),   .d(locked),    .q(locked_pclk));
   bit_sync lor_crossing (.clk(ref_clk), .rst_n(ref_rst_n), .d(lor),       .q(lor_ref));
   bit_sync trip_crossing (.clk(ref_clk), .rst_n(ref_rst_n), .d(trip_ring), .q(trip_ref));
+  bit_sync search_trip_crossing (.clk(ref_clk), .rst_n(ref_rst_n), .d(trip_search), .q(trip_search_ref));
   bit_sync vreg_crossing (.clk(ref_clk), .rst_n(ref_rst_n), .d(vreg_ready), .q(vreg_ok));
 
   toggle_handshake #(
@@ -252,12 +258,19 @@ module clkmul_ctrl #(
   // declares ahead of the last mode check waits for the release
   assign qualified = lock_ref && running;
 
+  // the strict limit holds once the code search has put the ring on frequency
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)
+      search_done <= 1'b0;
+    else
+      search_done <= fast_release && !measuring;
+
   watchdog #(
     .LIMIT (WATCHDOG_LIMIT)
   ) reference_watchdog (
     .ref_clk        (ref_clk),
     .ref_rst_n      (ref_rst_n),
-    .released       (released),
+    .search_done    (search_done),
     .ring_clk       (ring_clk),
     .ring_rst_n     (ring_rst_n),
     .qualified      (lock_ring[0]),
@@ -282,16 +295,30 @@ module clkmul_ctrl #(
     .lor        (lor_start)
   );
 
-  assign lor = lor_ring || lor_start;
+  // while the ring is measured, ring_clk may run below the reference, so
+  // the reference is watched from sd_clk as well
+  search_watchdog search_watch (
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .searching (measuring),
+    .sd_clk    (sd_clk),
+    .sd_rst_n  (sd_rst_n),
+    .lor       (lor_search),
+    .trip      (trip_search)
+  );
 
-  // trips count only once the ring_clk domain has left its reset, since the
-  // reset itself can move the trip toggle
+  assign lor = lor_ring || lor_start || lor_search;
+
+  // trips count only once the ring_clk and sd_clk domains have left their
+  // reset, since the reset itself can move a trip toggle
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      arming    <= 4'd0;
-      trip_seen <= 1'b0;
+      arming           <= 4'd0;
+      trip_seen        <= 1'b0;
+      trip_search_seen <= 1'b0;
     end else begin
-      trip_seen <= trip_ref;
+      trip_seen        <= trip_ref;
+      trip_search_seen <= trip_search_ref;
       if (!fast_release)
         arming <= 4'd0;
       else if (!armed)
@@ -299,7 +326,7 @@ module clkmul_ctrl #(
     end
 
   assign armed = arming == 4'd15;
-  assign trip  = armed && trip_ref != trip_seen;
+  assign trip  = armed && (trip_ref != trip_seen || trip_search_ref != trip_search_seen);
 
   // sequencer
   sequencer #(

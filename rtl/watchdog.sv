@@ -4,7 +4,7 @@ module watchdog #(
 ) (
   input  logic ref_clk,
   input  logic ref_rst_n,
-  input  logic released,
+  input  logic search_done,
 
   input  logic ring_clk,
   input  logic ring_rst_n,
@@ -41,15 +41,16 @@ module watchdog #(
       ref_count <= ref_count + 2'd1;
 
   // ring side
-  // Quiet ring_clk cycles since the toggle last moved. Once the output is
-  // released ring_clk runs at the reference, and one period without a move,
-  // two synchroniser flops and LIMIT quiet cycles keep lor within eight
-  // periods of the last edge. Before that the search can run ring_clk at
-  // 2.5 times the reference, so the longer SEARCH_LIMIT applies.
+  // Quiet ring_clk cycles since the toggle last moved. Once the code search
+  // has put the ring within 0.5 % of its target, ring_clk runs at the
+  // reference, and one period without a move, two synchroniser flops and
+  // LIMIT quiet cycles keep lor within eight periods of the last edge. During
+  // the search ring_clk can run at 2.5 times the reference, so the longer
+  // SEARCH_LIMIT applies, and the sd_clk watchdog flags a loss in time.
   // Counting starts at the first move after reset, because the toggle can
   // sit still for two periods as the domain leaves reset.
-  bit_sync release_crossing (.clk(ring_clk), .rst_n(ring_rst_n), .d(released), .q(strict));
-  bit_sync lock_crossing    (.clk(ring_clk), .rst_n(ring_rst_n), .d(qualified_now), .q(still_qualified));
+  bit_sync search_crossing (.clk(ring_clk), .rst_n(ring_rst_n), .d(search_done),   .q(strict));
+  bit_sync lock_crossing   (.clk(ring_clk), .rst_n(ring_rst_n), .d(qualified_now), .q(still_qualified));
 
   assign last       = strict ? LAST : SEARCH_LAST;
   assign next_quiet = (synced != seen || !started) ? 3'd0 : quiet == last ? last : quiet + 3'd1;

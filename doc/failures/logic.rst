@@ -204,3 +204,38 @@ logic bench moved by -0.26 to +0.04 us over the cold starts and preset modes
 (11.206 us at most, 200 MHz x14). The cases ``decision_mispaired_0`` and
 ``decision_mispaired_1`` hold lock through four slips with the mean code
 within 0.01 of a ladder code of its value before them.
+
+Loss of reference flagged late during the search
+------------------------------------------------
+
+With the reference stopped in the band search, the code search, alignment,
+tracking or the recheck, ``lor`` came 8.37 to 9.71 reference periods after
+the last edge in 9 of the 10 cases ``lost_in_*`` (each state at 200 and
+280 MHz, 5.75 periods in the band search at 200 MHz). Until the release the
+watchdog counted seven quiet ``ring_clk`` cycles, and ``ring_clk`` runs at
+0.7 to 1.6 times the reference during the search, while the strict limit of
+four cycles waited for the release.
+
+A second watchdog now counts ``sd_clk``, which runs at twice ``ring_clk`` and
+so above the reference in every band, while the ring is measured. Its limit
+follows the ring rate that it measures itself, the longest quiet run between
+two moves of the reference toggle since the search began plus three cycles,
+so the jump to the chosen band after the band search cannot trip it. A trip
+restarts the sequencer as the ``ring_clk`` trip does. The ``ring_clk``
+watchdog goes to its strict limit when the code search ends rather than at
+the release, since the ring is then within 0.5 % of its target. The same
+cases now give 3.33 to 7.00 periods (the recheck at 280 MHz is the worst, on
+the strict ``ring_clk`` limit), and every case locks again after the return.
+Over the whole logic bench the quiet run at a move came at most two cycles
+short of the ``sd_clk`` limit.
+
+Injection counted at the start of a case
+----------------------------------------
+
+The logic bench powered the behavioural core up in the same instant as it
+asserted the reset. Where a reference edge fell in that instant, the core
+could take it before the logic's reset reached ``inj_en`` and count one
+injection of the case before. Thirteen cases started with one injection
+counted, and ``reference_lost_in_mode_check`` failed its check that no
+injection came while the reference was gone. The core now powers up a
+picosecond after the reset.

@@ -34,6 +34,13 @@ module logic_bench;
   localparam int GAP       = 4;
   localparam int EXTRA     = 5;
 
+  // sequencer states
+  localparam logic [3:0] BAND_SEARCH = 4'd4;
+  localparam logic [3:0] CODE_SEARCH = 4'd5;
+  localparam logic [3:0] ALIGNMENT   = 4'd6;
+  localparam logic [3:0] TRACKING    = 4'd7;
+  localparam logic [3:0] RECHECK     = 4'd8;
+
   logic        pclk = 1'b0;
   logic        presetn = 1'b0;
   logic        psel = 1'b0;
@@ -278,6 +285,8 @@ module logic_bench;
   endtask
 
   // reset with every clock running, then the enable that a driver would write
+  // The core powers up a picosecond after the reset, so that a reference edge
+  // in the same instant cannot count an injection of the case before.
   task automatic start(input string name, input real ref_mhz, input bit x14);
     logic [15:0] trim;
     case_name = name;
@@ -285,6 +294,7 @@ module logic_bench;
     presetn   = 1'b0;
     source.period  = 1.0e6 / ref_mhz;
     source.request = start_request;
+    #1;
     core.power_up(64.0);
     #50000;
 
@@ -598,6 +608,56 @@ module logic_bench;
           $sformatf("locked %0.3f us after the runt, output running throughout", relock_us));
     check_monitor(x14, 1'b0);
     check_steady(1'b0);
+  endtask
+
+  // The reference stops in one state of the search and comes back at the
+  // same frequency. The state is entered, a few edges pass, and the
+  // reference stops, high at 200 MHz and low at 280 MHz.
+  task automatic search_loss(input logic [3:0] state, input int edges, input real ref_mhz);
+    real   periods;
+    real   lost_at;
+    int    count;
+    string name;
+    defaults();
+    case (state)
+      BAND_SEARCH: name = "band_search";
+      CODE_SEARCH: name = "code_search";
+      ALIGNMENT:   name = "alignment";
+      TRACKING:    name = "tracking";
+      default:     name = "recheck";
+    endcase
+    start($sformatf("lost_in_%s_%0.0f", name, ref_mhz), ref_mhz, 1'b1);
+    while (dut.control.step != state && elapsed_us() < 25.0)
+      @(posedge ref_clk);
+    count = 0;
+    while (dut.control.step == state && count < edges) begin
+      @(posedge ref_clk);
+      count++;
+    end
+    #1;
+    check(dut.control.step == state && mux_sel == 2'b00 && !lor,
+          $sformatf("sequencer in state %0d %0d edges after entering %0d, at %0.3f us, lor low",
+                    dut.control.step, count, state, elapsed_us()));
+
+    source.request = ref_mhz < 240.0 ? STOP_HIGH : STOP_LOW;
+    lost_at = $realtime;
+    while ($realtime - lost_at < 40.0 * source.period && !lor)
+      #100;
+    periods = timer.delay_periods(source.period);
+    if (periods >= 0.0) begin
+      if (periods > worst_lor)
+        worst_lor = periods;
+    end else begin
+      lor_missed = 1'b1;
+    end
+    check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+
+    wait_us(2.0);
+    check(lor && mux_sel == 2'b00 && !locked, $sformatf("lor held and the output off while the reference is gone, state %0d",
+                                                       dut.control.step));
+    source.request = RUN;
+    reset_time = $realtime;
+    check_relock();
   endtask
 
   // a loss or a supply dip during the search restarts it, and lock still follows
@@ -932,6 +992,14 @@ module logic_bench;
 
     interrupted_search(1'b0);
     interrupted_search(1'b1);
+
+    for (int i = 0; i < 2; i++) begin
+      search_loss(BAND_SEARCH, 200, i == 0 ? 200.0 : 280.0);
+      search_loss(CODE_SEARCH, 300, i == 0 ? 200.0 : 280.0);
+      search_loss(ALIGNMENT, 2, i == 0 ? 200.0 : 280.0);
+      search_loss(TRACKING, 40, i == 0 ? 200.0 : 280.0);
+      search_loss(RECHECK, 3, i == 0 ? 200.0 : 280.0);
+    end
 
     early_loss(0, 1);
     early_loss(1, 1);

@@ -1,0 +1,96 @@
+module search_watchdog #(
+  parameter int MARGIN      = 3,
+  parameter int FIRST_LIMIT = 10
+) (
+  input  logic ref_clk,
+  input  logic ref_rst_n,
+  input  logic searching,
+
+  input  logic sd_clk,
+  input  logic sd_rst_n,
+  output logic lor,
+  output logic trip
+);
+
+  localparam logic [3:0] FIRST = 4'(FIRST_LIMIT);
+  localparam logic [3:0] EXTRA = 4'(MARGIN);
+  localparam logic [3:0] RUN_MAX = 4'(15 - MARGIN);
+
+  logic [1:0] ref_count;
+  logic       meta;
+  logic       synced;
+  logic       seen;
+  logic       armed;
+  logic       started;
+  logic [1:0] runs;
+  logic       measured;
+  logic       moved;
+  logic [3:0] quiet;
+  logic [3:0] next_quiet;
+  logic [3:0] longest;
+  logic [3:0] last;
+
+  // reference side
+  // The toggle moves on every second reference edge, as in the ring_clk
+  // watchdog, so an extra edge from a runt shifts it rather than hiding a move.
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)
+      ref_count <= 2'd0;
+    else
+      ref_count <= ref_count + 2'd1;
+
+  // sd_clk side
+  // During the search ring_clk can run below the reference, but sd_clk runs
+  // at twice ring_clk, above the reference in every band. The limit follows
+  // the ring rate as measured here: the longest quiet run between two moves
+  // since the search began, plus MARGIN for the sampling and for a later
+  // setting of the ring up to a few counts faster. Every band is met in the
+  // band search, so the jump to the chosen band cannot trip it. The first
+  // run after arming can be cut short, because the synchroniser leaves its
+  // reset with the toggle's old level, so FIRST_LIMIT holds until two runs
+  // are in.
+  bit_sync search_crossing (.clk(sd_clk), .rst_n(sd_rst_n), .d(searching), .q(armed));
+
+  assign moved      = synced != seen;
+  assign measured   = runs == 2'd2;
+  assign last       = measured ? longest + EXTRA : FIRST;
+  assign next_quiet = (moved || !started) ? 4'd0 : quiet == last ? last : quiet + 4'd1;
+
+  always_ff @(posedge sd_clk or negedge sd_rst_n)
+    if (!sd_rst_n) begin
+      meta     <= 1'b0;
+      synced   <= 1'b0;
+      seen     <= 1'b0;
+      started  <= 1'b0;
+      runs     <= 2'd0;
+      quiet    <= 4'd0;
+      longest  <= 4'd0;
+      lor      <= 1'b0;
+      trip     <= 1'b0;
+    end else begin
+      meta   <= ref_count[1];
+      synced <= meta;
+      seen   <= synced;
+      quiet  <= next_quiet;
+
+      // a run that ended in lor is a loss, not a measure of the ring
+      if (!armed) begin
+        started  <= 1'b0;
+        runs     <= 2'd0;
+        longest  <= 4'd0;
+      end else if (moved) begin
+        started <= 1'b1;
+        if (started && !lor) begin
+          if (!measured)
+            runs <= runs + 2'd1;
+          if (quiet > longest)
+            longest <= quiet > RUN_MAX ? RUN_MAX : quiet;
+        end
+      end
+
+      lor <= armed && started && next_quiet == last;
+      if (armed && started && next_quiet == last && !lor)
+        trip <= ~trip;
+    end
+
+endmodule
