@@ -58,6 +58,7 @@ module sequencer #(
   localparam logic [3:0] RECHECK = 4'd8;
   localparam logic [3:0] RUN     = 4'd9;
   localparam logic [3:0] FAIL    = 4'd10;
+  localparam logic [3:0] VERIFY  = 4'd11;
 
   localparam logic [11:0] BAND_CODE   = 12'h800;
   localparam logic [15:0] HOLD_SETTLE = 16'd4;
@@ -99,11 +100,14 @@ module sequencer #(
 
   phase_distance null_distance (.first(tap_state), .second(NULL_AT), .distance(from_null));
 
-  assign measuring = step == BAND || step == CODE;
+  assign measuring = step == BAND || step == CODE || step == VERIFY;
 
-  // a supply drop, or a watchdog trip before release, starts over
+  // a supply drop, a watchdog trip before release, or a returned reference
+  // that the frozen codes no longer fit starts over
   assign restart = (!vreg_ok && step != OFF && step != VREG && step != FAIL)
-                || (trip && (step == BAND || step == CODE || step == ALIGN || step == TRACK || step == RECHECK));
+                || (trip && (step == BAND || step == CODE || step == ALIGN || step == TRACK || step == RECHECK
+                             || step == VERIFY))
+                || (step == VERIFY && measured && !(precise && magnitude <= CAL));
 
   assign snapshots_pass = all_thermometer && thermometer;
 
@@ -377,10 +381,22 @@ module sequencer #(
             end
           end
 
+          // The reference may come back at another frequency, so a trip
+          // holds the output and measures the ring on its frozen codes.
           RUN: begin
             mux_sel <= mode14 ? 2'b10 : 2'b01;
             running <= 1'b1;
-            if (injecting && inj_off) begin
+            if (trip) begin
+              step      <= VERIFY;
+              mux_sel   <= 2'b00;
+              running   <= 1'b0;
+              tracking  <= 1'b0;
+              inj_en    <= 1'b0;
+              injecting <= 1'b0;
+              measure   <= 1'b1;
+              if (injecting)
+                code <= tracked_code;
+            end else if (injecting && inj_off) begin
               injecting <= 1'b0;
               inj_en    <= 1'b0;
               tracking  <= 1'b0;
@@ -396,6 +412,15 @@ module sequencer #(
               code <= override_code;
             end
           end
+
+          // within the calibration limit, align again on the frozen codes
+          VERIFY:
+            if (measured) begin
+              step      <= ALIGN;
+              null_code <= code;
+              nudges    <= 4'd0;
+              timer     <= 16'd0;
+            end
 
           FAIL: begin
             tracking  <= 1'b0;

@@ -239,3 +239,27 @@ injection of the case before. Thirteen cases started with one injection
 counted, and ``reference_lost_in_mode_check`` failed its check that no
 injection came while the reference was gone. The core now powers up a
 picosecond after the reset.
+
+Reference returned at another frequency never acquired
+------------------------------------------------------
+
+Locked at 280 MHz, the reference stopped and returned at 200 MHz. ``lor``
+cleared, but the sequencer stayed in ``RUN`` on the frozen codes with the
+output released and the ring 40 % from twice the new reference, and only a
+disable brought it back. ``locked`` stayed low. The sequencer restarted on a
+trip only in the search states, and ``RUN`` never measured the ring again.
+The cases ``returned_280_to_200`` and ``returned_200_to_280`` failed this
+way, with the ring 40.0 % and -28.6 % off.
+
+A trip in ``RUN`` now holds the output, stops injection and tracking, keeps
+the integrator's code and takes one meter reading on the frozen band and code
+(state ``VERIFY``, 11). A reading within the calibration limit goes on to
+alignment, tracking and the recheck, and any other reading starts over from
+the mode check. In both cases the output is held two reference periods after
+the return, ``locked`` rises once, with the new release, 10.64 us (to
+200 MHz) and 8.12 us (to 280 MHz) after the return, and the ring settles
+within 0.03 % of twice the new reference. A reference that returns at its
+own frequency now also holds the output, and the loop locks again on the
+frozen band without a search, 1.16 to 1.48 us after the return in the cases
+``lost_reference_*`` (0.76 to 0.85 us before) and within 1.35 us in the cases
+``gap_*``.

@@ -103,6 +103,7 @@ module logic_bench;
   int  lor_rises;
   int  lock_drops;
   int  releases;
+  int  band_searches;
   int  mon_edges;
   int  lock_rises;
   int  lor_overlaps;
@@ -121,6 +122,7 @@ module logic_bench;
   always @(negedge locked) lock_drops++;
   always @(posedge mon_clk) mon_edges++;
   always @(mux_sel) if (mux_sel != 2'b00) releases++;
+  always @(dut.control.step) if (dut.control.step == BAND_SEARCH) band_searches++;
   always @(posedge locked) lock_rises++;
 
   // locked must never be high with lor, checked once both have settled
@@ -462,6 +464,8 @@ module logic_bench;
     logic [1:0] band_before;
     logic [1:0] mux_before;
     int    edges;
+    int    searches;
+    int    released;
     real   expected_edges;
     string name;
     defaults();
@@ -503,6 +507,8 @@ module logic_bench;
     check(mux_sel == mux_before && real'(edges) > 0.9 * expected_edges,
           $sformatf("output running, %0d mon_clk edges against %0.0f", edges, expected_edges));
 
+    searches = band_searches;
+    released = releases;
     source.request = RUN;
     relock_us = -1.0;
     lost_at = $realtime;
@@ -514,6 +520,8 @@ module logic_bench;
       #1000;
     end
     check(relock_us >= 0.0, $sformatf("lor cleared and lock again %0.3f us after the return", relock_us));
+    check(releases == released + 1 && band_searches == searches && band == band_before,
+          $sformatf("output held and released again on the frozen band, %0d band searches", band_searches - searches));
     check(ring_error() < 0.001 && ring_error() > -0.001,
           $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
     check_steady(1'b1);
@@ -658,6 +666,71 @@ module logic_bench;
     source.request = RUN;
     reset_time = $realtime;
     check_relock();
+  endtask
+
+  // Locked at one end of the range, the reference stops and returns at the
+  // other end. The output runs on while it is gone, is held once it returns,
+  // and is released again only with a fresh lock at the new frequency.
+  task automatic frequency_return(input real from_mhz, input real to_mhz);
+    real  lock_us;
+    real  lost_at;
+    real  periods;
+    real  held_us;
+    real  relock_us;
+    int   rises;
+    int   searches;
+    logic [1:0] mux_before;
+    defaults();
+    start($sformatf("returned_%0.0f_to_%0.0f", from_mhz, to_mhz), from_mhz, 1'b1);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0, $sformatf("lock ahead of the loss %0.3f us", lock_us));
+    wait_us(1.0);
+    mux_before = mux_sel;
+
+    source.request = STOP_LOW;
+    lost_at = $realtime;
+    while ($realtime - lost_at < 40.0 * source.period && !lor)
+      #100;
+    periods = timer.delay_periods(source.period);
+    if (periods >= 0.0) begin
+      if (periods > worst_lor)
+        worst_lor = periods;
+    end else begin
+      lor_missed = 1'b1;
+    end
+    check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+    wait_us(2.0);
+    check(lor && !locked && mux_sel == mux_before, $sformatf("output running unlocked while the reference is gone, mux_sel %b",
+                                                            mux_sel));
+
+    rises = lock_rises;
+    searches = band_searches;
+    source.period  = 1.0e6 / to_mhz;
+    source.request = RUN;
+    reset_time = $realtime;
+    held_us = -1.0;
+    while (elapsed_us() < 1.0 && held_us < 0.0) begin
+      if (mux_sel == 2'b00)
+        held_us = elapsed_us();
+      @(posedge ref_clk);
+      #1;
+    end
+    check(held_us >= 0.0 && held_us * to_mhz <= 8.0 && lock_rises == rises,
+          $sformatf("output held %0.2f reference periods after the return, locked low", held_us * to_mhz));
+
+    relock_us = -1.0;
+    while (elapsed_us() < 25.0 && relock_us < 0.0) begin
+      if (locked && mux_sel != 2'b00)
+        relock_us = elapsed_us();
+      #1000;
+    end
+    check(relock_us >= 0.0 && relock_us < LOCK_LIMIT && core.mode == 1,
+          $sformatf("locked in mode %0d with the output released %0.3f us after the return", core.mode, relock_us));
+    check(lock_rises == rises + 1, $sformatf("locked rose once, at the fresh lock (%0d rises)", lock_rises - rises));
+    check(band_searches == searches + 1, $sformatf("searched afresh, %0d band searches", band_searches - searches));
+    check(ring_error() < 0.001 && ring_error() > -0.001,
+          $sformatf("ring %0.4f %% from twice the new reference", 100.0 * ring_error()));
+    check_steady(1'b1);
   endtask
 
   // a loss or a supply dip during the search restarts it, and lock still follows
@@ -1000,6 +1073,9 @@ module logic_bench;
       search_loss(TRACKING, 40, i == 0 ? 200.0 : 280.0);
       search_loss(RECHECK, 3, i == 0 ? 200.0 : 280.0);
     end
+
+    frequency_return(280.0, 200.0);
+    frequency_return(200.0, 280.0);
 
     early_loss(0, 1);
     early_loss(1, 1);
