@@ -258,8 +258,11 @@ alignment, tracking and the recheck, and any other reading starts over from
 the mode check. In both cases the output is held two reference periods after
 the return, ``locked`` rises once, with the new release, 10.64 us (to
 200 MHz) and 8.12 us (to 280 MHz) after the return, and the ring settles
-within 0.03 % of twice the new reference. A reference that returns at its
-own frequency now also holds the output, and the loop locks again on the
+within 0.03 % of twice the new reference. A return at 250.5 or 249.5 MHz
+after a lock at 250 MHz reads within the limit, aligns again on the frozen
+codes and is released 2.96 or 1.16 us after the return, with the ring within
+0.04 % of its new target. A reference that returns at its own frequency now
+also holds the output, and the loop locks again on the
 frozen band without a search, 1.16 to 1.48 us after the return in the cases
 ``lost_reference_*`` (0.76 to 0.85 us before) and within 1.35 us in the cases
 ``gap_*``.

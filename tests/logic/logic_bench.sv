@@ -668,9 +668,11 @@ module logic_bench;
     check_relock();
   endtask
 
-  // Locked at one end of the range, the reference stops and returns at the
-  // other end. The output runs on while it is gone, is held once it returns,
-  // and is released again only with a fresh lock at the new frequency.
+  // Locked at one frequency, the reference stops and returns at another. The
+  // output runs on while it is gone, is held once it returns, and is released
+  // again only with a fresh lock at the new frequency. A return within the
+  // calibration limit aligns again on the frozen band and code, and any other
+  // starts a fresh search.
   task automatic frequency_return(input real from_mhz, input real to_mhz);
     real  lock_us;
     real  lost_at;
@@ -681,7 +683,7 @@ module logic_bench;
     int   searches;
     logic [1:0] mux_before;
     defaults();
-    start($sformatf("returned_%0.0f_to_%0.0f", from_mhz, to_mhz), from_mhz, 1'b1);
+    start($sformatf("returned_%0.1f_to_%0.1f", from_mhz, to_mhz), from_mhz, 1'b1);
     wait_lock(25.0, lock_us);
     check(lock_us >= 0.0, $sformatf("lock ahead of the loss %0.3f us", lock_us));
     wait_us(1.0);
@@ -727,7 +729,10 @@ module logic_bench;
     check(relock_us >= 0.0 && relock_us < LOCK_LIMIT && core.mode == 1,
           $sformatf("locked in mode %0d with the output released %0.3f us after the return", core.mode, relock_us));
     check(lock_rises == rises + 1, $sformatf("locked rose once, at the fresh lock (%0d rises)", lock_rises - rises));
-    check(band_searches == searches + 1, $sformatf("searched afresh, %0d band searches", band_searches - searches));
+    if (to_mhz > 1.005 * from_mhz || to_mhz < 0.995 * from_mhz)
+      check(band_searches == searches + 1, $sformatf("searched afresh, %0d band searches", band_searches - searches));
+    else
+      check(band_searches == searches, $sformatf("aligned on the frozen codes, %0d band searches", band_searches - searches));
     check(ring_error() < 0.001 && ring_error() > -0.001,
           $sformatf("ring %0.4f %% from twice the new reference", 100.0 * ring_error()));
     check_steady(1'b1);
@@ -1076,6 +1081,8 @@ module logic_bench;
 
     frequency_return(280.0, 200.0);
     frequency_return(200.0, 280.0);
+    frequency_return(250.0, 250.5);
+    frequency_return(250.0, 249.5);
 
     early_loss(0, 1);
     early_loss(1, 1);
