@@ -12,9 +12,9 @@ module search_watchdog #(
   output logic trip
 );
 
-  localparam logic [3:0] FIRST = 4'(FIRST_LIMIT);
-  localparam logic [3:0] EXTRA = 4'(MARGIN);
-  localparam logic [3:0] RUN_MAX = 4'(15 - MARGIN);
+  localparam logic [3:0] FIRST       = 4'(FIRST_LIMIT);
+  localparam logic [3:0] EXTRA       = 4'(MARGIN);
+  localparam logic [3:0] LONGEST_MAX = 4'(15 - MARGIN);
 
   logic [1:0] ref_count;
   logic       meta;
@@ -84,7 +84,7 @@ module search_watchdog #(
           if (!measured)
             runs <= runs + 2'd1;
           if (quiet > longest)
-            longest <= quiet > RUN_MAX ? RUN_MAX : quiet;
+            longest <= quiet > LONGEST_MAX ? LONGEST_MAX : quiet;
         end
       end
 
