@@ -182,9 +182,11 @@ that a reference that never starts is flagged too. This covers a ``pclk`` of
 50 to 200 MHz. The ``pclk`` flag stands down once the ``ring_clk`` watchdog
 has seen its first toggle, so after the first passing mode check the loss
 delay is the one measured before (7.0 periods at most). Before that it is
-up to 13 ``pclk`` cycles, 100 to 120 ns (25 to 30 reference periods at
-250 MHz with a 100 MHz ``pclk``) in the cases ``reference_missing_from_reset``
-and ``reference_lost_in_*``, which misses the specification's eight periods.
+up to 13 ``pclk`` cycles. In the cases ``reference_missing_from_reset`` and
+``reference_lost_in_*`` it came 98 to 130 ns after the last edge over the
+logic bench runs with a 100 MHz ``pclk`` (24.5 to 32.5 reference periods at
+250 MHz), as the phase of ``pclk`` moved from run to run, which misses the
+specification's eight periods.
 No available clock is both fast enough for that and safe in every ring mode.
 
 Behavioural core decided on every reference edge
