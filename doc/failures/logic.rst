@@ -182,9 +182,11 @@ that a reference that never starts is flagged too. This covers a ``pclk`` of
 50 to 200 MHz. The ``pclk`` flag stands down once the ``ring_clk`` watchdog
 has seen its first toggle, so after the first passing mode check the loss
 delay is the one measured before (7.0 periods at most). Before that it is
-up to 13 ``pclk`` cycles, 100 to 120 ns (25 to 30 reference periods at
-250 MHz with a 100 MHz ``pclk``) in the cases ``reference_missing_from_reset``
-and ``reference_lost_in_*``, which misses the specification's eight periods.
+up to 13 ``pclk`` cycles. In the cases ``reference_missing_from_reset`` and
+``reference_lost_in_*`` it came 98 to 130 ns after the last edge over the
+logic bench runs with a 100 MHz ``pclk`` (24.5 to 32.5 reference periods at
+250 MHz), as the phase of ``pclk`` moved from run to run, which misses the
+specification's eight periods.
 No available clock is both fast enough for that and safe in every ring mode.
 
 Behavioural core decided on every reference edge
@@ -204,3 +206,65 @@ logic bench moved by -0.26 to +0.04 us over the cold starts and preset modes
 (11.206 us at most, 200 MHz x14). The cases ``decision_mispaired_0`` and
 ``decision_mispaired_1`` hold lock through four slips with the mean code
 within 0.01 of a ladder code of its value before them.
+
+Loss of reference flagged late during the search
+------------------------------------------------
+
+With the reference stopped in the band search, the code search, alignment,
+tracking or the recheck, ``lor`` came 8.37 to 9.71 reference periods after
+the last edge in 9 of the 10 cases ``lost_in_*`` (each state at 200 and
+280 MHz, 5.75 periods in the band search at 200 MHz). Until the release the
+watchdog counted seven quiet ``ring_clk`` cycles, and ``ring_clk`` runs at
+0.7 to 1.6 times the reference during the search, while the strict limit of
+four cycles waited for the release.
+
+A second watchdog now counts ``sd_clk``, which runs at twice ``ring_clk`` and
+so above the reference in every band, while the ring is measured. Its limit
+follows the ring rate that it measures itself, the longest quiet run between
+two moves of the reference toggle since the search began plus three cycles,
+so the jump to the chosen band after the band search cannot trip it. A trip
+restarts the sequencer as the ``ring_clk`` trip does. The ``ring_clk``
+watchdog goes to its strict limit when the code search ends rather than at
+the release, since the ring is then within 0.5 % of its target. The same
+cases now give 3.33 to 7.00 periods (the recheck at 280 MHz is the worst, on
+the strict ``ring_clk`` limit), and every case locks again after the return.
+Over the whole logic bench the quiet run at a move came at most two cycles
+short of the ``sd_clk`` limit.
+
+Injection counted at the start of a case
+----------------------------------------
+
+The logic bench powered the behavioural core up in the same instant as it
+asserted the reset. Where a reference edge fell in that instant, the core
+could take it before the logic's reset reached ``inj_en`` and count one
+injection of the case before. Thirteen cases started with one injection
+counted, and ``reference_lost_in_mode_check`` failed its check that no
+injection came while the reference was gone. The core now powers up a
+picosecond after the reset.
+
+Reference returned at another frequency never acquired
+------------------------------------------------------
+
+Locked at 280 MHz, the reference stopped and returned at 200 MHz. ``lor``
+cleared, but the sequencer stayed in ``RUN`` on the frozen codes with the
+output released and the ring 40 % from twice the new reference, and only a
+disable brought it back. ``locked`` stayed low. The sequencer restarted on a
+trip only in the search states, and ``RUN`` never measured the ring again.
+The cases ``returned_280_to_200`` and ``returned_200_to_280`` failed this
+way, with the ring 40.0 % and -28.6 % off.
+
+A trip in ``RUN`` now holds the output, stops injection and tracking, keeps
+the integrator's code and takes one meter reading on the frozen band and code
+(state ``VERIFY``, 11). A reading within the calibration limit goes on to
+alignment, tracking and the recheck, and any other reading starts over from
+the mode check. In both cases the output is held two reference periods after
+the return, ``locked`` rises once, with the new release, 10.64 us (to
+200 MHz) and 8.12 us (to 280 MHz) after the return, and the ring settles
+within 0.03 % of twice the new reference. A return at 250.5 or 249.5 MHz
+after a lock at 250 MHz reads within the limit, aligns again on the frozen
+codes and is released 2.96 or 1.16 us after the return, with the ring within
+0.04 % of its new target. A reference that returns at its own frequency now
+also holds the output, and the loop locks again on the
+frozen band without a search, 1.16 to 1.48 us after the return in the cases
+``lost_reference_*`` (0.76 to 0.85 us before) and within 1.35 us in the cases
+``gap_*``.

@@ -32,6 +32,14 @@ module logic_bench;
   localparam int STOP_LOW  = 2;
   localparam int RUNT      = 3;
   localparam int GAP       = 4;
+  localparam int EXTRA     = 5;
+
+  // sequencer states
+  localparam logic [3:0] BAND_SEARCH = 4'd4;
+  localparam logic [3:0] CODE_SEARCH = 4'd5;
+  localparam logic [3:0] ALIGNMENT   = 4'd6;
+  localparam logic [3:0] TRACKING    = 4'd7;
+  localparam logic [3:0] RECHECK     = 4'd8;
 
   logic        pclk = 1'b0;
   logic        presetn = 1'b0;
@@ -95,6 +103,7 @@ module logic_bench;
   int  lor_rises;
   int  lock_drops;
   int  releases;
+  int  band_searches;
   int  mon_edges;
   int  lock_rises;
   int  lor_overlaps;
@@ -113,6 +122,7 @@ module logic_bench;
   always @(negedge locked) lock_drops++;
   always @(posedge mon_clk) mon_edges++;
   always @(mux_sel) if (mux_sel != 2'b00) releases++;
+  always @(dut.control.step) if (dut.control.step == BAND_SEARCH) band_searches++;
   always @(posedge locked) lock_rises++;
 
   // locked must never be high with lor, checked once both have settled
@@ -277,6 +287,8 @@ module logic_bench;
   endtask
 
   // reset with every clock running, then the enable that a driver would write
+  // The core powers up a picosecond after the reset, so that a reference edge
+  // in the same instant cannot count an injection of the case before.
   task automatic start(input string name, input real ref_mhz, input bit x14);
     logic [15:0] trim;
     case_name = name;
@@ -284,6 +296,7 @@ module logic_bench;
     presetn   = 1'b0;
     source.period  = 1.0e6 / ref_mhz;
     source.request = start_request;
+    #1;
     core.power_up(64.0);
     #50000;
 
@@ -451,6 +464,8 @@ module logic_bench;
     logic [1:0] band_before;
     logic [1:0] mux_before;
     int    edges;
+    int    searches;
+    int    released;
     real   expected_edges;
     string name;
     defaults();
@@ -492,6 +507,8 @@ module logic_bench;
     check(mux_sel == mux_before && real'(edges) > 0.9 * expected_edges,
           $sformatf("output running, %0d mon_clk edges against %0.0f", edges, expected_edges));
 
+    searches = band_searches;
+    released = releases;
     source.request = RUN;
     relock_us = -1.0;
     lost_at = $realtime;
@@ -503,6 +520,8 @@ module logic_bench;
       #1000;
     end
     check(relock_us >= 0.0, $sformatf("lor cleared and lock again %0.3f us after the return", relock_us));
+    check(releases == released + 1 && band_searches == searches && band == band_before,
+          $sformatf("output held and released again on the frozen band, %0d band searches", band_searches - searches));
     check(ring_error() < 0.001 && ring_error() > -0.001,
           $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
     check_steady(1'b1);
@@ -575,6 +594,147 @@ module logic_bench;
     check(relock_us >= 0.0, $sformatf("lor clear and locked %0.3f us after the return", relock_us));
     check(ring_error() < 0.001 && ring_error() > -0.001,
           $sformatf("ring %0.4f %% from twice the reference", 100.0 * ring_error()));
+    check_steady(1'b1);
+  endtask
+
+  // One 100 ps runt in the low half of a period while locked. The monitor
+  // drops or passes the window that holds it, and lor stays low.
+  task automatic runt_while_locked(input bit x14);
+    real lock_us;
+    real relock_us;
+    defaults();
+    source.runt_width = 100.0;
+    start($sformatf("runt_while_locked_%s", x14 ? "x14" : "x10"), 250.0, x14);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0, $sformatf("lock ahead of the runt %0.3f us", lock_us));
+    wait_us(1.5);
+    source.request = EXTRA;
+    wait (source.request == RUN);
+    reset_time = $realtime;
+    wait_lock(5.0, relock_us);
+    check(relock_us >= 0.0 && mux_sel == (x14 ? 2'b10 : 2'b01) && releases == 1,
+          $sformatf("locked %0.3f us after the runt, output running throughout", relock_us));
+    check_monitor(x14, 1'b0);
+    check_steady(1'b0);
+  endtask
+
+  // The reference stops in one state of the search and comes back at the
+  // same frequency. The state is entered, a few edges pass, and the
+  // reference stops, high at 200 MHz and low at 280 MHz.
+  task automatic search_loss(input logic [3:0] state, input int edges, input real ref_mhz);
+    real   periods;
+    real   lost_at;
+    int    count;
+    string name;
+    defaults();
+    case (state)
+      BAND_SEARCH: name = "band_search";
+      CODE_SEARCH: name = "code_search";
+      ALIGNMENT:   name = "alignment";
+      TRACKING:    name = "tracking";
+      default:     name = "recheck";
+    endcase
+    start($sformatf("lost_in_%s_%0.0f", name, ref_mhz), ref_mhz, 1'b1);
+    while (dut.control.step != state && elapsed_us() < 25.0)
+      @(posedge ref_clk);
+    count = 0;
+    while (dut.control.step == state && count < edges) begin
+      @(posedge ref_clk);
+      count++;
+    end
+    #1;
+    check(dut.control.step == state && mux_sel == 2'b00 && !lor,
+          $sformatf("sequencer in state %0d %0d edges after entering %0d, at %0.3f us, lor low",
+                    dut.control.step, count, state, elapsed_us()));
+
+    source.request = ref_mhz < 240.0 ? STOP_HIGH : STOP_LOW;
+    lost_at = $realtime;
+    while ($realtime - lost_at < 40.0 * source.period && !lor)
+      #100;
+    periods = timer.delay_periods(source.period);
+    if (periods >= 0.0) begin
+      if (periods > worst_lor)
+        worst_lor = periods;
+    end else begin
+      lor_missed = 1'b1;
+    end
+    check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+
+    wait_us(2.0);
+    check(lor && mux_sel == 2'b00 && !locked, $sformatf("lor held and the output off while the reference is gone, state %0d",
+                                                       dut.control.step));
+    source.request = RUN;
+    reset_time = $realtime;
+    check_relock();
+  endtask
+
+  // Locked at one frequency, the reference stops and returns at another. The
+  // output runs on while it is gone, is held once it returns, and is released
+  // again only with a fresh lock at the new frequency. A return within the
+  // calibration limit aligns again on the frozen band and code, and any other
+  // starts a fresh search.
+  task automatic frequency_return(input real from_mhz, input real to_mhz);
+    real  lock_us;
+    real  lost_at;
+    real  periods;
+    real  held_us;
+    real  relock_us;
+    int   rises;
+    int   searches;
+    logic [1:0] mux_before;
+    defaults();
+    start($sformatf("returned_%0.1f_to_%0.1f", from_mhz, to_mhz), from_mhz, 1'b1);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0, $sformatf("lock ahead of the loss %0.3f us", lock_us));
+    wait_us(1.0);
+    mux_before = mux_sel;
+
+    source.request = STOP_LOW;
+    lost_at = $realtime;
+    while ($realtime - lost_at < 40.0 * source.period && !lor)
+      #100;
+    periods = timer.delay_periods(source.period);
+    if (periods >= 0.0) begin
+      if (periods > worst_lor)
+        worst_lor = periods;
+    end else begin
+      lor_missed = 1'b1;
+    end
+    check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+    wait_us(2.0);
+    check(lor && !locked && mux_sel == mux_before, $sformatf("output running unlocked while the reference is gone, mux_sel %b",
+                                                            mux_sel));
+
+    rises = lock_rises;
+    searches = band_searches;
+    source.period  = 1.0e6 / to_mhz;
+    source.request = RUN;
+    reset_time = $realtime;
+    held_us = -1.0;
+    while (elapsed_us() < 1.0 && held_us < 0.0) begin
+      if (mux_sel == 2'b00)
+        held_us = elapsed_us();
+      @(posedge ref_clk);
+      #1;
+    end
+    check(held_us >= 0.0 && held_us * to_mhz <= 8.0 && lock_rises == rises,
+          $sformatf("output held %0.2f reference periods after the return, locked low", held_us * to_mhz));
+
+    relock_us = -1.0;
+    while (elapsed_us() < 25.0 && relock_us < 0.0) begin
+      if (locked && mux_sel != 2'b00)
+        relock_us = elapsed_us();
+      #1000;
+    end
+    check(relock_us >= 0.0 && relock_us < LOCK_LIMIT && core.mode == 1,
+          $sformatf("locked in mode %0d with the output released %0.3f us after the return", core.mode, relock_us));
+    check(lock_rises == rises + 1, $sformatf("locked rose once, at the fresh lock (%0d rises)", lock_rises - rises));
+    if (to_mhz > 1.005 * from_mhz || to_mhz < 0.995 * from_mhz)
+      check(band_searches == searches + 1, $sformatf("searched afresh, %0d band searches", band_searches - searches));
+    else
+      check(band_searches == searches, $sformatf("aligned on the frozen codes, %0d band searches", band_searches - searches));
+    check(ring_error() < 0.001 && ring_error() > -0.001,
+          $sformatf("ring %0.4f %% from twice the new reference", 100.0 * ring_error()));
     check_steady(1'b1);
   endtask
 
@@ -900,6 +1060,8 @@ module logic_bench;
     lost_reference(STOP_HIGH);
     lost_reference(STOP_LOW);
     lost_reference(RUNT);
+    runt_while_locked(1'b1);
+    runt_while_locked(1'b0);
 
     for (int divider = 0; divider < 2; divider++)
       for (int moving = 0; moving < 2; moving++)
@@ -908,6 +1070,19 @@ module logic_bench;
 
     interrupted_search(1'b0);
     interrupted_search(1'b1);
+
+    for (int i = 0; i < 2; i++) begin
+      search_loss(BAND_SEARCH, 200, i == 0 ? 200.0 : 280.0);
+      search_loss(CODE_SEARCH, 300, i == 0 ? 200.0 : 280.0);
+      search_loss(ALIGNMENT, 2, i == 0 ? 200.0 : 280.0);
+      search_loss(TRACKING, 40, i == 0 ? 200.0 : 280.0);
+      search_loss(RECHECK, 3, i == 0 ? 200.0 : 280.0);
+    end
+
+    frequency_return(280.0, 200.0);
+    frequency_return(200.0, 280.0);
+    frequency_return(250.0, 250.5);
+    frequency_return(250.0, 249.5);
 
     early_loss(0, 1);
     early_loss(1, 1);
