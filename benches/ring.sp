@@ -118,8 +118,10 @@ Ctap_b34 b34 0 {1.5f*cap_scale}
 .options method=trap
 
 .control
-save v(xring.n0) v(vreg)
+save v(xring.n0) v(xring.n34) v(vreg)
 set drift_worst = 0
+set excess_worst = 0
+set excess_missing = 0
 
 * band, code and largest step of each point
 * A point runs until its fourth fall of n0 is in. The top code takes 2 ps steps, since with 5 ps the
@@ -192,6 +194,31 @@ while point < 8
   meas tran vreg_first avg v(vreg) from=$&fall2 to=$&fall3
   meas tran vreg_second avg v(vreg) from=$&fall3 to=$&fall4
   let frequency = 2e-6/(fall4 - fall2)
+
+  * stage 34 against the rest
+  * Every stage's rise plus fall delay sums to one period, so the mean of the other 34 stages is the
+  * period less stage 34, over 34. Each edge of n0 is paired with the first n34 edge of the other sense
+  * in the quarter period before it.
+  let period = (fall4 - fall2)/2
+  let middle = (vreg_first + vreg_second)/4
+  let stage34 = 0
+  let missed = 0
+  let cycle = 0
+  while cycle < 2
+    let start = fall2 + cycle*period - period/4
+    * a failed meas keeps its old value, so each delay starts from a mark that no edge can give
+    let delay_rise = -1
+    let delay_fall = -1
+    meas tran delay_rise trig v(xring.n34) val=$&middle td=$&start rise=1 targ v(xring.n0) val=$&middle td=$&start fall=1
+    let start = start + period/2
+    meas tran delay_fall trig v(xring.n34) val=$&middle td=$&start fall=1 targ v(xring.n0) val=$&middle td=$&start rise=1
+    if delay_rise le 0 or delay_fall le 0
+      let missed = 1
+    end
+    let stage34 = stage34 + (delay_rise + delay_fall)/2
+    let cycle = cycle + 1
+  end
+  let excess = 1e12*(stage34 - (period - stage34)/34)
   let drift = 1e3*abs(vreg_second - vreg_first)
   set high_bit = "$&band1_on"
   set low_bit = "$&band0_on"
@@ -203,6 +230,14 @@ while point < 8
   echo "{$name}_mhz = $&frequency"
   echo "{$name}_vreg_v = $&vreg_second"
   echo "{$name}_vreg_drift_mv = $&drift"
+  if missed
+    set excess_missing = 1
+  else
+    echo "{$name}_stage34_excess_ps = $&excess"
+    if abs(excess) gt abs($excess_worst)
+      set excess_worst = "$&excess"
+    end
+  end
   set $name = "$&frequency"
   if drift gt $drift_worst
     set drift_worst = "$&drift"
@@ -228,6 +263,11 @@ echo "fmin_mhz = $band11_low"
 echo "fmax_mhz = $band00_high"
 echo "band_overlap_pct = $&overlap_pct"
 echo "vreg_drift_mv = $drift_worst"
+if $excess_missing
+  echo "stage 34 delay not measured: n34 or n0 missed an edge"
+else
+  echo "stage34_excess_ps = $excess_worst"
+end
 rusage totalcputime
 .endc
 
