@@ -202,3 +202,53 @@ on the bias's PMOS gate line and on ``vhi`` (clean-clone sign-off run). A
 the failure where it was, and gear integration failed at every top-code point.
 A 2 ps largest step runs every point. The bench now takes 2 ps steps, about
 twice the CPU of 5 ps.
+
+Split stage slower than every other stage (open)
+------------------------------------------------
+
+The ring bench reads the rise plus fall delay of stage 34 (n34 to n0) less
+the mean of the other 34 stages, in the free ring with injection idle and the
+taps loaded. With the branch's previous edge taken from ``r34``, a
+quarter-size replica of stage 33 that drives the branch's 16 gate fins
+through the select's pass gates, the figure at tt was:
+
+============  =========================  =========================
+Temperature   Code 0, bands 00 to 11     Code 127, bands 00 to 11
+============  =========================  =========================
+-40 °C        13.63 to 14.06 ps          6.33 to 6.65 ps
+125 °C        14.59 to 14.99 ps          7.70 to 7.98 ps
+============  =========================  =========================
+
+The replica's edge is late and slow, and its gates also load n33.
+
+In the first repair the branch took n34 itself through its pass gates, and
+the replica was removed, so n33 carried only what every node carries. Each
+unit became a crossbar of four pass gates onto the branch gates and a copy of
+them, so n34 and ``edge`` each saw one pass gate and one unit's gates
+whatever the select, and the injector's ``sel0`` driver grew from 4 and 3 to
+8 and 6 fins for the larger load. The ring rows held at tt (``fmin`` 236.3
+and 249.4 MHz, ``fmax`` 786.4 and 948.1 MHz, overlap 81.8 and 104.1 % at
+125 and -40 °C), but the figure only fell to 5.89 to 6.47 ps at code 0
+and 2.45 to 2.89 ps at code 127. It hardly changes from band to band, so
+it is a fixed lag of the branch's input behind n34 through the pass gates,
+and that lag grows as ``vreg`` falls to 0.39 V. A second run with the fixed
+unit's four pass gates at 10 fins in place of 5 read 5.68 to 6.60 ps at
+code 0 and 2.29 to 2.67 ps at code 127. A wider pass gate carries more
+channel charge of its own, so the lag stays.
+
+The same repair moved the injector's null. The loop bench's injection run
+at tt (band 01, code 2135, 560.0 MHz) found it at 201.1 ps against 183.8 ps
+before, with beta 0.265, early and late slopes 0.282 and 0.228 (ratio
+1.236). The null lies where the injected edge meets the branch's usual
+input, which no longer lags by the replica's delay. The marker, the
+detector benches' copies of the split stage and the loop's reference
+placement were all set for the old null. The ten transistor cycles did not
+start, because the whole core's operating point failed at all five starts
+(``vreg`` 0.51726 to 0.51734 V). The same deck with the old split stage
+failed its operating point at 0.51734 V too, so the start is marginal for
+both.
+
+Neither repair is in this build. Taking the lag out needs a branch input
+with no series pass gate outside the window. The same pass gate in every
+stage would cost about 8 % of the ring's frequency, which ``ring_fmax``
+cannot spare at ss.
