@@ -248,7 +248,29 @@ start, because the whole core's operating point failed at all five starts
 failed its operating point at 0.51734 V too, so the start is marginal for
 both.
 
-Neither repair is in this build. Taking the lag out needs a branch input
-with no series pass gate outside the window. The same pass gate in every
-stage would cost about 8 % of the ring's frequency, which ``ring_fmax``
-cannot spare at ss.
+A third version took the pass gates out of the branch's input. Stage 34 was
+written out as ``ring_stage`` is, with each injection unit doubled, one copy
+with its gates on n34 and one on ``edge``, and each copy switched at its
+sources by the select. n33, n34 and ``edge`` then carry fixed loads. With
+source switches of three times each unit's fins at minimum length it read
+3.85 to 5.34 ps at code 0 and 2.02 to 2.59 ps at code 127 (-40 °C), and
+4.32 to 5.93 ps and 2.57 to 3.48 ps (125 °C). With switches of eight times
+each unit's fins it read 2.63 to 3.32 ps and 1.38 to 1.88 ps (-40 °C), and
+2.89 to 3.65 ps and 1.85 to 2.40 ps (125 °C). The ring rows held in both
+(``fmax`` 787.6 and 949.6 MHz, ``fmin`` 236.5 and 249.6 MHz, overlap 81.7
+and 104.0 % with the larger switches). The residue now grows with the
+band, about 1.5 ps plus 1.6 % of the stage's rise plus fall delay when cold at
+code 0. That fits the switches' resistance and the second copy's drains on
+n0. A trim of the unit fins or of stage 34's node capacitor could take it
+out, but neither was run. This version moves the null as the first did.
+
+None of the three versions is in this build. Each needs the marker, the
+detector benches' copies of the split stage and the loop's reference
+placement moved to the new null before the loop can be run on it. The same
+pass gate in every stage would cost about 8 % of the ring's frequency, which
+``ring_fmax`` cannot spare at ss.
+
+The figure with the replica at the other corners (ring bench, code 0 and
+code 127, worst band) was 18.30 and 8.43 ps at ss, -40 °C, 19.40 and
+10.15 ps at ss, 125 °C, 10.88 and 5.43 ps at ff, -40 °C and 11.77 and
+6.54 ps at ff, 125 °C.
