@@ -262,7 +262,8 @@ and 104.0 % with the larger switches). The residue now grows with the
 band, about 1.5 ps plus 1.6 % of the stage's rise plus fall delay when cold at
 code 0. That fits the switches' resistance and the second copy's drains on
 n0. A trim of the unit fins or of stage 34's node capacitor could take it
-out, but neither was run. This version moves the null as the first did.
+out, but neither was run. This version was not run with injection. It
+takes the replica's lag out as well, so the null will move as in the first.
 
 None of the three versions is in this build. Each needs the marker, the
 detector benches' copies of the split stage and the loop's reference
