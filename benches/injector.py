@@ -1,18 +1,17 @@
 """Injection transfer of the phase-interpolating injector on the real supply chain.
 
 Each reference end runs its own ring target: the band nearest the target at mid
-code, a code from two ring runs, a short free run, then a control run (reference
-toggling, injection off) and an injection run with the same reference, both
-from the same start. Every run starts from the regulator's DC level at its
-code. Every reference edge of the injection run is one single injection,
-placed at a planned offset from where the free ring's n0 edge would fall.
+code, a code from two ring runs, a free run, then one injection run as long as
+the free run. Every run starts from the regulator's DC level at its code. Every
+reference edge of the injection run is one single injection, placed at a
+planned offset from a fall of n0 in the free run, which is also the baseline
+of its correction.
 """
 
 import functools
 import math
 import sys
 import threading
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -40,20 +39,11 @@ LEVELS = ("ring35", "combiner_x5", "combiner_x7")
 SETTLE = 0.5e-9
 PILOT_PERIODS = 3
 CODE_TOLERANCE = 0.03
-# planned errors in stage delays, alternating in sign so the ring's phase stays near its start;
-# an edge placed -17.5 stage delays out meets the next fall and is read on the fall after that, so it comes last
-PLAN = (0.0, 0.4, -0.4, 0.9, -0.9, 1.6, -1.6, 2.6, -2.6, 4.0, -4.0, 17.5, -17.5)
-SELF_SHIFT_PLAN = 17.5
+PLAN = benches.INJECTION_PLAN
 # a guess of the null, refined by the run: receiver and the replica chain up to the edge node
 NULL_STAGES = 6.5
 RECEIVER_GUESS = 20e-12
 FIRST_REFERENCE = 1.5e-9
-# the null is quoted against the receiver delay plus this many stage delays
-NULL_FIXED_STAGES = 6.5
-LINEAR_SPAN = 15e-12
-LINEAR_TOLERANCE = 0.2
-LINEAR_FLOOR = 1.0e-12
-SIGN_FLOOR = 0.5e-12
 
 
 # measurement
@@ -69,140 +59,6 @@ def next_code(code_a, frequency_a, code_b, frequency_b, target):
     slope = (frequency_b - frequency_a) / (code_b - code_a)
     code = code_b + (target - frequency_b) / slope
     return int(min(TOP_CODE, max(0, round(code))))
-
-
-def injections(reference, control, injected, period):
-    """Errors and corrections of each injection.
-
-    reference holds the reference's rising edges, control and injected the falling
-    edges of n0 in the two runs. For each reference edge the injected ring edge is
-    the first control edge after it; the error x is its delay from the reference
-    edge, taken where the ring stood before the injection (control plus the shift
-    one ring period earlier), and the correction y is the change of shift from one
-    ring period before to one after.
-    """
-    reference, control, injected = (np.asarray(v, float) for v in (reference, control, injected))
-    if control.size != injected.size:
-        raise BenchError(f"control run has {control.size} edges of n0, injection run {injected.size}")
-    if control.size < 3 or reference.size == 0:
-        raise BenchError("too few edges to read any injection")
-    shift = injected - control
-    if np.max(np.abs(shift)) > 0.4 * period:
-        raise BenchError("an edge moved by more than 0.4 ring periods, so edges were missed or added")
-    errors, corrections = [], []
-    for edge in reference:
-        later = np.nonzero(control > edge)[0]
-        if later.size == 0:
-            raise BenchError(f"no ring edge after the reference edge at {edge * 1e9:.3f} ns")
-        index = later[0]
-        if index < 1 or index + 1 >= control.size:
-            raise BenchError(f"reference edge at {edge * 1e9:.3f} ns has no ring edge on both sides")
-        errors.append(control[index] + shift[index - 1] - edge)
-        corrections.append(shift[index + 1] - shift[index - 1])
-    return np.array(errors), np.array(corrections)
-
-
-@dataclass
-class Transfer:
-    null: float
-    beta: float
-    slope_early: float
-    slope_late: float
-    linear_early: float
-    linear_late: float
-    saturation_early: float
-    saturation_late: float
-    window_early: float
-    window_late: float
-    reversals: int
-    self_shift: float
-
-
-def analyse(errors, corrections, stage_delay, far):
-    """Figures of the correction against error.
-
-    Points with |x - null| above far stage delays are the self-shift points; the rest
-    span the window. The null is the zero of the correction, interpolated between
-    the two neighbouring points of opposite sign nearest the guessed middle. Slopes
-    are least-squares through the null over LINEAR_SPAN on each side (early is the
-    ring edge ahead of the reference's null, x below it), and each side is linear
-    out to the last point that stays on its own slope's line. The correction must
-    fall with x: early edges are delayed (positive), late edges advanced.
-    """
-    x, y = np.asarray(errors, float), np.asarray(corrections, float)
-    if x.size != y.size or x.size == 0 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise BenchError("errors and corrections are missing, unequal in number or not finite")
-    order = np.argsort(x)
-    x, y = x[order], y[order]
-    middle = np.median(x)
-    near = np.abs(x - middle) < far * stage_delay
-    xs, ys = x[near], y[near]
-    if xs.size < 9:
-        raise BenchError(f"only {xs.size} points inside the window, nine are needed")
-    crossing = np.nonzero((ys[:-1] > 0) & (ys[1:] <= 0))[0]
-    if crossing.size == 0:
-        raise BenchError("the correction never changes from delay to advance, so there is no null")
-    k = crossing[np.argmin(np.abs(xs[crossing] - middle))]
-    null = xs[k] + ys[k] * (xs[k + 1] - xs[k]) / (ys[k] - ys[k + 1])
-
-    # the two sides may differ in slope, so the null is the kink of the best
-    # two-slope fit through zero, searched between the bracketing points
-    fit = np.abs(xs - null) <= LINEAR_SPAN + (xs[k + 1] - xs[k])
-    best = None
-    for candidate in np.linspace(xs[k], xs[k + 1], 201):
-        residual = 0.0
-        for side in (-1, 1):
-            pick = fit & (side * (xs - candidate) > 0)
-            e, c = xs[pick] - candidate, ys[pick]
-            if e.size:
-                residual += float(np.sum((c - e * np.dot(e, c) / np.dot(e, e)) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, candidate)
-    null = best[1]
-    error = xs - null
-    if np.count_nonzero(error < 0) < 4 or np.count_nonzero(error > 0) < 4:
-        raise BenchError("fewer than four points on one side of the null")
-
-    def slope(side):
-        pick = (side * error > 0) & (np.abs(error) <= LINEAR_SPAN)
-        if np.count_nonzero(pick) < 2:
-            pick = side * error > 0
-            pick &= np.abs(error) <= np.sort(np.abs(error[pick]))[1]
-        e, c = error[pick], ys[pick]
-        return -float(np.dot(e, c) / np.dot(e, e))
-
-    early, late = slope(-1), slope(1)
-    beta = 0.5 * (early + late)
-
-    def linear(side, slope):
-        reach = 0.0
-        for e, c in sorted(zip(side * error[side * error > 0], ys[side * error > 0])):
-            line = -slope * side * e
-            if abs(c - line) > max(LINEAR_TOLERANCE * abs(line), LINEAR_FLOOR):
-                break
-            reach = e
-        return reach
-
-    def window(side):
-        # near the null a correction is within the runs' noise of zero, so only a
-        # wrong sign or, beyond one stage delay, a vanished correction ends the window
-        reach = 0.0
-        for e, c in sorted(zip(side * error[side * error > 0], ys[side * error > 0])):
-            if side * c > SIGN_FLOOR or (e > stage_delay and -side * c < SIGN_FLOOR):
-                break
-            reach = e
-        return reach / stage_delay
-
-    wrong = (error < 0) & (ys < -SIGN_FLOOR) | (error > 0) & (ys > SIGN_FLOOR)
-    self_points = y[~near]
-    if self_points.size == 0:
-        raise BenchError("no injection outside the window for the self-shift")
-    return Transfer(
-        null=float(null), beta=float(beta), slope_early=early, slope_late=late,
-        linear_early=linear(-1, early), linear_late=linear(1, late),
-        saturation_early=float(np.max(ys[error < 0])), saturation_late=float(-np.min(ys[error > 0])),
-        window_early=window(-1), window_late=window(1), reversals=int(np.count_nonzero(wrong)),
-        self_shift=float(np.max(np.abs(self_points))))
 
 
 def plan_reference(free_edges, period, stage_delay, receiver, first, plan=PLAN):
@@ -366,14 +222,18 @@ def free_ring(corner, tag, band, code, vreg, slowest=1.0 / 320e6):
 
 
 def pilot(corner, label, band, code, strength, target, start):
-    """Short free run from the settled supply. Returns the falling n0 edges, the
-    frequency of its last PILOT_PERIODS periods and the crossing level."""
-    stop = FIRST_REFERENCE + (PILOT_PERIODS + 0.5) / target
+    """Free run from the settled supply, as long as the injection run. Returns the
+    falling n0 edges, the frequency of its first PILOT_PERIODS periods after the
+    first reference would come, the crossing level and the stop."""
+    stop = FIRST_REFERENCE + (2 * len(PLAN) + 3) / target
     text = deck(corner, BANDS[band], code, [], 1e-9, 0, strength, stop, start)
-    waves = run(corner, f"free_{label}_code{code}", text, stop, PILOT_PERIODS + 1)
+    waves = run(corner, f"free_{label}_code{code}", text, stop, 2 * len(PLAN) + 1)
     threshold = level(waves)
     free = falls(waves, threshold)
-    return free, measure.frequency(free[-1 - PILOT_PERIODS:]), threshold
+    read = free[free > FIRST_REFERENCE][:PILOT_PERIODS + 1]
+    if read.size < PILOT_PERIODS + 1:
+        raise BenchError(f"{label}: the free run holds {read.size} falls of n0 after the first reference")
+    return free, measure.frequency(read), threshold, stop
 
 
 def measure_end(corner, label, target, strength, middle, vregs):
@@ -383,61 +243,52 @@ def measure_end(corner, label, target, strength, middle, vregs):
     frequency_b = free_ring(corner, label, band, code_b, vregs[code_b], 1.4 / target)
     code = next_code(code_a, frequency_a, code_b, frequency_b, target)
     start = steady_start(vregs[code])
-    free, frequency, threshold = pilot(corner, label, band, code, strength, target, start)
+    free, frequency, threshold, stop = pilot(corner, label, band, code, strength, target, start)
     if abs(frequency / target - 1) > CODE_TOLERANCE and code not in (0, TOP_CODE):
         slope = (frequency_b - frequency_a) / (code_b - code_a)
         code_next = int(min(TOP_CODE, max(0, round(code + (target - frequency) / slope))))
         if code_next != code:
             code = code_next
             start = steady_start(vregs[code])
-            free, frequency, threshold = pilot(corner, label, band, code, strength, target, start)
-    return transfer(corner, label, band, code, free, frequency, threshold, strength, start)
+            free, frequency, threshold, stop = pilot(corner, label, band, code, strength, target, start)
+    return transfer(corner, label, band, code, free, frequency, threshold, strength, start, stop)
 
 
-def transfer(corner, label, band, code, free, frequency, threshold, strength, start):
+def transfer(corner, label, band, code, free, frequency, threshold, strength, start, stop):
     period = 1.0 / frequency
     stage_delay = period / (2 * STAGES)
     rising = plan_reference(free, period, stage_delay, RECEIVER_GUESS, FIRST_REFERENCE)
-    stop = last_reading(rising, period, stage_delay)
+    if last_reading(rising, period, stage_delay) > stop:
+        raise BenchError(f"{label}: the free run ends before the last injection is read")
 
-    runs = {}
-    for name, enable in (("control", 0), ("injection", 1)):
-        text = deck(corner, BANDS[band], code, rising, period, enable, strength, stop, start)
-        runs[name] = run(corner, f"{name}_{label}", text, stop)
-    control = falls(runs["control"], threshold)
-    injected = falls(runs["injection"], threshold)
-    reference = measure.crossings(runs["control"]["time"], runs["control"]["ref_in"], 0.5 * corner.vdd, "rising")
+    # the free run is the baseline, so the injection run stops with it
+    text = deck(corner, BANDS[band], code, rising, period, 1, strength, stop, start)
+    waves = run(corner, f"injection_{label}", text, stop)
+    injected = falls(waves, threshold)
+    reference = measure.crossings(waves["time"], waves["ref_in"], 0.5 * corner.vdd, "rising")
     if reference.size != len(rising):
         raise BenchError(f"{label}: {reference.size} reference edges, {len(rising)} placed")
-    receiver_out = measure.crossings(runs["control"]["time"], runs["control"]["ref_inj"], 0.5 * corner.vdd,
-                                     "rising")
+    receiver_out = measure.crossings(waves["time"], waves["ref_inj"], 0.5 * corner.vdd, "rising")
     if receiver_out.size != reference.size:
         raise BenchError(f"{label}: the receiver passed {receiver_out.size} of {reference.size} edges")
-    expected = int((stop - control[0]) / period) - 1
-    if control.size < expected:
-        raise BenchError(f"{label}: {control.size} edges of n0 in the control run, {expected} expected")
     receiver = float(np.mean(receiver_out - reference))
-    span = control[(control > reference[0]) & (control < reference[-1])]
+    span = free[(free > reference[0]) & (free < reference[-1])]
     period = (span[-1] - span[0]) / (span.size - 1)
     stage_delay = period / (2 * STAGES)
-    errors, corrections = injections(reference, control, injected, period)
-    transfer = analyse(errors, corrections, stage_delay, 0.5 * (max(PLAN[:-2]) + SELF_SHIFT_PLAN))
+    errors, corrections = benches.single_injections(reference, free, injected, 1 / period)
+    curve = benches.injection_curve(errors, corrections, stage_delay)
+    curve["null_offset"] = curve["null"] - receiver - benches.NULL_FIXED_STAGES * stage_delay
     figures = {
         "ring_mhz": 1e-6 / period, "band": band, "code": code, "stage_delay_ps": stage_delay * 1e12,
-        "beta": transfer.beta, "slope_early": transfer.slope_early, "slope_late": transfer.slope_late,
-        "slope_ratio": max(transfer.slope_early, transfer.slope_late) / min(transfer.slope_early, transfer.slope_late),
-        "linear_early_ps": transfer.linear_early * 1e12, "linear_late_ps": transfer.linear_late * 1e12,
-        "saturation_early_ps": transfer.saturation_early * 1e12,
-        "saturation_late_ps": transfer.saturation_late * 1e12,
-        "window_early_stages": transfer.window_early, "window_late_stages": transfer.window_late,
-        "reversals": transfer.reversals, "self_shift_ps": transfer.self_shift * 1e12,
-        "null_ps": transfer.null * 1e12, "receiver_ps": receiver * 1e12, "injections": len(rising),
-        "null_offset_ps": (transfer.null - receiver - NULL_FIXED_STAGES * stage_delay) * 1e12,
+        **{name[:-len(f"_{label}")]: value for name, value in benches.injector_figures(curve, label).items()},
+        "slope_early": curve["early_slope"], "slope_late": curve["late_slope"],
+        "saturation_early_ps": curve["most_delay"] * 1e12, "saturation_late_ps": -curve["most_advance"] * 1e12,
+        "null_ps": curve["null"] * 1e12, "receiver_ps": receiver * 1e12, "injections": len(rising),
     }
     with open(corner.folder / f"transfer_{label}.txt", "w") as table:
         table.write("error_ps correction_ps\n")
-        for x, y in sorted(zip(errors, corrections)):
-            table.write(f"{(x - transfer.null) * 1e12:.3f} {y * 1e12:.3f}\n")
+        for x, y in zip(curve["errors"], curve["corrections"]):
+            table.write(f"{(x - curve['null']) * 1e12:.3f} {y * 1e12:.3f}\n")
     return figures
 
 

@@ -27,6 +27,9 @@ TUNING_STOP = 7e-9
 # the tuning shape reads one settled period, a preset or an injection run's ring two
 TUNING_FALLS = 3
 INJECTION_STRENGTH = 0
+# strength that clkmul_ctrl sets at each reference end with TRIM at reset: strength 1,
+# lowered to 0 by the range bit above 237 MHz
+LOGIC_STRENGTHS = {200e6: 1, 280e6: 0}
 TRACKING_GAIN = 1
 REFERENCE_EDGE = 20e-12
 REFERENCE_RESISTANCE = 100
@@ -34,7 +37,8 @@ LOGIC_RESISTANCE = 2000
 LOGIC_EDGE = 20e-12
 RING_LOAD = 240e-6
 REGULATOR_SWEEP_STEP = 1e-3
-PARALLEL_RUNS = 2
+# the sign-off run books one core for a command bench
+PARALLEL_RUNS = 1
 SIDE_LOADS = ("ref_clk", "sd_clk", "early", "ring_clk", "mon_clk", "vready", "t0", "t1", "t2", "t3", "t4", "t5", "t6")
 LOGIC_INPUTS = ("ref_clk", "sd_clk", "early")
 LOGIC_OUTPUTS = ("band1", "band0", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "inj_en", "s1", "s0",
@@ -53,13 +57,20 @@ def null_guess(ring_hz):
 
 
 NULL_GUESS = null_guess(560e6)
-# injection runs: free ring cycles ahead of the first injection, then blocks of
-# injections from each side of the null guess, far and then near, since a block
-# converging from far leaves no point within several picoseconds of the null
+# injection runs: free ring cycles ahead of the first injection, then one injection a
+# reference period at each planned error, in stage delays from the guessed null
 INJECTION_LEAD = 2
-INJECTION_SIDES = (32e-12, -32e-12, 10e-12, -10e-12)
-INJECTIONS = (3, 3, 3, 2)
-BETA_GUESS = 0.3
+STAGES = 35
+# alternating in sign so the ring's phase stays near its start; an edge placed -17.5 stage
+# delays out meets the next fall and is read on the fall after that, so it comes last
+INJECTION_PLAN = (0.0, 0.4, -0.4, 0.9, -0.9, 1.6, -1.6, 2.6, -2.6, 4.0, -4.0, 17.5, -17.5)
+SELF_SHIFT_PLAN = 17.5
+# the null is quoted against the receiver delay plus this many stage delays
+NULL_FIXED_STAGES = 6.5
+LINEAR_SPAN = 15e-12
+LINEAR_TOLERANCE = 0.2
+LINEAR_FLOOR = 1.0e-12
+SIGN_FLOOR = 0.5e-12
 SLOPE_RATIO_BOUND = 1.25
 FAILURE_MARKS = ("error", "aborted", "timestep too small", "no convergence")
 
@@ -428,25 +439,15 @@ def reference_source(edges, period, name="vreference", node="ref_source"):
     return f"{name} {node} 0 pwl({' '.join(points)})\nrreference {node} ref_in {REFERENCE_RESISTANCE}"
 
 
-def injection_schedule(lead_fall, ring_hz, sides=INJECTION_SIDES, blocks=INJECTIONS, null=NULL_GUESS, beta=BETA_GUESS):
-    """Reference edges of the injection run, in one block from each side of the null.
+def injection_schedule(lead_fall, ring_hz, plan=INJECTION_PLAN, null=NULL_GUESS):
+    """Reference edges of the injection run, one every two periods of the free ring.
 
-    The edges come every two periods of the free ring, so that a ring off
-    its target does not drift and each block converges on the null itself.
-    The first injection meets the ring cycle after ``lead_fall``, late of the
-    guessed null by the first side. After a block the reference steps so that
-    the next block starts from the other side, allowing for the error that
-    the guessed beta leaves.
+    Injection k meets the fall 1 + 2k ring periods after ``lead_fall``,
+    placed plan[k] stage delays late of the guessed null.
     """
-    period = 2 / ring_hz
-    edges, edge, left = [], lead_fall + 1 / ring_hz - null - sides[0], sides[0]
-    for side, count in zip(sides, blocks):
-        edge += left - side
-        for _ in range(count):
-            edges.append(edge)
-            edge += period
-        left = side * (1 - beta) ** count
-    return np.array(edges)
+    stage_delay = 1 / (2 * STAGES * ring_hz)
+    count = np.arange(len(plan))
+    return lead_fall + (1 + 2 * count) / ring_hz - null - np.asarray(plan, dtype=float) * stage_delay
 
 
 def placed_on(falls, edges, lead_fall, ring_hz):
@@ -474,6 +475,9 @@ def marker_load():
     ])
 
 
+INJECTION_COLUMNS = ("ref_in", "ref_inj", "n0", "vreg")
+
+
 def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, enable=1, strength=INJECTION_STRENGTH,
                    step=LOOP_STEP):
     """Ring, injector and receiver on the supply chain, with the reference rising at ``edges``."""
@@ -492,121 +496,201 @@ def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, en
         ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
         step.lines(stop),
         ".control",
-        "save v(ref_in) v(xring.n0) v(vreg)",
+        "save v(ref_in) v(ref_inj) v(xring.n0) v(vreg)",
         "run",
-        "wrdata waves.txt v(ref_in) v(xring.n0) v(vreg)",
+        "wrdata waves.txt v(ref_in) v(ref_inj) v(xring.n0) v(vreg)",
         ".endc",
     ])
 
 
-def single_injections(references, control, injected, ring_hz):
-    """Error at each injection and the correction that it made, from n0's falls in two runs.
+def single_injections(references, free, injected, ring_hz):
+    """Error at each injection and the correction that it made, from n0's falls in a free run and an injection run.
 
-    Both runs take the same reference, the control run with injection off,
-    so the regulator's drift and the injector's own disturbance are in both
-    and drop out of the shift between them. The injected fall is the first
-    control fall after the reference edge. Its error is taken where the ring
-    stood before the injection (the control fall plus the shift one ring
-    period earlier), and the correction is the change of shift from one
-    ring period before it to one after.
+    Both runs start alike, and the free run has neither reference nor
+    injection, so the regulator's drift drops out of the shift between
+    them. The injected fall is the first free fall after the reference edge.
+    Its error is taken where the ring stood before the injection (the free
+    fall plus the shift one ring period earlier), and the correction is the
+    change of shift from one ring period before it to one after, since part
+    of a correction lands on the fall after the injected one.
     """
     references = np.asarray(references, dtype=float).ravel()
-    control, injected = np.asarray(control, dtype=float).ravel(), np.asarray(injected, dtype=float).ravel()
-    if control.size != injected.size:
-        raise BenchError(f"the control run holds {control.size} falls of n0, the injection run {injected.size}")
-    if references.size == 0 or control.size < 3 or not np.all(np.isfinite(np.concatenate([references, control,
-                                                                                             injected]))):
+    free, injected = np.asarray(free, dtype=float).ravel(), np.asarray(injected, dtype=float).ravel()
+    if references.size == 0 or min(free.size, injected.size) < 3 or not np.all(np.isfinite(np.concatenate(
+            [references, free, injected]))):
         raise BenchError("too few or garbled edges to read any injection")
-    shift = injected - control
+    # a fall at the very end of one run can miss the other
+    count = min(free.size, injected.size)
+    if abs(free.size - injected.size) > 1:
+        raise BenchError(f"the free run holds {free.size} falls of n0, the injection run {injected.size}")
+    free, injected = free[:count], injected[:count]
+    shift = injected - free
     if np.max(np.abs(shift)) > 0.25 / ring_hz:
         raise BenchError("a fall moved by a quarter of a ring period or more, so falls were missed or added")
-    index = np.searchsorted(control, references, side="right")
-    if np.any(index < 1) or np.any(index + 1 >= control.size):
+    index = np.searchsorted(free, references, side="right")
+    if np.any(index < 1) or np.any(index + 1 >= count):
         raise BenchError("a reference edge has no fall of n0 on both sides")
-    errors = control[index] + shift[index - 1] - references
-    if np.any(errors > 0.25 / ring_hz):
-        raise BenchError("an injected fall lies a quarter of a ring period or more from its reference edge")
-    return errors, shift[index + 1] - shift[index - 1]
+    if np.any(np.diff(index) < 2):
+        raise BenchError("two reference edges meet the same or neighbouring falls")
+    return free[index] + shift[index - 1] - references, shift[index + 1] - shift[index - 1]
 
 
-def injection_curve(errors, corrections):
-    """Null and slopes of an injection curve.
+def injection_curve(errors, corrections, stage_delay):
+    """Null, slopes, ranges and windows of an injection curve.
 
-    beta and the null come from one line through the points of both sides,
-    since the model corrects early and late errors alike, and since a
-    single correction carries a picosecond or two of the injector's own
-    disturbance, which a crossing read between two neighbouring points would
-    take in whole. The slopes of each side of the null on its own, their
-    ratio (larger over smaller) and the slope through the two points nearest
-    the null on each side are kept beside it.
+    Points more than halfway from the window's widest planned error to the
+    self-shift points are the self-shift points. The null is first the zero
+    of the correction between the two neighbouring points of opposite sign
+    nearest the middle, and then the kink of the best two-slope fit through
+    zero between them, since the two sides may differ in slope. The slopes
+    are least squares through the null over LINEAR_SPAN on each side (early
+    is the ring edge ahead of the reference's null, below it), beta is their
+    mean, and each side is linear out to the last point that stays on its own
+    slope's line. Early edges must be delayed (positive) and late ones
+    advanced.
     """
-    errors, corrections = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
-    if errors.size != corrections.size or errors.size < 4 or not np.all(np.isfinite(errors + corrections)):
-        raise BenchError("an injection curve needs four or more finite points")
-    order = np.argsort(errors)
-    errors, corrections = errors[order], corrections[order]
-    if not (np.any(corrections > 0) and np.any(corrections < 0)):
-        raise BenchError("the corrections never change from delay to advance, so the curve holds no null")
+    x, y = np.asarray(errors, dtype=float), np.asarray(corrections, dtype=float)
+    if x.size != y.size or x.size == 0 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise BenchError("errors and corrections are missing, unequal in number or not finite")
+    if not (math.isfinite(stage_delay) and stage_delay > 0):
+        raise BenchError("the stage delay is not a time")
+    far = 0.5 * (max(abs(offset) for offset in INJECTION_PLAN if abs(offset) < SELF_SHIFT_PLAN) + SELF_SHIFT_PLAN)
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    middle = np.median(x)
+    near = np.abs(x - middle) < far * stage_delay
+    xs, ys = x[near], y[near]
+    if xs.size < 9:
+        raise BenchError(f"only {xs.size} points inside the window, nine are needed")
+    crossing = np.nonzero((ys[:-1] > 0) & (ys[1:] <= 0))[0]
+    if crossing.size == 0:
+        raise BenchError("the correction never changes from delay to advance, so the curve holds no null")
+    k = crossing[np.argmin(np.abs(xs[crossing] - middle))]
+    zero = xs[k] + ys[k] * (xs[k + 1] - xs[k]) / (ys[k] - ys[k + 1])
 
-    def slope(mask):
-        return float(-np.polyfit(errors[mask], corrections[mask], 1)[0])
+    fit = np.abs(xs - zero) <= LINEAR_SPAN + (xs[k + 1] - xs[k])
+    best = None
+    for candidate in np.linspace(xs[k], xs[k + 1], 201):
+        residual = 0.0
+        for side in (-1, 1):
+            pick = fit & (side * (xs - candidate) > 0)
+            e, c = xs[pick] - candidate, ys[pick]
+            if e.size:
+                residual += float(np.sum((c - e * np.dot(e, c) / np.dot(e, e)) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, candidate)
+    null = float(best[1])
+    error = xs - null
+    if np.count_nonzero(error < 0) < 4 or np.count_nonzero(error > 0) < 4:
+        raise BenchError("fewer than four points on one side of the null")
 
-    fit = np.polyfit(errors, corrections, 1)
-    beta = -float(fit[0])
-    if not 0 < beta < 1:
-        raise BenchError(f"injection does not converge (slope {beta:.3f})")
-    null = -float(fit[1]) / float(fit[0])
-    below, above = errors < null, errors >= null
-    if np.count_nonzero(below) < 2 or np.count_nonzero(above) < 2:
-        raise BenchError("fewer than two points on each side of the null")
-    late, early = slope(above), slope(below)
-    index = np.count_nonzero(below)
-    near = np.zeros(errors.size, dtype=bool)
-    near[index - 2:index + 2] = True
-    return {"beta": beta, "null": null, "early_slope": early, "late_slope": late,
-            "slope_ratio": max(early, late) / min(early, late) if min(early, late) > 0 else math.inf,
-            "through_null": slope(near), "most_delay": float(np.max(corrections)),
-            "most_advance": float(np.min(corrections)), "errors": errors, "corrections": corrections}
+    def slope(side, span=LINEAR_SPAN):
+        pick = (side * error > 0) & (np.abs(error) <= span)
+        if np.count_nonzero(pick) < 2:
+            pick = side * error > 0
+            pick &= np.abs(error) <= np.sort(np.abs(error[pick]))[1]
+        e, c = error[pick], ys[pick]
+        return -float(np.dot(e, c) / np.dot(e, e))
+
+    early, late = slope(-1), slope(1)
+    if not (early > 0 and late > 0):
+        raise BenchError(f"injection does not converge on both sides (slopes {early:.3f} and {late:.3f})")
+
+    def linear(side, gain):
+        reach = 0.0
+        for e, c in sorted(zip(side * error[side * error > 0], ys[side * error > 0])):
+            line = -gain * side * e
+            if abs(c - line) > max(LINEAR_TOLERANCE * abs(line), LINEAR_FLOOR):
+                break
+            reach = e
+        return float(reach)
+
+    def window(side):
+        # near the null a correction is within the run's noise of zero, so only a
+        # wrong sign or, beyond one stage delay, a vanished correction ends the window
+        reach = 0.0
+        for e, c in sorted(zip(side * error[side * error > 0], ys[side * error > 0])):
+            if side * c > SIGN_FLOOR or (e > stage_delay and -side * c < SIGN_FLOOR):
+                break
+            reach = e
+        return float(reach / stage_delay)
+
+    nearest = np.zeros(xs.size, dtype=bool)
+    index = np.count_nonzero(error < 0)
+    nearest[index - 2:index + 2] = True
+    through = np.polyfit(error[nearest], ys[nearest], 1)
+    wrong = (error < 0) & (ys < -SIGN_FLOOR) | (error > 0) & (ys > SIGN_FLOOR)
+    self_points = y[~near]
+    if self_points.size == 0:
+        raise BenchError("no injection outside the window for the self-shift")
+    return {"beta": 0.5 * (early + late), "null": null, "early_slope": early, "late_slope": late,
+            "slope_ratio": max(early, late) / min(early, late), "through_null": -float(through[0]),
+            "most_delay": float(np.max(ys)), "most_advance": float(np.min(ys)),
+            "linear_early": linear(-1, early), "linear_late": linear(1, late),
+            "window_early": window(-1), "window_late": window(1), "reversals": int(np.count_nonzero(wrong)),
+            "self_shift": float(np.max(np.abs(self_points))), "stage_delay": float(stage_delay),
+            "errors": x, "corrections": y}
 
 
-def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fall, ring_hz, step=LOOP_STEP):
-    """Injection curve of the ring at one setting, from an injection run and its control run.
+def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fall, ring_hz, step=LOOP_STEP,
+                    strength=INJECTION_STRENGTH):
+    """Injection curve of the ring at one setting, from a free run and an injection run.
 
     ``lead_fall`` and ``ring_hz`` come from a short ring run at the same
     setting. The regulator drifts for longer than that run, by up to 0.25 %
-    of the ring frequency at tt, which carried a planned schedule's every
-    block to the late side at 200 MHz, so the edges are placed on the falls
-    of a free run of the same deck without a reference first. The injection
-    run and its control run then go side by side.
+    of the ring frequency at tt, which carried a planned schedule to the late
+    side at 200 MHz, so the edges are placed on the falls of a free run of
+    the same deck without a reference first, which is also the baseline of
+    every correction.
     """
     planned = injection_schedule(lead_fall, ring_hz, null=null_guess(ring_hz))
-    free_stop = planned[-1] + 0.3 / reference_hz + 3 / ring_hz
-    body = injection_deck(corner, band, vctl, vreg_start, [], reference_hz, free_stop, enable=0, step=step)
-    free = transient(corner, f"{name}_free", body, ("ref_in", "n0", "vreg"), free_stop, step,
-                     trains=lambda waves: [("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(planned) + 1)],
-                     starts=UNLADDERED_STARTS)
-    edges = placed_on(n0_falls(free), planned, lead_fall, ring_hz)
-    stop = edges[-1] + 0.3 / reference_hz + 1 / ring_hz
+    # both runs read the fall after the one that the last injection was placed on, and the fall after that
+    stop = planned[-1] + 2.5 / ring_hz
+    falls_read = INJECTION_LEAD + 2 * len(planned) + 1
+    body = injection_deck(corner, band, vctl, vreg_start, [], reference_hz, stop, enable=0, strength=strength,
+                          step=step)
+    free = transient(corner, f"{name}_free", body, INJECTION_COLUMNS, stop, step,
+                     trains=lambda waves: [("n0", n0_falls(waves), falls_read)], starts=UNLADDERED_STARTS)
+    free_falls = n0_falls(free)
+    edges = placed_on(free_falls, planned, lead_fall, ring_hz)
 
-    def run(enable, label):
-        body = injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, enable=enable, step=step)
-        waves = transient(corner, label, body, ("ref_in", "n0", "vreg"), stop, step,
-                          trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(edges)),
-                                                ("n0", n0_falls(waves), INJECTION_LEAD + 2 * len(edges))],
-                          starts=UNLADDERED_STARTS)
-        return rising(waves, "ref_in", corner.vdd), n0_falls(waves)
-
-    (references, injected), (_, control) = side_by_side(lambda: run(1, name), lambda: run(0, f"{name}_control"))
-    errors, corrections = single_injections(references, control, injected, ring_hz)
-    curve = injection_curve(errors, corrections)
-    log(f"{name}: null {1e12 * curve['null']:.1f} ps, beta {curve['beta']:.3f}, early slope"
-        f" {curve['early_slope']:.3f}, late slope {curve['late_slope']:.3f}, ratio {curve['slope_ratio']:.3f}"
-        f" ({'within' if curve['slope_ratio'] <= SLOPE_RATIO_BOUND else 'outside'} {SLOPE_RATIO_BOUND:g}),"
-        f" slope through the null {curve['through_null']:.3f}, largest delay"
-        f" {1e12 * curve['most_delay']:.1f} ps, largest advance {1e12 * curve['most_advance']:.1f} ps;"
-        " error and correction (ps) "
+    body = injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, strength=strength, step=step)
+    waves = transient(corner, name, body, INJECTION_COLUMNS, stop, step,
+                      trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(edges)),
+                                            ("ref_inj", rising(waves, "ref_inj", corner.vdd), len(edges)),
+                                            ("n0", n0_falls(waves), falls_read)],
+                      starts=UNLADDERED_STARTS)
+    references = rising(waves, "ref_in", corner.vdd)
+    receiver_out = rising(waves, "ref_inj", corner.vdd)
+    if references.size != len(edges) or receiver_out.size != references.size:
+        raise BenchError(f"{name}: {references.size} reference edges and {receiver_out.size} out of the receiver,"
+                         f" {len(edges)} placed")
+    span = free_falls[(free_falls > references[0]) & (free_falls < references[-1])]
+    ring_hz = (span.size - 1) / (span[-1] - span[0])
+    errors, corrections = single_injections(references, free_falls, n0_falls(waves), ring_hz)
+    curve = injection_curve(errors, corrections, 1 / (2 * STAGES * ring_hz))
+    receiver = float(np.mean(receiver_out - references))
+    curve.update(band=band, vctl=vctl, strength=strength, ring_hz=ring_hz, receiver=receiver,
+                 null_offset=curve["null"] - receiver - NULL_FIXED_STAGES * curve["stage_delay"])
+    log(f"{name}: strength {strength}, ring {ring_hz / 1e6:.3f} MHz, null {1e12 * curve['null']:.1f} ps"
+        f" ({1e12 * curve['null_offset']:+.1f} ps from the receiver and {NULL_FIXED_STAGES:g} stage delays),"
+        f" beta {curve['beta']:.3f}, early slope {curve['early_slope']:.3f}, late slope {curve['late_slope']:.3f},"
+        f" ratio {curve['slope_ratio']:.3f} ({'within' if curve['slope_ratio'] <= SLOPE_RATIO_BOUND else 'outside'}"
+        f" {SLOPE_RATIO_BOUND:g}), slope through the null {curve['through_null']:.3f}, linear"
+        f" {1e12 * curve['linear_early']:.1f} and {1e12 * curve['linear_late']:.1f} ps, window"
+        f" {curve['window_early']:.2f} and {curve['window_late']:.2f} stage delays, {curve['reversals']} reversals,"
+        f" self-shift {1e12 * curve['self_shift']:.2f} ps; error and correction (ps) "
         + " ".join(f"{1e12 * e:.1f}:{1e12 * c:+.2f}" for e, c in zip(curve["errors"], curve["corrections"])))
-    return dict(curve, band=band, vctl=vctl)
+    return curve
+
+
+def injector_figures(curve, end):
+    """The injector rows' figures of one reference end, as the model bench prints them."""
+    return {f"beta_{end}": curve["beta"], f"slope_ratio_{end}": curve["slope_ratio"],
+            f"linear_early_ps_{end}": 1e12 * curve["linear_early"], f"linear_late_ps_{end}": 1e12 * curve["linear_late"],
+            f"window_early_stages_{end}": curve["window_early"], f"window_late_stages_{end}": curve["window_late"],
+            f"reversals_{end}": curve["reversals"], f"self_shift_ps_{end}": 1e12 * curve["self_shift"],
+            f"null_offset_ps_{end}": 1e12 * curve["null_offset"]}
 
 
 def preset_levels(levels, ladder_vreg, code):
@@ -660,7 +744,7 @@ def measure_blocks(corner):
         log(f"near {target / 1e6:.0f} MHz: band {band} code {code} vctl {vctl:.5f} V gives"
             f" {ring['frequency'] / 1e6:.3f} MHz at vreg {ring['vreg']:.5f} V")
         curve = injection_point(corner, f"injection_{reference_hz / 1e6:.0f}", band, vctl, vreg, reference_hz,
-                                ring["lead_fall"], ring["frequency"])
+                                ring["lead_fall"], ring["frequency"], strength=LOGIC_STRENGTHS[reference_hz])
         return fitted, curve
 
     injection = {}
@@ -671,9 +755,11 @@ def measure_blocks(corner):
         injection[reference_hz] = curve
     for band in parameters["tuning"]:
         parameters["tuning"][band].sort()
+    # the other strengths keep their placeholders
     for mode in ("x10", "x14"):
         for reference_hz in (200e6, 280e6):
-            parameters["beta"][mode][f"{reference_hz / 1e6:.0f}"] = [injection[reference_hz]["beta"]] * 4
+            parameters["beta"][mode][f"{reference_hz / 1e6:.0f}"][LOGIC_STRENGTHS[reference_hz]] = \
+                injection[reference_hz]["beta"]
     parameter_file.validate(parameters)
     log(f"block measurements took {cpu_seconds() - started:.0f} CPU s")
     return parameters, injection, levels
@@ -844,8 +930,8 @@ def model_figures(corner, parameters, loop_only=False):
     """Model figures; the loop bench leaves out the bandwidth table and the frequency step."""
     loop.BUILD = corner.folder / "model"
     loop.PHASE_STEP = PHASE_STEP
-    figures = loop.run_all(parameters, gain=TRACKING_GAIN, strength_low=INJECTION_STRENGTH,
-                           strength_high=INJECTION_STRENGTH, bandwidth=not loop_only, tracking=not loop_only)
+    figures = loop.run_all(parameters, gain=TRACKING_GAIN, strength_low=LOGIC_STRENGTHS[200e6],
+                           strength_high=LOGIC_STRENGTHS[280e6], bandwidth=not loop_only, tracking=not loop_only)
     log("model run: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()))
     return figures
 
@@ -1136,10 +1222,10 @@ def model_bench(corner):
         "injection_bw_min_mhz": figures["injection_bw_min_mhz"],
         "injection_bw_max_mhz": figures["injection_bw_max_mhz"],
         "tracking_bw_mhz": figures["tracking_bw_mhz"],
-        "beta_200": injection[200e6]["beta"],
-        "beta_280": injection[280e6]["beta"],
         "preset_error_pct": figures["preset_error_pct"],
         "model_recovery_constant_ns": figures["recovery_constant_ns"],
+        **injector_figures(injection[200e6], "200"),
+        **injector_figures(injection[280e6], "280"),
     }
 
 
@@ -1150,9 +1236,15 @@ def model_lock_times(corner, parameters, bench):
     bench measures beta and tracking.
     """
     ready = vreg_startup(corner, parameters["ladder_vreg"])
-    log(f"lock from reset at injection strength {INJECTION_STRENGTH} and integrator gain {TRACKING_GAIN}")
-    return lock_time.lock_times(corner.folder / "lock_time", parameter_file.validate(parameters), ready,
-                                INJECTION_STRENGTH, TRACKING_GAIN, bench)
+    checked = parameter_file.validate(parameters)
+    locks = {}
+    # each reference end keeps the runs at the strength whose beta was measured there
+    for reference_hz, strength in LOGIC_STRENGTHS.items():
+        log(f"lock from reset at injection strength {strength} and integrator gain {TRACKING_GAIN}")
+        runs = lock_time.lock_times(corner.folder / f"lock_time_s{strength}", checked, ready, strength,
+                                    TRACKING_GAIN, bench)
+        locks.update({key: value for key, value in runs.items() if key[0] == reference_hz})
+    return locks
 
 
 def loop_bench(corner):

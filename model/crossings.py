@@ -285,7 +285,8 @@ def main(argv=None):
 
     summary = commands.add_parser("table")
     summary.add_argument("folders", nargs="+")
-    summary.add_argument("--limits", default="signoff/eggwin.limits.toml")
+    summary.add_argument("--limits", action="append", metavar="FILE",
+                         help="files whose rows the runs must judge (default signoff/eggwin.limits.toml)")
     summary.add_argument("--out")
 
     arguments = parser.parse_args(argv)
@@ -294,7 +295,9 @@ def main(argv=None):
             arguments.config, arguments.signoff)
         return 0
 
-    limits = tomllib.loads(Path(arguments.limits).read_text())
+    limits = {"spec": []}
+    for path in arguments.limits or ["signoff/eggwin.limits.toml"]:
+        limits["spec"] += tomllib.loads(Path(path).read_text()).get("spec", [])
     results = [read_run(folder, limits) for folder in arguments.folders]
     text = table(results)
     if arguments.out:

@@ -17,60 +17,62 @@ PERIOD = 1 / 280e6
 
 
 RING_HZ = 560.1e6
+STAGE = 1 / (70 * RING_HZ)
+GUESS = benches.null_guess(RING_HZ)
 
 
 def linear(beta, null):
-    return lambda error: -beta * (error - null)
+    """A straight curve through the window, with no shift far from the null."""
+    return lambda error: -beta * (error - null) if abs(error - null) < 5 * STAGE else 0.0
 
 
-def injected_ring(curve, ring_hz=RING_HZ, null_guess=benches.NULL_GUESS,
-                  beta_guess=benches.BETA_GUESS, drift=0.0):
-    """Reference edges and n0 falls of a control and an injected ring, the injected one following ``curve``.
+def injected_ring(curve, ring_hz=RING_HZ, null_guess=GUESS, drift=0.0, plan=benches.INJECTION_PLAN, spill=0.0):
+    """Reference edges and n0 falls of a free and an injected ring, the injected one following ``curve``.
 
     Both rings run from a lead fall at 1 ns, their period growing by
-    ``drift`` a period, as under a settling regulator, and each injection
-    moves every later fall of the injected ring by the correction of the
-    error that it met.
+    ``drift`` a period, as under a settling regulator. Each injection moves
+    the fall after its reference edge, and every later fall, by the
+    correction of the error at which that fall would have come, less the
+    ``spill`` share of it, which lands one fall later.
     """
     period = 1 / ring_hz
-    references = benches.injection_schedule(1e-9, ring_hz, null=null_guess, beta=beta_guess)
-    stop = references[-1] + 0.3 / 280e6 + period
-    control = [1e-9 - period, 1e-9]
-    while control[-1] < stop:
-        control.append(control[-1] + period * (1 + drift * len(control)))
-    control = np.array(control[:-1])
-    shift = np.zeros(control.size)
+    references = benches.injection_schedule(1e-9, ring_hz, plan=plan, null=null_guess)
+    stop = references[-1] + 2.5 * period
+    free = [1e-9 - period, 1e-9]
+    while free[-1] < stop:
+        free.append(free[-1] + period * (1 + drift * len(free)))
+    free = np.array(free[:-1])
+    shift = np.zeros(free.size)
     for reference in references:
-        index = np.searchsorted(control, reference, side="right")
-        shift[index + 1:] += curve(control[index] + shift[index - 1] - reference)
-    return references, control, control + shift
+        index = np.searchsorted(free, reference, side="right")
+        correction = curve(free[index] + shift[index - 1] - reference)
+        shift[index:] += (1 - spill) * correction
+        shift[index + 1:] += spill * correction
+    return references, free, free + shift
 
 
-def curve_of(references, control, injected, ring_hz=RING_HZ):
-    return benches.injection_curve(*benches.single_injections(references, control, injected, ring_hz))
+def curve_of(references, free, injected, ring_hz=RING_HZ):
+    return benches.injection_curve(*benches.single_injections(references, free, injected, ring_hz), STAGE)
 
 
-# injection curve
-
-GUESS = benches.NULL_GUESS
-
-
-def test_schedule_starts_each_block_on_its_side_when_the_guesses_hold():
-    # a ring 0.5 % off its target leaves the plan as it is
-    references, control, injected = injected_ring(linear(benches.BETA_GUESS, benches.NULL_GUESS), ring_hz=557.2e6)
-    errors, corrections = benches.single_injections(references, control, injected, 557.2e6)
-    first = benches.INJECTIONS[0]
-    assert errors[0] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[0], abs=1e-16)
-    assert errors[first] == pytest.approx(benches.NULL_GUESS + benches.INJECTION_SIDES[1], abs=1e-16)
-    assert errors.size == sum(benches.INJECTIONS)
-    assert corrections == pytest.approx(-benches.BETA_GUESS * (errors - benches.NULL_GUESS), abs=1e-16)
+def test_schedule_places_each_planned_error_when_the_guess_holds():
+    references, free, injected = injected_ring(linear(0.3, GUESS))
+    errors, corrections = benches.single_injections(references, free, injected, RING_HZ)
+    plan = np.array(benches.INJECTION_PLAN)
+    inside = np.abs(plan) < benches.SELF_SHIFT_PLAN
+    # each injection moves the ring, so the next error is off its plan by the corrections so far
+    moved = np.concatenate([[0.0], np.cumsum(corrections)[:-1]])
+    np.testing.assert_allclose((errors - moved)[inside], GUESS + plan[inside] * STAGE, atol=1e-16)
+    assert errors.size == plan.size
+    np.testing.assert_allclose(corrections[inside], -0.3 * (errors[inside] - GUESS), atol=1e-16)
+    np.testing.assert_allclose(corrections[~inside], 0.0, atol=1e-16)
 
 
-def test_drift_of_both_rings_leaves_the_curve():
+def test_drift_and_a_correction_split_over_two_falls_leave_the_curve():
     # 0.005 % a period adds up to about 1 % over the run, as the regulator settles
-    fit = curve_of(*injected_ring(linear(0.3, benches.NULL_GUESS + 4e-12), drift=5e-5))
-    assert fit["beta"] == pytest.approx(0.3, abs=1e-6)
-    assert fit["null"] == pytest.approx(benches.NULL_GUESS + 4e-12, abs=1e-15)
+    fit = curve_of(*injected_ring(linear(0.3, GUESS + 4e-12), drift=5e-5, spill=0.6))
+    assert fit["beta"] == pytest.approx(0.3, abs=1e-3)
+    assert fit["null"] == pytest.approx(GUESS + 4e-12, abs=0.2e-12)
 
 
 def test_edges_follow_a_free_run_that_drifts():
@@ -87,84 +89,142 @@ def test_edges_follow_a_free_run_that_drifts():
 
 def test_curve_finds_beta_and_null():
     fit = curve_of(*injected_ring(linear(0.3, GUESS + 13e-12)))
-    assert fit["beta"] == pytest.approx(0.3, abs=1e-6)
-    assert fit["early_slope"] == pytest.approx(0.3, abs=1e-6)
-    assert fit["late_slope"] == pytest.approx(0.3, abs=1e-6)
-    assert fit["slope_ratio"] == pytest.approx(1.0, abs=1e-6)
-    assert fit["through_null"] == pytest.approx(0.3, abs=1e-6)
-    assert fit["null"] == pytest.approx(GUESS + 13e-12, abs=1e-16)
+    assert fit["beta"] == pytest.approx(0.3, abs=1e-3)
+    assert fit["early_slope"] == pytest.approx(0.3, abs=1e-3)
+    assert fit["late_slope"] == pytest.approx(0.3, abs=1e-3)
+    assert fit["slope_ratio"] == pytest.approx(1.0, abs=1e-2)
+    assert fit["through_null"] == pytest.approx(0.3, abs=1e-3)
+    assert fit["null"] == pytest.approx(GUESS + 13e-12, abs=0.2e-12)
+    assert fit["reversals"] == 0
 
 
 def test_curve_tells_beta_from_twice_its_value():
-    assert curve_of(*injected_ring(linear(0.15, GUESS - 5e-12)))["beta"] == pytest.approx(0.15, abs=1e-6)
-    assert curve_of(*injected_ring(linear(0.6, GUESS - 5e-12)))["beta"] == pytest.approx(0.6, abs=1e-6)
-
-
-def test_saturation_leaves_the_slopes_near_the_null():
-    def saturating(error):
-        return float(np.clip(-0.3 * (error - GUESS - 5e-12), -8e-12, 9e-12))
-
-    fit = curve_of(*injected_ring(saturating))
-    assert fit["through_null"] == pytest.approx(0.3, abs=1e-6)
-    assert fit["most_delay"] == pytest.approx(9e-12, abs=1e-16)
-    assert fit["most_advance"] == pytest.approx(-8e-12, abs=1e-16)
-    assert fit["beta"] < 0.29
+    assert curve_of(*injected_ring(linear(0.15, GUESS - 5e-12)))["beta"] == pytest.approx(0.15, abs=1e-3)
+    assert curve_of(*injected_ring(linear(0.6, GUESS - 5e-12)))["beta"] == pytest.approx(0.6, abs=1e-3)
 
 
 @pytest.mark.parametrize("early, late", [(0.4, 0.2), (0.2, 0.4)])
-def test_beta_lies_between_the_sides_which_stay_apart(early, late):
+def test_two_slopes_stay_apart(early, late):
     def bent(error):
+        if abs(error - GUESS) > 5 * STAGE:
+            return 0.0
         return -(early if error < GUESS + 5e-12 else late) * (error - GUESS - 5e-12)
 
     fit = curve_of(*injected_ring(bent))
-    assert fit["late_slope"] == pytest.approx(late, abs=1e-6)
-    assert fit["early_slope"] == pytest.approx(early, abs=1e-6)
-    assert fit["slope_ratio"] == pytest.approx(2.0, abs=1e-6)
-    assert min(early, late) + 0.02 < fit["beta"] < max(early, late) - 0.02
-    assert min(early, late) < fit["through_null"] < max(early, late)
-    # the null is read on one line through both sides, which a bend at the null moves
-    assert fit["null"] == pytest.approx(GUESS + 5e-12, abs=6e-12)
-
-
-def test_noise_on_single_corrections_leaves_the_null():
-    noise = iter(2e-12 * np.array([1, -1, -1, 1, 1, -1, 1, -1, -1, 1, 1, -1]))
-
-    def noisy(error):
-        return -0.3 * (error - GUESS - 3e-12) + next(noise)
-
-    fit = curve_of(*injected_ring(noisy))
-    assert fit["beta"] == pytest.approx(0.3, abs=0.05)
-    assert fit["null"] == pytest.approx(GUESS + 3e-12, abs=1.5e-12)
+    assert fit["late_slope"] == pytest.approx(late, abs=5e-3)
+    assert fit["early_slope"] == pytest.approx(early, abs=5e-3)
+    assert fit["slope_ratio"] == pytest.approx(2.0, abs=0.05)
+    assert fit["beta"] == pytest.approx(0.3, abs=5e-3)
+    assert fit["null"] == pytest.approx(GUESS + 5e-12, abs=0.5e-12)
 
 
 def test_curve_that_pushes_the_error_away_fails():
-    # the error grows until a fall leaves the quarter period around its reference edge
-    with pytest.raises(benches.BenchError, match="no null|quarter of a ring period"):
+    with pytest.raises(benches.BenchError, match="no null|converge"):
         curve_of(*injected_ring(linear(-0.3, GUESS + 5e-12)))
 
 
-def test_curve_on_one_side_of_the_null_fails():
-    errors = 1e-12 * np.array([100, 110, 120, 130, 140, 150])
-    with pytest.raises(benches.BenchError, match="no null"):
-        benches.injection_curve(errors, -0.3 * (errors - 90e-12))
-    with pytest.raises(benches.BenchError, match="each side"):
-        benches.injection_curve(errors, -0.3 * (errors - 145e-12))
-
-
 def test_missing_or_garbled_falls_fail():
-    references, control, injected = injected_ring(linear(0.3, GUESS + 5e-12))
+    references, free, injected = injected_ring(linear(0.3, GUESS + 5e-12))
     with pytest.raises(benches.BenchError):
-        benches.single_injections(references, control[:3], injected[:3], RING_HZ)
+        benches.single_injections(references, free[:2], injected[:2], RING_HZ)
+    with pytest.raises(benches.BenchError, match="quarter"):
+        benches.single_injections(references, free, np.delete(injected, 4), RING_HZ)
+    with pytest.raises(benches.BenchError, match="holds"):
+        benches.single_injections(references, free, injected[:-3], RING_HZ)
+    with pytest.raises(benches.BenchError, match="both sides"):
+        benches.single_injections(references, free[:-2], injected[:-2], RING_HZ)
     with pytest.raises(benches.BenchError):
-        benches.single_injections(references, control, np.delete(injected, 4), RING_HZ)
+        benches.single_injections(np.append(references, np.nan), free, injected, RING_HZ)
+    with pytest.raises(benches.BenchError, match="neighbouring"):
+        benches.single_injections(np.sort(np.append(references, references[3] + 1e-12)), free, injected, RING_HZ)
+
+
+def test_correction_is_the_shift_across_the_injected_fall():
+    # free falls 1786 ps apart; the injection delays its fall by 2 ps and the next by 3 ps more
+    free = 1786e-12 * np.arange(6)
+    injected = free + np.array([0, 0, 0, 2e-12, 5e-12, 5e-12])
+    errors, corrections = benches.single_injections([5200e-12], free, injected, 1 / 1786e-12)
+    assert corrections == pytest.approx([5e-12], abs=1e-16)
+    assert errors == pytest.approx([3 * 1786e-12 - 5200e-12], abs=1e-16)
+    early, _ = benches.single_injections([5200e-12], free, injected + np.array([0, 0, 1e-12, 1e-12, 1e-12, 1e-12]),
+                                         1 / 1786e-12)
+    assert early == pytest.approx([3 * 1786e-12 - 5200e-12 + 1e-12], abs=1e-16)
+
+
+def transfer_points(null, early, late, far_shift):
+    offsets = np.array([0.1, 0.3, -0.3, 0.6, -0.6, 1.0, -1.0, 2.0, -2.0, 3.0, -3.0, 4.0, -4.0]) * STAGE
+    x = null + offsets
+    y = np.where(offsets < 0, -early * offsets, -late * offsets)
+    x = np.concatenate([x, [null + 17.5 * STAGE, null - 17.5 * STAGE]])
+    y = np.concatenate([y, far_shift])
+    return x, y
+
+
+@pytest.mark.parametrize("far", [(0.4e-12, -1.5e-12), (-1.5e-12, 0.4e-12)])
+def test_curve_slopes_null_and_self_shift(far):
+    x, y = transfer_points(180e-12, 0.28, 0.36, far)
+    figures = benches.injection_curve(x, y, STAGE)
+    # the null is interpolated between points on two slopes, so it sits within a picosecond
+    assert figures["null"] == pytest.approx(180e-12, abs=1e-12)
+    assert figures["early_slope"] == pytest.approx(0.28, rel=0.03)
+    assert figures["late_slope"] == pytest.approx(0.36, rel=0.03)
+    assert figures["beta"] == pytest.approx(0.32, rel=0.03)
+    assert figures["self_shift"] == pytest.approx(1.5e-12)
+    assert figures["reversals"] == 0
+    # each side is judged against its own slope, so unequal slopes stay linear
+    assert figures["linear_early"] == pytest.approx(4.0 * STAGE, abs=1e-12)
+    assert figures["linear_late"] == pytest.approx(4.0 * STAGE, abs=1e-12)
+    assert figures["window_early"] == pytest.approx(4.0, abs=0.05)
+    assert figures["window_late"] == pytest.approx(4.0, abs=0.05)
+    assert figures["most_delay"] == pytest.approx(0.28 * 4 * STAGE)
+
+
+def test_saturation_limits_the_linear_range_and_finds_reversals():
+    x, y = transfer_points(100e-12, 0.3, 0.3, (0.0, 0.0))
+    error = x - 100e-12
+    held = np.abs(error) > 1.5 * STAGE
+    y[held] = -0.3 * 1.5 * STAGE * np.sign(error[held])
+    y[np.isclose(error, 4.0 * STAGE, rtol=0, atol=1e-15)] = 2e-12
+    figures = benches.injection_curve(x, y, STAGE)
+    assert figures["linear_late"] == pytest.approx(1.0 * STAGE)
+    assert figures["linear_early"] == pytest.approx(1.0 * STAGE)
+    assert figures["reversals"] == 1
+    assert figures["window_late"] == pytest.approx(3.0)
+    assert figures["most_advance"] == pytest.approx(-0.3 * 1.5 * STAGE)
+
+
+def test_curve_refuses_too_few_points_and_no_null():
+    x, y = transfer_points(0.0, 0.3, 0.3, (0.0, 0.0))
     with pytest.raises(benches.BenchError):
-        benches.single_injections(references, np.delete(control, 4), np.delete(injected, 9), RING_HZ)
+        benches.injection_curve(x[:6], y[:6], STAGE)
     with pytest.raises(benches.BenchError):
-        benches.single_injections(references, control[:-2], injected[:-2], RING_HZ)
+        benches.injection_curve(x, np.abs(y) + 1e-12, STAGE)
     with pytest.raises(benches.BenchError):
-        benches.single_injections(np.append(references, np.nan), control, injected, RING_HZ)
+        benches.injection_curve(x, y * np.nan, STAGE)
     with pytest.raises(benches.BenchError):
-        benches.injection_curve([1e-12, np.nan, 3e-12, 4e-12, 5e-12], [1e-12, 0, -1e-12, -2e-12, -3e-12])
+        benches.injection_curve(x, y, float("nan"))
+
+
+def test_window_survives_a_small_correction_at_the_null():
+    x, y = transfer_points(0.0, 0.3, 0.3, (0.0, 0.0))
+    x = np.where(np.isclose(x, 0.1 * STAGE, rtol=0, atol=1e-15), -0.1 * STAGE, x)
+    y = np.where(np.isclose(x, -0.1 * STAGE, rtol=0, atol=1e-15), 0.2e-12, y)
+    assert benches.injection_curve(x, y, STAGE)["window_early"] == pytest.approx(4.0, abs=0.05)
+    y[np.isclose(x, -2.0 * STAGE, rtol=0, atol=1e-15)] = 0.1e-12
+    assert benches.injection_curve(x, y, STAGE)["window_early"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_injector_figures_carry_the_end_and_units():
+    x, y = transfer_points(180e-12, 0.3, 0.3, (0.4e-12, -1.5e-12))
+    curve = dict(benches.injection_curve(x, y, STAGE), null_offset=-2e-12)
+    figures = benches.injector_figures(curve, "200")
+    assert figures["beta_200"] == pytest.approx(0.3, rel=0.03)
+    assert figures["self_shift_ps_200"] == pytest.approx(1.5)
+    assert figures["null_offset_ps_200"] == pytest.approx(-2.0)
+    assert figures["linear_early_ps_200"] == pytest.approx(4e12 * STAGE, abs=1)
+    assert set(figures) == {f"{name}_200" for name in (
+        "beta", "slope_ratio", "linear_early_ps", "linear_late_ps", "window_early_stages", "window_late_stages",
+        "reversals", "self_shift_ps", "null_offset_ps")}
 
 
 # presets
@@ -325,7 +385,7 @@ def test_failed_task_ends_the_others_and_is_raised(monkeypatch):
         raise benches.BenchError("the first failure")
 
     with pytest.raises(benches.BenchError, match="the first failure"):
-        benches.side_by_side(slow, failing)
+        benches.side_by_side(slow, failing, width=2)
     assert stopped
     assert benches.side_by_side(lambda: 1, lambda: 2) == [1, 2]
 

@@ -85,6 +85,23 @@ def test_expected_rows_follow_bench_and_corner():
     assert "lock_typical" not in crossings.expected_rows(LIMITS, "loop", "ss")
 
 
+def test_injector_rows_come_from_their_own_file(tmp_path, capsys):
+    rows = tomllib.loads((ROOT / "mk" / "crossings.toml").read_text())
+    expected = crossings.expected_rows(rows, "injector", "tt")
+    assert len(expected) == 18
+    assert expected["crossing_injector_beta_200"]["figure"] == "beta_200"
+    assert crossings.expected_rows(LIMITS, "injector", "tt") == {}
+    # a run without the injector rows' verdicts fails once their file is given
+    folder = tmp_path / "typical_cold" / "injector"
+    folder.mkdir(parents=True)
+    (folder / "run.json").write_text(json.dumps({"bench": "injector", "case": "typical_cold", "corner": "tt",
+                                                 "settings": ["temp=-40"], "status": 0, "cpu_s": 1.0, "wall_s": 1.0}))
+    (folder / "sim.log").write_text("")
+    assert crossings.main(["table", str(folder), "--limits", str(ROOT / "signoff" / "eggwin.limits.toml"),
+                           "--limits", str(ROOT / "mk" / "crossings.toml")]) == 1
+    assert "0 verdicts for row crossing_injector_null_280" in capsys.readouterr().out
+
+
 def test_settings_against_where():
     assert crossings.misplaced("ff temp=125.0 vdd=0.665", "ff", ["temp=125", "vdd=0.665"]) == []
     assert crossings.misplaced("ff temp=125.0 vdd=0.665", "ss", ["vdd=0.665"]) != []

@@ -229,7 +229,9 @@ def test_model_bench_prints_the_worst_lock_time(bench, tmp_path, monkeypatch):
     corner = benches.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", 0.7, 25.0)
     corner.folder.mkdir()
     data = json.loads(parameters.PLACEHOLDER_FILE.read_text())
-    injection = {200e6: {"beta": 0.3}, 280e6: {"beta": 0.3}}
+    curve = {"beta": 0.3, "slope_ratio": 1.1, "linear_early": 20e-12, "linear_late": 20e-12, "window_early": 4.0,
+             "window_late": 4.0, "reversals": 0, "self_shift": 1e-12, "null_offset": 1e-12}
+    injection = {200e6: curve, 280e6: curve}
     model = {"injection_bw_min_mhz": 10.0, "injection_bw_max_mhz": 20.0, "tracking_bw_mhz": 0.2,
              "preset_error_pct": 0.01, "recovery_constant_ns": 9.0}
     monkeypatch.setattr(benches, "measure_blocks", lambda corner: (data, injection, None))
@@ -237,9 +239,13 @@ def test_model_bench_prints_the_worst_lock_time(bench, tmp_path, monkeypatch):
     monkeypatch.setattr(benches, "model_figures", lambda corner, parameters: model)
     monkeypatch.setattr(lock_time, "build", lambda: bench)
     figures = benches.model_bench(corner)
-    runs = [lock_time.parse_log((corner.folder / "lock_time" / name / "run.log").read_text())
-            for name in ("200_x10", "200_x14", "280_x10", "280_x14")]
+    # each end from the runs at the logic's strength there
+    runs = [lock_time.parse_log((corner.folder / folder / name / "run.log").read_text())
+            for folder, name in (("lock_time_s1", "200_x10"), ("lock_time_s1", "200_x14"),
+                                 ("lock_time_s0", "280_x10"), ("lock_time_s0", "280_x14"))]
     assert figures["lock_time_us"] == max(run["lock_us"] for run in runs)
+    assert figures["beta_200"] == figures["beta_280"] == 0.3
+    assert figures["null_offset_ps_280"] == pytest.approx(1.0)
     assert all(run["vreg_ready_us"] == pytest.approx(0.7, abs=1e-3) for run in runs)
 
 
