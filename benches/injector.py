@@ -1,11 +1,11 @@
 """Injection transfer of the phase-interpolating injector on the real supply chain.
 
 Each reference end runs its own ring target: the band nearest the target at mid
-code, a code from two ring runs, a free run, then one injection run as long as
-the free run. Every run starts from the regulator's DC level at its code. Every
-reference edge of the injection run is one single injection, placed at a
-planned offset from a fall of n0 in the free run, which is also the baseline
-of its correction.
+code, a code from two ring runs and a short free run, then a free run that takes
+the planned reference with injection off and an injection run as long. Every run
+starts from the regulator's DC level at its code. Every reference edge of the
+injection run is one single injection, placed at a planned offset from a fall of
+n0 in the free run, which is also the baseline of its correction.
 """
 
 import functools
@@ -222,18 +222,14 @@ def free_ring(corner, tag, band, code, vreg, slowest=1.0 / 320e6):
 
 
 def pilot(corner, label, band, code, strength, target, start):
-    """Free run from the settled supply, as long as the injection run. Returns the
-    falling n0 edges, the frequency of its first PILOT_PERIODS periods after the
-    first reference would come, the crossing level and the stop."""
-    stop = FIRST_REFERENCE + (2 * len(PLAN) + 3) / target
+    """Short free run from the settled supply. Returns the falling n0 edges, the
+    frequency of its last PILOT_PERIODS periods and the crossing level."""
+    stop = FIRST_REFERENCE + (PILOT_PERIODS + 0.5) / target
     text = deck(corner, BANDS[band], code, [], 1e-9, 0, strength, stop, start)
-    waves = run(corner, f"free_{label}_code{code}", text, stop, 2 * len(PLAN) + 1)
+    waves = run(corner, f"free_{label}_code{code}", text, stop, PILOT_PERIODS + 1)
     threshold = level(waves)
     free = falls(waves, threshold)
-    read = free[free > FIRST_REFERENCE][:PILOT_PERIODS + 1]
-    if read.size < PILOT_PERIODS + 1:
-        raise BenchError(f"{label}: the free run holds {read.size} falls of n0 after the first reference")
-    return free, measure.frequency(read), threshold, stop
+    return free, measure.frequency(free[-1 - PILOT_PERIODS:]), threshold
 
 
 def measure_end(corner, label, target, strength, middle, vregs):
@@ -243,25 +239,30 @@ def measure_end(corner, label, target, strength, middle, vregs):
     frequency_b = free_ring(corner, label, band, code_b, vregs[code_b], 1.4 / target)
     code = next_code(code_a, frequency_a, code_b, frequency_b, target)
     start = steady_start(vregs[code])
-    free, frequency, threshold, stop = pilot(corner, label, band, code, strength, target, start)
+    free, frequency, threshold = pilot(corner, label, band, code, strength, target, start)
     if abs(frequency / target - 1) > CODE_TOLERANCE and code not in (0, TOP_CODE):
         slope = (frequency_b - frequency_a) / (code_b - code_a)
         code_next = int(min(TOP_CODE, max(0, round(code + (target - frequency) / slope))))
         if code_next != code:
             code = code_next
             start = steady_start(vregs[code])
-            free, frequency, threshold, stop = pilot(corner, label, band, code, strength, target, start)
-    return transfer(corner, label, band, code, free, frequency, threshold, strength, start, stop)
+            free, frequency, threshold = pilot(corner, label, band, code, strength, target, start)
+    return transfer(corner, label, band, code, free, frequency, threshold, strength, start)
 
 
-def transfer(corner, label, band, code, free, frequency, threshold, strength, start, stop):
+def transfer(corner, label, band, code, pilot_falls, frequency, threshold, strength, start):
     period = 1.0 / frequency
     stage_delay = period / (2 * STAGES)
-    rising = plan_reference(free, period, stage_delay, RECEIVER_GUESS, FIRST_REFERENCE)
-    if last_reading(rising, period, stage_delay) > stop:
-        raise BenchError(f"{label}: the free run ends before the last injection is read")
+    planned = plan_reference(pilot_falls, period, stage_delay, RECEIVER_GUESS, FIRST_REFERENCE)
+    stop = last_reading(planned, period, stage_delay)
 
-    # the free run is the baseline, so the injection run stops with it
+    # the free run takes the planned reference with injection off, places the injections on its own
+    # falls and is the baseline of every correction
+    text = deck(corner, BANDS[band], code, planned, period, 0, strength, stop, start)
+    free = falls(run(corner, f"free_{label}", text, stop), threshold)
+    rising = plan_reference(free, period, stage_delay, RECEIVER_GUESS, FIRST_REFERENCE)
+    if rising[-1] > planned[-1] + 0.1 * period:
+        raise BenchError(f"{label}: the placed edges run {1e12 * (rising[-1] - planned[-1]):.0f} ps late of the plan")
     text = deck(corner, BANDS[band], code, rising, period, 1, strength, stop, start)
     waves = run(corner, f"injection_{label}", text, stop)
     injected = falls(waves, threshold)

@@ -506,9 +506,9 @@ def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, en
 def single_injections(references, free, injected, ring_hz):
     """Error at each injection and the correction that it made, from n0's falls in a free run and an injection run.
 
-    Both runs start alike, and the free run has neither reference nor
-    injection, so the regulator's drift drops out of the shift between
-    them. The injected fall is the first free fall after the reference edge.
+    Both runs start alike and take the reference, the free run with
+    injection off, so the regulator's drift and the reference's own
+    disturbance drop out of the shift between them. The injected fall is the first free fall after the reference edge.
     Its error is taken where the ring stood before the injection (the free
     fall plus the shift one ring period earlier), and the correction is the
     change of shift from one ring period before it to one after, since part
@@ -640,17 +640,20 @@ def injection_point(corner, name, band, vctl, vreg_start, reference_hz, lead_fal
     setting. The regulator drifts for longer than that run, by up to 0.25 %
     of the ring frequency at tt, which carried a planned schedule to the late
     side at 200 MHz, so the edges are placed on the falls of a free run of
-    the same deck without a reference first, which is also the baseline of
-    every correction.
+    the same deck with injection off first. That run takes the planned
+    reference, since the reference's own disturbance moved corrections by
+    up to 0.4 ps against a run without it, and it is the baseline of every
+    correction. The two runs' reference edges differ only by the placement.
     """
     planned = injection_schedule(lead_fall, ring_hz, null=null_guess(ring_hz))
     # both runs read the fall after the one that the last injection was placed on, and the fall after that
     stop = planned[-1] + 2.5 / ring_hz
     falls_read = INJECTION_LEAD + 2 * len(planned) + 1
-    body = injection_deck(corner, band, vctl, vreg_start, [], reference_hz, stop, enable=0, strength=strength,
+    body = injection_deck(corner, band, vctl, vreg_start, planned, reference_hz, stop, enable=0, strength=strength,
                           step=step)
     free = transient(corner, f"{name}_free", body, INJECTION_COLUMNS, stop, step,
-                     trains=lambda waves: [("n0", n0_falls(waves), falls_read)], starts=UNLADDERED_STARTS)
+                     trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), len(planned)),
+                                           ("n0", n0_falls(waves), falls_read)], starts=UNLADDERED_STARTS)
     free_falls = n0_falls(free)
     edges = placed_on(free_falls, planned, lead_fall, ring_hz)
 
