@@ -1,6 +1,75 @@
 Bench cost failures
 ===================
 
+Injection curve without a control run
+-------------------------------------
+
+Each injection curve took a free run that placed the reference edges, an
+injection run and a control run (the same reference with injection off), the
+last two as long as the 13 injections they hold. The control run is gone. The
+comparison ran once at tt, 125 °C and the 280 MHz end (ring at 561.32 MHz,
+25.45 ps a stage delay), on the injection and control runs of the injector
+bench, with each method read from the same injection run. Errors and
+corrections are in picoseconds, and the plan is in stage delays.
+
+1. Correction as the injected ring period less the mean of the two periods
+   either side. This failed by up to 21.1 ps, since part of every correction
+   lands on the fall after the injected one, so neither neighbouring period
+   runs free. Beta read 0.222 against 0.278 and the slope ratio 1.72 against
+   1.12. The first injection, with one fall before it, could not be read.
+2. Shift against a free run without the reference, read as before from one
+   ring period ahead of the injected fall to one after it. Every correction
+   was within 0.44 ps, and three of 13 differed by more than 0.3 ps (0.435,
+   0.321 and 0.332 ps), because the reference's own disturbance through the
+   receiver, about 2 ps over the run, is then taken for part of the
+   injection. Beta read 0.284 and the self-shift 0.59 ps against 0.26 ps.
+3. The same against a free run that takes the reference with injection off,
+   its edges where the schedule planned them before they were placed on the
+   free run's falls (0.8 to 10.9 ps from the injection run's edges here).
+   Every correction was within 0.022 ps and every error within 0.026 ps of the
+   control-run method, beta 0.2778 against 0.2780 and the null unmoved
+   at 190.6 ps. This is the method the model and injector benches now use.
+   The free run both places the edges and serves as the baseline, so each
+   curve takes two runs in place of three.
+
++-------+--------------------+--------------------+--------------------+--------------------+
+| Plan  | Control run        | Attempt 1          | Attempt 2          | Attempt 3          |
+|       +----------+---------+----------+---------+----------+---------+----------+---------+
+|       | error    | corr.   | error    | corr.   | error    | corr.   | error    | corr.   |
++=======+==========+=========+==========+=========+==========+=========+==========+=========+
+| 0.0   | 175.31   | 5.16    | (none)   | (none)  | 175.36   | 5.29    | 175.32   | 5.17    |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 0.4   | 190.62   | -0.30   | 192.65   | -2.36   | 190.82   | -0.47   | 190.62   | -0.29   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -0.4  | 169.27   | 5.81    | 170.19   | 3.75    | 169.13   | 6.24    | 169.29   | 5.79    |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 0.9   | 211.16   | -5.72   | 210.98   | -5.32   | 211.24   | -5.85   | 211.15   | -5.70   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -0.9  | 159.51   | 8.66    | 161.04   | 5.12    | 159.46   | 8.98    | 159.52   | 8.64    |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 1.6   | 233.45   | -11.05  | 234.08   | -11.56  | 233.37   | -10.92  | 233.45   | -11.04  |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -1.6  | 142.13   | 14.16   | 144.68   | 7.10    | 142.17   | 14.27   | 142.13   | 14.16   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 2.6   | 264.27   | -16.20  | 266.66   | -18.81  | 264.18   | -15.91  | 264.27   | -16.19  |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -2.6  | 117.24   | 21.03   | 122.67   | 5.30    | 117.27   | 21.08   | 117.23   | 21.03   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 4.0   | 307.23   | -19.13  | 312.94   | -25.58  | 307.21   | -18.85  | 307.23   | -19.14  |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -4.0  | 86.02    | 24.46   | 93.37    | 3.37    | 86.01    | 24.52   | 86.02    | 24.47   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 17.5  | 658.63   | 0.26    | 665.79   | -7.12   | 658.60   | 0.59    | 658.63   | 0.26    |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -17.5 | 1551.22  | -0.00   | 1551.20  | 0.02    | 1551.21  | 0.14    | 1551.22  | -0.00   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+
+The injector rows now read the model bench's curves at each corner's own
+temperature, at strength 0 at 280 MHz and strength 1 at 200 MHz as the logic
+sets them, with the 13-point plan of the injector bench and its analysis. The
+injector bench runs only in ``make crossings``, at tt, -40 and 125 °C, ss,
+-40 °C and ff, 125 °C (and at ff, 125 °C, 0.665 V).
+
 Injector bench over 240 CPU seconds a pair (open)
 -------------------------------------------------
 
