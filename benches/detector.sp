@@ -477,7 +477,7 @@ let correction = 0
 
 echo "sign_errors = $&sign_errors"
 echo "missed_strobes = $&failures"
-rusage totalcputime
+rusage totalcputime accept rejected traniter
 .endc
 
 .end

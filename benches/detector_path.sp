@@ -632,7 +632,7 @@ echo "strobe_after_edge_fast_ps = $&strobe_fast_ps"
 echo "strobe_after_edge_slow_ps = $&strobe_slow_ps"
 echo "second_sample_fast_ps = $&second_fast_ps"
 echo "second_sample_slow_ps = $&second_slow_ps"
-rusage totalcputime
+rusage totalcputime accept rejected traniter
 .endc
 
 .end

@@ -387,7 +387,7 @@ def ring_point(corner, band, vctl, vreg_start, name=None, step=LOOP_STEP, guess_
             ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
             step.lines(stop),
             ".control", "save v(xring.n0) v(vreg) vsupply#branch", "run",
-            "wrdata waves.txt v(xring.n0) v(vreg) i(vsupply)", ".endc",
+            "wrdata waves.txt v(xring.n0) v(vreg) i(vsupply)", "rusage accept rejected traniter", ".endc",
         ])
         waves = transient(corner, name, body, ("n0", "vreg", "supply"), stop, step,
                           trains=lambda waves: [("n0", n0_falls(waves), 1)], starts=UNLADDERED_STARTS)
@@ -499,6 +499,7 @@ def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, en
         "save v(ref_in) v(ref_inj) v(xring.n0) v(vreg)",
         "run",
         "wrdata waves.txt v(ref_in) v(ref_inj) v(xring.n0) v(vreg)",
+        "rusage accept rejected traniter",
         ".endc",
     ])
 

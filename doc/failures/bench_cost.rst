@@ -105,6 +105,36 @@ delays leaves nine inside the window, and a null 0.46 stage delays late of the
 guess (11.8 ps at ss, 125 °C) would then leave three on its late side, where
 the analysis needs four.
 
+Detector path at a 5 ps step
+----------------------------
+
+The loop deck runs the same strobes at a 5 ps largest step, so the
+``detector_path`` bench was run at 5 ps against its 2 ps at tt, 125 °C. The
+zeros moved by far more than the 0.3 ps allowed, so the bench keeps 2 ps.
+
++------------------------------+---------+---------+
+| Figure                       | 2 ps    | 5 ps    |
++==============================+=========+=========+
+| zero, band 00, state 0 (ps)  | 0.594   | 2.024   |
++------------------------------+---------+---------+
+| zero, band 00, state 1 (ps)  | 2.109   | 2.499   |
++------------------------------+---------+---------+
+| zero, band 11, state 0 (ps)  | -0.339  | -1.144  |
++------------------------------+---------+---------+
+| zero, band 11, state 1 (ps)  | 0.041   | 1.166   |
++------------------------------+---------+---------+
+| zero less the null (ps)      | 2.109   | 2.499   |
++------------------------------+---------+---------+
+| elapsed time (s)             | 735.6   | 581.6   |
++------------------------------+---------+---------+
+| accepted time points         | 29,038  | 15,301  |
++------------------------------+---------+---------+
+| rejected time points         | 1,245   | 3,165   |
++------------------------------+---------+---------+
+
+The 5 ps run rejected 2.5 times as many points, so it saved only 21 % of the
+time. Its ±20 ps probes read no sign error at this pair, as at 2 ps.
+
 Ring bench spends its steps on margins
 --------------------------------------
 
