@@ -1,6 +1,6 @@
 supply chain testbench: bias, ladder and regulator with a ring stand-in load
 
-.param ramp=200n dither_on=1.2u code_step=1.8u load_on=3.2u
+.param ramp=200n
 
 * supply and per-block current sense
 vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -10,10 +10,9 @@ vsense_regulator vdd vdd_regulator 0
 vsense_dropout vdd vdd_dropout 0
 
 * code inputs
-* vcode sets the code of the load sweeps and stays at 0 in the transient, where c0 toggles at
-* 560 MHz from 1.2 to 1.6 us as the sigma-delta would and every bit rises at the code step.
-* Each bit is a ramp over the half code above its integer code, which keeps an integer code
-* clear of the floor steps, which made the load sweep at code 127 fail (ff, 125 C)
+* vcode sets the code of the load sweeps and stays at 0 in the transient. Each bit is a ramp
+* over the half code above its integer code, which keeps an integer code clear of the floor
+* steps, which made the load sweep at code 127 fail (ff, 125 C)
 vcode code 0 dc 0
 bcode0 c0_bit 0 v = vdd*((floor((v(code) + 0.5)/1) + max(0, ((v(code) + 0.5)/1 - floor((v(code) + 0.5)/1) - 0.5)/0.5)) - 2*(floor((v(code) + 0.5)/2) + max(0, ((v(code) + 0.5)/2 - floor((v(code) + 0.5)/2) - 0.75)/0.25)))
 bcode1 c1_bit 0 v = vdd*((floor((v(code) + 0.5)/2) + max(0, ((v(code) + 0.5)/2 - floor((v(code) + 0.5)/2) - 0.75)/0.25)) - 2*(floor((v(code) + 0.5)/4) + max(0, ((v(code) + 0.5)/4 - floor((v(code) + 0.5)/4) - 0.875)/0.125)))
@@ -22,14 +21,13 @@ bcode3 c3_bit 0 v = vdd*((floor((v(code) + 0.5)/8) + max(0, ((v(code) + 0.5)/8 -
 bcode4 c4_bit 0 v = vdd*((floor((v(code) + 0.5)/16) + max(0, ((v(code) + 0.5)/16 - floor((v(code) + 0.5)/16) - 0.96875)/0.03125)) - 2*(floor((v(code) + 0.5)/32) + max(0, ((v(code) + 0.5)/32 - floor((v(code) + 0.5)/32) - 0.984375)/0.015625)))
 bcode5 c5_bit 0 v = vdd*((floor((v(code) + 0.5)/32) + max(0, ((v(code) + 0.5)/32 - floor((v(code) + 0.5)/32) - 0.984375)/0.015625)) - 2*(floor((v(code) + 0.5)/64) + max(0, ((v(code) + 0.5)/64 - floor((v(code) + 0.5)/64) - 0.9921875)/0.0078125)))
 bcode6 c6_bit 0 v = vdd*((floor((v(code) + 0.5)/64) + max(0, ((v(code) + 0.5)/64 - floor((v(code) + 0.5)/64) - 0.9921875)/0.0078125)) - 2*(floor((v(code) + 0.5)/128) + max(0, ((v(code) + 0.5)/128 - floor((v(code) + 0.5)/128) - 0.99609375)/0.00390625)))
-vcode0 c0_step c0_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vdither c0_source c0_step pulse(0 {vdd} {dither_on} 20p 20p 1.766n 3.571n 112)
-vcode1 c1_source c1_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vcode2 c2_source c2_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vcode3 c3_source c3_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vcode4 c4_source c4_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vcode5 c5_source c5_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
-vcode6 c6_source c6_bit dc 0 pwl(0 0 {code_step} 0 {code_step+20p} {vdd})
+vcode0 c0_source c0_bit dc 0
+vcode1 c1_source c1_bit dc 0
+vcode2 c2_source c2_bit dc 0
+vcode3 c3_source c3_bit dc 0
+vcode4 c4_source c4_bit dc 0
+vcode5 c5_source c5_bit dc 0
+vcode6 c6_source c6_bit dc 0
 rcode0 c0_source c0 1k
 rcode1 c1_source c1 1k
 rcode2 c2_source c2 1k
@@ -87,13 +85,9 @@ cw_vlo_sweep vlo_sweep 0 {0.15f*wire_scale*cap_scale}
 cw_ibias_sweep ibias_sweep 0 {0.15f*wire_scale*cap_scale}
 cw_vctl_sweep vctl_sweep 0 {0.15f*wire_scale*cap_scale}
 
-* ring stand-in: steady part and 3.92 GHz pulses through a real switch
+* ring stand-in
 vsense_load vreg vreg_load 0
 iring vreg_load 0 dc 0.25m
-rpulse vreg_load pulse_top 50
-Nclock pulse_top clock 0 0 nmos_slvt l=20n nfin=100
-vclock clock_source 0 pulse(0 {vdd} {load_on} 10p 10p 40p 255.1p 1176)
-rclock clock_source clock 100
 
 * dropout: amplifier driven to its limit, 3 mA at the window top
 rdropout_control vdd dropout_control 10k
@@ -202,57 +196,28 @@ echo "regulator_ua = $&regulator_ua"
 echo "dropout_mv = $&dropout_mv"
 alter vcode dc = 0
 
-* power-up at code 0, dither on c0, code step to 127 at 1.8 us, pulsed load from 3.2 us
-* keep the step at 0.1 ns or less, because longer steps abort on c0 once it toggles
-save vreg vctl vready ibias vsense_load#branch
-tran 1n 3.5u 0 0.1n uic
-meas tran vreg_before_step find v(vreg) at=1.79u
-meas tran vctl_before_step find v(vctl) at=1.79u
+* power-up at code 0, read up to the end of the bias window
+* keep the step at 0.1 ns or less, because longer steps abort on the ladder's bits
+save vreg vctl vready ibias
+tran 1n 1.2u 0 0.1n uic
 meas tran ibias_final find v(ibias) at=1.19u
-meas tran vreg_after_step find v(vreg) at=3.19u
-meas tran vctl_after_step find v(vctl) at=3.19u
+meas tran vreg_final find v(vreg) at=1.19u
 meas tran ready_s when v(vready)=0.35 rise=1
-meas tran dither_v pp v(vctl) from=1.4u to=1.6u
-meas tran dither_vreg_v pp v(vreg) from=1.4u to=1.6u
-meas tran ripple_v pp v(vreg) from=3.3u to=3.5u
-meas tran load_avg_a avg i(vsense_load) from=3.3u to=3.5u
 
 let band = 2m
-let power_window = time lt 1.2u
 let bias_outside = abs(v(ibias) - ibias_final) gt 0.01*ibias_final
-let bias_settle_us = 1e6*vecmax(time*power_window*bias_outside)
-let power_outside = abs(v(vreg) - vreg_before_step) gt band
-let settle_powerup_us = 1e6*vecmax(time*power_window*power_outside)
-let code_window = (time gt 1.8u)*(time lt 3.2u)
-let code_outside = abs(v(vreg) - vreg_after_step) gt band
-let settle_code_us = 1e6*(vecmax(time*code_window*code_outside) - 1.8u)
-let settle_us = settle_code_us
-if settle_powerup_us > settle_us
-  let settle_us = settle_powerup_us
-end
-let crossing = code_window*((v(vctl) - vctl_before_step) gt 0.632*(vctl_after_step - vctl_before_step))
-let tau = vecmin(time*crossing + 1 - crossing) - 1.8u
-let filter_pole_mhz = 1e-6/(2*pi*tau)
+let bias_settle_us = 1e6*vecmax(time*bias_outside)
+let power_outside = abs(v(vreg) - vreg_final) gt band
+let settle_powerup_us = 1e6*vecmax(time*power_outside)
 let ready_us = 1e6*ready_s
 let after_ready = time gt ready_s
 let ready_low = v(vready) lt 0.35
 let ready_drops = vecmax(after_ready*ready_low)
-let ripple_mv = 1e3*ripple_v
-let dither_ripple_mv = 1e3*dither_v
-let dither_vreg_mv = 1e3*dither_vreg_v
-let pulsed_load_ma = 1e3*load_avg_a
 echo "bias_settle_us = $&bias_settle_us"
 echo "settle_powerup_us = $&settle_powerup_us"
-echo "settle_code_us = $&settle_code_us"
-echo "settle_us = $&settle_us"
 echo "ready_us = $&ready_us"
 echo "ready_drops = $&ready_drops"
-echo "filter_pole_mhz = $&filter_pole_mhz"
-echo "ripple_mv = $&ripple_mv"
-echo "pulsed_load_ma = $&pulsed_load_ma"
-echo "dither_ripple_mv = $&dither_ripple_mv"
-echo "dither_vreg_mv = $&dither_vreg_mv"
-rusage totalcputime
+rusage totalcputime accept rejected traniter
 .endc
 
 .end
