@@ -70,8 +70,8 @@ sets them, with the 13-point plan of the injector bench and its analysis. The
 injector bench runs only in ``make crossings``, at tt, -40 and 125 °C, ss,
 -40 °C and ff, 125 °C (and at ff, 125 °C, 0.665 V).
 
-Injector bench over 240 CPU seconds a pair (open)
--------------------------------------------------
+Injector bench over 240 CPU seconds a pair
+------------------------------------------
 
 The injector bench took 727 to 913 CPU s a corner and temperature pair in the
 clean-clone sign-off run, against 240 planned. Its control and injection runs
@@ -104,6 +104,50 @@ Fewer injections were not taken. Dropping the points at ±2.6 stage
 delays leaves nine inside the window, and a null 0.46 stage delays late of the
 guess (11.8 ps at ss, 125 °C) would then leave three on its late side, where
 the analysis needs four.
+
+The bench has left the sign-off run. The model bench now gives the injector
+rows from its own two injection runs at each end, and the injector bench runs
+in ``make crossings`` at the other temperatures, where its free run with the
+reference takes the control run's place.
+
+Model bench with the injector rows
+----------------------------------
+
+At tt the model bench took 47.3 CPU minutes on this host, busy with three
+other benches, of which 2,740 CPU s were block measurements. The injection
+runs took 559 and 605 CPU s at 200 MHz (29 falls of a 400 MHz ring) and 451
+and 454 CPU s at 280 MHz. The bench met ``lock_time`` (12.30 us),
+``injection_bw_low`` and ``injection_bw_high`` (11.46 and 13.59 MHz) and
+``tracking_bw`` (0.253 MHz). The 200 MHz end at strength 1 met every injector
+row: beta 0.300, slope ratio 1.13, linear ranges 68.1 and 62.5 ps, windows 3.85
+and 4.82 stage delays, no reversal, a self-shift of 1.71 ps and the null
+-4.4 ps from the receiver and 6.5 stage delays.
+
+The 280 MHz end at strength 0, at 25 °C, missed four rows. Its corrections
+(error:correction in ps) were 81.8:+28.97, 111.0:+24.46, 135.5:+16.35,
+156.3:+8.56, 172.0:+3.64, 183.3:+1.56, 195.0:-2.67, 208.7:-6.60, 228.4:-11.51,
+258.7:-15.48 and 303.3:-18.06, with 0.59 and 0.19 ps at the self-shift points.
+The correction falls by 4.2 ps between the two points nearest the null, so the
+two-slope fit puts the null on the first late point (195.0 ps, 11.7 ps from the
+receiver and 6.5 stage delays), the early slope near the null reads 0.153
+against 0.364 late (ratio 2.38, beta 0.258), and the late side holds no point on
+its own line (linear range 0). The same analysis on the injector bench's deck
+at 125 °C read beta 0.278 and a ratio of 1.12, so the step near the null at
+25 °C has not been run on the injector bench.
+
+Supply transient past its rows
+------------------------------
+
+The supply bench's transient ran to 3.5 us, while its rows read the bias
+settling within the first 1.2 us, and its dropout took a seventh run at ss.
+The transient now stops at 1.2 us, which drops the code step, the dither and
+the pulsed load that no row reads, and the dropout row reads the ss run at
+125 °C. At tt, 125 °C the run took 86.3 s elapsed against 302.4 s. The
+dropout read 35.53 mV in both, the bias settling 0.1948 against 0.1949 us, and
+``vreg_error_mv`` 1.510 against 1.480 mV, since the pulsed load's idle switch no
+longer hangs on vreg. The transient took 12,011 accepted time points. Whether the sign-off
+run now shares the ss, 125 °C run between the dropout and the other rows has
+not been seen in a run.
 
 Detector path at a 5 ps step
 ----------------------------
