@@ -1,8 +1,77 @@
 Bench cost failures
 ===================
 
-Injector bench over 240 CPU seconds a pair (open)
--------------------------------------------------
+Injection curve without a control run
+-------------------------------------
+
+Each injection curve took a free run that placed the reference edges, an
+injection run and a control run (the same reference with injection off), the
+last two as long as the 13 injections they hold. The control run is gone. The
+comparison ran once at tt, 125 °C and the 280 MHz end (ring at 561.32 MHz,
+25.45 ps a stage delay), on the injection and control runs of the injector
+bench, with each method read from the same injection run. Errors and
+corrections are in picoseconds, and the plan is in stage delays.
+
+1. Correction as the injected ring period less the mean of the two periods
+   either side. This failed by up to 21.1 ps, since part of every correction
+   lands on the fall after the injected one, so neither neighbouring period
+   runs free. Beta read 0.222 against 0.278 and the slope ratio 1.72 against
+   1.12. The first injection, with one fall before it, could not be read.
+2. Shift against a free run without the reference, read as before from one
+   ring period ahead of the injected fall to one after it. Every correction
+   was within 0.44 ps, and three of 13 differed by more than 0.3 ps (0.435,
+   0.321 and 0.332 ps), because the reference's own disturbance through the
+   receiver, about 2 ps over the run, is then taken for part of the
+   injection. Beta read 0.284 and the self-shift 0.59 ps against 0.26 ps.
+3. The same against a free run that takes the reference with injection off,
+   its edges where the schedule planned them before they were placed on the
+   free run's falls (0.8 to 10.9 ps from the injection run's edges here).
+   Every correction was within 0.022 ps and every error within 0.026 ps of the
+   control-run method, beta 0.2778 against 0.2780 and the null unmoved
+   at 190.6 ps. This is the method the model and injector benches now use.
+   The free run both places the edges and serves as the baseline, so each
+   curve takes two runs in place of three.
+
++-------+--------------------+--------------------+--------------------+--------------------+
+| Plan  | Control run        | Attempt 1          | Attempt 2          | Attempt 3          |
+|       +----------+---------+----------+---------+----------+---------+----------+---------+
+|       | error    | corr.   | error    | corr.   | error    | corr.   | error    | corr.   |
++=======+==========+=========+==========+=========+==========+=========+==========+=========+
+| 0.0   | 175.31   | 5.16    | (none)   | (none)  | 175.36   | 5.29    | 175.32   | 5.17    |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 0.4   | 190.62   | -0.30   | 192.65   | -2.36   | 190.82   | -0.47   | 190.62   | -0.29   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -0.4  | 169.27   | 5.81    | 170.19   | 3.75    | 169.13   | 6.24    | 169.29   | 5.79    |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 0.9   | 211.16   | -5.72   | 210.98   | -5.32   | 211.24   | -5.85   | 211.15   | -5.70   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -0.9  | 159.51   | 8.66    | 161.04   | 5.12    | 159.46   | 8.98    | 159.52   | 8.64    |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 1.6   | 233.45   | -11.05  | 234.08   | -11.56  | 233.37   | -10.92  | 233.45   | -11.04  |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -1.6  | 142.13   | 14.16   | 144.68   | 7.10    | 142.17   | 14.27   | 142.13   | 14.16   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 2.6   | 264.27   | -16.20  | 266.66   | -18.81  | 264.18   | -15.91  | 264.27   | -16.19  |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -2.6  | 117.24   | 21.03   | 122.67   | 5.30    | 117.27   | 21.08   | 117.23   | 21.03   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 4.0   | 307.23   | -19.13  | 312.94   | -25.58  | 307.21   | -18.85  | 307.23   | -19.14  |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -4.0  | 86.02    | 24.46   | 93.37    | 3.37    | 86.01    | 24.52   | 86.02    | 24.47   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| 17.5  | 658.63   | 0.26    | 665.79   | -7.12   | 658.60   | 0.59    | 658.63   | 0.26    |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+| -17.5 | 1551.22  | -0.00   | 1551.20  | 0.02    | 1551.21  | 0.14    | 1551.22  | -0.00   |
++-------+----------+---------+----------+---------+----------+---------+----------+---------+
+
+The injector rows now read the model bench's curves at each corner's own
+temperature, at strength 0 at 280 MHz and strength 1 at 200 MHz as the logic
+sets them, with the 13-point plan of the injector bench and its analysis. The
+injector bench runs only in ``make crossings``, at tt, -40 and 125 °C, ss,
+-40 °C and ff, 125 °C (and at ff, 125 °C, 0.665 V).
+
+Injector bench over 240 CPU seconds a pair
+------------------------------------------
 
 The injector bench took 727 to 913 CPU s a corner and temperature pair in the
 clean-clone sign-off run, against 240 planned. Its control and injection runs
@@ -35,6 +104,80 @@ Fewer injections were not taken. Dropping the points at ±2.6 stage
 delays leaves nine inside the window, and a null 0.46 stage delays late of the
 guess (11.8 ps at ss, 125 °C) would then leave three on its late side, where
 the analysis needs four.
+
+The bench has left the sign-off run. The model bench now gives the injector
+rows from its own two injection runs at each end, and the injector bench runs
+in ``make crossings`` at the other temperatures, where its free run with the
+reference takes the control run's place.
+
+Model bench with the injector rows
+----------------------------------
+
+At tt the model bench took 47.3 CPU minutes on this host, busy with three
+other benches, of which 2,740 CPU s were block measurements. The injection
+runs took 559 and 605 CPU s at 200 MHz (29 falls of a 400 MHz ring) and 451
+and 454 CPU s at 280 MHz. The bench met ``lock_time`` (12.30 us),
+``injection_bw_low`` and ``injection_bw_high`` (11.46 and 13.59 MHz) and
+``tracking_bw`` (0.253 MHz). The 200 MHz end at strength 1 met every injector
+row: beta 0.300, slope ratio 1.13, linear ranges 68.1 and 62.5 ps, windows 3.85
+and 4.82 stage delays, no reversal, a self-shift of 1.71 ps and the null
+-4.4 ps from the receiver and 6.5 stage delays.
+
+The 280 MHz end at strength 0, at 25 °C, missed four rows. Its corrections
+(error:correction in ps) were 81.8:+28.97, 111.0:+24.46, 135.5:+16.35,
+156.3:+8.56, 172.0:+3.64, 183.3:+1.56, 195.0:-2.67, 208.7:-6.60, 228.4:-11.51,
+258.7:-15.48 and 303.3:-18.06, with 0.59 and 0.19 ps at the self-shift points.
+The correction falls by 4.2 ps between the two points nearest the null, so the
+two-slope fit puts the null on the first late point (195.0 ps, 11.7 ps from the
+receiver and 6.5 stage delays), the early slope near the null reads 0.153
+against 0.364 late (ratio 2.38, beta 0.258), and the late side holds no point on
+its own line (linear range 0). The same analysis on the injector bench's deck
+at 125 °C read beta 0.278 and a ratio of 1.12, so the step near the null at
+25 °C has not been run on the injector bench.
+
+Supply transient past its rows
+------------------------------
+
+The supply bench's transient ran to 3.5 us, while its rows read the bias
+settling within the first 1.2 us, and its dropout took a seventh run at ss.
+The transient now stops at 1.2 us, which drops the code step, the dither and
+the pulsed load that no row reads, and the dropout row reads the ss run at
+125 °C. At tt, 125 °C the run took 86.3 s elapsed against 302.4 s. The
+dropout read 35.53 mV in both, the bias settling 0.1948 against 0.1949 us, and
+``vreg_error_mv`` 1.510 against 1.480 mV, since the pulsed load's idle switch no
+longer hangs on vreg. The transient took 12,011 accepted time points. Whether the sign-off
+run now shares the ss, 125 °C run between the dropout and the other rows has
+not been seen in a run.
+
+Detector path at a 5 ps step
+----------------------------
+
+The loop deck runs the same strobes at a 5 ps largest step, so the
+``detector_path`` bench was run at 5 ps against its 2 ps at tt, 125 °C. The
+zeros moved by far more than the 0.3 ps allowed, so the bench keeps 2 ps.
+
++------------------------------+---------+---------+
+| Figure                       | 2 ps    | 5 ps    |
++==============================+=========+=========+
+| zero, band 00, state 0 (ps)  | 0.594   | 2.024   |
++------------------------------+---------+---------+
+| zero, band 00, state 1 (ps)  | 2.109   | 2.499   |
++------------------------------+---------+---------+
+| zero, band 11, state 0 (ps)  | -0.339  | -1.144  |
++------------------------------+---------+---------+
+| zero, band 11, state 1 (ps)  | 0.041   | 1.166   |
++------------------------------+---------+---------+
+| zero less the null (ps)      | 2.109   | 2.499   |
++------------------------------+---------+---------+
+| elapsed time (s)             | 735.6   | 581.6   |
++------------------------------+---------+---------+
+| accepted time points         | 29,038  | 15,301  |
++------------------------------+---------+---------+
+| rejected time points         | 1,245   | 3,165   |
++------------------------------+---------+---------+
+
+The 5 ps run rejected 2.5 times as many points, so it saved only 21 % of the
+time. Its ±20 ps probes read no sign error at this pair, as at 2 ps.
 
 Ring bench spends its steps on margins
 --------------------------------------
