@@ -17,31 +17,26 @@ def injection_bandwidth(beta, reference_hz):
     return math.acos(cosine) / (2.0 * math.pi) * reference_hz
 
 
-def beta_at(parameters, mode, strength, reference_hz):
-    """beta at a reference frequency, linear between the 200 and 280 MHz measurements."""
-    table = parameters["beta"][mode]
-    low, high = table["200"][strength], table["280"][strength]
-    fraction = (reference_hz - 200e6) / 80e6
-    return low + fraction * (high - low)
-
-
 def bandwidth_table(parameters, strength_low, strength_high):
     """Injection bandwidth in every mode at 200, 237 and 280 MHz.
 
     Below 237 MHz the strength for the low range applies, above it the one for
     the high range, and at 237 MHz both are taken because the range bit may be
-    set either way there.
+    set either way there. Each range takes the beta measured at its own end,
+    held over the range, since the block runs measure each strength only at
+    the end where the logic sets it.
     """
     rows = []
     for mode in parameters["beta"]:
+        table = parameters["beta"][mode]
         for reference in REFERENCE_POINTS_HZ:
-            strengths = []
+            ranges = []
             if reference <= RANGE_SPLIT_HZ:
-                strengths.append(strength_low)
+                ranges.append(("200", strength_low))
             if reference >= RANGE_SPLIT_HZ:
-                strengths.append(strength_high)
-            for strength in strengths:
-                beta = beta_at(parameters, mode, strength, reference)
+                ranges.append(("280", strength_high))
+            for end, strength in ranges:
+                beta = table[end][strength]
                 rows.append({
                     "mode": mode,
                     "reference_hz": reference,

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import loop, measure, parameters  # noqa: E402
 from model.injection import (  # noqa: E402
-    bandwidth_range, bandwidth_table, beta_at, injection_bandwidth)
+    bandwidth_range, bandwidth_table, injection_bandwidth)
 from model.parameters import ParameterError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
@@ -55,12 +55,12 @@ def test_bandwidth_rejects_impossible_beta(beta):
         injection_bandwidth(beta, 200e6)
 
 
-def test_beta_interpolates_between_measurements(placeholder):
+def test_each_range_takes_its_own_end(placeholder):
     data = copy.deepcopy(placeholder)
     data["beta"]["x10"]["200"] = [0.25, 0.3, 0.35, 0.4]
     data["beta"]["x10"]["280"] = [0.2, 0.26, 0.3, 0.36]
-    assert beta_at(data, "x10", 2, 240e6) == pytest.approx(0.325)
-    assert beta_at(data, "x10", 0, 280e6) == pytest.approx(0.2)
+    rows = {(r["reference_hz"], r["strength"]): r["beta"] for r in bandwidth_table(data, 1, 0) if r["mode"] == "x10"}
+    assert rows == {(200e6, 1): 0.3, (237e6, 1): 0.3, (237e6, 0): 0.2, (280e6, 0): 0.2}
 
 
 @pytest.mark.parametrize("low_first", [True, False])
