@@ -129,13 +129,16 @@ After ``rst_n`` and ``CTRL.enable``, the sequencer steps through these states, s
    * - FAIL
      - 10
      - ``cal_fail`` or ``mode_error``, output off
+   * - VERIFY
+     - 11
+     - after a loss of reference in RUN: output, injection and tracking off, one reading on the frozen band and code, then ALIGN within the calibration limit or a fresh start from CHECK
 
-Each frequency reading counts ``ring_clk`` through a Gray-coded crossing and, once within one count, unwraps the tap phase every reference cycle over the 64-cycle window. The tap phase has 14 states a ring cycle, so a reading resolves 0.056 % and needs no asynchronous count at the window's ends. A calibration that finds no setting within 0.5 % of twice the reference sets ``cal_fail`` and keeps the output off. A drop of ``vready`` restarts the sequence from VREG, and a lost reference before release restarts it when the reference returns.
+Each frequency reading counts ``ring_clk`` through a Gray-coded crossing and, once within one count, unwraps the tap phase every reference cycle over the 64-cycle window. The tap phase has 14 states a ring cycle, so a reading resolves 0.056 % and needs no asynchronous count at the window's ends. A calibration that finds no setting within 0.5 % of twice the reference sets ``cal_fail`` and keeps the output off. A drop of ``vready`` restarts the sequence from VREG, and a lost reference before release restarts it when the reference returns. A reference lost in RUN leads to VERIFY when it returns, since it may return at another frequency, and a loss during VERIFY restarts the sequence.
 
 Flags
 ~~~~~
 
-The lock detector declares lock when the tap phase stays within one state for 128 consecutive reference cycles with tracking on. It drops the lock when the phase moves more than two states, when tracking stops or when it learns of a loss of reference. ``locked`` is a ``ring_clk`` register, because that domain keeps running when the reference stops. It follows the detector's lock, gated by the sequencer being in RUN with the output released, a few reference periods later through a toggle handshake and a two-flop synchroniser. It therefore rises only after the release (72 ns after the detector's qualification in the lock-time runs at tt) and falls within three ``ring_clk`` edges of a lost lock or of any state but RUN. ``lor`` comes from the watchdog on ``ring_clk``, which counts ring cycles since the last reference edge it has seen. It rises within eight reference periods of a reference that stops high, stops low or ends in a runt, and ``locked`` falls on the same ``ring_clk`` edge. Before the ``ring_clk`` watchdog has seen its first reference toggle, a second watchdog on ``pclk`` raises ``lor`` after 10 ``pclk`` cycles without a toggle of the reference divided by 8, counted from reset, so a reference that never starts or is lost during the supply wait or the mode check is flagged too. At a 100 MHz ``pclk`` it rose 100 to 120 ns after the last edge in the logic bench, which is 25 to 30 reference periods at 250 MHz and misses the eight-period bound. If ``pclk`` stops while its flag is high, ``lor`` stays high. The band, code and integrator then stay frozen and the output keeps running from the free ring. When the reference returns, ``lor`` falls, but ``locked`` stays low until the detector has qualified a new lock over 128 cycles counted after it learned of the loss. In the logic bench a gap of one or two reference edges raised no ``lor`` and left ``locked`` high, and a gap of three to nine edges held ``locked`` low until that new lock (behavioural core). ``STATUS.locked`` is ``locked`` synchronised to ``pclk``. Over every 256 reference cycles the monitor counts ``mon_clk`` and ``ring_clk`` and sets ``monitor_error`` when the output count differs from 320 (x10) or 448 (x14) by more than one.
+The lock detector declares lock when the tap phase stays within one state for 128 consecutive reference cycles with tracking on. It drops the lock when the phase moves more than two states, when tracking stops or when it learns of a loss of reference. ``locked`` is a ``ring_clk`` register, because that domain keeps running when the reference stops. It follows the detector's lock, gated by the sequencer being in RUN with the output released, a few reference periods later through a toggle handshake and a two-flop synchroniser. It therefore rises only after the release (72 ns after the detector's qualification in the lock-time runs at tt) and falls within three ``ring_clk`` edges of a lost lock or of any state but RUN. ``lor`` comes from the watchdog on ``ring_clk``, which counts ring cycles since the last reference edge it has seen. It rises within eight reference periods of a reference that stops high, stops low or ends in a runt, and ``locked`` falls on the same ``ring_clk`` edge. Until the code search ends, ``ring_clk`` can run below the reference, so the watchdog keeps a loose limit there and a second watchdog on ``sd_clk`` also watches the reference during BAND, CODE and VERIFY. Its limit is the longest quiet run of ``sd_clk`` cycles between reference edges that it has seen since the search began, plus three, so it follows the ring rate of every band visited. In the logic bench the reference stopped in each search state at 200 and 280 MHz raised ``lor`` within 3.3 to 7.0 reference periods (behavioural core). The limit holds eight periods only while the slowest ring rate visited stays above about (2 f_fast + 6)/8 times the reference, where f_fast is the fastest rate seen in reference periods. Before the ``ring_clk`` watchdog has seen its first reference toggle, a second watchdog on ``pclk`` raises ``lor`` after 10 ``pclk`` cycles without a toggle of the reference divided by 8, counted from reset, so a reference that never starts or is lost during the supply wait or the mode check is flagged too. At a 100 MHz ``pclk`` it rose 98 to 130 ns after the last edge in the logic bench, which is 24.5 to 32.5 reference periods at 250 MHz and misses the eight-period bound. If ``pclk`` stops while its flag is high, ``lor`` stays high. The band, code and integrator then stay frozen and the output keeps running from the free ring. When the reference returns, ``lor`` falls, but ``locked`` stays low until the detector has qualified a new lock over 128 cycles counted after it learned of the loss. In the logic bench a gap of one or two reference edges raised no ``lor`` and left ``locked`` high, and a gap of three to nine edges held ``locked`` low until that new lock (behavioural core). ``STATUS.locked`` is ``locked`` synchronised to ``pclk``. Over every 256 reference cycles the monitor counts ``mon_clk`` and ``ring_clk`` and sets ``monitor_error`` when four times the output count differs from seven (x14) or five (x10) times the ring count by more than 11 or 9, which allows one count of error on each counter. A window whose ring count lies more than one from 256 has been shortened or stretched by a runt or a gap on the reference and is dropped, not judged. In the logic bench a single 100 ps runt while locked left ``monitor_error`` clear, and a dropped or a doubled combiner edge set it (behavioural core).
 
 Registers
 ~~~~~~~~~
