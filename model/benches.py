@@ -68,6 +68,7 @@ SELF_SHIFT_PLAN = 17.5
 # the null is quoted against the receiver delay plus this many stage delays
 NULL_FIXED_STAGES = 6.5
 LINEAR_SPAN = 15e-12
+NULL_SEARCH = 2e-12
 LINEAR_TOLERANCE = 0.2
 LINEAR_FLOOR = 1.0e-12
 SIGN_FLOOR = 0.5e-12
@@ -540,10 +541,10 @@ def injection_curve(errors, corrections, stage_delay):
     """Null, slopes, ranges and windows of an injection curve.
 
     Points more than halfway from the window's widest planned error to the
-    self-shift points are the self-shift points. The null is first the zero
-    of the correction between the two neighbouring points of opposite sign
-    nearest the middle, and then the kink of the best two-slope fit through
-    zero between them, since the two sides may differ in slope. The slopes
+    self-shift points are the self-shift points. The null is the kink of the best
+    two-slope fit near the zero of a line through the points about the
+    crossing between the two neighbouring points of opposite sign nearest the
+    middle. The slopes
     are least squares through the null over LINEAR_SPAN on each side (early
     is the ring edge ahead of the reference's null, below it), beta is their
     mean, and each side is linear out to the last point that stays on its own
@@ -569,9 +570,20 @@ def injection_curve(errors, corrections, stage_delay):
     k = crossing[np.argmin(np.abs(xs[crossing] - middle))]
     zero = xs[k] + ys[k] * (xs[k + 1] - xs[k]) / (ys[k] - ys[k + 1])
 
-    fit = np.abs(xs - zero) <= LINEAR_SPAN + (xs[k + 1] - xs[k])
+    # a line through the points within LINEAR_SPAN of that zero, at least two a side, since a
+    # single correction carries a picosecond or two of the injector's own disturbance
+    distance = np.abs(xs - zero)
+    fit = distance <= LINEAR_SPAN
+    for side in (xs < zero, xs >= zero):
+        fit |= side & (distance <= np.sort(distance[side])[:2][-1])
+    line = np.polyfit(xs[fit], ys[fit], 1)
+    centre = float(-line[1] / line[0]) if line[0] < 0 else zero
+
+    # then the kink of the best two-slope fit within NULL_SEARCH of the line's zero, since the
+    # two sides may differ in slope; a wider search follows the noise of the points nearest it
+    fit = np.abs(xs - centre) <= LINEAR_SPAN + (xs[k + 1] - xs[k])
     best = None
-    for candidate in np.linspace(xs[k], xs[k + 1], 201):
+    for candidate in np.linspace(centre - NULL_SEARCH, centre + NULL_SEARCH, 201):
         residual = 0.0
         for side in (-1, 1):
             pick = fit & (side * (xs - candidate) > 0)

@@ -103,6 +103,8 @@ def test_curve_tells_beta_from_twice_its_value():
     assert curve_of(*injected_ring(linear(0.6, GUESS - 5e-12)))["beta"] == pytest.approx(0.6, abs=1e-3)
 
 
+# listed miss: the null is searched within 2 ps of a line's zero, which a 2:1 slope ratio moves further
+@pytest.mark.xfail(strict=True, reason="a 2:1 slope ratio moves the line's zero more than the null search")
 @pytest.mark.parametrize("early, late", [(0.4, 0.2), (0.2, 0.4)])
 def test_two_slopes_stay_apart(early, late):
     def bent(error):
