@@ -337,3 +337,52 @@ reference from the null that the injection run measures at that corner, with
 the transistor run started after the injection run. It is the same repair as
 the settled preset above, and like it no run of it reached its end, so it is
 not in this build.
+
+Fitted lock test at tt (open)
+-----------------------------
+
+A lock test that asks the injection to correct was written and run twice at
+tt on the loop bench. It fits e[k+1] = rho (e[k] - s [k+1 = step]) + c over
+all ten cycles and calls the loop locked when every cycle holds 14 output
+edges, rho lies within 0.08 of one less the slope of the corner's injection
+curve over the span of errors that the run covers, the fixed point
+c / (1 - rho) lies within 6 ps of the null, every cycle more than 6 ps from
+the fixed point moves toward it, every error lies inside the curve's
+right-sign window, the drift c / (rho T_ref) stays within 0.02 %, and the
+decision and integrator checks hold. Its tests read a ring without injection
+as unlocked (rho 1.0), a loop with beta 0.3 started 54 ps late as locked, and
+a preset 0.1 % off as unlocked in both directions.
+
+The bench reads each error on the injected fall of n0, after that edge's own
+correction, so a reference step reaches the error as rho s and not as s. The
+core's free run confirms the reading point: the first injected fall came
+28.4 ps late of the null without injection and 21.2 ps late with it, a ratio
+of 0.746. Written as e[k+1] + s [k+1 = step] = rho e[k] + c the fit of the
+first run gave rho 0.796 and a residual of 3.06 ps rms, against rho 0.746 and
+1.58 ps rms with the step scaled.
+
+The same bench took its preset from a 16 ns free run of the whole core with
+``inj_en`` held low (560.024 MHz at code 2151 at tt, +0.0043 %, so the code
+stayed), started both ``vreg`` nodes at that run's second-half means, placed
+the first reference edge on the free run's fall that the first injection
+meets less the measured null, and applied a 30 ps step at cycle 5. In the
+second run the errors were 0.3, 1.8, 3.6, 1.6 and 1.4 ps, then -19.7, -15.8,
+-11.3, -6.0, -7.5 and -4.8 ps after the step, with 14 output edges in every
+cycle and every decision and integrator step right. The fit gave rho 0.735, a
+fixed point of 1.22 ps and a drift of 0.0123 %, and the test read unlocked on
+two checks. The curve's slope over the run's span (-19.7 to 3.6 ps) was
+0.349, so rho was held to 0.651 and missed it by 0.084 against 0.08, and the
+cycle 7.2 ps from the fixed point moved 1.5 ps away, inside the 2 ps that a
+single correction carries. The spur over the five cycles ahead of the step
+was -32.4 dBc and the power 0.426 mW. The recovery constant from the same fit
+was 11.59 ns on transistors against 14.05 ns in the model driven with the run's
+first error and step (17.5 %). Each run took 61 to 67 CPU minutes at tt, about
+10 more than the build's bench, mostly the core's free run.
+
+Because ``lock_typical`` is met by the band test of the lock criterion and
+the fitted test read unlocked at tt, the fitted test, the core's free-run
+preset, the placement on the measured null and the recovery from the fit are
+not in this build. The loop corrects less on the early side than the
+injection run measured there, and a 30 ps step leaves only about two cycles
+far enough from the fixed point for the noise not to swamp them. A longer
+run or a larger step on the late side may separate the two.
