@@ -388,8 +388,8 @@ Faults of the plan found at the corners review
      - Block measurement of at most 5 core-minutes a corner, ten transistor cycles of at most 25, the budget table carrying the measured figures.
      - As M7.
 
-Findings of the corner repairs
-------------------------------
+Faults found during the corner repairs
+--------------------------------------
 
 Two faults came to light while the corners review's findings were repaired.
 
@@ -402,12 +402,12 @@ Two faults came to light while the corners review's findings were repaired.
      - Severity
      - Fix
      - Covered by
-   * - N1
+   * - T1
      - The ready comparator's output could not fall below its input pair's tail, which rises with ``vctl``, so ``vready`` fell once ``vctl`` passed 0.54 to 0.58 V and the sequencer would restart at the upper codes.
      - Blocks ``lock_time`` at the upper codes
      - Both input currents are copied onto one node and the ``vreg`` side pulls it down through a 2:1 mirror, so the trip does not depend on the output's swing.
      - ``supply`` bench: no drop of ``vready`` over all 128 codes at every corner and both temperatures, trip 21 to 40 mV under ``vctl``.
-   * - N2
+   * - T2
      - The detector was first wired to the injector's ``edge``, which rises one stage before n0 falls, so its zero sat 17.7 ps early of the null and every decision came out late.
      - Blocks ``lock_typical``
      - A seventh replica, ``marker``, falls with n0 at the null and strobes the detector, with its node capacitor set so the zero meets the null at tt.
@@ -522,3 +522,116 @@ The marker copied from the split stage, the ``pclk`` watchdog and the gated ``lo
      - Detection scheme of the specification
      - Decide before every injection with the strobe a set-up time ahead of the injected edge, and recheck Q4 for decisions every cycle.
      - Open. The model and the loop's lock test carry the held decision every second edge, and the tracking bandwidth is met at tt and ss with it.
+
+Findings of the review of the corner repairs
+--------------------------------------------
+
+The three landings that built the phase-interpolating injector, the marker-strobed detector and the new supply chain were read against the specification, with one clean-clone sign-off run (SIGNOFF OPEN, 12 of the 24 rows met, 101 minutes), a free-ring run at tt and ring runs at ss with and without junction geometry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - In the free ring at tt, band 01, stage 34 takes 28.8 and 30.9 ps against 24.1 and 26.6 ps for every other stage, 8.6 ps a ring cycle over the mean, because ``r34`` is a quarter-size replica driving 16 gate fins through the select's pass gates, and its gates load n33. The pattern repeats every ring cycle and gives a spur near -32 dBc.
+     - ``ref_spur_stretch``, ``period_spread``
+     - The branch's previous-edge driver is sized for its load, and n33 is loaded like every other node.
+     - Open. The ``ring`` bench prints stage 34's rise plus fall delay less the mean of the other stages (row ``split_stage_delay``): 14.06 and 14.99 ps at tt, 18.30 and 19.40 ps at ss, 10.88 and 11.77 ps at ff at code 0 (ring bench at each corner, schematic). Three repairs read 6.47, 6.60 and 3.65 ps at tt at worst and move the null by about 17 ps, so none is in this build (ring failure notes, pending ``split_stage_delay``).
+   * - N2
+     - At ss, 125 C, 200 MHz, strength 1, the early and late slopes are 0.278 and 0.185, because trim unit 1 is a pull-up only and the late correction rides on an overloaded ``edge``.
+     - ``injection_bw_low``, ``lock`` at ss
+     - Each trim unit has both polarities in the fixed unit's 8:5 ratio, and the branch gates are driven by a stage sized for them.
+     - Open. The trim units are not changed (pending ``injection_bw_low``, ``injector_*``).
+   * - N3
+     - With source and drain geometry on every ring, tap-buffer and replica device, the ring at ss, 125 C, band 00, top code runs at 524.6 MHz against 573.7 MHz without it, so ``ring_fmax`` fails.
+     - ``ring_fmax``, every transistor row
+     - Junction geometry on every device in the same change that resizes the node, band, replica and marker capacitors.
+     - Open. No device carries junction geometry yet (pending ``junctions``).
+   * - N4
+     - At ss, 125 C the ladder spans 0.359 to 0.606 V, below the shifters' 0.40 V, and at ff the whole core holds ``vreg`` 1 to 2 mV below the ring-only runs that set the preset, which is the ff walk.
+     - ``lock`` at ff, ``detector_zero`` at ss
+     - A threshold floor on the ladder's bottom, the preset on the core's own load (N7), and the detector and injector settings near 400 MHz at every corner.
+     - Open. No threshold floor is built. The detector and injector rows of the ``model`` bench now run near 400 MHz at every corner (band 00 at ss, band 11 at ff), but ``detector_path`` keeps its band 11 setting.
+   * - N5
+     - The null moved 18 ps from tt to ss at 560 MHz, and the marker matches it only through hand-set capacitors whose time constants scale differently with ``vreg`` and temperature.
+     - ``lock``, ``detector_zero``
+     - The first replica takes a ``vreg``-level edge, and the marker copies ``gate0``'s pass-gate-to-load ratio and input skew.
+     - Open. The first replica still takes the receiver's edge (pending ``detector_zero``).
+   * - N6
+     - A ring with injection off, 0.01 % fast, passes the lock test under the bench's stimulus, and a loop with beta 0.3 started 54 ps late fails it, because the test checks an error band and decision signs but never that injection corrects anything.
+     - Blocks ``lock``, ``lock_typical``
+     - Lock is a first-order fit of the ten cycle errors whose pole matches one less the measured injection slope, whose fixed point lies within 6 ps of the null, and toward which every cycle far from it moves.
+     - Open. A fitted lock test with its measurement tests read unlocked at tt on two checks (rho 0.735 against 0.651 plus or minus 0.08, one cycle moving 1.5 ps away), so the build keeps the band test, which the review shows too weak (loop failure notes, pending ``lock``).
+   * - N7
+     - At ff the error walks late from 20 to 81 ps, and at ss the reference was placed for a null of 183.8 ps where the corner's injection run found 201.9 ps.
+     - Blocks ``lock`` at ss and ff
+     - The preset and the start of ``vreg`` from a settled free run of the whole core on its own load, the injection run first, and the reference placed from the null it measured.
+     - Open. The core's free-run preset and the placement on the measured null ran at tt only, with the fitted test, and are not in this build (loop failure notes).
+   * - N8
+     - The 20 ps late start and the 20 ps early step leave about 3 ps to recover at tt against about 2 ps of cycle noise, and the two sides use different estimators, so a perfect loop reads within 20 % only 43 % of the time.
+     - ``model_agreement``
+     - One estimator on both sides (tau = -T_ref / ln rho from the lock fit), the model driven with the transistor run's own stimulus and the corner's two-sided curve, a 30 to 40 ps step, and the spur read ahead of the step.
+     - Open. The recovery from one fit read 17.5 % at tt in the same runs and is not in this build (pending ``model_agreement``).
+   * - N9
+     - The model's delays and detector offset come from placeholders, so its null sits near 76 ps against 184 to 202 ps measured, and beta is measured at strength 0 while the logic sets strength 1 below 237 MHz.
+     - ``model_agreement``, ``injection_bw_low``
+     - Every delay and the detector offset timed from that corner's runs, and beta measured at the logic's strength at each reference end.
+     - Partly. The ``model`` bench measures beta at the strength the logic sets at each reference end (1 at 200 MHz, 0 at 280 MHz) and runs the model at those strengths, and each range takes its own end's beta. The delays and the detector offset are still placeholders (pending ``model_delays``).
+   * - N10
+     - The README's injector rows named every corner but came from an earlier build, and the loop bench's preset error was the model's settled code, not the code the transistors ran.
+     - Wrong figures in the documents
+     - Each figure names the run of this build that made it, and a figure that no run of this build read is marked so or removed.
+     - The README, datasheet and pending list name the run behind each figure, and figures that no run of this build read are marked so.
+   * - N11
+     - The last three clean-clone runs took 98 to 112 of CI's 120 minutes, and with the injector bench run to its end the sign-off run is about 930 core-minutes at the slow host speed.
+     - Blocks every landing
+     - Injection curves from one transient an end with no control run, the injector's second temperature in ``make crossings``, ``detector_path`` at a 5 ps step, a shorter supply transient, one ngspice process a bench.
+     - Partly. The injector bench is out of the sign-off run (its rows read the ``model`` bench's curves at each corner's own temperature, its second temperature in ``make crossings``), the injection runs need no control run beside the free run, the supply transient stops after the bias window and the dropout shares the ss, 125 C run, and each command bench runs one ngspice process at a time. Reading the curve against the free periods either side missed by up to 21.1 ps, and ``detector_path`` at 5 ps moved zeros by up to 1.43 ps, so both stay as they were (bench-cost failure notes, pending ``bench_cost``).
+   * - N12
+     - Locked at 250 MHz x14, one 100 ps runt on the reference sets ``monitor_error`` until ``enable`` is cleared, because the monitor judges fixed counts for each 256 reference edges.
+     - Wrong ``monitor_error``
+     - The monitor judges the ratio of its counts and drops a window whose reference count is off.
+     - ``logic`` bench cases ``runt_while_locked_x14`` and ``runt_while_locked_x10``: ``monitor_error`` stays clear, and the dropped and doubled edge cases still set it. Behavioural core.
+   * - N13
+     - With the reference stopped at 280 MHz during the search, ``lor`` comes 8.3 to 12.9 reference periods after the last edge, because the watchdog counts ``ring_clk``, which runs at 0.72 to 1.57 of the reference there.
+     - ``loss_of_reference`` during the search
+     - Count on a clock known to be faster than the reference in every search state, with a limit scaled from the measured ring rate.
+     - ``logic`` bench cases ``lost_in_*`` in each search state at 200 and 280 MHz: ``lor`` in 3.3 to 7.0 reference periods. Behavioural core. The ``sd_clk`` watchdog holds eight periods only while the slowest ring rate visited stays above about (2 f_fast + 6)/8 of the reference, which no transistor run checks.
+   * - N14
+     - Lost at 280 MHz and returned at 200 MHz, the reference leaves the sequencer in RUN on frozen codes with the output released and the ring 40 % off.
+     - Wrong output after a reference change
+     - After a trip in RUN the output is held when ``lor`` clears, one meter reading is taken, and the loop aligns again within the calibration limit or searches from the start.
+     - ``logic`` bench cases ``returned_280.0_to_200.0`` and ``returned_200.0_to_280.0`` (output held, fresh search, locked 10.6 and 8.1 us after the return) and ``returned_250.0_to_250.5`` and ``returned_250.0_to_249.5`` (aligned on the frozen codes). ``locked`` rises once, after the new release. Behavioural core.
+
+Faults of the plan found at the review of the corner repairs
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The plan gave the injection branch a replica of the stage before for the ring's own edge without sizing it for the branch's gates, which makes stage 34 slow on every edge (N1).
+     - ``ref_spur_stretch``, ``period_spread``
+     - The previous-edge driver is sized for its load, n33 is loaded like every node, and each trim unit has both polarities (N2).
+     - As N1 and N2.
+   * - R23
+     - The plan's budget of 200 core-minutes and 30 minutes on eight cores cannot hold at the host speed that CI has met in every recent run (N11).
+     - Blocks every landing
+     - A ceiling of 300 core-minutes and 45 minutes on eight cores in CI's own run, aiming at 30, with the cost cuts of N11 and a bench table in counts that do not depend on the host.
+     - As N11.
+   * - R24
+     - The plan defined lock in the ten transistor cycles by an error band and decision signs, which a ring with no injection passes (N6), and compared the recovery on a step that the start transient cancels (N8).
+     - Blocks ``lock``, ``model_agreement``
+     - Lock and recovery from one first-order fit of the cycle errors on both sides.
+     - As N6 and N8.
