@@ -1,0 +1,2 @@
+.include cells.sp
+x1 a b vdd 0 inverter
