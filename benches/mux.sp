@@ -166,7 +166,7 @@ echo "x7_period_ps = $&x7_period_ps"
 echo "x5_period_ps = $&x5_period_ps"
 echo "min_phase_pct = $&min_phase_pct"
 
-rusage totalcputime
+rusage totalcputime accept rejected traniter
 .endc
 
 .end

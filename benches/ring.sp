@@ -268,7 +268,7 @@ if $excess_missing
 else
   echo "stage34_excess_ps = $excess_worst"
 end
-rusage totalcputime
+rusage totalcputime accept rejected traniter
 .endc
 
 .end
