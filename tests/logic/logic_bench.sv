@@ -453,6 +453,22 @@ module logic_bench;
     end
   endtask
 
+  // waits up to 40 reference periods for lor after the reference has stopped
+  task automatic await_lor(output real periods);
+    real lost_at;
+    lost_at = $realtime;
+    while ($realtime - lost_at < 40.0 * source.period && !lor)
+      #100;
+    periods = timer.delay_periods(source.period);
+    if (periods >= 0.0) begin
+      if (periods > worst_lor)
+        worst_lor = periods;
+    end else begin
+      lor_missed = 1'b1;
+    end
+    check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+  endtask
+
   task automatic lost_reference(input int how);
     real   lock_us;
     real   settled;
@@ -483,17 +499,7 @@ module logic_bench;
     mux_before  = mux_sel;
 
     source.request = how;
-    lost_at = $realtime;
-    while ($realtime - lost_at < 40.0 * source.period && !lor)
-      #100;
-    periods = timer.delay_periods(source.period);
-    if (periods >= 0.0) begin
-      if (periods > worst_lor)
-        worst_lor = periods;
-    end else begin
-      lor_missed = 1'b1;
-    end
-    check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+    await_lor(periods);
 
     edges = mon_edges;
     mean_code(1.0, early);
@@ -623,7 +629,6 @@ module logic_bench;
   // reference stops, high at 200 MHz and low at 280 MHz.
   task automatic search_loss(input logic [3:0] state, input int edges, input real ref_mhz);
     real   periods;
-    real   lost_at;
     int    count;
     string name;
     defaults();
@@ -648,17 +653,7 @@ module logic_bench;
                     dut.control.step, count, state, elapsed_us()));
 
     source.request = ref_mhz < 240.0 ? STOP_HIGH : STOP_LOW;
-    lost_at = $realtime;
-    while ($realtime - lost_at < 40.0 * source.period && !lor)
-      #100;
-    periods = timer.delay_periods(source.period);
-    if (periods >= 0.0) begin
-      if (periods > worst_lor)
-        worst_lor = periods;
-    end else begin
-      lor_missed = 1'b1;
-    end
-    check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+    await_lor(periods);
 
     wait_us(2.0);
     check(lor && mux_sel == 2'b00 && !locked, $sformatf("lor held and the output off while the reference is gone, state %0d",
@@ -675,7 +670,6 @@ module logic_bench;
   // starts a fresh search.
   task automatic frequency_return(input real from_mhz, input real to_mhz);
     real  lock_us;
-    real  lost_at;
     real  periods;
     real  held_us;
     real  relock_us;
@@ -690,17 +684,7 @@ module logic_bench;
     mux_before = mux_sel;
 
     source.request = STOP_LOW;
-    lost_at = $realtime;
-    while ($realtime - lost_at < 40.0 * source.period && !lor)
-      #100;
-    periods = timer.delay_periods(source.period);
-    if (periods >= 0.0) begin
-      if (periods > worst_lor)
-        worst_lor = periods;
-    end else begin
-      lor_missed = 1'b1;
-    end
-    check(periods >= 0.0 && periods <= 8.0, $sformatf("lor %0.2f reference periods after the last edge", periods));
+    await_lor(periods);
     wait_us(2.0);
     check(lor && !locked && mux_sel == mux_before, $sformatf("output running unlocked while the reference is gone, mux_sel %b",
                                                             mux_sel));
