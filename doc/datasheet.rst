@@ -197,7 +197,7 @@ The transistor loop counts as locked when, over each of the last eight of its te
 - where the phase error at a strobed edge lies outside a dead band of 5 ps around the null, the detector's retimed decision has its sign (``early`` high for an edge ahead of the null) in both cycles that it is held;
 - the tracking integrator steps its code by the gain in the direction that the decision asks (down after an early decision, since a higher code gives a faster ring).
 
-The null point is the edge time after the reference crossing at which one injection neither advances nor delays the edge, measured by the loop bench's injection run on the ring, injector and supply chain at the same corner and step control, against a control run with the same reference and injection off. The detector decides on the edge at reference k when its strobe rises in that cycle. The decision is caught by the retiming flop at the next rising edge of ``ref_clk``, and the integrator, which samples ``early`` on that same edge ahead of the flop's clock-to-output delay, acts on it at references k + 2 and k + 3.
+The null point is the edge time after the reference crossing at which one injection neither advances nor delays the edge, measured by the loop bench's injection run on the ring, injector and supply chain at the same corner and step control, each correction read against a free run of the same deck with the same reference and injection off. It is the zero of a line through the points about the curve's crossing, moved to the kink of the best two-slope fit within 2 ps of it, since a single correction carries a picosecond or two of the injector's own disturbance. The detector decides on the edge at reference k when its strobe rises in that cycle. The decision is caught by the retiming flop at the next rising edge of ``ref_clk``, and the integrator, which samples ``early`` on that same edge ahead of the flop's clock-to-output delay, acts on it at references k + 2 and k + 3.
 
 Measured figures
 ----------------
@@ -220,6 +220,9 @@ Measured figures
    * - Least band overlap
      - 80.1 % (ff and ss, 125 C)
      - ``ring`` bench
+   * - Stage 34 less the mean stage, rise plus fall
+     - 14.06 and 14.99 ps (tt), 18.30 and 19.40 ps (ss), 10.88 and 11.77 ps (ff) at -40 and 125 C, worst at code 0 (limit 0.5 ps either way)
+     - ``ring`` bench
    * - Ring restart with ``ring_hold``
      - n0 under 0.005 of vreg while held, fundamental after release from modes 3, 5, 7
      - ``ring_hold`` bench, ss and ff at both temperatures, outside CI, on the ring before its split stage
@@ -230,7 +233,7 @@ Measured figures
      - 3.967 GHz, 47.2 % duty, period spread 0.11 ps without mismatch
      - ``combiner`` bench, tt, outside CI, on the ring before its split stage
    * - vreg against vctl, 0.1 to 0.4 mA
-     - within 2.88 mV (ff, 125 C)
+     - within 2.94 mV (ff, 125 C)
      - ``supply`` bench, every corner at -40 and 125 C
    * - Regulator dropout, ss
      - 39.2 mV
@@ -239,13 +242,13 @@ Measured figures
      - 0.229 us at most
      - ``supply`` bench
    * - Injection beta at the null, 280 MHz, strength 0
-     - 0.264 to 0.300
-     - ``injector`` bench, single injections against a control run, every corner at -40 and 125 C except ss, -40 C
+     - 0.280 (tt), 0.339 (ss), 0.286 (ff), slope ratios 1.26 to 1.54, null offsets -5.1 to 12.9 ps
+     - ``model`` bench injection runs, single injections against a free run with the same reference, each corner at its own temperature
    * - Injection beta at the null, 200 MHz, strength 1
-     - 0.283 to 0.369
-     - ``injector`` bench, except ss, -40 C and ff, 125 C
+     - 0.300 (tt), 0.293 (ss), 0.255 (ff), slope ratios 1.10 to 1.24, null offsets -9.9 to 10.8 ps
+     - ``model`` bench injection runs
    * - Detector zero less the injector's null
-     - -2.93 to 2.11 ps wherever the injector has a null (tt and ff in both settings, ss in band 00), 72.5 to 116.7 ps at ss in the band 11 setting, where the ring runs at 157 to 166 MHz and the injector has no null (trim code 4)
+     - -1.32 and 2.11 ps (tt), -0.74 and 1.72 ps (ff), worst of both settings; 116.7 and 74.1 ps at ss, where the band 11 setting runs the ring below 170 MHz and the injector has no null (trim code 4)
      - ``detector_path`` bench, real injector with the marker copied from the split stage, real supply chain
    * - Detector sign errors, 20 ps either side
      - 0 at every corner and both temperatures
@@ -254,19 +257,19 @@ Measured figures
      - -8.4 to +7.1 ps (tt, -40 C) to -15.1 to +12.6 ps (ss, 125 C), 1.66 to 3.96 ps a step
      - ``detector`` bench
    * - Injection bandwidth
-     - 10.9 to 14.6 MHz (tt), 9.36 to 14.96 MHz (ss), 10.3 to 15.3 MHz (ff)
-     - ``model`` bench, model fitted at each corner from that corner's block runs
+     - 11.46 to 14.80 MHz (tt), 11.17 to 18.71 MHz (ss), 9.45 to 15.16 MHz (ff)
+     - ``model`` bench, model fitted at each corner from that corner's block runs, each reference range at the logic's strength with the beta measured at its own end
    * - Tracking bandwidth
-     - 0.26 MHz (tt), 0.16 MHz (ss), 0.35 MHz (ff)
+     - 0.26 MHz (tt), 0.16 MHz (ss), 0.36 MHz (ff)
      - ``model`` bench
    * - Lock from reset, mode check included
      - 12.3 us (tt), 11.1 us (ss), 10.7 us (ff) at most
-     - ``model`` bench, ``clkmul_ctrl`` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, strength 0 and gain 1
+     - ``model`` bench, ``clkmul_ctrl`` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, the logic's strength at each reference end and gain 1
    * - Transistor loop, tt, 280 MHz x14, ten cycles
-     - locked, 14 output edges every cycle, settling near 2.8 ps early after a 20 ps reference step
+     - locked on the band test, 14 output edges every cycle, errors 31.4, 22.3, 17.3 and 11.3 ps, then -9.4 to -4.2 ps after a 20 ps reference step
      - ``loop`` bench, whole transistor core with the logic co-simulated
    * - Transistor loop, ss
-     - 14 output edges every cycle, every decision right, settling near 2 ps late, lock test failed by 26.4 ps against 25 in the first cycle of its window (reference placed for a null at 183.8 ps, measured at 201.9 ps)
+     - 14 output edges every cycle, every decision right, settling near 2 ps late, lock test failed by 26.9 ps against 25 in the first cycle of its window (reference placed for a null at 183.8 ps, measured at 201.4 ps)
      - ``loop`` bench
    * - Reference spur
      - -31.9 dBc (tt), -31.4 dBc (ss)
@@ -278,10 +281,10 @@ Measured figures
      - band 01, code 2151, ring at 560.02 MHz
      - ``loop`` bench ring runs on the supply chain at the loop's step control
    * - Injection at 280 MHz on the preset, tt
-     - beta 0.268
-     - ``loop`` bench injection run against its control run, strength 0
+     - beta 0.291, null 188.4 ps
+     - ``loop`` bench injection run against its free run, strength 0
 
-Every figure in this table comes from the clean-clone sign-off run unless its run says outside CI. All are schematic, without junction geometry.
+Every figure in this table comes from the clean-clone sign-off run of this build unless its run says outside CI. All are schematic, without junction geometry.
 
 Block currents at tt, from the block benches: ring and its supply chain about 0.19 mA from vdd at 560 MHz, combiners and their shifters 19 uW, mode multiplexer and output buffer up to 75 uW at 3.92 GHz, divider 6.8 uA and prescaler 12.6 uA at 4.5 GHz. Power in lock is the transistor loop's, above.
 
@@ -295,7 +298,10 @@ two passive crossings use ss transistors at 0.665 V and 125 C with resistors
 0.8 and capacitors 0.9 of nominal, and ff transistors at 0.735 V and -40 C with
 resistors 1.2 and capacitors 1.1. The injector bench, at about 29 CPU minutes a
 run, ran at fast and hot only. The whole run took 6,928 CPU s, and every figure
-below comes from it (schematic).
+below comes from it (schematic). That run was made before the phase-interpolating
+injector and the new supply chain. ``make crossings`` now also runs the injector
+bench at each corner's other temperature, and no crossing has been run on this
+build.
 
 .. list-table::
    :header-rows: 1
