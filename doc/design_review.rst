@@ -635,3 +635,58 @@ Faults of the plan found at the review of the corner repairs
      - Blocks ``lock``, ``model_agreement``
      - Lock and recovery from one first-order fit of the cycle errors on both sides.
      - As N6 and N8.
+
+Findings on the changed injection benches and logic
+---------------------------------------------------
+
+The injection curves read against a free run, the injector rows on the model bench, the range-held beta, one ngspice process a bench and the logic's monitor, search watchdog and VERIFY state were reviewed against the specification alone, from the plan and a list of the changes, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The injection plan holds one point a side within 15 ps of the null (0.4 stage delays is 10.2 ps at 560 MHz and 14.3 ps at 400 MHz), so beta and the linear range rest on a single point a side, and a 0.3 ps difference of edge timing between the two runs moves beta by about 0.03 against a 0.04 window. If errors were read from the plan, each earlier correction would also shift the later points.
+     - Injector rows, injection bandwidth
+     - Read each error from the run's own falls, and add at least four points a side within 15 ps at 2 to 3 ps spacing.
+     - Partly. ``single_injections`` reads each error from the free fall plus the shift one ring period earlier, so earlier corrections are taken in (model tests on a synthetic ring). The grid near the null is not densified (pending ``injector_*``).
+   * - V2
+     - The strength is lowered by the TRIM bit "reference above 237 MHz", which software sets, so with the bit at its reset value the 280 MHz end runs at strength 1, where beta would be about 0.376 and the bandwidth 21.4 MHz, while the bench measures that end at strength 0.
+     - ``injection_bw_high``, ``injection_bw_low``
+     - State the strength selection for the integrator and measure both ends at the strength that the reset value gives, or measure beta at 237 MHz with both settings.
+     - Open. The datasheet's register table gives the bit, and the model bench assumes it set above 237 MHz.
+   * - V3
+     - Two runs an end with one ngspice process at a time make the model bench about 88 core-minutes a corner, over the 45-minute budget.
+     - CI time
+     - Shorten the free run to the injection points and re-budget from accepted time points.
+     - Partly. The clean-clone run took 71 minutes and 420 core-minutes, with the model bench at 35.5 to 50.7 CPU minutes a corner (README bench table, pending ``bench_cost``).
+   * - V4
+     - At ss in band 11 the ring can run near 170 MHz, so ``sd_clk`` is slower than a 280 MHz reference during the band search, and the starting limit of 10 quiet cycles takes about 15 reference periods.
+     - ``loss_of_reference`` during the search
+     - Set the limit from the ratio that the meter measured at the current band and code, with no blind starting limit.
+     - Open. The logic bench meets eight periods in every search state on the behavioural core, whose bands do not spread as far.
+   * - V5
+     - VERIFY accepts a returned reference within the 0.5 % calibration limit, where injection must hold a steady error of about 60 ps at 280 MHz until tracking has caught up, outside the linear range.
+     - ``ref_spur``, lock after a returned reference
+     - Step the code to within 0.1 % before ALIGN enables injection.
+     - Open. The logic bench cases return at 0.2 % and at 40 %, but none measures the error when injection is enabled.
+   * - V6
+     - A window of the monitor in VERIFY, before release or across a x5 to x7 switch would compare an output count of 0 or 384 against 256 ring counts.
+     - ``monitor_error``
+     - Judge only windows that lie wholly in RUN with one mode.
+     - As built, the monitor runs only while the output is released and drops a window that saw a loss or a change of mode (``rtl/monitor.sv``). No logic bench case switches the mode inside a window.
+   * - V7
+     - The band test of the lock criterion passes a ring with injection held off at a 0.02 % preset error, and nothing else checks the model against the transistors' recovery.
+     - ``lock``, ``model_agreement``
+     - Require each cycle beyond 10 ps to shrink by one less the measured beta, within 0.1, and keep the agreement row pending until the fit exists.
+     - As N6 and N8 (pending ``lock``, ``model_agreement``).
+   * - V8
+     - The preset comes from ring-only runs, while the core's other blocks load ``vreg`` too, and 1 mV of ``vreg`` moves the ring by about 0.3 %, a drift of about 11 ps a period.
+     - ``lock``, ``ref_spur``
+     - Take the preset and the start of ``vreg`` from a settled free run of the whole core.
+     - As N4 and N7 (pending ``lock``).
