@@ -27,8 +27,8 @@ TUNING_STOP = 7e-9
 # the tuning shape reads one settled period, a preset or an injection run's ring two
 TUNING_FALLS = 3
 INJECTION_STRENGTH = 0
-# strength that clkmul_ctrl sets at each reference end with TRIM at reset: strength 1,
-# lowered to 0 by the range bit above 237 MHz
+# strength that clkmul_ctrl sets at each reference end: 1 from TRIM's reset value, lowered
+# to 0 by TRIM's range bit, which software sets for a reference above 237 MHz
 LOGIC_STRENGTHS = {200e6: 1, 280e6: 0}
 TRACKING_GAIN = 1
 REFERENCE_EDGE = 20e-12
@@ -1252,15 +1252,11 @@ def model_lock_times(corner, parameters, bench):
     bench measures beta and tracking.
     """
     ready = vreg_startup(corner, parameters["ladder_vreg"])
-    checked = parameter_file.validate(parameters)
-    locks = {}
-    # each reference end keeps the runs at the strength whose beta was measured there
-    for reference_hz, strength in LOGIC_STRENGTHS.items():
-        log(f"lock from reset at injection strength {strength} and integrator gain {TRACKING_GAIN}")
-        runs = lock_time.lock_times(corner.folder / f"lock_time_s{strength}", checked, ready, strength,
-                                    TRACKING_GAIN, bench)
-        locks.update({key: value for key, value in runs.items() if key[0] == reference_hz})
-    return locks
+    log("lock from reset at injection strength " + " and ".join(
+        f"{strength} at {reference_hz / 1e6:.0f} MHz" for reference_hz, strength in LOGIC_STRENGTHS.items())
+        + f" and integrator gain {TRACKING_GAIN}")
+    return lock_time.lock_times(corner.folder / "lock_time", parameter_file.validate(parameters), ready,
+                                LOGIC_STRENGTHS, TRACKING_GAIN, bench)
 
 
 def loop_bench(corner):

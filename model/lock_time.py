@@ -172,8 +172,20 @@ def run(bench, folder, core_file, reference_hz, ratio, strength, gain, limit_us=
     return figures
 
 
+def strength_at(strength, reference_hz):
+    """Injection strength at a reference end, from one strength or a mapping of reference to strength."""
+    if isinstance(strength, dict):
+        if reference_hz not in strength:
+            raise LockTimeError(f"no injection strength given for {reference_hz / 1e6:.0f} MHz")
+        return strength[reference_hz]
+    return strength
+
+
 def lock_times(folder, parameters, vreg_delay, strength, gain, bench=None):
-    """Lock from reset at both reference ends in both modes, keyed by (reference, ratio)."""
+    """Lock from reset at both reference ends in both modes, keyed by (reference, ratio).
+
+    ``strength`` is one strength for every run, or a mapping of reference to strength.
+    """
     bench = bench or build()
     tables = band_tables(parameters)
     results = {}
@@ -183,7 +195,8 @@ def lock_times(folder, parameters, vreg_delay, strength, gain, bench=None):
             core_file = Path(folder) / name / "core.txt"
             core_file.parent.mkdir(parents=True, exist_ok=True)
             write_core(core_file, core_settings(parameters, tables, f"x{ratio}", reference_hz, vreg_delay))
-            figures = run(bench, core_file.parent, core_file, reference_hz, ratio, strength, gain)
+            figures = run(bench, core_file.parent, core_file, reference_hz, ratio, strength_at(strength, reference_hz),
+                          gain)
             LOG.info(f"lock from reset at {reference_hz / 1e6:.0f} MHz x{ratio}: {figures['lock_us']:.3f} us,"
                      f" vreg_ready at {figures['vreg_ready_us']:.3f} us, output released at"
                      f" {figures['release_us']:.3f} us, lock declared {figures['lock_rises']:.0f} times,"
@@ -239,6 +252,6 @@ def trace(folder, into, strength, gain, bench=TRACE_BENCH):
     """Rerun the slowest lock of a model bench run with a trace of every reference edge."""
     case, reference_hz, ratio = slowest(folder)
     into = Path(into)
-    figures = run(bench, into, case / "core.txt", reference_hz, ratio, strength, gain,
+    figures = run(bench, into, case / "core.txt", reference_hz, ratio, strength_at(strength, reference_hz), gain,
                   options=(f"+trace={(into / 'trace.txt').resolve()}",))
     return read_trace(into / "trace.txt"), figures, reference_hz, ratio

@@ -42,7 +42,7 @@ def transistor_loop(run, picture, corner):
 def model_lock(run, picture, corner):
     folder = Path(run) / "spec" / "model" / corner
     rows, figures, reference_hz, ratio = lock_time.trace(folder / "lock_time", Path(run) / "trace" / corner,
-                                                        benches.INJECTION_STRENGTH, benches.TRACKING_GAIN)
+                                                        benches.LOGIC_STRENGTHS, benches.TRACKING_GAIN)
     time = rows["time_us"]
     after = time >= 0
 

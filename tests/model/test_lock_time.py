@@ -223,6 +223,16 @@ def test_missing_core_file_fails(bench, tmp_path):
         lock_time.run(bench, tmp_path, tmp_path / "absent.txt", 200e6, 10, 0, 1)
 
 
+# strength by reference end
+
+def test_strength_from_one_value_or_by_reference():
+    assert lock_time.strength_at(2, 280e6) == 2
+    assert lock_time.strength_at({200e6: 1, 280e6: 0}, 200e6) == 1
+    assert lock_time.strength_at({200e6: 1, 280e6: 0}, 280e6) == 0
+    with pytest.raises(lock_time.LockTimeError, match="no injection strength"):
+        lock_time.strength_at({200e6: 1}, 280e6)
+
+
 # the model bench
 
 def test_model_bench_prints_the_worst_lock_time(bench, tmp_path, monkeypatch):
@@ -239,10 +249,9 @@ def test_model_bench_prints_the_worst_lock_time(bench, tmp_path, monkeypatch):
     monkeypatch.setattr(benches, "model_figures", lambda corner, parameters: model)
     monkeypatch.setattr(lock_time, "build", lambda: bench)
     figures = benches.model_bench(corner)
-    # each end from the runs at the logic's strength there
-    runs = [lock_time.parse_log((corner.folder / folder / name / "run.log").read_text())
-            for folder, name in (("lock_time_s1", "200_x10"), ("lock_time_s1", "200_x14"),
-                                 ("lock_time_s0", "280_x10"), ("lock_time_s0", "280_x14"))]
+    # each end runs at the logic's strength there, which the bench holds inj_strength to
+    runs = [lock_time.parse_log((corner.folder / "lock_time" / name / "run.log").read_text())
+            for name in ("200_x10", "200_x14", "280_x10", "280_x14")]
     assert figures["lock_time_us"] == max(run["lock_us"] for run in runs)
     assert figures["beta_200"] == figures["beta_280"] == 0.3
     assert figures["null_offset_ps_280"] == pytest.approx(1.0)
