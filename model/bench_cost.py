@@ -120,10 +120,10 @@ def bench_counts(folder):
     folder = Path(folder)
     decks = sorted(path for name in DECK_NAMES for path in folder.rglob(name))
     largest = max((transistors(deck) for deck in decks), default=None)
-    logs = sorted(folder.rglob("run.log"))
-    points = sum(accepted_points(log.read_text(errors="replace")) for log in logs)
-    return {"decks": len(decks), "largest_deck_transistors": largest, "accepted_points": points,
-            "logs_with_points": sum(1 for log in logs if ACCEPTED.search(log.read_text(errors="replace")))}
+    texts = [log.read_text(errors="replace") for log in sorted(folder.rglob("run.log"))]
+    return {"decks": len(decks), "largest_deck_transistors": largest,
+            "accepted_points": sum(accepted_points(text) for text in texts),
+            "logs_with_points": sum(1 for text in texts if ACCEPTED.search(text))}
 
 
 def main(argv=None):
