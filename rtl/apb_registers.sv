@@ -14,9 +14,9 @@ module apb_registers #(
 
   output logic [4:0]  ctrl,
   output logic [13:0] override,
-  output logic [9:0]  trim,
+  output logic [10:0] trim,
 
-  input  logic [8:0]  status,
+  input  logic [9:0]  status,
   input  logic [13:0] codes,
   input  logic [15:0] mon_out,
   input  logic [15:0] mon_ring
@@ -42,12 +42,12 @@ module apb_registers #(
     if (!presetn) begin
       ctrl     <= 5'd0;
       override <= {RESET_BAND, RESET_CODE};
-      trim     <= {4'd2, 1'b0, 2'd1, 3'd4};
+      trim     <= {1'b0, 4'd2, 1'b0, 2'd1, 3'd4};
     end else if (write) begin
       case (word)
         CTRL:     ctrl     <= pwdata[4:0];
         OVERRIDE: override <= pwdata[13:0];
-        TRIM:     trim     <= pwdata[9:0];
+        TRIM:     trim     <= pwdata[10:0];
         default:  ;
       endcase
     end
@@ -59,8 +59,8 @@ module apb_registers #(
       case (word)
         CTRL:     prdata = {11'd0, ctrl};
         OVERRIDE: prdata = {2'd0, override};
-        TRIM:     prdata = {6'd0, trim};
-        STATUS:   prdata = {7'd0, status};
+        TRIM:     prdata = {5'd0, trim};
+        STATUS:   prdata = {6'd0, status};
         CODES:    prdata = {2'd0, codes};
         MON_OUT:  prdata = mon_out;
         MON_RING: prdata = mon_ring;

@@ -17,7 +17,8 @@ module clkmul_ctrl #(
   parameter int          FINE_LIMIT     = 0,
   parameter int          CAL_LIMIT      = 9,
   parameter int          WATCHDOG_LIMIT = 4,
-  parameter int          PCLK_LIMIT     = 10
+  parameter int          PCLK_LIMIT     = 10,
+  parameter int          PCLK_KHZ       = 100000
 ) (
   input  logic        pclk,
   input  logic        presetn,
@@ -50,15 +51,15 @@ module clkmul_ctrl #(
   input  logic        mon_clk
 );
 
-  localparam logic [28:0] RESET_CONFIG = {4'd2, 1'b0, 2'd1, 3'd4, DEFAULT_BAND, DEFAULT_CODE, 5'd0};
+  localparam logic [29:0] RESET_CONFIG = {1'b0, 4'd2, 1'b0, 2'd1, 3'd4, DEFAULT_BAND, DEFAULT_CODE, 5'd0};
   localparam logic [40:0] RESET_REPORT = {DEFAULT_BAND, DEFAULT_CODE, 7'd0, 20'd0};
 
   logic [4:0]  ctrl;
   logic [13:0] override;
-  logic [9:0]  trim;
-  logic [28:0] config_ref;
+  logic [10:0] trim;
+  logic [29:0] config_ref;
   logic [40:0] report_pclk;
-  logic [8:0]  status_pclk;
+  logic [9:0]  status_pclk;
   logic        lor_pclk;
   logic        locked_pclk;
 
@@ -79,7 +80,14 @@ module clkmul_ctrl #(
   logic [2:0]  trim_strobe;
   logic [1:0]  trim_strength;
   logic        ref_high;
+  logic        manual_range;
   logic [3:0]  gain;
+
+  logic        range_high_pclk;
+  logic        range_valid_pclk;
+  logic [1:0]  range_ref;
+  logic        range_known;
+  logic        high_range;
 
   logic        vreg_ok;
   logic        thermometer;
@@ -149,7 +157,7 @@ module clkmul_ctrl #(
     .mon_ring ({6'd0, report_pclk[9:0]})
   );
 
-  assign status_pclk = {report_pclk[26:20], lor_pclk, locked_pclk && !lor_pclk};
+  assign status_pclk = {range_valid_pclk && range_high_pclk, report_pclk[26:20], lor_pclk, locked_pclk && !lor_pclk};
 
   // resets
   // the ring_clk and sd_clk domains wait for the first passing mode check,
@@ -165,7 +173,7 @@ module clkmul_ctrl #(
 
   // crossings
   toggle_handshake #(
-    .WIDTH      (29),
+    .WIDTH      (30),
     .RESET_DATA (RESET_CONFIG)
   ) config_crossing (
     .src_clk   (pclk),
@@ -238,6 +246,7 @@ module clkmul_ctrl #(
   );
 
   // configuration fields
+  assign manual_range  = config_ref[29];
   assign gain          = config_ref[28:25];
   assign ref_high      = config_ref[24];
   assign trim_strength = config_ref[23:22];
@@ -341,6 +350,7 @@ module clkmul_ctrl #(
     .FINE_LIMIT   (FINE_LIMIT),
     .CAL_LIMIT    (CAL_LIMIT)
   ) control (
+    .range_known   (range_known),
     .clk           (ref_clk),
     .rst_n         (ref_rst_n),
     .enable        (enable),
@@ -445,13 +455,50 @@ module clkmul_ctrl #(
     .dac_code (dac_code)
   );
 
+  // reference range
+  // The strength steps down one setting above 237 MHz, judged against pclk.
+  // The range is held while injection is on, so a reference that sits at the
+  // split cannot move the strength under a running loop. TRIM can force the
+  // high range, or take the range from its own bit alone.
+  reference_range #(
+    .PCLK_KHZ (PCLK_KHZ)
+  ) range_meter (
+    .ref_clk    (ref_clk),
+    .ref_rst_n  (ref_rst_n),
+    .pclk       (pclk),
+    .pclk_rst_n (pclk_rst_n),
+    .lost       (lor_pclk),
+    .high       (range_high_pclk),
+    .valid      (range_valid_pclk)
+  );
+
+  toggle_handshake #(
+    .WIDTH      (2),
+    .RESET_DATA (2'b00)
+  ) range_crossing (
+    .src_clk   (pclk),
+    .src_rst_n (pclk_rst_n),
+    .src_data  ({range_valid_pclk, range_high_pclk}),
+    .dst_clk   (ref_clk),
+    .dst_rst_n (ref_rst_n),
+    .dst_data  (range_ref)
+  );
+
+  assign range_known = manual_range || range_ref[1];
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)
+      high_range <= 1'b0;
+    else if (!inj_en)
+      high_range <= manual_range ? ref_high : ref_high || (range_ref[1] && range_ref[0]);
+
   // trims
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       inj_strength <= 2'd1;
       strobe_trim  <= 3'd4;
     end else begin
-      inj_strength <= (ref_high && trim_strength != 2'd0) ? trim_strength - 2'd1 : trim_strength;
+      inj_strength <= (high_range && trim_strength != 2'd0) ? trim_strength - 2'd1 : trim_strength;
       strobe_trim  <= trim_strobe;
     end
 

@@ -22,6 +22,7 @@ module sequencer #(
   input  logic [11:0]        override_code,
 
   input  logic               vreg_ok,
+  input  logic               range_known,
   input  logic               thermometer,
   input  logic [3:0]         tap_state,
   input  logic               trip,
@@ -95,6 +96,11 @@ module sequencer #(
   logic        final_found;
   logic [12:0] raised;
   logic [12:0] lowered;
+  logic [12:0] next_code;
+  logic [3:0]  near_bit;
+  logic [12:0] near_low;
+  logic [11:0] near_base;
+  logic [12:0] near_code;
   logic [3:0]  past_null;
   logic [3:0]  from_null;
 
@@ -118,9 +124,22 @@ module sequencer #(
   assign final_code  = better ? code : best_code;
   assign final_error = better ? magnitude : best_error;
   assign final_found = best_found || better;
+  assign next_code   = {1'b0, kept_code} + (13'd1 << (search_bit - 4'd1));
   assign raised      = {1'b0, null_code} + NUDGE;
   assign lowered     = {1'b0, null_code} - NUDGE;
   assign past_null   = tap_state >= NULL_AT ? tap_state - NULL_AT : tap_state + 4'd14 - NULL_AT;
+
+  // Search after a returned reference, over at least eight fractional LSBs
+  // a tap state of the reading on either side of the frozen code. A state is
+  // 1.4 to 4.6 LSBs on the ladder slopes of the ring at tt, ss and ff, so the
+  // error lies in the range.
+  assign near_bit  = magnitude <= 16'd1 ? 4'd3
+                   : magnitude <= 16'd2 ? 4'd4
+                   : magnitude <= 16'd4 ? 4'd5
+                   : magnitude <= 16'd8 ? 4'd6 : 4'd7;
+  assign near_low  = {1'b0, code} - (13'd1 << near_bit);
+  assign near_base = near_low[12] ? 12'h000 : near_low[11:0];
+  assign near_code = {1'b0, error < 16'sd0 ? code : near_base} + (13'd1 << (near_bit - 4'd1));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -321,7 +340,7 @@ module sequencer #(
               end else begin
                 search_bit  <= search_bit - 4'd1;
                 search_code <= kept_code;
-                code        <= kept_code | (12'd1 << (search_bit - 4'd1));
+                code        <= next_code[12] ? 12'hfff : next_code[11:0];
                 measure     <= 1'b1;
               end
             end
@@ -336,6 +355,9 @@ module sequencer #(
               code            <= null_code;
               snapshot        <= 3'd0;
               all_thermometer <= 1'b1;
+            end else if (!range_known) begin
+              // no injection until the reference range has set the strength
+              timer <= 16'd0;
             end else if (thermometer && from_null <= 4'd2) begin
               step      <= TRACK;
               code      <= null_code;
@@ -413,13 +435,26 @@ module sequencer #(
             end
           end
 
-          // within the calibration limit, align again on the frozen codes
+          // Within the calibration limit, injection would have to hold up to
+          // 0.5 % of frequency error until tracking caught up, so a code that
+          // does not read on target is searched again close by first.
           VERIFY:
             if (measured) begin
-              step      <= ALIGN;
-              null_code <= code;
-              nudges    <= 4'd0;
-              timer     <= 16'd0;
+              if (magnitude <= FINE || code_override) begin
+                step      <= ALIGN;
+                null_code <= code;
+                nudges    <= 4'd0;
+                timer     <= 16'd0;
+              end else begin
+                step        <= CODE;
+                search_bit  <= near_bit - 4'd1;
+                search_code <= error < 16'sd0 ? code : near_base;
+                code        <= near_code[12] ? 12'hfff : near_code[11:0];
+                best_code   <= code;
+                best_error  <= magnitude;
+                best_found  <= 1'b1;
+                measure     <= 1'b1;
+              end
             end
 
           FAIL: begin

@@ -18,9 +18,12 @@ module logic_bench;
   localparam int LOR_BIT           = 1;
   localparam int CAL_FAIL_BIT      = 3;
   localparam int MONITOR_ERROR_BIT = 4;
+  localparam int RANGE_BIT         = 9;
 
   localparam logic [15:0] TRIM_RESET = 16'h008c;
   localparam logic [15:0] REF_HIGH   = 16'h0020;
+  localparam logic [15:0] RANGE_HELD = 16'h0400;
+  localparam real         SPLIT_MHZ  = 237.0;
 
   localparam int  NULL_STATE = 7;
   localparam real US         = 1.0e6;
@@ -96,6 +99,7 @@ module logic_bench;
   string case_name;
   real   reset_time;
   logic [15:0] ctrl_extra;
+  logic [15:0] trim_extra;
 
   // observers
   int  slips;
@@ -113,6 +117,9 @@ module logic_bench;
   int  dark_run;
   int  dark_longest;
   int  start_request;
+  int  strength_edges [4];
+  int  strength_misses;
+  real enabled_hz;
   real history [128];
   int  history_count;
   real unwrapped;
@@ -124,6 +131,19 @@ module logic_bench;
   always @(mux_sel) if (mux_sel != 2'b00) releases++;
   always @(dut.control.step) if (dut.control.step == BAND_SEARCH) band_searches++;
   always @(posedge locked) lock_rises++;
+
+  // injection strength on every injected edge, against the one that TRIM's
+  // reset value asks for at the reference frequency where injection started
+  always @(posedge inj_en) enabled_hz = source.frequency_hz();
+
+  always @(posedge ref_clk) begin
+    #1;
+    if (inj_en) begin
+      strength_edges[inj_strength]++;
+      if (inj_strength != (enabled_hz > SPLIT_MHZ * 1.0e6 ? 2'd0 : 2'd1))
+        strength_misses++;
+    end
+  end
 
   // locked must never be high with lor, checked once both have settled
   always @(posedge lor) begin
@@ -283,6 +303,7 @@ module logic_bench;
     core.decision_start    = 1'b0;
     source.runt_width      = 30.0;
     ctrl_extra             = 16'h0000;
+    trim_extra             = 16'h0000;
     start_request          = RUN;
   endtask
 
@@ -290,7 +311,6 @@ module logic_bench;
   // The core powers up a picosecond after the reset, so that a reference edge
   // in the same instant cannot count an injection of the case before.
   task automatic start(input string name, input real ref_mhz, input bit x14);
-    logic [15:0] trim;
     case_name = name;
     rst_n     = 1'b0;
     presetn   = 1'b0;
@@ -312,6 +332,8 @@ module logic_bench;
     dark_run            = 0;
     dark_longest        = 0;
     releases          = 0;
+    strength_edges    = '{0, 0, 0, 0};
+    strength_misses   = 0;
     history_count     = 0;
     unwrapped         = 0.0;
     previous_error    = core.last_error;
@@ -319,8 +341,8 @@ module logic_bench;
     presetn    = 1'b1;
     rst_n      = 1'b1;
     reset_time = $realtime;
-    trim = ref_mhz > 237.0 ? TRIM_RESET | REF_HIGH : TRIM_RESET;
-    apb_write(TRIM, trim);
+    if (trim_extra != 16'h0000)
+      apb_write(TRIM, TRIM_RESET | trim_extra);
     apb_write(CTRL, (x14 ? ENABLE | MODE14 : ENABLE) | ctrl_extra);
   endtask
 
@@ -340,6 +362,9 @@ module logic_bench;
     check(higher_mode_locks == 0, $sformatf("no lock declared in a higher mode (%0d cycles)", higher_mode_locks));
     if (!lor_allowed)
       check(lor_rises == 0, $sformatf("no lor (%0d rises)", lor_rises));
+    if (trim_extra == 16'h0000)
+      check(strength_misses == 0, $sformatf("injection at the strength of the reference's range (%0d edges of %0d off)",
+                                            strength_misses, strength_edges.sum()));
     check(unqualified_rises == 0 && unqualified_longest <= 4 && dark_longest <= 4,
           $sformatf("locked rose %0d times unreleased or unqualified, held up to %0d edges unqualified and %0d with the output off",
                     unqualified_rises, unqualified_longest, dark_longest));
@@ -1018,6 +1043,116 @@ module logic_bench;
     check_steady(1'b0);
   endtask
 
+  // With TRIM at its reset value the strength is 1 up to 237 MHz and 0
+  // above, from the reference measured against pclk. TRIM's range bits force
+  // the high range, or hold the range to bit 5 alone.
+  task automatic strength_selection(input real ref_mhz, input logic [15:0] trim_bits, input int expected);
+    real         lock_us;
+    int          injected;
+    logic [15:0] status;
+    defaults();
+    trim_extra = trim_bits;
+    start($sformatf("strength_%0.0f_trim_%h", ref_mhz, TRIM_RESET | trim_bits), ref_mhz, 1'b1);
+    wait_lock(25.0, lock_us);
+    check_lock(lock_us, 1'b1);
+    wait_us(1.0);
+    injected = strength_edges.sum();
+    check(injected > 0 && strength_edges[expected] == injected,
+          $sformatf("strength %0d on all %0d injected edges (%0d, %0d, %0d and %0d at strengths 0 to 3)", expected, injected,
+                    strength_edges[0], strength_edges[1], strength_edges[2], strength_edges[3]));
+    apb_read(STATUS, status);
+    check(status[RANGE_BIT] == (ref_mhz > SPLIT_MHZ),
+          $sformatf("STATUS reads the reference %s 237 MHz", status[RANGE_BIT] ? "above" : "below"));
+    $display("strength at %0.1f MHz, TRIM %h: %0d", ref_mhz, TRIM_RESET | trim_bits, inj_strength);
+    check_steady(1'b0);
+  endtask
+
+  // Locked at one frequency, the reference stops and returns a little off,
+  // inside the calibration limit. The code is searched again before
+  // injection starts, so the ring is within 0.1 % there and the phase error
+  // that injection holds until tracking catches up stays small.
+  task automatic return_error(input real from_mhz, input real to_mhz);
+    real lock_us;
+    real periods;
+    real relock_us;
+    real offset;
+    real total;
+    real error_ps;
+    real bound_ps;
+    real ring_ps;
+    defaults();
+    start($sformatf("return_error_%0.2f_to_%0.2f", from_mhz, to_mhz), from_mhz, 1'b1);
+    wait_lock(25.0, lock_us);
+    check(lock_us >= 0.0, $sformatf("lock ahead of the loss %0.3f us", lock_us));
+    wait_us(1.0);
+
+    source.request = STOP_LOW;
+    await_lor(periods);
+    wait_us(2.0);
+    source.period  = 1.0e6 / to_mhz;
+    source.request = RUN;
+    reset_time = $realtime;
+    while (elapsed_us() < 1.0 && inj_en)
+      @(posedge ref_clk);
+    while (elapsed_us() < 20.0 && !inj_en)
+      @(posedge ref_clk);
+    // the ring at the code that injection starts on, since the alignment's
+    // nudge is still in the ladder filter on that edge
+    offset = core.frequency_at(band, real'(dut.control.code) / 32.0) / (2.0 * source.frequency_hz()) - 1.0;
+    check(inj_en && offset < 0.001 && offset > -0.001,
+          $sformatf("code %0.3f puts the ring %0.4f %% from twice the reference as injection starts %0.3f us after the return",
+                    real'(dut.control.code) / 32.0, 100.0 * offset, elapsed_us()));
+
+    // mean error over 64 edges, once the start transient has died out
+    repeat (48) @(posedge ref_clk);
+    total = 0.0;
+    for (int i = 0; i < 64; i++) begin
+      @(posedge ref_clk);
+      #1;
+      total += core.last_error;
+    end
+    ring_ps  = source.period / 2.0;
+    error_ps = total / 64.0 * ring_ps;
+    bound_ps = 2.0 * 0.001 / core.beta() * ring_ps;
+    check(error_ps < bound_ps && error_ps > -bound_ps,
+          $sformatf("phase error %0.2f ps held by injection against %0.2f ps for 0.1 %%", error_ps, bound_ps));
+
+    relock_us = -1.0;
+    wait_lock(20.0, relock_us);
+    check(relock_us >= 0.0 && core.mode == 1, $sformatf("locked %0.3f us after the return", relock_us));
+    check_steady(1'b1);
+  endtask
+
+  // The mode changes while locked, inside a monitor window and across its
+  // end, and back. Windows that see a change are dropped, so monitor_error
+  // stays clear, and later windows read the new ratio.
+  task automatic mode_switch();
+    real lock_us;
+    int  drops;
+    defaults();
+    start("mode_switch", 250.0, 1'b0);
+    wait_lock(25.0, lock_us);
+    check_lock(lock_us, 1'b0);
+    drops = lock_drops;
+    wait_us(1.0);
+
+    wait (dut.output_monitor.cycle == 8'd60);
+    apb_write(CTRL, ENABLE | MODE14);
+    wait (dut.output_monitor.cycle == 8'd180);
+    apb_write(CTRL, ENABLE);
+    wait (dut.output_monitor.cycle == 8'd250);
+    apb_write(CTRL, ENABLE | MODE14);
+    check(!dut.monitor_error, "monitor_error clear after x10 to x14 and back in one window");
+    check_monitor(1'b1, 1'b0);
+
+    wait (dut.output_monitor.cycle == 8'd128);
+    apb_write(CTRL, ENABLE);
+    check_monitor(1'b0, 1'b0);
+    check(mux_sel == 2'b01 && locked && lock_drops == drops,
+          $sformatf("output in x10 and lock held through the switches (%0d drops)", lock_drops - drops));
+    check_steady(1'b0);
+  endtask
+
   initial begin
     defaults();
     #100000;
@@ -1087,6 +1222,19 @@ module logic_bench;
 
     register_writes();
     lock_status();
+
+    strength_selection(200.0, 16'h0000, 1);
+    strength_selection(236.0, 16'h0000, 1);
+    strength_selection(238.0, 16'h0000, 0);
+    strength_selection(280.0, 16'h0000, 0);
+    strength_selection(280.0, RANGE_HELD, 1);
+    strength_selection(200.0, REF_HIGH, 0);
+
+    return_error(280.0, 279.44);
+    return_error(280.0, 278.88);
+    return_error(250.0, 251.0);
+
+    mode_switch();
 
     temperature(0.01);
     temperature(-0.01);

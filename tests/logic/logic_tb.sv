@@ -297,7 +297,7 @@ module logic_tb;
     apb_read(CODES, value);
     check(value == 16'h36a3, "CODES live value");
     apb_read(STATUS, value);
-    check(value == {7'd0, RUN, 5'd0}, "STATUS running without lock");
+    check(value[8:0] == {RUN, 5'd0}, "STATUS running without lock");
     wait_ref(600);
     apb_read(MON_OUT, value);
     check(value >= 16'd319 && value <= 16'd321, "MON_OUT near 320 for x10");
@@ -305,6 +305,10 @@ module logic_tb;
     check(value >= 16'd255 && value <= 16'd257, "MON_RING near 256");
 
     // tracking, fixed decisions
+    // alignment waits for the reference range, two pclk windows from reset
+    for (int i = 0; i < 3000 && !dut.range_known; i++)
+      wait_ref(1);
+    check(dut.range_known, "reference range measured");
     apb_write(TRIM, 16'h00f3);
     apb_write(CTRL, ENABLE | MODE14 | BAND_OVERRIDE | CODE_OVERRIDE);
     forced_early = 1;
@@ -316,7 +320,7 @@ module logic_tb;
     wait_ref(20);
     check(locked, "locked from a steady tap phase");
     apb_read(STATUS, value);
-    check(value == {7'd0, RUN, 5'd1}, "STATUS locked");
+    check(value == {6'd0, 1'b1, RUN, 5'd1}, "STATUS locked, reference above 237 MHz");
     check(inj_strength == 2'd1, "strength lowered above 237 MHz");
     exact = 1;
     repeat (40) begin
