@@ -121,6 +121,8 @@ module clkmul_ctrl #(
   logic        trip_search;
   logic        trip_search_ref;
   logic        trip_search_seen;
+  logic        search_covered;
+  logic        search_covered_pclk;
   logic        search_done;
   logic        watching;
   logic        trip_ring;
@@ -292,7 +294,10 @@ module clkmul_ctrl #(
   );
 
   // Until the ring_clk domain leaves its reset after a passing mode check,
+  // and again until the sd_clk watchdog has measured the ring in a search,
   // the reference is watched from pclk, which no ring mode can speed up.
+  bit_sync search_cover_crossing (.clk(pclk), .rst_n(pclk_rst_n), .d(search_covered), .q(search_covered_pclk));
+
   pclk_watchdog #(
     .LIMIT (PCLK_LIMIT)
   ) start_watchdog (
@@ -300,7 +305,7 @@ module clkmul_ctrl #(
     .ref_rst_n  (ref_rst_n),
     .pclk       (pclk),
     .pclk_rst_n (pclk_rst_n),
-    .covered    (watching),
+    .covered    (watching && search_covered_pclk),
     .lor        (lor_start)
   );
 
@@ -313,7 +318,8 @@ module clkmul_ctrl #(
     .sd_clk    (sd_clk),
     .sd_rst_n  (sd_rst_n),
     .lor       (lor_search),
-    .trip      (trip_search)
+    .trip      (trip_search),
+    .covered   (search_covered)
   );
 
   assign lor = lor_ring || lor_start || lor_search;

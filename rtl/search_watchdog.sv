@@ -1,6 +1,5 @@
 module search_watchdog #(
-  parameter int MARGIN      = 3,
-  parameter int FIRST_LIMIT = 10
+  parameter int MARGIN = 3
 ) (
   input  logic ref_clk,
   input  logic ref_rst_n,
@@ -9,10 +8,10 @@ module search_watchdog #(
   input  logic sd_clk,
   input  logic sd_rst_n,
   output logic lor,
-  output logic trip
+  output logic trip,
+  output logic covered
 );
 
-  localparam logic [3:0] FIRST       = 4'(FIRST_LIMIT);
   localparam logic [3:0] EXTRA       = 4'(MARGIN);
   localparam logic [3:0] LONGEST_MAX = 4'(15 - MARGIN);
 
@@ -29,6 +28,7 @@ module search_watchdog #(
   logic [3:0] next_quiet;
   logic [3:0] longest;
   logic [3:0] last;
+  logic       quiet_out;
 
   // reference side
   // The toggle moves on every second reference edge, as in the ring_clk
@@ -41,19 +41,21 @@ module search_watchdog #(
 
   // sd_clk side
   // During the search ring_clk can run below the reference, but sd_clk runs
-  // at twice ring_clk, above the reference in every band. The limit follows
-  // the ring rate as measured here: the longest quiet run between two moves
-  // since the search began, plus MARGIN for the sampling and for a later
-  // setting of the ring up to a few counts faster. Every band is met in the
-  // band search, so the jump to the chosen band cannot trip it. The first
-  // run after arming can be cut short, because the synchroniser leaves its
-  // reset with the toggle's old level, so FIRST_LIMIT holds until two runs
-  // are in.
+  // at twice ring_clk. The limit follows the ring rate as measured here: the
+  // longest quiet run between two moves since the search began, plus MARGIN
+  // for the sampling and for a later setting of the ring up to a few counts
+  // faster. The band search goes from the fastest band to the first one
+  // below the target, so the jump to the chosen band cannot trip it.
+  // No loss is flagged before two whole runs are in, because the first run
+  // after arming can be cut short and a limit set ahead of any measurement
+  // either trips on a fast ring or waits too long on a slow one. covered
+  // keeps the pclk watchdog up until then.
   bit_sync search_crossing (.clk(sd_clk), .rst_n(sd_rst_n), .d(searching), .q(armed));
 
   assign moved      = synced != seen;
   assign measured   = runs == 2'd2;
-  assign last       = measured ? longest + EXTRA : FIRST;
+  assign last       = measured ? longest + EXTRA : 4'd15;
+  assign quiet_out  = armed && started && measured && next_quiet == last;
   assign next_quiet = (moved || !started) ? 4'd0 : quiet == last ? last : quiet + 4'd1;
 
   always_ff @(posedge sd_clk or negedge sd_rst_n)
@@ -67,11 +69,13 @@ module search_watchdog #(
       longest  <= 4'd0;
       lor      <= 1'b0;
       trip     <= 1'b0;
+      covered  <= 1'b1;
     end else begin
-      meta   <= ref_count[1];
-      synced <= meta;
-      seen   <= synced;
-      quiet  <= next_quiet;
+      meta    <= ref_count[1];
+      synced  <= meta;
+      seen    <= synced;
+      quiet   <= next_quiet;
+      covered <= !armed || measured;
 
       // a run that ended in lor is a loss, not a measure of the ring
       if (!armed) begin
@@ -88,8 +92,8 @@ module search_watchdog #(
         end
       end
 
-      lor <= armed && started && next_quiet == last;
-      if (armed && started && next_quiet == last && !lor)
+      lor <= quiet_out;
+      if (quiet_out && !lor)
         trip <= ~trip;
     end
 

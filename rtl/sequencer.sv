@@ -275,14 +275,17 @@ module sequencer #(
               timer <= timer - 16'd1;
             end
 
-          // every band at mid code, keeping the one nearest the target
+          // From the fastest band down at mid code, keeping the one nearest
+          // the target. The search ends at the first band below the target,
+          // since a slower one is further off and would run the ring far
+          // below a fast reference.
           BAND:
             if (measured) begin
               if (band_index == 2'd0 || magnitude < best_band_error) begin
                 best_band       <= band_index;
                 best_band_error <= magnitude;
               end
-              if (band_index == 2'd3) begin
+              if (band_index == 2'd3 || error < 16'sd0) begin
                 step <= CODE;
                 band <= (magnitude < best_band_error) ? band_index : best_band;
                 if (code_override) begin

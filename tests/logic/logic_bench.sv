@@ -120,6 +120,8 @@ module logic_bench;
   int  strength_edges [4];
   int  strength_misses;
   real enabled_hz;
+  int  deepest_band;
+  string case_prefix = "";
   real history [128];
   int  history_count;
   real unwrapped;
@@ -135,6 +137,10 @@ module logic_bench;
   // injection strength on every injected edge, against the one that TRIM's
   // reset value asks for at the reference frequency where injection started
   always @(posedge inj_en) enabled_hz = source.frequency_hz();
+
+  always @(posedge ref_clk)
+    if (dut.control.step == BAND_SEARCH && int'(band) > deepest_band)
+      deepest_band = int'(band);
 
   always @(posedge ref_clk) begin
     #1;
@@ -334,6 +340,7 @@ module logic_bench;
     releases          = 0;
     strength_edges    = '{0, 0, 0, 0};
     strength_misses   = 0;
+    deepest_band      = 0;
     history_count     = 0;
     unwrapped         = 0.0;
     previous_error    = core.last_error;
@@ -664,7 +671,7 @@ module logic_bench;
       TRACKING:    name = "tracking";
       default:     name = "recheck";
     endcase
-    start($sformatf("lost_in_%s_%0.0f", name, ref_mhz), ref_mhz, 1'b1);
+    start($sformatf("%slost_in_%s_%0.0f", case_prefix, name, ref_mhz), ref_mhz, 1'b1);
     while (dut.control.step != state && elapsed_us() < 25.0)
       @(posedge ref_clk);
     count = 0;
@@ -1153,6 +1160,24 @@ module logic_bench;
     check_steady(1'b0);
   endtask
 
+  // Band 11 is slowed to 170 MHz at mid code, where the ring can run at ss,
+  // against a 280 MHz reference. The band search ends at the first band
+  // below the target, so band 11 is never measured, and a reference lost in
+  // the last band searched is flagged within eight periods.
+  task automatic slow_band(input real ref_mhz);
+    real saved [128];
+    real scale;
+    saved = core.tuning[3];
+    scale = 170.0e6 / core.tuning[3][64];
+    foreach (saved[k])
+      core.tuning[3][k] = saved[k] * scale;
+    case_prefix = "slow_band_";
+    search_loss(BAND_SEARCH, 240, ref_mhz);
+    check(deepest_band < 3, $sformatf("band search ended at band %0d", deepest_band));
+    case_prefix = "";
+    core.tuning[3] = saved;
+  endtask
+
   initial begin
     defaults();
     #100000;
@@ -1235,6 +1260,8 @@ module logic_bench;
     return_error(250.0, 251.0);
 
     mode_switch();
+
+    slow_band(280.0);
 
     temperature(0.01);
     temperature(-0.01);
