@@ -52,6 +52,7 @@ module clkmul_ctrl #(
 );
 
   localparam logic [29:0] RESET_CONFIG = {1'b0, 4'd2, 1'b0, 2'd1, 3'd4, DEFAULT_BAND, DEFAULT_CODE, 5'd0};
+  localparam logic [3:0]  BAND_SEARCH  = 4'd4;
   localparam logic [40:0] RESET_REPORT = {DEFAULT_BAND, DEFAULT_CODE, 7'd0, 20'd0};
 
   logic [4:0]  ctrl;
@@ -122,6 +123,12 @@ module clkmul_ctrl #(
   logic        trip_search_ref;
   logic        trip_search_seen;
   logic        search_covered;
+  logic        banding;
+  logic        was_banding;
+  logic [1:0]  last_band;
+  logic        band_step;
+  logic [3:0]  search_tail;
+  logic        search_watched;
   logic        search_covered_pclk;
   logic        search_done;
   logic        watching;
@@ -311,10 +318,36 @@ module clkmul_ctrl #(
 
   // while the ring is measured, ring_clk may run below the reference, so
   // the reference is watched from sd_clk as well
+  // band_step toggles as the band search moves on to the next band, and not
+  // as it starts, where the watchdog is armed afresh anyway
+  assign banding = step == BAND_SEARCH;
+
+  // The sd_clk watchdog stays armed for four reference cycles after a
+  // search, because the ring_clk watchdog takes its strict limit only once
+  // search_done has crossed, and a reference lost in between would wait for
+  // the loose one.
+  assign search_watched = measuring || search_tail != 4'd0;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      was_banding <= 1'b0;
+      last_band   <= 2'd0;
+      band_step   <= 1'b0;
+      search_tail <= 4'd0;
+    end else begin
+      search_tail <= {search_tail[2:0], measuring};
+      was_banding <= banding;
+      last_band   <= band;
+      if (banding && was_banding && band != last_band)
+        band_step <= ~band_step;
+    end
+
   search_watchdog search_watch (
     .ref_clk   (ref_clk),
     .ref_rst_n (ref_rst_n),
-    .searching (measuring),
+    .searching (search_watched),
+    .banding   (banding),
+    .band_step (band_step),
     .sd_clk    (sd_clk),
     .sd_rst_n  (sd_rst_n),
     .lor       (lor_search),

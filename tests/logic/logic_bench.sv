@@ -672,8 +672,10 @@ module logic_bench;
       default:     name = "recheck";
     endcase
     start($sformatf("%slost_in_%s_%0.0f", case_prefix, name, ref_mhz), ref_mhz, 1'b1);
-    while (dut.control.step != state && elapsed_us() < 25.0)
+    while (dut.control.step != state && elapsed_us() < 25.0) begin
       @(posedge ref_clk);
+      #1;
+    end
     count = 0;
     while (dut.control.step == state && count < edges) begin
       @(posedge ref_clk);
@@ -1160,20 +1162,23 @@ module logic_bench;
     check_steady(1'b0);
   endtask
 
-  // Band 11 is slowed to 170 MHz at mid code, where the ring can run at ss,
-  // against a 280 MHz reference. The band search ends at the first band
-  // below the target, so band 11 is never measured, and a reference lost in
-  // the last band searched is flagged within eight periods.
+  // Band 11 is slowed to 170 MHz at mid code, where the ring can run at ss.
+  // The band search ends at the first band below the target, so against
+  // 280 MHz band 11 is never measured. Against 200 MHz it is, and the sd_clk
+  // watchdog must then follow its own slow runs rather than those of the
+  // faster bands before. The reference stops in the last band searched.
   task automatic slow_band(input real ref_mhz);
     real saved [128];
     real scale;
+    int  last_band;
     saved = core.tuning[3];
     scale = 170.0e6 / core.tuning[3][64];
     foreach (saved[k])
       core.tuning[3][k] = saved[k] * scale;
+    last_band   = ref_mhz > 240.0 ? 1 : 3;
     case_prefix = "slow_band_";
-    search_loss(BAND_SEARCH, 240, ref_mhz);
-    check(deepest_band < 3, $sformatf("band search ended at band %0d", deepest_band));
+    search_loss(BAND_SEARCH, 141 * last_band + 100, ref_mhz);
+    check(deepest_band == last_band, $sformatf("band search ended at band %0d against %0d", deepest_band, last_band));
     case_prefix = "";
     core.tuning[3] = saved;
   endtask
@@ -1218,7 +1223,7 @@ module logic_bench;
     for (int i = 0; i < 2; i++) begin
       search_loss(BAND_SEARCH, 200, i == 0 ? 200.0 : 280.0);
       search_loss(CODE_SEARCH, 300, i == 0 ? 200.0 : 280.0);
-      search_loss(ALIGNMENT, 2, i == 0 ? 200.0 : 280.0);
+      search_loss(ALIGNMENT, 0, i == 0 ? 200.0 : 280.0);
       search_loss(TRACKING, 40, i == 0 ? 200.0 : 280.0);
       search_loss(RECHECK, 3, i == 0 ? 200.0 : 280.0);
     end
@@ -1262,6 +1267,7 @@ module logic_bench;
     mode_switch();
 
     slow_band(280.0);
+    slow_band(200.0);
 
     temperature(0.01);
     temperature(-0.01);
