@@ -956,11 +956,12 @@ module logic_bench;
     check_steady(1'b0);
   endtask
 
-  // The reference is missing from reset, or stops during the supply wait or
-  // the mode check. Until the ring_clk domain runs, lor comes from the pclk
-  // watchdog, within its limit and three synchroniser cycles of the last
-  // edge, or of reset where the reference never ran. The sequencer waits
-  // while it is gone and locks once it returns.
+  // The reference is missing from reset, or stops during the supply wait,
+  // the mode check or the first edge of the band search. Until the ring_clk
+  // domain runs and the sd_clk watchdog has measured the ring, lor comes
+  // from the pclk watchdog, within its limit and three synchroniser cycles
+  // of the last edge, or of reset where the reference never ran. The
+  // sequencer waits while it is gone and locks once it returns.
   task automatic early_loss(input int when, input int mode);
     real   lost_at;
     real   bound;
@@ -972,7 +973,8 @@ module logic_bench;
     case (when)
       0:       name = "reference_missing_from_reset";
       1:       name = "reference_lost_in_supply_wait";
-      default: name = "reference_lost_in_mode_check";
+      2:       name = "reference_lost_in_mode_check";
+      default: name = "reference_lost_at_search_start";
     endcase
     if (mode != 1)
       name = $sformatf("%s_mode%0d", name, mode);
@@ -988,9 +990,9 @@ module logic_bench;
       if (when == 1)
         wait_us(0.5);
       else
-        while (dut.control.step != 4'd2 && elapsed_us() < 5.0)
+        while (dut.control.step != (when == 2 ? 4'd2 : BAND_SEARCH) && elapsed_us() < 5.0)
           @(posedge ref_clk);
-      check(dut.control.step == (when == 1 ? 4'd1 : 4'd2) && !lor,
+      check(dut.control.step == (when == 1 ? 4'd1 : when == 2 ? 4'd2 : BAND_SEARCH) && !lor,
             $sformatf("sequencer in state %0d at %0.3f us, lor low", dut.control.step, elapsed_us()));
       source.request = STOP_HIGH;
       #(2.0 * source.period);
@@ -1236,6 +1238,7 @@ module logic_bench;
     early_loss(0, 1);
     early_loss(1, 1);
     early_loss(2, 1);
+    early_loss(3, 1);
     early_loss(1, 7);
 
     divider_state(1'b0);
