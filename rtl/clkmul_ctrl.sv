@@ -316,16 +316,14 @@ module clkmul_ctrl #(
     .lor        (lor_start)
   );
 
-  // while the ring is measured, ring_clk may run below the reference, so
-  // the reference is watched from sd_clk as well
-  // band_step toggles as the band search moves on to the next band, and not
-  // as it starts, where the watchdog is armed afresh anyway
-  assign banding = step == BAND_SEARCH;
-
-  // The sd_clk watchdog stays armed for four reference cycles after a
-  // search, because the ring_clk watchdog takes its strict limit only once
-  // search_done has crossed, and a reference lost in between would wait for
-  // the loose one.
+  // While the ring is measured, ring_clk may run below the reference, so the
+  // reference is watched from sd_clk as well. That watchdog stays armed for
+  // four reference cycles after a search, because the ring_clk watchdog takes
+  // its strict limit only once search_done has crossed, and a reference lost
+  // in between would wait for the loose one. band_step toggles as the band
+  // search moves on to the next band, but not as it starts, where the
+  // watchdog is armed afresh anyway.
+  assign banding        = step == BAND_SEARCH;
   assign search_watched = measuring || search_tail != 4'd0;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)

@@ -268,3 +268,86 @@ also holds the output, and the loop locks again on the
 frozen band without a search, 1.16 to 1.48 us after the return in the cases
 ``lost_reference_*`` (0.76 to 0.85 us before) and within 1.35 us in the cases
 ``gap_*``.
+
+Injection strength set by software alone
+----------------------------------------
+
+The strength was lowered by one step only when software set the TRIM bit for
+a reference above 237 MHz. With TRIM at its reset value the logic bench cases
+``strength_238_trim_008c`` and ``strength_280_trim_008c`` injected at strength 1
+on every edge (407 and 449 edges), while the model bench measures beta at the
+280 MHz end at strength 0.
+
+The band and code that the search finds cannot place 237 MHz, because the ring
+in one band and at one ``vreg`` runs 22 to 26 % slower at ss than at tt (band
+00 from 0.40 to 0.48 V in the model bench's tuning). The logic now counts
+reference edges over 256 ``pclk`` cycles, whose frequency is the parameter
+``PCLK_KHZ`` (100 MHz by default), and takes the high range at 607 edges or
+more. A window that saw ``lor`` is dropped, and the range is held while
+injection is on, so a reference that sits at the split cannot move the
+strength under a running loop. Alignment waits for the first reading, about
+5.2 us after reset. The search outlasts it in every logic bench case and in
+the lock-time runs on the tt, ss and ff tuning, and with both overrides set
+alignment waits for it. TRIM bit 5 still forces the high range, and bit 10
+takes the range from bit 5 alone. With TRIM at its reset value the cases at
+200, 236, 238 and 280 MHz injected at strengths 1, 1, 0 and 0 on every edge,
+and every other case of the logic bench injects at the strength of its own
+reference.
+
+Injection enabled up to 0.5 % off after a returned reference
+------------------------------------------------------------
+
+After a trip in ``RUN``, ``VERIFY`` accepted any reading within the calibration
+limit and aligned on the frozen code. Locked at 280 MHz and returned at 279.44,
+278.88 and 251.0 MHz (from 250 MHz), the ring stood 0.188, 0.456 and -0.337 %
+off at the code that injection started on. At 0.188 % injection held a mean
+phase error of 14.33 ps, and at the other two the ring slipped (mean errors of
+540.9 and -344.3 ps over 64 edges). These runs left TRIM at its reset value,
+so the 280 MHz cases injected at strength 1.
+
+A reading that is not 0 now starts a binary search of the code on the frozen
+band, over at least eight fractional LSBs for each tap state of the reading on
+either side of the frozen code. A tap state is 1.4 to 4.6 fractional LSBs on
+the ladder slopes of the ring at tt, ss and ff. The search ends at a reading
+of 0 or at the last bit, and injection starts on the best code. In the cases
+``return_error_*`` the ring was -0.001, 0.019 and 0.021 % off as injection
+started, the mean phase error was -7.48, -5.63 and 1.58 ps against 14.0 to
+15.6 ps for 0.1 %, and the loop locked 2.78, 2.83 and 3.61 us after the
+return. The cases ``gap_*`` still lock within
+1.9 us of the return.
+
+Slow band flagged late during the band search
+---------------------------------------------
+
+The ``sd_clk`` watchdog's limit was the longest quiet run since the search
+began, plus three. The band search measured every band, fastest first, so a
+slow band was watched on the limit of the fastest. With band 11 slowed to
+170 MHz at mid code (the ring at ss), a reference stopped in band 11 raised
+``lor`` 16.02 periods after the last edge at 280 MHz and 12.65 periods at
+200 MHz. Until two runs were in, a fixed limit of 10 quiet cycles applied,
+which waits too long on a slow ring and trips on a ring above five times the
+reference (band 00 at ff and -40 C against 200 MHz), where a trip restarts
+the search.
+
+The band search now ends at the first band below the target, since every
+slower band is further off. The watchdog keeps the longest run of the band in
+hand and of the band before, and in the band search it watches each band on
+its own runs once two are in. The chosen band is one of the last two searched,
+so from the code search on the limit covers both. No loss is flagged before
+two runs are in, and the ``pclk`` watchdog stays up until then. In the cases
+``slow_band_*`` the band search ends at band 01 against 280 MHz, where ``lor``
+came 4.50 periods after the last edge, and against 200 MHz a reference lost in
+band 11 raised it after 6.22 periods. In the case
+``reference_lost_at_search_start`` (250 MHz) ``lor`` came 7.50 periods after
+the last edge. The same bench with the reference stopped one edge later, at
+200 and 280 MHz, gave 25.3 and 30.8 periods, from the ``pclk`` watchdog.
+
+Loss missed at the end of the search
+------------------------------------
+
+With the reference stopped on the edge that entered alignment at 280 MHz,
+``lor`` came 8.64 periods after the last edge. The ``sd_clk`` watchdog stood
+down as the search ended, and the ``ring_clk`` watchdog still counted to its
+loose limit because ``search_done`` had not yet crossed into its domain. The
+``sd_clk`` watchdog now stays armed for four reference cycles after a search,
+which freeze with the reference, and the same case gives 3.90 periods.
