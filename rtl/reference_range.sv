@@ -1,7 +1,6 @@
 module reference_range #(
   parameter int PCLK_KHZ  = 100000,
-  parameter int SPLIT_KHZ = 237000,
-  parameter int WINDOW    = 256
+  parameter int SPLIT_KHZ = 237000
 ) (
   input  logic ref_clk,
   input  logic ref_rst_n,
@@ -13,7 +12,9 @@ module reference_range #(
   output logic valid
 );
 
-  // reference edges over WINDOW pclk cycles at the split, rounded up
+  // A 2.56 us window holds 607 edges at the split, so one edge is 0.17 %.
+  // The count is rounded up.
+  localparam int          WINDOW      = PCLK_KHZ * 256 / 100000;
   localparam int          SPLIT_COUNT = (SPLIT_KHZ * WINDOW + PCLK_KHZ - 1) / PCLK_KHZ;
   localparam logic [11:0] SPLIT       = 12'(SPLIT_COUNT);
   localparam logic [9:0]  LAST        = 10'(WINDOW - 1);
