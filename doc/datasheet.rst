@@ -110,7 +110,7 @@ After ``rst_n`` and ``CTRL.enable``, the sequencer steps through these states, s
      - ``ring_hold`` for one reference period after a failed check, then CHECK again
    * - BAND
      - 4
-     - measures each band at mid code and keeps the one nearest twice the reference, which leaves the most code margin for temperature and supply drift
+     - measures the bands at mid code from 00 down to the first below twice the reference and keeps the one nearest it, which leaves the most code margin for temperature and supply drift
    * - CODE
      - 5
      - binary search of the 12-bit code (7 ladder bits and 5 sigma-delta bits), each reading over 64 reference cycles after the ladder filter has settled
@@ -131,14 +131,16 @@ After ``rst_n`` and ``CTRL.enable``, the sequencer steps through these states, s
      - ``cal_fail`` or ``mode_error``, output off
    * - VERIFY
      - 11
-     - after a loss of reference in RUN: output, injection and tracking off, one reading on the frozen band and code, then ALIGN within the calibration limit or a fresh start from CHECK
+     - after a loss of reference in RUN: output, injection and tracking off, one reading on the frozen band and code; a reading of 0 goes to ALIGN, any other within the calibration limit searches the code near the frozen one first, and a fresh start from CHECK follows otherwise
 
-Each frequency reading counts ``ring_clk`` through a Gray-coded crossing and, once within one count, unwraps the tap phase every reference cycle over the 64-cycle window. The tap phase has 14 states a ring cycle, so a reading resolves 0.056 % and needs no asynchronous count at the window's ends. A calibration that finds no setting within 0.5 % of twice the reference sets ``cal_fail`` and keeps the output off. A drop of ``vready`` restarts the sequence from VREG, and a lost reference before release restarts it when the reference returns. A reference lost in RUN leads to VERIFY when it returns, since it may return at another frequency, and a loss during VERIFY restarts the sequence.
+Each frequency reading counts ``ring_clk`` through a Gray-coded crossing and, once within one count, unwraps the tap phase every reference cycle over the 64-cycle window. The tap phase has 14 states a ring cycle, so a reading resolves 0.056 % and needs no asynchronous count at the window's ends. A calibration that finds no setting within 0.5 % of twice the reference sets ``cal_fail`` and keeps the output off. A drop of ``vready`` restarts the sequence from VREG, and a lost reference before release restarts it when the reference returns. A reference lost in RUN leads to VERIFY when it returns, since it may return at another frequency, and a loss during VERIFY restarts the sequence. In the logic bench a reference returned 0.2 % and 0.4 % off at 280 MHz, and 0.4 % off at 250 MHz, met injection with the ring within 0.021 % of its target and a mean phase error of -7.5 to 1.6 ps, and locked again 2.8 to 3.6 us later (behavioural core).
+
+The injection strength is lowered by one step when the reference is above 237 MHz. The range is judged from the reference edges counted over 2.56 us of ``pclk``, whose frequency the integrator gives as the parameter ``PCLK_KHZ`` (default 100000). A window that saw a loss of reference is dropped, and the range is held while injection is on. Alignment waits for the first reading, about 5.2 us after reset, so ``pclk`` must run until then unless ``TRIM`` bit 10 is set. In the logic bench the reset value gave strength 1 at 200 and 236 MHz and strength 0 at 238 and 280 MHz on every injected edge (behavioural core).
 
 Flags
 ~~~~~
 
-The lock detector declares lock when the tap phase stays within one state for 128 consecutive reference cycles with tracking on. It drops the lock when the phase moves more than two states, when tracking stops or when it learns of a loss of reference. ``locked`` is a ``ring_clk`` register, because that domain keeps running when the reference stops. It follows the detector's lock, gated by the sequencer being in RUN with the output released, a few reference periods later through a toggle handshake and a two-flop synchroniser. It therefore rises only after the release (72 ns after the detector's qualification in the lock-time runs at tt) and falls within three ``ring_clk`` edges of a lost lock or of any state but RUN. ``lor`` comes from the watchdog on ``ring_clk``, which counts ring cycles since the last reference edge it has seen. It rises within eight reference periods of a reference that stops high, stops low or ends in a runt, and ``locked`` falls on the same ``ring_clk`` edge. Until the code search ends, ``ring_clk`` can run below the reference, so the watchdog keeps a loose limit there and a second watchdog on ``sd_clk`` also watches the reference during BAND, CODE and VERIFY. Its limit is the longest quiet run of ``sd_clk`` cycles between reference edges that it has seen since the search began, plus three, so it follows the ring rate of every band visited. In the logic bench the reference stopped in each search state at 200 and 280 MHz raised ``lor`` within 3.3 to 7.0 reference periods (behavioural core). The limit holds eight periods only while the slowest ring rate visited stays above about (2 f_fast + 6)/8 times the reference, where f_fast is the fastest rate seen in reference periods. Before the ``ring_clk`` watchdog has seen its first reference toggle, a second watchdog on ``pclk`` raises ``lor`` after 10 ``pclk`` cycles without a toggle of the reference divided by 8, counted from reset, so a reference that never starts or is lost during the supply wait or the mode check is flagged too. At a 100 MHz ``pclk`` it rose 98 to 130 ns after the last edge in the logic bench, which is 24.5 to 32.5 reference periods at 250 MHz and misses the eight-period bound. If ``pclk`` stops while its flag is high, ``lor`` stays high. The band, code and integrator then stay frozen and the output keeps running from the free ring. When the reference returns, ``lor`` falls, but ``locked`` stays low until the detector has qualified a new lock over 128 cycles counted after it learned of the loss. In the logic bench a gap of one or two reference edges raised no ``lor`` and left ``locked`` high, and a gap of three to nine edges held ``locked`` low until that new lock (behavioural core). ``STATUS.locked`` is ``locked`` synchronised to ``pclk``. Over every 256 reference cycles the monitor counts ``mon_clk`` and ``ring_clk`` and sets ``monitor_error`` when four times the output count differs from seven (x14) or five (x10) times the ring count by more than 11 or 9, which allows one count of error on each counter. A window whose ring count lies more than one from 256 has been shortened or stretched by a runt or a gap on the reference and is dropped, not judged. In the logic bench a single 100 ps runt while locked left ``monitor_error`` clear, and a dropped or a doubled combiner edge set it (behavioural core).
+The lock detector declares lock when the tap phase stays within one state for 128 consecutive reference cycles with tracking on. It drops the lock when the phase moves more than two states, when tracking stops or when it learns of a loss of reference. ``locked`` is a ``ring_clk`` register, because that domain keeps running when the reference stops. It follows the detector's lock, gated by the sequencer being in RUN with the output released, a few reference periods later through a toggle handshake and a two-flop synchroniser. It therefore rises only after the release (72 ns after the detector's qualification in the lock-time runs at tt) and falls within three ``ring_clk`` edges of a lost lock or of any state but RUN. ``lor`` comes from the watchdog on ``ring_clk``, which counts ring cycles since the last reference edge it has seen. It rises within eight reference periods of a reference that stops high, stops low or ends in a runt, and ``locked`` falls on the same ``ring_clk`` edge. Until the code search ends, ``ring_clk`` can run below the reference, so the watchdog keeps a loose limit there and a second watchdog on ``sd_clk`` also watches the reference during BAND, CODE and VERIFY. Its limit follows the quiet runs of ``sd_clk`` cycles between reference edges that it has measured in the band it watches, and from the code search on it covers the last two bands. It flags nothing until it has seen two whole runs, and the ``pclk`` watchdog stays armed until then. It stays armed for four reference cycles after a search. In the logic bench the reference stopped in each search state at 200 and 280 MHz raised ``lor`` within 3.2 to 6.5 reference periods, and with band 11 slowed to 170 MHz within 4.5 periods at 280 MHz and 6.2 periods at 200 MHz (behavioural core). Before the ``ring_clk`` watchdog has seen its first reference toggle, a second watchdog on ``pclk`` raises ``lor`` after 10 ``pclk`` cycles without a toggle of the reference divided by 8, counted from reset, so a reference that never starts or is lost during the supply wait or the mode check is flagged too. At a 100 MHz ``pclk`` it rose 104 to 130 ns after the last edge in the logic bench, which is 26 to 32.5 reference periods at 250 MHz and misses the eight-period bound. If ``pclk`` stops while its flag is high, ``lor`` stays high. The band, code and integrator then stay frozen and the output keeps running from the free ring. When the reference returns, ``lor`` falls, but ``locked`` stays low until the detector has qualified a new lock over 128 cycles counted after it learned of the loss. In the logic bench a gap of one or two reference edges raised no ``lor`` and left ``locked`` high, and a gap of three to nine edges held ``locked`` low until that new lock (behavioural core). ``STATUS.locked`` is ``locked`` synchronised to ``pclk``. Over every 256 reference cycles the monitor counts ``mon_clk`` and ``ring_clk`` and sets ``monitor_error`` when four times the output count differs from seven (x14) or five (x10) times the ring count by more than 11 or 9, which allows one count of error on each counter. A window whose ring count lies more than one from 256 has been shortened or stretched by a runt or a gap on the reference and is dropped, not judged. A window in which the mode changes is dropped as well. In the logic bench a single 100 ps runt while locked and a switch from x10 to x14 and back inside one window left ``monitor_error`` clear, and a dropped or a doubled combiner edge set it (behavioural core).
 
 Registers
 ~~~~~~~~~
@@ -160,11 +162,11 @@ Registers
      - band 01, code 0x800
    * - ``TRIM``
      - 0x08
-     - 2:0 strobe trim, 4:3 injection strength, 5 reference above 237 MHz (lowers the strength by one step), 9:6 integrator gain
-     - strobe 4, strength 1, gain 2
+     - 2:0 strobe trim, 4:3 injection strength, 5 forces the high reference range, 9:6 integrator gain, 10 range from bit 5 alone
+     - strobe 4, strength 1, gain 2, range measured
    * - ``STATUS``
      - 0x0C
-     - 0 locked, 1 lor, 2 mode_error, 3 cal_fail, 4 monitor_error, 8:5 state
+     - 0 locked, 1 lor, 2 mode_error, 3 cal_fail, 4 monitor_error, 8:5 state, 9 reference above 237 MHz (measured)
      - 0
    * - ``CODES``
      - 0x10

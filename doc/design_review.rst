@@ -659,7 +659,7 @@ The injection curves read against a free run, the injector rows on the model ben
      - The strength is lowered by the TRIM bit "reference above 237 MHz", which software sets, so with the bit at its reset value the 280 MHz end runs at strength 1, where beta would be about 0.376 and the bandwidth 21.4 MHz, while the bench measures that end at strength 0.
      - ``injection_bw_high``, ``injection_bw_low``
      - State the strength selection for the integrator and measure both ends at the strength that the reset value gives, or measure beta at 237 MHz with both settings.
-     - Open. The datasheet's register table gives the bit, and the model bench assumes it set above 237 MHz.
+     - Fixed. The logic counts reference edges over 2.56 us of ``pclk`` and lowers the strength above 237 MHz, with ``TRIM`` bit 5 only forcing the high range. Logic bench cases ``strength_*``: the reset value gives strength 1 at 200 and 236 MHz and 0 at 238 and 280 MHz on every injected edge, and every case checks the strength of its range.
    * - V3
      - Two runs an end with one ngspice process at a time make the model bench about 88 core-minutes a corner, over the 45-minute budget.
      - CI time
@@ -669,17 +669,17 @@ The injection curves read against a free run, the injector rows on the model ben
      - At ss in band 11 the ring can run near 170 MHz, so ``sd_clk`` is slower than a 280 MHz reference during the band search, and the starting limit of 10 quiet cycles takes about 15 reference periods.
      - ``loss_of_reference`` during the search
      - Set the limit from the ratio that the meter measured at the current band and code, with no blind starting limit.
-     - Open. The logic bench meets eight periods in every search state on the behavioural core, whose bands do not spread as far.
+     - Fixed. The limit follows the quiet runs that the watchdog has measured in the band it watches, with no blind starting limit, and the ``pclk`` watchdog stays armed until it has seen two runs. Logic bench cases ``slow_band_*`` with band 11 at 170 MHz: ``lor`` within 4.5 periods at 280 MHz and 6.2 at 200 MHz.
    * - V5
      - VERIFY accepts a returned reference within the 0.5 % calibration limit, where injection must hold a steady error of about 60 ps at 280 MHz until tracking has caught up, outside the linear range.
      - ``ref_spur``, lock after a returned reference
      - Step the code to within 0.1 % before ALIGN enables injection.
-     - Open. The logic bench cases return at 0.2 % and at 40 %, but none measures the error when injection is enabled.
+     - Fixed. VERIFY goes straight to ALIGN only on a reading of 0 and otherwise searches the code near the frozen one. Logic bench cases ``return_error_*``: returns 0.2 % and 0.4 % off met injection with the ring within 0.021 % and a mean phase error of -7.5 to 1.6 ps. A code that reads one tap state off is within 0.11 %, slightly over the 0.1 % asked (logic failure notes).
    * - V6
      - A window of the monitor in VERIFY, before release or across a x5 to x7 switch would compare an output count of 0 or 384 against 256 ring counts.
      - ``monitor_error``
      - Judge only windows that lie wholly in RUN with one mode.
-     - As built, the monitor runs only while the output is released and drops a window that saw a loss or a change of mode (``rtl/monitor.sv``). No logic bench case switches the mode inside a window.
+     - As built, the monitor runs only while the output is released and drops a window that saw a loss or a change of mode (``rtl/monitor.sv``). Logic bench case ``mode_switch`` switches from x10 to x14 and back inside one window and across window ends, and ``monitor_error`` stays clear.
    * - V7
      - The band test of the lock criterion passes a ring with injection held off at a 0.02 % preset error, and nothing else checks the model against the transistors' recovery.
      - ``lock``, ``model_agreement``

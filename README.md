@@ -42,7 +42,7 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | Reference spur | -31.9 dBc at tt, -31.4 dBc at ss, -20.5 dBc at ff (not locked) | at most -30 | `loop` bench, transistors |
 | Power in lock at 3.92 GHz, tt | 0.43 mW | at most 8 | `loop` bench, transistors |
 | Recovery constant after the step | 41.7 ns on transistors against 10.2 ns in the model at tt (308 %), 11.04 against 8.07 ns at ss (36.8 %), 13.8 against 10.6 ns at ff (30.9 %, not locked); one fit on both sides read 17.5 % at tt outside CI | within 20 % | `loop` bench |
-| Logic bench, 94 cases on a behavioural core | 0 of 820 checks failed, `lor` at most 7.0 reference periods after the last edge once the first mode check has passed (24.5 to 32.5 before it, from `pclk`) | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
+| Logic bench, 109 cases on a behavioural core | 0 of 1056 checks failed, `lor` at most 7.0 reference periods after the last edge once the first mode check has passed (26 to 32.5 before it, from `pclk`) | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
 | Outputs unknown after reset | 0 | 0 | `logic` bench, Icarus reset test |
 | Largest sigma-delta tone below 25 MHz, fraction near 1/32, 400 MHz `sd_clk` | 52.4 dB under one ladder step | | sigma-delta tone test (behavioural) |
 
