@@ -595,3 +595,135 @@ def test_injection_beta():
         measure.injection_beta(np.zeros(3), np.ones(3))
     with pytest.raises(WaveformError):
         measure.injection_beta(before, before[:-1])
+
+
+# lock of the injected ring
+
+PERIOD = 1 / REFERENCE
+CURVE_ERRORS = np.arange(-60, 61, 10) * 1e-12
+# errors of a transistor loop at tt after a 20 ps reference step at edge 4
+TT_ERRORS = np.array([35.1, 26.0, 21.0, 15.0, -5.7, -2.2, -4.0, -3.4, -0.5, -3.8, -2.0]) * 1e-12
+
+
+def injected(beta, start, drift=0.0, step=20e-12, step_index=4, cycles=10):
+    """Errors of a first-order loop with a ring off its preset by ``drift`` (positive slow)."""
+    errors = [start]
+    for edge in range(1, cycles + 1):
+        errors.append((1 - beta) * errors[-1] + drift * PERIOD - (step if edge == step_index else 0.0))
+    return np.array(errors)
+
+
+def lock(errors, beta=0.3, step=20e-12, step_index=4, counts=None, curve=None):
+    curve = -beta * CURVE_ERRORS if curve is None else curve
+    counts = np.full(errors.size - 1, 14) if counts is None else counts
+    return measure.injection_locked(errors, counts, 14, step, step_index, CURVE_ERRORS, curve, PERIOD)
+
+
+def test_fit_recovers_pole_offset_and_step():
+    errors = injected(0.3, 54e-12, drift=1e-4)
+    fit = measure.first_order_fit(errors, 20e-12, 4)
+    assert fit.rho == pytest.approx(0.7, abs=1e-9)
+    assert fit.offset == pytest.approx(1e-4 * PERIOD, rel=1e-6)
+    assert fit.fixed_point == pytest.approx(1e-4 * PERIOD / 0.3, rel=1e-6)
+    assert fit.residual < 1e-18
+    # the step taken the wrong way or not at all leaves a misfit
+    assert measure.first_order_fit(errors, -20e-12, 4).residual > 1e-12
+    assert measure.first_order_fit(errors).residual > 1e-12
+    assert measure.recovery_constant(0.7, PERIOD) == pytest.approx(-PERIOD / math.log(0.7))
+    assert measure.recovery_constant(0.35, PERIOD) < 0.4 * measure.recovery_constant(0.7, PERIOD)
+
+
+def test_fit_of_the_typical_transistor_run():
+    fit = measure.first_order_fit(TT_ERRORS, 20e-12, 4)
+    assert 0.75 <= fit.rho <= 0.765
+    assert abs(fit.fixed_point) < 0.6e-12
+    assert 12.5e-9 <= measure.recovery_constant(fit.rho, PERIOD) <= 13.2e-9
+    assert lock(TT_ERRORS, beta=0.25).locked == 1
+
+
+def test_converging_start_far_from_the_null_locks():
+    result = lock(injected(0.3, 54e-12))
+    assert result.locked == 1, result.failures
+    assert result.expected_rho == pytest.approx(0.7)
+    assert abs(result.drift) < 1e-9
+
+
+def test_ring_without_injection_does_not_lock():
+    # 0.01 % fast, started 20 ps late, stepped by 20 ps at edge 4
+    result = lock(injected(0.0, 20e-12, drift=-1e-4))
+    assert result.locked == 0
+    assert result.fit.rho == pytest.approx(1.0, abs=1e-6)
+    assert any("pole" in failure for failure in result.failures)
+
+
+@pytest.mark.parametrize("drift", [1e-3, -1e-3])
+def test_preset_a_tenth_of_a_percent_off_does_not_lock(drift):
+    result = lock(injected(0.3, 20e-12, drift=drift))
+    assert result.locked == 0
+    assert result.drift == pytest.approx(drift, rel=1e-6)
+    assert any("fixed point" in failure for failure in result.failures)
+    assert any("drift" in failure for failure in result.failures)
+
+
+def test_pole_far_from_the_curve_does_not_lock():
+    errors = injected(0.3, 54e-12)
+    assert lock(errors, beta=0.3).locked == 1
+    assert lock(errors, beta=0.15).locked == 0
+    assert lock(errors, beta=0.6).locked == 0
+
+
+def test_cycle_moving_away_or_an_edge_lost_does_not_lock():
+    errors = injected(0.3, 54e-12)
+    errors[2] = errors[1] + 1e-12
+    assert any("move away" in failure for failure in lock(errors).failures)
+    counts = np.full(10, 14)
+    counts[6] = 13
+    assert lock(injected(0.3, 54e-12), counts=counts).locked == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_right_sign_window_ends_where_either_side_turns(sign):
+    curve = -0.3 * CURVE_ERRORS
+    # wrong sign from 50 ps on the late side and from -30 ps on the early side, then mirrored
+    curve[CURVE_ERRORS >= 50e-12] *= -1
+    curve[CURVE_ERRORS <= -30e-12] *= -1
+    low, high = measure.right_sign_window(sign * CURVE_ERRORS, sign * curve)
+    expected = (-20e-12, 40e-12) if sign == 1 else (-40e-12, 20e-12)
+    assert (low, high) == pytest.approx(expected, abs=1e-18)
+    # a wrong-sign point within 5 ps of the null does not end the window
+    near = np.array([-20, -10, 2, 10, 20]) * 1e-12
+    assert measure.right_sign_window(near, np.array([6, 3, 0.5, -3, -6]) * 1e-12) == pytest.approx((-20e-12, 20e-12))
+    turned = lock(injected(0.3, 54e-12), curve=curve)
+    assert turned.locked == 0
+    assert any("right-sign window" in failure for failure in turned.failures)
+
+
+def test_slope_over_the_span_of_the_run():
+    curve = np.where(np.abs(CURVE_ERRORS) <= 20e-12, -0.4 * CURVE_ERRORS,
+                     -np.sign(CURVE_ERRORS) * (8e-12 + 0.2 * (np.abs(CURVE_ERRORS) - 20e-12)))
+    assert measure.injection_slope(CURVE_ERRORS, curve, -20e-12, 20e-12) == pytest.approx(0.4)
+    assert measure.injection_slope(CURVE_ERRORS, curve, -60e-12, 60e-12) < 0.35
+    # fewer than four points inside: the four nearest the middle of the span
+    assert measure.injection_slope(CURVE_ERRORS, curve, -2e-12, 3e-12) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("change", [
+    lambda run: dict(run, errors=np.where(np.arange(11) == 3, np.nan, run["errors"])),
+    lambda run: dict(run, errors=run["errors"][:3], counts=run["counts"][:2]),
+    lambda run: dict(run, counts=run["counts"][:-1]),
+    lambda run: dict(run, counts=run["counts"].astype(float)),
+    lambda run: dict(run, step_index=11),
+    lambda run: dict(run, step=math.nan),
+    lambda run: dict(run, curve_errors=run["curve_errors"][:-1]),
+    lambda run: dict(run, curve_corrections=np.full(13, np.nan)),
+    lambda run: dict(run, curve_corrections=0.3 * run["curve_errors"]),
+    lambda run: dict(run, errors=np.full(11, 5e-12)),
+    lambda run: dict(run, period=0.0),
+])
+def test_garbled_or_missing_lock_input_fails(change):
+    run = {"errors": injected(0.3, 54e-12), "counts": np.full(10, 14), "ratio": 14, "step": 20e-12,
+           "step_index": 4, "curve_errors": CURVE_ERRORS, "curve_corrections": -0.3 * CURVE_ERRORS,
+           "period": PERIOD}
+    assert measure.injection_locked(**run).locked == 1
+    with pytest.raises(WaveformError):
+        measure.injection_locked(**change(run))
