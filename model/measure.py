@@ -420,14 +420,15 @@ def recovery_constant(rho, period):
     return -period / math.log(rho)
 
 
-def right_sign_window(errors, corrections, near=5e-12):
+def right_sign_window(errors, corrections, near=10e-12):
     """Span of errors about the null over which every measured correction pushes toward it.
 
     ``errors`` are taken from the null. Outward from it on each side, the
     window ends at the last point before one that corrects the wrong way
     (a delay late of the null or an advance early of it). Points within
-    ``near`` of the null may carry either sign, since a single correction
-    carries a picosecond or two of the injector's own disturbance.
+    ``near`` of the null may carry either sign. A single correction carries
+    about 2 ps of the injector's own disturbance, which outweighs the
+    correction of a slope near 0.3 within about 7 ps of the null.
     """
     errors, corrections = _curve(errors, corrections)
     late = np.argsort(errors)
@@ -443,8 +444,8 @@ def right_sign_window(errors, corrections, near=5e-12):
                 break
             reach = point
         edges.append(side * reach)
-    if edges[0] <= 0 or edges[1] >= 0:
-        raise WaveformError("the injection curve corrects the wrong way on one side of the null")
+    if edges[0] <= near or edges[1] >= -near:
+        raise WaveformError("the injection curve corrects no error beyond the null's noise on one side")
     return float(edges[1]), float(edges[0])
 
 
@@ -554,7 +555,14 @@ def _integral_at(points, time, value, integral):
 
 def reference_spur(time, value, reference_frequency, output_frequency=None,
                    periods=None, points_per_output_period=64):
-    """Largest spur at f_out +- k f_ref (k = 1, 2, ...) in dBc.
+    """Largest spur at f_out +- k f_ref (k = 1, 2, ...) in dBc, over ``reference_spurs``."""
+    return max(reference_spurs(time, value, reference_frequency, output_frequency, periods,
+                               points_per_output_period).values())
+
+
+def reference_spurs(time, value, reference_frequency, output_frequency=None,
+                    periods=None, points_per_output_period=64):
+    """Spur at f_out +- k f_ref in dBc for each multiple k, the larger side of each.
 
     The last ``periods`` whole reference periods of the record (all that fit
     when not given) are resampled uniformly at ``points_per_output_period``
@@ -567,7 +575,7 @@ def reference_spur(time, value, reference_frequency, output_frequency=None,
     of the window's main lobe, centred on the carrier bin and on the bins
     ``k * periods`` away from it. Offsets run on both sides over every k
     with k f_ref below f_out - f_ref / 2, which keeps them clear of DC and
-    of the second harmonic, and the largest is returned.
+    of the second harmonic.
     """
     time, value = _waveform(time, value)
     available = int(np.floor((time[-1] - time[0]) * reference_frequency * (1 + 1e-9)))
@@ -609,14 +617,15 @@ def reference_spur(time, value, reference_frequency, output_frequency=None,
     if carrier <= 0:
         raise WaveformError("no carrier found")
 
-    spurs = []
+    spurs = {}
     for k in range(1, int((carrier_bin - count / 2) // count) + 1):
-        for center in (carrier_bin - k * count, carrier_bin + k * count):
-            if HANN_LOBE_BINS <= center < power.size - HANN_LOBE_BINS:
-                spurs.append(lobe(center))
+        sides = [lobe(center) for center in (carrier_bin - k * count, carrier_bin + k * count)
+                 if HANN_LOBE_BINS <= center < power.size - HANN_LOBE_BINS]
+        if sides:
+            spurs[k] = 10 * math.log10(max(max(sides), carrier * 1e-30) / carrier)
     if not spurs:
         raise WaveformError("carrier is below the reference frequency")
-    return 10 * math.log10(max(max(spurs), carrier * 1e-30) / carrier)
+    return spurs
 
 
 # power

@@ -24,8 +24,10 @@ def transistor_loop(run, picture, corner):
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)
     top.plot(1e9 * references, 1e12 * errors, "o-")
-    top.axhline(1e12 * summary["bound"], color="grey", linestyle="--")
-    top.axhline(-1e12 * summary["bound"], color="grey", linestyle="--")
+    # the fit's fixed point with the lock test's 6 ps about it
+    fixed = summary["transistor_fixed_point_ps"]
+    top.axhline(fixed, color="grey")
+    top.axhspan(fixed - 6, fixed + 6, color="grey", alpha=0.2)
     top.axvline(1e9 * references[summary["step_cycle"]], color="tab:red", linestyle=":")
     top.set_ylabel("phase error (ps)")
     middle.step(1e9 * references[:-1], counts, where="post")

@@ -462,7 +462,11 @@ def test_rerun_without_a_bench_run_fails(tmp_path):
 
 NULL = 130e-12
 RING_PERIOD = PERIOD / 2
-LOOP_ERRORS = np.concatenate([[20, 14, 9, 6], -4.3 - 9.7 * 0.4 ** np.arange(7)]) * 1e-12
+LOOP_ERRORS = np.concatenate([np.zeros(benches.STEP_CYCLE),
+                              -benches.PHASE_STEP * 0.7 ** np.arange(11 - benches.STEP_CYCLE)])
+CURVE_ERRORS = np.arange(-60, 61, 10) * 1e-12
+LOOP_SETUP = {"null": NULL, "ring_hz": 2 / PERIOD, "curve_errors": CURVE_ERRORS.tolist(),
+              "curve_corrections": (-0.3 * CURVE_ERRORS).tolist()}
 
 
 def square(time, rises, falls, high, edge=20e-12):
@@ -522,29 +526,50 @@ def loop_records(errors=LOOP_ERRORS, swap=False, drop=None, phase=0):
 @pytest.mark.parametrize("phase", [0, 1])
 def test_loop_figures_of_a_clean_run(phase):
     waves, logic = loop_records(phase=phase)
-    constant = PERIOD / -math.log(0.4)
-    results, details = benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 1e9 * constant)
+    constant = PERIOD / -math.log(0.7)
+    results, details = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP, 1e9 * constant)
     np.testing.assert_allclose(details["errors"], LOOP_ERRORS, atol=1e-15)
     assert details["counts"].tolist()[1:] == [14] * 9
     assert details["strobes"].tolist() == [(edge + phase + 1) % 2 for edge in range(LOOP_ERRORS.size)]
     assert details["totals"].tolist()[:4] == [16656, 16656, 16656, 16657]
     assert not details["divider_high_before"].any()
     assert results["locked"] == 1
-    assert results["loop_error_peak_ps"] == pytest.approx(14.0, abs=1e-3)
     assert results["power_mw"] == pytest.approx(0.42, rel=1e-6)
-    assert results["transistor_fixed_point_ps"] == pytest.approx(-4.3, abs=1e-3)
+    assert results["transistor_rho"] == pytest.approx(0.7, abs=1e-3)
+    assert results["expected_rho"] == pytest.approx(0.7, abs=1e-9)
+    assert results["transistor_fixed_point_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert results["loop_drift_pct"] == pytest.approx(0.0, abs=1e-4)
     assert results["transistor_recovery_constant_ns"] == pytest.approx(1e9 * constant, rel=1e-3)
     assert results["recovery_error_pct"] == pytest.approx(0.0, abs=0.1)
     assert results["spur_dbc"] < -60
+    assert details["spurs"].size == 13
 
 
 def test_loop_figures_with_swapped_decisions_or_a_lost_edge():
     waves, logic = loop_records(swap=True)
-    results, details = benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 3.9)
+    results, details = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)
     assert details["totals"][4] - details["totals"][3] == -1
     assert results["locked"] == 0
+    assert "recovery_error_pct" not in results
     waves, logic = loop_records(drop=3 + 14 * 6 + 5)
-    assert benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 3.9)[0]["locked"] == 0
+    assert benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)[0]["locked"] == 0
+
+
+def test_loop_figures_of_a_ring_without_injection_or_off_its_preset():
+    still = np.concatenate([np.zeros(benches.STEP_CYCLE), np.full(11 - benches.STEP_CYCLE, -benches.PHASE_STEP)])
+    waves, logic = loop_records(errors=still + 0.3e-12 * np.arange(11))
+    results, _ = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)
+    assert results["locked"] == 0
+    assert results["transistor_rho"] == pytest.approx(1.0, abs=0.02)
+    # 0.1 % slow: 3.6 ps a cycle against beta 0.3
+    drifting = np.zeros(11)
+    for edge in range(1, 11):
+        drifting[edge] = 0.7 * drifting[edge - 1] + 1e-3 * PERIOD - (benches.PHASE_STEP if edge == benches.STEP_CYCLE
+                                                                      else 0.0)
+    waves, logic = loop_records(errors=drifting)
+    results, _ = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)
+    assert results["locked"] == 0
+    assert results["loop_drift_pct"] == pytest.approx(0.1, rel=1e-2)
 
 
 @pytest.mark.parametrize("frequencies, runs", [
@@ -565,3 +590,57 @@ def test_band_search_agrees_with_running_every_band(frequencies, runs):
     every = benches.nearest([{"band": band, "frequency": f} for band, f in enumerate(frequencies)])
     assert chosen["band"] == every["band"]
     assert set(called) == runs
+
+
+# preset from the core's free run
+
+def free_core(frequency=559e6, stop=16e-9, settle=6e-9):
+    """A core whose ring starts 1 % fast and whose vreg falls by 2 mV, both settling within ``settle``."""
+    time = np.arange(0.0, stop, 1e-12)
+    slowdown = np.where(time < settle, 0.01 * (1 - time / settle), 0.0)
+    phase = np.cumsum(frequency * (1 + slowdown)) * 1e-12
+    vreg = 0.52 - 2e-3 * np.minimum(time / settle, 1.0)
+    return {"time": time, "n0": vreg * (0.5 + 0.5 * np.sin(2 * np.pi * phase)), "vreg": vreg, "decouple": vreg + 1e-4,
+            "ref_in": np.zeros_like(time)}
+
+
+def test_settled_core_reads_the_second_half():
+    settled = benches.settled_core(free_core(), 16e-9)
+    assert settled["frequency"] == pytest.approx(559e6, rel=2e-5)
+    assert settled["vreg"] == pytest.approx(0.518, abs=1e-9)
+    assert settled["decouple"] == pytest.approx(0.5181, abs=1e-9)
+    assert settled["first_fall"] == pytest.approx(1 / (2 * 559e6 * 1.01), rel=1e-3)
+    # settling past the half reads fast
+    assert benches.settled_core(free_core(settle=14e-9), 16e-9)["frequency"] > 559.2e6
+    with pytest.raises(benches.BenchError, match="second half"):
+        benches.settled_core(free_core(), 40e-9)
+
+
+def test_core_code_moves_by_the_gain_of_the_nearest_points():
+    gain = math.log(561e6 / 557e6) / 40
+    points = [[2000, 520e6], [2150, 557e6], [2190, 561e6]]
+    assert benches.code_gain(points, 1e-4) == pytest.approx(gain)
+    assert benches.code_gain(points[::-1], 1e-4) == pytest.approx(gain)
+    assert benches.code_gain(points[:1], 1e-4) == pytest.approx(benches.RELATIVE_GAIN_GUESS * 1e-4)
+    code, expected = benches.core_code(2150, 556.6e6, gain)
+    assert code == 2150 + round(math.log(560 / 556.6) / gain)
+    assert expected == pytest.approx(560e6, rel=gain)
+    assert benches.core_code(2150, 560.27e6, gain)[0] < 2150
+    with pytest.raises(benches.BenchError):
+        benches.code_gain([[2150, 561e6], [2190, 557e6]], 1e-4)
+    with pytest.raises(benches.BenchError):
+        benches.core_code(4000, 500e6, gain)
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_loop_references_place_the_first_injection_on_the_null(state):
+    setup = {"null": 184e-12, "ring_hz": 560e6, "first_fall": 0.31e-9}
+    edges = benches.loop_references(setup, state)
+    assert edges.size == benches.LOOP_CYCLES + 1
+    fall = edges[0] + setup["null"] - setup["first_fall"]
+    assert fall * 560e6 == pytest.approx(round(fall * 560e6), abs=1e-6)
+    assert edges[0] >= benches.EARLIEST_REFERENCE + state / 560e6 - 1 / 560e6
+    steps = np.diff(edges)
+    assert steps[benches.STEP_CYCLE - 1] == pytest.approx(PERIOD + benches.PHASE_STEP)
+    assert np.delete(steps, benches.STEP_CYCLE - 1) == pytest.approx(np.full(9, PERIOD))
+    assert 30e-12 <= benches.PHASE_STEP <= 40e-12

@@ -476,6 +476,19 @@ def test_spur_sine_bessel():
         expected, abs=0.05)
 
 
+def test_spur_by_multiple_of_the_reference():
+    index = 0.05
+    time, value = phase_modulated(REFERENCE, 14, index)
+    spurs = measure.reference_spurs(time, value, REFERENCE, OUTPUT, periods=5)
+    assert sorted(spurs) == list(range(1, 14))
+    assert spurs[1] == pytest.approx(20 * math.log10(bessel(1, index) / bessel(0, index)), abs=0.2)
+    assert spurs[2] == pytest.approx(20 * math.log10(bessel(2, index) / bessel(0, index)), abs=1.0)
+    assert spurs[1] - spurs[2] > 30
+    assert measure.reference_spur(time, value, REFERENCE, OUTPUT, periods=5) == max(spurs.values())
+    with pytest.raises(WaveformError):
+        measure.reference_spurs(time, value, REFERENCE, OUTPUT, periods=4)
+
+
 def test_spur_square_wave_bessel():
     index = 0.1
 
