@@ -99,6 +99,7 @@ STEP_CYCLE = 5
 PHASE_STEP = 30e-12
 EARLIEST_REFERENCE = 1.2e-9
 DEAD_BAND = 5e-12
+MODEL_LEAD_CYCLES = 100
 MODEL_START_ROUNDS = 4
 MODEL_START_TOLERANCE = 0.2e-12
 # whole core with injection off, settled over the second half of its run
@@ -1287,28 +1288,34 @@ def loop_figures(name, waves, logic, vdd, setup, model_constant_ns=None):
 def model_recovery(corner, parameters, setup, first_error, slope):
     """The model's recovery constant on the transistor run's own stimulus, by the same fit.
 
-    The model starts ``first_error`` from its null at the code that it
-    settled to, takes the same step at the same cycle, and corrects with
-    ``slope``, the injection curve's slope over the transistor run's errors.
+    The model runs at the code that it settled to, correcting with
+    ``slope``, the injection curve's slope over the transistor run's
+    errors, for MODEL_LEAD_CYCLES until its regulator and integrator have
+    settled. A reference phase step then moves its error to ``first_error``
+    at the first edge of the window, and the transistor run's step follows
+    at the same cycle of the window.
     """
     loop.BUILD = corner.folder / "model"
     period = 1 / LOOP_REFERENCE
-    stop = loop.FIRST_EDGE + (LOOP_CYCLES + 0.5) * period
+    stop = loop.FIRST_EDGE + (MODEL_LEAD_CYCLES + LOOP_CYCLES + 0.5) * period
+    window = slice(MODEL_LEAD_CYCLES, MODEL_LEAD_CYCLES + LOOP_CYCLES + 1)
 
     def errors_from(start):
+        steps = [(loop.FIRST_EDGE + (MODEL_LEAD_CYCLES - 0.5) * period, start),
+                 (loop.FIRST_EDGE + (MODEL_LEAD_CYCLES + STEP_CYCLE - 0.5) * period, PHASE_STEP)]
         run = loop.simulate("transistor_stimulus", parameters, beta=slope, band=int(setup["model_preset_band"]),
                             code=int(setup["model_preset_code"]), sd_state=int(setup["model_preset_sd_state"]),
-                            gain=TRACKING_GAIN, phase_error=start, stop=stop,
-                            phase_step=(loop.FIRST_EDGE + (STEP_CYCLE - 0.5) * period, PHASE_STEP))
+                            gain=TRACKING_GAIN, stop=stop, phase_steps=steps)
         _, errors = loop.cycle_errors(run)
-        if errors.size < LOOP_CYCLES + 1:
-            raise BenchError(f"the model's stimulus run holds {errors.size} cycles, not {LOOP_CYCLES + 1}")
-        return errors[:LOOP_CYCLES + 1]
+        if errors.size < window.stop:
+            raise BenchError(f"the model's stimulus run holds {errors.size} cycles, not {window.stop}")
+        return errors[window]
 
-    # The first edge's error is read inside the injection pulse, so it follows the start
-    # phase with a slope below one and an offset; a secant finds the start that gives it.
-    starts = [0.0, -first_error * 2 * LOOP_REFERENCE]
-    reached = [errors_from(start) for start in starts]
+    # a step that delays the reference makes the error that much smaller
+    starts = [0.0]
+    reached = [errors_from(0.0)]
+    starts.append(float(reached[0][0] - first_error))
+    reached.append(errors_from(starts[-1]))
     for _ in range(MODEL_START_ROUNDS):
         if abs(reached[-1][0] - first_error) <= MODEL_START_TOLERANCE:
             break

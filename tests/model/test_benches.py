@@ -644,3 +644,26 @@ def test_loop_references_place_the_first_injection_on_the_null(state):
     assert steps[benches.STEP_CYCLE - 1] == pytest.approx(PERIOD + benches.PHASE_STEP)
     assert np.delete(steps, benches.STEP_CYCLE - 1) == pytest.approx(np.full(9, PERIOD))
     assert 30e-12 <= benches.PHASE_STEP <= 40e-12
+
+
+# the model on the transistor run's stimulus
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_model_recovery_starts_from_the_transistor_error(tmp_path, monkeypatch):
+    from model import loop, parameters
+    placeholder = parameters.load(None)
+    monkeypatch.setattr(loop, "BUILD", tmp_path / "model")
+    tuning, _ = loop.fit_tuning(placeholder)
+    ladder, _ = loop.fit_ladder(placeholder)
+    band, code = loop.target_setting(tuning, ladder, 560e6)
+    setup = {"model_preset_band": band, "model_preset_code": code, "model_preset_sd_state": 0}
+    corner = benches.Corner("tt", tmp_path / "h", tmp_path / "n", tmp_path, 0.7, 27.0)
+    constants = {}
+    for first, beta in ((12e-12, 0.3), (-8e-12, 0.6)):
+        constants[beta], errors = benches.model_recovery(corner, placeholder, setup, first, beta)
+        assert errors.size == benches.LOOP_CYCLES + 1
+        assert errors[0] == pytest.approx(first, abs=benches.MODEL_START_TOLERANCE)
+        # the step makes the error early at the step's own cycle
+        assert errors[benches.STEP_CYCLE] - errors[benches.STEP_CYCLE - 1] < -benches.PHASE_STEP / 3
+    assert 7e-9 < constants[0.3] < 16e-9
+    assert constants[0.6] < 0.6 * constants[0.3]
