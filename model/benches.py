@@ -964,7 +964,7 @@ def settled_core(waves, stop):
         raise BenchError(f"the core's free run holds {late.size} falls of n0 in its second half, fewer than 3")
     window = waves["time"] >= stop / 2
     return {"frequency": measure.frequency(late), "vreg": float(np.mean(waves["vreg"][window])),
-            "decouple": float(np.mean(waves["decouple"][window])), "first_fall": float(falls[0])}
+            "decouple": float(np.mean(waves["decouple"][window])), "falls": [float(fall) for fall in falls]}
 
 
 def code_gain(points, table_slope, target=RING_TARGET):
@@ -1012,7 +1012,7 @@ def loop_setup(preset, curve, free):
         f" {free['decouple'] + moved:.5f} V; reference placed for the null of the injection run,"
         f" {1e12 * curve['null']:.1f} ps")
     return dict(preset, code=code, ring_hz=expected, core_free_hz=free["frequency"], core_free_code=preset["code"],
-                first_fall=free["first_fall"], vreg_start=free["vreg"] + moved,
+                free_falls=free["falls"], vreg_start=free["vreg"] + moved,
                 decouple_start=free["decouple"] + moved, null=curve["null"], beta=curve["beta"], sd_state=0,
                 code_gain=gain, curve_errors=[float(e - curve["null"]) for e in curve["errors"]],
                 curve_corrections=[float(c) for c in curve["corrections"]])
@@ -1091,14 +1091,17 @@ def logic_samples(logic, references, vdd):
 def loop_references(setup, divider_state=0):
     """Reference edges of the transistor loop: the first injected edge on the null, then a phase step.
 
-    The edges follow the core's free run from its first fall at the
-    frequency expected at the code. ``divider_state`` 1 moves them one ring
-    period later than 0.
+    The loop run starts as the core's free run did, so the first edge is
+    placed on the free run's own fall, which the ring's start transient
+    leaves about 28 ps later than its first fall and the settled period
+    would give. ``divider_state`` 1 moves it one fall later than 0.
     """
     period = 1 / LOOP_REFERENCE
-    null, ring_hz, first_fall = setup["null"], setup["ring_hz"], setup["first_fall"]
-    cycles = math.ceil((EARLIEST_REFERENCE + null - first_fall) * ring_hz) + divider_state
-    edges = first_fall + cycles / ring_hz - null + period * np.arange(LOOP_CYCLES + 1)
+    null, falls = setup["null"], np.asarray(setup["free_falls"], dtype=float)
+    index = int(np.searchsorted(falls, EARLIEST_REFERENCE + null)) + divider_state
+    if index >= falls.size:
+        raise BenchError("the core's free run ends before the loop's first injected edge")
+    edges = falls[index] - null + period * np.arange(LOOP_CYCLES + 1)
     edges[STEP_CYCLE:] += PHASE_STEP
     return edges
 

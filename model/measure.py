@@ -386,24 +386,21 @@ class CycleFit(NamedTuple):
 
 
 def first_order_fit(errors, step=0.0, step_index=None):
-    """Least-squares fit of e[k+1] + s [k+1 = step_index] = rho e[k] + c over every cycle.
+    """Least-squares fit of e[k+1] = rho (e[k] - s [k+1 = step_index]) + c over every cycle.
 
-    ``errors`` holds the phase error at each reference edge. A reference
+    ``errors`` holds the phase error at each reference edge, read on the
+    injected edge itself, after that edge's own correction. A reference
     step of ``s`` that moves the reference later at edge ``step_index``
-    makes that edge's error ``s`` smaller, and the fit adds it back. The
-    fixed point is c / (1 - rho), and ``residual`` is the rms misfit.
+    therefore reaches that edge's error corrected like the rest, as rho s.
+    The fixed point is c / (1 - rho), and ``residual`` is the rms misfit.
     """
     errors = np.asarray(errors, dtype=float).ravel()
     if errors.size < 4:
         raise WaveformError("a first-order fit needs four errors")
     if not (np.all(np.isfinite(errors)) and math.isfinite(step)):
         raise WaveformError("an error or the step is not finite")
-    following = errors[1:].copy()
-    if step_index is not None:
-        if not 1 <= step_index < errors.size:
-            raise WaveformError(f"step at edge {step_index} lies outside the {errors.size} errors")
-        following[step_index - 1] += step
-    previous = errors[:-1]
+    previous = _before_each(errors, step, step_index)
+    following = errors[1:]
     if np.ptp(previous) <= 1e-3 * max(np.max(np.abs(previous)), 1e-15):
         raise WaveformError("the errors do not move, so no pole can be fitted")
     design = np.column_stack([previous, np.ones(previous.size)])
@@ -411,6 +408,16 @@ def first_order_fit(errors, step=0.0, step_index=None):
     fixed = offset / (1 - rho) if rho != 1 else math.copysign(math.inf, offset)
     residual = float(np.sqrt(np.mean((design @ [rho, offset] - following) ** 2)))
     return CycleFit(float(rho), float(offset), float(fixed), residual)
+
+
+def _before_each(errors, step, step_index):
+    """Each cycle's error as the next edge meets it, the step taken in."""
+    previous = errors[:-1].copy()
+    if step_index is not None:
+        if not 1 <= step_index < errors.size:
+            raise WaveformError(f"step at edge {step_index} lies outside the {errors.size} errors")
+        previous[step_index - 1] -= step
+    return previous
 
 
 def recovery_constant(rho, period):
@@ -494,10 +501,10 @@ def injection_locked(errors, counts, ratio, step, step_index, curve_errors, curv
     pole within ``rho_tolerance`` of one less the curve's slope over the
     span of the errors, its fixed point lies within ``fixed_bound`` of the
     null, every error further than ``fixed_bound`` from the fixed point
-    moves toward it in the next cycle (the step taken back), every error
+    moves toward it in the next cycle (the step taken in), every error
     lies inside the curve's right-sign window, and the drift a cycle that
-    the fit leaves (c over the reference ``period``, positive for a slow
-    ring) stays within ``drift_bound``.
+    the fit leaves (c / rho over the reference ``period``, positive for a
+    slow ring) stays within ``drift_bound``.
     """
     errors = np.asarray(errors, dtype=float).ravel()
     counts = np.asarray(counts).ravel()
@@ -510,13 +517,12 @@ def injection_locked(errors, counts, ratio, step, step_index, curve_errors, curv
     fit = first_order_fit(errors, step, step_index)
     window = right_sign_window(curve_errors, curve_corrections)
     expected = 1 - injection_slope(curve_errors, curve_corrections, float(np.min(errors)), float(np.max(errors)))
-    drift = fit.offset / period
+    # c is the drift a cycle corrected once, rho d
+    drift = fit.offset / (fit.rho * period) if fit.rho > 0 else math.copysign(math.inf, fit.offset)
 
-    following = errors[1:].copy()
-    if step_index is not None:
-        following[step_index - 1] += step
-    far = np.abs(errors[:-1] - fit.fixed_point) > fixed_bound
-    away = far & (np.abs(following - fit.fixed_point) >= np.abs(errors[:-1] - fit.fixed_point))
+    previous = _before_each(errors, step, step_index)
+    far = np.abs(previous - fit.fixed_point) > fixed_bound
+    away = far & (np.abs(errors[1:] - fit.fixed_point) >= np.abs(previous - fit.fixed_point))
 
     failures = []
     if np.any(counts != ratio):

@@ -463,7 +463,7 @@ def test_rerun_without_a_bench_run_fails(tmp_path):
 NULL = 130e-12
 RING_PERIOD = PERIOD / 2
 LOOP_ERRORS = np.concatenate([np.zeros(benches.STEP_CYCLE),
-                              -benches.PHASE_STEP * 0.7 ** np.arange(11 - benches.STEP_CYCLE)])
+                              -benches.PHASE_STEP * 0.7 ** np.arange(1, 12 - benches.STEP_CYCLE)])
 CURVE_ERRORS = np.arange(-60, 61, 10) * 1e-12
 LOOP_SETUP = {"null": NULL, "ring_hz": 2 / PERIOD, "curve_errors": CURVE_ERRORS.tolist(),
               "curve_corrections": (-0.3 * CURVE_ERRORS).tolist()}
@@ -564,8 +564,8 @@ def test_loop_figures_of_a_ring_without_injection_or_off_its_preset():
     # 0.1 % slow: 3.6 ps a cycle against beta 0.3
     drifting = np.zeros(11)
     for edge in range(1, 11):
-        drifting[edge] = 0.7 * drifting[edge - 1] + 1e-3 * PERIOD - (benches.PHASE_STEP if edge == benches.STEP_CYCLE
-                                                                      else 0.0)
+        drifting[edge] = 0.7 * (drifting[edge - 1] + 1e-3 * PERIOD
+                                - (benches.PHASE_STEP if edge == benches.STEP_CYCLE else 0.0))
     waves, logic = loop_records(errors=drifting)
     results, _ = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)
     assert results["locked"] == 0
@@ -609,7 +609,8 @@ def test_settled_core_reads_the_second_half():
     assert settled["frequency"] == pytest.approx(559e6, rel=2e-5)
     assert settled["vreg"] == pytest.approx(0.518, abs=1e-9)
     assert settled["decouple"] == pytest.approx(0.5181, abs=1e-9)
-    assert settled["first_fall"] == pytest.approx(1 / (2 * 559e6 * 1.01), rel=1e-3)
+    assert settled["falls"][0] == pytest.approx(1 / (2 * 559e6 * 1.01), rel=1e-3)
+    assert len(settled["falls"]) == 9
     # settling past the half reads fast
     assert benches.settled_core(free_core(settle=14e-9), 16e-9)["frequency"] > 559.2e6
     with pytest.raises(benches.BenchError, match="second half"):
@@ -633,17 +634,19 @@ def test_core_code_moves_by_the_gain_of_the_nearest_points():
 
 
 @pytest.mark.parametrize("state", [0, 1])
-def test_loop_references_place_the_first_injection_on_the_null(state):
-    setup = {"null": 184e-12, "ring_hz": 560e6, "first_fall": 0.31e-9}
+def test_loop_references_place_the_first_injection_on_a_fall_of_the_free_run(state):
+    # the first period runs long after the start, as in the core's free run at tt
+    falls = np.concatenate([[0.0096e-9], 0.0096e-9 + 1.814e-9 + np.arange(8) / 560e6])
+    setup = {"null": 184.7e-12, "free_falls": falls.tolist()}
     edges = benches.loop_references(setup, state)
     assert edges.size == benches.LOOP_CYCLES + 1
-    fall = edges[0] + setup["null"] - setup["first_fall"]
-    assert fall * 560e6 == pytest.approx(round(fall * 560e6), abs=1e-6)
-    assert edges[0] >= benches.EARLIEST_REFERENCE + state / 560e6 - 1 / 560e6
+    assert edges[0] + setup["null"] == pytest.approx(falls[1 + state], abs=1e-18)
     steps = np.diff(edges)
     assert steps[benches.STEP_CYCLE - 1] == pytest.approx(PERIOD + benches.PHASE_STEP)
     assert np.delete(steps, benches.STEP_CYCLE - 1) == pytest.approx(np.full(9, PERIOD))
     assert 30e-12 <= benches.PHASE_STEP <= 40e-12
+    with pytest.raises(benches.BenchError):
+        benches.loop_references(dict(setup, free_falls=falls[:2].tolist()), 1)
 
 
 # the model on the transistor run's stimulus
@@ -665,5 +668,7 @@ def test_model_recovery_starts_from_the_transistor_error(tmp_path, monkeypatch):
         assert errors[0] == pytest.approx(first, abs=benches.MODEL_START_TOLERANCE)
         # the step makes the error early at the step's own cycle
         assert errors[benches.STEP_CYCLE] - errors[benches.STEP_CYCLE - 1] < -benches.PHASE_STEP / 3
+        fit = measure.first_order_fit(errors, benches.PHASE_STEP, benches.STEP_CYCLE)
+        assert constants[beta] == pytest.approx(measure.recovery_constant(fit.rho, PERIOD), rel=1e-9)
     assert 7e-9 < constants[0.3] < 16e-9
-    assert constants[0.6] < 0.6 * constants[0.3]
+    assert constants[0.6] < 0.75 * constants[0.3]

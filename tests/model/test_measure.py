@@ -619,10 +619,10 @@ TT_ERRORS = np.array([35.1, 26.0, 21.0, 15.0, -5.7, -2.2, -4.0, -3.4, -0.5, -3.8
 
 
 def injected(beta, start, drift=0.0, step=20e-12, step_index=4, cycles=10):
-    """Errors of a first-order loop with a ring off its preset by ``drift`` (positive slow)."""
+    """Errors on each injected edge of a first-order loop with a ring off its preset by ``drift`` (positive slow)."""
     errors = [start]
     for edge in range(1, cycles + 1):
-        errors.append((1 - beta) * errors[-1] + drift * PERIOD - (step if edge == step_index else 0.0))
+        errors.append((1 - beta) * (errors[-1] + drift * PERIOD - (step if edge == step_index else 0.0)))
     return np.array(errors)
 
 
@@ -636,8 +636,8 @@ def test_fit_recovers_pole_offset_and_step():
     errors = injected(0.3, 54e-12, drift=1e-4)
     fit = measure.first_order_fit(errors, 20e-12, 4)
     assert fit.rho == pytest.approx(0.7, abs=1e-9)
-    assert fit.offset == pytest.approx(1e-4 * PERIOD, rel=1e-6)
-    assert fit.fixed_point == pytest.approx(1e-4 * PERIOD / 0.3, rel=1e-6)
+    assert fit.offset == pytest.approx(0.7e-4 * PERIOD, rel=1e-6)
+    assert fit.fixed_point == pytest.approx(0.7e-4 * PERIOD / 0.3, rel=1e-6)
     assert fit.residual < 1e-18
     # the step taken the wrong way or not at all leaves a misfit
     assert measure.first_order_fit(errors, -20e-12, 4).residual > 1e-12
@@ -649,7 +649,7 @@ def test_fit_recovers_pole_offset_and_step():
 def test_fit_of_the_typical_transistor_run():
     fit = measure.first_order_fit(TT_ERRORS, 20e-12, 4)
     assert 0.75 <= fit.rho <= 0.765
-    assert abs(fit.fixed_point) < 0.6e-12
+    assert abs(fit.fixed_point) < 2e-12
     assert 12.5e-9 <= measure.recovery_constant(fit.rho, PERIOD) <= 13.2e-9
     assert lock(TT_ERRORS, beta=0.25).locked == 1
 
@@ -730,7 +730,7 @@ def test_slope_over_the_span_of_the_run():
     lambda run: dict(run, curve_errors=run["curve_errors"][:-1]),
     lambda run: dict(run, curve_corrections=np.full(13, np.nan)),
     lambda run: dict(run, curve_corrections=0.3 * run["curve_errors"]),
-    lambda run: dict(run, errors=np.full(11, 5e-12)),
+    lambda run: dict(run, errors=np.full(11, 5e-12), step=0.0),
     lambda run: dict(run, period=0.0),
 ])
 def test_garbled_or_missing_lock_input_fails(change):
