@@ -1097,6 +1097,8 @@ def loop_references(setup, divider_state=0):
     would give. ``divider_state`` 1 moves it one fall later than 0.
     """
     period = 1 / LOOP_REFERENCE
+    if "free_falls" not in setup:
+        raise BenchError("the loop's settings hold no free run of the core to place the reference on")
     null, falls = setup["null"], np.asarray(setup["free_falls"], dtype=float)
     index = int(np.searchsorted(falls, EARLIEST_REFERENCE + null)) + divider_state
     if index >= falls.size:

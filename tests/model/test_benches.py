@@ -647,6 +647,8 @@ def test_loop_references_place_the_first_injection_on_a_fall_of_the_free_run(sta
     assert 30e-12 <= benches.PHASE_STEP <= 40e-12
     with pytest.raises(benches.BenchError):
         benches.loop_references(dict(setup, free_falls=falls[:2].tolist()), 1)
+    with pytest.raises(benches.BenchError):
+        benches.loop_references({"null": 184.7e-12, "first_fall": 0.3e-9, "ring_hz": 560e6})
 
 
 # the model on the transistor run's stimulus
