@@ -97,6 +97,9 @@ LOOP_CYCLES = 10
 # the first injected edge meets the null, and the cycles ahead of the step carry the spur
 STEP_CYCLE = 5
 PHASE_STEP = 30e-12
+# The loop's step moves the reference 35 ps earlier, so the ring falls late of the null, the
+# side whose correction stays linear furthest at every corner (17.6 ps early at ss).
+LOOP_PHASE_STEP = -35e-12
 EARLIEST_REFERENCE = 1.2e-9
 DEAD_BAND = 5e-12
 MODEL_LEAD_CYCLES = 100
@@ -1068,6 +1071,30 @@ def loop_edges(waves, vdd, null):
     return references, falls, outputs, errors, counts
 
 
+def errors_ahead(references, falls, null, free_falls, scale=1.0):
+    """Phase error of each injected fall of n0 as the ring would have brought it without that injection.
+
+    The injection curve reads its errors there, and part of each correction
+    lands on the fall after the injected one, so the injected fall itself
+    carries only some of it. The error is the fall ahead of the injected one
+    plus one ring period, taken from the core's free run at the same time
+    (its start transient included) and multiplied by ``scale`` for the
+    code's move since that run, less the reference and the null.
+    """
+    references, falls = np.asarray(references, dtype=float), np.asarray(falls, dtype=float)
+    free_falls = np.asarray(free_falls, dtype=float)
+    if free_falls.size < 3 or falls.size < 2:
+        raise BenchError("too few falls of n0 to read the errors ahead of each injection")
+    index = np.clip(np.searchsorted(falls, references + null), 1, falls.size - 1)
+    index -= (falls[index] - references - null) > (references + null - falls[index - 1])
+    if np.any(index < 1):
+        raise BenchError("an injected fall of n0 has no fall ahead of it")
+    ahead = falls[index - 1]
+    periods = np.diff(free_falls)
+    period = np.interp(ahead, free_falls[:-1] + periods / 2, periods)
+    return ahead + scale * period - references - null
+
+
 def logic_samples(logic, references, vdd):
     """early, the integrator total and its release as the logic samples them at each reference edge.
 
@@ -1104,7 +1131,7 @@ def loop_references(setup, divider_state=0):
     if index >= falls.size:
         raise BenchError("the core's free run ends before the loop's first injected edge")
     edges = falls[index] - null + period * np.arange(LOOP_CYCLES + 1)
-    edges[STEP_CYCLE:] += PHASE_STEP
+    edges[STEP_CYCLE:] += LOOP_PHASE_STEP
     return edges
 
 
@@ -1213,7 +1240,7 @@ def transistor_results(corner, setup, name, waves, logic, code, divider_state=0,
     results, details = loop_figures(name, waves, logic, corner.vdd, setup, setup.get("model_recovery_constant_ns"))
     results["loop_cpu_minutes"] = RUN_CPU[name] / 60
     log(f"{name} run: " + ", ".join(f"{key} {value:.6g}" for key, value in results.items()))
-    summary = {"vdd": corner.vdd, "null": setup["null"], "step_cycle": STEP_CYCLE, "phase_step": PHASE_STEP,
+    summary = {"vdd": corner.vdd, "null": setup["null"], "step_cycle": STEP_CYCLE, "phase_step": LOOP_PHASE_STEP,
                "band": int(setup["band"]), "code": code, "sd_state": int(setup["sd_state"]),
                "divider_state": divider_state, "max_step": step.max_step, "chgtol": step.chgtol,
                **{key: value.tolist() for key, value in details.items()}, **results}
@@ -1250,7 +1277,9 @@ def loop_figures(name, waves, logic, vdd, setup, model_constant_ns=None):
     log(f"{name} divider high half a ring period before each injected edge: " + " ".join(map(str, divider.astype(int))))
 
     period = 1 / LOOP_REFERENCE
-    lock = measure.injection_locked(errors, np.array(counts), LOOP_RATIO, PHASE_STEP, STEP_CYCLE,
+    ahead = errors_ahead(references, falls, null, setup["free_falls"], setup["core_free_hz"] / ring_hz)
+    log(f"{name} phase error ahead of each injection by cycle (ps): " + " ".join(f"{1e12 * e:.1f}" for e in ahead))
+    lock = measure.injection_locked(ahead, np.array(counts), LOOP_RATIO, LOOP_PHASE_STEP, STEP_CYCLE,
                                     np.array(setup["curve_errors"]), np.array(setup["curve_corrections"]), period)
     follows = measure.decisions_follow(references, errors, early, totals, strobes, DEAD_BAND, DECISION_LATENCY,
                                        TRACKING_GAIN)
@@ -1265,7 +1294,10 @@ def loop_figures(name, waves, logic, vdd, setup, model_constant_ns=None):
         f" {'follow' if follows else 'do not follow'} the error; "
         + ("; ".join(lock.failures) if lock.failures else "no lock check failed"))
 
-    steady = (waves["time"] >= references[0]) & (waves["time"] <= references[STEP_CYCLE] + 1e-15)
+    # the last whole periods ahead of the step's edge, which comes early by the step; the
+    # record starts a maximum step earlier, so its samples span them
+    end = references[STEP_CYCLE] + 1e-15
+    steady = (waves["time"] >= end - STEP_CYCLE * period - LOOP_STEP.max_step) & (waves["time"] <= end)
     spurs = measure.reference_spurs(waves["time"][steady], waves["clk_out"][steady], LOOP_REFERENCE,
                                     LOOP_RATIO * LOOP_REFERENCE, periods=STEP_CYCLE)
     log(f"{name} spur by multiple of the reference, over the {STEP_CYCLE} cycles ahead of the step (dBc): "
@@ -1284,7 +1316,7 @@ def loop_figures(name, waves, logic, vdd, setup, model_constant_ns=None):
     }
     if model_constant_ns is not None:
         results["recovery_error_pct"] = 100 * abs(constant / (1e-9 * model_constant_ns) - 1)
-    details = {"errors": errors, "counts": np.array(counts), "early": early, "totals": totals,
+    details = {"errors": errors, "errors_ahead": ahead, "counts": np.array(counts), "early": early, "totals": totals,
                "released": released, "divider_high_before": divider, "strobes": decided,
                "spurs": np.array([spurs[k] for k in sorted(spurs)])}
     return results, details
@@ -1307,7 +1339,7 @@ def model_recovery(corner, parameters, setup, first_error, slope):
 
     def errors_from(start):
         steps = [(loop.FIRST_EDGE + (MODEL_LEAD_CYCLES - 0.5) * period, start),
-                 (loop.FIRST_EDGE + (MODEL_LEAD_CYCLES + STEP_CYCLE - 0.5) * period, PHASE_STEP)]
+                 (loop.FIRST_EDGE + (MODEL_LEAD_CYCLES + STEP_CYCLE - 0.5) * period, LOOP_PHASE_STEP)]
         run = loop.simulate("transistor_stimulus", parameters, beta=slope, band=int(setup["model_preset_band"]),
                             code=int(setup["model_preset_code"]), sd_state=int(setup["model_preset_sd_state"]),
                             gain=TRACKING_GAIN, stop=stop, phase_steps=steps)
@@ -1333,7 +1365,8 @@ def model_recovery(corner, parameters, setup, first_error, slope):
     if abs(errors[0] - first_error) > MODEL_START_TOLERANCE:
         raise BenchError(f"the model's first error is {1e12 * errors[0]:.2f} ps, not the transistor run's"
                          f" {1e12 * first_error:.2f} ps")
-    fit = measure.first_order_fit(errors, PHASE_STEP, STEP_CYCLE)
+    # the model's errors are read on the injected edge, after its correction
+    fit = measure.first_order_fit(errors, LOOP_PHASE_STEP, STEP_CYCLE, corrected=True)
     constant = measure.recovery_constant(fit.rho, period)
     log("model on the transistor run's stimulus, phase error by cycle (ps): "
         + " ".join(f"{1e12 * error:.1f}" for error in errors)
@@ -1437,34 +1470,27 @@ def model_lock_times(corner, parameters, bench):
 
 
 def loop_bench(corner):
-    """The two-run form: ten cycles on transistors from a settled preset, and the model on the same stimulus.
+    """Ten cycles on transistors from a settled preset, and the model on the same stimulus.
 
     The ring points find the preset. The injection run then measures the
-    curve and its null while the whole core runs free at the preset, and
-    the transistor loop starts from the code and vreg that the free run
-    settled to, with the reference placed for the measured null. The model
-    is fitted and settled beside it, and is then driven with the
-    transistor run's first error and step. A failed model run ends the
-    transistor run at once.
+    curve and its null, and the whole core runs free at the preset. The
+    model is fitted and settled, and the transistor loop starts from the
+    code and vreg that the free run settled to, with the reference placed
+    for the measured null. The model is then driven with the transistor
+    run's first error and step. One ngspice process runs at a time.
     """
     preset = measure_loop(corner)
     curve, free = side_by_side(lambda: loop_injection(corner, preset), lambda: core_free_run(corner, preset))
     setup = loop_setup(preset, curve, free)
     parameters = loop_parameters(preset, curve["beta"])
-    with ThreadPoolExecutor(2) as pool:
-        transistors = pool.submit(transistor_run, corner, setup)
-        try:
-            figures = model_figures(corner, parameters, loop_only=True)
-        except Exception:
-            loop.stop_runs()
-            raise
-        setup.update(code_lsb=figures["code_lsb_pct"] / 100, model_preset_band=int(figures["preset_band"]),
-                     model_preset_code=int(figures["preset_code"]),
-                     model_preset_sd_state=int(figures["preset_sd_state"]),
-                     model_preset_error_pct=figures["preset_error_pct"])
-        parameters["transistor"] = setup
-        (corner.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
-        waves, logic, code = transistors.result()
+    figures = model_figures(corner, parameters, loop_only=True)
+    setup.update(code_lsb=figures["code_lsb_pct"] / 100, model_preset_band=int(figures["preset_band"]),
+                 model_preset_code=int(figures["preset_code"]),
+                 model_preset_sd_state=int(figures["preset_sd_state"]),
+                 model_preset_error_pct=figures["preset_error_pct"])
+    parameters["transistor"] = setup
+    (corner.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
+    waves, logic, code = transistor_run(corner, setup)
     results, details = transistor_results(corner, setup, "loop", waves, logic, code)
 
     errors = details["errors"]

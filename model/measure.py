@@ -385,22 +385,18 @@ class CycleFit(NamedTuple):
     residual: float
 
 
-def first_order_fit(errors, step=0.0, step_index=None):
-    """Least-squares fit of e[k+1] = rho (e[k] - s [k+1 = step_index]) + c over every cycle.
+def first_order_fit(errors, step=0.0, step_index=None, corrected=False):
+    """Least-squares fit of e[k+1] + s [k+1 = step_index] = rho e[k] + c over every cycle.
 
-    ``errors`` holds the phase error at each reference edge, read on the
-    injected edge itself, after that edge's own correction. A reference
-    step of ``s`` that moves the reference later at edge ``step_index``
-    therefore reaches that edge's error corrected like the rest, as rho s.
-    The fixed point is c / (1 - rho), and ``residual`` is the rms misfit.
+    ``errors`` holds the phase error at each reference edge where the
+    injection meets the ring, ahead of that edge's correction, and ``step``
+    is a reference step of ``s`` that moves the reference later from edge
+    ``step_index``. With ``corrected`` the errors are read after their own
+    correction instead, so the step reaches them corrected like the rest,
+    and the fit is e[k+1] = rho (e[k] - s [k+1 = step_index]) + c. The
+    fixed point is c / (1 - rho), and ``residual`` is the rms misfit.
     """
-    errors = np.asarray(errors, dtype=float).ravel()
-    if errors.size < 4:
-        raise WaveformError("a first-order fit needs four errors")
-    if not (np.all(np.isfinite(errors)) and math.isfinite(step)):
-        raise WaveformError("an error or the step is not finite")
-    previous = _before_each(errors, step, step_index)
-    following = errors[1:]
+    previous, following = _cycle_pairs(errors, step, step_index, corrected)
     if np.ptp(previous) <= 1e-3 * max(np.max(np.abs(previous)), 1e-15):
         raise WaveformError("the errors do not move, so no pole can be fitted")
     design = np.column_stack([previous, np.ones(previous.size)])
@@ -410,14 +406,22 @@ def first_order_fit(errors, step=0.0, step_index=None):
     return CycleFit(float(rho), float(offset), float(fixed), residual)
 
 
-def _before_each(errors, step, step_index):
-    """Each cycle's error as the next edge meets it, the step taken in."""
-    previous = errors[:-1].copy()
+def _cycle_pairs(errors, step, step_index, corrected):
+    """Each cycle's error and the next, the step taken out of the one that it reaches."""
+    errors = np.asarray(errors, dtype=float).ravel()
+    if errors.size < 4:
+        raise WaveformError("a first-order fit needs four errors")
+    if not (np.all(np.isfinite(errors)) and math.isfinite(step)):
+        raise WaveformError("an error or the step is not finite")
+    previous, following = errors[:-1].copy(), errors[1:].copy()
     if step_index is not None:
         if not 1 <= step_index < errors.size:
             raise WaveformError(f"step at edge {step_index} lies outside the {errors.size} errors")
-        previous[step_index - 1] -= step
-    return previous
+        if corrected:
+            previous[step_index - 1] -= step
+        else:
+            following[step_index - 1] += step
+    return previous, following
 
 
 def recovery_constant(rho, period):
@@ -494,17 +498,18 @@ def injection_locked(errors, counts, ratio, step, step_index, curve_errors, curv
                      rho_tolerance=0.08, fixed_bound=6e-12, drift_bound=2e-4):
     """Lock of an injected loop over a short run, from the phase error at each reference edge.
 
-    ``errors`` are taken from the injector's null, and ``curve_errors`` and
-    ``curve_corrections`` are the corner's measured injection curve about
-    the same null. The run is locked when every cycle holds ``ratio``
-    output edges (``counts``), the first-order fit of every cycle has its
-    pole within ``rho_tolerance`` of one less the curve's slope over the
-    span of the errors, its fixed point lies within ``fixed_bound`` of the
-    null, every error further than ``fixed_bound`` from the fixed point
-    moves toward it in the next cycle (the step taken in), every error
-    lies inside the curve's right-sign window, and the drift a cycle that
-    the fit leaves (c / rho over the reference ``period``, positive for a
-    slow ring) stays within ``drift_bound``.
+    ``errors`` are read where each injection meets the ring, ahead of its
+    correction, and taken from the injector's null, as the errors of
+    ``curve_errors`` and ``curve_corrections`` (the corner's measured
+    injection curve) are. The run is locked when every cycle holds
+    ``ratio`` output edges (``counts``), the first-order fit of every cycle
+    has its pole within ``rho_tolerance`` of one less the curve's slope
+    over the span of the errors, its fixed point lies within
+    ``fixed_bound`` of the null, every error further than ``fixed_bound``
+    from the fixed point moves toward it in the next cycle (the step taken
+    out), every error lies inside the curve's right-sign window, and the
+    drift that the fit leaves (c over the reference ``period``, positive
+    for a slow ring) stays within ``drift_bound``.
     """
     errors = np.asarray(errors, dtype=float).ravel()
     counts = np.asarray(counts).ravel()
@@ -517,12 +522,11 @@ def injection_locked(errors, counts, ratio, step, step_index, curve_errors, curv
     fit = first_order_fit(errors, step, step_index)
     window = right_sign_window(curve_errors, curve_corrections)
     expected = 1 - injection_slope(curve_errors, curve_corrections, float(np.min(errors)), float(np.max(errors)))
-    # c is the drift a cycle corrected once, rho d
-    drift = fit.offset / (fit.rho * period) if fit.rho > 0 else math.copysign(math.inf, fit.offset)
+    drift = fit.offset / period
 
-    previous = _before_each(errors, step, step_index)
+    previous, following = _cycle_pairs(errors, step, step_index, corrected=False)
     far = np.abs(previous - fit.fixed_point) > fixed_bound
-    away = far & (np.abs(errors[1:] - fit.fixed_point) >= np.abs(previous - fit.fixed_point))
+    away = far & (np.abs(following - fit.fixed_point) >= np.abs(previous - fit.fixed_point))
 
     failures = []
     if np.any(counts != ratio):

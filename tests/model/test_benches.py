@@ -462,11 +462,15 @@ def test_rerun_without_a_bench_run_fails(tmp_path):
 
 NULL = 130e-12
 RING_PERIOD = PERIOD / 2
+# errors ahead of each injection, where a correction of 0.3 of the error lands three
+# quarters on the injected fall and the rest on the fall after it
 LOOP_ERRORS = np.concatenate([np.zeros(benches.STEP_CYCLE),
-                              -benches.PHASE_STEP * 0.7 ** np.arange(1, 12 - benches.STEP_CYCLE)])
+                              -benches.LOOP_PHASE_STEP * 0.7 ** np.arange(11 - benches.STEP_CYCLE)])
+ON_INJECTED = 0.75
 CURVE_ERRORS = np.arange(-60, 61, 10) * 1e-12
 LOOP_SETUP = {"null": NULL, "ring_hz": 2 / PERIOD, "curve_errors": CURVE_ERRORS.tolist(),
-              "curve_corrections": (-0.3 * CURVE_ERRORS).tolist()}
+              "curve_corrections": (-0.3 * CURVE_ERRORS).tolist(), "core_free_hz": 2 / PERIOD,
+              "free_falls": (0.1e-9 + RING_PERIOD * np.arange(30)).tolist()}
 
 
 def square(time, rises, falls, high, edge=20e-12):
@@ -479,14 +483,18 @@ def square(time, rises, falls, high, edge=20e-12):
     return np.interp(time, points, levels)
 
 
-def loop_records(errors=LOOP_ERRORS, swap=False, drop=None, phase=0):
+def loop_records(ahead=LOOP_ERRORS, swap=False, drop=None, phase=0, beta=0.3):
     vdd, vreg = 0.7, 0.52
-    references = 1.65e-9 + PERIOD * np.arange(errors.size)
-    references[benches.STEP_CYCLE:] += benches.PHASE_STEP
+    references = 2.65e-9 + PERIOD * np.arange(ahead.size)
+    references[benches.STEP_CYCLE:] += benches.LOOP_PHASE_STEP
     time = np.arange(0.0, references[-1] + 0.25 * PERIOD, 1e-12)
 
+    errors = ahead - ON_INJECTED * beta * ahead
     injected = references + NULL + errors
-    falls = np.sort(np.concatenate([[injected[0] - RING_PERIOD], injected, injected + RING_PERIOD]))
+    # each fall after an injected one lies a free ring period ahead of the next injection
+    after = np.append(references[1:] + NULL + ahead[1:] - RING_PERIOD,
+                      references[-1] + NULL + (1 - beta) * ahead[-1] + RING_PERIOD)
+    falls = np.sort(np.concatenate([[references[0] + NULL + ahead[0] - RING_PERIOD], injected, after]))
     outputs = references[0] + PERIOD / 28 + np.arange(-3, 14 * errors.size) * PERIOD / 14
     outputs = np.delete(outputs, drop) if drop is not None else outputs
     waves = {
@@ -528,7 +536,8 @@ def test_loop_figures_of_a_clean_run(phase):
     waves, logic = loop_records(phase=phase)
     constant = PERIOD / -math.log(0.7)
     results, details = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP, 1e9 * constant)
-    np.testing.assert_allclose(details["errors"], LOOP_ERRORS, atol=1e-15)
+    np.testing.assert_allclose(details["errors_ahead"], LOOP_ERRORS, atol=1e-15)
+    np.testing.assert_allclose(details["errors"], (1 - ON_INJECTED * 0.3) * LOOP_ERRORS, atol=1e-15)
     assert details["counts"].tolist()[1:] == [14] * 9
     assert details["strobes"].tolist() == [(edge + phase + 1) % 2 for edge in range(LOOP_ERRORS.size)]
     assert details["totals"].tolist()[:4] == [16656, 16656, 16656, 16657]
@@ -556,17 +565,17 @@ def test_loop_figures_with_swapped_decisions_or_a_lost_edge():
 
 
 def test_loop_figures_of_a_ring_without_injection_or_off_its_preset():
-    still = np.concatenate([np.zeros(benches.STEP_CYCLE), np.full(11 - benches.STEP_CYCLE, -benches.PHASE_STEP)])
-    waves, logic = loop_records(errors=still + 0.3e-12 * np.arange(11))
+    still = np.concatenate([np.zeros(benches.STEP_CYCLE), np.full(11 - benches.STEP_CYCLE, -benches.LOOP_PHASE_STEP)])
+    waves, logic = loop_records(still + 0.3e-12 * np.arange(11), beta=0.0)
     results, _ = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)
     assert results["locked"] == 0
     assert results["transistor_rho"] == pytest.approx(1.0, abs=0.02)
     # 0.1 % slow: 3.6 ps a cycle against beta 0.3
     drifting = np.zeros(11)
     for edge in range(1, 11):
-        drifting[edge] = 0.7 * (drifting[edge - 1] + 1e-3 * PERIOD
-                                - (benches.PHASE_STEP if edge == benches.STEP_CYCLE else 0.0))
-    waves, logic = loop_records(errors=drifting)
+        drifting[edge] = (0.7 * drifting[edge - 1] + 1e-3 * PERIOD
+                          - (benches.LOOP_PHASE_STEP if edge == benches.STEP_CYCLE else 0.0))
+    waves, logic = loop_records(drifting)
     results, _ = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)
     assert results["locked"] == 0
     assert results["loop_drift_pct"] == pytest.approx(0.1, rel=1e-2)
@@ -642,9 +651,10 @@ def test_loop_references_place_the_first_injection_on_a_fall_of_the_free_run(sta
     assert edges.size == benches.LOOP_CYCLES + 1
     assert edges[0] + setup["null"] == pytest.approx(falls[1 + state], abs=1e-18)
     steps = np.diff(edges)
-    assert steps[benches.STEP_CYCLE - 1] == pytest.approx(PERIOD + benches.PHASE_STEP)
+    assert steps[benches.STEP_CYCLE - 1] == pytest.approx(PERIOD + benches.LOOP_PHASE_STEP)
     assert np.delete(steps, benches.STEP_CYCLE - 1) == pytest.approx(np.full(9, PERIOD))
-    assert 30e-12 <= benches.PHASE_STEP <= 40e-12
+    # an earlier reference, so the ring falls late of the null
+    assert -40e-12 <= benches.LOOP_PHASE_STEP <= -30e-12
     with pytest.raises(benches.BenchError):
         benches.loop_references(dict(setup, free_falls=falls[:2].tolist()), 1)
     with pytest.raises(benches.BenchError):
@@ -668,9 +678,9 @@ def test_model_recovery_starts_from_the_transistor_error(tmp_path, monkeypatch):
         constants[beta], errors = benches.model_recovery(corner, placeholder, setup, first, beta)
         assert errors.size == benches.LOOP_CYCLES + 1
         assert errors[0] == pytest.approx(first, abs=benches.MODEL_START_TOLERANCE)
-        # the step makes the error early at the step's own cycle
-        assert errors[benches.STEP_CYCLE] - errors[benches.STEP_CYCLE - 1] < -benches.PHASE_STEP / 3
-        fit = measure.first_order_fit(errors, benches.PHASE_STEP, benches.STEP_CYCLE)
+        # the step makes the error late at the step's own cycle
+        assert errors[benches.STEP_CYCLE] - errors[benches.STEP_CYCLE - 1] > -benches.LOOP_PHASE_STEP / 3
+        fit = measure.first_order_fit(errors, benches.LOOP_PHASE_STEP, benches.STEP_CYCLE, corrected=True)
         assert constants[beta] == pytest.approx(measure.recovery_constant(fit.rho, PERIOD), rel=1e-9)
     assert 7e-9 < constants[0.3] < 16e-9
     assert constants[0.6] < 0.75 * constants[0.3]

@@ -618,12 +618,16 @@ CURVE_ERRORS = np.arange(-60, 61, 10) * 1e-12
 TT_ERRORS = np.array([35.1, 26.0, 21.0, 15.0, -5.7, -2.2, -4.0, -3.4, -0.5, -3.8, -2.0]) * 1e-12
 
 
-def injected(beta, start, drift=0.0, step=20e-12, step_index=4, cycles=10):
-    """Errors on each injected edge of a first-order loop with a ring off its preset by ``drift`` (positive slow)."""
-    errors = [start]
+def injected(beta, start, drift=0.0, step=20e-12, step_index=4, cycles=10, corrected=False):
+    """Errors of a first-order loop with a ring off its preset by ``drift`` (positive slow).
+
+    Each error is read where the injection meets the ring, or after its
+    correction with ``corrected``.
+    """
+    ahead = [start]
     for edge in range(1, cycles + 1):
-        errors.append((1 - beta) * (errors[-1] + drift * PERIOD - (step if edge == step_index else 0.0)))
-    return np.array(errors)
+        ahead.append((1 - beta) * ahead[-1] + drift * PERIOD - (step if edge == step_index else 0.0))
+    return (1 - beta) * np.array(ahead) if corrected else np.array(ahead)
 
 
 def lock(errors, beta=0.3, step=20e-12, step_index=4, counts=None, curve=None):
@@ -636,8 +640,8 @@ def test_fit_recovers_pole_offset_and_step():
     errors = injected(0.3, 54e-12, drift=1e-4)
     fit = measure.first_order_fit(errors, 20e-12, 4)
     assert fit.rho == pytest.approx(0.7, abs=1e-9)
-    assert fit.offset == pytest.approx(0.7e-4 * PERIOD, rel=1e-6)
-    assert fit.fixed_point == pytest.approx(0.7e-4 * PERIOD / 0.3, rel=1e-6)
+    assert fit.offset == pytest.approx(1e-4 * PERIOD, rel=1e-6)
+    assert fit.fixed_point == pytest.approx(1e-4 * PERIOD / 0.3, rel=1e-6)
     assert fit.residual < 1e-18
     # the step taken the wrong way or not at all leaves a misfit
     assert measure.first_order_fit(errors, -20e-12, 4).residual > 1e-12
@@ -646,8 +650,19 @@ def test_fit_recovers_pole_offset_and_step():
     assert measure.recovery_constant(0.35, PERIOD) < 0.4 * measure.recovery_constant(0.7, PERIOD)
 
 
+def test_fit_of_errors_read_after_their_correction():
+    errors = injected(0.3, 54e-12, drift=1e-4, corrected=True)
+    fit = measure.first_order_fit(errors, 20e-12, 4, corrected=True)
+    assert fit.rho == pytest.approx(0.7, abs=1e-9)
+    assert fit.fixed_point == pytest.approx(0.7e-4 * PERIOD / 0.3, rel=1e-6)
+    assert fit.residual < 1e-18
+    # the step taken at its full size leaves a misfit
+    assert measure.first_order_fit(errors, 20e-12, 4).residual > 1e-12
+
+
 def test_fit_of_the_typical_transistor_run():
-    fit = measure.first_order_fit(TT_ERRORS, 20e-12, 4)
+    # read on the injected edge, after its correction
+    fit = measure.first_order_fit(TT_ERRORS, 20e-12, 4, corrected=True)
     assert 0.75 <= fit.rho <= 0.765
     assert abs(fit.fixed_point) < 2e-12
     assert 12.5e-9 <= measure.recovery_constant(fit.rho, PERIOD) <= 13.2e-9
