@@ -1077,9 +1077,10 @@ def errors_ahead(references, falls, null, free_falls, scale=1.0):
     The injection curve reads its errors there, and part of each correction
     lands on the fall after the injected one, so the injected fall itself
     carries only some of it. The error is the fall ahead of the injected one
-    plus one ring period, taken from the core's free run at the same time
-    (its start transient included) and multiplied by ``scale`` for the
-    code's move since that run, less the reference and the null.
+    plus one ring period, less the reference and the null. The period is the
+    one that the core's free run started on its nearest fall, so the start
+    transient is kept, or the mean of its second half past its end, and it
+    is multiplied by ``scale`` for the code's move since that run.
     """
     references, falls = np.asarray(references, dtype=float), np.asarray(falls, dtype=float)
     free_falls = np.asarray(free_falls, dtype=float)
@@ -1091,7 +1092,11 @@ def errors_ahead(references, falls, null, free_falls, scale=1.0):
         raise BenchError("an injected fall of n0 has no fall ahead of it")
     ahead = falls[index - 1]
     periods = np.diff(free_falls)
-    period = np.interp(ahead, free_falls[:-1] + periods / 2, periods)
+    # the period that starts on the free run's nearest fall, or past its end the mean of its second half
+    nearest = np.clip(np.searchsorted(free_falls, ahead), 1, free_falls.size - 1)
+    nearest -= (free_falls[nearest] - ahead) > (ahead - free_falls[nearest - 1])
+    settled = float(np.mean(periods[periods.size // 2:]))
+    period = np.where(nearest < periods.size, periods[np.minimum(nearest, periods.size - 1)], settled)
     return ahead + scale * period - references - null
 
 

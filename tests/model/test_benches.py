@@ -684,3 +684,30 @@ def test_model_recovery_starts_from_the_transistor_error(tmp_path, monkeypatch):
         assert constants[beta] == pytest.approx(measure.recovery_constant(fit.rho, PERIOD), rel=1e-9)
     assert 7e-9 < constants[0.3] < 16e-9
     assert constants[0.6] < 0.75 * constants[0.3]
+
+
+# errors ahead of each injection
+
+def test_errors_ahead_take_the_free_run_period_at_that_time():
+    # the free run's first periods run 28 ps long, then 1.7857 ns
+    periods = np.concatenate([[1.8137e-9, 1.8137e-9], np.full(12, 1 / 560e6)])
+    free = np.concatenate([[0.2e-9], 0.2e-9 + np.cumsum(periods)])
+    references = free[[3, 5, 7]] - 180e-12 + np.array([0.0, 0.0, -35e-12])
+    # injected falls moved by 4, -3 and 10 ps, and the falls ahead of them by 1, 2 and -6 ps
+    falls = np.sort(np.concatenate([free[[2, 4, 6]] + np.array([1, 2, -6]) * 1e-12,
+                                    free[[3, 5, 7]] + np.array([4, -3, 10]) * 1e-12]))
+    ahead = benches.errors_ahead(references, falls, 180e-12, free)
+    np.testing.assert_allclose(ahead, np.array([1e-12, 2e-12, 29e-12]), atol=1e-16)
+    slower = benches.errors_ahead(references, falls, 180e-12, free, scale=1.001)
+    np.testing.assert_allclose(slower - ahead, 1e-3 * periods[[2, 4, 6]], rtol=1e-6)
+    with pytest.raises(benches.BenchError):
+        benches.errors_ahead(references, falls[1:2], 180e-12, free)
+    with pytest.raises(benches.BenchError):
+        benches.errors_ahead(references, falls[1:], 180e-12, free)
+
+
+def test_errors_ahead_past_the_free_run_take_its_settled_period():
+    free = 0.2e-9 + np.arange(9) / 560e6
+    references = np.array([free[-1] + 4 / 560e6]) - 180e-12
+    falls = free[-1] + np.array([3, 4]) / 560e6 + np.array([2e-12, 5e-12])
+    assert benches.errors_ahead(references, falls, 180e-12, free)[0] == pytest.approx(2e-12, abs=1e-16)
