@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -23,7 +24,9 @@ def transistor_loop(run, picture, corner):
     references, _, _, errors, counts = benches.loop_edges(waves, summary["vdd"], summary["null"])
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)
-    top.plot(1e9 * references, 1e12 * errors, "o-")
+    top.plot(1e9 * references, 1e12 * errors, "o-", label="on the injected fall")
+    top.plot(1e9 * references, 1e12 * np.asarray(summary["errors_ahead"]), "s--", label="ahead of the injection")
+    top.legend(fontsize="small")
     # the fit's fixed point with the lock test's 6 ps about it
     fixed = summary["transistor_fixed_point_ps"]
     top.axhline(fixed, color="grey")
