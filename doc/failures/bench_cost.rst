@@ -206,3 +206,14 @@ code 55, and its free run, which exited with an error in the clean-clone run
 when it started from the pass gate of an unsettled ring run, runs at
 401.3 MHz from the DC level of ``vreg`` alone. The control and injection runs
 of that pair have not been run since.
+
+Loop transistor run at chgtol 1e-16
+-----------------------------------
+
+The ten transistor cycles run at ``chgtol=1e-17``, the setting that let the
+loop deck pass the detector's strobes. The same run at ``chgtol=1e-16`` was
+repeated from the preset of a sign-off run of this build at tt (band 01,
+code 2151, its operating point again found on the second start), to be held
+within 0.5 ps of that run's errors in every cycle. It stopped with a
+timestep too small at 5.92 ns after 157.8 CPU s, so no error could be
+compared, and the loop deck keeps ``chgtol=1e-17``.
