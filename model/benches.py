@@ -1331,21 +1331,23 @@ def model_recovery(corner, parameters, setup, first_error, slope):
     """The model's recovery constant on the transistor run's own stimulus, by the same fit.
 
     The model runs at the code that it settled to, correcting with
-    ``slope``, the injection curve's slope over the transistor run's
-    errors, for MODEL_LEAD_CYCLES until its regulator and integrator have
-    settled. A reference phase step then moves its error to ``first_error``
-    at the first edge of the window, and the transistor run's step follows
-    at the same cycle of the window.
+    ``slope``, one slope or the early and late slopes of the corner's
+    measured injection curve, for MODEL_LEAD_CYCLES until its regulator and
+    integrator have settled. A reference phase step then moves its error to
+    ``first_error`` at the first edge of the window, and the transistor
+    run's step follows at the same cycle of the window.
     """
     loop.BUILD = corner.folder / "model"
     period = 1 / LOOP_REFERENCE
     stop = loop.FIRST_EDGE + (MODEL_LEAD_CYCLES + LOOP_CYCLES + 0.5) * period
     window = slice(MODEL_LEAD_CYCLES, MODEL_LEAD_CYCLES + LOOP_CYCLES + 1)
+    beta = tuple(float(value) for value in slope) if np.ndim(slope) else float(slope)
+    slopes = " and ".join(f"{value:.3f}" for value in np.atleast_1d(slope))
 
     def errors_from(start):
         steps = [(loop.FIRST_EDGE + (MODEL_LEAD_CYCLES - 0.5) * period, start),
                  (loop.FIRST_EDGE + (MODEL_LEAD_CYCLES + STEP_CYCLE - 0.5) * period, LOOP_PHASE_STEP)]
-        run = loop.simulate("transistor_stimulus", parameters, beta=slope, band=int(setup["model_preset_band"]),
+        run = loop.simulate("transistor_stimulus", parameters, beta=beta, band=int(setup["model_preset_band"]),
                             code=int(setup["model_preset_code"]), sd_state=int(setup["model_preset_sd_state"]),
                             gain=TRACKING_GAIN, stop=stop, phase_steps=steps)
         _, errors = loop.cycle_errors(run)
@@ -1375,7 +1377,7 @@ def model_recovery(corner, parameters, setup, first_error, slope):
     constant = measure.recovery_constant(fit.rho, period)
     log("model on the transistor run's stimulus, phase error by cycle (ps): "
         + " ".join(f"{1e12 * error:.1f}" for error in errors)
-        + f"; beta {slope:.3f}, rho {fit.rho:.3f}, fixed point {1e12 * fit.fixed_point:.2f} ps,"
+        + f"; beta {slopes}, rho {fit.rho:.3f}, fixed point {1e12 * fit.fixed_point:.2f} ps,"
           f" recovery constant {1e9 * constant:.2f} ns")
     return constant, errors
 
@@ -1499,8 +1501,8 @@ def loop_bench(corner):
     results, details = transistor_results(corner, setup, "loop", waves, logic, code)
 
     errors = details["errors"]
-    slope = 1 - results["expected_rho"]
-    model_constant, _ = model_recovery(corner, parameters, setup, float(errors[0]), slope)
+    slopes = (curve["early_slope"], curve["late_slope"])
+    model_constant, _ = model_recovery(corner, parameters, setup, float(errors[0]), slopes)
     results["model_recovery_constant_ns"] = 1e9 * model_constant
     results["recovery_error_pct"] = 100 * abs(1e-9 * results["transistor_recovery_constant_ns"] / model_constant - 1)
     figures = {

@@ -684,6 +684,10 @@ def test_model_recovery_starts_from_the_transistor_error(tmp_path, monkeypatch):
         assert constants[beta] == pytest.approx(measure.recovery_constant(fit.rho, PERIOD), rel=1e-9)
     assert 7e-9 < constants[0.3] < 16e-9
     assert constants[0.6] < 0.75 * constants[0.3]
+    # the step leaves the ring late, so the late slope of a two-sided curve sets the recovery
+    for slopes, low, high in (((0.3, 0.6), 0.4, 0.75), ((0.6, 0.3), 0.85, 1.2)):
+        constant, _ = benches.model_recovery(corner, placeholder, setup, 12e-12, slopes)
+        assert low * constants[0.3] < constant < high * constants[0.3]
 
 
 # errors ahead of each injection
