@@ -338,51 +338,84 @@ the transistor run started after the injection run. It is the same repair as
 the settled preset above, and like it no run of it reached its end, so it is
 not in this build.
 
-Fitted lock test at tt (open)
------------------------------
+Fitted lock test at tt
+----------------------
 
-A lock test that asks the injection to correct was written and run twice at
-tt on the loop bench. It fits e[k+1] = rho (e[k] - s [k+1 = step]) + c over
-all ten cycles and calls the loop locked when every cycle holds 14 output
-edges, rho lies within 0.08 of one less the slope of the corner's injection
-curve over the span of errors that the run covers, the fixed point
-c / (1 - rho) lies within 6 ps of the null, every cycle more than 6 ps from
-the fixed point moves toward it, every error lies inside the curve's
-right-sign window, the drift c / (rho T_ref) stays within 0.02 %, and the
-decision and integrator checks hold. Its tests read a ring without injection
-as unlocked (rho 1.0), a loop with beta 0.3 started 54 ps late as locked, and
-a preset 0.1 % off as unlocked in both directions.
+A lock test that asks the injection to correct fits every one of the ten
+cycles to e[k+1] + s [k+1 = step] = rho e[k] + c and calls the loop locked
+when every cycle holds 14 output edges, rho lies within 0.08 of one less the
+slope of the corner's injection curve over the span of errors that the run
+covers, the fixed point c / (1 - rho) lies within 6 ps of the null, every
+cycle more than 6 ps from the fixed point moves toward it, every error lies
+inside the curve's right-sign window, the drift c / T_ref stays within
+0.02 %, and the decision and integrator checks hold. Its tests read a ring
+without injection as unlocked (rho 1.0), a loop with beta 0.3 started 54 ps
+late as locked, and a preset 0.1 % off as unlocked in both directions.
 
-The bench reads each error on the injected fall of n0, after that edge's own
-correction, so a reference step reaches the error as rho s and not as s. The
-core's free run confirms the reading point: the first injected fall came
-28.4 ps late of the null without injection and 21.2 ps late with it, a ratio
-of 0.746. Written as e[k+1] + s [k+1 = step] = rho e[k] + c the fit of the
-first run gave rho 0.796 and a residual of 3.06 ps rms, against rho 0.746 and
-1.58 ps rms with the step scaled.
+The first attempt read each error on the injected fall of n0, after that
+edge's own correction, and took the step in as rho s. It took its preset
+from a 16 ns free run of the whole core with ``inj_en`` held low (560.024 MHz
+at code 2151 at tt, +0.0043 %, so the code stayed), started both ``vreg``
+nodes at that run's second-half means, placed the first reference edge on
+the free run's fall that the first injection meets less the measured null,
+and stepped the reference 30 ps later at cycle 5. The errors were 0.3, 1.8,
+3.6, 1.6 and 1.4 ps, then -19.7, -15.8, -11.3, -6.0, -7.5 and -4.8 ps after
+the step, with 14 output edges in every cycle and every decision and
+integrator step right. The fit gave rho 0.735, a fixed point of 1.22 ps and
+a drift of 0.0123 %, and the test read unlocked on two checks. The curve's
+slope over the run's span was 0.349, so rho missed 0.651 by 0.084 against
+0.08, and the cycle 7.2 ps from the fixed point moved 1.5 ps away, inside the
+2 ps that a single correction carries. Each run took 61 to 67 CPU minutes.
 
-The same bench took its preset from a 16 ns free run of the whole core with
-``inj_en`` held low (560.024 MHz at code 2151 at tt, +0.0043 %, so the code
-stayed), started both ``vreg`` nodes at that run's second-half means, placed
-the first reference edge on the free run's fall that the first injection
-meets less the measured null, and applied a 30 ps step at cycle 5. In the
-second run the errors were 0.3, 1.8, 3.6, 1.6 and 1.4 ps, then -19.7, -15.8,
--11.3, -6.0, -7.5 and -4.8 ps after the step, with 14 output edges in every
-cycle and every decision and integrator step right. The fit gave rho 0.735, a
-fixed point of 1.22 ps and a drift of 0.0123 %, and the test read unlocked on
-two checks. The curve's slope over the run's span (-19.7 to 3.6 ps) was
-0.349, so rho was held to 0.651 and missed it by 0.084 against 0.08, and the
-cycle 7.2 ps from the fixed point moved 1.5 ps away, inside the 2 ps that a
-single correction carries. The spur over the five cycles ahead of the step
-was -32.4 dBc and the power 0.426 mW. The recovery constant from the same fit
-was 11.59 ns on transistors against 14.05 ns in the model driven with the run's
-first error and step (17.5 %). Each run took 61 to 67 CPU minutes at tt, about
-10 more than the build's bench, mostly the core's free run.
+Two causes were found in the records of a sign-off run of this build at tt
+(band 01, code 2151, 20 ps step at cycle 4), read again after the run. The
+injection curve takes its error where the ring would have fallen without
+the injection (the fall ahead plus one ring period) and its correction from
+the fall ahead to the fall after, while the injected fall carries only part
+of the correction (-10.7, -5.9 and -3.2 ps against errors of 33.0, 23.2 and
+14.5 ps ahead of it). Read ahead of each injection, the cycles after
+the first gave rho 0.736 against 0.702 from the curve over their span, and
+read on the injected fall 0.764. The second cause is the side of the step.
+An early ring meets the curve's early side, whose linear range ends at
+17.6 ps at ss, and the early and late slopes differ by a ratio of 1.35 to
+1.55.
 
-Because ``lock_typical`` is met by the band test of the lock criterion and
-the fitted test read unlocked at tt, the fitted test, the core's free-run
-preset, the placement on the measured null and the recovery from the fit are
-not in this build. The loop corrects less on the early side than the
-injection run measured there, and a 30 ps step leaves only about two cycles
-far enough from the fixed point for the noise not to swamp them. A longer
-run or a larger step on the late side may separate the two.
+The second attempt reads each error ahead of the injection, as the curve
+does, with the ring period that the core's free run had on its nearest fall
+(its start transient included) or the mean of its second half past its end,
+and fits the form above with the step at full size. The reference steps
+35 ps earlier at cycle 5, so the ring falls late of the null, where the
+curve stays linear to 40.5 ps at tt and 71.3 ps at ss. The model runs ahead
+of the transistor run, so the bench runs one ngspice process at a time. In
+the loop bench at tt (run 1288 CPU s of 49.4 CPU minutes for the bench) the
+errors ahead of each injection were -0.0, 0.2, 0.5, 1.6 and 1.6 ps, then
+33.7, 22.6, 18.4, 9.4, 5.2 and 5.2 ps, with 14 output edges in every cycle.
+The fit gave rho 0.677 against 0.710, a fixed point of 0.11 ps, a drift of
++0.0010 % and a residual of 1.76 ps rms, and the test read locked. At ss
+(1019 CPU s of 39.6) the errors were -0.6 to -2.8 ps, then 33.8, 24.9, 17.9,
+13.0, 9.4 and 6.9 ps, and the fit gave rho 0.750 against 0.696, a fixed point
+of -2.01 ps, a drift of -0.0141 % and a residual of 0.64 ps rms, also locked.
+The core's free run moved the ss code from 3849 to 3852 (559.794 MHz,
+-0.037 %, at the preset), and the transistor run then drifted by 0.014 %.
+
+Recovery constant on both sides (open)
+--------------------------------------
+
+The recovery constant comes from the same fit on both sides,
+tau = -T_ref / ln rho. The model takes the transistor run's first error
+(read on the injected edge, as the model reads its own) and the same step at
+the same cycle, and its fit takes the step in as rho s, since its correction
+lands on the injected edge. In the bench runs above the model took one slope,
+the curve's over the run's span (0.290 at tt, 0.304 at ss), which the curve
+reads from the four points nearest the span's middle when fewer lie inside
+it, one of them on the early side. It gave 12.89 ns against 9.15 ns on
+transistors at tt (29.0 %) and 11.94 against 12.41 ns at ss (3.9 %).
+
+The model's ring now takes an early and a late slope, and the bench gives it
+the injection run's two (0.247 and 0.334 at tt, 0.414 and 0.268 at ss). The
+model alone was run again on the saved preset and transistor errors of those
+two bench runs, and gave 11.47 ns at tt and 13.43 ns at ss, so the
+transistor constant differs from it by 20.2 % at tt and 7.6 % at ss. The tt
+figure is over the 20 % row. The transistor fit at tt carries 1.76 ps rms of
+residual, so its rho is uncertain by about 0.05, which alone moves the
+constant by about 19 %, and the model still runs on placeholder delays.
