@@ -217,3 +217,18 @@ code 2151, its operating point again found on the second start), to be held
 within 0.5 ps of that run's errors in every cycle. It stopped with a
 timestep too small at 5.92 ns after 157.8 CPU s, so no error could be
 compared, and the loop deck keeps ``chgtol=1e-17``.
+
+Loop bench with the core's free run
+-----------------------------------
+
+The loop bench now adds a 16 ns free run of the whole core ahead of the
+transistor loop and runs one ngspice process at a time. At tt it took
+49.4 CPU minutes on this host (ring points 207 s, injection curve 738 s,
+core free run 663 s of which 160 s were two failed operating points, model
+about 30 s, transistor loop 1,288 s), and at ss 39.6 (289, 603, 402, 25 and
+1,019 s), against 44.6 and 39.0 in the last sign-off run. The transistor
+loop ran 14 % and 16 % below that run's 1,499 and 1,211 s, now that no model
+run goes beside it, but the free run more than takes that up. No ring run
+can be dropped, since the ring points set the preset that the free run
+starts from and the injection curve needs its own control run, so the bench
+stays over the 30 CPU minutes asked of it.

@@ -419,3 +419,20 @@ transistor constant differs from it by 20.2 % at tt and 7.6 % at ss. The tt
 figure is over the 20 % row. The transistor fit at tt carries 1.76 ps rms of
 residual, so its rho is uncertain by about 0.05, which alone moves the
 constant by about 19 %, and the model still runs on placeholder delays.
+
+Core's free run without an operating point at ff (open)
+-------------------------------------------------------
+
+The loop bench at ff found its preset (band 11, code 1418, 559.934 MHz) and
+the injection curve (null 174.9 ps, early and late slopes 0.323 and 0.242),
+but the whole core's free run failed its operating point at all five starts
+("Transient solution failed", 88 to 103 CPU s each, ``vreg`` from 0.49149 V
+up in steps of 0.02 mV), so the bench ended without figures. At tt the same
+run needed three starts and at ss one. The free run holds ``inj_en`` low
+with the logic's output cut off, where the transistor loop has the logic
+drive it. The same ff deck with ``inj_en`` held high converged by source
+stepping at its first start (operating point and 50 ps, outside the bench),
+so the injector's state with injection off is the likely cause. A start
+with ``inj_en`` high that falls before the first reference edge, so that no
+edge is injected, was not run through the bench, and the fitted test has no
+figure at ff.
