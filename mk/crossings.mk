@@ -63,6 +63,15 @@ crossing-runs: $(addsuffix /run.json,$(CROSSING_RUNS))
 $(CROSSINGS)/%/run.json: $(CROSSING_INPUTS) | $(CROSSING_CONFIG)
 	$(PYTHON) -m model.crossings run $(@D) --signoff "$(SIGNOFF)" \
 	  --case $(word 1,$(subst /, ,$*)) --bench $(word 2,$(subst /, ,$*)) $(crossing_$(word 1,$(subst /, ,$*))) \
-	  $(if $(filter injector,$(word 2,$(subst /, ,$*))),--config $(CROSSING_CONFIG))
+	  $(if $(filter injector detector,$(word 2,$(subst /, ,$*))),--config $(CROSSING_CONFIG))
+
+# the detector bench at each corner and both temperatures, for its trim step and range
+DETECTOR_CORNERS := tt ss ff
+
+.PHONY: detector-bench
+detector-bench: | $(CROSSING_CONFIG)
+	for corner in $(DETECTOR_CORNERS); do \
+	  $(SIGNOFF) sim $(CROSSING_CONFIG) detector --corner $$corner --out build/detector/$$corner || exit 1; \
+	done
 
 .DEFAULT_GOAL := $(crossings_saved_goal)
