@@ -167,7 +167,8 @@ Cw10 gate1 vss {0.15f*wire_scale*cap_scale}
 Cw11 gate2 vss {0.15f*wire_scale*cap_scale}
 .ends split_stage
 
-.options method=trap chgtol=1e-17 rshunt=1e9 itl1=500
+* chgtol 1e-16 moved no zero by more than 0.1 ps against 1e-17 at tt, 125 C
+.options method=trap chgtol=1e-16 rshunt=1e9 itl1=500
 .control
 
 * settings
@@ -227,9 +228,25 @@ let pending_offset = 0
 let pending_state = 0
 let searching = 0
 let setting = 0
+let band_now = 0
+let code_now = 0
+let mhz_now = 0
+let mhz_last = 0
+let code_last = 0
+let band_last = 0
+let choosing = 0
+let stepping = 0
+let tries = 0
+let gain = 0
+let code_next = 0
+let bit0 = 0
+let bit1 = 0
+let slow_band = 0
+let slow_code = 0
 
-* two settings bound every band and reference end, band 00 at the top code with 280 MHz edges and
-* band 11 at the bottom code with 200 MHz edges, each at the injection strength that the logic sets there
+* two settings, band 00 at the top code with 280 MHz edges, and the band and code that put the ring
+* near 400 MHz for 200 MHz edges, each at the injection strength that the logic sets there
+* The bottom code of band 11 ran the ring below 170 MHz at ss, where the injector has no null.
 while setting lt 2
   if setting eq 0
     alterparam code=127
@@ -239,14 +256,95 @@ while setting lt 2
     alterparam strength0_on=0
     let ring_period = 1.7857e-9
   else
-    alterparam code=0
-    alterparam band0_on=1
-    alterparam band1_on=1
     alterparam ring_period=2.5n
     alterparam strength0_on=1
     let ring_period = 2.5e-9
   end
   alterparam inject_on=0
+
+  * band nearest 400 MHz at mid-ladder, slowest band first, then the code by secant in ln f
+  if setting eq 1
+    let band_now = 3
+    let code_now = 64
+    let mhz_last = 0
+    let code_last = -1
+    let band_last = -1
+    let choosing = 1
+    let tries = 0
+    while tries lt 9
+      let bit0 = band_now - 2*floor(band_now/2)
+      let bit1 = floor(band_now/2)
+      alterparam code = $&code_now
+      alterparam band0_on = $&bit0
+      alterparam band1_on = $&bit1
+      reset
+      delete all
+      save v(vreg) v(n33) v(n34) v(n0)
+      let until = 0.3e-9 + 2.2*ring_period
+      tran 1p $&until 0 2p
+      let vreg_now = v(vreg)
+      let half_reg = vreg_now[length(vreg_now) - 1]/2
+      let stage_rise = -1
+      let stage_fall = -1
+      meas tran stage_rise trig v(n33) val=$&half_reg fall=1 td=0.3n targ v(n34) val=$&half_reg rise=1 td=0.3n
+      meas tran stage_fall trig v(n34) val=$&half_reg rise=1 td=0.3n targ v(n0) val=$&half_reg fall=1 td=0.3n
+      let mhz_now = 1e-6/(35*(stage_rise + stage_fall))
+      echo "search: band $&band_now code $&code_now, ring $&mhz_now MHz"
+      let tries = tries + 1
+      let stepping = 1
+      if choosing
+        if mhz_now ge 400 or band_now eq 0
+          let choosing = 0
+          if band_last ge 0
+            if abs(ln(mhz_last/400)) lt abs(ln(mhz_now/400))
+              let band_now = band_last
+              let mhz_now = mhz_last
+            end
+          end
+        else
+          let band_last = band_now
+          let mhz_last = mhz_now
+          let band_now = band_now - 1
+          let stepping = 0
+        end
+      end
+      if stepping
+        if abs(ln(mhz_now/400)) lt 0.01
+          break
+        end
+        * ln f rises about 6e-3 a code in every band at tt
+        let gain = 6e-3
+        if code_last ge 0
+          if code_now ne code_last
+            let gain = ln(mhz_now/mhz_last)/(code_now - code_last)
+          end
+        end
+        if gain le 0
+          let gain = 6e-3
+        end
+        let code_next = floor(code_now + ln(400/mhz_now)/gain + 0.5)
+        if code_next gt 127
+          let code_next = 127
+        end
+        if code_next lt 0
+          let code_next = 0
+        end
+        if code_next eq code_now
+          break
+        end
+        let code_last = code_now
+        let mhz_last = mhz_now
+        let code_now = code_next
+      end
+    end
+    let bit0 = band_now - 2*floor(band_now/2)
+    let bit1 = floor(band_now/2)
+    alterparam code = $&code_now
+    alterparam band0_on = $&bit0
+    alterparam band1_on = $&bit1
+    let slow_band = band_now
+    let slow_code = code_now
+  end
   reset
   delete all
   save v(vdd) v(vreg) v(ref_in) v(edge) v(n33) v(n34) v(n0) v(marker) v(xbbpd.strobe) v(xbbpd.strobe2) v(xbbpd.decision)
@@ -616,6 +714,8 @@ echo "sign_errors = $&sign_errors"
 echo "missed_strobes = $&failures"
 echo "ring_fast_mhz = $&ring_fast_mhz"
 echo "ring_slow_mhz = $&ring_slow_mhz"
+echo "slow_band = $&slow_band"
+echo "slow_code = $&slow_code"
 echo "vreg_fast = $&vreg_fast"
 echo "vreg_slow = $&vreg_slow"
 echo "stage_fast_ps = $&stage_fast_ps"
