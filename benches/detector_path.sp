@@ -167,8 +167,7 @@ Cw10 gate1 vss {0.15f*wire_scale*cap_scale}
 Cw11 gate2 vss {0.15f*wire_scale*cap_scale}
 .ends split_stage
 
-* chgtol 1e-16 moved no zero by more than 0.1 ps against 1e-17 at tt, 125 C
-.options method=trap chgtol=1e-16 rshunt=1e9 itl1=500
+.options method=trap chgtol=1e-17 rshunt=1e9 itl1=500
 .control
 
 * settings
