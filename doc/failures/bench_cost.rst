@@ -206,3 +206,117 @@ code 55, and its free run, which exited with an error in the clean-clone run
 when it started from the pass gate of an unsettled ring run, runs at
 401.3 MHz from the DC level of ``vreg`` alone. The control and injection runs
 of that pair have not been run since.
+
+chgtol 1e-16 in the model bench's block runs
+--------------------------------------------
+
+The model bench took 33.2 CPU minutes at tt on this host with every ring and
+injection run at a 5 ps step and ``chgtol`` 1e-17, of which 1,394 CPU s were
+the four injection runs and 414 CPU s the twelve tuning runs. Each change
+below was run as a whole model bench at tt and read against that run. A
+change is taken only where no frequency moves by more than 0.02 % and no
+injection correction or null by more than 0.3 ps. Three attempts were made,
+and none is in this build.
+
+1. ``chgtol`` 1e-16 on every ring and injection run of the bench. The
+   tuning runs took 291 CPU s against 414 (20,010 accepted time points
+   against 29,252), but the ring ran slower at 1e-16, by up to 0.25 % at the
+   top code and by 0.01 % at the bottom code (table below). The fit then
+   put the 400 MHz point at code 1847 against 1844 and the lock time at
+   10.99 against 12.30 us.
+2. ``chgtol`` 1e-16 on the injection runs only, the ring runs kept at
+   1e-17, so both runs met the same codes (band 11 at 1844 and band 01 at
+   2155). The four injection runs took 951 CPU s against 1,394 (56,410
+   accepted time points against 83,032) and the bench 25.9 CPU minutes.
+   At 200 MHz no correction moved by more than 0.13 ps, but the ring in the
+   injection runs ran 0.046 % slower (399.883 against 400.067 MHz). At
+   280 MHz the ring ran 0.14 % slower (560.236 against 561.027 MHz), the
+   null moved from 187.9 to 188.5 ps, the slope ratio from 1.365 to 1.385
+   and the correction at the self-shift point 17.5 stage delays late from
+   -0.59 to -0.26 ps.
+3. Tuning runs stopped on their third fall of n0, at ``chgtol`` 1e-17. The
+   top point of band 00, which ran 7 ns, took 21.7 CPU s against 57.8 when
+   stopped at 2.5 ns, but read 863.93 against 864.42 MHz (0.057 % slow),
+   because ``vreg`` starts from the regulator's DC level at the ring's mean
+   load and still settles over the first periods. Every other tuning run is
+   already sized to its last fall from the point above it, so nothing is
+   left to cut there.
+
+A smaller largest step was not tried with 1e-16. The injection runs at 1e-16
+averaged 4.5 ps a time point against 3.3 ps at 1e-17, so they already ride
+the 5 ps cap, and a 3 ps cap would take back more points than 1e-16 saves.
+
++-----------------+--------------------+--------------------+----------+
+| Band and code   | 1e-17 (MHz)        | 1e-16 (MHz)        | Change   |
++=================+====================+====================+==========+
+| 00, 127         | 864.42             | 862.24             | -0.25 %  |
++-----------------+--------------------+--------------------+----------+
+| 00, 64          | 645.60             | 644.26             | -0.21 %  |
++-----------------+--------------------+--------------------+----------+
+| 00, 0           | 381.02             | 380.98             | -0.01 %  |
++-----------------+--------------------+--------------------+----------+
+| 01, 127         | 744.22             | 742.96             | -0.17 %  |
++-----------------+--------------------+--------------------+----------+
+| 01, 64          | 548.97             | 548.17             | -0.15 %  |
++-----------------+--------------------+--------------------+----------+
+| 10, 127         | 645.09             | 644.18             | -0.14 %  |
++-----------------+--------------------+--------------------+----------+
+| 11, 127         | 571.49             | 570.69             | -0.14 %  |
++-----------------+--------------------+--------------------+----------+
+| 11, 64          | 416.77             | 416.55             | -0.05 %  |
++-----------------+--------------------+--------------------+----------+
+
+The injection runs start at the ring's own start, and the first reference
+edge comes after 6.7 % of each run (4.76 of 71.49 ns at 200 MHz, 3.43 of
+51.05 ns at 280 MHz). The fall before the first injected one is read as its
+baseline, so at most one ring period of that start could go.
+
+Detector path at chgtol 1e-16
+-----------------------------
+
+The ``detector_path`` bench was run at tt, 125 °C with ``chgtol`` 1e-17 and
+1e-16, both with the 200 MHz setting that searches for a ring near 400 MHz
+(band 10, code 62 there). No zero moved by more than 0.1 ps there, but the
+run at 1e-16 took only 9 % less time, since at 1e-17 the 2 ps step already
+set most time points. At ss, -40 °C the band 00 zeros then read -1.84 and
+-0.47 ps at 1e-16 against -2.93 and -0.91 ps at 1e-17, a move of 1.09 ps, so
+the bench keeps 1e-17.
+
++------------------------------+----------+----------+----------+----------+
+| Figure                       | tt, 125 °C          | ss, -40 °C          |
+|                              +----------+----------+----------+----------+
+|                              | 1e-17    | 1e-16    | 1e-17    | 1e-16    |
++==============================+==========+==========+==========+==========+
+| zero, band 00, state 0 (ps)  | 0.594    | 0.548    | -2.934   | -1.845   |
++------------------------------+----------+----------+----------+----------+
+| zero, band 00, state 1 (ps)  | 2.109    | 2.198    | -0.909   | -0.475   |
++------------------------------+----------+----------+----------+----------+
+| zero, 400 MHz, state 0 (ps)  | -0.603   | -0.670   | -3.495   | -3.491   |
++------------------------------+----------+----------+----------+----------+
+| zero, 400 MHz, state 1 (ps)  | -0.338   | -0.245   | -1.955   | -1.866   |
++------------------------------+----------+----------+----------+----------+
+| null, band 00 (ps)           | -7.574   | -7.588   | -6.861   | -6.840   |
++------------------------------+----------+----------+----------+----------+
+| null, 400 MHz (ps)           | -9.502   | -9.525   | -8.630   | -8.669   |
++------------------------------+----------+----------+----------+----------+
+| ring, 400 MHz setting (MHz)  | 400.41   | 400.42   | 399.04   | 399.03   |
++------------------------------+----------+----------+----------+----------+
+| sign errors                  | 0        | 0        | 0        | 0        |
++------------------------------+----------+----------+----------+----------+
+| elapsed time (s)             | 598.0    | 543.7    | 690.9    | 645.2    |
++------------------------------+----------+----------+----------+----------+
+| accepted time points         | 30,543   | 29,296   | 30,950   | 29,326   |
++------------------------------+----------+----------+----------+----------+
+| rejected time points         | 1,666    | 89       | 2,211    | 76       |
++------------------------------+----------+----------+----------+----------+
+
+The ``detector_sign`` row now reads the ±20 ps probes of ``detector_path``,
+which run at trim code 4 in both divider states, as the detector bench's
+decisions did. The detector bench has left the sign-off run. It runs in
+``make crossings`` and at tt, ss and ff in ``make detector-bench``, which is
+where its trim step and range are read.
+
+The ring bench already stops each point on its fourth fall of n0, and the
+mux deck reads its x5 period up to 7.3 ns of its 7.5 ns, so neither has time
+to give back. Neither deck sets ``chgtol``, so both run at ngspice's default,
+and 1e-16 would only add points.
