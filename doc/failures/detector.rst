@@ -406,3 +406,64 @@ the corrections reads one 85 to 92 ps early. The row then reads 71 to 79 ps,
 which says nothing about the detector. The path bench needs a setting at a
 lock point at ss (a band and code near 400 MHz) before the row can be met
 there.
+
+Slow setting near 400 MHz
+-------------------------
+
+The path bench's 200 MHz setting ran band 11 at code 0, which put the ring
+at 157 to 166 MHz at ss, where the injector has no null, and read the zero
+116.7 and 74.1 ps against a null that the line through the corrections only
+extrapolated. The
+logic puts the ring near 400 MHz for a 200 MHz reference, in the band whose
+code lies nearest mid-ladder. The bench now does the same before that
+setting's run. It reads the ring's frequency from the delays of stages 33 and
+34 at code 64 in band 11, then in each faster band until one reaches
+400 MHz, takes whichever of the last two lies nearer 400 MHz in ln f, and
+moves the code by secant steps in ln f until the ring is within 1 %. Each
+step is a transient of 2.2 ring periods, and the search takes two to five of
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band and code
+     - Ring
+     - Null
+     - Zero less null, states 0 / 1
+   * - tt, -40 °C
+     - 11, 55
+     - 396.2 MHz
+     - -7.1 ps
+     - -2.77 / -1.81 ps
+   * - tt, 125 °C
+     - 10, 62
+     - 400.4 MHz
+     - -9.5 ps
+     - -0.60 / -0.34 ps
+   * - ss, -40 °C
+     - 01, 67
+     - 399.0 MHz
+     - -8.6 ps
+     - -3.49 / -1.95 ps
+   * - ss, 125 °C
+     - 00, 67
+     - 398.9 MHz
+     - -12.0 ps
+     - -0.33 / -0.07 ps
+   * - ff, -40 °C
+     - 11, 17
+     - 403.2 MHz
+     - -7.1 ps
+     - -2.46 / -0.27 ps
+   * - ff, 125 °C
+     - 11, 30
+     - 403.2 MHz
+     - -8.7 ps
+     - -0.83 / 2.12 ps
+
+Every setting now has a null, with beta 0.20 to 0.26, and the detector makes
+no wrong decision at 20 ps either side. The zero lies within ±3 ps except at
+ss, -40 °C, where it reads -3.49 ps in state 0, the detector's own lean when
+slow and cold (see above). The band 00 setting read -2.93 to 2.11 ps, as
+before. Each run took 598 to 797 s of one thread.
