@@ -66,8 +66,10 @@ cw_branch2 branch2 0 {0.15f*wire_scale*cap_scale}
 * stages after n0 load it as in the ring
 vring ring_drive 0 pulse(0 {vdd} 0.2n 20p 20p {ring_period/2-20p} {ring_period})
 rring_drive ring_drive ring_in 100
-Ndrivep n30 ring_in vreg vreg pmos_slvt l=20n nfin=12
-Ndriven n30 ring_in 0 0 nmos_slvt l=20n nfin=8
+* junctions from the layout rules: nfin fin pitches of 27 nm by the 34 nm gate spacing, perimeter less the gate edge
+
+Ndrivep n30 ring_in vreg vreg pmos_slvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=3.92e-07 pdej=3.92e-07
+Ndriven n30 ring_in 0 0 nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07
 xstage30 n30 n30 n30 n30 n31 band0 band1 0 vreg 0 ring_stage
 xstage31 n31 n31 n31 n31 n32 band0 band1 0 vreg 0 ring_stage
 xstage32 n32 n32 n32 n32 n33 band0 band1 0 vreg 0 ring_stage
@@ -125,35 +127,35 @@ cring_clk ring_clk 0 {1f*cap_scale}
 .subckt split_stage n33 n34 n0 edge sel0 sel1 sel2 band0 band1 vreg vss
 * the stage that drives n0 with its replica and branch selects, as the ring has them
 Xstage34 n34 gate0 gate1 gate2 n0 band0 band1 vss vreg vss ring_stage
-Nrep_gate rep_supply vss vreg vreg pmos_slvt l=20n nfin=12
-Nrep_hold r34 vss vss vss nmos_slvt l=20n nfin=9
-Nrep_p r34 n33 rep_supply vreg pmos_slvt l=40n nfin=6
-Nrep_n r34 n33 vss vss nmos_slvt l=40n nfin=4
-Crep_node r34 vss {2.25f*cap_scale}
+Nrep_gate rep_supply vss vreg vreg pmos_slvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=3.92e-07 pdej=3.92e-07
+Nrep_hold r34 vss vss vss nmos_slvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=3.11e-07 pdej=3.11e-07
+Nrep_p r34 n33 rep_supply vreg pmos_slvt l=40n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07
+Nrep_n r34 n33 vss vss nmos_slvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
+Crep_node r34 vss {0.6f*cap_scale} $ 2.25 fF less the junctions on r34, and 0.9 fF for those that slow gate0
 Crep_band0 r34 rep_plate0 {0.75f*cap_scale}
-Nrep_band0 rep_plate0 band0 vss vss nmos_lvt l=20n nfin=1
+Nrep_band0 rep_plate0 band0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Crep_band1 r34 rep_plate1 {1.5f*cap_scale}
-Nrep_band1 rep_plate1 band1 vss vss nmos_lvt l=20n nfin=2
-Ndummy_p dummy n34 vreg vreg pmos_slvt l=40n nfin=10
-Ndummy_n dummy n34 vss vss nmos_slvt l=40n nfin=6
-Nsel0_p sel0_n sel0 vreg vreg pmos_slvt l=20n nfin=2
-Nsel0_n sel0_n sel0 vss vss nmos_slvt l=20n nfin=1
-Nsel1_p sel1_n sel1 vreg vreg pmos_slvt l=20n nfin=2
-Nsel1_n sel1_n sel1 vss vss nmos_slvt l=20n nfin=1
-Nsel2_p sel2_n sel2 vreg vreg pmos_slvt l=20n nfin=2
-Nsel2_n sel2_n sel2 vss vss nmos_slvt l=20n nfin=1
-Nring0_n r34 sel0_n gate0 vss nmos_slvt l=20n nfin=5
-Nring0_p r34 sel0 gate0 vreg pmos_slvt l=20n nfin=5
-Nedge0_n edge sel0 gate0 vss nmos_slvt l=20n nfin=5
-Nedge0_p edge sel0_n gate0 vreg pmos_slvt l=20n nfin=5
-Nring1_n r34 sel1_n gate1 vss nmos_slvt l=20n nfin=1
-Nring1_p r34 sel1 gate1 vreg pmos_slvt l=20n nfin=1
-Nedge1_n edge sel1 gate1 vss nmos_slvt l=20n nfin=1
-Nedge1_p edge sel1_n gate1 vreg pmos_slvt l=20n nfin=1
-Nring2_n r34 sel2_n gate2 vss nmos_slvt l=20n nfin=1
-Nring2_p r34 sel2 gate2 vreg pmos_slvt l=20n nfin=1
-Nedge2_n edge sel2 gate2 vss nmos_slvt l=20n nfin=1
-Nedge2_p edge sel2_n gate2 vreg pmos_slvt l=20n nfin=1
+Nrep_band1 rep_plate1 band1 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Ndummy_p dummy n34 vreg vreg pmos_slvt l=40n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07
+Ndummy_n dummy n34 vss vss nmos_slvt l=40n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07
+Nsel0_p sel0_n sel0 vreg vreg pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Nsel0_n sel0_n sel0 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsel1_p sel1_n sel1 vreg vreg pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Nsel1_n sel1_n sel1 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsel2_p sel2_n sel2 vreg vreg pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Nsel2_n sel2_n sel2 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nring0_n r34 sel0_n gate0 vss nmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Nring0_p r34 sel0 gate0 vreg pmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Nedge0_n edge sel0 gate0 vss nmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Nedge0_p edge sel0_n gate0 vreg pmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Nring1_n r34 sel1_n gate1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nring1_p r34 sel1 gate1 vreg pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nedge1_n edge sel1 gate1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nedge1_p edge sel1_n gate1 vreg pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nring2_n r34 sel2_n gate2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nring2_p r34 sel2 gate2 vreg pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nedge2_n edge sel2 gate2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nedge2_p edge sel2_n gate2 vreg pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cw1 r34 vss {0.15f*wire_scale*cap_scale}
 Cw2 rep_supply vss {0.15f*wire_scale*cap_scale}
 Cw3 rep_plate0 vss {0.15f*wire_scale*cap_scale}

@@ -28,8 +28,10 @@ Cq q 0 {0.15f*wire_scale*cap_scale}
 Cout out 0 {0.15f*wire_scale*cap_scale}
 
 .subckt driver a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=4
-Nn y a vss vss nmos_lvt l=20n nfin=4
+* junctions from the layout rules: nfin fin pitches of 27 nm by the 34 nm gate spacing, perimeter less the gate edge
+
+Np y a vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
+Nn y a vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
 .ends driver
 
 .options method=trap itl1=500

@@ -30,20 +30,22 @@ vb15 b15_src vss pulse({vreg_level} 0 {tstart+50*tau} 15p 15p {35*tau-15p} {70*t
 vb20 b20_src vss pulse({vreg_level} 0 {tstart+20*tau} 15p 15p {35*tau-15p} {70*tau})
 vb25 b25_src vss pulse({vreg_level} 0 {tstart+60*tau} 15p 15p {35*tau-15p} {70*tau})
 vb30 b30_src vss pulse({vreg_level} 0 {tstart+30*tau} 15p 15p {35*tau-15p} {70*tau})
-Npb0 b0 b0_src vreg vreg pmos_lvt l=20n nfin=3
-Nnb0 b0 b0_src vss vss nmos_lvt l=20n nfin=2
-Npb5 b5 b5_src vreg vreg pmos_lvt l=20n nfin=3
-Nnb5 b5 b5_src vss vss nmos_lvt l=20n nfin=2
-Npb10 b10 b10_src vreg vreg pmos_lvt l=20n nfin=3
-Nnb10 b10 b10_src vss vss nmos_lvt l=20n nfin=2
-Npb15 b15 b15_src vreg vreg pmos_lvt l=20n nfin=3
-Nnb15 b15 b15_src vss vss nmos_lvt l=20n nfin=2
-Npb20 b20 b20_src vreg vreg pmos_lvt l=20n nfin=3
-Nnb20 b20 b20_src vss vss nmos_lvt l=20n nfin=2
-Npb25 b25 b25_src vreg vreg pmos_lvt l=20n nfin=3
-Nnb25 b25 b25_src vss vss nmos_lvt l=20n nfin=2
-Npb30 b30 b30_src vreg vreg pmos_lvt l=20n nfin=3
-Nnb30 b30 b30_src vss vss nmos_lvt l=20n nfin=2
+* junctions from the layout rules: nfin fin pitches of 27 nm by the 34 nm gate spacing, perimeter less the gate edge
+
+Npb0 b0 b0_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nnb0 b0 b0_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npb5 b5 b5_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nnb5 b5 b5_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npb10 b10 b10_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nnb10 b10 b10_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npb15 b15 b15_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nnb15 b15 b15_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npb20 b20 b20_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nnb20 b20 b20_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npb25 b25 b25_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nnb25 b25 b25_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npb30 b30 b30_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nnb30 b30 b30_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
 Cwb0 b0 vss {0.5f*wire_scale*cap_scale}
 Cwb5 b5 vss {0.5f*wire_scale*cap_scale}
 Cwb10 b10 vss {0.5f*wire_scale*cap_scale}
@@ -58,16 +60,16 @@ va7 a7_src vss pulse({vreg_level} 0 {tstart+42*tau} 15p 15p {35*tau-15p} {70*tau
 va14 a14_src vss pulse({vreg_level} 0 {tstart+14*tau} 15p 15p {35*tau-15p} {70*tau})
 va21 a21_src vss pulse({vreg_level} 0 {tstart+56*tau} 15p 15p {35*tau-15p} {70*tau})
 va28 a28_src vss pulse({vreg_level} 0 {tstart+28*tau} 15p 15p {35*tau-15p} {70*tau})
-Npa0 a0 a0_src vreg vreg pmos_lvt l=20n nfin=3
-Nna0 a0 a0_src vss vss nmos_lvt l=20n nfin=2
-Npa7 a7 a7_src vreg vreg pmos_lvt l=20n nfin=3
-Nna7 a7 a7_src vss vss nmos_lvt l=20n nfin=2
-Npa14 a14 a14_src vreg vreg pmos_lvt l=20n nfin=3
-Nna14 a14 a14_src vss vss nmos_lvt l=20n nfin=2
-Npa21 a21 a21_src vreg vreg pmos_lvt l=20n nfin=3
-Nna21 a21 a21_src vss vss nmos_lvt l=20n nfin=2
-Npa28 a28 a28_src vreg vreg pmos_lvt l=20n nfin=3
-Nna28 a28 a28_src vss vss nmos_lvt l=20n nfin=2
+Npa0 a0 a0_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nna0 a0 a0_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npa7 a7 a7_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nna7 a7 a7_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npa14 a14 a14_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nna14 a14 a14_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npa21 a21 a21_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nna21 a21 a21_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npa28 a28 a28_src vreg vreg pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
+Nna28 a28 a28_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
 Cwa0 a0 vss {0.5f*wire_scale*cap_scale}
 Cwa7 a7 vss {0.5f*wire_scale*cap_scale}
 Cwa14 a14 vss {0.5f*wire_scale*cap_scale}
@@ -77,10 +79,10 @@ Cwa28 a28 vss {0.5f*wire_scale*cap_scale}
 * select drivers, sel1 sel0 go 00, 01, 10, 01
 Vsel0 sel0_src vss pwl(0 {vdd} {t_x5} {vdd} {t_x5+20p} 0 {t_x7} 0 {t_x7+20p} {vdd} {t_back} {vdd} {t_back+20p} 0)
 Vsel1 sel1_src vss pwl(0 {vdd} {t_x7} {vdd} {t_x7+20p} 0 {t_back} 0 {t_back+20p} {vdd})
-Npsel0 sel0 sel0_src vdd vdd pmos_lvt l=20n nfin=2
-Nnsel0 sel0 sel0_src vss vss nmos_lvt l=20n nfin=2
-Npsel1 sel1 sel1_src vdd vdd pmos_lvt l=20n nfin=2
-Nnsel1 sel1 sel1_src vss vss nmos_lvt l=20n nfin=2
+Npsel0 sel0 sel0_src vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Nnsel0 sel0 sel0_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Npsel1 sel1 sel1_src vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Nnsel1 sel1 sel1_src vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
 Cwsel0 sel0 vss {0.15f*wire_scale*cap_scale}
 Cwsel1 sel1 vss {0.15f*wire_scale*cap_scale}
 

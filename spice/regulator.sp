@@ -1,20 +1,22 @@
 .subckt regulator vctl ibias vreg vready vdd vss
 
+* junctions from the layout rules: nfin fin pitches of 27 nm by the 34 nm gate spacing, perimeter less the gate edge
+
 * error amplifier
-Ntail tail ibias vss vss nmos_lvt l=40n nfin=4 $ twice the bias branch, about 12 uA
-Ninctl amp vctl tail vss nmos_lvt l=20n nfin=16 $ lvt lowers the tail, so the output can swing down
-Ninreg load vreg tail vss nmos_lvt l=20n nfin=16 $ matches the vctl input
-Nloaddiode load load vdd vdd pmos_lvt l=20n nfin=32 $ wide and subthreshold so the inputs stay saturated at vctl 0.62 V
-Nloadmirror amp load vdd vdd pmos_lvt l=20n nfin=32 $ matches the load diode
+Ntail tail ibias vss vss nmos_lvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ twice the bias branch, about 12 uA
+Ninctl amp vctl tail vss nmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ lvt lowers the tail, so the output can swing down
+Ninreg load vreg tail vss nmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ matches the vctl input
+Nloaddiode load load vdd vdd pmos_lvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ wide and subthreshold so the inputs stay saturated at vctl 0.62 V
+Nloadmirror amp load vdd vdd pmos_lvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ matches the load diode
 rgain amp load {400k*res_scale}
 
 * gain stage and pass mirror
-Nstage mirror amp vdd vdd pmos_lvt l=20n nfin=32 $ copies the load current at balance, lvt keeps its leakage floor low when hot
-Nbleed mirror ibias vss vss nmos_lvt l=40n nfin=3 $ one and a half bias branches off the gain-stage current, far above its hot off current and its excess over the load copy
-Nmirrordiode mirror mirror vss vss nmos_lvt l=20n nfin=2 $ mirror input
-Nmirror gate mirror vss vss nmos_lvt l=20n nfin=4 $ doubles the gain-stage current into the gate diode
-Ngatediode gate gate vdd vdd pmos_lvt l=20n nfin=4 $ pass ratio 400, about 2.4 mA at balance
-Npass vreg gate vdd vdd pmos_lvt l=20n nfin=1600 $ under 45 mV dropout at 3 mA, ss 125 C
+Nstage mirror amp vdd vdd pmos_lvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ copies the load current at balance, lvt keeps its leakage floor low when hot
+Nbleed mirror ibias vss vss nmos_lvt l=40n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ one and a half bias branches off the gain-stage current, far above its hot off current and its excess over the load copy
+Nmirrordiode mirror mirror vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ mirror input
+Nmirror gate mirror vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ doubles the gain-stage current into the gate diode
+Ngatediode gate gate vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ pass ratio 400, about 2.4 mA at balance
+Npass vreg gate vdd vdd pmos_lvt l=20n nfin=1600 asej=1.47e-12 adej=1.47e-12 psej=4.33e-05 pdej=4.33e-05 $ under 45 mV dropout at 3 mA, ss 125 C
 
 * decoupling
 rdecouple vreg decouple {0.2*res_scale} $ series resistance of the spread decoupling array
@@ -23,17 +25,17 @@ cdecouple decouple vss {200p*cap_scale}
 * ready comparator
 * copies of both pair currents are compared at ready_sense, so the trip does not depend on how
 * far a pair output can fall at a high input level, and a starved pair reads as not ready
-Nreadytail ready_tail ibias vss vss nmos_lvt l=40n nfin=2 $ one bias branch
-Nreadyctl ready_diode vctl ready_tail vss nmos_slvt l=20n nfin=1 $ a quarter of the vreg side
-Nreadyreg ready_regdiode vreg ready_tail vss nmos_slvt l=20n nfin=4 $ skewed against the vctl side
-Nreadyload ready_diode ready_diode vdd vdd pmos_slvt l=20n nfin=4 $ subthreshold load for headroom at vctl 0.67 V
-Nreadyregload ready_regdiode ready_regdiode vdd vdd pmos_slvt l=20n nfin=4 $ matches the vctl side load
-Nreadycopy ready_sense ready_diode vdd vdd pmos_slvt l=20n nfin=4 $ matches the load diode
-Nreadyregcopy ready_sink ready_regdiode vdd vdd pmos_slvt l=20n nfin=4 $ matches the load diode
-Nreadysinkdiode ready_sink ready_sink vss vss nmos_lvt l=20n nfin=2
-Nreadysink ready_sense ready_sink vss vss nmos_lvt l=20n nfin=1 $ half the vreg side, so a starved pair leaves ready_sense high and the trip sits about 30 mV below vctl
-Nreadyinvn vready ready_sense vss vss nmos_lvt l=20n nfin=2
-Nreadyinvp vready ready_sense vdd vdd pmos_lvt l=20n nfin=2
+Nreadytail ready_tail ibias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ one bias branch
+Nreadyctl ready_diode vctl ready_tail vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ a quarter of the vreg side
+Nreadyreg ready_regdiode vreg ready_tail vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ skewed against the vctl side
+Nreadyload ready_diode ready_diode vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ subthreshold load for headroom at vctl 0.67 V
+Nreadyregload ready_regdiode ready_regdiode vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ matches the vctl side load
+Nreadycopy ready_sense ready_diode vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ matches the load diode
+Nreadyregcopy ready_sink ready_regdiode vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ matches the load diode
+Nreadysinkdiode ready_sink ready_sink vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Nreadysink ready_sense ready_sink vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ half the vreg side, so a starved pair leaves ready_sense high and the trip sits about 30 mV below vctl
+Nreadyinvn vready ready_sense vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Nreadyinvp vready ready_sense vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
 
 cw_tail tail vss {0.15f*wire_scale*cap_scale}
 cw_amp amp vss {0.15f*wire_scale*cap_scale}

@@ -40,41 +40,43 @@ Xstage32 n32 n32 n32 n32 n33 band0 band1 vss vreg vss ring_stage
 Xstage33 n33 n33 n33 n33 n34 band0 band1 vss vreg vss ring_stage
 Xstage34 n34 gate0 gate1 gate2 n0 band0 band1 ring_hold vreg vss ring_stage
 
+* junctions from the layout rules: nfin fin pitches of 27 nm by the 34 nm gate spacing, perimeter less the gate edge
+
 * replica of stage 33 for the injection branch
 * quarter size with its load, so its output follows n34 in every band
-Nrep_gate rep_supply vss vreg vreg pmos_slvt l=20n nfin=12 $ quarter of the stage header
-Nrep_hold r34 vss vss vss nmos_slvt l=20n nfin=9 $ quarter of the hold device, held off, for its drain load
-Nrep_p r34 n33 rep_supply vreg pmos_slvt l=40n nfin=6 $ quarter of the stage pull-up
-Nrep_n r34 n33 vss vss nmos_slvt l=40n nfin=4 $ quarter of the stage pull-down
-Crep_node r34 vss {2.25f*cap_scale}
+Nrep_gate rep_supply vss vreg vreg pmos_slvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=3.92e-07 pdej=3.92e-07 $ quarter of the stage header
+Nrep_hold r34 vss vss vss nmos_slvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=3.11e-07 pdej=3.11e-07 $ quarter of the hold device, held off, for its drain load
+Nrep_p r34 n33 rep_supply vreg pmos_slvt l=40n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ quarter of the stage pull-up
+Nrep_n r34 n33 vss vss nmos_slvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ quarter of the stage pull-down
+Crep_node r34 vss {0.6f*cap_scale} $ 2.25 fF less the junctions on r34, and 0.9 fF for those that slow gate0
 Crep_band0 r34 rep_plate0 {0.75f*cap_scale}
-Nrep_band0 rep_plate0 band0 vss vss nmos_lvt l=20n nfin=1 $ quarter of band0
+Nrep_band0 rep_plate0 band0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ quarter of band0
 Crep_band1 r34 rep_plate1 {1.5f*cap_scale}
-Nrep_band1 rep_plate1 band1 vss vss nmos_lvt l=20n nfin=2 $ quarter of band1
+Nrep_band1 rep_plate1 band1 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ quarter of band1
 
 * n34 carries a copy of the injection branch's gates, so its load never depends on the select
-Ndummy_p dummy n34 vreg vreg pmos_slvt l=40n nfin=10 $ as the injection branch pull-up
-Ndummy_n dummy n34 vss vss nmos_slvt l=40n nfin=6 $ as the injection branch pull-down
+Ndummy_p dummy n34 vreg vreg pmos_slvt l=40n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07 $ as the injection branch pull-up
+Ndummy_n dummy n34 vss vss nmos_slvt l=40n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ as the injection branch pull-down
 
 * select, each unit takes the replica or the injected edge and is never left floating
-Nsel0_p sel0_n sel0 vreg vreg pmos_slvt l=20n nfin=2
-Nsel0_n sel0_n sel0 vss vss nmos_slvt l=20n nfin=1
-Nsel1_p sel1_n sel1 vreg vreg pmos_slvt l=20n nfin=2
-Nsel1_n sel1_n sel1 vss vss nmos_slvt l=20n nfin=1
-Nsel2_p sel2_n sel2 vreg vreg pmos_slvt l=20n nfin=2
-Nsel2_n sel2_n sel2 vss vss nmos_slvt l=20n nfin=1
-Nring0_n r34 sel0_n gate0 vss nmos_slvt l=20n nfin=5 $ fixed unit, 13 gate fins
-Nring0_p r34 sel0 gate0 vreg pmos_slvt l=20n nfin=5 $ fixed unit, 13 gate fins
-Nedge0_n edge sel0 gate0 vss nmos_slvt l=20n nfin=5 $ as the ring side
-Nedge0_p edge sel0_n gate0 vreg pmos_slvt l=20n nfin=5 $ as the ring side
-Nring1_n r34 sel1_n gate1 vss nmos_slvt l=20n nfin=1 $ first trim unit, one gate fin
-Nring1_p r34 sel1 gate1 vreg pmos_slvt l=20n nfin=1 $ first trim unit, one gate fin
-Nedge1_n edge sel1 gate1 vss nmos_slvt l=20n nfin=1 $ as the ring side
-Nedge1_p edge sel1_n gate1 vreg pmos_slvt l=20n nfin=1 $ as the ring side
-Nring2_n r34 sel2_n gate2 vss nmos_slvt l=20n nfin=1 $ second trim unit, two gate fins
-Nring2_p r34 sel2 gate2 vreg pmos_slvt l=20n nfin=1 $ second trim unit, two gate fins
-Nedge2_n edge sel2 gate2 vss nmos_slvt l=20n nfin=1 $ as the ring side
-Nedge2_p edge sel2_n gate2 vreg pmos_slvt l=20n nfin=1 $ as the ring side
+Nsel0_p sel0_n sel0 vreg vreg pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Nsel0_n sel0_n sel0 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsel1_p sel1_n sel1 vreg vreg pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Nsel1_n sel1_n sel1 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nsel2_p sel2_n sel2 vreg vreg pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
+Nsel2_n sel2_n sel2 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nring0_n r34 sel0_n gate0 vss nmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07 $ fixed unit, 13 gate fins
+Nring0_p r34 sel0 gate0 vreg pmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07 $ fixed unit, 13 gate fins
+Nedge0_n edge sel0 gate0 vss nmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07 $ as the ring side
+Nedge0_p edge sel0_n gate0 vreg pmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07 $ as the ring side
+Nring1_n r34 sel1_n gate1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ first trim unit, one gate fin
+Nring1_p r34 sel1 gate1 vreg pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ first trim unit, one gate fin
+Nedge1_n edge sel1 gate1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ as the ring side
+Nedge1_p edge sel1_n gate1 vreg pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ as the ring side
+Nring2_n r34 sel2_n gate2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ second trim unit, two gate fins
+Nring2_p r34 sel2 gate2 vreg pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ second trim unit, two gate fins
+Nedge2_n edge sel2 gate2 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ as the ring side
+Nedge2_p edge sel2_n gate2 vreg pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ as the ring side
 
 * tap buffers
 Xtap0 n0 a0 b0 vreg vss tap_buffer

@@ -275,3 +275,26 @@ The figure with the replica at the other corners (ring bench, code 0 and
 code 127, worst band) was 18.30 and 8.43 ps at ss, -40 °C, 19.40 and
 10.15 ps at ss, 125 °C, 10.88 and 5.43 ps at ff, -40 °C and 11.77 and
 6.54 ps at ff, 125 °C.
+
+Junction geometry on the select's pass gates
+--------------------------------------------
+
+Source and drain junction geometry went on every device, and each explicit
+node capacitor lost what the junctions add to its node, so that the total
+load stays as it was. ``Cnode`` went from 9 fF to 7.6 fF, and ``r34`` lost
+its own 0.75 fF (2.25 to 1.5 fF). The ring kept its frequencies within
+0.6 % (ring bench, tt, 125 °C: 369.3 against 371.6 MHz in band 00 at code
+0, 781.4 against 783.3 MHz at code 127, 236.9 against 235.8 MHz in band 11
+at code 0), but stage 34's excess rose from 14.68 to 14.99 ps to 19.15 to
+20.34 ps at code 0 and from 7.70 to 7.98 ps to 9.92 to 10.55 ps at code
+127. The select's pass gates put 0.39 fF of diffusion on ``gate0`` and
+0.18 fF on ``gate1`` and ``gate2``, which no capacitor there can give back,
+so the branch's gates lag n34 further.
+
+With ``r34`` at 1.2 fF the excess read 17.68 to 18.62 ps at code 0 and 9.11
+to 9.64 ps at code 127 (same bench and corner), about 5.7 ps a femtofarad at
+code 0. With ``r34`` at 0.6 fF it read 14.50 to 14.89 ps and 7.42 to
+7.74 ps, as before the junctions, with 370.0, 783.1 and 237.2 MHz at the
+same three settings. The injected edge reaches the branch's gates through
+the same pass gates, so ``edge`` lost the same 0.9 fF beyond its own
+junctions (2.25 to 0.45 fF) to keep the null where it was.
