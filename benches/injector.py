@@ -115,8 +115,8 @@ def tap_loads():
              "xc7 b0 b5 b10 b15 b20 b25 b30 x7 vreg 0 combiner_x7"]
     shifted = ["x5", "x7", "a0", "a17", *(f"b{tap}" for tap in COMBINED_B)]
     for k, node in enumerate(shifted):
-        lines += [f"nshift{k}p shift{k} {node} vreg vreg pmos_lvt l=20n nfin=2",
-                  f"nshift{k}n shift{k} {node} 0 0 nmos_lvt l=20n nfin=2",
+        lines += [f"nshift{k}p shift{k} {node} vreg vreg pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07",
+                  f"nshift{k}n shift{k} {node} 0 0 nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07",
                   f"cw_shift{k} shift{k} 0 {{0.15f*wire_scale*cap_scale}}"]
     wires = ["x5", "x7", "a17", "edge", "ref_inj",
              *(f"a{k}" for k in range(STAGES) if k not in COMBINED_A and k != 17),
