@@ -386,3 +386,28 @@ not in this build. The loop corrects less on the early side than the
 injection run measured there, and a 30 ps step leaves only about two cycles
 far enough from the fixed point for the noise not to swamp them. A longer
 run or a larger step on the late side may separate the two.
+
+Null and spur with junction geometry
+------------------------------------
+
+With junction geometry on every device and the node capacitors resized for
+it (``r34`` at 0.6 fF, ``edge`` at 0.45 fF), the loop bench at tt kept its
+preset (band 1, code 2136, 559.978 MHz) and locked on the band test. The
+errors ran 28.7, 22.5, 19.4 and 10.6 ps, then -5.3 to -8.9 ps after the
+step, against 31.4, 22.3, 17.3, 11.3 and -9.4 to -4.2 ps before. The
+injection run found the null at 189.4 ps against 183.8 ps, with beta 0.287
+and slopes 0.241 and 0.333 (ratio 1.380). The reference is still placed for
+a null at 183.8 ps, so the loop settles 5.6 ps off the null and each cycle
+carries a larger correction. The spur read -29.2 dBc against -31.9 dBc, over
+the -30 dBc limit. The recovery constant could not be read, since the errors
+alternate in sign after the step (ratio -1.022 a cycle). The transistor run
+took 1,165 CPU s and the bench 37.4 CPU minutes.
+
+A second run put ``edge`` back to 1.35 fF, its old load less its own
+junctions, to move the null earlier. The null moved the other way, to
+193.4 ps (beta 0.284, slopes 0.259 and 0.308, ratio 1.191). The detector
+then read late in every cycle after the step, the integrator climbed by one
+code a cycle, and the run read unlocked (errors 26.3, 21.2, 19.0, 10.7, then
+-5.2 to -8.5 ps, spur -29.2 dBc; 1,183 CPU s for the transistor run). The
+build keeps ``edge`` at 0.45 fF. The reference placement has to follow the
+measured null before the spur can come back under -30 dBc.

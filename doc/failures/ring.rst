@@ -297,4 +297,5 @@ code 0. With ``r34`` at 0.6 fF it read 14.50 to 14.89 ps and 7.42 to
 7.74 ps, as before the junctions, with 370.0, 783.1 and 237.2 MHz at the
 same three settings. The injected edge reaches the branch's gates through
 the same pass gates, so ``edge`` lost the same 0.9 fF beyond its own
-junctions (2.25 to 0.45 fF) to keep the null where it was.
+junctions (2.25 to 0.45 fF). The null still moved, as the loop failures
+record under "Null and spur with junction geometry".
