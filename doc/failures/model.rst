@@ -163,3 +163,15 @@ Cause
 
 Fix
    Open. The late side of the injector is weak at ss at the 200 MHz end, which is a matter of the injector itself.
+
+Delays timed from a run of the whole core (not in this build)
+-------------------------------------------------------------
+
+What failed
+   A run of the whole core on its own bias, ladder, regulator and loads, injection off, the reference through 100 ohm with 20 ps edges, was written to time the model's receiver, tap path, divider, retiming, level-shift and output delays and the detector's zero by bisection in both divider states. Run on its own it gave at tt (band 1, code 67) receiver 20.4, tap path 73.9, divider 24.2, retiming 24.4, level shift 475.7 and output 226.9 ps, with the zero at 180.3 ps against an injection null of 187.9 ps, and at ss (band 0, code 122) a zero of 196.3 ps. Each run took 8 to 10 CPU minutes, against about 3 planned, and six probes placed the zero within about 0.5 ps only when the edges landed where they were aimed; a repeat at tt with ``vreg`` 0.18 mV higher had brackets 9 to 11 ps wide. In the model bench at tt the run failed its operating point with ``vreg`` starting at 0.517984 V, and the control section retried at every ``resume`` for 16 CPU minutes.
+
+Cause
+   The whole core's operating point under the ``.ic`` is marginal, as in the transistor loop, and six probes are too few when the placement misses.
+
+Fix
+   Open. A quit on a failed operating point with a repeat from a higher ``vreg`` passed its operating point outside sign-off, but no model or loop bench has run through to its figures with measured delays, and the run would add about 10 CPU minutes to each of them at every corner, which the sign-off run's budget cannot hold. The delays stay placeholders in this build (pending ``model_delays``).
