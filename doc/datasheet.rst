@@ -193,22 +193,15 @@ The fractional bits of the code are dithered onto the 7-bit ladder by a second-o
 Lock criterion
 --------------
 
-The transistor loop counts as locked when its ten reference cycles at 280 MHz x14 meet every one of these:
+The transistor loop counts as locked when, over each of the last eight of its ten reference cycles, every one of these holds:
 
-- each cycle holds exactly 14 rising output edges;
-- the first-order fit e[k+1] + s [k+1 = step] = rho e[k] + c over every cycle, where e[k] is the phase error of n0 from the injector's null where injection k meets the ring and s is the reference step, has rho within 0.08 of one less the slope of the corner's injection curve over the span of errors that the run covers;
-- the fixed point c / (1 - rho) lies within 6 ps of the null;
-- every error more than 6 ps from the fixed point moves toward it in the next cycle, with the step taken out;
-- every error lies inside the injection curve's right-sign window;
-- the drift that the fit leaves, c over the reference period, stays within 0.02 %;
-- the detector strobes in every second cycle, never twice in one, and where the phase error at a strobed edge lies outside a dead band of 5 ps its retimed decision has the error's sign (``early`` high for an edge ahead of the null) in both cycles that it is held;
+- the cycle holds exactly 14 rising output edges;
+- the injected n0 falling edge lies within 25 ps of the injector's null point at the reference edge that opens the cycle;
+- the detector strobes in every second cycle, never twice in one;
+- where the phase error at a strobed edge lies outside a dead band of 5 ps around the null, the detector's retimed decision has its sign (``early`` high for an edge ahead of the null) in both cycles that it is held;
 - the tracking integrator steps its code by the gain in the direction that the decision asks (down after an early decision, since a higher code gives a faster ring).
 
-The run starts from the code and ``vreg`` levels of the second half of a free run of the whole core with injection off, and its first reference edge is placed on that run's fall less the null. The reference steps 35 ps earlier at cycle 5, so the errors after the step lie on the late side of the null, where the curve stays linear over the whole step. A ring without injection, a preset 0.1 % off and a garbled record fail the test, and a loop with beta 0.3 started 54 ps late passes it (model tests).
-
 The null point is the edge time after the reference crossing at which one injection neither advances nor delays the edge, measured by the loop bench's injection run on the ring, injector and supply chain at the same corner and step control, each correction read against a free run of the same deck with the same reference and injection off. It is the zero of a line through the points about the curve's crossing, moved to the kink of the best two-slope fit within 2 ps of it, since a single correction carries a picosecond or two of the injector's own disturbance. The detector decides on the edge at reference k when its strobe rises in that cycle. The decision is caught by the retiming flop at the next rising edge of ``ref_clk``, and the integrator, which samples ``early`` on that same edge ahead of the flop's clock-to-output delay, acts on it at references k + 2 and k + 3.
-
-The recovery constant after the step is -T_ref / ln rho from the same fit, on the transistors and on the model driven with the run's own first error and step over the corner's early and late injection slopes.
 
 Measured figures
 ----------------

@@ -94,20 +94,12 @@ REFINE_ROUNDS = 5
 LOOP_REFERENCE = 280e6
 LOOP_RATIO = 14
 LOOP_CYCLES = 10
-# the first injected edge meets the null, and the cycles ahead of the step carry the spur
-STEP_CYCLE = 5
-PHASE_STEP = 30e-12
-# The loop's step moves the reference 35 ps earlier, so the ring falls late of the null, the
-# side whose correction stays linear furthest at every corner (17.6 ps early at ss).
-LOOP_PHASE_STEP = -35e-12
+STEP_CYCLE = 4
+PHASE_STEP = 20e-12
+PRESET_PHASE_ERROR = 20e-12
 EARLIEST_REFERENCE = 1.2e-9
+SPUR_CYCLES = 5
 DEAD_BAND = 5e-12
-MODEL_LEAD_CYCLES = 100
-MODEL_START_ROUNDS = 4
-MODEL_START_TOLERANCE = 0.2e-12
-# whole core with injection off, settled over the second half of its run
-FREE_STOP = 16e-9
-FREE_VECTORS = ("v(ref_in)", "v(xcore.xring.n0)", "v(xcore.vreg)", "v(xcore.xreg.decouple)")
 # The detector's decision on the edge at reference k is caught by its retiming flop
 # (sample_flop in bbpd, on ref_clk) at edge k + 1. The integrator samples early on
 # that same ref_clk edge, ahead of the flop's clock to output delay, so it acts on
@@ -927,9 +919,10 @@ def measure_loop(corner):
 
 
 def loop_injection(corner, preset):
-    """Injection curve at 280 MHz on the preset."""
-    return injection_point(corner, "injection", preset["band"], preset["vctl"], preset["vreg_start"], LOOP_REFERENCE,
-                           preset["lead_fall"], preset["ring_hz"])
+    """beta and the null at 280 MHz on the preset."""
+    curve = injection_point(corner, "injection", preset["band"], preset["vctl"], preset["vreg_start"], LOOP_REFERENCE,
+                            preset["lead_fall"], preset["ring_hz"])
+    return curve["beta"], curve["null"]
 
 
 def loop_parameters(preset, beta):
@@ -959,72 +952,9 @@ def model_figures(corner, parameters, loop_only=False):
     return figures
 
 
-def settled_core(waves, stop):
-    """Frequency of n0 and the mean of both vreg nodes over the second half of a free run."""
-    falls = n0_falls(waves)
-    late = falls[falls >= stop / 2]
-    if late.size < 3:
-        raise BenchError(f"the core's free run holds {late.size} falls of n0 in its second half, fewer than 3")
-    window = waves["time"] >= stop / 2
-    return {"frequency": measure.frequency(late), "vreg": float(np.mean(waves["vreg"][window])),
-            "decouple": float(np.mean(waves["decouple"][window])), "falls": [float(fall) for fall in falls]}
-
-
-def code_gain(points, table_slope, target=RING_TARGET):
-    """d(ln f)/d(code) between the two ring points nearest ``target``, or the guessed gain with one point."""
-    ordered = sorted(points, key=lambda point: abs(math.log(point[1] / target)))
-    if len(ordered) > 1 and ordered[1][0] != ordered[0][0]:
-        gain = math.log(ordered[1][1] / ordered[0][1]) / (ordered[1][0] - ordered[0][0])
-    else:
-        gain = RELATIVE_GAIN_GUESS * table_slope
-    if gain <= 0:
-        raise BenchError("the ring does not speed up with the code")
-    return gain
-
-
-def core_code(code, frequency, gain, target=RING_TARGET):
-    """Code that moves the core's settled ``frequency`` at ``code`` onto ``target``, and the frequency expected there."""
-    moved = int(round(code + math.log(target / frequency) / gain))
-    if not 0 <= moved <= TOP_CODE:
-        raise BenchError(f"the core's code would leave the ladder ({moved})")
-    return moved, frequency * math.exp(gain * (moved - code))
-
-
-def core_free_run(corner, preset, step=LOOP_STEP):
-    """The whole core with injection off, from the preset, until vreg has settled."""
-    setup = dict(preset, sd_state=0, decouple_start=preset["vreg_start"], null=0.0)
-    waves, _ = core_run(corner, setup, "core_free", enable=False, step=step)
-    settled = settled_core(waves, FREE_STOP)
-    log(f"core_free: injection off, band {preset['band']}, code {preset['code']}: n0 at"
-        f" {settled['frequency'] / 1e6:.3f} MHz over the second half"
-        f" ({100 * (settled['frequency'] / RING_TARGET - 1):+.4f} % from {RING_TARGET / 1e6:.0f} MHz),"
-        f" vreg {settled['vreg']:.5f} V, decoupling {settled['decouple']:.5f} V")
-    return settled
-
-
-def loop_setup(preset, curve, free):
-    """Transistor loop settings from the core's free run and the injection run's null."""
-    table_slope = (preset["ladder_vreg"][-1] - preset["ladder_vreg"][0]) / TOP_CODE
-    gain = code_gain(preset["points"], table_slope)
-    code, expected = core_code(preset["code"], free["frequency"], gain)
-    _, table_before = preset_levels(preset["levels"], preset["ladder_vreg"], preset["code"])
-    _, table_after = preset_levels(preset["levels"], preset["ladder_vreg"], code)
-    moved = table_after - table_before
-    log(f"preset from the core's free run: code {preset['code']} to {code} at {gain * 1e6:.1f} ppm a code, expected"
-        f" {expected / 1e6:.3f} MHz; vreg starts at {free['vreg'] + moved:.5f} V and its decoupling at"
-        f" {free['decouple'] + moved:.5f} V; reference placed for the null of the injection run,"
-        f" {1e12 * curve['null']:.1f} ps")
-    return dict(preset, code=code, ring_hz=expected, core_free_hz=free["frequency"], core_free_code=preset["code"],
-                free_falls=free["falls"], vreg_start=free["vreg"] + moved,
-                decouple_start=free["decouple"] + moved, null=curve["null"], beta=curve["beta"], sd_state=0,
-                code_gain=gain, curve_errors=[float(e - curve["null"]) for e in curve["errors"]],
-                curve_corrections=[float(c) for c in curve["corrections"]])
-
-
 # transistor loop
 
-def logic_interface(library, vdd, held=()):
-    """The logic through d_cosim, driving the core through LOGIC_RESISTANCE; ``held`` outputs go to a load alone."""
+def logic_interface(library, vdd):
     lines = [
         "vpreset preset_v 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)",
         f"a_inputs [{' '.join(LOGIC_INPUTS)} preset_v] [{' '.join('d_' + name for name in LOGIC_INPUTS)} d_preset] logic_in",
@@ -1035,9 +965,7 @@ def logic_interface(library, vdd, held=()):
         f"a_outputs [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] [{' '.join('drive_' + name for name in LOGIC_OUTPUTS)}] logic_out",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})",
     ]
-    lines += [f"rdrive_{name} drive_{name} {name + '_held' if name in held else name} {LOGIC_RESISTANCE}"
-              for name in LOGIC_OUTPUTS]
-    lines += [f"chold_{name} {name}_held 0 {{1f*cap_scale}}\nvhold_{name} {name} 0 0" for name in held]
+    lines += [f"rdrive_{name} drive_{name} {name} {LOGIC_RESISTANCE}" for name in LOGIC_OUTPUTS]
     # logic and sampler inputs that the deck leaves out
     lines += [f"cload_{name} {name} 0 {{1f*cap_scale}}" for name in SIDE_LOADS]
     # integrator probe, on nodes of its own that nothing of the core sees
@@ -1046,8 +974,8 @@ def logic_interface(library, vdd, held=()):
     return "\n".join(lines)
 
 
-def core_start(vreg, vctl, vdd, decouple=None):
-    """The ring's travelling edge, vreg and its decoupling, and vctl at their preset.
+def core_start(vreg, vctl, vdd):
+    """The ring's travelling edge, and vreg on both plates of its decoupling and vctl at their preset.
 
     Both dividers are guessed with ``d`` high, so ``q`` and both detector
     strobes start low. A divider left high holds a sense amplifier in
@@ -1056,8 +984,7 @@ def core_start(vreg, vctl, vdd, decouple=None):
     the whole core without an operating point.
     """
     return (ring_start(vreg, "xcore.xring")
-            + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg if decouple is None else decouple:.6g}"
-            + f" v(xcore.vctl)={vctl:.6g}"
+            + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg:.6g} v(xcore.vctl)={vctl:.6g}"
             + f"\n.nodeset v(xcore.xbbpd.xcopy_divider.d)={vdd:.6g} v(xcore.xdiv.d)={vdd:.6g}")
 
 
@@ -1069,35 +996,6 @@ def loop_edges(waves, vdd, null):
     errors = measure.phase_error(references, falls - null).errors
     counts = [int(np.sum((outputs >= a) & (outputs < b))) for a, b in zip(references[:-1], references[1:])]
     return references, falls, outputs, errors, counts
-
-
-def errors_ahead(references, falls, null, free_falls, scale=1.0):
-    """Phase error of each injected fall of n0 as the ring would have brought it without that injection.
-
-    The injection curve reads its errors there, and part of each correction
-    lands on the fall after the injected one, so the injected fall itself
-    carries only some of it. The error is the fall ahead of the injected one
-    plus one ring period, less the reference and the null. The period is the
-    one that the core's free run started on its nearest fall, so the start
-    transient is kept, or the mean of its second half past its end, and it
-    is multiplied by ``scale`` for the code's move since that run.
-    """
-    references, falls = np.asarray(references, dtype=float), np.asarray(falls, dtype=float)
-    free_falls = np.asarray(free_falls, dtype=float)
-    if free_falls.size < 3 or falls.size < 2:
-        raise BenchError("too few falls of n0 to read the errors ahead of each injection")
-    index = np.clip(np.searchsorted(falls, references + null), 1, falls.size - 1)
-    index -= (falls[index] - references - null) > (references + null - falls[index - 1])
-    if np.any(index < 1):
-        raise BenchError("an injected fall of n0 has no fall ahead of it")
-    ahead = falls[index - 1]
-    periods = np.diff(free_falls)
-    # the period that starts on the free run's nearest fall, or past its end the mean of its second half
-    nearest = np.clip(np.searchsorted(free_falls, ahead), 1, free_falls.size - 1)
-    nearest -= (free_falls[nearest] - ahead) > (ahead - free_falls[nearest - 1])
-    settled = float(np.mean(periods[periods.size // 2:]))
-    period = np.where(nearest < periods.size, periods[np.minimum(nearest, periods.size - 1)], settled)
-    return ahead + scale * period - references - null
 
 
 def logic_samples(logic, references, vdd):
@@ -1120,82 +1018,45 @@ def logic_samples(logic, references, vdd):
     return instants, early, totals, released
 
 
-def loop_references(setup, divider_state=0):
-    """Reference edges of the transistor loop: the first injected edge on the null, then a phase step.
+def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, preset_offset=0.0):
+    """Ten reference cycles of the whole transistor core at 280 MHz x14, started in lock from the preset.
 
-    The loop run starts as the core's free run did, so the first edge is
-    placed on the free run's own fall, which the ring's start transient
-    leaves about 28 ps later than its first fall and the settled period
-    would give. ``divider_state`` 1 moves it one fall later than 0.
-    """
-    period = 1 / LOOP_REFERENCE
-    if "free_falls" not in setup:
-        raise BenchError("the loop's settings hold no free run of the core to place the reference on")
-    null, falls = setup["null"], np.asarray(setup["free_falls"], dtype=float)
-    index = int(np.searchsorted(falls, EARLIEST_REFERENCE + null)) + divider_state
-    if index >= falls.size:
-        raise BenchError("the core's free run ends before the loop's first injected edge")
-    edges = falls[index] - null + period * np.arange(LOOP_CYCLES + 1)
-    edges[STEP_CYCLE:] += LOOP_PHASE_STEP
-    return edges
+    The first injected edge comes about PRESET_PHASE_ERROR late of
+    ``start_null``, and a reference phase step at STEP_CYCLE makes the ring
+    early, so the last eight cycles show corrections of both signs and the
+    recovery. ``preset_offset`` moves the preset code by that fraction of the
+    ring frequency. Returns the analog and logic records.
 
-
-def core_run(corner, setup, name, enable=True, divider_state=0, step=LOOP_STEP, preset_offset=0.0):
-    """The whole transistor core with the logic, at the setup's preset.
-
-    With ``enable`` the run takes the loop's reference (``loop_references``)
-    to a quarter period after its last edge, and returns its analog and
-    logic records and its code. Without it the logic's inj_en is held low,
-    a 280 MHz reference keeps the logic and the detector clocked until
-    FREE_STOP, and the analog record and the code are returned.
-    ``preset_offset`` moves the preset code by that fraction of the ring
-    frequency, and both vreg nodes start by the ladder table's step with it.
-
+    ``divider_state`` 1 moves the reference one ring period later than 0, so
+    the injected edges meet the detector's divide-by-two in its other phase.
     An .ic or .nodeset on the divider's own nodes leaves the operating point
     of the whole core without a solution, so the divider keeps the state of
-    the operating point and ``divider_state`` picks the phase of the
-    reference instead. The divider's level half a ring period before each
-    injected edge is logged.
+    the operating point and the reference picks the phase instead. The
+    divider's level half a ring period before each injected edge is logged.
     """
     period = 1 / LOOP_REFERENCE
     band, sd_state = int(setup["band"]), int(setup["sd_state"])
     code = int(setup["code"]) + (int(round(preset_offset / setup["code_lsb"])) if preset_offset else 0)
     vctl, vreg = preset_levels(setup["levels"], setup["ladder_vreg"], code)
-    _, table = preset_levels(setup["levels"], setup["ladder_vreg"], int(setup["code"]))
-    vreg_start, decouple_start = setup["vreg_start"] + vreg - table, setup["decouple_start"] + vreg - table
+    start_null, ring_hz, first_fall = setup["start_null"], setup["ring_hz"], setup["first_fall"]
     with BUILD_LOCK:
         library = loop.build_logic(band, code, sd_state, TRACKING_GAIN, INJECTION_STRENGTH)
-    if enable:
-        edges = loop_references(setup, divider_state)
-        stop = edges[-1] + 0.25 * period
-    else:
-        edges = EARLIEST_REFERENCE + period * np.arange(math.ceil((FREE_STOP - EARLIEST_REFERENCE) / period))
-        stop = FREE_STOP
-    log(f"{name} preset: band {band}, code {code}, sigma-delta {sd_state}, vctl {vctl:.5f} V, vreg starts at"
-        f" {vreg_start:.5f} V and its decoupling at {decouple_start:.5f} V, "
-        + (f"reference placed for a null at {1e12 * setup['null']:.1f} ps, divider state {divider_state}"
-           if enable else "injection off") + f", {step.describe()}")
+    log(f"{name} preset: band {band}, code {code}, sigma-delta {sd_state}, vctl {vctl:.5f} V, vreg {vreg:.5f} V,"
+        f" reference placed for a null at {1e12 * start_null:.1f} ps, divider state {divider_state}, {step.describe()}")
 
+    # reference edges: the first injected edge late by the preset phase error, then a phase step
+    cycles = math.ceil((EARLIEST_REFERENCE + start_null - first_fall) * ring_hz) + divider_state
+    edges = first_fall + cycles / ring_hz - start_null - PRESET_PHASE_ERROR + period * np.arange(LOOP_CYCLES + 1)
+    edges[STEP_CYCLE:] += PHASE_STEP
+    stop = edges[-1] + 0.25 * period
     probes = " + ".join(f"(v(total{bit}) gt {corner.vdd / 2:.4g}) * {1 << bit}" for bit in range(15))
-    if enable:
-        records = ["save " + " ".join(LOOP_VECTORS) + " " + " ".join(f"v(total{bit})" for bit in range(15)), "run",
-                   "wrdata waves.txt v(ref_in) v(xcore.xring.n0) v(clk_out) i(vsupply) v(xcore.vreg) v(early)",
-                   f"let total = {probes}",
-                   "wrdata logic.txt v(ref_clk) v(early) v(ref_run) total v(ring_clk) v(xcore.xbbpd.strobe)"]
-        signals = ("ref_in", "n0", "clk_out", "supply", "vreg", "early")
-        trains = lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), LOOP_CYCLES + 1),
-                                ("n0", n0_falls(waves), 2 * LOOP_CYCLES)]
-    else:
-        records = ["save " + " ".join(FREE_VECTORS), "run", "wrdata waves.txt " + " ".join(FREE_VECTORS)]
-        signals = ("ref_in", "n0", "vreg", "decouple")
-        trains = lambda waves: [("n0", n0_falls(waves), int(0.9 * setup["ring_hz"] * (stop - EARLIEST_REFERENCE)))]
-    body = lambda nudge: "\n".join([
+    body = lambda start: "\n".join([
         "vsupply vdd 0 {vdd}",
         reference_source(edges, period),
-        logic_interface(library, corner.vdd, held=() if enable else ("inj_en",)),
+        logic_interface(library, corner.vdd),
         f"xcore {CORE_PORTS} clkmul_core",
         "cclock clk_out 0 {20f*cap_scale}",
-        core_start(vreg_start + nudge, vctl, corner.vdd, decouple_start + nudge),
+        core_start(start, vctl, corner.vdd),
         step.lines(stop),
         # A 1 Gohm shunt on every node lets the whole core's operating point converge at the
         # first start, where a start at a higher vreg would run the ring fast for the whole run.
@@ -1204,7 +1065,11 @@ def core_run(corner, setup, name, enable=True, divider_state=0, step=LOOP_STEP, 
         # ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present; the ring
         # and injection runs that set the preset have none, so the deck keeps their 7
         f"set xtrtol={TRUNCATION_TOLERANCE}",
-        *records,
+        "save " + " ".join(LOOP_VECTORS) + " " + " ".join(f"v(total{bit})" for bit in range(15)),
+        "run",
+        "wrdata waves.txt v(ref_in) v(xcore.xring.n0) v(clk_out) i(vsupply) v(xcore.vreg) v(early)",
+        f"let total = {probes}",
+        "wrdata logic.txt v(ref_clk) v(early) v(ref_run) total v(ring_clk) v(xcore.xbbpd.strobe)",
         ".endc",
     ])
     # The whole core's operating point under the .ic is marginal, and a start a fraction of a
@@ -1214,16 +1079,16 @@ def core_run(corner, setup, name, enable=True, divider_state=0, step=LOOP_STEP, 
     # about 0.006 % fast, so the nudge is kept small.
     for attempt in range(OP_ATTEMPTS):
         try:
-            waves = transient(corner, name, body(attempt * OP_NUDGE), signals, stop, step, levels=LEVELS,
-                              trains=trains)
+            waves = transient(corner, name, body(vreg + attempt * OP_NUDGE),
+                              ("ref_in", "n0", "clk_out", "supply", "vreg", "early"), stop, step, levels=LEVELS,
+                              trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), LOOP_CYCLES + 1),
+                                                    ("n0", n0_falls(waves), 2 * LOOP_CYCLES)])
             break
         except BenchError:
             if attempt + 1 == OP_ATTEMPTS or not initial_point_failed(corner.folder / name):
                 raise
-            log(f"{name}: the operating point failed with vreg starting at {vreg_start + attempt * OP_NUDGE:.5f} V;"
+            log(f"{name}: the operating point failed with vreg starting at {vreg + attempt * OP_NUDGE:.5f} V;"
                 f" repeated {1e3 * OP_NUDGE:.2f} mV higher")
-    if not enable:
-        return waves, code
     try:
         logic = measure.read_wrdata(corner.folder / name / "logic.txt",
                                     ("ref_clk", "early", "ref_run", "total", "ring_clk", "strobe"))
@@ -1232,25 +1097,23 @@ def core_run(corner, setup, name, enable=True, divider_state=0, step=LOOP_STEP, 
                               ("strobe", rising(logic, "strobe", corner.vdd), LOOP_CYCLES // 2)])
     except measure.WaveformError as error:
         raise BenchError(f"run {name} left no usable logic record ({error})") from None
+
     return waves, logic, code
 
 
-def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, preset_offset=0.0):
-    """Ten reference cycles of the whole transistor core at 280 MHz x14; returns the analog and logic records."""
-    return core_run(corner, setup, name, True, divider_state, step, preset_offset)
-
-
 def transistor_results(corner, setup, name, waves, logic, code, divider_state=0, step=LOOP_STEP):
-    """Figures of a transistor run against the measured null and injection curve, with its summary."""
-    results, details = loop_figures(name, waves, logic, corner.vdd, setup, setup.get("model_recovery_constant_ns"))
+    """Figures of a transistor run against the measured null, with its summary."""
+    null = setup["null"]
+    results, details = loop_figures(name, waves, logic, corner.vdd, null, setup["ring_hz"],
+                                    setup["model_recovery_constant_ns"])
     results["loop_cpu_minutes"] = RUN_CPU[name] / 60
     log(f"{name} run: " + ", ".join(f"{key} {value:.6g}" for key, value in results.items()))
-    summary = {"vdd": corner.vdd, "null": setup["null"], "step_cycle": STEP_CYCLE, "phase_step": LOOP_PHASE_STEP,
+    summary = {"vdd": corner.vdd, "null": null, "bound": loop.LOCK_BOUND, "step_cycle": STEP_CYCLE,
                "band": int(setup["band"]), "code": code, "sd_state": int(setup["sd_state"]),
                "divider_state": divider_state, "max_step": step.max_step, "chgtol": step.chgtol,
                **{key: value.tolist() for key, value in details.items()}, **results}
     (corner.folder / name / "summary.json").write_text(json.dumps(summary, indent=1))
-    return results, details
+    return results, details["errors"]
 
 
 def transistor_loop(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, preset_offset=0.0):
@@ -1259,15 +1122,8 @@ def transistor_loop(corner, setup, name="loop", divider_state=0, step=LOOP_STEP,
     return transistor_results(corner, setup, name, waves, logic, code, divider_state, step)
 
 
-def loop_figures(name, waves, logic, vdd, setup, model_constant_ns=None):
-    """Figures of a transistor loop run from its analog and logic records.
-
-    ``setup`` carries the null and the injection curve about it
-    (``curve_errors``, ``curve_corrections``) and the ring frequency. The
-    recovery constant comes from the first-order fit of every cycle, and
-    the spur from the cycles ahead of the step.
-    """
-    null, ring_hz = setup["null"], setup["ring_hz"]
+def loop_figures(name, waves, logic, vdd, null, ring_hz, model_constant_ns):
+    """Figures of a transistor loop run from its analog and logic records."""
     references, falls, outputs, errors, counts = loop_edges(waves, vdd, null)
     _, early, totals, released = logic_samples(logic, references, vdd)
     divider = measure.sampled(logic["time"], logic["ring_clk"], references + null - 0.5 / ring_hz, vdd / 2)
@@ -1281,105 +1137,32 @@ def loop_figures(name, waves, logic, vdd, setup, model_constant_ns=None):
         + f" (running from edge {int(np.argmax(released)) if released.any() else 'none'})")
     log(f"{name} divider high half a ring period before each injected edge: " + " ".join(map(str, divider.astype(int))))
 
-    period = 1 / LOOP_REFERENCE
-    ahead = errors_ahead(references, falls, null, setup["free_falls"], setup["core_free_hz"] / ring_hz)
-    log(f"{name} phase error ahead of each injection by cycle (ps): " + " ".join(f"{1e12 * e:.1f}" for e in ahead))
-    lock = measure.injection_locked(ahead, np.array(counts), LOOP_RATIO, LOOP_PHASE_STEP, STEP_CYCLE,
-                                    np.array(setup["curve_errors"]), np.array(setup["curve_corrections"]), period)
-    follows = measure.decisions_follow(references, errors, early, totals, strobes, DEAD_BAND, DECISION_LATENCY,
-                                       TRACKING_GAIN)
+    # recovery from the step, toward the error's own fixed point
     try:
-        constant = measure.recovery_constant(lock.fit.rho, period)
-    except measure.WaveformError:
-        constant = math.inf
-    log(f"{name} first-order fit: rho {lock.fit.rho:.3f} against {lock.expected_rho:.3f} from the injection curve over"
-        f" the run's errors, fixed point {1e12 * lock.fit.fixed_point:.2f} ps, drift {100 * lock.drift:+.4f} % a cycle,"
-        f" residual {1e12 * lock.fit.residual:.2f} ps rms, right-sign window {1e12 * lock.window[0]:.1f} to"
-        f" {1e12 * lock.window[1]:.1f} ps; recovery constant {1e9 * constant:.2f} ns; decisions and integrator"
-        f" {'follow' if follows else 'do not follow'} the error; "
-        + ("; ".join(lock.failures) if lock.failures else "no lock check failed"))
-
-    # the last whole periods ahead of the step's edge, which comes early by the step; the
-    # record starts a maximum step earlier, so its samples span them
-    end = references[STEP_CYCLE] + 1e-15
-    steady = (waves["time"] >= end - STEP_CYCLE * period - LOOP_STEP.max_step) & (waves["time"] <= end)
-    spurs = measure.reference_spurs(waves["time"][steady], waves["clk_out"][steady], LOOP_REFERENCE,
-                                    LOOP_RATIO * LOOP_REFERENCE, periods=STEP_CYCLE)
-    log(f"{name} spur by multiple of the reference, over the {STEP_CYCLE} cycles ahead of the step (dBc): "
-        + " ".join(f"{k}:{value:.1f}" for k, value in spurs.items()))
+        settled = measure.fixed_point(errors[STEP_CYCLE:])
+        constant = measure.recovery_time_constant(references, errors, references[STEP_CYCLE], final=settled)
+    except measure.WaveformError as error:
+        log(f"{name} shows no recovery to measure: {error}")
+        settled = constant = math.inf
+    window = waves["time"] >= references[-1 - SPUR_CYCLES]
+    spur = measure.reference_spur(waves["time"][window], waves["clk_out"][window], LOOP_REFERENCE,
+                                  LOOP_RATIO * LOOP_REFERENCE)
     power = measure.average_power(waves["time"], -waves["supply"], np.full_like(waves["time"], vdd),
                                   references[1], references[-1])
+    held = measure.tracking_locked(references, outputs, falls - null, early, totals, strobes, LOOP_RATIO,
+                                   loop.LOCK_BOUND, DEAD_BAND, DECISION_LATENCY, TRACKING_GAIN)
     results = {
-        "locked": int(lock.locked and follows),
-        "spur_dbc": max(spurs.values()),
+        "locked": held,
+        "spur_dbc": spur,
         "power_mw": 1e3 * power,
-        "loop_drift_pct": 100 * lock.drift,
-        "transistor_rho": lock.fit.rho,
-        "expected_rho": lock.expected_rho,
-        "transistor_fixed_point_ps": 1e12 * lock.fit.fixed_point,
+        "loop_error_peak_ps": 1e12 * float(np.max(np.abs(errors[-1 - measure.LOCK_CYCLES:-1]))),
         "transistor_recovery_constant_ns": 1e9 * constant,
+        "transistor_fixed_point_ps": 1e12 * settled,
+        "recovery_error_pct": 100 * abs(constant / (1e-9 * model_constant_ns) - 1),
     }
-    if model_constant_ns is not None:
-        results["recovery_error_pct"] = 100 * abs(constant / (1e-9 * model_constant_ns) - 1)
-    details = {"errors": errors, "errors_ahead": ahead, "counts": np.array(counts), "early": early, "totals": totals,
-               "released": released, "divider_high_before": divider, "strobes": decided,
-               "spurs": np.array([spurs[k] for k in sorted(spurs)])}
+    details = {"errors": errors, "counts": np.array(counts), "early": early, "totals": totals,
+               "released": released, "divider_high_before": divider, "strobes": decided}
     return results, details
-
-
-def model_recovery(corner, parameters, setup, first_error, slope):
-    """The model's recovery constant on the transistor run's own stimulus, by the same fit.
-
-    The model runs at the code that it settled to, correcting with
-    ``slope``, one slope or the early and late slopes of the corner's
-    measured injection curve, for MODEL_LEAD_CYCLES until its regulator and
-    integrator have settled. A reference phase step then moves its error to
-    ``first_error`` at the first edge of the window, and the transistor
-    run's step follows at the same cycle of the window.
-    """
-    loop.BUILD = corner.folder / "model"
-    period = 1 / LOOP_REFERENCE
-    stop = loop.FIRST_EDGE + (MODEL_LEAD_CYCLES + LOOP_CYCLES + 0.5) * period
-    window = slice(MODEL_LEAD_CYCLES, MODEL_LEAD_CYCLES + LOOP_CYCLES + 1)
-    beta = tuple(float(value) for value in slope) if np.ndim(slope) else float(slope)
-    slopes = " and ".join(f"{value:.3f}" for value in np.atleast_1d(slope))
-
-    def errors_from(start):
-        steps = [(loop.FIRST_EDGE + (MODEL_LEAD_CYCLES - 0.5) * period, start),
-                 (loop.FIRST_EDGE + (MODEL_LEAD_CYCLES + STEP_CYCLE - 0.5) * period, LOOP_PHASE_STEP)]
-        run = loop.simulate("transistor_stimulus", parameters, beta=beta, band=int(setup["model_preset_band"]),
-                            code=int(setup["model_preset_code"]), sd_state=int(setup["model_preset_sd_state"]),
-                            gain=TRACKING_GAIN, stop=stop, phase_steps=steps)
-        _, errors = loop.cycle_errors(run)
-        if errors.size < window.stop:
-            raise BenchError(f"the model's stimulus run holds {errors.size} cycles, not {window.stop}")
-        return errors[window]
-
-    # a step that delays the reference makes the error that much smaller
-    starts = [0.0]
-    reached = [errors_from(0.0)]
-    starts.append(float(reached[0][0] - first_error))
-    reached.append(errors_from(starts[-1]))
-    for _ in range(MODEL_START_ROUNDS):
-        if abs(reached[-1][0] - first_error) <= MODEL_START_TOLERANCE:
-            break
-        slope_start = (reached[-1][0] - reached[-2][0]) / (starts[-1] - starts[-2])
-        if slope_start == 0:
-            break
-        starts.append(starts[-1] + (first_error - reached[-1][0]) / slope_start)
-        reached.append(errors_from(starts[-1]))
-    errors = reached[-1]
-    if abs(errors[0] - first_error) > MODEL_START_TOLERANCE:
-        raise BenchError(f"the model's first error is {1e12 * errors[0]:.2f} ps, not the transistor run's"
-                         f" {1e12 * first_error:.2f} ps")
-    # the model's errors are read on the injected edge, after its correction
-    fit = measure.first_order_fit(errors, LOOP_PHASE_STEP, STEP_CYCLE, corrected=True)
-    constant = measure.recovery_constant(fit.rho, period)
-    log("model on the transistor run's stimulus, phase error by cycle (ps): "
-        + " ".join(f"{1e12 * error:.1f}" for error in errors)
-        + f"; beta {slopes}, rho {fit.rho:.3f}, fixed point {1e12 * fit.fixed_point:.2f} ps,"
-          f" recovery constant {1e9 * constant:.2f} ns")
-    return constant, errors
 
 
 def agreement(errors, reference_errors):
@@ -1421,10 +1204,10 @@ def rerun(folder, into, divider_states=(0,), preset_offset=0.0, step=LOOP_STEP, 
             raise BenchError(f"no phase errors of the bench's run in {folder / 'loop'} ({error})") from None
     runs = side_by_side(*(lambda state=state: one(state) for state in divider_states))
     figures = {}
-    for state, (results, details) in zip(divider_states, runs):
+    for state, (results, errors) in zip(divider_states, runs):
         figures.update({f"state{state}_{key}": value for key, value in results.items()})
         if compare:
-            figures[f"state{state}_error_difference_ps"] = 1e12 * agreement(details["errors"], standard)
+            figures[f"state{state}_error_difference_ps"] = 1e12 * agreement(errors, standard)
     return figures
 
 
@@ -1477,47 +1260,41 @@ def model_lock_times(corner, parameters, bench):
 
 
 def loop_bench(corner):
-    """Ten cycles on transistors from a settled preset, and the model on the same stimulus.
+    """The two-run form: ten cycles on transistors start in lock, while the model settles and steps beside them.
 
-    The ring points find the preset. The injection run then measures the
-    curve and its null, and the whole core runs free at the preset. The
-    model is fitted and settled, and the transistor loop starts from the
-    code and vreg that the free run settled to, with the reference placed
-    for the measured null. The model is then driven with the transistor
-    run's first error and step. One ngspice process runs at a time.
+    The transistor run is the longest, so it starts as soon as the ring
+    points have found the preset, with the reference placed for the null
+    guessed from the injector's timing. The injection run measures the null
+    and beta meanwhile, the model is fitted to them, and the transistor
+    run's phase errors are taken against the measured null. A failed
+    injection or model run ends the transistor run at once.
     """
     preset = measure_loop(corner)
-    curve, free = side_by_side(lambda: loop_injection(corner, preset), lambda: core_free_run(corner, preset))
-    setup = loop_setup(preset, curve, free)
-    parameters = loop_parameters(preset, curve["beta"])
-    figures = model_figures(corner, parameters, loop_only=True)
-    setup.update(code_lsb=figures["code_lsb_pct"] / 100, model_preset_band=int(figures["preset_band"]),
-                 model_preset_code=int(figures["preset_code"]),
-                 model_preset_sd_state=int(figures["preset_sd_state"]),
-                 model_preset_error_pct=figures["preset_error_pct"])
-    parameters["transistor"] = setup
-    (corner.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
-    waves, logic, code = transistor_run(corner, setup)
-    results, details = transistor_results(corner, setup, "loop", waves, logic, code)
-
-    errors = details["errors"]
-    slopes = (curve["early_slope"], curve["late_slope"])
-    model_constant, _ = model_recovery(corner, parameters, setup, float(errors[0]), slopes)
-    results["model_recovery_constant_ns"] = 1e9 * model_constant
-    results["recovery_error_pct"] = 100 * abs(1e-9 * results["transistor_recovery_constant_ns"] / model_constant - 1)
-    figures = {
-        "preset_error_pct": results["loop_drift_pct"],
-        "core_free_error_pct": 100 * (setup["core_free_hz"] / RING_TARGET - 1),
-        "beta_280": curve["beta"],
+    setup = dict(preset, sd_state=0, start_null=null_guess(preset["ring_hz"]))
+    with ThreadPoolExecutor(2) as pool:
+        transistors = pool.submit(transistor_run, corner, setup)
+        try:
+            beta, null = loop_injection(corner, preset)
+            parameters = loop_parameters(preset, beta)
+            figures = model_figures(corner, parameters, loop_only=True)
+        except Exception:
+            loop.stop_runs()
+            raise
+        setup.update(beta=beta, null=null, code_lsb=figures["code_lsb_pct"] / 100,
+                     model_preset_code=int(figures["preset_code"]), preset_error_pct=figures["preset_error_pct"],
+                     model_recovery_constant_ns=figures["recovery_constant_ns"])
+        parameters["transistor"] = setup
+        (corner.folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
+        waves, logic, code = transistors.result()
+    results, _ = transistor_results(corner, setup, "loop", waves, logic, code)
+    log("figures by run: preset_error_pct and model_recovery_constant_ns from the model, beta_280 from the"
+        " injection run at 280 MHz, the others from the transistor loop")
+    return {
+        "preset_error_pct": figures["preset_error_pct"],
+        "beta_280": beta,
+        "model_recovery_constant_ns": figures["recovery_constant_ns"],
         **results,
     }
-    log(f"figures by run: core_free_error_pct from the core's free run at code {setup['core_free_code']};"
-        f" beta_280 from the injection run at 280 MHz; preset_error_pct and loop_drift_pct from the first-order fit"
-        f" of the transistor loop at code {code}, the code it ran; locked, spur_dbc, power_mw, transistor_rho,"
-        f" transistor_fixed_point_ps and transistor_recovery_constant_ns from the transistor loop; expected_rho from"
-        f" the injection run's curve over the transistor loop's errors; model_recovery_constant_ns from the model on"
-        f" the transistor loop's first error and step; recovery_error_pct from those two constants")
-    return figures
 
 
 def main(argv=None):

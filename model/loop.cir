@@ -23,7 +23,7 @@ n_ring vreg band0 band1 inj ring tap x7 phase ring
 + b1c0=$b1c0 b1c1=$b1c1 b1c2=$b1c2 b1c3=$b1c3
 + b2c0=$b2c0 b2c1=$b2c1 b2c2=$b2c2 b2c3=$b2c3
 + b3c0=$b3c0 b3c1=$b3c1 b3c2=$b3c2 b3c3=$b3c3
-+ beta=$beta beta_late=$beta_late pulse_width=$pulse_width fnominal=$fnominal tap_lead=$tap_lead phase0=$phase0
++ beta=$beta pulse_width=$pulse_width fnominal=$fnominal tap_lead=$tap_lead phase0=$phase0
 
 * bang-bang detector on the divided tap
 * The strobe replica carries the tap adc's 1 ps as well, so that a tap edge that

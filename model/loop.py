@@ -143,8 +143,8 @@ def target_setting(tuning, ladder, ring_target):
 
 # reference edges
 
-def reference_edges(stop, reference_hz=REFERENCE_HZ, phase_step=None, frequency_step=None, phase_steps=()):
-    """Rising edges of ref_in, with optional (time, seconds) phase steps and
+def reference_edges(stop, reference_hz=REFERENCE_HZ, phase_step=None, frequency_step=None):
+    """Rising edges of ref_in, with an optional (time, seconds) phase step and
     (time, fraction) frequency step."""
     edges, time, period = [], FIRST_EDGE, 1.0 / reference_hz
     while time < stop:
@@ -153,8 +153,8 @@ def reference_edges(stop, reference_hz=REFERENCE_HZ, phase_step=None, frequency_
             period = 1.0 / (reference_hz * (1.0 + frequency_step[1]))
         time += period
     edges = np.array(edges)
-    for when, step in ([phase_step] if phase_step else []) + list(phase_steps):
-        edges[edges >= when] += step
+    if phase_step:
+        edges[edges >= phase_step[0]] += phase_step[1]
     return edges
 
 
@@ -229,9 +229,7 @@ def deck_values(parameters, tuning, ladder, *, beta, band, code, sd_state, gain,
         "level_shift": delays["level_shift"],
         "output": delays["output"],
         "vcentre": VCENTRE,
-        # a pair is the early and the late slope of a two-sided curve
-        "beta": beta[0] if isinstance(beta, tuple) else beta,
-        "beta_late": beta[1] if isinstance(beta, tuple) else beta,
+        "beta": beta,
         "fnominal": ring_nominal,
         "tap_lead": ring_nominal * (delays["pulse_width"] / 2 - delays["detector_offset"]),
         "phase0": (phase_error - ring_nominal * first_centre) % 1.0,
@@ -313,7 +311,7 @@ def run_deck(folder, deck, name):
 
 
 def simulate(name, parameters, *, beta=None, band=None, code=None, sd_state=0, gain=1,
-             phase_error=0.0, stop=2e-6, phase_step=None, frequency_step=None, phase_steps=()):
+             phase_error=0.0, stop=2e-6, phase_step=None, frequency_step=None):
     """Write and run one model deck and return its waveforms and settings."""
     tuning, _ = fit_tuning(parameters)
     ladder, _ = fit_ladder(parameters)
@@ -323,7 +321,7 @@ def simulate(name, parameters, *, beta=None, band=None, code=None, sd_state=0, g
         beta = parameters["beta"]["x14"]["280"][1]
     folder = BUILD / "runs" / name
     folder.mkdir(parents=True, exist_ok=True)
-    edges = reference_edges(stop, phase_step=phase_step, frequency_step=frequency_step, phase_steps=phase_steps)
+    edges = reference_edges(stop, phase_step=phase_step, frequency_step=frequency_step)
     write_reference(folder / "reference.txt", edges)
     values, centre_delay = deck_values(
         parameters, tuning, ladder, beta=beta, band=band, code=code, sd_state=sd_state,

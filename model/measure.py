@@ -303,18 +303,22 @@ def tracking_locked(reference_edges, output_edges, ring_edges, early, totals, st
                     dead_band, latency, gain):
     """Lock decision of the tracking loop over the last eight reference cycles, 1 or 0.
 
-    On top of the edge count and phase bound of ``locked``, the decisions
-    and the integrator must pass ``decisions_follow``.
+    On top of the edge count and phase bound of ``locked``, every decision
+    must agree with the sign of the error it was made on, and every step of
+    the integrator must go the way its decision asks. ``early`` and
+    ``totals`` hold, for each reference edge in time order, the detector
+    output and the integrator total as the logic samples them at that edge.
+    The detector decides on every second edge, the one whose cycle holds a
+    rising strobe (``strobes``, times), and holds the decision for two
+    cycles. The decision made on edge k is sampled at edges k + ``latency``
+    and k + ``latency`` + 1, which must agree, and it is checked against the
+    error at edge k wherever that error lies outside ``dead_band``. Early
+    means the ring edge came first, a negative error. The step taken at edge
+    j is totals[j + 1] - totals[j], which is -gain after an early decision
+    and +gain after a late one. A cycle without a strobe next to another
+    without one, or a cycle with two, gives 0.
     """
     reference = np.asarray(reference_edges, dtype=float).ravel()
-    errors = _decision_inputs(reference, early, totals, latency, gain)
-    if not locked(reference, output_edges, ratio, bound, ring_edges):
-        return 0
-    return decisions_follow(reference, phase_error(reference, ring_edges).errors, early, totals, strobes,
-                            dead_band, latency, gain)
-
-
-def _decision_inputs(reference, early, totals, latency, gain):
     early = np.asarray(early).ravel()
     totals = np.asarray(totals).ravel()
     if not np.all(np.isfinite(reference)) or np.any(np.diff(reference) <= 0):
@@ -328,40 +332,15 @@ def _decision_inputs(reference, early, totals, latency, gain):
         raise WaveformError("integrator totals must be whole numbers")
     if latency < 1 or int(latency) != latency or gain < 1:
         raise ValueError("latency and gain must be positive whole numbers")
-    return early, totals
-
-
-def decisions_follow(reference_edges, errors, early, totals, strobes, dead_band, latency, gain):
-    """1 when the detector and the integrator act on the error over the last eight cycles, else 0.
-
-    Every decision must agree with the sign of the error it was made on,
-    and every step of the integrator must go the way its decision asks.
-    ``errors`` holds the phase error at each reference edge, and ``early``
-    and ``totals`` the detector output and the integrator total as the
-    logic samples them at that edge. The detector decides on every second
-    edge, the one whose cycle holds a rising strobe (``strobes``, times),
-    and holds the decision for two cycles. The decision made on edge k is
-    sampled at edges k + ``latency`` and k + ``latency`` + 1, which must
-    agree, and it is checked against the error at edge k wherever that
-    error lies outside ``dead_band``. Early means the ring edge came first,
-    a negative error. The step taken at edge j is totals[j + 1] - totals[j],
-    which is -gain after an early decision and +gain after a late one. A
-    cycle without a strobe next to another without one, or a cycle with
-    two, gives 0.
-    """
-    reference = np.asarray(reference_edges, dtype=float).ravel()
-    early, totals = _decision_inputs(reference, early, totals, latency, gain)
-    errors = np.asarray(errors, dtype=float).ravel()
-    if errors.size != reference.size or not np.all(np.isfinite(errors)):
-        raise WaveformError(f"{errors.size} errors for {reference.size} reference edges, or one not finite")
-    if reference.size < LOCK_CYCLES + 1:
-        return 0
     counts = decision_edges(reference, strobes)
+    if not locked(reference, output_edges, ratio, bound, ring_edges):
+        return 0
 
     first = reference.size - (LOCK_CYCLES + 1)
     window = counts[first:]
     if np.any(window > 1) or np.any(window[1:] + window[:-1] != 1):
         return 0
+    errors = phase_error(reference, ring_edges).errors
     for edge in range(first, reference.size - 1):
         decided = edge + latency
         if counts[edge] and decided < reference.size:
@@ -374,175 +353,6 @@ def decisions_follow(reference_edges, errors, early, totals, strobes, dead_band,
         if step != (-gain if early[edge] else gain):
             return 0
     return 1
-
-
-# lock of the injected ring
-
-class CycleFit(NamedTuple):
-    rho: float
-    offset: float
-    fixed_point: float
-    residual: float
-
-
-def first_order_fit(errors, step=0.0, step_index=None, corrected=False):
-    """Least-squares fit of e[k+1] + s [k+1 = step_index] = rho e[k] + c over every cycle.
-
-    ``errors`` holds the phase error at each reference edge where the
-    injection meets the ring, ahead of that edge's correction, and ``step``
-    is a reference step of ``s`` that moves the reference later from edge
-    ``step_index``. With ``corrected`` the errors are read after their own
-    correction instead, so the step reaches them corrected like the rest,
-    and the fit is e[k+1] = rho (e[k] - s [k+1 = step_index]) + c. The
-    fixed point is c / (1 - rho), and ``residual`` is the rms misfit.
-    """
-    previous, following = _cycle_pairs(errors, step, step_index, corrected)
-    if np.ptp(previous) <= 1e-3 * max(np.max(np.abs(previous)), 1e-15):
-        raise WaveformError("the errors do not move, so no pole can be fitted")
-    design = np.column_stack([previous, np.ones(previous.size)])
-    (rho, offset), *_ = np.linalg.lstsq(design, following, rcond=None)
-    fixed = offset / (1 - rho) if rho != 1 else math.copysign(math.inf, offset)
-    residual = float(np.sqrt(np.mean((design @ [rho, offset] - following) ** 2)))
-    return CycleFit(float(rho), float(offset), float(fixed), residual)
-
-
-def _cycle_pairs(errors, step, step_index, corrected):
-    """Each cycle's error and the next, the step taken out of the one that it reaches."""
-    errors = np.asarray(errors, dtype=float).ravel()
-    if errors.size < 4:
-        raise WaveformError("a first-order fit needs four errors")
-    if not (np.all(np.isfinite(errors)) and math.isfinite(step)):
-        raise WaveformError("an error or the step is not finite")
-    previous, following = errors[:-1].copy(), errors[1:].copy()
-    if step_index is not None:
-        if not 1 <= step_index < errors.size:
-            raise WaveformError(f"step at edge {step_index} lies outside the {errors.size} errors")
-        if corrected:
-            previous[step_index - 1] -= step
-        else:
-            following[step_index - 1] += step
-    return previous, following
-
-
-def recovery_constant(rho, period):
-    """Time constant of a first-order recovery with pole ``rho`` a ``period``, -T / ln rho."""
-    if not 0 < rho < 1:
-        raise WaveformError(f"a pole of {rho:.3f} a cycle does not decay")
-    return -period / math.log(rho)
-
-
-def right_sign_window(errors, corrections, near=10e-12):
-    """Span of errors about the null over which every measured correction pushes toward it.
-
-    ``errors`` are taken from the null. Outward from it on each side, the
-    window ends at the last point before one that corrects the wrong way
-    (a delay late of the null or an advance early of it). Points within
-    ``near`` of the null may carry either sign. A single correction carries
-    about 2 ps of the injector's own disturbance, which outweighs the
-    correction of a slope near 0.3 within about 7 ps of the null.
-    """
-    errors, corrections = _curve(errors, corrections)
-    late = np.argsort(errors)
-    errors, corrections = errors[late], corrections[late]
-    edges = []
-    for side in (1, -1):
-        inside = side * errors >= 0
-        order = np.argsort(side * errors[inside])
-        points, pushes = side * errors[inside][order], side * corrections[inside][order]
-        reach = 0.0
-        for point, push in zip(points, pushes):
-            if push >= 0 and point > near:
-                break
-            reach = point
-        edges.append(side * reach)
-    if edges[0] <= near or edges[1] >= -near:
-        raise WaveformError("the injection curve corrects no error beyond the null's noise on one side")
-    return float(edges[1]), float(edges[0])
-
-
-def _curve(errors, corrections):
-    errors, corrections = np.asarray(errors, dtype=float).ravel(), np.asarray(corrections, dtype=float).ravel()
-    if errors.size != corrections.size or errors.size < 4:
-        raise WaveformError("an injection curve needs four or more points of error and correction")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(corrections))):
-        raise WaveformError("the injection curve holds a value that is not finite")
-    return errors, corrections
-
-
-def injection_slope(errors, corrections, low, high, least=4):
-    """Slope of the injection curve, less the correction over the error, over the span from ``low`` to ``high``.
-
-    The line goes through the points inside the span, or through the
-    ``least`` points nearest its middle where fewer lie inside.
-    """
-    errors, corrections = _curve(errors, corrections)
-    if not (math.isfinite(low) and math.isfinite(high)) or low > high:
-        raise WaveformError("the span of errors is empty or not finite")
-    inside = (errors >= low) & (errors <= high)
-    if np.count_nonzero(inside) < least:
-        inside = np.zeros(errors.size, dtype=bool)
-        inside[np.argsort(np.abs(errors - 0.5 * (low + high)))[:least]] = True
-    return float(-np.polyfit(errors[inside], corrections[inside], 1)[0])
-
-
-class InjectionLock(NamedTuple):
-    locked: int
-    fit: CycleFit
-    expected_rho: float
-    drift: float
-    window: tuple
-    failures: tuple
-
-
-def injection_locked(errors, counts, ratio, step, step_index, curve_errors, curve_corrections, period,
-                     rho_tolerance=0.08, fixed_bound=6e-12, drift_bound=2e-4):
-    """Lock of an injected loop over a short run, from the phase error at each reference edge.
-
-    ``errors`` are read where each injection meets the ring, ahead of its
-    correction, and taken from the injector's null, as the errors of
-    ``curve_errors`` and ``curve_corrections`` (the corner's measured
-    injection curve) are. The run is locked when every cycle holds
-    ``ratio`` output edges (``counts``), the first-order fit of every cycle
-    has its pole within ``rho_tolerance`` of one less the curve's slope
-    over the span of the errors, its fixed point lies within
-    ``fixed_bound`` of the null, every error further than ``fixed_bound``
-    from the fixed point moves toward it in the next cycle (the step taken
-    out), every error lies inside the curve's right-sign window, and the
-    drift that the fit leaves (c over the reference ``period``, positive
-    for a slow ring) stays within ``drift_bound``.
-    """
-    errors = np.asarray(errors, dtype=float).ravel()
-    counts = np.asarray(counts).ravel()
-    if counts.size != errors.size - 1:
-        raise WaveformError(f"{errors.size} errors and {counts.size} cycle counts do not pair up")
-    if not np.issubdtype(counts.dtype, np.integer):
-        raise WaveformError("output edge counts must be whole numbers")
-    if not period > 0:
-        raise WaveformError("the reference period must be positive")
-    fit = first_order_fit(errors, step, step_index)
-    window = right_sign_window(curve_errors, curve_corrections)
-    expected = 1 - injection_slope(curve_errors, curve_corrections, float(np.min(errors)), float(np.max(errors)))
-    drift = fit.offset / period
-
-    previous, following = _cycle_pairs(errors, step, step_index, corrected=False)
-    far = np.abs(previous - fit.fixed_point) > fixed_bound
-    away = far & (np.abs(following - fit.fixed_point) >= np.abs(previous - fit.fixed_point))
-
-    failures = []
-    if np.any(counts != ratio):
-        failures.append(f"output edges by cycle {counts.tolist()}, not {ratio} in each")
-    if abs(fit.rho - expected) > rho_tolerance:
-        failures.append(f"pole {fit.rho:.3f} against {expected:.3f} from the injection curve")
-    if not abs(fit.fixed_point) <= fixed_bound:
-        failures.append(f"fixed point {1e12 * fit.fixed_point:.1f} ps from the null")
-    if np.any(away):
-        failures.append(f"cycles {np.flatnonzero(away).tolist()} move away from the fixed point")
-    if np.any((errors < window[0]) | (errors > window[1])):
-        failures.append(f"an error lies outside the right-sign window {1e12 * window[0]:.1f} to"
-                        f" {1e12 * window[1]:.1f} ps")
-    if abs(drift) > drift_bound:
-        failures.append(f"drift {100 * drift:.4f} % a cycle")
-    return InjectionLock(int(not failures), fit, expected, drift, window, tuple(failures))
 
 
 def sampled(time, value, instants, threshold):
@@ -565,14 +375,7 @@ def _integral_at(points, time, value, integral):
 
 def reference_spur(time, value, reference_frequency, output_frequency=None,
                    periods=None, points_per_output_period=64):
-    """Largest spur at f_out +- k f_ref (k = 1, 2, ...) in dBc, over ``reference_spurs``."""
-    return max(reference_spurs(time, value, reference_frequency, output_frequency, periods,
-                               points_per_output_period).values())
-
-
-def reference_spurs(time, value, reference_frequency, output_frequency=None,
-                    periods=None, points_per_output_period=64):
-    """Spur at f_out +- k f_ref in dBc for each multiple k, the larger side of each.
+    """Largest spur at f_out +- k f_ref (k = 1, 2, ...) in dBc.
 
     The last ``periods`` whole reference periods of the record (all that fit
     when not given) are resampled uniformly at ``points_per_output_period``
@@ -585,7 +388,7 @@ def reference_spurs(time, value, reference_frequency, output_frequency=None,
     of the window's main lobe, centred on the carrier bin and on the bins
     ``k * periods`` away from it. Offsets run on both sides over every k
     with k f_ref below f_out - f_ref / 2, which keeps them clear of DC and
-    of the second harmonic.
+    of the second harmonic, and the largest is returned.
     """
     time, value = _waveform(time, value)
     available = int(np.floor((time[-1] - time[0]) * reference_frequency * (1 + 1e-9)))
@@ -627,15 +430,14 @@ def reference_spurs(time, value, reference_frequency, output_frequency=None,
     if carrier <= 0:
         raise WaveformError("no carrier found")
 
-    spurs = {}
+    spurs = []
     for k in range(1, int((carrier_bin - count / 2) // count) + 1):
-        sides = [lobe(center) for center in (carrier_bin - k * count, carrier_bin + k * count)
-                 if HANN_LOBE_BINS <= center < power.size - HANN_LOBE_BINS]
-        if sides:
-            spurs[k] = 10 * math.log10(max(max(sides), carrier * 1e-30) / carrier)
+        for center in (carrier_bin - k * count, carrier_bin + k * count):
+            if HANN_LOBE_BINS <= center < power.size - HANN_LOBE_BINS:
+                spurs.append(lobe(center))
     if not spurs:
         raise WaveformError("carrier is below the reference frequency")
-    return spurs
+    return 10 * math.log10(max(max(spurs), carrier * 1e-30) / carrier)
 
 
 # power

@@ -4,7 +4,6 @@ import sys
 from pathlib import Path
 
 import matplotlib
-import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -24,13 +23,9 @@ def transistor_loop(run, picture, corner):
     references, _, _, errors, counts = benches.loop_edges(waves, summary["vdd"], summary["null"])
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)
-    top.plot(1e9 * references, 1e12 * errors, "o-", label="on the injected fall")
-    top.plot(1e9 * references, 1e12 * np.asarray(summary["errors_ahead"]), "s--", label="ahead of the injection")
-    top.legend(fontsize="small")
-    # the fit's fixed point with the lock test's 6 ps about it
-    fixed = summary["transistor_fixed_point_ps"]
-    top.axhline(fixed, color="grey")
-    top.axhspan(fixed - 6, fixed + 6, color="grey", alpha=0.2)
+    top.plot(1e9 * references, 1e12 * errors, "o-")
+    top.axhline(1e12 * summary["bound"], color="grey", linestyle="--")
+    top.axhline(-1e12 * summary["bound"], color="grey", linestyle="--")
     top.axvline(1e9 * references[summary["step_cycle"]], color="tab:red", linestyle=":")
     top.set_ylabel("phase error (ps)")
     middle.step(1e9 * references[:-1], counts, where="post")

@@ -30,7 +30,6 @@ module ring_phase(vreg, band0, band1, inj, ring, tap, x7, phase);
 
     // injection
     parameter real beta = 0.3 from [0:1);
-    parameter real beta_late = 0.3 from [0:1);
     parameter real pulse_width = 51e-12 from (0:inf);
     parameter real inj_high = 1.0 from (0:inf);
 
@@ -62,9 +61,7 @@ module ring_phase(vreg, band0, band1, inj, ring, tap, x7, phase);
 
         // A pulse of width pulse_width scales the error by exp(-gain * pulse_width),
         // which is 1 - beta for small errors.
-        // A ring behind the pulse's centre (sin below zero) is late, and takes the late slope.
         gain = -ln(1.0 - beta) / pulse_width;
-        if (sin(2.0 * `M_PI * cycles) < 0.0) gain = -ln(1.0 - beta_late) / pulse_width;
         pull = gain * (V(inj) / inj_high) * sin(2.0 * `M_PI * cycles) / (2.0 * `M_PI);
 
         I(drift) <+ 1e-9 * (ddt(V(drift)) - (f - fnominal) + pull);

@@ -469,3 +469,8 @@ code a cycle, and the run read unlocked (errors 26.3, 21.2, 19.0, 10.7, then
 -5.2 to -8.5 ps, spur -29.2 dBc; 1,183 CPU s for the transistor run). The
 build keeps ``edge`` at 0.45 fF. The reference placement has to follow the
 measured null before the spur can come back under -30 dBc.
+
+Fitted lock test on the netlist with junction geometry (not in this build)
+---------------------------------------------------------------------------
+
+The fitted lock test, read ahead of each injection with the reference stepped 35 ps earlier at cycle 5, the preset from the core's free run and the placement on the measured null read locked at tt and ss on the netlist without junction geometry. With junction geometry on every device it read unlocked at tt (loop bench at tt, run outside CI): the core's free run gave 559.889 MHz at code 2136 after one failed operating point, the injection run a null of 189.4 ps and beta 0.287 (slopes 0.241 and 0.333), and the fit gave rho 0.573 against 0.711 from the curve, outside the 0.08 allowed, with a fixed point of -0.86 ps and a drift of -0.0102 %. The spur read -29.5 dBc and the recovery constant 6.41 ns on transistors against 11.0 ns in the model (41.8 %). The loop on the junction netlist corrects more than the ring-and-injector deck's curve says, the opposite of the earlier netlist, so the curve that the test holds the loop to must come from the core itself. Because ``lock_typical`` would fail, the build keeps the band test with junction geometry, on which the loop locks at tt, and the fitted test, the core's free-run preset and the placement on the measured null are out of it.

@@ -462,15 +462,7 @@ def test_rerun_without_a_bench_run_fails(tmp_path):
 
 NULL = 130e-12
 RING_PERIOD = PERIOD / 2
-# errors ahead of each injection, where a correction of 0.3 of the error lands three
-# quarters on the injected fall and the rest on the fall after it
-LOOP_ERRORS = np.concatenate([np.zeros(benches.STEP_CYCLE),
-                              -benches.LOOP_PHASE_STEP * 0.7 ** np.arange(11 - benches.STEP_CYCLE)])
-ON_INJECTED = 0.75
-CURVE_ERRORS = np.arange(-60, 61, 10) * 1e-12
-LOOP_SETUP = {"null": NULL, "ring_hz": 2 / PERIOD, "curve_errors": CURVE_ERRORS.tolist(),
-              "curve_corrections": (-0.3 * CURVE_ERRORS).tolist(), "core_free_hz": 2 / PERIOD,
-              "free_falls": (0.1e-9 + RING_PERIOD * np.arange(30)).tolist()}
+LOOP_ERRORS = np.concatenate([[20, 14, 9, 6], -4.3 - 9.7 * 0.4 ** np.arange(7)]) * 1e-12
 
 
 def square(time, rises, falls, high, edge=20e-12):
@@ -483,18 +475,14 @@ def square(time, rises, falls, high, edge=20e-12):
     return np.interp(time, points, levels)
 
 
-def loop_records(ahead=LOOP_ERRORS, swap=False, drop=None, phase=0, beta=0.3):
+def loop_records(errors=LOOP_ERRORS, swap=False, drop=None, phase=0):
     vdd, vreg = 0.7, 0.52
-    references = 2.65e-9 + PERIOD * np.arange(ahead.size)
-    references[benches.STEP_CYCLE:] += benches.LOOP_PHASE_STEP
+    references = 1.65e-9 + PERIOD * np.arange(errors.size)
+    references[benches.STEP_CYCLE:] += benches.PHASE_STEP
     time = np.arange(0.0, references[-1] + 0.25 * PERIOD, 1e-12)
 
-    errors = ahead - ON_INJECTED * beta * ahead
     injected = references + NULL + errors
-    # each fall after an injected one lies a free ring period ahead of the next injection
-    after = np.append(references[1:] + NULL + ahead[1:] - RING_PERIOD,
-                      references[-1] + NULL + (1 - beta) * ahead[-1] + RING_PERIOD)
-    falls = np.sort(np.concatenate([[references[0] + NULL + ahead[0] - RING_PERIOD], injected, after]))
+    falls = np.sort(np.concatenate([[injected[0] - RING_PERIOD], injected, injected + RING_PERIOD]))
     outputs = references[0] + PERIOD / 28 + np.arange(-3, 14 * errors.size) * PERIOD / 14
     outputs = np.delete(outputs, drop) if drop is not None else outputs
     waves = {
@@ -534,51 +522,29 @@ def loop_records(ahead=LOOP_ERRORS, swap=False, drop=None, phase=0, beta=0.3):
 @pytest.mark.parametrize("phase", [0, 1])
 def test_loop_figures_of_a_clean_run(phase):
     waves, logic = loop_records(phase=phase)
-    constant = PERIOD / -math.log(0.7)
-    results, details = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP, 1e9 * constant)
-    np.testing.assert_allclose(details["errors_ahead"], LOOP_ERRORS, atol=1e-15)
-    np.testing.assert_allclose(details["errors"], (1 - ON_INJECTED * 0.3) * LOOP_ERRORS, atol=1e-15)
+    constant = PERIOD / -math.log(0.4)
+    results, details = benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 1e9 * constant)
+    np.testing.assert_allclose(details["errors"], LOOP_ERRORS, atol=1e-15)
     assert details["counts"].tolist()[1:] == [14] * 9
     assert details["strobes"].tolist() == [(edge + phase + 1) % 2 for edge in range(LOOP_ERRORS.size)]
     assert details["totals"].tolist()[:4] == [16656, 16656, 16656, 16657]
     assert not details["divider_high_before"].any()
     assert results["locked"] == 1
+    assert results["loop_error_peak_ps"] == pytest.approx(14.0, abs=1e-3)
     assert results["power_mw"] == pytest.approx(0.42, rel=1e-6)
-    assert results["transistor_rho"] == pytest.approx(0.7, abs=1e-3)
-    assert results["expected_rho"] == pytest.approx(0.7, abs=1e-9)
-    assert results["transistor_fixed_point_ps"] == pytest.approx(0.0, abs=1e-3)
-    assert results["loop_drift_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert results["transistor_fixed_point_ps"] == pytest.approx(-4.3, abs=1e-3)
     assert results["transistor_recovery_constant_ns"] == pytest.approx(1e9 * constant, rel=1e-3)
     assert results["recovery_error_pct"] == pytest.approx(0.0, abs=0.1)
     assert results["spur_dbc"] < -60
-    assert details["spurs"].size == 13
 
 
 def test_loop_figures_with_swapped_decisions_or_a_lost_edge():
     waves, logic = loop_records(swap=True)
-    results, details = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)
+    results, details = benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 3.9)
     assert details["totals"][4] - details["totals"][3] == -1
     assert results["locked"] == 0
-    assert "recovery_error_pct" not in results
     waves, logic = loop_records(drop=3 + 14 * 6 + 5)
-    assert benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)[0]["locked"] == 0
-
-
-def test_loop_figures_of_a_ring_without_injection_or_off_its_preset():
-    still = np.concatenate([np.zeros(benches.STEP_CYCLE), np.full(11 - benches.STEP_CYCLE, -benches.LOOP_PHASE_STEP)])
-    waves, logic = loop_records(still + 0.3e-12 * np.arange(11), beta=0.0)
-    results, _ = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)
-    assert results["locked"] == 0
-    assert results["transistor_rho"] == pytest.approx(1.0, abs=0.02)
-    # 0.1 % slow: 3.6 ps a cycle against beta 0.3
-    drifting = np.zeros(11)
-    for edge in range(1, 11):
-        drifting[edge] = (0.7 * drifting[edge - 1] + 1e-3 * PERIOD
-                          - (benches.LOOP_PHASE_STEP if edge == benches.STEP_CYCLE else 0.0))
-    waves, logic = loop_records(drifting)
-    results, _ = benches.loop_figures("test", waves, logic, 0.7, LOOP_SETUP)
-    assert results["locked"] == 0
-    assert results["loop_drift_pct"] == pytest.approx(0.1, rel=1e-2)
+    assert benches.loop_figures("test", waves, logic, 0.7, NULL, 2 / PERIOD, 3.9)[0]["locked"] == 0
 
 
 @pytest.mark.parametrize("frequencies, runs", [
@@ -599,119 +565,3 @@ def test_band_search_agrees_with_running_every_band(frequencies, runs):
     every = benches.nearest([{"band": band, "frequency": f} for band, f in enumerate(frequencies)])
     assert chosen["band"] == every["band"]
     assert set(called) == runs
-
-
-# preset from the core's free run
-
-def free_core(frequency=559e6, stop=16e-9, settle=6e-9):
-    """A core whose ring starts 1 % fast and whose vreg falls by 2 mV, both settling within ``settle``."""
-    time = np.arange(0.0, stop, 1e-12)
-    slowdown = np.where(time < settle, 0.01 * (1 - time / settle), 0.0)
-    phase = np.cumsum(frequency * (1 + slowdown)) * 1e-12
-    vreg = 0.52 - 2e-3 * np.minimum(time / settle, 1.0)
-    return {"time": time, "n0": vreg * (0.5 + 0.5 * np.sin(2 * np.pi * phase)), "vreg": vreg, "decouple": vreg + 1e-4,
-            "ref_in": np.zeros_like(time)}
-
-
-def test_settled_core_reads_the_second_half():
-    settled = benches.settled_core(free_core(), 16e-9)
-    assert settled["frequency"] == pytest.approx(559e6, rel=2e-5)
-    assert settled["vreg"] == pytest.approx(0.518, abs=1e-9)
-    assert settled["decouple"] == pytest.approx(0.5181, abs=1e-9)
-    assert settled["falls"][0] == pytest.approx(1 / (2 * 559e6 * 1.01), rel=1e-3)
-    assert len(settled["falls"]) == 9
-    # settling past the half reads fast
-    assert benches.settled_core(free_core(settle=14e-9), 16e-9)["frequency"] > 559.2e6
-    with pytest.raises(benches.BenchError, match="second half"):
-        benches.settled_core(free_core(), 40e-9)
-
-
-def test_core_code_moves_by_the_gain_of_the_nearest_points():
-    gain = math.log(561e6 / 557e6) / 40
-    points = [[2000, 520e6], [2150, 557e6], [2190, 561e6]]
-    assert benches.code_gain(points, 1e-4) == pytest.approx(gain)
-    assert benches.code_gain(points[::-1], 1e-4) == pytest.approx(gain)
-    assert benches.code_gain(points[:1], 1e-4) == pytest.approx(benches.RELATIVE_GAIN_GUESS * 1e-4)
-    code, expected = benches.core_code(2150, 556.6e6, gain)
-    assert code == 2150 + round(math.log(560 / 556.6) / gain)
-    assert expected == pytest.approx(560e6, rel=gain)
-    assert benches.core_code(2150, 560.27e6, gain)[0] < 2150
-    with pytest.raises(benches.BenchError):
-        benches.code_gain([[2150, 561e6], [2190, 557e6]], 1e-4)
-    with pytest.raises(benches.BenchError):
-        benches.core_code(4000, 500e6, gain)
-
-
-@pytest.mark.parametrize("state", [0, 1])
-def test_loop_references_place_the_first_injection_on_a_fall_of_the_free_run(state):
-    # the first period runs long after the start, as in the core's free run at tt
-    falls = np.concatenate([[0.0096e-9], 0.0096e-9 + 1.814e-9 + np.arange(8) / 560e6])
-    setup = {"null": 184.7e-12, "free_falls": falls.tolist()}
-    edges = benches.loop_references(setup, state)
-    assert edges.size == benches.LOOP_CYCLES + 1
-    assert edges[0] + setup["null"] == pytest.approx(falls[1 + state], abs=1e-18)
-    steps = np.diff(edges)
-    assert steps[benches.STEP_CYCLE - 1] == pytest.approx(PERIOD + benches.LOOP_PHASE_STEP)
-    assert np.delete(steps, benches.STEP_CYCLE - 1) == pytest.approx(np.full(9, PERIOD))
-    # an earlier reference, so the ring falls late of the null
-    assert -40e-12 <= benches.LOOP_PHASE_STEP <= -30e-12
-    with pytest.raises(benches.BenchError):
-        benches.loop_references(dict(setup, free_falls=falls[:2].tolist()), 1)
-    with pytest.raises(benches.BenchError):
-        benches.loop_references({"null": 184.7e-12, "first_fall": 0.3e-9, "ring_hz": 560e6})
-
-
-# the model on the transistor run's stimulus
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_model_recovery_starts_from_the_transistor_error(tmp_path, monkeypatch):
-    from model import loop, parameters
-    placeholder = parameters.load(None)
-    monkeypatch.setattr(loop, "BUILD", tmp_path / "model")
-    tuning, _ = loop.fit_tuning(placeholder)
-    ladder, _ = loop.fit_ladder(placeholder)
-    band, code = loop.target_setting(tuning, ladder, 560e6)
-    setup = {"model_preset_band": band, "model_preset_code": code, "model_preset_sd_state": 0}
-    corner = benches.Corner("tt", tmp_path / "h", tmp_path / "n", tmp_path, 0.7, 27.0)
-    constants = {}
-    for first, beta in ((12e-12, 0.3), (-8e-12, 0.6)):
-        constants[beta], errors = benches.model_recovery(corner, placeholder, setup, first, beta)
-        assert errors.size == benches.LOOP_CYCLES + 1
-        assert errors[0] == pytest.approx(first, abs=benches.MODEL_START_TOLERANCE)
-        # the step makes the error late at the step's own cycle
-        assert errors[benches.STEP_CYCLE] - errors[benches.STEP_CYCLE - 1] > -benches.LOOP_PHASE_STEP / 3
-        fit = measure.first_order_fit(errors, benches.LOOP_PHASE_STEP, benches.STEP_CYCLE, corrected=True)
-        assert constants[beta] == pytest.approx(measure.recovery_constant(fit.rho, PERIOD), rel=1e-9)
-    assert 7e-9 < constants[0.3] < 16e-9
-    assert constants[0.6] < 0.75 * constants[0.3]
-    # the step leaves the ring late, so the late slope of a two-sided curve sets the recovery
-    for slopes, low, high in (((0.3, 0.6), 0.4, 0.75), ((0.6, 0.3), 0.85, 1.2)):
-        constant, _ = benches.model_recovery(corner, placeholder, setup, 12e-12, slopes)
-        assert low * constants[0.3] < constant < high * constants[0.3]
-
-
-# errors ahead of each injection
-
-def test_errors_ahead_take_the_free_run_period_at_that_time():
-    # the free run's first periods run 28 ps long, then 1.7857 ns
-    periods = np.concatenate([[1.8137e-9, 1.8137e-9], np.full(12, 1 / 560e6)])
-    free = np.concatenate([[0.2e-9], 0.2e-9 + np.cumsum(periods)])
-    references = free[[3, 5, 7]] - 180e-12 + np.array([0.0, 0.0, -35e-12])
-    # injected falls moved by 4, -3 and 10 ps, and the falls ahead of them by 1, 2 and -6 ps
-    falls = np.sort(np.concatenate([free[[2, 4, 6]] + np.array([1, 2, -6]) * 1e-12,
-                                    free[[3, 5, 7]] + np.array([4, -3, 10]) * 1e-12]))
-    ahead = benches.errors_ahead(references, falls, 180e-12, free)
-    np.testing.assert_allclose(ahead, np.array([1e-12, 2e-12, 29e-12]), atol=1e-16)
-    slower = benches.errors_ahead(references, falls, 180e-12, free, scale=1.001)
-    np.testing.assert_allclose(slower - ahead, 1e-3 * periods[[2, 4, 6]], rtol=1e-6)
-    with pytest.raises(benches.BenchError):
-        benches.errors_ahead(references, falls[1:2], 180e-12, free)
-    with pytest.raises(benches.BenchError):
-        benches.errors_ahead(references, falls[1:], 180e-12, free)
-
-
-def test_errors_ahead_past_the_free_run_take_its_settled_period():
-    free = 0.2e-9 + np.arange(9) / 560e6
-    references = np.array([free[-1] + 4 / 560e6]) - 180e-12
-    falls = free[-1] + np.array([3, 4]) / 560e6 + np.array([2e-12, 5e-12])
-    assert benches.errors_ahead(references, falls, 180e-12, free)[0] == pytest.approx(2e-12, abs=1e-16)
