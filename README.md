@@ -17,31 +17,31 @@ ref_in ─ ref_receiver ─┬─ injector ────────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no junction geometry, no layout) and names its bench. Unless a row says otherwise, the figures are those of one whole `signoff run` on a clean clone of this build, which ended SIGNOFF OPEN. The transistor loop locks at the typical corner in the two-run form of the specification on the band test of the lock criterion: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. The detector is strobed by a marker copied from the stage that drives n0. At ss the ten cycles keep every decision right and settle near 2 ps, but read 26.9 ps against 25 in the first cycle of the lock window, because the reference was placed for a null 17.6 ps earlier than the corner's own. At ff the loop does not lock. The band test also passes a ring without injection, and a fitted lock test that asks the injection to correct read unlocked at tt in runs outside CI, so it is not in this build (loop failure notes). The model bench gives its figures at every corner.
+Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. Every device now carries source and drain junction geometry from the kit's layout rules, with each node capacitor reduced by the junctions on its node. A row marked *without junctions* comes from the clean-clone sign-off run of the build before, whose netlist had none; the other rows come from single-corner runs of this build's netlist outside CI, as named. The transistor loop locks at the typical corner in the two-run form of the specification on the band test of the lock criterion: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. The detector is strobed by a marker copied from the stage that drives n0. At ss the loop misses the window's first cycle and at ff it walks off the null (without junctions). The band test also passes a ring without injection. A fitted lock test that asks the injection to correct, with the preset from the core's own free run and the reference on the measured null, read locked at tt and ss without junctions but unlocked at tt with them, so it is not in this build (loop failure notes). The model bench gives its figures at every corner.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lowest ring frequency (band 11, code 0) | 167.1 MHz (ss, 125 °C) to 354.5 MHz (ff, -40 °C) | at most 400 | `ring` bench on bias, ladder and regulator, every corner at -40 and 125 °C |
-| Highest ring frequency (band 00, code 127) | 574.2 MHz (ss, 125 °C) to 1251 MHz (ff, -40 °C) | at least 560 | `ring` bench |
-| Least band overlap | 80.1 % (ff and ss, 125 °C) | at least 5 % | `ring` bench |
-| Stage 34 less the mean stage, rise plus fall | 10.9 ps (ff, -40 °C) to 19.4 ps (ss, 125 °C), worst at code 0 | within 0.5 ps | `ring` bench |
-| Shortest mux phase across x5 to x7 and back | 43.8 % (ff, -40 °C) | at least 40 % | `mux` bench on an ideal `vreg`, every corner at -40 and 125 °C |
-| vreg against vctl, 0.1 to 0.4 mA of load | within 2.94 mV (ff, 125 °C) | within 5 mV | `supply` bench, every corner at -40 and 125 °C |
-| Regulator dropout at ss | 39.2 mV | under 45 mV | `supply` bench, ss at 125 °C |
-| Bias settling after power-up | 0.229 us at most | within 1 us | `supply` bench |
-| Injection beta at the null, 280 MHz, strength 0 | 0.280 (tt), 0.339 (ss), 0.286 (ff) | 0.29 to 0.33 | `model` bench injection runs, each corner at its own temperature |
-| Injection beta at the null, 200 MHz, strength 1 | 0.300 (tt), 0.293 (ss), 0.255 (ff) | 0.29 to 0.33 | `model` bench injection runs |
-| Detector zero less the injector's null | -1.32 and 2.11 ps (tt), -0.74 and 1.72 ps (ff); 116.7 and 74.1 ps at ss in the band 11 setting, where the ring runs below 170 MHz and the injector has no null | within 3 ps | `detector_path` bench, real injector and supply chain, both divider states |
-| Detector sign errors, 20 ps either side | 0 at every corner and both temperatures | 0 | `detector` bench, and the probes of `detector_path` |
-| Injection bandwidth | 11.46 to 14.80 MHz (tt), 11.17 to 18.71 MHz (ss), 9.45 to 15.16 MHz (ff) | 10 to 20 MHz | `model` bench, model fitted at each corner from that corner's block runs, each range at the logic's strength |
-| Tracking bandwidth | 0.26 MHz (tt), 0.16 MHz (ss), 0.36 MHz (ff) | under 2 MHz | `model` bench |
-| Lock from reset, mode check included | 12.3 us (tt), 11.1 us (ss), 10.7 us (ff) at most | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, the logic's strength at each end and gain 1 |
-| Transistor loop at tt, 280 MHz x14, ten cycles | locked on the band test, 14 output edges in every cycle, errors 31.4, 22.3, 17.3, 11.3, then -9.4 to -4.2 ps after the step | locked | `loop` bench, transistors |
-| Transistor loop at ss | 14 output edges in every cycle, every decision right, error settling near 2 ps, but 26.9 ps in the first cycle of the lock window against 25 | locked | `loop` bench, transistors |
-| Transistor loop at ff | 14 output edges in every cycle, error walking late from 22.4 to 83.3 ps (ring below its preset) | locked | `loop` bench, transistors |
-| Reference spur | -31.9 dBc at tt, -31.4 dBc at ss, -20.5 dBc at ff (not locked) | at most -30 | `loop` bench, transistors |
-| Power in lock at 3.92 GHz, tt | 0.43 mW | at most 8 | `loop` bench, transistors |
-| Recovery constant after the step | 41.7 ns on transistors against 10.2 ns in the model at tt (308 %), 11.04 against 8.07 ns at ss (36.8 %), 13.8 against 10.6 ns at ff (30.9 %, not locked); one fit on both sides read 17.5 % at tt outside CI | within 20 % | `loop` bench |
+| Lowest ring frequency (band 11, code 0) | 169.2 MHz (ss, 125 °C) to 354.6 MHz (ff, -40 °C) | at most 400 | `ring` bench on bias, ladder and regulator, every corner at -40 and 125 °C, this build |
+| Highest ring frequency (band 00, code 127) | 579.2 MHz (ss, 125 °C) to 1240 MHz (ff, -40 °C) | at least 560 | `ring` bench, this build |
+| Least band overlap | 81.2 % (ss, 125 °C) | at least 5 % | `ring` bench, this build |
+| Stage 34 less the mean stage, rise plus fall | 11.4 ps (ff, -40 °C) to 18.2 ps (ss, 125 °C), worst at code 0 | within 0.5 ps | `ring` bench, this build (tt with the replica node capacitor changed by hand to the build's 0.6 fF) |
+| Shortest mux phase across x5 to x7 and back | 44.7 % (tt, -40 °C) in this build at tt; 43.8 % (ff, -40 °C) without junctions | at least 40 % | `mux` bench on an ideal `vreg`, every corner at -40 and 125 °C |
+| vreg against vctl, 0.1 to 0.4 mA of load | within 1.51 mV at tt in this build; 2.94 mV (ff, 125 °C) without junctions | within 5 mV | `supply` bench, every corner at -40 and 125 °C |
+| Regulator dropout at ss | 39.2 mV without junctions | under 45 mV | `supply` bench, ss at 125 °C |
+| Bias settling after power-up | 0.201 us at tt in this build; 0.229 us at most without junctions | within 1 us | `supply` bench |
+| Injection beta at the null, 280 MHz, strength 0 | 0.287 (tt, this build's loop bench); 0.280 (tt), 0.339 (ss), 0.286 (ff) without junctions | 0.29 to 0.33 | `model` bench injection runs, each corner at its own temperature |
+| Injection beta at the null, 200 MHz, strength 1 | 0.300 (tt), 0.293 (ss), 0.255 (ff) without junctions | 0.29 to 0.33 | `model` bench injection runs |
+| Detector zero less the injector's null | 2.55 and 5.28 ps at tt in this build; without junctions and with the 200 MHz setting near 400 MHz, -2.93 to 2.12 ps at every corner and temperature but -3.49 ps at ss, -40 °C | within 3 ps | `detector_path` bench, real injector and supply chain, both divider states, the 200 MHz setting at the band and code that put the ring near 400 MHz |
+| Detector sign errors, 20 ps either side | 0 at tt in this build; 0 at every corner and both temperatures without junctions | 0 | probes of the `detector_path` bench |
+| Injection bandwidth | 11.06 to 14.71 MHz at tt in this build; 11.17 to 18.71 MHz (ss), 9.45 to 15.16 MHz (ff) without junctions | 10 to 20 MHz | `model` bench, model fitted at each corner from that corner's block runs, each range at the logic's strength |
+| Tracking bandwidth | 0.27 MHz at tt in this build; 0.16 MHz (ss), 0.36 MHz (ff) without junctions | under 2 MHz | `model` bench |
+| Lock from reset, mode check included | 11.1 us at tt in this build; 11.1 us (ss), 10.7 us (ff) at most without junctions and with the previous logic | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, the logic's strength at each end and gain 1 |
+| Transistor loop at tt, 280 MHz x14, ten cycles | locked on the band test, 14 output edges in every cycle, errors 28.7, 22.5, 19.4, 10.6, then -5.3 to -8.9 ps after the step, beta 0.287 and null 189.4 ps in its injection run | locked | `loop` bench, transistors, this build's netlist at tt |
+| Transistor loop at ss | without junctions: 14 output edges in every cycle, every decision right, error settling near 2 ps, but 26.9 ps in the first cycle of the lock window against 25 | locked | `loop` bench, transistors |
+| Transistor loop at ff | without junctions: 14 output edges in every cycle, error walking late from 22.4 to 83.3 ps (ring below its preset) | locked | `loop` bench, transistors |
+| Reference spur | -29.2 dBc at tt in this build, with the reference still placed for a null at 183.8 ps against 189.4 ps measured; -31.4 dBc at ss and -20.5 dBc at ff (not locked) without junctions | at most -30 | `loop` bench, transistors |
+| Power in lock at 3.92 GHz, tt | 0.45 mW | at most 8 | `loop` bench, transistors, this build's netlist at tt |
+| Recovery constant after the step | no value at tt in this build, since the errors alternate in sign after the step; without junctions 11.04 against 8.07 ns at ss (36.8 %) and 13.8 against 10.6 ns at ff (30.9 %, not locked); one fit on both sides read 20.2 % at tt and 7.6 % at ss without junctions, outside CI | within 20 % | `loop` bench |
 | Logic bench, 109 cases on a behavioural core | 0 of 1056 checks failed, `lor` at most 7.0 reference periods after the last edge once the first mode check has passed (26 to 32.5 before it, from `pclk`) | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
 | Outputs unknown after reset | 0 | 0 | `logic` bench, Icarus reset test |
 | Largest sigma-delta tone below 25 MHz, fraction near 1/32, 400 MHz `sd_clk` | 52.4 dB under one ladder step | | sigma-delta tone test (behavioural) |
