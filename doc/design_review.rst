@@ -168,7 +168,7 @@ The first landing was read as a design review, with a whole CI run and short run
      - No device carries source and drain junction geometry, so every frequency is optimistic (a bare ring at ss fell from 550.9 to 451.5 MHz with it).
      - Figures untrue
      - Per-fin junction geometry on every device, derived once from the kit's layout rules.
-     - Open in this build. Junction geometry on every device, with the ring resized for it and the resized supply chain, met every ring row at every corner and both temperatures in a sign-off run (fmin at most 373.4 MHz, fmax at least 639.1 MHz, overlap at least 15.0 %), and was held back from this build because the transistor loop at tt lost lock with the resized ring (beta 0.719, the detector early in every cycle).
+     - Fixed. Every device carries source and drain junction geometry from the gate spacing and fin pitch, and each node capacitor lost the junctions on its node, so the loads stay those that the injector and detector were timed with. ``ring`` bench at every corner and both temperatures (runs outside CI): fmin at most 354.6 MHz, fmax at least 579.2 MHz, overlap at least 81.2 %. ``loop`` bench at tt: locked on the band test.
    * - L4
      - The ladder's ends follow ``vdd``, so the lowest frequency at ff stays above 400 MHz, and the steepest ladder step is about 1 %.
      - Misses ``ring_fmin``
@@ -348,7 +348,7 @@ The logic and corners landings were read as a design review, with one whole CI r
      - ``lock_typical`` was met on a netlist with no source and drain junction geometry, and the same loop lost lock with it.
      - Blocks ``lock``
      - Junction geometry on every device once the injector, detector and supply chain are repaired, with the ring and bands resized, and ``lock_typical`` and ``lock`` earned on that netlist.
-     - Open. No device carries junction geometry in this build (pending ``junctions``).
+     - Partly. With junction geometry on every device the loop locks at tt on the band test (``loop`` bench at tt, run outside CI), but the fitted lock test read unlocked there (rho 0.573 against 0.711), and ss and ff are not locked (pending ``lock``).
    * - M7
      - The clean-clone CI used about 310 core-minutes on eight cores with the ss and ff command benches stopping early, and about 570 with every corner running, against 200.
      - Blocks CI on a two-core machine
@@ -551,37 +551,37 @@ The three landings that built the phase-interpolating injector, the marker-strob
      - With source and drain geometry on every ring, tap-buffer and replica device, the ring at ss, 125 C, band 00, top code runs at 524.6 MHz against 573.7 MHz without it, so ``ring_fmax`` fails.
      - ``ring_fmax``, every transistor row
      - Junction geometry on every device in the same change that resizes the node, band, replica and marker capacitors.
-     - Open. No device carries junction geometry yet (pending ``junctions``).
+     - Fixed as to the geometry. Each node capacitor lost the junctions on its node (ring node 9 to 7.6 fF, replica node 2.25 to 0.6 fF, ``edge`` 2.25 to 0.45 fF, marker 4.2 to 3.45 fF, detector plates and trim units likewise), keeping each node's load, so ``ring_fmax`` holds 579.2 MHz at ss, 125 C, a margin of 3.4 % against the 5 % asked (``ring`` bench, runs outside CI; ring failure notes).
    * - N4
      - At ss, 125 C the ladder spans 0.359 to 0.606 V, below the shifters' 0.40 V, and at ff the whole core holds ``vreg`` 1 to 2 mV below the ring-only runs that set the preset, which is the ff walk.
      - ``lock`` at ff, ``detector_zero`` at ss
      - A threshold floor on the ladder's bottom, the preset on the core's own load (N7), and the detector and injector settings near 400 MHz at every corner.
-     - Open. No threshold floor is built. The detector and injector rows of the ``model`` bench now run near 400 MHz at every corner (band 00 at ss, band 11 at ff), but ``detector_path`` keeps its band 11 setting.
+     - Partly. No threshold floor is built. The detector and injector rows of the ``model`` bench run near 400 MHz at every corner, and ``detector_path`` now searches the band and code that put the ring near 400 MHz at each corner for its 200 MHz setting: without junctions every setting has a null and the zero lies within -2.93 to 2.12 ps but for -3.49 ps at ss, -40 C (pending ``detector_zero``).
    * - N5
      - The null moved 18 ps from tt to ss at 560 MHz, and the marker matches it only through hand-set capacitors whose time constants scale differently with ``vreg`` and temperature.
      - ``lock``, ``detector_zero``
      - The first replica takes a ``vreg``-level edge, and the marker copies ``gate0``'s pass-gate-to-load ratio and input skew.
-     - Open. The first replica still takes the receiver's edge (pending ``detector_zero``).
+     - Open. The first replica still takes the receiver's edge, and with junction geometry the marker's pass gate carries 0.14 fF of diffusion against about 0.23 fF in the branch's ratio; the zero reads 2.55 and 5.28 ps from the null at tt (``detector_path`` at tt, run outside CI; pending ``detector_zero``).
    * - N6
      - A ring with injection off, 0.01 % fast, passes the lock test under the bench's stimulus, and a loop with beta 0.3 started 54 ps late fails it, because the test checks an error band and decision signs but never that injection corrects anything.
      - Blocks ``lock``, ``lock_typical``
      - Lock is a first-order fit of the ten cycle errors whose pole matches one less the measured injection slope, whose fixed point lies within 6 ps of the null, and toward which every cycle far from it moves.
-     - Open. A fitted lock test with its measurement tests read unlocked at tt on two checks (rho 0.735 against 0.651 plus or minus 0.08, one cycle moving 1.5 ps away), so the build keeps the band test, which the review shows too weak (loop failure notes, pending ``lock``).
+     - Open. The fitted lock test with its measurement tests, read ahead of each injection with the reference stepped 35 ps earlier, read locked at tt (rho 0.677 against 0.710) and ss (0.750 against 0.696) without junctions, but unlocked at tt with junction geometry (rho 0.573 against 0.711), so the build keeps the band test, which the review shows too weak (loop failure notes, three attempts, pending ``lock``).
    * - N7
      - At ff the error walks late from 20 to 81 ps, and at ss the reference was placed for a null of 183.8 ps where the corner's injection run found 201.9 ps.
      - Blocks ``lock`` at ss and ff
      - The preset and the start of ``vreg`` from a settled free run of the whole core on its own load, the injection run first, and the reference placed from the null it measured.
-     - Open. The core's free-run preset and the placement on the measured null ran at tt only, with the fitted test, and are not in this build (loop failure notes).
+     - Open. The core's free-run preset and the placement on the measured null ran with the fitted test at tt and ss, where the preset moved the code by at most 3 and the drift stayed within 0.015 %, but at ff the core's free run found no operating point at five starts, and the flow leaves the build with the fitted test (loop failure notes).
    * - N8
      - The 20 ps late start and the 20 ps early step leave about 3 ps to recover at tt against about 2 ps of cycle noise, and the two sides use different estimators, so a perfect loop reads within 20 % only 43 % of the time.
      - ``model_agreement``
      - One estimator on both sides (tau = -T_ref / ln rho from the lock fit), the model driven with the transistor run's own stimulus and the corner's two-sided curve, a 30 to 40 ps step, and the spur read ahead of the step.
-     - Open. The recovery from one fit read 17.5 % at tt in the same runs and is not in this build (pending ``model_agreement``).
+     - Open. The recovery from one fit with the model on the corner's early and late slopes read 20.2 % at tt and 7.6 % at ss without junctions and 41.8 % at tt with them, and is not in this build (pending ``model_agreement``).
    * - N9
      - The model's delays and detector offset come from placeholders, so its null sits near 76 ps against 184 to 202 ps measured, and beta is measured at strength 0 while the logic sets strength 1 below 237 MHz.
      - ``model_agreement``, ``injection_bw_low``
      - Every delay and the detector offset timed from that corner's runs, and beta measured at the logic's strength at each reference end.
-     - Partly. The ``model`` bench measures beta at the strength the logic sets at each reference end (1 at 200 MHz, 0 at 280 MHz) and runs the model at those strengths, and each range takes its own end's beta. The delays and the detector offset are still placeholders (pending ``model_delays``).
+     - Partly. The ``model`` bench measures beta at the strength the logic sets at each reference end (1 at 200 MHz, 0 at 280 MHz) and runs the model at those strengths, and each range takes its own end's beta. The delays and the detector offset are still placeholders: a run of the whole core that times them failed its operating point inside the model bench and costs 8 to 10 CPU minutes a bench and corner (model failure notes, pending ``model_delays``).
    * - N10
      - The README's injector rows named every corner but came from an earlier build, and the loop bench's preset error was the model's settled code, not the code the transistors ran.
      - Wrong figures in the documents
@@ -591,7 +591,7 @@ The three landings that built the phase-interpolating injector, the marker-strob
      - The last three clean-clone runs took 98 to 112 of CI's 120 minutes, and with the injector bench run to its end the sign-off run is about 930 core-minutes at the slow host speed.
      - Blocks every landing
      - Injection curves from one transient an end with no control run, the injector's second temperature in ``make crossings``, ``detector_path`` at a 5 ps step, a shorter supply transient, one ngspice process a bench.
-     - Partly. The injector bench is out of the sign-off run (its rows read the ``model`` bench's curves at each corner's own temperature, its second temperature in ``make crossings``), the injection runs need no control run beside the free run, the supply transient stops after the bias window and the dropout shares the ss, 125 C run, and each command bench runs one ngspice process at a time. Reading the curve against the free periods either side missed by up to 21.1 ps, and ``detector_path`` at 5 ps moved zeros by up to 1.43 ps, so both stay as they were (bench-cost failure notes, pending ``bench_cost``).
+     - Partly. The injector bench is out of the sign-off run (its rows read the ``model`` bench's curves at each corner's own temperature, its second temperature in ``make crossings``), the injection runs need no control run beside the free run, the supply transient stops after the bias window and the dropout shares the ss, 125 C run, and each command bench runs one ngspice process at a time. The detector bench left the sign-off run, since ``detector_sign`` reads the 20 ps probes of ``detector_path``. Reading the curve against the free periods either side missed by up to 21.1 ps, ``detector_path`` at 5 ps moved zeros by up to 1.43 ps, and ``chgtol`` 1e-16 moved a figure past its check in every bench tried, so these stay as they were (bench-cost failure notes, pending ``bench_cost``).
    * - N12
      - Locked at 250 MHz x14, one 100 ps runt on the reference sets ``monitor_error`` until ``enable`` is cleared, because the monitor judges fixed counts for each 256 reference edges.
      - Wrong ``monitor_error``
@@ -601,7 +601,7 @@ The three landings that built the phase-interpolating injector, the marker-strob
      - With the reference stopped at 280 MHz during the search, ``lor`` comes 8.3 to 12.9 reference periods after the last edge, because the watchdog counts ``ring_clk``, which runs at 0.72 to 1.57 of the reference there.
      - ``loss_of_reference`` during the search
      - Count on a clock known to be faster than the reference in every search state, with a limit scaled from the measured ring rate.
-     - ``logic`` bench cases ``lost_in_*`` in each search state at 200 and 280 MHz: ``lor`` in 3.3 to 7.0 reference periods. Behavioural core. The ``sd_clk`` watchdog holds eight periods only while the slowest ring rate visited stays above about (2 f_fast + 6)/8 of the reference, which no transistor run checks.
+     - ``logic`` bench cases ``lost_in_*`` in each search state at 200 and 280 MHz: ``lor`` in 3.3 to 7.0 reference periods. Behavioural core. The ``sd_clk`` watchdog's limit follows the runs it measured in the band it watches (V4), and with band 11 slowed to 170 MHz ``lor`` came within 4.5 periods at 280 MHz and 6.2 at 200 MHz.
    * - N14
      - Lost at 280 MHz and returned at 200 MHz, the reference leaves the sequencer in RUN on frozen codes with the output released and the ring 40 % off.
      - Wrong output after a reference change
