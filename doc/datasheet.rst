@@ -213,20 +213,20 @@ Measured figures
      - Value
      - Run
    * - Ring range, tt
-     - 249.0 to 944.5 MHz at -40 C, 235.8 to 783.3 MHz at 125 C (band 11 at code 0 to band 00 at code 127)
-     - ``ring`` bench on bias, ladder and regulator
+     - 250.7 to 944.2 MHz at -40 C, 237.3 to 783.1 MHz at 125 C (band 11 at code 0 to band 00 at code 127)
+     - ``ring`` bench on bias, ladder and regulator, junction geometry, outside CI
    * - Lowest frequency at ff
-     - 354.5 MHz at -40 C, 332.9 MHz at 125 C (limit 400)
-     - ``ring`` bench
+     - 354.6 MHz at -40 C, 332.8 MHz at 125 C (limit 400)
+     - ``ring`` bench, junction geometry, outside CI
    * - Highest frequency at ss, 125 C
-     - 574.2 MHz
-     - ``ring`` bench
+     - 579.2 MHz
+     - ``ring`` bench, junction geometry, outside CI
    * - Least band overlap
-     - 80.1 % (ff and ss, 125 C)
-     - ``ring`` bench
+     - 81.2 % (ss, 125 C)
+     - ``ring`` bench, junction geometry, outside CI
    * - Stage 34 less the mean stage, rise plus fall
-     - 14.06 and 14.99 ps (tt), 18.30 and 19.40 ps (ss), 10.88 and 11.77 ps (ff) at -40 and 125 C, worst at code 0 (limit 0.5 ps either way)
-     - ``ring`` bench
+     - 14.05 and 14.89 ps (tt), 17.27 and 18.16 ps (ss), 11.41 and 12.27 ps (ff) at -40 and 125 C, worst at code 0 (limit 0.5 ps either way)
+     - ``ring`` bench, junction geometry, outside CI
    * - Ring restart with ``ring_hold``
      - n0 under 0.005 of vreg while held, fundamental after release from modes 3, 5, 7
      - ``ring_hold`` bench, ss and ff at both temperatures, outside CI, on the ring before its split stage
@@ -256,7 +256,7 @@ Measured figures
      - ``detector_path`` bench, real injector with the marker copied from the split stage, real supply chain
    * - Detector sign errors, 20 ps either side
      - 0 at every corner and both temperatures
-     - ``detector`` bench
+     - ``detector`` bench, which now runs in ``make detector-bench``; the sign row reads the 20 ps probes of ``detector_path``
    * - Detector strobe trim about code 4
      - -8.4 to +7.1 ps (tt, -40 C) to -15.1 to +12.6 ps (ss, 125 C), 1.66 to 3.96 ps a step
      - ``detector`` bench
@@ -270,25 +270,25 @@ Measured figures
      - 12.3 us (tt), 11.1 us (ss), 10.7 us (ff) at most
      - ``model`` bench, ``clkmul_ctrl`` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, the logic's strength at each reference end and gain 1
    * - Transistor loop, tt, 280 MHz x14, ten cycles
-     - locked on the band test, 14 output edges every cycle, errors 31.4, 22.3, 17.3 and 11.3 ps, then -9.4 to -4.2 ps after a 20 ps reference step
-     - ``loop`` bench, whole transistor core with the logic co-simulated
+     - locked on the band test, 14 output edges every cycle, errors 28.7, 22.5, 19.4 and 10.6 ps, then -5.3 to -8.9 ps after a 20 ps reference step
+     - ``loop`` bench, whole transistor core with the logic co-simulated, junction geometry, outside CI
    * - Transistor loop, ss
      - 14 output edges every cycle, every decision right, settling near 2 ps late, lock test failed by 26.9 ps against 25 in the first cycle of its window (reference placed for a null at 183.8 ps, measured at 201.4 ps)
      - ``loop`` bench
    * - Reference spur
-     - -31.9 dBc (tt), -31.4 dBc (ss)
+     - -29.2 dBc (tt, junction geometry, outside CI), -31.4 dBc (ss)
      - ``loop`` bench
    * - Power in lock at 3.92 GHz, tt
-     - 0.43 mW
-     - ``loop`` bench
+     - 0.45 mW
+     - ``loop`` bench, junction geometry, outside CI
    * - Transistor loop preset, tt
      - band 01, code 2151, ring at 560.02 MHz
      - ``loop`` bench ring runs on the supply chain at the loop's step control
    * - Injection at 280 MHz on the preset, tt
-     - beta 0.291, null 188.4 ps
+     - beta 0.287, null 189.4 ps (junction geometry, outside CI)
      - ``loop`` bench injection run against its free run, strength 0
 
-Every figure in this table comes from the clean-clone sign-off run of this build unless its run says outside CI. All are schematic, without junction geometry.
+Every figure in this table is schematic. A figure whose run says junction geometry comes from a run of this build outside CI. The others come from the clean-clone sign-off run of the build before, whose netlist carried no junction geometry.
 
 Block currents at tt, from the block benches: ring and its supply chain about 0.19 mA from vdd at 560 MHz, combiners and their shifters 19 uW, mode multiplexer and output buffer up to 75 uW at 3.92 GHz, divider 6.8 uA and prescaler 12.6 uA at 4.5 GHz. Power in lock is the transistor loop's, above.
 
@@ -375,4 +375,4 @@ is too short for a slow, cold ring.
 Not yet measured
 ----------------
 
-Lock on transistors at ss and ff, the agreement of the loop's recovery with the model (203 % at tt, read from a 3 ps excursion), the detector's zero at ss, the injection beta window, the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset at ss and ff, junction geometry and the doubled wire-load study are not met or not run. The reasons and the best figures stand in ``signoff/pending``.
+Lock on transistors at ss and ff, the agreement of the loop's recovery with the model (203 % at tt, read from a 3 ps excursion), the detector's zero at ss, the injection beta window, the jitter estimate, the mismatch spread of the x7 periods, the monitor, lock from reset at ss and ff and the doubled wire-load study are not met or not run. The reasons and the best figures stand in ``signoff/pending``.
