@@ -33,7 +33,7 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | Injection beta at the null, 200 MHz, strength 1 | 0.300 (tt), 0.293 (ss), 0.255 (ff) without junctions | 0.29 to 0.33 | `model` bench injection runs |
 | Detector zero less the injector's null | 2.55 and 5.28 ps at tt in this build; without junctions and with the 200 MHz setting near 400 MHz, -2.93 to 2.12 ps at every corner and temperature but -3.49 ps at ss, -40 °C | within 3 ps | `detector_path` bench, real injector and supply chain, both divider states, the 200 MHz setting at the band and code that put the ring near 400 MHz |
 | Detector sign errors, 20 ps either side | 0 at tt in this build; 0 at every corner and both temperatures without junctions | 0 | probes of the `detector_path` bench |
-| Injection bandwidth | 11.06 to 14.71 MHz at tt in this build; 11.17 to 18.71 MHz (ss), 9.45 to 15.16 MHz (ff) without junctions | 10 to 20 MHz | `model` bench, model fitted at each corner from that corner's block runs, each range at the logic's strength |
+| Injection bandwidth | 11.06 to 14.71 MHz (tt), 11.20 to 18.02 MHz (ss), 10.35 to 15.12 MHz (ff), clean-clone sign-off run of 91dcebc with junction geometry | 10 to 20 MHz | `model` bench, model fitted at each corner from that corner's block runs, each range at the logic's strength |
 | Tracking bandwidth | 0.27 MHz at tt in this build; 0.16 MHz (ss), 0.36 MHz (ff) without junctions | under 2 MHz | `model` bench |
 | Lock from reset, mode check included | 11.1 us at tt in this build; 11.1 us (ss), 10.7 us (ff) at most without junctions and with the previous logic | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, the logic's strength at each end and gain 1 |
 | Transistor loop at tt, 280 MHz x14, ten cycles | locked on the band test, 14 output edges in every cycle, errors 28.7, 22.5, 19.4, 10.6, then -5.3 to -8.9 ps after the step, beta 0.287 and null 189.4 ps in its injection run | locked | `loop` bench, transistors, this build's netlist at tt |
