@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 * supply chain, code and band from logic outputs
 xbias vhi vlo ibias vdd 0 bias
 xladder c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder
-xregulator vctl ibias vreg vready vdd 0 regulator
+xregulator vctl ibias vreg vreg vready vdd 0 regulator
 vcode0 code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}

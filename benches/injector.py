@@ -148,7 +148,7 @@ def deck(corner, band, code, rising, period, enable, strength, stop, start):
              "* supply chain",
              "xbias vhi vlo ibias vdd 0 bias",
              "xdac c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder",
-             "xreg vctl ibias vreg vready vdd 0 regulator",
+             "xreg vctl ibias vreg vreg vready vdd 0 regulator",
              *(f"cw_{n} {n} 0 {{0.15f*wire_scale*cap_scale}}" for n in ("vhi", "vlo", "ibias", "vctl")),
              "* the preset ring draws only leakage at the operating point, so this stands in for its current",
              "iring vreg 0 pwl(0 0.25m 0.2n 0)",

@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 * supply chain
 xbias vhi vlo ibias vdd 0 bias
 xdac c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder
-xreg vctl ibias vreg vready vdd 0 regulator
+xreg vctl ibias vreg vreg vready vdd 0 regulator
 cw_vhi vhi 0 {0.15f*wire_scale*cap_scale}
 cw_vlo vlo 0 {0.15f*wire_scale*cap_scale}
 cw_ibias ibias 0 {0.15f*wire_scale*cap_scale}

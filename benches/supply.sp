@@ -46,7 +46,9 @@ cw_c6 c6 0 {0.15f*wire_scale*cap_scale}
 * supply chain
 xbias vhi vlo ibias vdd_bias 0 bias
 xladder c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd_ladder 0 dac_ladder
-xregulator vctl ibias vreg vready vdd_regulator 0 regulator
+xregulator vctl ibias vreg vreg_sense vready vdd_regulator 0 regulator
+* loop break at the feedback input, open in the ac runs alone
+vbreak vreg_sense vreg dc 0 ac 0
 cw_vhi vhi 0 {0.15f*wire_scale*cap_scale}
 cw_vlo vlo 0 {0.15f*wire_scale*cap_scale}
 cw_ibias ibias 0 {0.15f*wire_scale*cap_scale}
@@ -86,12 +88,14 @@ cw_ibias_sweep ibias_sweep 0 {0.15f*wire_scale*cap_scale}
 cw_vctl_sweep vctl_sweep 0 {0.15f*wire_scale*cap_scale}
 
 * ring stand-in
+* a current for the operating points, sweeps and transient, and a resistor for the loop gain
 vsense_load vreg vreg_load 0
 iring vreg_load 0 dc 0.25m
+rring vreg 0 1e12
 
 * dropout: amplifier driven to its limit, 3 mA at the window top
 rdropout_control vdd dropout_control 10k
-xdropout dropout_control ibias dropout_vreg dropout_ready vdd_dropout 0 regulator
+xdropout dropout_control ibias dropout_vreg dropout_vreg dropout_ready vdd_dropout 0 regulator
 rdropout_load dropout_vreg 0 207
 
 * both bias cells start from their running levels, because from a zero start at ss, -40 C
@@ -179,6 +183,31 @@ foreach code 0 127
   end
 end
 echo "vreg_error_mv = $error_worst"
+
+* loop gain at three codes and both ends of the load range
+* The return ratio is -v(vreg)/v(vreg_sense) with the break source at 1 V in series with the
+* feedback input, whose gate draws no current, and the load is a resistor sized at vctl, since
+* with no load the pass device's leakage lifts vreg when hot.
+alter iring dc = 0
+alter vbreak ac = 1
+unset wr_singlescale
+foreach code 0 64 127
+  alter vcode dc = $code
+  op
+  let level = v(vctl)
+  set level = "$&level"
+  foreach load 100 400
+    let ohms = $level/($load*1e-6)
+    alter rring = $&ohms
+    ac dec 40 1k 10g
+    let loop_gain = -v(vreg)/v(vreg_sense)
+    wrdata loop_gain_code{$code}_{$load}ua.txt real(loop_gain) imag(loop_gain)
+  end
+end
+set wr_singlescale
+alter vbreak ac = 0
+alter rring = 1e12
+alter vcode dc = 0
 
 * currents and dropout at the middle code
 alter vcode dc = 64

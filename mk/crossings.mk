@@ -37,24 +37,25 @@ $(CROSSING_CONFIG): signoff/eggwin.limits.toml mk/crossings.toml
 # mode mux, output buffer, combiner slice), ring (ring stage, tap buffer, bias, ladder,
 # regulator) and detector (reference receiver, detector, sample flop), and the injector
 # bench wherever the model bench's injector rows do not reach
-# The combiner, supply, ring_hold and detector_path decks reach no other block, and the loop
-# and model benches take hours.
+# The supply bench also runs slow and cold for the regulator's loop gain. The combiner,
+# ring_hold and detector_path decks reach no other block, and the loop and model benches take
+# hours.
 crossing_benches_typical_cold       := injector
 crossing_benches_typical_hot        := injector
-crossing_benches_slow_cold          := injector detector ring mux divider
+crossing_benches_slow_cold          := injector detector ring mux divider supply
 crossing_benches_fast_hot           := injector
 crossing_benches_fast_hot_low       := injector detector ring mux divider
 crossing_benches_slow_fast_passives := detector ring mux divider
 crossing_benches_fast_slow_passives := detector ring mux divider
 
 # longest benches first, so the last runs end close together
-CROSSING_ORDER := injector detector ring mux divider
+CROSSING_ORDER := injector detector ring mux divider supply
 CROSSING_RUNS  := $(foreach bench,$(CROSSING_ORDER),$(foreach case,$(CROSSING_CASES),\
                     $(if $(filter $(bench),$(crossing_benches_$(case))),$(CROSSINGS)/$(case)/$(bench))))
 
 crossings:
 	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing-runs
-	$(PYTHON) -m model.crossings table $(CROSSING_RUNS) --limits signoff/eggwin.limits.toml \
+	$(PYTHON) -m model.crossings table $(CROSSING_RUNS) --limits signoff/eggwin.limits.toml --limits signoff/eggwin.toml \
 	  --limits mk/crossings.toml --out $(CROSSINGS)/summary.md
 
 crossing-runs: $(addsuffix /run.json,$(CROSSING_RUNS))

@@ -273,7 +273,7 @@ def supply_chain(vctl=None):
     lines = ["vsupply vdd 0 {vdd}", "xbias vhi vlo ibias vdd 0 bias"]
     if vctl is not None:
         lines.append(f"vcontrol vctl 0 {vctl:.6g}")
-    lines.append("xregulator vctl ibias vreg vready vdd 0 regulator")
+    lines.append("xregulator vctl ibias vreg vreg vready vdd 0 regulator")
     return "\n".join(lines)
 
 
@@ -795,7 +795,7 @@ def vreg_startup(corner, ladder_vreg, code=RESET_LADDER_CODE):
         *(f"vc{bit} c{bit} 0 " + (f"pwl(0 0 {STARTUP_RAMP:.4g} {{vdd}})" if code >> bit & 1 else "0")
           for bit in range(7)),
         "xladder c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd 0 dac_ladder",
-        "xregulator vctl ibias vreg vready vdd 0 regulator",
+        "xregulator vctl ibias vreg vreg vready vdd 0 regulator",
         f"rring vreg 0 {load:.6g}",
         "cvready vready 0 {1f*cap_scale}",
         STARTUP_STEP.lines(STARTUP_STOP) + " uic",

@@ -553,3 +553,71 @@ def injection_beta(before, after):
     if scale == 0:
         raise WaveformError("every error before injection is zero")
     return float(1.0 - np.dot(before, after) / scale)
+
+
+# loop stability
+
+class LoopMargins(NamedTuple):
+    crossover: float
+    phase_margin: float
+    gain_margin: float
+
+
+def loop_margins(frequency, loop_gain):
+    """Unity-gain frequency, phase margin in degrees and gain margin in dB of a loop gain.
+
+    ``loop_gain`` is the complex return ratio T of a negative-feedback loop,
+    so T is real and above one at the lowest frequency. The phase is
+    unwrapped from there, and the phase margin is 180 degrees plus the phase
+    where the magnitude crosses one, the least over every crossing. The
+    crossover is the highest crossing. The gain margin is read where the
+    phase first reaches -180 degrees, and is infinite when it never does
+    within the sweep.
+    """
+    frequency = np.asarray(frequency, dtype=float).ravel()
+    loop_gain = np.asarray(loop_gain, dtype=complex).ravel()
+    if frequency.size != loop_gain.size or frequency.size < 2:
+        raise WaveformError("a loop gain needs two or more points, one a frequency")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))):
+        raise WaveformError("loop gain holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise WaveformError("frequency is not positive and strictly increasing")
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0):
+        raise WaveformError("loop gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if magnitude[0] <= 1:
+        raise WaveformError("loop gain is not above one at the lowest frequency")
+    if abs(phase[0]) >= 90:
+        raise WaveformError(f"loop gain is not negative feedback at the lowest frequency "
+                            f"(phase {phase[0]:.1f} degrees)")
+    phase -= 360 * round(phase[0] / 360)
+
+    # unity crossings, interpolated in log frequency and log magnitude
+    level = np.log(magnitude)
+    falls = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0))
+    rises = np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0))
+    if falls.size == 0:
+        raise WaveformError("loop gain does not fall through one within the sweep")
+    margins, crossings = [], []
+    for k in np.concatenate([falls, rises]):
+        share = level[k] / (level[k] - level[k + 1])
+        crossings.append(math.exp(math.log(frequency[k]) + share * math.log(frequency[k + 1] / frequency[k])))
+        margins.append(180 + phase[k] + share * (phase[k + 1] - phase[k]))
+    crossover = crossings[int(np.argmax(crossings))]
+
+    # gain margin where the phase first reaches -180 degrees
+    below = np.flatnonzero(phase <= -180)
+    gain_margin = math.inf
+    if below.size:
+        k = int(below[0])
+        share = (phase[k - 1] + 180) / (phase[k - 1] - phase[k])
+        gain_margin = -20 * (level[k - 1] + share * (level[k] - level[k - 1])) / math.log(10)
+    return LoopMargins(float(crossover), float(min(margins)), float(gain_margin))
+
+
+def least_margin(cases):
+    """The case of a mapping of case names to ``LoopMargins`` with the least phase margin."""
+    if not cases:
+        raise WaveformError("no loop gain to judge")
+    return min(cases.items(), key=lambda item: item[1].phase_margin)

@@ -4,7 +4,7 @@
 * ring supply
 xbias vhi vlo ibias vdd vss bias
 xdac c0 c1 c2 c3 c4 c5 c6 vhi vlo vctl vdd vss dac_ladder
-xreg vctl ibias vreg vready vdd vss regulator
+xreg vctl ibias vreg vreg vready vdd vss regulator
 
 * reference and injection
 xrx ref_in ref_inj ref_clk vdd vss ref_receiver

@@ -1,11 +1,12 @@
-.subckt regulator vctl ibias vreg vready vdd vss
+.subckt regulator vctl ibias vreg vsense vready vdd vss
 
 * junctions from the layout rules: nfin fin pitches of 27 nm by the 34 nm gate spacing, perimeter less the gate edge
 
 * error amplifier
+* vsense is the feedback input, tied to vreg at the ring's rail
 Ntail tail ibias vss vss nmos_lvt l=40n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ twice the bias branch, about 12 uA
 Ninctl amp vctl tail vss nmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ lvt lowers the tail, so the output can swing down
-Ninreg load vreg tail vss nmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ matches the vctl input
+Ninreg load vsense tail vss nmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ matches the vctl input
 Nloaddiode load load vdd vdd pmos_lvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ wide and subthreshold so the inputs stay saturated at vctl 0.62 V
 Nloadmirror amp load vdd vdd pmos_lvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ matches the load diode
 rgain amp load {400k*res_scale}
@@ -27,7 +28,7 @@ cdecouple decouple vss {200p*cap_scale}
 * far a pair output can fall at a high input level, and a starved pair reads as not ready
 Nreadytail ready_tail ibias vss vss nmos_lvt l=40n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ one bias branch
 Nreadyctl ready_diode vctl ready_tail vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ a quarter of the vreg side
-Nreadyreg ready_regdiode vreg ready_tail vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ skewed against the vctl side
+Nreadyreg ready_regdiode vsense ready_tail vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ skewed against the vctl side
 Nreadyload ready_diode ready_diode vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ subthreshold load for headroom at vctl 0.67 V
 Nreadyregload ready_regdiode ready_regdiode vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ matches the vctl side load
 Nreadycopy ready_sense ready_diode vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ matches the load diode

@@ -595,3 +595,134 @@ def test_injection_beta():
         measure.injection_beta(np.zeros(3), np.ones(3))
     with pytest.raises(WaveformError):
         measure.injection_beta(before, before[:-1])
+
+
+# loop stability
+
+SWEEP = np.logspace(3, 10, 281)
+
+
+def poles(gain, *corners, delay=0.0, frequency=SWEEP):
+    s = 2j * np.pi * frequency
+    value = gain * np.exp(-s * delay)
+    for corner in corners:
+        value = value / (1 + s / (2 * np.pi * corner))
+    return value
+
+
+def unity(gain, *corners, delay=0.0):
+    # bisection on the exact magnitude, in log frequency
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(poles(gain, *corners, frequency=np.array([middle]))[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def exact_margin(gain, *corners, delay=0.0):
+    crossover = unity(gain, *corners)
+    lag = sum(math.degrees(math.atan(crossover / c)) for c in corners) + 360 * crossover * delay
+    return crossover, 180 - lag
+
+
+def test_loop_margins_single_pole():
+    margins = measure.loop_margins(SWEEP, poles(1000, 1e3))
+    assert margins.crossover == pytest.approx(math.sqrt(1000 ** 2 - 1) * 1e3, rel=2e-3)
+    assert margins.phase_margin == pytest.approx(90.06, abs=0.1)
+    assert math.isinf(margins.gain_margin)
+
+
+def test_loop_margins_two_poles():
+    crossover, margin = exact_margin(1000, 1e3, 1e6)
+    margins = measure.loop_margins(SWEEP, poles(1000, 1e3, 1e6))
+    assert margins.crossover == pytest.approx(crossover, rel=2e-3)
+    assert margins.phase_margin == pytest.approx(margin, abs=0.3)
+    assert 45 < margins.phase_margin < 60
+
+
+def test_loop_margins_unwraps_a_delay():
+    # a 100 ns delay takes 36 degrees at the 1 MHz crossover and reaches -180 near 2.5 MHz
+    delay = 100e-9
+    crossover, margin = exact_margin(1000, 1e3, delay=delay)
+    frequency = np.logspace(3, 8, 2001)
+    margins = measure.loop_margins(frequency, poles(1000, 1e3, delay=delay, frequency=frequency))
+    assert margin == pytest.approx(90.0 - 36.0, abs=0.5)
+    assert margins.phase_margin == pytest.approx(margin, abs=0.3)
+    low, high = 1e6, 1e7
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if math.degrees(math.atan(middle / 1e3)) + 360 * middle * delay < 180:
+            low = middle
+        else:
+            high = middle
+    expected_gain = -20 * math.log10(abs(poles(1000, 1e3, frequency=np.array([low]))[0]))
+    assert low == pytest.approx(2.5e6, rel=0.01)
+    assert margins.gain_margin == pytest.approx(expected_gain, abs=0.1)
+
+
+def test_loop_margins_unstable_loop_is_negative():
+    crossover, margin = exact_margin(1000, 1e3, 1e5, 1e5)
+    margins = measure.loop_margins(SWEEP, poles(1000, 1e3, 1e5, 1e5))
+    assert margin < 0
+    assert margins.phase_margin == pytest.approx(margin, abs=0.3)
+    assert margins.gain_margin < 0
+
+
+def shaped(frequency):
+    # falls through one near 1 MHz, rises through it again above the double zero at 2 MHz,
+    # and falls through it a last time above the poles at 20 and 50 MHz
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    zero, pole = 2 * np.pi * 2e6, 2 * np.pi * 20e6
+    return (1000 / (1 + s / (2 * np.pi * 1e3)) * (1 + s / zero) ** 2 / (1 + s / pole) ** 2
+            / (1 + s / (2 * np.pi * 50e6)))
+
+
+def test_loop_margins_least_of_several_crossings():
+    frequency = np.logspace(3, 10, 2801)
+    level = np.log(np.abs(shaped(frequency)))
+    changes = np.flatnonzero(np.diff(np.sign(level)) != 0)
+    assert changes.size == 3
+    expected, crossings = [], []
+    for k in changes:
+        low, high = frequency[k], frequency[k + 1]
+        for _ in range(100):
+            middle = math.sqrt(low * high)
+            if (np.log(abs(shaped(middle))) > 0) == (level[k] > 0):
+                low = middle
+            else:
+                high = middle
+        crossings.append(low)
+        expected.append(180 + math.degrees(np.angle(shaped(low))))
+    margins = measure.loop_margins(frequency, shaped(frequency))
+    assert margins.phase_margin == pytest.approx(min(expected), abs=0.3)
+    assert margins.crossover == pytest.approx(max(crossings), rel=2e-3)
+
+
+def test_loop_margins_rejects_bad_loops():
+    value = poles(1000, 1e3, 1e6)
+    with pytest.raises(WaveformError, match="negative feedback"):
+        measure.loop_margins(SWEEP, -value)
+    with pytest.raises(WaveformError, match="above one"):
+        measure.loop_margins(SWEEP, value / 2000)
+    with pytest.raises(WaveformError, match="within the sweep"):
+        measure.loop_margins(SWEEP[:40], value[:40])
+    with pytest.raises(WaveformError, match="strictly increasing"):
+        measure.loop_margins(SWEEP[::-1], value)
+    garbled = value.copy()
+    garbled[100] = np.nan
+    with pytest.raises(WaveformError, match="not finite"):
+        measure.loop_margins(SWEEP, garbled)
+    with pytest.raises(WaveformError):
+        measure.loop_margins(SWEEP[:-1], value)
+
+
+def test_least_margin_in_both_orders():
+    low = measure.LoopMargins(50e6, 41.0, 20.0)
+    high = measure.LoopMargins(20e6, 70.0, 30.0)
+    assert measure.least_margin({"a": low, "b": high}) == ("a", low)
+    assert measure.least_margin({"b": high, "a": low}) == ("a", low)
+    with pytest.raises(WaveformError):
+        measure.least_margin({})
