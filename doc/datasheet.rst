@@ -75,6 +75,11 @@ Analog core ports
      - supply
      -
 
+Regulated supply
+----------------
+
+The ring and every block on ``vreg`` run from a PMOS pass regulator that follows ``vctl``, the filtered output of the 7-bit resistor ladder. Its error amplifier drives a gain stage whose current, less one bias branch, is mirrored into a diode that sets the gate of the 1,600-fin pass device at a ratio of 32, so the gate pole follows the load current and stays far above the crossover. The 200 pF of decoupling on ``vreg`` is the dominant pole, and a series resistor and capacitor at the amplifier output cut its gain above about 10 MHz, which places the crossover between 19 and 142 MHz with at least 59 degrees of phase margin over codes, loads from 0.1 to 0.4 mA, corners and temperature (supply bench, schematic). The feedback input ``vsense`` is a separate port of the regulator, tied to ``vreg`` at the ring's rail, so a testbench can break the loop there. The pass device's gate diode has 2 kohm in its source, which caps the diode's current when the amplifier drives the gate down near dropout.
+
 Injection and detection
 -----------------------
 
@@ -237,14 +242,17 @@ Measured figures
      - 3.967 GHz, 47.2 % duty, period spread 0.11 ps without mismatch
      - ``combiner`` bench, tt, outside CI, on the ring before its split stage
    * - vreg against vctl, 0.1 to 0.4 mA
-     - within 2.94 mV (ff, 125 C)
-     - ``supply`` bench, every corner at -40 and 125 C
+     - within 2.38 mV (ff, 125 C)
+     - ``supply`` bench, every corner at -40 and 125 C, junction geometry, outside CI
+   * - Regulator phase margin, codes 0, 64 and 127, 0.1 and 0.4 mA
+     - 59.2 degrees (ff, 125 C, code 0, 0.1 mA) to 72.3 degrees, crossover 19.0 to 142.0 MHz, gain margin at least 26.4 dB
+     - ``supply`` bench loop-gain runs, every corner at -40 and 125 C, junction geometry, outside CI
    * - Regulator dropout, ss
-     - 39.2 mV
-     - ``supply`` bench
+     - 40.3 mV
+     - ``supply`` bench, junction geometry, outside CI
    * - Bias settling after power-up
      - 0.229 us at most
-     - ``supply`` bench
+     - ``supply`` bench, junction geometry, outside CI
    * - Injection beta at the null, 280 MHz, strength 0
      - 0.280 (tt), 0.339 (ss), 0.286 (ff), slope ratios 1.26 to 1.54, null offsets -5.1 to 12.9 ps
      - ``model`` bench injection runs, single injections against a free run with the same reference, each corner at its own temperature

@@ -690,3 +690,56 @@ The injection curves read against a free run, the injector rows on the model ben
      - ``lock``, ``ref_spur``
      - Take the preset and the start of ``vreg`` from a settled free run of the whole core.
      - As N4 and N7 (pending ``lock``).
+
+Regulator loop
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Uncompensated regulator: phase margin -26.1 to 6.3 degrees at tt, ``vreg`` oscillating near 2 mV peak to peak when cold.
+     - Blocks the regulated supply
+     - Pass ratio 32, lag compensation at the amplifier output.
+     - Row ``regulator_phase_margin``, ``supply`` bench.
+
+Findings on the changed regulator
+---------------------------------
+
+The compensated regulator and its loop-gain measurement were reviewed against the specification and the changed block description alone, with the reviewer's own ngspice decks of the regulator on an ideal bias current and ideal passives. The ready comparator's circuit was not in that description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Dropout at 3 mA, ss, 0.665 V, 125 C, is 54.3 mV with an ideal 11.6 uA into the 4-fin tail, and 57.1 mV with that current 30 % low, because the amplifier output cannot fall below its tail and the gate drive runs out of current first.
+     - ``regulator_dropout``
+     - A gate drive that swings close to the rails, and dropout read at both temperature ends.
+     - Partly. ``supply`` bench on the real bias cell: 40.3 mV at ss, 125 C, within the row. The dependence on the bias current is open.
+   * - W2
+     - A comparator of ``vsense`` against ``vctl`` with no designed offset is decided by mismatch once the loop settles, so ``vready`` may never rise or may chatter.
+     - ``lock_time``
+     - Trip at least five offset sigmas below ``vctl``, with hysteresis, checked over mismatch seeds.
+     - Partly. The comparator's inputs are skewed one fin to four and its copies two to one, which puts the trip 21 to 40 mV below ``vctl`` (supply failure notes), and ``ready_drops`` is 0 at every corner in the ``supply`` bench. Its 1-fin slvt input alone has a 15 mV threshold sigma, and no mismatch run covers it (open).
+   * - W3
+     - The regulation and phase-margin rows stop at 0.4 mA, the ring's current, while every block on ``vreg`` loads it. At ff, 0.665 V, -40 C with resistors 20 % high and capacitors 10 % high the margin falls to 42.3 degrees at 2 mA.
+     - ``regulator_phase_margin``, ``vreg_error``
+     - Budget the whole ``vreg`` current at each corner and hold both rows at it.
+     - Partly. Loop-gain decks outside the bench at every corner at -40 and 125 C, codes 0 and 127, 0.6 and 1 mA: at least 67.2 degrees. The whole core's ``vreg`` current at each corner is not yet budgeted (open).
+   * - W4
+     - The amplifier's input offset sigma is about 6.4 mV (15 mV over the root of 16 on each input, and the loads), so about 43 % of seeds would miss 5 mV, and the ``vreg`` window moves by up to 19 mV at three sigma.
+     - ``vreg_error`` with mismatch, ``band_overlap``
+     - State the 5 mV row for nominal devices and carry the offset in the ring range.
+     - Open. ``vreg_error`` is run without mismatch, as the specification holds mismatch to the period-spread bench, and the frequency loop takes up the offset. No ring run moves ``vreg`` by 19 mV.

@@ -322,3 +322,48 @@ Those figures are from the first comparator. The present one trips 21 to
 ready, but it still follows ``vctl`` while the ladder filter charges, so the
 flag can still rise before ``vreg`` has settled. The model bench has not
 been rerun with it.
+
+Regulator loop unstable at tt and when cold
+-------------------------------------------
+
+The regulator oscillated at the typical corner and at every corner at
+-40 °C, with 1.9 to 2.7 mV peak to peak on ``vreg`` at 110 to 164 MHz from
+the operating point on. The supply bench read only operating points, dc
+sweeps and a settling band of 2 mV, so nothing showed it. Its loop gain,
+broken at the feedback input, gave phase margins of -26.1 to 6.3 degrees at
+tt (supply bench), 0.5 degrees at ss and 12.8 degrees at ff at 125 °C, and
+the bench's operating point at code 64 failed at ss and ff at -40 °C, where
+loop-gain decks of the same break outside the bench read -24.6 and
+-26.6 degrees. The loop had no compensation. The bleed took all but about
+0.2 uA of the 8.5 uA gain-stage current, so the mirror input multiplied the
+gain by about 40 and the dc loop gain reached 1,000 to 2,800 when cold. The
+crossover landed at 100 to 400 MHz, above the pass-gate pole (a 4-fin diode
+against 1,600 pass fins, near 70 MHz at 0.2 mA) and the amplifier's output
+pole.
+
+The pass ratio is now 32 (a 50-fin gate diode), so the gate pole follows the
+load current and sits near 300 MHz at 0.1 mA (tt, 25 °C and ff, -40 °C). A series 13 kohm and
+1.2 pF from the amplifier output to ``vdd`` cut the amplifier's gain above
+about 10 MHz to its gm times 13 kohm, and the 200 pF output stays the
+dominant pole. The amplifier and the gain stage are at l = 40 nm for dc gain.
+The supply bench then read 59.2 to 72.3 degrees at every corner at -40 and
+125 °C, crossovers of 19 to 142 MHz and at least 26.4 dB of gain margin, with
+``vreg`` within 2.38 mV of ``vctl`` and 40.3 mV of dropout at ss, 125 °C.
+A free ring at tt, band 01, code 67 (562 MHz) on bias, ladder and regulator,
+read from 40 to 170 ns in a deck outside the bench, had 9.53 ps of period
+spread peak to peak with 2.10 mV on ``vreg`` before, and 0.14 ps with
+0.07 mV after. A load step from 0.1 to 0.4 mA in 1 ns left ``vreg`` within
+1 nV peak to peak a microsecond later at codes 0 and 127 at every corner at
+-40 and 125 °C (transient decks outside the bench), where the former loop
+kept 1.8 to 4.4 mV peak to peak at code 0 at every corner at -40 °C.
+
+Three sizings failed on the way, each in loop-gain and dc decks outside the
+bench. A 48-fin gain stage left a systematic offset of 6.4 mV at ff, 125 °C,
+code 127, 0.1 mA, because the bleed sits at a lower drain voltage than the
+tail it copies. With the 50-fin gate diode straight to ``vdd`` the dropout
+rose to 84.6 mV at ss, 125 °C, because the mirror could not pull the gate
+below 0.36 V against the diode's current, so the diode now has 2 kohm in its
+source. A resistor from the gate to ``vdd`` in place of the diode, with no
+bleed, held the gate pole but left 9.1 mV of error at ff, 125 °C, because
+the gate branch current then followed the pass device's gate voltage over a
+range of 3.5.

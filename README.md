@@ -26,9 +26,10 @@ Every figure below comes from a schematic simulation (ASAP7 predictive models, e
 | Least band overlap | 81.2 % (ss, 125 °C) | at least 5 % | `ring` bench, this build |
 | Stage 34 less the mean stage, rise plus fall | 11.4 ps (ff, -40 °C) to 18.2 ps (ss, 125 °C), worst at code 0 | within 0.5 ps | `ring` bench, this build (tt with the replica node capacitor changed by hand to the build's 0.6 fF) |
 | Shortest mux phase across x5 to x7 and back | 44.7 % (tt, -40 °C) in this build at tt; 43.8 % (ff, -40 °C) without junctions | at least 40 % | `mux` bench on an ideal `vreg`, every corner at -40 and 125 °C |
-| vreg against vctl, 0.1 to 0.4 mA of load | within 1.51 mV at tt in this build; 2.94 mV (ff, 125 °C) without junctions | within 5 mV | `supply` bench, every corner at -40 and 125 °C |
-| Regulator dropout at ss | 39.2 mV without junctions | under 45 mV | `supply` bench, ss at 125 °C |
-| Bias settling after power-up | 0.201 us at tt in this build; 0.229 us at most without junctions | within 1 us | `supply` bench |
+| vreg against vctl, 0.1 to 0.4 mA of load | within 2.38 mV (ff, 125 °C) | within 5 mV | `supply` bench, every corner at -40 and 125 °C, this build |
+| Regulator phase margin, codes 0, 64 and 127, resistive loads of 0.1 and 0.4 mA | 59.2° (ff, 125 °C) to 72.3°, crossover 19.0 to 142.0 MHz | at least 45° | `supply` bench loop gain broken at the regulator's feedback input, every corner at -40 and 125 °C, this build |
+| Regulator dropout at ss | 40.3 mV | under 45 mV | `supply` bench, ss at 125 °C, this build |
+| Bias settling after power-up | 0.229 us at most | within 1 us | `supply` bench, this build |
 | Injection beta at the null, 280 MHz, strength 0 | 0.287 (tt, this build's loop bench); 0.280 (tt), 0.339 (ss), 0.286 (ff) without junctions | 0.29 to 0.33 | `model` bench injection runs, each corner at its own temperature |
 | Injection beta at the null, 200 MHz, strength 1 | 0.300 (tt), 0.293 (ss), 0.255 (ff) without junctions | 0.29 to 0.33 | `model` bench injection runs |
 | Detector zero less the injector's null | 2.55 and 5.28 ps at tt in this build; without junctions and with the 200 MHz setting near 400 MHz, -2.93 to 2.12 ps at every corner and temperature but -3.49 ps at ss, -40 °C | within 3 ps | `detector_path` bench, real injector and supply chain, both divider states, the 200 MHz setting at the band and code that put the ring near 400 MHz |
