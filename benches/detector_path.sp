@@ -169,6 +169,9 @@ Cw10 gate1 vss {0.15f*wire_scale*cap_scale}
 Cw11 gate2 vss {0.15f*wire_scale*cap_scale}
 .ends split_stage
 
+* the bias cell starts from its running levels, because at ff, -40 C the operating point of band 11
+* at code 0 failed every stepping method with the compensated regulator
+.nodeset v(ibias)=0.33 v(xbias.pgate)={vdd-0.37}
 .options method=trap chgtol=1e-17 rshunt=1e9 itl1=500
 .control
 

@@ -268,6 +268,19 @@ def ring_start(vreg, prefix="xring"):
     return ".ic " + " ".join(f"v({prefix}.n{k})={vreg if k % 2 == 0 else 0:.4g}" for k in range(35))
 
 
+def loaded_start(node="vreg"):
+    """A current source at the ring's mean load on ``node`` for the operating point alone.
+
+    The ring stands still at the operating point under its .ic, so without
+    it the regulator starts unloaded and vreg sags by a few millivolts over
+    the first tens of nanoseconds while its loop takes up the ring's
+    current. vreg itself is left to the operating point, since an .ic there
+    would carry the load in the regulator's place. The source is off from
+    the first picosecond on.
+    """
+    return f"istart {node} 0 pwl(0 {RING_LOAD:.4g} 1e-12 0)"
+
+
 def supply_chain(vctl=None):
     """Bias and regulator, with vctl from a source when the ladder is not simulated."""
     lines = ["vsupply vdd 0 {vdd}", "xbias vhi vlo ibias vdd 0 bias"]
@@ -348,6 +361,18 @@ def supply_levels(corner):
     return levels, regulator_levels(corner, levels)
 
 
+REGULATOR_NODES = ("gate", "gsource", "amp", "lag", "mirror")
+
+
+def regulator_state(corner, vctl, load=RING_LOAD):
+    """The regulator's inner node voltages at DC with the ring's mean current drawn from vreg."""
+    lines = [supply_chain(vctl), f"iload vreg 0 {load:.4g}", ".control", "op"]
+    lines += [f"let level = v(xregulator.{node})\necho \"{node} $&level\"" for node in REGULATOR_NODES]
+    lines.append(".endc")
+    text = spice(corner, f"regulator_state_{vctl:.5f}", "\n".join(lines), levels=())
+    return {node: echoed(text, node)[0] for node in REGULATOR_NODES}
+
+
 def filter_pole(corner):
     """Ladder filter pole from the 63 % time of a full-scale code step."""
     step, settle = 10e-9, 400e-9
@@ -385,7 +410,8 @@ def ring_point(corner, band, vctl, vreg_start, name=None, step=LOOP_STEP, guess_
             # branch selects low, so the split stage takes the ring's own edge
             f"xring band0 band1 0 vreg 0 0 0 {TAPS} vreg 0 ring35",
             tap_loads(),
-            ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
+            ring_start(vreg_start),
+            loaded_start(),
             step.lines(stop),
             ".control", "save v(xring.n0) v(vreg) vsupply#branch", "run",
             "wrdata waves.txt v(xring.n0) v(vreg) i(vsupply)", "rusage accept rejected traniter", ".endc",
@@ -494,7 +520,8 @@ def injection_deck(corner, band, vctl, vreg_start, edges, reference_hz, stop, en
         f"xring band0 band1 0 edge branch0 branch1 branch2 {TAPS} vreg 0 ring35",
         marker_load(),
         tap_loads(),
-        ring_start(vreg_start) + f" v(vreg)={vreg_start:.6g}",
+        ring_start(vreg_start),
+        loaded_start(),
         step.lines(stop),
         ".control",
         "save v(ref_in) v(ref_inj) v(xring.n0) v(vreg)",
@@ -974,7 +1001,7 @@ def logic_interface(library, vdd):
     return "\n".join(lines)
 
 
-def core_start(vreg, vctl, vdd):
+def core_start(vreg, vctl, vdd, regulator=None):
     """The ring's travelling edge, and vreg on both plates of its decoupling and vctl at their preset.
 
     Both dividers are guessed with ``d`` high, so ``q`` and both detector
@@ -983,8 +1010,9 @@ def core_start(vreg, vctl, vdd):
     A guess rather than an .ic, since an .ic on a divider's own nodes left
     the whole core without an operating point.
     """
+    held = "".join(f" v(xcore.xreg.{node})={value:.6g}" for node, value in (regulator or {}).items())
     return (ring_start(vreg, "xcore.xring")
-            + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg:.6g} v(xcore.vctl)={vctl:.6g}"
+            + f" v(xcore.vreg)={vreg:.6g} v(xcore.xreg.decouple)={vreg:.6g} v(xcore.vctl)={vctl:.6g}" + held
             + f"\n.nodeset v(xcore.xbbpd.xcopy_divider.d)={vdd:.6g} v(xcore.xdiv.d)={vdd:.6g}")
 
 
@@ -1050,13 +1078,13 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
     edges[STEP_CYCLE:] += PHASE_STEP
     stop = edges[-1] + 0.25 * period
     probes = " + ".join(f"(v(total{bit}) gt {corner.vdd / 2:.4g}) * {1 << bit}" for bit in range(15))
-    body = lambda start: "\n".join([
+    body = lambda start, regulator: "\n".join([
         "vsupply vdd 0 {vdd}",
         reference_source(edges, period),
         logic_interface(library, corner.vdd),
         f"xcore {CORE_PORTS} clkmul_core",
         "cclock clk_out 0 {20f*cap_scale}",
-        core_start(start, vctl, corner.vdd),
+        core_start(start, vctl, corner.vdd, regulator),
         step.lines(stop),
         # A 1 Gohm shunt on every node lets the whole core's operating point converge at the
         # first start, where a start at a higher vreg would run the ring fast for the whole run.
@@ -1076,10 +1104,16 @@ def transistor_run(corner, setup, name="loop", divider_state=0, step=LOOP_STEP, 
     # millivolt away can fail every stepping method. A run that fails before its first time
     # point is repeated with vreg's start moved up by OP_NUDGE, at most OP_ATTEMPTS times.
     # The decoupling holds the start for most of the run, and each nudge runs the ring
-    # about 0.006 % fast, so the nudge is kept small.
+    # about 0.006 % fast, so the nudge is kept small. The repeats also hold the regulator's
+    # inner nodes at their loaded DC levels, because with vreg held a little under the
+    # regulator's own level its loop drives the pass device to its limit at the operating
+    # point, and at ff, -40 C that point failed at five starts in a row.
+    regulator = None
     for attempt in range(OP_ATTEMPTS):
         try:
-            waves = transient(corner, name, body(vreg + attempt * OP_NUDGE),
+            if attempt and regulator is None:
+                regulator = regulator_state(corner, vctl)
+            waves = transient(corner, name, body(vreg + attempt * OP_NUDGE, regulator),
                               ("ref_in", "n0", "clk_out", "supply", "vreg", "early"), stop, step, levels=LEVELS,
                               trains=lambda waves: [("ref_in", rising(waves, "ref_in", corner.vdd), LOOP_CYCLES + 1),
                                                     ("n0", n0_falls(waves), 2 * LOOP_CYCLES)])

@@ -474,3 +474,21 @@ Fitted lock test on the netlist with junction geometry (not in this build)
 ---------------------------------------------------------------------------
 
 The fitted lock test, read ahead of each injection with the reference stepped 35 ps earlier at cycle 5, the preset from the core's free run and the placement on the measured null read locked at tt and ss on the netlist without junction geometry. With junction geometry on every device it read unlocked at tt (loop bench at tt, run outside CI): the core's free run gave 559.889 MHz at code 2136 after one failed operating point, the injection run a null of 189.4 ps and beta 0.287 (slopes 0.241 and 0.333), and the fit gave rho 0.573 against 0.711 from the curve, outside the 0.08 allowed, with a fixed point of -0.86 ps and a drift of -0.0102 %. The spur read -29.5 dBc and the recovery constant 6.41 ns on transistors against 11.0 ns in the model (41.8 %). The loop on the junction netlist corrects more than the ring-and-injector deck's curve says, the opposite of the earlier netlist, so the curve that the test holds the loop to must come from the core itself. Because ``lock_typical`` would fail, the build keeps the band test with junction geometry, on which the loop locks at tt, and the fitted test, the core's free-run preset and the placement on the measured null are out of it.
+
+Whole-core operating point at ff with the compensated regulator
+---------------------------------------------------------------
+
+With the compensated regulator and the model's block runs started loaded,
+the loop bench at ff failed its whole-core operating point at all five
+starts (``vreg`` held at 0.49281 to 0.49289 V against a ``vctl`` of
+0.49328 V), and the bench stopped. Held that little under the regulator's
+own level, the regulator's loop drives the pass device to its limit at the
+operating point. Of seven starts of that deck from 0.49269 to 0.49329 V with
+only ``vreg`` held, one converged, and four of eight from 0.49279 to
+0.49319 V converged with the regulator's gate, gate-diode source, amplifier
+output, lag node and mirror input held at their dc levels under the ring's
+mean load as well. The repeats now hold
+those five nodes, from a dc run of bias and regulator at the preset's
+``vctl``, and the first start is unchanged. The bench at ff then converged
+at the first repeat and locked (loop bench at ff, outside CI: errors 9.2,
+13.3, 15.7, 16.6, then 1.9 to 8.7 ps after the step, spur -35.0 dBc).

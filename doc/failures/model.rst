@@ -175,3 +175,15 @@ Cause
 
 Fix
    Open. A quit on a failed operating point with a repeat from a higher ``vreg`` passed its operating point outside sign-off, but no model or loop bench has run through to its figures with measured delays, and the run would add about 10 CPU minutes to each of them at every corner, which the sign-off run's budget cannot hold. The delays stay placeholders in this build (pending ``model_delays``).
+
+Block runs read the ring while the supply sagged
+------------------------------------------------
+
+What failed
+   With the compensated regulator the model bench's injection bandwidth at ff fell to 9.73 MHz, under its 10 MHz row, from 10.35 MHz before (model bench at ff, outside CI). The run near 400 MHz read 390.7 MHz at a ``vreg`` 3.0 mV under ``vctl``, and the injection runs' ``vreg`` dipped by 3.7 mV in the first 5 ns and took about 40 ns to recover.
+
+Cause
+   Every tuning and injection run starts from an operating point with the ring held still by its .ic and ``vreg`` held at the regulator's dc level, so the regulator starts unloaded. At t = 0 the ring draws its current at once. The former regulator crossed over at 100 to 400 MHz and took this up within a few nanoseconds, while the compensated loop crosses over at 19 to 142 MHz and its lag compensation settles over tens of nanoseconds, which these 9 to 75 ns runs cannot wait for.
+
+Fix
+   A current source at the ring's mean load (0.24 mA) draws from ``vreg`` during the operating point alone and is off from the first picosecond, and ``vreg`` is no longer held by the .ic, which would carry that load in the regulator's place. The run near 400 MHz at ff then read 398.4 MHz at ``vreg`` 0.5 mV over ``vctl``, beta at 200 MHz came back from 0.262 to 0.273 (0.276 with the former regulator), and the injection bandwidth from 9.73 MHz to 10.21 MHz (model bench at ff, outside CI). The transistor loop's start is unchanged.

@@ -565,3 +565,19 @@ def test_band_search_agrees_with_running_every_band(frequencies, runs):
     every = benches.nearest([{"band": band, "frequency": f} for band, f in enumerate(frequencies)])
     assert chosen["band"] == every["band"]
     assert set(called) == runs
+
+
+def test_core_start_holds_the_regulator_only_when_given():
+    plain = benches.core_start(0.5, 0.501, 0.7)
+    assert "xcore.xreg.gate" not in plain
+    assert "v(xcore.vreg)=0.5 " in plain and "v(xcore.vctl)=0.501" in plain
+    held = benches.core_start(0.5, 0.501, 0.7, {"gate": 0.498731, "amp": 0.4765})
+    first = held.splitlines()[0]
+    assert first.startswith(".ic ")
+    assert "v(xcore.xreg.gate)=0.498731" in first and "v(xcore.xreg.amp)=0.4765" in first
+
+
+def test_loaded_start_is_off_after_the_operating_point():
+    line = benches.loaded_start()
+    assert line.startswith("istart vreg 0 pwl(0 0.00024 ")
+    assert line.endswith(" 0)")
