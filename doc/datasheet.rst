@@ -218,19 +218,19 @@ Measured figures
      - Value
      - Run
    * - Ring range, tt
-     - 250.7 to 944.2 MHz at -40 C, 237.3 to 783.1 MHz at 125 C (band 11 at code 0 to band 00 at code 127)
+     - 251.3 to 945.4 MHz at -40 C, 237.4 to 783.7 MHz at 125 C (band 11 at code 0 to band 00 at code 127)
      - ``ring`` bench on bias, ladder and regulator, junction geometry, outside CI
    * - Lowest frequency at ff
-     - 354.6 MHz at -40 C, 332.8 MHz at 125 C (limit 400)
+     - 355.0 MHz at -40 C, 332.3 MHz at 125 C (limit 400)
      - ``ring`` bench, junction geometry, outside CI
    * - Highest frequency at ss, 125 C
-     - 579.2 MHz
+     - 580.1 MHz
      - ``ring`` bench, junction geometry, outside CI
    * - Least band overlap
-     - 81.2 % (ss, 125 C)
+     - 81.1 % (ss, 125 C)
      - ``ring`` bench, junction geometry, outside CI
    * - Stage 34 less the mean stage, rise plus fall
-     - 14.05 and 14.89 ps (tt), 17.27 and 18.16 ps (ss), 11.41 and 12.27 ps (ff) at -40 and 125 C, worst at code 0 (limit 0.5 ps either way)
+     - 14.00 and 14.88 ps (tt), 17.21 and 18.13 ps (ss), 11.35 and 12.29 ps (ff) at -40 and 125 C, worst at code 0 (limit 0.5 ps either way)
      - ``ring`` bench, junction geometry, outside CI
    * - Ring restart with ``ring_hold``
      - n0 under 0.005 of vreg while held, fundamental after release from modes 3, 5, 7
@@ -254,49 +254,52 @@ Measured figures
      - 0.229 us at most
      - ``supply`` bench, junction geometry, outside CI
    * - Injection beta at the null, 280 MHz, strength 0
-     - 0.280 (tt), 0.339 (ss), 0.286 (ff), slope ratios 1.26 to 1.54, null offsets -5.1 to 12.9 ps
-     - ``model`` bench injection runs, single injections against a free run with the same reference, each corner at its own temperature
+     - 0.28996 (tt), 0.327 (ss), 0.291 (ff), slope ratios 1.05 to 1.38, null offsets -5.2 to 11.9 ps
+     - ``model`` bench injection runs, single injections against a free run with the same reference, each corner at its own temperature, junction geometry, outside CI
    * - Injection beta at the null, 200 MHz, strength 1
-     - 0.300 (tt), 0.293 (ss), 0.255 (ff), slope ratios 1.10 to 1.24, null offsets -9.9 to 10.8 ps
-     - ``model`` bench injection runs
+     - 0.297 (tt), 0.291 (ss), 0.273 (ff), slope ratios 1.03 to 1.09, null offsets -11.1 to 8.6 ps
+     - ``model`` bench injection runs, junction geometry, outside CI
    * - Detector zero less the injector's null
-     - -1.32 and 2.11 ps (tt), -0.74 and 1.72 ps (ff), worst of both settings; 116.7 and 74.1 ps at ss, where the band 11 setting runs the ring below 170 MHz and the injector has no null (trim code 4)
-     - ``detector_path`` bench, real injector with the marker copied from the split stage, real supply chain
+     - 2.11 and 5.76 ps (tt), 1.06 and 5.38 ps (ss), 2.21 and 5.03 ps (ff) at -40 and 125 C, worst of both settings (trim code 4)
+     - ``detector_path`` bench, real injector with the marker copied from the split stage, real supply chain, junction geometry, outside CI
    * - Detector sign errors, 20 ps either side
      - 0 at every corner and both temperatures
-     - ``detector`` bench, which now runs in ``make detector-bench``; the sign row reads the 20 ps probes of ``detector_path``
+     - the 20 ps probes of ``detector_path``, junction geometry, outside CI
    * - Detector strobe trim about code 4
      - -8.4 to +7.1 ps (tt, -40 C) to -15.1 to +12.6 ps (ss, 125 C), 1.66 to 3.96 ps a step
      - ``detector`` bench
    * - Injection bandwidth
-     - 11.46 to 14.80 MHz (tt), 11.17 to 18.71 MHz (ss), 9.45 to 15.16 MHz (ff)
-     - ``model`` bench, model fitted at each corner from that corner's block runs, each reference range at the logic's strength with the beta measured at its own end
+     - 11.32 to 15.41 MHz (tt), 11.07 to 17.89 MHz (ss), 10.21 to 15.47 MHz (ff)
+     - ``model`` bench, model fitted at each corner from that corner's block runs, each reference range at the logic's strength with the beta measured at its own end, junction geometry, outside CI
    * - Tracking bandwidth
-     - 0.26 MHz (tt), 0.16 MHz (ss), 0.36 MHz (ff)
-     - ``model`` bench
+     - 0.25 MHz (tt), 0.17 MHz (ss), 0.35 MHz (ff)
+     - ``model`` bench, junction geometry, outside CI
    * - Lock from reset, mode check included
-     - 12.3 us (tt), 11.1 us (ss), 10.7 us (ff) at most
-     - ``model`` bench, ``clkmul_ctrl`` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, the logic's strength at each reference end and gain 1
+     - 10.9 us (tt), 10.6 us (ss), 11.5 us (ff) at most
+     - ``model`` bench, junction geometry, outside CI, ``clkmul_ctrl`` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, the logic's strength at each reference end and gain 1
    * - Transistor loop, tt, 280 MHz x14, ten cycles
-     - locked on the band test, 14 output edges every cycle, errors 28.7, 22.5, 19.4 and 10.6 ps, then -5.3 to -8.9 ps after a 20 ps reference step
+     - locked on the band test, 14 output edges every cycle, errors 29.0, 24.9, 23.5 and 22.1 ps, then 5.9 to 9.7 ps after a 20 ps reference step
      - ``loop`` bench, whole transistor core with the logic co-simulated, junction geometry, outside CI
    * - Transistor loop, ss
-     - 14 output edges every cycle, every decision right, settling near 2 ps late, lock test failed by 26.9 ps against 25 in the first cycle of its window (reference placed for a null at 183.8 ps, measured at 201.4 ps)
-     - ``loop`` bench
+     - not locked, errors 39.7 and 38.2 ps rising to 59.9 ps (reference placed for a null at 183.8 ps, measured at 204.4 ps)
+     - ``loop`` bench, junction geometry, outside CI
+   * - Transistor loop, ff
+     - locked on the band test, errors 9.2, 13.3, 15.7 and 16.6 ps, then 1.9 to 8.7 ps after the step
+     - ``loop`` bench, junction geometry, outside CI
    * - Reference spur
-     - -29.2 dBc (tt, junction geometry, outside CI), -31.4 dBc (ss)
-     - ``loop`` bench
+     - -34.2 dBc (tt), -23.5 dBc (ss, not locked), -35.0 dBc (ff)
+     - ``loop`` bench, junction geometry, outside CI
    * - Power in lock at 3.92 GHz, tt
      - 0.45 mW
      - ``loop`` bench, junction geometry, outside CI
    * - Transistor loop preset, tt
-     - band 01, code 2151, ring at 560.02 MHz
+     - band 01, code 2132, ring at 560.08 MHz
      - ``loop`` bench ring runs on the supply chain at the loop's step control
    * - Injection at 280 MHz on the preset, tt
-     - beta 0.287, null 189.4 ps (junction geometry, outside CI)
+     - beta 0.289, null 189.2 ps (junction geometry, outside CI)
      - ``loop`` bench injection run against its free run, strength 0
 
-Every figure in this table is schematic. A figure whose run says junction geometry comes from a run of this build outside CI. The others come from the clean-clone sign-off run of the build before, whose netlist carried no junction geometry.
+Every figure in this table is schematic. A figure whose run says junction geometry comes from a run of this build outside CI, with the compensated regulator. The others come from the clean-clone sign-off run of an earlier build, whose netlist carried no junction geometry.
 
 Block currents at tt, from the block benches: ring and its supply chain about 0.19 mA from vdd at 560 MHz, combiners and their shifters 19 uW, mode multiplexer and output buffer up to 75 uW at 3.92 GHz, divider 6.8 uA and prescaler 12.6 uA at 4.5 GHz. Power in lock is the transistor loop's, above.
 

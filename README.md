@@ -17,32 +17,32 @@ ref_in ─ ref_receiver ─┬─ injector ────────────�
 
 ## Results
 
-Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. Every device now carries source and drain junction geometry from the kit's layout rules, with each node capacitor reduced by the junctions on its node. A row marked *without junctions* comes from the clean-clone sign-off run of the build before, whose netlist had none; the other rows come from single-corner runs of this build's netlist outside CI, as named. The transistor loop locks at the typical corner in the two-run form of the specification on the band test of the lock criterion: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. The detector is strobed by a marker copied from the stage that drives n0. At ss the loop misses the window's first cycle and at ff it walks off the null (without junctions). The band test also passes a ring without injection. A fitted lock test that asks the injection to correct, with the preset from the core's own free run and the reference on the measured null, read locked at tt and ss without junctions but unlocked at tt with them, so it is not in this build (loop failure notes). The model bench gives its figures at every corner.
+Every figure below comes from a schematic simulation (ASAP7 predictive models, estimated wire loads, no layout) and names its bench. Every device now carries source and drain junction geometry from the kit's layout rules, with each node capacitor reduced by the junctions on its node. A row marked *this build* comes from single-corner runs of this build's netlist outside CI, each bench at every corner, and a row marked *without junctions* from the clean-clone sign-off run of an earlier build, whose netlist had none. The transistor loop locks at the typical corner in the two-run form of the specification on the band test of the lock criterion: the model settles from the corner's block measurements, and ten reference cycles of the whole transistor core at 280 MHz x14 start from the preset with a phase error and a reference phase step. The detector is strobed by a marker copied from the stage that drives n0. It also locks at ff, and at ss it walks off the null, since the reference is placed for a null at 183.8 ps where the corner's injection run measured 204.4 ps. The band test also passes a ring without injection. A fitted lock test that asks the injection to correct, with the preset from the core's own free run and the reference on the measured null, read locked at tt and ss without junctions but unlocked at tt with them, so it is not in this build (loop failure notes). The model bench gives its figures at every corner.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lowest ring frequency (band 11, code 0) | 169.2 MHz (ss, 125 °C) to 354.6 MHz (ff, -40 °C) | at most 400 | `ring` bench on bias, ladder and regulator, every corner at -40 and 125 °C, this build |
-| Highest ring frequency (band 00, code 127) | 579.2 MHz (ss, 125 °C) to 1240 MHz (ff, -40 °C) | at least 560 | `ring` bench, this build |
-| Least band overlap | 81.2 % (ss, 125 °C) | at least 5 % | `ring` bench, this build |
-| Stage 34 less the mean stage, rise plus fall | 11.4 ps (ff, -40 °C) to 18.2 ps (ss, 125 °C), worst at code 0 | within 0.5 ps | `ring` bench, this build (tt with the replica node capacitor changed by hand to the build's 0.6 fF) |
+| Lowest ring frequency (band 11, code 0) | 169.7 MHz (ss, 125 °C) to 355.0 MHz (ff, -40 °C) | at most 400 | `ring` bench on bias, ladder and regulator, every corner at -40 and 125 °C, this build |
+| Highest ring frequency (band 00, code 127) | 580.1 MHz (ss, 125 °C) to 1241 MHz (ff, -40 °C) | at least 560 | `ring` bench, this build |
+| Least band overlap | 81.1 % (ss, 125 °C) | at least 5 % | `ring` bench, this build |
+| Stage 34 less the mean stage, rise plus fall | 11.4 ps (ff, -40 °C) to 18.1 ps (ss, 125 °C), worst at code 0 | within 0.5 ps | `ring` bench, this build |
 | Shortest mux phase across x5 to x7 and back | 44.7 % (tt, -40 °C) in this build at tt; 43.8 % (ff, -40 °C) without junctions | at least 40 % | `mux` bench on an ideal `vreg`, every corner at -40 and 125 °C |
 | vreg against vctl, 0.1 to 0.4 mA of load | within 2.38 mV (ff, 125 °C) | within 5 mV | `supply` bench, every corner at -40 and 125 °C, this build |
 | Regulator phase margin, codes 0, 64 and 127, resistive loads of 0.1 and 0.4 mA | 59.2° (ff, 125 °C) to 72.3°, crossover 19.0 to 142.0 MHz | at least 45° | `supply` bench loop gain broken at the regulator's feedback input, every corner at -40 and 125 °C, this build |
 | Regulator dropout at ss | 40.3 mV | under 45 mV | `supply` bench, ss at 125 °C, this build |
 | Bias settling after power-up | 0.229 us at most | within 1 us | `supply` bench, this build |
-| Injection beta at the null, 280 MHz, strength 0 | 0.287 (tt, this build's loop bench); 0.280 (tt), 0.339 (ss), 0.286 (ff) without junctions | 0.29 to 0.33 | `model` bench injection runs, each corner at its own temperature |
-| Injection beta at the null, 200 MHz, strength 1 | 0.300 (tt), 0.293 (ss), 0.255 (ff) without junctions | 0.29 to 0.33 | `model` bench injection runs |
-| Detector zero less the injector's null | 2.55 and 5.28 ps at tt in this build; without junctions and with the 200 MHz setting near 400 MHz, -2.93 to 2.12 ps at every corner and temperature but -3.49 ps at ss, -40 °C | within 3 ps | `detector_path` bench, real injector and supply chain, both divider states, the 200 MHz setting at the band and code that put the ring near 400 MHz |
-| Detector sign errors, 20 ps either side | 0 at tt in this build; 0 at every corner and both temperatures without junctions | 0 | probes of the `detector_path` bench |
-| Injection bandwidth | 11.06 to 14.71 MHz (tt), 11.20 to 18.02 MHz (ss), 10.35 to 15.12 MHz (ff), clean-clone sign-off run of 91dcebc with junction geometry | 10 to 20 MHz | `model` bench, model fitted at each corner from that corner's block runs, each range at the logic's strength |
-| Tracking bandwidth | 0.27 MHz at tt in this build; 0.16 MHz (ss), 0.36 MHz (ff) without junctions | under 2 MHz | `model` bench |
-| Lock from reset, mode check included | 11.1 us at tt in this build; 11.1 us (ss), 10.7 us (ff) at most without junctions and with the previous logic | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, the logic's strength at each end and gain 1 |
-| Transistor loop at tt, 280 MHz x14, ten cycles | locked on the band test, 14 output edges in every cycle, errors 28.7, 22.5, 19.4, 10.6, then -5.3 to -8.9 ps after the step, beta 0.287 and null 189.4 ps in its injection run | locked | `loop` bench, transistors, this build's netlist at tt |
-| Transistor loop at ss | without junctions: 14 output edges in every cycle, every decision right, error settling near 2 ps, but 26.9 ps in the first cycle of the lock window against 25 | locked | `loop` bench, transistors |
-| Transistor loop at ff | without junctions: 14 output edges in every cycle, error walking late from 22.4 to 83.3 ps (ring below its preset) | locked | `loop` bench, transistors |
-| Reference spur | -29.2 dBc at tt in this build, with the reference still placed for a null at 183.8 ps against 189.4 ps measured; -31.4 dBc at ss and -20.5 dBc at ff (not locked) without junctions | at most -30 | `loop` bench, transistors |
-| Power in lock at 3.92 GHz, tt | 0.45 mW | at most 8 | `loop` bench, transistors, this build's netlist at tt |
-| Recovery constant after the step | no value at tt in this build, since the errors alternate in sign after the step; without junctions 11.04 against 8.07 ns at ss (36.8 %) and 13.8 against 10.6 ns at ff (30.9 %, not locked); one fit on both sides read 20.2 % at tt and 7.6 % at ss without junctions, outside CI | within 20 % | `loop` bench |
+| Injection beta at the null, 280 MHz, strength 0 | 0.28996 (tt), 0.327 (ss), 0.291 (ff) | 0.29 to 0.33 | `model` bench injection runs, each corner at its own temperature, this build |
+| Injection beta at the null, 200 MHz, strength 1 | 0.297 (tt), 0.291 (ss), 0.273 (ff) | 0.29 to 0.33 | `model` bench injection runs, this build |
+| Detector zero less the injector's null | 2.11 and 5.76 ps (tt), 1.06 and 5.38 ps (ss), 2.21 and 5.03 ps (ff), this build | within 3 ps | `detector_path` bench, real injector and supply chain, both divider states, the 200 MHz setting at the band and code that put the ring near 400 MHz |
+| Detector sign errors, 20 ps either side | 0 at every corner and both temperatures, this build | 0 | probes of the `detector_path` bench |
+| Injection bandwidth | 11.32 to 15.41 MHz (tt), 11.07 to 17.89 MHz (ss), 10.21 to 15.47 MHz (ff), this build | 10 to 20 MHz | `model` bench, model fitted at each corner from that corner's block runs, each range at the logic's strength |
+| Tracking bandwidth | 0.25 MHz (tt), 0.17 MHz (ss), 0.35 MHz (ff), this build | under 2 MHz | `model` bench |
+| Lock from reset, mode check included | 10.9 us (tt), 10.6 us (ss), 11.5 us (ff) at most, this build | at most 20 us | `model` bench: `clkmul_ctrl` in Verilator on the behavioural core set from the corner's block runs, held detector decisions, the logic's strength at each end and gain 1 |
+| Transistor loop at tt, 280 MHz x14, ten cycles | locked on the band test, 14 output edges in every cycle, errors 29.0, 24.9, 23.5, 22.1, then 5.9 to 9.7 ps after the step, beta 0.289 and null 189.2 ps in its injection run | locked | `loop` bench, transistors, this build |
+| Transistor loop at ss | not locked: errors 39.7 and 38.2 ps, rising to 59.9 ps, with the reference placed for a null at 183.8 ps where its injection run measured 204.4 ps | locked | `loop` bench, transistors, this build |
+| Transistor loop at ff | locked on the band test, errors 9.2, 13.3, 15.7, 16.6, then 1.9 to 8.7 ps after the step, beta 0.290 and null 176.9 ps in its injection run | locked | `loop` bench, transistors, this build |
+| Reference spur | -34.2 dBc (tt), -23.5 dBc (ss, not locked), -35.0 dBc (ff), this build | at most -30 | `loop` bench, transistors |
+| Power in lock at 3.92 GHz, tt | 0.45 mW | at most 8 | `loop` bench, transistors, this build |
+| Recovery constant after the step | 3.57 against the model's 10.20 ns at tt (65.0 %), 5.07 against 10.18 ns at ff (50.2 %), no value at ss, this build; one fit on both sides read 20.2 % at tt and 7.6 % at ss without junctions, outside CI | within 20 % | `loop` bench |
 | Logic bench, 109 cases on a behavioural core | 0 of 1056 checks failed, `lor` at most 7.0 reference periods after the last edge once the first mode check has passed (26 to 32.5 before it, from `pclk`) | 0 failures, `lor` within 8 periods | `logic` bench (Verilator) |
 | Outputs unknown after reset | 0 | 0 | `logic` bench, Icarus reset test |
 | Largest sigma-delta tone below 25 MHz, fraction near 1/32, 400 MHz `sd_clk` | 52.4 dB under one ladder step | | sigma-delta tone test (behavioural) |
@@ -74,7 +74,7 @@ Three longer runs repeat the transistor part of a typical `loop` bench run from 
 | `ring` | 54.0 for six pairs | not printed in this run | 865 | |
 | `detector` | 22.5 for six pairs | 51,017 | 667 | |
 | `mux` | 10.8 for six pairs | not printed in this run | 528 | ideal `vreg` |
-| `supply` | 9.7 for six pairs | 72,066 | 348 | transient stops after the bias window, dropout on the ss, 125 °C run |
+| `supply` | 9.7 for six pairs | 72,066 | 348 | transient stops after the bias window, dropout on the ss, 125 °C run; this build adds six loop-gain runs a pair, and took 13.9 CPU minutes for six pairs on a loaded host outside CI with 12,011 accepted time points a run |
 | `logic` and its fault | about 2 | | | Verilator and Icarus |
 
 The loop bench at ff sets the length. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, and now also the injector bench at each corner's other temperature, judged by `mk/crossings.toml`; neither has been run on this build. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst`, and the design failures are noted under `doc/failures/`.
